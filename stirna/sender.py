@@ -1,4 +1,4 @@
-"""Bench sender: PRBS-7 or an isolated pulse behind 50 ohm a side, written as ngspice PWL sources."""
+"""Bench sender: PRBS-7 or an isolated pulse behind 50 ohm a side, written as ngspice sources of time."""
 
 from __future__ import annotations
 
@@ -164,10 +164,19 @@ def launched_wave(bits, ui=UNIT_INTERVAL, swing=SWING, edge=EDGE, start=0.0):
 
 
 def pwl_lines(name, plus, minus, time, voltage, per_line=4):
-    """An ngspice PWL voltage source, broken into continuation lines."""
-    pairs = [f"{t:.9g} {v:.6g}" for t, v in zip(time, voltage)]
-    lines = [f"{name} {plus} {minus} pwl("]
-    lines += ["+ " + " ".join(pairs[i:i + per_line]) for i in range(0, len(pairs), per_line)]
+    """A voltage source that follows (time, voltage) piecewise linearly, broken into continuation lines.
+
+    We write a B source of pwl(time, ...) rather than a PWL V source. ngspice puts a breakpoint
+    at every corner of a PWL V source and restarts with a tiny step after each, which at 4 to 5
+    corners a UI kept the lane near 1 ps steps for no gain in accuracy.
+    """
+    pairs = [f"{t:.9g}, {v:.6g}" for t, v in zip(time, voltage)]
+
+    # pwl() in a B source extrapolates past its last point, so the last level is held for a second
+    pairs.append(f"{time[-1] + 1.0:.9g}, {voltage[-1]:.6g}")
+    lines = [f"{name} {plus} {minus} V = pwl(time,"]
+    lines += ["+ " + ", ".join(pairs[i:i + per_line]) + ("," if i + per_line < len(pairs) else "")
+              for i in range(0, len(pairs), per_line)]
     lines.append("+ )")
     return lines
 
@@ -182,7 +191,7 @@ def write_sources(path, bits, nodes=("txp", "txn"), ui=UNIT_INTERVAL, swing=SWIN
         f"common mode {common_mode:g} V" + (f" with {NOISE_PEAK_TO_PEAK * 1e3:g} mV p-p tones" if noise else ""),
     ]
     for side, node, voltage in (("p", nodes[0], positive), ("n", nodes[1], negative)):
-        lines += pwl_lines(f"v{prefix}{side}", f"{prefix}{side}", "0", time, voltage)
+        lines += pwl_lines(f"b{prefix}{side}", f"{prefix}{side}", "0", time, voltage)
         lines.append(f"r{prefix}{side} {prefix}{side} {node} {SOURCE_RESISTANCE:g}")
     path = Path(path)
     path.write_text("\n".join(lines) + "\n")

@@ -281,3 +281,26 @@ wrdata load.txt vd vc
     check_launch(time, differential, bits)
     noise = sender.common_mode_noise(time)
     assert np.allclose(middle, 1.2 + noise, atol=1e-3)
+
+
+def test_written_sources_hold_the_last_level(tmp_path):
+    bits = sender.pattern_bits("pulse", 8, position=6)
+    sender.write_sources(tmp_path / "pulse.inc", bits)
+    end = 8 * sender.UNIT_INTERVAL
+    deck = f"""sender held after its last bit
+.include pulse.inc
+rload txp txn 100
+.control
+tran 1p {4 * end:g}
+let vd = v(txp) - v(txn)
+let vc = (v(txp) + v(txn)) / 2
+wrdata load.txt vd vc
+.endc
+.end
+"""
+    run_ngspice(tmp_path, deck)
+    columns = read_columns(tmp_path / "load.txt")
+    time, differential, middle = columns[:, 0], columns[:, 1], columns[:, 3]
+    after = time > end
+    assert np.allclose(differential[after], -sender.SWING / 2, atol=1e-3)
+    assert np.ptp(middle[after]) < 1e-4
