@@ -20,10 +20,12 @@ from stirna import decode, measure, netlist, prbs, sender  # noqa: E402
 
 UI = 62.5e-12
 BIT_RATE = 1 / UI
-STEP = 1e-12
+# Time-step cap: against a 0.5 ps cap, a 3 ns lane at tt kept its summer within 4 mV rms (1.5 to
+# 2 mV in the middle of the UI) and every line and clock edge within 0.7 ps
+STEP = 5e-12
 PULSE_UI = 60
-LANE_UI = int(os.environ.get("STIRNA_LANE_UI", "288"))
-SETTLE = 7e-9
+LANE_UI = int(os.environ.get("STIRNA_LANE_UI", "296"))
+SETTLE = 4e-9
 LEVELS_ABOVE = ["circuits/cml_demux.sp", "circuits/cml_demux4.sp", "circuits/cmos_tree.sp",
                 "circuits/receiver.sp"]
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -300,18 +302,16 @@ def supplies() -> list[str]:
             "Vcapture vdd_cap 0 {vdd}"]
 
 
-CLOCK_EDGE = 25e-12 / 0.6
+def clock_source(crossing: float) -> list[str]:
+    """8 GHz bench clock, 0.6 Vppd behind 50 ohm a side; ckp - ckn rises through zero at crossing.
 
-
-def clock_source(phase: float) -> list[str]:
-    """8 GHz bench clock, 0.6 Vppd behind 50 ohm a side, 25 ps edges; it crosses at phase + CLOCK_EDGE / 2."""
-    period = 2 * UI
-    edge = CLOCK_EDGE
-    width = period / 2 - edge
-    high = "{0.95 + 0.15}"
-    low = "{0.95 - 0.15}"
-    return [f"Vckp ckp_src 0 PULSE({low} {high} {phase:.4e} {edge:.3e} {edge:.3e} {width:.4e} {period:.4e})",
-            f"Vckn ckn_src 0 PULSE({high} {low} {phase:.4e} {edge:.3e} {edge:.3e} {width:.4e} {period:.4e})",
+    A sine at 8 GHz has 25.6 ps 20-80 edges. A PULSE source would put four breakpoints in
+    every clock period, and ngspice cuts its step to a fraction of a picosecond after each.
+    """
+    frequency = 1 / (2 * UI)
+    phase = (-360 * frequency * crossing) % 360
+    return [f"Vckp ckp_src 0 SIN(0.95 0.15 {frequency:.6e} 0 0 {phase:.4f})",
+            f"Vckn ckn_src 0 SIN(0.95 -0.15 {frequency:.6e} 0 0 {phase:.4f})",
             "Rckp ckp_src ckp 50", "Rckn ckn_src ckn 50"]
 
 
@@ -426,8 +426,12 @@ def rising(t: np.ndarray, v: np.ndarray) -> np.ndarray:
 
 
 def tap_step(run: Setup) -> float:
-    """Summer output step (mV differential) per tap code, from two operating points."""
-    cml_file, _, _ = split_receiver(run)
+    """Summer output step (mV differential) per tap code, from two operating points.
+
+    As in the pulse decks, the dividers and demultiplexers are left out: nothing of the summer's
+    DC levels depends on them.
+    """
+    cml_file, _, _ = split_receiver(run, drop=PULSE_DROPS)
     body = [f"* tap step at {run.corner}"] + includes(run, cml_file) + supplies()
     body += ["Vpad_p rxp 0 0.95", "Vpad_n rxn 0 0.95", "Vck_p ckp 0 1.1", "Vck_n ckn 0 0.8"]
 
@@ -454,14 +458,16 @@ def lane(run: Setup, codes: Codes, hbts: list[netlist.Transistor]) -> tuple[dict
     start = 2 * UI
     bits = prbs.prbs7(LANE_UI)
     stop = start + LANE_UI * UI
-    phase = (start + codes.delay - codes.clock_delay - CLOCK_EDGE / 2) % (2 * UI)
-    devices = supplies() + channel(bits, start, "lane") + clock_source(phase)
+    crossing = (start + codes.delay - codes.clock_delay) % (2 * UI)
+    devices = supplies() + channel(bits, start, "lane") + clock_source(crossing)
     devices += receiver_instance(codes.tap, codes.ctle)
     body = [f"* lane at {run.corner}"] + includes(run) + devices + operating_point(run, devices, codes)
     probes = ["v(xrx.sum_e_p)", "v(xrx.sum_e_n)", "v(xrx.sum_o_p)", "v(xrx.sum_o_n)",
-              "v(xrx.clk_e_p)", "v(xrx.clk_e_n)", "v(clk250m)",
+              "v(xrx.clk_e_p)", "v(xrx.clk_e_n)", "v(xrx.clk1g)", "v(clk250m)",
               "i(vvcc)", "i(vvdd)", "i(vtree)", "i(vfirst)"]
     probes += [f"v(xrx.line{line})" for line in range(8)]
+    probes += [f"v(xrx.{clock}_{leg})" for clock in ("c2i", "c2q") for leg in "pn"]
+    probes += [f"v(xrx.xdemux_{half}.{branch}{leg})" for half in "eo" for branch in "ab" for leg in "pn"]
     probes += [f"v(d{bit})" for bit in range(8)]
     probes += [f"v(f{line}{half})" for line in range(1, 8) for half in "ab"]
     nodes = sorted({node for q in hbts for node in (q.collector, q.emitter) if node != "0"})
@@ -474,7 +480,17 @@ def lane(run: Setup, codes: Codes, hbts: list[netlist.Transistor]) -> tuple[dict
         control += [f"let vce = {collector} - {emitter}", "let most = vecmax(vce)", "let least = vecmin(vce)",
                     f'echo "vce {q.path} $&most $&least"']
     control += [".endc", ".end"]
-    log, cpu = simulate(run, "lane", "\n".join(body + control) + "\n")
+
+    # KLU takes about a quarter off the lane's transient. It can miss an HBT operating point, so
+    # the lane is run again with ngspice's own solver if the KLU run fails.
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        log, _ = simulate(run, "lane", "\n".join(body + [".option klu"] + control) + "\n")
+    except LaneError as failure:
+        print(f"lane with KLU failed, run again without: {failure}", file=sys.stderr)
+        log, _ = simulate(run, "lane", "\n".join(body + control) + "\n")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
     data = measure.read_wrdata(run.folder / "lane.txt", probes)
     return data, log.splitlines(), cpu
 
@@ -519,13 +535,22 @@ def summer_eye(data: dict, half: str, parity: int, start: float, delay: float, v
     return measure.eye(t, summer, centres[keep], bits[keep], UI)
 
 
-def read_lines(data: dict, names: list[str], period: float, level: float) -> list[np.ndarray]:
-    """Bits of lines that change together, read at the centre of their common bit."""
+# A tree output carries line bits from before its own edge: a word of the complete tree holds
+# eight line bits and leaves the tree up to eight line bits after the last of them, and a first
+# stage's pair holds two and leaves up to two after. Outputs are compared from SETTLE plus that
+# span, so no output is charged with a bit that was on its line during start-up.
+TREE_LAG = 16 * LINE_PERIOD
+FIRST_LAG = 4 * LINE_PERIOD
+
+
+def read_lines(data: dict, names: list[str], period: float, level: float,
+               settle: float = SETTLE) -> list[np.ndarray]:
+    """Bits of lines that change together, read at the centre of their common bit after settle."""
     t = data["time"]
     edges = np.concatenate([decode.crossings(t, data[name], level) for name in names])
-    edges = edges[edges > SETTLE]
+    edges = edges[edges > settle]
     phase = decode.centre_phase(edges, period)
-    return [decode.sample_bits(t, data[name], level, period, SETTLE, t[-1] - period / 4, phase)[1]
+    return [decode.sample_bits(t, data[name], level, period, settle, t[-1] - period / 4, phase)[1]
             for name in names]
 
 
@@ -561,18 +586,38 @@ def compare(data: dict, vdd: float) -> tuple[int, int, list[str]]:
         index = (step * np.arange(count) + offset + shift) % 127
         return decode.line_expected(PATTERN, 127, 2 * q, 8, shifts[half])[index]
 
-    tree = read_lines(data, [f"v(d{bit})" for bit in range(8)], 8 * LINE_PERIOD, level)
+    tree = read_lines(data, [f"v(d{bit})" for bit in range(8)], 8 * LINE_PERIOD, level, SETTLE + TREE_LAG)
     shift, wrong, count = best_alignment(tree, lambda i, s, n: line_bits(0, n, i, 8, s))
     lines.append(f"tree of line 0: {wrong} errors in {count} bits over q0..q7")
     tree_errors = wrong
     tree_bits = count
     for line in range(1, 8):
-        first = read_lines(data, [f"v(f{line}a)", f"v(f{line}b)"], 2 * LINE_PERIOD, level)
+        first = read_lines(data, [f"v(f{line}a)", f"v(f{line}b)"], 2 * LINE_PERIOD, level, SETTLE + FIRST_LAG)
         shift, wrong, count = best_alignment(first, lambda i, s, n, line=line: line_bits(line, n, i, 2, s))
         tree_errors += wrong
         tree_bits += count
     lines.append(f"tree outputs: {tree_errors} errors in {tree_bits} bits (complete tree and seven first stages)")
     return errors + tree_errors, bits, lines + [f"tree_bits = {tree_bits}"]
+
+
+def margins(data: dict, vdd: float) -> dict[str, tuple[float, float]]:
+    """Setup- and hold-side sampling margins (s) of the 2 GHz second stages and of the trees' first stage."""
+    t = data["time"]
+
+    def edges(wave, level=0.0):
+        found = decode.crossings(t, wave, level)
+        return found[found > SETTLE]
+
+    def differential(node):
+        return data[f"v(xrx.{node}p)"] - data[f"v(xrx.{node}n)"]
+
+    found = {}
+    for half, clock in (("even", "c2i_"), ("odd", "c2q_")):
+        inputs = np.concatenate([edges(differential(f"xdemux_{half[0]}.{branch}")) for branch in "ab"])
+        found[f"{half} second stage"] = measure.sampling_margin(edges(differential(clock)), inputs)
+    lines = np.concatenate([edges(data[f"v(xrx.line{line})"], vdd / 2) for line in range(8)])
+    found["trees"] = measure.sampling_margin(edges(data["v(xrx.clk1g)"], vdd / 2), lines)
+    return found
 
 
 def report(run: Setup, codes: Codes, data: dict, log: list[str], cpu: float,
@@ -584,6 +629,9 @@ def report(run: Setup, codes: Codes, data: dict, log: list[str], cpu: float,
     errors, bits, lines = compare(data, run.vdd)
     for line in lines:
         print(line)
+    sampling = margins(data, run.vdd)
+    for name, (setup, hold) in sampling.items():
+        print(f"{name}: sampling edge {1e12 * setup:.1f} ps after its data's transitions, {1e12 * hold:.1f} ps before")
 
     window = (SETTLE, float(t[-1]))
     power = {
@@ -620,6 +668,7 @@ def report(run: Setup, codes: Codes, data: dict, log: list[str], cpu: float,
         print(f"highest VCE at {highest}, lowest VCE at {lowest}")
         print(f"vce_max_v = {vce_max:.4f}")
         print(f"vce_min_v = {vce_min:.4f}")
+    print(f"sampling_margin_ps = {1e12 * min(min(pair) for pair in sampling.values()):.1f}")
     print(f"hbt_count = {len(hbts)}")
     print(f"simulated_ui = {LANE_UI}")
     print(f"cpu_s_per_ui = {cpu / LANE_UI:.3f}")

@@ -26,20 +26,17 @@ Xtrim_e trime5 trime4 trime3 trime2 trime1 trime0 sum_e_p sum_e_n vdd vss vbias 
 Xtrim_o trimo5 trimo4 trimo3 trimo2 trimo1 trimo0 sum_o_p sum_o_n vdd vss vbias steer_dac
 
 * clocks
-* Each demultiplexer's first stage samples on both edges of its 4 GHz phase, and its outputs move
-* after the falling edge, so its second stage takes the master output of a divider clocked by that
-* same phase. The odd half has a 2 GHz divider of its own for that reason.
 Xclock ckp ckn clk_e_p clk_e_n clk_m_p clk_m_n clk_d_p clk_d_n vcc vss vbias clock_buffer
 Xdiv4 clk_d_p clk_d_n c4i_p c4i_n c4q_p c4q_n vcc vss vbias div2
 Xdiv2 c4q_p c4q_n c2i_p c2i_n c2q_p c2q_n vcc vss vbias div2
-Xdiv2_odd c4i_p c4i_n c2o_p c2o_n c2oq_p c2oq_n vcc vss vbias div2
 Xdiv1 c2i_p c2i_n c1i_p c1i_n c1q_p c1q_n vcc vss vbias div2
 
 * CML demultiplexers, lines 0 to 3 even and 4 to 7 odd, earliest bit first
-* The odd lines change about 190 ps after the even ones, and the trees' one 1 GHz sampling edge
-* is centred on the even lines (see the design notes).
+* Both second stages run on the one 2 GHz divider, the odd one on its slave output, so the odd
+* lines change 125 ps after the even ones whatever state the dividers start in. A divider of the
+* odd half's own could start in either of two states against c2i.
 Xdemux_e oute_p oute_n c4q_p c4q_n c2i_p c2i_n l0p l0n l1p l1n l2p l2n l3p l3n vcc vss vbias cml_demux4
-Xdemux_o outo_p outo_n c4i_p c4i_n c2o_n c2o_p l4p l4n l5p l5n l6p l6n l7p l7n vcc vss vbias cml_demux4
+Xdemux_o outo_p outo_n c4i_p c4i_n c2q_p c2q_n l4p l4n l5p l5n l6p l6n l7p l7n vcc vss vbias cml_demux4
 
 * CMOS side
 Xconv0 l0p l0n line0 vcc vdd vss vbias cml_to_cmos
@@ -93,8 +90,8 @@ Cw_c4q_p c4q_p vss 40f
 Cw_c4q_n c4q_n vss 40f
 Cw_c2i_p c2i_p vss 40f
 Cw_c2i_n c2i_n vss 40f
-Cw_c2o_p c2o_p vss 40f
-Cw_c2o_n c2o_n vss 40f
+Cw_c2q_p c2q_p vss 40f
+Cw_c2q_n c2q_n vss 40f
 Cw_c1q_p c1q_p vss 30f
 Cw_c1q_n c1q_n vss 30f
 Cw_l0p l0p vss 12f

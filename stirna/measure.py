@@ -160,6 +160,24 @@ def eye(t, v, centres, bits, ui: float, steps: int = 65) -> Eye:
     return Eye(height=height, width_ui=float((right - left) / ui), offset_ui=float(offsets[best] / ui))
 
 
+def sampling_margin(clock_edges, data_edges) -> tuple[float, float]:
+    """Smallest setup-side and hold-side distance (s) between sampling edges and data transitions.
+
+    Setup side: from a data transition to the next clock edge. Hold side: from a clock edge to
+    the next data transition. Only clock edges with a transition on both sides count.
+    """
+    clock_edges = np.sort(finite_vector("clock edges", clock_edges))
+    data_edges = np.sort(finite_vector("data transitions", data_edges))
+    inside = (clock_edges > data_edges[0]) & (clock_edges < data_edges[-1])
+    if not np.any(inside):
+        raise MeasureError("no clock edge lies between two data transitions")
+    clock_edges = clock_edges[inside]
+    after = np.searchsorted(data_edges, clock_edges, side="right")
+    setup = clock_edges - data_edges[after - 1]
+    hold = data_edges[after] - clock_edges
+    return float(setup.min()), float(hold.min())
+
+
 def count_errors(received, expected) -> int:
     """Number of bits where the received stream differs from the expected one."""
     received = bit_vector("received bits", received)

@@ -1,11 +1,12 @@
 import importlib.util
+import re
 import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from stirna import decode, prbs
+from stirna import decode, measure, prbs
 
 spec = importlib.util.spec_from_file_location("lane", Path(__file__).parents[1] / "benches/lane.py")
 lane = importlib.util.module_from_spec(spec)
@@ -14,7 +15,7 @@ spec.loader.exec_module(lane)
 
 UI = lane.UI
 STEP = 2e-12
-STOP = 19e-9
+STOP = (2 + lane.LANE_UI) * UI + 1e-9
 PATTERN = prbs.prbs7(127)
 
 
@@ -133,3 +134,97 @@ def test_rule_takes_the_best_code_and_charges_a_negative_h1():
     assert codes.delay == pytest.approx(6 * UI, abs=2e-12)
     codes = lane.choose_codes(None, {12: strong_but_overshooting, 3: weak_but_clean}, tap_lsb_mv=2.0)
     assert codes.ctle == 3
+
+
+def sine_sources(lines):
+    """Differential voltage of the clock's two SIN sources as a function of time."""
+    found = {}
+    for line in lines:
+        match = re.match(r"^V(ck[pn]) \S+ 0 SIN\((\S+) (\S+) (\S+) (\S+) (\S+) (\S+)\)$", line)
+        if match:
+            offset, amplitude, frequency, _, _, phase = map(float, match.groups()[1:])
+            found[match.group(1)] = (offset, amplitude, frequency, phase)
+    assert set(found) == {"ckp", "ckn"}
+
+    def wave(t, side):
+        offset, amplitude, frequency, phase = found[side]
+        return offset + amplitude * np.sin(2 * np.pi * frequency * t + np.radians(phase))
+
+    return lambda t: wave(t, "ckp") - wave(t, "ckn")
+
+
+@pytest.mark.parametrize("crossing", [0.0, 30e-12, 100e-12, 124e-12])
+def test_clock_rises_through_zero_at_the_crossing_asked_for(crossing):
+    clock = sine_sources(lane.clock_source(crossing))
+    t = np.arange(0, 2 * 2 * UI, 0.01e-12)
+    rises = lane.rising(t, clock(t))
+    assert rises[0] == pytest.approx(crossing, abs=0.05e-12)
+    assert np.diff(rises) == pytest.approx(2 * UI, abs=0.05e-12)
+    assert np.ptp(clock(t)) == pytest.approx(0.6, abs=1e-3)
+
+
+def test_clock_edges_are_25_ps():
+    clock = sine_sources(lane.clock_source(0.0))
+    t = np.arange(-UI, UI, 0.01e-12)
+    v = clock(t)
+    rise = t[(v > -0.18) & (v < 0.18) & (t > -UI / 2) & (t < UI / 2)]
+    assert rise[-1] - rise[0] == pytest.approx(25.6e-12, abs=0.5e-12)
+
+
+def flipped(data, name, start, stop):
+    data = dict(data)
+    t = data["time"]
+    inside = (t > start) & (t < stop)
+    data[name] = np.where(inside, 1.2 - data[name], data[name])
+    return data
+
+
+@pytest.mark.parametrize("name, word, lag", [("v(d3)", 4e-9, lane.TREE_LAG), ("v(f2a)", 1e-9, lane.FIRST_LAG)])
+def test_tree_outputs_are_compared_once_their_bits_left_start_up(name, word, lag):
+    clean = synthetic_lane()
+    base = lane.compare(clean, 1.2)[0]
+    first_counted = lane.SETTLE + lag
+    edge = 0.3e-9 if name == "v(d3)" else 0.25e-9
+    before = edge + word * np.floor((first_counted - edge) / word)
+    assert lane.compare(flipped(clean, name, before, before + word), 1.2)[0] == base
+    assert lane.compare(flipped(clean, name, before + word, before + 2 * word), 1.2)[0] == base + 1
+
+
+def toggling(t, period, delay, high=1.0, low=-1.0):
+    """A wave that changes level at delay + k * period."""
+    index = np.floor((t - delay) / period).astype(int)
+    return np.where(index % 2 == 0, high, low)
+
+
+def clocked_demux(even_setup=120e-12, odd_setup=90e-12, tree_setup=230e-12):
+    t = np.arange(0, 12e-9, 0.5e-12)
+    data = {"time": t}
+    clocks = {"c2i": 37e-12, "c2q": 37e-12 + 125e-12}
+    for clock, edge in clocks.items():
+        wave = toggling(t, 250e-12, edge)
+        data[f"v(xrx.{clock}_p)"], data[f"v(xrx.{clock}_n)"] = wave / 2, -wave / 2
+    for half, clock, setup in (("e", "c2i", even_setup), ("o", "c2q", odd_setup)):
+        for branch in "ab":
+            wave = toggling(t, 250e-12, clocks[clock] - setup)
+            data[f"v(xrx.xdemux_{half}.{branch}p)"], data[f"v(xrx.xdemux_{half}.{branch}n)"] = wave / 2, -wave / 2
+    data["v(xrx.clk1g)"] = 0.6 + toggling(t, 500e-12, 300e-12, 0.6, -0.6)
+    for line in range(8):
+        data[f"v(xrx.line{line})"] = 0.6 + toggling(t, 500e-12, 300e-12 - tree_setup, 0.6, -0.6)
+    return data
+
+
+def test_margins_of_each_sampling_stage():
+    found = lane.margins(clocked_demux(), 1.2)
+    assert found["even second stage"] == pytest.approx((120e-12, 130e-12), abs=1e-12)
+    assert found["odd second stage"] == pytest.approx((90e-12, 160e-12), abs=1e-12)
+    assert found["trees"] == pytest.approx((230e-12, 270e-12), abs=1e-12)
+    swapped = lane.margins(clocked_demux(even_setup=90e-12, odd_setup=120e-12), 1.2)
+    assert swapped["even second stage"] == pytest.approx((90e-12, 160e-12), abs=1e-12)
+    assert swapped["odd second stage"] == pytest.approx((120e-12, 130e-12), abs=1e-12)
+
+
+def test_margins_without_a_clock_fail():
+    data = clocked_demux()
+    data["v(xrx.clk1g)"] = np.full_like(data["time"], 1.2)
+    with pytest.raises(measure.MeasureError):
+        lane.margins(data, 1.2)

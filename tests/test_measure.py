@@ -15,6 +15,7 @@ from stirna.measure import (
     lowest_vce,
     read_wrdata,
     sample,
+    sampling_margin,
     supply_power,
     worst_vce,
 )
@@ -308,3 +309,48 @@ def test_vce_rejects_bad_input(vce):
         worst_vce(vce)
     with pytest.raises(MeasureError):
         lowest_vce(vce)
+
+
+# Sampling margin
+
+def test_margin_of_a_clock_a_third_into_each_bit():
+    data = 500e-12 * np.arange(10)
+    clock = 500e-12 * np.arange(10) + 160e-12
+    setup, hold = sampling_margin(clock, data)
+    assert setup == pytest.approx(160e-12)
+    assert hold == pytest.approx(340e-12)
+
+
+def test_margin_takes_the_worst_edge_whichever_comes_first():
+    data = 500e-12 * np.arange(10)
+    clock = 500e-12 * np.arange(10) + 250e-12
+    for late in (2, 7):
+        shifted = clock.copy()
+        shifted[late] += 200e-12
+        setup, hold = sampling_margin(shifted, data)
+        assert setup == pytest.approx(250e-12)
+        assert hold == pytest.approx(50e-12)
+        early = clock.copy()
+        early[late] -= 220e-12
+        setup, hold = sampling_margin(early, data)
+        assert setup == pytest.approx(30e-12)
+        assert hold == pytest.approx(250e-12)
+
+
+def test_margin_ignores_edges_outside_the_data():
+    data = 500e-12 * np.arange(2, 6)
+    clock = 500e-12 * np.arange(8) + 100e-12
+    setup, hold = sampling_margin(clock, data)
+    assert setup == pytest.approx(100e-12)
+    assert hold == pytest.approx(400e-12)
+
+
+@pytest.mark.parametrize("clock, data", [
+    ([], [0.0, 1e-9]),
+    ([0.5e-9], []),
+    ([2e-9], [0.0, 1e-9]),
+    ([0.5e-9, np.nan], [0.0, 1e-9]),
+])
+def test_margin_without_a_framed_edge_fails(clock, data):
+    with pytest.raises(MeasureError):
+        sampling_margin(clock, data)
