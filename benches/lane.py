@@ -134,11 +134,18 @@ CML_STRATEGIES = (
     (CML_OPTIONS, ""),
 )
 
+# The whole CML part reaches its operating point by gmin and source stepping alone at all four
+# corners in about 30 s, so the lane's operating point tries that first. Plain Newton and the
+# ramp both end in ngspice's own transient operating point when they fail, which cost 6 minutes
+# at ff and 12 at ss_cold.
+LANE_STRATEGIES = (CML_STRATEGIES[2], CML_STRATEGIES[0], CML_STRATEGIES[1])
 
-def simulate_cml(run: Setup, name: str, body: list[str], control: list[str]) -> tuple[str, float]:
+
+def simulate_cml(run: Setup, name: str, body: list[str], control: list[str],
+                 strategies: tuple = CML_STRATEGIES) -> tuple[str, float]:
     """Run a deck of the CML part with each operating-point strategy in turn."""
     failures = []
-    for options, ramp in CML_STRATEGIES:
+    for options, ramp in strategies:
         deck = body + [options, ".control"] + ([ramp] if ramp else []) + control + [".endc", ".end"]
         try:
             return simulate(run, name, "\n".join(deck) + "\n")
@@ -185,7 +192,7 @@ def operating_point(run: Setup, lines: list[str], codes: "Codes") -> list[str]:
                for stage in ("xctle1", "xctle2") for bit in range(4)]
     body.append(".nodeset " + " ".join(guesses))
     body.append(bias_guess(run))
-    simulate_cml(run, "op_cml", body, ["op", "print all > op_cml.txt"])
+    simulate_cml(run, "op_cml", body, ["op", "print all > op_cml.txt"], LANE_STRATEGIES)
     cml = node_voltages(run.folder / "op_cml.txt")
 
     receiver_ports = netlist.before_parameters(netlist.logical_lines((ROOT / LEVELS_ABOVE[-1]).read_text())[0].split()[2:])
