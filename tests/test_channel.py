@@ -256,6 +256,24 @@ def test_bad_requests_raise(request_call):
         request_call()
 
 
+def into_matched_load(folder, sources, stop):
+    """Differential and common-mode voltage that written sources put on 100 ohm, with the time."""
+    deck = f"""sender into 100 ohm
+.include {sources}
+rload txp txn 100
+.control
+tran 1p {stop:g}
+let vd = v(txp) - v(txn)
+let vc = (v(txp) + v(txn)) / 2
+wrdata load.txt vd vc
+.endc
+.end
+"""
+    run_ngspice(folder, deck)
+    columns = read_columns(Path(folder) / "load.txt")
+    return columns[:, 0], columns[:, 1], columns[:, 3]
+
+
 def test_written_sources_drive_a_matched_load(tmp_path):
     bits = sender.pattern_bits("prbs7", 24)
     sender.write_sources(tmp_path / "prbs.inc", bits, common_mode=1.2)
@@ -264,20 +282,7 @@ def test_written_sources_drive_a_matched_load(tmp_path):
     assert re.search(r"(?m)^rsenderp senderp txp 50$", text)
     assert re.search(r"(?m)^rsendern sendern txn 50$", text)
 
-    deck = f"""sender into 100 ohm
-.include prbs.inc
-rload txp txn 100
-.control
-tran 1p {24 * sender.UNIT_INTERVAL:g}
-let vd = v(txp) - v(txn)
-let vc = (v(txp) + v(txn)) / 2
-wrdata load.txt vd vc
-.endc
-.end
-"""
-    run_ngspice(tmp_path, deck)
-    columns = read_columns(tmp_path / "load.txt")
-    time, differential, middle = columns[:, 0], columns[:, 1], columns[:, 3]
+    time, differential, middle = into_matched_load(tmp_path, "prbs.inc", 24 * sender.UNIT_INTERVAL)
     check_launch(time, differential, bits)
     noise = sender.common_mode_noise(time)
     assert np.allclose(middle, 1.2 + noise, atol=1e-3)
@@ -287,20 +292,7 @@ def test_written_sources_hold_the_last_level(tmp_path):
     bits = sender.pattern_bits("pulse", 8, position=6)
     sender.write_sources(tmp_path / "pulse.inc", bits)
     end = 8 * sender.UNIT_INTERVAL
-    deck = f"""sender held after its last bit
-.include pulse.inc
-rload txp txn 100
-.control
-tran 1p {4 * end:g}
-let vd = v(txp) - v(txn)
-let vc = (v(txp) + v(txn)) / 2
-wrdata load.txt vd vc
-.endc
-.end
-"""
-    run_ngspice(tmp_path, deck)
-    columns = read_columns(tmp_path / "load.txt")
-    time, differential, middle = columns[:, 0], columns[:, 1], columns[:, 3]
+    time, differential, middle = into_matched_load(tmp_path, "pulse.inc", 4 * end)
     after = time > end
     assert np.allclose(differential[after], -sender.SWING / 2, atol=1e-3)
     assert np.ptp(middle[after]) < 1e-4
