@@ -122,14 +122,62 @@ Sampling clock a half edge late
    phase now counts the half edge, and the eight lines run error-free at tt.
 
 Odd lines sampled late in the trees
-   The odd 2 Gb/s lines change 190 ps after the even ones, while the trees' 1 GHz sampling edge is
-   centred on the even lines. At tt the odd lines' first stages (lines 5, 6 and 7) make 10 errors
-   in 72 bits, and the complete tree on line 0 one in 24. Swapping the odd 2 GHz clock's legs
-   moved both groups of lines together and did not help. The fix to try next is a sampling edge
-   between the two eye centres, 95 ps later than now, from one more buffer in cmos_clock, or odd
-   lines that change with the even ones. This stays open.
+   The odd 2 Gb/s lines changed 190 ps after the even ones, while the trees' 1 GHz sampling edge
+   is centred on the even lines. At tt the odd lines' first stages made 10 errors in 72 bits.
+   The odd demultiplexer's second stage ran on a 2 GHz divider of its own, and two dividers
+   start in either of two states against each other, so the odd lines sat either 62.5 ps before
+   or 190 ps after the even ones. That is also why swapping that divider's legs did not help.
+   Both second stages now run on the one 2 GHz divider.
+
+Odd second stage on the even 2 GHz clock
+   With both second stages on c2i, the odd second stage sampled 21 ps before its input's next
+   transition at tt, because the divider's clock-to-output delay (about 54 ps) is 38 ps longer
+   than the first stage's. On the divider's slave output (c2q) it samples 76 to 91 ps after
+   and 157 to 169 ps before its input's transitions over the four corners. The odd lines then
+   change 125 ps away from the even ones, which leaves the trees 375 ps in which both groups
+   hold their bits.
+
+Tree sampling edge against the odd lines
+   With the odd lines 125 ps ahead of the even ones (c2q with its legs swapped), the trees
+   sampled only 11 ps before the odd lines' next transition at ss. The trees' 1 GHz edge moves
+   170 ps over corners against the lines (171 ps after the even lines' transitions at ff, 341 ps
+   at ss), because its delay is CMOS buffers and the lines' is CML. The odd second stage now
+   takes c2q unswapped, so the odd lines change 125 ps after the even ones, and a third delay
+   buffer in cmos_clock puts the edge near the middle of the 375 ps that both groups hold. The
+   trees then sample 167 ps after the last transition and 180 ps before the next at tt, and at
+   least 48 ps from a transition at every corner (ss, before the next one).
+
+Tree words charged with start-up bits
+   With the odd lines fixed, the complete tree still showed one or two errors in 24 bits at tt
+   while every line was right. A tree word leaves the tree about 7.9 ns after the first of its
+   eight bits was on the line, so the first word counted after the 7 ns settling time held line
+   bits from the first 1.3 ns of the run, before the receiver had settled. The lane now compares
+   a tree output only from the settling time plus the span of its bits (8 ns for the complete
+   tree, 2 ns for a first stage). The lines settle sooner than was assumed (every line carries
+   the right bits from 2 ns on at tt), so the settling time is 4 ns, and the run is 296 UI so
+   that two whole words of the complete tree are compared.
+
+Lane too slow for its bench
+   The lane cost 5.7 to 8 CPU s a UI, and the ss lane came within a few minutes of its bench's
+   60-minute limit. The time went into the number of time points. The sender was a PWL source
+   with a corner every 5 to 16 ps and the clock a PULSE source with four corners a period, and
+   ngspice restarts with a tiny step after every breakpoint, so a 3 ns trial at tt took 4,719
+   time points. The sender is now a B source of ``pwl(time, ...)``, which sets no breakpoints,
+   the clock an 8 GHz sine (25.6 ps 20-80 edges), the step is capped at 5 ps, and the lane's
+   transient uses KLU. The same 3 ns took 608 time points and 98 s in place of 549 s. A 10 ps
+   cap failed with "timestep too small" in a demultiplexer latch.
 
 No operating point at ff
-   At ff the CML part of the lane finds no operating point with any of the three strategies,
-   although the same stages converged by hand with other clock phases. The ff lane therefore
-   prints no figure. This stays open.
+   In the first lane the CML part found no operating point at ff with any of the three
+   strategies. With the sine clock, whose value at time zero is mid-swing rather than a PULSE
+   source's low level, it finds one, and the ff lane runs. The tap-step deck, which held the
+   whole CML part, then lost its operating point at ff in one variant of the demultiplexer
+   clocking (first at an npn of the bias block). It now leaves out the dividers and
+   demultiplexers, as the pulse decks do, and no longer fails there.
+
+Operating point slow to fail
+   At ss_cold the lane spent 12 minutes on its operating point before the third strategy found
+   it in 30 s, and 6 minutes at ff before the second did. When plain Newton or the ramped
+   operating point fails, ngspice goes on to its own transient operating point, which runs for
+   minutes before it gives up. Gmin and source stepping alone reach the CML part's operating
+   point at all four corners in under 30 s, so the lane tries them first.

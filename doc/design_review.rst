@@ -42,9 +42,9 @@ Serious findings
    * - S4
      - One 4 GHz phase can't sample both half-rate streams.
      - Both div2 latch outputs are ports; the even demultiplexer takes one, the odd the other.
-     - Lane rows prbs_typical and prbs_every_corner compare all eight 2 Gb/s lines. With the
-       odd demultiplexer on its own 2 GHz divider, all eight lines are error-free at tt and
-       ss_cold (192 bits each). The trees still miss bits of the odd lines (pending).
+     - Lane rows prbs_typical and prbs_every_corner compare all eight 2 Gb/s lines and every
+       tree output. Both demultiplexers' second stages run on the one 2 GHz divider (see R2
+       below), and the lane is error-free at all four corners: 0 errors in 248 line bits and 198 to 212 tree bits at each of tt, ss, ss_cold and ff.
    * - S5
      - A six-step search always ends, so a calibration that can't succeed is never flagged.
      - Out of range decided at the end of the search, with a separate watchdog.
@@ -64,10 +64,11 @@ Serious findings
      - CI time left out the pulse responses and the fault reruns.
      - One long pulse and short pulses per code, faults aimed at short benches, and the lane's
        cost measured.
-     - The lane prints its CPU seconds per UI (figure cpu_s_per_ui): 5.7 at tt and 6.2 at
-       ss_cold in the sign-off run, against the architecture's 1 to 5. A lane of 288 UI costs
-       about 30 CPU minutes a corner with its pulses and operating points, and the four corners
-       run side by side, so the whole sign-off takes about 45 minutes on 8 cores.
+     - The lane prints its CPU seconds per UI (figure cpu_s_per_ui). The first lane measured
+       5.7 to 8.0, against the architecture's 1 to 5. With breakpoint-free sources, a 5 ps step
+       cap and KLU (see R5 below) it costs 1.84, 3.17, 2.26 and 2.40 at tt, ss, ss_cold and ff.
+       The whole spec check of the sign-off took 19 minutes and 66 CPU minutes on 8 cores.
+       ``.ci/run`` prints the wall time and CPU minutes of the tests and the sign-off.
 
 Minor findings
 --------------
@@ -128,7 +129,7 @@ rule each one sets is recorded here and in ``signoff/pending``.
      - Failing case
      - Fix
      - Covered by, and result
-   * - R1
+   * - Q1
      - The trees launch their bits on a clk250m rising edge and the logic captures on the same
        edge behind its own clock tree. Bits that change 0.2 to 0.4 ns after the edge, against a
        capture clock 0.3 ns late, mix two words, while the flow passes on an assumed input
@@ -137,10 +138,70 @@ rule each one sets is recorded here and in ``signoff/pending``.
        constrains those inputs with minimum and maximum delays taken from cmos_tree runs at the
        fast and slow corners.
      - Logic and flow, to come (pending item logic_capture_edge).
-   * - R2
+   * - Q2
      - The 1 mV of input noise has no stated band, so the noise gain G, and with it the timing
        margin, change with the band the .noise run happens to use (G 1.5 over 20 GHz falls to
        0.75 over 80 GHz).
      - The 1 mV is white noise from DC to one stated frequency near the front end's bandwidth,
        and G, the model and input_noise_uv all use that band.
      - Model bench, to come (pending item noise_band).
+
+Review of the first lane
+------------------------
+
+The first lane was reviewed as a whole: netlists, pulse responses, eye, the pending list and a
+sign-off run on a clean clone. The cable was also compared with a distributed line of the same
+per-metre figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - #
+     - Failing case
+     - Fix
+     - Covered by, and result
+   * - R1
+     - The cable's ladder has its L and C scaled down to cut the bulk delay, but not its R and
+       G, so its return loss falls to 9.6 dB near 0.44 GHz and half its loss is linear in f.
+     - A physically consistent 2 m line, the bulk delay in a lossless T line behind it.
+     - Row channel_return_loss and a test against the telegrapher's-equation line, to come
+       (pending).
+   * - R2
+     - The trees sample every line on one 1 GHz edge centred on the even lines, and the odd
+       lines changed 190 ps later: 11 tree errors in 192 bits at tt.
+     - Both second stages run on the one 2 GHz divider, the odd one on its slave output, so
+       the odd lines change 125 ps before the even ones in every start-up state.
+     - Rows prbs_typical and prbs_every_corner: 0 errors in 248 line bits and 198 to 212 tree bits at each of tt, ss, ss_cold and ff. The lane prints its sampling
+       margins: at least 85, 48, 61 and 64 ps at tt, ss, ss_cold and ff.
+   * - R3
+     - At ff the CML part of the lane found no operating point.
+     - One start-up that serves all four corners.
+     - With the sine clock source the ff lane finds its operating point with the same steps as
+       the other corners and runs error-free. A start-up by supply ramp is not built.
+   * - R4
+     - The lowest VCE in the lane is 0.07 V at tt: idle tap pairs, latch data pairs at 0.28 V
+       and hold pairs near 0.3 V at ss, under the 0.4 V from which the model is fitted.
+     - Latch swings and levels that keep every conducting device at 0.4 V or more, and a
+       defined emitter level on an idle tap pair.
+     - Row hbt_vce_min, to come (pending). The lane's figure is still the lowest VCE of any
+       device over the whole run: 0.29, 0.20, 0.41 and -0.10 V at tt, ss, ss_cold and ff.
+   * - R5
+     - The lane cost 5.7 to 8.0 CPU s a UI, and the ss lane came within minutes of its bench's
+       60-minute limit.
+     - The lane at 2 CPU s a UI or less at ss, every bench under half of its limit, and the
+       sign-off's CPU minutes printed by ``.ci/run``.
+     - 1.84, 3.17, 2.26 and 2.40 CPU s a UI at tt, ss, ss_cold and ff in the sign-off run,
+       whose lane benches took 12 to 19 minutes, under half of the bench's 60 at every corner.
+       The ss lane takes as many time points as tt but about twice the CPU time for each, which
+       is not explained yet, so it misses the 2 CPU s a UI.
+   * - R6
+     - The clock's feedthrough at the summer is counted as ISI in the pulse responses.
+     - Pulses as the difference of two runs with the same clock, or with the clock held.
+     - To come with the model's pulse sets.
+   * - R7
+     - The code rule picks CTLE code 15 at every corner, the end of its range, and the tap
+       idles where h1 is negative.
+     - The trained CTLE code inside its range at every corner, with a positive h1 for the tap.
+     - Logic bench LMS case, to come. The lane's rule still picks code 15 at all four corners.
+

@@ -26,16 +26,17 @@ named in the last column (`lane tt` is `build/signoff/stirna/spec/lane/tt`).
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| Errors on the eight 2 Gb/s lines, tt | 0 in 192 bits | 0 | lane tt |
-| Errors on the tree outputs, tt | 11 in 192 bits (not met) | 0 | lane tt |
-| Errors on the 2 Gb/s lines and tree outputs, ss | 0 in 192 and 0 in 184 | 0 | lane ss |
-| Errors on the 2 Gb/s lines and tree outputs, ss_cold | 0 in 192 and 2 in 178 | 0 | lane ss_cold |
-| Summer eye height, tt, ss and ss_cold (smaller of the two halves) | 245.8, 160.2, 197.3 mV | at least 60 mV at ss | lane tt, ss, ss_cold |
-| Summer eye width, tt, ss and ss_cold | 0.669, 0.651, 0.594 UI | at least 0.45 UI at ss | lane tt, ss, ss_cold |
-| Energy per bit, tt | 8.93 pJ/bit (130.4 mW from vcc, 12.5 mW from vdd) | at most 15 | lane tt |
-| Highest npn13G2 VCE, tt, ss and ss_cold | 1.39, 1.31, 1.46 V | at most 1.6 V | lane tt, ss, ss_cold |
-| Lane cost | 5.7, 8.0 and 6.2 CPU s a UI at tt, ss and ss_cold | | lane tt, ss, ss_cold |
+| Errors on the eight 2 Gb/s lines, tt, ss, ss_cold and ff | 0 in 248 bits at each | 0 | lane tt, ss, ss_cold, ff |
+| Errors on the tree outputs, tt, ss, ss_cold and ff | 0 in 198, 198, 212 and 198 bits | 0 | lane tt, ss, ss_cold, ff |
+| Summer eye height, tt, ss, ss_cold and ff (smaller of the two halves) | 243.4, 142.7, 192.2, 281.2 mV | at least 60 mV at ss and ss_cold | lane tt, ss, ss_cold, ff |
+| Summer eye width, tt, ss, ss_cold and ff | 0.642, 0.693, 0.576, 0.626 UI | at least 0.45 UI at ss and ss_cold | lane tt, ss, ss_cold, ff |
+| Smallest sampling margin of the 2 GHz stages and trees, tt, ss, ss_cold and ff | 85.4, 47.6, 61.1, 64.2 ps | | lane tt, ss, ss_cold, ff |
+| Energy per bit, tt | 8.60 pJ/bit (125.2 mW from vcc, 12.4 mW from vdd) | at most 15 | lane tt |
+| Highest npn13G2 VCE, tt, ss, ss_cold and ff | 1.39, 1.31, 1.45, 1.46 V | at most 1.6 V | lane tt, ss, ss_cold, ff |
+| Lowest npn13G2 VCE over the run, conducting or not | 0.29, 0.20, 0.41, -0.10 V (not met) | at least 0.4 V where over 10 uA | lane tt, ss, ss_cold, ff |
+| Lane cost | 1.84, 3.17, 2.26 and 2.40 CPU s a UI at tt, ss, ss_cold and ff | | lane tt, ss, ss_cold, ff |
 | Cable loss at 8 GHz | 16.20 dB | 16.0 to 16.5 dB | channel tt |
+| Cable return loss, 100 MHz to 16 GHz | not printed yet | at least 15 dB | channel tt |
 | CTLE boost at code 0, worst of ss and ss_cold | 1.16 dB | at most 4 dB | ctle ss |
 | CTLE boost at code 15, worst of ss and ss_cold | 12.59 dB | at least 12 dB | ctle ss |
 | Base common-mode error, worst corner | 92.0 mV | at most 100 mV | frontend ss |
@@ -44,9 +45,10 @@ named in the last column (`lane tt` is `build/signoff/stirna/spec/lane/tt`).
 
 The energy counts both supplies, the clock buffer and the dividers, and eight trees scaled from
 the one complete tree that the lane simulates (the seven first stages it also simulates are left
-out of the sum). The lane runs 288 UI at each corner, so its bit counts prove no low error rate.
-At ff the lane's CML part finds no operating point yet and prints no figure. Every open item is
-in `signoff/pending`.
+out of the sum). The lane runs 296 UI at each corner, so its bit counts prove no low error rate.
+The lowest VCE is still taken over every device and the whole run, where the specification's row
+counts only devices that carry over 10 uA once the lane has settled. Every open item is in
+`signoff/pending`.
 
 ![Summer eye, tt](doc/plots/eye_tt.png) ![Pulse response, tt](doc/plots/pulse_tt.png)
 
@@ -81,8 +83,16 @@ the tap step. The lane prints the rule with the codes. The training logic will r
 The whole receiver has no operating point that Newton finds from scratch, so the lane solves the
 CML part and the CMOS part apart and hands both to the whole deck as a guess (see
 `doc/design_notes.rst`). The cable's bulk delay is cut to one UI behind its 250 ps ladder. Lines
-are read at the centre of their bits and aligned with the sent PRBS-7 once a half, and every tree
-output is compared with the bits its line should carry.
+are read at the centre of their bits from 4 ns on and aligned with the sent PRBS-7 once a half.
+Every tree output is compared with the bits its line should carry, from the time its own bits
+left start-up: 8 ns later for the complete tree's words and 2 ns later for the first stages.
+The lane also prints how far each 2 GHz second stage and the trees sample from their data's
+transitions.
+
+The sender's two sides are B sources that follow the PRBS-7 waveform piecewise linearly, and the
+8 GHz clock is a sine through 50 ohm a side (25.6 ps 20-80 edges). Neither sets breakpoints, so
+ngspice runs at its 5 ps step cap instead of restarting near 1 ps at every corner of a PWL or
+PULSE source, and the lane's transient uses KLU.
 
 ## Layout of the repository
 
