@@ -7,7 +7,7 @@ Cck ck vss 2f
 
 * sampling delay
 * The CML clock edge arrives with the even lines' transitions and the odd lines change 125 ps
-* later, so we delay clk1g to the middle of the 375 ps that both lines hold their bits.
+* later, so we delay clk1g to the middle of the 375 ps in which both groups hold their bits.
 XD1 ck1 ck vdd vss sg13g2_buf_1
 XD2 ck2 ck1 vdd vss sg13g2_buf_1
 XD3 ck3 ck2 vdd vss sg13g2_buf_1

@@ -66,8 +66,8 @@ Serious findings
        cost measured.
      - The lane prints its CPU seconds per UI (figure cpu_s_per_ui). The first lane measured
        5.7 to 8.0, against the architecture's 1 to 5. With breakpoint-free sources, a 5 ps step
-       cap and KLU (see R5 below) it costs 1.84, 3.17, 2.26 and 2.40 at tt, ss, ss_cold and ff.
-       The whole spec check of the sign-off took 19 minutes and 66 CPU minutes on 8 cores.
+       cap and KLU (see R5 below) it costs 1.75, 3.24, 2.19 and 2.35 at tt, ss, ss_cold and ff.
+       A clean-clone ``.ci/run`` took 1160 s and 66.7 CPU minutes on 8 cores, tests included.
        ``.ci/run`` prints the wall time and CPU minutes of the tests and the sign-off.
 
 Minor findings
@@ -191,8 +191,8 @@ per-metre figures.
        60-minute limit.
      - The lane at 2 CPU s a UI or less at ss, every bench under half of its limit, and the
        sign-off's CPU minutes printed by ``.ci/run``.
-     - 1.84, 3.17, 2.26 and 2.40 CPU s a UI at tt, ss, ss_cold and ff in the sign-off run,
-       whose lane benches took 12 to 19 minutes, under half of the bench's 60 at every corner.
+     - 1.75, 3.24, 2.19 and 2.35 CPU s a UI at tt, ss, ss_cold and ff in the sign-off run,
+       whose lane benches took 11 to 19 minutes, under half of the bench's 60 at every corner.
        The ss lane takes as many time points as tt but about twice the CPU time for each, which
        is not explained yet, so it misses the 2 CPU s a UI.
    * - R6

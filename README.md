@@ -34,7 +34,7 @@ named in the last column (`lane tt` is `build/signoff/stirna/spec/lane/tt`).
 | Energy per bit, tt | 8.60 pJ/bit (125.2 mW from vcc, 12.4 mW from vdd) | at most 15 | lane tt |
 | Highest npn13G2 VCE, tt, ss, ss_cold and ff | 1.39, 1.31, 1.45, 1.46 V | at most 1.6 V | lane tt, ss, ss_cold, ff |
 | Lowest npn13G2 VCE over the run, conducting or not | 0.29, 0.20, 0.41, -0.10 V (not met) | at least 0.4 V where over 10 uA | lane tt, ss, ss_cold, ff |
-| Lane cost | 1.84, 3.17, 2.26 and 2.40 CPU s a UI at tt, ss, ss_cold and ff | | lane tt, ss, ss_cold, ff |
+| Lane cost | 1.75, 3.24, 2.19 and 2.35 CPU s a UI at tt, ss, ss_cold and ff | | lane tt, ss, ss_cold, ff |
 | Cable loss at 8 GHz | 16.20 dB | 16.0 to 16.5 dB | channel tt |
 | Cable return loss, 100 MHz to 16 GHz | not printed yet | at least 15 dB | channel tt |
 | CTLE boost at code 0, worst of ss and ss_cold | 1.16 dB | at most 4 dB | ctle ss |
