@@ -119,26 +119,22 @@ def includes(run: Setup, receiver: Path | None = None) -> list[str]:
 # sits balanced at DC, so cmos_clock and the trees start at their switching points while the
 # HBT latches are balanced too. We solve the CML part alone (gmin and a 1 Gohm shunt on every
 # node), then the CMOS part with its inputs held at those voltages, and give both to the whole
-# deck as .nodeset, from which plain Newton converges in a few iterations. The CML part itself
-# needs ngspice's ramped transient operating point (optran) after gmin and source stepping.
+# deck as .nodeset, from which plain Newton converges in a few iterations.
 
 CMOS_BLOCKS = ("xconv", "xclock_cmos", "xtree", "xfirst")
 CML_OPTIONS = ".option noopiter gmin=1e-10 rshunt=1e9"
 
-# Ways to the CML part's operating point, tried in this order until one converges: plain Newton
-# from the guesses, then gmin and source stepping followed by the ramped transient (optran).
-# No one of them served every corner.
-CML_STRATEGIES = (
-    (".option rshunt=1e9", ""),
-    (CML_OPTIONS, "optran 1 1 1 1n 5u 0"),
-    (CML_OPTIONS, ""),
-)
+# Ways to the CML part's operating point, tried in turn until one converges
+NEWTON = (".option rshunt=1e9", "")
+RAMP = (CML_OPTIONS, "optran 1 1 1 1n 5u 0")
+STEPPING = (CML_OPTIONS, "")
 
-# The whole CML part reaches its operating point by gmin and source stepping alone at all four
-# corners in about 30 s, so the lane's operating point tries that first. Plain Newton and the
-# ramp both end in ngspice's own transient operating point when they fail, which cost 6 minutes
-# at ff and 12 at ss_cold.
-LANE_STRATEGIES = (CML_STRATEGIES[2], CML_STRATEGIES[0], CML_STRATEGIES[1])
+# The pulse and tap-step decks converge by plain Newton at every corner. The whole CML part
+# reaches its operating point by gmin and source stepping alone at all four corners in about
+# 30 s, while plain Newton and the ramp, when they fail, go on to ngspice's own transient
+# operating point, which cost 6 minutes at ff and 12 at ss_cold.
+CML_STRATEGIES = (NEWTON, RAMP, STEPPING)
+LANE_STRATEGIES = (STEPPING, NEWTON, RAMP)
 
 
 def simulate_cml(run: Setup, name: str, body: list[str], control: list[str],

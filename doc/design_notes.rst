@@ -102,7 +102,7 @@ No operating point for the whole receiver
    Newton, gmin stepping, source stepping and ngspice's transient operating point all failed on
    the whole receiver, because the AC-coupled 1 GHz clock sits balanced at DC, so cmos_clock and
    the trees start at their switching points while every HBT latch is balanced too. The lane now
-   solves the CML part alone (ramped with ``optran``), then the CMOS part with its inputs held at
+   solves the CML part alone (by gmin and source stepping, see below), then the CMOS part with its inputs held at
    those voltages, and hands both to the whole deck as ``.nodeset``. Plain Newton then converges
    in about 15 s.
 
