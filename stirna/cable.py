@@ -1,4 +1,4 @@
-"""RLGC ladder model of the 2 m twinax cable, written as channel/cable.sp."""
+"""2 m twinax cable: the distributed line's S-parameters, fitted and written as channel/cable.sp."""
 
 from __future__ import annotations
 
@@ -10,7 +10,22 @@ from pathlib import Path
 
 import numpy as np
 
+from stirna import vectorfit
+from stirna.vectorfit import FitError, Rational
+
 TERMINATION = 50.0
+LIGHT = 299792458.0
+
+# Wideband Debye dielectric, relaxation band (Hz)
+DEBYE_LOW = 1e3
+DEBYE_HIGH = 1e12
+
+# Fit grid (Hz) and passivity check grid
+FIT_TOP = 30e9
+FIT_POINTS = 400
+CHECK_TOP = 10e12
+CHECK_POINTS = 40000
+PASSIVITY_BOUND = 0.9999
 
 
 class CableError(ValueError):
@@ -19,24 +34,28 @@ class CableError(ValueError):
 
 @dataclass(frozen=True)
 class Cable:
-    """Physical description of one side of the pair, referred to the shield.
+    """One conductor of the pair referred to the shield (odd mode), so the pair is 2 * z0 differential.
 
-    Each conductor is an odd-mode line of impedance z0 (ohm), so the pair is
-    2 * z0 differential. Per-metre figures: dc_resistance in ohm/m, skin in
-    ohm/m/sqrt(Hz), delay_per_metre in s/m.
+    z0 and delay_per_metre hold above the dielectric's relaxation band. Per-metre figures:
+    dc_resistance in ohm/m, skin in ohm/m/sqrt(Hz), delay_per_metre in s/m.
     """
 
     length: float = 2.0
     z0: float = 50.0
-    delay_per_metre: float = 5.0e-9
-    dc_resistance: float = 0.35
-    skin: float = 1.007e-3
-    loss_tangent: float = 1.0e-3
+    # solid FEP, er 2.1
+    delay_per_metre: float = 2.1 ** 0.5 / LIGHT
+    # 36 AWG silver-plated copper
+    dc_resistance: float = 1.36
+    # 1.44 times an isolated 36 AWG copper wire (6.5e-4), for proximity to its partner and the shield
+    skin: float = 0.938e-3
+    # FEP at a few GHz
+    loss_tangent: float = 7e-4
 
     def __post_init__(self):
         for name in ("length", "z0", "delay_per_metre", "dc_resistance", "skin"):
-            if not getattr(self, name) > 0:
-                raise CableError(f"{name} must be positive, got {getattr(self, name)!r}")
+            value = getattr(self, name)
+            if not (isinstance(value, (int, float)) and np.isfinite(value) and value > 0):
+                raise CableError(f"{name} must be positive, got {value!r}")
         if not 0 <= self.loss_tangent < 0.1:
             raise CableError(f"loss tangent {self.loss_tangent!r} is outside 0 to 0.1")
 
@@ -47,12 +66,12 @@ class Cable:
 
     @property
     def capacitance(self):
-        """Capacitance at high frequency, F/m."""
+        """Capacitance above the dielectric's relaxation band, F/m."""
         return self.delay_per_metre / self.z0
 
     @property
     def delay(self):
-        """Propagation delay of the whole length, s."""
+        """Delay of the whole length at the front of a step, s."""
         return self.delay_per_metre * self.length
 
     def series_impedance(self, frequency):
@@ -61,182 +80,49 @@ class Cable:
         return self.dc_resistance + self.skin * np.sqrt(frequency) * (1 + 1j) + 1j * omega * self.inductance
 
     def shunt_admittance(self, frequency):
-        """Y(f) in S/m with a constant loss tangent, G = wC tan(delta)."""
+        """Y(f) = jwC(f) + G(f) in S/m from a wideband Debye permittivity.
+
+        tan(delta) is loss_tangent within 1% from 10 kHz to 100 GHz, and C rises by 0.9% from
+        DEBYE_HIGH down to DC. A constant tan(delta) with a constant C would not be causal,
+        and no stable rational function fits it to better than about 0.3 dB.
+        """
         omega = 2 * np.pi * frequency
-        return omega * self.capacitance * (1j + self.loss_tangent)
+        relaxation = np.log((2 * np.pi * DEBYE_HIGH + 1j * omega) / (2 * np.pi * DEBYE_LOW + 1j * omega))
+        return 1j * omega * self.capacitance * (1 + 2 * self.loss_tangent / np.pi * relaxation)
 
 
-@dataclass(frozen=True)
-class Ladder:
-    """Lumped pi ladder carrying the cable's loss over a short delay.
+def line_s_parameters(cable, frequency, delay=0.0):
+    """S11 (= S22) and S21 (= S12) of the distributed line between 50 ohm ports.
 
-    Series branch of a cell: inductance, DC resistance and the skin sections
-    (each a resistor parallel to an inductor). Shunt branch: a capacitor and
-    the dielectric sections (each a resistor in series with a capacitor), half
-    size at the two ends. All values are per cell, in ohm, H and F.
+    `delay` (s) is taken out of the propagation, so the line keeps its own impedance and
+    loss and its far-end echo comes back 2 * delay early.
     """
-
-    cable: Cable
-    cells: int
-    delay: float
-    inductance: float
-    resistance: float
-    skin_resistances: np.ndarray
-    skin_inductances: np.ndarray
-    capacitance: float
-    dielectric_resistances: np.ndarray
-    dielectric_capacitances: np.ndarray
-
-    @property
-    def bulk_delay(self):
-        """Delay left to the lossless line behind the ladder, s."""
-        return self.cable.delay - self.delay
-
-
-def skin_sections(cable, count, lowest, highest):
-    """Parallel R-L sections whose series sum follows skin * sqrt(f) * (1 + j), per metre.
-
-    Corner frequencies are spaced evenly in log f from lowest to highest (Hz).
-    Returns (resistances in ohm/m, inductances in H/m).
-    """
-    corners = np.geomspace(lowest, highest, count)
-    frequency = fit_frequencies(lowest / 3, highest)
-    target = cable.skin * np.sqrt(frequency) * (1 + 1j)
-
-    # Z = sum of R_k jf / (jf + f_k), linear in R_k, fitted on relative error
-    basis = 1j * frequency[:, None] / (1j * frequency[:, None] + corners[None, :])
-    weight = 1 / np.abs(target)[:, None]
-    system = np.vstack([(basis * weight).real, (basis * weight).imag])
-    goal = np.concatenate([(target * weight[:, 0]).real, (target * weight[:, 0]).imag])
-    resistances, *_ = np.linalg.lstsq(system, goal, rcond=None)
-    if np.any(resistances <= 0):
-        raise CableError("skin fit gave a non-positive section, widen the corner spacing")
-    return resistances, resistances / (2 * np.pi * corners)
-
-
-def fit_frequencies(lowest, highest):
-    """Log-spaced frequencies for the section fits, Hz."""
-    return np.geomspace(lowest, highest, 400)
-
-
-def dielectric_sections(cable, count, lowest, highest):
-    """Series R-C sections whose conductance follows G = 2 pi f C tan(delta), per metre.
-
-    Relaxation frequencies are spaced evenly in log f from lowest to highest (Hz).
-    Returns (resistances in ohm*m, capacitances in F/m).
-    """
-    if cable.loss_tangent == 0:
-        return np.zeros(0), np.zeros(0)
-    corners = np.geomspace(lowest, highest, count)
-    frequency = fit_frequencies(lowest, highest)
-    target = 2 * np.pi * frequency * cable.capacitance * cable.loss_tangent
-
-    # G = sum C_k * w^2 tau_k / (1 + (w tau_k)^2), linear in C_k
-    omega = 2 * np.pi * frequency[:, None]
-    tau = 1 / (2 * np.pi * corners[None, :])
-    basis = omega**2 * tau / (1 + (omega * tau) ** 2)
-    weight = 1 / target[:, None]
-    capacitances, *_ = np.linalg.lstsq(basis * weight, target * weight[:, 0], rcond=None)
-    if np.any(capacitances <= 0):
-        raise CableError("dielectric fit gave a non-positive section, widen the corner spacing")
-    return 1 / (2 * np.pi * corners * capacitances), capacitances
-
-
-def build_ladder(cable, cells, ladder_delay, skin, dielectric):
-    """Per-cell values from per-metre skin (R, L) and dielectric (R, C) sections."""
-    skin_r, skin_l = skin
-    dielectric_r, dielectric_c = dielectric
-
-    # C at high frequency keeps z0 at 8 GHz once the relaxation sections add theirs
-    omega = 2 * np.pi * 8e9
-    relaxed = np.sum(dielectric_c / (1 + (omega * dielectric_r * dielectric_c) ** 2))
-    scale = ladder_delay / cable.delay
-    segment = cable.length / cells
-    return Ladder(
-        cable=cable,
-        cells=cells,
-        delay=ladder_delay,
-        inductance=cable.inductance * scale * segment,
-        resistance=cable.dc_resistance * segment,
-        skin_resistances=skin_r * segment,
-        skin_inductances=skin_l * segment,
-        capacitance=(cable.capacitance * scale - relaxed) * segment,
-        dielectric_resistances=dielectric_r / segment,
-        dielectric_capacitances=dielectric_c * segment,
-    )
-
-
-def design_ladder(cable, cells=32, ladder_delay=0.25e-9, skin_count=6, dielectric_count=4):
-    """Ladder of `cells` pi cells holding the whole cable's loss over ladder_delay seconds.
-
-    The ladder keeps z0 with its L and C scaled down to ladder_delay, so its
-    cut-off sits at cells / (pi * ladder_delay) and the lossless line behind
-    it supplies the rest of the delay. Note that R approaches wL of the
-    shortened ladder below a few GHz, so the ladder loses up to 0.7 dB less
-    there than a distributed line with the same figures and the same 8 GHz
-    loss. The skin coefficient is set on the ladder, not on the line.
-    """
-    if cells < 2 or not 0 < ladder_delay < cable.delay:
-        raise CableError(f"need at least 2 cells and 0 < ladder delay < {cable.delay:g} s")
-    skin = skin_sections(cable, skin_count, 10e6, 60e9)
-    dielectric = dielectric_sections(cable, dielectric_count, 200e6, 80e9)
-    return build_ladder(cable, cells, ladder_delay, skin, dielectric)
-
-
-def cell_impedance(ladder, frequency):
-    """Series impedance of one cell, ohm."""
-    jomega = 2j * np.pi * frequency[:, None]
-    skin = ladder.skin_resistances * jomega * ladder.skin_inductances / (ladder.skin_resistances + jomega * ladder.skin_inductances)
-    return ladder.resistance + jomega[:, 0] * ladder.inductance + skin.sum(axis=1)
-
-
-def cell_admittance(ladder, frequency):
-    """Shunt admittance of one cell, S."""
-    jomega = 2j * np.pi * frequency[:, None]
-    relax = jomega * ladder.dielectric_capacitances / (1 + jomega * ladder.dielectric_resistances * ladder.dielectric_capacitances)
-    return jomega[:, 0] * ladder.capacitance + relax.sum(axis=1)
-
-
-def insertion_gain(chain, termination=TERMINATION):
-    """S21 of an ABCD chain (array of 2x2) between equal terminations."""
-    a, b, c, d = chain[:, 0, 0], chain[:, 0, 1], chain[:, 1, 0], chain[:, 1, 1]
-    return 2 / (a + b / termination + c * termination + d)
-
-
-def ladder_s21(ladder, frequency):
-    """S21 of one side (equal to the differential S21) of ladder plus lossless line, 50 ohm each end."""
     frequency = np.atleast_1d(np.asarray(frequency, dtype=float))
-    z = cell_impedance(ladder, frequency)
-    half = cell_admittance(ladder, frequency) / 2
-    one = np.ones_like(z)
-    zero = np.zeros_like(z)
-    shunt = np.stack([np.stack([one, zero], -1), np.stack([half, one], -1)], -2)
-    series = np.stack([np.stack([one, z], -1), np.stack([zero, one], -1)], -2)
-    cell = shunt @ series @ shunt
-    chain = chain_power(cell, ladder.cells)
-    return insertion_gain(chain) * np.exp(-2j * np.pi * frequency * ladder.bulk_delay)
+    s11 = np.empty(frequency.shape, dtype=complex)
+    s21 = np.empty(frequency.shape, dtype=complex)
 
+    # DC: the series resistance alone
+    dc = frequency == 0
+    resistance = cable.dc_resistance * cable.length
+    s11[dc] = resistance / (resistance + 2 * TERMINATION)
+    s21[dc] = 2 * TERMINATION / (resistance + 2 * TERMINATION)
 
-def chain_power(matrices, count):
-    """Each 2x2 matrix of the stack raised to `count`."""
-    result = np.broadcast_to(np.eye(2, dtype=complex), matrices.shape).copy()
-    for _ in range(count):
-        result = result @ matrices
-    return result
+    ac = ~dc
+    z = cable.series_impedance(frequency[ac])
+    y = cable.shunt_admittance(frequency[ac])
+    gamma = np.sqrt(z * y) * cable.length - 2j * np.pi * frequency[ac] * delay
+    impedance = np.sqrt(z / y)
+    a = np.cosh(gamma)
+    b = impedance * np.sinh(gamma)
+    c = np.sinh(gamma) / impedance
+    total = 2 * a + b / TERMINATION + c * TERMINATION
+    s11[ac] = (b / TERMINATION - c * TERMINATION) / total
+    s21[ac] = 2 / total
+    return s11, s21
 
 
 def line_s21(cable, frequency):
-    """S21 of the distributed line, 50 ohm each end."""
-    frequency = np.atleast_1d(np.asarray(frequency, dtype=float))
-    z = cable.series_impedance(frequency)
-    y = cable.shunt_admittance(frequency)
-    gamma = np.sqrt(z * y) * cable.length
-    impedance = np.sqrt(z / y)
-    chain = np.empty(frequency.shape + (2, 2), dtype=complex)
-    chain[:, 0, 0] = chain[:, 1, 1] = np.cosh(gamma)
-    chain[:, 0, 1] = impedance * np.sinh(gamma)
-    chain[:, 1, 0] = np.sinh(gamma) / impedance
-    return insertion_gain(chain)
+    return line_s_parameters(cable, frequency)[1]
 
 
 def loss_db(s21):
@@ -244,57 +130,157 @@ def loss_db(s21):
     return -20 * np.log10(np.abs(s21))
 
 
+@dataclass(frozen=True)
+class CableModel:
+    """Rational fit of the delay-free line, in even (S11 + S21) and odd (S11 - S21) modes.
+
+    A lossless 50 ohm line of `cable.delay` behind port 2 puts the delay back.
+    """
+
+    cable: Cable
+    modes: Rational
+    fit_error_db: float
+    peak_gain: float
+
+    @property
+    def order(self):
+        return self.modes.order
+
+    def s_parameters(self, frequency, delay=None):
+        """S11, S21 (= S12) and S22 of fit plus lossless line, 50 ohm ports."""
+        delay = self.cable.delay if delay is None else delay
+        even, odd = self.modes(frequency)
+        behind = np.exp(-2j * np.pi * np.atleast_1d(np.asarray(frequency, dtype=float)) * delay)
+        return (even + odd) / 2, (even - odd) / 2 * behind, (even + odd) / 2 * behind**2
+
+
+def fit_frequencies():
+    """DC and log-spaced points up to FIT_TOP, Hz."""
+    return np.concatenate([[0.0], np.geomspace(1e5, FIT_TOP, FIT_POINTS)])
+
+
+def check_frequencies():
+    """DC and a dense log grid far past the fit, Hz."""
+    return np.concatenate([[0.0], np.geomspace(1e3, CHECK_TOP, CHECK_POINTS)])
+
+
+def design_model(cable, order=8):
+    """Fit S11 and the delay-free S21 with common poles, then hold both modes passive.
+
+    Errors are weighted by 1/|S21|, so the fit keeps its relative accuracy where the
+    line loses 30 dB. The fit error is the worst S21 error in dB from DC to FIT_TOP.
+    """
+    frequency = fit_frequencies()
+    s11, s21 = line_s_parameters(cable, frequency, cable.delay)
+    weight = 1 / np.abs(s21)
+    try:
+        fit = vectorfit.vector_fit(frequency, np.vstack([s11, s21]), order, weight=weight, lowest=1e6)
+    except FitError as error:
+        raise CableError(str(error)) from None
+
+    modes = Rational(fit.poles, np.vstack([fit.residues[0] + fit.residues[1], fit.residues[0] - fit.residues[1]]),
+                     np.array([fit.constant[0] + fit.constant[1], fit.constant[0] - fit.constant[1]]))
+    check = check_frequencies()
+    bounded = []
+    for index in range(2):
+        mode = modes.response(index)
+        if vectorfit.peak_gain(mode, check) > PASSIVITY_BOUND:
+            mode = vectorfit.enforce_bound(mode, check, frequency, weight, PASSIVITY_BOUND)
+        bounded.append(mode)
+    modes = Rational(fit.poles, np.vstack([mode.residues[0] for mode in bounded]),
+                     np.concatenate([mode.constant for mode in bounded]))
+    model = CableModel(cable, modes, 0.0, max(vectorfit.peak_gain(modes.response(k), check) for k in range(2)))
+
+    fitted = model.s_parameters(frequency, delay=0.0)[1]
+    error = np.max(np.abs(20 * np.log10(np.abs(fitted) / np.abs(s21))))
+    return CableModel(cable, modes, float(error), model.peak_gain)
+
+
 def spice_number(value):
     """A value in ngspice's plain exponent form, 6 significant digits."""
     return f"{value:.6g}"
 
 
-def side_lines(ladder, side, first, last):
-    """Element lines of one conductor's ladder from node `first` to node `last`."""
-    cells = ladder.cells
-    node = [first] + [f"{side}{k}" for k in range(1, cells)] + [last]
-    lines = [f"* conductor {side}, series branches"]
-    for k in range(1, cells + 1):
-        stages = [f"{side}{k}a"] + [f"{side}{k}s{j}" for j in range(1, len(ladder.skin_resistances))] + [node[k]]
-        lines.append(f"l{side}{k} {node[k - 1]} {side}{k}r {spice_number(ladder.inductance)}")
-        lines.append(f"r{side}{k} {side}{k}r {stages[0]} {spice_number(ladder.resistance)}")
-        for j, (resistance, inductance) in enumerate(zip(ladder.skin_resistances, ladder.skin_inductances), 1):
-            lines.append(f"r{side}{k}s{j} {stages[j - 1]} {stages[j]} {spice_number(resistance)}")
-            lines.append(f"l{side}{k}s{j} {stages[j - 1]} {stages[j]} {spice_number(inductance)}")
+def mode_lines(name, poles, residues, constant):
+    """State nodes of one mode, driven by node a{name} and summed into node b{name}."""
+    a, b = f"a{name}", f"b{name}"
+    lines = [f"* {'even' if name == 'e' else 'odd'} mode"]
+    outputs = [f"g{b}0 0 {b} {a} 0 {spice_number(constant)}"]
+    for k, (pole, residue) in enumerate(zip(poles, residues), 1):
+        size = abs(pole)
+        state = f"y{name}{k}"
+        if pole.imag == 0:
+            lines += [f"r{state} {state} 0 1", f"c{state} {state} 0 {spice_number(1 / size)}",
+                      f"g{state} 0 {state} {a} 0 1"]
+            outputs.append(f"g{b}{k} 0 {b} {state} 0 {spice_number(residue.real / size)}")
+        else:
+            first, second = f"{state}r", f"{state}i"
+            coupling = spice_number(pole.imag / size)
+            lines += [f"r{first} {first} 0 {spice_number(size / -pole.real)}",
+                      f"c{first} {first} 0 {spice_number(1 / size)}",
+                      f"g{first} 0 {first} {a} 0 1",
+                      f"g{first}x 0 {first} {second} 0 {coupling}",
+                      f"r{second} {second} 0 {spice_number(size / -pole.real)}",
+                      f"c{second} {second} 0 {spice_number(1 / size)}",
+                      f"g{second}x {second} 0 {first} 0 {coupling}"]
+            outputs += [f"g{b}{k}r 0 {b} {first} 0 {spice_number(2 * residue.real / size)}",
+                        f"g{b}{k}i 0 {b} {second} 0 {spice_number(2 * residue.imag / size)}"]
+    return lines + [f"r{b} {b} 0 1"] + outputs
 
-    lines.append(f"* conductor {side}, shunt branches")
-    for k in range(cells + 1):
-        share = 0.5 if k in (0, cells) else 1.0
-        lines.append(f"c{side}{k} {node[k]} 0 {spice_number(share * ladder.capacitance)}")
-        for j, (resistance, capacitance) in enumerate(zip(ladder.dielectric_resistances, ladder.dielectric_capacitances), 1):
-            lines.append(f"r{side}{k}d{j} {node[k]} {side}{k}d{j} {spice_number(resistance / share)}")
-            lines.append(f"c{side}{k}d{j} {side}{k}d{j} 0 {spice_number(share * capacitance)}")
-    return lines
 
-
-def netlist(ladder, command):
+def netlist(model, command):
     """Text of channel/cable.sp."""
-    cable = ladder.cable
-    loss = loss_db(ladder_s21(ladder, 8e9))[0]
+    cable = model.cable
+    loss = loss_db(model.s_parameters(8e9)[1])[0]
     lines = [
         f"* Generated by `{command}` from the project root; edit the generator, not this file.",
         f"* {cable.length:g} m twinax, {2 * cable.z0:g} ohm differential, {loss:.2f} dB at 8 GHz between 50 ohm a side",
-        f"* Per conductor to the shield (node 0): z0 {cable.z0:g} ohm, {cable.delay_per_metre * 1e9:g} ns/m, "
+        f"* Per conductor to the shield (node 0): z0 {cable.z0:g} ohm, {cable.delay_per_metre * 1e9:.4g} ns/m, "
         f"Rdc {cable.dc_resistance:g} ohm/m, skin {cable.skin:g} ohm/m/sqrt(Hz), tan(delta) {cable.loss_tangent:g}",
-        f"* The ladder holds {ladder.delay * 1e12:g} ps of the delay, and the parameter delay is the lossless line behind it.",
-        f".subckt cable inp inn outp outn params: delay={spice_number(ladder.bulk_delay)}",
+        f"* Fit of the delay-free line, {model.order} poles, S21 within {model.fit_error_db:.3f} dB up to "
+        f"{FIT_TOP / 1e9:g} GHz, largest singular value {model.peak_gain:.4f} up to {CHECK_TOP / 1e12:g} THz",
+        "",
+        "* One conductor without its bulk delay. Each port is 50 ohm behind twice its outgoing",
+        "* wave b, so its incoming wave is v(port) - b. Nodes a and b hold the modal waves",
+        "* (e = (port 1 + port 2) / 2, o = (port 1 - port 2) / 2), each state node a pole.",
+        ".subckt cable_side in out",
+        "rin in qin 50",
+        "ein qin qinb be 0 2",
+        "einb qinb 0 bo 0 2",
+        "rout out qout 50",
+        "eout qout qoutb be 0 2",
+        "eoutb qoutb 0 0 bo 2",
+        "",
+        "* incoming modal waves",
+        "rae ae 0 1",
+        "gaein 0 ae in 0 0.5",
+        "gaeout 0 ae out 0 0.5",
+        "gaeb ae 0 be 0 1",
+        "rao ao 0 1",
+        "gaoin 0 ao in 0 0.5",
+        "gaoout ao 0 out 0 0.5",
+        "gaob ao 0 bo 0 1",
     ]
-    for side, first, middle, last in (("p", "inp", "pend", "outp"), ("n", "inn", "nend", "outn")):
+    for index, name in enumerate("eo"):
         lines.append("")
-        lines.extend(side_lines(ladder, side, first, middle))
-        lines.append(f"t{side} {middle} 0 {last} 0 z0={spice_number(cable.z0)} td={{delay}} rel=10")
-    lines.append(".ends cable")
+        lines += mode_lines(name, model.modes.poles, model.modes.residues[index], model.modes.constant[index])
+    lines += [
+        ".ends cable_side",
+        "",
+        "* Both conductors, each followed by its bulk delay",
+        f".subckt cable inp inn outp outn params: delay={spice_number(cable.delay)}",
+        "xp inp pend cable_side",
+        f"tp pend 0 outp 0 z0={spice_number(TERMINATION)} td={{delay}} rel=10",
+        "xn inn nend cable_side",
+        f"tn nend 0 outn 0 z0={spice_number(TERMINATION)} td={{delay}} rel=10",
+        ".ends cable",
+    ]
     return "\n".join(lines) + "\n"
 
 
 def main(argv=None):
     defaults = Cable()
-    parser = argparse.ArgumentParser(prog="python3 -m stirna.cable", description="Write the cable's RLGC ladder netlist.")
+    parser = argparse.ArgumentParser(prog="python3 -m stirna.cable", description="Write the cable's fitted netlist.")
     parser.add_argument("--output", default="channel/cable.sp")
     parser.add_argument("--length", type=float, default=defaults.length, help="m")
     parser.add_argument("--z0", type=float, default=defaults.z0, help="ohm, each conductor to the shield")
@@ -302,20 +288,20 @@ def main(argv=None):
     parser.add_argument("--dc-resistance", type=float, default=defaults.dc_resistance, help="ohm/m")
     parser.add_argument("--skin", type=float, default=defaults.skin, help="ohm/m/sqrt(Hz)")
     parser.add_argument("--loss-tangent", type=float, default=defaults.loss_tangent)
-    parser.add_argument("--cells", type=int, default=32)
-    parser.add_argument("--ladder-delay", type=float, default=0.25e-9, help="s")
+    parser.add_argument("--order", type=int, default=8, help="poles of the fit")
     arguments = parser.parse_args(argv)
 
     try:
         cable = Cable(arguments.length, arguments.z0, arguments.delay_per_metre,
                       arguments.dc_resistance, arguments.skin, arguments.loss_tangent)
-        ladder = design_ladder(cable, arguments.cells, arguments.ladder_delay)
+        model = design_model(cable, arguments.order)
     except CableError as error:
         parser.error(str(error))
 
     command = " ".join(["python3 -m stirna.cable", *map(shlex.quote, sys.argv[1:] if argv is None else argv)])
-    Path(arguments.output).write_text(netlist(ladder, command))
-    print(f"{arguments.output}: loss_db = {loss_db(ladder_s21(ladder, 8e9))[0]:.3f} at 8 GHz")
+    Path(arguments.output).write_text(netlist(model, command))
+    print(f"{arguments.output}: loss_db = {loss_db(model.s_parameters(8e9)[1])[0]:.3f} at 8 GHz, "
+          f"{model.order} poles, S21 fit within {model.fit_error_db:.3f} dB")
 
 
 if __name__ == "__main__":
