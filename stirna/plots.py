@@ -25,14 +25,17 @@ UI = 62.5e-12
 
 def channel_loss(path: Path) -> None:
     frequency = np.linspace(10e6, 20e9, 400)
-    ladder = cable.design_ladder(cable.Cable())
-    loss = cable.loss_db(cable.ladder_s21(ladder, frequency))
+    line = cable.Cable()
+    model = cable.design_model(line)
     figure, axes = plt.subplots(figsize=(5, 3.2))
-    axes.plot(frequency / 1e9, loss)
+    axes.plot(frequency / 1e9, cable.loss_db(cable.line_s21(line, frequency)), label="distributed line")
+    axes.plot(frequency / 1e9, cable.loss_db(model.s_parameters(frequency)[1]), linestyle="--",
+              label=f"fit, {model.order} poles")
     axes.axvline(8, color="grey", linewidth=0.8)
     axes.set_xlabel("frequency (GHz)")
     axes.set_ylabel("insertion loss (dB)")
     axes.set_title("2 m cable model, pads excluded")
+    axes.legend(fontsize=7)
     axes.grid(True, linewidth=0.3)
     figure.tight_layout()
     figure.savefig(path, dpi=100)

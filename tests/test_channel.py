@@ -1,4 +1,4 @@
-"""Cable model against its own S21, and the bench sender."""
+"""Cable model against the distributed line, its fitting routine, and the bench sender."""
 
 import os
 import re
@@ -9,11 +9,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from stirna import cable, sender
+from stirna import cable, sender, vectorfit
 
 ROOT = Path(__file__).resolve().parents[1]
 CABLE = ROOT / "channel" / "cable.sp"
 BENCH = ROOT / "benches" / "channel.sp"
+CASES = Path(__file__).parent / "cases"
 NGSPICE = shutil.which("ngspice")
 
 # FFT grid: 1 ps over 65.536 ns, so the AC run's lines fall on its bins
@@ -61,37 +62,216 @@ def read_columns(path):
     return np.loadtxt(path, ndmin=2)
 
 
-# Cable netlist and loss
+# Cable netlist, loss and return loss
 
 def test_netlist_is_current():
-    ladder = cable.design_ladder(cable.Cable())
-    assert CABLE.read_text() == cable.netlist(ladder, "python3 -m stirna.cable --output channel/cable.sp")
+    model = cable.design_model(cable.Cable())
+    assert CABLE.read_text() == cable.netlist(model, "python3 -m stirna.cable --output channel/cable.sp")
 
 
-@pytest.mark.parametrize("figures", [{"length": -2.0}, {"skin": 0.0}, {"loss_tangent": 0.5}])
+@pytest.mark.parametrize("figures", [{"length": -2.0}, {"skin": 0.0}, {"loss_tangent": 0.5}, {"z0": float("nan")}])
 def test_cable_rejects_bad_figures(figures):
     with pytest.raises(cable.CableError):
         cable.Cable(**figures)
 
 
-def test_bench_loss_at_8ghz(tmp_path):
-    log = run_ngspice(tmp_path, BENCH.read_text(), "channel.sp")
-    figures = re.findall(r"(?m)^loss_db\s*=\s*(\S+)\s*$", log)
-    assert len(figures) == 1, log[-2000:]
-    loss = float(figures[0])
-    assert 16.0 <= loss <= 16.5
-    expected = cable.loss_db(cable.ladder_s21(cable.design_ladder(cable.Cable()), 8e9))[0]
-    assert loss == pytest.approx(expected, abs=0.01)
+def bench_figures(folder, cable_file=None):
+    """loss_db and return_loss_db printed by the channel bench, with its cable swapped for `cable_file`."""
+    text = BENCH.read_text()
+    if cable_file is not None:
+        text = text.replace(".include channel/cable.sp", f".include {cable_file}")
+    log = run_ngspice(folder, text, "channel.sp")
+    figures = {}
+    for name in ("loss_db", "return_loss_db"):
+        found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)\s*$", log)
+        assert len(found) == 1, log[-2000:]
+        figures[name] = float(found[0])
+    return figures
 
 
-def test_default_delay_is_two_metres(tmp_path):
-    analysis = "ac lin 201 0.9g 1.1g\nlet h = v(outp) - v(outn)\nwrdata ac.txt h"
-    deck = differential_source_deck("cable delay", AC_SOURCES, analysis, delay="9.75n")
-    run_ngspice(tmp_path, deck)
-    frequency, real, imaginary = read_columns(tmp_path / "ac.txt").T
-    phase = np.unwrap(np.angle(real + 1j * imaginary))
-    group_delay = -np.polyfit(2 * np.pi * frequency, phase, 1)[0]
-    assert 9.95e-9 < group_delay < 10.3e-9
+def test_bench_loss_and_return_loss(tmp_path):
+    figures = bench_figures(tmp_path)
+    model = cable.design_model(cable.Cable())
+    assert 16.0 <= figures["loss_db"] <= 16.5
+    assert figures["loss_db"] == pytest.approx(cable.loss_db(model.s_parameters(8e9)[1])[0], abs=0.01)
+
+    frequency = np.linspace(0.1e9, 16e9, 1591)
+    s11, _, s22 = model.s_parameters(frequency)
+    worst = max(np.abs(s11).max(), np.abs(s22).max())
+    assert figures["return_loss_db"] >= 15
+    assert figures["return_loss_db"] == pytest.approx(-20 * np.log10(worst), abs=0.05)
+
+
+def resistive_s_parameters(shunt_first):
+    """S11, S21 and S22 of 20 ohm in series and 200 ohm shunt, 50 ohm ports."""
+    series = np.array([[1, 20], [0, 1]])
+    shunt = np.array([[1, 0], [1 / 200, 1]])
+    (a, b), (c, d) = shunt @ series if shunt_first else series @ shunt
+    total = a + b / 50 + c * 50 + d
+    return (a + b / 50 - c * 50 - d) / total, 2 / total, (-a + b / 50 - c * 50 + d) / total
+
+
+@pytest.mark.parametrize("case, shunt_first", [("cable_shunt_at_input.sp", True), ("cable_shunt_at_output.sp", False)])
+def test_bench_takes_the_worse_port(tmp_path, case, shunt_first):
+    s11, s21, s22 = resistive_s_parameters(shunt_first)
+    assert abs(abs(s11) - abs(s22)) > 0.05
+    figures = bench_figures(tmp_path, CASES / case)
+    assert figures["loss_db"] == pytest.approx(-20 * np.log10(abs(s21)), abs=1e-3)
+    assert figures["return_loss_db"] == pytest.approx(-20 * np.log10(max(abs(s11), abs(s22))), abs=1e-3)
+
+
+def test_bench_without_a_cable_fails(tmp_path):
+    with pytest.raises(AssertionError):
+        bench_figures(tmp_path, CASES / "cable_empty.sp")
+
+
+def netlist_s_parameters(folder, frequency_count, lowest, highest, delay=None):
+    """Differential S11, S21 and S22 of channel/cable.sp from two AC runs, 50 ohm a side."""
+    parameter = "" if delay is None else f" delay={delay}"
+    deck = f"""cable S-parameters
+.include {CABLE}
+vdrivep drivep 0 dc 0 ac 0.5
+vdriven driven 0 dc 0 ac 0.5 180
+rsourcep drivep inp 50
+rsourcen driven inn 50
+xcable inp inn outp outn cable{parameter}
+rloadp outp 0 50
+rloadn outn 0 50
+vbackp backp 0 dc 0 ac 0.5
+vbackn backn 0 dc 0 ac 0.5 180
+rbackp backp farp 50
+rbackn backn farn 50
+xreversed nearp nearn farp farn cable{parameter}
+rnearp nearp 0 50
+rnearn nearn 0 50
+.control
+ac lin {frequency_count} {lowest:g} {highest:g}
+let s11 = 2 * (v(inp) - v(inn)) - 1
+let s21 = 2 * (v(outp) - v(outn))
+let s22 = 2 * (v(farp) - v(farn)) - 1
+wrdata s.txt s11 s21 s22
+.endc
+.end
+"""
+    run_ngspice(folder, deck)
+    columns = read_columns(Path(folder) / "s.txt")
+    frequency = columns[:, 0]
+    waves = [columns[:, 3 * k + 1] + 1j * columns[:, 3 * k + 2] for k in range(3)]
+    assert np.allclose(frequency, np.linspace(lowest, highest, frequency_count), rtol=1e-9)
+    return frequency, *waves
+
+
+def test_netlist_against_the_distributed_line(tmp_path):
+    line = cable.Cable()
+    frequency, s11, s21, s22 = netlist_s_parameters(tmp_path, 1591, 0.1e9, 16e9)
+    line_s11, line_s21 = cable.line_s_parameters(line, frequency)
+    assert np.max(np.abs(cable.loss_db(s21) - cable.loss_db(line_s21))) < 0.5
+
+    # The fit is of the line with its bulk delay taken out of the propagation, so its S11
+    # holds the far-end echo 2 * delay early. The echo is at most |gamma| |S21|^2, with
+    # gamma = (Zc - 50) / (Zc + 50), and S11 may differ from the line's by twice that,
+    # plus 0.002 for the fit. S22 lies 2 * delay behind the lossless line and is compared
+    # in magnitude. Against the delay-free line itself the fit holds S11 to 0.002.
+    impedance = np.sqrt(line.series_impedance(frequency) / line.shunt_admittance(frequency))
+    echo = np.abs((impedance - 50) / (impedance + 50)) * np.abs(line_s21) ** 2
+    assert np.all(np.abs(s11 - line_s11) <= 2 * echo + 0.002)
+    assert np.all(np.abs(np.abs(s22) - np.abs(line_s11)) <= 2 * echo + 0.002)
+    delay_free_s11 = cable.line_s_parameters(line, frequency, line.delay)[0]
+    assert np.max(np.abs(s11 - delay_free_s11)) < 0.002
+
+
+def test_default_delay_is_the_line_delay(tmp_path):
+    line = cable.Cable()
+    assert 9.5e-9 < line.delay < 10e-9
+    frequency, _, s21, _ = netlist_s_parameters(tmp_path, 201, 0.9e9, 1.1e9)
+    line_s21 = cable.line_s21(line, frequency)
+    omega = 2 * np.pi * frequency
+    group_delay = -np.polyfit(omega, np.unwrap(np.angle(s21)), 1)[0]
+    line_group_delay = -np.polyfit(omega, np.unwrap(np.angle(line_s21)), 1)[0]
+    assert group_delay > line.delay
+    assert group_delay == pytest.approx(line_group_delay, abs=2e-12)
+
+
+# Vector fitting
+
+def known_rational():
+    """One real pole and two lightly damped pairs, two responses, in rad/s."""
+    poles = 2 * np.pi * np.array([-1e9, -0.5e9 + 5e9j, -2e9 + 12e9j])
+    residues = 2 * np.pi * np.array([[0.3e9, 0.2e9 + 0.1e9j, -0.1e9 + 0.4e9j],
+                                     [-0.2e9, 0.05e9 - 0.3e9j, 0.2e9 + 0.1e9j]])
+    return vectorfit.Rational(poles, residues, np.array([0.1, -0.05]))
+
+
+def test_fit_recovers_a_known_rational():
+    known = known_rational()
+    frequency = np.linspace(0, 30e9, 601)
+    fit = vectorfit.vector_fit(frequency, known(frequency), 5)
+    assert fit.order == 5
+    assert np.allclose(np.sort_complex(fit.poles), np.sort_complex(known.poles), rtol=1e-6)
+    order = [int(np.argmin(np.abs(known.poles - pole))) for pole in fit.poles]
+    assert np.allclose(fit.residues, known.residues[:, order], rtol=1e-6)
+    assert np.allclose(fit.constant, known.constant, atol=1e-9)
+    between = np.linspace(7.5e6, 40e9, 997)
+    assert np.max(np.abs(fit(between) - known(between))) < 1e-8
+
+
+def test_fit_with_too_few_poles_is_not_exact():
+    known = known_rational()
+    frequency = np.linspace(0, 30e9, 601)
+    fit = vectorfit.vector_fit(frequency, known(frequency), 3)
+    assert np.max(np.abs(fit(frequency) - known(frequency))) > 1e-3
+    assert np.all(fit.poles.real < 0)
+
+
+@pytest.mark.parametrize("change", [
+    lambda f, d: (f, d[:, :-1]),
+    lambda f, d: (f[::-1], d),
+    lambda f, d: (f - 1e9, d),
+    lambda f, d: (f, np.where(np.arange(d.size).reshape(d.shape) == 7, np.nan, d)),
+    lambda f, d: (f[:3], d[:, :3]),
+    lambda f, d: (f, None),
+])
+def test_fit_rejects_garbled_samples(change):
+    frequency = np.linspace(0, 30e9, 101)
+    frequency, data = change(frequency, known_rational()(frequency))
+    with pytest.raises((vectorfit.FitError, ValueError)):
+        vectorfit.vector_fit(frequency, data, 5)
+
+
+@pytest.mark.parametrize("settings", [{"order": 0}, {"order": 8.0}, {"order": 200}, {"iterations": 0},
+                                      {"weight": -1.0}, {"weight": np.inf}])
+def test_fit_rejects_bad_settings(settings):
+    frequency = np.linspace(0, 30e9, 101)
+    arguments = {"order": 5, **settings}
+    with pytest.raises(vectorfit.FitError):
+        vectorfit.vector_fit(frequency, known_rational()(frequency), **arguments)
+
+
+def test_bound_enforcement():
+    frequency = np.linspace(0, 30e9, 601)
+    check = np.linspace(0, 100e9, 20001)
+    known = known_rational()
+    gain = vectorfit.Rational(known.poles, 3 * known.residues[:1], known.constant[:1])
+    assert vectorfit.peak_gain(gain, check) > 1.1
+    weight = np.ones(frequency.size)
+    bounded = vectorfit.enforce_bound(gain, check, frequency, weight, 0.999)
+    assert vectorfit.peak_gain(bounded, check) <= 0.999
+    assert np.array_equal(bounded.poles, gain.poles)
+    with pytest.raises(vectorfit.FitError):
+        vectorfit.enforce_bound(gain, check, frequency, weight, 0.999, rounds=0)
+    with pytest.raises(vectorfit.FitError):
+        vectorfit.enforce_bound(known_rational(), check, frequency, weight, 0.999)
+
+
+def test_cable_model_is_passive_and_small():
+    model = cable.design_model(cable.Cable())
+    assert model.order <= 12
+    assert model.peak_gain <= cable.PASSIVITY_BOUND
+    assert np.all(model.modes.poles.real < 0)
+    frequency = cable.check_frequencies()
+    s11, s21, s22 = model.s_parameters(frequency)
+    matrices = np.stack([np.stack([s11, s21], -1), np.stack([s21, s22], -1)], -2)
+    assert np.max(np.linalg.svd(matrices, compute_uv=False)) <= cable.PASSIVITY_BOUND + 1e-9
 
 
 # Pulse response against the FFT of S21
