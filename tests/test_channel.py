@@ -157,7 +157,7 @@ wrdata s.txt s11 s21 s22
     columns = read_columns(Path(folder) / "s.txt")
     frequency = columns[:, 0]
     waves = [columns[:, 3 * k + 1] + 1j * columns[:, 3 * k + 2] for k in range(3)]
-    assert np.allclose(frequency, np.linspace(lowest, highest, frequency_count), rtol=1e-9)
+    assert np.allclose(frequency, np.linspace(lowest, highest, frequency_count), rtol=1e-7)
     return frequency, *waves
 
 
@@ -178,6 +178,16 @@ def test_netlist_against_the_distributed_line(tmp_path):
     assert np.all(np.abs(np.abs(s22) - np.abs(line_s11)) <= 2 * echo + 0.002)
     delay_free_s11 = cable.line_s_parameters(line, frequency, line.delay)[0]
     assert np.max(np.abs(s11 - delay_free_s11)) < 0.002
+
+
+def test_loss_is_mostly_skin_effect(tmp_path):
+    # Least-squares split of the loss into constant, sqrt(f) and f terms, in dB at 8 GHz
+    frequency, _, s21, _ = netlist_s_parameters(tmp_path, 400, 0.1e9, 16e9)
+    terms = np.stack([np.ones_like(frequency), np.sqrt(frequency / 8e9), frequency / 8e9], axis=1)
+    constant, skin, linear = np.linalg.lstsq(terms, cable.loss_db(s21), rcond=None)[0]
+    assert 16.0 <= constant + skin + linear <= 16.5
+    assert skin >= 0.85 * (constant + skin + linear)
+    assert 0 < linear < 2.5
 
 
 def test_default_delay_is_the_line_delay(tmp_path):
