@@ -172,7 +172,10 @@ def design_model(cable, order=8):
     """
     frequency = fit_frequencies()
     s11, s21 = line_s_parameters(cable, frequency, cable.delay)
+
+    # The DC point weighs 100 points, so the fit's leak to the shield stays near 1 Mohm
     weight = 1 / np.abs(s21)
+    weight[0] *= 100
     try:
         fit = vectorfit.vector_fit(frequency, np.vstack([s11, s21]), order, weight=weight, lowest=1e6)
     except FitError as error:
@@ -189,11 +192,10 @@ def design_model(cable, order=8):
         bounded.append(mode)
     modes = Rational(fit.poles, np.vstack([mode.residues[0] for mode in bounded]),
                      np.concatenate([mode.constant for mode in bounded]))
-    model = CableModel(cable, modes, 0.0, max(vectorfit.peak_gain(modes.response(k), check) for k in range(2)))
-
-    fitted = model.s_parameters(frequency, delay=0.0)[1]
-    error = np.max(np.abs(20 * np.log10(np.abs(fitted) / np.abs(s21))))
-    return CableModel(cable, modes, float(error), model.peak_gain)
+    peak = max(vectorfit.peak_gain(modes.response(k), check) for k in range(2))
+    even, odd = modes(frequency)
+    error = np.max(np.abs(20 * np.log10(np.abs((even - odd) / 2 / s21))))
+    return CableModel(cable, modes, float(error), float(peak))
 
 
 def spice_number(value):
