@@ -82,8 +82,8 @@ class Cable:
     def shunt_admittance(self, frequency):
         """Y(f) = jwC(f) + G(f) in S/m from a wideband Debye permittivity.
 
-        tan(delta) is loss_tangent within 1% from 10 kHz to 100 GHz, and C rises by 0.9% from
-        DEBYE_HIGH down to DC. A constant tan(delta) with a constant C would not be causal,
+        tan(delta) stays within 2% of loss_tangent from 100 kHz to 30 GHz, and C rises by 0.9%
+        from DEBYE_HIGH down to DC. A constant tan(delta) with a constant C would not be causal,
         and no stable rational function fits it to better than about 0.3 dB.
         """
         omega = 2 * np.pi * frequency
