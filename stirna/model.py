@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from stirna import prbs
+from stirna import measure, prbs
 
 CTLE_CODES = 16
 CODE_TOP = 63
@@ -470,3 +470,656 @@ class Link:
     def sent(self) -> np.ndarray:
         """Bits sent in the last word, in the data order of word()."""
         return self._sent.copy()
+
+
+# Peak distortion
+
+@dataclass(frozen=True)
+class PeakDistortion:
+    """Worst-case one-tap DFE eye at one phase (V).
+
+    The residual is the sum of |precursors|, |h1 - tap| and |h_k| for k >= 2, and the eye is
+    the lowest 1 less the highest 0, twice the main cursor less the residual.
+    """
+
+    main_v: float
+    h1_v: float
+    residual_v: float
+    eye_v: float
+
+
+@dataclass(frozen=True)
+class Setting:
+    """CTLE code, tap code and sampling phase (s from launch) with their worst-case eye (V)."""
+
+    ctle: int
+    tap: int
+    phase_s: float
+    eye_v: float
+
+
+def cursor_matrix(pulses: PulseSet, code: int, phases) -> tuple[np.ndarray, np.ndarray]:
+    """Cursor index k and h(phase + k UI) for every phase (rows) and k (columns).
+
+    k runs from the earliest precursor of the earliest phase to the last post-cursor of any
+    phase; a cursor whose time falls before launch is zero.
+    """
+    phases = np.atleast_1d(np.asarray(phases, dtype=float))
+    if phases.ndim != 1 or phases.size == 0 or not np.all(np.isfinite(phases)) or np.any(phases < 0):
+        raise ModelError("phases must be times at or after launch")
+    before = int(math.floor(phases.max() / pulses.ui_s + 1e-9))
+    after = int(math.ceil((pulses.duration(code) - phases.min()) / pulses.ui_s)) + 1
+    k = np.arange(-before, after)
+    times = phases[:, np.newaxis] + pulses.ui_s * k[np.newaxis, :]
+    values = np.where(times >= 0, pulses.at(code, np.maximum(times, 0.0)), 0.0)
+    return k, values
+
+
+def peak_distortion_eyes(pulses: PulseSet, code: int, tap: int, phases) -> np.ndarray:
+    """Worst-case eye (V) at each phase for one CTLE code and tap code."""
+    tap = _code("tap", tap, CODE_TOP)
+    k, values = cursor_matrix(pulses, code, phases)
+    main = values[:, k == 0][:, 0]
+    h1 = values[:, k == 1][:, 0]
+    others = np.abs(values[:, (k != 0) & (k != 1)]).sum(axis=1)
+    return 2 * (main - others - np.abs(h1 - tap * pulses.tap_lsb_v))
+
+
+def peak_distortion(pulses: PulseSet, code: int, tap: int, phase: float) -> PeakDistortion:
+    tap = _code("tap", tap, CODE_TOP)
+    k, values = cursor_matrix(pulses, code, [_number("phase", phase, low=0.0)])
+    row = values[0]
+    main, h1 = float(row[k == 0][0]), float(row[k == 1][0])
+    residual = float(np.abs(row[(k != 0) & (k != 1)]).sum()) + abs(h1 - tap * pulses.tap_lsb_v)
+    return PeakDistortion(main, h1, residual, 2 * (main - residual))
+
+
+def phase_grid(pulses: PulseSet, code: int, step_s: float = 0.25e-12) -> np.ndarray:
+    """Phases one UI either side of the response's peak, step_s apart."""
+    step_s = _number("phase step", step_s, positive=True)
+    peak = float(np.argmax(pulses.response(code))) * pulses.dt_s
+    count = int(round(pulses.ui_s / step_s))
+    phases = peak + step_s * np.arange(-count, count + 1)
+    return phases[phases >= 0]
+
+
+def best_setting(pulses: PulseSet, ctles=None, taps=None, phases=None,
+                 step_s: float = 0.25e-12) -> Setting:
+    """Code, tap and phase with the largest worst-case eye.
+
+    Each of ctles, taps and phases limits the search when given. Among equal eyes the lowest
+    code, then the lowest tap, then the earliest phase is kept.
+    """
+    ctles = range(CTLE_CODES) if ctles is None else [_code("ctle", code, CTLE_CODES - 1) for code in ctles]
+    taps = np.arange(CODE_TOP + 1) if taps is None else np.array([_code("tap", tap, CODE_TOP) for tap in taps])
+    best = None
+    for code in ctles:
+        grid = phase_grid(pulses, code, step_s) if phases is None else np.atleast_1d(np.asarray(phases, float))
+        k, values = cursor_matrix(pulses, code, grid)
+        main = values[:, k == 0][:, 0]
+        h1 = values[:, k == 1][:, 0]
+        others = np.abs(values[:, (k != 0) & (k != 1)]).sum(axis=1)
+        eyes = 2 * (main[:, np.newaxis] - others[:, np.newaxis]
+                    - np.abs(h1[:, np.newaxis] - taps[np.newaxis, :] * pulses.tap_lsb_v))
+        order = np.lexsort((grid[:, np.newaxis].repeat(taps.size, 1).ravel(),
+                            np.tile(taps, grid.size), -eyes.ravel()))
+        row, column = divmod(int(order[0]), taps.size)
+        if best is None or eyes[row, column] > best.eye_v:
+            best = Setting(code, int(taps[column]), float(grid[row]), float(eyes[row, column]))
+    if best is None:
+        raise ModelError("nothing to search")
+    return best
+
+
+# Statistical eye
+
+ESTIMATE_RATE = 1e-12
+CURSOR_FLOOR = 5e-4
+GRID_STEPS = 4000
+
+
+@dataclass(frozen=True)
+class SampleDistribution:
+    """Summer sample of a sent 1 and a sent 0 at one phase, with no jitter.
+
+    A 1 gives main_v + offset_v + ISI + noise and a 0 gives -main_v + offset_v + ISI + noise.
+    The ISI takes the values isi_v with their probabilities, and the noise is Gaussian with
+    sigma_v, which holds the front end's noise and the cursors under the floor.
+    """
+
+    main_v: float
+    offset_v: float
+    isi_v: np.ndarray
+    probability: np.ndarray
+    sigma_v: float
+
+    def _centres(self, symbol: int) -> np.ndarray:
+        return symbol * self.main_v + self.offset_v + self.isi_v
+
+    def below(self, level, symbol: int) -> np.ndarray:
+        """P(sample <= level) for a sent symbol (+1 or -1), at each level."""
+        from scipy.special import ndtr
+
+        level = np.atleast_1d(np.asarray(level, dtype=float))[:, np.newaxis]
+        centres = self._centres(symbol)[np.newaxis, :]
+        if self.sigma_v > 0:
+            inside = ndtr((level - centres) / self.sigma_v)
+        else:
+            inside = (centres <= level).astype(float)
+        return inside @ self.probability
+
+    def above(self, level, symbol: int) -> np.ndarray:
+        """P(sample > level) for a sent symbol, at each level, exact in the upper tail."""
+        from scipy.special import ndtr
+
+        level = np.atleast_1d(np.asarray(level, dtype=float))[:, np.newaxis]
+        centres = self._centres(symbol)[np.newaxis, :]
+        if self.sigma_v > 0:
+            inside = ndtr((centres - level) / self.sigma_v)
+        else:
+            inside = (centres > level).astype(float)
+        return inside @ self.probability
+
+    def error_rate(self, threshold_v=0.0) -> np.ndarray:
+        """Bit error rate at each decision threshold, ones and zeros equally likely."""
+        return 0.5 * (self.below(threshold_v, 1) + self.above(threshold_v, -1))
+
+    def between(self, lower, upper, symbol: int) -> np.ndarray:
+        """P(lower < sample <= upper), taken from whichever tail keeps its precision."""
+        lower = np.atleast_1d(np.asarray(lower, dtype=float))
+        upper = np.atleast_1d(np.asarray(upper, dtype=float))
+        low_tail = self.below(upper, symbol) - self.below(lower, symbol)
+        high_tail = self.above(lower, symbol) - self.above(upper, symbol)
+        return np.clip(np.where(self.below(lower, symbol) < 0.5, low_tail, high_tail), 0.0, 1.0)
+
+    def eye_height(self, rate: float = ESTIMATE_RATE) -> float:
+        """Lowest level of a 1 less the highest of a 0, each reached with probability rate (V)."""
+        rate = _number("error rate", rate, positive=True, high=0.5)
+        if self.sigma_v == 0:
+            order = np.argsort(self.isi_v)
+            cumulative = np.cumsum(self.probability[order])
+            lowest = self.isi_v[order][np.searchsorted(cumulative, rate, side="right")]
+            order = order[::-1]
+            cumulative = np.cumsum(self.probability[order])
+            highest = self.isi_v[order][np.searchsorted(cumulative, rate, side="right")]
+            return float((self.main_v + lowest) - (-self.main_v + highest))
+        reach = abs(self.main_v) + np.abs(self.isi_v).max() + 20 * self.sigma_v + abs(self.offset_v)
+        one = _solve(lambda level: self.below(level, 1)[0] - rate, -reach, reach)
+        zero = _solve(lambda level: rate - self.above(level, -1)[0], -reach, reach)
+        return float(one - zero)
+
+
+def _solve(function, low: float, high: float, steps: int = 100) -> float:
+    """Root of an increasing function by bisection."""
+    for _ in range(steps):
+        middle = 0.5 * (low + high)
+        if function(middle) > 0:
+            high = middle
+        else:
+            low = middle
+    return 0.5 * (low + high)
+
+
+def isi_distribution(values, step_v: float) -> tuple[np.ndarray, np.ndarray]:
+    """Values and probabilities of sum_k b_k c_k for independent b_k of -1 and +1.
+
+    Each cursor is rounded to the grid step, and the distribution is built by exact
+    convolution, one cursor at a time.
+    """
+    step_v = _number("grid step", step_v, positive=True)
+    shifts = np.sort(np.rint(np.abs(np.asarray(values, dtype=float)) / step_v).astype(int))
+    probability = np.ones(1)
+    for shift in shifts[shifts > 0]:
+        wider = np.zeros(probability.size + 2 * shift)
+        wider[:probability.size] = probability
+        wider[2 * shift:] += probability
+        probability = 0.5 * wider
+    span = (probability.size - 1) // 2
+    keep = probability > 0
+    return step_v * (np.flatnonzero(keep) - span), probability[keep]
+
+
+def sample_distribution(pulses: PulseSet, code: int, tap: int, phase: float,
+                        noise_input_v: float = 1e-3, offset_v: float = 0.0,
+                        floor: float = CURSOR_FLOOR) -> SampleDistribution:
+    """Summer sample at one phase with the tap cancelling h1 from correct past decisions.
+
+    Cursors under floor times the main cursor go into the Gaussian with the noise.
+    """
+    tap = _code("tap", tap, CODE_TOP)
+    k, values = cursor_matrix(pulses, code, [_number("phase", phase, low=0.0)])
+    row = values[0]
+    main = float(row[k == 0][0])
+    rest = np.concatenate(([row[k == 1][0] - tap * pulses.tap_lsb_v], row[(k != 0) & (k != 1)]))
+    large = np.abs(rest) > floor * abs(main)
+    scale = max(abs(main), float(np.abs(rest).max()), 1e-9)
+    isi, probability = isi_distribution(rest[large], scale / GRID_STEPS)
+    sigma = math.sqrt(pulses.noise_sigma(code, noise_input_v) ** 2 + float(np.sum(rest[~large] ** 2)))
+    return SampleDistribution(main, _number("offset", offset_v), isi, probability, sigma)
+
+
+def jitter_weights(jitter_s: float, step_s: float, reach: float = 8.0) -> tuple[np.ndarray, np.ndarray]:
+    """Sampling-instant offsets (s) and their probabilities for Gaussian jitter of jitter_s rms."""
+    jitter_s = _number("jitter", jitter_s, low=0.0)
+    step_s = _number("phase step", step_s, positive=True)
+    if jitter_s == 0:
+        return np.zeros(1), np.ones(1)
+    count = int(math.ceil(reach * jitter_s / step_s))
+    offsets = step_s * np.arange(-count, count + 1)
+    weights = np.exp(-0.5 * (offsets / jitter_s) ** 2)
+    return offsets, weights / weights.sum()
+
+
+def error_map(pulses: PulseSet, code: int, tap: int, phases, thresholds_v=0.0,
+              noise_input_v: float = 1e-3, jitter_s: float = 0.5e-12, offset_v: float = 0.0) -> np.ndarray:
+    """Estimated error rate at each phase (rows) and decision threshold (columns).
+
+    Jitter moves the sampling instant, so the rate at a phase is the jitter-free rate averaged
+    over the Gaussian of instants around it. phases must be evenly spaced when there is jitter.
+    """
+    phases = np.atleast_1d(np.asarray(phases, dtype=float))
+    thresholds_v = np.atleast_1d(np.asarray(thresholds_v, dtype=float))
+    if phases.size > 1:
+        step = float(np.diff(phases).mean())
+        if step <= 0 or not np.allclose(np.diff(phases), step, rtol=1e-6, atol=1e-18):
+            raise ModelError("phases must rise evenly")
+    else:
+        step = max(jitter_s / 4, 1e-15)
+    offsets, weights = jitter_weights(jitter_s, step)
+    reach = offsets.size // 2
+    extended = phases[0] + step * np.arange(-reach, phases.size + reach)
+    rates = np.array([sample_distribution(pulses, code, tap, phase, noise_input_v, offset_v)
+                      .error_rate(thresholds_v) for phase in extended])
+    if phases.size == 1 and jitter_s > 0:
+        extended = phases[0] + offsets
+        rates = np.array([sample_distribution(pulses, code, tap, phase, noise_input_v, offset_v)
+                          .error_rate(thresholds_v) for phase in extended])
+        return (weights @ rates)[np.newaxis, :]
+    return np.array([weights @ rates[index:index + offsets.size] for index in range(phases.size)])
+
+
+def error_rate(pulses: PulseSet, code: int, tap: int, phase: float, threshold_v: float = 0.0,
+               noise_input_v: float = 1e-3, jitter_s: float = 0.5e-12, offset_v: float = 0.0) -> float:
+    """Estimated bit error rate at one phase and decision threshold."""
+    return float(error_map(pulses, code, tap, [phase], [threshold_v], noise_input_v, jitter_s, offset_v)[0, 0])
+
+
+def open_run(values: np.ndarray, axis: np.ndarray, start: int, limit: float,
+             logarithmic: bool = False) -> tuple[float, float]:
+    """Ends of the run of values under limit that holds index start, placed between grid points."""
+    scale = (lambda x: np.log10(np.maximum(x, 1e-300))) if logarithmic else (lambda x: x)
+    inside = values <= limit
+    if not inside[start]:
+        raise ModelError("the run does not hold its start")
+    closed = np.flatnonzero(~inside)
+    left_closed = closed[closed < start]
+    right_closed = closed[closed > start]
+    if not left_closed.size or not right_closed.size:
+        raise ModelError("the eye stays open to the end of the scan, so its width is undecided")
+
+    def crossing(outside, within):
+        a, b = scale(values[outside]), scale(values[within])
+        fraction = (a - scale(limit)) / (a - b)
+        return axis[outside] + (axis[within] - axis[outside]) * fraction
+
+    i, j = left_closed[-1], right_closed[0]
+    return float(crossing(i, i + 1)), float(crossing(j, j - 1))
+
+
+@dataclass(frozen=True)
+class TimingMargin:
+    """Statistical eye width at the slicer threshold, less the latch window and duty-cycle error."""
+
+    ctle: int
+    tap: int
+    rate: float
+    noise_input_v: float
+    jitter_s: float
+    left_s: float
+    right_s: float
+    width_ui: float
+    window_ui: float
+    duty_cycle_ui: float
+    margin_ui: float
+
+    def describe(self) -> str:
+        return (f"timing margin {self.margin_ui:.3f} UI, an estimate at {self.rate:.0e} error rate "
+                f"assuming {self.noise_input_v * 1e3:g} mV rms input noise and {self.jitter_s * 1e12:g} ps rms "
+                f"clock jitter: eye width {self.width_ui:.3f} UI less sampling window {self.window_ui:.3f} UI "
+                f"and duty-cycle error {self.duty_cycle_ui:.3f} UI")
+
+
+def timing_margin(pulses: PulseSet, code: int, tap: int, centre_s: float, rate: float = ESTIMATE_RATE,
+                  noise_input_v: float = 1e-3, jitter_s: float = 0.5e-12, duty_cycle_s: float = 1e-12,
+                  offset_v: float = 0.0, step_s: float = 0.5e-12) -> TimingMargin:
+    """Width in UI of the eye at an estimated error rate at the slicer threshold, less window and duty cycle.
+
+    The scan runs one UI either side of centre_s, which must lie inside the eye.
+    """
+    rate = _number("error rate", rate, positive=True, high=0.5)
+    duty_cycle_s = _number("duty-cycle error", duty_cycle_s, low=0.0)
+    count = int(round(pulses.ui_s / _number("phase step", step_s, positive=True)))
+    phases = _number("centre", centre_s, low=0.0) + step_s * np.arange(-count, count + 1)
+    if phases[0] < 0:
+        raise ModelError("the scan reaches before launch; the centre is too early")
+    rates = error_map(pulses, code, tap, phases, 0.0, noise_input_v, jitter_s, offset_v)[:, 0]
+    if rates[count] > rate:
+        raise ModelError(f"the eye is closed at {rate:.0e} at its centre {centre_s * 1e12:.2f} ps")
+    left, right = open_run(rates, phases, count, rate, logarithmic=True)
+    width = (right - left) / pulses.ui_s
+    duty = duty_cycle_s / pulses.ui_s
+    return TimingMargin(code, tap, rate, noise_input_v, jitter_s, left, right, width, pulses.window_ui, duty,
+                        width - pulses.window_ui - duty)
+
+
+# Vertical and horizontal budget
+
+OFFSET_AFTER_TRIM = 12e-3
+NOISE_SIGMAS = 7.0
+JITTER_SIGMAS = 14.1
+DUTY_CYCLE = 1e-12
+
+
+@dataclass(frozen=True)
+class Budget:
+    """Peak-distortion budget at one setting, with the statistical timing margin beside it."""
+
+    corner: str
+    setting: Setting
+    main_v: float
+    offset_v: float
+    sensitivity_v: float
+    noise_v: float
+    spare_v: float
+    isi_ui: float
+    jitter_ui: float
+    noise_ui: float
+    window_ui: float
+    duty_cycle_ui: float
+    left_ui: float
+    margin: TimingMargin
+
+
+def worst_eye_width(pulses: PulseSet, setting: Setting, level_v: float, step_s: float) -> float:
+    """Width (UI) of the phases around the setting's where the worst-case eye exceeds level_v."""
+    count = int(round(pulses.ui_s / step_s))
+    phases = setting.phase_s + step_s * np.arange(-count, count + 1)
+    phases = phases[phases >= 0]
+    eyes = peak_distortion_eyes(pulses, setting.ctle, setting.tap, phases)
+    start = int(np.argmin(np.abs(phases - setting.phase_s)))
+    if eyes[start] <= level_v:
+        return 0.0
+    left, right = open_run(-eyes, phases, start, -level_v)
+    return (right - left) / pulses.ui_s
+
+
+def budget(pulses: PulseSet, ctle: int | None = None, tap: int | None = None, phase_s: float | None = None,
+           offset_v: float = OFFSET_AFTER_TRIM, noise_input_v: float = 1e-3, jitter_s: float = 0.5e-12,
+           duty_cycle_s: float = DUTY_CYCLE, step_s: float = 0.5e-12) -> Budget:
+    """Vertical budget and UI split at the given codes and phase, or at the best ones searched.
+
+    Vertically the worst eye must hold twice the offset after trim, the latch's sensitivity and
+    NOISE_SIGMAS of the summer noise. In time the peak-distortion eye gives the ISI and, through
+    its edges, the width that the noise costs; random jitter is JITTER_SIGMAS rms, peak to peak
+    at 1e-12.
+    """
+    setting = best_setting(pulses, None if ctle is None else [ctle], None if tap is None else [tap],
+                           None if phase_s is None else [phase_s], step_s)
+    noise = NOISE_SIGMAS * pulses.noise_sigma(setting.ctle, noise_input_v)
+    offset_v = _number("offset after trim", offset_v, low=0.0)
+    spare = setting.eye_v - 2 * (offset_v + pulses.sensitivity_v + noise)
+    main = peak_distortion(pulses, setting.ctle, setting.tap, setting.phase_s).main_v
+
+    open_width = worst_eye_width(pulses, setting, 0.0, step_s / 4)
+    noisy_width = worst_eye_width(pulses, setting, 2 * noise, step_s / 4)
+    jitter = JITTER_SIGMAS * _number("jitter", jitter_s, low=0.0) / pulses.ui_s
+    duty = _number("duty-cycle error", duty_cycle_s, low=0.0) / pulses.ui_s
+    left = noisy_width - jitter - pulses.window_ui - duty
+    margin = timing_margin(pulses, setting.ctle, setting.tap, setting.phase_s, noise_input_v=noise_input_v,
+                           jitter_s=jitter_s, duty_cycle_s=duty_cycle_s, step_s=step_s)
+    return Budget(pulses.corner, setting, main, offset_v, pulses.sensitivity_v, noise, spare,
+                  1 - open_width, jitter, open_width - noisy_width, pulses.window_ui, duty, left, margin)
+
+
+def format_budget(result: Budget, pulses: PulseSet) -> str:
+    setting = result.setting
+    ui_ps = pulses.ui_s * 1e12
+    sigma = result.noise_v / NOISE_SIGMAS
+    rows = [
+        f"Vertical budget at corner {result.corner}: CTLE code {setting.ctle}, tap code {setting.tap}, "
+        f"phase {setting.phase_s * 1e12:.2f} ps from launch (peak distortion, pulses from {pulses.generator})",
+        f"  {'main cursor':<40}{result.main_v * 1e3:9.2f} mV",
+        f"  {'worst eye':<40}{setting.eye_v * 1e3:9.2f} mV",
+        f"  {'slicer offset after trim':<40}{-2 * result.offset_v * 1e3:9.2f} mV  (2 x {result.offset_v * 1e3:.2f})",
+        f"  {'latch sensitivity':<40}{-2 * result.sensitivity_v * 1e3:9.2f} mV  (2 x {result.sensitivity_v * 1e3:.2f})",
+        f"  {f'noise, {NOISE_SIGMAS:.1f} sigma':<40}{-2 * result.noise_v * 1e3:9.2f} mV  "
+        f"(2 x {NOISE_SIGMAS:.1f} x {sigma * 1e3:.3f} mV rms at the summer for "
+        f"{result.margin.noise_input_v * 1e3:g} mV rms at the input)",
+        f"  {'spare':<40}{result.spare_v * 1e3:9.2f} mV",
+        f"UI split ({ui_ps:g} ps)",
+        f"  {'ISI (peak distortion)':<40}{result.isi_ui:9.3f} UI",
+        f"  {f'random jitter, {JITTER_SIGMAS:g} x {result.margin.jitter_s * 1e12:g} ps':<40}{result.jitter_ui:9.3f} UI",
+        f"  {'noise to timing':<40}{result.noise_ui:9.3f} UI",
+        f"  {'sampling window':<40}{result.window_ui:9.3f} UI",
+        f"  {'duty-cycle error':<40}{result.duty_cycle_ui:9.3f} UI",
+        f"  {'left':<40}{result.left_ui:9.3f} UI",
+        result.margin.describe(),
+        f"ctle_code = {setting.ctle}",
+        f"tap_code = {setting.tap}",
+        f"phase_ps = {setting.phase_s * 1e12:.2f}",
+        f"eye_mv = {setting.eye_v * 1e3:.2f}",
+        f"spare_mv = {result.spare_v * 1e3:.2f}",
+        f"left_ui = {result.left_ui:.3f}",
+        f"timing_margin_ui = {result.margin.margin_ui:.3f}",
+        f"input_noise_uv = {result.margin.noise_input_v * 1e6:.0f}",
+        f"jitter_ps = {result.margin.jitter_s * 1e12:g}",
+    ]
+    return "\n".join(rows)
+
+
+# Monitor bathtub
+
+@dataclass(frozen=True)
+class Bathtub:
+    """Estimated rate of monitor decisions that differ from the data, at each threshold code."""
+
+    setting: Setting
+    codes: np.ndarray
+    threshold_v: np.ndarray
+    rate: np.ndarray
+    noise_input_v: float
+    jitter_s: float
+
+
+def monitor_bathtub(pulses: PulseSet, setting: Setting, noise_input_v: float = 1e-3,
+                    jitter_s: float = 0.5e-12, data_offset_v: float = 0.0,
+                    monitor_offset_v: float = 0.0) -> Bathtub:
+    """Monitor against data over the 64 threshold codes, from the statistical model.
+
+    Both slicers see the same summer sample, noise and jitter, so they differ exactly where the
+    sample lies between their two thresholds. The latch's sensitivity is left out.
+    """
+    codes = np.arange(CODE_TOP + 1)
+    threshold = (codes - TRIM_ZERO) * pulses.threshold_lsb_v
+    data_level = -_number("data offset", data_offset_v) + np.zeros(codes.size)
+    monitor_level = threshold - _number("monitor offset", monitor_offset_v)
+    lower = np.minimum(data_level, monitor_level)
+    upper = np.maximum(data_level, monitor_level)
+    offsets, weights = jitter_weights(jitter_s, max(jitter_s / 4, 1e-15))
+    rate = np.zeros(codes.size)
+    for offset, weight in zip(offsets, weights):
+        distribution = sample_distribution(pulses, setting.ctle, setting.tap, setting.phase_s + offset,
+                                           noise_input_v)
+        rate += weight * 0.5 * (distribution.between(lower, upper, 1) + distribution.between(lower, upper, -1))
+    return Bathtub(setting, codes, threshold, rate, noise_input_v, jitter_s)
+
+
+def format_bathtub(result: Bathtub) -> str:
+    setting = result.setting
+    rows = [f"Monitor bathtub at CTLE code {setting.ctle}, tap code {setting.tap}, phase "
+            f"{setting.phase_s * 1e12:.2f} ps: estimated rate of monitor decisions against data, "
+            f"assuming {result.noise_input_v * 1e3:g} mV rms input noise and {result.jitter_s * 1e12:g} ps rms "
+            f"clock jitter",
+            f"{'code':>4} {'threshold_mv':>12} {'rate':>10}"]
+    for code, threshold, rate in zip(result.codes, result.threshold_v, result.rate):
+        shown = f"{rate:10.2e}" if rate >= 1e-30 else f"{'<1e-30':>10}"
+        rows.append(f"{code:4d} {threshold * 1e3:12.1f} {shown}")
+    return "\n".join(rows)
+
+
+def plot_bathtub(result: Bathtub, path, corner: str) -> None:
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(5, 3.2))
+    axes.semilogy(result.threshold_v * 1e3, np.maximum(result.rate, 1e-30), marker=".", linewidth=0.8)
+    axes.axhline(ESTIMATE_RATE, color="grey", linewidth=0.8)
+    axes.set_ylim(1e-30, 1)
+    axes.set_xlabel("monitor threshold at the summer (mV)")
+    axes.set_ylabel("monitor against data (estimate)")
+    axes.set_title(f"{corner}: {result.noise_input_v * 1e3:g} mV rms noise, {result.jitter_s * 1e12:g} ps rms jitter",
+                   fontsize=9)
+    axes.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+    plt.close(figure)
+
+
+# Noise-free summer waveform and its eye
+
+TAP_DELAY = 20e-12
+TAP_SETTLE = 15e-12
+
+
+def summer_waveform(pulses: PulseSet, bits, codes: Codes, phase: float, parity: int = 0,
+                    start_s: float = 0.0, tap_delay_s: float = TAP_DELAY,
+                    tap_settle_s: float = TAP_SETTLE) -> tuple[np.ndarray, np.ndarray]:
+    """Summer of one half (parity 0 even, 1 odd) for bits launched at start_s + k UI (s, V).
+
+    Every bit before the sequence is a 0. The tap subtracts the other half's decision on its
+    bit m, taken as sent, from tap_delay_s after bit m's sampling instant start_s + m UI + phase,
+    in a linear ramp over tap_settle_s. Offsets, trims and the master latch's transparent half
+    cycle are left out.
+    """
+    bits = measure.bit_vector("bits", bits)
+    parity = _code("parity", parity, 1)
+    phase = _number("phase", phase, low=0.0)
+    start_s = _number("start", start_s, low=0.0)
+    tap_delay_s = _number("tap delay", tap_delay_s, low=0.0)
+    tap_settle_s = _number("tap settle time", tap_settle_s, low=0.0)
+    ui, code = pulses.ui_s, codes.ctle
+    stop = start_s + (bits.size + 2) * ui + phase
+    t = np.arange(0.0, stop + pulses.dt_s / 2, pulses.dt_s)
+
+    # Pulses of the bits and of the zeros before them
+    symbols = 2.0 * bits - 1.0
+    v = np.zeros(t.size)
+    for index, symbol in enumerate(symbols):
+        since = t - start_s - index * ui
+        inside = since >= 0
+        v[inside] += symbol * pulses.at(code, since[inside])
+    for index in range(1, int(math.ceil(pulses.duration(code) / ui)) + 1):
+        since = t - start_s + index * ui
+        inside = since >= 0
+        v[inside] -= pulses.at(code, since[inside])
+
+    # Tap from the other half's decisions
+    if codes.tap_enable and codes.tap and not codes.cal_mode:
+        weight = codes.tap * pulses.tap_lsb_v
+        held = -1.0
+        tap = np.full(t.size, held)
+        for index in range(1 - parity, bits.size, 2):
+            begin = start_s + index * ui + phase + tap_delay_s
+            if tap_settle_s > 0:
+                ramp = np.clip((t - begin) / tap_settle_s, 0.0, 1.0)
+            else:
+                ramp = (t >= begin).astype(float)
+            tap += (symbols[index] - held) * ramp
+            held = symbols[index]
+        v -= weight * tap
+    return t, v
+
+
+def model_eye(pulses: PulseSet, bits, codes: Codes, phase: float, parity: int = 0, start_s: float = 0.0,
+              settle_s: float = 0.0, tap_delay_s: float = TAP_DELAY,
+              tap_settle_s: float = TAP_SETTLE) -> measure.Eye:
+    """Eye of the model's summer on the half's own bits, as the lane measures the transistors'.
+
+    Bit k is sampled at start_s + k UI + phase, and only bits whose instant lies a UI after
+    settle_s and a UI before the waveform's end are counted.
+    """
+    bits = measure.bit_vector("bits", bits)
+    t, v = summer_waveform(pulses, bits, codes, phase, parity, start_s, tap_delay_s, tap_settle_s)
+    index = np.arange(bits.size)
+    centres = start_s + index * pulses.ui_s + phase
+    keep = (index % 2 == parity) & (centres - pulses.ui_s > settle_s) & (centres + pulses.ui_s < t[-1])
+    try:
+        return measure.eye(t, v, centres[keep], bits[keep], pulses.ui_s)
+    except measure.MeasureError as error:
+        raise ModelError(f"model eye: {error}") from None
+
+
+def eye_errors(model: measure.Eye, transistors: measure.Eye) -> tuple[float, float]:
+    """height_error_pct and width_error_pct of the model's eye against the transistors'."""
+    if not transistors.height > 0 or not transistors.width_ui > 0:
+        raise ModelError("the transistors' eye is closed, so the model has nothing to match")
+    return (100 * (model.height - transistors.height) / transistors.height,
+            100 * (model.width_ui - transistors.width_ui) / transistors.width_ui)
+
+
+# Command line
+
+def _setting_arguments(parser) -> None:
+    parser.add_argument("pulses", type=Path, help="pulse set (JSON)")
+    parser.add_argument("--ctle", type=int, help="CTLE code, searched when absent")
+    parser.add_argument("--tap", type=int, help="tap code, searched when absent")
+    parser.add_argument("--phase", type=float, help="sampling phase in ps from launch, searched when absent")
+    parser.add_argument("--noise-uv", type=float, default=1000.0, help="rms input noise (uV)")
+    parser.add_argument("--jitter-ps", type=float, default=0.5, help="rms clock jitter (ps)")
+
+
+def main(argv=None) -> int:
+    import argparse
+    import sys
+
+    parser = argparse.ArgumentParser(prog="python3 -m stirna.model", description="Stirna link model")
+    commands = parser.add_subparsers(dest="command", required=True)
+    budget_command = commands.add_parser("budget", help="vertical budget and UI split")
+    _setting_arguments(budget_command)
+    budget_command.add_argument("--offset-mv", type=float, default=OFFSET_AFTER_TRIM * 1e3,
+                                help="slicer offset after trim (mV)")
+    budget_command.add_argument("--duty-cycle-ps", type=float, default=DUTY_CYCLE * 1e12,
+                                help="duty-cycle error allowance (ps)")
+    scan_command = commands.add_parser("scan", help="vertical bathtub of the monitor")
+    _setting_arguments(scan_command)
+    scan_command.add_argument("--plot", type=Path, help="write the bathtub as a PNG")
+    arguments = parser.parse_args(argv)
+
+    try:
+        pulses = PulseSet.load(arguments.pulses)
+        noise = arguments.noise_uv * 1e-6
+        jitter = arguments.jitter_ps * 1e-12
+        phase = None if arguments.phase is None else arguments.phase * 1e-12
+        if arguments.command == "budget":
+            result = budget(pulses, arguments.ctle, arguments.tap, phase, arguments.offset_mv * 1e-3,
+                            noise, jitter, arguments.duty_cycle_ps * 1e-12)
+            print(format_budget(result, pulses))
+        else:
+            setting = best_setting(pulses, None if arguments.ctle is None else [arguments.ctle],
+                                   None if arguments.tap is None else [arguments.tap],
+                                   None if phase is None else [phase], 0.5e-12)
+            result = monitor_bathtub(pulses, setting, noise, jitter)
+            print(format_bathtub(result))
+            if arguments.plot:
+                plot_bathtub(result, arguments.plot, pulses.corner)
+                print(f"plot: {arguments.plot}")
+    except ModelError as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
