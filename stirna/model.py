@@ -724,7 +724,7 @@ def error_map(pulses: PulseSet, code: int, tap: int, phases, thresholds_v=0.0,
         if step <= 0 or not np.allclose(np.diff(phases), step, rtol=1e-6, atol=1e-18):
             raise ModelError("phases must rise evenly")
     else:
-        step = max(jitter_s / 4, 1e-15)
+        step = max(jitter_s / 8, 1e-15)
     offsets, weights = jitter_weights(jitter_s, step)
     reach = offsets.size // 2
     extended = phases[0] + step * np.arange(-reach, phases.size + reach)

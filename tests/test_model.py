@@ -4,14 +4,30 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from stirna import prbs
+from stirna import measure, prbs
 from stirna.model import (
     DATA_ORDER,
     Codes,
     Link,
     ModelError,
     PulseSet,
+    best_setting,
+    budget,
+    error_map,
+    error_rate,
+    eye_errors,
+    format_budget,
+    isi_distribution,
+    jitter_weights,
     lane_offset,
+    main,
+    model_eye,
+    monitor_bathtub,
+    open_run,
+    peak_distortion,
+    peak_distortion_eyes,
+    sample_distribution,
+    timing_margin,
 )
 
 CASES = Path(__file__).parent / "cases"
@@ -21,19 +37,31 @@ DT = UI / 16
 PHASE = 2 * UI
 
 
-def cursor_pulses(cursors, phase=PHASE, tap_lsb=1e-3, trim_lsb=1e-3, threshold_lsb=5e-3,
-                  noise=0.0, sensitivity=0.0, window=0.08, scale=1.0, offsets=(0.0, 0.0, 0.0)):
-    """Pulse set whose every code is a response with the given cursors, k UI after phase (V).
+def cursor_response(cursors, phase=PHASE, scale=1.0, shapes=None):
+    """Response with the given cursors k UI after phase (V), linear between samples.
 
-    Between cursors the response is linear, so each cursor is exactly a sample of it.
+    A cursor is one sample unless shapes gives it a list of samples centred on it.
     """
     samples = np.zeros(16 * 64)
     for k, value in cursors.items():
-        samples[round((phase + k * UI) / DT)] = scale * value
+        shape = np.array((shapes or {}).get(k, [1.0]))
+        centre = round((phase + k * UI) / DT)
+        samples[centre - shape.size // 2:centre + shape.size // 2 + 1] = scale * value * shape
+    return samples
+
+
+def cursor_pulses(cursors, phase=PHASE, tap_lsb=1e-3, trim_lsb=1e-3, threshold_lsb=5e-3,
+                  noise=0.0, sensitivity=0.0, window=0.08, scale=1.0, offsets=(0.0, 0.0, 0.0),
+                  shapes=None, by_code=None):
+    """Pulse set whose every code has the given cursors, or by_code's for the codes it names."""
+    samples = cursor_response(cursors, phase, scale, shapes)
+    responses = {code: samples.copy() for code in range(16)}
+    for code, other in (by_code or {}).items():
+        responses[code] = cursor_response(other, phase, scale, shapes)
     long = np.zeros(16 * 300)
-    long[:samples.size] = samples
+    long[:samples.size] = responses[8]
     return PulseSet(generator="tests/test_model.py", corner="cursors", ui_s=UI, dt_s=DT,
-                    codes={code: samples.copy() for code in range(16)}, long_code=8, long=long,
+                    codes=responses, long_code=8, long=long,
                     tap_lsb_v=tap_lsb, trim_lsb_v=trim_lsb, threshold_lsb_v=threshold_lsb,
                     summer_noise_v={code: noise for code in range(16)}, noise_band_hz=20e9,
                     sensitivity_v=sensitivity, window_ui=window, offsets_v=offsets)
@@ -277,3 +305,307 @@ def test_link_rejects_bad_arguments():
         Link(pulses, PHASE, offsets_v=(0.0, 0.0))
     with pytest.raises(ModelError):
         quiet_link(pulses).word((5, 0, 32, 32, 32, 32))
+
+
+# Peak distortion
+
+def test_main_cursor_alone_gives_twice_the_main_cursor():
+    pulses = cursor_pulses({0: 0.1})
+    assert peak_distortion(pulses, 4, 0, PHASE).eye_v == pytest.approx(0.2, abs=1e-15)
+    distribution = sample_distribution(pulses, 4, 0, PHASE, noise_input_v=0.0)
+    assert distribution.sigma_v == 0.0
+    assert distribution.eye_height(1e-12) == pytest.approx(0.2, abs=1e-15)
+    assert distribution.error_rate([0.0, 0.0999, 0.1001])[0] == 0.0
+    assert distribution.error_rate([0.1001])[0] == pytest.approx(0.5)
+
+
+def test_tap_on_and_off_change_the_eye_by_twice_h1():
+    pulses = cursor_pulses({0: 0.1, 1: 0.03, 2: -0.01})
+    eyes = {tap: peak_distortion(pulses, 4, tap, PHASE).eye_v for tap in (0, 30, 40)}
+    assert eyes[0] == pytest.approx(0.12, abs=1e-12)
+    assert eyes[30] == pytest.approx(0.18, abs=1e-12)
+    assert eyes[40] == pytest.approx(0.16, abs=1e-12)
+    heights = {tap: sample_distribution(pulses, 4, tap, PHASE, noise_input_v=0.0).eye_height()
+               for tap in (0, 30)}
+    assert heights[30] - heights[0] == pytest.approx(0.06, abs=1e-6)
+    assert heights[0] == pytest.approx(0.12, abs=1e-6)
+
+
+def test_a_doubled_pulse_or_a_swapped_tap_sign_moves_the_figures_clearly():
+    right = peak_distortion(cursor_pulses({0: 0.1, 1: 0.03, 2: -0.01}), 4, 30, PHASE).eye_v
+    doubled = peak_distortion(cursor_pulses({0: 0.1, 1: 0.03, 2: -0.01}, scale=2.0), 4, 30, PHASE).eye_v
+    swapped = peak_distortion(cursor_pulses({0: 0.1, 1: -0.03, 2: -0.01}), 4, 30, PHASE).eye_v
+    assert right == pytest.approx(0.18, abs=1e-12)
+    assert abs(doubled - right) > 0.05
+    assert abs(swapped - right) > 0.05
+
+
+def test_other_cursors_close_the_eye_whatever_their_sign():
+    for h2 in (0.01, -0.01):
+        for pre in (0.004, -0.004):
+            pulses = cursor_pulses({-1: pre, 0: 0.1, 2: h2})
+            assert peak_distortion(pulses, 2, 0, PHASE).eye_v == pytest.approx(0.172, abs=1e-12)
+
+
+@pytest.mark.parametrize("better, worse", [(3, 9), (9, 3)])
+def test_search_keeps_the_better_code_in_either_order(better, worse):
+    pulses = cursor_pulses({0: 0.05}, by_code={better: {0: 0.1, 1: 0.02}, worse: {0: 0.1, 1: 0.02, 3: 0.01}})
+    setting = best_setting(pulses, ctles=[3, 9], step_s=DT)
+    assert setting.ctle == better
+    assert setting.tap == 20
+    assert setting.phase_s == pytest.approx(PHASE)
+    assert setting.eye_v == pytest.approx(0.2, abs=1e-12)
+
+
+@pytest.mark.parametrize("h1, tap", [(0.0121, 12), (0.0449, 45), (0.0, 0), (-0.01, 0), (0.09, 63)])
+def test_search_picks_the_tap_nearest_h1(h1, tap):
+    pulses = cursor_pulses({0: 0.1, 1: h1})
+    assert best_setting(pulses, ctles=[0], phases=[PHASE]).tap == tap
+
+
+def test_search_finds_the_peak_phase_before_or_after_the_grid_centre():
+    shape = [0.25, 0.5, 0.75, 1.0, 0.75, 0.5, 0.25]
+    for shift in (-2, 3):
+        pulses = cursor_pulses({0: 0.1}, phase=PHASE + shift * DT, shapes={0: shape})
+        setting = best_setting(pulses, ctles=[0], phases=PHASE + DT * np.arange(-5, 6))
+        assert setting.phase_s == pytest.approx(PHASE + shift * DT)
+        assert setting.eye_v == pytest.approx(0.2, abs=1e-12)
+    eyes = peak_distortion_eyes(pulses, 0, 0, PHASE + DT * np.arange(1, 6))
+    assert np.allclose(eyes, 0.2 * np.array([0.5, 0.75, 1.0, 0.75, 0.5]))
+
+
+# Statistical eye
+
+def test_isi_distribution_is_the_exact_convolution():
+    values, probability = isi_distribution([1.0, 2.0], 1.0)
+    assert np.array_equal(values, [-3.0, -1.0, 1.0, 3.0])
+    assert np.allclose(probability, 0.25)
+    values, probability = isi_distribution([1.0, 1.0, 1.0], 0.5)
+    assert np.allclose(values, [-3.0, -1.0, 1.0, 3.0])
+    assert np.allclose(probability, [1 / 8, 3 / 8, 3 / 8, 1 / 8])
+
+
+def gaussian_tail(x):
+    from math import erfc, sqrt
+
+    return 0.5 * erfc(x / sqrt(2))
+
+
+def test_noise_gives_the_gaussian_tail_of_the_main_cursor():
+    pulses = cursor_pulses({0: 0.01}, noise=1.5e-3)
+    distribution = sample_distribution(pulses, 0, 0, PHASE, noise_input_v=2e-3)
+    assert distribution.sigma_v == pytest.approx(3e-3)
+    rate = distribution.error_rate([0.0, 0.004])
+    assert rate[0] == pytest.approx(gaussian_tail(0.01 / 3e-3), rel=1e-9)
+    expected = 0.5 * (gaussian_tail(0.006 / 3e-3) + gaussian_tail(0.014 / 3e-3))
+    assert rate[1] == pytest.approx(expected, rel=1e-9)
+    deep = sample_distribution(pulses, 0, 0, PHASE, noise_input_v=1e-3 / 1.5 * 0.7).error_rate([0.0])[0]
+    assert deep == pytest.approx(gaussian_tail(0.01 / 0.7e-3), rel=1e-6)
+
+
+def test_jitter_moves_the_sample_through_the_pulse_slope():
+    # The main cursor sits on a ramp of 50 mV a sample step, straight for two samples either side,
+    # so jitter adds slope x jitter rms to the 3 mV rms of noise.
+    slope = 0.05 / DT
+    pulses = cursor_pulses({0: 0.1}, noise=3e-3, shapes={0: [0.0, 0.5, 1.0, 1.5, 2.0]})
+    for jitter in (0.5e-12, 0.25e-12):
+        rate = error_rate(pulses, 0, 0, PHASE, threshold_v=0.09, jitter_s=jitter)
+        expected = 0.5 * gaussian_tail(0.01 / np.hypot(3e-3, slope * jitter))
+        assert rate == pytest.approx(expected, rel=0.02)
+
+
+def test_jitter_weights_have_the_stated_rms():
+    offsets, weights = jitter_weights(0.5e-12, 0.125e-12)
+    assert weights.sum() == pytest.approx(1.0)
+    assert np.sqrt(weights @ offsets ** 2) == pytest.approx(0.5e-12, rel=1e-3)
+    assert np.array_equal(jitter_weights(0.0, 1e-12)[1], [1.0])
+
+
+def test_error_map_needs_evenly_spaced_phases():
+    pulses = cursor_pulses({0: 0.1}, noise=1e-3)
+    with pytest.raises(ModelError):
+        error_map(pulses, 0, 0, [PHASE, PHASE + 1e-12, PHASE + 3e-12])
+
+
+def test_offset_shifts_both_symbols_and_leaves_the_eye_height():
+    pulses = cursor_pulses({0: 0.1, 1: 0.02})
+    for offset in (0.01, -0.01):
+        distribution = sample_distribution(pulses, 0, 0, PHASE, noise_input_v=0.0, offset_v=offset)
+        assert distribution.eye_height() == pytest.approx(0.16, abs=1e-6)
+        assert distribution.error_rate([offset])[0] == 0.0
+        assert distribution.error_rate([offset + np.sign(offset) * 0.085])[0] == pytest.approx(0.25)
+        assert distribution.error_rate([offset + np.sign(offset) * 0.125])[0] == pytest.approx(0.5)
+
+
+def test_open_run_places_both_ends_between_grid_points():
+    axis = np.arange(7.0)
+    values = np.array([10.0, 4.0, 1.0, 0.0, 2.0, 3.0, 8.0])
+    assert open_run(values, axis, 3, 3.0) == pytest.approx((1 + 1 / 3, 5.0))
+    assert open_run(values[::-1], axis, 3, 3.0) == pytest.approx((1.0, 5 - 1 / 3))
+    with pytest.raises(ModelError):
+        open_run(np.zeros(5), np.arange(5.0), 2, 1.0)
+
+
+# Synthetic set: reference figures
+
+def synthetic():
+    return PulseSet.load(SYNTHETIC)
+
+
+def test_synthetic_best_code_is_inside_the_range_with_a_positive_h1():
+    pulses = synthetic()
+    setting = best_setting(pulses, step_s=0.5e-12)
+    assert 0 < setting.ctle < 15
+    h1 = peak_distortion(pulses, setting.ctle, setting.tap, setting.phase_s).h1_v
+    assert h1 > 10e-3
+    assert setting.tap == round(h1 / pulses.tap_lsb_v)
+    assert (setting.ctle, setting.tap) == (5, 29)
+    assert setting.eye_v == pytest.approx(0.1103, abs=0.5e-3)
+
+
+def test_timing_margin_falls_when_jitter_or_noise_rises():
+    pulses = synthetic()
+    figures = {}
+    for noise, jitter in ((1e-3, 0.5e-12), (1e-3, 1.5e-12), (4e-3, 0.5e-12)):
+        figures[noise, jitter] = timing_margin(pulses, 5, 29, 230e-12, noise_input_v=noise, jitter_s=jitter,
+                                               step_s=1e-12)
+    reference = figures[1e-3, 0.5e-12]
+    assert reference.margin_ui == pytest.approx(0.613, abs=0.01)
+    assert reference.width_ui - reference.margin_ui == pytest.approx(0.08 + 1 / 62.5)
+    assert figures[1e-3, 1.5e-12].margin_ui < reference.margin_ui - 0.05
+    assert figures[4e-3, 0.5e-12].margin_ui < reference.margin_ui - 0.03
+    assert "estimate" in reference.describe() and "1 mV rms" in reference.describe()
+    assert "0.5 ps rms" in reference.describe()
+
+
+def test_synthetic_budget_and_a_doubled_pulse_set():
+    pulses = synthetic()
+    result = budget(pulses, ctle=5, tap=29, step_s=1e-12)
+    noise = 7.0 * pulses.summer_noise_v[5]
+    assert result.spare_v == pytest.approx(result.setting.eye_v - 2 * (12e-3 + 5e-3 + noise))
+    parts = result.isi_ui + result.jitter_ui + result.noise_ui + result.window_ui + result.duty_cycle_ui
+    assert parts + result.left_ui == pytest.approx(1.0)
+    assert result.jitter_ui == pytest.approx(14.1 * 0.5 / 62.5)
+    assert 0.2 < result.isi_ui < 0.5 and 0.02 < result.noise_ui < 0.15
+
+    doubled = PulseSet(**{**{name: getattr(pulses, name) for name in (
+        "generator", "corner", "ui_s", "dt_s", "long_code", "tap_lsb_v", "trim_lsb_v", "threshold_lsb_v",
+        "summer_noise_v", "noise_band_hz", "sensitivity_v", "window_ui")},
+        "codes": {code: 2 * h for code, h in pulses.codes.items()}, "long": 2 * pulses.long})
+    wrong = budget(doubled, ctle=5, tap=29, step_s=1e-12)
+    assert abs(wrong.setting.eye_v - result.setting.eye_v) > 20e-3
+    assert abs(wrong.spare_v - result.spare_v) > 20e-3
+    text = format_budget(result, pulses)
+    assert "estimate" in text and "timing_margin_ui = " in text
+
+
+# Monitor bathtub
+
+def test_bathtub_is_flat_inside_the_eye_and_half_outside():
+    pulses = cursor_pulses({0: 0.1})
+    setting = best_setting(pulses, ctles=[0], taps=[0], phases=[PHASE])
+    tub = monitor_bathtub(pulses, setting, noise_input_v=0.0, jitter_s=0.0)
+    inside = np.abs(tub.threshold_v) < 0.1 - 1e-9
+    outside = np.abs(tub.threshold_v) > 0.1 + 1e-9
+    assert np.all(tub.rate[inside] == 0.0)
+    assert np.allclose(tub.rate[outside], 0.5)
+    assert tub.codes[32] == 32 and tub.threshold_v[32] == 0.0
+
+
+@pytest.mark.parametrize("offset", [0.02, -0.02])
+def test_bathtub_follows_the_monitor_offset(offset):
+    pulses = cursor_pulses({0: 0.1}, noise=2e-3)
+    setting = best_setting(pulses, ctles=[0], taps=[0], phases=[PHASE])
+    tub = monitor_bathtub(pulses, setting, jitter_s=0.0, monitor_offset_v=offset)
+    # The monitor's decision level is threshold - offset, so its tub moves by +offset.
+    low, high = tub.rate[32 - 18], tub.rate[32 + 18]
+    assert (high < low) == (offset > 0)
+    assert tub.rate[32 + int(round(offset / 5e-3))] < 1e-30
+
+
+# Model eye against the transistors'
+
+TRIANGLE = [0.25, 0.5, 0.75, 1.0, 0.75, 0.5, 0.25]
+
+
+@pytest.mark.parametrize("parity", [0, 1])
+def test_model_eye_of_a_triangle_pulse(parity):
+    pulses = cursor_pulses({0: 0.1}, shapes={0: TRIANGLE})
+    bits = prbs.prbs7(200)
+    found = model_eye(pulses, bits, codes(ctle=0), PHASE, parity, start_s=2 * UI, settle_s=10 * UI)
+    assert found.height == pytest.approx(0.2, abs=1e-12)
+    assert found.width_ui == pytest.approx(0.5, abs=1e-9)
+    assert found.offset_ui == pytest.approx(0.0)
+
+
+def test_model_eye_with_the_tap_on_and_off():
+    pulses = cursor_pulses({0: 0.1, 1: 0.03}, shapes={0: TRIANGLE, 1: TRIANGLE})
+    bits = prbs.prbs7(200)
+    off = model_eye(pulses, bits, codes(ctle=0, tap=0), PHASE, 0, start_s=2 * UI, settle_s=10 * UI)
+    on = model_eye(pulses, bits, codes(ctle=0, tap=30), PHASE, 0, start_s=2 * UI, settle_s=10 * UI)
+    assert off.height == pytest.approx(0.14, abs=1e-12)
+    assert on.height == pytest.approx(0.2, abs=1e-12)
+    late = model_eye(pulses, bits, codes(ctle=0, tap=30), PHASE, 0, start_s=2 * UI, settle_s=10 * UI,
+                     tap_delay_s=50e-12)
+    assert late.height < on.height - 0.01
+
+
+def test_eye_errors_in_both_directions():
+    transistors = measure.Eye(height=0.1, width_ui=0.5, offset_ui=0.0)
+    model = measure.Eye(height=0.11, width_ui=0.45, offset_ui=0.0)
+    assert eye_errors(model, transistors) == pytest.approx((10.0, -10.0))
+    assert eye_errors(transistors, model) == pytest.approx((100 * (0.1 - 0.11) / 0.11, 100 * (0.5 - 0.45) / 0.45))
+    with pytest.raises(ModelError):
+        eye_errors(model, measure.Eye(height=-0.01, width_ui=0.0, offset_ui=0.0))
+
+
+def test_model_eye_needs_both_symbols():
+    pulses = cursor_pulses({0: 0.1}, shapes={0: TRIANGLE})
+    with pytest.raises(ModelError):
+        model_eye(pulses, np.ones(60, dtype=np.uint8), codes(ctle=0), PHASE, 0, start_s=2 * UI)
+
+
+# Link noise and jitter
+
+def test_link_noise_follows_the_summer_noise_and_the_input_noise():
+    pulses = cursor_pulses({0: 0.1}, noise=1.2e-3)
+    link = Link(pulses, PHASE, noise_input_v=2e-3, jitter_s=0.0)
+    residue = []
+    for _ in range(200):
+        link.word(codes())
+        residue.append(link.samples - 0.1 * (2.0 * link.sent()[np.argsort(DATA_ORDER)] - 1.0))
+    assert np.std(np.concatenate(residue)) == pytest.approx(2.4e-3, rel=0.05)
+
+
+def test_link_jitter_follows_the_pulse_slope():
+    pulses = cursor_pulses({0: 0.1}, shapes={0: [0.0, 0.5, 1.0, 1.5, 2.0]})
+    link = Link(pulses, PHASE, noise_input_v=0.0, jitter_s=0.5e-12)
+    residue = []
+    for _ in range(200):
+        link.word(codes())
+        residue.append(link.samples - 0.1 * (2.0 * link.sent()[np.argsort(DATA_ORDER)] - 1.0))
+    assert np.std(np.concatenate(residue)) == pytest.approx(0.05 / DT * 0.5e-12, rel=0.05)
+
+
+# Command line
+
+def test_budget_command_prints_the_budget_with_its_assumptions(capsys):
+    assert main(["budget", str(SYNTHETIC), "--ctle", "5", "--tap", "29", "--phase", "230"]) == 0
+    text = capsys.readouterr().out
+    assert "spare" in text and "ISI" in text and "estimate" in text
+    assert "1 mV rms input noise" in text and "0.5 ps rms clock jitter" in text
+    assert "phase 230.00 ps" in text
+
+
+def test_scan_command_writes_the_bathtub(tmp_path, capsys):
+    plot = tmp_path / "bathtub.png"
+    assert main(["scan", str(SYNTHETIC), "--ctle", "5", "--tap", "29", "--phase", "230", "--jitter-ps", "0",
+                 "--plot", str(plot)]) == 0
+    text = capsys.readouterr().out
+    assert len([line for line in text.splitlines() if line[:4].strip().isdigit()]) == 64
+    assert plot.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_commands_fail_on_a_missing_pulse_set(tmp_path, capsys):
+    assert main(["budget", str(tmp_path / "absent.json")]) == 1
+    assert "no pulse set" in capsys.readouterr().err
