@@ -360,21 +360,29 @@ class Link:
         if self.phase >= longest:
             raise ModelError(f"phase {self.phase:g} s lies past the end of the pulse responses")
         self.pulses = pulses
-        self._cache = {}
+        self._kernels = {}
+        self._settings_key = None
 
-    def _settings(self, codes: Codes):
-        """Cursors, slopes, noise and slicer levels for a set of codes, kept until they change."""
-        key = (codes.ctle, codes.tap, codes.trim_even, codes.trim_odd, codes.trim_monitor,
-               codes.threshold, codes.cal_mode, codes.tap_enable)
-        if key not in self._cache:
+    def _kernel(self, code: int):
+        """Cursors and slopes at the sampling phase, earliest precursor first, for one CTLE code."""
+        if code not in self._kernels:
             pulses = self.pulses
-            post = pulses.all_cursors(codes.ctle, self.phase)
-            pre = pulses.precursors(codes.ctle, self.phase)
+            post = pulses.all_cursors(code, self.phase)
+            pre = pulses.precursors(code, self.phase)
             post_times = self.phase + pulses.ui_s * np.arange(post.size)
             pre_times = np.maximum(self.phase - pulses.ui_s * np.arange(1, pre.size + 1), 0.0)
             cursors = np.concatenate((pre[::-1], post))
-            slopes = np.concatenate((pulses.slope_at(codes.ctle, pre_times)[::-1],
-                                     pulses.slope_at(codes.ctle, post_times[:SLOPE_UI])))
+            slopes = np.concatenate((pulses.slope_at(code, pre_times)[::-1],
+                                     pulses.slope_at(code, post_times[:SLOPE_UI])))
+            self._kernels[code] = (cursors, slopes, pre.size, post.size)
+        return self._kernels[code]
+
+    def _settings(self, codes: Codes):
+        """Kernel, noise and slicer levels for a set of codes, kept while the codes hold."""
+        key = (codes.ctle, codes.tap, codes.trim_even, codes.trim_odd, codes.trim_monitor,
+               codes.threshold, codes.cal_mode, codes.tap_enable)
+        if key != self._settings_key:
+            pulses = self.pulses
             offsets = [a + b for a, b in zip(pulses.offsets_v, self.extra_offsets_v)]
             even = offsets[0] + (codes.trim_even - TRIM_ZERO) * pulses.trim_lsb_v
             odd = offsets[1] + (codes.trim_odd - TRIM_ZERO) * pulses.trim_lsb_v
@@ -383,9 +391,9 @@ class Link:
                        - (codes.threshold - TRIM_ZERO) * pulses.threshold_lsb_v)
             tap = 0.0 if codes.cal_mode else codes.tap_enable * codes.tap * pulses.tap_lsb_v
             sigma = pulses.noise_sigma(codes.ctle, self.noise_input_v)
-            self._cache[key] = (cursors, slopes, pre.size, post.size, sigma, levels, monitor, tap,
-                                codes.cal_mode)
-        return self._cache[key]
+            self._settings_value = self._kernel(codes.ctle) + (sigma, levels, monitor, tap, codes.cal_mode)
+            self._settings_key = key
+        return self._settings_value
 
     def _symbols(self, start: int, stop: int) -> np.ndarray:
         """Symbols -1/+1 of bits start..stop-1, drawing more of the pattern as needed."""
@@ -794,7 +802,8 @@ def timing_margin(pulses: PulseSet, code: int, tap: int, centre_s: float, rate: 
                   offset_v: float = 0.0, step_s: float = 0.5e-12) -> TimingMargin:
     """Width in UI of the eye at an estimated error rate at the slicer threshold, less window and duty cycle.
 
-    The scan runs one UI either side of centre_s, which must lie inside the eye.
+    The scan runs one UI either side of centre_s. Where the eye is closed at centre_s, the open
+    phases around the lowest rate are taken, and where it is closed everywhere the width is zero.
     """
     rate = _number("error rate", rate, positive=True, high=0.5)
     duty_cycle_s = _number("duty-cycle error", duty_cycle_s, low=0.0)
@@ -803,9 +812,11 @@ def timing_margin(pulses: PulseSet, code: int, tap: int, centre_s: float, rate: 
     if phases[0] < 0:
         raise ModelError("the scan reaches before launch; the centre is too early")
     rates = error_map(pulses, code, tap, phases, 0.0, noise_input_v, jitter_s, offset_v)[:, 0]
-    if rates[count] > rate:
-        raise ModelError(f"the eye is closed at {rate:.0e} at its centre {centre_s * 1e12:.2f} ps")
-    left, right = open_run(rates, phases, count, rate, logarithmic=True)
+    start = count if rates[count] <= rate else int(np.argmin(rates))
+    if rates[start] <= rate:
+        left, right = open_run(rates, phases, start, rate, logarithmic=True)
+    else:
+        left = right = centre_s
     width = (right - left) / pulses.ui_s
     duty = duty_cycle_s / pulses.ui_s
     return TimingMargin(code, tap, rate, noise_input_v, jitter_s, left, right, width, pulses.window_ui, duty,

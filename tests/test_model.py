@@ -609,3 +609,23 @@ def test_scan_command_writes_the_bathtub(tmp_path, capsys):
 def test_commands_fail_on_a_missing_pulse_set(tmp_path, capsys):
     assert main(["budget", str(tmp_path / "absent.json")]) == 1
     assert "no pulse set" in capsys.readouterr().err
+
+
+def test_decision_chain_matches_a_bit_by_bit_loop():
+    generator = np.random.default_rng(3)
+    for last in (0, 1):
+        for _ in range(50):
+            after_one = generator.integers(0, 2, 64).astype(np.uint8)
+            after_zero = generator.integers(0, 2, 64).astype(np.uint8)
+            expected, previous = [], last
+            for one, zero in zip(after_one, after_zero):
+                previous = one if previous else zero
+                expected.append(previous)
+            assert np.array_equal(Link._chain(after_one, after_zero, last), expected)
+
+
+def test_a_closed_eye_has_zero_width_and_a_negative_margin():
+    pulses = cursor_pulses({0: 0.1, 1: 0.06, 2: 0.05}, noise=1e-3)
+    result = timing_margin(pulses, 0, 0, PHASE, step_s=1e-12)
+    assert result.width_ui == 0.0
+    assert result.margin_ui == pytest.approx(-0.08 - 1 / 62.5)
