@@ -1009,7 +1009,7 @@ def summer_waveform(pulses: PulseSet, bits, codes: Codes, phase: float, parity: 
                     tap_settle_s: float = TAP_SETTLE) -> tuple[np.ndarray, np.ndarray]:
     """Summer of one half (parity 0 even, 1 odd) for bits launched at start_s + k UI (s, V).
 
-    Every bit before the sequence is a 0. The tap subtracts the other half's decision on its
+    The first bit's level holds before the sequence, as the bench sender's does. The tap subtracts the other half's decision on its
     bit m, taken as sent, from tap_delay_s after bit m's sampling instant start_s + m UI + phase,
     in a linear ramp over tap_settle_s. Offsets, trims and the master latch's transparent half
     cycle are left out.
@@ -1024,7 +1024,7 @@ def summer_waveform(pulses: PulseSet, bits, codes: Codes, phase: float, parity: 
     stop = start_s + (bits.size + 2) * ui + phase
     t = np.arange(0.0, stop + pulses.dt_s / 2, pulses.dt_s)
 
-    # Pulses of the bits and of the zeros before them
+    # Pulses of the bits and of the held first bit before them
     symbols = 2.0 * bits - 1.0
     v = np.zeros(t.size)
     for index, symbol in enumerate(symbols):
@@ -1034,12 +1034,12 @@ def summer_waveform(pulses: PulseSet, bits, codes: Codes, phase: float, parity: 
     for index in range(1, int(math.ceil(pulses.duration(code) / ui)) + 1):
         since = t - start_s + index * ui
         inside = since >= 0
-        v[inside] -= pulses.at(code, since[inside])
+        v[inside] += symbols[0] * pulses.at(code, since[inside])
 
     # Tap from the other half's decisions
     if codes.tap_enable and codes.tap and not codes.cal_mode:
         weight = codes.tap * pulses.tap_lsb_v
-        held = -1.0
+        held = symbols[0]
         tap = np.full(t.size, held)
         for index in range(1 - parity, bits.size, 2):
             begin = start_s + index * ui + phase + tap_delay_s

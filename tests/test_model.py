@@ -27,6 +27,7 @@ from stirna.model import (
     peak_distortion,
     peak_distortion_eyes,
     sample_distribution,
+    summer_waveform,
     timing_margin,
 )
 
@@ -629,3 +630,14 @@ def test_a_closed_eye_has_zero_width_and_a_negative_margin():
     result = timing_margin(pulses, 0, 0, PHASE, step_s=1e-12)
     assert result.width_ui == 0.0
     assert result.margin_ui == pytest.approx(-0.08 - 1 / 62.5)
+
+
+def test_summer_waveform_holds_the_first_bit_before_the_sequence():
+    pulses = cursor_pulses({0: 0.1, 1: 0.03, 4: 0.01})
+    for first in (0, 1):
+        bits = np.array([first] + [1, 0] * 10, dtype=np.uint8)
+        t, v = summer_waveform(pulses, bits, codes(ctle=0, tap=30), PHASE, 0, start_s=5 * UI)
+        before = np.interp(5 * UI - 2 * UI + PHASE, t, v)
+        level = 2 * first - 1
+        # h0, h1 and h4 from held bits, less the tap holding the first bit's level too
+        assert before == pytest.approx(level * (0.14 - 0.03), abs=1e-12)
