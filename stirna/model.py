@@ -636,9 +636,10 @@ class SampleDistribution:
         """P(lower < sample <= upper), taken from whichever tail keeps its precision."""
         lower = np.atleast_1d(np.asarray(lower, dtype=float))
         upper = np.atleast_1d(np.asarray(upper, dtype=float))
-        low_tail = self.below(upper, symbol) - self.below(lower, symbol)
+        under_lower = self.below(lower, symbol)
+        low_tail = self.below(upper, symbol) - under_lower
         high_tail = self.above(lower, symbol) - self.above(upper, symbol)
-        return np.clip(np.where(self.below(lower, symbol) < 0.5, low_tail, high_tail), 0.0, 1.0)
+        return np.clip(np.where(under_lower < 0.5, low_tail, high_tail), 0.0, 1.0)
 
     def eye_height(self, rate: float = ESTIMATE_RATE) -> float:
         """Lowest level of a 1 less the highest of a 0, each reached with probability rate (V)."""
@@ -727,22 +728,21 @@ def error_map(pulses: PulseSet, code: int, tap: int, phases, thresholds_v=0.0,
     """
     phases = np.atleast_1d(np.asarray(phases, dtype=float))
     thresholds_v = np.atleast_1d(np.asarray(thresholds_v, dtype=float))
-    if phases.size > 1:
-        step = float(np.diff(phases).mean())
-        if step <= 0 or not np.allclose(np.diff(phases), step, rtol=1e-6, atol=1e-18):
-            raise ModelError("phases must rise evenly")
-    else:
-        step = max(jitter_s / 8, 1e-15)
+
+    def rates_at(instants):
+        return np.array([sample_distribution(pulses, code, tap, instant, noise_input_v, offset_v)
+                         .error_rate(thresholds_v) for instant in instants])
+
+    if phases.size == 1:
+        offsets, weights = jitter_weights(jitter_s, max(jitter_s / 8, 1e-15))
+        return (weights @ rates_at(phases[0] + offsets))[np.newaxis, :]
+
+    step = float(np.diff(phases).mean())
+    if step <= 0 or not np.allclose(np.diff(phases), step, rtol=1e-6, atol=1e-18):
+        raise ModelError("phases must rise evenly")
     offsets, weights = jitter_weights(jitter_s, step)
     reach = offsets.size // 2
-    extended = phases[0] + step * np.arange(-reach, phases.size + reach)
-    rates = np.array([sample_distribution(pulses, code, tap, phase, noise_input_v, offset_v)
-                      .error_rate(thresholds_v) for phase in extended])
-    if phases.size == 1 and jitter_s > 0:
-        extended = phases[0] + offsets
-        rates = np.array([sample_distribution(pulses, code, tap, phase, noise_input_v, offset_v)
-                          .error_rate(thresholds_v) for phase in extended])
-        return (weights @ rates)[np.newaxis, :]
+    rates = rates_at(phases[0] + step * np.arange(-reach, phases.size + reach))
     return np.array([weights @ rates[index:index + offsets.size] for index in range(phases.size)])
 
 
@@ -956,7 +956,7 @@ def monitor_bathtub(pulses: PulseSet, setting: Setting, noise_input_v: float = 1
     monitor_level = threshold - _number("monitor offset", monitor_offset_v)
     lower = np.minimum(data_level, monitor_level)
     upper = np.maximum(data_level, monitor_level)
-    offsets, weights = jitter_weights(jitter_s, max(jitter_s / 4, 1e-15))
+    offsets, weights = jitter_weights(jitter_s, max(jitter_s / 2, 1e-15))
     rate = np.zeros(codes.size)
     for offset, weight in zip(offsets, weights):
         distribution = sample_distribution(pulses, setting.ctle, setting.tap, setting.phase_s + offset,
