@@ -641,3 +641,15 @@ def test_summer_waveform_holds_the_first_bit_before_the_sequence():
         level = 2 * first - 1
         # h0, h1 and h4 from held bits, less the tap holding the first bit's level too
         assert before == pytest.approx(level * (0.14 - 0.03), abs=1e-12)
+
+
+def test_synthetic_set_is_what_its_generator_writes(tmp_path):
+    import subprocess
+    import sys
+
+    subprocess.run([sys.executable, str(CASES / "make_pulses.py"), str(tmp_path / "again.json")], check=True)
+    again, committed = PulseSet.load(tmp_path / "again.json"), PulseSet.load(SYNTHETIC)
+    for code in range(16):
+        assert np.allclose(again.codes[code], committed.codes[code], rtol=0, atol=2e-9)
+    assert np.allclose(again.long, committed.long, rtol=0, atol=2e-9)
+    assert again.summer_noise_v == pytest.approx(committed.summer_noise_v)

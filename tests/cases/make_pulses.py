@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Synthetic pulse set for the model's tests: an analytic lossy line and a CTLE-like shelf.
 
-python3 tests/cases/make_pulses.py writes tests/cases/pulses_synthetic.json.
+python3 tests/cases/make_pulses.py [PATH] writes tests/cases/pulses_synthetic.json, or PATH.
 """
 
 from __future__ import annotations
@@ -83,7 +83,7 @@ def shelf(f: np.ndarray, code: int) -> np.ndarray:
     return response(zero, f)
 
 
-def main() -> None:
+def main(path: Path = Path(__file__).with_name("pulses_synthetic.json")) -> None:
     count = 16 * GRID_UI
     t = np.arange(count) * DT
     f = np.fft.rfftfreq(count, DT)
@@ -113,8 +113,8 @@ def main() -> None:
         sensitivity_v=5.0e-3,
         window_ui=0.08,
     )
-    pulses.save(Path(__file__).with_name("pulses_synthetic.json"))
+    pulses.save(path)
 
 
 if __name__ == "__main__":
-    main()
+    main(*map(Path, sys.argv[1:2]))
