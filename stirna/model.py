@@ -272,6 +272,25 @@ class PulseSet:
         return self.summer_noise_v[code] * _number("input noise", noise_input_v, low=0.0) / 1e-3
 
 
+def response_from_waveform(t, summer_v, launch_s: float, dt_s: float, duration_s: float) -> np.ndarray:
+    """h every dt_s from launch_s for duration_s, from a summer waveform of a lone 1 among 0s.
+
+    The all-zeros level is the mean before launch, and h is half the rise above it (V).
+    """
+    t = measure.finite_vector("time", t)
+    summer_v = measure.finite_vector("summer waveform", summer_v)
+    launch_s = _number("launch", launch_s)
+    if not np.any(t < launch_s):
+        raise ModelError("the waveform holds nothing before launch to give the all-zeros level")
+    baseline = float(np.mean(summer_v[t < launch_s]))
+    times = launch_s + _number("dt_s", dt_s, positive=True) * np.arange(
+        int(round(_number("duration", duration_s, positive=True) / dt_s)) + 1)
+    try:
+        return (measure.sample(t, summer_v, times) - baseline) / 2
+    except measure.MeasureError as error:
+        raise ModelError(f"pulse response: {error}") from None
+
+
 # Codes from the logic
 
 @dataclass

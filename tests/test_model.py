@@ -26,6 +26,7 @@ from stirna.model import (
     open_run,
     peak_distortion,
     peak_distortion_eyes,
+    response_from_waveform,
     sample_distribution,
     summer_waveform,
     timing_margin,
@@ -653,3 +654,17 @@ def test_synthetic_set_is_what_its_generator_writes(tmp_path):
         assert np.allclose(again.codes[code], committed.codes[code], rtol=0, atol=2e-9)
     assert np.allclose(again.long, committed.long, rtol=0, atol=2e-9)
     assert again.summer_noise_v == pytest.approx(committed.summer_noise_v)
+
+
+def test_response_from_waveform_halves_the_rise_above_the_zeros_level():
+    t = np.linspace(0.0, 1e-9, 2001)
+    launch = 0.2e-9
+    wave = -0.3 + np.where(t >= launch, 0.1 * np.exp(-(t - launch) / 50e-12) * (t - launch) / 50e-12, 0.0)
+    h = response_from_waveform(t, wave, launch, DT, 40 * UI / 8)
+    expected = 0.05 * np.exp(-np.arange(h.size) * DT / 50e-12) * np.arange(h.size) * DT / 50e-12
+    assert h.size == 81
+    assert np.allclose(h, expected, atol=2e-5)
+    with pytest.raises(ModelError):
+        response_from_waveform(t, wave, launch, DT, 1e-9)
+    with pytest.raises(ModelError):
+        response_from_waveform(t, wave, 0.0, DT, 10 * UI)
