@@ -963,24 +963,36 @@ class Bathtub:
 
 def monitor_bathtub(pulses: PulseSet, setting: Setting, noise_input_v: float = 1e-3,
                     jitter_s: float = 0.5e-12, data_offset_v: float = 0.0,
-                    monitor_offset_v: float = 0.0) -> Bathtub:
+                    monitor_offset_v: float = 0.0, sensitivity_v: float | None = None) -> Bathtub:
     """Monitor against data over the 64 threshold codes, from the statistical model.
 
-    Both slicers see the same summer sample, noise and jitter, so they differ exactly where the
-    sample lies between their two thresholds. The latch's sensitivity is left out.
+    Both slicers see the same summer sample, noise and jitter, so they differ where the sample
+    lies between their two decision levels. Within the latch's sensitivity (the pulse set's,
+    unless given) of either level each latch decides at random, as in the Link, so there
+    they differ half the time.
     """
     codes = np.arange(CODE_TOP + 1)
     threshold = (codes - TRIM_ZERO) * pulses.threshold_lsb_v
+    sensitivity = pulses.sensitivity_v if sensitivity_v is None else _number("sensitivity", sensitivity_v, low=0.0)
     data_level = -_number("data offset", data_offset_v) + np.zeros(codes.size)
     monitor_level = threshold - _number("monitor offset", monitor_offset_v)
     lower = np.minimum(data_level, monitor_level)
     upper = np.maximum(data_level, monitor_level)
+    apart = upper - lower >= 2 * sensitivity
     offsets, weights = jitter_weights(jitter_s, max(jitter_s / 2, 1e-15))
     rate = np.zeros(codes.size)
     for offset, weight in zip(offsets, weights):
         distribution = sample_distribution(pulses, setting.ctle, setting.tap, setting.phase_s + offset,
                                            noise_input_v)
-        rate += weight * 0.5 * (distribution.between(lower, upper, 1) + distribution.between(lower, upper, -1))
+        for symbol in (1, -1):
+            def inside(low, high):
+                return distribution.between(low, high, symbol)
+
+            separate = (0.5 * (inside(lower - sensitivity, lower + sensitivity)
+                               + inside(upper - sensitivity, upper + sensitivity))
+                        + inside(lower + sensitivity, np.maximum(upper - sensitivity, lower + sensitivity)))
+            merged = 0.5 * inside(lower - sensitivity, upper + sensitivity)
+            rate += weight * 0.5 * np.where(apart, separate, merged)
     return Bathtub(setting, codes, threshold, rate, noise_input_v, jitter_s)
 
 

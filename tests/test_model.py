@@ -668,3 +668,28 @@ def test_response_from_waveform_halves_the_rise_above_the_zeros_level():
         response_from_waveform(t, wave, launch, DT, 1e-9)
     with pytest.raises(ModelError):
         response_from_waveform(t, wave, 0.0, DT, 10 * UI)
+
+
+def test_bathtub_counts_half_the_samples_within_the_latch_sensitivity():
+    pulses = cursor_pulses({0: 0.1}, sensitivity=0.01)
+    setting = best_setting(pulses, ctles=[0], taps=[0], phases=[PHASE])
+    tub = monitor_bathtub(pulses, setting, noise_input_v=0.0, jitter_s=0.0)
+    # Codes 51, 53 and 56 put the monitor at 95, 105 and 120 mV, against ones at 100 mV.
+    assert tub.rate[51] == pytest.approx(0.25)
+    assert tub.rate[53] == pytest.approx(0.25)
+    assert tub.rate[56] == pytest.approx(0.5)
+    assert tub.rate[32] == 0.0 and tub.rate[13] == pytest.approx(0.25)
+    assert monitor_bathtub(pulses, setting, 0.0, 0.0, sensitivity_v=0.0).rate[51] == 0.0
+
+
+def test_link_monitor_follows_the_bathtub():
+    pulses = cursor_pulses({0: 0.1, 1: 0.02}, noise=8e-3, sensitivity=3e-3)
+    setting = best_setting(pulses, ctles=[0], taps=[20], phases=[PHASE])
+    tub = monitor_bathtub(pulses, setting, jitter_s=0.0)
+    for code in (13, 14, 50, 51):
+        link = Link(pulses, PHASE, seed=code, jitter_s=0.0)
+        differ = sum(np.count_nonzero(monitor != data[:8]) for data, monitor in
+                     (link.word(codes(tap=20, threshold=code)) for _ in range(300)))
+        rate = differ / 2400
+        assert 0.02 < tub.rate[code] < 0.48
+        assert rate == pytest.approx(tub.rate[code], abs=5 * np.sqrt(tub.rate[code] / 2400) + 0.005)
