@@ -693,3 +693,26 @@ def test_link_monitor_follows_the_bathtub():
         rate = differ / 2400
         assert 0.02 < tub.rate[code] < 0.48
         assert rate == pytest.approx(tub.rate[code], abs=5 * np.sqrt(tub.rate[code] / 2400) + 0.005)
+
+
+def test_link_samples_agree_with_peak_distortion_and_the_statistical_eye():
+    pulses = synthetic()
+    setting = best_setting(pulses, ctles=[5], taps=[29], step_s=0.5e-12)
+    link = Link(pulses, setting.phase_s, pattern="prbs31", noise_input_v=0.0, jitter_s=0.0)
+    order = np.argsort(DATA_ORDER)
+    inner = []
+    for _ in range(300):
+        data, _ = link.word(codes(tap=29))
+        symbols = 2.0 * link.sent()[order] - 1.0
+        previous = np.concatenate(([0.0], symbols[:-1]))
+        inner.append((symbols * (link.samples - 29 * pulses.tap_lsb_v * previous))[1:])
+        assert np.array_equal(data, link.sent())
+    inner = np.concatenate(inner)
+    assert inner.min() >= setting.eye_v / 2 - 1e-12
+
+    # The first twenty thousand bits of PRBS-31 from its all-ones seed are no independent symbols
+    # (their autocorrelation is near 0.01 at lags 3, 6, 12 and more), so the spread gets a wide band.
+    distribution = sample_distribution(pulses, 5, 29, setting.phase_s, noise_input_v=0.0)
+    spread = np.sqrt(distribution.probability @ distribution.isi_v ** 2 + distribution.sigma_v ** 2)
+    assert inner.mean() == pytest.approx(distribution.main_v, abs=2e-3)
+    assert inner.std() == pytest.approx(spread, rel=0.15)
