@@ -8,6 +8,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
+from scipy.special import ndtr
 
 from stirna import measure, prbs
 
@@ -19,7 +20,7 @@ LONG_UI = 300
 WORD_BITS = 64
 LINES = 8
 
-# Bit i of a word goes to line lane_offset(L) = i mod 8, and data[8 L + k] is bit 8 k + lane_offset(L)
+# Line L carries the bits i of a word with i mod 8 = lane_offset(L), and data[8 L + k] is bit 8 k + lane_offset(L)
 LANE_OFFSETS = (0, 2, 4, 6, 1, 3, 5, 7)
 DATA_ORDER = np.array([8 * k + LANE_OFFSETS[line] for line in range(LINES) for k in range(8)])
 MONITOR_BITS = 8 * np.arange(8)
@@ -625,8 +626,6 @@ class SampleDistribution:
 
     def below(self, level, symbol: int) -> np.ndarray:
         """P(sample <= level) for a sent symbol (+1 or -1), at each level."""
-        from scipy.special import ndtr
-
         level = np.atleast_1d(np.asarray(level, dtype=float))[:, np.newaxis]
         centres = self._centres(symbol)[np.newaxis, :]
         if self.sigma_v > 0:
@@ -637,8 +636,6 @@ class SampleDistribution:
 
     def above(self, level, symbol: int) -> np.ndarray:
         """P(sample > level) for a sent symbol, at each level, exact in the upper tail."""
-        from scipy.special import ndtr
-
         level = np.atleast_1d(np.asarray(level, dtype=float))[:, np.newaxis]
         centres = self._centres(symbol)[np.newaxis, :]
         if self.sigma_v > 0:
