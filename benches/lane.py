@@ -16,7 +16,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from stirna import decode, measure, netlist, prbs, sender  # noqa: E402
+from stirna import decode, measure, model, netlist, prbs, sender  # noqa: E402
 
 UI = 62.5e-12
 BIT_RATE = 1 / UI
@@ -176,7 +176,7 @@ def split_receiver(run: Setup, drop: tuple[str, ...] = ()) -> tuple[Path, Path, 
     return cml_file, cmos_file, shared
 
 
-def operating_point(run: Setup, lines: list[str], codes: "Codes") -> list[str]:
+def operating_point(run: Setup, lines: list[str], codes: model.Codes) -> list[str]:
     """Nodesets for the whole lane deck, from the CML part and then the CMOS part."""
     cml_file, cmos_file, shared = split_receiver(run)
     body = [f"* operating point of the CML part at {run.corner}"] + includes(run, cml_file)
@@ -287,9 +287,10 @@ def receiver_instance_nodes(codes=None) -> list[str]:
             "vcc vdd vdd_tree vdd_first 0").split()
 
 
-def receiver_instance(tap_code: int, ctle_code: int, tap_enable: int = 1, cal: int = 0) -> list[str]:
+def receiver_instance(tap_code: int, ctle_code: int, tap_enable: int = 1, cal: int = 0,
+                      trims: tuple[int, int] = (TRIM_ZERO, TRIM_ZERO)) -> list[str]:
     lines = code_sources("ctle", ctle_code, 4) + code_sources("tap", tap_code, 6)
-    lines += code_sources("trime", TRIM_ZERO, 6) + code_sources("trimo", TRIM_ZERO, 6)
+    lines += code_sources("trime", trims[0], 6) + code_sources("trimo", trims[1], 6)
     lines += [f"Vtapen tap_enable 0 {{vdd * {tap_enable}}}", f"Vcal cal 0 {{vdd * {cal}}}"]
     lines.append(f"Xrx {' '.join(receiver_instance_nodes())} receiver")
     # Each tree output drives one capture register of the logic. An sg13g2_inv_1 input, of about
@@ -337,89 +338,220 @@ def run_folder() -> Path:
 
 
 # Pulse responses and the rule that sets the codes
+#
+# The pulse decks hold the sampling clock: the even master tracks and the odd one holds, driven
+# at the clock buffer's level K through 50 ohm. With no clock edge ngspice takes long steps
+# between the sender's edges, and no clock feedthrough lands on the summer to be counted as
+# ISI. The clock buffer, dividers and demultiplexers load nothing on the way from the pads to
+# the summer, so these decks leave them out.
 
 PULSE_BIT = 4
-PULSE_CODES = (0, 3, 6, 9, 12, 15)
+PULSE_UI = 64
+LONG_UI = 304
+LONG_CODE = 8
+PULSE_CODES = tuple(range(16))
+SAMPLES_PER_UI = 16
 PULSE_DROPS = ("xdiv", "xdemux")
+HELD_DROPS = PULSE_DROPS + ("xclock",)
+NOISE_BAND = 16e9
 
 
-def pulse_responses(run: Setup) -> dict[int, tuple[np.ndarray, np.ndarray]]:
-    """Summer output of the even half for a lone 1, at six CTLE codes, tap off.
+def held_clock() -> list[str]:
+    return ["Vclk_p clk_hold_p 0 {vcc - 1.05}", "Vclk_n clk_hold_n 0 {vcc - 0.75}",
+            "Rclk_p clk_hold_p xrx.clk_e_p 50", "Rclk_n clk_hold_n xrx.clk_e_n 50"]
 
-    The dividers and demultiplexers are left out of this deck: they load nothing on the way
-    from the pads to the summer, and they cost most of the run.
-    """
-    bits = np.zeros(PULSE_UI, dtype=np.uint8)
-    bits[PULSE_BIT] = 1
-    stop = PULSE_UI * UI
-    cml_file, _, _ = split_receiver(run, drop=PULSE_DROPS)
-    body = [f"* pulse responses at {run.corner}"] + includes(run, cml_file) + supplies()
-    body += channel(bits, 0.0, "pulse", noise=False) + clock_source(0.0)
+
+def front_deck(run: Setup, title: str) -> list[str]:
+    """The receiver up to the summers, with the clock held and every code at zero."""
+    cml_file, _, _ = split_receiver(run, drop=HELD_DROPS)
+    body = [f"* {title} at {run.corner}"] + includes(run, cml_file) + supplies() + held_clock()
     body += [line for line in receiver_instance(0, 0, tap_enable=0) if not line.startswith("Xcap_")]
     body.append(bias_guess(run))
-    probes = "v(xrx.sum_e_p) v(xrx.sum_e_n) v(xrx.clk_e_p) v(xrx.clk_e_n) v(ckp) v(ckn)"
+    return body
+
+
+def code_alters(run: Setup, code: int) -> list[str]:
+    return [f"alter vctle{bit} dc = {run.vdd * ((code >> bit) & 1)}" for bit in range(4)]
+
+
+def summer_response(wave: dict, length_ui: int) -> np.ndarray:
+    """h(t) of a lone 1 from the even summer: half its change from the all-zeros level, from launch."""
+    t = wave["time"]
+    summer = wave["v(xrx.sum_e_p)"] - wave["v(xrx.sum_e_n)"]
+    launch = PULSE_BIT * UI
+    before = t < launch - UI
+    if np.count_nonzero(before) < 3:
+        raise LaneError("pulse: no settled level before the pulse")
+    grid = launch + UI / SAMPLES_PER_UI * np.arange(length_ui * SAMPLES_PER_UI)
+    if grid[-1] > t[-1]:
+        raise LaneError(f"pulse: the run ends at {t[-1]:.3e} s, before {grid[-1]:.3e} s")
+    return (np.interp(grid, t, summer) - np.mean(summer[before])) / 2
+
+
+def pulse_responses(run: Setup) -> tuple[dict[int, np.ndarray], np.ndarray]:
+    """The even summer's h(t) at every CTLE code, and a long one at LONG_CODE, tap off."""
+    bits = sender.isolated_pulse(PULSE_UI, PULSE_BIT)
+    body = front_deck(run, "pulse responses") + channel(bits, 0.0, "pulse", noise=False)
+    probes = "v(xrx.sum_e_p) v(xrx.sum_e_n)"
     control = ["set wr_singlescale", "set wr_vecnames", f"save {probes}"]
-    for code in PULSE_CODES:
-        for bit in range(4):
-            control.append(f"alter vctle{bit} dc = {run.vdd * ((code >> bit) & 1)}")
-        control += [f"tran {STEP:.1e} {stop:.4e}", f"wrdata pulse_{code}.txt {probes}", "destroy all"]
+    runs = [(code, PULSE_UI, f"pulse_{code}.txt") for code in PULSE_CODES]
+    runs.append((LONG_CODE, LONG_UI, "pulse_long.txt"))
+    for code, length, name in runs:
+        control += code_alters(run, code)
+        control += [f"tran {STEP:.1e} {length * UI:.4e}", f"wrdata {name} {probes}", "destroy all"]
     simulate_cml(run, "pulse", body, control)
-    found = {}
+    names = ["v(xrx.sum_e_p)", "v(xrx.sum_e_n)"]
+    short = {code: summer_response(measure.read_wrdata(run.folder / f"pulse_{code}.txt", names),
+                                   PULSE_UI - PULSE_BIT)
+             for code in PULSE_CODES}
+    long = summer_response(measure.read_wrdata(run.folder / "pulse_long.txt", names), LONG_UI - PULSE_BIT)
+    return short, long
+
+
+def noise_gains(run: Setup) -> tuple[dict[int, float], float]:
+    """Summer noise per code for 1 mV rms of white input noise, and the front end's own input noise.
+
+    The input is the differential voltage at the pads, driven from a noiseless 50 ohm a side. The
+    front end's input noise is the white noise over NOISE_BAND at the pads that would give the
+    summer as much noise as its own devices do, at LONG_CODE.
+    """
+    cml_file, _, _ = split_receiver(run, drop=HELD_DROPS)
+    body = front_deck(run, "noise")
+    body += ["Vcm mid 0 {:.3f}".format(SENDER_CM), "Vdrive drivep mid dc 0 ac 0.5",
+             "Emirror driven mid mid drivep 1", "Rdrivep drivep rxp 50 noisy=0", "Rdriven driven rxn 50 noisy=0",
+             "Cpad_p rxp 0 200f", "Cpad_n rxn 0 200f"]
+    points = 320
+    control = []
     for code in PULSE_CODES:
-        data = measure.read_wrdata(run.folder / f"pulse_{code}.txt",
-                                   ["v(xrx.sum_e_p)", "v(xrx.sum_e_n)", "v(xrx.clk_e_p)", "v(xrx.clk_e_n)",
-                                    "v(ckp)", "v(ckn)"])
-        found[code] = data
-    return found
+        control += code_alters(run, code)
+        control += [f"ac lin {points} {NOISE_BAND / points:.6e} {NOISE_BAND:.6e}",
+                    "let gain = mag((v(xrx.sum_e_p) - v(xrx.sum_e_n)) / (v(rxp) - v(rxn)))",
+                    "let power = mean(gain * gain)", f'echo "gain {code} $&power"', "destroy all"]
+    control += code_alters(run, LONG_CODE)
+    control += [f"noise v(xrx.sum_e_p, xrx.sum_e_n) vdrive lin {points} {NOISE_BAND / points:.6e} {NOISE_BAND:.6e}",
+                "setplot noise2", 'echo "summer_noise $&onoise_total"']
+    log, _ = simulate_cml(run, "noise", body, control)
+    power = {int(code): float(value) for code, value in re.findall(r"^gain (\d+) (\S+)$", log, re.MULTILINE)}
+    total = re.findall(r"^summer_noise (\S+)$", log, re.MULTILINE)
+    if set(power) != set(PULSE_CODES) or len(total) != 1:
+        raise LaneError("noise: a gain or the summer noise is missing from the log")
+    if not all(np.isfinite(value) and value > 0 for value in power.values()):
+        raise LaneError(f"noise: gains are not positive: {power}")
+    summer = {code: 1e-3 * float(np.sqrt(value)) for code, value in power.items()}
+    input_noise = float(total[0]) / float(np.sqrt(power[LONG_CODE]))
+    return summer, input_noise
 
 
 @dataclass
-class Codes:
-    ctle: int
-    tap: int
-    delay: float
-    clock_delay: float
-    h0_mv: float
-    h1_mv: float
-    eye_mv: float
-    rule: str
+class Steps:
+    tap_lsb: float
+    trim_lsb: float
+    threshold_lsb: float
 
 
-def cursors(t: np.ndarray, h: np.ndarray, at: float, before: int = 2, after: int = 30) -> np.ndarray:
-    times = at + UI * np.arange(-before, after + 1)
-    times = times[(times >= t[0]) & (times <= t[-1])]
-    return np.interp(times, t, h)
+THRESHOLD_UNIT = "5.6u"
 
 
-def choose_codes(run: Setup, data: dict, tap_lsb_mv: float) -> Codes:
-    """One-tap DFE peak distortion on each code's pulse; best code, its phase and tap."""
-    launch = PULSE_BIT * UI
-    best = None
-    for code, wave in data.items():
-        t = wave["time"]
-        summer = wave["v(xrx.sum_e_p)"] - wave["v(xrx.sum_e_n)"]
-        base = np.mean(summer[t < launch])
-        h = (summer - base) / 2
-        peak = t[np.argmax(h)]
-        for at in np.arange(peak - UI / 2, peak + UI / 2, 1e-12):
-            c = cursors(t, h, at)
-            main, post = c[2], c[3]
-            cancelled = np.clip(post, 0.0, 63 * tap_lsb_mv * 1e-3)
-            residual = np.sum(np.abs(c[:2])) + abs(post - cancelled) + np.sum(np.abs(c[4:]))
-            eye = main - residual
-            if best is None or eye > best[0]:
-                best = (eye, code, at, main, post)
-    eye, code, at, main, post = best
-    wave = data[code]
-    clock = wave["v(xrx.clk_e_p)"] - wave["v(xrx.clk_e_n)"]
-    source = wave["v(ckp)"] - wave["v(ckn)"]
-    rise_pin = rising(wave["time"], clock)
-    rise_src = rising(wave["time"], source)
-    clock_delay = float(np.median([pin - rise_src[rise_src <= pin][-1] for pin in rise_pin[2:]]))
-    tap = int(np.clip(round(1e3 * post / tap_lsb_mv), 0, 63)) if post > 0 else 0
-    rule = ("CTLE code (of 0, 3, 6, 9, 12, 15) and phase maximise the one-tap DFE peak-distortion eye "
-            "h0 - sum|h_k| (k = -2, -1, 2..30) - |h1 - tap| of the even summer's pulse; tap = h1 / tap LSB, 0 to 63")
-    return Codes(code, tap, at - launch, clock_delay, 1e3 * main, 1e3 * post, 1e3 * eye, rule)
+def code_steps(run: Setup) -> Steps:
+    """Summer output step (V differential) per code of the tap, the trim and the monitor threshold.
+
+    Each comes from two operating points, at code 0 and 63 for the tap and 32 and 63 for the
+    offset-binary DACs. The threshold DAC is the monitor half's, placed here on the even summer,
+    which is the same cell.
+    """
+    cml_file, _, _ = split_receiver(run, drop=PULSE_DROPS)
+    body = [f"* code steps at {run.corner}"] + includes(run, cml_file) + supplies()
+    body += ["Vpad_p rxp 0 0.95", "Vpad_n rxn 0 0.95", "Vck_p ckp 0 1.1", "Vck_n ckn 0 0.8"]
+
+    # The odd master sits balanced at DC behind its AC-coupled clock, so its outputs are held
+    # at the master's own levels to switch the even tap pair fully.
+    body += ["Vforce_p xrx.fbo_p 0 {vcc - 0.05}", "Vforce_n xrx.fbo_n 0 {vcc - 0.35}"]
+    body += [line for line in receiver_instance(0, 0) if not line.startswith("Xcap_")]
+    body += code_sources("thr", 32, 6)
+    body.append(f"Xthreshold {code_nodes('thr', 6)} xrx.sum_e_p xrx.sum_e_n vdd 0 xrx.vbias steer_dac "
+                f"iunit={THRESHOLD_UNIT}")
+    body.append(bias_guess(run))
+    summer = "let summer = v(xrx.sum_e_p) - v(xrx.sum_e_n)"
+    control = ["op", summer, 'echo "step zero $&summer"']
+    for prefix, name in (("vtap", "tap"), ("vtrime", "trim"), ("vthr", "threshold")):
+        control += [f"alter {prefix}{bit} dc = {run.vdd}" for bit in range(6)]
+        control += ["op", summer, f'echo "step {name} $&summer"']
+        control += [f"alter {prefix}{bit} dc = {run.vdd * ((code >> bit) & 1)}"
+                    for bit, code in zip(range(6), [0 if prefix == "vtap" else 32] * 6)]
+    log, _ = simulate_cml(run, "steps", body, control)
+    values = dict(re.findall(r"^step (\w+) (\S+)$", log, re.MULTILINE))
+    if set(values) != {"zero", "tap", "trim", "threshold"}:
+        raise LaneError(f"code steps: results missing from the log ({sorted(values)})")
+    zero = float(values["zero"])
+    return Steps(tap_lsb=abs(float(values["tap"]) - zero) / 63,
+                 trim_lsb=(float(values["trim"]) - zero) / 31,
+                 threshold_lsb=(zero - float(values["threshold"])) / 31)
+
+
+def clock_delay(run: Setup) -> float:
+    """Delay from the bench clock's rising zero crossing to the even clock pins' (s)."""
+    cml_file, _, _ = split_receiver(run, drop=PULSE_DROPS)
+    body = [f"* clock delay at {run.corner}"] + includes(run, cml_file) + supplies()
+    body += ["Vpad_p rxp 0 0.95", "Vpad_n rxn 0 0.95"] + clock_source(0.0)
+    body += [line for line in receiver_instance(0, 0, tap_enable=0) if not line.startswith("Xcap_")]
+    body.append(bias_guess(run))
+    probes = "v(xrx.clk_e_p) v(xrx.clk_e_n) v(ckp) v(ckn)"
+    control = ["set wr_singlescale", "set wr_vecnames", f"save {probes}", f"tran {STEP:.1e} {24 * UI:.4e}",
+               f"wrdata clock.txt {probes}"]
+    simulate_cml(run, "clock", body, control)
+    wave = measure.read_wrdata(run.folder / "clock.txt", probes.split())
+    pins = rising(wave["time"], wave["v(xrx.clk_e_p)"] - wave["v(xrx.clk_e_n)"])
+    source = rising(wave["time"], wave["v(ckp)"] - wave["v(ckn)"])
+    pins = pins[pins > 8 * UI]
+    if pins.size < 3 or source.size < 3:
+        raise LaneError("clock delay: too few clock edges")
+    return float(np.median([pin - source[source <= pin][-1] for pin in pins]))
+
+
+LATCH_DECK = ROOT / "benches/dfe.sp"
+
+
+def latch_figures(run: Setup) -> tuple[float, float]:
+    """Latch sensitivity (V at the summer) and sampling window (UI), from the dfe bench's deck."""
+    lines = LATCH_DECK.read_text().splitlines()
+    deck = [lines[0], f".include {run.header}", f".include {run.library}"] + lines[1:]
+    log, _ = simulate(run, "latch", "\n".join(deck) + "\n")
+    found = dict(re.findall(r"^(sensitivity_mv|window_ps)\s*=\s*(\S+)", log, re.MULTILINE))
+    if set(found) != {"sensitivity_mv", "window_ps"}:
+        raise LaneError(f"latch: the dfe deck printed {sorted(found) or 'nothing'} of sensitivity_mv and window_ps")
+    sensitivity, window = float(found["sensitivity_mv"]) * 1e-3, float(found["window_ps"]) * 1e-12
+    if not (np.isfinite(sensitivity) and sensitivity > 0 and np.isfinite(window) and window > 0):
+        raise LaneError(f"latch: sensitivity {sensitivity} V and window {window} s must be positive")
+    return sensitivity, window / UI
+
+
+def measure_blocks(run: Setup) -> tuple[model.PulseSet, float]:
+    """This corner's pulse set for the model, and the front end's input noise (V rms)."""
+    steps = code_steps(run)
+    short, long = pulse_responses(run)
+    summer_noise, input_noise = noise_gains(run)
+    sensitivity, window = latch_figures(run)
+    pulses = model.PulseSet(
+        generator=f"benches/lane.py, pulse step of the model bench at {run.corner}", corner=run.corner,
+        ui_s=UI, dt_s=UI / SAMPLES_PER_UI, codes=short, long_code=LONG_CODE, long=long,
+        tap_lsb_v=steps.tap_lsb, trim_lsb_v=steps.trim_lsb, threshold_lsb_v=steps.threshold_lsb,
+        summer_noise_v=summer_noise, noise_band_hz=NOISE_BAND, sensitivity_v=sensitivity, window_ui=window)
+    pulses.save(run.folder / "pulses.json")
+    return pulses, input_noise
+
+
+@dataclass
+class Training:
+    codes: model.Codes
+    phase: float
+    source: str
+
+
+def train(run: Setup, pulses: model.PulseSet) -> Training:
+    setting = model.best_setting(pulses)
+    codes = model.Codes(ctle=setting.ctle, tap=setting.tap, trim_even=TRIM_ZERO, trim_odd=TRIM_ZERO,
+                        trim_monitor=TRIM_ZERO, threshold=TRIM_ZERO)
+    return Training(codes, setting.phase_s, "the model's peak-distortion search (the logic is not run yet)")
 
 
 def rising(t: np.ndarray, v: np.ndarray) -> np.ndarray:
@@ -428,42 +560,17 @@ def rising(t: np.ndarray, v: np.ndarray) -> np.ndarray:
     return edges[slope > 0]
 
 
-def tap_step(run: Setup) -> float:
-    """Summer output step (mV differential) per tap code, from two operating points.
-
-    As in the pulse decks, the dividers and demultiplexers are left out: nothing of the summer's
-    DC levels depends on them.
-    """
-    cml_file, _, _ = split_receiver(run, drop=PULSE_DROPS)
-    body = [f"* tap step at {run.corner}"] + includes(run, cml_file) + supplies()
-    body += ["Vpad_p rxp 0 0.95", "Vpad_n rxn 0 0.95", "Vck_p ckp 0 1.1", "Vck_n ckn 0 0.8"]
-
-    # The odd master sits balanced at DC behind its AC-coupled clock, so its outputs are held
-    # at the master's own levels to switch the even tap pair fully.
-    body += ["Vforce_p xrx.fbo_p 0 {vcc - 0.05}", "Vforce_n xrx.fbo_n 0 {vcc - 0.35}"]
-    body += [line for line in receiver_instance(0, 0) if not line.startswith("Xcap_")]
-    body.append(bias_guess(run))
-    control = ["op", "let zero = v(xrx.sum_e_p) - v(xrx.sum_e_n)", 'echo "tapzero $&zero"']
-    for bit in range(6):
-        control.append(f"alter vtap{bit} dc = {run.vdd}")
-    control += ["op", "let full = v(xrx.sum_e_p) - v(xrx.sum_e_n)", 'echo "tapfull $&full"']
-    log, _ = simulate_cml(run, "tapstep", body, control)
-    values = dict(re.findall(r"^(tapzero|tapfull)\s+(\S+)", log, re.MULTILINE))
-    if set(values) != {"tapzero", "tapfull"}:
-        raise LaneError("tap step: no result in the log")
-    step = (float(values["tapfull"]) - float(values["tapzero"])) / 63
-    return abs(step) * 1e3
-
-
 # The whole lane
 
-def lane(run: Setup, codes: Codes, hbts: list[netlist.Transistor]) -> tuple[dict, list[str], float]:
+def lane(run: Setup, training: Training, clock_delay: float,
+         hbts: list[netlist.Transistor]) -> tuple[dict, list[str], float]:
+    codes = training.codes
     start = 2 * UI
     bits = prbs.prbs7(LANE_UI)
     stop = start + LANE_UI * UI
-    crossing = (start + codes.delay - codes.clock_delay) % (2 * UI)
+    crossing = (start + training.phase - clock_delay) % (2 * UI)
     devices = supplies() + channel(bits, start, "lane") + clock_source(crossing)
-    devices += receiver_instance(codes.tap, codes.ctle)
+    devices += receiver_instance(codes.tap, codes.ctle, trims=(codes.trim_even, codes.trim_odd))
     body = [f"* lane at {run.corner}"] + includes(run) + devices + operating_point(run, devices, codes)
     probes = ["v(xrx.sum_e_p)", "v(xrx.sum_e_n)", "v(xrx.sum_o_p)", "v(xrx.sum_o_n)",
               "v(xrx.clk_e_p)", "v(xrx.clk_e_n)", "v(xrx.clk1g)", "v(clk250m)",
@@ -474,14 +581,12 @@ def lane(run: Setup, codes: Codes, hbts: list[netlist.Transistor]) -> tuple[dict
     probes += [f"v(d{bit})" for bit in range(8)]
     probes += [f"v(f{line}{half})" for line in range(1, 8) for half in "ab"]
     nodes = sorted({node for q in hbts for node in (q.collector, q.emitter) if node != "0"})
+    currents = [measure.current_probe(q.path) for q in hbts]
     control = [".control", "set wr_singlescale", "set wr_vecnames",
-               "save " + " ".join(probes + [f"v({node})" for node in nodes]),
+               "save " + " ".join(probes + [f"v({node})" for node in nodes] + currents),
                f"tran {STEP:.1e} {stop + 1e-9:.4e}", "wrdata lane.txt " + " ".join(probes)]
     for q in hbts:
-        collector = f"v({q.collector})" if q.collector != "0" else "0"
-        emitter = f"v({q.emitter})" if q.emitter != "0" else "0"
-        control += [f"let vce = {collector} - {emitter}", "let most = vecmax(vce)", "let least = vecmin(vce)",
-                    f'echo "vce {q.path} $&most $&least"']
+        control += measure.vce_control(q.path, q.collector, q.emitter, SETTLE)
     control += [".endc", ".end"]
 
     # KLU takes about a quarter off the lane's transient. It can miss an HBT operating point, so
@@ -498,29 +603,53 @@ def lane(run: Setup, codes: Codes, hbts: list[netlist.Transistor]) -> tuple[dict
     return data, log.splitlines(), cpu
 
 
-def main() -> int:
+BENCHES = ("model", "lane")
+
+
+def main(argv: list[str]) -> int:
     global _FOLDER
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        raise LaneError(f"usage: lane.py {' | '.join(BENCHES)}")
     run = setup()
     _FOLDER = run.folder
-    top = receiver_instance(0, 0)
     run.library = cell_library(run)
+
+    # Model bench
+    pulses, input_noise = measure_blocks(run)
+    training = train(run, pulses)
+    codes = training.codes
+    margin = model.timing_margin(pulses, codes.ctle, codes.tap, training.phase)
+    cursor = model.peak_distortion(pulses, codes.ctle, codes.tap, training.phase)
+    print(f"codes from {training.source}")
+    print(f"{margin.describe()}")
+    print(f"tap_lsb_mv = {pulses.tap_lsb_v * 1e3:.3f}")
+    print(f"trim_lsb_mv = {pulses.trim_lsb_v * 1e3:.3f}")
+    print(f"threshold_lsb_mv = {pulses.threshold_lsb_v * 1e3:.3f}")
+    print(f"sensitivity_mv = {pulses.sensitivity_v * 1e3:.2f}")
+    print(f"window_ui = {pulses.window_ui:.4f}")
+    print(f"summer_noise_mv = {pulses.noise_sigma(codes.ctle) * 1e3:.3f}")
+    print(f"pulse_h0_mv = {cursor.main_v * 1e3:.2f}")
+    print(f"pulse_h1_mv = {cursor.h1_v * 1e3:.2f}")
+    print(f"sample_phase_ps = {training.phase * 1e12:.2f}")
+    print(f"ctle_code = {codes.ctle}")
+    print(f"tap_code = {codes.tap}")
+    print(f"trim_even = {codes.trim_even}")
+    print(f"trim_odd = {codes.trim_odd}")
+    print(f"input_noise_uv = {input_noise * 1e6:.1f}")
+    print(f"timing_margin_ui = {margin.margin_ui:.4f}")
+    if argv[0] == "model":
+        return 0
+
+    # The whole lane on transistors
+    top = receiver_instance(0, 0)
     subcircuits = netlist.read_subcircuits([run.library, ROOT / LEVELS_ABOVE[-1]])
     hbts = netlist.transistors(top, subcircuits)
     if not hbts and not os.environ.get("STIRNA_STANDINS"):
         raise LaneError("no npn13G2 found in the receiver")
-
-    lsb = tap_step(run)
-    codes = choose_codes(run, pulse_responses(run), lsb)
-    print(f"rule: {codes.rule}")
-    print(f"ctle_code = {codes.ctle}")
-    print(f"tap_code = {codes.tap}")
-    print(f"tap_lsb_mv = {lsb:.3f}")
-    print(f"pulse_h0_mv = {codes.h0_mv:.2f}")
-    print(f"pulse_h1_mv = {codes.h1_mv:.2f}")
-    print(f"sample_delay_ps = {codes.delay * 1e12:.2f}")
-
-    data, log, cpu = lane(run, codes, hbts)
-    report(run, codes, data, log, cpu, hbts)
+    delay = clock_delay(run)
+    print(f"clock_delay_ps = {delay * 1e12:.2f}")
+    data, log, cpu = lane(run, training, delay, hbts)
+    report(run, pulses, training, data, log, cpu, hbts)
     return 0
 
 
@@ -623,12 +752,20 @@ def margins(data: dict, vdd: float) -> dict[str, tuple[float, float]]:
     return found
 
 
-def report(run: Setup, codes: Codes, data: dict, log: list[str], cpu: float,
+def report(run: Setup, pulses: model.PulseSet, training: Training, data: dict, log: list[str], cpu: float,
            hbts: list[netlist.Transistor]) -> None:
     start = 2 * UI
     t = data["time"]
-    even = summer_eye(data, "e", 0, start, codes.delay, run.vdd)
-    odd = summer_eye(data, "o", 1, start, codes.delay, run.vdd)
+    even = summer_eye(data, "e", 0, start, training.phase, run.vdd)
+    odd = summer_eye(data, "o", 1, start, training.phase, run.vdd)
+    bits = prbs.prbs7(LANE_UI)
+    modelled = [model.model_eye(pulses, bits, training.codes, training.phase, parity, start, SETTLE)
+                for parity in (0, 1)]
+    transistors = min(even, odd, key=lambda eye: eye.height)
+    worst_model = min(modelled, key=lambda eye: eye.height)
+    height_error, _ = model.eye_errors(worst_model, transistors)
+    _, width_error = model.eye_errors(min(modelled, key=lambda eye: eye.width_ui),
+                                      min(even, odd, key=lambda eye: eye.width_ui))
     errors, bits, lines = compare(data, run.vdd)
     for line in lines:
         print(line)
@@ -649,26 +786,31 @@ def report(run: Setup, codes: Codes, data: dict, log: list[str], cpu: float,
     found = {}
     for line in log:
         words = line.split()
-        if len(words) == 4 and words[0] == "vce":
-            found[words[1]] = np.array([float(words[2]), float(words[3])])
+        if len(words) == 5 and words[0] == "vce":
+            found[words[1]] = tuple(float(word) for word in words[2:])
     missing = {q.path for q in hbts} - set(found)
     if missing:
         raise LaneError(f"no VCE for {len(missing)} transistors, e.g. {sorted(missing)[0]}")
     if found:
-        highest, vce_max = measure.worst_vce(found)
-        lowest, vce_min = measure.lowest_vce(found)
+        highest, vce_max, lowest, vce_min = measure.conducting_vce(found)
+        idle = sorted(name for name, values in found.items() if values[2] == 0)
 
     print(f"eye_even_mv = {1e3 * even.height:.2f}")
     print(f"eye_odd_mv = {1e3 * odd.height:.2f}")
     print(f"eye_height_mv = {1e3 * min(even.height, odd.height):.2f}")
     print(f"eye_width_ui = {min(even.width_ui, odd.width_ui):.4f}")
+    print(f"model_eye_mv = {1e3 * worst_model.height:.2f}")
+    print(f"model_eye_width_ui = {min(eye.width_ui for eye in modelled):.4f}")
+    print(f"height_error_pct = {abs(height_error):.2f}")
+    print(f"width_error_pct = {abs(width_error):.2f}")
     print(f"bits = {bits}")
     print(f"errors = {errors}")
     print(f"power_vcc_mw = {1e3 * power['vcc']:.2f}")
     print(f"power_vdd_mw = {1e3 * (power['vdd'] + power['trees']):.2f}")
     print(f"energy_pj_per_bit = {energy:.3f}")
     if found:
-        print(f"highest VCE at {highest}, lowest VCE at {lowest}")
+        print(f"highest VCE at {highest}, lowest VCE of a conducting transistor at {lowest}")
+        print(f"{len(idle)} transistors never carry over 10 uA after {SETTLE * 1e9:.0f} ns: {' '.join(idle)}")
         print(f"vce_max_v = {vce_max:.4f}")
         print(f"vce_min_v = {vce_min:.4f}")
     print(f"sampling_margin_ps = {1e12 * min(min(pair) for pair in sampling.values()):.1f}")
@@ -679,7 +821,8 @@ def report(run: Setup, codes: Codes, data: dict, log: list[str], cpu: float,
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
-    except (LaneError, measure.MeasureError, decode.DecodeError, netlist.NetlistError) as failure:
+        sys.exit(main(sys.argv[1:]))
+    except (LaneError, measure.MeasureError, model.ModelError, decode.DecodeError, netlist.NetlistError,
+            sender.SenderError) as failure:
         print(f"lane failed: {failure}", file=sys.stderr)
         sys.exit(1)

@@ -250,25 +250,44 @@ def energy_pj_per_bit(powers_w: Mapping[str, float], bit_rate: float) -> float:
     return float(sum(powers_w.values()) / bit_rate * 1e12)
 
 
-def vce_extremes(vce: Mapping[str, np.ndarray]) -> dict[str, tuple[float, float]]:
-    if not vce:
+def vce_control(device: str, collector: str, emitter: str, settle: float,
+                current: float = 10e-6) -> list[str]:
+    """ngspice control lines that echo a transistor's VCE over the run.
+
+    The line reads 'vce NAME HIGHEST LOWEST SHARE': the highest VCE over the whole run, the
+    lowest at the time points after settle where the collector current is over `current`, and
+    the share of the run's time points that count. LOWEST is 9 V where none counts.
+    """
+    def node(name):
+        return f"v({name})" if name != "0" else "0"
+
+    return [f"let vce = {node(collector)} - {node(emitter)}",
+            f"let on = ({current_probe(device)} gt {current:.3e}) and (time gt {settle:.4e})",
+            "let most = vecmax(vce)", "let least = vecmin(vce * on + 9 * (1 - on))", "let share = mean(on)",
+            f'echo "vce {device} $&most $&least $&share"']
+
+
+def current_probe(device: str) -> str:
+    """Collector current of an npn13G2 instance, as ngspice names it."""
+    return f"@q.{device}.qnpn13g2[ic]"
+
+
+def conducting_vce(found: Mapping[str, tuple[float, float, float]]) -> tuple[str, float, str, float]:
+    """Highest VCE of any transistor, and lowest VCE of any while it conducts.
+
+    found holds (highest, lowest while conducting, share of counted points) by device, as the
+    lines of vce_control give them. Returns the device and value of each.
+    """
+    if not found:
         raise MeasureError("no collector-emitter voltages")
-    extremes = {}
-    for name, values in vce.items():
-        values = finite_vector(f"VCE of {name}", values)
-        extremes[name] = (float(values.min()), float(values.max()))
-    return extremes
-
-
-def worst_vce(vce: Mapping[str, np.ndarray]) -> tuple[str, float]:
-    """Device with the highest collector-emitter voltage (V), and that voltage."""
-    extremes = vce_extremes(vce)
-    name = max(extremes, key=lambda device: extremes[device][1])
-    return name, extremes[name][1]
-
-
-def lowest_vce(vce: Mapping[str, np.ndarray]) -> tuple[str, float]:
-    """Device with the lowest collector-emitter voltage (V), and that voltage."""
-    extremes = vce_extremes(vce)
-    name = min(extremes, key=lambda device: extremes[device][0])
-    return name, extremes[name][0]
+    for name, values in found.items():
+        if len(values) != 3 or not all(np.isfinite(value) for value in values):
+            raise MeasureError(f"VCE of {name}: {values!r} is not three numbers")
+        if not 0 <= values[2] <= 1:
+            raise MeasureError(f"VCE of {name}: share {values[2]} is outside 0 to 1")
+    highest = max(found, key=lambda device: found[device][0])
+    conducting = {name: values for name, values in found.items() if values[2] > 0}
+    if not conducting:
+        raise MeasureError("no transistor conducts in the settled run")
+    lowest = min(conducting, key=lambda device: conducting[device][1])
+    return highest, found[highest][0], lowest, conducting[lowest][1]

@@ -113,27 +113,35 @@ def test_a_missing_output_fails():
         lane.compare(data, 1.2)
 
 
-def test_rule_takes_the_best_code_and_charges_a_negative_h1():
-    t = np.arange(0, 60 * UI, 1e-12)
+def pulse_run(main, post, level=-0.1, stop=64 * UI):
+    """Summer legs of a triangular lone-1 response on an all-zeros level, launched at bit 4."""
+    t = np.arange(0, stop, 1e-12)
+    peak = (lane.PULSE_BIT + 2.5) * UI
+    h = main * np.clip(1 - np.abs(t - peak) / UI, 0, None) + post * np.clip(1 - np.abs(t - peak - UI) / UI, 0, None)
+    summer = level + 2 * h
+    return {"time": t, "v(xrx.sum_e_p)": 0.5 + summer / 2, "v(xrx.sum_e_n)": 0.5 - summer / 2}
 
-    def pulse(main, post):
-        h = np.zeros_like(t)
-        peak = 10 * UI
-        h += main * np.clip(1 - np.abs(t - peak) / UI, 0, None)
-        h += post * np.clip(1 - np.abs(t - peak - UI) / UI, 0, None)
-        summer = 2 * h - 0.1
-        return {"time": t, "v(xrx.sum_e_p)": summer / 2, "v(xrx.sum_e_n)": -summer / 2,
-                "v(xrx.clk_e_p)": np.sin(2 * np.pi * t / (2 * UI)), "v(xrx.clk_e_n)": np.zeros_like(t),
-                "v(ckp)": np.sin(2 * np.pi * (t + 5e-12) / (2 * UI)), "v(ckn)": np.zeros_like(t)}
 
-    weak_but_clean = pulse(0.10, 0.02)
-    strong_but_overshooting = pulse(0.12, -0.05)
-    codes = lane.choose_codes(None, {3: weak_but_clean, 12: strong_but_overshooting}, tap_lsb_mv=2.0)
-    assert codes.ctle == 3
-    assert codes.tap == 10
-    assert codes.delay == pytest.approx(6 * UI, abs=2e-12)
-    codes = lane.choose_codes(None, {12: strong_but_overshooting, 3: weak_but_clean}, tap_lsb_mv=2.0)
-    assert codes.ctle == 3
+@pytest.mark.parametrize("main, post", [(0.1, 0.02), (0.12, -0.05)])
+def test_pulse_is_half_the_change_from_the_all_zeros_level(main, post):
+    h = lane.summer_response(pulse_run(main, post), 60)
+    step = UI / lane.SAMPLES_PER_UI
+    assert h.size == 60 * lane.SAMPLES_PER_UI
+    assert h[int(round(2.5 * UI / step))] == pytest.approx(main, abs=1e-3)
+    assert h[int(round(3.5 * UI / step))] == pytest.approx(post, abs=1e-3)
+    assert abs(h[0]) < 1e-9
+
+
+def test_pulse_of_a_run_that_ends_early_fails():
+    with pytest.raises(lane.LaneError):
+        lane.summer_response(pulse_run(0.1, 0.02, stop=40 * UI), 60)
+
+
+def test_pulse_without_a_level_before_it_fails():
+    data = pulse_run(0.1, 0.02)
+    keep = data["time"] > lane.PULSE_BIT * UI - 0.5 * UI
+    with pytest.raises(lane.LaneError):
+        lane.summer_response({name: values[keep] for name, values in data.items()}, 60)
 
 
 def sine_sources(lines):

@@ -1,3 +1,4 @@
+import os
 import shutil
 import subprocess
 from pathlib import Path
@@ -9,15 +10,16 @@ from stirna.measure import (
     Eye,
     MeasureError,
     align,
+    conducting_vce,
     count_errors,
+    current_probe,
     energy_pj_per_bit,
     eye,
-    lowest_vce,
     read_wrdata,
     sample,
     sampling_margin,
     supply_power,
-    worst_vce,
+    vce_control,
 )
 from stirna.prbs import prbs7
 
@@ -295,20 +297,49 @@ def test_energy_per_bit_rejects_bad_input(powers, rate):
 
 # Collector-emitter voltage
 
-def test_highest_and_lowest_vce_in_either_order():
-    high = np.array([1.0, 1.52, 1.2])
-    low = np.array([0.48, 1.1, 0.9])
-    for vce in ({"xq1": high, "xq2": low}, {"xq2": low, "xq1": high}):
-        assert worst_vce(vce) == ("xq1", pytest.approx(1.52))
-        assert lowest_vce(vce) == ("xq2", pytest.approx(0.48))
+def test_highest_vce_and_lowest_while_conducting_in_either_order():
+    found = {"xq1": (1.52, 0.61, 0.5), "xq2": (1.10, 0.48, 0.2)}
+    for order in (found, dict(reversed(list(found.items())))):
+        assert conducting_vce(order) == ("xq1", pytest.approx(1.52), "xq2", pytest.approx(0.48))
 
 
-@pytest.mark.parametrize("vce", [{}, {"xq1": np.array([])}, {"xq1": np.array([1.0, np.inf])}])
-def test_vce_rejects_bad_input(vce):
+def test_a_transistor_that_never_conducts_is_left_out_of_the_lowest():
+    found = {"xtap": (0.9, 9.0, 0.0), "xq1": (1.2, 0.55, 0.4)}
+    assert conducting_vce(found)[2:] == ("xq1", pytest.approx(0.55))
+
+
+@pytest.mark.parametrize("found", [{}, {"xq1": (1.0, 0.5)}, {"xq1": (1.0, np.nan, 0.5)},
+                                   {"xq1": (1.0, 0.5, 1.5)}, {"xq1": (1.0, 9.0, 0.0)}])
+def test_vce_rejects_bad_input(found):
     with pytest.raises(MeasureError):
-        worst_vce(vce)
-    with pytest.raises(MeasureError):
-        lowest_vce(vce)
+        conducting_vce(found)
+
+
+def test_vce_counts_only_conducting_points_after_settling(tmp_path):
+    """One npn13G2: 0.1 V while on before settling, 0.25 V while off, then 0.6 V while on.
+
+    The collector moves slowly while the transistor is off, because the current that counts is
+    the terminal current, charge included.
+    """
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
+    ngspice = shutil.which("ngspice")
+    if ngspice is None or not kit.is_dir():
+        pytest.fail("ngspice or the IHP SG13G2 kit is missing")
+    control = vce_control("xq", "c", "0", settle=1.05e-9)
+    deck = [f"* vce filter", f".lib {kit}/cornerHBT.lib hbt_typ", ".temp 27",
+            "vc c 0 pwl(0 0.1 1.2n 0.1 1.6n 0.25 2n 0.25 2.5n 0.6 3.5n 0.6)",
+            "vb b 0 pwl(0 0.9 1n 0.9 1.01n 0.5 2.6n 0.5 2.61n 0.85 3.5n 0.85)",
+            "xq c b 0 0 npn13G2", ".control", f"save v(c) {current_probe('xq')}", "tran 5p 3.5n"]
+    deck += control + [".endc", ".end"]
+    (tmp_path / "vce.sp").write_text("\n".join(deck) + "\n")
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n")
+    done = subprocess.run([ngspice, "-b", "vce.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    words = [line.split() for line in done.stdout.splitlines() if line.startswith("vce ")]
+    assert done.returncode == 0 and len(words) == 1, done.stdout[-2000:] + done.stderr[-2000:]
+    highest, lowest, share = (float(word) for word in words[0][2:])
+    assert highest == pytest.approx(0.6, abs=1e-6)
+    assert lowest == pytest.approx(0.6, abs=1e-3)
+    assert 0 < share < 0.5
 
 
 # Sampling margin
