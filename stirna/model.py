@@ -24,6 +24,7 @@ LINES = 8
 LANE_OFFSETS = (0, 2, 4, 6, 1, 3, 5, 7)
 DATA_ORDER = np.array([8 * k + LANE_OFFSETS[line] for line in range(LINES) for k in range(8)])
 MONITOR_BITS = 8 * np.arange(8)
+DECISION_ORDER = DATA_ORDER + 1
 
 
 class ModelError(ValueError):
@@ -411,7 +412,8 @@ class Link:
                        - (codes.threshold - TRIM_ZERO) * pulses.threshold_lsb_v)
             tap = 0.0 if codes.cal_mode else codes.tap_enable * codes.tap * pulses.tap_lsb_v
             sigma = pulses.noise_sigma(codes.ctle, self.noise_input_v)
-            self._settings_value = self._kernel(codes.ctle) + (sigma, levels, monitor, tap, codes.cal_mode)
+            scales = np.repeat([sigma, self.jitter_s], WORD_BITS)
+            self._settings_value = self._kernel(codes.ctle) + (scales, levels, monitor, tap, codes.cal_mode)
             self._settings_key = key
         return self._settings_value
 
@@ -436,24 +438,25 @@ class Link:
         """
         if not isinstance(codes, Codes):
             raise ModelError("word needs a Codes")
-        cursors, slopes, before, after, sigma, levels, monitor_level, tap, cal = self._settings(codes)
+        cursors, slopes, before, after, scales, levels, monitor_level, tap, cal = self._settings(codes)
         first = self._next
         self._next += WORD_BITS
         window = self._symbols(first - after + 1, first + WORD_BITS + before)
-        draws = self.random.standard_normal(2 * WORD_BITS)
+        draws = self.random.standard_normal(2 * WORD_BITS) * scales
 
         # Front end at each sampling instant
-        front = sigma * draws[:WORD_BITS]
+        front = draws[:WORD_BITS]
         if not cal:
             front += np.convolve(window, cursors, mode="valid") + self.frontend_offset_v
             if self.jitter_s > 0:
                 near = window[after - min(after, SLOPE_UI):]
-                front += self.jitter_s * draws[WORD_BITS:] * np.convolve(near, slopes, mode="valid")
+                front += draws[WORD_BITS:] * np.convolve(near, slopes, mode="valid")
 
         # Even and odd slicers, with the tap from the other half's previous decision
         sample = front + levels
         self.samples = sample
         sensitivity = self.pulses.sensitivity_v
+        # decisions[0] is the previous word's last bit, so decisions[i] precedes bit i
         decisions = np.empty(WORD_BITS + 1, dtype=np.uint8)
         decisions[0] = self._last_decision
         if np.abs(sample).min() >= tap + sensitivity:
@@ -466,13 +469,16 @@ class Link:
         self._last_decision = int(decisions[-1])
 
         # Monitor on even line 0
-        monitor_sample = front[MONITOR_BITS] + monitor_level - tap * (2.0 * decisions[MONITOR_BITS] - 1.0)
-        monitor = (monitor_sample > 0).astype(np.uint8)
+        monitor_sample = front[MONITOR_BITS] + monitor_level
+        if tap:
+            monitor_sample -= tap * (2.0 * decisions[MONITOR_BITS] - 1.0)
         if np.abs(monitor_sample).min() < sensitivity:
             monitor = self._decide(monitor_sample, self.random.random(LINES) < 0.5)
+        else:
+            monitor = (monitor_sample > 0).view(np.uint8)
 
         self._sent = self._bits[first - self._first + DATA_ORDER]
-        return decisions[1 + DATA_ORDER], monitor
+        return decisions[DECISION_ORDER], monitor
 
     def _decide(self, sample: np.ndarray, coin: np.ndarray) -> np.ndarray:
         """1 above zero; under the latch's sensitivity the decision is the coin's."""
