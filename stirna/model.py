@@ -293,6 +293,28 @@ def response_from_waveform(t, summer_v, launch_s: float, dt_s: float, duration_s
         raise ModelError(f"pulse response: {error}") from None
 
 
+def summer_noise(frequency_hz, gain, band_hz: float, input_rms_v: float = 1e-3) -> float:
+    """rms noise at the summer (V) for input_rms_v of white noise at the input over 0 to band_hz.
+
+    gain is the magnitude of the differential transfer from the input to the summer at each
+    frequency (an AC or .noise sweep). Below the sweep's first point it is taken as flat.
+    """
+    frequency_hz = measure.finite_vector("frequency", frequency_hz)
+    gain = np.abs(measure.finite_vector("gain", gain))
+    band_hz = _number("noise band", band_hz, positive=True)
+    if frequency_hz.size != gain.size:
+        raise ModelError(f"{frequency_hz.size} frequencies for {gain.size} gains")
+    if frequency_hz[0] < 0 or np.any(np.diff(frequency_hz) <= 0):
+        raise ModelError("frequencies must rise from zero or above")
+    if frequency_hz[-1] < band_hz * (1 - 1e-9):
+        raise ModelError(f"the sweep ends at {frequency_hz[-1]:g} Hz, short of the {band_hz:g} Hz band")
+    inside = frequency_hz < band_hz
+    f = np.concatenate(([0.0], frequency_hz[inside], [band_hz]))
+    g = np.concatenate(([gain[0]], gain[inside], np.interp([band_hz], frequency_hz, gain)))
+    power = np.sum(np.diff(f) * (g[1:] ** 2 + g[:-1] ** 2) / 2)
+    return _number("input noise", input_rms_v, low=0.0) * math.sqrt(power / band_hz)
+
+
 # Codes from the logic
 
 @dataclass

@@ -28,6 +28,7 @@ from stirna.model import (
     peak_distortion_eyes,
     response_from_waveform,
     sample_distribution,
+    summer_noise,
     summer_waveform,
     timing_margin,
 )
@@ -716,3 +717,19 @@ def test_link_samples_agree_with_peak_distortion_and_the_statistical_eye():
     spread = np.sqrt(distribution.probability @ distribution.isi_v ** 2 + distribution.sigma_v ** 2)
     assert inner.mean() == pytest.approx(distribution.main_v, abs=2e-3)
     assert inner.std() == pytest.approx(spread, rel=0.15)
+
+
+def test_summer_noise_from_the_front_end_gain():
+    frequency = np.linspace(1e6, 20e9, 20001)
+    assert summer_noise(frequency, np.full(frequency.size, 1.3), 20e9) == pytest.approx(1.3e-3)
+    pole = 5e9
+    gain = 1 / np.sqrt(1 + (frequency / pole) ** 2)
+    expected = 1e-3 * np.sqrt(pole * np.arctan(20e9 / pole) / 20e9)
+    assert summer_noise(frequency, gain, 20e9) == pytest.approx(expected, rel=1e-4)
+    assert summer_noise(frequency, 2 * gain, 20e9, input_rms_v=2e-3) == pytest.approx(4 * expected, rel=1e-4)
+    with pytest.raises(ModelError):
+        summer_noise(frequency, gain, 30e9)
+    with pytest.raises(ModelError):
+        summer_noise(frequency[::-1], gain, 10e9)
+    with pytest.raises(ModelError):
+        summer_noise(frequency, gain[:-1], 10e9)
