@@ -357,7 +357,8 @@ class Link:
     as precursors wherever their launch lies before the sampling instant. The even and odd
     slicers share the front end's noise and the clock's jitter with the monitor, which sits
     on the even phase. Offsets given here add to those of the pulse set. After each word,
-    samples holds the even and odd summer samples in bit order, before the tap.
+    samples holds the even and odd slicers' samples (drive, noise, offset and trim) in bit
+    order, before the tap.
     """
 
     def __init__(self, pulses: PulseSet, phase: float, pattern: str = "prbs7", seed: int = 1,
