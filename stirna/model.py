@@ -24,6 +24,7 @@ LINES = 8
 LANE_OFFSETS = (0, 2, 4, 6, 1, 3, 5, 7)
 DATA_ORDER = np.array([8 * k + LANE_OFFSETS[line] for line in range(LINES) for k in range(8)])
 MONITOR_BITS = 8 * np.arange(8)
+DECISION_ORDER = DATA_ORDER + 1
 
 
 class ModelError(ValueError):
@@ -292,6 +293,28 @@ def response_from_waveform(t, summer_v, launch_s: float, dt_s: float, duration_s
         raise ModelError(f"pulse response: {error}") from None
 
 
+def summer_noise(frequency_hz, gain, band_hz: float, input_rms_v: float = 1e-3) -> float:
+    """rms noise at the summer (V) for input_rms_v of white noise at the input over 0 to band_hz.
+
+    gain is the magnitude of the differential transfer from the input to the summer at each
+    frequency (an AC or .noise sweep). Below the sweep's first point it is taken as flat.
+    """
+    frequency_hz = measure.finite_vector("frequency", frequency_hz)
+    gain = np.abs(measure.finite_vector("gain", gain))
+    band_hz = _number("noise band", band_hz, positive=True)
+    if frequency_hz.size != gain.size:
+        raise ModelError(f"{frequency_hz.size} frequencies for {gain.size} gains")
+    if frequency_hz[0] < 0 or np.any(np.diff(frequency_hz) <= 0):
+        raise ModelError("frequencies must rise from zero or above")
+    if frequency_hz[-1] < band_hz * (1 - 1e-9):
+        raise ModelError(f"the sweep ends at {frequency_hz[-1]:g} Hz, short of the {band_hz:g} Hz band")
+    inside = frequency_hz < band_hz
+    f = np.concatenate(([0.0], frequency_hz[inside], [band_hz]))
+    g = np.concatenate(([gain[0]], gain[inside], np.interp([band_hz], frequency_hz, gain)))
+    power = np.sum(np.diff(f) * (g[1:] ** 2 + g[:-1] ** 2) / 2)
+    return _number("input noise", input_rms_v, low=0.0) * math.sqrt(power / band_hz)
+
+
 # Codes from the logic
 
 @dataclass
@@ -334,7 +357,8 @@ class Link:
     as precursors wherever their launch lies before the sampling instant. The even and odd
     slicers share the front end's noise and the clock's jitter with the monitor, which sits
     on the even phase. Offsets given here add to those of the pulse set. After each word,
-    samples holds the even and odd summer samples in bit order, before the tap.
+    samples holds the even and odd slicers' samples (drive, noise, offset and trim) in bit
+    order, before the tap.
     """
 
     def __init__(self, pulses: PulseSet, phase: float, pattern: str = "prbs7", seed: int = 1,
@@ -411,7 +435,8 @@ class Link:
                        - (codes.threshold - TRIM_ZERO) * pulses.threshold_lsb_v)
             tap = 0.0 if codes.cal_mode else codes.tap_enable * codes.tap * pulses.tap_lsb_v
             sigma = pulses.noise_sigma(codes.ctle, self.noise_input_v)
-            self._settings_value = self._kernel(codes.ctle) + (sigma, levels, monitor, tap, codes.cal_mode)
+            scales = np.repeat([sigma, self.jitter_s], WORD_BITS)
+            self._settings_value = self._kernel(codes.ctle) + (scales, levels, monitor, tap, codes.cal_mode)
             self._settings_key = key
         return self._settings_value
 
@@ -436,24 +461,25 @@ class Link:
         """
         if not isinstance(codes, Codes):
             raise ModelError("word needs a Codes")
-        cursors, slopes, before, after, sigma, levels, monitor_level, tap, cal = self._settings(codes)
+        cursors, slopes, before, after, scales, levels, monitor_level, tap, cal = self._settings(codes)
         first = self._next
         self._next += WORD_BITS
         window = self._symbols(first - after + 1, first + WORD_BITS + before)
-        draws = self.random.standard_normal(2 * WORD_BITS)
+        draws = self.random.standard_normal(2 * WORD_BITS) * scales
 
         # Front end at each sampling instant
-        front = sigma * draws[:WORD_BITS]
+        front = draws[:WORD_BITS]
         if not cal:
             front += np.convolve(window, cursors, mode="valid") + self.frontend_offset_v
             if self.jitter_s > 0:
                 near = window[after - min(after, SLOPE_UI):]
-                front += self.jitter_s * draws[WORD_BITS:] * np.convolve(near, slopes, mode="valid")
+                front += draws[WORD_BITS:] * np.convolve(near, slopes, mode="valid")
 
         # Even and odd slicers, with the tap from the other half's previous decision
         sample = front + levels
         self.samples = sample
         sensitivity = self.pulses.sensitivity_v
+        # decisions[0] is the previous word's last bit, so decisions[i] precedes bit i
         decisions = np.empty(WORD_BITS + 1, dtype=np.uint8)
         decisions[0] = self._last_decision
         if np.abs(sample).min() >= tap + sensitivity:
@@ -466,13 +492,16 @@ class Link:
         self._last_decision = int(decisions[-1])
 
         # Monitor on even line 0
-        monitor_sample = front[MONITOR_BITS] + monitor_level - tap * (2.0 * decisions[MONITOR_BITS] - 1.0)
-        monitor = (monitor_sample > 0).astype(np.uint8)
+        monitor_sample = front[MONITOR_BITS] + monitor_level
+        if tap:
+            monitor_sample -= tap * (2.0 * decisions[MONITOR_BITS] - 1.0)
         if np.abs(monitor_sample).min() < sensitivity:
             monitor = self._decide(monitor_sample, self.random.random(LINES) < 0.5)
+        else:
+            monitor = (monitor_sample > 0).view(np.uint8)
 
         self._sent = self._bits[first - self._first + DATA_ORDER]
-        return decisions[1 + DATA_ORDER], monitor
+        return decisions[DECISION_ORDER], monitor
 
     def _decide(self, sample: np.ndarray, coin: np.ndarray) -> np.ndarray:
         """1 above zero; under the latch's sensitivity the decision is the coin's."""
