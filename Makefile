@@ -4,13 +4,32 @@ CORNER ?= tt
 PYTHON ?= python3
 CONFIG := signoff/stirna.toml
 
-.PHONY: setup lane test pytest signoff channel tables plots
+.PHONY: setup lane model budget pulse-cases test pytest signoff channel tables plots
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 lane: setup
 	signoff sim $(CONFIG) lane --corner $(CORNER)
+
+model: setup
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
+# The pulse set that the model bench made at this corner, made first where there is none
+MODEL_RUN ?= build/signoff/stirna.sim.model/spec/model/$(CORNER)
+
+$(MODEL_RUN)/pulses.json:
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
+budget: setup $(MODEL_RUN)/pulses.json
+	$(PYTHON) -m stirna.model budget $(MODEL_RUN)/pulses.json
+
+# The logic bench's pulse sets, copied from the model bench's runs at tt and ss
+pulse-cases: setup
+	for corner in tt ss; do \
+	  signoff sim $(CONFIG) model --corner $$corner && \
+	  cp build/signoff/stirna.sim.model/spec/model/$$corner/pulses.json tests/cases/pulses_$$corner.json || exit 1; \
+	done
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests

@@ -587,7 +587,7 @@ def lane(run: Setup, training: Training, clock_delay: float,
                f"tran {STEP:.1e} {stop + 1e-9:.4e}", "wrdata lane.txt " + " ".join(probes)]
     for q in hbts:
         control += measure.vce_control(q.path, q.collector, q.emitter, SETTLE)
-    control += [".endc", ".end"]
+    control += ["rusage all", ".endc", ".end"]
 
     # KLU takes about a quarter off the lane's transient. It can miss an HBT operating point, so
     # the lane is run again with ngspice's own solver if the KLU run fails.
