@@ -1,0 +1,77 @@
+// Capture stage and 64:128 gearbox. The tree outputs are registered on clk_250
+// and put into time order, and two consecutive words are handed to the clk_125
+// side as one 128-bit word. clk_125 is divided here from clk_250, and the
+// 128-bit word changes only on the clk_250 edge where clk_125 falls, so the
+// clk_125 flops always sample it half a word clock after it settled.
+module capture (
+  input  logic         clk_250,
+  input  logic         rst_n,
+  input  logic [63:0]  data,
+  input  logic [7:0]   monitor,
+  output logic         clk_125,
+  output logic         rst_125_n,
+  output logic [127:0] word,
+  output logic [15:0]  monitor_word
+);
+
+  // reset release on clk_250, then on clk_125
+  logic [1:0] sync_250;
+  logic [1:0] sync_125;
+  logic       rst_250_n;
+
+  always_ff @(posedge clk_250 or negedge rst_n)
+    if (!rst_n) sync_250 <= 2'b00;
+    else        sync_250 <= {sync_250[0], 1'b1};
+
+  assign rst_250_n = sync_250[1];
+
+  always_ff @(posedge clk_125 or negedge rst_n)
+    if (!rst_n) sync_125 <= 2'b00;
+    else        sync_125 <= {sync_125[0], rst_250_n};
+
+  assign rst_125_n = sync_125[1];
+
+  // divided word clock
+  always_ff @(posedge clk_250 or negedge rst_n)
+    if (!rst_n)          clk_125 <= 1'b0;
+    else if (rst_250_n)  clk_125 <= ~clk_125;
+
+  // Line L carries word positions 8k + 2L (even half) or 8k + 2(L - 4) + 1.
+  logic [63:0] ordered;
+
+  for (genvar line = 0; line < 8; line++) begin : lines
+    for (genvar k = 0; k < 8; k++) begin : bits
+      assign ordered[8 * k + (line < 4 ? 2 * line : 2 * (line - 4) + 1)] = data[8 * line + k];
+    end
+  end
+
+  logic [63:0] captured;
+  logic [7:0]  captured_monitor;
+  logic [63:0] first;
+  logic [7:0]  first_monitor;
+
+  always_ff @(posedge clk_250 or negedge rst_n)
+    if (!rst_n) begin
+      captured         <= '0;
+      captured_monitor <= '0;
+    end else begin
+      captured         <= ordered;
+      captured_monitor <= monitor;
+    end
+
+  // gearbox
+  always_ff @(posedge clk_250 or negedge rst_n)
+    if (!rst_n) begin
+      first         <= '0;
+      first_monitor <= '0;
+      word          <= '0;
+      monitor_word  <= '0;
+    end else if (clk_125) begin
+      word         <= {captured, first};
+      monitor_word <= {captured_monitor, first_monitor};
+    end else begin
+      first         <= captured;
+      first_monitor <= captured_monitor;
+    end
+
+endmodule

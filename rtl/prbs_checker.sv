@@ -1,0 +1,88 @@
+// PRBS-7 (x^7 + x^6 + 1) and PRBS-31 (x^31 + x^28 + 1) checker on the 128-bit
+// word. Unlocked, it seeds its reference from the last received bits and locks
+// after three clean words in a row, then runs its own reference, so a single bit
+// error is counted once. A word with more than a quarter of its bits wrong
+// drops the lock. Errors and checked words are counted only while locked.
+module prbs_checker (
+  input  logic         clk,
+  input  logic         rst_n,
+  input  logic [127:0] word,
+  input  logic         prbs31,
+  input  logic         clear,
+  output logic         locked,
+  output logic [31:0]  errors,
+  output logic [31:0]  words
+);
+
+  localparam int LOCK_WORDS = 3;
+  localparam int LOSS_ERRORS = 32;
+
+  logic [30:0]  history;
+  logic [158:0] reference;
+  logic [127:0] wrong;
+  logic [7:0]   wrong_count;
+  logic [1:0]   clean_words;
+  logic         pattern;
+
+  // The reference is filled a block of bits at a time, as wide as the shorter lag.
+  function automatic logic [190:0] extend(input logic [30:0] seed, input logic long_pattern);
+    logic [190:0] bits;
+    bits = {160'd0, seed};
+    if (long_pattern)
+      for (int n = 31; n < 159; n += 28)
+        bits[n +: 28] = bits[n - 28 +: 28] ^ bits[n - 31 +: 28];
+    else
+      for (int n = 31; n < 159; n += 6)
+        bits[n +: 6] = bits[n - 6 +: 6] ^ bits[n - 7 +: 6];
+    return bits;
+  endfunction
+
+  logic [190:0] extended;
+
+  assign extended    = extend(history, pattern);
+  assign reference   = extended[158:0];
+  assign wrong       = word ^ reference[158:31];
+  assign wrong_count = 8'($countones(wrong));
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      history     <= '0;
+      pattern     <= 1'b0;
+      locked      <= 1'b0;
+      clean_words <= '0;
+      errors      <= '0;
+      words       <= '0;
+    end else begin
+      pattern <= prbs31;
+
+      if (pattern != prbs31) begin
+        locked      <= 1'b0;
+        clean_words <= '0;
+        history     <= word[127:97];
+      end else if (!locked) begin
+        history <= word[127:97];
+        if (wrong_count != 0)
+          clean_words <= '0;
+        else if (clean_words == 2'(LOCK_WORDS - 1))
+          locked <= 1'b1;
+        else
+          clean_words <= clean_words + 2'd1;
+      end else if (wrong_count > 8'(LOSS_ERRORS)) begin
+        locked      <= 1'b0;
+        clean_words <= '0;
+        history     <= word[127:97];
+      end else begin
+        history <= reference[158:128];
+      end
+
+      // saturating counters
+      if (clear) begin
+        errors <= '0;
+        words  <= '0;
+      end else if (locked && pattern == prbs31 && wrong_count <= 8'(LOSS_ERRORS)) begin
+        errors <= (errors > 32'hFFFF_FFFF - 32'(wrong_count)) ? 32'hFFFF_FFFF : errors + 32'(wrong_count);
+        words  <= (words == 32'hFFFF_FFFF) ? words : words + 32'd1;
+      end
+    end
+
+endmodule

@@ -1,0 +1,478 @@
+// Training sequencer. After reset it waits until every slicer line toggles,
+// calibrates the three slicer offsets at once by a binary search on the trims
+// with cal_mode asserted, finds the monitor's delay against even line 0, and
+// runs sign-sign LMS on the threshold, tap and CTLE code from the monitor's
+// error. A centring step then tracks the +1 and -1 levels and takes their
+// midpoint off all three trims before the codes freeze. Every decision is taken
+// on a window of words that starts a fixed number of words after the last
+// code change.
+module trainer #(
+  parameter int SKIP_CYCLES     = 4,
+  parameter int CAL_CYCLES      = 8,
+  parameter int ALIGN_CYCLES    = 8,
+  parameter int ALIGN_LIMIT     = 16,
+  parameter int LMS_CYCLES      = 8,
+  parameter int LMS_STEPS       = 256,
+  parameter int CTLE_EVERY      = 4,
+  parameter int CENTRE_STEPS    = 48,
+  parameter int SCAN_CYCLES     = 32,
+  parameter int WATCHDOG_CYCLES = 1024
+) (
+  input  logic         clk,
+  input  logic         rst_n,
+  input  logic [127:0] word,
+  input  logic [15:0]  monitor_word,
+
+  input  logic         restart,
+  input  logic         scan_start,
+  input  logic         scan_next,
+  input  logic [3:0]   ctle_start,
+  input  logic [7:0]   centre_scale,
+  input  logic         write_codes,
+  input  logic         write_trims,
+  input  logic [31:0]  write_value,
+
+  output logic [3:0]   ctle_code,
+  output logic [5:0]   tap_code,
+  output logic [5:0]   trim_even,
+  output logic [5:0]   trim_odd,
+  output logic [5:0]   trim_monitor,
+  output logic [5:0]   threshold,
+  output logic         cal_mode,
+  output logic         tap_enable,
+  output logic [5:0]   cal_status,
+
+  output logic [3:0]   state,
+  output logic [2:0]   shift,
+  output logic         scan_valid,
+  output logic [5:0]   scan_code,
+  output logic [15:0]  scan_count,
+  output logic [9:0]   level_plus,
+  output logic [9:0]   level_minus,
+  output logic [7:0]   centre_delta
+);
+
+  localparam logic [3:0] LIVE = 4'd0, CALIBRATE = 4'd1, CHECK = 4'd2, ALIGN = 4'd3,
+                         LMS = 4'd4, CENTRE_PLUS = 4'd5, CENTRE_MINUS = 4'd6,
+                         APPLY = 4'd7, FROZEN = 4'd8, SCAN = 4'd9, SCAN_HOLD = 4'd10,
+                         HALTED = 4'd11;
+
+  localparam logic [1:0] SKIPPING = 2'd0, COUNTING = 2'd1, DECIDING = 2'd2;
+
+  // Slicer index: 0 even, 1 odd, 2 monitor. cal_status holds out of range at
+  // bit 2s and the watchdog at bit 2s + 1.
+
+  // previous word's second half, for the bits ahead of a late monitor
+  logic [63:0]  previous;
+  logic [191:0] recent;
+
+  assign recent = {word, previous};
+
+  // per-word counts
+  logic [63:0] even_bits, odd_bits;
+  logic [6:0]  ones_even, ones_odd;
+  logic [4:0]  ones_monitor;
+
+  for (genvar i = 0; i < 64; i++) begin : halves
+    assign even_bits[i] = word[2 * i];
+    assign odd_bits[i]  = word[2 * i + 1];
+  end
+
+  assign ones_even    = 7'($countones(even_bits));
+  assign ones_odd     = 7'($countones(odd_bits));
+  assign ones_monitor = 5'($countones(monitor_word));
+
+  // data decisions beside each monitor sample, after the monitor's delay
+  logic [191:0] aligned;
+  logic [15:0]  level_bit, previous_bit, second_bit;
+
+  assign aligned = recent << (8 * shift);
+
+  for (genvar j = 0; j < 16; j++) begin : samples
+    assign level_bit[j]    = aligned[64 + 8 * j];
+    assign previous_bit[j] = aligned[63 + 8 * j];
+    assign second_bit[j]   = aligned[62 + 8 * j];
+  end
+
+  // votes of the samples on the tracked level
+  logic        track_level;
+  logic [15:0] tracked;
+  logic [4:0]  disagree, qualified, above, tap_agree, ctle_agree;
+
+  assign tracked    = track_level ? level_bit : ~level_bit;
+  assign disagree   = 5'($countones(monitor_word ^ level_bit));
+  assign qualified  = 5'($countones(tracked));
+  assign above      = 5'($countones(monitor_word & tracked));
+  assign tap_agree  = 5'($countones(~(monitor_word ^ previous_bit) & tracked));
+  assign ctle_agree = 5'($countones(~(monitor_word ^ second_bit) & tracked));
+
+  assign track_level = (state != CENTRE_MINUS);
+
+  // window accumulators
+  logic [1:0]  phase;
+  logic [9:0]  cycle;
+  logic [9:0]  window_cycles;
+  logic [10:0] sum_even, sum_odd;
+  logic [11:0] sum_disagree;
+  logic [8:0]  sum_monitor, sum_qualified, sum_above, sum_tap;
+  logic [10:0] sum_ctle_qualified, sum_ctle;
+
+  always_comb
+    case (state)
+      CALIBRATE, CHECK: window_cycles = 10'(CAL_CYCLES);
+      ALIGN:            window_cycles = 10'(ALIGN_CYCLES);
+      SCAN:             window_cycles = 10'(SCAN_CYCLES);
+      default:          window_cycles = 10'(LMS_CYCLES);
+    endcase
+
+  // majority per slicer over a calibration window
+  logic [2:0] majority;
+
+  assign majority[0] = sum_even > 11'(CAL_CYCLES * 32);
+  assign majority[1] = sum_odd > 11'(CAL_CYCLES * 32);
+  assign majority[2] = sum_monitor > 9'(CAL_CYCLES * 8);
+
+  // sign of a vote: +1 when more than half agree, -1 when fewer, 0 on a tie
+  function automatic logic [5:0] step_code(input logic [5:0] code, input logic [11:0] agree,
+                                           input logic [11:0] total, input logic [11:0] dead_band,
+                                           input logic [5:0] top);
+    logic [12:0] twice;
+    twice = {agree, 1'b0};
+    if (twice > 13'(total) + 13'(dead_band) && code != top)
+      return code + 6'd1;
+    else if (twice + 13'(dead_band) < 13'(total) && code != 6'd0)
+      return code - 6'd1;
+    else
+      return code;
+  endfunction
+
+  function automatic logic [5:0] clamp_code(input logic signed [11:0] value);
+    if (value < 0)
+      return 6'd0;
+    else if (value > 12'sd63)
+      return 6'd63;
+    else
+      return value[5:0];
+  endfunction
+
+  // sequencer
+  logic [2:0]  seen_one, seen_zero;
+  logic [10:0] watchdog;
+  logic [2:0]  search_bit;
+  logic [2:0]  checking;
+  logic [8:0]  steps;
+  logic [5:0]  saved_threshold;
+
+  logic signed [11:0] midpoint;
+  logic signed [19:0] scaled;
+  logic signed [11:0] delta;
+  logic signed [11:0] half_eye;
+
+  assign midpoint = $signed({2'b00, level_plus}) + $signed({2'b00, level_minus}) - 12'sd1024;
+  assign scaled   = midpoint * $signed({1'b0, centre_scale}) + 20'sd256;
+  assign delta    = 12'(scaled >>> 9);
+  assign half_eye = ($signed({2'b00, level_plus}) - $signed({2'b00, level_minus})) >>> 5;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      previous <= '0;
+    end else begin
+      previous <= word[127:64];
+    end
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      state        <= LIVE;
+      phase        <= SKIPPING;
+      cycle        <= '0;
+      ctle_code    <= 4'd8;
+      tap_code     <= '0;
+      trim_even    <= 6'd32;
+      trim_odd     <= 6'd32;
+      trim_monitor <= 6'd32;
+      threshold    <= 6'd32;
+      cal_mode     <= 1'b0;
+      tap_enable   <= 1'b0;
+      cal_status   <= '0;
+      shift        <= '0;
+      scan_valid   <= 1'b0;
+      scan_code    <= '0;
+      scan_count   <= '0;
+      level_plus   <= '0;
+      level_minus  <= '0;
+      centre_delta <= '0;
+      seen_one     <= '0;
+      seen_zero    <= '0;
+      watchdog     <= '0;
+      search_bit   <= '0;
+      checking     <= '0;
+      steps        <= '0;
+      saved_threshold <= 6'd32;
+      sum_even     <= '0;
+      sum_odd      <= '0;
+      sum_monitor  <= '0;
+      sum_disagree <= '0;
+      sum_qualified <= '0;
+      sum_above    <= '0;
+      sum_tap      <= '0;
+      sum_ctle_qualified <= '0;
+      sum_ctle     <= '0;
+    end else if (restart) begin
+      state        <= LIVE;
+      phase        <= SKIPPING;
+      cycle        <= '0;
+      ctle_code    <= ctle_start;
+      tap_code     <= '0;
+      trim_even    <= 6'd32;
+      trim_odd     <= 6'd32;
+      trim_monitor <= 6'd32;
+      threshold    <= 6'd32;
+      cal_mode     <= 1'b0;
+      tap_enable   <= 1'b0;
+      cal_status   <= '0;
+      shift        <= '0;
+      scan_valid   <= 1'b0;
+      seen_one     <= '0;
+      seen_zero    <= '0;
+      watchdog     <= '0;
+      sum_ctle_qualified <= '0;
+      sum_ctle     <= '0;
+    end else begin
+
+      // window phases
+      case (phase)
+        SKIPPING:
+          if (cycle == 10'(SKIP_CYCLES - 1)) begin
+            phase         <= COUNTING;
+            cycle         <= '0;
+            sum_even      <= '0;
+            sum_odd       <= '0;
+            sum_monitor   <= '0;
+            sum_disagree  <= '0;
+            sum_qualified <= '0;
+            sum_above     <= '0;
+            sum_tap       <= '0;
+          end else begin
+            cycle <= cycle + 10'd1;
+          end
+        COUNTING: begin
+          sum_even      <= sum_even + 11'(ones_even);
+          sum_odd       <= sum_odd + 11'(ones_odd);
+          sum_monitor   <= sum_monitor + 9'(ones_monitor);
+          sum_disagree  <= sum_disagree + 12'(disagree);
+          sum_qualified <= sum_qualified + 9'(qualified);
+          sum_above     <= sum_above + 9'(above);
+          sum_tap       <= sum_tap + 9'(tap_agree);
+          sum_ctle_qualified <= sum_ctle_qualified + 11'(qualified);
+          sum_ctle      <= sum_ctle + 11'(ctle_agree);
+          if (cycle == window_cycles - 10'd1)
+            phase <= DECIDING;
+          else
+            cycle <= cycle + 10'd1;
+        end
+        default: begin
+          phase <= SKIPPING;
+          cycle <= '0;
+        end
+      endcase
+
+      case (state)
+
+        // every line must toggle before the search means anything
+        LIVE: begin
+          for (int i = 0; i < 3; i++) begin
+            if ((i == 0 ? ones_even : i == 1 ? ones_odd : 7'(ones_monitor)) != 0)
+              seen_one[i] <= 1'b1;
+            if ((i == 0 ? ones_even != 7'd64 : i == 1 ? ones_odd != 7'd64 : ones_monitor != 5'd16))
+              seen_zero[i] <= 1'b1;
+          end
+          watchdog <= watchdog + 11'd1;
+          if (&seen_one && &seen_zero) begin
+            state      <= CALIBRATE;
+            cal_mode   <= 1'b1;
+            search_bit <= 3'd5;
+            trim_even    <= 6'd32;
+            trim_odd     <= 6'd32;
+            trim_monitor <= 6'd32;
+            phase      <= SKIPPING;
+            cycle      <= '0;
+          end else if (watchdog == 11'(WATCHDOG_CYCLES - 1)) begin
+            for (int i = 0; i < 3; i++)
+              cal_status[2 * i + 1] <= !(seen_one[i] && seen_zero[i]);
+            state <= HALTED;
+          end
+        end
+
+        // binary search, MSB first: a majority of ones means the trim is too high
+        CALIBRATE:
+          if (phase == DECIDING) begin : search_step
+            logic [5:0] even_code, odd_code, monitor_code;
+            even_code    = majority[0] ? trim_even & ~(6'd1 << search_bit) : trim_even;
+            odd_code     = majority[1] ? trim_odd & ~(6'd1 << search_bit) : trim_odd;
+            monitor_code = majority[2] ? trim_monitor & ~(6'd1 << search_bit) : trim_monitor;
+            if (search_bit != 3'd0) begin
+              trim_even    <= even_code | (6'd1 << (search_bit - 3'd1));
+              trim_odd     <= odd_code | (6'd1 << (search_bit - 3'd1));
+              trim_monitor <= monitor_code | (6'd1 << (search_bit - 3'd1));
+              search_bit   <= search_bit - 3'd1;
+            end else begin
+              // an end code is checked against its neighbour: 0 against 1, 63 against 62
+              checking     <= {monitor_code == 6'd0 || monitor_code == 6'd63,
+                               odd_code == 6'd0 || odd_code == 6'd63,
+                               even_code == 6'd0 || even_code == 6'd63};
+              trim_even    <= even_code == 6'd63 ? 6'd62 : even_code;
+              trim_odd     <= odd_code == 6'd63 ? 6'd62 : odd_code;
+              trim_monitor <= monitor_code == 6'd63 ? 6'd62 : monitor_code;
+              state        <= CHECK;
+            end
+          end
+
+        // the decision at 1 was a majority of ones and at 63 a majority of zeros
+        CHECK:
+          if (checking == 3'b000 || phase == DECIDING) begin
+            if (checking[0]) begin
+              cal_status[0] <= (trim_even == 6'd0) ? majority[0] : !majority[0];
+              if (trim_even == 6'd62) trim_even <= 6'd63;
+            end
+            if (checking[1]) begin
+              cal_status[2] <= (trim_odd == 6'd0) ? majority[1] : !majority[1];
+              if (trim_odd == 6'd62) trim_odd <= 6'd63;
+            end
+            if (checking[2]) begin
+              cal_status[4] <= (trim_monitor == 6'd0) ? majority[2] : !majority[2];
+              if (trim_monitor == 6'd62) trim_monitor <= 6'd63;
+            end
+            state      <= ALIGN;
+            cal_mode   <= 1'b0;
+            tap_enable <= 1'b1;
+            shift      <= '0;
+            watchdog   <= '0;
+            phase      <= SKIPPING;
+            cycle      <= '0;
+          end
+
+        // monitor against even line 0, one delay of 8 UI after another
+        ALIGN: begin
+          watchdog <= watchdog + 11'd1;
+          if (phase == DECIDING && sum_disagree <= 12'(ALIGN_LIMIT)) begin
+            state <= LMS;
+            steps <= '0;
+            sum_ctle_qualified <= '0;
+            sum_ctle <= '0;
+          end else if (watchdog == 11'(WATCHDOG_CYCLES - 1)) begin
+            cal_status[5] <= 1'b1;
+            state <= HALTED;
+          end else if (phase == DECIDING) begin
+            shift <= shift + 3'd1;
+          end
+        end
+
+        // sign-sign LMS on the +1 level
+        LMS:
+          if (phase == DECIDING) begin
+            threshold <= step_code(threshold, 12'(sum_above), 12'(sum_qualified), '0, 6'd63);
+            tap_code  <= step_code(tap_code, 12'(sum_tap), 12'(sum_qualified), '0, 6'd63);
+            if (steps % 9'(CTLE_EVERY) == 9'(CTLE_EVERY - 1)) begin
+              ctle_code <= 4'(step_code({2'b00, ctle_code}, 12'(sum_ctle), 12'(sum_ctle_qualified),
+                                        12'(sum_ctle_qualified >> 3), 6'd15));
+              sum_ctle_qualified <= '0;
+              sum_ctle <= '0;
+            end
+            steps <= steps + 9'd1;
+            if (steps == 9'(LMS_STEPS - 1)) begin
+              state <= CENTRE_PLUS;
+              steps <= '0;
+              level_plus <= '0;
+            end
+          end
+
+        // centring: the threshold alone tracks each level, and the last 16 codes add up
+        CENTRE_PLUS:
+          if (phase == DECIDING) begin : track_plus
+            logic [5:0] next_threshold;
+            next_threshold = step_code(threshold, 12'(sum_above), 12'(sum_qualified), '0, 6'd63);
+            threshold <= next_threshold;
+            steps <= steps + 9'd1;
+            if (steps >= 9'(CENTRE_STEPS - 16))
+              level_plus <= level_plus + 10'(next_threshold);
+            if (steps == 9'(CENTRE_STEPS - 1)) begin
+              state <= CENTRE_MINUS;
+              steps <= '0;
+              level_minus <= '0;
+              threshold <= 6'd63 - next_threshold;
+            end
+          end
+
+        CENTRE_MINUS:
+          if (phase == DECIDING) begin : track_minus
+            logic [5:0] next_threshold;
+            next_threshold = step_code(threshold, 12'(sum_above), 12'(sum_qualified), '0, 6'd63);
+            threshold <= next_threshold;
+            steps <= steps + 9'd1;
+            if (steps >= 9'(CENTRE_STEPS - 16))
+              level_minus <= level_minus + 10'(next_threshold);
+            if (steps == 9'(CENTRE_STEPS - 1))
+              state <= APPLY;
+          end
+
+        APPLY: begin
+          centre_delta <= (delta > 12'sd127) ? 8'sd127 : (delta < -12'sd128) ? -8'sd128 : 8'(delta);
+          trim_even    <= clamp_code($signed({6'd0, trim_even}) - delta);
+          trim_odd     <= clamp_code($signed({6'd0, trim_odd}) - delta);
+          trim_monitor <= clamp_code($signed({6'd0, trim_monitor}) - delta);
+          threshold    <= clamp_code(12'sd32 + half_eye);
+          state        <= FROZEN;
+        end
+
+        FROZEN, HALTED: begin
+          if (write_codes) begin
+            ctle_code <= write_value[3:0];
+            tap_code  <= write_value[13:8];
+            threshold <= write_value[21:16];
+          end
+          if (write_trims) begin
+            trim_even    <= write_value[5:0];
+            trim_odd     <= write_value[13:8];
+            trim_monitor <= write_value[21:16];
+          end
+          if (scan_start && state == FROZEN) begin
+            state           <= SCAN;
+            saved_threshold <= threshold;
+            threshold       <= '0;
+            scan_code       <= '0;
+            scan_valid      <= 1'b0;
+            phase           <= SKIPPING;
+            cycle           <= '0;
+          end
+        end
+
+        // one window a threshold code, held until the result is taken
+        SCAN:
+          if (phase == DECIDING) begin
+            scan_count <= 16'(sum_disagree);
+            scan_valid <= 1'b1;
+            state      <= SCAN_HOLD;
+          end
+
+        SCAN_HOLD: begin
+          phase <= DECIDING;
+          if (scan_next) begin
+            scan_valid <= 1'b0;
+            phase      <= SKIPPING;
+            cycle      <= '0;
+            if (scan_code == 6'd63) begin
+              threshold <= saved_threshold;
+              state     <= FROZEN;
+            end else begin
+              scan_code <= scan_code + 6'd1;
+              threshold <= scan_code + 6'd1;
+              state     <= SCAN;
+            end
+          end
+        end
+
+        default: state <= HALTED;
+      endcase
+    end
+
+endmodule
