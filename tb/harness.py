@@ -116,6 +116,7 @@ class Bench:
         while self.hooks.keep_going:
             await RisingEdge(dut.clk_250)
             if self.link is None:
+                self.words += 1
                 continue
             codes = self.codes()
             if self.watch is not None:
