@@ -13,7 +13,9 @@ module trainer #(
   parameter int ALIGN_LIMIT     = 16,
   parameter int LMS_CYCLES      = 8,
   parameter int LMS_STEPS       = 256,
-  parameter int CTLE_EVERY      = 4,
+  parameter int TAP_LIMIT       = 32,
+  parameter int CTLE_LIMIT      = 32,
+  parameter int CTLE_LATE_LIMIT = 96,
   parameter int CENTRE_STEPS    = 48,
   parameter int SCAN_CYCLES     = 32,
   parameter int WATCHDOG_CYCLES = 1024
@@ -114,8 +116,7 @@ module trainer #(
   logic [9:0]  window_cycles;
   logic [10:0] sum_even, sum_odd;
   logic [11:0] sum_disagree;
-  logic [8:0]  sum_monitor, sum_qualified, sum_above, sum_tap;
-  logic [10:0] sum_ctle_qualified, sum_ctle;
+  logic [8:0]  sum_monitor, sum_qualified, sum_above, sum_tap, sum_ctle;
 
   always_comb
     case (state)
@@ -132,15 +133,12 @@ module trainer #(
   assign majority[1] = sum_odd > 11'(CAL_CYCLES * 32);
   assign majority[2] = sum_monitor > 9'(CAL_CYCLES * 8);
 
-  // sign of a vote: +1 when more than half agree, -1 when fewer, 0 on a tie
-  function automatic logic [5:0] step_code(input logic [5:0] code, input logic [11:0] agree,
-                                           input logic [11:0] total, input logic [11:0] dead_band,
-                                           input logic [5:0] top);
-    logic [12:0] twice;
-    twice = {agree, 1'b0};
-    if (twice > 13'(total) + 13'(dead_band) && code != top)
+  // one step toward more than half agreeing, none on a tie
+  function automatic logic [5:0] step_code(input logic [5:0] code, input logic [8:0] agree,
+                                           input logic [8:0] total);
+    if ({agree, 1'b0} > {1'b0, total} && code != 6'd63)
       return code + 6'd1;
-    else if (twice + 13'(dead_band) < 13'(total) && code != 6'd0)
+    else if ({agree, 1'b0} < {1'b0, total} && code != 6'd0)
       return code - 6'd1;
     else
       return code;
@@ -155,12 +153,24 @@ module trainer #(
       return value[5:0];
   endfunction
 
+  // LMS votes, each the agreements less the disagreements, kept until they pass a limit.
+  // The tap steps on every window's vote while it acquires and on a summed vote in the
+  // second half of LMS, which keeps its dither near one code.
+  logic signed [9:0] tap_vote, ctle_vote, tap_total, ctle_total, tap_limit, ctle_limit;
+  logic              late;
+  logic [8:0]        steps;
+
+  assign late       = steps >= 9'(LMS_STEPS / 2);
+  assign tap_total  = tap_vote + $signed({sum_tap, 1'b0}) - $signed({1'b0, sum_qualified});
+  assign ctle_total = ctle_vote + $signed({sum_ctle, 1'b0}) - $signed({1'b0, sum_qualified});
+  assign tap_limit  = late ? 10'(TAP_LIMIT) : 10'd0;
+  assign ctle_limit = late ? 10'(CTLE_LATE_LIMIT) : 10'(CTLE_LIMIT);
+
   // sequencer
   logic [2:0]  seen_one, seen_zero;
   logic [10:0] watchdog;
   logic [2:0]  search_bit;
   logic [2:0]  checking;
-  logic [8:0]  steps;
   logic [5:0]  saved_threshold;
 
   logic signed [11:0] midpoint;
@@ -215,8 +225,9 @@ module trainer #(
       sum_qualified <= '0;
       sum_above    <= '0;
       sum_tap      <= '0;
-      sum_ctle_qualified <= '0;
       sum_ctle     <= '0;
+      tap_vote     <= '0;
+      ctle_vote    <= '0;
     end else if (restart) begin
       state        <= LIVE;
       phase        <= SKIPPING;
@@ -235,8 +246,6 @@ module trainer #(
       seen_one     <= '0;
       seen_zero    <= '0;
       watchdog     <= '0;
-      sum_ctle_qualified <= '0;
-      sum_ctle     <= '0;
     end else begin
 
       // window phases
@@ -252,6 +261,7 @@ module trainer #(
             sum_qualified <= '0;
             sum_above     <= '0;
             sum_tap       <= '0;
+            sum_ctle      <= '0;
           end else begin
             cycle <= cycle + 10'd1;
           end
@@ -263,8 +273,7 @@ module trainer #(
           sum_qualified <= sum_qualified + 9'(qualified);
           sum_above     <= sum_above + 9'(above);
           sum_tap       <= sum_tap + 9'(tap_agree);
-          sum_ctle_qualified <= sum_ctle_qualified + 11'(qualified);
-          sum_ctle      <= sum_ctle + 11'(ctle_agree);
+          sum_ctle      <= sum_ctle + 9'(ctle_agree);
           if (cycle == window_cycles - 10'd1)
             phase <= DECIDING;
           else
@@ -357,8 +366,8 @@ module trainer #(
           if (phase == DECIDING && sum_disagree <= 12'(ALIGN_LIMIT)) begin
             state <= LMS;
             steps <= '0;
-            sum_ctle_qualified <= '0;
-            sum_ctle <= '0;
+            tap_vote  <= '0;
+            ctle_vote <= '0;
           end else if (watchdog == 11'(WATCHDOG_CYCLES - 1)) begin
             cal_status[5] <= 1'b1;
             state <= HALTED;
@@ -370,14 +379,24 @@ module trainer #(
         // sign-sign LMS on the +1 level
         LMS:
           if (phase == DECIDING) begin
-            threshold <= step_code(threshold, 12'(sum_above), 12'(sum_qualified), '0, 6'd63);
-            tap_code  <= step_code(tap_code, 12'(sum_tap), 12'(sum_qualified), '0, 6'd63);
-            if (steps % 9'(CTLE_EVERY) == 9'(CTLE_EVERY - 1)) begin
-              ctle_code <= 4'(step_code({2'b00, ctle_code}, 12'(sum_ctle), 12'(sum_ctle_qualified),
-                                        12'(sum_ctle_qualified >> 3), 6'd15));
-              sum_ctle_qualified <= '0;
-              sum_ctle <= '0;
+            threshold <= step_code(threshold, sum_above, sum_qualified);
+
+            if (tap_total > tap_limit || tap_total < -tap_limit) begin
+              tap_vote <= '0;
+              if (tap_total > 0 && tap_code != 6'd63) tap_code <= tap_code + 6'd1;
+              if (tap_total < 0 && tap_code != 6'd0) tap_code <= tap_code - 6'd1;
+            end else begin
+              tap_vote <= tap_total;
             end
+
+            if (ctle_total > ctle_limit || ctle_total < -ctle_limit) begin
+              ctle_vote <= '0;
+              if (ctle_total > 0 && ctle_code != 4'd15) ctle_code <= ctle_code + 4'd1;
+              if (ctle_total < 0 && ctle_code != 4'd0) ctle_code <= ctle_code - 4'd1;
+            end else begin
+              ctle_vote <= ctle_total;
+            end
+
             steps <= steps + 9'd1;
             if (steps == 9'(LMS_STEPS - 1)) begin
               state <= CENTRE_PLUS;
@@ -390,7 +409,7 @@ module trainer #(
         CENTRE_PLUS:
           if (phase == DECIDING) begin : track_plus
             logic [5:0] next_threshold;
-            next_threshold = step_code(threshold, 12'(sum_above), 12'(sum_qualified), '0, 6'd63);
+            next_threshold = step_code(threshold, sum_above, sum_qualified);
             threshold <= next_threshold;
             steps <= steps + 9'd1;
             if (steps >= 9'(CENTRE_STEPS - 16))
@@ -406,7 +425,7 @@ module trainer #(
         CENTRE_MINUS:
           if (phase == DECIDING) begin : track_minus
             logic [5:0] next_threshold;
-            next_threshold = step_code(threshold, 12'(sum_above), 12'(sum_qualified), '0, 6'd63);
+            next_threshold = step_code(threshold, sum_above, sum_qualified);
             threshold <= next_threshold;
             steps <= steps + 9'd1;
             if (steps >= 9'(CENTRE_STEPS - 16))

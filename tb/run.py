@@ -43,16 +43,15 @@ def main() -> int:
 
     started = time.process_time()
     runner = get_runner("icarus")
-    runner.build(sources=sorted((ROOT / "rtl").glob("*.sv")), hdl_toplevel="stirna_logic",
+    sources = sorted((ROOT / "rtl").glob("*.sv")) + [ROOT / "tb" / "bench_top.sv"]
+    runner.build(sources=sources, hdl_toplevel="bench_top",
                  build_dir=work / "sim_build", timescale=("1ns", "1ps"), always=True,
                  build_args=["-g2012"])
     cases = os.environ.get("STIRNA_LOGIC_CASES")
-    runner.test(test_module="test_logic", hdl_toplevel="stirna_logic", test_dir=ROOT / "tb",
+    runner.test(test_module="test_logic", hdl_toplevel="bench_top", test_dir=ROOT / "tb",
                 build_dir=work / "sim_build", results_xml=str(work / "results.xml"),
                 testcase=cases.split(",") if cases else None, seed=1,
-                extra_env={"STIRNA_LOGIC_RESULTS": str(results),
-                           "PYTHONPATH": os.pathsep.join([str(ROOT), str(ROOT / "tb"),
-                                                          os.environ.get("PYTHONPATH", "")])})
+                extra_env={"STIRNA_LOGIC_RESULTS": str(results)})
 
     expected = cases.split(",") if cases else CASES
     try:
