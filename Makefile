@@ -4,7 +4,7 @@ CORNER ?= tt
 PYTHON ?= python3
 CONFIG := signoff/stirna.toml
 
-.PHONY: setup lane test pytest signoff channel tables plots
+.PHONY: setup lane test pytest signoff channel tables plots logic training-plot
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -41,3 +41,10 @@ LANE_RUN ?= build/signoff/stirna.sim.lane/spec/lane/$(CORNER)
 
 plots: setup
 	$(PYTHON) -m stirna.plots $(LANE_RUN) $(CORNER)
+
+# The logic bench in Icarus, and codes against time from its lms_tt case
+logic: setup
+	$(PYTHON) tb/run.py
+
+training-plot: logic
+	$(PYTHON) tb/plot_training.py build/logic/results/lms_tt.json --output doc/plots/training_tt.png
