@@ -44,6 +44,10 @@ module prbs_checker (
   assign wrong       = word ^ reference[158:31];
   assign wrong_count = 8'($countones(wrong));
 
+  logic [32:0] error_sum;
+
+  assign error_sum = {1'b0, errors} + 33'(wrong_count);
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       history     <= '0;
@@ -80,7 +84,7 @@ module prbs_checker (
         errors <= '0;
         words  <= '0;
       end else if (locked && pattern == prbs31 && wrong_count <= 8'(LOSS_ERRORS)) begin
-        errors <= (errors > 32'hFFFF_FFFF - 32'(wrong_count)) ? 32'hFFFF_FFFF : errors + 32'(wrong_count);
+        errors <= error_sum[32] ? 32'hFFFF_FFFF : error_sum[31:0];
         words  <= (words == 32'hFFFF_FFFF) ? words : words + 32'd1;
       end
     end

@@ -70,19 +70,34 @@ module trainer #(
 
   assign recent = {word, previous};
 
-  // per-word counts
-  logic [63:0] even_bits, odd_bits;
-  logic [6:0]  ones_even, ones_odd;
-  logic [4:0]  ones_monitor;
+  // Calibration counts line 0 of each half, 16 decisions a word like the monitor, to keep
+  // the adders small. Every line must still toggle before calibration starts.
+  logic [15:0] even_line, odd_line;
+  logic [4:0]  ones_even, ones_odd, ones_monitor;
 
-  for (genvar i = 0; i < 64; i++) begin : halves
-    assign even_bits[i] = word[2 * i];
-    assign odd_bits[i]  = word[2 * i + 1];
+  for (genvar j = 0; j < 16; j++) begin : lines
+    assign even_line[j] = word[8 * j];
+    assign odd_line[j]  = word[8 * j + 1];
   end
 
-  assign ones_even    = 7'($countones(even_bits));
-  assign ones_odd     = 7'($countones(odd_bits));
+  assign ones_even    = 5'($countones(even_line));
+  assign ones_odd     = 5'($countones(odd_line));
   assign ones_monitor = 5'($countones(monitor_word));
+
+  // Each of the eight data lines (bit positions 8k + offset) and the monitor line must show a 1 and a 0.
+  logic [8:0] line_one, line_zero;
+
+  for (genvar offset = 0; offset < 8; offset++) begin : activity
+    logic [15:0] bits;
+    for (genvar k = 0; k < 16; k++) begin : positions
+      assign bits[k] = word[8 * k + offset];
+    end
+    assign line_one[offset]  = |bits;
+    assign line_zero[offset] = ~&bits;
+  end
+
+  assign line_one[8]  = |monitor_word;
+  assign line_zero[8] = ~&monitor_word;
 
   // data decisions beside each monitor sample, after the monitor's delay
   logic [191:0] aligned;
@@ -114,7 +129,7 @@ module trainer #(
   logic [1:0]  phase;
   logic [9:0]  cycle;
   logic [9:0]  window_cycles;
-  logic [10:0] sum_even, sum_odd;
+  logic [7:0]  sum_even, sum_odd;
   logic [11:0] sum_disagree;
   logic [8:0]  sum_monitor, sum_qualified, sum_above, sum_tap, sum_ctle;
 
@@ -129,8 +144,8 @@ module trainer #(
   // majority per slicer over a calibration window
   logic [2:0] majority;
 
-  assign majority[0] = sum_even > 11'(CAL_CYCLES * 32);
-  assign majority[1] = sum_odd > 11'(CAL_CYCLES * 32);
+  assign majority[0] = sum_even > 8'(CAL_CYCLES * 8);
+  assign majority[1] = sum_odd > 8'(CAL_CYCLES * 8);
   assign majority[2] = sum_monitor > 9'(CAL_CYCLES * 8);
 
   // one step toward more than half agreeing, none on a tie
@@ -167,20 +182,36 @@ module trainer #(
   assign ctle_limit = late ? 10'(CTLE_LATE_LIMIT) : 10'(CTLE_LIMIT);
 
   // sequencer
-  logic [2:0]  seen_one, seen_zero;
+  logic [8:0]  seen_one, seen_zero, seen;
+  logic [2:0]  live;
+
+  assign seen = seen_one & seen_zero;
+  assign live = {seen[8], &{seen[7], seen[5], seen[3], seen[1]}, &{seen[6], seen[4], seen[2], seen[0]}};
   logic [10:0] watchdog;
   logic [2:0]  search_bit;
   logic [2:0]  checking;
   logic [5:0]  saved_threshold;
 
+  // next codes of the search and of the tracked level
+  logic [5:0] threshold_step, even_code, odd_code, monitor_code, bit_mask;
+
+  assign threshold_step = step_code(threshold, sum_above, sum_qualified);
+  assign bit_mask       = 6'd1 << search_bit;
+  assign even_code      = majority[0] ? trim_even & ~bit_mask : trim_even;
+  assign odd_code       = majority[1] ? trim_odd & ~bit_mask : trim_odd;
+  assign monitor_code   = majority[2] ? trim_monitor & ~bit_mask : trim_monitor;
+
+  // The midpoint is in 1/32 of a threshold code and the scale in 1/16 of a trim code a
+  // threshold code, so the trim step is their product over 512. APPLY forms it by shift
+  // and add, one scale bit a cycle.
   logic signed [11:0] midpoint;
-  logic signed [19:0] scaled;
+  logic signed [19:0] product, addend;
+  logic        [7:0]  scale_left;
   logic signed [11:0] delta;
   logic signed [11:0] half_eye;
 
   assign midpoint = $signed({2'b00, level_plus}) + $signed({2'b00, level_minus}) - 12'sd1024;
-  assign scaled   = midpoint * $signed({1'b0, centre_scale}) + 20'sd256;
-  assign delta    = 12'(scaled >>> 9);
+  assign delta    = 12'((product + 20'sd256) >>> 9);
   assign half_eye = ($signed({2'b00, level_plus}) - $signed({2'b00, level_minus})) >>> 5;
 
   always_ff @(posedge clk or negedge rst_n)
@@ -218,6 +249,9 @@ module trainer #(
       checking     <= '0;
       steps        <= '0;
       saved_threshold <= 6'd32;
+      product      <= '0;
+      addend       <= '0;
+      scale_left   <= '0;
       sum_even     <= '0;
       sum_odd      <= '0;
       sum_monitor  <= '0;
@@ -266,8 +300,8 @@ module trainer #(
             cycle <= cycle + 10'd1;
           end
         COUNTING: begin
-          sum_even      <= sum_even + 11'(ones_even);
-          sum_odd       <= sum_odd + 11'(ones_odd);
+          sum_even      <= sum_even + 8'(ones_even);
+          sum_odd       <= sum_odd + 8'(ones_odd);
           sum_monitor   <= sum_monitor + 9'(ones_monitor);
           sum_disagree  <= sum_disagree + 12'(disagree);
           sum_qualified <= sum_qualified + 9'(qualified);
@@ -289,40 +323,31 @@ module trainer #(
 
         // every line must toggle before the search means anything
         LIVE: begin
-          for (int i = 0; i < 3; i++) begin
-            if ((i == 0 ? ones_even : i == 1 ? ones_odd : 7'(ones_monitor)) != 0)
-              seen_one[i] <= 1'b1;
-            if ((i == 0 ? ones_even != 7'd64 : i == 1 ? ones_odd != 7'd64 : ones_monitor != 5'd16))
-              seen_zero[i] <= 1'b1;
-          end
-          watchdog <= watchdog + 11'd1;
-          if (&seen_one && &seen_zero) begin
-            state      <= CALIBRATE;
-            cal_mode   <= 1'b1;
-            search_bit <= 3'd5;
+          seen_one  <= seen_one | line_one;
+          seen_zero <= seen_zero | line_zero;
+          watchdog  <= watchdog + 11'd1;
+          if (&live) begin
+            state        <= CALIBRATE;
+            cal_mode     <= 1'b1;
+            search_bit   <= 3'd5;
             trim_even    <= 6'd32;
             trim_odd     <= 6'd32;
             trim_monitor <= 6'd32;
-            phase      <= SKIPPING;
-            cycle      <= '0;
+            phase        <= SKIPPING;
+            cycle        <= '0;
           end else if (watchdog == 11'(WATCHDOG_CYCLES - 1)) begin
-            for (int i = 0; i < 3; i++)
-              cal_status[2 * i + 1] <= !(seen_one[i] && seen_zero[i]);
-            state <= HALTED;
+            cal_status <= {!live[2], 1'b0, !live[1], 1'b0, !live[0], 1'b0};
+            state      <= HALTED;
           end
         end
 
         // binary search, MSB first: a majority of ones means the trim is too high
         CALIBRATE:
-          if (phase == DECIDING) begin : search_step
-            logic [5:0] even_code, odd_code, monitor_code;
-            even_code    = majority[0] ? trim_even & ~(6'd1 << search_bit) : trim_even;
-            odd_code     = majority[1] ? trim_odd & ~(6'd1 << search_bit) : trim_odd;
-            monitor_code = majority[2] ? trim_monitor & ~(6'd1 << search_bit) : trim_monitor;
+          if (phase == DECIDING) begin
             if (search_bit != 3'd0) begin
-              trim_even    <= even_code | (6'd1 << (search_bit - 3'd1));
-              trim_odd     <= odd_code | (6'd1 << (search_bit - 3'd1));
-              trim_monitor <= monitor_code | (6'd1 << (search_bit - 3'd1));
+              trim_even    <= even_code | (bit_mask >> 1);
+              trim_odd     <= odd_code | (bit_mask >> 1);
+              trim_monitor <= monitor_code | (bit_mask >> 1);
               search_bit   <= search_bit - 3'd1;
             end else begin
               // an end code is checked against its neighbour: 0 against 1, 63 against 62
@@ -379,7 +404,7 @@ module trainer #(
         // sign-sign LMS on the +1 level
         LMS:
           if (phase == DECIDING) begin
-            threshold <= step_code(threshold, sum_above, sum_qualified);
+            threshold <= threshold_step;
 
             if (tap_total > tap_limit || tap_total < -tap_limit) begin
               tap_vote <= '0;
@@ -407,41 +432,49 @@ module trainer #(
 
         // centring: the threshold alone tracks each level, and the last 16 codes add up
         CENTRE_PLUS:
-          if (phase == DECIDING) begin : track_plus
-            logic [5:0] next_threshold;
-            next_threshold = step_code(threshold, sum_above, sum_qualified);
-            threshold <= next_threshold;
+          if (phase == DECIDING) begin
+            threshold <= threshold_step;
             steps <= steps + 9'd1;
             if (steps >= 9'(CENTRE_STEPS - 16))
-              level_plus <= level_plus + 10'(next_threshold);
+              level_plus <= level_plus + 10'(threshold_step);
             if (steps == 9'(CENTRE_STEPS - 1)) begin
               state <= CENTRE_MINUS;
               steps <= '0;
               level_minus <= '0;
-              threshold <= 6'd63 - next_threshold;
+              threshold <= 6'd63 - threshold_step;
             end
           end
 
         CENTRE_MINUS:
-          if (phase == DECIDING) begin : track_minus
-            logic [5:0] next_threshold;
-            next_threshold = step_code(threshold, sum_above, sum_qualified);
-            threshold <= next_threshold;
+          if (phase == DECIDING) begin
+            threshold <= threshold_step;
             steps <= steps + 9'd1;
             if (steps >= 9'(CENTRE_STEPS - 16))
-              level_minus <= level_minus + 10'(next_threshold);
-            if (steps == 9'(CENTRE_STEPS - 1))
+              level_minus <= level_minus + 10'(threshold_step);
+            if (steps == 9'(CENTRE_STEPS - 1)) begin
               state <= APPLY;
+              steps <= '0;
+            end
           end
 
-        APPLY: begin
-          centre_delta <= (delta > 12'sd127) ? 8'sd127 : (delta < -12'sd128) ? -8'sd128 : 8'(delta);
-          trim_even    <= clamp_code($signed({6'd0, trim_even}) - delta);
-          trim_odd     <= clamp_code($signed({6'd0, trim_odd}) - delta);
-          trim_monitor <= clamp_code($signed({6'd0, trim_monitor}) - delta);
-          threshold    <= clamp_code(12'sd32 + half_eye);
-          state        <= FROZEN;
-        end
+        APPLY:
+          if (steps == 9'd0) begin
+            product    <= '0;
+            addend     <= {{8{midpoint[11]}}, midpoint};
+            scale_left <= centre_scale;
+            steps      <= 9'd1;
+          end else if (scale_left != 8'd0) begin
+            if (scale_left[0]) product <= product + addend;
+            addend     <= addend <<< 1;
+            scale_left <= scale_left >> 1;
+          end else begin
+            centre_delta <= (delta > 12'sd127) ? 8'sd127 : (delta < -12'sd128) ? -8'sd128 : 8'(delta);
+            trim_even    <= clamp_code($signed({6'd0, trim_even}) - delta);
+            trim_odd     <= clamp_code($signed({6'd0, trim_odd}) - delta);
+            trim_monitor <= clamp_code($signed({6'd0, trim_monitor}) - delta);
+            threshold    <= clamp_code(12'sd32 + half_eye);
+            state        <= FROZEN;
+          end
 
         FROZEN, HALTED: begin
           if (write_codes) begin
