@@ -1,8 +1,8 @@
-// Capture stage and 64:128 gearbox. The tree outputs are registered on clk_250
-// and put into time order, and two consecutive words are handed to the clk_125
-// side as one 128-bit word. clk_125 is divided here from clk_250, and the
-// 128-bit word changes only on the clk_250 edge where clk_125 falls, so the
-// clk_125 flops always sample it half a word clock after it settled.
+// Capture stage and 64:128 gearbox. The tree outputs are registered on the
+// falling edge of clk_250, half a cycle from the trees' own edge, and put into
+// time order. Two consecutive words go to the clk_125 side as one 128-bit word,
+// which changes only on the clk_250 edge where clk_125 falls, so the clk_125
+// flops sample it half a word clock after it settled.
 module capture (
   input  logic         clk_250,
   input  logic         rst_n,
@@ -50,7 +50,7 @@ module capture (
   logic [63:0] first;
   logic [7:0]  first_monitor;
 
-  always_ff @(posedge clk_250 or negedge rst_n)
+  always_ff @(negedge clk_250 or negedge rst_n)
     if (!rst_n) begin
       captured         <= '0;
       captured_monitor <= '0;

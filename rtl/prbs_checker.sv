@@ -17,31 +17,33 @@ module prbs_checker (
   localparam int LOCK_WORDS = 3;
   localparam int LOSS_ERRORS = 32;
 
-  logic [30:0]  history;
-  logic [158:0] reference;
+  logic [127:0] history;
+  logic [127:0] reference;
   logic [127:0] wrong;
   logic [7:0]   wrong_count;
   logic [1:0]   clean_words;
   logic         pattern;
 
-  // The reference is filled a block of bits at a time, as wide as the shorter lag.
-  function automatic logic [190:0] extend(input logic [30:0] seed, input logic long_pattern);
-    logic [190:0] bits;
-    bits = {160'd0, seed};
-    if (long_pattern)
-      for (int n = 31; n < 159; n += 28)
-        bits[n +: 28] = bits[n - 28 +: 28] ^ bits[n - 31 +: 28];
-    else
-      for (int n = 31; n < 159; n += 6)
-        bits[n +: 6] = bits[n - 6 +: 6] ^ bits[n - 7 +: 6];
-    return bits;
+  // The reference comes from the last 128 bits with the squared recurrences
+  // b[n] = b[n - 96] ^ b[n - 112] (PRBS-7) and b[n] = b[n - 112] ^ b[n - 124] (PRBS-31),
+  // which hold because squaring a polynomial over GF(2) squares each term. This keeps
+  // every reference bit within two XORs of the history, where the plain recurrences
+  // chain about twenty deep across the word.
+  function automatic logic [127:0] extend(input logic [127:0] last, input logic long_pattern);
+    logic [255:0] bits;
+    bits = {128'd0, last};
+    if (long_pattern) begin
+      bits[128 +: 112] = bits[16 +: 112] ^ bits[4 +: 112];
+      bits[240 +: 16]  = bits[128 +: 16] ^ bits[116 +: 16];
+    end else begin
+      bits[128 +: 96]  = bits[32 +: 96] ^ bits[16 +: 96];
+      bits[224 +: 32]  = bits[128 +: 32] ^ bits[112 +: 32];
+    end
+    return bits[255:128];
   endfunction
 
-  logic [190:0] extended;
-
-  assign extended    = extend(history, pattern);
-  assign reference   = extended[158:0];
-  assign wrong       = word ^ reference[158:31];
+  assign reference   = extend(history, pattern);
+  assign wrong       = word ^ reference;
   assign wrong_count = 8'($countones(wrong));
 
   logic [32:0] error_sum;
@@ -62,9 +64,9 @@ module prbs_checker (
       if (pattern != prbs31) begin
         locked      <= 1'b0;
         clean_words <= '0;
-        history     <= word[127:97];
+        history     <= word;
       end else if (!locked) begin
-        history <= word[127:97];
+        history <= word;
         if (wrong_count != 0)
           clean_words <= '0;
         else if (clean_words == 2'(LOCK_WORDS - 1))
@@ -74,9 +76,9 @@ module prbs_checker (
       end else if (wrong_count > 8'(LOSS_ERRORS)) begin
         locked      <= 1'b0;
         clean_words <= '0;
-        history     <= word[127:97];
+        history     <= word;
       end else begin
-        history <= reference[158:128];
+        history <= reference;
       end
 
       // saturating counters

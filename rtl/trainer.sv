@@ -13,7 +13,7 @@ module trainer #(
   parameter int ALIGN_LIMIT     = 16,
   parameter int LMS_CYCLES      = 8,
   parameter int LMS_STEPS       = 256,
-  parameter int TAP_LIMIT       = 32,
+  parameter int AVERAGE_STEPS   = 64,
   parameter int CTLE_LIMIT      = 32,
   parameter int CTLE_LATE_LIMIT = 96,
   parameter int CENTRE_STEPS    = 48,
@@ -168,29 +168,34 @@ module trainer #(
       return value[5:0];
   endfunction
 
-  // LMS votes, each the agreements less the disagreements, kept until they pass a limit.
-  // The tap steps on every window's vote while it acquires and on a summed vote in the
-  // second half of LMS, which keeps its dither near one code.
-  logic signed [9:0] tap_vote, ctle_vote, tap_total, ctle_total, tap_limit, ctle_limit;
-  logic              late;
-  logic [8:0]        steps;
+  // LMS votes are the agreements less the disagreements. The CTLE vote is kept across
+  // windows until it passes a limit, so the CTLE code, whose step moves every cursor, dithers
+  // less than the tap. The monitor's latch decides at random close to its threshold, so the
+  // tap's vote has no slope within a few codes of h1 and the tap walks there at random. The
+  // last AVERAGE_STEPS windows hold the CTLE code and the tap ends at the mean of its walk.
+  logic signed [9:0]  ctle_vote, ctle_total, ctle_limit;
+  logic               late, averaging;
+  logic [8:0]         steps;
+  logic [5:0]         tap_step;
+  logic [11:0]        tap_sum, tap_sum_next;
 
-  assign late       = steps >= 9'(LMS_STEPS / 2);
-  assign tap_total  = tap_vote + $signed({sum_tap, 1'b0}) - $signed({1'b0, sum_qualified});
-  assign ctle_total = ctle_vote + $signed({sum_ctle, 1'b0}) - $signed({1'b0, sum_qualified});
-  assign tap_limit  = late ? 10'(TAP_LIMIT) : 10'd0;
-  assign ctle_limit = late ? 10'(CTLE_LATE_LIMIT) : 10'(CTLE_LIMIT);
+  assign late         = steps >= 9'(LMS_STEPS / 2);
+  assign averaging    = steps >= 9'(LMS_STEPS - AVERAGE_STEPS);
+  assign ctle_total   = ctle_vote + $signed({sum_ctle, 1'b0}) - $signed({1'b0, sum_qualified});
+  assign ctle_limit   = late ? 10'(CTLE_LATE_LIMIT) : 10'(CTLE_LIMIT);
+  assign tap_step     = step_code(tap_code, sum_tap, sum_qualified);
+  assign tap_sum_next = tap_sum + 12'(tap_step);
 
   // sequencer
   logic [8:0]  seen_one, seen_zero, seen;
   logic [2:0]  live;
-
-  assign seen = seen_one & seen_zero;
-  assign live = {seen[8], &{seen[7], seen[5], seen[3], seen[1]}, &{seen[6], seen[4], seen[2], seen[0]}};
   logic [10:0] watchdog;
   logic [2:0]  search_bit;
   logic [2:0]  checking;
   logic [5:0]  saved_threshold;
+
+  assign seen = seen_one & seen_zero;
+  assign live = {seen[8], &{seen[7], seen[5], seen[3], seen[1]}, &{seen[6], seen[4], seen[2], seen[0]}};
 
   // next codes of the search and of the tracked level
   logic [5:0] threshold_step, even_code, odd_code, monitor_code, bit_mask;
@@ -260,7 +265,7 @@ module trainer #(
       sum_above    <= '0;
       sum_tap      <= '0;
       sum_ctle     <= '0;
-      tap_vote     <= '0;
+      tap_sum      <= '0;
       ctle_vote    <= '0;
     end else if (restart) begin
       state        <= LIVE;
@@ -391,7 +396,7 @@ module trainer #(
           if (phase == DECIDING && sum_disagree <= 12'(ALIGN_LIMIT)) begin
             state <= LMS;
             steps <= '0;
-            tap_vote  <= '0;
+            tap_sum   <= '0;
             ctle_vote <= '0;
           end else if (watchdog == 11'(WATCHDOG_CYCLES - 1)) begin
             cal_status[5] <= 1'b1;
@@ -406,15 +411,11 @@ module trainer #(
           if (phase == DECIDING) begin
             threshold <= threshold_step;
 
-            if (tap_total > tap_limit || tap_total < -tap_limit) begin
-              tap_vote <= '0;
-              if (tap_total > 0 && tap_code != 6'd63) tap_code <= tap_code + 6'd1;
-              if (tap_total < 0 && tap_code != 6'd0) tap_code <= tap_code - 6'd1;
-            end else begin
-              tap_vote <= tap_total;
-            end
+            tap_code <= tap_step;
+            if (averaging)
+              tap_sum <= tap_sum_next;
 
-            if (ctle_total > ctle_limit || ctle_total < -ctle_limit) begin
+            if (!averaging && (ctle_total > ctle_limit || ctle_total < -ctle_limit)) begin
               ctle_vote <= '0;
               if (ctle_total > 0 && ctle_code != 4'd15) ctle_code <= ctle_code + 4'd1;
               if (ctle_total < 0 && ctle_code != 4'd0) ctle_code <= ctle_code - 4'd1;
@@ -424,6 +425,7 @@ module trainer #(
 
             steps <= steps + 9'd1;
             if (steps == 9'(LMS_STEPS - 1)) begin
+              tap_code <= 6'((tap_sum_next + 12'(AVERAGE_STEPS / 2)) / 12'(AVERAGE_STEPS));
               state <= CENTRE_PLUS;
               steps <= '0;
               level_plus <= '0;

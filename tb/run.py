@@ -45,8 +45,7 @@ def main() -> int:
     runner = get_runner("icarus")
     sources = sorted((ROOT / "rtl").glob("*.sv")) + [ROOT / "tb" / "bench_top.sv"]
     runner.build(sources=sources, hdl_toplevel="bench_top",
-                 build_dir=work / "sim_build", timescale=("1ns", "1ps"), always=True,
-                 build_args=["-g2012"])
+                 build_dir=work / "sim_build", timescale=("1ns", "1ps"), always=True)
     cases = os.environ.get("STIRNA_LOGIC_CASES")
     runner.test(test_module="test_logic", hdl_toplevel="bench_top", test_dir=ROOT / "tb",
                 build_dir=work / "sim_build", results_xml=str(work / "results.xml"),
