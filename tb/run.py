@@ -54,7 +54,7 @@ def main() -> int:
 
     expected = cases.split(",") if cases else CASES
     try:
-        passed = case_results(work / "results.xml", expected)
+        passed = case_results(work / "results.xml", expected, subset=bool(cases))
         unknown = unknown_outputs(results / "reset_outputs_known.json") \
             if "reset_outputs_known" in expected else None
     except SummaryError as error:

@@ -11,8 +11,11 @@ class SummaryError(RuntimeError):
     """A results file that is missing, garbled or short of a case."""
 
 
-def case_results(results_xml: Path, expected: list[str]) -> dict[str, bool]:
-    """Pass (True) or miss (False) of every expected case; a skipped or errored case is a miss."""
+def case_results(results_xml: Path, expected: list[str], subset: bool = False) -> dict[str, bool]:
+    """Pass (True) or miss (False) of every expected case; a skipped or errored case is a miss.
+
+    In a subset run the cases left out appear as skipped, and only those may be unlisted.
+    """
     path = Path(results_xml)
     if not path.is_file():
         raise SummaryError(f"no results file {path}")
@@ -22,6 +25,7 @@ def case_results(results_xml: Path, expected: list[str]) -> dict[str, bool]:
         raise SummaryError(f"{path}: {error}") from None
 
     results = {}
+    skipped = set()
     for case in root.iter("testcase"):
         name = case.get("name")
         if not name:
@@ -30,14 +34,16 @@ def case_results(results_xml: Path, expected: list[str]) -> dict[str, bool]:
             raise SummaryError(f"{path}: case {name} appears twice")
         bad = [child.tag for child in case if child.tag in ("failure", "error", "skipped")]
         results[name] = not bad
+        if bad == ["skipped"]:
+            skipped.add(name)
 
     missing = [name for name in expected if name not in results]
     if missing:
         raise SummaryError(f"{path}: no result for {', '.join(missing)}")
-    unexpected = [name for name in results if name not in expected]
+    unexpected = [name for name in results if name not in expected and not (subset and name in skipped)]
     if unexpected:
         raise SummaryError(f"{path}: unlisted case {', '.join(unexpected)}")
-    return results
+    return {name: results[name] for name in expected}
 
 
 def unknown_outputs(record: Path) -> int:

@@ -39,6 +39,13 @@ def test_unlisted_case(tmp_path):
         case_results(write(tmp_path / "r.xml", RESULTS), ["first", "second"])
 
 
+def test_subset_run(tmp_path):
+    path = write(tmp_path / "r.xml", RESULTS)
+    assert case_results(path, ["first", "second"], subset=True) == {"first": True, "second": False}
+    with pytest.raises(SummaryError, match="unlisted case second"):
+        case_results(path, ["first", "third"], subset=True)
+
+
 def test_duplicate_case(tmp_path):
     text = RESULTS.replace('name="third"', 'name="first"')
     with pytest.raises(SummaryError, match="twice"):
