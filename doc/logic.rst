@@ -9,7 +9,8 @@ driven from it.
 Data path
 ---------
 
-The capture stage registers ``data`` and ``monitor`` on ``clk_250`` and puts the data into time
+The capture stage registers ``data`` and ``monitor`` on the falling edge of ``clk_250``, half a
+cycle from the edge that the trees launch them on, and puts the data into time
 order: line L carries word positions 8k + 2L for L < 4 and 8k + 2(L - 4) + 1 for L >= 4, and
 ``data[8L + k]`` is its bit k. The gearbox joins two words into a 128-bit word for the ``clk_125``
 side and loads it on the ``clk_250`` edge where ``clk_125`` falls, half a ``clk_125`` period before
@@ -37,15 +38,20 @@ Training starts after reset and after a restart, and runs these steps in order:
    each), as the first delay with at most 16 disagreements in 128 samples. A monitor that never
    matches sets the monitor's watchdog bit after 1,024 cycles.
 4. LMS runs 256 windows. The threshold follows the +1 level (the monitor decides against the
-   data bits that are 1), and the monitor's decision is the error sign. The tap steps on the
-   error against the previous bit and the CTLE code on the error against the bit two back. In the
-   first 128 windows the tap steps on every window's vote and the CTLE code on a vote summed past
-   32; in the last 128 the limits are 32 and 96, which keeps the dither of both near one code.
+   data bits that are 1), and the monitor's decision is the error sign. The tap steps on every
+   window's vote of the error against the previous bit. The CTLE code steps on the error against
+   the bit two back, summed over windows until it passes 32 (96 in the second half). The last 64
+   windows hold the CTLE code, and the tap ends at the mean of its codes over them.
 5. Centring tracks the +1 level and then the -1 level for 48 windows each, with the tap and CTLE
    code held, and adds up the last 16 threshold codes of each. Their midpoint, scaled by
    ``CENTRE[7:0]``, comes off all three trims. The threshold is then left at half the eye above
    mid code.
 6. The codes freeze until a restart or a scan.
+
+The mean matters because the monitor's latch decides at random within its sensitivity of the
+threshold (5 mV in the model), so the tap's vote has no slope within a few codes of h1 and the
+last code of a sign-sign walk can sit 4 codes off. The walk is unbiased inside that band, so its
+mean lands on h1. The centring step takes its levels as means for the same reason.
 
 Each window skips 4 ``clk_125`` cycles (8 words) after the last code change and then counts 8
 cycles (16 monitor samples a cycle), so no word is charged to the code before. The scan
