@@ -39,7 +39,7 @@ module prbs_checker (
       bits[128 +: 96]  = bits[32 +: 96] ^ bits[16 +: 96];
       bits[224 +: 32]  = bits[128 +: 32] ^ bits[112 +: 32];
     end
-    return bits[255:128];
+    extend = bits[255:128];
   endfunction
 
   assign reference   = extend(history, pattern);

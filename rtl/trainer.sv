@@ -152,20 +152,20 @@ module trainer #(
   function automatic logic [5:0] step_code(input logic [5:0] code, input logic [8:0] agree,
                                            input logic [8:0] total);
     if ({agree, 1'b0} > {1'b0, total} && code != 6'd63)
-      return code + 6'd1;
+      step_code = code + 6'd1;
     else if ({agree, 1'b0} < {1'b0, total} && code != 6'd0)
-      return code - 6'd1;
+      step_code = code - 6'd1;
     else
-      return code;
+      step_code = code;
   endfunction
 
   function automatic logic [5:0] clamp_code(input logic signed [11:0] value);
     if (value < 0)
-      return 6'd0;
+      clamp_code = 6'd0;
     else if (value > 12'sd63)
-      return 6'd63;
+      clamp_code = 6'd63;
     else
-      return value[5:0];
+      clamp_code = value[5:0];
   endfunction
 
   // LMS votes are the agreements less the disagreements. The CTLE vote is kept across
