@@ -8,6 +8,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
+from scipy.special import ndtr
 
 from stirna import measure, prbs
 
@@ -19,10 +20,11 @@ LONG_UI = 300
 WORD_BITS = 64
 LINES = 8
 
-# Bit i of a word goes to line lane_offset(L) = i mod 8, and data[8 L + k] is bit 8 k + lane_offset(L)
+# Line L carries the bits i of a word with i mod 8 = lane_offset(L), and data[8 L + k] is bit 8 k + lane_offset(L)
 LANE_OFFSETS = (0, 2, 4, 6, 1, 3, 5, 7)
 DATA_ORDER = np.array([8 * k + LANE_OFFSETS[line] for line in range(LINES) for k in range(8)])
 MONITOR_BITS = 8 * np.arange(8)
+DECISION_ORDER = DATA_ORDER + 1
 
 
 class ModelError(ValueError):
@@ -272,6 +274,47 @@ class PulseSet:
         return self.summer_noise_v[code] * _number("input noise", noise_input_v, low=0.0) / 1e-3
 
 
+def response_from_waveform(t, summer_v, launch_s: float, dt_s: float, duration_s: float) -> np.ndarray:
+    """h every dt_s from launch_s for duration_s, from a summer waveform of a lone 1 among 0s.
+
+    The all-zeros level is the mean before launch, and h is half the rise above it (V).
+    """
+    t = measure.finite_vector("time", t)
+    summer_v = measure.finite_vector("summer waveform", summer_v)
+    launch_s = _number("launch", launch_s)
+    if not np.any(t < launch_s):
+        raise ModelError("the waveform holds nothing before launch to give the all-zeros level")
+    baseline = float(np.mean(summer_v[t < launch_s]))
+    times = launch_s + _number("dt_s", dt_s, positive=True) * np.arange(
+        int(round(_number("duration", duration_s, positive=True) / dt_s)) + 1)
+    try:
+        return (measure.sample(t, summer_v, times) - baseline) / 2
+    except measure.MeasureError as error:
+        raise ModelError(f"pulse response: {error}") from None
+
+
+def summer_noise(frequency_hz, gain, band_hz: float, input_rms_v: float = 1e-3) -> float:
+    """rms noise at the summer (V) for input_rms_v of white noise at the input over 0 to band_hz.
+
+    gain is the magnitude of the differential transfer from the input to the summer at each
+    frequency (an AC or .noise sweep). Below the sweep's first point it is taken as flat.
+    """
+    frequency_hz = measure.finite_vector("frequency", frequency_hz)
+    gain = np.abs(measure.finite_vector("gain", gain))
+    band_hz = _number("noise band", band_hz, positive=True)
+    if frequency_hz.size != gain.size:
+        raise ModelError(f"{frequency_hz.size} frequencies for {gain.size} gains")
+    if frequency_hz[0] < 0 or np.any(np.diff(frequency_hz) <= 0):
+        raise ModelError("frequencies must rise from zero or above")
+    if frequency_hz[-1] < band_hz * (1 - 1e-9):
+        raise ModelError(f"the sweep ends at {frequency_hz[-1]:g} Hz, short of the {band_hz:g} Hz band")
+    inside = frequency_hz < band_hz
+    f = np.concatenate(([0.0], frequency_hz[inside], [band_hz]))
+    g = np.concatenate(([gain[0]], gain[inside], np.interp([band_hz], frequency_hz, gain)))
+    power = np.sum(np.diff(f) * (g[1:] ** 2 + g[:-1] ** 2) / 2)
+    return _number("input noise", input_rms_v, low=0.0) * math.sqrt(power / band_hz)
+
+
 # Codes from the logic
 
 @dataclass
@@ -314,7 +357,8 @@ class Link:
     as precursors wherever their launch lies before the sampling instant. The even and odd
     slicers share the front end's noise and the clock's jitter with the monitor, which sits
     on the even phase. Offsets given here add to those of the pulse set. After each word,
-    samples holds the even and odd summer samples in bit order, before the tap.
+    samples holds the even and odd slicers' samples (drive, noise, offset and trim) in bit
+    order, before the tap.
     """
 
     def __init__(self, pulses: PulseSet, phase: float, pattern: str = "prbs7", seed: int = 1,
@@ -360,21 +404,29 @@ class Link:
         if self.phase >= longest:
             raise ModelError(f"phase {self.phase:g} s lies past the end of the pulse responses")
         self.pulses = pulses
-        self._cache = {}
+        self._kernels = {}
+        self._settings_key = None
 
-    def _settings(self, codes: Codes):
-        """Cursors, slopes, noise and slicer levels for a set of codes, kept until they change."""
-        key = (codes.ctle, codes.tap, codes.trim_even, codes.trim_odd, codes.trim_monitor,
-               codes.threshold, codes.cal_mode, codes.tap_enable)
-        if key not in self._cache:
+    def _kernel(self, code: int):
+        """Cursors and slopes at the sampling phase, earliest precursor first, for one CTLE code."""
+        if code not in self._kernels:
             pulses = self.pulses
-            post = pulses.all_cursors(codes.ctle, self.phase)
-            pre = pulses.precursors(codes.ctle, self.phase)
+            post = pulses.all_cursors(code, self.phase)
+            pre = pulses.precursors(code, self.phase)
             post_times = self.phase + pulses.ui_s * np.arange(post.size)
             pre_times = np.maximum(self.phase - pulses.ui_s * np.arange(1, pre.size + 1), 0.0)
             cursors = np.concatenate((pre[::-1], post))
-            slopes = np.concatenate((pulses.slope_at(codes.ctle, pre_times)[::-1],
-                                     pulses.slope_at(codes.ctle, post_times[:SLOPE_UI])))
+            slopes = np.concatenate((pulses.slope_at(code, pre_times)[::-1],
+                                     pulses.slope_at(code, post_times[:SLOPE_UI])))
+            self._kernels[code] = (cursors, slopes, pre.size, post.size)
+        return self._kernels[code]
+
+    def _settings(self, codes: Codes):
+        """Kernel, noise and slicer levels for a set of codes, kept while the codes hold."""
+        key = (codes.ctle, codes.tap, codes.trim_even, codes.trim_odd, codes.trim_monitor,
+               codes.threshold, codes.cal_mode, codes.tap_enable)
+        if key != self._settings_key:
+            pulses = self.pulses
             offsets = [a + b for a, b in zip(pulses.offsets_v, self.extra_offsets_v)]
             even = offsets[0] + (codes.trim_even - TRIM_ZERO) * pulses.trim_lsb_v
             odd = offsets[1] + (codes.trim_odd - TRIM_ZERO) * pulses.trim_lsb_v
@@ -383,9 +435,10 @@ class Link:
                        - (codes.threshold - TRIM_ZERO) * pulses.threshold_lsb_v)
             tap = 0.0 if codes.cal_mode else codes.tap_enable * codes.tap * pulses.tap_lsb_v
             sigma = pulses.noise_sigma(codes.ctle, self.noise_input_v)
-            self._cache[key] = (cursors, slopes, pre.size, post.size, sigma, levels, monitor, tap,
-                                codes.cal_mode)
-        return self._cache[key]
+            scales = np.repeat([sigma, self.jitter_s], WORD_BITS)
+            self._settings_value = self._kernel(codes.ctle) + (scales, levels, monitor, tap, codes.cal_mode)
+            self._settings_key = key
+        return self._settings_value
 
     def _symbols(self, start: int, stop: int) -> np.ndarray:
         """Symbols -1/+1 of bits start..stop-1, drawing more of the pattern as needed."""
@@ -408,24 +461,25 @@ class Link:
         """
         if not isinstance(codes, Codes):
             raise ModelError("word needs a Codes")
-        cursors, slopes, before, after, sigma, levels, monitor_level, tap, cal = self._settings(codes)
+        cursors, slopes, before, after, scales, levels, monitor_level, tap, cal = self._settings(codes)
         first = self._next
         self._next += WORD_BITS
         window = self._symbols(first - after + 1, first + WORD_BITS + before)
-        draws = self.random.standard_normal(2 * WORD_BITS)
+        draws = self.random.standard_normal(2 * WORD_BITS) * scales
 
         # Front end at each sampling instant
-        front = sigma * draws[:WORD_BITS]
+        front = draws[:WORD_BITS]
         if not cal:
             front += np.convolve(window, cursors, mode="valid") + self.frontend_offset_v
             if self.jitter_s > 0:
                 near = window[after - min(after, SLOPE_UI):]
-                front += self.jitter_s * draws[WORD_BITS:] * np.convolve(near, slopes, mode="valid")
+                front += draws[WORD_BITS:] * np.convolve(near, slopes, mode="valid")
 
         # Even and odd slicers, with the tap from the other half's previous decision
         sample = front + levels
         self.samples = sample
         sensitivity = self.pulses.sensitivity_v
+        # decisions[0] is the previous word's last bit, so decisions[i] precedes bit i
         decisions = np.empty(WORD_BITS + 1, dtype=np.uint8)
         decisions[0] = self._last_decision
         if np.abs(sample).min() >= tap + sensitivity:
@@ -438,13 +492,16 @@ class Link:
         self._last_decision = int(decisions[-1])
 
         # Monitor on even line 0
-        monitor_sample = front[MONITOR_BITS] + monitor_level - tap * (2.0 * decisions[MONITOR_BITS] - 1.0)
-        monitor = (monitor_sample > 0).astype(np.uint8)
+        monitor_sample = front[MONITOR_BITS] + monitor_level
+        if tap:
+            monitor_sample -= tap * (2.0 * decisions[MONITOR_BITS] - 1.0)
         if np.abs(monitor_sample).min() < sensitivity:
             monitor = self._decide(monitor_sample, self.random.random(LINES) < 0.5)
+        else:
+            monitor = (monitor_sample > 0).view(np.uint8)
 
         self._sent = self._bits[first - self._first + DATA_ORDER]
-        return decisions[1 + DATA_ORDER], monitor
+        return decisions[DECISION_ORDER], monitor
 
     def _decide(self, sample: np.ndarray, coin: np.ndarray) -> np.ndarray:
         """1 above zero; under the latch's sensitivity the decision is the coin's."""
@@ -598,8 +655,6 @@ class SampleDistribution:
 
     def below(self, level, symbol: int) -> np.ndarray:
         """P(sample <= level) for a sent symbol (+1 or -1), at each level."""
-        from scipy.special import ndtr
-
         level = np.atleast_1d(np.asarray(level, dtype=float))[:, np.newaxis]
         centres = self._centres(symbol)[np.newaxis, :]
         if self.sigma_v > 0:
@@ -610,8 +665,6 @@ class SampleDistribution:
 
     def above(self, level, symbol: int) -> np.ndarray:
         """P(sample > level) for a sent symbol, at each level, exact in the upper tail."""
-        from scipy.special import ndtr
-
         level = np.atleast_1d(np.asarray(level, dtype=float))[:, np.newaxis]
         centres = self._centres(symbol)[np.newaxis, :]
         if self.sigma_v > 0:
@@ -628,9 +681,10 @@ class SampleDistribution:
         """P(lower < sample <= upper), taken from whichever tail keeps its precision."""
         lower = np.atleast_1d(np.asarray(lower, dtype=float))
         upper = np.atleast_1d(np.asarray(upper, dtype=float))
-        low_tail = self.below(upper, symbol) - self.below(lower, symbol)
+        under_lower = self.below(lower, symbol)
+        low_tail = self.below(upper, symbol) - under_lower
         high_tail = self.above(lower, symbol) - self.above(upper, symbol)
-        return np.clip(np.where(self.below(lower, symbol) < 0.5, low_tail, high_tail), 0.0, 1.0)
+        return np.clip(np.where(under_lower < 0.5, low_tail, high_tail), 0.0, 1.0)
 
     def eye_height(self, rate: float = ESTIMATE_RATE) -> float:
         """Lowest level of a 1 less the highest of a 0, each reached with probability rate (V)."""
@@ -719,22 +773,21 @@ def error_map(pulses: PulseSet, code: int, tap: int, phases, thresholds_v=0.0,
     """
     phases = np.atleast_1d(np.asarray(phases, dtype=float))
     thresholds_v = np.atleast_1d(np.asarray(thresholds_v, dtype=float))
-    if phases.size > 1:
-        step = float(np.diff(phases).mean())
-        if step <= 0 or not np.allclose(np.diff(phases), step, rtol=1e-6, atol=1e-18):
-            raise ModelError("phases must rise evenly")
-    else:
-        step = max(jitter_s / 4, 1e-15)
+
+    def rates_at(instants):
+        return np.array([sample_distribution(pulses, code, tap, instant, noise_input_v, offset_v)
+                         .error_rate(thresholds_v) for instant in instants])
+
+    if phases.size == 1:
+        offsets, weights = jitter_weights(jitter_s, max(jitter_s / 8, 1e-15))
+        return (weights @ rates_at(phases[0] + offsets))[np.newaxis, :]
+
+    step = float(np.diff(phases).mean())
+    if step <= 0 or not np.allclose(np.diff(phases), step, rtol=1e-6, atol=1e-18):
+        raise ModelError("phases must rise evenly")
     offsets, weights = jitter_weights(jitter_s, step)
     reach = offsets.size // 2
-    extended = phases[0] + step * np.arange(-reach, phases.size + reach)
-    rates = np.array([sample_distribution(pulses, code, tap, phase, noise_input_v, offset_v)
-                      .error_rate(thresholds_v) for phase in extended])
-    if phases.size == 1 and jitter_s > 0:
-        extended = phases[0] + offsets
-        rates = np.array([sample_distribution(pulses, code, tap, phase, noise_input_v, offset_v)
-                          .error_rate(thresholds_v) for phase in extended])
-        return (weights @ rates)[np.newaxis, :]
+    rates = rates_at(phases[0] + step * np.arange(-reach, phases.size + reach))
     return np.array([weights @ rates[index:index + offsets.size] for index in range(phases.size)])
 
 
@@ -794,7 +847,8 @@ def timing_margin(pulses: PulseSet, code: int, tap: int, centre_s: float, rate: 
                   offset_v: float = 0.0, step_s: float = 0.5e-12) -> TimingMargin:
     """Width in UI of the eye at an estimated error rate at the slicer threshold, less window and duty cycle.
 
-    The scan runs one UI either side of centre_s, which must lie inside the eye.
+    The scan runs one UI either side of centre_s. Where the eye is closed at centre_s, the open
+    phases around the lowest rate are taken, and where it is closed everywhere the width is zero.
     """
     rate = _number("error rate", rate, positive=True, high=0.5)
     duty_cycle_s = _number("duty-cycle error", duty_cycle_s, low=0.0)
@@ -803,9 +857,11 @@ def timing_margin(pulses: PulseSet, code: int, tap: int, centre_s: float, rate: 
     if phases[0] < 0:
         raise ModelError("the scan reaches before launch; the centre is too early")
     rates = error_map(pulses, code, tap, phases, 0.0, noise_input_v, jitter_s, offset_v)[:, 0]
-    if rates[count] > rate:
-        raise ModelError(f"the eye is closed at {rate:.0e} at its centre {centre_s * 1e12:.2f} ps")
-    left, right = open_run(rates, phases, count, rate, logarithmic=True)
+    start = count if rates[count] <= rate else int(np.argmin(rates))
+    if rates[start] <= rate:
+        left, right = open_run(rates, phases, start, rate, logarithmic=True)
+    else:
+        left = right = centre_s
     width = (right - left) / pulses.ui_s
     duty = duty_cycle_s / pulses.ui_s
     return TimingMargin(code, tap, rate, noise_input_v, jitter_s, left, right, width, pulses.window_ui, duty,
@@ -933,24 +989,36 @@ class Bathtub:
 
 def monitor_bathtub(pulses: PulseSet, setting: Setting, noise_input_v: float = 1e-3,
                     jitter_s: float = 0.5e-12, data_offset_v: float = 0.0,
-                    monitor_offset_v: float = 0.0) -> Bathtub:
+                    monitor_offset_v: float = 0.0, sensitivity_v: float | None = None) -> Bathtub:
     """Monitor against data over the 64 threshold codes, from the statistical model.
 
-    Both slicers see the same summer sample, noise and jitter, so they differ exactly where the
-    sample lies between their two thresholds. The latch's sensitivity is left out.
+    Both slicers see the same summer sample, noise and jitter, so they differ where the sample
+    lies between their two decision levels. Within the latch's sensitivity (the pulse set's,
+    unless given) of either level each latch decides at random, as in the Link, so there
+    they differ half the time.
     """
     codes = np.arange(CODE_TOP + 1)
     threshold = (codes - TRIM_ZERO) * pulses.threshold_lsb_v
+    sensitivity = pulses.sensitivity_v if sensitivity_v is None else _number("sensitivity", sensitivity_v, low=0.0)
     data_level = -_number("data offset", data_offset_v) + np.zeros(codes.size)
     monitor_level = threshold - _number("monitor offset", monitor_offset_v)
     lower = np.minimum(data_level, monitor_level)
     upper = np.maximum(data_level, monitor_level)
-    offsets, weights = jitter_weights(jitter_s, max(jitter_s / 4, 1e-15))
+    apart = upper - lower >= 2 * sensitivity
+    offsets, weights = jitter_weights(jitter_s, max(jitter_s / 2, 1e-15))
     rate = np.zeros(codes.size)
     for offset, weight in zip(offsets, weights):
         distribution = sample_distribution(pulses, setting.ctle, setting.tap, setting.phase_s + offset,
                                            noise_input_v)
-        rate += weight * 0.5 * (distribution.between(lower, upper, 1) + distribution.between(lower, upper, -1))
+        for symbol in (1, -1):
+            def inside(low, high):
+                return distribution.between(low, high, symbol)
+
+            separate = (0.5 * (inside(lower - sensitivity, lower + sensitivity)
+                               + inside(upper - sensitivity, upper + sensitivity))
+                        + inside(lower + sensitivity, np.maximum(upper - sensitivity, lower + sensitivity)))
+            merged = 0.5 * inside(lower - sensitivity, upper + sensitivity)
+            rate += weight * 0.5 * np.where(apart, separate, merged)
     return Bathtub(setting, codes, threshold, rate, noise_input_v, jitter_s)
 
 
@@ -998,7 +1066,7 @@ def summer_waveform(pulses: PulseSet, bits, codes: Codes, phase: float, parity: 
                     tap_settle_s: float = TAP_SETTLE) -> tuple[np.ndarray, np.ndarray]:
     """Summer of one half (parity 0 even, 1 odd) for bits launched at start_s + k UI (s, V).
 
-    Every bit before the sequence is a 0. The tap subtracts the other half's decision on its
+    The first bit's level holds before the sequence, as the bench sender's does. The tap subtracts the other half's decision on its
     bit m, taken as sent, from tap_delay_s after bit m's sampling instant start_s + m UI + phase,
     in a linear ramp over tap_settle_s. Offsets, trims and the master latch's transparent half
     cycle are left out.
@@ -1013,7 +1081,7 @@ def summer_waveform(pulses: PulseSet, bits, codes: Codes, phase: float, parity: 
     stop = start_s + (bits.size + 2) * ui + phase
     t = np.arange(0.0, stop + pulses.dt_s / 2, pulses.dt_s)
 
-    # Pulses of the bits and of the zeros before them
+    # Pulses of the bits and of the held first bit before them
     symbols = 2.0 * bits - 1.0
     v = np.zeros(t.size)
     for index, symbol in enumerate(symbols):
@@ -1023,12 +1091,12 @@ def summer_waveform(pulses: PulseSet, bits, codes: Codes, phase: float, parity: 
     for index in range(1, int(math.ceil(pulses.duration(code) / ui)) + 1):
         since = t - start_s + index * ui
         inside = since >= 0
-        v[inside] -= pulses.at(code, since[inside])
+        v[inside] += symbols[0] * pulses.at(code, since[inside])
 
     # Tap from the other half's decisions
     if codes.tap_enable and codes.tap and not codes.cal_mode:
         weight = codes.tap * pulses.tap_lsb_v
-        held = -1.0
+        held = symbols[0]
         tap = np.full(t.size, held)
         for index in range(1 - parity, bits.size, 2):
             begin = start_s + index * ui + phase + tap_delay_s
