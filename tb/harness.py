@@ -25,11 +25,10 @@ IDENTITY = 0x5354524E
 LIVE, CALIBRATE, CHECK, ALIGN, LMS = 0, 1, 2, 3, 4
 CENTRE_PLUS, CENTRE_MINUS, APPLY, FROZEN, SCANNING, SCAN_HOLD, HALTED = 5, 6, 7, 8, 9, 10, 11
 
-# Trainer windows, as in rtl/trainer.sv
-SKIP_CYCLES = 4
+# Line check and alignment time-out of rtl/trainer.sv (clk_125 cycles)
 WATCHDOG_CYCLES = 1024
 
-# Training from reset to freeze takes about 4,300 clk_125 cycles.
+# Training from reset to freeze takes about 9,400 words.
 TRAINING_WORD_LIMIT = 16000
 
 OUTPUTS = ("ctle_code", "tap_code", "trim_even", "trim_odd", "trim_monitor", "threshold",

@@ -9,7 +9,7 @@ import cocotb
 from cocotb.triggers import ClockCycles, ReadOnly
 
 from harness import (ALIGN, CENTRE, CODES, CONTROL, ERRORS, FROZEN, HALTED, ID, IDENTITY, LEVELS,
-                     LIVE, OUTPUTS, SCAN, SCRATCH, STATUS, TRIMS, WATCHDOG_CYCLES, WORDS, Bench,
+                     OUTPUTS, SCAN, SCRATCH, STATUS, TRIMS, WATCHDOG_CYCLES, WORDS, Bench,
                      pulse_file, record)
 from stirna.model import Link, PulseSet, Setting, best_setting, monitor_bathtub
 
