@@ -120,3 +120,8 @@ pulse sets are ``tests/cases/pulses_tt.json`` and ``pulses_ss.json``, or the fil
 link samples at the model's peak-distortion phase. Each case writes a record to
 ``build/logic/results`` and ``make training-plot`` draws the lms_tt record to
 ``doc/plots/training_tt.png``.
+
+``tb/train.py PULSES.json`` trains the logic alone on a pulse set, at the model's best phase or at
+``--phase-ps``, and prints the frozen codes as ``name = value`` lines (``ctle_code``,
+``tap_code``, ``threshold_code``, the three trims, ``cal_status`` and the PRBS errors counted in
+the 2,000 words after training). It exits non-zero if training halts or the simulation fails.

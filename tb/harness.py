@@ -200,3 +200,11 @@ class Bench:
         words = await self.read(WORDS)
         locked = (await self.status())["locked"]
         return errors, words, locked
+
+
+async def read_codes(bench: Bench) -> dict:
+    codes = await bench.read(CODES)
+    trims = await bench.read(TRIMS)
+    return {"ctle": codes & 0xF, "tap": codes >> 8 & 63, "threshold": codes >> 16 & 63,
+            "cal_mode": codes >> 24 & 1, "tap_enable": codes >> 25 & 1,
+            "trims": [trims & 63, trims >> 8 & 63, trims >> 16 & 63]}

@@ -10,7 +10,7 @@ from cocotb.triggers import ClockCycles, ReadOnly
 
 from harness import (ALIGN, CENTRE, CODES, CONTROL, ERRORS, FROZEN, HALTED, ID, IDENTITY, LEVELS,
                      OUTPUTS, SCAN, SCRATCH, STATUS, TRIMS, WATCHDOG_CYCLES, WORDS, Bench,
-                     pulse_file, record)
+                     pulse_file, read_codes, record)
 from stirna.model import Link, PulseSet, Setting, best_setting, monitor_bathtub
 
 SCAN_SAMPLES = 32 * 16
@@ -55,14 +55,6 @@ def calibration_residuals(link: Link, trims) -> list[float]:
     pulses = link.pulses
     return [pulses.offsets_v[i] + link.extra_offsets_v[i] + (trims[i] - 32) * pulses.trim_lsb_v
             for i in range(3)]
-
-
-async def read_codes(bench: Bench) -> dict:
-    codes = await bench.read(CODES)
-    trims = await bench.read(TRIMS)
-    return {"ctle": codes & 0xF, "tap": codes >> 8 & 63, "threshold": codes >> 16 & 63,
-            "cal_mode": codes >> 24 & 1, "tap_enable": codes >> 25 & 1,
-            "trims": [trims & 63, trims >> 8 & 63, trims >> 16 & 63]}
 
 
 async def error_free(bench: Bench, words: int = 2000) -> tuple[int, int, bool]:
