@@ -1,8 +1,7 @@
 // Capture stage and 64:128 gearbox. The tree outputs are registered on the
 // falling edge of clk_250, half a cycle from the trees' own edge, and put into
-// time order. Two consecutive words go to the clk_125 side as one 128-bit word,
-// which changes only on the clk_250 edge where clk_125 falls, so the clk_125
-// flops sample it half a word clock after it settled.
+// time order. Two consecutive words go to a 128-bit register on clk_125, so the
+// logic behind it has the whole clk_125 period.
 module capture (
   input  logic         clk_250,
   input  logic         rst_n,
@@ -59,19 +58,25 @@ module capture (
       captured_monitor <= monitor;
     end
 
-  // gearbox
+  // Gearbox. The earlier word moves to first on the clk_250 edge where clk_125 falls,
+  // and clk_125 takes both on its rising edge, when first is 4 ns and captured 2 ns old.
+  // Neither changes on the rising edge of clk_125, so the transfer has no hold race.
   always_ff @(posedge clk_250 or negedge rst_n)
     if (!rst_n) begin
       first         <= '0;
       first_monitor <= '0;
-      word          <= '0;
-      monitor_word  <= '0;
     end else if (clk_125) begin
-      word         <= {captured, first};
-      monitor_word <= {captured_monitor, first_monitor};
-    end else begin
       first         <= captured;
       first_monitor <= captured_monitor;
+    end
+
+  always_ff @(posedge clk_125 or negedge rst_n)
+    if (!rst_n) begin
+      word         <= '0;
+      monitor_word <= '0;
+    end else begin
+      word         <= {captured, first};
+      monitor_word <= {captured_monitor, first_monitor};
     end
 
 endmodule

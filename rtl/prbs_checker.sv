@@ -42,13 +42,33 @@ module prbs_checker (
     extend = bits[255:128];
   endfunction
 
-  assign reference   = extend(history, pattern);
-  assign wrong       = word ^ reference;
-  assign wrong_count = 8'($countones(wrong));
+  assign reference = extend(history, pattern);
+  assign wrong     = word ^ reference;
 
+  // The count of wrong bits is registered in quarters and then whole, so the count, the
+  // lock and the counters each have a clk_125 cycle. Lock acts on the word compared one
+  // cycle before, and the counters on the one before that.
+  logic [5:0]  wrong_quarter [4];
+  logic        compared, compared_locked, counting;
+  logic [7:0]  wrong_total;
   logic [32:0] error_sum;
 
-  assign error_sum = {1'b0, errors} + 33'(wrong_count);
+  assign wrong_count = 8'(wrong_quarter[0]) + 8'(wrong_quarter[1]) + 8'(wrong_quarter[2])
+                     + 8'(wrong_quarter[3]);
+  assign error_sum   = {1'b0, errors} + 33'(wrong_total);
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      for (int quarter = 0; quarter < 4; quarter++)
+        wrong_quarter[quarter] <= '0;
+      compared        <= 1'b0;
+      compared_locked <= 1'b0;
+    end else begin
+      for (int quarter = 0; quarter < 4; quarter++)
+        wrong_quarter[quarter] <= 6'($countones(wrong[32 * quarter +: 32]));
+      compared        <= pattern == prbs31;
+      compared_locked <= locked && pattern == prbs31;
+    end
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -58,10 +78,14 @@ module prbs_checker (
       clean_words <= '0;
       errors      <= '0;
       words       <= '0;
+      wrong_total <= '0;
+      counting    <= 1'b0;
     end else begin
-      pattern <= prbs31;
+      pattern     <= prbs31;
+      wrong_total <= wrong_count;
+      counting    <= compared_locked && wrong_count <= 8'(LOSS_ERRORS);
 
-      if (pattern != prbs31) begin
+      if (pattern != prbs31 || !compared) begin
         locked      <= 1'b0;
         clean_words <= '0;
         history     <= word;
@@ -73,7 +97,7 @@ module prbs_checker (
           locked <= 1'b1;
         else
           clean_words <= clean_words + 2'd1;
-      end else if (wrong_count > 8'(LOSS_ERRORS)) begin
+      end else if (compared_locked && wrong_count > 8'(LOSS_ERRORS)) begin
         locked      <= 1'b0;
         clean_words <= '0;
         history     <= word;
@@ -85,7 +109,7 @@ module prbs_checker (
       if (clear) begin
         errors <= '0;
         words  <= '0;
-      end else if (locked && pattern == prbs31 && wrong_count <= 8'(LOSS_ERRORS)) begin
+      end else if (counting) begin
         errors <= error_sum[32] ? 32'hFFFF_FFFF : error_sum[31:0];
         words  <= (words == 32'hFFFF_FFFF) ? words : words + 32'd1;
       end
