@@ -10,16 +10,19 @@ Data path
 ---------
 
 The capture stage registers ``data`` and ``monitor`` on the falling edge of ``clk_250``, half a
-cycle from the edge that the trees launch them on, and puts the data into time
-order: line L carries word positions 8k + 2L for L < 4 and 8k + 2(L - 4) + 1 for L >= 4, and
-``data[8L + k]`` is its bit k. The gearbox joins two words into a 128-bit word for the ``clk_125``
-side and loads it on the ``clk_250`` edge where ``clk_125`` falls, half a ``clk_125`` period before
-it is used. Reset is asserted asynchronously and released through two flip-flops on each clock.
+cycle from the edge that the trees launch them on, and puts the data into time order: line L
+carries word positions 8k + 2L for L < 4 and 8k + 2(L - 4) + 1 for L >= 4, and ``data[8L + k]``
+is its bit k. The gearbox holds the earlier word from the ``clk_250`` edge where
+``clk_125`` falls, and a 128-bit register on ``clk_125`` takes both words, so everything behind
+it has a whole ``clk_125`` period. Reset is asserted asynchronously and released through two
+flip-flops on each clock.
 
 The PRBS checker seeds its reference from the received bits and locks after three clean words.
 From then on it runs its own reference, so a bit error is counted once, not three times as in a
 self-synchronising checker. A word with more than 32 of its 128 bits wrong drops the lock. Both
-counters saturate.
+counters saturate. The reference is built from the squared recurrences b[n] = b[n - 96] ^ b[n - 112]
+(PRBS-7) and b[n] = b[n - 112] ^ b[n - 124] (PRBS-31), which keep it two XORs deep, and the count
+of wrong bits is registered in quarters, to keep its paths short at 125 MHz.
 
 Training
 --------
