@@ -548,16 +548,22 @@ class Training:
 
 
 def train(run: Setup, pulses: model.PulseSet) -> Training:
-    setting = model.best_setting(pulses)
-    codes = model.Codes(ctle=setting.ctle, tap=setting.tap, trim_even=TRIM_ZERO, trim_odd=TRIM_ZERO,
-                        trim_monitor=TRIM_ZERO, threshold=TRIM_ZERO)
-    return Training(codes, setting.phase_s, "the model's peak-distortion search (the logic is not run yet)")
+    """Codes from the logic, trained in Icarus on this corner's model at the model's best phase."""
+    sys.path.insert(0, str(ROOT / "tb"))
+    import train as logic  # noqa: E402
+    from summary import SummaryError  # noqa: E402
 
-
-def rising(t: np.ndarray, v: np.ndarray) -> np.ndarray:
-    edges = decode.crossings(t, v, 0.0)
-    slope = np.interp(edges + 1e-13, t, v) - np.interp(edges - 1e-13, t, v)
-    return edges[slope > 0]
+    phase = model.best_setting(pulses).phase_s
+    try:
+        found = logic.train(run.folder / "pulses.json", run.folder / "training", phase)
+    except (SummaryError, OSError, ValueError, KeyError) as failure:
+        raise LaneError(f"training: {failure}") from None
+    trims = found["trims"]
+    codes = model.Codes(ctle=found["ctle"], tap=found["tap"], trim_even=trims[0], trim_odd=trims[1],
+                        trim_monitor=trims[2], threshold=found["threshold"])
+    print(f"training: {found['words']} words, status {found['cal_status']}, "
+          f"{found['prbs_errors']} PRBS errors in {found['prbs_words']} words after freezing")
+    return Training(codes, phase, "the logic, trained in Icarus on this corner's model")
 
 
 # The whole lane
