@@ -69,7 +69,6 @@ class Hooks:
     """Changes made to the words on their way from the model to the logic."""
     stuck_monitor: int | None = None
     flips: dict = field(default_factory=dict)        # word index -> data bit indices
-    keep_going: bool = True
 
 
 class Bench:
@@ -112,7 +111,7 @@ class Bench:
 
     async def _words(self) -> None:
         dut = self.dut
-        while self.hooks.keep_going:
+        while True:
             await RisingEdge(dut.clk_250)
             if self.link is None:
                 self.words += 1
