@@ -54,12 +54,6 @@ def pulse_file(corner: str) -> Path:
     return made if made.is_file() else ROOT / "tests" / "cases" / "pulses_synthetic.json"
 
 
-def main_cursor_phase(pulses: PulseSet, code: int = 8) -> float:
-    """Sampling phase at the peak of a code's pulse response (s)."""
-    response = pulses.response(code)
-    return float(np.argmax(response)) * pulses.dt_s
-
-
 def pack(bits: np.ndarray) -> int:
     return int.from_bytes(np.packbits(bits.astype(np.uint8), bitorder="little").tobytes(), "little")
 
