@@ -54,12 +54,6 @@ def pulse_file(corner: str) -> Path:
     return made if made.is_file() else ROOT / "tests" / "cases" / "pulses_synthetic.json"
 
 
-def main_cursor_phase(pulses: PulseSet, code: int = 8) -> float:
-    """Sampling phase at the peak of a code's pulse response (s)."""
-    response = pulses.response(code)
-    return float(np.argmax(response)) * pulses.dt_s
-
-
 def pack(bits: np.ndarray) -> int:
     return int.from_bytes(np.packbits(bits.astype(np.uint8), bitorder="little").tobytes(), "little")
 
@@ -69,7 +63,6 @@ class Hooks:
     """Changes made to the words on their way from the model to the logic."""
     stuck_monitor: int | None = None
     flips: dict = field(default_factory=dict)        # word index -> data bit indices
-    keep_going: bool = True
 
 
 class Bench:
@@ -112,7 +105,7 @@ class Bench:
 
     async def _words(self) -> None:
         dut = self.dut
-        while self.hooks.keep_going:
+        while True:
             await RisingEdge(dut.clk_250)
             if self.link is None:
                 self.words += 1
