@@ -4,7 +4,7 @@ CORNER ?= tt
 PYTHON ?= python3
 CONFIG := signoff/stirna.toml
 
-.PHONY: setup lane model budget pulse-cases test pytest signoff channel tables plots logic training-plot
+.PHONY: setup lane model budget scan pulse-cases test pytest signoff channel tables plots logic training-plot
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -23,6 +23,14 @@ $(MODEL_RUN)/pulses.json:
 
 budget: setup $(MODEL_RUN)/pulses.json
 	$(PYTHON) -m stirna.model budget $(MODEL_RUN)/pulses.json
+
+# The logic's threshold scan around the model, on the corner's pulse set from tests/cases
+SCAN_PULSES ?= tests/cases/pulses_$(CORNER).json
+
+scan: setup
+	STIRNA_PULSES_TT=$(SCAN_PULSES) STIRNA_LOGIC_CASES=scan_bathtub SIGNOFF_DIR=build/scan $(PYTHON) tb/run.py
+	$(PYTHON) tb/scan.py build/scan/results/scan_bathtub.json --pulses $(SCAN_PULSES) --corner $(CORNER) \
+	  --output doc/plots/bathtub_$(CORNER).png
 
 # The logic bench's pulse sets, copied from the model bench's runs at tt and ss
 pulse-cases: setup

@@ -508,17 +508,18 @@ def clock_delay(run: Setup) -> float:
     return float(np.median([pin - source[source <= pin][-1] for pin in pins]))
 
 
-LATCH_DECK = ROOT / "benches/dfe.sp"
-
-
 def latch_figures(run: Setup) -> tuple[float, float]:
-    """Latch sensitivity (V at the summer) and sampling window (UI), from the dfe bench's deck."""
-    lines = LATCH_DECK.read_text().splitlines()
-    deck = [lines[0], f".include {run.header}", f".include {run.library}"] + lines[1:]
-    log, _ = simulate(run, "latch", "\n".join(deck) + "\n")
-    found = dict(re.findall(r"^(sensitivity_mv|window_ps)\s*=\s*(\S+)", log, re.MULTILINE))
-    if set(found) != {"sensitivity_mv", "window_ps"}:
-        raise LaneError(f"latch: the dfe deck printed {sorted(found) or 'nothing'} of sensitivity_mv and window_ps")
+    """Latch sensitivity (V at the summer) and sampling window (UI), from the dfe bench at this corner."""
+    folder = run.folder / "latch"
+    folder.mkdir(exist_ok=True)
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    done = subprocess.run([sys.executable, str(ROOT / "benches/dfe.py")], env=environment, cwd=ROOT,
+                          capture_output=True, text=True)
+    (folder / "dfe.log").write_text(done.stdout + done.stderr)
+    found = dict(re.findall(r"^(sensitivity_mv|window_ps)\s*=\s*(\S+)", done.stdout, re.MULTILINE))
+    if done.returncode != 0 or set(found) != {"sensitivity_mv", "window_ps"}:
+        raise LaneError(f"latch: the dfe bench failed ({done.returncode}) or printed "
+                        f"{sorted(found) or 'nothing'} of sensitivity_mv and window_ps; see {folder / 'dfe.log'}")
     sensitivity, window = float(found["sensitivity_mv"]) * 1e-3, float(found["window_ps"]) * 1e-12
     if not (np.isfinite(sensitivity) and sensitivity > 0 and np.isfinite(window) and window > 0):
         raise LaneError(f"latch: sensitivity {sensitivity} V and window {window} s must be positive")
