@@ -1,0 +1,132 @@
+"""Slicer decisions, the trim search of the calibration logic, and offsets from a ramp."""
+
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from stirna.measure import MeasureError, finite_vector
+
+CODE_BITS = 6
+LAST_CODE = (1 << CODE_BITS) - 1
+
+
+def decisions(t, difference, strobes, least: float) -> np.ndarray:
+    """Bits of a latch output (1 where the difference is positive) at each strobe time.
+
+    A strobe that falls outside the waveform, or where the output is within least of zero, is
+    undecided and raises.
+    """
+    t = finite_vector("time", t)
+    difference = finite_vector("latch output", difference)
+    strobes = finite_vector("strobes", strobes)
+    if t.size != difference.size:
+        raise MeasureError("time and latch output differ in length")
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError("time must increase")
+    if strobes[0] < t[0] or strobes[-1] > t[-1]:
+        raise MeasureError("a strobe lies outside the simulated time")
+    values = np.interp(strobes, t, difference)
+    undecided = np.abs(values) < least
+    if np.any(undecided):
+        where = strobes[np.argmax(undecided)]
+        raise MeasureError(f"latch output undecided ({values[np.argmax(undecided)]:.4f} V) at {where:.4e} s")
+    return (values > 0).astype(np.uint8)
+
+
+def majority(bits) -> int:
+    """1 when more than half of the decisions are 1, as the calibration logic counts them."""
+    bits = np.asarray(bits)
+    if bits.ndim != 1 or bits.size == 0:
+        raise MeasureError("no decisions to count")
+    if not np.all((bits == 0) | (bits == 1)):
+        raise MeasureError("decisions must be 0 or 1")
+    return int(2 * int(np.sum(bits)) > bits.size)
+
+
+@dataclass
+class TrimSearch:
+    """Six-step binary search on a trim code, most significant bit first.
+
+    Each step tries the code with the next bit set. A majority of ones means the summer sample
+    sits above zero, so the trim is too high and the bit is cleared. At an end code (0 or 63)
+    one more decision at the neighbouring code tells whether the slicer is out of range.
+    """
+
+    code: int = 0
+    bit: int = CODE_BITS - 1
+    tried: dict[int, int] = field(default_factory=dict)
+    out_of_range: bool | None = None
+
+    @property
+    def done(self) -> bool:
+        return self.out_of_range is not None
+
+    def next_code(self) -> int:
+        """The code to count decisions at next."""
+        if self.done:
+            raise MeasureError("the search has ended")
+        if self.bit >= 0:
+            return self.code | (1 << self.bit)
+        for code in self.ends():
+            if code not in self.tried:
+                return code
+        raise MeasureError("nothing left to try")
+
+    def record(self, ones: int) -> None:
+        """Take the majority decision at the code that next_code gave."""
+        if ones not in (0, 1):
+            raise MeasureError(f"a majority is 0 or 1, not {ones!r}")
+        code = self.next_code()
+        self.tried[code] = ones
+        if self.bit >= 0:
+            if not ones:
+                self.code = code
+            self.bit -= 1
+        if self.bit < 0:
+            ends = self.ends()
+            if not ends:
+                self.out_of_range = False
+            elif all(code in self.tried for code in ends):
+                self.out_of_range = self.tried[ends[0]] == self.tried[ends[1]]
+
+    def ends(self) -> tuple[int, ...]:
+        """The codes whose decisions decide out of range: the end code and its neighbour."""
+        if self.code == 0:
+            return (0, 1)
+        if self.code == LAST_CODE:
+            return (LAST_CODE, LAST_CODE - 1)
+        return ()
+
+
+def split_level(levels, bits) -> float:
+    """Level at which decisions split 50/50 along a rising ramp.
+
+    With n zeros among the decisions the split lies between the n-th and the (n+1)-th level, which
+    also holds where the latch's memory lets a few decisions cross. A ramp on which every
+    decision is the same has no split in it and raises.
+    """
+    levels = finite_vector("levels", levels)
+    bits = np.asarray(bits)
+    if bits.shape != levels.shape:
+        raise MeasureError("one decision a level is needed")
+    if not np.all((bits == 0) | (bits == 1)):
+        raise MeasureError("decisions must be 0 or 1")
+    if np.any(np.diff(levels) <= 0):
+        raise MeasureError("the ramp must rise")
+    zeros = int(np.sum(bits == 0))
+    if zeros in (0, bits.size):
+        raise MeasureError(f"every decision on the ramp is {int(bits[0])}: the split lies outside it")
+    return float((levels[zeros - 1] + levels[zeros]) / 2)
+
+
+def worst(values: dict[str, float]) -> tuple[str, float]:
+    """The entry of largest magnitude, as (name, magnitude)."""
+    if not values:
+        raise MeasureError("no value to take the worst of")
+    for name, value in values.items():
+        if not np.isfinite(value):
+            raise MeasureError(f"{name} is not finite")
+    name = max(values, key=lambda key: abs(values[key]))
+    return name, abs(values[name])

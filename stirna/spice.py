@@ -1,0 +1,117 @@
+"""An ngspice session in pipe mode, for benches whose searches decide each next run in Python."""
+
+from __future__ import annotations
+
+import os
+import re
+import resource
+import subprocess
+from pathlib import Path
+
+DONE = "@@stirna-done@@"
+FAILURE = re.compile(r"\berror\b|singular|timestep too small|aborted|no convergence|doesn't converge|"
+                     r"can't find|unknown", re.IGNORECASE)
+
+
+class SpiceError(RuntimeError):
+    """An ngspice run that failed or printed an error; the bench must exit non-zero."""
+
+
+def bench_environment() -> dict[str, str]:
+    """The settings that signoff gives a command bench, checked."""
+    names = ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VCC")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SpiceError(f"run under signoff: {', '.join(missing)} not set")
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not Path(os.environ[name]).is_file():
+            raise SpiceError(f"no file {os.environ[name]}")
+    return {name: os.environ[name] for name in names} | {"SIGNOFF_SEED": os.environ.get("SIGNOFF_SEED", "")}
+
+
+def write_spiceinit(folder: Path) -> None:
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    lines += [f"osdi {kit / name}" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def cpu_seconds() -> float:
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+class Session:
+    """ngspice -p on one deck; each call sends commands and returns what they printed.
+
+    ngspice keeps going after most errors in pipe mode, so every answer is scanned for one, and
+    a session that has printed an error is not used again.
+    """
+
+    def __init__(self, deck: Path, log: Path):
+        self.log = log.open("w")
+        self.process = subprocess.Popen(["ngspice", "-p", deck.name], cwd=deck.parent, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.broken = False
+        self.call([])
+
+    def call(self, commands: list[str]) -> list[str]:
+        if self.broken:
+            raise SpiceError("the session has already failed")
+        for command in commands:
+            self.process.stdin.write(command + "\n")
+        self.process.stdin.write(f"echo {DONE}\n")
+        self.process.stdin.flush()
+        lines = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.broken = True
+                raise SpiceError(f"ngspice ended during: {'; '.join(commands)[:200]}; see {self.log.name}")
+            self.log.write(line)
+            if line.strip() == DONE:
+                break
+            lines.append(line.rstrip("\n"))
+        self.log.flush()
+        failed = [line for line in lines if FAILURE.search(line) and "warning" not in line.lower()
+                  and not line.lstrip().startswith("ngspice")]
+        if failed:
+            self.broken = True
+            raise SpiceError(f"ngspice: {failed[0].strip()}; see {self.log.name}")
+        return lines
+
+    def values(self, commands: list[str], names: list[str]) -> dict[str, float]:
+        """Run commands and read 'name = number' lines for every name asked for."""
+        lines = self.call(commands)
+        found = {}
+        for line in lines:
+            match = re.match(r"^\s*(\S+)\s*=\s*(\S+)", line)
+            if match and match.group(1) in names:
+                try:
+                    found[match.group(1)] = float(match.group(2))
+                except ValueError:
+                    raise SpiceError(f"unreadable value in {line!r}") from None
+        missing = [name for name in names if name not in found]
+        if missing:
+            raise SpiceError(f"no value for {', '.join(missing)}; see {self.log.name}")
+        return found
+
+    def close(self) -> None:
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.flush()
+            except BrokenPipeError:
+                pass
+            try:
+                self.process.wait(timeout=30)
+            except subprocess.TimeoutExpired:
+                self.process.kill()
+                self.process.wait()
+        self.log.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.close()
