@@ -3,7 +3,6 @@
 
 from __future__ import annotations
 
-import os
 import sys
 from pathlib import Path
 
@@ -19,11 +18,12 @@ UI = 62.5e-12
 PERIOD = 2 * UI
 EDGE = 25e-12
 FIRST_EDGE = 100e-12
+STROBE = 100e-12
 STEP = 5e-12
 HALVES = ("even", "odd")
 
-# Calibration counts three decisions a step in each half, after one that settles the latch from
-# its operating point. The logic counts far more, but a simulation has no noise to average.
+# Calibration counts three decisions a step in each half, after one that gives each slave a real
+# previous decision to hold. The logic counts far more, but a simulation has no noise to average.
 COUNTED = 3
 SETTLING = 1
 
@@ -32,11 +32,12 @@ SETTLING = 1
 SWING = 0.08
 PRBS_BITS = 16
 
-# Ramp for the 50/50 split, in summer output volts: 16 decisions over 8 mV put the split within
-# 0.25 mV. A slicer outside it is found on the wide ramp and then on a narrow one around that.
-RAMP_DECISIONS = 16
-RAMP_NARROW = 4e-3
-RAMP_WIDE = 40e-3
+# Bisection for the 50/50 split, in summer output volts. Each trial holds its level from the
+# operating point on, so the latches' thermal state matches the level they decide at.
+SPLIT_RANGE = 24e-3
+SPLIT_RESOLUTION = 0.5e-3
+SPLIT_COUNTED = 1
+
 GAIN_STEP = 2e-3
 MID_CODE = 32
 CTLE_CODE = 8
@@ -49,10 +50,9 @@ def even_edge(k: int) -> float:
     return FIRST_EDGE + EDGE / 2 + k * PERIOD
 
 
-def strobe_times(half: str, count: int, first: int = 0) -> np.ndarray:
-    """Slave strobes 100 ps after each sampling edge of a half; the odd half holds on the falling edge."""
-    k = np.arange(first, first + count)
-    return even_edge(0) + k * PERIOD + (UI if half == "odd" else 0.0) + 100e-12
+def strobe_times(half: str, count: int, first: int = SETTLING) -> np.ndarray:
+    """Slave strobes after the sampling edges of a half; the odd half holds on the falling edge."""
+    return even_edge(first) + np.arange(count) * PERIOD + (UI if half == "odd" else 0.0) + STROBE
 
 
 def code_sources(name: str, code: int, vdd: float) -> list[str]:
@@ -61,6 +61,25 @@ def code_sources(name: str, code: int, vdd: float) -> list[str]:
 
 def code_nodes(name: str) -> str:
     return " ".join(f"{name}{bit}" for bit in reversed(range(6)))
+
+
+def clock_points(sign: int, tracking_start: bool = False) -> str:
+    """PWL of one clock leg (sign 1 for ckp) with 25 ps edges; the first rising crossing is even_edge(0).
+
+    The leg starts low, or with tracking_start high until its first falling edge.
+    """
+    stop = even_edge(SETTLING + COUNTED + 2)
+    low, high = ("{vcc-1.05}", "{vcc-0.75}")[::sign]
+    if tracking_start:
+        points = [(0.0, high), (FIRST_EDGE + UI, high), (FIRST_EDGE + UI + EDGE, low)]
+        edge = FIRST_EDGE + PERIOD
+    else:
+        points = [(0.0, low)]
+        edge = FIRST_EDGE
+    while edge < stop:
+        points += [(edge, low), (edge + EDGE, high), (edge + UI, high), (edge + UI + EDGE, low)]
+        edge += PERIOD
+    return " ".join(f"{time * 1e12:.1f}p {level}" for time, level in points)
 
 
 def prbs_points() -> str:
@@ -74,8 +93,24 @@ def prbs_points() -> str:
     return " ".join(points)
 
 
+def half_lines(half: str, other: str, clock: str, inputs: str, trim: str) -> list[str]:
+    """A dfe_half as the receiver wires it, with its tap DAC, trim and loads."""
+    return [
+        f"x{half} {inputs} fbp_{other} fbn_{other} {clock} cal itap_{half} sump_{half} sumn_{half} "
+        f"fbp_{half} fbn_{half} outp_{half} outn_{half} vcc vdd 0 vbias dfe_half",
+        f"xdummy_{half} fbp_{half} fbn_{half} vcc 0 vbias tap_dummy",
+        f"xtap_{half} {code_nodes('tap')} tapen itap_{half} vdd 0 vbias tap_dac",
+        # A higher trim code raises sump - sumn, as the calibration logic assumes, so the DAC's ip
+        # leg takes its current from sumn.
+        f"xtrim_{half} {code_nodes(trim)} sumn_{half} sump_{half} vdd 0 vbias steer_dac",
+        "* demultiplexer input stand-in, one latch data pair",
+        f"xdemux_{half} outp_{half} outn_{half} vcc 0 vbias tap_dummy",
+    ] + [line for net, load in (("fbp", 20), ("fbn", 20), ("outp", 16), ("outn", 16), ("sump", 10),
+                                ("sumn", 10), ("itap", 10))
+         for line in ("* wire", f"cw{net}_{half} {net}_{half} 0 {load}f")]
+
+
 def slicer_deck(env: dict, vdd: float) -> str:
-    ramp_end = even_edge(RAMP_DECISIONS)
     lines = [
         f"* offset: even and odd dfe_half with their loads, DACs and bias at {env['SIGNOFF_CORNER']}",
         f".include {env['SIGNOFF_HEADER']}",
@@ -84,58 +119,52 @@ def slicer_deck(env: dict, vdd: float) -> str:
         "vvdd vdd 0 {vdd}",
         "xbias vbias vcc vdd 0 bias",
         "",
-        "* sender at the summer input, 50 ohm a side",
-        "* The PRBS, the level and the ramp are separate sources so that each run changes them with",
-        "* alter and no reset. prbs, send, centre, span and ramp are control nodes, not circuit.",
+        "* sender at the summer input, 50 ohm a side, one for each half",
+        "* Each half has its own level so that both split searches run at once. The PRBS and the",
+        "* levels are separate sources, changed with alter and no reset; prbs, send and the centre",
+        "* nodes are control nodes, not circuit.",
         f"vprbs prbs 0 pwl({prbs_points()})",
         "vsend send 0 0",
-        "vcentre centre 0 0",
-        "vspan span 0 0",
-        f"vramp ramp 0 pwl(0 -1 {FIRST_EDGE * 1e12:.1f}p -1 {ramp_end * 1e12:.1f}p 1)",
         "vmid mid 0 {vcc-0.4}",
-        "bsendp sendp mid v = 0.5 * (v(send) * v(prbs) + v(centre) + v(span) * v(ramp))",
-        "bsendn sendn mid v = -0.5 * (v(send) * v(prbs) + v(centre) + v(span) * v(ramp))",
-        "rsendp sendp inp 50",
-        "rsendn sendn inn 50",
-        "* wire",
-        "cwinp inp 0 24f",
-        "* wire",
-        "cwinn inn 0 24f",
-        "",
-        "* 8 GHz clock at level K, 0.6 Vppd from 50 ohm",
-        f"vckp sckp 0 pulse({{vcc-1.05}} {{vcc-0.75}} {FIRST_EDGE * 1e12:.1f}p 25p 25p 37.5p 125p)",
-        f"vckn sckn 0 pulse({{vcc-0.75}} {{vcc-1.05}} {FIRST_EDGE * 1e12:.1f}p 25p 25p 37.5p 125p)",
-        "rckp sckp ckp 50",
-        "rckn sckn ckn 50",
-        "* wire",
-        "cwckp ckp 0 30f",
-        "* wire",
-        "cwckn ckn 0 30f",
-        "",
-        "* calibration mode, tap enable and codes",
-        f"vcal cal 0 {vdd}",
-        "vtapen tapen 0 0",
     ]
+    for half in HALVES:
+        lines += [
+            f"vcentre_{half} centre_{half} 0 0",
+            f"bsendp_{half} sendp_{half} mid v = 0.5 * (v(send) * v(prbs) + v(centre_{half}))",
+            f"bsendn_{half} sendn_{half} mid v = -0.5 * (v(send) * v(prbs) + v(centre_{half}))",
+            f"rsendp_{half} sendp_{half} inp_{half} 50",
+            f"rsendn_{half} sendn_{half} inn_{half} 50",
+            "* wire",
+            f"cwinp_{half} inp_{half} 0 24f",
+            "* wire",
+            f"cwinn_{half} inn_{half} 0 24f",
+        ]
+    lines += [
+        "",
+        "* 8 GHz clock at level K, 0.6 Vppd from 50 ohm, a source for each half",
+        "* The npn13G2 thermal nodes (about 5 ns) keep a latch's state at the operating point as an",
+        "* offset of a few mV through a run of 1 ns. A held master is latched there, so each half's",
+        "* clock starts with its master tracking, and differs from the receiver's only before its first edge.",
+        f"vckp_even sckp_even 0 pwl({clock_points(1)})",
+        f"vckn_even sckn_even 0 pwl({clock_points(-1)})",
+        f"vckp_odd sckp_odd 0 pwl({clock_points(1, True)})",
+        f"vckn_odd sckn_odd 0 pwl({clock_points(-1, True)})",
+    ]
+    for half in HALVES:
+        for leg in "pn":
+            lines += [f"rck{leg}_{half} sck{leg}_{half} ck{leg}_{half} 50", "* wire",
+                      f"cwck{leg}_{half} ck{leg}_{half} 0 30f"]
+    lines += ["", "* calibration mode, tap enable and codes", f"vcal cal 0 {vdd}", "vtapen tapen 0 0"]
     lines += code_sources("tap", MID_CODE, vdd)
     for half in HALVES:
         lines += code_sources(f"trim_{half}", MID_CODE, vdd)
     lines += ["", "* halves as in the receiver, the odd one on the inverted clock"]
-    for half, other, clock in (("even", "odd", "ckp ckn"), ("odd", "even", "ckn ckp")):
-        lines += [
-            f"x{half} inp inn fbp_{other} fbn_{other} {clock} cal itap_{half} sump_{half} sumn_{half} "
-            f"fbp_{half} fbn_{half} outp_{half} outn_{half} vcc vdd 0 vbias dfe_half",
-            f"xdummy_{half} fbp_{half} fbn_{half} vcc 0 vbias tap_dummy",
-            f"xtap_{half} {code_nodes('tap')} tapen itap_{half} vdd 0 vbias tap_dac",
-            # A higher trim code raises sump - sumn, as the calibration logic assumes, so the DAC's
-            # ip leg takes its current from sumn.
-            f"xtrim_{half} {code_nodes(f'trim_{half}')} sumn_{half} sump_{half} vdd 0 vbias steer_dac",
-            "* demultiplexer input stand-in, one latch data pair",
-            f"xdemux_{half} outp_{half} outn_{half} vcc 0 vbias tap_dummy",
-        ]
-        for net, load in (("fbp", 20), ("fbn", 20), ("outp", 16), ("outn", 16), ("sump", 10), ("sumn", 10),
-                          ("itap", 10)):
-            lines += ["* wire", f"cw{net}_{half} {net}_{half} 0 {load}f"]
-    lines += [".end"]
+    lines += half_lines("even", "odd", "ckp_even ckn_even", "inp_even inn_even", "trim_even")
+    lines += half_lines("odd", "even", "ckn_odd ckp_odd", "inp_odd inn_odd", "trim_odd")
+
+    # Newton's first pass fails here on the npn13G2 thermal limit and gmin stepping finds the
+    # operating point, so the first pass is skipped (15% of each run).
+    lines += [".option noopiter", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -159,17 +188,10 @@ def frontend_deck(env: dict, vdd: float) -> str:
     ]
     lines += [f"vctle{bit} ctle{bit} 0 {vdd * ((CTLE_CODE >> bit) & 1)}" for bit in range(4)]
     lines += ["", "* summers as loads, clock held, calibration off, taps off",
-              "vckp ckp 0 {vcc-0.75}", "vckn ckn 0 {vcc-1.05}", "vcal cal 0 0", "vtapen tapen 0 0"]
+              "vckp ckp 0 {vcc-1.05}", "vckn ckn 0 {vcc-0.75}", "vcal cal 0 0", "vtapen tapen 0 0"]
     lines += code_sources("tap", MID_CODE, vdd) + code_sources("trim", MID_CODE, vdd)
-    for half, other, clock in (("even", "odd", "ckp ckn"), ("odd", "even", "ckn ckp")):
-        lines += [
-            f"x{half} c2p c2n fbp_{other} fbn_{other} {clock} cal itap_{half} sump_{half} sumn_{half} "
-            f"fbp_{half} fbn_{half} outp_{half} outn_{half} vcc vdd 0 vbias dfe_half",
-            f"xdummy_{half} fbp_{half} fbn_{half} vcc 0 vbias tap_dummy",
-            f"xtap_{half} {code_nodes('tap')} tapen itap_{half} vdd 0 vbias tap_dac",
-            f"xtrim_{half} {code_nodes('trim')} sumn_{half} sump_{half} vdd 0 vbias steer_dac",
-            f"xdemux_{half} outp_{half} outn_{half} vcc 0 vbias tap_dummy",
-        ]
+    lines += half_lines("even", "odd", "ckp ckn", "c2p c2n", "trim")
+    lines += half_lines("odd", "even", "ckn ckp", "c2p c2n", "trim")
     for net, load in (("basep", 10), ("basen", 10), ("c1p", 12), ("c1n", 12), ("c2p", 24), ("c2n", 24)):
         lines += ["* wire", f"cw{net} {net} 0 {load}f"]
 
@@ -207,37 +229,30 @@ class Slicers:
         values = self.session.values(commands + ["op"] + lets + prints, names)
         return {half: values[f"sum_{half}"] for half in HALVES}
 
-    def run(self, commands: list[str], decisions: int, levels: bool = False) -> dict:
-        """A transient of SETTLING + decisions clock cycles; the bits each half decided."""
+    def run(self, commands: list[str], decisions: int) -> dict[str, np.ndarray]:
+        """A transient over the given number of clock cycles; the bits each half decided."""
         self.runs += 1
-        stop = strobe_times("odd", 1, SETTLING + decisions - 1)[0] + 10e-12
+        stop = strobe_times("odd", decisions)[-1] + 10e-12
         name = f"run{self.runs}.txt"
-        probes = " ".join(f"v(outp_{half}) v(outn_{half})" for half in HALVES)
+        probes = [f"v({leg}_{half})" for half in HALVES for leg in ("outp", "outn")]
         self.session.call(commands + ["set wr_singlescale", "set wr_vecnames", f"tran {STEP:.1e} {stop:.4e}",
-                                      f"wrdata {name} {probes} v(ramp)"])
-        wave = measure.read_wrdata(self.folder / name, [f"v({leg}_{half})" for half in HALVES for leg in ("outp", "outn")]
-                                   + ["v(ramp)"])
-        found = {}
-        for half in HALVES:
-            strobes = strobe_times(half, decisions, SETTLING)
-            found[half] = offset.decisions(wave["time"], wave[f"v(outp_{half})"] - wave[f"v(outn_{half})"], strobes,
-                                           UNDECIDED)
-            if levels:
-                edges = strobes - 100e-12
-                found[f"{half}_ramp"] = np.interp(edges, wave["time"], wave["v(ramp)"])
-        return found
+                                      f"wrdata {name} {' '.join(probes)}"])
+        wave = measure.read_wrdata(self.folder / name, probes)
+        return {half: offset.decisions(wave["time"], wave[f"v(outp_{half})"] - wave[f"v(outn_{half})"],
+                                       strobe_times(half, decisions), UNDECIDED)
+                for half in HALVES}
 
     def close(self):
         self.session.close()
 
 
 def calibrate(slicers: Slicers) -> dict[str, offset.TrimSearch]:
-    """The logic's search in both halves at once, cal asserted, taps off, the sender sending."""
+    """The logic's search in both halves at once: cal asserted, taps off, the sender sending."""
     searches = {half: offset.TrimSearch() for half in HALVES}
-    setup = ["alter vcal dc = " + str(slicers.vdd), "alter vtapen dc = 0", "alter vsend dc = 1",
-             "alter vcentre dc = 0", "alter vspan dc = 0"]
+    setup = [f"alter vcal dc = {slicers.vdd}", "alter vtapen dc = 0", "alter vsend dc = 1"]
+    setup += [f"alter vcentre_{half} dc = 0" for half in HALVES]
     while not all(search.done for search in searches.values()):
-        codes = {half: (search.next_code() if not search.done else search.code) for half, search in searches.items()}
+        codes = {half: search.code if search.done else search.next_code() for half, search in searches.items()}
         found = slicers.run(setup + slicers.set_codes(codes), COUNTED)
         for half, search in searches.items():
             if not search.done:
@@ -247,37 +262,18 @@ def calibrate(slicers: Slicers) -> dict[str, offset.TrimSearch]:
 
 
 def split(slicers: Slicers, codes: dict[str, int], gain: dict[str, float]) -> dict[str, float]:
-    """Summer-referred level at which each half's decisions split 50/50, in normal operation.
-
-    A half whose split lies off the narrow ramp is found on the wide one first, and then on a
-    narrow ramp centred there.
-    """
-    mean_gain = float(np.mean(list(gain.values())))
-    base = slicers.set_codes(codes) + ["alter vcal dc = 0", "alter vtapen dc = 0", "alter vsend dc = 0"]
-
-    def ramp(centre: float, span: float, halves: list[str]) -> dict[str, float]:
-        commands = base + [f"alter vcentre dc = {centre / mean_gain:.6e}", f"alter vspan dc = {span / mean_gain:.6e}"]
-        result = slicers.run(commands, RAMP_DECISIONS, levels=True)
-        found = {}
-        for half in halves:
-            levels = (centre + result[f"{half}_ramp"] * span) / mean_gain * gain[half]
-            try:
-                found[half] = offset.split_level(levels, result[half])
-            except measure.MeasureError as missed:
-                if span == RAMP_WIDE:
-                    raise measure.MeasureError(f"{half} half: {missed} of +-{1e3 * RAMP_WIDE:.0f} mV") from None
-        return found
-
-    found = ramp(0.0, RAMP_NARROW, list(HALVES))
-    left = [half for half in HALVES if half not in found]
-    if left:
-        rough = ramp(0.0, RAMP_WIDE, left)
-        for half in left:
-            found[half] = ramp(rough[half], RAMP_NARROW, [half]).get(half)
-            if found[half] is None:
-                raise measure.MeasureError(f"{half} half: no split within {1e3 * RAMP_NARROW:.0f} mV "
-                                           f"of {1e3 * rough[half]:.1f} mV")
-    return found
+    """Summer-referred level at which each half's decisions split 50/50, in normal operation."""
+    searches = {half: offset.SplitSearch(-SPLIT_RANGE, SPLIT_RANGE, SPLIT_RESOLUTION) for half in HALVES}
+    setup = slicers.set_codes(codes) + ["alter vcal dc = 0", "alter vtapen dc = 0", "alter vsend dc = 0"]
+    while not all(search.done for search in searches.values()):
+        levels = {half: search.low if search.done else search.next_level() for half, search in searches.items()}
+        commands = setup + [f"alter vcentre_{half} dc = {level / gain[half]:.6e}" for half, level in levels.items()]
+        found = slicers.run(commands, SPLIT_COUNTED)
+        for half, search in searches.items():
+            if not search.done:
+                search.record(offset.majority(found[half]))
+        setup = []
+    return {half: search.split for half, search in searches.items()}
 
 
 def frontend(folder: Path, env: dict, vdd: float) -> dict[float, float]:
@@ -309,10 +305,11 @@ def main() -> int:
         codes = {half: search.code for half, search in searches.items()}
 
         # gain and trim shift at the operating point, calibration off, sender quiet
-        quiet = ["alter vcal dc = 0", "alter vtapen dc = 0", "alter vsend dc = 0", "alter vspan dc = 0"]
-        low = slicers.summers(quiet + slicers.set_codes(codes) + ["alter vcentre dc = 0"])
-        high = slicers.summers([f"alter vcentre dc = {GAIN_STEP}"])
-        middle = slicers.summers(["alter vcentre dc = 0"] + slicers.set_codes({half: MID_CODE for half in HALVES}))
+        quiet = ["alter vcal dc = 0", "alter vtapen dc = 0", "alter vsend dc = 0"]
+        centre = [f"alter vcentre_{half} dc = 0" for half in HALVES]
+        low = slicers.summers(quiet + slicers.set_codes(codes) + centre)
+        high = slicers.summers([f"alter vcentre_{half} dc = {GAIN_STEP}" for half in HALVES])
+        middle = slicers.summers(centre + slicers.set_codes({half: MID_CODE for half in HALVES}))
         gain = {half: (high[half] - low[half]) / GAIN_STEP for half in HALVES}
         shift = {half: low[half] - middle[half] for half in HALVES}
         for half in HALVES:
@@ -333,7 +330,6 @@ def main() -> int:
               f"offset {1e3 * before[half]:.2f} mV before and {1e3 * after[half]:.2f} mV after")
     for common_mode, value in ahead.items():
         print(f"sender common mode {common_mode} V: {1e3 * value:.3f} mV at the second CTLE output")
-    worst_gain = max(gain.values())
     print(f"code_even = {searches['even'].code}")
     print(f"code_odd = {searches['odd'].code}")
     print(f"out_of_range = {sum(search.out_of_range for search in searches.values())}")
@@ -341,6 +337,7 @@ def main() -> int:
     print(f"gain_odd = {gain['odd']:.4f}")
     print(f"before_mv = {1e3 * offset.worst(before)[1]:.3f}")
     print(f"after_mv = {1e3 * offset.worst(after)[1]:.3f}")
+    worst_gain = max(gain.values())
     print(f"frontend_mv = {1e3 * worst_gain * offset.worst({str(cm): v for cm, v in ahead.items()})[1]:.3f}")
     print(f"slicer_runs = {slicer_runs}")
     print(f"cpu_s = {cpu_seconds() - start:.1f}")

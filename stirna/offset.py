@@ -100,25 +100,53 @@ class TrimSearch:
         return ()
 
 
-def split_level(levels, bits) -> float:
-    """Level at which decisions split 50/50 along a rising ramp.
+@dataclass
+class SplitSearch:
+    """Bisection for the level at which a slicer's decisions split 50/50.
 
-    With n zeros among the decisions the split lies between the n-th and the (n+1)-th level, which
-    also holds where the latch's memory lets a few decisions cross. A ramp on which every
-    decision is the same has no split in it and raises.
+    Each trial holds one level. A majority of ones puts the split below it. The search ends once
+    the bracket is narrower than resolution, and a bracket that never saw both decisions has the
+    split outside the range and raises.
     """
-    levels = finite_vector("levels", levels)
-    bits = np.asarray(bits)
-    if bits.shape != levels.shape:
-        raise MeasureError("one decision a level is needed")
-    if not np.all((bits == 0) | (bits == 1)):
-        raise MeasureError("decisions must be 0 or 1")
-    if np.any(np.diff(levels) <= 0):
-        raise MeasureError("the ramp must rise")
-    zeros = int(np.sum(bits == 0))
-    if zeros in (0, bits.size):
-        raise MeasureError(f"every decision on the ramp is {int(bits[0])}: the split lies outside it")
-    return float((levels[zeros - 1] + levels[zeros]) / 2)
+
+    low: float
+    high: float
+    resolution: float
+    ones: bool = False
+    zeros: bool = False
+
+    def __post_init__(self):
+        if not (np.isfinite(self.low) and np.isfinite(self.high) and self.high > self.low):
+            raise MeasureError("the search range must rise")
+        if not self.resolution > 0:
+            raise MeasureError("the resolution must be positive")
+
+    @property
+    def done(self) -> bool:
+        return self.high - self.low <= self.resolution
+
+    def next_level(self) -> float:
+        if self.done:
+            raise MeasureError("the search has ended")
+        return (self.low + self.high) / 2
+
+    def record(self, ones: int) -> None:
+        if ones not in (0, 1):
+            raise MeasureError(f"a majority is 0 or 1, not {ones!r}")
+        level = self.next_level()
+        if ones:
+            self.high, self.ones = level, True
+        else:
+            self.low, self.zeros = level, True
+
+    @property
+    def split(self) -> float:
+        if not self.done:
+            raise MeasureError("the search has not ended")
+        if not (self.ones and self.zeros):
+            edge = "above" if self.zeros else "below"
+            raise MeasureError(f"every decision was {int(self.ones)}: the split lies {edge} the search range")
+        return (self.low + self.high) / 2
 
 
 def worst(values: dict[str, float]) -> tuple[str, float]:
