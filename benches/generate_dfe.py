@@ -15,16 +15,17 @@ SKIPPED_BITS = 8
 CLOCK_SKEW = 15.0
 SAMPLE = UNIT_INTERVAL / 2 + CLOCK_SKEW
 HALVES = ("even", "odd", "monitor")
+HELD = [1, 1, 1, 1, -1, -1, -1, -1, 1, 1, 1, 1, -1, -1, -1, -1]
 
-# collector and emitter of every HBT in a dfe_half
-PORTS = {"ioffp", "ioffn", "itap", "fbp", "fbn", "outp", "outn"}
-HBTS = (
-    ("ioffn", "emitp"), ("ioffp", "emitn"), ("ioffp", "itap"), ("ioffn", "itap"),
-    ("fbn", "mdata"), ("fbp", "mdata"), ("fbn", "mhold"), ("fbp", "mhold"),
-    ("mdata", "mclock"), ("mhold", "mclock"),
-    ("outn", "sdata"), ("outp", "sdata"), ("outn", "shold"), ("outp", "shold"),
-    ("sdata", "sclock"), ("shold", "sclock"),
-)
+# Sampling window slots on the even half's edges, in ps at the source. A setup slot goes from
+# the opposite full-swing level to the small one SETUP before the edge and holds it until
+# SMALL_UNTIL after, and a hold slot holds the small level from SMALL_FROM before the edge until
+# HOLD after it. The opposite level lasts at least 56 ps before each setup transition.
+WINDOW_FIRST = 4
+SETUP = [4.0 * k for k in range(12)]
+HOLD = [-36.0 + 4.0 * k for k in range(12)]
+SMALL_FROM = 60.0
+SMALL_UNTIL = 25.0
 
 
 def bit_sequence():
@@ -37,7 +38,11 @@ def bit_sequence():
         bits.append(1 if new else -1)
 
     # A held stretch at the end gives clean toggles for the loop figures.
-    return bits + [1, 1, 1, 1, -1, -1, -1, -1, 1, 1, 1, 1, -1, -1, -1, -1]
+    return bits + HELD
+
+
+def stop_ps():
+    return len(bit_sequence()) * UNIT_INTERVAL + 50
 
 
 def point_lines(points):
@@ -57,15 +62,46 @@ def data_points(bits):
     return points
 
 
-def strobe_points(bits, parity, start, width, previous=False):
-    points = ["0 0"]
-    for k in range(SKIPPED_BITS, len(bits)):
-        if k % 2 != parity:
-            continue
-        begin = k * UNIT_INTERVAL + start
-        value = bits[k - 1] if previous else bits[k]
-        points += [f"{begin - 1:.2f}p 0", f"{begin:.2f}p {value}",
-                   f"{begin + width:.2f}p {value}", f"{begin + width + 1:.2f}p 0"]
+def even_edge(k):
+    """Source crossing of the k-th rising clock edge (ps), where the even master starts to hold."""
+    return SAMPLE + 2 * k * UNIT_INTERVAL
+
+
+def clock_points(sign, tracking_start=False):
+    """One clock leg (sign 1 for ckp), 25 ps edges, rising crossings at even_edge(k).
+
+    The leg starts low, or with tracking_start high until its first falling edge.
+    """
+    low, high = ("{vcc-1.05}", "{vcc-0.75}")[::sign]
+    first = even_edge(0) - EDGE / 2
+    if tracking_start:
+        points = [(0.0, high), (first + UNIT_INTERVAL, high), (first + UNIT_INTERVAL + EDGE, low)]
+        edge = first + 2 * UNIT_INTERVAL
+    else:
+        points = [(0.0, low)]
+        edge = first
+    while edge < stop_ps():
+        points += [(edge, low), (edge + EDGE, high), (edge + UNIT_INTERVAL, high),
+                   (edge + UNIT_INTERVAL + EDGE, low)]
+        edge += 2 * UNIT_INTERVAL
+    return [f"{time:.2f}p {level}" for time, level in points]
+
+
+def window_slots():
+    """(edge, kind, offset) of every window slot: kind is 'setup' or 'hold', offset in ps."""
+    slots = [("setup", value) for value in SETUP] + [("hold", value) for value in HOLD]
+    return [(even_edge(WINDOW_FIRST + index), kind, value) for index, (kind, value) in enumerate(slots)]
+
+
+def window_points():
+    """Window source (half the differential): -wbig, with +wsmall around each slot's edge."""
+    big, small = "{-0.5*wbig}", "{0.5*wsmall}"
+    half = EDGE / 2
+    points = [f"0 {big}"]
+    for edge, kind, value in window_slots():
+        start, end = (edge - value, edge + SMALL_UNTIL) if kind == "setup" else (edge - SMALL_FROM, edge + value)
+        points += [f"{start - half:.2f}p {big}", f"{start + half:.2f}p {small}",
+                   f"{end - half:.2f}p {small}", f"{end + half:.2f}p {big}"]
     return points
 
 
@@ -86,55 +122,16 @@ def nodeset_lines():
     return "\n".join(lines)
 
 
-def node(half, name):
-    return f"{name}_{half}" if name in PORTS else f"x{half}.{name}"
-
-
-def collector_emitter_lines():
-    pairs = []
-    for half in HALVES:
-        for collector, emitter in HBTS:
-            # The monitor's main pair carries no current in calibration.
-            if half == "monitor" and collector.startswith("ioff") and emitter.startswith("emit"):
-                continue
-            pairs.append((node(half, collector), node(half, emitter)))
-    pairs.append(("vcc", "xdummy.emit"))
-
-    start = f"{SKIPPED_BITS * UNIT_INTERVAL:.0f}p"
-    lines = []
-    for collector, emitter in pairs:
-        lines += [
-            f"  let vce = v({collector}) - v({emitter})",
-            f"  meas tran vce_min_run min vce from={start}",
-            f"  meas tran vce_max_run max vce from={start}",
-            "  if vce_min_run < vce_low",
-            "    let vce_low = vce_min_run",
-            "  end",
-            "  if vce_max_run > vce_high",
-            "    let vce_high = vce_max_run",
-            "  end",
-        ]
-    return "\n".join(lines)
-
-
 def deck():
     bits = bit_sequence()
-    held = PRBS_BITS * UNIT_INTERVAL
     fields = {
-        "CLOCK_TIMING": (f"{SAMPLE - EDGE / 2:.2f}p {EDGE}p {EDGE}p "
-                         f"{UNIT_INTERVAL - EDGE}p {2 * UNIT_INTERVAL}p"),
+        "CLOCK_P": point_lines(clock_points(1)),
+        "CLOCK_N": point_lines(clock_points(-1)),
+        "CLOCK_P_ODD": point_lines(clock_points(1, True)),
+        "CLOCK_N_ODD": point_lines(clock_points(-1, True)),
         "DATA": point_lines(data_points(bits)),
-        "SLAVE_EVEN": point_lines(strobe_points(bits, 0, SAMPLE + 90, 10)),
-        "SLAVE_ODD": point_lines(strobe_points(bits, 1, SAMPLE + 90, 10)),
-        "SUMMER_EVEN": point_lines(strobe_points(bits, 0, SAMPLE - 1, 2)),
-        "SUMMER_ODD": point_lines(strobe_points(bits, 1, SAMPLE - 1, 2)),
-        "PREVIOUS_EVEN": point_lines(strobe_points(bits, 0, SAMPLE - 1, 2, previous=True)),
-        "PREVIOUS_ODD": point_lines(strobe_points(bits, 1, SAMPLE - 1, 2, previous=True)),
+        "WINDOW": point_lines(window_points()),
         "NODESET": nodeset_lines(),
-        "STOP": f"{len(bits) * UNIT_INTERVAL + 50:.0f}p",
-        "HELD": f"{held:.0f}p",
-        "FALL_SEARCH": f"{held + 4 * UNIT_INTERVAL - 20:.0f}p",
-        "COLLECTOR_EMITTER": collector_emitter_lines(),
     }
 
     text = TEMPLATE.read_text()

@@ -9,7 +9,7 @@ import subprocess
 from pathlib import Path
 
 DONE = "@@stirna-done@@"
-FAILURE = re.compile(r"\berror\b|singular|timestep too small|aborted|no convergence|doesn't converge|"
+FAILURE = re.compile(r"\berror\b|no such command|singular|timestep too small|aborted|no convergence|doesn't converge|"
                      r"can't find|unknown", re.IGNORECASE)
 
 
@@ -116,23 +116,3 @@ class Session:
     def __exit__(self, *exc):
         self.close()
 
-
-def node_voltages(text: str) -> dict[str, float]:
-    """Node voltages of an ngspice 'print all' listing, branch currents and device nodes left out."""
-    found = {}
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) == 3 and words[1] == "=" and "#" not in words[0] and not words[0].startswith(("i(", "@")):
-            try:
-                found[words[0]] = float(words[2])
-            except ValueError:
-                raise SpiceError(f"unreadable node voltage in {line!r}") from None
-    if not found:
-        raise SpiceError("no node voltage in the listing")
-    return found
-
-
-def initial_lines(voltages: dict[str, float], card: str = ".nodeset", per_line: int = 8) -> list[str]:
-    """.nodeset (or .ic) lines that set every node to its voltage."""
-    pairs = [f"v({name})={value:.9e}" for name, value in voltages.items()]
-    return [f"{card} " + " ".join(pairs[index:index + per_line]) for index in range(0, len(pairs), per_line)]

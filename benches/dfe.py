@@ -1,0 +1,247 @@
+#!/usr/bin/env python3
+"""Stirna dfe: slicer sensitivity with the tap in the loop, sampling window and loop delay at 16 GBd."""
+
+from __future__ import annotations
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import generate_dfe as circuit  # noqa: E402
+from stirna import measure, offset, sampling  # noqa: E402
+from stirna.spice import Session, SpiceError, bench_environment, cpu_seconds, write_spiceinit  # noqa: E402
+
+PS = 1e-12
+UI = circuit.UNIT_INTERVAL * PS
+DECK = ROOT / "benches" / "dfe.sp"
+STEP = "tran 0.5p {stop} 0 1p"
+
+CURSOR = 0.08
+TRAINING_RUNS = 2
+WINDOW_SMALL = 5e-3
+WINDOW_BIG = 0.08
+MASTER_READ = 50 * PS
+SLAVE_READ = 90 * PS
+RIGHT = 0.1
+
+# The search runs on the cursor at the input, from a bracket that the 80 mV run predicts for the
+# smallest summer sample (0 to 12 mV), and ends when the bracket is 0.5 mV wide at the summer.
+BRACKET = (0.0, 12e-3)
+RESOLUTION = 0.5e-3
+EXTENSIONS = 2
+
+PROBES = [f"v({leg}_{half})" for half in circuit.HALVES for leg in ("ioffp", "ioffn")]
+PROBES += [f"v({leg}_{half})" for half in ("even", "odd") for leg in ("fbp", "fbn", "outp", "outn")]
+PROBES += ["v(ckp_odd)", "v(ckn_odd)"]
+
+
+def deck_text(env: dict) -> str:
+    text = DECK.read_text()
+    if text != circuit.deck():
+        raise SpiceError("benches/dfe.sp differs from what benches/generate_dfe.py writes; run it")
+    return f".include {env['SIGNOFF_HEADER']}\n.include {env['SIGNOFF_NETLIST']}\n" + text.split("\n", 1)[1]
+
+
+class Bench:
+    def __init__(self, folder: Path, env: dict):
+        self.folder = folder
+        deck = folder / "dfe.sp"
+        deck.write_text(f"* dfe at {env['SIGNOFF_CORNER']}\n" + deck_text(env))
+        self.session = Session(deck, folder / "dfe.log")
+        self.runs = 0
+        self.params = {"a0": CURSOR, "a1": CURSOR, "wbig": 0.0, "wsmall": 0.0, "ten": 1.0}
+
+    def set(self, **params) -> list[str]:
+        self.params.update(params)
+        return [f"alterparam {name} = {value:.9g}" for name, value in self.params.items()] + ["reset"]
+
+    def summers_at_start(self, **params) -> dict[str, float]:
+        names = [f"sum_{half}" for half in circuit.HALVES]
+        commands = self.set(**params) + ["op"]
+        commands += [f"let sum_{half} = v(ioffp_{half}) - v(ioffn_{half})" for half in circuit.HALVES]
+        commands += [f"print sum_{half}" for half in circuit.HALVES]
+        values = self.session.values(commands, names)
+        return {half: values[f"sum_{half}"] for half in circuit.HALVES}
+
+    def run(self, **params) -> dict[str, np.ndarray]:
+        self.runs += 1
+        name = f"run{self.runs}.txt"
+        stop = f"{circuit.stop_ps():.0f}p"
+        self.session.call(self.set(**params) + ["set wr_singlescale", "set wr_vecnames", STEP.format(stop=stop),
+                                                f"wrdata {name} {' '.join(PROBES)}"])
+        return measure.read_wrdata(self.folder / name, PROBES)
+
+    def close(self):
+        self.session.close()
+
+
+def difference(wave: dict, node: str, half: str) -> np.ndarray:
+    return wave[f"v({node}p_{half})"] - wave[f"v({node}n_{half})"]
+
+
+def checked_bits():
+    """Index, expected bit (+-1), half and clock edge (s) of every decision that the search checks."""
+    bits = circuit.bit_sequence()
+    found = []
+    for k in range(circuit.SKIPPED_BITS, len(bits)):
+        edge = (circuit.SAMPLE + k * circuit.UNIT_INTERVAL) * PS
+        found.append((k, bits[k], "even" if k % 2 == 0 else "odd", edge))
+    return found
+
+
+def decisions_right(wave: dict) -> tuple[bool, float]:
+    """Whether both slaves gave every checked bit, and the worst slave output times its bit."""
+    worst = np.inf
+    for _, bit, half, edge in checked_bits():
+        value = float(np.interp(edge + SLAVE_READ, wave["time"], difference(wave, "out", half)))
+        worst = min(worst, bit * value)
+    return worst > RIGHT, worst
+
+
+def summer_samples(wave: dict, window: sampling.Window) -> np.ndarray:
+    """Each checked bit's summer output over the sampling window, times its bit."""
+    found = []
+    for _, bit, half, edge in checked_bits():
+        value = sampling.window_averages(wave["time"], difference(wave, "ioff", half), [edge + window.centre],
+                                         max(window.width, 0.0))[0]
+        found.append(bit * value)
+    return np.array(found)
+
+
+def training(bench: Bench, window: sampling.Window) -> tuple[float, float]:
+    """a1 so that the summer's h1 matches the tap at code 32, and the cursor's gain to the summer."""
+    a1 = bench.params["a1"]
+    gain = 0.0
+    bits = circuit.bit_sequence()
+    for _ in range(TRAINING_RUNS):
+        wave = bench.run(a0=CURSOR, a1=a1, wbig=0.0, wsmall=0.0, ten=1.0)
+        samples, previous = [], []
+        for k, bit, half, edge in checked_bits():
+            value = sampling.window_averages(wave["time"], difference(wave, "ioff", half), [edge + window.centre],
+                                             max(window.width, 0.0))[0]
+            samples.append(value * bit)
+            previous.append(value * bits[k - 1])
+        gain = float(np.mean(samples)) / CURSOR
+        a1 -= float(np.mean(previous)) / gain
+        print(f"training: a1 {1e3 * a1:.2f} mV, cursor gain {gain:.3f}")
+    bench.params["a1"] = a1
+    return a1, gain
+
+
+def measure_window(bench: Bench, dc_gain: float) -> sampling.Window:
+    """Setup and hold of the even half with 5 mV at the summer against full-swing opposite data, tap off."""
+    wave = bench.run(a0=0.0, a1=0.0, wbig=WINDOW_BIG, wsmall=WINDOW_SMALL / dc_gain, ten=0.0)
+    t = wave["time"]
+    summer = difference(wave, "ioff", "even")
+    master = difference(wave, "fb", "even")
+    level = dc_gain * (WINDOW_SMALL / dc_gain - WINDOW_BIG) / 2
+    offsets = {"setup": [], "hold": []}
+    values = {"setup": [], "hold": []}
+    for edge_ps, kind, value in circuit.window_slots():
+        edge = edge_ps * PS
+        guess = edge - value * PS if kind == "setup" else edge + value * PS
+        crossing = sampling.transition_times(t, summer, level, [guess + 20 * PS], kind == "setup", 40 * PS)[0]
+        offsets[kind].append(edge - crossing if kind == "setup" else crossing - edge)
+        values[kind].append(float(np.interp(edge + MASTER_READ, t, master)))
+    window = sampling.Window(sampling.zero_crossing(offsets["setup"], values["setup"]),
+                             sampling.zero_crossing(offsets["hold"], values["hold"]))
+    print("window slots (offset ps, master mV): "
+          + " ".join(f"{kind[0]}{1e12 * o:.1f}:{1e3 * v:.0f}" for kind in offsets
+                     for o, v in zip(offsets[kind], values[kind])))
+    return window
+
+
+def search(bench: Bench, window: sampling.Window, gain: float) -> tuple[dict, dict, dict]:
+    """Lowest passing and highest failing run (cursor, smallest summer sample), and the full-cursor waves."""
+    wave = bench.run(a0=CURSOR, ten=1.0, wbig=0.0, wsmall=0.0)
+    right, worst = decisions_right(wave)
+    if not right:
+        raise measure.MeasureError(f"the halves miss a bit at the full cursor (slave {worst:.3f} V)")
+    first = float(np.min(summer_samples(wave, window)))
+    passing = {"cursor": CURSOR, "summer": first, "wave": wave}
+    full = wave
+    failing = None
+
+    def cursor(summer):
+        return CURSOR + (summer - first) / gain
+
+    low, high = cursor(BRACKET[0]), cursor(BRACKET[1])
+    for _ in range(EXTENSIONS + 1):
+        bisection = offset.SplitSearch(low, min(high, CURSOR), RESOLUTION / gain)
+        while not bisection.done:
+            trial = bisection.next_level()
+            wave = bench.run(a0=trial)
+            right, worst = decisions_right(wave)
+            smallest = float(np.min(summer_samples(wave, window)))
+            print(f"search: cursor {1e3 * trial:.2f} mV, smallest summer sample {1e3 * smallest:.2f} mV, "
+                  f"worst slave {worst:.3f} V, {'pass' if right else 'fail'}")
+            if right and trial < passing["cursor"]:
+                passing = {"cursor": trial, "summer": smallest, "wave": wave}
+            if not right and (failing is None or trial > failing["cursor"]):
+                failing = {"cursor": trial, "summer": smallest}
+            bisection.record(int(right))
+        if bisection.ones and bisection.zeros:
+            return passing, failing, full
+        step = high - low
+        low, high = (low - step, low) if bisection.ones else (high, high + step)
+    raise measure.MeasureError("no pass and fail found within the search range")
+
+
+def main() -> int:
+    env = bench_environment()
+    folder = Path(env["SIGNOFF_DIR"])
+    folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(folder)
+    start = cpu_seconds()
+
+    bench = Bench(folder, env)
+    try:
+        # summer gain at DC from two operating points of the first bit
+        negative = bench.summers_at_start(a0=CURSOR, a1=0.0, ten=0.0)
+        positive = bench.summers_at_start(a0=-CURSOR, a1=0.0, ten=0.0)
+        dc_gain = (positive["even"] - negative["even"]) / (2 * CURSOR)
+        if not 0.5 < dc_gain < 10:
+            raise measure.MeasureError(f"summer DC gain {dc_gain:.3f}")
+
+        window = measure_window(bench, dc_gain)
+        _, gain = training(bench, window)
+        passing, failing, full = search(bench, window, gain)
+        clock_to_output, settling, loop = sampling.loop_delays(
+            full["time"], difference(full, "fb", "odd"), full["v(ckp_odd)"] - full["v(ckn_odd)"],
+            difference(full, "ioff", "monitor"), circuit.PRBS_BITS * UI)
+        runs = bench.runs
+    finally:
+        bench.close()
+
+    if passing["summer"] <= 0:
+        raise measure.MeasureError(f"smallest summer sample of the lowest passing run is {1e3 * passing['summer']:.2f} mV: "
+                                   "the decision instant is not where the latch decides")
+    print(f"lowest passing cursor {1e3 * passing['cursor']:.2f} mV, highest failing "
+          + (f"{1e3 * failing['cursor']:.2f} mV (smallest summer sample {1e3 * failing['summer']:.2f} mV)"
+             if failing else "none"))
+    print(f"summer_gain = {dc_gain:.4f}")
+    print(f"cursor_gain = {gain:.4f}")
+    print(f"setup_ps = {window.setup / PS:.2f}")
+    print(f"hold_ps = {window.hold / PS:.2f}")
+    print(f"window_centre_ps = {window.centre / PS:.2f}")
+    print(f"window_ps = {window.width / PS:.2f}")
+    print(f"sensitivity_mv = {1e3 * passing['summer']:.3f}")
+    print(f"clock_to_output_ps = {clock_to_output / PS:.2f}")
+    print(f"tap_settling_ps = {settling / PS:.2f}")
+    print(f"loop_delay_ps = {loop / PS:.2f}")
+    print(f"runs = {runs}")
+    print(f"cpu_s = {cpu_seconds() - start:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (SpiceError, measure.MeasureError) as failure:
+        print(f"dfe failed: {failure}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,116 @@
+"""Latch sampling window, summer samples at the decision instant, and the DFE loop delay."""
+
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from stirna.decode import crossings
+from stirna.measure import MeasureError, finite_vector
+
+
+def zero_crossing(offsets, values) -> float:
+    """Offset at which values pass from negative to positive, interpolated between slots.
+
+    The values must change sign exactly once, negative at the smallest offsets.
+    """
+    offsets = finite_vector("offsets", offsets)
+    values = finite_vector("values", values)
+    if offsets.size != values.size or offsets.size < 2:
+        raise MeasureError("need two or more slots, one value each")
+    order = np.argsort(offsets)
+    offsets, values = offsets[order], values[order]
+    signs = values > 0
+    changes = np.flatnonzero(signs[1:] != signs[:-1])
+    if changes.size != 1 or signs[0]:
+        raise MeasureError(f"decisions do not pass once from wrong to right over the slots: {signs.astype(int)}")
+    index = changes[0]
+    low, high = values[index], values[index + 1]
+    return float(offsets[index] + (offsets[index + 1] - offsets[index]) * (0 - low) / (high - low))
+
+
+@dataclass(frozen=True)
+class Window:
+    """Setup and hold (s) of a latch, and the centre of its window after the clock edge."""
+
+    setup: float
+    hold: float
+
+    @property
+    def width(self) -> float:
+        return self.setup + self.hold
+
+    @property
+    def centre(self) -> float:
+        return (self.hold - self.setup) / 2
+
+
+def transition_times(t, wave, level: float, guesses, rising: bool, reach: float) -> np.ndarray:
+    """The crossing of level in the given direction nearest each guess, within reach."""
+    t = finite_vector("time", t)
+    wave = finite_vector("wave", wave)
+    found = crossings(t, wave, level)
+    slope = np.interp(found + 1e-13, t, wave) - np.interp(found - 1e-13, t, wave)
+    found = found[(slope > 0) == rising]
+    times = []
+    for guess in np.atleast_1d(guesses):
+        near = found[np.abs(found - guess) <= reach]
+        if near.size == 0:
+            raise MeasureError(f"no {'rising' if rising else 'falling'} crossing within {reach:.2e} s of {guess:.4e} s")
+        times.append(near[np.argmin(np.abs(near - guess))])
+    return np.array(times)
+
+
+def window_averages(t, wave, instants, width: float, points: int = 11) -> np.ndarray:
+    """Mean of wave over [instant - width/2, instant + width/2] for each instant (its value where width is 0)."""
+    t = finite_vector("time", t)
+    wave = finite_vector("wave", wave)
+    instants = finite_vector("instants", instants)
+    if width < 0:
+        raise MeasureError("a window can't be negative")
+    spread = np.linspace(-width / 2, width / 2, points) if width > 0 else np.zeros(1)
+    times = instants[:, None] + spread[None, :]
+    if times.min() < t[0] or times.max() > t[-1]:
+        raise MeasureError("a sample window lies outside the simulated time")
+    return np.interp(times, t, wave).mean(axis=1)
+
+
+def loop_delays(t, master, clock, tap, after: float) -> tuple[float, float, float]:
+    """Worst clock-to-output, tap settling and their sum over the master's transitions after a time.
+
+    Clock-to-output runs from the clock's falling crossing (the hold edge) to the master's
+    crossing of zero, and tap settling from there until the tap-only summer has covered 90% of
+    its step.
+    """
+    t = finite_vector("time", t)
+    master = finite_vector("master", master)
+    clock = finite_vector("clock", clock)
+    tap = finite_vector("tap summer", tap)
+    keep = t >= after
+    if not np.any(keep):
+        raise MeasureError("nothing simulated after the held stretch starts")
+    high, low = float(np.max(tap[keep])), float(np.min(tap[keep]))
+    if high - low <= 0:
+        raise MeasureError("the tap summer never moves")
+    edges = crossings(t, master, 0.0)
+    edges = edges[edges > after]
+    clock_edges = crossings(t, clock, 0.0)
+    falling = clock_edges[(np.interp(clock_edges + 1e-13, t, clock) - np.interp(clock_edges - 1e-13, t, clock)) < 0]
+    if edges.size < 2:
+        raise MeasureError("the master toggles fewer than twice in the held stretch")
+    worst = (-1.0, -1.0, -1.0)
+    for edge in edges:
+        before = falling[falling < edge]
+        if before.size == 0:
+            raise MeasureError("no clock edge ahead of a master transition")
+        falls = np.interp(before[-1], t, tap) > (high + low) / 2
+        target = high - 0.9 * (high - low) if falls else low + 0.9 * (high - low)
+        later = crossings(t, tap, target)
+        later = later[later > edge]
+        if later.size == 0:
+            raise MeasureError(f"the tap summer never settles after {edge:.4e} s")
+        clock_to_output = float(edge - before[-1])
+        settle = float(later[0] - edge)
+        worst = (max(worst[0], clock_to_output), max(worst[1], settle), max(worst[2], clock_to_output + settle))
+    return worst
