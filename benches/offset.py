@@ -161,10 +161,7 @@ def slicer_deck(env: dict, vdd: float) -> str:
     lines += ["", "* halves as in the receiver, the odd one on the inverted clock"]
     lines += half_lines("even", "odd", "ckp_even ckn_even", "inp_even inn_even", "trim_even")
     lines += half_lines("odd", "even", "ckn_odd ckp_odd", "inp_odd inn_odd", "trim_odd")
-
-    # Newton's first pass fails here on the npn13G2 thermal limit and gmin stepping finds the
-    # operating point, so the first pass is skipped (15% of each run).
-    lines += [".option noopiter", ".end"]
+    lines += [".end"]
     return "\n".join(lines) + "\n"
 
 
