@@ -23,8 +23,10 @@ STEP = "tran 0.5p {stop} 0 1p"
 
 CURSOR = 0.08
 TRAINING_RUNS = 2
-WINDOW_SMALL = 5e-3
-WINDOW_BIG = 0.08
+# Setup and hold with 5 mV at the summer either side of zero: a slot passes once the master has
+# reached half its swing the right way 50 ps after the edge.
+WINDOW_LEVEL = 5e-3
+RESOLVED = 0.5
 MASTER_READ = 50 * PS
 SLAVE_READ = 90 * PS
 RIGHT = 0.1
@@ -54,7 +56,7 @@ class Bench:
         deck.write_text(f"* dfe at {env['SIGNOFF_CORNER']}\n" + deck_text(env))
         self.session = Session(deck, folder / "dfe.log")
         self.runs = 0
-        self.params = {"a0": CURSOR, "a1": CURSOR, "wbig": 0.0, "wsmall": 0.0, "ten": 1.0}
+        self.params = {"a0": CURSOR, "a1": CURSOR, "wbig": 0.0, "wsmall": 0.0, "wstep": 0.0, "ten": 1.0}
 
     def set(self, **params) -> list[str]:
         self.params.update(params)
@@ -104,11 +106,10 @@ def decisions_right(wave: dict) -> tuple[bool, float]:
 
 
 def summer_samples(wave: dict, window: sampling.Window) -> np.ndarray:
-    """Each checked bit's summer output over the sampling window, times its bit."""
+    """Each checked bit's summer output at the centre of the sampling window, times its bit."""
     found = []
     for _, bit, half, edge in checked_bits():
-        value = sampling.window_averages(wave["time"], difference(wave, "ioff", half), [edge + window.centre],
-                                         max(window.width, 0.0))[0]
+        value = sampling.window_averages(wave["time"], difference(wave, "ioff", half), [edge + window.centre], 0.0)[0]
         found.append(bit * value)
     return np.array(found)
 
@@ -119,13 +120,11 @@ def training(bench: Bench, window: sampling.Window) -> tuple[float, float]:
     gain = 0.0
     bits = circuit.bit_sequence()
     for _ in range(TRAINING_RUNS):
-        wave = bench.run(a0=CURSOR, a1=a1, wbig=0.0, wsmall=0.0, ten=1.0)
+        wave = bench.run(a0=CURSOR, a1=a1, wbig=0.0, wsmall=0.0, wstep=0.0, ten=1.0)
         samples, previous = [], []
-        for k, bit, half, edge in checked_bits():
-            value = sampling.window_averages(wave["time"], difference(wave, "ioff", half), [edge + window.centre],
-                                             max(window.width, 0.0))[0]
-            samples.append(value * bit)
-            previous.append(value * bits[k - 1])
+        for (k, bit, _, _), value in zip(checked_bits(), summer_samples(wave, window)):
+            samples.append(value)
+            previous.append(value * bit * bits[k - 1])
         gain = float(np.mean(samples)) / CURSOR
         a1 -= float(np.mean(previous)) / gain
         print(f"training: a1 {1e3 * a1:.2f} mV, cursor gain {gain:.3f}")
@@ -134,26 +133,34 @@ def training(bench: Bench, window: sampling.Window) -> tuple[float, float]:
 
 
 def measure_window(bench: Bench, dc_gain: float) -> sampling.Window:
-    """Setup and hold of the even half with 5 mV at the summer against full-swing opposite data, tap off."""
-    wave = bench.run(a0=0.0, a1=0.0, wbig=WINDOW_BIG, wsmall=WINDOW_SMALL / dc_gain, ten=0.0)
+    """Setup and hold of the even half with +-5 mV at the summer, tap off, in summer-output time.
+
+    The slots are timed at the source. The clock kicks the summer by more than 5 mV around each
+    edge, so the summer's own crossings can't time them; a full-swing step ahead of the slots
+    gives the delay from the source to the summer output instead.
+    """
+    level = WINDOW_LEVEL / dc_gain
+    wave = bench.run(a0=0.0, a1=0.0, wbig=level, wsmall=level, wstep=2 * CURSOR, ten=0.0)
     t = wave["time"]
     summer = difference(wave, "ioff", "even")
     master = difference(wave, "fb", "even")
-    level = dc_gain * (WINDOW_SMALL / dc_gain - WINDOW_BIG) / 2
+    top = float(np.interp(circuit.DELAY_STEP[1] * PS - 20 * PS, t, summer))
+    delays = [sampling.transition_times(t, summer, top / 2, [time * PS + 20 * PS], rising, 40 * PS)[0] - time * PS
+              for time, rising in zip(circuit.DELAY_STEP, (True, False))]
+    delay = float(np.mean(delays))
+
     offsets = {"setup": [], "hold": []}
     values = {"setup": [], "hold": []}
     for edge_ps, kind, value in circuit.window_slots():
-        edge = edge_ps * PS
-        guess = edge - value * PS if kind == "setup" else edge + value * PS
-        crossing = sampling.transition_times(t, summer, level, [guess + 20 * PS], kind == "setup", 40 * PS)[0]
-        offsets[kind].append(edge - crossing if kind == "setup" else crossing - edge)
-        values[kind].append(float(np.interp(edge + MASTER_READ, t, master)))
-    window = sampling.Window(sampling.zero_crossing(offsets["setup"], values["setup"]),
-                             sampling.zero_crossing(offsets["hold"], values["hold"]))
-    print("window slots (offset ps, master mV): "
-          + " ".join(f"{kind[0]}{1e12 * o:.1f}:{1e3 * v:.0f}" for kind in offsets
+        offsets[kind].append(value * PS)
+        values[kind].append(float(np.interp(edge_ps * PS + MASTER_READ, t, master)))
+    swing = max(abs(value) for kind in values for value in values[kind])
+    print(f"summer delay {1e12 * delay:.1f} ps; window slots (source offset ps, master mV): "
+          + " ".join(f"{kind}{1e12 * o:+.0f}:{1e3 * v:.0f}" for kind in offsets
                      for o, v in zip(offsets[kind], values[kind])))
-    return window
+    setup = sampling.zero_crossing(offsets["setup"], np.array(values["setup"]) - RESOLVED * swing)
+    hold = sampling.zero_crossing(offsets["hold"], np.array(values["hold"]) - RESOLVED * swing)
+    return sampling.Window(setup - delay, hold + delay)
 
 
 def search(bench: Bench, window: sampling.Window, gain: float) -> tuple[dict, dict, dict]:

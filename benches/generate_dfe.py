@@ -22,6 +22,7 @@ HELD = [1, 1, 1, 1, -1, -1, -1, -1, 1, 1, 1, 1, -1, -1, -1, -1]
 # SMALL_UNTIL after, and a hold slot holds the small level from SMALL_FROM before the edge until
 # HOLD after it. The opposite level lasts at least 56 ps before each setup transition.
 WINDOW_FIRST = 4
+DELAY_STEP = (250.0, 450.0)
 SETUP = [4.0 * k for k in range(12)]
 HOLD = [-36.0 + 4.0 * k for k in range(12)]
 SMALL_FROM = 60.0
@@ -105,6 +106,15 @@ def window_points():
     return points
 
 
+def step_points():
+    """Step source (half the differential): +wstep between the DELAY_STEP times, for the summer's delay."""
+    half = EDGE / 2
+    rise, fall = DELAY_STEP
+    points = ["0 0", f"{rise - half:.2f}p 0", f"{rise + half:.2f}p {{0.5*wstep}}",
+              f"{fall - half:.2f}p {{0.5*wstep}}", f"{fall + half:.2f}p 0"]
+    return points
+
+
 def nodeset_lines():
     guesses = []
     for half in HALVES:
@@ -131,6 +141,7 @@ def deck():
         "CLOCK_N_ODD": point_lines(clock_points(-1, True)),
         "DATA": point_lines(data_points(bits)),
         "WINDOW": point_lines(window_points()),
+        "STEP": point_lines(step_points()),
         "NODESET": nodeset_lines(),
     }
 
