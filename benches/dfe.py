@@ -32,10 +32,13 @@ SLAVE_READ = 90 * PS
 RIGHT = 0.1
 
 # The search runs on the cursor at the input, from a bracket that the 80 mV run predicts for the
-# smallest summer sample (0 to 12 mV), and ends when the bracket is 0.5 mV wide at the summer.
-BRACKET = (0.0, 12e-3)
+# smallest summer sample (0 to 24 mV) with the mean cursor gain. The smallest sample moves faster
+# than that (about twice at tt), so once the bracket is 0.5 mV wide by the mean gain the search
+# goes on until it is 0.5 mV wide by the slope between the two lowest passing runs.
+BRACKET = (0.0, 24e-3)
 RESOLUTION = 0.5e-3
 EXTENSIONS = 2
+REFINEMENTS = 6
 
 PROBES = [f"v({leg}_{half})" for half in circuit.HALVES for leg in ("ioffp", "ioffn")]
 PROBES += [f"v({leg}_{half})" for half in ("even", "odd") for leg in ("fbp", "fbn", "outp", "outn")]
@@ -165,38 +168,58 @@ def measure_window(bench: Bench, dc_gain: float) -> sampling.Window:
 
 def search(bench: Bench, window: sampling.Window, gain: float) -> tuple[dict, dict, dict]:
     """Lowest passing and highest failing run (cursor, smallest summer sample), and the full-cursor waves."""
-    wave = bench.run(a0=CURSOR, ten=1.0, wbig=0.0, wsmall=0.0)
-    right, worst = decisions_right(wave)
+    full = bench.run(a0=CURSOR, ten=1.0, wbig=0.0, wsmall=0.0, wstep=0.0)
+    right, worst = decisions_right(full)
     if not right:
         raise measure.MeasureError(f"the halves miss a bit at the full cursor (slave {worst:.3f} V)")
-    first = float(np.min(summer_samples(wave, window)))
-    passing = {"cursor": CURSOR, "summer": first, "wave": wave}
-    full = wave
-    failing = None
+    first = float(np.min(summer_samples(full, window)))
+    passes = [(CURSOR, first)]
+    fails = []
 
-    def cursor(summer):
-        return CURSOR + (summer - first) / gain
+    def trial(cursor):
+        wave = bench.run(a0=cursor)
+        right, worst = decisions_right(wave)
+        smallest = float(np.min(summer_samples(wave, window)))
+        print(f"search: cursor {1e3 * cursor:.2f} mV, smallest summer sample {1e3 * smallest:.2f} mV, "
+              f"worst slave {worst:.3f} V, {'pass' if right else 'fail'}")
+        (passes if right else fails).append((cursor, smallest))
+        return int(right)
 
-    low, high = cursor(BRACKET[0]), cursor(BRACKET[1])
+    low, high = (CURSOR + (summer - first) / gain for summer in BRACKET)
     for _ in range(EXTENSIONS + 1):
-        bisection = offset.SplitSearch(low, min(high, CURSOR), RESOLUTION / gain)
+        bisection = offset.SplitSearch(max(low, 0.0), min(high, CURSOR), RESOLUTION / gain)
         while not bisection.done:
-            trial = bisection.next_level()
-            wave = bench.run(a0=trial)
-            right, worst = decisions_right(wave)
-            smallest = float(np.min(summer_samples(wave, window)))
-            print(f"search: cursor {1e3 * trial:.2f} mV, smallest summer sample {1e3 * smallest:.2f} mV, "
-                  f"worst slave {worst:.3f} V, {'pass' if right else 'fail'}")
-            if right and trial < passing["cursor"]:
-                passing = {"cursor": trial, "summer": smallest, "wave": wave}
-            if not right and (failing is None or trial > failing["cursor"]):
-                failing = {"cursor": trial, "summer": smallest}
-            bisection.record(int(right))
-        if bisection.ones and bisection.zeros:
-            return passing, failing, full
+            bisection.record(trial(bisection.next_level()))
+        if fails and len(passes) > 1:
+            break
         step = high - low
         low, high = (low - step, low) if bisection.ones else (high, high + step)
-    raise measure.MeasureError("no pass and fail found within the search range")
+    else:
+        raise measure.MeasureError("no pass and fail found within the search range")
+
+    # The figure comes from the lowest passing run above the highest failing one.
+    def bracket():
+        failing = max(fails)
+        above = [run for run in passes if run[0] > failing[0]]
+        return min(above), failing
+
+    def slope():
+        lowest = sorted(run for run in passes if run[0] > max(fails)[0])[:2]
+        if len(lowest) < 2:
+            return gain
+        return max((lowest[1][1] - lowest[0][1]) / (lowest[1][0] - lowest[0][0]), gain)
+
+    for _ in range(REFINEMENTS):
+        passing, failing = bracket()
+        if slope() * (passing[0] - failing[0]) <= RESOLUTION:
+            break
+        trial((passing[0] + failing[0]) / 2)
+    else:
+        raise measure.MeasureError("the search did not reach its resolution")
+    passing, failing = bracket()
+    print(f"search resolution {1e3 * slope() * (passing[0] - failing[0]):.2f} mV at the summer "
+          f"(slope {slope():.2f} of the smallest sample against the cursor)")
+    return {"cursor": passing[0], "summer": passing[1]}, {"cursor": failing[0], "summer": failing[1]}, full
 
 
 def main() -> int:

@@ -110,7 +110,7 @@ def half_lines(half: str, other: str, clock: str, inputs: str, trim: str) -> lis
          for line in ("* wire", f"cw{net}_{half} {net}_{half} 0 {load}f")]
 
 
-def slicer_deck(env: dict, vdd: float) -> str:
+def slicer_deck(env: dict, vdd: float, options: str = "") -> str:
     lines = [
         f"* offset: even and odd dfe_half with their loads, DACs and bias at {env['SIGNOFF_CORNER']}",
         f".include {env['SIGNOFF_HEADER']}",
@@ -161,7 +161,7 @@ def slicer_deck(env: dict, vdd: float) -> str:
     lines += ["", "* halves as in the receiver, the odd one on the inverted clock"]
     lines += half_lines("even", "odd", "ckp_even ckn_even", "inp_even inn_even", "trim_even")
     lines += half_lines("odd", "even", "ckn_odd ckp_odd", "inp_odd inn_odd", "trim_odd")
-    lines += [".end"]
+    lines += [options, ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -201,14 +201,48 @@ def frontend_deck(env: dict, vdd: float) -> str:
     return "\n".join(lines) + "\n"
 
 
-class Slicers:
-    """The slicer deck in one ngspice session."""
+# Ways to the operating point, tried in turn. Plain Newton with ngspice's own gmin and source
+# stepping fails in some mismatch samples; 1 Gohm on every node moves a summer by microvolts.
+STRATEGIES = ("", ".option rshunt=1e9", ".option noopiter gmin=1e-10 rshunt=1e9")
 
-    def __init__(self, folder: Path, deck: Path, vdd: float):
+
+class Slicers:
+    """The slicer deck in an ngspice session, started again with the next strategy if an operating point fails."""
+
+    def __init__(self, folder: Path, env: dict, vdd: float):
         self.folder = folder
+        self.env = env
         self.vdd = vdd
-        self.session = Session(deck, folder / "slicers.log")
+        self.strategy = 0
+        self.sources: dict[str, str] = {}
+        self.session = self.start()
         self.runs = 0
+
+    def start(self) -> Session:
+        deck = self.folder / f"slicers{self.strategy}.sp"
+        deck.write_text(slicer_deck(self.env, self.vdd, STRATEGIES[self.strategy]))
+        return Session(deck, self.folder / f"slicers{self.strategy}.log")
+
+    def call(self, commands: list[str]) -> list[str]:
+        for command in commands:
+            words = command.split()
+            if words[0] == "alter":
+                self.sources[words[1]] = words[-1]
+        while True:
+            try:
+                return self.session.call(commands)
+            except SpiceError as failure:
+                text = str(failure).lower()
+                if "op failed" not in text and "operating point" not in text:
+                    raise
+                self.session.close()
+                self.strategy += 1
+                if self.strategy == len(STRATEGIES):
+                    raise
+                print(f"operating point failed ({failure}); again with {STRATEGIES[self.strategy]}")
+                self.session = self.start()
+                commands = [f"alter {name} dc = {value}" for name, value in self.sources.items()] + \
+                           [command for command in commands if not command.startswith("alter ")]
 
     def set_codes(self, codes: dict[str, int]) -> list[str]:
         commands = []
@@ -223,8 +257,14 @@ class Slicers:
         names = [f"sum_{half}" for half in HALVES]
         lets = [f"let sum_{half} = v(sump_{half}) - v(sumn_{half})" for half in HALVES]
         prints = [f"print sum_{half}" for half in HALVES]
-        values = self.session.values(commands + ["op"] + lets + prints, names)
-        return {half: values[f"sum_{half}"] for half in HALVES}
+        found = {}
+        for line in self.call(commands + ["op"] + lets + prints):
+            words = line.split()
+            if len(words) == 3 and words[0] in names and words[1] == "=":
+                found[words[0]] = float(words[2])
+        if set(found) != set(names):
+            raise SpiceError(f"no summer output in the operating point; see {self.session.log.name}")
+        return {half: found[f"sum_{half}"] for half in HALVES}
 
     def run(self, commands: list[str], decisions: int) -> dict[str, np.ndarray]:
         """A transient over the given number of clock cycles; the bits each half decided."""
@@ -232,8 +272,8 @@ class Slicers:
         stop = strobe_times("odd", decisions)[-1] + 10e-12
         name = f"run{self.runs}.txt"
         probes = [f"v({leg}_{half})" for half in HALVES for leg in ("outp", "outn")]
-        self.session.call(commands + ["set wr_singlescale", "set wr_vecnames", f"tran {STEP:.1e} {stop:.4e}",
-                                      f"wrdata {name} {' '.join(probes)}"])
+        self.call(commands + ["set wr_singlescale", "set wr_vecnames", f"tran {STEP:.1e} {stop:.4e}",
+                              f"wrdata {name} {' '.join(probes)}"])
         wave = measure.read_wrdata(self.folder / name, probes)
         return {half: offset.decisions(wave["time"], wave[f"v(outp_{half})"] - wave[f"v(outn_{half})"],
                                        strobe_times(half, decisions), UNDECIDED)
@@ -294,9 +334,7 @@ def main() -> int:
     vdd = float(env["SIGNOFF_VDD"])
     start = cpu_seconds()
 
-    deck = folder / "slicers.sp"
-    deck.write_text(slicer_deck(env, vdd))
-    slicers = Slicers(folder, deck, vdd)
+    slicers = Slicers(folder, env, vdd)
     try:
         searches = calibrate(slicers)
         codes = {half: search.code for half, search in searches.items()}
@@ -315,6 +353,7 @@ def main() -> int:
 
         after = split(slicers, codes, gain)
         slicer_runs = slicers.runs
+        strategy = slicers.strategy
     finally:
         slicers.close()
     before = {half: after[half] + shift[half] for half in HALVES}
@@ -337,6 +376,7 @@ def main() -> int:
     worst_gain = max(gain.values())
     print(f"frontend_mv = {1e3 * worst_gain * offset.worst({str(cm): v for cm, v in ahead.items()})[1]:.3f}")
     print(f"slicer_runs = {slicer_runs}")
+    print(f"operating_point_strategy = {strategy}")
     print(f"cpu_s = {cpu_seconds() - start:.1f}")
     return 0
 
