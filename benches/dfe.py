@@ -198,27 +198,15 @@ def search(bench: Bench, window: sampling.Window, gain: float) -> tuple[dict, di
         raise measure.MeasureError("no pass and fail found within the search range")
 
     # The figure comes from the lowest passing run above the highest failing one.
-    def bracket():
-        failing = max(fails)
-        above = [run for run in passes if run[0] > failing[0]]
-        return min(above), failing
-
-    def slope():
-        lowest = sorted(run for run in passes if run[0] > max(fails)[0])[:2]
-        if len(lowest) < 2:
-            return gain
-        return max((lowest[1][1] - lowest[0][1]) / (lowest[1][0] - lowest[0][0]), gain)
-
     for _ in range(REFINEMENTS):
-        passing, failing = bracket()
-        if slope() * (passing[0] - failing[0]) <= RESOLUTION:
+        passing, failing, slope = sampling.threshold_runs(passes, fails, gain)
+        if slope * (passing[0] - failing[0]) <= RESOLUTION:
             break
         trial((passing[0] + failing[0]) / 2)
     else:
         raise measure.MeasureError("the search did not reach its resolution")
-    passing, failing = bracket()
-    print(f"search resolution {1e3 * slope() * (passing[0] - failing[0]):.2f} mV at the summer "
-          f"(slope {slope():.2f} of the smallest sample against the cursor)")
+    print(f"search resolution {1e3 * slope * (passing[0] - failing[0]):.2f} mV at the summer "
+          f"(slope {slope:.2f} of the smallest sample against the cursor)")
     return {"cursor": passing[0], "summer": passing[1]}, {"cursor": failing[0], "summer": failing[1]}, full
 
 

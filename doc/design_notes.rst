@@ -58,6 +58,43 @@ Latch hold pair under 0.4 V VCE at ss
    With 0.34 V of swing the slave hold pair sat at 0.28 V VCE at ss. Smaller loads brought it
    to 0.33 V, which is still under the model's range and stays open.
 
+Trim sign against the calibration logic
+   The calibration clears a trim bit when the slicer decides mostly ones, which assumes that a
+   higher code raises the summer. The steer_dac's ip leg sat on sum_p, so a higher code lowered
+   it and every search ran to code 0 or 63. The ip leg now takes its current from sum_n in the
+   receiver and in the benches. At the lane's code 32 both legs carry 32 units, so the lane is
+   unchanged.
+
+Latch offsets that remember the operating point
+   The npn13G2 thermal node has a time constant near 5 ns at Nx=1 (rth about 11 kK/W, cth about
+   0.43 pF). A latch that is held in one state at the operating point heats one side by several
+   kelvin and carries an offset of a few mV through a run of a few ns. In the first offset bench
+   the decisions at a fixed input did not change between -2 and +2 mV, and a ramp put the split
+   wherever it started. Each half's clock now starts with its master tracking, and every trial
+   of the split search holds its level from the operating point on. The slave, which is held at
+   the operating point, still leaves about 1 mV of history in the split.
+
+Negative slicer sensitivity
+   The dfe bench read the summer at the clock's crossing at the pins, while the latch decides a
+   few ps later and the other half's tap is still settling at the crossing, so the lowest
+   passing run could show a summer sample of the wrong sign. The odd master was also held at the
+   operating point (see above). The bench now measures setup and hold, reads the summer at the
+   centre of that window, starts the odd half tracking, and fails where the lowest passing run
+   still shows a sample of the wrong sign.
+
+Calibration blind to the main pair
+   In calibration the main pair carries no current, so its VBE mismatch is not seen, and each
+   half tail goes to the load that the other transistor feeds in normal operation, so tail
+   mismatch enters with the opposite sign. The kit draws 10% of emitter area per npn13G2
+   whatever its size, which is 3.7 mV rms across a pair at the input and about 4.6 mV at the
+   summer. The residual after calibration is therefore mostly the main pair's own offset.
+
+Operating points of the mismatch samples
+   The halves need gmin stepping for their operating point, and in some samples gmin and source
+   stepping both fail. The offset bench then starts its session again with 1 Gohm on every node,
+   and then with the first Newton pass skipped. Skipping it in every run saved 15% but failed in
+   two samples of eight.
+
 Clocks and demultiplexer
 ------------------------
 

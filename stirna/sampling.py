@@ -114,3 +114,21 @@ def loop_delays(t, master, clock, tap, after: float) -> tuple[float, float, floa
         settle = float(later[0] - edge)
         worst = (max(worst[0], clock_to_output), max(worst[1], settle), max(worst[2], clock_to_output + settle))
     return worst
+
+
+def threshold_runs(passes, fails, least_slope: float):
+    """Lowest passing run above the highest failing one, that failing run, and the local slope.
+
+    Runs are (cursor, smallest summer sample) pairs. The slope is that of the smallest sample
+    between the two lowest passing runs above the failing one, and never below least_slope.
+    """
+    if not passes or not fails:
+        raise MeasureError("need a passing and a failing run")
+    failing = max(fails)
+    above = sorted(run for run in passes if run[0] > failing[0])
+    if not above:
+        raise MeasureError(f"no run passes above the failing cursor {failing[0]:.4e}")
+    slope = least_slope
+    if len(above) > 1:
+        slope = max(slope, (above[1][1] - above[0][1]) / (above[1][0] - above[0][0]))
+    return above[0], failing, slope
