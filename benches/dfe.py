@@ -135,7 +135,7 @@ def training(bench: Bench, window: sampling.Window) -> tuple[float, float]:
     return a1, gain
 
 
-def measure_window(bench: Bench, dc_gain: float) -> sampling.Window:
+def measure_window(bench: Bench, dc_gain: float) -> tuple[sampling.Window, dict]:
     """Setup and hold of the even half with +-5 mV at the summer, tap off, in summer-output time.
 
     The slots are timed at the source. The clock kicks the summer by more than 5 mV around each
@@ -163,7 +163,7 @@ def measure_window(bench: Bench, dc_gain: float) -> sampling.Window:
                      for o, v in zip(offsets[kind], values[kind])))
     setup = sampling.zero_crossing(offsets["setup"], np.array(values["setup"]) - RESOLVED * swing)
     hold = sampling.zero_crossing(offsets["hold"], np.array(values["hold"]) - RESOLVED * swing)
-    return sampling.Window(setup - delay, hold + delay)
+    return sampling.Window(setup - delay, hold + delay), wave
 
 
 def search(bench: Bench, window: sampling.Window, gain: float) -> tuple[dict, dict, dict]:
@@ -175,6 +175,7 @@ def search(bench: Bench, window: sampling.Window, gain: float) -> tuple[dict, di
     first = float(np.min(summer_samples(full, window)))
     passes = [(CURSOR, first)]
     fails = []
+    waves = {CURSOR: full}
 
     def trial(cursor):
         wave = bench.run(a0=cursor)
@@ -183,6 +184,8 @@ def search(bench: Bench, window: sampling.Window, gain: float) -> tuple[dict, di
         print(f"search: cursor {1e3 * cursor:.2f} mV, smallest summer sample {1e3 * smallest:.2f} mV, "
               f"worst slave {worst:.3f} V, {'pass' if right else 'fail'}")
         (passes if right else fails).append((cursor, smallest))
+        if right:
+            waves[cursor] = wave
         return int(right)
 
     low, high = (CURSOR + (summer - first) / gain for summer in BRACKET)
@@ -207,7 +210,27 @@ def search(bench: Bench, window: sampling.Window, gain: float) -> tuple[dict, di
         raise measure.MeasureError("the search did not reach its resolution")
     print(f"search resolution {1e3 * slope * (passing[0] - failing[0]):.2f} mV at the summer "
           f"(slope {slope:.2f} of the smallest sample against the cursor)")
-    return {"cursor": passing[0], "summer": passing[1]}, {"cursor": failing[0], "summer": failing[1]}, full
+    return ({"cursor": passing[0], "summer": passing[1], "wave": waves[passing[0]]},
+            {"cursor": failing[0], "summer": failing[1]}, full)
+
+
+def loop_figures(window_wave: dict, full: dict) -> tuple[float, float, float]:
+    """Master clock-to-output with 5 mV at the summer, and tap settling at the monitor summer.
+
+    Clock-to-output is the median over the window slots of the time from the even hold edge until
+    the master (into the odd tap pair and the dummy) reaches half its swing. Tap settling is the
+    worst time, in the held stretch of the full-cursor run, from the odd master's crossing until
+    the monitor's tap-only summer has covered 90% of its step.
+    """
+    edges = np.array([edge * PS for edge, _, _ in circuit.window_slots()])
+    delays = sampling.clock_to_output(window_wave["time"], difference(window_wave, "fb", "even"), edges, MASTER_READ)
+    held = full["time"] > circuit.PRBS_BITS * UI
+    tap = difference(full, "ioff", "monitor")
+    settling = sampling.tap_settling(full["time"], difference(full, "fb", "odd"), tap, circuit.PRBS_BITS * UI,
+                                     (float(np.max(tap[held])), float(np.min(tap[held]))))
+    print(f"clock-to-output over the window slots {1e12 * np.min(delays):.1f} to {1e12 * np.max(delays):.1f} ps")
+    clock_to_output = float(np.median(delays))
+    return clock_to_output, float(np.max(settling)), clock_to_output + float(np.max(settling))
 
 
 def main() -> int:
@@ -226,12 +249,10 @@ def main() -> int:
         if not 0.5 < dc_gain < 10:
             raise measure.MeasureError(f"summer DC gain {dc_gain:.3f}")
 
-        window = measure_window(bench, dc_gain)
+        window, window_wave = measure_window(bench, dc_gain)
         _, gain = training(bench, window)
         passing, failing, full = search(bench, window, gain)
-        clock_to_output, settling, loop = sampling.loop_delays(
-            full["time"], difference(full, "fb", "odd"), full["v(ckp_odd)"] - full["v(ckn_odd)"],
-            difference(full, "ioff", "monitor"), circuit.PRBS_BITS * UI)
+        clock_to_output, settling, loop = loop_figures(window_wave, full)
         runs = bench.runs
     finally:
         bench.close()

@@ -76,44 +76,54 @@ def window_averages(t, wave, instants, width: float, points: int = 11) -> np.nda
     return np.interp(times, t, wave).mean(axis=1)
 
 
-def loop_delays(t, master, clock, tap, after: float) -> tuple[float, float, float]:
-    """Worst clock-to-output, tap settling and their sum over the master's transitions after a time.
+def clock_to_output(t, master, edges, settled: float) -> np.ndarray:
+    """Time from each hold edge until the master has reached half its swing the way it decides.
 
-    Clock-to-output runs from the clock's falling crossing (the hold edge) to the master's
-    crossing of zero, and tap settling from there until the tap-only summer has covered 90% of
-    its step.
+    The decision is the master's sign at settled after the edge; a master that ends within 10% of
+    zero there has not decided and raises.
     """
     t = finite_vector("time", t)
     master = finite_vector("master", master)
-    clock = finite_vector("clock", clock)
+    delays = []
+    for edge in np.atleast_1d(edges):
+        final = float(np.interp(edge + settled, t, master))
+        later = (t >= edge) & (t <= edge + settled)
+        swing = float(np.max(np.abs(master[later]))) if np.any(later) else 0.0
+        if swing == 0.0 or abs(final) < 0.1 * swing:
+            raise MeasureError(f"the master has not decided {settled:.2e} s after the edge at {edge:.4e} s")
+        level = 0.5 * abs(final) * np.sign(final)
+        found = crossings(t[later], master[later], level)
+        reached = found[0] if found.size else (edge if np.sign(master[later][0] - level) == np.sign(final) else None)
+        if reached is None:
+            raise MeasureError(f"no half-swing crossing after the edge at {edge:.4e} s")
+        delays.append(float(max(reached - edge, 0.0)))
+    return np.array(delays)
+
+
+def tap_settling(t, master, tap, after: float, levels: tuple[float, float]) -> np.ndarray:
+    """Time from each crossing of zero by the master until the tap-only summer covers 90% of its step."""
+    t = finite_vector("time", t)
+    master = finite_vector("master", master)
     tap = finite_vector("tap summer", tap)
-    keep = t >= after
-    if not np.any(keep):
-        raise MeasureError("nothing simulated after the held stretch starts")
-    high, low = float(np.max(tap[keep])), float(np.min(tap[keep]))
-    if high - low <= 0:
-        raise MeasureError("the tap summer never moves")
+    low, high = sorted(levels)
+    if not high > low:
+        raise MeasureError("the tap's settled levels must differ")
     edges = crossings(t, master, 0.0)
     edges = edges[edges > after]
-    clock_edges = crossings(t, clock, 0.0)
-    falling = clock_edges[(np.interp(clock_edges + 1e-13, t, clock) - np.interp(clock_edges - 1e-13, t, clock)) < 0]
-    if edges.size < 2:
-        raise MeasureError("the master toggles fewer than twice in the held stretch")
-    worst = (-1.0, -1.0, -1.0)
+    if edges.size == 0:
+        raise MeasureError("the master never switches after the start")
+    delays = []
     for edge in edges:
-        before = falling[falling < edge]
-        if before.size == 0:
-            raise MeasureError("no clock edge ahead of a master transition")
-        falls = np.interp(before[-1], t, tap) > (high + low) / 2
+        rises = np.interp(edge + 1e-13, t, master) > np.interp(edge - 1e-13, t, master)
+        start = float(np.interp(edge, t, tap))
+        falls = start > (high + low) / 2 if abs(start - (high + low) / 2) > 0.05 * (high - low) else rises
         target = high - 0.9 * (high - low) if falls else low + 0.9 * (high - low)
         later = crossings(t, tap, target)
         later = later[later > edge]
         if later.size == 0:
-            raise MeasureError(f"the tap summer never settles after {edge:.4e} s")
-        clock_to_output = float(edge - before[-1])
-        settle = float(later[0] - edge)
-        worst = (max(worst[0], clock_to_output), max(worst[1], settle), max(worst[2], clock_to_output + settle))
-    return worst
+            raise MeasureError(f"the tap never settles after {edge:.4e} s")
+        delays.append(float(later[0] - edge))
+    return np.array(delays)
 
 
 def threshold_runs(passes, fails, least_slope: float):

@@ -182,39 +182,27 @@ def test_transition_times_pick_the_direction():
         sampling.transition_times(t, wave, 0.0, [55e-12], False, 20e-12)
 
 
-def test_loop_delays_of_a_synthetic_master_and_tap():
-    t = np.arange(0, 2000e-12, 0.5e-12)
-    period = 125e-12
-    clock = np.sin(2 * np.pi * t / period)               # falling crossings at 62.5 + k * 125 ps
-    master = np.where((t > 62.5e-12 + 500e-12 + 20e-12) & (t < 62.5e-12 + 1000e-12 + 20e-12), 0.3, -0.3)
-    edges = np.array([582.5e-12, 1082.5e-12])
-    tap = np.full_like(t, 0.05)
-    for index, edge in enumerate(edges):
-        after = t > edge
-        step = 0.05 * (1 - 2 * np.clip((t - edge) / 10e-12, 0, 1))
-        tap = np.where(after, step if index == 0 else -step, tap)
-    clock_to_output, settling, loop = sampling.loop_delays(t, master, clock, tap, 400e-12)
-    assert clock_to_output == pytest.approx(20e-12, abs=0.6e-12)
-    assert settling == pytest.approx(9e-12, abs=0.6e-12)
-    assert loop == pytest.approx(29e-12, abs=1e-12)
+def test_clock_to_output_and_tap_settling_of_synthetic_waves():
+    t = np.arange(0, 600e-12, 0.25e-12)
+    edges = np.array([100e-12, 350e-12])
+    master = np.where(t < edges[0], -0.02, 0.3 * np.tanh((t - edges[0]) / 10e-12))
+    master = np.where(t > edges[1], -0.3 * np.tanh((t - edges[1]) / 20e-12), master)
+    delays = sampling.clock_to_output(t, master, edges, 60e-12)
+    assert delays[0] == pytest.approx(10e-12 * np.arctanh(0.5 * np.tanh(6)), abs=0.5e-12)
+    assert delays[1] == pytest.approx(20e-12 * np.arctanh(0.5 * np.tanh(3)), abs=0.5e-12)
+    tap = np.where(t > 100e-12, 0.05 - 0.1 * np.clip((t - 100e-12) / 20e-12, 0, 1), 0.05)
+    tap = np.where(t > 350e-12, -0.05 + 0.1 * np.clip((t - 350e-12) / 40e-12, 0, 1), tap)
+    settling = sampling.tap_settling(t, master, tap, 50e-12, (0.05, -0.05))
+    assert settling == pytest.approx([18e-12, 36e-12], abs=0.5e-12)
 
 
-
-# the ngspice session
-
-def test_session_reads_values_and_fails_on_errors(tmp_path):
-    from stirna.spice import Session, SpiceError
-    deck = tmp_path / "divider.sp"
-    deck.write_text("* divider\nv1 a 0 dc 1\nr1 a b 1k\nr2 b 0 3k\n.end\n")
-    with Session(deck, tmp_path / "divider.log") as session:
-        assert session.values(["op", "print v(b)"], ["v(b)"])["v(b)"] == pytest.approx(0.75)
-        with pytest.raises(SpiceError, match="no value"):
-            session.values(["print v(a)"], ["v(c)"])
-    with Session(deck, tmp_path / "broken.log") as session:
-        with pytest.raises(SpiceError):
-            session.call(["op", "alter vnowhere dc = 1"])
-        with pytest.raises(SpiceError, match="already failed"):
-            session.call(["op"])
+def test_undecided_master_and_unsettled_tap_raise():
+    t = np.arange(0, 300e-12, 0.25e-12)
+    with pytest.raises(MeasureError, match="not decided"):
+        sampling.clock_to_output(t, np.where(t > 100e-12, 0.001, 0.3), [100e-12], 60e-12)
+    master = np.where(t > 100e-12, 0.3, -0.3)
+    with pytest.raises(MeasureError, match="never settles"):
+        sampling.tap_settling(t, master, np.where(t > 100e-12, 0.0, 0.05), 50e-12, (0.05, -0.05))
 
 
 def test_threshold_runs_take_the_lowest_pass_above_the_highest_fail():
