@@ -315,15 +315,23 @@ def split(slicers: Slicers, codes: dict[str, int], gain: dict[str, float]) -> di
 
 def frontend(folder: Path, env: dict, vdd: float) -> dict[float, float]:
     """Differential offset at the second CTLE output for each sender common mode."""
-    deck = folder / "frontend.sp"
-    deck.write_text(frontend_deck(env, vdd))
-    found = {}
-    with Session(deck, folder / "frontend.log") as session:
-        for common_mode in SENDER_COMMON_MODES:
-            values = session.values([f"alter vcm dc = {common_mode}", "op", "let ctle_out = v(c2p) - v(c2n)",
-                                     "print ctle_out"], ["ctle_out"])
-            found[common_mode] = values["ctle_out"]
-    return found
+    for strategy, options in enumerate(STRATEGIES):
+        deck = folder / f"frontend{strategy}.sp"
+        deck.write_text(frontend_deck(env, vdd).replace(".end\n", f"{options}\n.end\n"))
+        found = {}
+        try:
+            with Session(deck, folder / f"frontend{strategy}.log") as session:
+                for common_mode in SENDER_COMMON_MODES:
+                    values = session.values([f"alter vcm dc = {common_mode}", "op", "let ctle_out = v(c2p) - v(c2n)",
+                                             "print ctle_out"], ["ctle_out"])
+                    found[common_mode] = values["ctle_out"]
+            return found
+        except SpiceError as failure:
+            text = str(failure).lower()
+            if strategy + 1 == len(STRATEGIES) or ("op failed" not in text and "operating point" not in text):
+                raise
+            print(f"front end: operating point failed ({failure}); again with {STRATEGIES[strategy + 1]}")
+    raise SpiceError("no strategy left")
 
 
 def main() -> int:
