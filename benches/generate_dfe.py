@@ -18,15 +18,15 @@ HALVES = ("even", "odd", "monitor")
 HELD = [1, 1, 1, 1, -1, -1, -1, -1, 1, 1, 1, 1, -1, -1, -1, -1]
 
 # Sampling window slots on the even half's edges, in ps at the source. A setup slot goes from
-# the opposite full-swing level to the small one SETUP before the edge and holds it until
-# SMALL_UNTIL after, and a hold slot holds the small level from SMALL_FROM before the edge until
-# HOLD after it. The opposite level lasts at least 56 ps before each setup transition.
+# the negative level to the positive one SETUP before the edge and holds it until SMALL_UNTIL
+# after, and a hold slot holds the positive level from SMALL_FROM before the edge until HOLD
+# after it. The ranges cover the latch's slower clock path at ss.
 WINDOW_FIRST = 4
 DELAY_STEP = (250.0, 450.0)
-SETUP = [4.0 * k for k in range(12)]
-HOLD = [-36.0 + 4.0 * k for k in range(12)]
+SETUP = [-24.0 + 6.0 * k for k in range(12)]
+HOLD = [-42.0 + 6.0 * k for k in range(12)]
 SMALL_FROM = 60.0
-SMALL_UNTIL = 25.0
+SMALL_UNTIL = 50.0
 
 
 def bit_sequence():
