@@ -24,8 +24,10 @@ STEP = "tran 0.5p {stop} 0 1p"
 CURSOR = 0.08
 TRAINING_RUNS = 2
 # Setup and hold with 5 mV at the summer either side of zero: a slot passes once the master has
-# reached half its swing the right way 50 ps after the edge.
-WINDOW_LEVEL = 5e-3
+# reached half its swing the right way 50 ps after the edge. Where the latch's own memory of its
+# last decision outweighs 5 mV (at ss every slot decides the same), the level is doubled, and the
+# level used is printed.
+WINDOW_LEVELS = (5e-3, 10e-3, 20e-3)
 RESOLVED = 0.5
 MASTER_READ = 50 * PS
 SLAVE_READ = 90 * PS
@@ -135,14 +137,25 @@ def training(bench: Bench, window: sampling.Window) -> tuple[float, float]:
     return a1, gain
 
 
-def measure_window(bench: Bench, dc_gain: float) -> tuple[sampling.Window, dict]:
-    """Setup and hold of the even half with +-5 mV at the summer, tap off, in summer-output time.
+def measure_window(bench: Bench, dc_gain: float) -> tuple[sampling.Window, dict, float]:
+    """Setup and hold of the even half at the smallest level of WINDOW_LEVELS that it resolves."""
+    for level in WINDOW_LEVELS:
+        try:
+            window, wave = window_at(bench, dc_gain, level)
+            return window, wave, level
+        except measure.MeasureError as missed:
+            print(f"window at {1e3 * level:.0f} mV: {missed}")
+    raise measure.MeasureError("no sampling window at any level")
+
+
+def window_at(bench: Bench, dc_gain: float, summer_level: float) -> tuple[sampling.Window, dict]:
+    """Setup and hold of the even half with +-summer_level at the summer, tap off, in summer-output time.
 
     The slots are timed at the source. The clock kicks the summer by more than 5 mV around each
     edge, so the summer's own crossings can't time them; a full-swing step ahead of the slots
     gives the delay from the source to the summer output instead.
     """
-    level = WINDOW_LEVEL / dc_gain
+    level = summer_level / dc_gain
     wave = bench.run(a0=0.0, a1=0.0, wbig=level, wsmall=level, wstep=2 * CURSOR, ten=0.0)
     t = wave["time"]
     summer = difference(wave, "ioff", "even")
@@ -249,7 +262,7 @@ def main() -> int:
         if not 0.5 < dc_gain < 10:
             raise measure.MeasureError(f"summer DC gain {dc_gain:.3f}")
 
-        window, window_wave = measure_window(bench, dc_gain)
+        window, window_wave, window_level = measure_window(bench, dc_gain)
         _, gain = training(bench, window)
         passing, failing, full = search(bench, window, gain)
         clock_to_output, settling, loop = loop_figures(window_wave, full)
@@ -269,6 +282,7 @@ def main() -> int:
     print(f"hold_ps = {window.hold / PS:.2f}")
     print(f"window_centre_ps = {window.centre / PS:.2f}")
     print(f"window_ps = {window.width / PS:.2f}")
+    print(f"window_level_mv = {1e3 * window_level:.1f}")
     print(f"sensitivity_mv = {1e3 * passing['summer']:.3f}")
     print(f"clock_to_output_ps = {clock_to_output / PS:.2f}")
     print(f"tap_settling_ps = {settling / PS:.2f}")
