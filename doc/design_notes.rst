@@ -89,6 +89,25 @@ Calibration blind to the main pair
    whatever its size, which is 3.7 mV rms across a pair at the input and about 4.6 mV at the
    summer. The residual after calibration is therefore mostly the main pair's own offset.
 
+Latch memory larger than 5 mV at ss
+   With the tap off and 5 mV either side of zero at the summer, every window slot at ss decided
+   the same way. The master's kickback onto the summer depends on its last decision and puts
+   about 8 mV on the summer just ahead of the edge, which 5 mV can't overturn. The dfe bench
+   then measures the window at 10 mV and prints the level it used. This is not mended.
+
+Tap settling slower than its budget
+   The budget gives the DFE loop 20 ps of master clock-to-output and 15 ps of tap settling. At tt
+   the master reaches half its swing 21 to 45 ps after its edge with 5 mV at the summer (25 ps
+   median), and the tap-only summer needs about 45 ps to cover 90% of its step, which is 2.3
+   time constants of the summer node. The loop closes at full cursor only because the master
+   already follows its input while it tracks. This is not mended.
+
+Front-end offset beyond the trim range
+   The offset ahead of the summer, referred to the summer output, reached 53 mV in one mismatch
+   sample at ss_cold and 26 mV at tt. The trims span about +-37 mV and must hold the slicer's own
+   offset as well, so such a part can't be centred. The kit's 10% area mismatch on the CTLE pairs
+   and the level shift's injections are the likely sources. This is not mended.
+
 Operating points of the mismatch samples
    The halves need gmin stepping for their operating point, and in some samples gmin and source
    stepping both fail. The offset bench then starts its session again with 1 Gohm on every node,
