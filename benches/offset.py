@@ -1,0 +1,397 @@
+#!/usr/bin/env python3
+"""Stirna offset: slicer offset before and after calibration, and the offset ahead of the summer."""
+
+from __future__ import annotations
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from stirna import measure, offset, prbs  # noqa: E402
+from stirna.spice import Session, SpiceError, bench_environment, cpu_seconds, write_spiceinit  # noqa: E402
+
+UI = 62.5e-12
+PERIOD = 2 * UI
+EDGE = 25e-12
+FIRST_EDGE = 100e-12
+STROBE = 100e-12
+STEP = 5e-12
+HALVES = ("even", "odd")
+
+# Calibration counts three decisions a step in each half, after one that gives each slave a real
+# previous decision to hold. The logic counts far more, but a simulation has no noise to average.
+COUNTED = 3
+SETTLING = 1
+
+# The sender keeps sending PRBS-7 during calibration, 160 mVppd around the second CTLE stage's
+# output common mode, which is the cursor the dfe bench uses at the summer input.
+SWING = 0.08
+PRBS_BITS = 16
+
+# Bisection for the 50/50 split, in summer output volts. Each trial holds its level from the
+# operating point on, so the latches' thermal state matches the level they decide at.
+SPLIT_RANGE = 24e-3
+SPLIT_RESOLUTION = 0.5e-3
+SPLIT_COUNTED = 1
+
+GAIN_STEP = 2e-3
+MID_CODE = 32
+CTLE_CODE = 8
+SENDER_COMMON_MODES = (0.95, 1.45)
+UNDECIDED = 0.05
+
+
+def even_edge(k: int) -> float:
+    """Crossing of the k-th rising clock edge, where the even master starts to hold."""
+    return FIRST_EDGE + EDGE / 2 + k * PERIOD
+
+
+def strobe_times(half: str, count: int, first: int = SETTLING) -> np.ndarray:
+    """Slave strobes after the sampling edges of a half; the odd half holds on the falling edge."""
+    return even_edge(first) + np.arange(count) * PERIOD + (UI if half == "odd" else 0.0) + STROBE
+
+
+def code_sources(name: str, code: int, vdd: float) -> list[str]:
+    return [f"v{name}{bit} {name}{bit} 0 {vdd * ((code >> bit) & 1)}" for bit in range(6)]
+
+
+def code_nodes(name: str) -> str:
+    return " ".join(f"{name}{bit}" for bit in reversed(range(6)))
+
+
+def clock_points(sign: int, tracking_start: bool = False) -> str:
+    """PWL of one clock leg (sign 1 for ckp) with 25 ps edges; the first rising crossing is even_edge(0).
+
+    The leg starts low, or with tracking_start high until its first falling edge.
+    """
+    stop = even_edge(SETTLING + COUNTED + 2)
+    low, high = ("{vcc-1.05}", "{vcc-0.75}")[::sign]
+    if tracking_start:
+        points = [(0.0, high), (FIRST_EDGE + UI, high), (FIRST_EDGE + UI + EDGE, low)]
+        edge = FIRST_EDGE + PERIOD
+    else:
+        points = [(0.0, low)]
+        edge = FIRST_EDGE
+    while edge < stop:
+        points += [(edge, low), (edge + EDGE, high), (edge + UI, high), (edge + UI + EDGE, low)]
+        edge += PERIOD
+    return " ".join(f"{time * 1e12:.1f}p {level}" for time, level in points)
+
+
+def prbs_points() -> str:
+    bits = prbs.prbs7(PRBS_BITS)
+    levels = [SWING if bit else -SWING for bit in bits]
+    points = [f"0 {levels[0]}"]
+    for k in range(1, len(bits)):
+        if levels[k] != levels[k - 1]:
+            points += [f"{(k * UI - EDGE / 2) * 1e12:.2f}p {levels[k - 1]}",
+                       f"{(k * UI + EDGE / 2) * 1e12:.2f}p {levels[k]}"]
+    return " ".join(points)
+
+
+def half_lines(half: str, other: str, clock: str, inputs: str, trim: str) -> list[str]:
+    """A dfe_half as the receiver wires it, with its tap DAC, trim and loads."""
+    return [
+        f"x{half} {inputs} fbp_{other} fbn_{other} {clock} cal itap_{half} sump_{half} sumn_{half} "
+        f"fbp_{half} fbn_{half} outp_{half} outn_{half} vcc vdd 0 vbias dfe_half",
+        f"xdummy_{half} fbp_{half} fbn_{half} vcc 0 vbias tap_dummy",
+        f"xtap_{half} {code_nodes('tap')} tapen itap_{half} vdd 0 vbias tap_dac",
+        # A higher trim code raises sump - sumn, as the calibration logic assumes, so the DAC's ip
+        # leg takes its current from sumn.
+        f"xtrim_{half} {code_nodes(trim)} sumn_{half} sump_{half} vdd 0 vbias steer_dac",
+        "* demultiplexer input stand-in, one latch data pair",
+        f"xdemux_{half} outp_{half} outn_{half} vcc 0 vbias tap_dummy",
+    ] + [line for net, load in (("fbp", 20), ("fbn", 20), ("outp", 16), ("outn", 16), ("sump", 10),
+                                ("sumn", 10), ("itap", 10))
+         for line in ("* wire", f"cw{net}_{half} {net}_{half} 0 {load}f")]
+
+
+def slicer_deck(env: dict, vdd: float, options: str = "") -> str:
+    lines = [
+        f"* offset: even and odd dfe_half with their loads, DACs and bias at {env['SIGNOFF_CORNER']}",
+        f".include {env['SIGNOFF_HEADER']}",
+        f".include {env['SIGNOFF_NETLIST']}",
+        "vvcc vcc 0 {vcc}",
+        "vvdd vdd 0 {vdd}",
+        "xbias vbias vcc vdd 0 bias",
+        "",
+        "* sender at the summer input, 50 ohm a side, one for each half",
+        "* Each half has its own level so that both split searches run at once. The PRBS and the",
+        "* levels are separate sources, changed with alter and no reset; prbs, send and the centre",
+        "* nodes are control nodes, not circuit.",
+        f"vprbs prbs 0 pwl({prbs_points()})",
+        "vsend send 0 0",
+        "vmid mid 0 {vcc-0.4}",
+    ]
+    for half in HALVES:
+        lines += [
+            f"vcentre_{half} centre_{half} 0 0",
+            f"bsendp_{half} sendp_{half} mid v = 0.5 * (v(send) * v(prbs) + v(centre_{half}))",
+            f"bsendn_{half} sendn_{half} mid v = -0.5 * (v(send) * v(prbs) + v(centre_{half}))",
+            f"rsendp_{half} sendp_{half} inp_{half} 50",
+            f"rsendn_{half} sendn_{half} inn_{half} 50",
+            "* wire",
+            f"cwinp_{half} inp_{half} 0 24f",
+            "* wire",
+            f"cwinn_{half} inn_{half} 0 24f",
+        ]
+    lines += [
+        "",
+        "* 8 GHz clock at level K, 0.6 Vppd from 50 ohm, a source for each half",
+        "* The npn13G2 thermal nodes (about 5 ns) keep a latch's state at the operating point as an",
+        "* offset of a few mV through a run of 1 ns. A held master is latched there, so each half's",
+        "* clock starts with its master tracking, and differs from the receiver's only before its first edge.",
+        f"vckp_even sckp_even 0 pwl({clock_points(1)})",
+        f"vckn_even sckn_even 0 pwl({clock_points(-1)})",
+        f"vckp_odd sckp_odd 0 pwl({clock_points(1, True)})",
+        f"vckn_odd sckn_odd 0 pwl({clock_points(-1, True)})",
+    ]
+    for half in HALVES:
+        for leg in "pn":
+            lines += [f"rck{leg}_{half} sck{leg}_{half} ck{leg}_{half} 50", "* wire",
+                      f"cwck{leg}_{half} ck{leg}_{half} 0 30f"]
+    lines += ["", "* calibration mode, tap enable and codes", f"vcal cal 0 {vdd}", "vtapen tapen 0 0"]
+    lines += code_sources("tap", MID_CODE, vdd)
+    for half in HALVES:
+        lines += code_sources(f"trim_{half}", MID_CODE, vdd)
+    lines += ["", "* halves as in the receiver, the odd one on the inverted clock"]
+    lines += half_lines("even", "odd", "ckp_even ckn_even", "inp_even inn_even", "trim_even")
+    lines += half_lines("odd", "even", "ckn_odd ckp_odd", "inp_odd inn_odd", "trim_odd")
+    lines += [options, ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def frontend_deck(env: dict, vdd: float) -> str:
+    lines = [
+        f"* offset: front end with mismatch, CTLE code {CTLE_CODE}, into two summers at {env['SIGNOFF_CORNER']}",
+        f".include {env['SIGNOFF_HEADER']}",
+        f".include {env['SIGNOFF_NETLIST']}",
+        "vvcc vcc 0 {vcc}",
+        "vvdd vdd 0 {vdd}",
+        "xbias vbias vcc vdd 0 bias",
+        "",
+        "* sender, no differential signal, 50 ohm a side",
+        f"vcm sendcm 0 {SENDER_COMMON_MODES[0]}",
+        "rsendp sendcm padp 50",
+        "rsendn sendcm padn 50",
+        "xterm padp padn ct vcc 0 rx_term",
+        "xshift padp padn basep basen vcc vdd 0 vbias cm_shift",
+        "xctle1 basep basen c1p c1n ctle3 ctle2 ctle1 ctle0 vcc vdd 0 vbias ctle_stage rcm=96 rload=33",
+        "xctle2 c1p c1n c2p c2n ctle3 ctle2 ctle1 ctle0 vcc vdd 0 vbias ctle_stage rcm=13 rload=110",
+    ]
+    lines += [f"vctle{bit} ctle{bit} 0 {vdd * ((CTLE_CODE >> bit) & 1)}" for bit in range(4)]
+    lines += ["", "* summers as loads, clock held, calibration off, taps off",
+              "vckp ckp 0 {vcc-1.05}", "vckn ckn 0 {vcc-0.75}", "vcal cal 0 0", "vtapen tapen 0 0"]
+    lines += code_sources("tap", MID_CODE, vdd) + code_sources("trim", MID_CODE, vdd)
+    lines += half_lines("even", "odd", "ckp ckn", "c2p c2n", "trim")
+    lines += half_lines("odd", "even", "ckn ckp", "c2p c2n", "trim")
+    for net, load in (("basep", 10), ("basen", 10), ("c1p", 12), ("c1n", 12), ("c2p", 24), ("c2n", 24)):
+        lines += ["* wire", f"cw{net} {net} 0 {load}f"]
+
+    # The CTLE code level shifters are latches, and Newton finds their set state only from a guess
+    level = {1: "{vcc}", 0: "0"}
+    guesses = [f"v(xctle{stage}.on{bit})={level[(CTLE_CODE >> bit) & 1]} "
+               f"v(xctle{stage}.off{bit})={level[1 - ((CTLE_CODE >> bit) & 1)]}"
+               for stage in (1, 2) for bit in range(4)]
+    lines += [".nodeset " + " ".join(guesses), ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# Ways to the operating point, tried in turn. Plain Newton with ngspice's own gmin and source
+# stepping fails in some mismatch samples; 1 Gohm on every node moves a summer by microvolts.
+STRATEGIES = ("", ".option rshunt=1e9", ".option noopiter gmin=1e-10 rshunt=1e9")
+
+
+class Slicers:
+    """The slicer deck in an ngspice session, started again with the next strategy if an operating point fails."""
+
+    def __init__(self, folder: Path, env: dict, vdd: float):
+        self.folder = folder
+        self.env = env
+        self.vdd = vdd
+        self.strategy = 0
+        self.sources: dict[str, str] = {}
+        self.session = self.start()
+        self.runs = 0
+
+    def start(self) -> Session:
+        deck = self.folder / f"slicers{self.strategy}.sp"
+        deck.write_text(slicer_deck(self.env, self.vdd, STRATEGIES[self.strategy]))
+        return Session(deck, self.folder / f"slicers{self.strategy}.log")
+
+    def call(self, commands: list[str]) -> list[str]:
+        for command in commands:
+            words = command.split()
+            if words[0] == "alter":
+                self.sources[words[1]] = words[-1]
+        while True:
+            try:
+                return self.session.call(commands)
+            except SpiceError as failure:
+                text = str(failure).lower()
+                if "op failed" not in text and "operating point" not in text:
+                    raise
+                self.session.close()
+                self.strategy += 1
+                if self.strategy == len(STRATEGIES):
+                    raise
+                print(f"operating point failed ({failure}); again with {STRATEGIES[self.strategy]}")
+                self.session = self.start()
+                commands = [f"alter {name} dc = {value}" for name, value in self.sources.items()] + \
+                           [command for command in commands if not command.startswith("alter ")]
+
+    def set_codes(self, codes: dict[str, int]) -> list[str]:
+        commands = []
+        for half, code in codes.items():
+            if not 0 <= code <= offset.LAST_CODE:
+                raise measure.MeasureError(f"trim code {code} out of 0..63")
+            commands += [f"alter vtrim_{half}{bit} dc = {self.vdd * ((code >> bit) & 1)}" for bit in range(6)]
+        return commands
+
+    def summers(self, commands: list[str]) -> dict[str, float]:
+        """Summer output differential of each half at the operating point."""
+        names = [f"sum_{half}" for half in HALVES]
+        lets = [f"let sum_{half} = v(sump_{half}) - v(sumn_{half})" for half in HALVES]
+        prints = [f"print sum_{half}" for half in HALVES]
+        found = {}
+        for line in self.call(commands + ["op"] + lets + prints):
+            words = line.split()
+            if len(words) == 3 and words[0] in names and words[1] == "=":
+                found[words[0]] = float(words[2])
+        if set(found) != set(names):
+            raise SpiceError(f"no summer output in the operating point; see {self.session.log.name}")
+        return {half: found[f"sum_{half}"] for half in HALVES}
+
+    def run(self, commands: list[str], decisions: int) -> dict[str, np.ndarray]:
+        """A transient over the given number of clock cycles; the bits each half decided."""
+        self.runs += 1
+        stop = strobe_times("odd", decisions)[-1] + 10e-12
+        name = f"run{self.runs}.txt"
+        probes = [f"v({leg}_{half})" for half in HALVES for leg in ("outp", "outn")]
+        self.call(commands + ["set wr_singlescale", "set wr_vecnames", f"tran {STEP:.1e} {stop:.4e}",
+                              f"wrdata {name} {' '.join(probes)}"])
+        wave = measure.read_wrdata(self.folder / name, probes)
+        return {half: offset.decisions(wave["time"], wave[f"v(outp_{half})"] - wave[f"v(outn_{half})"],
+                                       strobe_times(half, decisions), UNDECIDED)
+                for half in HALVES}
+
+    def close(self):
+        self.session.close()
+
+
+def calibrate(slicers: Slicers) -> dict[str, offset.TrimSearch]:
+    """The logic's search in both halves at once: cal asserted, taps off, the sender sending."""
+    searches = {half: offset.TrimSearch() for half in HALVES}
+    setup = [f"alter vcal dc = {slicers.vdd}", "alter vtapen dc = 0", "alter vsend dc = 1"]
+    setup += [f"alter vcentre_{half} dc = 0" for half in HALVES]
+    while not all(search.done for search in searches.values()):
+        codes = {half: search.code if search.done else search.next_code() for half, search in searches.items()}
+        found = slicers.run(setup + slicers.set_codes(codes), COUNTED)
+        for half, search in searches.items():
+            if not search.done:
+                search.record(offset.majority(found[half]))
+        setup = []
+    return searches
+
+
+def split(slicers: Slicers, codes: dict[str, int], gain: dict[str, float]) -> dict[str, float]:
+    """Summer-referred level at which each half's decisions split 50/50, in normal operation."""
+    searches = {half: offset.SplitSearch(-SPLIT_RANGE, SPLIT_RANGE, SPLIT_RESOLUTION) for half in HALVES}
+    setup = slicers.set_codes(codes) + ["alter vcal dc = 0", "alter vtapen dc = 0", "alter vsend dc = 0"]
+    while not all(search.done for search in searches.values()):
+        levels = {half: search.low if search.done else search.next_level() for half, search in searches.items()}
+        commands = setup + [f"alter vcentre_{half} dc = {level / gain[half]:.6e}" for half, level in levels.items()]
+        found = slicers.run(commands, SPLIT_COUNTED)
+        for half, search in searches.items():
+            if not search.done:
+                search.record(offset.majority(found[half]))
+        setup = []
+    return {half: search.split for half, search in searches.items()}
+
+
+def frontend(folder: Path, env: dict, vdd: float) -> dict[float, float]:
+    """Differential offset at the second CTLE output for each sender common mode."""
+    for strategy, options in enumerate(STRATEGIES):
+        deck = folder / f"frontend{strategy}.sp"
+        deck.write_text(frontend_deck(env, vdd).replace(".end\n", f"{options}\n.end\n"))
+        found = {}
+        try:
+            with Session(deck, folder / f"frontend{strategy}.log") as session:
+                for common_mode in SENDER_COMMON_MODES:
+                    values = session.values([f"alter vcm dc = {common_mode}", "op", "let ctle_out = v(c2p) - v(c2n)",
+                                             "print ctle_out"], ["ctle_out"])
+                    found[common_mode] = values["ctle_out"]
+            return found
+        except SpiceError as failure:
+            text = str(failure).lower()
+            if strategy + 1 == len(STRATEGIES) or ("op failed" not in text and "operating point" not in text):
+                raise
+            print(f"front end: operating point failed ({failure}); again with {STRATEGIES[strategy + 1]}")
+    raise SpiceError("no strategy left")
+
+
+def main() -> int:
+    env = bench_environment()
+    folder = Path(env["SIGNOFF_DIR"])
+    folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(folder)
+    vdd = float(env["SIGNOFF_VDD"])
+    start = cpu_seconds()
+
+    slicers = Slicers(folder, env, vdd)
+    try:
+        searches = calibrate(slicers)
+        codes = {half: search.code for half, search in searches.items()}
+
+        # gain and trim shift at the operating point, calibration off, sender quiet
+        quiet = ["alter vcal dc = 0", "alter vtapen dc = 0", "alter vsend dc = 0"]
+        centre = [f"alter vcentre_{half} dc = 0" for half in HALVES]
+        low = slicers.summers(quiet + slicers.set_codes(codes) + centre)
+        high = slicers.summers([f"alter vcentre_{half} dc = {GAIN_STEP}" for half in HALVES])
+        middle = slicers.summers(centre + slicers.set_codes({half: MID_CODE for half in HALVES}))
+        gain = {half: (high[half] - low[half]) / GAIN_STEP for half in HALVES}
+        shift = {half: low[half] - middle[half] for half in HALVES}
+        for half in HALVES:
+            if not 0.5 < gain[half] < 10:
+                raise measure.MeasureError(f"summer gain of the {half} half is {gain[half]:.3f}")
+
+        after = split(slicers, codes, gain)
+        slicer_runs = slicers.runs
+        strategy = slicers.strategy
+    finally:
+        slicers.close()
+    before = {half: after[half] + shift[half] for half in HALVES}
+    ahead = frontend(folder, env, vdd)
+
+    for half in HALVES:
+        search = searches[half]
+        print(f"{half}: end code {search.code}, tried {dict(sorted(search.tried.items()))}, "
+              f"gain {gain[half]:.3f}, trim shift {1e3 * shift[half]:.2f} mV, "
+              f"offset {1e3 * before[half]:.2f} mV before and {1e3 * after[half]:.2f} mV after")
+    for common_mode, value in ahead.items():
+        print(f"sender common mode {common_mode} V: {1e3 * value:.3f} mV at the second CTLE output")
+    print(f"code_even = {searches['even'].code}")
+    print(f"code_odd = {searches['odd'].code}")
+    print(f"out_of_range = {sum(search.out_of_range for search in searches.values())}")
+    print(f"gain_even = {gain['even']:.4f}")
+    print(f"gain_odd = {gain['odd']:.4f}")
+    print(f"before_mv = {1e3 * offset.worst(before)[1]:.3f}")
+    print(f"after_mv = {1e3 * offset.worst(after)[1]:.3f}")
+    worst_gain = max(gain.values())
+    print(f"frontend_mv = {1e3 * worst_gain * offset.worst({str(cm): v for cm, v in ahead.items()})[1]:.3f}")
+    print(f"slicer_runs = {slicer_runs}")
+    print(f"operating_point_strategy = {strategy}")
+    print(f"cpu_s = {cpu_seconds() - start:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (SpiceError, measure.MeasureError) as failure:
+        print(f"offset failed: {failure}", file=sys.stderr)
+        sys.exit(1)
