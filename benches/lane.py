@@ -567,6 +567,12 @@ def train(run: Setup, pulses: model.PulseSet) -> Training:
     return Training(codes, phase, "the logic, trained in Icarus on this corner's model")
 
 
+def rising(t: np.ndarray, v: np.ndarray) -> np.ndarray:
+    edges = decode.crossings(t, v, 0.0)
+    slope = np.interp(edges + 1e-13, t, v) - np.interp(edges - 1e-13, t, v)
+    return edges[slope > 0]
+
+
 # The whole lane
 
 def lane(run: Setup, training: Training, clock_delay: float,
