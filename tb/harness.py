@@ -46,12 +46,9 @@ def record(name: str, values: dict) -> None:
 
 
 def pulse_file(corner: str) -> Path:
-    """The corner's transistor pulse set, or the synthetic set until it is made."""
+    """The corner's transistor pulse set, from the model bench (make pulse-cases)."""
     given = os.environ.get(f"STIRNA_PULSES_{corner.upper()}")
-    if given:
-        return Path(given)
-    made = ROOT / "tests" / "cases" / f"pulses_{corner}.json"
-    return made if made.is_file() else ROOT / "tests" / "cases" / "pulses_synthetic.json"
+    return Path(given) if given else ROOT / "tests" / "cases" / f"pulses_{corner}.json"
 
 
 def pack(bits: np.ndarray) -> int:
