@@ -69,6 +69,10 @@ def main() -> int:
         print(f"unknown_outputs = {unknown}")
     children = os.times()
     print(f"# CPU {time.process_time() - started + children.children_user + children.children_system:.0f} s")
+
+    # With --strict a case that misses fails the command, so a fault can be aimed at chosen cases
+    if "--strict" in sys.argv[1:] and not all(passed.values()):
+        return 1
     return 0
 
 
