@@ -28,7 +28,7 @@ budget: setup $(MODEL_RUN)/pulses.json
 SCAN_PULSES ?= tests/cases/pulses_$(CORNER).json
 
 scan: setup
-	STIRNA_PULSES_TT=$(SCAN_PULSES) STIRNA_LOGIC_CASES=scan_bathtub SIGNOFF_DIR=build/scan $(PYTHON) tb/run.py
+	STIRNA_PULSES_TT=$(CURDIR)/$(SCAN_PULSES) STIRNA_LOGIC_CASES=scan_bathtub SIGNOFF_DIR=$(CURDIR)/build/scan $(PYTHON) tb/run.py
 	$(PYTHON) tb/scan.py build/scan/results/scan_bathtub.json --pulses $(SCAN_PULSES) --corner $(CORNER) \
 	  --output doc/plots/bathtub_$(CORNER).png
 

@@ -158,8 +158,8 @@ No operating point for the whole receiver
    Newton, gmin stepping, source stepping and ngspice's transient operating point all failed on
    the whole receiver, because the AC-coupled 1 GHz clock sits balanced at DC, so cmos_clock and
    the trees start at their switching points while every HBT latch is balanced too. The lane now
-   solves the CML part alone (by gmin and source stepping, see below), then the CMOS part with its inputs held at
-   those voltages, and hands both to the whole deck as ``.nodeset``. Plain Newton then converges
+   solves the CML part alone (by gmin and source stepping, see below), then the CMOS part with
+   its inputs held at those voltages, and hands both to the whole deck as ``.nodeset``. Plain Newton then converges
    in about 15 s.
 
 Tap step read as zero
@@ -237,3 +237,83 @@ Operating point slow to fail
    operating point fails, ngspice goes on to its own transient operating point, which runs for
    minutes before it gives up. Gmin and source stepping alone reach the CML part's operating
    point at all four corners in under 30 s, so the lane tries them first.
+
+Whole-lane operating point slow at ss
+   At ss the whole deck does not converge by Newton from the two partial solutions, with or
+   without KLU, and dynamic and true gmin stepping fail before source stepping finds the
+   operating point. A 1 ns trial spent 437 s on that operating point and 37 s on the transient,
+   because an operating-point iteration took about 0.75 s there against 0.03 to 0.04 s for a
+   transient one. Pushing the trees' metastable latch nodes to a rail in the guess, a 1 Gohm
+   shunt on every node, 500 Newton iterations, gear integration and a looser reltol did not
+   help. The transient itself also costs about 1.5 times as much an iteration at ss as at tt,
+   at the same 4 to 5 iterations a time point. Not mended.
+
+Latch pairs under 0.4 V while their tail turns off
+   Counted only while a transistor carries over 10 uA, the lowest VCE is 0.33 V at tt and
+   0.26 V at ss in the demultiplexer latches' data pairs, and -0.09 V at ff in the idle tap
+   pairs. When the clock takes a pair's tail away its emitter drifts up, and the side whose base
+   sits at vcc still carries 10 to 20 uA with its collector at the low output, so its VCE is
+   VBE at 10 uA (0.64 V at ss) less the swing and overshoot. An idle tap pair's emitter drifts up
+   to its collectors, and charge currents over 10 uA still flow as its bases switch. Cutting the
+   latch swings (cml_latch 300 ohm, div2 400 ohm, dfe_half 0.2 V a side) and two always-on keeper
+   units in each tap DAC raised the floor to 0.44, 0.56 and 0.52 V at ss, ss_cold and ff, but the
+   ss lane then made 6 errors on line 0 and its tree: the converters got 0.11 Vppd from the
+   smaller latch swing against the 0.12 Vppd their preamplifiers need. That change was not taken.
+   A buffer ahead of each converter is the next step.
+
+Channel
+-------
+
+Non-causal dielectric
+   A constant loss tangent with a fixed capacitance has no phase to go with its loss, and every
+   vector fit of that line stalled at 0.3 to 0.5 dB of S21 error. The cable uses a wideband Debye
+   permittivity (corners 1 kHz and 1 THz), after which 8 poles fit within 0.018 dB.
+
+Echo in the fitted S11
+   Fitting the line's own S11 carries its far-end echo 2 tau late, and the poles went onto that
+   52 MHz ripple. The line is fitted with its bulk delay taken out of the propagation, which
+   keeps its impedance and loss, and the T line puts the delay back.
+
+Low frequencies lost in the fit
+   A linear fit grid left 0.4 dB of error under 1 GHz. A log grid from DC to 30 GHz with
+   1/|S21| weights, the DC point weighted by 100, and residues pulled to a largest singular
+   value of 0.9999 keep the fit accurate and passive.
+
+Model and logic
+---------------
+
+Pulses from a limiting front end
+   The transistor pulse sets are the even summer's answer to a lone 1 after all zeros, with the
+   sampling clock held. The summer's all-zeros level sits at -170 mV against about -195 mV at
+   full steering, because the second CTLE stage puts about 0.39 V of low-frequency signal on a
+   main pair that is linear to about 0.15 V. A lone 1 at code 0 then never crosses zero (h0 is
+   23 mV), and at every code the lone pulse shows negative post-cursors that a linear front end
+   would not. The logic's CTLE loop, which drives h2 to zero, settles at code 0 on these pulses
+   at tt and ss, where the model's peak-distortion search picks code 13 (tt) and 15 (ss). The
+   lane runs on the peak-distortion codes until the front end's gain is staged for the summer's
+   linear range.
+
+Link model speed
+   The first ``Link.word`` took about 350 us, all in numpy overhead. Cursors cached by code, a
+   fast path for samples far from the threshold and a vectorised one-tap decision chain bring it
+   under 100 us.
+
+Tap wandering near h1
+   Plain sign-sign LMS left the tap four codes off its optimum, because the model's latch decides
+   at random within its sensitivity and the vote has no slope there. The logic holds the CTLE code
+   for the last 64 windows and takes the mean of the tap's codes over them.
+
+Gearbox and checker timing
+   The 128-bit word first changed on the clk_250 edge where clk_125 falls, which left 4 ns. It is
+   now a register clocked by clk_125. The PRBS recurrences were 20 XORs deep, and squared
+   recurrences (b[n-96] ^ b[n-112] for PRBS-7, b[n-112] ^ b[n-124] for PRBS-31) make them two.
+
+Threshold DAC redesign held back
+   A threshold DAC whose unit copies the bias diode, with thermometer MSBs and 4 um units, gave
+   173 to 196 mV of range at the four corners and 0.06 to 0.12 LSB of DNL over the 8 mismatch
+   samples at tt. Its bench moved to a transient on real summers, which reads 4.4 LSB of DNL at
+   ss because the segment carries have not settled 1.9 ns into each 2 ns code window, and costs
+   about 6 CPU minutes a run. Neither the DAC nor the bench was taken, because that bench would
+   fail the met dac_dnl row at ss and, with mismatch samples at every corner, cost more than the
+   sign-off can carry. The next step is longer code windows or a DC bench on real summers.
+

@@ -967,8 +967,8 @@ def format_budget(result: Budget, pulses: PulseSet) -> str:
         f"spare_mv = {result.spare_v * 1e3:.2f}",
         f"left_ui = {result.left_ui:.3f}",
         f"timing_margin_ui = {result.margin.margin_ui:.3f}",
-        f"input_noise_uv = {result.margin.noise_input_v * 1e6:.0f}",
-        f"jitter_ps = {result.margin.jitter_s * 1e12:g}",
+        f"assumed_noise_uv = {result.margin.noise_input_v * 1e6:.0f}",
+        f"assumed_jitter_ps = {result.margin.jitter_s * 1e12:g}",
     ]
     return "\n".join(rows)
 
