@@ -129,11 +129,11 @@ NEWTON = (".option rshunt=1e9", "")
 RAMP = (CML_OPTIONS, "optran 1 1 1 1n 5u 0")
 STEPPING = (CML_OPTIONS, "")
 
-# The pulse and tap-step decks converge by plain Newton at every corner. The whole CML part
-# reaches its operating point by gmin and source stepping alone at all four corners in about
-# 30 s, while plain Newton and the ramp, when they fail, go on to ngspice's own transient
-# operating point, which cost 6 minutes at ff and 12 at ss_cold.
-CML_STRATEGIES = (NEWTON, RAMP, STEPPING)
+# The whole CML part reaches its operating point by gmin and source stepping alone at all four
+# corners in about 30 s, while plain Newton and the ramp, when they fail, go on to ngspice's own
+# transient operating point, which cost 6 minutes at ff and 12 at ss_cold. The smaller decks try
+# plain Newton first and keep the ramp for last.
+CML_STRATEGIES = (NEWTON, STEPPING, RAMP)
 LANE_STRATEGIES = (STEPPING, NEWTON, RAMP)
 
 
@@ -182,11 +182,7 @@ def operating_point(run: Setup, lines: list[str], codes: model.Codes) -> list[st
     body = [f"* operating point of the CML part at {run.corner}"] + includes(run, cml_file)
     body += [line for line in lines if not line.startswith("Xcap_")]
 
-    # The CTLE code level shifters are latches, and Newton finds their set state only from a guess
-    level = {1: f"{run.vcc}", 0: "0"}
-    guesses = [f"v(xrx.{stage}.on{bit})={level[(codes.ctle >> bit) & 1]} v(xrx.{stage}.off{bit})={level[1 - ((codes.ctle >> bit) & 1)]}"
-               for stage in ("xctle1", "xctle2") for bit in range(4)]
-    body.append(".nodeset " + " ".join(guesses))
+    body.append(ctle_guess(run, codes.ctle))
     body.append(bias_guess(run))
     simulate_cml(run, "op_cml", body, ["op", "print all > op_cml.txt"], LANE_STRATEGIES)
     cml = node_voltages(run.folder / "op_cml.txt")
@@ -214,8 +210,19 @@ def operating_point(run: Setup, lines: list[str], codes: model.Codes) -> list[st
 
     guess = dict(cml)
     guess.update({name: value for name, value in cmos.items() if not name.startswith("shared_")})
-    pairs = [f"v({name})={value:.9e}" for name, value in guess.items()]
+    # The cable's nodes are left out. Some sit between two controlled sources with no conductance
+    # of their own, where KLU can place no nodeset, and the linear cable needs no guess.
+    pairs = [f"v({name})={value:.9e}" for name, value in guess.items() if not name.startswith("xcable.")]
     return [".nodeset " + " ".join(pairs[index:index + 8]) for index in range(0, len(pairs), 8)]
+
+
+def ctle_guess(run: Setup, code: int) -> str:
+    """A .nodeset line for the CTLE code level shifters, which are latches: Newton finds their
+    set state only from a guess."""
+    level = {1: f"{run.vcc}", 0: "0"}
+    guesses = [f"v(xrx.{stage}.on{bit})={level[(code >> bit) & 1]} v(xrx.{stage}.off{bit})={level[1 - ((code >> bit) & 1)]}"
+               for stage in ("xctle1", "xctle2") for bit in range(4)]
+    return ".nodeset " + " ".join(guesses)
 
 
 def bias_guess(run: Setup) -> str:
@@ -361,17 +368,17 @@ def held_clock() -> list[str]:
             "Rclk_p clk_hold_p xrx.clk_e_p 50", "Rclk_n clk_hold_n xrx.clk_e_n 50"]
 
 
-def front_deck(run: Setup, title: str) -> list[str]:
-    """The receiver up to the summers, with the clock held and every code at zero."""
+def front_deck(run: Setup, title: str, code: int, bias: str) -> list[str]:
+    """The receiver up to the summers at one CTLE code, with the clock held and the tap off.
+
+    Each code gets a deck of its own with its level shifters' guess. Stepped from code to code
+    in one deck, the operating point failed at some codes (in the bias block's npn at ss_cold,
+    after 15 good codes), and a failure cost the whole deck's rerun.
+    """
     cml_file, _, _ = split_receiver(run, drop=HELD_DROPS)
-    body = [f"* {title} at {run.corner}"] + includes(run, cml_file) + supplies() + held_clock()
-    body += [line for line in receiver_instance(0, 0, tap_enable=0) if not line.startswith("Xcap_")]
-    body.append(bias_guess(run))
-    return body
-
-
-def code_alters(run: Setup, code: int) -> list[str]:
-    return [f"alter vctle{bit} dc = {run.vdd * ((code >> bit) & 1)}" for bit in range(4)]
+    body = [f"* {title} at {run.corner}, CTLE code {code}"] + includes(run, cml_file) + supplies() + held_clock()
+    body += [line for line in receiver_instance(0, code, tap_enable=0) if not line.startswith("Xcap_")]
+    return body + [ctle_guess(run, code), bias]
 
 
 def summer_response(wave: dict, length_ui: int) -> np.ndarray:
@@ -391,21 +398,19 @@ def summer_response(wave: dict, length_ui: int) -> np.ndarray:
 def pulse_responses(run: Setup) -> tuple[dict[int, np.ndarray], np.ndarray]:
     """The even summer's h(t) at every CTLE code, and a long one at LONG_CODE, tap off."""
     bits = sender.isolated_pulse(PULSE_UI, PULSE_BIT)
-    body = front_deck(run, "pulse responses") + channel(bits, 0.0, "pulse", noise=False)
+    source = channel(bits, 0.0, "pulse", noise=False)
+    bias = bias_guess(run)
     probes = "v(xrx.sum_e_p) v(xrx.sum_e_n)"
-    control = ["set wr_singlescale", "set wr_vecnames", f"save {probes}"]
-    runs = [(code, PULSE_UI, f"pulse_{code}.txt") for code in PULSE_CODES]
-    runs.append((LONG_CODE, LONG_UI, "pulse_long.txt"))
+    names = probes.split()
+    runs = [(code, PULSE_UI, f"pulse_{code}") for code in PULSE_CODES] + [(LONG_CODE, LONG_UI, "pulse_long")]
+    found = {}
     for code, length, name in runs:
-        control += code_alters(run, code)
-        control += [f"tran {STEP:.1e} {length * UI:.4e}", f"wrdata {name} {probes}", "destroy all"]
-    simulate_cml(run, "pulse", body, control)
-    names = ["v(xrx.sum_e_p)", "v(xrx.sum_e_n)"]
-    short = {code: summer_response(measure.read_wrdata(run.folder / f"pulse_{code}.txt", names),
-                                   PULSE_UI - PULSE_BIT)
-             for code in PULSE_CODES}
-    long = summer_response(measure.read_wrdata(run.folder / "pulse_long.txt", names), LONG_UI - PULSE_BIT)
-    return short, long
+        body = front_deck(run, "pulse response", code, bias) + source
+        control = ["set wr_singlescale", "set wr_vecnames", f"save {probes}",
+                   f"tran {STEP:.1e} {length * UI:.4e}", f"wrdata {name}.txt {probes}"]
+        simulate_cml(run, name, body, control)
+        found[name] = summer_response(measure.read_wrdata(run.folder / f"{name}.txt", names), length - PULSE_BIT)
+    return {code: found[f"pulse_{code}"] for code in PULSE_CODES}, found["pulse_long"]
 
 
 def noise_gains(run: Setup) -> tuple[dict[int, float], float]:
@@ -415,31 +420,31 @@ def noise_gains(run: Setup) -> tuple[dict[int, float], float]:
     front end's input noise is the white noise over NOISE_BAND at the pads that would give the
     summer as much noise as its own devices do, at LONG_CODE.
     """
-    cml_file, _, _ = split_receiver(run, drop=HELD_DROPS)
-    body = front_deck(run, "noise")
-    body += ["Vcm mid 0 {:.3f}".format(SENDER_CM), "Vdrive drivep mid dc 0 ac 0.5",
+    bias = bias_guess(run)
+    drive = ["Vcm mid 0 {:.3f}".format(SENDER_CM), "Vdrive drivep mid dc 0 ac 0.5",
              "Emirror driven mid mid drivep 1", "Rdrivep drivep rxp 50 noisy=0", "Rdriven driven rxn 50 noisy=0",
              "Cpad_p rxp 0 200f", "Cpad_n rxn 0 200f"]
     points = 320
-    control = []
+    sweep = f"lin {points} {NOISE_BAND / points:.6e} {NOISE_BAND:.6e}"
+    power = {}
+    total = None
     for code in PULSE_CODES:
-        control += code_alters(run, code)
-        control += [f"ac lin {points} {NOISE_BAND / points:.6e} {NOISE_BAND:.6e}",
-                    "let gain = mag((v(xrx.sum_e_p) - v(xrx.sum_e_n)) / (v(rxp) - v(rxn)))",
-                    "let power = mean(gain * gain)", f'echo "gain {code} $&power"', "destroy all"]
-    control += code_alters(run, LONG_CODE)
-    control += [f"noise v(xrx.sum_e_p, xrx.sum_e_n) vdrive lin {points} {NOISE_BAND / points:.6e} {NOISE_BAND:.6e}",
-                "setplot noise2", 'echo "summer_noise $&onoise_total"']
-    log, _ = simulate_cml(run, "noise", body, control)
-    power = {int(code): float(value) for code, value in re.findall(r"^gain (\d+) (\S+)$", log, re.MULTILINE)}
-    total = re.findall(r"^summer_noise (\S+)$", log, re.MULTILINE)
-    if set(power) != set(PULSE_CODES) or len(total) != 1:
-        raise LaneError("noise: a gain or the summer noise is missing from the log")
-    if not all(np.isfinite(value) and value > 0 for value in power.values()):
-        raise LaneError(f"noise: gains are not positive: {power}")
+        control = [f"ac {sweep}", "let gain = mag((v(xrx.sum_e_p) - v(xrx.sum_e_n)) / (v(rxp) - v(rxn)))",
+                   "let power = mean(gain * gain)", f'echo "gain {code} $&power"']
+        if code == LONG_CODE:
+            control += [f"noise v(xrx.sum_e_p, xrx.sum_e_n) vdrive {sweep}", "setplot noise2",
+                        'echo "summer_noise $&onoise_total"']
+        log, _ = simulate_cml(run, f"noise_{code}", front_deck(run, "noise", code, bias) + drive, control)
+        power.update({int(c): float(v) for c, v in re.findall(r"^gain (\d+) (\S+)$", log, re.MULTILINE)})
+        if code == LONG_CODE:
+            totals = re.findall(r"^summer_noise (\S+)$", log, re.MULTILINE)
+            total = float(totals[0]) if len(totals) == 1 else None
+    if set(power) != set(PULSE_CODES) or total is None:
+        raise LaneError("noise: a gain or the summer noise is missing from the logs")
+    if not all(np.isfinite(value) and value > 0 for value in power.values()) or not (np.isfinite(total) and total > 0):
+        raise LaneError(f"noise: gains {power} and summer noise {total} must be positive")
     summer = {code: 1e-3 * float(np.sqrt(value)) for code, value in power.items()}
-    input_noise = float(total[0]) / float(np.sqrt(power[LONG_CODE]))
-    return summer, input_noise
+    return summer, total / float(np.sqrt(power[LONG_CODE]))
 
 
 @dataclass
