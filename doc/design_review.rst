@@ -31,14 +31,20 @@ Serious findings
    * - S2
      - Two tap DACs for three tap pairs: the monitor's LMS runs away or the odd tap doubles.
      - Three matched unsigned tap DACs on one code.
-     - Two tap DACs are built, one per data half. The monitor half and its DAC are not built
-       yet, and the logic bench case is to come.
+     - Two tap DACs are built, one per data half; the monitor half and its DAC are not built
+       yet. Logic bench cases lms_tt and lms_ss: on the ss transistor pulse set the tap settles
+       within 2 codes of the model's optimum at the trained CTLE code (pass). On the tt set the
+       case misses, because the CTLE loop settles at code 0 (see R7).
    * - S3
      - Calibration with the sender sending and the tap live ends on a code set by the data.
      - A cal input on dfe_half removes the main pair's drive; taps disabled, threshold at mid
        code during calibration.
      - The cal input is built (the main tail's cascodes steer each half tail to its own load).
-       The offset bench and the logic bench are to come.
+       The offset bench calibrates through it with the logic's search and PRBS at the inputs:
+       11.4, 10.7 and 11.4 mV worst after trim at tt, ss and ss_cold in runs outside the
+       sign-off. Calibration leaves out the main pair's own offset, which carries no current in
+       cal mode. Logic bench case calibration_conditions: 158 words in cal mode with the tap
+       never on and the threshold never off code 32 (pass).
    * - S4
      - One 4 GHz phase can't sample both half-rate streams.
      - Both div2 latch outputs are ports; the even demultiplexer takes one, the odd the other.
@@ -48,7 +54,9 @@ Serious findings
    * - S5
      - A six-step search always ends, so a calibration that can't succeed is never flagged.
      - Out of range decided at the end of the search, with a separate watchdog.
-     - Logic bench, to come.
+     - Logic bench cases calibration_out_of_range (offsets beyond the trim range end at codes
+       63 and 0, flagged, end codes kept) and watchdog (a monitor stuck from reset and one stuck
+       after calibration), both pass.
    * - S6
      - Trees clocked from a kit flip-flop at 2 GHz sample the 2 Gb/s lines at a moving edge,
        and only the 2 Gb/s lines were compared.
@@ -59,7 +67,10 @@ Serious findings
    * - S7
      - Mismatch in the level shift puts 4 to 6 mV across the bases, which no loop removes.
      - A centring step after LMS takes the midpoint of the +1 and -1 levels off the trims.
-     - Offset bench figure frontend_mv and a logic bench case, to come.
+     - Logic bench case centring: a 4 mV front-end offset on the model leaves -0.5 mV at the
+       monitor (pass). The offset bench prints frontend_mv: up to 55 mV at tt, 49 at ss, 53 at
+       ss_cold and 42 at ff over its samples, more than the trims' range of about 37 mV once the
+       slicer's own offset is added. Open.
    * - S8
      - CI time left out the pulse responses and the fault reruns.
      - One long pulse and short pulses per code, faults aimed at short benches, and the lane's
@@ -95,15 +106,21 @@ Minor findings
    * - M3
      - The noise budget mixed input-referred and summer-referred noise.
      - The model shapes 1 mV at the input by the front end's noise transfer; G under 1.5.
-     - Model row input_noise, to come.
+     - The model bench shapes 1 mV rms of white input noise up to 16 GHz by the front end's
+       gain from the pads to the summer at every code. G is 1.1 at code 0 and 4.7 at code 15 at
+       tt, so the front end does not keep G under 1.5 at its upper codes. Row input_noise: the
+       front end's own noise is 325 uV rms at the input at tt and 495 uV at ss (met).
    * - M4
      - The register port's clock was not brought out.
      - clk_125 is an output.
-     - Reset test and logic bench, to come.
+     - Logic bench cases reset_outputs_known (0 unknown output bits) and registers, both
+       driving the register port on clk_125, which is an output (pass).
    * - M5
      - Words in flight after a threshold step are charged to the new code.
      - Skip a fixed number of words after every code change.
-     - Logic bench scan case, to come.
+     - Logic bench case scan_bathtub: every code within 4 sigma of the model's bathtub, walls at
+       the model's (pass). A one-cycle skip also passes in this bench, so the case does not prove
+       the skip's length.
    * - M6
      - Unequal tap loads on the two masters.
      - A dummy tap pair on the even master.
@@ -165,8 +182,10 @@ per-metre figures.
      - The cable's ladder has its L and C scaled down to cut the bulk delay, but not its R and
        G, so its return loss falls to 9.6 dB near 0.44 GHz and half its loss is linear in f.
      - A physically consistent 2 m line, the bulk delay in a lossless T line behind it.
-     - Row channel_return_loss and a test against the telegrapher's-equation line, to come
-       (pending).
+     - The cable is an 8-pole vector fit of the distributed 2 m line, the bulk delay in a
+       lossless T line. Row channel_return_loss 39.7 dB and channel_loss 16.26 dB at tt (met).
+       The test against the telegrapher's-equation line finds S21 within 0.018 dB from 0.1 to
+       16 GHz, and 14.7 of the 16.3 dB at 8 GHz lies in the sqrt(f) term.
    * - R2
      - The trees sample every line on one 1 GHz edge centred on the even lines, and the odd
        lines changed 190 ps later: 11 tree errors in 192 bits at tt.
@@ -198,10 +217,15 @@ per-metre figures.
    * - R6
      - The clock's feedthrough at the summer is counted as ISI in the pulse responses.
      - Pulses as the difference of two runs with the same clock, or with the clock held.
-     - To come with the model's pulse sets.
+     - The pulse decks hold the sampling clock (even master tracking) and leave out the clock
+       buffer, dividers and demultiplexers, so no clock edge reaches the summer. Model tests
+       and the pulse plots.
    * - R7
      - The code rule picks CTLE code 15 at every corner, the end of its range, and the tap
        idles where h1 is negative.
      - The trained CTLE code inside its range at every corner, with a positive h1 for the tap.
-     - Logic bench LMS case, to come. The lane's rule still picks code 15 at all four corners.
+     - Open. On the transistor pulse sets the model's peak-distortion search picks CTLE code 13
+       at tt and 15 at ss, and the logic's CTLE loop settles at code 0 at both, where the summer's
+       limiting makes every lone-pulse post-cursor negative (design notes, "Pulses from a
+       limiting front end"). The lane runs on the peak-distortion codes.
 

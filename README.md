@@ -15,8 +15,9 @@ channel, and CML and CMOS demultiplexers deliver 64 bits at 250 MHz.
  bias -> every tail
 ```
 
-The monitor slicer with its threshold DAC, the training logic, the statistical model and the
-layout are not built yet. `signoff/pending` lists them with every other open item.
+The training logic (`rtl/`, SystemVerilog), its cocotb bench (`tb/`) and the link model
+(`stirna/model.py`) are built. The monitor half with its threshold DAC and the layout are not
+built yet. `signoff/pending` lists them with every other open item.
 
 ## Results
 
@@ -58,41 +59,69 @@ Two commands set everything up on a fresh machine of this kind and run it:
 
 | Command | What it does |
 |---|---|
-| `make lane CORNER=tt` | installs the Python packages, then sends PRBS-7 through sender, cable and pads into the whole receiver at one corner (tt, ss, ss_cold or ff) and prints the summer eye, the bits compared, the errors, the energy, the highest VCE and the lane's cost |
+| `make lane CORNER=tt` | installs the Python packages, then runs the model bench and sends PRBS-7 through sender, cable and pads into the whole receiver at one corner (tt, ss, ss_cold or ff), and prints the summer eye, the bits compared, the errors, the energy, the VCE range, the model's eye beside the transistors' and the lane's cost |
+| `make model CORNER=tt` | the model bench alone: pulse responses at the 16 CTLE codes and a long one, code steps and noise, then the logic trained on the model, the timing margin and the input noise |
+| `make budget CORNER=tt` | the vertical budget and the UI split from the pulse set that the model bench made at that corner (runs the model bench first if there is none) |
+| `make scan CORNER=tt` | the logic's threshold scan on the model, printed as the vertical bathtub and drawn to `doc/plots/bathtub_tt.png` |
+| `make logic` | the logic bench: 13 cocotb cases in Icarus around the model |
 | `make test` | installs the Python packages, runs the tests, then the whole sign-off and prints `signoff/pending` |
 
 `.ci/run` calls `make test`. Other targets: `make channel` writes the cable netlist again from
-its generator, and `make tables` sweeps the device tables in `doc/tables/`.
+its generator, `make tables` sweeps the device tables in `doc/tables/`, `make pulse-cases`
+writes the logic bench's pulse sets (`tests/cases/pulses_tt.json`, `pulses_ss.json`) from the
+model bench, and `make training-plot` draws the logic bench's training trace.
 
 The project needs the following, which the machine image provides:
 
 - ngspice 45 with OSDI, and the IHP SG13G2 kit under `$PDK_ROOT`
-- Python 3.11 with numpy and pytest (installed by the make targets)
+- Icarus Verilog 13
+- Python 3.11 with numpy, scipy, matplotlib, pytest and cocotb (installed by the make targets)
 - `signoff`, the project's sign-off tool. Its last line is the verdict, and only a last line of
   SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is listed in
   `signoff/pending`, which is what this first lane reaches.
 
-## How the lane runs
+## How the model and the lane run
 
-`benches/lane.py` is a command bench of `signoff/stirna.toml`. It first simulates the front end's
-pulse response at six CTLE codes, with the dividers and demultiplexers left out, and the tap step
-at the summer. A stated rule picks the CTLE code, the tap code and the clock phase from those
-pulses: the code and phase that maximise the one-tap DFE peak-distortion eye, and a tap of h1 over
-the tap step. The lane prints the rule with the codes. The training logic will replace the rule.
+`benches/lane.py` holds two command benches of `signoff/stirna.toml`. The `model` bench measures
+the blocks at its corner: the even summer's response to a lone 1 at each of the 16 CTLE codes
+(60 UI) and at code 8 (300 UI, for the slow tail of cable and level shift), with the sampling
+clock held so that no clock edge lands on the summer, the summer's step per tap, trim and
+threshold code from operating points, and the front end's gain and noise from the pads to the
+summer in an AC and a `.noise` run. These make the corner's pulse set, from which
+`stirna/model.py` runs the receiver bit by bit and computes its statistical eye. The logic is
+then trained in Icarus on that model (`tb/train.py`), and the bench prints the trained codes,
+the timing margin at an estimated 1e-12 error rate (0.5 ps rms clock jitter and 1 mV rms input
+noise assumed) and the front end's input-referred noise. The model takes the latch's
+sensitivity and sampling window from the architecture's budget (5 mV, 0.08 UI) for now.
+
+The `lane` bench does the same and goes on to the whole transistor receiver. It runs for now on
+the CTLE code, tap code and clock phase of the model's peak-distortion search, with the trims at
+their middle code, and prints the logic's codes beside them: on the transistors' pulse sets the
+logic's CTLE loop settles at code 0 (see `signoff/pending`). The lane compares the model's eye
+with the transistors' on the same bits, codes and phase.
 
 The whole receiver has no operating point that Newton finds from scratch, so the lane solves the
 CML part and the CMOS part apart and hands both to the whole deck as a guess (see
-`doc/design_notes.rst`). The cable's bulk delay is cut to one UI behind its 250 ps ladder. Lines
+`doc/design_notes.rst`). The cable's bulk delay is cut to one UI in its lossless line. Lines
 are read at the centre of their bits from 4 ns on and aligned with the sent PRBS-7 once a half.
 Every tree output is compared with the bits its line should carry, from the time its own bits
 left start-up: 8 ns later for the complete tree's words and 2 ns later for the first stages.
 The lane also prints how far each 2 GHz second stage and the trees sample from their data's
-transitions.
+transitions, and the highest and lowest VCE, the lowest counted only while a transistor carries
+over 10 uA after 4 ns.
 
 The sender's two sides are B sources that follow the PRBS-7 waveform piecewise linearly, and the
 8 GHz clock is a sine through 50 ohm a side (25.6 ps 20-80 edges). Neither sets breakpoints, so
 ngspice runs at its 5 ps step cap instead of restarting near 1 ps at every corner of a PWL or
 PULSE source, and the lane's transient uses KLU.
+
+## Logic
+
+`rtl/` captures the 64 data and 8 monitor bits on the falling edge of clk_250, hands a 128-bit
+word to the rest at 125 MHz, and holds the PRBS-7/31 checker, sign-sign LMS on the tap and the
+CTLE code, calibration of the three slicers with its out-of-range and watchdog status, the
+centring step, the threshold scan and the register block. `doc/logic.rst` describes it. The
+bench in `tb/` closes its loops around the model on the tt and ss pulse sets in `tests/cases/`.
 
 ## Layout of the repository
 
@@ -101,7 +130,9 @@ PULSE source, and the lane's transient uses KLU.
 | `circuits/` | one hand-written SPICE subcircuit a block, and `receiver.sp` above them |
 | `benches/` | ngspice decks of the blocks, the lane script, sizing sweeps (`sweep/`) and the behavioural stand-ins used while blocks were brought up (`behavioural/`) |
 | `channel/` | the generated cable netlist |
-| `stirna/` | Python: measurements, PRBS, sender, cable generator, netlist reading, sweep tables |
+| `stirna/` | Python: the link model, measurements, PRBS, sender, cable generator and its vector fit, netlist reading, sweep tables |
+| `rtl/` | the training logic in SystemVerilog |
+| `tb/` | the logic's cocotb bench, its training and scan scripts |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | design notes, the review table, device tables |
 | `tests/` | pytest, with self-made inputs in `tests/cases/` |
