@@ -368,7 +368,7 @@ def held_clock() -> list[str]:
             "Rclk_p clk_hold_p xrx.clk_e_p 50", "Rclk_n clk_hold_n xrx.clk_e_n 50"]
 
 
-def front_deck(run: Setup, title: str, code: int, bias: str) -> list[str]:
+def front_deck(run: Setup, title: str, code: int, guess: list[str]) -> list[str]:
     """The receiver up to the summers at one CTLE code, with the clock held and the tap off.
 
     Each code gets a deck of its own with its level shifters' guess. Stepped from code to code
@@ -378,7 +378,23 @@ def front_deck(run: Setup, title: str, code: int, bias: str) -> list[str]:
     cml_file, _, _ = split_receiver(run, drop=HELD_DROPS)
     body = [f"* {title} at {run.corner}, CTLE code {code}"] + includes(run, cml_file) + supplies() + held_clock()
     body += [line for line in receiver_instance(0, code, tap_enable=0) if not line.startswith("Xcap_")]
-    return body + [ctle_guess(run, code), bias]
+    return body + guess + [ctle_guess(run, code)]
+
+
+def front_guess(run: Setup) -> list[str]:
+    """Nodesets for the front decks, from the front end's own operating point at LONG_CODE.
+
+    At ss_cold plain Newton from the bias guess alone failed at some codes, and each failure
+    cost about 3 minutes of ngspice's own stepping. From this operating point every code's
+    deck converges at once. The level shifters' nodes are left to each code's own guess.
+    """
+    body = front_deck(run, "front operating point", LONG_CODE, [bias_guess(run)])
+    body += ["Vpad_p rxp 0 {:.3f}".format(SENDER_CM), "Vpad_n rxn 0 {:.3f}".format(SENDER_CM)]
+    simulate_cml(run, "front_op", body, ["op", "print all > front_op.txt"], LANE_STRATEGIES)
+    found = node_voltages(run.folder / "front_op.txt")
+    pairs = [f"v({name})={value:.9e}" for name, value in found.items()
+             if name.startswith("xrx.") and not re.match(r"xrx\.xctle[12]\.(on|off)\d$", name)]
+    return [".nodeset " + " ".join(pairs[index:index + 8]) for index in range(0, len(pairs), 8)]
 
 
 def summer_response(wave: dict, length_ui: int) -> np.ndarray:
@@ -395,17 +411,16 @@ def summer_response(wave: dict, length_ui: int) -> np.ndarray:
     return (np.interp(grid, t, summer) - np.mean(summer[before])) / 2
 
 
-def pulse_responses(run: Setup) -> tuple[dict[int, np.ndarray], np.ndarray]:
+def pulse_responses(run: Setup, guess: list[str]) -> tuple[dict[int, np.ndarray], np.ndarray]:
     """The even summer's h(t) at every CTLE code, and a long one at LONG_CODE, tap off."""
     bits = sender.isolated_pulse(PULSE_UI, PULSE_BIT)
     source = channel(bits, 0.0, "pulse", noise=False)
-    bias = bias_guess(run)
     probes = "v(xrx.sum_e_p) v(xrx.sum_e_n)"
     names = probes.split()
     runs = [(code, PULSE_UI, f"pulse_{code}") for code in PULSE_CODES] + [(LONG_CODE, LONG_UI, "pulse_long")]
     found = {}
     for code, length, name in runs:
-        body = front_deck(run, "pulse response", code, bias) + source
+        body = front_deck(run, "pulse response", code, guess) + source
         control = ["set wr_singlescale", "set wr_vecnames", f"save {probes}",
                    f"tran {STEP:.1e} {length * UI:.4e}", f"wrdata {name}.txt {probes}"]
         simulate_cml(run, name, body, control)
@@ -413,14 +428,13 @@ def pulse_responses(run: Setup) -> tuple[dict[int, np.ndarray], np.ndarray]:
     return {code: found[f"pulse_{code}"] for code in PULSE_CODES}, found["pulse_long"]
 
 
-def noise_gains(run: Setup) -> tuple[dict[int, float], float]:
+def noise_gains(run: Setup, guess: list[str]) -> tuple[dict[int, float], float]:
     """Summer noise per code for 1 mV rms of white input noise, and the front end's own input noise.
 
     The input is the differential voltage at the pads, driven from a noiseless 50 ohm a side. The
     front end's input noise is the white noise over NOISE_BAND at the pads that would give the
     summer as much noise as its own devices do, at LONG_CODE.
     """
-    bias = bias_guess(run)
     drive = ["Vcm mid 0 {:.3f}".format(SENDER_CM), "Vdrive drivep mid dc 0 ac 0.5",
              "Emirror driven mid mid drivep 1", "Rdrivep drivep rxp 50 noisy=0", "Rdriven driven rxn 50 noisy=0",
              "Cpad_p rxp 0 200f", "Cpad_n rxn 0 200f"]
@@ -434,7 +448,7 @@ def noise_gains(run: Setup) -> tuple[dict[int, float], float]:
         if code == LONG_CODE:
             control += [f"noise v(xrx.sum_e_p, xrx.sum_e_n) vdrive {sweep}", "setplot noise2",
                         'echo "summer_noise $&onoise_total"']
-        log, _ = simulate_cml(run, f"noise_{code}", front_deck(run, "noise", code, bias) + drive, control)
+        log, _ = simulate_cml(run, f"noise_{code}", front_deck(run, "noise", code, guess) + drive, control)
         power.update({int(c): float(v) for c, v in re.findall(r"^gain (\d+) (\S+)$", log, re.MULTILINE)})
         if code == LONG_CODE:
             totals = re.findall(r"^summer_noise (\S+)$", log, re.MULTILINE)
@@ -457,25 +471,27 @@ class Steps:
 THRESHOLD_UNIT = "5.6u"
 
 
-def code_steps(run: Setup) -> Steps:
+def code_steps(run: Setup, guess: list[str]) -> Steps:
     """Summer output step (V differential) per code of the tap, the trim and the monitor threshold.
 
     Each comes from two operating points, at code 0 and 63 for the tap and 32 and 63 for the
     offset-binary DACs. The threshold DAC is the monitor half's, placed here on the even summer,
-    which is the same cell.
+    which is the same cell. The clock is held as in the pulse decks, because with the clock
+    buffer's balanced output every latch sat at its switching point and Newton lost the
+    operating point at ff for minutes.
     """
-    cml_file, _, _ = split_receiver(run, drop=PULSE_DROPS)
-    body = [f"* code steps at {run.corner}"] + includes(run, cml_file) + supplies()
-    body += ["Vpad_p rxp 0 0.95", "Vpad_n rxn 0 0.95", "Vck_p ckp 0 1.1", "Vck_n ckn 0 0.8"]
+    cml_file, _, _ = split_receiver(run, drop=HELD_DROPS)
+    body = [f"* code steps at {run.corner}"] + includes(run, cml_file) + supplies() + held_clock()
+    body += ["Vpad_p rxp 0 {:.3f}".format(SENDER_CM), "Vpad_n rxn 0 {:.3f}".format(SENDER_CM)]
 
-    # The odd master sits balanced at DC behind its AC-coupled clock, so its outputs are held
-    # at the master's own levels to switch the even tap pair fully.
+    # The odd master holds whatever state it found at the operating point, so its outputs are
+    # held at the master's own levels to switch the even tap pair fully.
     body += ["Vforce_p xrx.fbo_p 0 {vcc - 0.05}", "Vforce_n xrx.fbo_n 0 {vcc - 0.35}"]
-    body += [line for line in receiver_instance(0, 0) if not line.startswith("Xcap_")]
+    body += [line for line in receiver_instance(0, LONG_CODE) if not line.startswith("Xcap_")]
     body += code_sources("thr", 32, 6)
     body.append(f"Xthreshold {code_nodes('thr', 6)} xrx.sum_e_p xrx.sum_e_n vdd 0 xrx.vbias steer_dac "
                 f"iunit={THRESHOLD_UNIT}")
-    body.append(bias_guess(run))
+    body += guess + [ctle_guess(run, LONG_CODE)]
     summer = "let summer = v(xrx.sum_e_p) - v(xrx.sum_e_n)"
     control = ["op", summer, 'echo "step zero $&summer"']
     for prefix, name in (("vtap", "tap"), ("vtrime", "trim"), ("vthr", "threshold")):
@@ -522,9 +538,10 @@ WINDOW_UI = 0.08
 
 def measure_blocks(run: Setup) -> tuple[model.PulseSet, float]:
     """This corner's pulse set for the model, and the front end's input noise (V rms)."""
-    steps = code_steps(run)
-    short, long = pulse_responses(run)
-    summer_noise, input_noise = noise_gains(run)
+    guess = front_guess(run)
+    steps = code_steps(run, guess)
+    short, long = pulse_responses(run, guess)
+    summer_noise, input_noise = noise_gains(run, guess)
     pulses = model.PulseSet(
         generator=f"benches/lane.py, pulse step of the model bench at {run.corner}", corner=run.corner,
         ui_s=UI, dt_s=UI / SAMPLES_PER_UI, codes=short, long_code=LONG_CODE, long=long,
