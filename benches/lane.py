@@ -478,7 +478,8 @@ def code_steps(run: Setup, guess: list[str]) -> Steps:
     offset-binary DACs. The threshold DAC is the monitor half's, placed here on the even summer,
     which is the same cell. The clock is held as in the pulse decks, because with the clock
     buffer's balanced output every latch sat at its switching point and Newton lost the
-    operating point at ff for minutes.
+    operating point at ff for minutes. Plain Newton also failed here at ss_cold, after 4 minutes,
+    so gmin and source stepping go first.
     """
     cml_file, _, _ = split_receiver(run, drop=HELD_DROPS)
     body = [f"* code steps at {run.corner}"] + includes(run, cml_file) + supplies() + held_clock()
@@ -499,7 +500,7 @@ def code_steps(run: Setup, guess: list[str]) -> Steps:
         control += ["op", summer, f'echo "step {name} $&summer"']
         control += [f"alter {prefix}{bit} dc = {run.vdd * ((code >> bit) & 1)}"
                     for bit, code in zip(range(6), [0 if prefix == "vtap" else 32] * 6)]
-    log, _ = simulate_cml(run, "steps", body, control)
+    log, _ = simulate_cml(run, "steps", body, control, LANE_STRATEGIES)
     values = dict(re.findall(r"^step (\w+) (\S+)$", log, re.MULTILINE))
     if set(values) != {"zero", "tap", "trim", "threshold"}:
         raise LaneError(f"code steps: results missing from the log ({sorted(values)})")
