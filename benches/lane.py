@@ -132,8 +132,8 @@ STEPPING = (CML_OPTIONS, "")
 # The whole CML part reaches its operating point by gmin and source stepping alone at all four
 # corners in about 30 s, while plain Newton and the ramp, when they fail, go on to ngspice's own
 # transient operating point, which cost 6 minutes at ff and 12 at ss_cold. The smaller decks try
-# plain Newton first and keep the ramp for last.
-CML_STRATEGIES = (NEWTON, STEPPING, RAMP)
+# plain Newton first.
+CML_STRATEGIES = (NEWTON, RAMP, STEPPING)
 LANE_STRATEGIES = (STEPPING, NEWTON, RAMP)
 
 
@@ -471,28 +471,26 @@ class Steps:
 THRESHOLD_UNIT = "5.6u"
 
 
-def code_steps(run: Setup, guess: list[str]) -> Steps:
+def code_steps(run: Setup) -> Steps:
     """Summer output step (V differential) per code of the tap, the trim and the monitor threshold.
 
     Each comes from two operating points, at code 0 and 63 for the tap and 32 and 63 for the
     offset-binary DACs. The threshold DAC is the monitor half's, placed here on the even summer,
-    which is the same cell. The clock is held as in the pulse decks, because with the clock
-    buffer's balanced output every latch sat at its switching point and Newton lost the
-    operating point at ff for minutes. Plain Newton also failed here at ss_cold, after 4 minutes,
-    so gmin and source stepping go first.
+    which is the same cell.
     """
-    cml_file, _, _ = split_receiver(run, drop=HELD_DROPS)
-    body = [f"* code steps at {run.corner}"] + includes(run, cml_file) + supplies() + held_clock()
-    body += ["Vpad_p rxp 0 {:.3f}".format(SENDER_CM), "Vpad_n rxn 0 {:.3f}".format(SENDER_CM)]
+    cml_file, _, _ = split_receiver(run, drop=PULSE_DROPS)
+    body = [f"* code steps at {run.corner}"] + includes(run, cml_file) + supplies()
+    body += ["Vpad_p rxp 0 {:.3f}".format(SENDER_CM), "Vpad_n rxn 0 {:.3f}".format(SENDER_CM),
+             "Vck_p ckp 0 1.1", "Vck_n ckn 0 0.8"]
 
-    # The odd master holds whatever state it found at the operating point, so its outputs are
-    # held at the master's own levels to switch the even tap pair fully.
+    # The odd master sits balanced at DC behind its AC-coupled clock, so its outputs are held
+    # at the master's own levels to switch the even tap pair fully.
     body += ["Vforce_p xrx.fbo_p 0 {vcc - 0.05}", "Vforce_n xrx.fbo_n 0 {vcc - 0.35}"]
     body += [line for line in receiver_instance(0, LONG_CODE) if not line.startswith("Xcap_")]
     body += code_sources("thr", 32, 6)
     body.append(f"Xthreshold {code_nodes('thr', 6)} xrx.sum_e_p xrx.sum_e_n vdd 0 xrx.vbias steer_dac "
                 f"iunit={THRESHOLD_UNIT}")
-    body += guess + [ctle_guess(run, LONG_CODE)]
+    body += [ctle_guess(run, LONG_CODE), bias_guess(run)]
     summer = "let summer = v(xrx.sum_e_p) - v(xrx.sum_e_n)"
     control = ["op", summer, 'echo "step zero $&summer"']
     for prefix, name in (("vtap", "tap"), ("vtrime", "trim"), ("vthr", "threshold")):
@@ -500,7 +498,7 @@ def code_steps(run: Setup, guess: list[str]) -> Steps:
         control += ["op", summer, f'echo "step {name} $&summer"']
         control += [f"alter {prefix}{bit} dc = {run.vdd * ((code >> bit) & 1)}"
                     for bit, code in zip(range(6), [0 if prefix == "vtap" else 32] * 6)]
-    log, _ = simulate_cml(run, "steps", body, control, LANE_STRATEGIES)
+    log, _ = simulate_cml(run, "steps", body, control)
     values = dict(re.findall(r"^step (\w+) (\S+)$", log, re.MULTILINE))
     if set(values) != {"zero", "tap", "trim", "threshold"}:
         raise LaneError(f"code steps: results missing from the log ({sorted(values)})")
@@ -540,7 +538,7 @@ WINDOW_UI = 0.08
 def measure_blocks(run: Setup) -> tuple[model.PulseSet, float]:
     """This corner's pulse set for the model, and the front end's input noise (V rms)."""
     guess = front_guess(run)
-    steps = code_steps(run, guess)
+    steps = code_steps(run)
     short, long = pulse_responses(run, guess)
     summer_noise, input_noise = noise_gains(run, guess)
     pulses = model.PulseSet(
