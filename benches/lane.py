@@ -486,11 +486,11 @@ def code_steps(run: Setup) -> Steps:
     # The odd master sits balanced at DC behind its AC-coupled clock, so its outputs are held
     # at the master's own levels to switch the even tap pair fully.
     body += ["Vforce_p xrx.fbo_p 0 {vcc - 0.05}", "Vforce_n xrx.fbo_n 0 {vcc - 0.35}"]
-    body += [line for line in receiver_instance(0, LONG_CODE) if not line.startswith("Xcap_")]
+    body += [line for line in receiver_instance(0, 0) if not line.startswith("Xcap_")]
     body += code_sources("thr", 32, 6)
     body.append(f"Xthreshold {code_nodes('thr', 6)} xrx.sum_e_p xrx.sum_e_n vdd 0 xrx.vbias steer_dac "
                 f"iunit={THRESHOLD_UNIT}")
-    body += [ctle_guess(run, LONG_CODE), bias_guess(run)]
+    body.append(bias_guess(run))
     summer = "let summer = v(xrx.sum_e_p) - v(xrx.sum_e_n)"
     control = ["op", summer, 'echo "step zero $&summer"']
     for prefix, name in (("vtap", "tap"), ("vtrime", "trim"), ("vthr", "threshold")):
