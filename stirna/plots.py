@@ -44,16 +44,17 @@ def channel_loss(path: Path) -> None:
 
 def pulses(folder: Path, corner: str, path: Path) -> None:
     figure, axes = plt.subplots(figsize=(5, 3.2))
-    for found in sorted(folder.glob("pulse_*.txt"), key=lambda name: int(name.stem.split("_")[1])):
+    for code in (0, 3, 6, 9, 12, 15):
+        found = folder / f"pulse_{code}.txt"
         data = measure.read_wrdata(found, ["v(xrx.sum_e_p)", "v(xrx.sum_e_n)"])
         t = data["time"]
         summer = data["v(xrx.sum_e_p)"] - data["v(xrx.sum_e_n)"]
         base = np.mean(summer[t < 4 * UI])
         axes.plot(t / UI, 1e3 * (summer - base) / 2, label=f"code {found.stem.split('_')[1]}")
-    axes.set_xlim(6, 20)
+    axes.set_xlim(4, 16)
     axes.set_xlabel("time (UI)")
     axes.set_ylabel("h(t) at the even summer (mV)")
-    axes.set_title(f"Pulse response, schematic, {corner}")
+    axes.set_title(f"Pulse response, clock held, schematic, {corner}")
     axes.legend(fontsize=7)
     axes.grid(True, linewidth=0.3)
     figure.tight_layout()
@@ -89,13 +90,13 @@ def main() -> None:
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("folder", type=Path, help="the lane's run folder (SIGNOFF_DIR)")
     parser.add_argument("corner")
-    parser.add_argument("--delay-ps", type=float, help="sample_delay_ps printed by the lane (default: from command.log)")
+    parser.add_argument("--delay-ps", type=float, help="sample_phase_ps printed by the lane (default: from command.log)")
     arguments = parser.parse_args()
     if arguments.delay_ps is None:
         log = (arguments.folder / "command.log").read_text()
-        found = [line.split("=")[1] for line in log.splitlines() if line.startswith("sample_delay_ps =")]
+        found = [line.split("=")[1] for line in log.splitlines() if line.startswith("sample_phase_ps =")]
         if len(found) != 1:
-            raise SystemExit(f"no single sample_delay_ps line in {arguments.folder / 'command.log'}")
+            raise SystemExit(f"no single sample_phase_ps line in {arguments.folder / 'command.log'}")
         arguments.delay_ps = float(found[0])
     PLOTS.mkdir(parents=True, exist_ok=True)
     channel_loss(PLOTS / "channel_loss.png")
