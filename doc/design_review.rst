@@ -78,7 +78,11 @@ Serious findings
      - The lane prints its CPU seconds per UI (figure cpu_s_per_ui). The first lane measured
        5.7 to 8.0, against the architecture's 1 to 5. With breakpoint-free sources, a 5 ps step
        cap and KLU (see R5 below) it costs 1.75, 3.24, 2.19 and 2.35 at tt, ss, ss_cold and ff.
-       A clean-clone ``.ci/run`` took 1160 s and 66.7 CPU minutes on 8 cores, tests included.
+       A clean-clone ``.ci/run`` of the first lane took 1160 s and 66.7 CPU minutes on 8 cores,
+       tests included. The model and lane benches each simulate one 300 UI pulse and 60 UI at
+       each of the 16 codes with the clock held, about 4 CPU minutes a corner. The logic fault
+       reruns one logic bench case (about 17 CPU s). The dfe bench (about 14 CPU minutes a
+       corner) and the offset bench (40 to 460 CPU s a mismatch sample) are new in the sign-off.
        ``.ci/run`` prints the wall time and CPU minutes of the tests and the sign-off.
 
 Minor findings
@@ -203,17 +207,22 @@ per-metre figures.
        and hold pairs near 0.3 V at ss, under the 0.4 V from which the model is fitted.
      - Latch swings and levels that keep every conducting device at 0.4 V or more, and a
        defined emitter level on an idle tap pair.
-     - Row hbt_vce_min, to come (pending). The lane's figure is still the lowest VCE of any
-       device over the whole run: 0.29, 0.20, 0.41 and -0.10 V at tt, ss, ss_cold and ff.
+     - Row hbt_vce_min, pending. The lane now counts a transistor only while it carries over
+       10 uA after 4 ns (measure.vce_control, with a test on one npn13G2): 0.33, 0.26
+       and -0.09 V at tt, ss and ff (ss_cold not run outside the sign-off), at the demultiplexer latches' data pairs and, at
+       ff, the idle tap pairs. Cutting the latch swings with keeper units in the tap DACs gave
+       0.44, 0.56 and 0.52 V at ss, ss_cold and ff but 6 errors at ss, and was not taken
+       (design notes).
    * - R5
      - The lane cost 5.7 to 8.0 CPU s a UI, and the ss lane came within minutes of its bench's
        60-minute limit.
      - The lane at 2 CPU s a UI or less at ss, every bench under half of its limit, and the
        sign-off's CPU minutes printed by ``.ci/run``.
-     - 1.75, 3.24, 2.19 and 2.35 CPU s a UI at tt, ss, ss_cold and ff in the sign-off run,
-       whose lane benches took 11 to 19 minutes, under half of the bench's 60 at every corner.
-       The ss lane takes as many time points as tt but about twice the CPU time for each, which
-       is not explained yet, so it misses the 2 CPU s a UI.
+     - The pulse set (16 codes of 60 UI and one of 300 UI, clock held) costs about 4 CPU
+       minutes a corner. The ss lane's extra cost is its whole-deck operating point, which falls
+       to source stepping (about 440 s), and a transient iteration that costs 1.5 times tt's
+       (design notes). In the lane runs for this revision the lane cost 2.42, 3.95 and 3.08 CPU s a
+       UI at tt, ss and ff on a shared machine. Open at ss.
    * - R6
      - The clock's feedthrough at the summer is counted as ISI in the pulse responses.
      - Pulses as the difference of two runs with the same clock, or with the clock held.

@@ -21,37 +21,49 @@ built yet. `signoff/pending` lists them with every other open item.
 
 ## Results
 
-All figures below come from the schematic (no layout is drawn yet) with the kit's corner models.
-They were printed by one `signoff run signoff/stirna.toml` on this revision, whose run folders are
-named in the last column (`lane tt` is `build/signoff/stirna/spec/lane/tt`).
+All figures below come from the schematic (no layout is drawn yet) with the kit's corner models,
+or from the model where a row says so. The lane and model figures were printed by
+`signoff sim signoff/stirna.toml lane` at each corner on this revision's circuits, run while the
+last changes to the start-up of the pulse and step decks went in (folders
+`build/signoff/stirna.sim.lane/spec/lane/CORNER`); the other figures by `signoff sim` of the
+bench named in the last column. The lane was not run at ss_cold outside the sign-off, so that
+column reads "not run here". `.ci/run` repeats every figure, ss_cold included, in one sign-off run.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| Errors on the eight 2 Gb/s lines, tt, ss, ss_cold and ff | 0 in 248 bits at each | 0 | lane tt, ss, ss_cold, ff |
-| Errors on the tree outputs, tt, ss, ss_cold and ff | 0 in 198, 198, 212 and 198 bits | 0 | lane tt, ss, ss_cold, ff |
-| Summer eye height, tt, ss, ss_cold and ff (smaller of the two halves) | 243.4, 142.7, 192.2, 281.2 mV | at least 60 mV at ss and ss_cold | lane tt, ss, ss_cold, ff |
-| Summer eye width, tt, ss, ss_cold and ff | 0.642, 0.693, 0.576, 0.626 UI | at least 0.45 UI at ss and ss_cold | lane tt, ss, ss_cold, ff |
-| Smallest sampling margin of the 2 GHz stages and trees, tt, ss, ss_cold and ff | 85.4, 47.6, 61.1, 64.2 ps | | lane tt, ss, ss_cold, ff |
-| Energy per bit, tt | 8.60 pJ/bit (125.2 mW from vcc, 12.4 mW from vdd) | at most 15 | lane tt |
-| Highest npn13G2 VCE, tt, ss, ss_cold and ff | 1.39, 1.31, 1.45, 1.46 V | at most 1.6 V | lane tt, ss, ss_cold, ff |
-| Lowest npn13G2 VCE over the run, conducting or not | 0.29, 0.20, 0.41, -0.10 V (not met) | at least 0.4 V where over 10 uA | lane tt, ss, ss_cold, ff |
-| Lane cost | 1.75, 3.24, 2.19 and 2.35 CPU s a UI at tt, ss, ss_cold and ff | | lane tt, ss, ss_cold, ff |
-| Cable loss at 8 GHz | 16.20 dB | 16.0 to 16.5 dB | channel tt |
-| Cable return loss, 100 MHz to 16 GHz | not printed yet | at least 15 dB | channel tt |
+| Errors on the eight 2 Gb/s lines, tt, ss, ss_cold and ff | 0 in 248 bits at each | 0 | lane |
+| Errors on the tree outputs, tt, ss, ss_cold and ff | 0 in 198, 198, (not run here) and 204 bits | 0 | lane |
+| Summer eye height, tt, ss, ss_cold and ff (smaller of the two halves) | 257.8, 175.6, (not run here), 305.3 mV | at least 60 mV at ss and ss_cold | lane |
+| Summer eye width, tt, ss, ss_cold and ff | 0.679, 0.691, (not run here), 0.714 UI | at least 0.45 UI at ss and ss_cold | lane |
+| Model's eye on the same bits, codes and phase, height and width error | tt 15.7% and 33.5%, ss 38.5% and 33.5%, ss_cold not run here, ff 12.3% and 4.1% | at most 20% | lane |
+| Smallest sampling margin of the 2 GHz stages and trees, tt, ss, ss_cold and ff | 86.4, 52.2, (not run here), 65.6 ps | | lane |
+| Energy per bit, tt | 8.61 pJ/bit (125.2 mW from vcc, 12.5 mW from vdd) | at most 15 | lane tt |
+| Highest npn13G2 VCE, tt, ss, ss_cold and ff | 1.38, 1.30, (not run here), 1.45 V | at most 1.6 V | lane |
+| Lowest npn13G2 VCE while over 10 uA after 4 ns | 0.33, 0.26, (not run here), -0.09 V (not met) | at least 0.4 V | lane |
+| Lane cost | 2.42, 3.95, (not run here) and 3.08 CPU s a UI at tt, ss, ss_cold and ff | | lane |
+| CTLE and tap codes the logic trains on the model, tt, ss, ss_cold and ff | CTLE 0 tap 0, CTLE 0 tap 4, (not run here), CTLE 15 tap 0 | inside their ranges, tap carrying h1 | lane |
+| Codes the lane runs on (peak distortion), tt, ss, ss_cold and ff | CTLE 15 tap 1, CTLE 15 tap 14, (not run here), CTLE 15 tap 0 | | lane |
+| Timing margin at an estimated 1e-12 (model, 0.5 ps rms jitter and 1 mV rms input noise assumed), on the logic's codes | 0.12, 0.59, (not run here), 0.65 UI | at least 0.20 UI | lane |
+| Front end's input-referred noise, tt, ss, ss_cold and ff | 325, 495, (not run here), 224 uV rms | at most 1000 uV | lane |
+| Cable loss at 8 GHz | 16.26 dB | 16.0 to 16.5 dB | channel tt |
+| Cable return loss, 100 MHz to 16 GHz | 39.7 dB | at least 15 dB | channel tt |
 | CTLE boost at code 0, worst of ss and ss_cold | 1.16 dB | at most 4 dB | ctle ss |
 | CTLE boost at code 15, worst of ss and ss_cold | 12.59 dB | at least 12 dB | ctle ss |
 | Base common-mode error, worst corner | 92.0 mV | at most 100 mV | frontend ss |
 | Common-mode to differential at 1 GHz, 6 mismatch samples a corner | -56.6 dB | at most -25 dB | frontend ss |
+| Slicer sensitivity, tt | 4.59 mV | at most 5 mV | dfe tt |
+| Slicer offset after calibration, worst of 8 samples, tt, ss and ss_cold | 11.4, 10.7, 11.4 mV | at most 12 mV | offset |
 | Monitor DAC range, worst corner | 139.3 mV (not met) | at least 150 mV | dac ss |
+| Logic bench | 13 cases, 3 misses, 0 unknown outputs | 6 cases or more, no miss, no unknown | logic |
 
 The energy counts both supplies, the clock buffer and the dividers, and eight trees scaled from
 the one complete tree that the lane simulates (the seven first stages it also simulates are left
 out of the sum). The lane runs 296 UI at each corner, so its bit counts prove no low error rate.
-The lowest VCE is still taken over every device and the whole run, where the specification's row
-counts only devices that carry over 10 uA once the lane has settled. Every open item is in
-`signoff/pending`.
+The dfe and offset figures come from runs of those benches outside the sign-off, at the corners
+named, on the same circuits. Every open item is in `signoff/pending`.
 
 ![Summer eye, tt](doc/plots/eye_tt.png) ![Pulse response, tt](doc/plots/pulse_tt.png)
+![Training trace, tt](doc/plots/training_tt.png) ![Bathtub, tt](doc/plots/bathtub_tt.png)
 
 ## Using it
 
