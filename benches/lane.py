@@ -471,34 +471,47 @@ class Steps:
 THRESHOLD_UNIT = "5.6u"
 
 
-def code_steps(run: Setup) -> Steps:
+def code_steps(run: Setup, guess: list[str]) -> Steps:
     """Summer output step (V differential) per code of the tap, the trim and the monitor threshold.
 
     Each comes from two operating points, at code 0 and 63 for the tap and 32 and 63 for the
     offset-binary DACs. The threshold DAC is the monitor half's, placed here on the even summer,
-    which is the same cell.
+    which is the same cell. With the clock held, gmin and source stepping from the front end's
+    own operating point find these operating points in about a minute at tt and ff but fail at
+    ss_cold after about 7 minutes, where plain Newton behind the clock buffer's balanced output
+    finds them (it took 28 minutes to fail at ff with every strategy). The two decks are tried
+    in that order.
     """
-    cml_file, _, _ = split_receiver(run, drop=PULSE_DROPS)
-    body = [f"* code steps at {run.corner}"] + includes(run, cml_file) + supplies()
-    body += ["Vpad_p rxp 0 {:.3f}".format(SENDER_CM), "Vpad_n rxn 0 {:.3f}".format(SENDER_CM),
-             "Vck_p ckp 0 1.1", "Vck_n ckn 0 0.8"]
+    failures = []
+    for held in (True, False):
+        cml_file, _, _ = split_receiver(run, drop=HELD_DROPS if held else PULSE_DROPS)
+        body = [f"* code steps at {run.corner}"] + includes(run, cml_file) + supplies()
+        body += ["Vpad_p rxp 0 {:.3f}".format(SENDER_CM), "Vpad_n rxn 0 {:.3f}".format(SENDER_CM)]
+        body += held_clock() if held else ["Vck_p ckp 0 1.1", "Vck_n ckn 0 0.8"]
 
-    # The odd master sits balanced at DC behind its AC-coupled clock, so its outputs are held
-    # at the master's own levels to switch the even tap pair fully.
-    body += ["Vforce_p xrx.fbo_p 0 {vcc - 0.05}", "Vforce_n xrx.fbo_n 0 {vcc - 0.35}"]
-    body += [line for line in receiver_instance(0, 0) if not line.startswith("Xcap_")]
-    body += code_sources("thr", 32, 6)
-    body.append(f"Xthreshold {code_nodes('thr', 6)} xrx.sum_e_p xrx.sum_e_n vdd 0 xrx.vbias steer_dac "
-                f"iunit={THRESHOLD_UNIT}")
-    body.append(bias_guess(run))
-    summer = "let summer = v(xrx.sum_e_p) - v(xrx.sum_e_n)"
-    control = ["op", summer, 'echo "step zero $&summer"']
-    for prefix, name in (("vtap", "tap"), ("vtrime", "trim"), ("vthr", "threshold")):
-        control += [f"alter {prefix}{bit} dc = {run.vdd}" for bit in range(6)]
-        control += ["op", summer, f'echo "step {name} $&summer"']
-        control += [f"alter {prefix}{bit} dc = {run.vdd * ((code >> bit) & 1)}"
-                    for bit, code in zip(range(6), [0 if prefix == "vtap" else 32] * 6)]
-    log, _ = simulate_cml(run, "steps", body, control)
+        # The odd master's outputs are held at the master's own levels to switch the even tap
+        # pair fully, because behind a balanced clock it splits the tap current equally.
+        body += ["Vforce_p xrx.fbo_p 0 {vcc - 0.05}", "Vforce_n xrx.fbo_n 0 {vcc - 0.35}"]
+        body += [line for line in receiver_instance(0, 0) if not line.startswith("Xcap_")]
+        body += code_sources("thr", 32, 6)
+        body.append(f"Xthreshold {code_nodes('thr', 6)} xrx.sum_e_p xrx.sum_e_n vdd 0 xrx.vbias steer_dac "
+                    f"iunit={THRESHOLD_UNIT}")
+        body += guess + [ctle_guess(run, 0)] if held else [bias_guess(run)]
+        summer = "let summer = v(xrx.sum_e_p) - v(xrx.sum_e_n)"
+        control = ["op", summer, 'echo "step zero $&summer"']
+        for prefix, name in (("vtap", "tap"), ("vtrime", "trim"), ("vthr", "threshold")):
+            control += [f"alter {prefix}{bit} dc = {run.vdd}" for bit in range(6)]
+            control += ["op", summer, f'echo "step {name} $&summer"']
+            control += [f"alter {prefix}{bit} dc = {run.vdd * ((code >> bit) & 1)}"
+                        for bit, code in zip(range(6), [0 if prefix == "vtap" else 32] * 6)]
+        try:
+            log, _ = simulate_cml(run, "steps_held" if held else "steps", body, control,
+                                  (STEPPING,) if held else (NEWTON,))
+            break
+        except LaneError as failure:
+            failures.append(str(failure))
+    else:
+        raise LaneError(f"code steps: no operating point with the clock balanced or held: {failures[-1]}")
     values = dict(re.findall(r"^step (\w+) (\S+)$", log, re.MULTILINE))
     if set(values) != {"zero", "tap", "trim", "threshold"}:
         raise LaneError(f"code steps: results missing from the log ({sorted(values)})")
@@ -538,7 +551,7 @@ WINDOW_UI = 0.08
 def measure_blocks(run: Setup) -> tuple[model.PulseSet, float]:
     """This corner's pulse set for the model, and the front end's input noise (V rms)."""
     guess = front_guess(run)
-    steps = code_steps(run)
+    steps = code_steps(run, guess)
     short, long = pulse_responses(run, guess)
     summer_noise, input_noise = noise_gains(run, guess)
     pulses = model.PulseSet(

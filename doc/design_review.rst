@@ -208,8 +208,8 @@ per-metre figures.
      - Latch swings and levels that keep every conducting device at 0.4 V or more, and a
        defined emitter level on an idle tap pair.
      - Row hbt_vce_min, pending. The lane now counts a transistor only while it carries over
-       10 uA after 4 ns (measure.vce_control, with a test on one npn13G2): 0.33, 0.26
-       and -0.09 V at tt, ss and ff (ss_cold not run outside the sign-off), at the demultiplexer latches' data pairs and, at
+       10 uA after 4 ns (measure.vce_control, with a test on one npn13G2): 0.33, 0.26,
+       0.45 and -0.09 V at tt, ss, ss_cold and ff, at the demultiplexer latches' data pairs and, at
        ff, the idle tap pairs. Cutting the latch swings with keeper units in the tap DACs gave
        0.44, 0.56 and 0.52 V at ss, ss_cold and ff but 6 errors at ss, and was not taken
        (design notes).
@@ -221,8 +221,8 @@ per-metre figures.
      - The pulse set (16 codes of 60 UI and one of 300 UI, clock held) costs about 4 CPU
        minutes a corner. The ss lane's extra cost is its whole-deck operating point, which falls
        to source stepping (about 440 s), and a transient iteration that costs 1.5 times tt's
-       (design notes). In the lane runs for this revision the lane cost 2.42, 3.95 and 3.08 CPU s a
-       UI at tt, ss and ff on a shared machine. Open at ss.
+       (design notes). In the lane runs for this revision the lane cost 2.42, 3.95, 2.63 and 3.08 CPU
+       s a UI at tt, ss, ss_cold and ff on a shared machine. Open at ss.
    * - R6
      - The clock's feedthrough at the summer is counted as ISI in the pulse responses.
      - Pulses as the difference of two runs with the same clock, or with the clock held.

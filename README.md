@@ -26,25 +26,24 @@ or from the model where a row says so. The lane and model figures were printed b
 `signoff sim signoff/stirna.toml lane` at each corner on this revision's circuits, run while the
 last changes to the start-up of the pulse and step decks went in (folders
 `build/signoff/stirna.sim.lane/spec/lane/CORNER`); the other figures by `signoff sim` of the
-bench named in the last column. The lane was not run at ss_cold outside the sign-off, so that
-column reads "not run here". `.ci/run` repeats every figure, ss_cold included, in one sign-off run.
+bench named in the last column. `.ci/run` repeats every figure in one sign-off run.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
 | Errors on the eight 2 Gb/s lines, tt, ss, ss_cold and ff | 0 in 248 bits at each | 0 | lane |
-| Errors on the tree outputs, tt, ss, ss_cold and ff | 0 in 198, 198, (not run here) and 204 bits | 0 | lane |
-| Summer eye height, tt, ss, ss_cold and ff (smaller of the two halves) | 257.8, 175.6, (not run here), 305.3 mV | at least 60 mV at ss and ss_cold | lane |
-| Summer eye width, tt, ss, ss_cold and ff | 0.679, 0.691, (not run here), 0.714 UI | at least 0.45 UI at ss and ss_cold | lane |
-| Model's eye on the same bits, codes and phase, height and width error | tt 15.7% and 33.5%, ss 38.5% and 33.5%, ss_cold not run here, ff 12.3% and 4.1% | at most 20% | lane |
-| Smallest sampling margin of the 2 GHz stages and trees, tt, ss, ss_cold and ff | 86.4, 52.2, (not run here), 65.6 ps | | lane |
+| Errors on the tree outputs, tt, ss, ss_cold and ff | 0 in 198, 198, 212 and 204 bits | 0 | lane |
+| Summer eye height, tt, ss, ss_cold and ff (smaller of the two halves) | 257.8, 175.6, 202.5, 305.3 mV | at least 60 mV at ss and ss_cold | lane |
+| Summer eye width, tt, ss, ss_cold and ff | 0.679, 0.691, 0.607, 0.714 UI | at least 0.45 UI at ss and ss_cold | lane |
+| Model's eye on the same bits, codes and phase, height and width error | tt 15.7% and 33.5%, ss 38.5% and 33.5%, ss_cold 36.5% and 41.0%, ff 12.3% and 4.1% | at most 20% | lane |
+| Smallest sampling margin of the 2 GHz stages and trees, tt, ss, ss_cold and ff | 86.4, 52.2, 60.5, 65.6 ps | | lane |
 | Energy per bit, tt | 8.61 pJ/bit (125.2 mW from vcc, 12.5 mW from vdd) | at most 15 | lane tt |
-| Highest npn13G2 VCE, tt, ss, ss_cold and ff | 1.38, 1.30, (not run here), 1.45 V | at most 1.6 V | lane |
-| Lowest npn13G2 VCE while over 10 uA after 4 ns | 0.33, 0.26, (not run here), -0.09 V (not met) | at least 0.4 V | lane |
-| Lane cost | 2.42, 3.95, (not run here) and 3.08 CPU s a UI at tt, ss, ss_cold and ff | | lane |
-| CTLE and tap codes the logic trains on the model, tt, ss, ss_cold and ff | CTLE 0 tap 0, CTLE 0 tap 4, (not run here), CTLE 15 tap 0 | inside their ranges, tap carrying h1 | lane |
-| Codes the lane runs on (peak distortion), tt, ss, ss_cold and ff | CTLE 15 tap 1, CTLE 15 tap 14, (not run here), CTLE 15 tap 0 | | lane |
-| Timing margin at an estimated 1e-12 (model, 0.5 ps rms jitter and 1 mV rms input noise assumed), on the logic's codes | 0.12, 0.59, (not run here), 0.65 UI | at least 0.20 UI | lane |
-| Front end's input-referred noise, tt, ss, ss_cold and ff | 325, 495, (not run here), 224 uV rms | at most 1000 uV | lane |
+| Highest npn13G2 VCE, tt, ss, ss_cold and ff | 1.38, 1.30, 1.45, 1.45 V | at most 1.6 V | lane |
+| Lowest npn13G2 VCE while over 10 uA after 4 ns | 0.33, 0.26, 0.45, -0.09 V (not met at tt, ss and ff) | at least 0.4 V | lane |
+| Lane cost | 2.42, 3.95, 2.63 and 3.08 CPU s a UI at tt, ss, ss_cold and ff | | lane |
+| CTLE and tap codes the logic trains on the model, tt, ss, ss_cold and ff | CTLE 0 tap 0, CTLE 0 tap 4, CTLE 0 tap 0, CTLE 15 tap 0 | inside their ranges, tap carrying h1 | lane |
+| Codes the lane runs on (peak distortion), tt, ss, ss_cold and ff | CTLE 15 tap 1, CTLE 15 tap 14, CTLE 15 tap 3, CTLE 15 tap 0 | | lane |
+| Timing margin at an estimated 1e-12 (model, 0.5 ps rms jitter and 1 mV rms input noise assumed), on the logic's codes | 0.12 (-0.10 in a second run, eye closed at 1e-12), 0.59, -0.10, 0.65 UI | at least 0.20 UI | lane |
+| Front end's input-referred noise, tt, ss, ss_cold and ff | 325, 495, 277, 224 uV rms | at most 1000 uV | lane |
 | Cable loss at 8 GHz | 16.26 dB | 16.0 to 16.5 dB | channel tt |
 | Cable return loss, 100 MHz to 16 GHz | 39.7 dB | at least 15 dB | channel tt |
 | CTLE boost at code 0, worst of ss and ss_cold | 1.16 dB | at most 4 dB | ctle ss |
