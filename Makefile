@@ -4,7 +4,7 @@ CORNER ?= tt
 PYTHON ?= python3
 CONFIG := signoff/stirna.toml
 
-.PHONY: setup lane model budget scan pulse-cases test pytest signoff channel tables plots logic training-plot
+.PHONY: setup lane model budget scan pulse-cases test pytest signoff crossed channel tables plots logic training-plot
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -42,16 +42,37 @@ pulse-cases: setup
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-# The whole sign-off: SIGNOFF OPEN passes while everything that fails is listed in signoff/pending
+# The whole sign-off: SIGNOFF OPEN passes while everything that fails is listed in signoff/pending.
+# signoff/crossed.toml is left to make crossed.
 signoff:
 	@for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue;; esac; \
+	  case $$config in *.limits.toml|signoff/crossed.toml) continue;; esac; \
 	  signoff run $$config | tee build/signoff.$$(basename $$config .toml).log; \
 	  verdict=$$(tail -n 1 build/signoff.$$(basename $$config .toml).log); \
 	  case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "$$config: $$verdict"; exit 1;; esac; \
 	done
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+
+# The crossed corners, apart from the sign-off: the short benches at every crossing and the dfe bench
+# at two. One run at a time, so that two can go side by side with CROSSINGS split between them.
+CROSSINGS ?= ff_hot_low ff_hot_high ss_high ss_bcs ff_wcs tt_wcs tt_bcs sf fs
+CROSSED_DFE ?= ff_hot_low ss_high
+CROSSED_TIME ?= /usr/bin/time -a -o build/crossed/cpu.txt -f "%U %S %C"
+
+crossed:
+	@mkdir -p build/crossed
+	@missed=0; \
+	for corner in $(CROSSINGS); do \
+	  for bench in ctle frontend dac dfe; do \
+	    [ $$bench = dfe ] && case " $(CROSSED_DFE) " in *" $$corner "*) ;; *) continue;; esac; \
+	    samples=; [ $$bench = dac ] && samples="--samples 0"; \
+	    $(CROSSED_TIME) signoff sim -j 1 --out build/crossed/$$bench/$$corner signoff/crossed.toml $$bench \
+	      --corner $$corner $$samples > build/crossed/$$bench.$$corner.log 2>&1 || missed=$$((missed + 1)); \
+	    grep -E "^(row|$$bench $$corner)" build/crossed/$$bench.$$corner.log; \
+	  done; \
+	done; \
+	echo "crossed corners: $$missed runs missed a row or failed"; [ $$missed -eq 0 ]
 
 test: pytest
 	@mkdir -p build

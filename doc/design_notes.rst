@@ -317,3 +317,51 @@ Threshold DAC redesign held back
    fail the met dac_dnl row at ss and, with mismatch samples at every corner, cost more than the
    sign-off can carry. The next step is longer code windows or a DC bench on real summers.
 
+
+Crossed corners
+---------------
+
+These notes come from ``make crossed`` (see ``doc/crossed_corners.rst``), on the schematic. The
+trial mends were run in a scratch copy of the circuits and are not taken.
+
+CTLE boost short with low-resistance passives
+   At ss_bcs (ss transistors, 105 C, low supplies, rppd and MIM at bcs) the code-15 boost is
+   11.42 dB against the 12 dB that ss reaches with 12.59 dB. The boost ceiling is the ratio of the
+   85 ohm degeneration to the pair's own emitter resistance (1/gm and the model's internal
+   terms), and only the first follows the resistor corner. The rppd corner alone takes ss to
+   11.63 dB and the MIM corner alone to 12.41 dB. A 3.4 um degeneration resistor (about 95 ohm)
+   gave 12.71 dB at ss_bcs and 17.77 dB at ss_cold, with code 0 at 1.12 and 1.58 dB, and cost
+   1.4 dB of DC gain over the two stages at ss_bcs. That trial is the proposed mend, to be
+   checked at the other corners and in the lane.
+
+Base common mode low at the bottom of the sender range
+   At ss_bcs with the sender at 0.95 V the bases sit at 1.600 V, 100.2 mV under 1.7 V. The
+   reference is 0.68 vcc, so a 5% low vcc alone puts it 85 mV under 1.7 V, and the loop adds
+   15 mV. The injection pMOS must deliver 458 uA a side into the bcs series resistors, which
+   needs 1.47 V of VSG at ss and 105 C. The error amplifier's output then sits at 0.73 V, 0.47 V
+   above its tail, and its reference-side device leaves saturation. Injection devices of 48 um
+   (ng=12) in place of 32 um gave 87.9 mV of error and 5.6 mV of spread at ss_bcs in a trial
+   without mismatch. We propose that change, or a reference that does not follow vcc.
+
+Monitor DAC range at ss_bcs
+   The threshold range is 133.5 mV at ss_bcs, under the 139.3 mV of ss and the 150 mV of the
+   row. The range is the sinks' current times the rppd summer load. The bias current goes as
+   1/rppd, so the two nearly cancel, but the rppd corner alone (286 to 234 ohm/sq) still takes
+   ss from 139.3 to 133.5 mV. This is the open dac_range item at a further corner, and the
+   held-back DAC with a bias-diode unit is the candidate mend, not yet run at ss_bcs.
+
+Slicer bench without an operating point at ff_hot_low
+   The dfe bench's first operating point failed at ff_hot_low (ff, 105 C, low supplies). Newton
+   sent an npn13G2 thermal node to NaN, after which gmin stepping, source stepping and the
+   transient operating point all failed. The bias block alone converges there, and so did the
+   short benches. Neither ``.option noopiter`` nor dropping the bench's ``.nodeset`` helped, but
+   ``.option rshunt=1e9`` found the operating point in 11 s. The mend is to give the dfe bench
+   the offset bench's order of operating-point strategies (plain, then rshunt, then noopiter with
+   rshunt). Note that the shunt sets the idle tap node, which has no DC path while the tap is
+   off.
+
+Slicer bench at ss_high as at ss
+   At ss_high (ss, 105 C, high supplies) the bench fails as it does at ss. The window at 5 mV
+   decides the same way in every slot, the 10 mV window passes, training moves a1 to -32.0 and
+   then -25.6 mV, and the halves miss a bit at the full cursor. The higher supplies do not help,
+   so this stays with the open slicer_sensitivity item.

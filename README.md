@@ -59,7 +59,9 @@ The energy counts both supplies, the clock buffer and the dividers, and eight tr
 the one complete tree that the lane simulates (the seven first stages it also simulates are left
 out of the sum). The lane runs 296 UI at each corner, so its bit counts prove no low error rate.
 The dfe and offset figures come from runs of those benches outside the sign-off, at the corners
-named, on the same circuits. Every open item is in `signoff/pending`.
+named, on the same circuits. Every open item is in `signoff/pending`. Crossings of process,
+supply and temperature that the locked corners leave out are run apart from the sign-off by
+`make crossed`, and `doc/crossed_corners.rst` gives their figures.
 
 ![Summer eye, tt](doc/plots/eye_tt.png) ![Pulse response, tt](doc/plots/pulse_tt.png)
 ![Training trace, tt](doc/plots/training_tt.png) ![Bathtub, tt](doc/plots/bathtub_tt.png)
@@ -80,7 +82,8 @@ Two commands set everything up on a fresh machine of this kind and run it:
 `.ci/run` calls `make test`. Other targets: `make channel` writes the cable netlist again from
 its generator, `make tables` sweeps the device tables in `doc/tables/`, `make pulse-cases`
 writes the logic bench's pulse sets (`tests/cases/pulses_tt.json`, `pulses_ss.json`) from the
-model bench, and `make training-plot` draws the logic bench's training trace.
+model bench, `make training-plot` draws the logic bench's training trace, and `make crossed`
+runs the short benches at the crossed corners of `signoff/crossed.toml`.
 
 The project needs the following, which the machine image provides:
 
@@ -144,8 +147,8 @@ bench in `tb/` closes its loops around the model on the tt and ss pulse sets in 
 | `stirna/` | Python: the link model, measurements, PRBS, sender, cable generator and its vector fit, netlist reading, sweep tables |
 | `rtl/` | the training logic in SystemVerilog |
 | `tb/` | the logic's cocotb bench, its training and scan scripts |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design notes, the review table, device tables |
+| `signoff/` | the sign-off configuration, the locked limits, the pending list and the crossed corners (`crossed.toml`) |
+| `doc/` | design notes, the review table, the crossed corners, device tables |
 | `tests/` | pytest, with self-made inputs in `tests/cases/` |
 
 No channel of a standard is modelled and no compliance with one is claimed.
