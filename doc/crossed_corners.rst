@@ -1,13 +1,13 @@
 Crossed corners
 ===============
 
-The locked corners move every device the same way: slow transistors come with slow passives
-and low supplies, fast ones with fast passives and high supplies. The specification allows any
-mix of process, supply (5% either way) and junction temperature (-40 to 105 C), so
-``signoff/crossed.toml`` adds nine crossings to the locked corners and runs the short benches
-there. It includes the locked limits unchanged, so every row is judged by the specification's
-own bar. The sign-off and CI never run it (the ``signoff`` target skips it), and ``make
-crossed`` does.
+In the locked corners slow transistors come with slow passives and low supplies, and fast ones
+with fast passives and high supplies. The specification allows any mix of process, supply
+(5% either way) and junction temperature (-40 to 105 C). We add nine such crossings to the
+locked corners in ``signoff/crossed.toml`` and run the short benches there. That file includes
+the locked limits unchanged, and ``signoff sim --corner`` judges every row of a bench at the
+corner it is given. The sign-off and CI never run it (the ``signoff`` target skips it), and
+``make crossed`` does.
 
 .. list-table::
    :header-rows: 1
@@ -107,7 +107,8 @@ Results
 -------
 
 The figures below are from the schematic, printed by ``make crossed`` on this revision's
-circuits, with the calls split over two streams. A figure in bold misses its row.
+circuits, with the calls split over two streams. The tt_wcs and sf runs were repeated once
+``as_printed`` was added (see below), with the same figures. A figure in bold misses its row.
 
 .. list-table::
    :header-rows: 1
@@ -217,7 +218,9 @@ circuits, with the calls split over two streams. A figure in bold misses its row
 The dfe bench ran where it seemed most likely to break: ff_hot_low, the least headroom on fast
 silicon, and ss_high, the slow hot corner at which it already fails at ss. At ff_hot_low its
 first operating point failed, and at ss_high the halves missed a bit at the full cursor after
-the bench's training moved a1 negative, as at ss. The design notes (Crossed corners) give the
+the bench's training moved a1 negative, as at ss. With a 1 Gohm shunt on every node, tried in
+a scratch copy of the bench, ff_hot_low found its operating point and then stopped on the
+bench's own check of the decision instant. The design notes (Crossed corners) give the
 cause of each miss and the proposed mend. Every miss is at ss_bcs or in the dfe bench. Among
 the frontend's mismatch samples the base common-mode error reached 101.7 to 108.8 mV at
 ff_hot_low, ff_hot_high, ss_high, ss_bcs and ff_wcs, but the base_cm_error row judges only the
@@ -233,4 +236,5 @@ Cost
 
 The 27 short runs took 10 to 32 CPU s each, 493 CPU s in all. The dfe bench took 98 CPU s at
 ff_hot_low, where it stopped at its first operating point, and 306 CPU s at ss_high, where it
-stopped after training.
+stopped after training. The trials in the design notes took about 26 CPU minutes more, 13 of
+them in the dfe bench with the shunt.

@@ -358,7 +358,10 @@ Slicer bench without an operating point at ff_hot_low
    ``.option rshunt=1e9`` found the operating point in 11 s. The mend is to give the dfe bench
    the offset bench's order of operating-point strategies (plain, then rshunt, then noopiter with
    rshunt). Note that the shunt sets the idle tap node, which has no DC path while the tap is
-   off.
+   off. With the shunt in every run of a scratch copy, the bench at ff_hot_low got through its
+   window, training and search in 803 CPU s, and then stopped on its own check. The lowest
+   passing run's smallest summer sample was -4.01 mV, so at ff_hot_low the latch decides away
+   from the centre of the window that the bench measures at 5 mV. That is open.
 
 Slicer bench at ss_high as at ss
    At ss_high (ss, 105 C, high supplies) the bench fails as it does at ss. The window at 5 mV
