@@ -23,7 +23,7 @@ rsourcen sourcen inn 50
 
 * two stages
 xstage1 inp inn midp midn code3 code2 code1 code0 vcc vdd 0 vbias ctle_stage rcm=96 rload=33
-xstage2 midp midn outp outn code3 code2 code1 code0 vcc vdd 0 vbias ctle_stage rcm=13 rload=110
+xstage2 midp midn outp outn code3 code2 code1 code0 vcc vdd 0 vbias ctle_stage rcm=33 rload=70
 cwire_midp midp 0 10f  $ wire, 50 um between stages
 cwire_midn midn 0 10f  $ wire
 cwire_outp outp 0 20f  $ wire, 100 um to the summer
@@ -37,6 +37,10 @@ xsummerload1 vccsummer summern 0 rppd w=4u l=2.26u b=0 m=1
 xsummerload2 vccsummer summerp 0 rppd w=4u l=2.26u b=0 m=1
 xsummercascode summertop vdd summertail 0 sg13_hv_nmos w=20u l=0.45u ng=1 m=4 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 xsummertail summertail vbias 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=20 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* The code level shifters are latches. Stepped from code 6 to 7 at ss_cold, the operating point
+* failed in every strategy until a 1 Gohm shunt held the nodes that the flipping latch leaves floating.
+.option rshunt=1e9
 
 .control
 set noaskquit

@@ -673,23 +673,13 @@ def main(argv: list[str]) -> int:
     print(f"input_noise_uv = {input_noise * 1e6:.1f}")
     print(f"timing_margin_ui = {margin.margin_ui:.4f}")
 
-    # The peak-distortion setting, which the lane runs on for now
     best = model.best_setting(pulses)
     best_margin = model.timing_margin(pulses, best.ctle, best.tap, best.phase_s)
     print(f"peak-distortion setting: CTLE code {best.ctle}, tap code {best.tap}, eye {best.eye_v * 1e3:.1f} mV, "
           f"{best_margin.describe()}")
     if argv[0] == "model":
         return 0
-
-    # The lane runs on the model's peak-distortion codes and its phase, with the trims at their
-    # middle code. The logic's codes are printed above: on the transistors' pulse sets its CTLE
-    # loop settles where the summer's limiting makes every post-cursor negative.
-    training = Training(model.Codes(ctle=best.ctle, tap=best.tap, trim_even=TRIM_ZERO, trim_odd=TRIM_ZERO,
-                                    trim_monitor=TRIM_ZERO, threshold=TRIM_ZERO),
-                        best.phase_s, "the model's peak-distortion search")
     print(f"lane codes from {training.source}")
-    print(f"lane_ctle_code = {best.ctle}")
-    print(f"lane_tap_code = {best.tap}")
 
     # The whole lane on transistors
     top = receiver_instance(0, 0)

@@ -181,7 +181,7 @@ def frontend_deck(env: dict, vdd: float) -> str:
         "xterm padp padn ct vcc 0 rx_term",
         "xshift padp padn basep basen vcc vdd 0 vbias cm_shift",
         "xctle1 basep basen c1p c1n ctle3 ctle2 ctle1 ctle0 vcc vdd 0 vbias ctle_stage rcm=96 rload=33",
-        "xctle2 c1p c1n c2p c2n ctle3 ctle2 ctle1 ctle0 vcc vdd 0 vbias ctle_stage rcm=13 rload=110",
+        "xctle2 c1p c1n c2p c2n ctle3 ctle2 ctle1 ctle0 vcc vdd 0 vbias ctle_stage rcm=33 rload=70",
     ]
     lines += [f"vctle{bit} ctle{bit} 0 {vdd * ((CTLE_CODE >> bit) & 1)}" for bit in range(4)]
     lines += ["", "* summers as loads, clock held, calibration off, taps off",

@@ -14,7 +14,7 @@ xtail1 emitp vbias vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=28 as=0.68p ad=0.68p 
 xtail2 emitn vbias vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=28 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * degeneration
-xre emitp emitn vss rppd w=10u l=3u b=0 m=1  $ 85 ohm, near full steering at 0.16 V a side, 13 dB at ss with code 15
+xre emitp emitn vss rppd w=10u l=3.4u b=0 m=1  $ 95 ohm, 12.7 dB at code 15 with slow HBTs and low-resistance passives (ss_bcs)
 
 * loads
 xload1 common outn vss rppd w=10u l={(rload-7)*10u/260} b=0 m=1

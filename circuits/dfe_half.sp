@@ -2,28 +2,29 @@
 .subckt dfe_half inp inn tapp tapn clkp clkn cal itap ioffp ioffn fbp fbn outp outn vcc vdd vss vbias
 
 * summer loads
-* 480 ohm carries main, tap at mid code and trim (0.4 + 0.16 + 0.08 mA), 0.15 V at the common mode
+* 480 ohm carries main, tap at mid code and trim (0.6 + 0.16 + 0.08 mA), 0.2 V at the common mode
 xloadp vcc ioffp vss rppd w=1u l=1.577u b=0 m=1
 xloadn vcc ioffn vss rppd w=1u l=1.577u b=0 m=1
 
 * main pair
-* Nx=1 at 0.2 mA a side is 180 GHz fT (npn13g2 table) with little collector capacitance on the summer
+* Nx=1 at 0.3 mA a side is near peak fT (npn13g2 table) with little collector capacitance on the summer
 xqmainp ioffn inp emitp vss npn13G2 Nx=1
 xqmainn ioffp inn emitn vss npn13G2 Nx=1
-* 400 ohm between the split tails keeps the pair linear to about 150 mVppd at the input
-xdegen emitp emitn vss rppd w=1u l=1.27u b=0 m=1
+* About 850 ohm between the split tails holds the slope within 10% up to 0.2 V at the input, above
+* the 0.17 V that the second CTLE stage gives at low frequency, so the summer stays linear
+xdegen emitp emitn vss rppd w=1u l=3u b=0 m=1
 
 * main tails and calibration steering
-* The tail cascodes double as the cal switches, 40 um for 200 uA to keep the foot above 0.25 V
+* The tail cascodes double as the cal switches, 60 um for 300 uA to keep the foot above 0.25 V
 * at ss_cold. In calibration each half-tail goes to its own
 * load instead of the pair, so the summer keeps its common mode with no differential drive.
 * The gates stay at vdd levels, which is what a cascode wants, so cal needs no shift to vcc.
 * The cal side is 4 um to keep its drain capacitance off the summer, and only needs to carry
 * the current during calibration.
-xtailp footp vbias vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xtailn footn vbias vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xcascodep emitp calb footp vss sg13_hv_nmos w=10u l=0.45u ng=1 m=4 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xcascoden emitn calb footn vss sg13_hv_nmos w=10u l=0.45u ng=1 m=4 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xtailp footp vbias vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=3 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xtailn footn vbias vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=3 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xcascodep emitp calb footp vss sg13_hv_nmos w=10u l=0.45u ng=1 m=6 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xcascoden emitn calb footn vss sg13_hv_nmos w=10u l=0.45u ng=1 m=6 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xcalp ioffp cal footp vss sg13_hv_nmos w=4u l=0.45u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcaln ioffn cal footn vss sg13_hv_nmos w=4u l=0.45u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcalinvp calb cal vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -11,7 +11,7 @@ Xbias vbias vcc vdd vss bias
 Xterm padp padn ct vcc vss rx_term
 Xshift padp padn basep basen vcc vdd vss vbias cm_shift
 Xctle1 basep basen c1p c1n ctle3 ctle2 ctle1 ctle0 vcc vdd vss vbias ctle_stage rcm=96 rload=33
-Xctle2 c1p c1n c2p c2n ctle3 ctle2 ctle1 ctle0 vcc vdd vss vbias ctle_stage rcm=13 rload=110
+Xctle2 c1p c1n c2p c2n ctle3 ctle2 ctle1 ctle0 vcc vdd vss vbias ctle_stage rcm=33 rload=70
 
 * half-rate DFE, odd half on the inverted clock
 Xeven c2p c2n fbo_p fbo_n clk_e_p clk_e_n cal itap_e sum_e_p sum_e_n fbe_p fbe_n oute_p oute_n
