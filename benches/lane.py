@@ -397,8 +397,12 @@ def front_guess(run: Setup) -> list[str]:
     return [".nodeset " + " ".join(pairs[index:index + 8]) for index in range(0, len(pairs), 8)]
 
 
-def summer_response(wave: dict, length_ui: int) -> np.ndarray:
-    """h(t) of a lone 1 from the even summer: half its change from the all-zeros level, from launch."""
+def summer_response(wave: dict, length_ui: int, step: bool = False) -> np.ndarray:
+    """h(t) from launch: half the even summer's change from its all-zeros level.
+
+    For a lone 1 that change is h itself. For a step, the change s(t) of a run of ones gives
+    h(t) = s(t) - s(t - UI), with s zero before launch.
+    """
     t = wave["time"]
     summer = wave["v(xrx.sum_e_p)"] - wave["v(xrx.sum_e_n)"]
     launch = PULSE_BIT * UI
@@ -408,24 +412,38 @@ def summer_response(wave: dict, length_ui: int) -> np.ndarray:
     grid = launch + UI / SAMPLES_PER_UI * np.arange(length_ui * SAMPLES_PER_UI)
     if grid[-1] > t[-1]:
         raise LaneError(f"pulse: the run ends at {t[-1]:.3e} s, before {grid[-1]:.3e} s")
-    return (np.interp(grid, t, summer) - np.mean(summer[before])) / 2
+    level = np.mean(summer[before])
+    change = (np.interp(grid, t, summer) - level) / 2
+    if not step:
+        return change
+    earlier = (np.interp(grid - UI, t, summer) - level) / 2
+    return change - np.where(grid - UI < launch, 0.0, earlier)
 
 
 def pulse_responses(run: Setup, guess: list[str]) -> tuple[dict[int, np.ndarray], np.ndarray]:
-    """The even summer's h(t) at every CTLE code, and a long one at LONG_CODE, tap off."""
-    bits = sender.isolated_pulse(PULSE_UI, PULSE_BIT)
-    source = channel(bits, 0.0, "pulse", noise=False)
+    """The even summer's h(t) at every CTLE code, and a long one at LONG_CODE, tap off.
+
+    The long h comes from a step. A lone 1 left a tail of about 0.27 mV a UI at tt that summed
+    to 212 mV over 300 UI, against the 140 mV that a run of ones settles to, so the model held
+    that much of a first bit for the whole lane. A step settles to the front end's own level.
+    """
+    pulse = channel(sender.isolated_pulse(PULSE_UI, PULSE_BIT), 0.0, "pulse", noise=False)
+    step_bits = np.zeros(LONG_UI, dtype=np.uint8)
+    step_bits[PULSE_BIT:] = 1
+    step = channel(step_bits, 0.0, "step", noise=False)
     probes = "v(xrx.sum_e_p) v(xrx.sum_e_n)"
     names = probes.split()
-    runs = [(code, PULSE_UI, f"pulse_{code}") for code in PULSE_CODES] + [(LONG_CODE, LONG_UI, "pulse_long")]
+    runs = [(code, PULSE_UI, f"pulse_{code}", pulse) for code in PULSE_CODES]
+    runs += [(LONG_CODE, LONG_UI, "step_long", step)]
     found = {}
-    for code, length, name in runs:
+    for code, length, name, source in runs:
         body = front_deck(run, "pulse response", code, guess) + source
         control = ["set wr_singlescale", "set wr_vecnames", f"save {probes}",
                    f"tran {STEP:.1e} {length * UI:.4e}", f"wrdata {name}.txt {probes}"]
         simulate_cml(run, name, body, control)
-        found[name] = summer_response(measure.read_wrdata(run.folder / f"{name}.txt", names), length - PULSE_BIT)
-    return {code: found[f"pulse_{code}"] for code in PULSE_CODES}, found["pulse_long"]
+        found[name] = summer_response(measure.read_wrdata(run.folder / f"{name}.txt", names), length - PULSE_BIT,
+                                      step=name == "step_long")
+    return {code: found[f"pulse_{code}"] for code in PULSE_CODES}, found["step_long"]
 
 
 def noise_gains(run: Setup, guess: list[str]) -> tuple[dict[int, float], float]:

@@ -132,6 +132,32 @@ def test_pulse_is_half_the_change_from_the_all_zeros_level(main, post):
     assert abs(h[0]) < 1e-9
 
 
+def step_run(main, post, level=-0.1, stop=64 * UI):
+    """Summer legs of a run of ones from bit 4 whose lone-1 response is pulse_run's."""
+    t = np.arange(0, stop, 1e-12)
+    peak = (lane.PULSE_BIT + 2.5) * UI
+    change = np.zeros_like(t)
+    for bit in range(int(stop / UI)):
+        shift = bit * UI
+        change += main * np.clip(1 - np.abs(t - peak - shift) / UI, 0, None)
+        change += post * np.clip(1 - np.abs(t - peak - UI - shift) / UI, 0, None)
+    summer = level + 2 * change
+    return {"time": t, "v(xrx.sum_e_p)": 0.5 + summer / 2, "v(xrx.sum_e_n)": 0.5 - summer / 2}
+
+
+@pytest.mark.parametrize("main, post", [(0.1, 0.02), (0.12, -0.05)])
+def test_step_gives_the_lone_pulse(main, post):
+    h = lane.summer_response(step_run(main, post), 60, step=True)
+    lone = lane.summer_response(pulse_run(main, post), 60)
+    assert np.max(np.abs(h - lone)) < 1e-3
+    assert h[int(round(2.5 * lane.SAMPLES_PER_UI))] == pytest.approx(main, abs=1e-3)
+
+
+def test_step_read_as_a_lone_pulse_is_far_off():
+    h = lane.summer_response(step_run(0.1, 0.02), 60)
+    assert h[int(round(10.5 * lane.SAMPLES_PER_UI))] == pytest.approx(0.12, abs=2e-3)
+
+
 def test_pulse_of_a_run_that_ends_early_fails():
     with pytest.raises(lane.LaneError):
         lane.summer_response(pulse_run(0.1, 0.02, stop=40 * UI), 60)
