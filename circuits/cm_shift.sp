@@ -68,10 +68,11 @@ xrdeg_p vcc srcp vss rppd w=2u l=2.9u b=0 m=1
 * 410 ohm flattens gm over 100 to 600 uA and sets the match
 xrdeg_n vcc srcn vss rppd w=2u l=2.9u b=0 m=1
 * 410 ohm flattens gm over 100 to 600 uA and sets the match
-xminj_p basep gate srcp vcc sg13_hv_pmos w=32u l=0.5u ng=8 as=6.64p ad=6.64p ps=39.3u pd=39.3u
-* 600 uA at ff, 390 uA at ss with 0.5 V across it, frontend_devices injection
-xminj_n basen gate srcn vcc sg13_hv_pmos w=32u l=0.5u ng=8 as=6.64p ad=6.64p ps=39.3u pd=39.3u
-* 600 uA at ff, 390 uA at ss with 0.5 V across it, frontend_devices injection
+xminj_p basep gate srcp vcc sg13_hv_pmos w=48u l=0.5u ng=12 as=9.96p ad=9.96p ps=58.95u pd=58.95u
+* 48 um gives the 458 uA a side that bcs series resistors need at ss and 105 C with the
+* error amplifier still saturated
+xminj_n basen gate srcn vcc sg13_hv_pmos w=48u l=0.5u ng=12 as=9.96p ad=9.96p ps=58.95u pd=58.95u
+* matches xminj_p
 csrc_p srcp vss 2f
 * wire
 csrc_n srcn vss 2f
