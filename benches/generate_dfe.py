@@ -17,16 +17,21 @@ SAMPLE = UNIT_INTERVAL / 2 + CLOCK_SKEW
 HALVES = ("even", "odd", "monitor")
 HELD = [1, 1, 1, 1, -1, -1, -1, -1, 1, 1, 1, 1, -1, -1, -1, -1]
 
+# Every run takes its operating point with the input at astart (V differential) for the first UI,
+# whatever the amplitudes, so the runs with the tap on all share one operating point.
+START_LEVEL = -0.08
+
 # Sampling window slots on the even half's edges, in ps at the source. A setup slot goes from
 # the negative level to the positive one SETUP before the edge and holds it until SMALL_UNTIL
 # after, and a hold slot holds the positive level from SMALL_FROM before the edge until HOLD
-# after it. The ranges cover the latch's slower clock path at ss.
+# after it. The ranges cover the latch's slower clock path at ss, and no slot's edges overlap
+# the next one's.
 WINDOW_FIRST = 4
 DELAY_STEP = (250.0, 450.0)
-SETUP = [-24.0 + 6.0 * k for k in range(12)]
-HOLD = [-42.0 + 6.0 * k for k in range(12)]
+SETUP = [-6.0 + 6.0 * k for k in range(12)]
+HOLD = [-30.0 + 6.0 * k for k in range(12)]
 SMALL_FROM = 60.0
-SMALL_UNTIL = 50.0
+SMALL_UNTIL = 35.0
 
 
 def bit_sequence():
@@ -47,19 +52,25 @@ def stop_ps():
 
 
 def point_lines(points):
-    return "\n".join("+ " + " ".join(points[i:i + 4]) for i in range(0, len(points), 4))
+    """Continuation lines of a B source's pwl(time, ...), times in ps, the last level held on."""
+    points = points + [(points[-1][0] + 1e6, points[-1][1])]
+    pairs = [f"{time * 1e-12:.6e}, {level}" for time, level in points]
+    return "\n".join("+ " + ", ".join(pairs[i:i + 4]) + ("," if i + 4 < len(pairs) else "")
+                     for i in range(0, len(pairs), 4))
 
 
 def data_points(bits):
+    """Half the differential data: the start level for the first UI, then bit k as a0 and bit k-1 as a1."""
     def level(k):
-        previous = bits[k - 1] if k > 0 else -1
-        return f"{{{0.5 * bits[k]}*a0+{0.5 * previous}*a1}}"
+        if k == 0:
+            return "{0.5*astart}"
+        return f"{{{0.5 * bits[k]}*a0+{0.5 * bits[k - 1]}*a1}}"
 
-    points = [f"0 {level(0)}"]
+    points = [(0.0, level(0))]
     for k in range(1, len(bits)):
         time = k * UNIT_INTERVAL
-        points.append(f"{time - EDGE / 2:.2f}p {level(k - 1)}")
-        points.append(f"{time + EDGE / 2:.2f}p {level(k)}")
+        points.append((time - EDGE / 2, level(k - 1)))
+        points.append((time + EDGE / 2, level(k)))
     return points
 
 
@@ -85,7 +96,7 @@ def clock_points(sign, tracking_start=False):
         points += [(edge, low), (edge + EDGE, high), (edge + UNIT_INTERVAL, high),
                    (edge + UNIT_INTERVAL + EDGE, low)]
         edge += 2 * UNIT_INTERVAL
-    return [f"{time:.2f}p {level}" for time, level in points]
+    return points
 
 
 def window_slots():
@@ -95,14 +106,13 @@ def window_slots():
 
 
 def window_points():
-    """Window source (half the differential): -wbig, with +wsmall around each slot's edge."""
+    """Window source (half the differential): zero for the first UI, then -wbig with +wsmall around each slot's edge."""
     big, small = "{-0.5*wbig}", "{0.5*wsmall}"
     half = EDGE / 2
-    points = [f"0 {big}"]
+    points = [(0.0, "0"), (UNIT_INTERVAL - half, "0"), (UNIT_INTERVAL + half, big)]
     for edge, kind, value in window_slots():
         start, end = (edge - value, edge + SMALL_UNTIL) if kind == "setup" else (edge - SMALL_FROM, edge + value)
-        points += [f"{start - half:.2f}p {big}", f"{start + half:.2f}p {small}",
-                   f"{end - half:.2f}p {small}", f"{end + half:.2f}p {big}"]
+        points += [(start - half, big), (start + half, small), (end - half, small), (end + half, big)]
     return points
 
 
@@ -110,9 +120,8 @@ def step_points():
     """Step source (half the differential): +wstep between the DELAY_STEP times, for the summer's delay."""
     half = EDGE / 2
     rise, fall = DELAY_STEP
-    points = ["0 0", f"{rise - half:.2f}p 0", f"{rise + half:.2f}p {{0.5*wstep}}",
-              f"{fall - half:.2f}p {{0.5*wstep}}", f"{fall + half:.2f}p 0"]
-    return points
+    return [(0.0, "0"), (rise - half, "0"), (rise + half, "{0.5*wstep}"),
+            (fall - half, "{0.5*wstep}"), (fall + half, "0")]
 
 
 def nodeset_lines():
@@ -143,6 +152,7 @@ def deck():
         "WINDOW": point_lines(window_points()),
         "STEP": point_lines(step_points()),
         "NODESET": nodeset_lines(),
+        "START": f"{START_LEVEL:g}",
     }
 
     text = TEMPLATE.read_text()

@@ -142,3 +142,93 @@ def threshold_runs(passes, fails, least_slope: float):
     if len(above) > 1:
         slope = max(slope, (above[1][1] - above[0][1]) / (above[1][0] - above[0][0]))
     return above[0], failing, slope
+
+
+@dataclass(frozen=True)
+class H1Fit:
+    """Summer samples split into the present bit and what the last bit leaves (V a unit of each)."""
+
+    cursor: float
+    residual: float
+    right: float
+
+
+def h1_fit(samples, bits, previous, decisions) -> H1Fit:
+    """Least-squares fit of summer samples to the present bit, the last bit and the last decision.
+
+    bits, previous and decisions are +-1. The input's h1 follows the last bit and the tap the
+    last decision, so residual is their sum, the h1 that a loop with every decision right leaves
+    at the summer. Where every decision was right the two can't be told apart and only that sum
+    is fitted; where decisions went wrong they can, so a loop that misses bits still gives the
+    residual that the training needs.
+    """
+    samples = finite_vector("samples", samples)
+    columns = {}
+    for name, values in (("bits", bits), ("previous bits", previous), ("decisions", decisions)):
+        values = finite_vector(name, values)
+        if values.size != samples.size:
+            raise MeasureError(f"{name} and samples differ in length")
+        if not np.all(np.abs(values) == 1):
+            raise MeasureError(f"{name} must be +-1")
+        columns[name] = values
+    if samples.size < 8:
+        raise MeasureError("need eight or more samples")
+    ones = np.ones(samples.size)
+    base = np.column_stack([columns["bits"], columns["previous bits"], ones])
+    if np.linalg.matrix_rank(base) < 3:
+        raise MeasureError("the bits need both values and both transitions")
+    right = float(np.mean(columns["decisions"] == columns["previous bits"]))
+    if right == 1.0:
+        coefficients = np.linalg.lstsq(base, samples, rcond=None)[0]
+        return H1Fit(float(coefficients[0]), float(coefficients[1]), right)
+    full = np.column_stack([base, columns["decisions"]])
+    if np.linalg.matrix_rank(full) < 4:
+        raise MeasureError(f"the decisions ({100 * right:.0f}% right) can't be told from the bits")
+    coefficients = np.linalg.lstsq(full, samples, rcond=None)[0]
+    return H1Fit(float(coefficients[0]), float(coefficients[1] + coefficients[3]), right)
+
+
+def next_post_cursor(history, gain: float, largest_step: float) -> float:
+    """The next post-cursor of a training from (post-cursor, residual) pairs, the residual rising with it.
+
+    Runs on both sides of zero bracket it, and the next value interpolates between the closest
+    pair. Otherwise it steps from the last run along the slope of the last two, or along gain
+    after one run. The slope is never taken flatter than a quarter of gain nor the step longer
+    than largest_step, so a compressed summer can't throw the training far off. gain is the
+    expected slope of the residual, which the caller may set below the cursor gain.
+    """
+    if not history:
+        raise MeasureError("no training run yet")
+    if not (gain > 0 and largest_step > 0):
+        raise MeasureError("gain and step limit must be positive")
+    points = [(float(value), float(residual)) for value, residual in history]
+    if not all(np.isfinite(value) and np.isfinite(residual) for value, residual in points):
+        raise MeasureError("a training run is not finite")
+    below = [point for point in points if point[1] < 0]
+    above = [point for point in points if point[1] > 0]
+    if below and above:
+        low, high = max(below), min(above)
+        if low[0] < high[0]:
+            return low[0] + (high[0] - low[0]) * (-low[1]) / (high[1] - low[1])
+    last = points[-1]
+    slope = gain
+    if len(points) > 1 and points[-2][0] != last[0]:
+        slope = max(gain / 4, (last[1] - points[-2][1]) / (last[0] - points[-2][0]))
+    return last[0] + float(np.clip(-last[1] / slope, -largest_step, largest_step))
+
+
+def smallest_resolved(samples, right) -> tuple[float, int]:
+    """Smallest summer sample (times its bit) among the bits decided right from a sample of the right sign.
+
+    A bit that the latch decides right from a sample of the wrong sign was carried by what the
+    master had already tracked before its window, not resolved from the summer output, so it is
+    left out and counted. Leaving it out can only raise the figure.
+    """
+    samples = finite_vector("samples", samples)
+    right = np.asarray(right)
+    if right.shape != samples.shape or right.dtype != bool:
+        raise MeasureError("need one right-or-wrong flag for each sample")
+    resolved = right & (samples > 0)
+    if not np.any(resolved):
+        raise MeasureError("no bit was decided right from a sample of the right sign")
+    return float(np.min(samples[resolved])), int(np.sum(right & (samples <= 0)))
