@@ -22,14 +22,14 @@ PS = 1e-12
 UI = circuit.UNIT_INTERVAL * PS
 DECK = ROOT / "benches" / "dfe.sp"
 
-# A 2 ps cap moved no summer sample of a full-cursor run by more than 0.02 mV against 1 ps, at
-# 60% of the time points.
+# A 2 ps cap moved no summer sample of a full-cursor run by more than 0.04 mV against 1 ps, at
+# half the time points.
 STEP = "tran 2p {stop} 0 2p"
 
 CURSOR = 0.08
 
 # h1 training: the residual h1 at the summer must come within H1_TOLERANCE of zero. The trained
-# a1 came out at 87 to 112 mV at tt, ss and ss_cold. The residual rose by 0.75 to 0.83 of the
+# a1 came out at 85 to 112 mV at tt, ss and ss_cold. The residual rose by 0.75 to 0.83 of the
 # cursor gain for each mV of a1, because the summer compresses at a0 + a1, so the first step
 # takes 0.8 of it.
 FIRST_POST_CURSOR = 0.1
@@ -49,6 +49,7 @@ WINDOW_START = -0.004
 # level used is printed.
 WINDOW_LEVELS = (5e-3, 10e-3, 20e-3)
 RESOLVED = 0.5
+SAMPLE_POINTS = 21
 MASTER_READ = 50 * PS
 SLAVE_READ = 90 * PS
 RIGHT = 0.1
@@ -58,14 +59,16 @@ RIGHT = 0.1
 # faster than that near the threshold, so once the bracket is 0.5 mV wide by the cursor gain the
 # search goes on until it is 0.5 mV wide by the slope between the two lowest passing runs.
 BRACKET = (0.0, 24e-3)
-
-# Near the threshold a bit whose master was still tracking the other half's late tap can be
-# decided right from a summer sample of the wrong sign (-3.6 mV at tt). Such bits are left out
-# of the figure and counted, and more than a tenth of them means the window is misplaced.
-CARRIED_LIMIT = 0.1
 RESOLUTION = 0.5e-3
 EXTENSIONS = 2
 REFINEMENTS = 6
+
+# Near the threshold a bit whose master was still tracking the other half's late tap can be
+# decided right from a summer sample of the wrong sign (-3.6 mV at tt). Such bits are left out
+# of the figure and counted, and more than a tenth of them means the window is misplaced. The
+# bit that sets the figure must keep its summer on the right side through the whole window,
+# or the bench can't say what the latch resolved and fails.
+CARRIED_LIMIT = 0.1
 
 # The search runs stop after the last PRBS bit has reached the slaves. The held stretch behind it
 # is only read for the loop figures, from the full-cursor run.
@@ -201,12 +204,29 @@ def decisions_right(wave: dict) -> tuple[bool, float]:
 
 
 def summer_samples(wave: dict, window: sampling.Window) -> np.ndarray:
-    """Each checked bit's summer output at the centre of the sampling window, times its bit."""
+    """Each checked bit's summer output averaged over the sampling window, times its bit.
+
+    A point at the window's centre read the summer in the middle of a dip of about 10 ps, where
+    the other half's tap arrives late near the threshold. The master, which tracked the summer
+    before the dip, still decided right, so the lowest passing run at ss read 0.17 mV.
+    """
     found = []
     for _, bit, half, edge in checked_bits(wave):
-        value = sampling.window_averages(wave["time"], difference(wave, "ioff", half), [edge + window.centre], 0.0)[0]
+        value = sampling.window_averages(wave["time"], difference(wave, "ioff", half), [edge + window.centre],
+                                         window.width, points=SAMPLE_POINTS)[0]
         found.append(bit * value)
     return np.array(found)
+
+
+def summer_span(wave: dict, window: sampling.Window, index: int) -> tuple[float, float]:
+    """Lowest and highest summer output (times its bit) inside the sampling window of checked bit index."""
+    _, bit, half, edge = checked_bits(wave)[index]
+    t = wave["time"]
+    inside = np.abs(t - edge - window.centre) <= window.width / 2
+    if np.count_nonzero(inside) < 2:
+        raise measure.MeasureError("fewer than two time points inside a sampling window")
+    values = bit * difference(wave, "ioff", half)[inside]
+    return float(np.min(values)), float(np.max(values))
 
 
 def smallest_sample(wave: dict, window: sampling.Window) -> tuple[float, int]:
@@ -377,6 +397,8 @@ def dfe_figures(folder: Path, corner: str, header: Path, cells: Path) -> Figures
             raise measure.MeasureError(f"summer DC gain {dc_gain:.3f}")
 
         window, window_wave, window_level = measure_window(bench, dc_gain)
+        print(f"sampling window at {1e3 * window_level:.0f} mV: setup {window.setup / PS:.2f} ps, hold "
+              f"{window.hold / PS:.2f} ps, {window.width / UI:.4f} UI")
         a1, gain, full = training(bench, window)
         passing, failing = search(bench, window, gain, full)
         clock_to_output, settling = loop_figures(window_wave, full)
@@ -385,10 +407,20 @@ def dfe_figures(folder: Path, corner: str, header: Path, cells: Path) -> Figures
     finally:
         bench.close()
 
-    checked = len(checked_bits(passing["wave"]))
-    if carried > CARRIED_LIMIT * checked:
-        raise measure.MeasureError(f"the lowest passing run decides {carried} of {checked} bits right from samples of "
-                                   "the wrong sign: the decision instant is not where the latch decides")
+    samples = summer_samples(passing["wave"], window)
+    checked = checked_bits(passing["wave"])
+    if carried > CARRIED_LIMIT * len(checked):
+        raise measure.MeasureError(f"the lowest passing run decides {carried} of {len(checked)} bits right from samples "
+                                   "of the wrong sign: the decision instant is not where the latch decides")
+    index = int(np.argmin(np.where(samples > 0, samples, np.inf)))
+    low, high = summer_span(passing["wave"], window, index)
+    print(f"the figure is bit {checked[index][0]} of the run at cursor {1e3 * passing['cursor']:.2f} mV, "
+          f"{1e3 * samples[index]:.2f} mV over its window, which spans {1e3 * low:.1f} to {1e3 * high:.1f} mV")
+    if low <= 0:
+        raise measure.MeasureError(
+            f"the summer crosses zero inside the sampling window of bit {checked[index][0]}, which sets the figure "
+            f"({1e3 * samples[index]:.2f} mV averaged, {1e3 * low:.1f} to {1e3 * high:.1f} mV): it does not settle "
+            "within the window, so the reading depends on where in it the latch listens")
     return Figures(dc_gain, gain, window, window_level, passing["summer"], passing["cursor"], failing["cursor"],
                    failing["summer"], a1, residual, carried, clock_to_output, settling, bench.runs)
 
@@ -409,8 +441,12 @@ def main() -> int:
     if missing:
         raise SpiceError(f"run under signoff: {', '.join(missing)} not set")
     start = cpu_seconds()
-    figures = dfe_figures(Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_CORNER"],
-                          Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]))
+    try:
+        figures = dfe_figures(Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_CORNER"],
+                              Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]))
+    except (SpiceError, measure.MeasureError):
+        print(f"ngspice used {cpu_seconds() - start:.1f} CPU s", file=sys.stderr)
+        raise
 
     print(f"lowest passing cursor {1e3 * figures.passing_cursor:.2f} mV, highest failing "
           f"{1e3 * figures.failing_cursor:.2f} mV (smallest summer sample {1e3 * figures.failing_sample:.2f} mV)")

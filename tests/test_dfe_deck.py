@@ -187,3 +187,20 @@ def test_latch_figures_give_sensitivity_and_window_in_ui(tmp_path, monkeypatch):
     assert sensitivity == pytest.approx(3e-3)
     assert window_ui == pytest.approx(25 / 62.5)
     assert seen == {"folder": tmp_path / "dfe", "corner": "ss"}
+
+
+def test_bench_averages_each_sample_over_the_window():
+    window = dfe_bench.sampling.Window(10e-12, 10e-12)
+    wave = synthetic_run(0.02, 0.0)
+    k = 20
+    edge = (generate_dfe.SAMPLE + k * generate_dfe.UNIT_INTERVAL) * 1e-12
+    dip = np.abs(wave["time"] - edge) < 2.5e-12
+    bit = generate_dfe.bit_sequence()[k]
+    wave["v(ioffp_even)"][dip] = -0.002 * bit
+    smallest, carried = dfe_bench.smallest_sample(wave, window)
+    assert carried == 0
+    assert 0.012 < smallest < 0.018
+    low, high = dfe_bench.summer_span(wave, window, k - generate_dfe.SKIPPED_BITS)
+    assert low == pytest.approx(-0.002) and high == pytest.approx(0.02)
+    assert dfe_bench.summer_span(wave, window, k + 1 - generate_dfe.SKIPPED_BITS) == (pytest.approx(0.02),
+                                                                                    pytest.approx(0.02))
