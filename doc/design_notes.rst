@@ -102,6 +102,84 @@ Tap settling slower than its budget
    time constants of the summer node. The loop closes at full cursor only because the master
    already follows its input while it tracks. This is not mended.
 
+h1 training biased and divergent
+   The dfe bench trained a1 from the mean of each summer sample times the last sent bit. Over
+   the checked bits of the PRBS the present and the last bit are correlated, so that mean carried
+   part of the cursor, and a tt run settled with about 20 mV of h1 left at the summer (fitted
+   from that run's waves at a1 = 62.7 mV). The mean also assumes that every decision is right. At
+   ss the tap at code 32 (83 mV at the summer) outweighed the summer's h1 at a1 = 80 mV, the
+   loop missed about half its bits, and the mean read +19 mV where a fit reads -71 mV. a1 went
+   to -30 and then -73 mV, and the full-cursor run missed bits. The training now fits each sample
+   to the present bit, the last bit and the other master's last decision, which tells the tap
+   from h1 wherever decisions go wrong. It steps a1 by the fitted slope or inside a bracket,
+   stops within 3 mV of zero and fails after four runs.
+
+Operating point lost at ss_cold in the dfe bench
+   Each trial took its own operating point, with the input at its first bit's level. At ss_cold
+   the eighth run (cursor 44.2 mV, a1 58.5 mV) failed in Newton, gmin and source stepping at the
+   bias core's npn13G2 (NaN in the temperature limiting), and the transient operating point
+   ended in "timestep too small" after 10.5 minutes, while the trials before it had converged.
+   The same failure came back in trials of other start levels, at ss_cold with -80 mV and the
+   taps off, and at ff with the taps on and 0 or +80 mV. Every run with the tap on now takes the
+   same operating point, with the input held at -80 mV for the first UI, and a 1 Gohm shunt on
+   every node (rshunt) gets it through at all four corners in 2 to 12 s. Where an operating
+   point still fails, the bench starts a new session with gmin stepping alone and repeats the
+   run.
+
+Start level that biased the sampling window
+   A start at -80 mV holds the masters' data pairs switched before the run, so they start
+   several kelvin apart (see Latch offsets that remember the operating point). Every window slot
+   of a tt run then read negative, even at 10 mV. The window run, whose tap is off, starts at
+   -4 mV, where the master output tilts by 13 to 19 mV at the operating point. A start at 0 V
+   left the latches balanced, and that operating point took minutes to fail at ff.
+
+Summer read at one point near the threshold
+   The bench read each summer sample at the centre of the sampling window, and near the
+   threshold the smallest sample of the lowest passing run went towards zero (2.97 mV at tt and
+   0.17 mV at ss) while the slaves still decided every bit. At tt it was bit 26 (0111). The odd
+   master decides bit 25 late from its small sample, so its tap reaches the even summer inside
+   bit 26's window, and the summer dips for about 10 ps while the even master holds what it
+   tracked before. In a run with a 0 V start the dip reached -3.6 mV. The bench now averages the
+   summer over the sampling window. A bit decided right from an average of the wrong sign is
+   left out of the figure and counted (carried_bits), which can only raise the figure, and more
+   than a tenth of the checked bits carried that way fails the run. Averaging alone still read
+   0.4 mV at ss, so the bit that sets the figure must also keep its summer on the right side
+   through its whole window, or the run fails.
+
+Summer not settled within the sampling window
+   Measured at 5 mV (10 mV at ss), the latch's sampling window is 25.7 ps at tt (0.41 UI),
+   31.5 ps at ss, 37.0 ps at ss_cold and 9.0 ps at ff, so at the slow corners the summer is still
+   moving inside it on the smallest bits. At tt the bit that sets the figure (bit 13, 0011)
+   swings from -16.7 to +26.6 mV inside its window (7.5 mV averaged), at ss_cold bit 13 from
+   -25.4 to +34.3 mV (4.3 mV), and at ss bit 43 stays within -2.2 to +3.3 mV and is still decided
+   right. The latch's decision there does not follow any one summer level, and the dfe bench
+   fails at tt, ss and ss_cold. It gives a figure only at ff, 6.23 mV, where the bit that sets it
+   stays between 5.1 and 6.8 mV through its window. The summer's
+   delay (13 to 15 ps) and the tap's settling (41 to 47 ps against 15 ps, see Tap settling
+   slower than its budget) must both fall for the sensitivity to be read at the slow corners.
+   This is not mended.
+
+Sensitivity set by the tap loop
+   The runs near the threshold are lost at bit 14 (0110) after the slow decision on bit 13, so
+   the figure measures the loop as much as the latch. The threshold also moves with the thermal
+   state that a run starts from: at tt it lay at a cursor of 22.2 mV with a 0 V start and 28.6 mV
+   with the -80 mV start. This is not mended.
+
+Window slots out of order
+   Three slots of the window source had their corners out of time order (ngspice warned of
+   non-increasing PWL time points), so those slots did not hold the levels intended. The setup
+   slots now run from -6 to +60 ps and the hold slots from -30 to +36 ps, and a test checks that
+   every source rises in time.
+
+DFE bench too slow
+   A corner took 16 to 17 minutes. The sources were PWL V sources with a breakpoint at every
+   corner (4,773 time points in a 60-UI run with a 1 ps cap), and the window, two training runs,
+   the full-cursor run and 9 search runs were 13 runs of 60 UI. The sources are now B sources of
+   pwl(time, ...), the step is capped at 2 ps (1,908 time points, no summer sample moved by more
+   than 0.04 mV against 1 ps), the search runs stop after the PRBS part (44 of 60 UI), and the
+   last training run is the full-cursor run. A corner now takes 9 to 11 runs and 260 to 350 CPU
+   s, and 4.8 to 6.7 minutes of wall time with two corners running at once.
+
 Front-end offset beyond the trim range
    The offset ahead of the summer, referred to the summer output, reached 53 mV in one mismatch
    sample at ss_cold and 26 mV at tt. The trims span about +-37 mV and must hold the slicer's own
