@@ -361,15 +361,27 @@ Model and logic
 ---------------
 
 Pulses from a limiting front end
-   The transistor pulse sets are the even summer's answer to a lone 1 after all zeros, with the
-   sampling clock held. The summer's all-zeros level sits at -170 mV against about -195 mV at
-   full steering, because the second CTLE stage puts about 0.39 V of low-frequency signal on a
-   main pair that is linear to about 0.15 V. A lone 1 at code 0 then never crosses zero (h0 is
-   23 mV), and at every code the lone pulse shows negative post-cursors that a linear front end
-   would not. The logic's CTLE loop, which drives h2 to zero, settles at code 0 on these pulses
-   at tt and ss, where the model's peak-distortion search picks code 13 (tt) and 15 (ss). The
-   lane runs on the peak-distortion codes until the front end's gain is staged for the summer's
-   linear range.
+   The second CTLE stage put about 0.31 V of low-frequency signal on a summer main pair whose
+   slope fell by 10% at 0.08 V, so the summer limited. Lone-1 pulses then showed negative
+   post-cursors at every code, the logic's CTLE loop settled at code 0, the timing margin missed
+   0.2 UI at tt and ss_cold, and the model missed the transistors' eye by up to 41%. The second
+   stage now has 70 ohm loads (about 0.085 V a side at low frequency, inside the architecture's
+   0.1 V), and the summer's split tails carry 0.3 mA a side with about 850 ohm between them,
+   which holds the slope within 10% up to 0.2 V at its input. The summer's full scale grew from
+   170 to 256 mV and its gain fell from 1.25 to 0.85, so the low-frequency level sits at about
+   60% of full scale. The summer's loads now set the front end's noise, and the input noise rose
+   from 325 to 404 uV at tt and from 495 to 649 uV at ss (model bench). The logic now trains
+   CTLE 5 with tap 3 at tt and CTLE 4 with tap 7 at ss, every logic case passes on the new pulse
+   sets, and the lane runs on the logic's codes.
+
+Slow tail of a lone pulse
+   The 300 UI lone pulse at code 8 kept a tail of about 0.27 mV a UI to its end, and its cursors
+   summed to 212 mV at tt, while a run of ones settles at 140 mV. A step deck settles there within
+   about 30 UI, and a lone pulse with linear edges in place of the sender's raised-cosine ones left
+   half the tail, so the tail does not superpose. The model held 300 UI of a first bit before the
+   lane's bits and started 58 mV off centre, which took its eye to 86 mV against 146 mV on the
+   transistors. The long response now comes from a step, h(t) = s(t) - s(t - UI), which gave 121
+   mV and 0.81 UI against 146 mV and 0.82 UI on the same tt lane run.
 
 Link model speed
    The first ``Link.word`` took about 350 us, all in numpy overhead. Cursors cached by code, a
@@ -400,7 +412,7 @@ Crossed corners
 ---------------
 
 These notes come from ``make crossed`` (see ``doc/crossed_corners.rst``), on the schematic. The
-trial mends were run in a scratch copy of the circuits and are not taken.
+CTLE and base common-mode mends below are taken. The others are open.
 
 CTLE boost short with low-resistance passives
    At ss_bcs (ss transistors, 105 C, low supplies, rppd and MIM at bcs) the code-15 boost is
@@ -409,8 +421,9 @@ CTLE boost short with low-resistance passives
    terms), and only the first follows the resistor corner. The rppd corner alone takes ss to
    11.63 dB and the MIM corner alone to 12.41 dB. A 3.4 um degeneration resistor (about 95 ohm)
    gave 12.71 dB at ss_bcs and 17.77 dB at ss_cold, with code 0 at 1.12 and 1.58 dB, and cost
-   1.4 dB of DC gain over the two stages at ss_bcs. That trial is the proposed mend, to be
-   checked at the other corners and in the lane.
+   1.4 dB of DC gain over the two stages at ss_bcs. The degeneration is now 3.4 um, and the second
+   stage's load went from 60 to 70 ohm to win the gain back. The rerun gave 13.03 dB at ss_bcs and
+   at least 13.03 dB at every crossing, and 14.44 and 18.31 dB at ss and ss_cold.
 
 Base common mode low at the bottom of the sender range
    At ss_bcs with the sender at 0.95 V the bases sit at 1.600 V, 100.2 mV under 1.7 V. The
@@ -419,7 +432,8 @@ Base common mode low at the bottom of the sender range
    needs 1.47 V of VSG at ss and 105 C. The error amplifier's output then sits at 0.73 V, 0.47 V
    above its tail, and its reference-side device leaves saturation. Injection devices of 48 um
    (ng=12) in place of 32 um gave 87.9 mV of error and 5.6 mV of spread at ss_bcs in a trial
-   without mismatch. We propose that change, or a reference that does not follow vcc.
+   without mismatch. The injection devices are now 48 um, and the rerun gave 87.9 mV at ss_bcs and
+   86.4 mV at ss.
 
 Monitor DAC range at ss_bcs
    The threshold range is 133.5 mV at ss_bcs, under the 139.3 mV of ss and the 150 mV of the
@@ -440,6 +454,12 @@ Slicer bench without an operating point at ff_hot_low
    window, training and search in 803 CPU s, and then stopped on its own check. The lowest
    passing run's smallest summer sample was -4.01 mV, so at ff_hot_low the latch decides away
    from the centre of the window that the bench measures at 5 mV. That is open.
+
+CTLE bench without an operating point at ss_cold
+   With the 3.4 um degeneration and 70 ohm loads, the ctle bench's DC sweep at code 7 found no
+   operating point at ss_cold in any strategy. The code level shifters are latches, and stepping
+   the code from 6 to 7 leaves nodes that Newton can't place while a latch flips. A 1 Gohm shunt
+   (``.option rshunt=1e9``) mends it and leaves the code-0 boost unchanged to five digits.
 
 Slicer bench at ss_high as at ss
    At ss_high (ss, 105 C, high supplies) the bench fails as it does at ss. The window at 5 mV
