@@ -1,4 +1,4 @@
-* dac: threshold, trim and tap DACs over their 64 codes
+* dac: monitor threshold and trim DACs on their summers over their 64 codes
 
 * supplies
 vcc vcc 0 {vcc}
@@ -6,147 +6,201 @@ vdd vdd 0 {vdd}
 
 xbias vbias vcc vdd 0 bias
 
-* code bits
-vcode5 code5 0 0
-vcode4 code4 0 0
-vcode3 code3 0 0
-vcode2 code2 0 0
-vcode1 code1 0 0
-vcode0 code0 0 0
+* code levels
+vhigh high 0 {vdd}
+vlow low 0 0
 
-* threshold DAC on a summer load stand-in
-* 480 ohm rppd loads as in dfe_half, with 0.3 mA of main current split between them
-xthreshold code5 code4 code3 code2 code1 code0 thp thn vdd 0 vbias steer_dac iunit=5.6u
-xthloadp vcc thp 0 rppd w=1u l=1.577u b=0 m=1
-xthloadn vcc thn 0 rppd w=1u l=1.577u b=0 m=1
-ithmainp thp 0 150u
-ithmainn thn 0 150u
+* codes
+* One swept count from 0 to 127 gives every code twice, first with the tap on ioffp and
+* then on ioffn. Each bit ramps over 0.8 of a code about the midpoint between two codes and
+* is flat at every whole count, so a dc sweep in steps of 0.02 follows the circuit from
+* point to point. Abrupt bits sent ngspice to gmin stepping at every code.
+* The count drives the threshold DAC and the even trim alike. The even summer's common mode
+* stays put while its trim steps, because a steering DAC's total current does not change
+* with its code.
+.func ramp(y) {min(max(y / 0.8 + 0.5, 0), 1)}
+.func phase(u, half) {u + 0.5 - 2 * half * floor((u + 0.5) / (2 * half))}
+.func bit(u, half) {ramp(phase(u, half) - half) - ramp(phase(u, half) - 2 * half) - ramp(phase(u, half)) + 1}
+vcount count 0 0
+bcode0 code0 0 v = v(vdd) * bit(v(count), 1)
+bcode1 code1 0 v = v(vdd) * bit(v(count), 2)
+bcode2 code2 0 v = v(vdd) * bit(v(count), 4)
+bcode3 code3 0 v = v(vdd) * bit(v(count), 8)
+bcode4 code4 0 v = v(vdd) * bit(v(count), 16)
+bcode5 code5 0 v = v(vdd) * bit(v(count), 32)
 
-* trim DAC on a second stand-in
-xtrim code5 code4 code3 code2 code1 code0 trp trn vdd 0 vbias steer_dac iunit=1.25u
-xtrloadp vcc trp 0 rppd w=1u l=1.577u b=0 m=1
-xtrloadn vcc trn 0 rppd w=1u l=1.577u b=0 m=1
-itrmainp trp 0 150u
-itrmainn trn 0 150u
+* summer inputs
+* The second CTLE stage's output common mode, vcc - 0.4 V, from 50 ohm a side with no drive
+vinput input 0 {vcc-0.4}
+rinputp input inp 50
+rinputn input inn 50
+* wire
+cwinp inp 0 24f
+* wire
+cwinn inn 0 24f
 
-* tap DAC on a load stand-in
-* A 0.85 V source stands in for the VBE of the fully switched tap device. With the npn13G2
-* there, one op in six failed to converge at scattered codes.
-xtap code5 code4 code3 code2 code1 code0 vdd itap vdd 0 vbias tap_dac
-xtapload vcc tapload 0 rppd w=1u l=1.577u b=0 m=1
-vtapdevice tapload itap 0.85
+* clock
+* Level K from 50 ohm, held with clkn high, so the masters track and the slaves hold.
+vckp sckp 0 {vcc-1.05}
+vckn sckn 0 {vcc-0.75}
+rckp sckp ckp 50
+rckn sckn ckn 50
+* wire
+cwckp ckp 0 30f
+* wire
+cwckn ckn 0 30f
+
+* odd master stand-in
+* A master output is vcc or vcc - 0.3 V behind its 150 ohm rppd load. For the first count
+* tapp is high and the tap current goes to ioffp, the side that the threshold pulls down at
+* code 63, and for the second it goes to ioffn.
+btapp stapp 0 v = v(vcc) - 0.3 * ramp(v(count) - 63.5)
+btapn stapn 0 v = v(vcc) - 0.3 * (1 - ramp(v(count) - 63.5))
+xtapsourcep stapp tapp 0 rppd w=2u l=0.885u b=0 m=1
+xtapsourcen stapn tapn 0 rppd w=2u l=0.885u b=0 m=1
+* wire
+cwtapp tapp 0 20f
+* wire
+cwtapn tapn 0 20f
+
+* monitor half
+* The threshold DAC sits beside the monitor's trim on the summer inputs. The tap runs at full
+* code, where the summer loads carry the most.
+xmonitor inp inn tapp tapn ckp ckn low itap_monitor ioffp_monitor ioffn_monitor fbp_monitor fbn_monitor
++ outp_monitor outn_monitor vcc vdd 0 vbias dfe_half
+xtap_monitor high high high high high high high itap_monitor vdd 0 vbias tap_dac
+xtrim_monitor high low low low low low ioffp_monitor ioffn_monitor vdd 0 vbias steer_dac iunit=1.25u
+xthreshold code5 code4 code3 code2 code1 code0 ioffp_monitor ioffn_monitor vdd 0 vbias steer_dac iunit=6.25u
+xdemux_monitor outp_monitor outn_monitor vcc 0 vbias tap_dummy
+
+* even half
+* The data halves carry a threshold DAC held at code 32, so their summers take the same
+* common-mode current as the monitor's at every threshold code.
+xeven inp inn tapp tapn ckp ckn low itap_even ioffp_even ioffn_even fbp_even fbn_even
++ outp_even outn_even vcc vdd 0 vbias dfe_half
+xtap_even high high high high high high high itap_even vdd 0 vbias tap_dac
+xtrim_even code5 code4 code3 code2 code1 code0 ioffp_even ioffn_even vdd 0 vbias steer_dac iunit=1.25u
+xlevel_even high low low low low low ioffp_even ioffn_even vdd 0 vbias steer_dac iunit=6.25u
+xdummy_even fbp_even fbn_even vcc 0 vbias tap_dummy
+xdemux_even outp_even outn_even vcc 0 vbias tap_dummy
+
+* wire
+cwioffp_monitor ioffp_monitor 0 10f
+* wire
+cwioffn_monitor ioffn_monitor 0 10f
+* wire
+cwioffp_even ioffp_even 0 10f
+* wire
+cwioffn_even ioffn_even 0 10f
+* wire
+cwitap_monitor itap_monitor 0 10f
+* wire
+cwitap_even itap_even 0 10f
+* wire
+cwfbp_even fbp_even 0 20f
+* wire
+cwfbn_even fbn_even 0 20f
+* wire
+cwoutp_monitor outp_monitor 0 16f
+* wire
+cwoutn_monitor outn_monitor 0 16f
+* wire
+cwoutp_even outp_even 0 16f
+* wire
+cwoutn_even outn_even 0 16f
 
 * start-up
-.nodeset v(vbias)=0.68 v(xtap.gate)=0.68 v(xtap.foot0)=0.35 v(xtap.foot1)=0.35 v(xtap.foot2)=0.35
-+ v(xtap.foot3)=0.35 v(xtap.foot4)=0.35 v(xtap.foot5)=0.35
+.nodeset v(vbias)=0.68 v(itap_monitor)={vcc-0.8} v(itap_even)={vcc-0.8}
++ v(ioffp_monitor)={vcc-0.3} v(ioffn_monitor)={vcc-0.3} v(ioffp_even)={vcc-0.3} v(ioffn_even)={vcc-0.3}
++ v(xmonitor.emitp)={vcc-1.3} v(xmonitor.emitn)={vcc-1.3} v(xeven.emitp)={vcc-1.3} v(xeven.emitn)={vcc-1.3}
++ v(xmonitor.footp)=0.3 v(xmonitor.footn)=0.3 v(xeven.footp)=0.3 v(xeven.footn)=0.3
++ v(xtap_monitor.gate)=0.68 v(xtap_even.gate)=0.68
 
 .control
 set num_threads=1
-op
-let supply = v(vdd)
-set supply = "$&supply"
 
-* Each op opens a new plot, so values that outlive one are kept in shell variables.
-set code = 0
-set th_previous = 0
-set tr_previous = 0
-set tp_previous = 0
-set th_step_max = 0
-set th_step_min = 1
-set tr_step_max = 0
-set tr_step_min = 1
-set tp_step_max = 0
-set tp_step_min = 1
-repeat 64
-  let c = $code
-  let bit5 = $supply * (floor(c / 32) - 2 * floor(c / 64))
-  let bit4 = $supply * (floor(c / 16) - 2 * floor(c / 32))
-  let bit3 = $supply * (floor(c / 8) - 2 * floor(c / 16))
-  let bit2 = $supply * (floor(c / 4) - 2 * floor(c / 8))
-  let bit1 = $supply * (floor(c / 2) - 2 * floor(c / 4))
-  let bit0 = $supply * (c - 2 * floor(c / 2))
-  alter vcode5 dc = $&bit5
-  alter vcode4 dc = $&bit4
-  alter vcode3 dc = $&bit3
-  alter vcode2 dc = $&bit2
-  alter vcode1 dc = $&bit1
-  alter vcode0 dc = $&bit0
-  op
-
-  * threshold and trim read as v(p) - v(n), which falls as the code rises
-  let th = v(thn) - v(thp)
-  let tr = v(trn) - v(trp)
-  let tp = v(vcc) - v(tapload)
-  if c = 0
-    set th_first = "$&th"
-    set tr_first = "$&tr"
-    set tp_first = "$&tp"
-  else
-    let th_step = th - $th_previous
-    let tr_step = tr - $tr_previous
-    let tp_step = tp - $tp_previous
-    if th_step > $th_step_max
-      set th_step_max = "$&th_step"
-    end
-    if th_step < $th_step_min
-      set th_step_min = "$&th_step"
-    end
-    if tr_step > $tr_step_max
-      set tr_step_max = "$&tr_step"
-    end
-    if tr_step < $tr_step_min
-      set tr_step_min = "$&tr_step"
-    end
-    if tp_step > $tp_step_max
-      set tp_step_max = "$&tp_step"
-    end
-    if tp_step < $tp_step_min
-      set tp_step_min = "$&tp_step"
-    end
-  end
-  if c = 32
-    set th_zero = "$&th"
-    set tr_zero = "$&tr"
-  end
-  set th_previous = "$&th"
-  set tr_previous = "$&tr"
-  set tp_previous = "$&tp"
-  let c = c + 1
-  set code = "$&c"
+* whole codes sit at every 50th point
+dc vcount 0 127 0.02
+let samples = length(v(vcc))
+if samples <> 6351
+  echo error: the sweep has $&samples points of 6351
+  quit 1
+end
+let threshold = vector(128)
+let trim = vector(128)
+let cm_monitor = vector(128)
+let cm_even = vector(128)
+let vce = vector(128)
+let drop_monitor = vector(128)
+let drop_even = vector(128)
+set point = 0
+repeat 128
+  let at = 50 * $point
+  let p = v(ioffp_monitor)[at]
+  let n = v(ioffn_monitor)[at]
+  let p_even = v(ioffp_even)[at]
+  let n_even = v(ioffn_even)[at]
+  let supply = v(vcc)[at]
+  let tail = v(itap_monitor)[at]
+  let threshold[$point] = n - p
+  let trim[$point] = n_even - p_even
+  let cm_monitor[$point] = supply - (p + n) / 2
+  let cm_even[$point] = supply - (p_even + n_even) / 2
+  let vce[$point] = min(p, n) - tail
+  let drop_monitor[$point] = supply - min(p, n)
+  let drop_even[$point] = supply - min(p_even, n_even)
+  let next = $point + 1
+  set point = "$&next"
 end
 
-* figures
-* The threshold range is the smaller of its two extremes about code 32, and the DNL takes the
-* worst step of the three DACs against its own end-point LSB.
-let th_lsb = ($th_previous - $th_first) / 63
-let tr_lsb = ($tr_previous - $tr_first) / 63
-let tp_lsb = ($tp_previous - $tp_first) / 63
-let th_high = $th_previous - $th_zero
-let th_low = $th_zero - $th_first
-let range_mv = 1000 * th_high
-if th_low < th_high
-  let range_mv = 1000 * th_low
-end
-let dnl_lsb = abs($th_step_max / th_lsb - 1)
-let candidates = vector(5)
-let candidates[0] = abs($th_step_min / th_lsb - 1)
-let candidates[1] = abs($tr_step_max / tr_lsb - 1)
-let candidates[2] = abs($tr_step_min / tr_lsb - 1)
-let candidates[3] = abs($tp_step_max / tp_lsb - 1)
-let candidates[4] = abs($tp_step_min / tp_lsb - 1)
-if vecmax(candidates) > dnl_lsb
-  let dnl_lsb = vecmax(candidates)
-end
-let tap_lsb_mv = 1000 * tp_lsb
-let trim_lsb_mv = 1000 * tr_lsb
-let trim_range_mv = 1000 * ($tr_zero - $tr_first)
-let tap_full_scale_mv = 1000 * ($tp_previous - $tp_first)
+* range and DNL with the tap on each side, read as v(n) - v(p), which rises with the code
+* The range is the smaller of the two extremes about code 32, and the DNL is the worst step
+* against the end-point LSB.
+let first = threshold[0,63]
+let second = threshold[64,127]
+let lsb = (first[63] - first[0]) / 63
+let lsb_second = (second[63] - second[0]) / 63
+let range_mv = 1000 * min(first[32] - first[0], first[63] - first[32])
+let dnl_lsb = max(vecmax(abs((first[1,63] - first[0,62]) / lsb - 1)), vecmax(abs((second[1,63] - second[0,62]) / lsb_second - 1)))
+let threshold_lsb_mv = 1000 * lsb
+
+* even trim
+let trim_first = trim[0,63]
+let trim_lsb = (trim_first[63] - trim_first[0]) / 63
+let trim_lsb_mv = 1000 * trim_lsb
+let trim_range_mv = 1000 * (trim_first[32] - trim_first[0])
+let trim_dnl_lsb = vecmax(abs((trim_first[1,63] - trim_first[0,62]) / trim_lsb - 1))
+
+* common modes as drops below vcc, and the largest monitor-to-even difference at any code
+let monitor_cm_code0_v = cm_monitor[0]
+let monitor_cm_code63_v = cm_monitor[63]
+let even_cm_code0_v = cm_even[0]
+let even_cm_code63_v = cm_even[63]
+let cm_spread_mv = 1000 * vecmax(abs(cm_monitor - cm_even))
+
+* tap pair VCE and the deepest summer output at codes 0 and 63, worst of both tap sides
+let tap_vce_code0_v = min(vce[0], vce[64])
+let tap_vce_code63_v = min(vce[63], vce[127])
+let monitor_drop_code0_v = max(drop_monitor[0], drop_monitor[64])
+let monitor_drop_code63_v = max(drop_monitor[63], drop_monitor[127])
+let data_drop_v = vecmax(drop_even)
+
 echo range_mv = $&range_mv
 echo dnl_lsb = $&dnl_lsb
-echo tap_lsb_mv = $&tap_lsb_mv
+echo threshold_lsb_mv = $&threshold_lsb_mv
 echo trim_lsb_mv = $&trim_lsb_mv
 echo trim_range_mv = $&trim_range_mv
-echo tap_full_scale_mv = $&tap_full_scale_mv
+echo trim_dnl_lsb = $&trim_dnl_lsb
+echo monitor_cm_code0_v = $&monitor_cm_code0_v
+echo monitor_cm_code63_v = $&monitor_cm_code63_v
+echo even_cm_code0_v = $&even_cm_code0_v
+echo even_cm_code63_v = $&even_cm_code63_v
+echo cm_spread_mv = $&cm_spread_mv
+echo tap_vce_code0_v = $&tap_vce_code0_v
+echo tap_vce_code63_v = $&tap_vce_code63_v
+echo monitor_drop_code0_v = $&monitor_drop_code0_v
+echo monitor_drop_code63_v = $&monitor_drop_code63_v
+echo data_drop_v = $&data_drop_v
 .endc
 
 .end
