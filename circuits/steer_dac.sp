@@ -13,9 +13,10 @@ xrefcopy unitgate refgate vdd vdd sg13_lv_pmos w=20u l=1u ng=1 m=1 as=6.8p ad=6.
 
 * unit diode
 * 25 uA over round(25u/iunit) unit devices. The diode sits under a copy of the on-side steering
-* device, so its drain follows the sink feet with vdd and the unit mirror holds within 1%.
+* device, so its drain follows the sink feet with vdd. The unit then stays within 3% of a
+* diode device at every corner, where a plain diode was 4% low at ss_cold.
 xunitcascode unitgate vdd unitfoot vss sg13_hv_nmos w={0.24*iunit} l=0.45u ng=1 m={floor(25u/iunit+0.5)} as={0.24*iunit*0.34u} ad={0.24*iunit*0.34u} ps={2*(0.24*iunit+0.34u)} pd={2*(0.24*iunit+0.34u)}
-xunitdiode unitfoot unitgate vss vss sg13_lv_nmos w={0.32*iunit} l=10u ng=1 m={floor(25u/iunit+0.5)} as={0.32*iunit*0.34u} ad={0.32*iunit*0.34u} ps={2*(0.32*iunit+0.34u)} pd={2*(0.32*iunit+0.34u)}
+xunitdiode unitfoot unitgate vss vss sg13_lv_nmos w={0.64*iunit} l=6u ng=1 m={floor(25u/iunit+0.5)} as={0.64*iunit*0.34u} ad={0.64*iunit*0.34u} ps={2*(0.64*iunit+0.34u)} pd={2*(0.64*iunit+0.34u)}
 
 * binary inverters
 xinvp0 codeb0 code0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -88,22 +89,23 @@ xtinvp7 therm7 thermb7 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.1
 xtinvn7 therm7 thermb7 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * unit sinks
-* l=10u at 0.32 um per uA of iunit puts the unit near gm/ID 12 with about 0.15 V of saturation
-* voltage, under the 0.3 V foot at ss_cold. For the threshold (w=2u) the kit's mismatch gives
-* about 1% a unit, so a segment carry (15 units changing side) is some 0.05 LSB rms. Each
-* thermometer segment is one device of 8 units; the fixed unit always goes to in, so code 32
-* puts equal current in both loads.
-xsink0 foot0 unitgate vss vss sg13_lv_nmos w={0.32*iunit} l=10u ng=1 m=1 as={0.32*iunit*0.34u} ad={0.32*iunit*0.34u} ps={2*(0.32*iunit+0.34u)} pd={2*(0.32*iunit+0.34u)}
-xsink1 foot1 unitgate vss vss sg13_lv_nmos w={0.32*iunit} l=10u ng=1 m=2 as={0.32*iunit*0.34u} ad={0.32*iunit*0.34u} ps={2*(0.32*iunit+0.34u)} pd={2*(0.32*iunit+0.34u)}
-xsink2 foot2 unitgate vss vss sg13_lv_nmos w={0.32*iunit} l=10u ng=1 m=4 as={0.32*iunit*0.34u} ad={0.32*iunit*0.34u} ps={2*(0.32*iunit+0.34u)} pd={2*(0.32*iunit+0.34u)}
-xsinks1 foots1 unitgate vss vss sg13_lv_nmos w={0.32*iunit} l=10u ng=1 m=8 as={0.32*iunit*0.34u} ad={0.32*iunit*0.34u} ps={2*(0.32*iunit+0.34u)} pd={2*(0.32*iunit+0.34u)}
-xsinks2 foots2 unitgate vss vss sg13_lv_nmos w={0.32*iunit} l=10u ng=1 m=8 as={0.32*iunit*0.34u} ad={0.32*iunit*0.34u} ps={2*(0.32*iunit+0.34u)} pd={2*(0.32*iunit+0.34u)}
-xsinks3 foots3 unitgate vss vss sg13_lv_nmos w={0.32*iunit} l=10u ng=1 m=8 as={0.32*iunit*0.34u} ad={0.32*iunit*0.34u} ps={2*(0.32*iunit+0.34u)} pd={2*(0.32*iunit+0.34u)}
-xsinks4 foots4 unitgate vss vss sg13_lv_nmos w={0.32*iunit} l=10u ng=1 m=8 as={0.32*iunit*0.34u} ad={0.32*iunit*0.34u} ps={2*(0.32*iunit+0.34u)} pd={2*(0.32*iunit+0.34u)}
-xsinks5 foots5 unitgate vss vss sg13_lv_nmos w={0.32*iunit} l=10u ng=1 m=8 as={0.32*iunit*0.34u} ad={0.32*iunit*0.34u} ps={2*(0.32*iunit+0.34u)} pd={2*(0.32*iunit+0.34u)}
-xsinks6 foots6 unitgate vss vss sg13_lv_nmos w={0.32*iunit} l=10u ng=1 m=8 as={0.32*iunit*0.34u} ad={0.32*iunit*0.34u} ps={2*(0.32*iunit+0.34u)} pd={2*(0.32*iunit+0.34u)}
-xsinks7 foots7 unitgate vss vss sg13_lv_nmos w={0.32*iunit} l=10u ng=1 m=8 as={0.32*iunit*0.34u} ad={0.32*iunit*0.34u} ps={2*(0.32*iunit+0.34u)} pd={2*(0.32*iunit+0.34u)}
-xsinkfix footfix unitgate vss vss sg13_lv_nmos w={0.32*iunit} l=10u ng=1 m=1 as={0.32*iunit*0.34u} ad={0.32*iunit*0.34u} ps={2*(0.32*iunit+0.34u)} pd={2*(0.32*iunit+0.34u)}
+* l=6u at 0.64 um per uA of iunit gives gm/ID 6 to 11 over corners (dac_unit table), which
+* keeps the sink saturated at the 0.29 V foot of ss_cold. A longer or narrower unit went into
+* triode at ss, and a shorter one lost its output resistance. For the threshold (w=4u) the
+* kit's mismatch is under 1% a unit, so a segment carry, where 15 units change side, is about
+* 0.04 LSB rms. Each thermometer segment is one device of 8 units. The fixed unit always goes
+* to in, so code 32 puts equal current in both loads.
+xsink0 foot0 unitgate vss vss sg13_lv_nmos w={0.64*iunit} l=6u ng=1 m=1 as={0.64*iunit*0.34u} ad={0.64*iunit*0.34u} ps={2*(0.64*iunit+0.34u)} pd={2*(0.64*iunit+0.34u)}
+xsink1 foot1 unitgate vss vss sg13_lv_nmos w={0.64*iunit} l=6u ng=1 m=2 as={0.64*iunit*0.34u} ad={0.64*iunit*0.34u} ps={2*(0.64*iunit+0.34u)} pd={2*(0.64*iunit+0.34u)}
+xsink2 foot2 unitgate vss vss sg13_lv_nmos w={0.64*iunit} l=6u ng=1 m=4 as={0.64*iunit*0.34u} ad={0.64*iunit*0.34u} ps={2*(0.64*iunit+0.34u)} pd={2*(0.64*iunit+0.34u)}
+xsinks1 foots1 unitgate vss vss sg13_lv_nmos w={0.64*iunit} l=6u ng=1 m=8 as={0.64*iunit*0.34u} ad={0.64*iunit*0.34u} ps={2*(0.64*iunit+0.34u)} pd={2*(0.64*iunit+0.34u)}
+xsinks2 foots2 unitgate vss vss sg13_lv_nmos w={0.64*iunit} l=6u ng=1 m=8 as={0.64*iunit*0.34u} ad={0.64*iunit*0.34u} ps={2*(0.64*iunit+0.34u)} pd={2*(0.64*iunit+0.34u)}
+xsinks3 foots3 unitgate vss vss sg13_lv_nmos w={0.64*iunit} l=6u ng=1 m=8 as={0.64*iunit*0.34u} ad={0.64*iunit*0.34u} ps={2*(0.64*iunit+0.34u)} pd={2*(0.64*iunit+0.34u)}
+xsinks4 foots4 unitgate vss vss sg13_lv_nmos w={0.64*iunit} l=6u ng=1 m=8 as={0.64*iunit*0.34u} ad={0.64*iunit*0.34u} ps={2*(0.64*iunit+0.34u)} pd={2*(0.64*iunit+0.34u)}
+xsinks5 foots5 unitgate vss vss sg13_lv_nmos w={0.64*iunit} l=6u ng=1 m=8 as={0.64*iunit*0.34u} ad={0.64*iunit*0.34u} ps={2*(0.64*iunit+0.34u)} pd={2*(0.64*iunit+0.34u)}
+xsinks6 foots6 unitgate vss vss sg13_lv_nmos w={0.64*iunit} l=6u ng=1 m=8 as={0.64*iunit*0.34u} ad={0.64*iunit*0.34u} ps={2*(0.64*iunit+0.34u)} pd={2*(0.64*iunit+0.34u)}
+xsinks7 foots7 unitgate vss vss sg13_lv_nmos w={0.64*iunit} l=6u ng=1 m=8 as={0.64*iunit*0.34u} ad={0.64*iunit*0.34u} ps={2*(0.64*iunit+0.34u)} pd={2*(0.64*iunit+0.34u)}
+xsinkfix footfix unitgate vss vss sg13_lv_nmos w={0.64*iunit} l=6u ng=1 m=1 as={0.64*iunit*0.34u} ad={0.64*iunit*0.34u} ps={2*(0.64*iunit+0.34u)} pd={2*(0.64*iunit+0.34u)}
 
 * steering cascodes
 * The on side of each pair has its gate at vdd, so it is also the hv cascode that keeps
