@@ -1,13 +1,17 @@
 * dac: monitor threshold and trim DACs on their summers over their 64 codes
 
 * supplies
-vcc vcc 0 {vcc}
-vdd vdd 0 {vdd}
+* Both rise with the sweep from zero and reach their corner values where the count starts.
+* The bench's other levels follow vcc or vdd in proportion.
+* A plain operating point failed at ss with Newton, gmin and source stepping alike.
+vsweep sweep 0 0
+bvcc vcc 0 v = {vcc} * min(max(1 + v(sweep) / 20, 0), 1)
+bvdd vdd 0 v = {vdd} * min(max(1 + v(sweep) / 20, 0), 1)
 
 xbias vbias vcc vdd 0 bias
 
 * code levels
-vhigh high 0 {vdd}
+bhigh high 0 v = v(vdd)
 vlow low 0 0
 
 * codes
@@ -21,7 +25,7 @@ vlow low 0 0
 .func ramp(y) {min(max(y / 0.8 + 0.5, 0), 1)}
 .func phase(u, half) {u + 0.5 - 2 * half * floor((u + 0.5) / (2 * half))}
 .func bit(u, half) {ramp(phase(u, half) - half) - ramp(phase(u, half) - 2 * half) - ramp(phase(u, half)) + 1}
-vcount count 0 0
+bcount count 0 v = max(v(sweep), 0)
 bcode0 code0 0 v = v(vdd) * bit(v(count), 1)
 bcode1 code1 0 v = v(vdd) * bit(v(count), 2)
 bcode2 code2 0 v = v(vdd) * bit(v(count), 4)
@@ -31,7 +35,7 @@ bcode5 code5 0 v = v(vdd) * bit(v(count), 32)
 
 * summer inputs
 * The second CTLE stage's output common mode, vcc - 0.4 V, from 50 ohm a side with no drive
-vinput input 0 {vcc-0.4}
+binput input 0 v = v(vcc) * (1 - 0.4 / {vcc})
 rinputp input inp 50
 rinputn input inn 50
 * wire
@@ -41,8 +45,8 @@ cwinn inn 0 24f
 
 * clock
 * Level K from 50 ohm, held with clkn high, so the masters track and the slaves hold.
-vckp sckp 0 {vcc-1.05}
-vckn sckn 0 {vcc-0.75}
+bckp sckp 0 v = v(vcc) * (1 - 1.05 / {vcc})
+bckn sckn 0 v = v(vcc) * (1 - 0.75 / {vcc})
 rckp sckp ckp 50
 rckn sckn ckn 50
 * wire
@@ -54,8 +58,8 @@ cwckn ckn 0 30f
 * A master output is vcc or vcc - 0.3 V behind its 150 ohm rppd load. For the first count
 * tapp is high and the tap current goes to ioffp, the side that the threshold pulls down at
 * code 63, and for the second it goes to ioffn.
-btapp stapp 0 v = v(vcc) - 0.3 * ramp(v(count) - 63.5)
-btapn stapn 0 v = v(vcc) - 0.3 * (1 - ramp(v(count) - 63.5))
+btapp stapp 0 v = v(vcc) * (1 - 0.3 / {vcc} * ramp(v(count) - 63.5))
+btapn stapn 0 v = v(vcc) * (1 - 0.3 / {vcc} * (1 - ramp(v(count) - 63.5)))
 xtapsourcep stapp tapp 0 rppd w=2u l=0.885u b=0 m=1
 xtapsourcen stapn tapn 0 rppd w=2u l=0.885u b=0 m=1
 * wire
@@ -109,21 +113,14 @@ cwoutp_even outp_even 0 16f
 * wire
 cwoutn_even outn_even 0 16f
 
-* start-up
-.nodeset v(vbias)=0.68 v(itap_monitor)={vcc-0.8} v(itap_even)={vcc-0.8}
-+ v(ioffp_monitor)={vcc-0.3} v(ioffn_monitor)={vcc-0.3} v(ioffp_even)={vcc-0.3} v(ioffn_even)={vcc-0.3}
-+ v(xmonitor.emitp)={vcc-1.3} v(xmonitor.emitn)={vcc-1.3} v(xeven.emitp)={vcc-1.3} v(xeven.emitn)={vcc-1.3}
-+ v(xmonitor.footp)=0.3 v(xmonitor.footn)=0.3 v(xeven.footp)=0.3 v(xeven.footn)=0.3
-+ v(xtap_monitor.gate)=0.68 v(xtap_even.gate)=0.68
-
 .control
 set num_threads=1
 
-* whole codes sit at every 50th point
-dc vcount 0 127 0.02
+* whole codes sit at every 50th point after the 1,000 of the supply ramp
+dc vsweep -20 127 0.02
 let samples = length(v(vcc))
-if samples <> 6351
-  echo error: the sweep has $&samples points of 6351
+if samples <> 7351
+  echo error: the sweep has $&samples points of 7351
   quit 1
 end
 let threshold = vector(128)
@@ -135,7 +132,7 @@ let drop_monitor = vector(128)
 let drop_even = vector(128)
 set point = 0
 repeat 128
-  let at = 50 * $point
+  let at = 1000 + 50 * $point
   let p = v(ioffp_monitor)[at]
   let n = v(ioffn_monitor)[at]
   let p_even = v(ioffp_even)[at]
