@@ -1,9 +1,10 @@
 * dac: monitor threshold and trim DACs on their summers over their 64 codes
 
 * supplies
-* Both rise with the sweep from zero and reach their corner values where the count starts.
-* The bench's other levels follow vcc or vdd in proportion.
-* A plain operating point failed at ss with Newton, gmin and source stepping alike.
+* Both rise with the sweep from half their corner values and reach them where the count
+* starts. The bench's other levels follow vcc or vdd in proportion. A plain operating point
+* failed at ss with Newton, gmin and source stepping alike, and a ramp from zero lost the
+* bias block's npn at ss_cold near 45 mV.
 vsweep sweep 0 0
 bvcc vcc 0 v = {vcc} * min(max(1 + v(sweep) / 20, 0), 1)
 bvdd vdd 0 v = {vdd} * min(max(1 + v(sweep) / 20, 0), 1)
@@ -15,17 +16,18 @@ bhigh high 0 v = v(vdd)
 vlow low 0 0
 
 * codes
-* One swept count from 0 to 127 gives every code twice, first with the tap on ioffp and
-* then on ioffn. Each bit ramps over 0.8 of a code about the midpoint between two codes and
-* is flat at every whole count, so a dc sweep in steps of 0.02 follows the circuit from
-* point to point. Abrupt bits sent ngspice to gmin stepping at every code.
+* The count goes up from 0 to 63 with the tap on ioffp, holds at 63 while the tap moves to
+* ioffn, and comes back down to 0. Each bit ramps over 0.8 of a code about the midpoint
+* between two codes and is flat at every whole count, so a dc sweep in steps of 0.02 follows
+* the circuit from point to point. Abrupt bits sent ngspice to gmin stepping at every code,
+* and a count that wrapped from 63 to 0 lost the operating point at ss.
 * The count drives the threshold DAC and the even trim alike. The even summer's common mode
 * stays put while its trim steps, because a steering DAC's total current does not change
 * with its code.
 .func ramp(y) {min(max(y / 0.8 + 0.5, 0), 1)}
 .func phase(u, half) {u + 0.5 - 2 * half * floor((u + 0.5) / (2 * half))}
 .func bit(u, half) {ramp(phase(u, half) - half) - ramp(phase(u, half) - 2 * half) - ramp(phase(u, half)) + 1}
-bcount count 0 v = max(v(sweep), 0)
+bcount count 0 v = max(min(min(v(sweep), 63), 128 - v(sweep)), 0)
 bcode0 code0 0 v = v(vdd) * bit(v(count), 1)
 bcode1 code1 0 v = v(vdd) * bit(v(count), 2)
 bcode2 code2 0 v = v(vdd) * bit(v(count), 4)
@@ -55,11 +57,11 @@ cwckp ckp 0 30f
 cwckn ckn 0 30f
 
 * odd master stand-in
-* A master output is vcc or vcc - 0.3 V behind its 150 ohm rppd load. For the first count
-* tapp is high and the tap current goes to ioffp, the side that the threshold pulls down at
-* code 63, and for the second it goes to ioffn.
-btapp stapp 0 v = v(vcc) * (1 - 0.3 / {vcc} * ramp(v(count) - 63.5))
-btapn stapn 0 v = v(vcc) * (1 - 0.3 / {vcc} * (1 - ramp(v(count) - 63.5)))
+* A master output is vcc or vcc - 0.3 V behind its 150 ohm rppd load. On the way up tapp is
+* high and the tap current goes to ioffp, the side that the threshold pulls down at code 63,
+* and on the way down it goes to ioffn.
+btapp stapp 0 v = v(vcc) * (1 - 0.3 / {vcc} * ramp(v(sweep) - 64))
+btapn stapn 0 v = v(vcc) * (1 - 0.3 / {vcc} * (1 - ramp(v(sweep) - 64)))
 xtapsourcep stapp tapp 0 rppd w=2u l=0.885u b=0 m=1
 xtapsourcen stapn tapn 0 rppd w=2u l=0.885u b=0 m=1
 * wire
@@ -116,11 +118,12 @@ cwoutn_even outn_even 0 16f
 .control
 set num_threads=1
 
-* whole codes sit at every 50th point after the 1,000 of the supply ramp
-dc vsweep -20 127 0.02
+* Code c sits at point 500 + 50 c on the way up and 500 + 50 (128 - c) on the way down,
+* after the 500 points of the supply ramp.
+dc vsweep -10 128 0.02
 let samples = length(v(vcc))
-if samples <> 7351
-  echo error: the sweep has $&samples points of 7351
+if samples <> 6901
+  echo error: the sweep has $&samples points of 6901
   quit 1
 end
 let threshold = vector(128)
@@ -132,7 +135,10 @@ let drop_monitor = vector(128)
 let drop_even = vector(128)
 set point = 0
 repeat 128
-  let at = 1000 + 50 * $point
+  let at = 500 + 50 * $point
+  if $point > 63
+    let at = 500 + 50 * (192 - $point)
+  end
   let p = v(ioffp_monitor)[at]
   let n = v(ioffn_monitor)[at]
   let p_even = v(ioffp_even)[at]
