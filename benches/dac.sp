@@ -17,23 +17,24 @@ vlow low 0 0
 
 * codes
 * The count goes up from 0 to 63 with the tap on ioffp, holds at 63 while the tap moves to
-* ioffn, and comes back down to 0. Each bit ramps over 0.8 of a code about the midpoint
-* between two codes and is flat at every whole count, so a dc sweep in steps of 0.02 follows
-* the circuit from point to point. Abrupt bits sent ngspice to gmin stepping at every code,
-* and a count that wrapped from 63 to 0 lost the operating point at ss.
+* ioffn, and comes back down to 0, so a dc sweep in steps of 0.02 follows the circuit from
+* point to point. Each bit ramps over 0.15 of a code, bit j centred 0.13 (j - 2.5) from the
+* midpoint between two codes, and is flat at every whole count. Abrupt bits sent ngspice to
+* gmin stepping at every code, a count that wrapped from 63 to 0 lost the operating point at
+* ss, and bits that crossed mid-rail together lost it between codes 56 and 55.
 * The count drives the threshold DAC and the even trim alike. The even summer's common mode
 * stays put while its trim steps, because a steering DAC's total current does not change
 * with its code.
-.func ramp(y) {min(max(y / 0.8 + 0.5, 0), 1)}
+.func ramp(y, width) {min(max(y / width + 0.5, 0), 1)}
 .func phase(u, half) {u + 0.5 - 2 * half * floor((u + 0.5) / (2 * half))}
-.func bit(u, half) {ramp(phase(u, half) - half) - ramp(phase(u, half) - 2 * half) - ramp(phase(u, half)) + 1}
+.func bit(u, half) {ramp(phase(u, half) - half, 0.15) - ramp(phase(u, half) - 2 * half, 0.15) - ramp(phase(u, half), 0.15) + 1}
 bcount count 0 v = max(min(min(v(sweep), 63), 128 - v(sweep)), 0)
-bcode0 code0 0 v = v(vdd) * bit(v(count), 1)
-bcode1 code1 0 v = v(vdd) * bit(v(count), 2)
-bcode2 code2 0 v = v(vdd) * bit(v(count), 4)
-bcode3 code3 0 v = v(vdd) * bit(v(count), 8)
-bcode4 code4 0 v = v(vdd) * bit(v(count), 16)
-bcode5 code5 0 v = v(vdd) * bit(v(count), 32)
+bcode0 code0 0 v = v(vdd) * bit(v(count) + 0.325, 1)
+bcode1 code1 0 v = v(vdd) * bit(v(count) + 0.195, 2)
+bcode2 code2 0 v = v(vdd) * bit(v(count) + 0.065, 4)
+bcode3 code3 0 v = v(vdd) * bit(v(count) - 0.065, 8)
+bcode4 code4 0 v = v(vdd) * bit(v(count) - 0.195, 16)
+bcode5 code5 0 v = v(vdd) * bit(v(count) - 0.325, 32)
 
 * summer inputs
 * The second CTLE stage's output common mode, vcc - 0.4 V, from 50 ohm a side with no drive
@@ -60,8 +61,8 @@ cwckn ckn 0 30f
 * A master output is vcc or vcc - 0.3 V behind its 150 ohm rppd load. On the way up tapp is
 * high and the tap current goes to ioffp, the side that the threshold pulls down at code 63,
 * and on the way down it goes to ioffn.
-btapp stapp 0 v = v(vcc) * (1 - 0.3 / {vcc} * ramp(v(sweep) - 64))
-btapn stapn 0 v = v(vcc) * (1 - 0.3 / {vcc} * (1 - ramp(v(sweep) - 64)))
+btapp stapp 0 v = v(vcc) * (1 - 0.3 / {vcc} * ramp(v(sweep) - 64, 0.8))
+btapn stapn 0 v = v(vcc) * (1 - 0.3 / {vcc} * (1 - ramp(v(sweep) - 64, 0.8)))
 xtapsourcep stapp tapp 0 rppd w=2u l=0.885u b=0 m=1
 xtapsourcen stapn tapn 0 rppd w=2u l=0.885u b=0 m=1
 * wire
