@@ -93,7 +93,7 @@ xtinvn7 therm7 thermb7 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.
 * keeps the sink saturated at the 0.29 V foot of ss_cold. A longer or narrower unit went into
 * triode at ss, and a shorter one lost its output resistance. For the threshold (w=4u) the
 * kit's mismatch is under 1% a unit, so a segment carry, where 15 units change side, is about
-* 0.04 LSB rms. Each thermometer segment is one device of 8 units. The fixed unit always goes
+* 0.03 LSB rms. Each thermometer segment is one device of 8 units. The fixed unit always goes
 * to in, so code 32 puts equal current in both loads.
 xsink0 foot0 unitgate vss vss sg13_lv_nmos w={0.64*iunit} l=6u ng=1 m=1 as={0.64*iunit*0.34u} ad={0.64*iunit*0.34u} ps={2*(0.64*iunit+0.34u)} pd={2*(0.64*iunit+0.34u)}
 xsink1 foot1 unitgate vss vss sg13_lv_nmos w={0.64*iunit} l=6u ng=1 m=2 as={0.64*iunit*0.34u} ad={0.64*iunit*0.34u} ps={2*(0.64*iunit+0.34u)} pd={2*(0.64*iunit+0.34u)}

@@ -58,6 +58,42 @@ Latch hold pair under 0.4 V VCE at ss
    With 0.34 V of swing the slave hold pair sat at 0.28 V VCE at ss. Smaller loads brought it
    to 0.33 V, which is still under the model's range and stays open.
 
+Threshold range short at ss
+   The monitor threshold gave 139 mV at ss against 150 mV (166 mV at tt, 191 mV at ff). Its
+   unit (w=0.3u, l=8.95u) was mirrored straight from the bias diode (w=2u, l=0.5u), and a
+   mirror of another geometry and another drain voltage moved by -11 to +13% over corners,
+   while the bias current times rppd holds within 3.5%. steer_dac now copies the bias diode
+   with a device of its own geometry, divides that current by a 4:1 pMOS mirror into a diode
+   of unit devices, and holds that diode's drain at the sink feet with a copy of the steering
+   device. The unit's I x R on rppd then moves by -7 to +5% over corners
+   (``doc/tables/dac_unit.txt``), and most of the -7% at ss_cold is the bias block's own.
+
+Threshold DNL over the mismatch samples
+   The binary DAC's DNL was 0.33 to 0.89 LSB over the 8 samples at tt. The kit draws one width
+   error of 4 nm a device whatever its multiplier, 1.3% at w=0.3u, which on the 32-unit MSB
+   alone is 0.43 LSB rms. The three MSBs are now seven thermometer segments of 8 units from a
+   small decoder, and the unit is 4 um wide, so a segment carry is about 0.03 LSB rms.
+
+Unit sink in triode, then too short
+   A 2 um by 10 um unit sat in triode at ss (gm/ID 2.5 at a 0.3 V foot), where 24 mV between
+   its foot and its diode's drain moved it by 5%. A 6 um by 3 um one carried 8% more than its
+   diode at ff for lack of output resistance.
+   The unit is 4 um by 6 um, with gm/ID between 6 and 11 over corners.
+
+Monitor summer common mode
+   A steering DAC sinks its 64 units at every code, half in each load at code 32, so the
+   threshold DAC alone put the monitor summer about 95 mV below the data summers. Each data
+   summer takes a threshold DAC held at code 32, which matches the common mode at every code.
+
+DAC bench operating point
+   On the real summers an operating point at each code went through gmin stepping every time
+   (about 20 s a code), a transient stopped with "timestep too small" within a nanosecond, and
+   at ss no operating point was found at all. The bench is one dc sweep that first brings the
+   supplies up from half their values and then counts up and down through the codes with
+   ramped bits, so ngspice steps from one solution to the next. A ramp from zero failed at
+   ss_cold near 45 mV, a count that wrapped from 63 to 0 failed at ss, and bits that crossed
+   mid-rail together failed between codes 56 and 55, so the bits now ramp one after another.
+
 Clocks and demultiplexer
 ------------------------
 
