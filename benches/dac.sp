@@ -148,8 +148,9 @@ end
 
 * range and DNL in the first count, read as v(n) - v(p), which rises with the code
 * The range is the smaller of the two extremes about code 32, and the DNL is the worst step
-* against the end-point LSB. The second count is left out, because the jump from code 63 to 0
-* with the tap changing sides kicks the unit diode's gate, which takes some 65 ns to settle.
+* against the end-point LSB. The second count is left out, because its first codes follow the
+* jump from code 63 to 0 with the tap changing sides, and over both counts the nominal DNL at
+* tt read 0.66 LSB against 0.07 in the first.
 let first = threshold[0,63]
 let lsb = (first[63] - first[0]) / 63
 let range_mv = 1000 * min(first[32] - first[0], first[63] - first[32])

@@ -87,12 +87,14 @@ Monitor summer common mode
 
 DAC bench operating point
    On the real summers an operating point at each code went through gmin stepping every time
-   (about 20 s a code), a transient stopped with "timestep too small" within a nanosecond, and
-   at ss no operating point was found at all. The bench is one dc sweep that first brings the
-   supplies up from half their values and then counts up and down through the codes with
-   ramped bits, so ngspice steps from one solution to the next. A ramp from zero failed at
-   ss_cold near 45 mV, a count that wrapped from 63 to 0 failed at ss, and bits that crossed
-   mid-rail together failed between codes 56 and 55, so the bits now ramp one after another.
+   (about 20 s a code), and at ss no operating point was found at all. A dc sweep of ramped
+   code bits from the previous solution lost the bias block's npn at one code or another at
+   tt, ss and ss_cold, whether the supplies were ramped from zero or from half, the count wrapped or
+   turned back, or the bits' ramps were staggered. The bench is now a transient: the supplies
+   ramp up from zero over 10 ns, 700 ns let the unit diode's gate (about 13 pF) settle, and
+   the count steps every 2 ns with 50 ps edges. The DNL is read in the first count only. Over
+   both counts the nominal tt DNL read 0.66 LSB, which we take for the jump from code 63 to 0
+   with the tap changing sides, in the first count it reads 0.07 LSB.
 
 Clocks and demultiplexer
 ------------------------
