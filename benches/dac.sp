@@ -14,7 +14,7 @@ bhigh high 0 v = v(vdd)
 vlow low 0 0
 
 * codes
-* After 700 ns, in which the unit diode's gate settles (about 13 pF on 0.2 mS), a 6-bit count
+* After 700 ns for the unit diode's gate (about 13 pF on 0.2 mS) to settle, a 6-bit count
 * steps through 0 to 63 once with the tap on ioffn and once with it on ioffp, a code every
 * 2 ns with 50 ps edges. It drives the threshold DAC and the even trim alike. The even
 * summer's common mode stays put while its trim steps, because a steering DAC's total

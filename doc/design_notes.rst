@@ -85,16 +85,17 @@ Monitor summer common mode
    threshold DAC alone put the monitor summer about 95 mV below the data summers. Each data
    summer takes a threshold DAC held at code 32, which matches the common mode at every code.
 
-DAC bench operating point
+DAC bench operating point (open)
    On the real summers an operating point at each code went through gmin stepping every time
    (about 20 s a code), and at ss no operating point was found at all. A dc sweep of ramped
    code bits from the previous solution lost the bias block's npn at one code or another at
-   tt, ss and ss_cold, whether the supplies were ramped from zero or from half, the count wrapped or
-   turned back, or the bits' ramps were staggered. The bench is now a transient: the supplies
-   ramp up from zero over 10 ns, 700 ns let the unit diode's gate (about 13 pF) settle, and
-   the count steps every 2 ns with 50 ps edges. The DNL is read in the first count only. Over
-   both counts the nominal tt DNL read 0.66 LSB, which we take for the jump from code 63 to 0
-   with the tap changing sides, in the first count it reads 0.07 LSB.
+   tt, ss and ss_cold, whether the supplies were ramped from zero or from half, the count
+   wrapped or turned back, or the bits' ramps were staggered. The bench is now a transient:
+   the supplies ramp up from zero over 10 ns, 700 ns follow for the unit diode's gate (about
+   13 pF) to settle, and the count steps every 2 ns with 50 ps edges. The DNL is read in the
+   first count only, because over both counts the nominal DNL at tt read 0.66 LSB against
+   0.07 in the first. At ss_cold the first count still reads 0.63 LSB with no mismatch, so
+   2 ns is too short a window there. The windows must be longer, or the dc sweep must hold.
 
 Clocks and demultiplexer
 ------------------------
