@@ -94,8 +94,10 @@ DAC bench operating point (open)
    the supplies ramp up from zero over 10 ns, 700 ns follow for the unit diode's gate (about
    13 pF) to settle, and the count steps every 2 ns with 50 ps edges. The DNL is read in the
    first count only, because over both counts the nominal DNL at tt read 0.66 LSB against
-   0.07 in the first. At ss_cold the first count still reads 0.63 LSB with no mismatch, so
-   2 ns is too short a window there. The windows must be longer, or the dc sweep must hold.
+   0.07 in the first. With no mismatch the first count reads 0.63 LSB at ss_cold and 4.4 LSB
+   at ss, against 0.007 at ff. We suspect 2 ns windows too short for the slow corners, but
+   that is not shown yet: the DAC's own DNL at ss and ss_cold stays open until the bench runs
+   with longer windows or a dc sweep that holds.
 
 Clocks and demultiplexer
 ------------------------
