@@ -4,13 +4,40 @@ CORNER ?= tt
 PYTHON ?= python3
 CONFIG := signoff/stirna.toml
 
-.PHONY: setup lane test pytest signoff channel tables plots
+.PHONY: setup lane model budget scan pulse-cases test pytest signoff channel tables plots logic training-plot
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 lane: setup
 	signoff sim $(CONFIG) lane --corner $(CORNER)
+
+model: setup
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
+# The pulse set that the model bench made at this corner, made first where there is none
+MODEL_RUN ?= build/signoff/stirna.sim.model/spec/model/$(CORNER)
+
+$(MODEL_RUN)/pulses.json:
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
+budget: setup $(MODEL_RUN)/pulses.json
+	$(PYTHON) -m stirna.model budget $(MODEL_RUN)/pulses.json
+
+# The logic's threshold scan around the model, on the corner's pulse set from tests/cases
+SCAN_PULSES ?= tests/cases/pulses_$(CORNER).json
+
+scan: setup
+	STIRNA_PULSES_TT=$(CURDIR)/$(SCAN_PULSES) STIRNA_LOGIC_CASES=scan_bathtub SIGNOFF_DIR=$(CURDIR)/build/scan $(PYTHON) tb/run.py
+	$(PYTHON) tb/scan.py build/scan/results/scan_bathtub.json --pulses $(SCAN_PULSES) --corner $(CORNER) \
+	  --output doc/plots/bathtub_$(CORNER).png
+
+# The logic bench's pulse sets, copied from the model bench's runs at tt and ss
+pulse-cases: setup
+	for corner in tt ss; do \
+	  signoff sim $(CONFIG) model --corner $$corner && \
+	  cp build/signoff/stirna.sim.model/spec/model/$$corner/pulses.json tests/cases/pulses_$$corner.json || exit 1; \
+	done
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests
@@ -41,3 +68,10 @@ LANE_RUN ?= build/signoff/stirna.sim.lane/spec/lane/$(CORNER)
 
 plots: setup
 	$(PYTHON) -m stirna.plots $(LANE_RUN) $(CORNER)
+
+# The logic bench in Icarus, and codes against time from its lms_tt case
+logic: setup
+	$(PYTHON) tb/run.py
+
+training-plot: logic
+	$(PYTHON) tb/plot_training.py build/logic/results/lms_tt.json --output doc/plots/training_tt.png

@@ -16,7 +16,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from stirna import decode, measure, netlist, prbs, sender  # noqa: E402
+from stirna import decode, measure, model, netlist, prbs, sender  # noqa: E402
 
 UI = 62.5e-12
 BIT_RATE = 1 / UI
@@ -129,10 +129,10 @@ NEWTON = (".option rshunt=1e9", "")
 RAMP = (CML_OPTIONS, "optran 1 1 1 1n 5u 0")
 STEPPING = (CML_OPTIONS, "")
 
-# The pulse and tap-step decks converge by plain Newton at every corner. The whole CML part
-# reaches its operating point by gmin and source stepping alone at all four corners in about
-# 30 s, while plain Newton and the ramp, when they fail, go on to ngspice's own transient
-# operating point, which cost 6 minutes at ff and 12 at ss_cold.
+# The whole CML part reaches its operating point by gmin and source stepping alone at all four
+# corners in about 30 s, while plain Newton and the ramp, when they fail, go on to ngspice's own
+# transient operating point, which cost 6 minutes at ff and 12 at ss_cold. The smaller decks try
+# plain Newton first.
 CML_STRATEGIES = (NEWTON, RAMP, STEPPING)
 LANE_STRATEGIES = (STEPPING, NEWTON, RAMP)
 
@@ -176,17 +176,13 @@ def split_receiver(run: Setup, drop: tuple[str, ...] = ()) -> tuple[Path, Path, 
     return cml_file, cmos_file, shared
 
 
-def operating_point(run: Setup, lines: list[str], codes: "Codes") -> list[str]:
+def operating_point(run: Setup, lines: list[str], codes: model.Codes) -> list[str]:
     """Nodesets for the whole lane deck, from the CML part and then the CMOS part."""
     cml_file, cmos_file, shared = split_receiver(run)
     body = [f"* operating point of the CML part at {run.corner}"] + includes(run, cml_file)
     body += [line for line in lines if not line.startswith("Xcap_")]
 
-    # The CTLE code level shifters are latches, and Newton finds their set state only from a guess
-    level = {1: f"{run.vcc}", 0: "0"}
-    guesses = [f"v(xrx.{stage}.on{bit})={level[(codes.ctle >> bit) & 1]} v(xrx.{stage}.off{bit})={level[1 - ((codes.ctle >> bit) & 1)]}"
-               for stage in ("xctle1", "xctle2") for bit in range(4)]
-    body.append(".nodeset " + " ".join(guesses))
+    body.append(ctle_guess(run, codes.ctle))
     body.append(bias_guess(run))
     simulate_cml(run, "op_cml", body, ["op", "print all > op_cml.txt"], LANE_STRATEGIES)
     cml = node_voltages(run.folder / "op_cml.txt")
@@ -214,8 +210,19 @@ def operating_point(run: Setup, lines: list[str], codes: "Codes") -> list[str]:
 
     guess = dict(cml)
     guess.update({name: value for name, value in cmos.items() if not name.startswith("shared_")})
-    pairs = [f"v({name})={value:.9e}" for name, value in guess.items()]
+    # The cable's nodes are left out. Some sit between two controlled sources with no conductance
+    # of their own, where KLU can place no nodeset, and the linear cable needs no guess.
+    pairs = [f"v({name})={value:.9e}" for name, value in guess.items() if not name.startswith("xcable.")]
     return [".nodeset " + " ".join(pairs[index:index + 8]) for index in range(0, len(pairs), 8)]
+
+
+def ctle_guess(run: Setup, code: int) -> str:
+    """A .nodeset line for the CTLE code level shifters, which are latches: Newton finds their
+    set state only from a guess."""
+    level = {1: f"{run.vcc}", 0: "0"}
+    guesses = [f"v(xrx.{stage}.on{bit})={level[(code >> bit) & 1]} v(xrx.{stage}.off{bit})={level[1 - ((code >> bit) & 1)]}"
+               for stage in ("xctle1", "xctle2") for bit in range(4)]
+    return ".nodeset " + " ".join(guesses)
 
 
 def bias_guess(run: Setup) -> str:
@@ -287,9 +294,10 @@ def receiver_instance_nodes(codes=None) -> list[str]:
             "vcc vdd vdd_tree vdd_first 0").split()
 
 
-def receiver_instance(tap_code: int, ctle_code: int, tap_enable: int = 1, cal: int = 0) -> list[str]:
+def receiver_instance(tap_code: int, ctle_code: int, tap_enable: int = 1, cal: int = 0,
+                      trims: tuple[int, int] = (TRIM_ZERO, TRIM_ZERO)) -> list[str]:
     lines = code_sources("ctle", ctle_code, 4) + code_sources("tap", tap_code, 6)
-    lines += code_sources("trime", TRIM_ZERO, 6) + code_sources("trimo", TRIM_ZERO, 6)
+    lines += code_sources("trime", trims[0], 6) + code_sources("trimo", trims[1], 6)
     lines += [f"Vtapen tap_enable 0 {{vdd * {tap_enable}}}", f"Vcal cal 0 {{vdd * {cal}}}"]
     lines.append(f"Xrx {' '.join(receiver_instance_nodes())} receiver")
     # Each tree output drives one capture register of the logic. An sg13g2_inv_1 input, of about
@@ -337,89 +345,248 @@ def run_folder() -> Path:
 
 
 # Pulse responses and the rule that sets the codes
+#
+# The pulse decks hold the sampling clock: the even master tracks and the odd one holds, driven
+# at the clock buffer's level K through 50 ohm. With no clock edge ngspice takes long steps
+# between the sender's edges, and no clock feedthrough lands on the summer to be counted as
+# ISI. The clock buffer, dividers and demultiplexers load nothing on the way from the pads to
+# the summer, so these decks leave them out.
 
 PULSE_BIT = 4
-PULSE_CODES = (0, 3, 6, 9, 12, 15)
+PULSE_UI = 64
+LONG_UI = 304
+LONG_CODE = 8
+PULSE_CODES = tuple(range(16))
+SAMPLES_PER_UI = 16
 PULSE_DROPS = ("xdiv", "xdemux")
+HELD_DROPS = PULSE_DROPS + ("xclock",)
+NOISE_BAND = 16e9
 
 
-def pulse_responses(run: Setup) -> dict[int, tuple[np.ndarray, np.ndarray]]:
-    """Summer output of the even half for a lone 1, at six CTLE codes, tap off.
+def held_clock() -> list[str]:
+    return ["Vclk_p clk_hold_p 0 {vcc - 1.05}", "Vclk_n clk_hold_n 0 {vcc - 0.75}",
+            "Rclk_p clk_hold_p xrx.clk_e_p 50", "Rclk_n clk_hold_n xrx.clk_e_n 50"]
 
-    The dividers and demultiplexers are left out of this deck: they load nothing on the way
-    from the pads to the summer, and they cost most of the run.
+
+def front_deck(run: Setup, title: str, code: int, guess: list[str]) -> list[str]:
+    """The receiver up to the summers at one CTLE code, with the clock held and the tap off.
+
+    Each code gets a deck of its own with its level shifters' guess. Stepped from code to code
+    in one deck, the operating point failed at some codes (in the bias block's npn at ss_cold,
+    after 15 good codes), and a failure cost the whole deck's rerun.
     """
-    bits = np.zeros(PULSE_UI, dtype=np.uint8)
-    bits[PULSE_BIT] = 1
-    stop = PULSE_UI * UI
-    cml_file, _, _ = split_receiver(run, drop=PULSE_DROPS)
-    body = [f"* pulse responses at {run.corner}"] + includes(run, cml_file) + supplies()
-    body += channel(bits, 0.0, "pulse", noise=False) + clock_source(0.0)
-    body += [line for line in receiver_instance(0, 0, tap_enable=0) if not line.startswith("Xcap_")]
-    body.append(bias_guess(run))
-    probes = "v(xrx.sum_e_p) v(xrx.sum_e_n) v(xrx.clk_e_p) v(xrx.clk_e_n) v(ckp) v(ckn)"
-    control = ["set wr_singlescale", "set wr_vecnames", f"save {probes}"]
-    for code in PULSE_CODES:
-        for bit in range(4):
-            control.append(f"alter vctle{bit} dc = {run.vdd * ((code >> bit) & 1)}")
-        control += [f"tran {STEP:.1e} {stop:.4e}", f"wrdata pulse_{code}.txt {probes}", "destroy all"]
-    simulate_cml(run, "pulse", body, control)
+    cml_file, _, _ = split_receiver(run, drop=HELD_DROPS)
+    body = [f"* {title} at {run.corner}, CTLE code {code}"] + includes(run, cml_file) + supplies() + held_clock()
+    body += [line for line in receiver_instance(0, code, tap_enable=0) if not line.startswith("Xcap_")]
+    return body + guess + [ctle_guess(run, code)]
+
+
+def front_guess(run: Setup) -> list[str]:
+    """Nodesets for the front decks, from the front end's own operating point at LONG_CODE.
+
+    At ss_cold plain Newton from the bias guess alone failed at some codes, and each failure
+    cost about 3 minutes of ngspice's own stepping. From this operating point every code's
+    deck converges at once. The level shifters' nodes are left to each code's own guess.
+    """
+    body = front_deck(run, "front operating point", LONG_CODE, [bias_guess(run)])
+    body += ["Vpad_p rxp 0 {:.3f}".format(SENDER_CM), "Vpad_n rxn 0 {:.3f}".format(SENDER_CM)]
+    simulate_cml(run, "front_op", body, ["op", "print all > front_op.txt"], LANE_STRATEGIES)
+    found = node_voltages(run.folder / "front_op.txt")
+    pairs = [f"v({name})={value:.9e}" for name, value in found.items()
+             if name.startswith("xrx.") and not re.match(r"xrx\.xctle[12]\.(on|off)\d$", name)]
+    return [".nodeset " + " ".join(pairs[index:index + 8]) for index in range(0, len(pairs), 8)]
+
+
+def summer_response(wave: dict, length_ui: int) -> np.ndarray:
+    """h(t) of a lone 1 from the even summer: half its change from the all-zeros level, from launch."""
+    t = wave["time"]
+    summer = wave["v(xrx.sum_e_p)"] - wave["v(xrx.sum_e_n)"]
+    launch = PULSE_BIT * UI
+    before = t < launch - UI
+    if np.count_nonzero(before) < 3:
+        raise LaneError("pulse: no settled level before the pulse")
+    grid = launch + UI / SAMPLES_PER_UI * np.arange(length_ui * SAMPLES_PER_UI)
+    if grid[-1] > t[-1]:
+        raise LaneError(f"pulse: the run ends at {t[-1]:.3e} s, before {grid[-1]:.3e} s")
+    return (np.interp(grid, t, summer) - np.mean(summer[before])) / 2
+
+
+def pulse_responses(run: Setup, guess: list[str]) -> tuple[dict[int, np.ndarray], np.ndarray]:
+    """The even summer's h(t) at every CTLE code, and a long one at LONG_CODE, tap off."""
+    bits = sender.isolated_pulse(PULSE_UI, PULSE_BIT)
+    source = channel(bits, 0.0, "pulse", noise=False)
+    probes = "v(xrx.sum_e_p) v(xrx.sum_e_n)"
+    names = probes.split()
+    runs = [(code, PULSE_UI, f"pulse_{code}") for code in PULSE_CODES] + [(LONG_CODE, LONG_UI, "pulse_long")]
     found = {}
+    for code, length, name in runs:
+        body = front_deck(run, "pulse response", code, guess) + source
+        control = ["set wr_singlescale", "set wr_vecnames", f"save {probes}",
+                   f"tran {STEP:.1e} {length * UI:.4e}", f"wrdata {name}.txt {probes}"]
+        simulate_cml(run, name, body, control)
+        found[name] = summer_response(measure.read_wrdata(run.folder / f"{name}.txt", names), length - PULSE_BIT)
+    return {code: found[f"pulse_{code}"] for code in PULSE_CODES}, found["pulse_long"]
+
+
+def noise_gains(run: Setup, guess: list[str]) -> tuple[dict[int, float], float]:
+    """Summer noise per code for 1 mV rms of white input noise, and the front end's own input noise.
+
+    The input is the differential voltage at the pads, driven from a noiseless 50 ohm a side. The
+    front end's input noise is the white noise over NOISE_BAND at the pads that would give the
+    summer as much noise as its own devices do, at LONG_CODE.
+    """
+    drive = ["Vcm mid 0 {:.3f}".format(SENDER_CM), "Vdrive drivep mid dc 0 ac 0.5",
+             "Emirror driven mid mid drivep 1", "Rdrivep drivep rxp 50 noisy=0", "Rdriven driven rxn 50 noisy=0",
+             "Cpad_p rxp 0 200f", "Cpad_n rxn 0 200f"]
+    points = 320
+    sweep = f"lin {points} {NOISE_BAND / points:.6e} {NOISE_BAND:.6e}"
+    power = {}
+    total = None
     for code in PULSE_CODES:
-        data = measure.read_wrdata(run.folder / f"pulse_{code}.txt",
-                                   ["v(xrx.sum_e_p)", "v(xrx.sum_e_n)", "v(xrx.clk_e_p)", "v(xrx.clk_e_n)",
-                                    "v(ckp)", "v(ckn)"])
-        found[code] = data
-    return found
+        control = [f"ac {sweep}", "let gain = mag((v(xrx.sum_e_p) - v(xrx.sum_e_n)) / (v(rxp) - v(rxn)))",
+                   "let power = mean(gain * gain)", f'echo "gain {code} $&power"']
+        if code == LONG_CODE:
+            control += [f"noise v(xrx.sum_e_p, xrx.sum_e_n) vdrive {sweep}", "setplot noise2",
+                        'echo "summer_noise $&onoise_total"']
+        log, _ = simulate_cml(run, f"noise_{code}", front_deck(run, "noise", code, guess) + drive, control)
+        power.update({int(c): float(v) for c, v in re.findall(r"^gain (\d+) (\S+)$", log, re.MULTILINE)})
+        if code == LONG_CODE:
+            totals = re.findall(r"^summer_noise (\S+)$", log, re.MULTILINE)
+            total = float(totals[0]) if len(totals) == 1 else None
+    if set(power) != set(PULSE_CODES) or total is None:
+        raise LaneError("noise: a gain or the summer noise is missing from the logs")
+    if not all(np.isfinite(value) and value > 0 for value in power.values()) or not (np.isfinite(total) and total > 0):
+        raise LaneError(f"noise: gains {power} and summer noise {total} must be positive")
+    summer = {code: 1e-3 * float(np.sqrt(value)) for code, value in power.items()}
+    return summer, total / float(np.sqrt(power[LONG_CODE]))
 
 
 @dataclass
-class Codes:
-    ctle: int
-    tap: int
-    delay: float
-    clock_delay: float
-    h0_mv: float
-    h1_mv: float
-    eye_mv: float
-    rule: str
+class Steps:
+    tap_lsb: float
+    trim_lsb: float
+    threshold_lsb: float
 
 
-def cursors(t: np.ndarray, h: np.ndarray, at: float, before: int = 2, after: int = 30) -> np.ndarray:
-    times = at + UI * np.arange(-before, after + 1)
-    times = times[(times >= t[0]) & (times <= t[-1])]
-    return np.interp(times, t, h)
+THRESHOLD_UNIT = "5.6u"
 
 
-def choose_codes(run: Setup, data: dict, tap_lsb_mv: float) -> Codes:
-    """One-tap DFE peak distortion on each code's pulse; best code, its phase and tap."""
-    launch = PULSE_BIT * UI
-    best = None
-    for code, wave in data.items():
-        t = wave["time"]
-        summer = wave["v(xrx.sum_e_p)"] - wave["v(xrx.sum_e_n)"]
-        base = np.mean(summer[t < launch])
-        h = (summer - base) / 2
-        peak = t[np.argmax(h)]
-        for at in np.arange(peak - UI / 2, peak + UI / 2, 1e-12):
-            c = cursors(t, h, at)
-            main, post = c[2], c[3]
-            cancelled = np.clip(post, 0.0, 63 * tap_lsb_mv * 1e-3)
-            residual = np.sum(np.abs(c[:2])) + abs(post - cancelled) + np.sum(np.abs(c[4:]))
-            eye = main - residual
-            if best is None or eye > best[0]:
-                best = (eye, code, at, main, post)
-    eye, code, at, main, post = best
-    wave = data[code]
-    clock = wave["v(xrx.clk_e_p)"] - wave["v(xrx.clk_e_n)"]
-    source = wave["v(ckp)"] - wave["v(ckn)"]
-    rise_pin = rising(wave["time"], clock)
-    rise_src = rising(wave["time"], source)
-    clock_delay = float(np.median([pin - rise_src[rise_src <= pin][-1] for pin in rise_pin[2:]]))
-    tap = int(np.clip(round(1e3 * post / tap_lsb_mv), 0, 63)) if post > 0 else 0
-    rule = ("CTLE code (of 0, 3, 6, 9, 12, 15) and phase maximise the one-tap DFE peak-distortion eye "
-            "h0 - sum|h_k| (k = -2, -1, 2..30) - |h1 - tap| of the even summer's pulse; tap = h1 / tap LSB, 0 to 63")
-    return Codes(code, tap, at - launch, clock_delay, 1e3 * main, 1e3 * post, 1e3 * eye, rule)
+def code_steps(run: Setup, guess: list[str]) -> Steps:
+    """Summer output step (V differential) per code of the tap, the trim and the monitor threshold.
+
+    Each comes from two operating points, at code 0 and 63 for the tap and 32 and 63 for the
+    offset-binary DACs. The threshold DAC is the monitor half's, placed here on the even summer,
+    which is the same cell. With the clock held, gmin and source stepping from the front end's
+    own operating point find these operating points in about a minute at tt and ff but fail at
+    ss_cold after about 7 minutes, where plain Newton behind the clock buffer's balanced output
+    finds them (it took 28 minutes to fail at ff with every strategy). The two decks are tried
+    in that order.
+    """
+    failures = []
+    for held in (True, False):
+        cml_file, _, _ = split_receiver(run, drop=HELD_DROPS if held else PULSE_DROPS)
+        body = [f"* code steps at {run.corner}"] + includes(run, cml_file) + supplies()
+        body += ["Vpad_p rxp 0 {:.3f}".format(SENDER_CM), "Vpad_n rxn 0 {:.3f}".format(SENDER_CM)]
+        body += held_clock() if held else ["Vck_p ckp 0 1.1", "Vck_n ckn 0 0.8"]
+
+        # The odd master's outputs are held at the master's own levels to switch the even tap
+        # pair fully, because behind a balanced clock it splits the tap current equally.
+        body += ["Vforce_p xrx.fbo_p 0 {vcc - 0.05}", "Vforce_n xrx.fbo_n 0 {vcc - 0.35}"]
+        body += [line for line in receiver_instance(0, 0) if not line.startswith("Xcap_")]
+        body += code_sources("thr", 32, 6)
+        body.append(f"Xthreshold {code_nodes('thr', 6)} xrx.sum_e_p xrx.sum_e_n vdd 0 xrx.vbias steer_dac "
+                    f"iunit={THRESHOLD_UNIT}")
+        body += guess + [ctle_guess(run, 0)] if held else [bias_guess(run)]
+        summer = "let summer = v(xrx.sum_e_p) - v(xrx.sum_e_n)"
+        control = ["op", summer, 'echo "step zero $&summer"']
+        for prefix, name in (("vtap", "tap"), ("vtrime", "trim"), ("vthr", "threshold")):
+            control += [f"alter {prefix}{bit} dc = {run.vdd}" for bit in range(6)]
+            control += ["op", summer, f'echo "step {name} $&summer"']
+            control += [f"alter {prefix}{bit} dc = {run.vdd * ((code >> bit) & 1)}"
+                        for bit, code in zip(range(6), [0 if prefix == "vtap" else 32] * 6)]
+        try:
+            log, _ = simulate_cml(run, "steps_held" if held else "steps", body, control,
+                                  (STEPPING,) if held else (NEWTON,))
+            break
+        except LaneError as failure:
+            failures.append(str(failure))
+    else:
+        raise LaneError(f"code steps: no operating point with the clock balanced or held: {failures[-1]}")
+    values = dict(re.findall(r"^step (\w+) (\S+)$", log, re.MULTILINE))
+    if set(values) != {"zero", "tap", "trim", "threshold"}:
+        raise LaneError(f"code steps: results missing from the log ({sorted(values)})")
+    zero = float(values["zero"])
+    return Steps(tap_lsb=abs(float(values["tap"]) - zero) / 63,
+                 trim_lsb=(float(values["trim"]) - zero) / 31,
+                 threshold_lsb=(zero - float(values["threshold"])) / 31)
+
+
+def clock_delay(run: Setup) -> float:
+    """Delay from the bench clock's rising zero crossing to the even clock pins' (s)."""
+    cml_file, _, _ = split_receiver(run, drop=PULSE_DROPS)
+    body = [f"* clock delay at {run.corner}"] + includes(run, cml_file) + supplies()
+    body += ["Vpad_p rxp 0 0.95", "Vpad_n rxn 0 0.95"] + clock_source(0.0)
+    body += [line for line in receiver_instance(0, 0, tap_enable=0) if not line.startswith("Xcap_")]
+    body.append(bias_guess(run))
+    probes = "v(xrx.clk_e_p) v(xrx.clk_e_n) v(ckp) v(ckn)"
+    control = ["set wr_singlescale", "set wr_vecnames", f"save {probes}", f"tran {STEP:.1e} {24 * UI:.4e}",
+               f"wrdata clock.txt {probes}"]
+    simulate_cml(run, "clock", body, control)
+    wave = measure.read_wrdata(run.folder / "clock.txt", probes.split())
+    pins = rising(wave["time"], wave["v(xrx.clk_e_p)"] - wave["v(xrx.clk_e_n)"])
+    source = rising(wave["time"], wave["v(ckp)"] - wave["v(ckn)"])
+    pins = pins[pins > 8 * UI]
+    if pins.size < 3 or source.size < 3:
+        raise LaneError("clock delay: too few clock edges")
+    return float(np.median([pin - source[source <= pin][-1] for pin in pins]))
+
+
+# The latch's sensitivity and sampling window, from the architecture's budgets (5 mV, and 0.08 UI of
+# the horizontal budget). The dfe bench measures both, but costs about 14 CPU minutes a corner and
+# gives no figure at ss yet, so the model does not run it.
+SENSITIVITY = 5e-3
+WINDOW_UI = 0.08
+
+
+def measure_blocks(run: Setup) -> tuple[model.PulseSet, float]:
+    """This corner's pulse set for the model, and the front end's input noise (V rms)."""
+    guess = front_guess(run)
+    steps = code_steps(run, guess)
+    short, long = pulse_responses(run, guess)
+    summer_noise, input_noise = noise_gains(run, guess)
+    pulses = model.PulseSet(
+        generator=f"benches/lane.py, pulse step of the model bench at {run.corner}", corner=run.corner,
+        ui_s=UI, dt_s=UI / SAMPLES_PER_UI, codes=short, long_code=LONG_CODE, long=long,
+        tap_lsb_v=steps.tap_lsb, trim_lsb_v=steps.trim_lsb, threshold_lsb_v=steps.threshold_lsb,
+        summer_noise_v=summer_noise, noise_band_hz=NOISE_BAND, sensitivity_v=SENSITIVITY, window_ui=WINDOW_UI)
+    pulses.save(run.folder / "pulses.json")
+    return pulses, input_noise
+
+
+@dataclass
+class Training:
+    codes: model.Codes
+    phase: float
+    source: str
+
+
+def train(run: Setup, pulses: model.PulseSet) -> Training:
+    """Codes from the logic, trained in Icarus on this corner's model at the model's best phase."""
+    sys.path.insert(0, str(ROOT / "tb"))
+    import train as logic  # noqa: E402
+    from summary import SummaryError  # noqa: E402
+
+    phase = model.best_setting(pulses).phase_s
+    try:
+        found = logic.train(run.folder / "pulses.json", run.folder / "training", phase)
+    except (SummaryError, OSError, ValueError, KeyError) as failure:
+        raise LaneError(f"training: {failure}") from None
+    trims = found["trims"]
+    codes = model.Codes(ctle=found["ctle"], tap=found["tap"], trim_even=trims[0], trim_odd=trims[1],
+                        trim_monitor=trims[2], threshold=found["threshold"])
+    print(f"training: {found['words']} words, status {found['cal_status']}, "
+          f"{found['prbs_errors']} PRBS errors in {found['prbs_words']} words after freezing")
+    return Training(codes, phase, "the logic, trained in Icarus on this corner's model")
 
 
 def rising(t: np.ndarray, v: np.ndarray) -> np.ndarray:
@@ -428,42 +595,17 @@ def rising(t: np.ndarray, v: np.ndarray) -> np.ndarray:
     return edges[slope > 0]
 
 
-def tap_step(run: Setup) -> float:
-    """Summer output step (mV differential) per tap code, from two operating points.
-
-    As in the pulse decks, the dividers and demultiplexers are left out: nothing of the summer's
-    DC levels depends on them.
-    """
-    cml_file, _, _ = split_receiver(run, drop=PULSE_DROPS)
-    body = [f"* tap step at {run.corner}"] + includes(run, cml_file) + supplies()
-    body += ["Vpad_p rxp 0 0.95", "Vpad_n rxn 0 0.95", "Vck_p ckp 0 1.1", "Vck_n ckn 0 0.8"]
-
-    # The odd master sits balanced at DC behind its AC-coupled clock, so its outputs are held
-    # at the master's own levels to switch the even tap pair fully.
-    body += ["Vforce_p xrx.fbo_p 0 {vcc - 0.05}", "Vforce_n xrx.fbo_n 0 {vcc - 0.35}"]
-    body += [line for line in receiver_instance(0, 0) if not line.startswith("Xcap_")]
-    body.append(bias_guess(run))
-    control = ["op", "let zero = v(xrx.sum_e_p) - v(xrx.sum_e_n)", 'echo "tapzero $&zero"']
-    for bit in range(6):
-        control.append(f"alter vtap{bit} dc = {run.vdd}")
-    control += ["op", "let full = v(xrx.sum_e_p) - v(xrx.sum_e_n)", 'echo "tapfull $&full"']
-    log, _ = simulate_cml(run, "tapstep", body, control)
-    values = dict(re.findall(r"^(tapzero|tapfull)\s+(\S+)", log, re.MULTILINE))
-    if set(values) != {"tapzero", "tapfull"}:
-        raise LaneError("tap step: no result in the log")
-    step = (float(values["tapfull"]) - float(values["tapzero"])) / 63
-    return abs(step) * 1e3
-
-
 # The whole lane
 
-def lane(run: Setup, codes: Codes, hbts: list[netlist.Transistor]) -> tuple[dict, list[str], float]:
+def lane(run: Setup, training: Training, clock_delay: float,
+         hbts: list[netlist.Transistor]) -> tuple[dict, list[str], float]:
+    codes = training.codes
     start = 2 * UI
     bits = prbs.prbs7(LANE_UI)
     stop = start + LANE_UI * UI
-    crossing = (start + codes.delay - codes.clock_delay) % (2 * UI)
+    crossing = (start + training.phase - clock_delay) % (2 * UI)
     devices = supplies() + channel(bits, start, "lane") + clock_source(crossing)
-    devices += receiver_instance(codes.tap, codes.ctle)
+    devices += receiver_instance(codes.tap, codes.ctle, trims=(codes.trim_even, codes.trim_odd))
     body = [f"* lane at {run.corner}"] + includes(run) + devices + operating_point(run, devices, codes)
     probes = ["v(xrx.sum_e_p)", "v(xrx.sum_e_n)", "v(xrx.sum_o_p)", "v(xrx.sum_o_n)",
               "v(xrx.clk_e_p)", "v(xrx.clk_e_n)", "v(xrx.clk1g)", "v(clk250m)",
@@ -474,15 +616,13 @@ def lane(run: Setup, codes: Codes, hbts: list[netlist.Transistor]) -> tuple[dict
     probes += [f"v(d{bit})" for bit in range(8)]
     probes += [f"v(f{line}{half})" for line in range(1, 8) for half in "ab"]
     nodes = sorted({node for q in hbts for node in (q.collector, q.emitter) if node != "0"})
+    currents = [measure.current_probe(q.path) for q in hbts]
     control = [".control", "set wr_singlescale", "set wr_vecnames",
-               "save " + " ".join(probes + [f"v({node})" for node in nodes]),
+               "save " + " ".join(probes + [f"v({node})" for node in nodes] + currents),
                f"tran {STEP:.1e} {stop + 1e-9:.4e}", "wrdata lane.txt " + " ".join(probes)]
     for q in hbts:
-        collector = f"v({q.collector})" if q.collector != "0" else "0"
-        emitter = f"v({q.emitter})" if q.emitter != "0" else "0"
-        control += [f"let vce = {collector} - {emitter}", "let most = vecmax(vce)", "let least = vecmin(vce)",
-                    f'echo "vce {q.path} $&most $&least"']
-    control += [".endc", ".end"]
+        control += measure.vce_control(q.path, q.collector, q.emitter, SETTLE)
+    control += ["rusage all", ".endc", ".end"]
 
     # KLU takes about a quarter off the lane's transient. It can miss an HBT operating point, so
     # the lane is run again with ngspice's own solver if the KLU run fails.
@@ -498,29 +638,69 @@ def lane(run: Setup, codes: Codes, hbts: list[netlist.Transistor]) -> tuple[dict
     return data, log.splitlines(), cpu
 
 
-def main() -> int:
+BENCHES = ("model", "lane")
+
+
+def main(argv: list[str]) -> int:
     global _FOLDER
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        raise LaneError(f"usage: lane.py {' | '.join(BENCHES)}")
     run = setup()
     _FOLDER = run.folder
-    top = receiver_instance(0, 0)
     run.library = cell_library(run)
+
+    # Model bench
+    pulses, input_noise = measure_blocks(run)
+    training = train(run, pulses)
+    codes = training.codes
+    margin = model.timing_margin(pulses, codes.ctle, codes.tap, training.phase)
+    cursor = model.peak_distortion(pulses, codes.ctle, codes.tap, training.phase)
+    print(f"codes from {training.source}")
+    print(f"{margin.describe()}")
+    print(f"tap_lsb_mv = {pulses.tap_lsb_v * 1e3:.3f}")
+    print(f"trim_lsb_mv = {pulses.trim_lsb_v * 1e3:.3f}")
+    print(f"threshold_lsb_mv = {pulses.threshold_lsb_v * 1e3:.3f}")
+    print(f"sensitivity_mv = {pulses.sensitivity_v * 1e3:.2f} (budget)")
+    print(f"window_ui = {pulses.window_ui:.4f} (budget)")
+    print(f"summer_noise_mv = {pulses.noise_sigma(codes.ctle) * 1e3:.3f}")
+    print(f"pulse_h0_mv = {cursor.main_v * 1e3:.2f}")
+    print(f"pulse_h1_mv = {cursor.h1_v * 1e3:.2f}")
+    print(f"sample_phase_ps = {training.phase * 1e12:.2f}")
+    print(f"ctle_code = {codes.ctle}")
+    print(f"tap_code = {codes.tap}")
+    print(f"trim_even = {codes.trim_even}")
+    print(f"trim_odd = {codes.trim_odd}")
+    print(f"input_noise_uv = {input_noise * 1e6:.1f}")
+    print(f"timing_margin_ui = {margin.margin_ui:.4f}")
+
+    # The peak-distortion setting, which the lane runs on for now
+    best = model.best_setting(pulses)
+    best_margin = model.timing_margin(pulses, best.ctle, best.tap, best.phase_s)
+    print(f"peak-distortion setting: CTLE code {best.ctle}, tap code {best.tap}, eye {best.eye_v * 1e3:.1f} mV, "
+          f"{best_margin.describe()}")
+    if argv[0] == "model":
+        return 0
+
+    # The lane runs on the model's peak-distortion codes and its phase, with the trims at their
+    # middle code. The logic's codes are printed above: on the transistors' pulse sets its CTLE
+    # loop settles where the summer's limiting makes every post-cursor negative.
+    training = Training(model.Codes(ctle=best.ctle, tap=best.tap, trim_even=TRIM_ZERO, trim_odd=TRIM_ZERO,
+                                    trim_monitor=TRIM_ZERO, threshold=TRIM_ZERO),
+                        best.phase_s, "the model's peak-distortion search")
+    print(f"lane codes from {training.source}")
+    print(f"lane_ctle_code = {best.ctle}")
+    print(f"lane_tap_code = {best.tap}")
+
+    # The whole lane on transistors
+    top = receiver_instance(0, 0)
     subcircuits = netlist.read_subcircuits([run.library, ROOT / LEVELS_ABOVE[-1]])
     hbts = netlist.transistors(top, subcircuits)
     if not hbts and not os.environ.get("STIRNA_STANDINS"):
         raise LaneError("no npn13G2 found in the receiver")
-
-    lsb = tap_step(run)
-    codes = choose_codes(run, pulse_responses(run), lsb)
-    print(f"rule: {codes.rule}")
-    print(f"ctle_code = {codes.ctle}")
-    print(f"tap_code = {codes.tap}")
-    print(f"tap_lsb_mv = {lsb:.3f}")
-    print(f"pulse_h0_mv = {codes.h0_mv:.2f}")
-    print(f"pulse_h1_mv = {codes.h1_mv:.2f}")
-    print(f"sample_delay_ps = {codes.delay * 1e12:.2f}")
-
-    data, log, cpu = lane(run, codes, hbts)
-    report(run, codes, data, log, cpu, hbts)
+    delay = clock_delay(run)
+    print(f"clock_delay_ps = {delay * 1e12:.2f}")
+    data, log, cpu = lane(run, training, delay, hbts)
+    report(run, pulses, training, data, log, cpu, hbts)
     return 0
 
 
@@ -623,12 +803,20 @@ def margins(data: dict, vdd: float) -> dict[str, tuple[float, float]]:
     return found
 
 
-def report(run: Setup, codes: Codes, data: dict, log: list[str], cpu: float,
+def report(run: Setup, pulses: model.PulseSet, training: Training, data: dict, log: list[str], cpu: float,
            hbts: list[netlist.Transistor]) -> None:
     start = 2 * UI
     t = data["time"]
-    even = summer_eye(data, "e", 0, start, codes.delay, run.vdd)
-    odd = summer_eye(data, "o", 1, start, codes.delay, run.vdd)
+    even = summer_eye(data, "e", 0, start, training.phase, run.vdd)
+    odd = summer_eye(data, "o", 1, start, training.phase, run.vdd)
+    bits = prbs.prbs7(LANE_UI)
+    modelled = [model.model_eye(pulses, bits, training.codes, training.phase, parity, start, SETTLE)
+                for parity in (0, 1)]
+    transistors = min(even, odd, key=lambda eye: eye.height)
+    worst_model = min(modelled, key=lambda eye: eye.height)
+    height_error, _ = model.eye_errors(worst_model, transistors)
+    _, width_error = model.eye_errors(min(modelled, key=lambda eye: eye.width_ui),
+                                      min(even, odd, key=lambda eye: eye.width_ui))
     errors, bits, lines = compare(data, run.vdd)
     for line in lines:
         print(line)
@@ -649,26 +837,31 @@ def report(run: Setup, codes: Codes, data: dict, log: list[str], cpu: float,
     found = {}
     for line in log:
         words = line.split()
-        if len(words) == 4 and words[0] == "vce":
-            found[words[1]] = np.array([float(words[2]), float(words[3])])
+        if len(words) == 5 and words[0] == "vce":
+            found[words[1]] = tuple(float(word) for word in words[2:])
     missing = {q.path for q in hbts} - set(found)
     if missing:
         raise LaneError(f"no VCE for {len(missing)} transistors, e.g. {sorted(missing)[0]}")
     if found:
-        highest, vce_max = measure.worst_vce(found)
-        lowest, vce_min = measure.lowest_vce(found)
+        highest, vce_max, lowest, vce_min = measure.conducting_vce(found)
+        idle = sorted(name for name, values in found.items() if values[2] == 0)
 
     print(f"eye_even_mv = {1e3 * even.height:.2f}")
     print(f"eye_odd_mv = {1e3 * odd.height:.2f}")
     print(f"eye_height_mv = {1e3 * min(even.height, odd.height):.2f}")
     print(f"eye_width_ui = {min(even.width_ui, odd.width_ui):.4f}")
+    print(f"model_eye_mv = {1e3 * worst_model.height:.2f}")
+    print(f"model_eye_width_ui = {min(eye.width_ui for eye in modelled):.4f}")
+    print(f"height_error_pct = {abs(height_error):.2f}")
+    print(f"width_error_pct = {abs(width_error):.2f}")
     print(f"bits = {bits}")
     print(f"errors = {errors}")
     print(f"power_vcc_mw = {1e3 * power['vcc']:.2f}")
     print(f"power_vdd_mw = {1e3 * (power['vdd'] + power['trees']):.2f}")
     print(f"energy_pj_per_bit = {energy:.3f}")
     if found:
-        print(f"highest VCE at {highest}, lowest VCE at {lowest}")
+        print(f"highest VCE at {highest}, lowest VCE of a conducting transistor at {lowest}")
+        print(f"{len(idle)} transistors never carry over 10 uA after {SETTLE * 1e9:.0f} ns: {' '.join(idle)}")
         print(f"vce_max_v = {vce_max:.4f}")
         print(f"vce_min_v = {vce_min:.4f}")
     print(f"sampling_margin_ps = {1e12 * min(min(pair) for pair in sampling.values()):.1f}")
@@ -679,7 +872,8 @@ def report(run: Setup, codes: Codes, data: dict, log: list[str], cpu: float,
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
-    except (LaneError, measure.MeasureError, decode.DecodeError, netlist.NetlistError) as failure:
+        sys.exit(main(sys.argv[1:]))
+    except (LaneError, measure.MeasureError, model.ModelError, decode.DecodeError, netlist.NetlistError,
+            sender.SenderError) as failure:
         print(f"lane failed: {failure}", file=sys.stderr)
         sys.exit(1)

@@ -15,42 +15,54 @@ channel, and CML and CMOS demultiplexers deliver 64 bits at 250 MHz.
  bias -> every tail
 ```
 
-The monitor slicer with its threshold DAC, the training logic, the statistical model and the
-layout are not built yet. `signoff/pending` lists them with every other open item.
+The training logic (`rtl/`, SystemVerilog), its cocotb bench (`tb/`) and the link model
+(`stirna/model.py`) are built. The monitor half with its threshold DAC and the layout are not
+built yet. `signoff/pending` lists them with every other open item.
 
 ## Results
 
-All figures below come from the schematic (no layout is drawn yet) with the kit's corner models.
-They were printed by one `signoff run signoff/stirna.toml` on this revision, whose run folders are
-named in the last column (`lane tt` is `build/signoff/stirna/spec/lane/tt`).
+All figures below come from the schematic (no layout is drawn yet) with the kit's corner models,
+or from the model where a row says so. The lane and model figures were printed by
+`signoff sim signoff/stirna.toml lane` at each corner on this revision's circuits, run while the
+last changes to the start-up of the pulse and step decks went in (folders
+`build/signoff/stirna.sim.lane/spec/lane/CORNER`); the other figures by `signoff sim` of the
+bench named in the last column. `.ci/run` repeats every figure in one sign-off run.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| Errors on the eight 2 Gb/s lines, tt, ss, ss_cold and ff | 0 in 248 bits at each | 0 | lane tt, ss, ss_cold, ff |
-| Errors on the tree outputs, tt, ss, ss_cold and ff | 0 in 198, 198, 212 and 198 bits | 0 | lane tt, ss, ss_cold, ff |
-| Summer eye height, tt, ss, ss_cold and ff (smaller of the two halves) | 243.4, 142.7, 192.2, 281.2 mV | at least 60 mV at ss and ss_cold | lane tt, ss, ss_cold, ff |
-| Summer eye width, tt, ss, ss_cold and ff | 0.642, 0.693, 0.576, 0.626 UI | at least 0.45 UI at ss and ss_cold | lane tt, ss, ss_cold, ff |
-| Smallest sampling margin of the 2 GHz stages and trees, tt, ss, ss_cold and ff | 85.4, 47.6, 61.1, 64.2 ps | | lane tt, ss, ss_cold, ff |
-| Energy per bit, tt | 8.60 pJ/bit (125.2 mW from vcc, 12.4 mW from vdd) | at most 15 | lane tt |
-| Highest npn13G2 VCE, tt, ss, ss_cold and ff | 1.39, 1.31, 1.45, 1.46 V | at most 1.6 V | lane tt, ss, ss_cold, ff |
-| Lowest npn13G2 VCE over the run, conducting or not | 0.29, 0.20, 0.41, -0.10 V (not met) | at least 0.4 V where over 10 uA | lane tt, ss, ss_cold, ff |
-| Lane cost | 1.75, 3.24, 2.19 and 2.35 CPU s a UI at tt, ss, ss_cold and ff | | lane tt, ss, ss_cold, ff |
-| Cable loss at 8 GHz | 16.20 dB | 16.0 to 16.5 dB | channel tt |
-| Cable return loss, 100 MHz to 16 GHz | not printed yet | at least 15 dB | channel tt |
+| Errors on the eight 2 Gb/s lines, tt, ss, ss_cold and ff | 0 in 248 bits at each | 0 | lane |
+| Errors on the tree outputs, tt, ss, ss_cold and ff | 0 in 198, 198, 212 and 204 bits | 0 | lane |
+| Summer eye height, tt, ss, ss_cold and ff (smaller of the two halves) | 257.8, 175.6, 202.5, 305.3 mV | at least 60 mV at ss and ss_cold | lane |
+| Summer eye width, tt, ss, ss_cold and ff | 0.679, 0.691, 0.607, 0.714 UI | at least 0.45 UI at ss and ss_cold | lane |
+| Model's eye on the same bits, codes and phase, height and width error | tt 15.7% and 33.5%, ss 38.5% and 33.5%, ss_cold 36.5% and 41.0%, ff 12.3% and 4.1% | at most 20% | lane |
+| Smallest sampling margin of the 2 GHz stages and trees, tt, ss, ss_cold and ff | 86.4, 52.2, 60.5, 65.6 ps | | lane |
+| Energy per bit, tt | 8.61 pJ/bit (125.2 mW from vcc, 12.5 mW from vdd) | at most 15 | lane tt |
+| Highest npn13G2 VCE, tt, ss, ss_cold and ff | 1.38, 1.30, 1.45, 1.45 V | at most 1.6 V | lane |
+| Lowest npn13G2 VCE while over 10 uA after 4 ns | 0.33, 0.26, 0.45, -0.09 V (not met at tt, ss and ff) | at least 0.4 V | lane |
+| Lane cost | 2.42, 3.95, 2.63 and 3.08 CPU s a UI at tt, ss, ss_cold and ff | | lane |
+| CTLE and tap codes the logic trains on the model, tt, ss, ss_cold and ff | CTLE 0 tap 0, CTLE 0 tap 4, CTLE 0 tap 0, CTLE 15 tap 0 | inside their ranges, tap carrying h1 | lane |
+| Codes the lane runs on (peak distortion), tt, ss, ss_cold and ff | CTLE 15 tap 1, CTLE 15 tap 14, CTLE 15 tap 3, CTLE 15 tap 0 | | lane |
+| Timing margin at an estimated 1e-12 (model, 0.5 ps rms jitter and 1 mV rms input noise assumed), on the logic's codes | 0.12 (-0.10 in a second run, eye closed at 1e-12), 0.59, -0.10, 0.65 UI | at least 0.20 UI | lane |
+| Front end's input-referred noise, tt, ss, ss_cold and ff | 325, 495, 277, 224 uV rms | at most 1000 uV | lane |
+| Cable loss at 8 GHz | 16.26 dB | 16.0 to 16.5 dB | channel tt |
+| Cable return loss, 100 MHz to 16 GHz | 39.7 dB | at least 15 dB | channel tt |
 | CTLE boost at code 0, worst of ss and ss_cold | 1.16 dB | at most 4 dB | ctle ss |
 | CTLE boost at code 15, worst of ss and ss_cold | 12.59 dB | at least 12 dB | ctle ss |
 | Base common-mode error, worst corner | 92.0 mV | at most 100 mV | frontend ss |
 | Common-mode to differential at 1 GHz, 6 mismatch samples a corner | -56.6 dB | at most -25 dB | frontend ss |
+| Slicer sensitivity, tt | 4.59 mV | at most 5 mV | dfe tt |
+| Slicer offset after calibration, worst of 8 samples, tt, ss and ss_cold | 11.4, 10.7, 11.4 mV | at most 12 mV | offset |
 | Monitor DAC range, worst corner | 139.3 mV (not met) | at least 150 mV | dac ss |
+| Logic bench | 13 cases, 3 misses, 0 unknown outputs | 6 cases or more, no miss, no unknown | logic |
 
 The energy counts both supplies, the clock buffer and the dividers, and eight trees scaled from
 the one complete tree that the lane simulates (the seven first stages it also simulates are left
 out of the sum). The lane runs 296 UI at each corner, so its bit counts prove no low error rate.
-The lowest VCE is still taken over every device and the whole run, where the specification's row
-counts only devices that carry over 10 uA once the lane has settled. Every open item is in
-`signoff/pending`.
+The dfe and offset figures come from runs of those benches outside the sign-off, at the corners
+named, on the same circuits. Every open item is in `signoff/pending`.
 
 ![Summer eye, tt](doc/plots/eye_tt.png) ![Pulse response, tt](doc/plots/pulse_tt.png)
+![Training trace, tt](doc/plots/training_tt.png) ![Bathtub, tt](doc/plots/bathtub_tt.png)
 
 ## Using it
 
@@ -58,41 +70,69 @@ Two commands set everything up on a fresh machine of this kind and run it:
 
 | Command | What it does |
 |---|---|
-| `make lane CORNER=tt` | installs the Python packages, then sends PRBS-7 through sender, cable and pads into the whole receiver at one corner (tt, ss, ss_cold or ff) and prints the summer eye, the bits compared, the errors, the energy, the highest VCE and the lane's cost |
+| `make lane CORNER=tt` | installs the Python packages, then runs the model bench and sends PRBS-7 through sender, cable and pads into the whole receiver at one corner (tt, ss, ss_cold or ff), and prints the summer eye, the bits compared, the errors, the energy, the VCE range, the model's eye beside the transistors' and the lane's cost |
+| `make model CORNER=tt` | the model bench alone: pulse responses at the 16 CTLE codes and a long one, code steps and noise, then the logic trained on the model, the timing margin and the input noise |
+| `make budget CORNER=tt` | the vertical budget and the UI split from the pulse set that the model bench made at that corner (runs the model bench first if there is none) |
+| `make scan CORNER=tt` | the logic's threshold scan on the model, printed as the vertical bathtub and drawn to `doc/plots/bathtub_tt.png` |
+| `make logic` | the logic bench: 13 cocotb cases in Icarus around the model |
 | `make test` | installs the Python packages, runs the tests, then the whole sign-off and prints `signoff/pending` |
 
 `.ci/run` calls `make test`. Other targets: `make channel` writes the cable netlist again from
-its generator, and `make tables` sweeps the device tables in `doc/tables/`.
+its generator, `make tables` sweeps the device tables in `doc/tables/`, `make pulse-cases`
+writes the logic bench's pulse sets (`tests/cases/pulses_tt.json`, `pulses_ss.json`) from the
+model bench, and `make training-plot` draws the logic bench's training trace.
 
 The project needs the following, which the machine image provides:
 
 - ngspice 45 with OSDI, and the IHP SG13G2 kit under `$PDK_ROOT`
-- Python 3.11 with numpy and pytest (installed by the make targets)
+- Icarus Verilog 13
+- Python 3.11 with numpy, scipy, matplotlib, pytest and cocotb (installed by the make targets)
 - `signoff`, the project's sign-off tool. Its last line is the verdict, and only a last line of
   SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is listed in
   `signoff/pending`, which is what this first lane reaches.
 
-## How the lane runs
+## How the model and the lane run
 
-`benches/lane.py` is a command bench of `signoff/stirna.toml`. It first simulates the front end's
-pulse response at six CTLE codes, with the dividers and demultiplexers left out, and the tap step
-at the summer. A stated rule picks the CTLE code, the tap code and the clock phase from those
-pulses: the code and phase that maximise the one-tap DFE peak-distortion eye, and a tap of h1 over
-the tap step. The lane prints the rule with the codes. The training logic will replace the rule.
+`benches/lane.py` holds two command benches of `signoff/stirna.toml`. The `model` bench measures
+the blocks at its corner: the even summer's response to a lone 1 at each of the 16 CTLE codes
+(60 UI) and at code 8 (300 UI, for the slow tail of cable and level shift), with the sampling
+clock held so that no clock edge lands on the summer, the summer's step per tap, trim and
+threshold code from operating points, and the front end's gain and noise from the pads to the
+summer in an AC and a `.noise` run. These make the corner's pulse set, from which
+`stirna/model.py` runs the receiver bit by bit and computes its statistical eye. The logic is
+then trained in Icarus on that model (`tb/train.py`), and the bench prints the trained codes,
+the timing margin at an estimated 1e-12 error rate (0.5 ps rms clock jitter and 1 mV rms input
+noise assumed) and the front end's input-referred noise. The model takes the latch's
+sensitivity and sampling window from the architecture's budget (5 mV, 0.08 UI) for now.
+
+The `lane` bench does the same and goes on to the whole transistor receiver. It runs for now on
+the CTLE code, tap code and clock phase of the model's peak-distortion search, with the trims at
+their middle code, and prints the logic's codes beside them: on the transistors' pulse sets the
+logic's CTLE loop settles at code 0 (see `signoff/pending`). The lane compares the model's eye
+with the transistors' on the same bits, codes and phase.
 
 The whole receiver has no operating point that Newton finds from scratch, so the lane solves the
 CML part and the CMOS part apart and hands both to the whole deck as a guess (see
-`doc/design_notes.rst`). The cable's bulk delay is cut to one UI behind its 250 ps ladder. Lines
+`doc/design_notes.rst`). The cable's bulk delay is cut to one UI in its lossless line. Lines
 are read at the centre of their bits from 4 ns on and aligned with the sent PRBS-7 once a half.
 Every tree output is compared with the bits its line should carry, from the time its own bits
 left start-up: 8 ns later for the complete tree's words and 2 ns later for the first stages.
 The lane also prints how far each 2 GHz second stage and the trees sample from their data's
-transitions.
+transitions, and the highest and lowest VCE, the lowest counted only while a transistor carries
+over 10 uA after 4 ns.
 
 The sender's two sides are B sources that follow the PRBS-7 waveform piecewise linearly, and the
 8 GHz clock is a sine through 50 ohm a side (25.6 ps 20-80 edges). Neither sets breakpoints, so
 ngspice runs at its 5 ps step cap instead of restarting near 1 ps at every corner of a PWL or
 PULSE source, and the lane's transient uses KLU.
+
+## Logic
+
+`rtl/` captures the 64 data and 8 monitor bits on the falling edge of clk_250, hands a 128-bit
+word to the rest at 125 MHz, and holds the PRBS-7/31 checker, sign-sign LMS on the tap and the
+CTLE code, calibration of the three slicers with its out-of-range and watchdog status, the
+centring step, the threshold scan and the register block. `doc/logic.rst` describes it. The
+bench in `tb/` closes its loops around the model on the tt and ss pulse sets in `tests/cases/`.
 
 ## Layout of the repository
 
@@ -101,7 +141,9 @@ PULSE source, and the lane's transient uses KLU.
 | `circuits/` | one hand-written SPICE subcircuit a block, and `receiver.sp` above them |
 | `benches/` | ngspice decks of the blocks, the lane script, sizing sweeps (`sweep/`) and the behavioural stand-ins used while blocks were brought up (`behavioural/`) |
 | `channel/` | the generated cable netlist |
-| `stirna/` | Python: measurements, PRBS, sender, cable generator, netlist reading, sweep tables |
+| `stirna/` | Python: the link model, measurements, PRBS, sender, cable generator and its vector fit, netlist reading, sweep tables |
+| `rtl/` | the training logic in SystemVerilog |
+| `tb/` | the logic's cocotb bench, its training and scan scripts |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | design notes, the review table, device tables |
 | `tests/` | pytest, with self-made inputs in `tests/cases/` |
