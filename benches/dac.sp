@@ -1,11 +1,12 @@
 * dac: monitor threshold and trim DACs on their summers over their 64 codes
 
+* Every node gets 1 Gohm to ground. Without it the operating point failed at ss with Newton,
+* gmin and source stepping alike.
+.option rshunt=1e9
+
 * supplies
-* Both ramp up from zero over 10 ns, so the bias block starts as on the chip. A dc operating
-* point at the full supplies failed at ss with Newton, gmin and source stepping alike.
-.param settle=700n window=2n
-vcc vcc 0 pwl(0 0 10n {vcc})
-vdd vdd 0 pwl(0 0 10n {vdd})
+vcc vcc 0 {vcc}
+vdd vdd 0 {vdd}
 
 xbias vbias vcc vdd 0 bias
 
@@ -14,17 +15,25 @@ bhigh high 0 v = v(vdd)
 vlow low 0 0
 
 * codes
-* After 700 ns for the unit diode's gate (about 13 pF on 0.2 mS) to settle, a 6-bit count
-* steps through 0 to 63 once with the tap on ioffn and once with it on ioffp, a code every
-* 2 ns with 50 ps edges. It drives the threshold DAC and the even trim alike. The even
-* summer's common mode stays put while its trim steps, because a steering DAC's total
-* current does not change with its code.
-vcode0 code0 0 pulse(0 {vdd} {settle+window} 50p 50p {window-50p} {2*window})
-vcode1 code1 0 pulse(0 {vdd} {settle+2*window} 50p 50p {2*window-50p} {4*window})
-vcode2 code2 0 pulse(0 {vdd} {settle+4*window} 50p 50p {4*window-50p} {8*window})
-vcode3 code3 0 pulse(0 {vdd} {settle+8*window} 50p 50p {8*window-50p} {16*window})
-vcode4 code4 0 pulse(0 {vdd} {settle+16*window} 50p 50p {16*window-50p} {32*window})
-vcode5 code5 0 pulse(0 {vdd} {settle+32*window} 50p 50p {32*window-50p} {64*window})
+* One dc sweep counts from 0 to 63 and then moves the tap from ioffn to ioffp at code 63.
+* Each bit ramps over 0.8 of a code about the midpoint between two codes and is flat at every
+* whole count, so each code's operating point is solved from the previous code's in steps of
+* 0.05. Abrupt bits sent Newton to gmin stepping at every code and lost the operating point at
+* ss, and steps of 0.1 lost it at tt.
+* The count drives the threshold DAC and the even trim alike. The even summer's common mode
+* stays put while its trim steps, because a steering DAC's total current does not change
+* with its code.
+.func ramp(y) {min(max(y / 0.8 + 0.5, 0), 1)}
+.func phase(u, half) {u + 0.5 - 2 * half * floor((u + 0.5) / (2 * half))}
+.func bit(u, half) {ramp(phase(u, half) - half) - ramp(phase(u, half) - 2 * half) - ramp(phase(u, half)) + 1}
+vsweep sweep 0 0
+bcount count 0 v = min(v(sweep), 63)
+bcode0 code0 0 v = v(vdd) * bit(v(count), 1)
+bcode1 code1 0 v = v(vdd) * bit(v(count), 2)
+bcode2 code2 0 v = v(vdd) * bit(v(count), 4)
+bcode3 code3 0 v = v(vdd) * bit(v(count), 8)
+bcode4 code4 0 v = v(vdd) * bit(v(count), 16)
+bcode5 code5 0 v = v(vdd) * bit(v(count), 32)
 
 * summer inputs
 * The second CTLE stage's output common mode, vcc - 0.4 V, from 50 ohm a side with no drive
@@ -48,12 +57,12 @@ cwckp ckp 0 30f
 cwckn ckn 0 30f
 
 * odd master stand-in
-* A master output is vcc or vcc - 0.3 V behind its 150 ohm rppd load. In the first count
-* tapn is high and the tap current goes to ioffn, the side that the threshold pulls down at
-* code 0, and in the second it goes to ioffp.
+* A master output is vcc or vcc - 0.3 V behind its 150 ohm rppd load. Over the count tapn is
+* high and the tap current goes to ioffn, the side that the threshold pulls down at code 0.
+* At the end the tap moves to ioffp, which code 63 pulls down.
+btapside tapside 0 v = ramp(v(sweep) - 63.5)
 btapp stapp 0 v = v(vcc) - 0.3 / {vcc} * v(vcc) * (1 - v(tapside))
 btapn stapn 0 v = v(vcc) - 0.3 / {vcc} * v(vcc) * v(tapside)
-vtapside tapside 0 pulse(0 1 {settle+64*window} 50p 50p 1 2)
 xtapsourcep stapp tapp 0 rppd w=2u l=0.885u b=0 m=1
 xtapsourcen stapn tapn 0 rppd w=2u l=0.885u b=0 m=1
 * wire
@@ -62,12 +71,13 @@ cwtapp tapp 0 20f
 cwtapn tapn 0 20f
 
 * monitor half
-* The threshold DAC sits beside the monitor's trim on the summer inputs. The tap runs at full
-* code, where the summer loads carry the most.
+* The threshold DAC sits beside the monitor's trim on the summer inputs, its ip leg on ioffp,
+* so a higher code lowers ioffp. The trims take their ip leg from ioffn as in the receiver.
+* The tap runs at full code, where the summer loads carry the most.
 xmonitor inp inn tapp tapn ckp ckn low itap_monitor ioffp_monitor ioffn_monitor fbp_monitor fbn_monitor
 + outp_monitor outn_monitor vcc vdd 0 vbias dfe_half
 xtap_monitor high high high high high high high itap_monitor vdd 0 vbias tap_dac
-xtrim_monitor high low low low low low ioffp_monitor ioffn_monitor vdd 0 vbias steer_dac iunit=1.25u
+xtrim_monitor high low low low low low ioffn_monitor ioffp_monitor vdd 0 vbias steer_dac iunit=1.25u
 xthreshold code5 code4 code3 code2 code1 code0 ioffp_monitor ioffn_monitor vdd 0 vbias steer_dac iunit=6.25u
 xdemux_monitor outp_monitor outn_monitor vcc 0 vbias tap_dummy
 
@@ -77,7 +87,7 @@ xdemux_monitor outp_monitor outn_monitor vcc 0 vbias tap_dummy
 xeven inp inn tapp tapn ckp ckn low itap_even ioffp_even ioffn_even fbp_even fbn_even
 + outp_even outn_even vcc vdd 0 vbias dfe_half
 xtap_even high high high high high high high itap_even vdd 0 vbias tap_dac
-xtrim_even code5 code4 code3 code2 code1 code0 ioffp_even ioffn_even vdd 0 vbias steer_dac iunit=1.25u
+xtrim_even code5 code4 code3 code2 code1 code0 ioffn_even ioffp_even vdd 0 vbias steer_dac iunit=1.25u
 xlevel_even high low low low low low ioffp_even ioffn_even vdd 0 vbias steer_dac iunit=6.25u
 xdummy_even fbp_even fbn_even vcc 0 vbias tap_dummy
 xdemux_even outp_even outn_even vcc 0 vbias tap_dummy
@@ -109,60 +119,70 @@ cwoutn_even outn_even 0 16f
 
 .control
 set num_threads=1
+dc vsweep 0 64.02 0.05
 
-* Each window is read 100 ps before its end, on a 10 ps grid. A run that stops early leaves
-* too few points, and the deck stops with it.
-tran 10p 956n 0 100p
-linearize v(ioffp_monitor) v(ioffn_monitor) v(ioffp_even) v(ioffn_even) v(itap_monitor) v(vcc)
-let samples = length(v(vcc))
-if samples < 95591
-  echo error: the run ended after $&samples points
+* whole codes
+* Code k is point 20 k, and point 1280 is code 63 with the tap on ioffp. A sweep that failed
+* or stopped early, points off the whole codes and figures that are not numbers stop the deck.
+* Each check sets its flag only where it passes, because a condition on a missing vector is
+* false and its branch is skipped.
+set whole = 0
+if length(v(sweep)) = 1281
+  set whole = 1
+end
+if $whole = 0
+  echo error: the sweep did not reach its 1281 points
   quit 1
 end
-let threshold = vector(128)
-let trim = vector(128)
-let cm_monitor = vector(128)
-let cm_even = vector(128)
-let vce = vector(128)
-let drop_monitor = vector(128)
-let drop_even = vector(128)
-set point = 0
-repeat 128
-  let at = 70000 + 200 * ($point + 1) - 10
+let swept = v(sweep)
+let threshold = vector(65)
+let trim = vector(65)
+let cm_monitor = vector(65)
+let cm_even = vector(65)
+let vce = vector(65)
+let drop_monitor = vector(65)
+let drop_even = vector(65)
+let code = 0
+repeat 65
+  let at = 20 * code
+  set aligned = 0
+  if abs(swept[at] - code) < 0.01
+    set aligned = 1
+  end
+  if $aligned = 0
+    echo error: point $&at is off code $&code
+    quit 1
+  end
   let p = v(ioffp_monitor)[at]
   let n = v(ioffn_monitor)[at]
   let p_even = v(ioffp_even)[at]
   let n_even = v(ioffn_even)[at]
   let supply = v(vcc)[at]
-  let tail = v(itap_monitor)[at]
-  let threshold[$point] = n - p
-  let trim[$point] = n_even - p_even
-  let cm_monitor[$point] = supply - (p + n) / 2
-  let cm_even[$point] = supply - (p_even + n_even) / 2
-  let vce[$point] = min(p, n) - tail
-  let drop_monitor[$point] = supply - min(p, n)
-  let drop_even[$point] = supply - min(p_even, n_even)
-  let next = $point + 1
-  set point = "$&next"
+  let threshold[code] = n - p
+  let trim[code] = p_even - n_even
+  let cm_monitor[code] = supply - (p + n) / 2
+  let cm_even[code] = supply - (p_even + n_even) / 2
+  let vce[code] = min(p, n) - v(itap_monitor)[at]
+  let drop_monitor[code] = supply - min(p, n)
+  let drop_even[code] = supply - min(p_even, n_even)
+  let code = code + 1
 end
 
-* range and DNL in the first count, read as v(n) - v(p), which rises with the code
+* range and DNL of the threshold, read as v(n) - v(p), which rises with the code
 * The range is the smaller of the two extremes about code 32, and the DNL is the worst step
-* against the end-point LSB. The second count is left out, because its first codes follow the
-* jump from code 63 to 0 with the tap changing sides, and over both counts the nominal DNL at
-* tt read 0.66 LSB against 0.07 in the first.
-let first = threshold[0,63]
-let lsb = (first[63] - first[0]) / 63
-let range_mv = 1000 * min(first[32] - first[0], first[63] - first[32])
-let dnl_lsb = vecmax(abs((first[1,63] - first[0,62]) / lsb - 1))
+* against the end-point LSB.
+let counted = threshold[0,63]
+let lsb = (counted[63] - counted[0]) / 63
+let range_mv = 1000 * min(counted[32] - counted[0], counted[63] - counted[32])
+let dnl_lsb = vecmax(abs((counted[1,63] - counted[0,62]) / lsb - 1))
 let threshold_lsb_mv = 1000 * lsb
 
-* even trim
-let trim_first = trim[0,63]
-let trim_lsb = (trim_first[63] - trim_first[0]) / 63
+* even trim, read as v(p) - v(n) as the calibration sees it
+let trim_counted = trim[0,63]
+let trim_lsb = (trim_counted[63] - trim_counted[0]) / 63
 let trim_lsb_mv = 1000 * trim_lsb
-let trim_range_mv = 1000 * (trim_first[32] - trim_first[0])
-let trim_dnl_lsb = vecmax(abs((trim_first[1,63] - trim_first[0,62]) / trim_lsb - 1))
+let trim_range_mv = 1000 * min(trim_counted[32] - trim_counted[0], trim_counted[63] - trim_counted[32])
+let trim_dnl_lsb = vecmax(abs((trim_counted[1,63] - trim_counted[0,62]) / trim_lsb - 1))
 
 * common modes as drops below vcc, and the largest monitor-to-even difference at any code
 let monitor_cm_code0_v = cm_monitor[0]
@@ -171,12 +191,24 @@ let even_cm_code0_v = cm_even[0]
 let even_cm_code63_v = cm_even[63]
 let cm_spread_mv = 1000 * vecmax(abs(cm_monitor - cm_even))
 
-* tap pair VCE and the deepest summer output at codes 0 and 63, worst of both tap sides
-let tap_vce_code0_v = min(vce[0], vce[64])
-let tap_vce_code63_v = min(vce[63], vce[127])
-let monitor_drop_code0_v = max(drop_monitor[0], drop_monitor[64])
-let monitor_drop_code63_v = max(drop_monitor[63], drop_monitor[127])
+* tap pair VCE and the deepest monitor output, each with the tap on the side that the code
+* pulls down
+let tap_vce_code0_v = vce[0]
+let tap_vce_code63_v = vce[64]
+let monitor_drop_code0_v = drop_monitor[0]
+let monitor_drop_code63_v = drop_monitor[64]
 let data_drop_v = vecmax(drop_even)
+
+set finite = 0
+if dnl_lsb >= 0
+  if abs(range_mv) < 1e6
+    set finite = 1
+  end
+end
+if $finite = 0
+  echo error: range or DNL is not a number
+  quit 1
+end
 
 echo range_mv = $&range_mv
 echo dnl_lsb = $&dnl_lsb

@@ -85,19 +85,43 @@ Monitor summer common mode
    threshold DAC alone put the monitor summer about 95 mV below the data summers. Each data
    summer takes a threshold DAC held at code 32, which matches the common mode at every code.
 
-DAC bench operating point (open)
-   On the real summers an operating point at each code went through gmin stepping every time
-   (about 20 s a code), and at ss no operating point was found at all. A dc sweep of ramped
-   code bits from the previous solution lost the bias block's npn at one code or another at
-   tt, ss and ss_cold, whether the supplies were ramped from zero or from half, the count
-   wrapped or turned back, or the bits' ramps were staggered. The bench is now a transient:
-   the supplies ramp up from zero over 10 ns, 700 ns follow for the unit diode's gate (about
-   13 pF) to settle, and the count steps every 2 ns with 50 ps edges. The DNL is read in the
-   first count only, because over both counts the nominal DNL at tt read 0.66 LSB against
-   0.07 in the first. With no mismatch the first count reads 0.63 LSB at ss_cold and 4.4 LSB
-   at ss, against 0.007 at ff. We suspect 2 ns windows too short for the slow corners, but
-   that is not shown yet: the DAC's own DNL at ss and ss_cold stays open until the bench runs
-   with longer windows or a dc sweep that holds.
+DAC bench operating point
+   With the thermometer decoder the dac bench found no operating point at ss by Newton, gmin
+   or source stepping, nor by ngspice's transient operating point, which took 3.5 CPU minutes
+   to fail, while the bench of the binary DAC found one. With 1 Gohm from every node to ground
+   (the rshunt option) dynamic gmin stepping finds it at ss in 4 s. The same shunt on the
+   inner nodes of the decoder's stacked gates alone did not help, so the cause is not found.
+   The shunt draws about 2 nA from a summer node, against 6 uA for one LSB.
+
+DAC bench code steps
+   The bench solves each code from the previous code's operating point in one dc sweep. With
+   abrupt code bits Newton failed at every code and went to gmin stepping, and at ss the
+   operating point was lost at code 36. Bits that ramp over 0.8 of a code in steps of 0.1
+   held at ss but lost the operating point at the carry from code 23 to 24 at tt. Steps of
+   0.05 hold at tt, ss, ss_cold and ff, and give the same figures at ss as steps of 0.1. Where
+   Newton fails at a point, ngspice solves that point again by gmin or source stepping, which
+   happened at 1 point at tt and 6 at ff, so a run takes 49 to 130 CPU s.
+
+A failed dac sweep printed a range
+   In one mismatch sample the sweep failed at its first point, and the deck still printed
+   31000 mV of range and 0 LSB of DNL. A condition on a missing vector is false in ngspice, so
+   the branch that stopped the deck was skipped. Each check now sets a flag only where it
+   passes, and the deck stops unless the flag is set.
+
+Threshold DNL over the mismatch samples on the dc bench (open)
+   Of the 8 samples at tt, samples 1, 4 and 7 read 0.030, 0.038 and 0.064 LSB. Samples 2, 3, 5
+   and 8 lost the operating point at a segment carry (codes 7 to 8, 23 to 24 and 31 to 32), and
+   sample 6 found none at code 0. Ramps that pass half swing at a fifth of their mean slope got
+   samples 2 and 3 past those carries, but sample 2 then stalled near code 55 and sample 8
+   failed at the carry from 7 to 8. A nodeset on the bias block and the slave outputs made the
+   first operating point fail in samples 6 and 8 as well. The dac_dnl_mismatch row stays open
+   until every sample completes its sweep.
+
+Threshold DNL on the transient bench
+   The transient bench counted a code every 2 ns and read 4.4 LSB of DNL at ss and 0.63 LSB at
+   ss_cold for about 6 CPU minutes a run. The dc sweep reads 0.020 and 0.009 LSB there for the
+   same DAC, so those readings came from the bench's code windows and not from the DAC. The
+   transient bench was replaced by the dc sweep.
 
 Trim sign against the calibration logic
    The calibration clears a trim bit when the slicer decides mostly ones, which assumes that a
@@ -348,13 +372,3 @@ Gearbox and checker timing
    The 128-bit word first changed on the clk_250 edge where clk_125 falls, which left 4 ns. It is
    now a register clocked by clk_125. The PRBS recurrences were 20 XORs deep, and squared
    recurrences (b[n-96] ^ b[n-112] for PRBS-7, b[n-112] ^ b[n-124] for PRBS-31) make them two.
-
-Threshold DAC redesign held back
-   A threshold DAC whose unit copies the bias diode, with thermometer MSBs and 4 um units, gave
-   173 to 196 mV of range at the four corners and 0.06 to 0.12 LSB of DNL over the 8 mismatch
-   samples at tt. Its bench moved to a transient on real summers, which reads 4.4 LSB of DNL at
-   ss because the segment carries have not settled 1.9 ns into each 2 ns code window, and costs
-   about 6 CPU minutes a run. Neither the DAC nor the bench was taken, because that bench would
-   fail the met dac_dnl row at ss and, with mismatch samples at every corner, cost more than the
-   sign-off can carry. The next step is longer code windows or a DC bench on real summers.
-
