@@ -110,9 +110,8 @@ A failed dac sweep printed a range
 
 Threshold DNL over the mismatch samples on the dc bench (open)
    Of the 8 samples at tt on the schematic, samples 1, 4 and 7 read 0.030, 0.038 and 0.064 LSB.
-   Samples 2, 3, 5
-   and 8 lost the operating point at a segment carry (codes 7 to 8, 23 to 24 and 31 to 32), and
-   sample 6 found none at code 0. Ramps that pass half swing at a fifth of their mean slope got
+   Samples 2, 3, 5 and 8 lost the operating point at a segment carry (codes 7 to 8, 23 to 24
+   and 31 to 32), and sample 6 found none at code 0. Ramps that pass half swing at a fifth of their mean slope got
    samples 2 and 3 past those carries, but sample 2 then stalled near code 55 and sample 8
    failed at the carry from 7 to 8. Ramps moved later by 0.025 of a code failed at their new
    midpoints (23.55 and 39.55), so the trouble sits where the changing bits are at half swing
