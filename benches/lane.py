@@ -486,7 +486,7 @@ class Steps:
     threshold_lsb: float
 
 
-THRESHOLD_UNIT = "5.6u"
+THRESHOLD_UNIT = "6.25u"
 
 
 def code_steps(run: Setup, guess: list[str]) -> Steps:
