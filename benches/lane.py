@@ -46,6 +46,7 @@ class Setup:
     vdd: float
     vcc: float
     library: Path | None = None
+    bias: str = ""
 
 
 def setup() -> Setup:
@@ -135,6 +136,7 @@ STEPPING = (CML_OPTIONS, "")
 # plain Newton first.
 CML_STRATEGIES = (NEWTON, RAMP, STEPPING)
 LANE_STRATEGIES = (STEPPING, NEWTON, RAMP)
+LANE_OPTIONS = ".option klu gminsteps=0"
 
 
 def simulate_cml(run: Setup, name: str, body: list[str], control: list[str],
@@ -168,7 +170,8 @@ def split_receiver(run: Setup, drop: tuple[str, ...] = ()) -> tuple[Path, Path, 
     cmos_wires = [line for line in wires if line.split()[1] in cmos_nets and line.split()[1] not in cml_nets]
     cml = [line for line in cml if line not in cmos_wires and not (drop and line.startswith(drop))]
     shared = sorted(cmos_nets & (cml_nets | set(ports)))
-    cml_file = run.folder / ("receiver_front.sp" if drop else "receiver_cml.sp")
+    cml_file = run.folder / (f"receiver_without_{'_'.join(name.lstrip('x') for name in drop)}.sp" if drop
+                             else "receiver_cml.sp")
     cml_file.write_text("\n".join([header] + cml + [".ends"]) + "\n")
     cmos_file = run.folder / "receiver_cmos.sp"
     cmos_file.write_text("\n".join([f".subckt receiver_cmos {' '.join(shared)}"] + cmos + cmos_wires
@@ -226,11 +229,13 @@ def ctle_guess(run: Setup, code: int) -> str:
 
 
 def bias_guess(run: Setup) -> str:
-    """A .nodeset line for the bias block, from its own operating point.
+    """A .nodeset line for the bias block, from its own operating point, solved once a run.
 
     At -40 C the bias loop's operating point is lost inside the whole CML part unless Newton
     starts from the bias block's own solution.
     """
+    if run.bias:
+        return run.bias
     body = [f"* bias alone at {run.corner}", f".include {run.header}", f".include {run.library}",
             "Vvcc vcc 0 {vcc}", "Vvdd vdd 0 {vdd}", "Xbias vbias vcc vdd 0 bias",
             ".control", "op", "print all > op_bias.txt", ".endc", ".end"]
@@ -240,7 +245,8 @@ def bias_guess(run: Setup) -> str:
              if name.startswith("xbias.") or name == "vbias"]
     if not pairs:
         raise LaneError("bias operating point: no node of the bias block")
-    return ".nodeset " + " ".join(pairs)
+    run.bias = ".nodeset " + " ".join(pairs)
+    return run.bias
 
 
 def node_voltages(path: Path) -> dict[str, float]:
@@ -392,9 +398,41 @@ def front_guess(run: Setup) -> list[str]:
     body += ["Vpad_p rxp 0 {:.3f}".format(SENDER_CM), "Vpad_n rxn 0 {:.3f}".format(SENDER_CM)]
     simulate_cml(run, "front_op", body, ["op", "print all > front_op.txt"], LANE_STRATEGIES)
     found = node_voltages(run.folder / "front_op.txt")
-    pairs = [f"v({name})={value:.9e}" for name, value in found.items()
-             if name.startswith("xrx.") and not re.match(r"xrx\.xctle[12]\.(on|off)\d$", name)]
+    return nodesets({name: value for name, value in found.items()
+                     if name.startswith("xrx.") and not re.match(r"xrx\.xctle[12]\.(on|off)\d$", name)})
+
+
+# Nodes of one CTLE code bit: its level shifter, inverter, switches and switched capacitors
+CODE_NODE = re.compile(r"^xrx\.xctle[12]\.(?:on|off|code|cap|xcap|xswitch|xinv[pn]|xshift[np])\d")
+
+
+def nodesets(values: dict[str, float]) -> list[str]:
+    if not values:
+        raise LaneError("no node voltage for a guess")
+    pairs = [f"v({name})={value:.9e}" for name, value in values.items()]
     return [".nodeset " + " ".join(pairs[index:index + 8]) for index in range(0, len(pairs), 8)]
+
+
+def code_free_guess(found: dict[str, float]) -> list[str]:
+    """Nodesets for the receiver's nodes except those of the CTLE code bits.
+
+    Only these nodes change with the code at DC, because the code switches capacitors. Left out
+    of the guess, they are solved by Newton from each code's own level shifter guess.
+    """
+    return nodesets({name: value for name, value in found.items()
+                     if name.startswith("xrx.") and not CODE_NODE.match(name)})
+
+
+def pulse_guess(run: Setup, front: list[str], source: list[str]) -> list[str]:
+    """Nodesets for the pulse decks, from the operating point of the pulse deck at LONG_CODE.
+
+    The sender's all-zeros level steers the front end, so its balanced operating point is a poor
+    guess for these decks. From this one, Newton converged in about 10 iterations at every code
+    at ss_cold, where each code had taken 400 to 6,600 iterations of gmin or source stepping.
+    """
+    body = front_deck(run, "pulse operating point", LONG_CODE, front) + source
+    simulate_cml(run, "pulse_op", body, ["op", "print all > pulse_op.txt"])
+    return code_free_guess(node_voltages(run.folder / "pulse_op.txt"))
 
 
 def summer_response(wave: dict, length_ui: int) -> np.ndarray:
@@ -417,23 +455,36 @@ def pulse_responses(run: Setup, guess: list[str]) -> tuple[dict[int, np.ndarray]
     source = channel(bits, 0.0, "pulse", noise=False)
     probes = "v(xrx.sum_e_p) v(xrx.sum_e_n)"
     names = probes.split()
-    runs = [(code, PULSE_UI, f"pulse_{code}") for code in PULSE_CODES] + [(LONG_CODE, LONG_UI, "pulse_long")]
+
+    guess = pulse_guess(run, guess, source)
+
+    # The short pulse at LONG_CODE is the start of the long run, which has the same deck and the
+    # same time steps up to its end, so that code takes no run of its own.
+    runs = [(LONG_CODE, LONG_UI, "pulse_long")]
+    runs += [(code, PULSE_UI, f"pulse_{code}") for code in PULSE_CODES if code != LONG_CODE]
     found = {}
     for code, length, name in runs:
         body = front_deck(run, "pulse response", code, guess) + source
         control = ["set wr_singlescale", "set wr_vecnames", f"save {probes}",
                    f"tran {STEP:.1e} {length * UI:.4e}", f"wrdata {name}.txt {probes}"]
         simulate_cml(run, name, body, control)
-        found[name] = summer_response(measure.read_wrdata(run.folder / f"{name}.txt", names), length - PULSE_BIT)
+        wave = measure.read_wrdata(run.folder / f"{name}.txt", names)
+        found[name] = summer_response(wave, length - PULSE_BIT)
+        if name == "pulse_long":
+            found[f"pulse_{LONG_CODE}"] = summer_response(wave, PULSE_UI - PULSE_BIT)
     return {code: found[f"pulse_{code}"] for code in PULSE_CODES}, found["pulse_long"]
 
 
-def noise_gains(run: Setup, guess: list[str]) -> tuple[dict[int, float], float]:
+def noise_gains(run: Setup) -> tuple[dict[int, float], float]:
     """Summer noise per code for 1 mV rms of white input noise, and the front end's own input noise.
 
     The input is the differential voltage at the pads, driven from a noiseless 50 ohm a side. The
     front end's input noise is the white noise over NOISE_BAND at the pads that would give the
     summer as much noise as its own devices do, at LONG_CODE.
+
+    These decks take the level shifters' guess alone. With the input balanced their gmin stepping
+    is short at every corner, while the front end's operating point as a guess made it three to
+    four times as costly at ss.
     """
     drive = ["Vcm mid 0 {:.3f}".format(SENDER_CM), "Vdrive drivep mid dc 0 ac 0.5",
              "Emirror driven mid mid drivep 1", "Rdrivep drivep rxp 50 noisy=0", "Rdriven driven rxn 50 noisy=0",
@@ -448,7 +499,7 @@ def noise_gains(run: Setup, guess: list[str]) -> tuple[dict[int, float], float]:
         if code == LONG_CODE:
             control += [f"noise v(xrx.sum_e_p, xrx.sum_e_n) vdrive {sweep}", "setplot noise2",
                         'echo "summer_noise $&onoise_total"']
-        log, _ = simulate_cml(run, f"noise_{code}", front_deck(run, "noise", code, guess) + drive, control)
+        log, _ = simulate_cml(run, f"noise_{code}", front_deck(run, "noise", code, []) + drive, control)
         power.update({int(c): float(v) for c, v in re.findall(r"^gain (\d+) (\S+)$", log, re.MULTILINE)})
         if code == LONG_CODE:
             totals = re.findall(r"^summer_noise (\S+)$", log, re.MULTILINE)
@@ -553,7 +604,7 @@ def measure_blocks(run: Setup) -> tuple[model.PulseSet, float]:
     guess = front_guess(run)
     steps = code_steps(run, guess)
     short, long = pulse_responses(run, guess)
-    summer_noise, input_noise = noise_gains(run, guess)
+    summer_noise, input_noise = noise_gains(run)
     pulses = model.PulseSet(
         generator=f"benches/lane.py, pulse step of the model bench at {run.corner}", corner=run.corner,
         ui_s=UI, dt_s=UI / SAMPLES_PER_UI, codes=short, long_code=LONG_CODE, long=long,
@@ -624,11 +675,15 @@ def lane(run: Setup, training: Training, clock_delay: float,
         control += measure.vce_control(q.path, q.collector, q.emitter, SETTLE)
     control += ["rusage all", ".endc", ".end"]
 
-    # KLU takes about a quarter off the lane's transient. It can miss an HBT operating point, so
-    # the lane is run again with ngspice's own solver if the KLU run fails.
+    # KLU takes about a quarter off the lane's transient. Newton converges from the guess in
+    # 20 to 30 iterations at tt, ss_cold and ff. At ss it fails, and gmin stepping then spent
+    # some 1,300 iterations of 0.3 s before it failed too, while source stepping from the guess
+    # finds the operating point in about 1,800 of 0.03 s, so the deck skips gmin stepping. Source
+    # stepping alone fails at ss_cold and ff. KLU can miss an HBT operating point, so a failed
+    # run is repeated with ngspice's own solver and its whole sequence of steppings.
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
-        log, _ = simulate(run, "lane", "\n".join(body + [".option klu"] + control) + "\n")
+        log, _ = simulate(run, "lane", "\n".join(body + [LANE_OPTIONS] + control) + "\n")
     except LaneError as failure:
         print(f"lane with KLU failed, run again without: {failure}", file=sys.stderr)
         log, _ = simulate(run, "lane", "\n".join(body + control) + "\n")

@@ -241,12 +241,40 @@ Operating point slow to fail
 Whole-lane operating point slow at ss
    At ss the whole deck does not converge by Newton from the two partial solutions, with or
    without KLU, and dynamic and true gmin stepping fail before source stepping finds the
-   operating point. A 1 ns trial spent 437 s on that operating point and 37 s on the transient,
-   because an operating-point iteration took about 0.75 s there against 0.03 to 0.04 s for a
-   transient one. Pushing the trees' metastable latch nodes to a rail in the guess, a 1 Gohm
-   shunt on every node, 500 Newton iterations, gear integration and a looser reltol did not
-   help. The transient itself also costs about 1.5 times as much an iteration at ss as at tt,
-   at the same 4 to 5 iterations a time point. Not mended.
+   operating point. In the sign-off run this cost 430 s of the lane's 960 s, because the
+   failing iterations are expensive (about 1 s each for Newton's and 0.3 s for gmin
+   stepping's, against 0.03 s for a transient iteration). Pushing the trees' metastable latch
+   nodes to a rail in the guess, a 1 Gohm shunt on every node, 500 Newton iterations, gear
+   integration and a looser reltol did not help. Source stepping from the same guess takes
+   about 1,800 iterations and 60 s, so the lane deck now skips gmin stepping: Newton converges
+   in 20 to 30 iterations at tt, ss_cold and ff, and at ss it fails after about 100 s, after
+   which source stepping finds the operating point. Source stepping alone fails at ss_cold and
+   ff. The transient costs about the same an iteration at ss as at tt (31 against 27 ms in
+   the sign-off run).
+
+Guesses that slow the operating point at ss
+   At 105 C Newton fails on the front-end decks even from their own exact solution given as
+   ``.nodeset``, and the guess then costs more than it saves. A noise deck took 800 to 900
+   iterations of gmin stepping (7 to 8 s) from the front end's balanced operating point and
+   600 (1.5 to 2.6 s) from the level shifters' guess alone, and its own solution as the guess
+   sent it through true gmin stepping (2,500 iterations). The noise decks now take the level
+   shifters' guess alone, which costs 350 to 900 iterations at every corner.
+
+Pulse decks guessed from a balanced input
+   The pulse decks took the front end's operating point with the pads balanced as their guess,
+   while the sender's all-zeros level steers the whole front end to one side. Each code then
+   took 400 to 6,600 iterations of gmin or source stepping (10 to 25 s). The pulse deck's own
+   operating point at code 8, without the nodes of the code bits (the only ones that move with
+   the code at DC, because the code switches capacitors), lets Newton converge in 10 or 11
+   iterations at every code tried at tt, ss_cold and ff. At ss every code still goes through
+   gmin stepping (about 2,500 iterations). Source stepping from the same guess took 300 to 600
+   iterations at codes 0, 1 and 5 but failed at codes 10 and 11, after which ngspice's own
+   transient operating point runs for minutes, so it is not used. Not mended at ss.
+
+Kept decks that did not match their run
+   The receiver without the dividers and demultiplexers, with and without the clock buffer,
+   was written to one file, so after a lane run the kept pulse and noise decks included the
+   clock buffer with its inputs open. Each set of dropped blocks now has a file of its own.
 
 Latch pairs under 0.4 V while their tail turns off
    Counted only while a transistor carries over 10 uA, the lowest VCE is 0.33 V at tt and

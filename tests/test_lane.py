@@ -236,3 +236,27 @@ def test_margins_without_a_clock_fail():
     data["v(xrx.clk1g)"] = np.full_like(data["time"], 1.2)
     with pytest.raises(measure.MeasureError):
         lane.margins(data, 1.2)
+
+
+def test_guess_leaves_out_every_node_of_the_code_bits():
+    found = {"xrx.xctle1.emitp": 1.1, "xrx.xctle2.common": 2.2, "xrx.xbias.xqd1.t": 0.3,
+             "xrx.xctle1.on3": 2.4, "xrx.xctle2.off0": 0.0, "xrx.xctle1.code2_inv": 1.1,
+             "xrx.xctle2.cap1p": 0.7, "xrx.xctle1.xcap0n.1": 0.6, "xrx.xctle2.xswitch3p.x": 0.5,
+             "xrx.xctle1.xinvp2.y": 0.4, "xrx.xctle2.xshiftn1a.z": 0.3, "xrx.xctle1.xq1.t": 0.9,
+             "xcable.pend": 0.95, "rxp": 0.95}
+    text = " ".join(lane.code_free_guess(found))
+    kept = re.findall(r"v\((\S+?)\)=", text)
+    assert kept == ["xrx.xctle1.emitp", "xrx.xctle2.common", "xrx.xbias.xqd1.t", "xrx.xctle1.xq1.t"]
+    assert "v(xrx.xctle2.common)=2.200000000e+00" in text
+
+
+def test_nodesets_hold_eight_nodes_a_line():
+    lines = lane.nodesets({f"n{index}": index / 10 for index in range(17)})
+    assert [line.count("v(") for line in lines] == [8, 8, 1]
+    assert all(line.startswith(".nodeset ") for line in lines)
+    assert lines[2] == ".nodeset v(n16)=1.600000000e+00"
+
+
+def test_a_guess_without_nodes_fails():
+    with pytest.raises(lane.LaneError):
+        lane.code_free_guess({"xrx.xctle1.on0": 2.4, "rxp": 0.9})
