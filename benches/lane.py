@@ -423,16 +423,40 @@ def code_free_guess(found: dict[str, float]) -> list[str]:
                      if name.startswith("xrx.") and not CODE_NODE.match(name)})
 
 
+# Outputs of the latches that hold while the clock is held: the even slave, and the odd master
+# with its slave, which takes the odd master's state
+HELD_OUTPUTS = ("oute", "fbo", "outo")
+
+
+def held_at_zero(found: dict[str, float]) -> dict[str, float]:
+    """The operating point with every holding latch at the even master's levels.
+
+    Found by the operating point, these latches sit balanced and resolve either way in the
+    first UI of a run, which moved the summer by up to 9 mV (at ff) while the level before the
+    pulse was read. Each is given the state it would hold after a run of zeros, which is what
+    the even master shows.
+    """
+    values = dict(found)
+    for leg in "pn":
+        level = found.get(f"xrx.fbe_{leg}")
+        if level is None:
+            raise LaneError(f"no voltage for xrx.fbe_{leg} in the pulse operating point")
+        for name in HELD_OUTPUTS:
+            values[f"xrx.{name}_{leg}"] = level
+    return values
+
+
 def pulse_guess(run: Setup, front: list[str], source: list[str]) -> list[str]:
     """Nodesets for the pulse decks, from the operating point of the pulse deck at LONG_CODE.
 
     The sender's all-zeros level steers the front end, so its balanced operating point is a poor
     guess for these decks. From this one, Newton converged in about 10 iterations at every code
-    at ss_cold, where each code had taken 400 to 6,600 iterations of gmin or source stepping.
+    tried at tt, ss_cold and ff, where each code had taken 400 to 6,600 iterations of gmin or
+    source stepping.
     """
     body = front_deck(run, "pulse operating point", LONG_CODE, front) + source
     simulate_cml(run, "pulse_op", body, ["op", "print all > pulse_op.txt"])
-    return code_free_guess(node_voltages(run.folder / "pulse_op.txt"))
+    return code_free_guess(held_at_zero(node_voltages(run.folder / "pulse_op.txt")))
 
 
 def summer_response(wave: dict, length_ui: int) -> np.ndarray:

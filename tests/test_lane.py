@@ -260,3 +260,19 @@ def test_nodesets_hold_eight_nodes_a_line():
 def test_a_guess_without_nodes_fails():
     with pytest.raises(lane.LaneError):
         lane.code_free_guess({"xrx.xctle1.on0": 2.4, "rxp": 0.9})
+
+
+@pytest.mark.parametrize("low, high", [(2.1, 2.37), (2.37, 2.1)])
+def test_holding_latches_take_the_even_master_levels(low, high):
+    found = {"xrx.fbe_p": low, "xrx.fbe_n": high, "xrx.oute_p": 2.24, "xrx.oute_n": 2.24,
+             "xrx.fbo_p": 2.24, "xrx.fbo_n": 2.25, "xrx.outo_p": 2.3, "xrx.outo_n": 2.2, "xrx.sum_e_p": 2.2}
+    values = lane.held_at_zero(found)
+    for name in ("oute", "fbo", "outo"):
+        assert (values[f"xrx.{name}_p"], values[f"xrx.{name}_n"]) == (low, high)
+    assert values["xrx.sum_e_p"] == 2.2 and values["xrx.fbe_p"] == low
+    assert found["xrx.oute_p"] == 2.24
+
+
+def test_holding_latches_without_the_master_fail():
+    with pytest.raises(lane.LaneError):
+        lane.held_at_zero({"xrx.fbe_p": 2.1, "xrx.oute_p": 2.2})
