@@ -136,7 +136,7 @@ STEPPING = (CML_OPTIONS, "")
 # plain Newton first.
 CML_STRATEGIES = (NEWTON, RAMP, STEPPING)
 LANE_STRATEGIES = (STEPPING, NEWTON, RAMP)
-LANE_OPTIONS = ".option klu gminsteps=0"
+LANE_OPTIONS = ".option klu gminsteps=0 itl1=50"
 
 
 def simulate_cml(run: Setup, name: str, body: list[str], control: list[str],
@@ -388,11 +388,12 @@ def front_deck(run: Setup, title: str, code: int, guess: list[str]) -> list[str]
 
 
 def front_guess(run: Setup) -> list[str]:
-    """Nodesets for the front decks, from the front end's own operating point at LONG_CODE.
+    """Nodesets for the code steps and the pulse operating point, from the front end's own
+    operating point at LONG_CODE with the pads balanced.
 
-    At ss_cold plain Newton from the bias guess alone failed at some codes, and each failure
-    cost about 3 minutes of ngspice's own stepping. From this operating point every code's
-    deck converges at once. The level shifters' nodes are left to each code's own guess.
+    At ss_cold plain Newton from the bias guess alone failed on these decks, and each failure
+    cost about 3 minutes of ngspice's own stepping. The level shifters' nodes are left to each
+    deck's own guess.
     """
     body = front_deck(run, "front operating point", LONG_CODE, [bias_guess(run)])
     body += ["Vpad_p rxp 0 {:.3f}".format(SENDER_CM), "Vpad_n rxn 0 {:.3f}".format(SENDER_CM)]
@@ -431,8 +432,8 @@ HELD_OUTPUTS = ("oute", "fbo", "outo")
 def held_at_zero(found: dict[str, float]) -> dict[str, float]:
     """The operating point with every holding latch at the even master's levels.
 
-    Found by the operating point, these latches sit balanced and resolve either way in the
-    first UI of a run, which moved the summer by up to 9 mV (at ff) while the level before the
+    The operating point can leave these latches balanced, and they then resolve either way in
+    the first UI of a run, which moved the summer by up to 9 mV (at ff) while the level before the
     pulse was read. Each is given the state it would hold after a run of zeros, which is what
     the even master shows.
     """
@@ -700,11 +701,12 @@ def lane(run: Setup, training: Training, clock_delay: float,
     control += ["rusage all", ".endc", ".end"]
 
     # KLU takes about a quarter off the lane's transient. Newton converges from the guess in
-    # 20 to 30 iterations at tt, ss_cold and ff. At ss it fails, and gmin stepping then spent
-    # some 1,300 iterations of 0.3 s before it failed too, while source stepping from the guess
-    # finds the operating point in about 1,800 of 0.03 s, so the deck skips gmin stepping. Source
-    # stepping alone fails at ss_cold and ff. KLU can miss an HBT operating point, so a failed
-    # run is repeated with ngspice's own solver and its whole sequence of steppings.
+    # 20 to 30 iterations at tt, ss_cold and ff. At ss it fails, at about 1 s an iteration, so it
+    # is given 50 rather than 100. Gmin stepping then spent some 1,300 iterations of 0.3 s before
+    # it failed too, while source stepping from the guess finds the operating point in under
+    # 1,000 of 0.03 s, so the deck skips gmin stepping. Source stepping without Newton first
+    # failed at ss_cold and ff. KLU can miss an HBT operating point, so a failed run is repeated
+    # with ngspice's own solver and its whole sequence of steppings.
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         log, _ = simulate(run, "lane", "\n".join(body + [LANE_OPTIONS] + control) + "\n")

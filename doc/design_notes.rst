@@ -271,6 +271,17 @@ Pulse decks guessed from a balanced input
    iterations at codes 0, 1 and 5 but failed at codes 10 and 11, after which ngspice's own
    transient operating point runs for minutes, so it is not used. Not mended at ss.
 
+Pulse level read while a latch resolved
+   With the clock held, the even slave and the odd master hold, and their operating point can
+   leave them balanced. They then resolve either way in the first UI of the run, and the odd
+   master couples onto the even summer through the tap pair's base-collector capacitance. At
+   ff the summer moved by 9 mV in the window where the level before the pulse is read, and the
+   pulses of the same deck differed by up to 2 mV between runs (and by up to 3 mV at the launch
+   sample at ss and ss_cold). The pulse decks now guess both latches, and the odd slave, at the
+   even master's levels, the state a run of zeros leaves, and the summer stays flat to 0.01 mV
+   before the pulse at ss_cold and ff. At ss, where every code still goes through gmin
+   stepping, the guess does not decide the state.
+
 Kept decks that did not match their run
    The receiver without the dividers and demultiplexers, with and without the clock buffer,
    was written to one file, so after a lane run the kept pulse and noise decks included the
