@@ -245,12 +245,12 @@ Whole-lane operating point slow at ss
    failing iterations are expensive (about 1 s each for Newton's and 0.3 s for gmin
    stepping's, against 0.03 s for a transient iteration). Pushing the trees' metastable latch
    nodes to a rail in the guess, a 1 Gohm shunt on every node, 500 Newton iterations, gear
-   integration and a looser reltol did not help. Source stepping from the same guess takes
-   about 1,800 iterations and 60 s, so the lane deck now skips gmin stepping: Newton converges
-   in 20 to 30 iterations at tt, ss_cold and ff, and at ss it fails after about 100 s, after
-   which source stepping finds the operating point. Source stepping alone fails at ss_cold and
-   ff. The transient costs about the same an iteration at ss as at tt (31 against 27 ms in
-   the sign-off run).
+   integration and a looser reltol did not help. Source stepping from the same guess finds it
+   in under 1,000 iterations of 0.03 s, so the lane deck now skips gmin stepping and gives
+   Newton 50 iterations (it converges in 20 to 30 at tt, ss_cold and ff). Source stepping
+   without Newton first failed at ss_cold and ff. In a run with the machine loaded, the ss
+   lane's operating point then took 156 s (758 iterations) and its transient 442 s, 1.88 CPU s
+   a UI. The transient costs about the same an iteration at ss as at tt (26 against 28 ms).
 
 Guesses that slow the operating point at ss
    At 105 C Newton fails on the front-end decks even from their own exact solution given as
@@ -280,7 +280,9 @@ Pulse level read while a latch resolved
    sample at ss and ss_cold). The pulse decks now guess both latches, and the odd slave, at the
    even master's levels, the state a run of zeros leaves, and the summer stays flat to 0.01 mV
    before the pulse at ss_cold and ff. At ss, where every code still goes through gmin
-   stepping, the guess does not decide the state.
+   stepping, the guess does not decide the state, and 5 of the 16 pulses still carry 2.8 mV
+   at the launch sample. Holding these outputs with ``.ic`` during the operating point is the
+   next step there.
 
 Kept decks that did not match their run
    The receiver without the dividers and demultiplexers, with and without the clock buffer,
