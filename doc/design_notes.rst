@@ -274,15 +274,17 @@ Pulse decks guessed from a balanced input
 Pulse level read while a latch resolved
    With the clock held, the even slave and the odd master hold, and their operating point can
    leave them balanced. They then resolve either way in the first UI of the run, and the odd
-   master couples onto the even summer through the tap pair's base-collector capacitance. At
-   ff the summer moved by 9 mV in the window where the level before the pulse is read, and the
-   pulses of the same deck differed by up to 2 mV between runs (and by up to 3 mV at the launch
-   sample at ss and ss_cold). The pulse decks now guess both latches, and the odd slave, at the
-   even master's levels, the state a run of zeros leaves, and the summer stays flat to 0.01 mV
-   before the pulse at ss_cold and ff. At ss, where every code still goes through gmin
-   stepping, the guess does not decide the state, and 5 of the 16 pulses still carry 2.8 mV
-   at the launch sample. Holding these outputs with ``.ic`` during the operating point is the
-   next step there.
+   master's outputs drive the even tap pair, whose collectors sit on the even summer. At ff the
+   summer moved by 9 mV in the window where the level before the pulse is read, the pulses of
+   the same deck differed by up to 2 mV between runs (and by up to 3 mV at the launch sample at
+   ss and ss_cold), and the long pulse carried 0.26 to 0.35 mV over its whole tail. The
+   peak-distortion search sums that tail to about 80 mV of ISI at one phase, so its eye at ff
+   was 143 mV in the sign-off run against 322 mV now. The pulse decks now guess both latches,
+   and the odd slave, at the even master's levels, the state a run of zeros leaves, and the
+   summer stays flat to 0.01 mV before the pulse at ss_cold and ff. At ss, where every code
+   still goes through gmin stepping, the guess does not decide the state, and 5 of the 16
+   pulses still carry 2.8 mV at the launch sample. Holding these outputs with ``.ic`` during
+   the operating point is the next step there.
 
 Kept decks that did not match their run
    The receiver without the dividers and demultiplexers, with and without the clock buffer,
