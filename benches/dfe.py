@@ -4,6 +4,7 @@
 from __future__ import annotations
 
 import os
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -28,10 +29,10 @@ STEP = "tran 2p {stop} 0 2p"
 
 CURSOR = 0.08
 
-# h1 training: the residual h1 at the summer must come within H1_TOLERANCE of zero. The trained
-# a1 came out at 85 to 112 mV at tt, ss and ss_cold. The residual rose by 0.75 to 0.83 of the
-# cursor gain for each mV of a1, because the summer compresses at a0 + a1, so the first step
-# takes 0.8 of it.
+# h1 training: the residual h1 at the summer must come within H1_TOLERANCE of zero. The first
+# step takes 0.8 of the cursor gain as the residual's slope, which the summer that compressed at
+# a0 + a1 gave. The linear summer gives the full cursor gain (0.73 at ss), so the first step
+# overshoots by a quarter and the second interpolates.
 FIRST_POST_CURSOR = 0.1
 TRAINING_RUNS = 4
 H1_TOLERANCE = 3e-3
@@ -120,10 +121,43 @@ OP_OPTIONS = ("", ".option noopiter gmin=1e-10")
 OP_FAILURE = ("Transient op failed", "DC solution failed", "doesn't converge", "no convergence")
 
 
+def bias_guess(folder: Path, header: Path, cells: Path) -> str:
+    """.nodeset lines for the bias block, from an operating point of the block alone.
+
+    The whole deck's operating point at tt went to NaN in the bias core's npn13G2 thermal nodes
+    unless Newton starts from the bias block's own solution.
+    """
+    deck = folder / "bias.sp"
+    deck.write_text(f"* bias alone\n.include {header}\n.include {cells}\n"
+                    "vcc vcc 0 {vcc}\nvdd vdd 0 {vdd}\nxbias vbias vcc vdd 0 bias\n.end\n")
+    with Session(deck, folder / "bias.log") as session:
+        found = node_voltages(session.call(["op", "print all"]))
+    block = {name: value for name, value in found.items() if name.startswith("xbias.") or name == "vbias"}
+    if "vbias" not in block or len(block) < 2 or not all(np.isfinite(list(block.values()))):
+        raise SpiceError(f"bias operating point: {len(block)} voltages of the bias block, or not finite; see bias.log")
+    pairs = [f"v({name})={value:.9e}" for name, value in block.items()]
+    return "\n".join(".nodeset " + " ".join(pairs[index:index + 6]) for index in range(0, len(pairs), 6))
+
+
+def node_voltages(lines: list[str]) -> dict[str, float]:
+    """Node voltages of an ngspice 'print all' listing."""
+    found = {}
+    for line in lines:
+        match = re.match(r"^(\S+) = (\S+)$", line.strip())
+        if match and "#" not in match.group(1) and not match.group(1).startswith(("i(", "@")):
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise SpiceError(f"unreadable node voltage in {line!r}") from None
+    return found
+
+
 class Bench:
-    def __init__(self, folder: Path, corner: str, header: Path, cells: Path):
+    def __init__(self, folder: Path, corner: str, header: Path, cells: Path, guess: str = ""):
         self.folder = folder
         self.text = f"* dfe at {corner}\n" + deck_text(header, cells)
+        if guess:
+            self.text = self.text.replace("\n.end", f"\n{guess}\n.end")
         self.strategy = 0
         self.session = self.start()
         self.runs = 0
@@ -387,7 +421,7 @@ def dfe_figures(folder: Path, corner: str, header: Path, cells: Path) -> Figures
             raise SpiceError(f"no file {path}")
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder)
-    bench = Bench(folder, corner, header, cells)
+    bench = Bench(folder, corner, header, cells, bias_guess(folder, header, cells))
     try:
         # summer gain at DC from two operating points at the start
         negative = bench.summers_at_start(-CURSOR)

@@ -127,13 +127,12 @@ def step_points():
 def nodeset_lines():
     guesses = []
     for half in HALVES:
-        guesses += [f"v(itap_{half})={{vcc-0.8}}", f"v(x{half}.emitp)={{vcc-1.2}}",
-                    f"v(x{half}.emitn)={{vcc-1.2}}", f"v(x{half}.footp)=0.3",
-                    f"v(x{half}.footn)=0.3", f"v(ioffp_{half})={{vcc-0.15}}",
-                    f"v(ioffn_{half})={{vcc-0.15}}"]
+        guesses += [f"v(itap_{half})={{vcc-0.8}}", f"v(x{half}.emitp)={{vcc-1.25}}",
+                    f"v(x{half}.emitn)={{vcc-1.25}}", f"v(x{half}.footp)=0.3",
+                    f"v(x{half}.footn)=0.3", f"v(ioffp_{half})={{vcc-0.2}}",
+                    f"v(ioffn_{half})={{vcc-0.2}}"]
         guesses += [f"v(xtap_{half}.foot{bit})=0.35" for bit in range(6)]
         guesses.append(f"v(xtap_{half}.gate)=0.68")
-    guesses.append("v(vbias)=0.68")
 
     lines = []
     for i in range(0, len(guesses), 6):
