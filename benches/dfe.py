@@ -304,12 +304,18 @@ def training(bench: Bench, window: sampling.Window) -> tuple[float, float, dict]
     raise measure.MeasureError(f"h1 training left {1e3 * fit.residual:.2f} mV after {TRAINING_RUNS} runs")
 
 
+class UnresolvedWindow(measure.MeasureError):
+    """Setup and hold that overlap at the slots' pitch, which a higher level would only narrow."""
+
+
 def measure_window(bench: Bench, dc_gain: float) -> tuple[sampling.Window, dict, float]:
     """Setup and hold of the even half at the smallest level of WINDOW_LEVELS that it resolves."""
     for level in WINDOW_LEVELS:
         try:
             window, wave = window_at(bench, dc_gain, level)
             return window, wave, level
+        except UnresolvedWindow:
+            raise
         except measure.MeasureError as missed:
             print(f"window at {1e3 * level:.0f} mV: {missed}")
     raise measure.MeasureError("no sampling window at any level")
@@ -343,7 +349,15 @@ def window_at(bench: Bench, dc_gain: float, summer_level: float) -> tuple[sampli
                      for o, v in zip(offsets[kind], values[kind])))
     setup = sampling.zero_crossing(offsets["setup"], np.array(values["setup"]) - RESOLVED * swing)
     hold = sampling.zero_crossing(offsets["hold"], np.array(values["hold"]) - RESOLVED * swing)
-    return sampling.Window(setup - delay, hold + delay), wave
+    window = sampling.Window(setup - delay, hold + delay)
+
+    # Where the master goes from one full swing to the other between neighbouring slots, each
+    # crossing is only known to within a slot, and at ff the two overlapped by 2.9 ps at 5 mV.
+    if not window.width > 0:
+        pitch = 1e12 * min(np.min(np.diff(sorted(offsets[kind]))) for kind in offsets)
+        raise UnresolvedWindow(f"setup {1e12 * window.setup:.2f} ps and hold {1e12 * window.hold:.2f} ps overlap at "
+                               f"{1e3 * summer_level:.0f} mV: the window is narrower than the {pitch:.0f} ps slots resolve")
+    return window, wave
 
 
 def search(bench: Bench, window: sampling.Window, gain: float, full: dict) -> tuple[dict, dict]:

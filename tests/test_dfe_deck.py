@@ -264,3 +264,45 @@ def test_bench_averages_each_sample_over_the_window():
     assert low == pytest.approx(-0.002) and high == pytest.approx(0.02)
     assert dfe_bench.summer_span(wave, window, k + 1 - generate_dfe.SKIPPED_BITS) == (pytest.approx(0.02),
                                                                                     pytest.approx(0.02))
+
+
+# sampling window from the slots
+
+
+class WindowBench:
+    """Gives window runs whose master decides right past setup_ps and hold_ps, behind a summer delay."""
+
+    def __init__(self, setup_ps, hold_ps, delay_ps=7.0):
+        self.setup_ps, self.hold_ps, self.delay_ps = setup_ps, hold_ps, delay_ps
+        self.levels = []
+
+    def run(self, **params):
+        self.levels.append(params["wbig"])
+        ps = 1e-12
+        t = np.arange(0.0, generate_dfe.stop_ps() * ps, 0.25 * ps)
+        rise, fall = (time + self.delay_ps for time in generate_dfe.DELAY_STEP)
+        summer = np.interp(t, np.array([0.0, rise - 1, rise + 1, fall - 1, fall + 1, 1e6]) * ps,
+                           [0.0, 0.0, 0.1, 0.1, 0.0, 0.0])
+        master = np.zeros_like(t)
+        for edge, kind, value in generate_dfe.window_slots():
+            right = value > (self.setup_ps if kind == "setup" else self.hold_ps)
+            master[(t >= edge * ps) & (t < (edge + 100) * ps)] = 0.3 if right else -0.3
+        zero = np.zeros_like(t)
+        return {"time": t, "v(ioffp_even)": summer, "v(ioffn_even)": zero, "v(fbp_even)": master, "v(fbn_even)": zero}
+
+
+def test_window_from_the_slots_and_the_summer_delay():
+    window, _, level = dfe_bench.measure_window(WindowBench(15.0, -3.0), 1.0)
+    assert level == dfe_bench.WINDOW_LEVELS[0]
+    assert window.setup == pytest.approx(9.5e-12, abs=0.1e-12)
+    assert window.hold == pytest.approx(5.5e-12, abs=0.1e-12)
+    window, _, _ = dfe_bench.measure_window(WindowBench(-3.0, 15.0), 1.0)
+    assert window.setup == pytest.approx(-8.5e-12, abs=0.1e-12)
+    assert window.hold == pytest.approx(23.5e-12, abs=0.1e-12)
+
+
+def test_overlapping_setup_and_hold_fail_without_a_higher_level():
+    bench = WindowBench(3.0, -9.0)
+    with pytest.raises(dfe_bench.UnresolvedWindow, match="narrower than the 6 ps slots"):
+        dfe_bench.measure_window(bench, 1.0)
+    assert bench.levels == [dfe_bench.WINDOW_LEVELS[0]]
