@@ -126,6 +126,16 @@ Operating point lost at ss_cold in the dfe bench
    point still fails, the bench starts a new session with gmin stepping alone and repeats the
    run.
 
+Operating point lost on the re-staged summer
+   With the summer at 0.3 mA a side and about 850 ohm between its tails, the dfe bench's
+   transient operating point failed at tt in both sessions (rshunt, then gmin stepping) with
+   "timestep too small", and the first NaN was in the bias block and its npn13G2 thermal nodes.
+   The lane had met the same failure at -40 C. The bench now takes the bias block's own
+   operating point in a short session first and gives every node of it, the thermal nodes
+   included, to the deck as .nodeset. The halves' guesses moved to the new common mode (summer
+   outputs at vcc - 0.2 V, emitters at vcc - 1.25 V). The first session then converges at tt, ss,
+   ss_cold and ff.
+
 Start level that biased the sampling window
    A start at -80 mV holds the masters' data pairs switched before the run, so they start
    several kelvin apart (see Latch offsets that remember the operating point). Every window slot
@@ -157,7 +167,25 @@ Summer not settled within the sampling window
    stays between 5.1 and 6.8 mV through its window. The summer's
    delay (13 to 15 ps) and the tap's settling (41 to 47 ps against 15 ps, see Tap settling
    slower than its budget) must both fall for the sensitivity to be read at the slow corners.
-   This is not mended.
+
+   The re-staged summer (cursor gain 0.83 at tt and 0.72 at ss) halves the summer's delay to 7 to
+   9 ps, and the bench still stops here at tt, ss and ss_cold. The window is 15.0 ps at tt
+   (0.24 UI), 21.5 ps at ss at 10 mV (0.34 UI) and 23.5 ps at ss_cold (0.38 UI). Training ends
+   at a1 = 100 mV at tt and ss_cold and 111.1 mV at ss. The lowest passing runs are at cursors of
+   26.29, 24.47 and 25.45 mV, with 1.24, 3.60 and 1.23 mV averaged on the bit that sets the
+   figure, but that bit swings from -5.2 to 7.2, -31.4 to 35.3 and -8.5 to 12.2 mV inside its
+   window. The failing run just below loses the loop (smallest sample near -170 mV at tt and
+   ss_cold), as in Sensitivity set by the tap loop. This is not mended.
+
+Sampling window below the slots' resolution at ff
+   On the re-staged summer at ff, with 5 mV either side of zero, the master went from one full
+   swing to the other between neighbouring slots, 6 ps apart, on both the setup and the hold
+   side. Interpolated between those slots, setup (-0.53 ps) and hold (-2.39 ps) overlapped by
+   2.9 ps, and the bench then stopped in training on a negative averaging window. The overlap
+   lies within the slots' own uncertainty, so it is no reading. The bench now fails there with
+   that reason, and does not go on to 10 and 20 mV, which could only narrow the window. Slots a
+   few ps apart around both crossings, in a second window run, are the likely mend. This is not
+   mended.
 
 Sensitivity set by the tap loop
    The runs near the threshold are lost at bit 14 (0110) after the slow decision on bit 13, so
@@ -179,6 +207,14 @@ DFE bench too slow
    than 0.04 mV against 1 ps), the search runs stop after the PRBS part (44 of 60 UI), and the
    last training run is the full-cursor run. A corner now takes 9 to 11 runs and 260 to 350 CPU
    s, and 4.8 to 6.7 minutes of wall time with two corners running at once.
+
+   On the re-staged summer a corner costs 62 CPU s at ff, where the bench stops at its window,
+   273 to 320 CPU s at tt, 316 at ss_cold and 464 to 532 at ss (13 runs), with two corners at
+   once on a shared machine. ss took 7.8 and 8.9 minutes of wall time. A search bracket of 0 to
+   12 mV at the summer in place of 0 to 24 mV was tried to save a run. Its top lay at a cursor of
+   20.2 mV at tt, under the threshold at 26.2 mV, because near the threshold the smallest sample
+   falls about four times faster than the cursor gain predicts, and its first three runs failed.
+   The bracket stays at 0 to 24 mV, and the cost at ss is not mended.
 
 Front-end offset beyond the trim range
    The offset ahead of the summer, referred to the summer output, reached 53 mV in one mismatch
