@@ -123,6 +123,66 @@ def test_other_failures_and_the_last_strategy_raise(bench):
         bench.call(["op"])
 
 
+# bias guess
+
+
+BIAS_LISTING = ["vbias = 6.812e-01", "vcc = 2.500e+00", "xbias.pg1 = 1.6e+00", "xbias.xq3.t = 3.1e-01",
+                "vvcc#branch = -1.2e-03", "i(vvdd) = 0", "@xbias.xm6[id] = 1e-05", "inp = 2.1e+00"]
+
+
+class BiasSession:
+    listing: list = []
+    decks: list = []
+
+    def __init__(self, deck, log):
+        self.decks.append(deck.read_text())
+
+    def call(self, commands):
+        assert commands == ["op", "print all"]
+        return self.listing
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        pass
+
+
+def test_bias_guess_sets_only_the_bias_block(tmp_path, monkeypatch):
+    BiasSession.listing, BiasSession.decks = BIAS_LISTING, []
+    monkeypatch.setattr(dfe_bench, "Session", BiasSession)
+    guess = dfe_bench.bias_guess(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice")
+    assert guess.startswith(".nodeset ")
+    assert guess.split()[1:] == ["v(vbias)=6.812000000e-01", "v(xbias.pg1)=1.600000000e+00",
+                                 "v(xbias.xq3.t)=3.100000000e-01"]
+    assert "xbias vbias vcc vdd 0 bias" in BiasSession.decks[0]
+    assert f".include {tmp_path / 'cells.spice'}" in BiasSession.decks[0]
+
+
+def test_bias_guess_refuses_a_listing_without_the_block(tmp_path, monkeypatch):
+    monkeypatch.setattr(dfe_bench, "Session", BiasSession)
+    for listing in (["vcc = 2.5", "inp = 2.1"], ["xbias.pg1 = 1.6"], ["vbias = 0.68", "xbias.pg1 = nan?"],
+                    ["vbias = nan", "xbias.pg1 = 1.6"]):
+        BiasSession.listing = listing
+        with pytest.raises(dfe_bench.SpiceError):
+            dfe_bench.bias_guess(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice")
+
+
+def test_guess_stays_in_the_deck_of_every_session(tmp_path, monkeypatch):
+    header, cells = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    cells.write_text("* cells\n")
+    FakeSession.failures, FakeSession.decks = ["ngspice: Error: DC solution failed; see dfe.log"], []
+    monkeypatch.setattr(dfe_bench, "Session", FakeSession)
+    bench = dfe_bench.Bench(tmp_path, "tt", header, cells, ".nodeset v(vbias)=0.68")
+    bench.call(["op"])
+    assert len(FakeSession.decks) == 2
+    for deck in FakeSession.decks:
+        assert deck.count(".nodeset v(vbias)=0.68") == 1
+        assert deck.index(".nodeset v(vbias)=0.68") < deck.rindex("\n.end")
+        assert deck.rstrip().endswith(".end")
+
+
 # bench readings on a synthetic run
 
 
@@ -204,3 +264,45 @@ def test_bench_averages_each_sample_over_the_window():
     assert low == pytest.approx(-0.002) and high == pytest.approx(0.02)
     assert dfe_bench.summer_span(wave, window, k + 1 - generate_dfe.SKIPPED_BITS) == (pytest.approx(0.02),
                                                                                     pytest.approx(0.02))
+
+
+# sampling window from the slots
+
+
+class WindowBench:
+    """Gives window runs whose master decides right past setup_ps and hold_ps, behind a summer delay."""
+
+    def __init__(self, setup_ps, hold_ps, delay_ps=7.0):
+        self.setup_ps, self.hold_ps, self.delay_ps = setup_ps, hold_ps, delay_ps
+        self.levels = []
+
+    def run(self, **params):
+        self.levels.append(params["wbig"])
+        ps = 1e-12
+        t = np.arange(0.0, generate_dfe.stop_ps() * ps, 0.25 * ps)
+        rise, fall = (time + self.delay_ps for time in generate_dfe.DELAY_STEP)
+        summer = np.interp(t, np.array([0.0, rise - 1, rise + 1, fall - 1, fall + 1, 1e6]) * ps,
+                           [0.0, 0.0, 0.1, 0.1, 0.0, 0.0])
+        master = np.zeros_like(t)
+        for edge, kind, value in generate_dfe.window_slots():
+            right = value > (self.setup_ps if kind == "setup" else self.hold_ps)
+            master[(t >= edge * ps) & (t < (edge + 100) * ps)] = 0.3 if right else -0.3
+        zero = np.zeros_like(t)
+        return {"time": t, "v(ioffp_even)": summer, "v(ioffn_even)": zero, "v(fbp_even)": master, "v(fbn_even)": zero}
+
+
+def test_window_from_the_slots_and_the_summer_delay():
+    window, _, level = dfe_bench.measure_window(WindowBench(15.0, -3.0), 1.0)
+    assert level == dfe_bench.WINDOW_LEVELS[0]
+    assert window.setup == pytest.approx(9.5e-12, abs=0.1e-12)
+    assert window.hold == pytest.approx(5.5e-12, abs=0.1e-12)
+    window, _, _ = dfe_bench.measure_window(WindowBench(-3.0, 15.0), 1.0)
+    assert window.setup == pytest.approx(-8.5e-12, abs=0.1e-12)
+    assert window.hold == pytest.approx(23.5e-12, abs=0.1e-12)
+
+
+def test_overlapping_setup_and_hold_fail_without_a_higher_level():
+    bench = WindowBench(3.0, -9.0)
+    with pytest.raises(dfe_bench.UnresolvedWindow, match="narrower than the 6 ps slots"):
+        dfe_bench.measure_window(bench, 1.0)
+    assert bench.levels == [dfe_bench.WINDOW_LEVELS[0]]
