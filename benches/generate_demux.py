@@ -2,9 +2,14 @@
 """Write benches/demux.sp from benches/demux.sp.in."""
 
 import argparse
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from stirna import measure, netlist  # noqa: E402
+
 TEMPLATE = ROOT / "benches" / "demux.sp.in"
 OUTPUT = ROOT / "benches" / "demux.sp"
 
@@ -13,6 +18,8 @@ EDGE = 25.0
 SOURCE_BITS = 112
 AMPLITUDE = 0.13
 LINE_LENGTH = 100
+CELLS = ("cml_latch", "cml_demux", "cml_demux4", "div2", "clock_buffer", "cml_to_cmos")
+SETTLE = 3e-9
 
 
 def prbs7():
@@ -52,6 +59,24 @@ def point_lines(points):
     return "\n".join(lines)
 
 
+def vce_lines(text):
+    """Save and control lines that track the lowest and highest VCE over every npn13G2 of the deck."""
+    top = [line for line in netlist.logical_lines(text) if line.startswith("x")]
+    subcircuits = netlist.read_subcircuits([ROOT / "circuits" / f"{cell}.sp" for cell in CELLS])
+    devices = netlist.transistors(top, subcircuits)
+    if not devices:
+        raise SystemExit("no npn13G2 in the deck")
+    save = ["save all"] + ["save " + " ".join(measure.current_probe(q.path) for q in devices[index:index + 8])
+                           for index in range(0, len(devices), 8)]
+    control = []
+    for q in devices:
+        control += [line for line in measure.vce_control(q.path, q.collector, q.emitter, SETTLE)
+                    if not line.startswith("echo")]
+        control += ["if least lt vce_low", "  let vce_low = least", f"  set lowest = {q.path}", "end",
+                    "if most gt vce_high", "  let vce_high = most", f"  set highest = {q.path}", "end"]
+    return "\n".join(save), "\n".join(control)
+
+
 def deck(delay):
     bits = prbs7()
     fields = {
@@ -64,7 +89,8 @@ def deck(delay):
     text = TEMPLATE.read_text()
     for name, value in fields.items():
         text = text.replace(f"@{name}@", value)
-    return text
+    save, control = vce_lines(text)
+    return text.replace("@SAVE@", save).replace("@VCE@", control)
 
 
 def main():
