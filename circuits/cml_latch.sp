@@ -2,9 +2,12 @@
 .subckt cml_latch dp dn ckp ckn qp qn vcc vss vbias
 
 * loads
-* 660 ohm at the 0.45 mA that the tail really carries (cml_delay table) is 0.3 V a side, so the outputs sit at vcc - 0.15 V
-xrp vcc qp vss rppd w=1u l=2.3u b=0 m=1
-xrn vcc qn vss rppd w=1u l=2.3u b=0 m=1
+* 300 ohm at the 0.53 mA that the tail carries under a level K clock is 0.16 V a side, about
+* 4 ps a stage (cml_delay table). At twice that swing the data and hold pairs fell to 0.23 V
+* VCE at ss: when the clock steers the tail away, the pair's emitter floats up and the side
+* with its base at vcc still conducts while its collector sits at the low output.
+xrp vcc qp vss rppd w=1u l=0.895u b=0 m=1
+xrn vcc qn vss rppd w=1u l=0.895u b=0 m=1
 
 * data pair
 * Nx=1 at 0.5 mA is 295 GHz fT at tt (npn13g2 table), plenty for 8 Gb/s with the least base load
