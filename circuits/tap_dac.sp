@@ -29,6 +29,13 @@ xcascode3 itap code3 foot3 vss sg13_hv_nmos w=1u l=0.45u ng=1 m=8 as=0.34p ad=0.
 xcascode4 itap code4 foot4 vss sg13_hv_nmos w=1u l=0.45u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xcascode5 itap code5 foot5 vss sg13_hv_nmos w=1u l=0.45u ng=1 m=32 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
+* keeper
+* Two units stay on at every code and when disabled, so itap sits a VBE under the higher tap
+* base. With no current the tap pair's emitter floated up to its collectors, under 0.1 V VCE.
+* The keeper subtracts a fixed h1 of about two LSB.
+xkeep footk vbias vss vss sg13_lv_nmos w=0.3u l=2u ng=1 m=2 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xkeepc itap vdd footk vss sg13_hv_nmos w=1u l=0.45u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
 * wire
 cwenableb enableb vss 2f
 * wire
@@ -45,4 +52,6 @@ cwfoot3 foot3 vss 2f
 cwfoot4 foot4 vss 2f
 * wire
 cwfoot5 foot5 vss 2f
+* wire
+cwfootk footk vss 2f
 .ends tap_dac
