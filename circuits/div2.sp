@@ -2,9 +2,10 @@
 .subckt div2 ckp ckn ip in qp qn vcc vss vbias
 
 * master latch, transparent while ckp > ckn
-* 830 ohm at the 0.42 mA that four units carry here is 0.35 V a side, the most that keeps the data pair VCE above 0.4 V at ss
-xrmp vcc mp vss rppd w=1u l=2.96u b=0 m=1
-xrmn vcc mn vss rppd w=1u l=2.96u b=0 m=1
+* 400 ohm at the 0.45 mA that four units carry here is 0.18 V a side. With 0.35 V the hold
+* pairs fell to 0.27 V VCE at ss while their emitters floated up in the transparent phase.
+xrmp vcc mp vss rppd w=1u l=1.28u b=0 m=1
+xrmn vcc mn vss rppd w=1u l=1.28u b=0 m=1
 xqmdp mn sn mdata vss npn13G2 Nx=1
 xqmdn mp sp mdata vss npn13G2 Nx=1
 xqmhp mn mp mhold vss npn13G2 Nx=1
@@ -14,8 +15,8 @@ xqmcn mhold ckn mtail vss npn13G2 Nx=1
 xmmt mtail vbias vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * slave latch, transparent while ckn > ckp
-xrsp vcc sp vss rppd w=1u l=2.96u b=0 m=1
-xrsn vcc sn vss rppd w=1u l=2.96u b=0 m=1
+xrsp vcc sp vss rppd w=1u l=1.28u b=0 m=1
+xrsn vcc sn vss rppd w=1u l=1.28u b=0 m=1
 xqsdp sn mp sdata vss npn13G2 Nx=1
 xqsdn sp mn sdata vss npn13G2 Nx=1
 xqshp sn sp shold vss npn13G2 Nx=1
