@@ -35,9 +35,10 @@ xqtapp ioffp tapp itap vss npn13G2 Nx=1
 xqtapn ioffn tapn itap vss npn13G2 Nx=1
 
 * master loads
-* 150 ohm at the 2 mA that twenty units carry at a 0.75 V foot is 0.3 V a side (cml_delay table, 2 mA row)
-xmloadp vcc fbp vss rppd w=2u l=0.885u b=0 m=1
-xmloadn vcc fbn vss rppd w=2u l=0.885u b=0 m=1
+* 100 ohm at the 2 mA that twenty units carry at a 0.75 V foot is 0.2 V a side, which still
+* switches the tap pairs fully. With 0.3 V the data and hold pairs fell to 0.37 V VCE at ss.
+xmloadp vcc fbp vss rppd w=2u l=0.506u b=0 m=1
+xmloadn vcc fbn vss rppd w=2u l=0.506u b=0 m=1
 
 * master data, hold and clock pairs
 * The master tracks while clkn is high and holds from the rising edge of clkp - clkn.
@@ -55,10 +56,10 @@ xmrtail mclock mfoot vss rppd w=2u l=0.585u b=0 m=1
 xmtail mfoot vbias vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=20 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * slave loads
-* 250 ohm at the 1.2 mA of twelve units is 0.3 V a side. A larger swing takes the hold pair
-* under 0.4 V VCE at ss, where VBE is lowest.
-xsloadp vcc outp vss rppd w=1u l=0.685u b=0 m=1
-xsloadn vcc outn vss rppd w=1u l=0.685u b=0 m=1
+* 170 ohm at the 1.2 mA of twelve units is 0.2 V a side. With 0.3 V the hold pair fell to
+* 0.34 V VCE at ss, where VBE is lowest.
+xsloadp vcc outp vss rppd w=2u l=1.05u b=0 m=1
+xsloadn vcc outn vss rppd w=2u l=1.05u b=0 m=1
 
 * slave data, hold and clock pairs
 xqsdatap outn fbp sdata vss npn13G2 Nx=1
