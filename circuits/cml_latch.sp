@@ -2,10 +2,10 @@
 .subckt cml_latch dp dn ckp ckn qp qn vcc vss vbias
 
 * loads
-* 300 ohm at the 0.53 mA that the tail carries under a level K clock is 0.16 V a side, about
-* 4 ps a stage (cml_delay table). At twice that swing the data and hold pairs fell to 0.23 V
-* VCE at ss: when the clock steers the tail away, the pair's emitter floats up and the side
-* with its base at vcc still conducts while its collector sits at the low output.
+* 300 ohm at the 0.53 mA that the tail carries is 0.16 V a side, about 4 ps a stage
+* (cml_delay table). At twice that swing the data and hold pairs fell to 0.23 V VCE at ss.
+* When the clock steers the tail away, the pair's emitter floats up, and the side with its
+* base at vcc still conducts while its collector sits at the low output.
 xrp vcc qp vss rppd w=1u l=0.895u b=0 m=1
 xrn vcc qn vss rppd w=1u l=0.895u b=0 m=1
 
@@ -23,7 +23,8 @@ xqcp data ckp tail vss npn13G2 Nx=1
 xqcn hold ckn tail vss npn13G2 Nx=1
 
 * tail
-* five units give 0.5 mA, about 0.45 mA at the 0.5 V foot that a level K clock leaves
+* five units give 0.5 mA, and about 0.53 mA at ss and tt in the demux bench, because a level K
+* clock leaves the tail node near 1 V
 xmt tail vbias vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=5 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * wire
