@@ -54,9 +54,23 @@ Summer too slow
    The summer time constant was 30 ps, because the trim DAC's hv steering devices put about
    60 um of drain on each summer node. Their width now scales with the unit current.
 
-Latch hold pair under 0.4 V VCE at ss
-   With 0.34 V of swing the slave hold pair sat at 0.28 V VCE at ss. Smaller loads brought it
-   to 0.33 V, which is still under the model's range and stays open.
+Latch pairs under 0.4 V VCE at ss
+   With 0.3 V a side the dfe_half master and slave pairs fell to 0.34 to 0.37 V VCE at ss. The
+   low point comes just after the clock steers a pair's tail away. Its emitter then floats up,
+   and the side whose base is at vcc keeps conducting a few tens of uA while its collector sits
+   at the low output, so its VCE is the VBE of that small current (about 0.64 V at ss) less the
+   swing and its overshoot. Both latches now swing 0.2 V a side (100 and 170 ohm), which gives
+   0.44 V or more at ss in the tap bench.
+
+Idle tap pair with a floating emitter
+   At tap code 0, and while the tap DACs are disabled, nothing held itap. The tap pair's emitter
+   floated up to its collectors, and the charge currents that the master's edges push through
+   it were counted at 0.07 V VCE at tt and -0.09 V at ff. Two DAC units now stay on at every
+   code, so the emitter sits a VBE under the higher tap base, and the tap bench gives 0.49 V or
+   more at ss at code 0 and with the DAC disabled (0.52 V at ff in the lane, where the tap code
+   is 0). The keeper subtracts a fixed h1 of two LSB at every code: 4.5 mV at tt, 3.7 mV at ss
+   and 5.3 mV at ff on the summer, read from the tap-step operating point at code 0. Full scale
+   (63 LSB and the keeper) stays 118 mV at ss, against an h1 of 25 mV there.
 
 Clocks and demultiplexer
 ------------------------
@@ -68,6 +82,21 @@ Slew-limited divider outputs
 Operating point lost in self-heating
    The first Newton pass drove the npn13G2 thermal node to NaN, worst with balanced latches.
    The clock benches start from gmin and source stepping (``.option noopiter``).
+
+Demultiplexer latches under 0.4 V VCE
+   With 660 ohm loads and the 0.57 mA that a latch tail carries under a level K clock, the
+   demultiplexer latches swung 0.38 V a side, not the 0.3 V planned. The data pair of a latch
+   that had just gone into hold then dipped to 0.34 V VCE at tt and 0.23 V at ss, by the same
+   floating emitter as the dfe_half latches: base at vcc, collector at the low output, 10 to
+   20 uA still flowing. 300 ohm (0.16 V a side) gives 0.46 V or more at ss in the demux bench,
+   and the divider's hold pairs, at 0.27 V with 0.35 V of swing, reach 0.47 V with 400 ohm.
+   The first stage's sampling margin in the demux bench went from 50 to 60 ps at ss.
+
+Demux bench divider on line 2
+   The second divider's slave outputs were named like the demultiplexer's line 2 (q2p, q2n),
+   so the bench shorted them together and line 2 showed a 0.02 V VCE that the lane never had.
+   The divider's outputs now have names of their own, and the lines are loaded by cml_to_cmos,
+   whose operating point the bench now finds.
 
 Charged coupling capacitors
    An ``.ic`` on the divider masters charged the AC-coupling capacitors, and the decaying offset
