@@ -92,6 +92,22 @@ Demultiplexer latches under 0.4 V VCE
    and the divider's hold pairs, at 0.27 V with 0.35 V of swing, reach 0.47 V with 400 ohm.
    The first stage's sampling margin in the demux bench went from 50 to 60 ps at ss.
 
+Converters short of input after the latch swing was cut
+   With the demultiplexer latches at 0.16 V a side, the ss lane made 4 errors on line 0 and 2
+   in its tree, where the lane before the change had none. Line 0's CML output carried the
+   right bits, but cml_to_cmos passed only 10 of its 14 transitions. Its divider leaves
+   0.11 Vppd at the first pair at ss, under the 0.12 Vppd that its three preamplifiers need.
+   This is still open. A latch can't swing more without its pairs falling under 0.4 V VCE, so
+   the converters need an npn buffer of their own (about 0.3 V a side at full tail current,
+   where VBE is 0.8 V at ss) or more gain at their input.
+
+Pulse deck without an operating point at tt
+   At tt the lane's pulse deck found no operating point at CTLE codes 7 and 9 to 12 with any of
+   its three strategies (first trouble at the bias block's npn, a NaN in its thermal node). The
+   code-7 operating point fails the same way with the circuits before the latch and tap
+   changes. It converges once the CTLE code level shifters get a .nodeset for that code, as the
+   lane's own operating point already gives them, so the pulse deck needs those guesses too.
+
 Demux bench divider on line 2
    The second divider's slave outputs were named like the demultiplexer's line 2 (q2p, q2n),
    so the bench shorted them together and line 2 showed a 0.02 V VCE that the lane never had.
