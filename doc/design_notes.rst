@@ -68,9 +68,9 @@ Idle tap pair with a floating emitter
    it were counted at 0.07 V VCE at tt and -0.09 V at ff. Two DAC units now stay on at every
    code, so the emitter sits a VBE under the higher tap base, and the tap bench gives 0.49 V or
    more at ss at code 0 and with the DAC disabled (0.52 V at ff in the lane, where the tap code
-   is 0). The keeper subtracts a fixed h1 of two LSB at every code: 4.5 mV at tt, 3.7 mV at ss,
-   4.3 mV at ss_cold and 5.3 mV at ff on the summer, read from the tap-step operating point at code 0. Full scale
-   (63 LSB and the keeper) stays 118 mV at ss, against an h1 of 25 mV there.
+   is 0). The keeper subtracts a fixed h1 of two LSB at every code: 4.5 mV at tt, 3.7 mV at
+   ss, 4.3 mV at ss_cold and 5.3 mV at ff on the summer, read from the tap-step operating point
+   at code 0. Full scale (63 LSB and the keeper) stays 118 mV at ss, against an h1 of 25 mV.
 
 Clocks and demultiplexer
 ------------------------
