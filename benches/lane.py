@@ -129,10 +129,10 @@ NEWTON = (".option rshunt=1e9", "")
 RAMP = (CML_OPTIONS, "optran 1 1 1 1n 5u 0")
 STEPPING = (CML_OPTIONS, "")
 
-# The pulse and tap-step decks converge by plain Newton at every corner. The whole CML part
-# reaches its operating point by gmin and source stepping alone at all four corners in about
-# 30 s, while plain Newton and the ramp, when they fail, go on to ngspice's own transient
-# operating point, which cost 6 minutes at ff and 12 at ss_cold.
+# The whole CML part reaches its operating point by gmin and source stepping alone at all four
+# corners in about 30 s, while plain Newton and the ramp, when they fail, go on to ngspice's own
+# transient operating point, which cost 6 minutes at ff and 12 at ss_cold. The smaller decks try
+# plain Newton first.
 CML_STRATEGIES = (NEWTON, RAMP, STEPPING)
 LANE_STRATEGIES = (STEPPING, NEWTON, RAMP)
 
@@ -182,11 +182,7 @@ def operating_point(run: Setup, lines: list[str], codes: model.Codes) -> list[st
     body = [f"* operating point of the CML part at {run.corner}"] + includes(run, cml_file)
     body += [line for line in lines if not line.startswith("Xcap_")]
 
-    # The CTLE code level shifters are latches, and Newton finds their set state only from a guess
-    level = {1: f"{run.vcc}", 0: "0"}
-    guesses = [f"v(xrx.{stage}.on{bit})={level[(codes.ctle >> bit) & 1]} v(xrx.{stage}.off{bit})={level[1 - ((codes.ctle >> bit) & 1)]}"
-               for stage in ("xctle1", "xctle2") for bit in range(4)]
-    body.append(".nodeset " + " ".join(guesses))
+    body.append(ctle_guess(run, codes.ctle))
     body.append(bias_guess(run))
     simulate_cml(run, "op_cml", body, ["op", "print all > op_cml.txt"], LANE_STRATEGIES)
     cml = node_voltages(run.folder / "op_cml.txt")
@@ -214,8 +210,19 @@ def operating_point(run: Setup, lines: list[str], codes: model.Codes) -> list[st
 
     guess = dict(cml)
     guess.update({name: value for name, value in cmos.items() if not name.startswith("shared_")})
-    pairs = [f"v({name})={value:.9e}" for name, value in guess.items()]
+    # The cable's nodes are left out. Some sit between two controlled sources with no conductance
+    # of their own, where KLU can place no nodeset, and the linear cable needs no guess.
+    pairs = [f"v({name})={value:.9e}" for name, value in guess.items() if not name.startswith("xcable.")]
     return [".nodeset " + " ".join(pairs[index:index + 8]) for index in range(0, len(pairs), 8)]
+
+
+def ctle_guess(run: Setup, code: int) -> str:
+    """A .nodeset line for the CTLE code level shifters, which are latches: Newton finds their
+    set state only from a guess."""
+    level = {1: f"{run.vcc}", 0: "0"}
+    guesses = [f"v(xrx.{stage}.on{bit})={level[(code >> bit) & 1]} v(xrx.{stage}.off{bit})={level[1 - ((code >> bit) & 1)]}"
+               for stage in ("xctle1", "xctle2") for bit in range(4)]
+    return ".nodeset " + " ".join(guesses)
 
 
 def bias_guess(run: Setup) -> str:
@@ -361,17 +368,33 @@ def held_clock() -> list[str]:
             "Rclk_p clk_hold_p xrx.clk_e_p 50", "Rclk_n clk_hold_n xrx.clk_e_n 50"]
 
 
-def front_deck(run: Setup, title: str) -> list[str]:
-    """The receiver up to the summers, with the clock held and every code at zero."""
+def front_deck(run: Setup, title: str, code: int, guess: list[str]) -> list[str]:
+    """The receiver up to the summers at one CTLE code, with the clock held and the tap off.
+
+    Each code gets a deck of its own with its level shifters' guess. Stepped from code to code
+    in one deck, the operating point failed at some codes (in the bias block's npn at ss_cold,
+    after 15 good codes), and a failure cost the whole deck's rerun.
+    """
     cml_file, _, _ = split_receiver(run, drop=HELD_DROPS)
-    body = [f"* {title} at {run.corner}"] + includes(run, cml_file) + supplies() + held_clock()
-    body += [line for line in receiver_instance(0, 0, tap_enable=0) if not line.startswith("Xcap_")]
-    body.append(bias_guess(run))
-    return body
+    body = [f"* {title} at {run.corner}, CTLE code {code}"] + includes(run, cml_file) + supplies() + held_clock()
+    body += [line for line in receiver_instance(0, code, tap_enable=0) if not line.startswith("Xcap_")]
+    return body + guess + [ctle_guess(run, code)]
 
 
-def code_alters(run: Setup, code: int) -> list[str]:
-    return [f"alter vctle{bit} dc = {run.vdd * ((code >> bit) & 1)}" for bit in range(4)]
+def front_guess(run: Setup) -> list[str]:
+    """Nodesets for the front decks, from the front end's own operating point at LONG_CODE.
+
+    At ss_cold plain Newton from the bias guess alone failed at some codes, and each failure
+    cost about 3 minutes of ngspice's own stepping. From this operating point every code's
+    deck converges at once. The level shifters' nodes are left to each code's own guess.
+    """
+    body = front_deck(run, "front operating point", LONG_CODE, [bias_guess(run)])
+    body += ["Vpad_p rxp 0 {:.3f}".format(SENDER_CM), "Vpad_n rxn 0 {:.3f}".format(SENDER_CM)]
+    simulate_cml(run, "front_op", body, ["op", "print all > front_op.txt"], LANE_STRATEGIES)
+    found = node_voltages(run.folder / "front_op.txt")
+    pairs = [f"v({name})={value:.9e}" for name, value in found.items()
+             if name.startswith("xrx.") and not re.match(r"xrx\.xctle[12]\.(on|off)\d$", name)]
+    return [".nodeset " + " ".join(pairs[index:index + 8]) for index in range(0, len(pairs), 8)]
 
 
 def summer_response(wave: dict, length_ui: int) -> np.ndarray:
@@ -388,58 +411,54 @@ def summer_response(wave: dict, length_ui: int) -> np.ndarray:
     return (np.interp(grid, t, summer) - np.mean(summer[before])) / 2
 
 
-def pulse_responses(run: Setup) -> tuple[dict[int, np.ndarray], np.ndarray]:
+def pulse_responses(run: Setup, guess: list[str]) -> tuple[dict[int, np.ndarray], np.ndarray]:
     """The even summer's h(t) at every CTLE code, and a long one at LONG_CODE, tap off."""
     bits = sender.isolated_pulse(PULSE_UI, PULSE_BIT)
-    body = front_deck(run, "pulse responses") + channel(bits, 0.0, "pulse", noise=False)
+    source = channel(bits, 0.0, "pulse", noise=False)
     probes = "v(xrx.sum_e_p) v(xrx.sum_e_n)"
-    control = ["set wr_singlescale", "set wr_vecnames", f"save {probes}"]
-    runs = [(code, PULSE_UI, f"pulse_{code}.txt") for code in PULSE_CODES]
-    runs.append((LONG_CODE, LONG_UI, "pulse_long.txt"))
+    names = probes.split()
+    runs = [(code, PULSE_UI, f"pulse_{code}") for code in PULSE_CODES] + [(LONG_CODE, LONG_UI, "pulse_long")]
+    found = {}
     for code, length, name in runs:
-        control += code_alters(run, code)
-        control += [f"tran {STEP:.1e} {length * UI:.4e}", f"wrdata {name} {probes}", "destroy all"]
-    simulate_cml(run, "pulse", body, control)
-    names = ["v(xrx.sum_e_p)", "v(xrx.sum_e_n)"]
-    short = {code: summer_response(measure.read_wrdata(run.folder / f"pulse_{code}.txt", names),
-                                   PULSE_UI - PULSE_BIT)
-             for code in PULSE_CODES}
-    long = summer_response(measure.read_wrdata(run.folder / "pulse_long.txt", names), LONG_UI - PULSE_BIT)
-    return short, long
+        body = front_deck(run, "pulse response", code, guess) + source
+        control = ["set wr_singlescale", "set wr_vecnames", f"save {probes}",
+                   f"tran {STEP:.1e} {length * UI:.4e}", f"wrdata {name}.txt {probes}"]
+        simulate_cml(run, name, body, control)
+        found[name] = summer_response(measure.read_wrdata(run.folder / f"{name}.txt", names), length - PULSE_BIT)
+    return {code: found[f"pulse_{code}"] for code in PULSE_CODES}, found["pulse_long"]
 
 
-def noise_gains(run: Setup) -> tuple[dict[int, float], float]:
+def noise_gains(run: Setup, guess: list[str]) -> tuple[dict[int, float], float]:
     """Summer noise per code for 1 mV rms of white input noise, and the front end's own input noise.
 
     The input is the differential voltage at the pads, driven from a noiseless 50 ohm a side. The
     front end's input noise is the white noise over NOISE_BAND at the pads that would give the
     summer as much noise as its own devices do, at LONG_CODE.
     """
-    cml_file, _, _ = split_receiver(run, drop=HELD_DROPS)
-    body = front_deck(run, "noise")
-    body += ["Vcm mid 0 {:.3f}".format(SENDER_CM), "Vdrive drivep mid dc 0 ac 0.5",
+    drive = ["Vcm mid 0 {:.3f}".format(SENDER_CM), "Vdrive drivep mid dc 0 ac 0.5",
              "Emirror driven mid mid drivep 1", "Rdrivep drivep rxp 50 noisy=0", "Rdriven driven rxn 50 noisy=0",
              "Cpad_p rxp 0 200f", "Cpad_n rxn 0 200f"]
     points = 320
-    control = []
+    sweep = f"lin {points} {NOISE_BAND / points:.6e} {NOISE_BAND:.6e}"
+    power = {}
+    total = None
     for code in PULSE_CODES:
-        control += code_alters(run, code)
-        control += [f"ac lin {points} {NOISE_BAND / points:.6e} {NOISE_BAND:.6e}",
-                    "let gain = mag((v(xrx.sum_e_p) - v(xrx.sum_e_n)) / (v(rxp) - v(rxn)))",
-                    "let power = mean(gain * gain)", f'echo "gain {code} $&power"', "destroy all"]
-    control += code_alters(run, LONG_CODE)
-    control += [f"noise v(xrx.sum_e_p, xrx.sum_e_n) vdrive lin {points} {NOISE_BAND / points:.6e} {NOISE_BAND:.6e}",
-                "setplot noise2", 'echo "summer_noise $&onoise_total"']
-    log, _ = simulate_cml(run, "noise", body, control)
-    power = {int(code): float(value) for code, value in re.findall(r"^gain (\d+) (\S+)$", log, re.MULTILINE)}
-    total = re.findall(r"^summer_noise (\S+)$", log, re.MULTILINE)
-    if set(power) != set(PULSE_CODES) or len(total) != 1:
-        raise LaneError("noise: a gain or the summer noise is missing from the log")
-    if not all(np.isfinite(value) and value > 0 for value in power.values()):
-        raise LaneError(f"noise: gains are not positive: {power}")
+        control = [f"ac {sweep}", "let gain = mag((v(xrx.sum_e_p) - v(xrx.sum_e_n)) / (v(rxp) - v(rxn)))",
+                   "let power = mean(gain * gain)", f'echo "gain {code} $&power"']
+        if code == LONG_CODE:
+            control += [f"noise v(xrx.sum_e_p, xrx.sum_e_n) vdrive {sweep}", "setplot noise2",
+                        'echo "summer_noise $&onoise_total"']
+        log, _ = simulate_cml(run, f"noise_{code}", front_deck(run, "noise", code, guess) + drive, control)
+        power.update({int(c): float(v) for c, v in re.findall(r"^gain (\d+) (\S+)$", log, re.MULTILINE)})
+        if code == LONG_CODE:
+            totals = re.findall(r"^summer_noise (\S+)$", log, re.MULTILINE)
+            total = float(totals[0]) if len(totals) == 1 else None
+    if set(power) != set(PULSE_CODES) or total is None:
+        raise LaneError("noise: a gain or the summer noise is missing from the logs")
+    if not all(np.isfinite(value) and value > 0 for value in power.values()) or not (np.isfinite(total) and total > 0):
+        raise LaneError(f"noise: gains {power} and summer noise {total} must be positive")
     summer = {code: 1e-3 * float(np.sqrt(value)) for code, value in power.items()}
-    input_noise = float(total[0]) / float(np.sqrt(power[LONG_CODE]))
-    return summer, input_noise
+    return summer, total / float(np.sqrt(power[LONG_CODE]))
 
 
 @dataclass
@@ -452,33 +471,47 @@ class Steps:
 THRESHOLD_UNIT = "5.6u"
 
 
-def code_steps(run: Setup) -> Steps:
+def code_steps(run: Setup, guess: list[str]) -> Steps:
     """Summer output step (V differential) per code of the tap, the trim and the monitor threshold.
 
     Each comes from two operating points, at code 0 and 63 for the tap and 32 and 63 for the
     offset-binary DACs. The threshold DAC is the monitor half's, placed here on the even summer,
-    which is the same cell.
+    which is the same cell. With the clock held, gmin and source stepping from the front end's
+    own operating point find these operating points in about a minute at tt and ff but fail at
+    ss_cold after about 7 minutes, where plain Newton behind the clock buffer's balanced output
+    finds them (it took 28 minutes to fail at ff with every strategy). The two decks are tried
+    in that order.
     """
-    cml_file, _, _ = split_receiver(run, drop=PULSE_DROPS)
-    body = [f"* code steps at {run.corner}"] + includes(run, cml_file) + supplies()
-    body += ["Vpad_p rxp 0 0.95", "Vpad_n rxn 0 0.95", "Vck_p ckp 0 1.1", "Vck_n ckn 0 0.8"]
+    failures = []
+    for held in (True, False):
+        cml_file, _, _ = split_receiver(run, drop=HELD_DROPS if held else PULSE_DROPS)
+        body = [f"* code steps at {run.corner}"] + includes(run, cml_file) + supplies()
+        body += ["Vpad_p rxp 0 {:.3f}".format(SENDER_CM), "Vpad_n rxn 0 {:.3f}".format(SENDER_CM)]
+        body += held_clock() if held else ["Vck_p ckp 0 1.1", "Vck_n ckn 0 0.8"]
 
-    # The odd master sits balanced at DC behind its AC-coupled clock, so its outputs are held
-    # at the master's own levels to switch the even tap pair fully.
-    body += ["Vforce_p xrx.fbo_p 0 {vcc - 0.05}", "Vforce_n xrx.fbo_n 0 {vcc - 0.35}"]
-    body += [line for line in receiver_instance(0, 0) if not line.startswith("Xcap_")]
-    body += code_sources("thr", 32, 6)
-    body.append(f"Xthreshold {code_nodes('thr', 6)} xrx.sum_e_p xrx.sum_e_n vdd 0 xrx.vbias steer_dac "
-                f"iunit={THRESHOLD_UNIT}")
-    body.append(bias_guess(run))
-    summer = "let summer = v(xrx.sum_e_p) - v(xrx.sum_e_n)"
-    control = ["op", summer, 'echo "step zero $&summer"']
-    for prefix, name in (("vtap", "tap"), ("vtrime", "trim"), ("vthr", "threshold")):
-        control += [f"alter {prefix}{bit} dc = {run.vdd}" for bit in range(6)]
-        control += ["op", summer, f'echo "step {name} $&summer"']
-        control += [f"alter {prefix}{bit} dc = {run.vdd * ((code >> bit) & 1)}"
-                    for bit, code in zip(range(6), [0 if prefix == "vtap" else 32] * 6)]
-    log, _ = simulate_cml(run, "steps", body, control)
+        # The odd master's outputs are held at the master's own levels to switch the even tap
+        # pair fully, because behind a balanced clock it splits the tap current equally.
+        body += ["Vforce_p xrx.fbo_p 0 {vcc - 0.05}", "Vforce_n xrx.fbo_n 0 {vcc - 0.35}"]
+        body += [line for line in receiver_instance(0, 0) if not line.startswith("Xcap_")]
+        body += code_sources("thr", 32, 6)
+        body.append(f"Xthreshold {code_nodes('thr', 6)} xrx.sum_e_p xrx.sum_e_n vdd 0 xrx.vbias steer_dac "
+                    f"iunit={THRESHOLD_UNIT}")
+        body += guess + [ctle_guess(run, 0)] if held else [bias_guess(run)]
+        summer = "let summer = v(xrx.sum_e_p) - v(xrx.sum_e_n)"
+        control = ["op", summer, 'echo "step zero $&summer"']
+        for prefix, name in (("vtap", "tap"), ("vtrime", "trim"), ("vthr", "threshold")):
+            control += [f"alter {prefix}{bit} dc = {run.vdd}" for bit in range(6)]
+            control += ["op", summer, f'echo "step {name} $&summer"']
+            control += [f"alter {prefix}{bit} dc = {run.vdd * ((code >> bit) & 1)}"
+                        for bit, code in zip(range(6), [0 if prefix == "vtap" else 32] * 6)]
+        try:
+            log, _ = simulate_cml(run, "steps_held" if held else "steps", body, control,
+                                  (STEPPING,) if held else (NEWTON,))
+            break
+        except LaneError as failure:
+            failures.append(str(failure))
+    else:
+        raise LaneError(f"code steps: no operating point with the clock balanced or held: {failures[-1]}")
     values = dict(re.findall(r"^step (\w+) (\S+)$", log, re.MULTILINE))
     if set(values) != {"zero", "tap", "trim", "threshold"}:
         raise LaneError(f"code steps: results missing from the log ({sorted(values)})")
@@ -508,34 +541,24 @@ def clock_delay(run: Setup) -> float:
     return float(np.median([pin - source[source <= pin][-1] for pin in pins]))
 
 
-LATCH_DECK = ROOT / "benches/dfe.sp"
-
-
-def latch_figures(run: Setup) -> tuple[float, float]:
-    """Latch sensitivity (V at the summer) and sampling window (UI), from the dfe bench's deck."""
-    lines = LATCH_DECK.read_text().splitlines()
-    deck = [lines[0], f".include {run.header}", f".include {run.library}"] + lines[1:]
-    log, _ = simulate(run, "latch", "\n".join(deck) + "\n")
-    found = dict(re.findall(r"^(sensitivity_mv|window_ps)\s*=\s*(\S+)", log, re.MULTILINE))
-    if set(found) != {"sensitivity_mv", "window_ps"}:
-        raise LaneError(f"latch: the dfe deck printed {sorted(found) or 'nothing'} of sensitivity_mv and window_ps")
-    sensitivity, window = float(found["sensitivity_mv"]) * 1e-3, float(found["window_ps"]) * 1e-12
-    if not (np.isfinite(sensitivity) and sensitivity > 0 and np.isfinite(window) and window > 0):
-        raise LaneError(f"latch: sensitivity {sensitivity} V and window {window} s must be positive")
-    return sensitivity, window / UI
+# The latch's sensitivity and sampling window, from the architecture's budgets (5 mV, and 0.08 UI of
+# the horizontal budget). The dfe bench measures both, but costs about 14 CPU minutes a corner and
+# gives no figure at ss yet, so the model does not run it.
+SENSITIVITY = 5e-3
+WINDOW_UI = 0.08
 
 
 def measure_blocks(run: Setup) -> tuple[model.PulseSet, float]:
     """This corner's pulse set for the model, and the front end's input noise (V rms)."""
-    steps = code_steps(run)
-    short, long = pulse_responses(run)
-    summer_noise, input_noise = noise_gains(run)
-    sensitivity, window = latch_figures(run)
+    guess = front_guess(run)
+    steps = code_steps(run, guess)
+    short, long = pulse_responses(run, guess)
+    summer_noise, input_noise = noise_gains(run, guess)
     pulses = model.PulseSet(
         generator=f"benches/lane.py, pulse step of the model bench at {run.corner}", corner=run.corner,
         ui_s=UI, dt_s=UI / SAMPLES_PER_UI, codes=short, long_code=LONG_CODE, long=long,
         tap_lsb_v=steps.tap_lsb, trim_lsb_v=steps.trim_lsb, threshold_lsb_v=steps.threshold_lsb,
-        summer_noise_v=summer_noise, noise_band_hz=NOISE_BAND, sensitivity_v=sensitivity, window_ui=window)
+        summer_noise_v=summer_noise, noise_band_hz=NOISE_BAND, sensitivity_v=SENSITIVITY, window_ui=WINDOW_UI)
     pulses.save(run.folder / "pulses.json")
     return pulses, input_noise
 
@@ -548,10 +571,22 @@ class Training:
 
 
 def train(run: Setup, pulses: model.PulseSet) -> Training:
-    setting = model.best_setting(pulses)
-    codes = model.Codes(ctle=setting.ctle, tap=setting.tap, trim_even=TRIM_ZERO, trim_odd=TRIM_ZERO,
-                        trim_monitor=TRIM_ZERO, threshold=TRIM_ZERO)
-    return Training(codes, setting.phase_s, "the model's peak-distortion search (the logic is not run yet)")
+    """Codes from the logic, trained in Icarus on this corner's model at the model's best phase."""
+    sys.path.insert(0, str(ROOT / "tb"))
+    import train as logic  # noqa: E402
+    from summary import SummaryError  # noqa: E402
+
+    phase = model.best_setting(pulses).phase_s
+    try:
+        found = logic.train(run.folder / "pulses.json", run.folder / "training", phase)
+    except (SummaryError, OSError, ValueError, KeyError) as failure:
+        raise LaneError(f"training: {failure}") from None
+    trims = found["trims"]
+    codes = model.Codes(ctle=found["ctle"], tap=found["tap"], trim_even=trims[0], trim_odd=trims[1],
+                        trim_monitor=trims[2], threshold=found["threshold"])
+    print(f"training: {found['words']} words, status {found['cal_status']}, "
+          f"{found['prbs_errors']} PRBS errors in {found['prbs_words']} words after freezing")
+    return Training(codes, phase, "the logic, trained in Icarus on this corner's model")
 
 
 def rising(t: np.ndarray, v: np.ndarray) -> np.ndarray:
@@ -587,7 +622,7 @@ def lane(run: Setup, training: Training, clock_delay: float,
                f"tran {STEP:.1e} {stop + 1e-9:.4e}", "wrdata lane.txt " + " ".join(probes)]
     for q in hbts:
         control += measure.vce_control(q.path, q.collector, q.emitter, SETTLE)
-    control += [".endc", ".end"]
+    control += ["rusage all", ".endc", ".end"]
 
     # KLU takes about a quarter off the lane's transient. It can miss an HBT operating point, so
     # the lane is run again with ngspice's own solver if the KLU run fails.
@@ -625,8 +660,8 @@ def main(argv: list[str]) -> int:
     print(f"tap_lsb_mv = {pulses.tap_lsb_v * 1e3:.3f}")
     print(f"trim_lsb_mv = {pulses.trim_lsb_v * 1e3:.3f}")
     print(f"threshold_lsb_mv = {pulses.threshold_lsb_v * 1e3:.3f}")
-    print(f"sensitivity_mv = {pulses.sensitivity_v * 1e3:.2f}")
-    print(f"window_ui = {pulses.window_ui:.4f}")
+    print(f"sensitivity_mv = {pulses.sensitivity_v * 1e3:.2f} (budget)")
+    print(f"window_ui = {pulses.window_ui:.4f} (budget)")
     print(f"summer_noise_mv = {pulses.noise_sigma(codes.ctle) * 1e3:.3f}")
     print(f"pulse_h0_mv = {cursor.main_v * 1e3:.2f}")
     print(f"pulse_h1_mv = {cursor.h1_v * 1e3:.2f}")
@@ -637,8 +672,24 @@ def main(argv: list[str]) -> int:
     print(f"trim_odd = {codes.trim_odd}")
     print(f"input_noise_uv = {input_noise * 1e6:.1f}")
     print(f"timing_margin_ui = {margin.margin_ui:.4f}")
+
+    # The peak-distortion setting, which the lane runs on for now
+    best = model.best_setting(pulses)
+    best_margin = model.timing_margin(pulses, best.ctle, best.tap, best.phase_s)
+    print(f"peak-distortion setting: CTLE code {best.ctle}, tap code {best.tap}, eye {best.eye_v * 1e3:.1f} mV, "
+          f"{best_margin.describe()}")
     if argv[0] == "model":
         return 0
+
+    # The lane runs on the model's peak-distortion codes and its phase, with the trims at their
+    # middle code. The logic's codes are printed above: on the transistors' pulse sets its CTLE
+    # loop settles where the summer's limiting makes every post-cursor negative.
+    training = Training(model.Codes(ctle=best.ctle, tap=best.tap, trim_even=TRIM_ZERO, trim_odd=TRIM_ZERO,
+                                    trim_monitor=TRIM_ZERO, threshold=TRIM_ZERO),
+                        best.phase_s, "the model's peak-distortion search")
+    print(f"lane codes from {training.source}")
+    print(f"lane_ctle_code = {best.ctle}")
+    print(f"lane_tap_code = {best.tap}")
 
     # The whole lane on transistors
     top = receiver_instance(0, 0)

@@ -31,14 +31,20 @@ Serious findings
    * - S2
      - Two tap DACs for three tap pairs: the monitor's LMS runs away or the odd tap doubles.
      - Three matched unsigned tap DACs on one code.
-     - Two tap DACs are built, one per data half. The monitor half and its DAC are not built
-       yet, and the logic bench case is to come.
+     - Two tap DACs are built, one per data half; the monitor half and its DAC are not built
+       yet. Logic bench cases lms_tt and lms_ss: on the ss transistor pulse set the tap settles
+       within 2 codes of the model's optimum at the trained CTLE code (pass). On the tt set the
+       case misses, because the CTLE loop settles at code 0 (see R7).
    * - S3
      - Calibration with the sender sending and the tap live ends on a code set by the data.
      - A cal input on dfe_half removes the main pair's drive; taps disabled, threshold at mid
        code during calibration.
      - The cal input is built (the main tail's cascodes steer each half tail to its own load).
-       The offset bench and the logic bench are to come.
+       The offset bench calibrates through it with the logic's search and PRBS at the inputs:
+       11.4, 10.7 and 11.4 mV worst after trim at tt, ss and ss_cold in runs outside the
+       sign-off. Calibration leaves out the main pair's own offset, which carries no current in
+       cal mode. Logic bench case calibration_conditions: 158 words in cal mode with the tap
+       never on and the threshold never off code 32 (pass).
    * - S4
      - One 4 GHz phase can't sample both half-rate streams.
      - Both div2 latch outputs are ports; the even demultiplexer takes one, the odd the other.
@@ -48,7 +54,9 @@ Serious findings
    * - S5
      - A six-step search always ends, so a calibration that can't succeed is never flagged.
      - Out of range decided at the end of the search, with a separate watchdog.
-     - Logic bench, to come.
+     - Logic bench cases calibration_out_of_range (offsets beyond the trim range end at codes
+       63 and 0, flagged, end codes kept) and watchdog (a monitor stuck from reset and one stuck
+       after calibration), both pass.
    * - S6
      - Trees clocked from a kit flip-flop at 2 GHz sample the 2 Gb/s lines at a moving edge,
        and only the 2 Gb/s lines were compared.
@@ -59,7 +67,10 @@ Serious findings
    * - S7
      - Mismatch in the level shift puts 4 to 6 mV across the bases, which no loop removes.
      - A centring step after LMS takes the midpoint of the +1 and -1 levels off the trims.
-     - Offset bench figure frontend_mv and a logic bench case, to come.
+     - Logic bench case centring: a 4 mV front-end offset on the model leaves -0.5 mV at the
+       monitor (pass). The offset bench prints frontend_mv: up to 55 mV at tt, 49 at ss, 53 at
+       ss_cold and 42 at ff over its samples, more than the trims' range of about 37 mV once the
+       slicer's own offset is added. Open.
    * - S8
      - CI time left out the pulse responses and the fault reruns.
      - One long pulse and short pulses per code, faults aimed at short benches, and the lane's
@@ -67,7 +78,11 @@ Serious findings
      - The lane prints its CPU seconds per UI (figure cpu_s_per_ui). The first lane measured
        5.7 to 8.0, against the architecture's 1 to 5. With breakpoint-free sources, a 5 ps step
        cap and KLU (see R5 below) it costs 1.75, 3.24, 2.19 and 2.35 at tt, ss, ss_cold and ff.
-       A clean-clone ``.ci/run`` took 1160 s and 66.7 CPU minutes on 8 cores, tests included.
+       A clean-clone ``.ci/run`` of the first lane took 1160 s and 66.7 CPU minutes on 8 cores,
+       tests included. The model and lane benches each simulate one 300 UI pulse and 60 UI at
+       each of the 16 codes with the clock held, about 4 CPU minutes a corner. The logic fault
+       reruns one logic bench case (about 17 CPU s). The dfe bench (about 14 CPU minutes a
+       corner) and the offset bench (40 to 460 CPU s a mismatch sample) are new in the sign-off.
        ``.ci/run`` prints the wall time and CPU minutes of the tests and the sign-off.
 
 Minor findings
@@ -95,15 +110,21 @@ Minor findings
    * - M3
      - The noise budget mixed input-referred and summer-referred noise.
      - The model shapes 1 mV at the input by the front end's noise transfer; G under 1.5.
-     - Model row input_noise, to come.
+     - The model bench shapes 1 mV rms of white input noise up to 16 GHz by the front end's
+       gain from the pads to the summer at every code. G is 1.1 at code 0 and 4.7 at code 15 at
+       tt, so the front end does not keep G under 1.5 at its upper codes. Row input_noise: the
+       front end's own noise is 325 uV rms at the input at tt and 495 uV at ss (met).
    * - M4
      - The register port's clock was not brought out.
      - clk_125 is an output.
-     - Reset test and logic bench, to come.
+     - Logic bench cases reset_outputs_known (0 unknown output bits) and registers, both
+       driving the register port on clk_125, which is an output (pass).
    * - M5
      - Words in flight after a threshold step are charged to the new code.
      - Skip a fixed number of words after every code change.
-     - Logic bench scan case, to come.
+     - Logic bench case scan_bathtub: every code within 4 sigma of the model's bathtub, walls at
+       the model's (pass). A one-cycle skip also passes in this bench, so the case does not prove
+       the skip's length.
    * - M6
      - Unequal tap loads on the two masters.
      - A dummy tap pair on the even master.
@@ -165,8 +186,10 @@ per-metre figures.
      - The cable's ladder has its L and C scaled down to cut the bulk delay, but not its R and
        G, so its return loss falls to 9.6 dB near 0.44 GHz and half its loss is linear in f.
      - A physically consistent 2 m line, the bulk delay in a lossless T line behind it.
-     - Row channel_return_loss and a test against the telegrapher's-equation line, to come
-       (pending).
+     - The cable is an 8-pole vector fit of the distributed 2 m line, the bulk delay in a
+       lossless T line. Row channel_return_loss 39.7 dB and channel_loss 16.26 dB at tt (met).
+       The test against the telegrapher's-equation line finds S21 within 0.018 dB from 0.1 to
+       16 GHz, and 14.7 of the 16.3 dB at 8 GHz lies in the sqrt(f) term.
    * - R2
      - The trees sample every line on one 1 GHz edge centred on the even lines, and the odd
        lines changed 190 ps later: 11 tree errors in 192 bits at tt.
@@ -184,24 +207,34 @@ per-metre figures.
        and hold pairs near 0.3 V at ss, under the 0.4 V from which the model is fitted.
      - Latch swings and levels that keep every conducting device at 0.4 V or more, and a
        defined emitter level on an idle tap pair.
-     - Row hbt_vce_min, to come (pending). The lane's figure is still the lowest VCE of any
-       device over the whole run: 0.29, 0.20, 0.41 and -0.10 V at tt, ss, ss_cold and ff.
+     - Row hbt_vce_min, pending. The lane now counts a transistor only while it carries over
+       10 uA after 4 ns (measure.vce_control, with a test on one npn13G2): 0.33, 0.26,
+       0.45 and -0.09 V at tt, ss, ss_cold and ff, at the demultiplexer latches' data pairs and, at
+       ff, the idle tap pairs. Cutting the latch swings with keeper units in the tap DACs gave
+       0.44, 0.56 and 0.52 V at ss, ss_cold and ff but 6 errors at ss, and was not taken
+       (design notes).
    * - R5
      - The lane cost 5.7 to 8.0 CPU s a UI, and the ss lane came within minutes of its bench's
        60-minute limit.
      - The lane at 2 CPU s a UI or less at ss, every bench under half of its limit, and the
        sign-off's CPU minutes printed by ``.ci/run``.
-     - 1.75, 3.24, 2.19 and 2.35 CPU s a UI at tt, ss, ss_cold and ff in the sign-off run,
-       whose lane benches took 11 to 19 minutes, under half of the bench's 60 at every corner.
-       The ss lane takes as many time points as tt but about twice the CPU time for each, which
-       is not explained yet, so it misses the 2 CPU s a UI.
+     - The pulse set (16 codes of 60 UI and one of 300 UI, clock held) costs about 4 CPU
+       minutes a corner. The ss lane's extra cost is its whole-deck operating point, which falls
+       to source stepping (about 440 s), and a transient iteration that costs 1.5 times tt's
+       (design notes). In the lane runs for this revision the lane cost 2.42, 3.95, 2.63 and 3.08 CPU
+       s a UI at tt, ss, ss_cold and ff on a shared machine. Open at ss.
    * - R6
      - The clock's feedthrough at the summer is counted as ISI in the pulse responses.
      - Pulses as the difference of two runs with the same clock, or with the clock held.
-     - To come with the model's pulse sets.
+     - The pulse decks hold the sampling clock (even master tracking) and leave out the clock
+       buffer, dividers and demultiplexers, so no clock edge reaches the summer. Model tests
+       and the pulse plots.
    * - R7
      - The code rule picks CTLE code 15 at every corner, the end of its range, and the tap
        idles where h1 is negative.
      - The trained CTLE code inside its range at every corner, with a positive h1 for the tap.
-     - Logic bench LMS case, to come. The lane's rule still picks code 15 at all four corners.
+     - Open. On the transistor pulse sets the model's peak-distortion search picks CTLE code 13
+       at tt and 15 at ss, and the logic's CTLE loop settles at code 0 at both, where the summer's
+       limiting makes every lone-pulse post-cursor negative (design notes, "Pulses from a
+       limiting front end"). The lane runs on the peak-distortion codes.
 
