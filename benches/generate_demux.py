@@ -77,6 +77,67 @@ def vce_lines(text):
     return "\n".join(save), "\n".join(control)
 
 
+def converter_lines(count=4):
+    """Control lines that time every converter output crossing from its line's CML crossing."""
+    control = ["let level = mean(v(vdd))/2", "let n = length(time)",
+               "let missed = 0", "let extra = 0", "let delay_low = 1", "let delay_high = 0", "let swing_low = 9"]
+    for line in range(count):
+        control += [
+            f"* line {line}",
+            f"let cml = d{line} gt 0",
+            "let flips = abs(cml[1,n-1] - cml[0,n-2])*(time[1,n-1] gt 4n)*(time[1,n-1] lt 13.4n)",
+            "let flip_count = floor(mean(flips)*(n-1) + 0.5)",
+            "let first = 0",
+            "let last = 0",
+            "let line_missed = 0",
+            "if flip_count lt 4",
+            f'  echo "line {line}: $&flip_count CML transitions"',
+            "  quit 1",
+            "end",
+            "let j = 1",
+            "while j le flip_count",
+            f"  meas tran tcml when d{line}=0 cross=$&j td=4n",
+            "  let tout = 0",
+            f"  meas tran tout when v(line{line})=$&level cross=1 td=$&tcml",
+            "  let delay = tout - tcml",
+            "  if delay le 0 or delay gt 500p",
+            "    let line_missed = line_missed + 1",
+            "  else",
+            "    if delay lt delay_low",
+            "      let delay_low = delay",
+            "    end",
+            "    if delay gt delay_high",
+            "      let delay_high = delay",
+            "    end",
+            "    let last = tout",
+            "  end",
+            "  if j eq 1",
+            "    let first = tcml",
+            "  end",
+            "  let j = j + 1",
+            "end",
+            f"let out = v(line{line}) gt level",
+            "let out_flips = abs(out[1,n-1] - out[0,n-2])*(time[1,n-1] gt first)*(time[1,n-1] lt last + 100p)",
+            "let missed = missed + line_missed",
+            "let extra = extra + floor(mean(out_flips)*(n-1) + 0.5) - flip_count + line_missed",
+            f"let input = (v(xl{line}.dp) - v(xl{line}.dn))*(time gt 4n)",
+            "let swing = vecmax(input) - vecmin(input)",
+            "if swing lt swing_low",
+            "  let swing_low = swing",
+            "end",
+            f'echo "line {line}: $&flip_count CML transitions, $&line_missed missed, $&swing Vppd at the first pair"',
+        ]
+    control += [
+        "let delay_low_ps = delay_low/1p", "let delay_high_ps = delay_high/1p",
+        'echo "converter_missed = $&missed"',
+        'echo "converter_extra = $&extra"',
+        'echo "converter_delay_min_ps = $&delay_low_ps"',
+        'echo "converter_delay_max_ps = $&delay_high_ps"',
+        'echo "converter_input_vppd = $&swing_low"',
+    ]
+    return "\n".join(control)
+
+
 def deck(delay):
     bits = prbs7()
     fields = {
@@ -90,6 +151,7 @@ def deck(delay):
     for name, value in fields.items():
         text = text.replace(f"@{name}@", value)
     save, control = vce_lines(text)
+    text = text.replace("@CONVERTERS@", converter_lines())
     return text.replace("@SAVE@", save).replace("@VCE@", control)
 
 

@@ -1,15 +1,15 @@
 * cml_to_cmos: CML to 1.2 V CMOS converter
-.subckt cml_to_cmos inp inn out vcc vdd vss vbias ratio=0.4
+.subckt cml_to_cmos inp inn out vcc vdd vss vbias ratio=0.6
 .param lupper={18u*(1-ratio)/ratio}
 .param cupper={1u*sqrt(40*ratio/(1-ratio))}
 
 * input dividers
-* The CML level comes down by a ratio of like resistors, so the first pair's common mode
-* (0.86 to 1.02 V for level D at ratio 0.4, about the same for level K at ratio 0.57)
-* holds over resistor corners and no thin-oxide gate sees more than 1.3 V. The upper
-* cap_cmim is sized so that the capacitive ratio, gate and wire included, equals the
-* resistive one, so long runs cause no wander. The vcc port stays unconnected: the
-* dividers draw their 16 uA a side from the driving CML loads.
+* The level K input comes down by a ratio of like resistors, so the first pair's common
+* mode holds over resistor corners and no thin-oxide gate sees more than 1.3 V. The
+* lines take 0.6 from the demultiplexer's followers and the clock 0.57 from its divider.
+* The upper cap_cmim is sized so that the capacitive ratio, gate and wire included,
+* equals the resistive one, so long runs cause no wander. The vcc port stays
+* unconnected, because the dividers draw their 20 uA a side from the driving followers.
 XRUP inp dp vss rhigh w=0.5u l={lupper} b=0 m=1
 XRLP dp vss vss rhigh w=0.5u l=18u b=0 m=1
 XCUP inp dp cap_cmim w={cupper} l={cupper}

@@ -151,11 +151,23 @@ Demultiplexer latches under 0.4 V VCE
 Converters short of input after the latch swing was cut
    With the demultiplexer latches at 0.16 V a side, the ss lane made 4 errors on line 0 and 2
    in its tree, where the lane before the change had none. Line 0's CML output carried the
-   right bits, but cml_to_cmos passed only 10 of its 14 transitions. Its divider leaves
-   0.11 Vppd at the first pair at ss, under the 0.12 Vppd that its three preamplifiers need.
-   This is still open. A latch can't swing more without its pairs falling under 0.4 V VCE, so
-   the converters need an npn buffer of their own (about 0.3 V a side at full tail current,
-   where VBE is 0.8 V at ss) or more gain at their input.
+   right bits, but cml_to_cmos passed only 10 of its 14 transitions. Its divider took 0.4 of
+   the level D line and left 0.11 Vppd at the first pair at ss, under the 0.12 Vppd that its
+   three preamplifiers need. An npn pair in front of the converter would not do, because its
+   emitter sits a VBE under the line and its collector could swing only about 0.3 V before
+   the pair fell under 0.4 V VCE. cml_demux4 now ends in an npn13G2 follower on every output
+   with 16 kohm to vss (about 0.1 mA), and the converters take 0.6 of these level K lines, as
+   the clock's copy takes 0.57 of the divider's. A follower's VCE is its own VBE, 0.72 V at
+   ss. The demux bench, which now times every converter output crossing from its line's
+   crossing, gives 0.17 Vppd at the first pair and no missed transition at tt, ss, ss_cold
+   and ff.
+
+Demux bench operating point with the line followers
+   With the followers in cml_demux4, gmin and source stepping at ss ended in a NaN of a
+   thermal node and the transient stopped at its operating point. The bench still printed
+   figures (3127 errors, a VCE of 9 V), because its measures ran on an empty run. A .nodeset
+   at 1.6 V on the follower outputs gives the operating point at every corner, and the bench
+   now quits with an error when its transient stops short or no device conducts.
 
 Pulse deck without an operating point at tt
    At tt the lane's pulse deck found no operating point at CTLE codes 7 and 9 to 12 with any of
@@ -183,7 +195,9 @@ Converter too slow and lopsided
 
 Emitter followers ruled out
    A follower shift of level K lands near 0.6 V at ss_cold and breaks the 1.6 V VCE limit. A
-   resistor divider with a matched capacitor divider shifts both levels instead.
+   resistor divider with a matched capacitor divider shifts both levels instead. A follower
+   on the level D data lines is another matter, because it only brings them to level K (see
+   the converters' input above).
 
 Tree sampling edge off centre
    Four delay buffers put the tree's sampling edge 341 ps into the 500 ps bit. Two centre it,
