@@ -84,6 +84,7 @@ def converter_lines(count=4):
     for line in range(count):
         control += [
             f"* line {line}",
+            "let flip_count = 0",
             f"let cml = d{line} gt 0",
             "let flips = abs(cml[1,n-1] - cml[0,n-2])*(time[1,n-1] gt 4n)*(time[1,n-1] lt 13.4n)",
             "let flip_count = floor(mean(flips)*(n-1) + 0.5)",

@@ -25,8 +25,9 @@ xf3p vcc r3p q3p vss npn13G2 Nx=1
 xf3n vcc r3n q3n vss npn13G2 Nx=1
 
 * follower sinks
-* 16 kohm to vss is about 0.1 mA at level K, which slews the converter's input divider by the
-* 0.16 V swing in about 50 ps, and needs no lv drain kept under 1.3 V.
+* 16 kohm to vss, about 0.1 mA at level K, has no lv drain to keep under 1.3 V. At 3.4 mS
+* (npn13g2_gm_ft table) a follower charges the converter's input divider, about 40 fF, in about
+* 12 ps, and the sink discharges it by the 0.16 V swing in about 60 ps.
 xs0p q0p vss vss rppd w=0.5u l=31u b=0 m=1
 xs0n q0n vss vss rppd w=0.5u l=31u b=0 m=1
 xs1p q1p vss vss rppd w=0.5u l=31u b=0 m=1

@@ -19,7 +19,12 @@ xqhp qn qp hold vss npn13G2 Nx=1
 xqhn qp qn hold vss npn13G2 Nx=1
 
 * clock pair
-xqcp data ckp tail vss npn13G2 Nx=1
+* The data side's 150 ohm drops about 40 mV at the crossing, so the latch opens about 12 ps after
+* the clock crossing and closes as much before it. In a 2 GHz master-slave pair, where the
+* 2 GHz clock crosses at about 3 mV/ps at ss, the master otherwise turned over at the crossing
+* while its slave was still half transparent, and the slave followed it.
+xqcp data ckp skew vss npn13G2 Nx=1
+xrskew skew tail vss rppd w=2u l=0.9u b=0 m=1
 xqcn hold ckn tail vss npn13G2 Nx=1
 
 * tail
@@ -33,4 +38,6 @@ cwd data vss 2f
 cwh hold vss 2f
 * wire
 cwt tail vss 2f
+* wire
+cws skew vss 2f
 .ends cml_latch
