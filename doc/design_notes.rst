@@ -158,16 +158,36 @@ Converters short of input after the latch swing was cut
    the pair fell under 0.4 V VCE. cml_demux4 now ends in an npn13G2 follower on every output
    with 16 kohm to vss (about 0.1 mA), and the converters take 0.6 of these level K lines, as
    the clock's copy takes 0.57 of the divider's. A follower's VCE is its own VBE, 0.72 V at
-   ss. The demux bench, which now times every converter output crossing from its line's
-   crossing, gives 0.17 Vppd at the first pair and no missed transition at tt, ss, ss_cold
-   and ff.
+   ss. The demux bench (schematic), which now times every converter output crossing from its
+   line's crossing, gives 0.16 to 0.18 Vppd at the first pair, no missed transition and 280 to
+   400 ps of converter delay at tt, ss, ss_cold and ff. A demultiplexer then draws 8.4 mA from
+   vcc at ss (0.8 mA of it in the followers), so the two stay under the 18 mA budget, and a
+   converter draws 0.73 mA from vdd.
+
+Second-stage slave following its master at ss
+   With the followers in place, the ss lane made 4 errors on the even 2 Gb/s lines and 11 in the
+   trees, while every converter passed its input (0.165 Vppd). Some even lines changed a quarter
+   of a line bit late, 60 ps after the 2 GHz clock edge at which their output latch goes into
+   hold. The 2 GHz clock swings 0.14 V a side at ss and crosses at about 3 mV/ps. A master whose
+   input had settled 150 ps earlier turned over within 6 ps of the crossing, while its slave
+   still had half its tail on the data pair, and at 0.16 V of swing the slave's hold pair lost.
+   The odd lines (on c2q) did not show it, and neither did the demux bench, even with the 1 GHz
+   divider on its 2 GHz clock as in the receiver. The clock transistor on every cml_latch's data
+   side now has 150 ohm of degeneration, which moves the latch's own switching point about 40 mV
+   toward the data side, so each latch opens about 12 ps after the crossing and closes about 12
+   ps before it. A rerun of the ss lane deck to 9 ns showed no late line transition, but its
+   dividers started in their other state, so the even second stage met its data at another
+   phase. The whole ss lane then made no error, and its second stages sampled 80 to 142 ps
+   after their data's transitions and 107 to 166 ps before the next ones.
 
 Demux bench operating point with the line followers
    With the followers in cml_demux4, gmin and source stepping at ss ended in a NaN of a
    thermal node and the transient stopped at its operating point. The bench still printed
    figures (3127 errors, a VCE of 9 V), because its measures ran on an empty run. A .nodeset
-   at 1.6 V on the follower outputs gives the operating point at every corner, and the bench
-   now quits with an error when its transient stops short or no device conducts.
+   at 1.6 V on the follower outputs cured it, until the latch clock skew above brought the
+   same failure back at ss. The bench now starts from plain Newton with 1 Gohm on every node
+   and the follower guesses, and it quits with an error when its transient stops short or no
+   device conducts.
 
 Pulse deck without an operating point at tt
    At tt the lane's pulse deck found no operating point at CTLE codes 7 and 9 to 12 with any of
