@@ -54,9 +54,23 @@ Summer too slow
    The summer time constant was 30 ps, because the trim DAC's hv steering devices put about
    60 um of drain on each summer node. Their width now scales with the unit current.
 
-Latch hold pair under 0.4 V VCE at ss
-   With 0.34 V of swing the slave hold pair sat at 0.28 V VCE at ss. Smaller loads brought it
-   to 0.33 V, which is still under the model's range and stays open.
+Latch pairs under 0.4 V VCE at ss
+   With 0.3 V a side the dfe_half master and slave pairs fell to 0.34 to 0.37 V VCE at ss. The
+   low point comes just after the clock steers a pair's tail away. Its emitter then floats up,
+   and the side whose base is at vcc keeps conducting a few tens of uA while its collector sits
+   at the low output, so its VCE is the VBE of that small current (about 0.64 V at ss) less the
+   swing and its overshoot. Both latches now swing 0.2 V a side (100 and 170 ohm), which gives
+   0.44 V or more at ss in the tap bench.
+
+Idle tap pair with a floating emitter
+   At tap code 0, and while the tap DACs are disabled, nothing held itap. The tap pair's emitter
+   floated up to its collectors, and the charge currents that the master's edges push through
+   it were counted at 0.07 V VCE at tt and -0.09 V at ff. Two DAC units now stay on at every
+   code, so the emitter sits a VBE under the higher tap base, and the tap bench gives 0.49 V or
+   more at ss at code 0 and with the DAC disabled (0.52 V at ff in the lane, where the tap code
+   is 0). The keeper subtracts a fixed h1 of two LSB at every code: 4.5 mV at tt, 3.7 mV at
+   ss, 4.3 mV at ss_cold and 5.3 mV at ff on the summer, read from the tap-step operating point
+   at code 0. Full scale (63 LSB and the keeper) stays 118 mV at ss, against an h1 of 25 mV.
 
 Threshold range short at ss
    The monitor threshold gave 139 mV at ss against 150 mV (166 mV at tt, 191 mV at ff). Its
@@ -307,6 +321,69 @@ Operating point lost in self-heating
    The first Newton pass drove the npn13G2 thermal node to NaN, worst with balanced latches.
    The clock benches start from gmin and source stepping (``.option noopiter``).
 
+Demultiplexer latches under 0.4 V VCE
+   With 660 ohm loads and the 0.57 mA that a latch tail carries under a level K clock, the
+   demultiplexer latches swung 0.38 V a side, not the 0.3 V planned. The data pair of a latch
+   that had just gone into hold then dipped to 0.34 V VCE at tt and 0.23 V at ss, by the same
+   floating emitter as the dfe_half latches: base at vcc, collector at the low output, 10 to
+   20 uA still flowing. 300 ohm (0.16 V a side) gives 0.46 V or more at ss in the demux bench,
+   and the divider's hold pairs, at 0.27 V with 0.35 V of swing, reach 0.47 V with 400 ohm.
+   The first stage's sampling margin in the demux bench went from 50 to 60 ps at ss.
+
+Converters short of input after the latch swing was cut
+   With the demultiplexer latches at 0.16 V a side, the ss lane made 4 errors on line 0 and 2
+   in its tree, where the lane before the change had none. Line 0's CML output carried the
+   right bits, but cml_to_cmos passed only 10 of its 14 transitions. Its divider took 0.4 of
+   the level D line and left 0.11 Vppd at the first pair at ss, under the 0.12 Vppd that its
+   three preamplifiers need. An npn pair in front of the converter would not do, because its
+   emitter sits a VBE under the line and its collector could swing only about 0.3 V before
+   the pair fell under 0.4 V VCE. cml_demux4 now ends in an npn13G2 follower on every output
+   with 16 kohm to vss (about 0.1 mA), and the converters take 0.6 of these level K lines, as
+   the clock's copy takes 0.57 of the divider's. A follower's VCE is its own VBE, 0.72 V at
+   ss. The demux bench (schematic), which now times every converter output crossing from its
+   line's crossing, gives 0.16 to 0.18 Vppd at the first pair, no missed transition and 280 to
+   400 ps of converter delay at tt, ss, ss_cold and ff. A demultiplexer then draws 8.4 mA from
+   vcc at ss (0.8 mA of it in the followers), so the two stay under the 18 mA budget, and a
+   converter draws 0.73 mA from vdd.
+
+Second-stage slave following its master at ss
+   With the followers in place, the ss lane made 4 errors on the even 2 Gb/s lines and 11 in the
+   trees, while every converter passed its input (0.165 Vppd). Some even lines changed a quarter
+   of a line bit late, 60 ps after the 2 GHz clock edge at which their output latch goes into
+   hold. The 2 GHz clock swings 0.14 V a side at ss and crosses at about 3 mV/ps. A master whose
+   input had settled 150 ps earlier turned over within 6 ps of the crossing, while its slave
+   still had half its tail on the data pair, and at 0.16 V of swing the slave's hold pair lost.
+   The odd lines (on c2q) did not show it, and neither did the demux bench, even with the 1 GHz
+   divider on its 2 GHz clock as in the receiver. The clock transistor on every cml_latch's data
+   side now has 150 ohm of degeneration, which moves the latch's own switching point about 40 mV
+   toward the data side, so each latch opens about 12 ps after the crossing and closes about 12
+   ps before it. A rerun of the ss lane deck to 9 ns showed no late line transition, but its
+   dividers started in their other state, so the even second stage met its data at another
+   phase. The whole ss lane then made no error, and its second stages sampled 80 to 142 ps
+   after their data's transitions and 107 to 166 ps before the next ones.
+
+Demux bench operating point with the line followers
+   With the followers in cml_demux4, gmin and source stepping at ss ended in a NaN of a
+   thermal node and the transient stopped at its operating point. The bench still printed
+   figures (3127 errors, a VCE of 9 V), because its measures ran on an empty run. A .nodeset
+   at 1.6 V on the follower outputs cured it, until the latch clock skew above brought the
+   same failure back at ss. The bench now starts from plain Newton with 1 Gohm on every node
+   and the follower guesses, and it quits with an error when its transient stops short or no
+   device conducts.
+
+Pulse deck without an operating point at tt
+   At tt the lane's pulse deck found no operating point at CTLE codes 7 and 9 to 12 with any of
+   its three strategies (first trouble at the bias block's npn, a NaN in its thermal node). The
+   code-7 operating point fails the same way with the circuits before the latch and tap
+   changes. It converges once the CTLE code level shifters get a .nodeset for that code, as the
+   lane's own operating point already gives them, so the pulse deck needs those guesses too.
+
+Demux bench divider on line 2
+   The second divider's slave outputs were named like the demultiplexer's line 2 (q2p, q2n),
+   so the bench shorted them together and line 2 showed a 0.02 V VCE that the lane never had.
+   The divider's outputs now have names of their own, and the lines are loaded by cml_to_cmos,
+   whose operating point the bench now finds.
+
 Charged coupling capacitors
    An ``.ic`` on the divider masters charged the AC-coupling capacitors, and the decaying offset
    moved the sampling edges by 11 ps. The dividers start by themselves, so no ``.ic`` is set.
@@ -320,7 +397,9 @@ Converter too slow and lopsided
 
 Emitter followers ruled out
    A follower shift of level K lands near 0.6 V at ss_cold and breaks the 1.6 V VCE limit. A
-   resistor divider with a matched capacitor divider shifts both levels instead.
+   resistor divider with a matched capacitor divider shifts both levels instead. A follower
+   on the level D data lines is another matter, because it only brings them to level K (see
+   the converters' input above).
 
 Tree sampling edge off centre
    Four delay buffers put the tree's sampling edge 341 ps into the 500 ps bit. Two centre it,
