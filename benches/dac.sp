@@ -1,5 +1,11 @@
 * dac: monitor threshold and trim DACs on their summers over their 64 codes
 
+* bias block guess
+* With the trims on trim_dac and the re-staged summer, the first operating point at ss sent the
+* bias block's npn13G2 thermal nodes to NaN in every strategy. From these levels it converges.
+.nodeset v(vbias)=0.72 v(xbias.nb)=0.72 v(xbias.b5)=0.72 v(xbias.e4)=0.06 v(xbias.x4)=0.83
+.nodeset v(xbias.pg1)={vcc-0.88} v(xbias.pg2)={vcc-0.83} v(xbias.y3)={vcc-0.99} v(xbias.c5)={vdd} v(xbias.xcc.1)={vdd}
+
 * Every node gets 1 Gohm to ground. Without it the operating point failed at ss with Newton,
 * gmin and source stepping alike.
 .option rshunt=1e9
@@ -77,7 +83,7 @@ cwtapn tapn 0 20f
 xmonitor inp inn tapp tapn ckp ckn low itap_monitor ioffp_monitor ioffn_monitor fbp_monitor fbn_monitor
 + outp_monitor outn_monitor vcc vdd 0 vbias dfe_half
 xtap_monitor high high high high high high high itap_monitor vdd 0 vbias tap_dac
-xtrim_monitor high low low low low low ioffn_monitor ioffp_monitor vdd 0 vbias steer_dac iunit=1.25u
+xtrim_monitor high low low low low low ioffn_monitor ioffp_monitor vdd 0 vbias trim_dac iunit=1.25u
 xthreshold code5 code4 code3 code2 code1 code0 ioffp_monitor ioffn_monitor vdd 0 vbias steer_dac iunit=6.25u
 xdemux_monitor outp_monitor outn_monitor vcc 0 vbias tap_dummy
 
@@ -87,7 +93,7 @@ xdemux_monitor outp_monitor outn_monitor vcc 0 vbias tap_dummy
 xeven inp inn tapp tapn ckp ckn low itap_even ioffp_even ioffn_even fbp_even fbn_even
 + outp_even outn_even vcc vdd 0 vbias dfe_half
 xtap_even high high high high high high high itap_even vdd 0 vbias tap_dac
-xtrim_even code5 code4 code3 code2 code1 code0 ioffn_even ioffp_even vdd 0 vbias steer_dac iunit=1.25u
+xtrim_even code5 code4 code3 code2 code1 code0 ioffn_even ioffp_even vdd 0 vbias trim_dac iunit=1.25u
 xlevel_even high low low low low low ioffp_even ioffn_even vdd 0 vbias steer_dac iunit=6.25u
 xdummy_even fbp_even fbn_even vcc 0 vbias tap_dummy
 xdemux_even outp_even outn_even vcc 0 vbias tap_dummy

@@ -3,6 +3,8 @@
 
 from __future__ import annotations
 
+import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -102,7 +104,7 @@ def half_lines(half: str, other: str, clock: str, inputs: str, trim: str) -> lis
         f"xtap_{half} {code_nodes('tap')} tapen itap_{half} vdd 0 vbias tap_dac",
         # A higher trim code raises sump - sumn, as the calibration logic assumes, so the DAC's ip
         # leg takes its current from sumn.
-        f"xtrim_{half} {code_nodes(trim)} sumn_{half} sump_{half} vdd 0 vbias steer_dac",
+        f"xtrim_{half} {code_nodes(trim)} sumn_{half} sump_{half} vdd 0 vbias trim_dac",
         "* demultiplexer input stand-in, one latch data pair",
         f"xdemux_{half} outp_{half} outn_{half} vcc 0 vbias tap_dummy",
     ] + [line for net, load in (("fbp", 20), ("fbn", 20), ("outp", 16), ("outn", 16), ("sump", 10),
@@ -110,7 +112,32 @@ def half_lines(half: str, other: str, clock: str, inputs: str, trim: str) -> lis
          for line in ("* wire", f"cw{net}_{half} {net}_{half} 0 {load}f")]
 
 
-def slicer_deck(env: dict, vdd: float, options: str = "") -> str:
+def bias_guess(folder: Path, env: dict) -> str:
+    """A .nodeset line for the bias block, from its own operating point.
+
+    With the re-staged summer, Newton sent the bias block's npn13G2 thermal nodes to NaN in some
+    mismatch samples, and every strategy then failed. From the block's own solution it does not.
+    """
+    deck = folder / "bias.sp"
+    listing = folder / "bias.txt"
+    deck.write_text("\n".join([
+        f"* offset: bias alone at {env['SIGNOFF_CORNER']}", f".include {env['SIGNOFF_HEADER']}",
+        f".include {env['SIGNOFF_NETLIST']}", "vvcc vcc 0 {vcc}", "vvdd vdd 0 {vdd}",
+        "xbias vbias vcc vdd 0 bias", ".control", "op", f"print all > {listing.name}", ".endc", ".end"]) + "\n")
+    listing.unlink(missing_ok=True)
+    subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    pairs = []
+    if listing.is_file():
+        for line in listing.read_text().splitlines():
+            match = re.match(r"^(xbias\.\S+|vbias) = (\S+)$", line.strip())
+            if match:
+                pairs.append(f"v({match.group(1)})={float(match.group(2)):.9e}")
+    if not pairs:
+        raise SpiceError(f"no operating point of the bias block alone; see {folder / 'bias.sp'}")
+    return ".nodeset " + " ".join(pairs)
+
+
+def slicer_deck(env: dict, vdd: float, options: str = "", bias: str = "") -> str:
     lines = [
         f"* offset: even and odd dfe_half with their loads, DACs and bias at {env['SIGNOFF_CORNER']}",
         f".include {env['SIGNOFF_HEADER']}",
@@ -161,11 +188,11 @@ def slicer_deck(env: dict, vdd: float, options: str = "") -> str:
     lines += ["", "* halves as in the receiver, the odd one on the inverted clock"]
     lines += half_lines("even", "odd", "ckp_even ckn_even", "inp_even inn_even", "trim_even")
     lines += half_lines("odd", "even", "ckn_odd ckp_odd", "inp_odd inn_odd", "trim_odd")
-    lines += [options, ".end"]
+    lines += [bias, options, ".end"]
     return "\n".join(lines) + "\n"
 
 
-def frontend_deck(env: dict, vdd: float) -> str:
+def frontend_deck(env: dict, vdd: float, bias: str = "") -> str:
     lines = [
         f"* offset: front end with mismatch, CTLE code {CTLE_CODE}, into two summers at {env['SIGNOFF_CORNER']}",
         f".include {env['SIGNOFF_HEADER']}",
@@ -197,7 +224,7 @@ def frontend_deck(env: dict, vdd: float) -> str:
     guesses = [f"v(xctle{stage}.on{bit})={level[(CTLE_CODE >> bit) & 1]} "
                f"v(xctle{stage}.off{bit})={level[1 - ((CTLE_CODE >> bit) & 1)]}"
                for stage in (1, 2) for bit in range(4)]
-    lines += [".nodeset " + " ".join(guesses), ".end"]
+    lines += [".nodeset " + " ".join(guesses), bias, ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -209,10 +236,11 @@ STRATEGIES = ("", ".option rshunt=1e9", ".option noopiter gmin=1e-10 rshunt=1e9"
 class Slicers:
     """The slicer deck in an ngspice session, started again with the next strategy if an operating point fails."""
 
-    def __init__(self, folder: Path, env: dict, vdd: float):
+    def __init__(self, folder: Path, env: dict, vdd: float, bias: str = ""):
         self.folder = folder
         self.env = env
         self.vdd = vdd
+        self.bias = bias
         self.strategy = 0
         self.sources: dict[str, str] = {}
         self.session = self.start()
@@ -220,7 +248,7 @@ class Slicers:
 
     def start(self) -> Session:
         deck = self.folder / f"slicers{self.strategy}.sp"
-        deck.write_text(slicer_deck(self.env, self.vdd, STRATEGIES[self.strategy]))
+        deck.write_text(slicer_deck(self.env, self.vdd, STRATEGIES[self.strategy], self.bias))
         return Session(deck, self.folder / f"slicers{self.strategy}.log")
 
     def call(self, commands: list[str]) -> list[str]:
@@ -313,11 +341,11 @@ def split(slicers: Slicers, codes: dict[str, int], gain: dict[str, float]) -> di
     return {half: search.split for half, search in searches.items()}
 
 
-def frontend(folder: Path, env: dict, vdd: float) -> dict[float, float]:
+def frontend(folder: Path, env: dict, vdd: float, bias: str = "") -> dict[float, float]:
     """Differential offset at the second CTLE output for each sender common mode."""
     for strategy, options in enumerate(STRATEGIES):
         deck = folder / f"frontend{strategy}.sp"
-        deck.write_text(frontend_deck(env, vdd).replace(".end\n", f"{options}\n.end\n"))
+        deck.write_text(frontend_deck(env, vdd, bias).replace(".end\n", f"{options}\n.end\n"))
         found = {}
         try:
             with Session(deck, folder / f"frontend{strategy}.log") as session:
@@ -342,7 +370,8 @@ def main() -> int:
     vdd = float(env["SIGNOFF_VDD"])
     start = cpu_seconds()
 
-    slicers = Slicers(folder, env, vdd)
+    bias = bias_guess(folder, env)
+    slicers = Slicers(folder, env, vdd, bias)
     try:
         searches = calibrate(slicers)
         codes = {half: search.code for half, search in searches.items()}
@@ -365,7 +394,7 @@ def main() -> int:
     finally:
         slicers.close()
     before = {half: after[half] + shift[half] for half in HALVES}
-    ahead = frontend(folder, env, vdd)
+    ahead = frontend(folder, env, vdd, bias)
 
     for half in HALVES:
         search = searches[half]

@@ -24,8 +24,8 @@ Xtap_e tap5 tap4 tap3 tap2 tap1 tap0 tap_enable itap_e vdd vss vbias tap_dac
 Xtap_o tap5 tap4 tap3 tap2 tap1 tap0 tap_enable itap_o vdd vss vbias tap_dac
 * The calibration logic clears a trim bit when the summer sits above zero, so a higher trim code
 * must raise sum_p - sum_n. The DAC's ip leg therefore takes its current from sum_n.
-Xtrim_e trime5 trime4 trime3 trime2 trime1 trime0 sum_e_n sum_e_p vdd vss vbias steer_dac
-Xtrim_o trimo5 trimo4 trimo3 trimo2 trimo1 trimo0 sum_o_n sum_o_p vdd vss vbias steer_dac
+Xtrim_e trime5 trime4 trime3 trime2 trime1 trime0 sum_e_n sum_e_p vdd vss vbias trim_dac
+Xtrim_o trimo5 trimo4 trimo3 trimo2 trimo1 trimo0 sum_o_n sum_o_p vdd vss vbias trim_dac
 
 * clocks
 Xclock ckp ckn clk_e_p clk_e_n clk_m_p clk_m_n clk_d_p clk_d_n vcc vss vbias clock_buffer
