@@ -134,6 +134,23 @@ Threshold DNL over the mismatch samples on the dc bench (open)
    operating point fail in samples 6 and 8. The dac_dnl_mismatch row stays open until every
    sample completes its sweep.
 
+Trims on the segmented DAC
+   With the segmented steer_dac in the trims as well as the threshold, the offset bench lost its
+   operating point in samples 1, 4 and 5 at tt, each time right after the calibration altered a
+   trim code (to 36 in sample 1). The same bench with the binary DAC in the trims passed every
+   sample, with 0.9 to 9.2 mV after calibration. The trims need about 37 mV of range and have
+   no DNL row, so they went back to the binary design as their own cell, trim_dac, and the
+   threshold keeps the segmented steer_dac. The dac bench drives both, as the receiver will.
+
+Bias block at NaN in the short benches
+   With the re-staged summer and the trims on trim_dac, the first operating point of the dac
+   bench at ss and of the offset bench in some mismatch samples sent the bias block's npn13G2
+   thermal nodes to NaN, after which every strategy failed. The lane had met this at -40 C and
+   solves the bias block alone first. The offset and dfe benches now do the same and give its
+   nodes as .nodeset, and the dac deck, which has no script, carries fixed guesses for the bias
+   nodes (the gates of its pMOS mirrors relative to vcc). The dac bench then reads 185.3, 179.9,
+   172.5 and 195.6 mV of range at tt, ss, ss_cold and ff.
+
 Threshold DNL on the transient bench
    The transient bench counted a code every 2 ns and read 4.4 LSB of DNL at ss and 0.63 LSB at
    ss_cold for about 6 CPU minutes a run. The dc sweep reads 0.020 and 0.009 LSB there for the
