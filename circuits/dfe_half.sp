@@ -19,14 +19,17 @@ xdegen emitp emitn vss rppd w=1u l=3u b=0 m=1
 * at ss_cold. In calibration each half-tail goes to its own
 * load instead of the pair, so the summer keeps its common mode with no differential drive.
 * The gates stay at vdd levels, which is what a cascode wants, so cal needs no shift to vcc.
-* The cal side is 4 um to keep its drain capacitance off the summer, and only needs to carry
-* the current during calibration.
-xtailp footp vbias vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=3 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xtailn footn vbias vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=3 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* The cal side is 8 um, small to keep its drain capacitance off the summer. At 4 um and 0.27 mA
+* it pulled the foot low enough in calibration that the half-tails no longer matched their
+* currents in normal operation, and the trims were set up to 25 mV off.
+* Calibration counts the tails' mismatch twice, with opposite signs, so the tails are six
+* times the area of bias units at the same current (0.27 mA at tt, 0.29 mA at ss_cold).
+xtailp footp vbias vss vss sg13_lv_nmos w=4u l=1.5u ng=1 m=3 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xtailn footn vbias vss vss sg13_lv_nmos w=4u l=1.5u ng=1 m=3 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcascodep emitp calb footp vss sg13_hv_nmos w=10u l=0.45u ng=1 m=6 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xcascoden emitn calb footn vss sg13_hv_nmos w=10u l=0.45u ng=1 m=6 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xcalp ioffp cal footp vss sg13_hv_nmos w=4u l=0.45u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xcaln ioffn cal footn vss sg13_hv_nmos w=4u l=0.45u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xcalp ioffp cal footp vss sg13_hv_nmos w=8u l=0.45u ng=1 m=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xcaln ioffn cal footn vss sg13_hv_nmos w=8u l=0.45u ng=1 m=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xcalinvp calb cal vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xcalinvn calb cal vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 

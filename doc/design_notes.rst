@@ -134,11 +134,21 @@ Threshold DNL over the mismatch samples on the dc bench (open)
    operating point fail in samples 6 and 8. The dac_dnl_mismatch row stays open until every
    sample completes its sweep.
 
+Calibration with the foot in triode
+   With the summer at 0.3 mA a side, the offset bench read 19.7 mV after calibration in one of its
+   8 samples at tt, and 18.2 mV in another once the tails were enlarged. In cal mode each half-tail
+   reaches its own load through a 4 um switch, whose gate sits at vdd like the cascode's. At
+   0.27 mA that switch pulled the foot to 0.12 V, against 0.34 V in normal operation, so the tails
+   ran in triode at 141 uA and their currents in calibration no longer matched those the slicer
+   decides with. The switches are now 8 um (foot 0.18 V in cal mode), and the tails are 4/1.5 um
+   units, six times the bias unit's area, because calibration counts their mismatch twice with
+   opposite signs. The bench then gave 0.2 to 5.4 mV after calibration over its 8 samples.
+
 Trims on the segmented DAC
    With the segmented steer_dac in the trims as well as the threshold, the offset bench lost its
    operating point in samples 1, 4 and 5 at tt, each time right after the calibration altered a
    trim code (to 36 in sample 1). The same bench with the binary DAC in the trims passed every
-   sample, with 0.9 to 9.2 mV after calibration. The trims need about 37 mV of range and have
+   of the six that had run, with 0.9 to 9.2 mV after calibration. The trims need about 37 mV of range and have
    no DNL row, so they went back to the binary design as their own cell, trim_dac, and the
    threshold keeps the segmented steer_dac. The dac bench drives both, as the receiver will.
 

@@ -32,17 +32,15 @@ Serious findings
      - Two tap DACs for three tap pairs: the monitor's LMS runs away or the odd tap doubles.
      - Three matched unsigned tap DACs on one code.
      - Two tap DACs are built, one per data half; the monitor half and its DAC are not built
-       yet. Logic bench cases lms_tt and lms_ss: on the ss transistor pulse set the tap settles
-       within 2 codes of the model's optimum at the trained CTLE code (pass). On the tt set the
-       case misses, because the CTLE loop settles at code 0 (see R7).
+       yet. Logic bench cases lms_tt and lms_ss on the tt and ss transistor pulse sets: the tap
+       settles within 2 codes of the model's optimum at the trained CTLE code (both pass).
    * - S3
      - Calibration with the sender sending and the tap live ends on a code set by the data.
      - A cal input on dfe_half removes the main pair's drive; taps disabled, threshold at mid
        code during calibration.
      - The cal input is built (the main tail's cascodes steer each half tail to its own load).
        The offset bench calibrates through it with the logic's search and PRBS at the inputs:
-       11.4, 10.7 and 11.4 mV worst after trim at tt, ss and ss_cold in runs outside the
-       sign-off. Calibration leaves out the main pair's own offset, which carries no current in
+       5.4 mV worst after trim over 8 samples at tt (row offset_after_trim, met). Calibration leaves out the main pair's own offset, which carries no current in
        cal mode. Logic bench case calibration_conditions: 158 words in cal mode with the tap
        never on and the threshold never off code 32 (pass).
    * - S4
@@ -68,16 +66,16 @@ Serious findings
      - Mismatch in the level shift puts 4 to 6 mV across the bases, which no loop removes.
      - A centring step after LMS takes the midpoint of the +1 and -1 levels off the trims.
      - Logic bench case centring: a 4 mV front-end offset on the model leaves -0.5 mV at the
-       monitor (pass). The offset bench prints frontend_mv: up to 55 mV at tt, 49 at ss, 53 at
-       ss_cold and 42 at ff over its samples, more than the trims' range of about 37 mV once the
-       slicer's own offset is added. Open.
+       monitor (pass). With the front end staged for a linear summer, the offset bench's frontend_mv
+       is 1.7 to 20.5 mV over its 8 samples at tt, inside the trims' range of about 37 mV.
    * - S8
      - CI time left out the pulse responses and the fault reruns.
      - One long pulse and short pulses per code, faults aimed at short benches, and the lane's
        cost measured.
      - The lane prints its CPU seconds per UI (figure cpu_s_per_ui). The first lane measured
        5.7 to 8.0, against the architecture's 1 to 5. With breakpoint-free sources, a 5 ps step
-       cap and KLU (see R5 below) it costs 1.75, 3.24, 2.19 and 2.35 at tt, ss, ss_cold and ff.
+       cap and KLU (see R5 below) it costs 1.30, 1.62, 1.92 and 1.73 at tt, ss, ss_cold and ff.
+       The faults aim at the ctle bench and the model bench's input noise.
        A clean-clone ``.ci/run`` of the first lane took 1160 s and 66.7 CPU minutes on 8 cores,
        tests included. The model and lane benches each simulate one 300 UI pulse and 60 UI at
        each of the 16 codes with the clock held, about 4 CPU minutes a corner. The logic fault
@@ -207,34 +205,33 @@ per-metre figures.
        and hold pairs near 0.3 V at ss, under the 0.4 V from which the model is fitted.
      - Latch swings and levels that keep every conducting device at 0.4 V or more, and a
        defined emitter level on an idle tap pair.
-     - Row hbt_vce_min, pending. The lane now counts a transistor only while it carries over
-       10 uA after 4 ns (measure.vce_control, with a test on one npn13G2): 0.33, 0.26,
-       0.45 and -0.09 V at tt, ss, ss_cold and ff, at the demultiplexer latches' data pairs and, at
-       ff, the idle tap pairs. Cutting the latch swings with keeper units in the tap DACs gave
-       0.44, 0.56 and 0.52 V at ss, ss_cold and ff but 6 errors at ss, and was not taken
-       (design notes).
+     - Row hbt_vce_min, met at every corner: 0.51, 0.44, 0.56 and 0.56 V at tt, ss, ss_cold and
+       ff in the lane runs, counted only while a transistor carries over 10 uA after 4 ns
+       (measure.vce_control, with a test on one npn13G2). The latches swing 0.16 to 0.2 V a side,
+       two keeper units hold the idle tap pair's emitter, and npn followers at level K feed the
+       converters (design notes).
    * - R5
      - The lane cost 5.7 to 8.0 CPU s a UI, and the ss lane came within minutes of its bench's
        60-minute limit.
      - The lane at 2 CPU s a UI or less at ss, every bench under half of its limit, and the
        sign-off's CPU minutes printed by ``.ci/run``.
-     - The pulse set (16 codes of 60 UI and one of 300 UI, clock held) costs about 4 CPU
-       minutes a corner. The ss lane's extra cost is its whole-deck operating point, which falls
-       to source stepping (about 440 s), and a transient iteration that costs 1.5 times tt's
-       (design notes). In the lane runs for this revision the lane cost 2.42, 3.95, 2.63 and 3.08 CPU
-       s a UI at tt, ss, ss_cold and ff on a shared machine. Open at ss.
+     - The pulse decks start from their own operating point and the lane deck from Newton with
+       source stepping behind it (design notes). The lane cost 1.30, 1.62, 1.92 and 1.73 CPU s a
+       UI at tt, ss, ss_cold and ff, and `.ci/run` prints the sign-off's wall time and CPU minutes.
    * - R6
      - The clock's feedthrough at the summer is counted as ISI in the pulse responses.
      - Pulses as the difference of two runs with the same clock, or with the clock held.
      - The pulse decks hold the sampling clock (even master tracking) and leave out the clock
-       buffer, dividers and demultiplexers, so no clock edge reaches the summer. Model tests
-       and the pulse plots.
+       buffer, dividers and demultiplexers, so no clock edge reaches the summer, and the latches
+       that hold are guessed in the state a run of zeros leaves. The long response comes from a
+       step. Model against transistors on the lane's bits: height within 6.0% and width within
+       11.7% at every corner (rows model_height_agreement and model_width_agreement, met).
    * - R7
      - The code rule picks CTLE code 15 at every corner, the end of its range, and the tap
        idles where h1 is negative.
      - The trained CTLE code inside its range at every corner, with a positive h1 for the tap.
-     - Open. On the transistor pulse sets the model's peak-distortion search picks CTLE code 13
-       at tt and 15 at ss, and the logic's CTLE loop settles at code 0 at both, where the summer's
-       limiting makes every lone-pulse post-cursor negative (design notes, "Pulses from a
-       limiting front end"). The lane runs on the peak-distortion codes.
+     - The front end is staged for a linear summer (design notes, "Pulses from a limiting front
+       end"). The logic trains CTLE 5, 4, 4 and 6 with tap 2, 7, 1 and 1 at tt, ss, ss_cold and ff,
+       inside both ranges with a positive h1, and the lane runs on those codes. Row timing_margin
+       met: 0.59 to 0.61 UI.
 

@@ -23,48 +23,48 @@ built yet. `signoff/pending` lists them with every other open item.
 
 All figures below come from the schematic (no layout is drawn yet) with the kit's corner models,
 or from the model where a row says so. The lane and model figures were printed by
-`signoff sim signoff/stirna.toml lane` at each corner on this revision's circuits, run while the
-last changes to the start-up of the pulse and step decks went in (folders
-`build/signoff/stirna.sim.lane/spec/lane/CORNER`); the other figures by `signoff sim` of the
-bench named in the last column. `.ci/run` repeats every figure in one sign-off run.
+`signoff sim signoff/stirna.toml lane` at each corner, one run a corner on this revision's
+circuits before the last change to the summer's tails and calibration switches (design notes,
+"Calibration with the foot in triode"); the other figures by `signoff sim` of the bench named in
+the last column on the final circuits. `.ci/run` repeats every figure in one sign-off run.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
 | Errors on the eight 2 Gb/s lines, tt, ss, ss_cold and ff | 0 in 248 bits at each | 0 | lane |
-| Errors on the tree outputs, tt, ss, ss_cold and ff | 0 in 198, 198, 212 and 204 bits | 0 | lane |
-| Summer eye height, tt, ss, ss_cold and ff (smaller of the two halves) | 257.8, 175.6, 202.5, 305.3 mV | at least 60 mV at ss and ss_cold | lane |
-| Summer eye width, tt, ss, ss_cold and ff | 0.679, 0.691, 0.607, 0.714 UI | at least 0.45 UI at ss and ss_cold | lane |
-| Model's eye on the same bits, codes and phase, height and width error | tt 15.7% and 33.5%, ss 38.5% and 33.5%, ss_cold 36.5% and 41.0%, ff 12.3% and 4.1% | at most 20% | lane |
-| Smallest sampling margin of the 2 GHz stages and trees, tt, ss, ss_cold and ff | 86.4, 52.2, 60.5, 65.6 ps | | lane |
-| Energy per bit, tt | 8.61 pJ/bit (125.2 mW from vcc, 12.5 mW from vdd) | at most 15 | lane tt |
-| Highest npn13G2 VCE, tt, ss, ss_cold and ff | 1.38, 1.30, 1.45, 1.45 V | at most 1.6 V | lane |
-| Lowest npn13G2 VCE while over 10 uA after 4 ns | 0.33, 0.26, 0.45, -0.09 V (not met at tt, ss and ff) | at least 0.4 V | lane |
-| Lane cost | 2.42, 3.95, 2.63 and 3.08 CPU s a UI at tt, ss, ss_cold and ff | | lane |
-| CTLE and tap codes the logic trains on the model, tt, ss, ss_cold and ff | CTLE 0 tap 0, CTLE 0 tap 4, CTLE 0 tap 0, CTLE 15 tap 0 | inside their ranges, tap carrying h1 | lane |
-| Codes the lane runs on (peak distortion), tt, ss, ss_cold and ff | CTLE 15 tap 1, CTLE 15 tap 14, CTLE 15 tap 3, CTLE 15 tap 0 | | lane |
-| Timing margin at an estimated 1e-12 (model, 0.5 ps rms jitter and 1 mV rms input noise assumed), on the logic's codes | 0.12 (-0.10 in a second run, eye closed at 1e-12), 0.59, -0.10, 0.65 UI | at least 0.20 UI | lane |
-| Front end's input-referred noise, tt, ss, ss_cold and ff | 325, 495, 277, 224 uV rms | at most 1000 uV | lane |
+| Errors on the tree outputs, tt, ss, ss_cold and ff | 0 in 198, 204, 198 and 198 bits | 0 | lane |
+| Summer eye height, tt, ss, ss_cold and ff (smaller of the two halves) | 142.9, 101.1, 154.5, 169.8 mV | at least 60 mV at ss and ss_cold | lane |
+| Summer eye width, tt, ss, ss_cold and ff | 0.830, 0.816, 0.800, 0.823 UI | at least 0.45 UI at ss and ss_cold | lane |
+| Model's eye on the same bits, codes and phase, height and width error | tt 2.7% and 5.9%, ss 0.4% and 9.8%, ss_cold 4.0% and 11.7%, ff 6.0% and 2.7% | at most 20% | lane |
+| Smallest sampling margin of the 2 GHz stages and trees, tt, ss, ss_cold and ff | 75.4, 49.7, 72.0, 60.5 ps | | lane |
+| Energy per bit, tt | 8.85 pJ/bit (129.1 mW from vcc, 12.4 mW from vdd) | at most 15 | lane tt |
+| Highest npn13G2 VCE, tt, ss, ss_cold and ff | 1.27, 1.17, 1.36, 1.36 V | at most 1.6 V | lane |
+| Lowest npn13G2 VCE while over 10 uA after 4 ns | 0.51, 0.44, 0.56, 0.56 V | at least 0.4 V | lane |
+| Lane cost | 1.30, 1.62, 1.92 and 1.73 CPU s a UI at tt, ss, ss_cold and ff | 2 at ss | lane |
+| CTLE and tap codes the logic trains on the model, which the lane runs on | CTLE 5 tap 2, CTLE 4 tap 7, CTLE 4 tap 1, CTLE 6 tap 1 | inside their ranges, tap carrying h1 | lane |
+| Timing margin at an estimated 1e-12 (model, 0.5 ps rms jitter and 1 mV rms input noise assumed), on the logic's codes | 0.59, 0.60, 0.61, 0.59 UI | at least 0.20 UI | lane |
+| Front end's input-referred noise, tt, ss, ss_cold and ff | 406, 651, 329, 267 uV rms | at most 1000 uV | lane |
 | Cable loss at 8 GHz | 16.26 dB | 16.0 to 16.5 dB | channel tt |
 | Cable return loss, 100 MHz to 16 GHz | 39.7 dB | at least 15 dB | channel tt |
-| CTLE boost at code 0, worst of ss and ss_cold | 1.16 dB | at most 4 dB | ctle ss |
-| CTLE boost at code 15, worst of ss and ss_cold | 12.59 dB | at least 12 dB | ctle ss |
-| Base common-mode error, worst corner | 92.0 mV | at most 100 mV | frontend ss |
+| CTLE boost at code 0, worst of ss and ss_cold | 2.11 dB | at most 4 dB | ctle ss |
+| CTLE boost at code 15, worst of ss and ss_cold | 14.44 dB | at least 12 dB | ctle ss |
+| Base common-mode error, worst corner | 86.4 mV | at most 100 mV | frontend ss |
 | Common-mode to differential at 1 GHz, 6 mismatch samples a corner | -56.6 dB | at most -25 dB | frontend ss |
-| Slicer sensitivity, tt | 4.59 mV | at most 5 mV | dfe tt |
-| Slicer offset after calibration, worst of 8 samples, tt, ss and ss_cold | 11.4, 10.7, 11.4 mV | at most 12 mV | offset |
-| Monitor DAC range, worst corner | 139.3 mV (not met) | at least 150 mV | dac ss |
-| Logic bench | 13 cases, 3 misses, 0 unknown outputs | 6 cases or more, no miss, no unknown | logic |
+| Slicer offset after calibration, worst of 8 samples, tt | 5.4 mV | at most 12 mV | offset tt |
+| Slicer sensitivity | no figure at any corner (see `signoff/pending`) | at most 5 mV | dfe |
+| Monitor DAC range, worst corner | 172.5 mV | at least 150 mV | dac ss_cold |
+| Monitor DAC DNL, worst corner | 0.020 LSB | at most 0.5 LSB | dac ss |
+| Logic bench | 13 cases, no miss, 0 unknown outputs | 6 cases or more, no miss, no unknown | logic |
 
 The energy counts both supplies, the clock buffer and the dividers, and eight trees scaled from
 the one complete tree that the lane simulates (the seven first stages it also simulates are left
 out of the sum). The lane runs 296 UI at each corner, so its bit counts prove no low error rate.
-The dfe and offset figures come from runs of those benches outside the sign-off, at the corners
-named, on the same circuits. Every open item is in `signoff/pending`. Crossings of process,
+Every open item is in `signoff/pending`. Crossings of process,
 supply and temperature that the locked corners leave out are run apart from the sign-off by
 `make crossed`, and `doc/crossed_corners.rst` gives their figures.
 
 ![Summer eye, tt](doc/plots/eye_tt.png) ![Pulse response, tt](doc/plots/pulse_tt.png)
 ![Training trace, tt](doc/plots/training_tt.png) ![Bathtub, tt](doc/plots/bathtub_tt.png)
+![Bathtub, ss](doc/plots/bathtub_ss.png)
 
 ## Using it
 
@@ -98,21 +98,19 @@ The project needs the following, which the machine image provides:
 
 `benches/lane.py` holds two command benches of `signoff/stirna.toml`. The `model` bench measures
 the blocks at its corner: the even summer's response to a lone 1 at each of the 16 CTLE codes
-(60 UI) and at code 8 (300 UI, for the slow tail of cable and level shift), with the sampling
-clock held so that no clock edge lands on the summer, the summer's step per tap, trim and
-threshold code from operating points, and the front end's gain and noise from the pads to the
-summer in an AC and a `.noise` run. These make the corner's pulse set, from which
-`stirna/model.py` runs the receiver bit by bit and computes its statistical eye. The logic is
-then trained in Icarus on that model (`tb/train.py`), and the bench prints the trained codes,
-the timing margin at an estimated 1e-12 error rate (0.5 ps rms clock jitter and 1 mV rms input
-noise assumed) and the front end's input-referred noise. The model takes the latch's
-sensitivity and sampling window from the architecture's budget (5 mV, 0.08 UI) for now.
+(60 UI) and its response to a step at code 8 (300 UI, for the slow tail of cable and level shift,
+taken as h(t) = s(t) - s(t - UI)), with the sampling clock held so that no clock edge lands on the
+summer, the summer's step per tap, trim and threshold code from operating points, and the front
+end's gain and noise from the pads to the summer in an AC and a `.noise` run. These make the
+corner's pulse set, from which `stirna/model.py` runs the receiver bit by bit and computes its
+statistical eye. The logic is then trained in Icarus on that model (`tb/train.py`), and the bench
+prints the trained codes, the timing margin at an estimated 1e-12 error rate (0.5 ps rms clock
+jitter and 1 mV rms input noise assumed) and the front end's input-referred noise. The model takes
+the latch's sensitivity and sampling window from the architecture's budget (5 mV, 0.08 UI) for now.
 
-The `lane` bench does the same and goes on to the whole transistor receiver. It runs for now on
-the CTLE code, tap code and clock phase of the model's peak-distortion search, with the trims at
-their middle code, and prints the logic's codes beside them: on the transistors' pulse sets the
-logic's CTLE loop settles at code 0 (see `signoff/pending`). The lane compares the model's eye
-with the transistors' on the same bits, codes and phase.
+The `lane` bench does the same and goes on to the whole transistor receiver, on the CTLE code, tap
+code, trims and clock phase that the logic found on the model. It compares the model's eye with
+the transistors' on the same bits, codes and phase.
 
 The whole receiver has no operating point that Newton finds from scratch, so the lane solves the
 CML part and the CMOS part apart and hands both to the whole deck as a guess (see
