@@ -106,9 +106,11 @@ to run here.
 Results
 -------
 
-The figures below are from the schematic, printed by ``make crossed`` on this revision's
-circuits, with the calls split over two streams. The tt_wcs and sf runs were repeated once
-``as_printed`` was added (see below), with the same figures. A figure in bold misses its row.
+The figures below are from the schematic, printed by ``make crossed CROSSED_DFE=`` on the circuits
+with the front end staged for a linear summer, the 48 um injection devices and the trims on
+trim_dac, before the summer's tails and calibration switches were enlarged (which the ctle and
+frontend benches do not hold). A figure in bold misses its row, and "no figure" marks a run that
+found no operating point.
 
 .. list-table::
    :header-rows: 1
@@ -125,89 +127,89 @@ circuits, with the calls split over two streams. The tt_wcs and sf runs were rep
      - sf
      - fs
    * - ctle_boost_lowest (at most 4 dB)
-     - 0.67
-     - 0.55
-     - 1.03
-     - 0.69
-     - 0.88
-     - 1.02
-     - 0.55
-     - 0.83
-     - 0.73
+     - 1.32
+     - 1.22
+     - 2.06
+     - 1.41
+     - 1.83
+     - 1.98
+     - 1.24
+     - 1.66
+     - 1.56
    * - ctle_boost_highest (at least 12 dB)
-     - 13.36
-     - 13.68
-     - 13.01
-     - **11.42**
-     - 19.09
-     - 15.86
-     - 14.39
-     - 14.95
-     - 15.44
+     - 15.01
+     - 15.38
+     - 14.91
+     - 13.03
+     - 21.19
+     - 17.85
+     - 16.14
+     - 16.80
+     - 17.33
    * - cm_gain_spread (at most 1 dB)
-     - 0.059
-     - 0.066
-     - 0.054
-     - 0.056
-     - 0.035
-     - 0.042
-     - 0.054
-     - 0.047
+     - 0.049
+     - 0.058
      - 0.046
+     - 0.051
+     - 0.028
+     - 0.033
+     - 0.044
+     - 0.038
+     - 0.039
    * - cm_to_diff, worst of 6 samples (at most -25 dB)
-     - -57.0
-     - -57.0
-     - -56.6
-     - -57.0
+     - -56.9
+     - -56.8
      - -56.5
+     - -56.9
      - -56.6
-     - -57.0
+     - -56.6
+     - -56.9
      - -56.7
      - -56.8
    * - base_cm_spread (at most 20 mV)
-     - 8.6
-     - 11.6
-     - 12.6
-     - 17.5
+     - 4.1
+     - 4.1
+     - 4.1
+     - 5.6
+     - 1.8
+     - 2.5
+     - 3.1
      - 2.4
-     - 4.2
-     - 7.1
-     - 3.8
-     - 8.5
+     - 3.3
    * - base_cm_error (at most 100 mV)
-     - 91.0
      - 86.1
-     - 86.0
-     - **100.2**
-     - 85.6
-     - 3.0
-     - 6.0
-     - 2.7
-     - 7.2
+     - 86.7
+     - 86.6
+     - 87.9
+     - 85.9
+     - 1.5
+     - 1.7
+     - 1.4
+     - 1.7
    * - dac_range (at least 150 mV)
-     - 164.3
-     - 172.1
-     - 151.6
-     - **133.5**
-     - 191.9
-     - 166.0
-     - 165.2
-     - 158.8
-     - 172.5
+     - **no figure**
+     - **no figure**
+     - 184.4
+     - 184.3
+     - 194.1
+     - 184.4
+     - 186.5
+     - **no figure**
+     - **no figure**
    * - dac_dnl (at most 0.5 LSB)
-     - 0.003
-     - 0.001
-     - 0.002
-     - 0.004
-     - 0.001
-     - 0.001
-     - 0.002
-     - 0.002
-     - 0.001
+     - **no figure**
+     - **no figure**
+     - 0.020
+     - 0.022
+     - 0.005
+     - 0.011
+     - 0.011
+     - **no figure**
+     - **no figure**
    * - slicer_sensitivity (at most 5 mV)
-     - **no figure**
      - not run
-     - **no figure**
+     - not run
+     - not run
      - not run
      - not run
      - not run
@@ -215,21 +217,18 @@ circuits, with the calls split over two streams. The tt_wcs and sf runs were rep
      - not run
      - not run
 
-The dfe bench ran where it seemed most likely to break: ff_hot_low, the least headroom on fast
-silicon, and ss_high, the slow hot corner at which it already fails at ss. At ff_hot_low its
-first operating point failed, and at ss_high the halves missed a bit at the full cursor after
-the bench's training moved a1 negative, as at ss. With a 1 Gohm shunt on every node, tried in
-a scratch copy of the bench, ff_hot_low found its operating point and then stopped on the
-bench's own check of the decision instant. The design notes (Crossed corners) give the
-cause of each miss and the proposed mend. Every miss is at ss_bcs or in the dfe bench. Among
-the frontend's mismatch samples the base common-mode error reached 101.7 to 108.8 mV at
-ff_hot_low, ff_hot_high, ss_high, ss_bcs and ff_wcs, but the base_cm_error row judges only the
-run without mismatch.
+The dfe bench was not run at the crossings on these circuits. Before the summer was re-staged it
+ran at ff_hot_low and ss_high, where it seemed most likely to break, and gave no figure at either
+(design notes, Crossed corners). The CTLE boost and base common-mode misses that the first run of
+the crossings found at ss_bcs (11.42 dB and 100.2 mV) are mended (design notes). The dac bench
+finds no operating point at ff_hot_low, ff_hot_high, sf and fs, with or without its guesses for
+the bias block, and this is listed in ``signoff/pending``. Among the frontend's mismatch samples
+the base common-mode error reaches about 109 mV at the fast hot crossings, but the base_cm_error
+row judges only the run without mismatch.
 
 Near the typical supply the base common mode lands within 3 mV of 1.7 V, which signoff takes
-for a figure printed without its prefix, so ``signoff/crossed.toml`` lists
-``base_cm_error_mv`` in the frontend bench's ``as_printed``. The locked tt corner reads 4.1 mV
-and is not caught by that test.
+for a figure printed without its prefix, so both configurations list ``base_cm_error_mv`` in the
+frontend bench's ``as_printed``.
 
 Cost
 ----

@@ -681,8 +681,8 @@ Monitor DAC range at ss_bcs
    The threshold range is 133.5 mV at ss_bcs, under the 139.3 mV of ss and the 150 mV of the
    row. The range is the sinks' current times the rppd summer load. The bias current goes as
    1/rppd, so the two nearly cancel, but the rppd corner alone (286 to 234 ohm/sq) still takes
-   ss from 139.3 to 133.5 mV. This is the open dac_range item at a further corner, and the
-   held-back DAC with a bias-diode unit is the candidate mend, not yet run at ss_bcs.
+   ss from 139.3 to 133.5 mV. The segmented threshold DAC, whose unit copies the bias diode,
+   now gives 184.3 mV at ss_bcs.
 
 Slicer bench without an operating point at ff_hot_low
    The dfe bench's first operating point failed at ff_hot_low (ff, 105 C, low supplies). Newton
