@@ -74,7 +74,7 @@ Serious findings
        cost measured.
      - The lane prints its CPU seconds per UI (figure cpu_s_per_ui). The first lane measured
        5.7 to 8.0, against the architecture's 1 to 5. With breakpoint-free sources, a 5 ps step
-       cap and KLU (see R5 below) it costs 1.30, 1.62, 1.92 and 1.73 at tt, ss, ss_cold and ff.
+       cap and KLU (see R5 below) it costs 1.69, 1.95, 2.10 and 2.20 at tt, ss, ss_cold and ff.
        The faults aim at the ctle bench and the model bench's input noise.
        A clean-clone ``.ci/run`` of the first lane took 1160 s and 66.7 CPU minutes on 8 cores,
        tests included. The model and lane benches each simulate one 300 UI pulse and 60 UI at
@@ -206,7 +206,7 @@ per-metre figures.
      - Latch swings and levels that keep every conducting device at 0.4 V or more, and a
        defined emitter level on an idle tap pair.
      - Row hbt_vce_min, met at every corner: 0.51, 0.44, 0.56 and 0.56 V at tt, ss, ss_cold and
-       ff in the lane runs, counted only while a transistor carries over 10 uA after 4 ns
+       ff in the clean-clone sign-off of 87db3eb, counted only while a transistor carries over 10 uA after 4 ns
        (measure.vce_control, with a test on one npn13G2). The latches swing 0.16 to 0.2 V a side,
        two keeper units hold the idle tap pair's emitter, and npn followers at level K feed the
        converters (design notes).
@@ -216,22 +216,23 @@ per-metre figures.
      - The lane at 2 CPU s a UI or less at ss, every bench under half of its limit, and the
        sign-off's CPU minutes printed by ``.ci/run``.
      - The pulse decks start from their own operating point and the lane deck from Newton with
-       source stepping behind it (design notes). The lane cost 1.30, 1.62, 1.92 and 1.73 CPU s a
-       UI at tt, ss, ss_cold and ff, and `.ci/run` prints the sign-off's wall time and CPU minutes.
+       source stepping behind it (design notes). The lane cost 1.69, 1.95, 2.10 and 2.20 CPU s a
+       UI at tt, ss, ss_cold and ff with every bench running at once, and `.ci/run` printed 2273 s
+       wall and 172.7 CPU minutes for the whole sign-off of 87db3eb.
    * - R6
      - The clock's feedthrough at the summer is counted as ISI in the pulse responses.
      - Pulses as the difference of two runs with the same clock, or with the clock held.
      - The pulse decks hold the sampling clock (even master tracking) and leave out the clock
        buffer, dividers and demultiplexers, so no clock edge reaches the summer, and the latches
        that hold are guessed in the state a run of zeros leaves. The long response comes from a
-       step. Model against transistors on the lane's bits: height within 6.0% and width within
-       11.7% at every corner (rows model_height_agreement and model_width_agreement, met).
+       step. Model against transistors on the lane's bits: height within 6.2% and width within
+       10.5% at every corner (rows model_height_agreement and model_width_agreement, met).
    * - R7
      - The code rule picks CTLE code 15 at every corner, the end of its range, and the tap
        idles where h1 is negative.
      - The trained CTLE code inside its range at every corner, with a positive h1 for the tap.
      - The front end is staged for a linear summer (design notes, "Pulses from a limiting front
-       end"). The logic trains CTLE 5, 4, 4 and 6 with tap 2, 7, 1 and 1 at tt, ss, ss_cold and ff,
+       end"). The logic trains CTLE 5, 5, 4 and 6 with tap 3, 7, 2 and 1 at tt, ss, ss_cold and ff,
        inside both ranges with a positive h1, and the lane runs on those codes. Row timing_margin
-       met: 0.59 to 0.61 UI.
+       met: 0.58 to 0.65 UI.
 
