@@ -630,8 +630,7 @@ def clock_delay(run: Setup) -> float:
 
 
 # The latch's sensitivity and sampling window, from the architecture's budgets (5 mV, and 0.08 UI of
-# the horizontal budget). The dfe bench measures both, but costs about 14 CPU minutes a corner and
-# gives no figure at ss yet, so the model does not run it.
+# the horizontal budget), because the dfe bench gives neither figure on the final summer yet.
 SENSITIVITY = 5e-3
 WINDOW_UI = 0.08
 
