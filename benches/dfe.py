@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import generate_dfe as circuit  # noqa: E402
 from stirna import measure, offset, sampling  # noqa: E402
-from stirna.spice import Session, SpiceError, cpu_seconds, write_spiceinit  # noqa: E402
+from stirna.spice import Session, SpiceError, bias_guess, cpu_seconds, write_spiceinit  # noqa: E402
 
 PS = 1e-12
 UI = circuit.UNIT_INTERVAL * PS
@@ -119,37 +119,6 @@ def deck_text(header: Path, cells: Path) -> str:
 # fails. The deck's own rshunt comes first.
 OP_OPTIONS = ("", ".option noopiter gmin=1e-10")
 OP_FAILURE = ("Transient op failed", "DC solution failed", "doesn't converge", "no convergence")
-
-
-def bias_guess(folder: Path, header: Path, cells: Path) -> str:
-    """.nodeset lines for the bias block, from an operating point of the block alone.
-
-    The whole deck's operating point at tt went to NaN in the bias core's npn13G2 thermal nodes
-    unless Newton starts from the bias block's own solution.
-    """
-    deck = folder / "bias.sp"
-    deck.write_text(f"* bias alone\n.include {header}\n.include {cells}\n"
-                    "vcc vcc 0 {vcc}\nvdd vdd 0 {vdd}\nxbias vbias vcc vdd 0 bias\n.end\n")
-    with Session(deck, folder / "bias.log") as session:
-        found = node_voltages(session.call(["op", "print all"]))
-    block = {name: value for name, value in found.items() if name.startswith("xbias.") or name == "vbias"}
-    if "vbias" not in block or len(block) < 2 or not all(np.isfinite(list(block.values()))):
-        raise SpiceError(f"bias operating point: {len(block)} voltages of the bias block, or not finite; see bias.log")
-    pairs = [f"v({name})={value:.9e}" for name, value in block.items()]
-    return "\n".join(".nodeset " + " ".join(pairs[index:index + 6]) for index in range(0, len(pairs), 6))
-
-
-def node_voltages(lines: list[str]) -> dict[str, float]:
-    """Node voltages of an ngspice 'print all' listing."""
-    found = {}
-    for line in lines:
-        match = re.match(r"^(\S+) = (\S+)$", line.strip())
-        if match and "#" not in match.group(1) and not match.group(1).startswith(("i(", "@")):
-            try:
-                found[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise SpiceError(f"unreadable node voltage in {line!r}") from None
-    return found
 
 
 class Bench:

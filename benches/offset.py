@@ -3,8 +3,6 @@
 
 from __future__ import annotations
 
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -14,7 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from stirna import measure, offset, prbs  # noqa: E402
-from stirna.spice import Session, SpiceError, bench_environment, cpu_seconds, write_spiceinit  # noqa: E402
+from stirna.spice import Session, SpiceError, bench_environment, bias_guess, cpu_seconds, write_spiceinit  # noqa: E402
 
 UI = 62.5e-12
 PERIOD = 2 * UI
@@ -110,31 +108,6 @@ def half_lines(half: str, other: str, clock: str, inputs: str, trim: str) -> lis
     ] + [line for net, load in (("fbp", 20), ("fbn", 20), ("outp", 16), ("outn", 16), ("sump", 10),
                                 ("sumn", 10), ("itap", 10))
          for line in ("* wire", f"cw{net}_{half} {net}_{half} 0 {load}f")]
-
-
-def bias_guess(folder: Path, env: dict) -> str:
-    """A .nodeset line for the bias block, from its own operating point.
-
-    With the re-staged summer, Newton sent the bias block's npn13G2 thermal nodes to NaN in some
-    mismatch samples, and every strategy then failed. From the block's own solution it does not.
-    """
-    deck = folder / "bias.sp"
-    listing = folder / "bias.txt"
-    deck.write_text("\n".join([
-        f"* offset: bias alone at {env['SIGNOFF_CORNER']}", f".include {env['SIGNOFF_HEADER']}",
-        f".include {env['SIGNOFF_NETLIST']}", "vvcc vcc 0 {vcc}", "vvdd vdd 0 {vdd}",
-        "xbias vbias vcc vdd 0 bias", ".control", "op", f"print all > {listing.name}", ".endc", ".end"]) + "\n")
-    listing.unlink(missing_ok=True)
-    subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    pairs = []
-    if listing.is_file():
-        for line in listing.read_text().splitlines():
-            match = re.match(r"^(xbias\.\S+|vbias) = (\S+)$", line.strip())
-            if match:
-                pairs.append(f"v({match.group(1)})={float(match.group(2)):.9e}")
-    if not pairs:
-        raise SpiceError(f"no operating point of the bias block alone; see {folder / 'bias.sp'}")
-    return ".nodeset " + " ".join(pairs)
 
 
 def slicer_deck(env: dict, vdd: float, options: str = "", bias: str = "") -> str:
@@ -370,7 +343,7 @@ def main() -> int:
     vdd = float(env["SIGNOFF_VDD"])
     start = cpu_seconds()
 
-    bias = bias_guess(folder, env)
+    bias = bias_guess(folder, Path(env["SIGNOFF_HEADER"]), Path(env["SIGNOFF_NETLIST"]))
     slicers = Slicers(folder, env, vdd, bias)
     try:
         searches = calibrate(slicers)

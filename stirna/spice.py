@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import math
 import os
 import re
 import resource
@@ -116,3 +117,33 @@ class Session:
     def __exit__(self, *exc):
         self.close()
 
+
+def bias_guess(folder: Path, header: Path, cells: Path) -> str:
+    """.nodeset lines for the bias block, from an operating point of the block alone.
+
+    Decks that hold the bias block went to NaN in its npn13G2 thermal nodes at some corners and
+    mismatch samples unless Newton starts from the block's own solution.
+    """
+    deck = folder / "bias.sp"
+    deck.write_text(f"* bias alone\n.include {header}\n.include {cells}\n"
+                    "vcc vcc 0 {vcc}\nvdd vdd 0 {vdd}\nxbias vbias vcc vdd 0 bias\n.end\n")
+    with Session(deck, folder / "bias.log") as session:
+        found = node_voltages(session.call(["op", "print all"]))
+    block = {name: value for name, value in found.items() if name.startswith("xbias.") or name == "vbias"}
+    if "vbias" not in block or len(block) < 2 or not all(math.isfinite(value) for value in block.values()):
+        raise SpiceError(f"bias operating point: {len(block)} voltages of the bias block, or not finite; see bias.log")
+    pairs = [f"v({name})={value:.9e}" for name, value in block.items()]
+    return "\n".join(".nodeset " + " ".join(pairs[index:index + 6]) for index in range(0, len(pairs), 6))
+
+
+def node_voltages(lines: list[str]) -> dict[str, float]:
+    """Node voltages of an ngspice 'print all' listing."""
+    found = {}
+    for line in lines:
+        match = re.match(r"^(\S+) = (\S+)$", line.strip())
+        if match and "#" not in match.group(1) and not match.group(1).startswith(("i(", "@")):
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise SpiceError(f"unreadable node voltage in {line!r}") from None
+    return found
