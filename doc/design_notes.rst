@@ -684,6 +684,19 @@ Monitor DAC range at ss_bcs
    ss from 139.3 to 133.5 mV. The segmented threshold DAC, whose unit copies the bias diode,
    now gives 184.3 mV at ss_bcs.
 
+Threshold DAC bench without an operating point at four crossings
+   On the circuits with the trims on trim_dac, the dac bench's first operating point failed at
+   ff_hot_low, ff_hot_high, sf and fs in every strategy, with or without its guesses for the bias
+   block and with gmin at 1e-10. It runs at the locked corners and the other five crossings. The
+   cause is not found, and the case is listed in signoff/pending (crossed_dac_bench).
+
+Model fault that the model did not catch
+   A summer degeneration drawn 10 um wide, a tenth of its value, was tried as the circuit fault
+   for the model's rows. The summer then limited, and the model built from its pulses gave a
+   timing margin of 0.74 UI and 331 uV of input noise at tt, both better than the clean design.
+   The fault kept for the model bench is CTLE loads drawn 20 um wide, which took the input noise
+   to 1298 uV at tt.
+
 Slicer bench without an operating point at ff_hot_low
    The dfe bench's first operating point failed at ff_hot_low (ff, 105 C, low supplies). Newton
    sent an npn13G2 thermal node to NaN, after which gmin stepping, source stepping and the
