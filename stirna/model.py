@@ -274,6 +274,21 @@ class PulseSet:
         return self.summer_noise_v[code] * _number("input noise", noise_input_v, low=0.0) / 1e-3
 
 
+# Slicer offsets of the model
+
+# The even, odd and monitor slicers carry fixed-seed draws of 8 mV rms before trim. That is above
+# the 4.6 mV rms that the main pair's area mismatch alone gives at the summer, so calibration on
+# the model has several trim steps to remove, and stays well inside the trims' +-37 mV.
+SLICER_OFFSET_RMS = 8e-3
+SLICER_OFFSET_SEED = 4
+
+
+def slicer_offsets(rms_v: float = SLICER_OFFSET_RMS, seed: int = SLICER_OFFSET_SEED) -> tuple[float, float, float]:
+    """Offsets of the even, odd and monitor slicers before trim (V), the same for a given seed."""
+    draws = np.random.default_rng(seed).normal(0.0, _number("offset rms", rms_v, low=0.0), 3)
+    return tuple(float(value) for value in draws)
+
+
 def response_from_waveform(t, summer_v, launch_s: float, dt_s: float, duration_s: float) -> np.ndarray:
     """h every dt_s from launch_s for duration_s, from a summer waveform of a lone 1 among 0s.
 
@@ -337,6 +352,18 @@ class Codes:
             if not isinstance(value, (bool, np.bool_)) and value not in (0, 1):
                 raise ModelError(f"{name} must be a flag, got {value!r}")
             setattr(self, name, bool(value))
+
+
+def trims_for_transistors(pulses: PulseSet, codes: Codes) -> Codes:
+    """The codes with each trim moved back by the steps that removed the pulse set's own offsets.
+
+    The model's slicer offsets are not on the transistors, so the lane takes the trims that the
+    logic found on the model less the part that cancelled them.
+    """
+    steps = [int(round(offset / pulses.trim_lsb_v)) for offset in pulses.offsets_v]
+    trims = [int(np.clip(trim + step, 0, CODE_TOP))
+             for trim, step in zip((codes.trim_even, codes.trim_odd, codes.trim_monitor), steps)]
+    return Codes(codes.ctle, codes.tap, *trims, codes.threshold, codes.cal_mode, codes.tap_enable)
 
 
 # Bit-by-bit link
@@ -673,9 +700,14 @@ class SampleDistribution:
             inside = (centres > level).astype(float)
         return inside @ self.probability
 
-    def error_rate(self, threshold_v=0.0) -> np.ndarray:
-        """Bit error rate at each decision threshold, ones and zeros equally likely."""
-        return 0.5 * (self.below(threshold_v, 1) + self.above(threshold_v, -1))
+    def error_rate(self, threshold_v=0.0, band_v: float = 0.0) -> np.ndarray:
+        """Bit error rate at each decision threshold, ones and zeros equally likely.
+
+        A sample within band_v of the threshold counts as an error whichever symbol was sent.
+        """
+        threshold_v = np.asarray(threshold_v, dtype=float)
+        band_v = _number("decision band", band_v, low=0.0)
+        return 0.5 * (self.below(threshold_v + band_v, 1) + self.above(threshold_v - band_v, -1))
 
     def between(self, lower, upper, symbol: int) -> np.ndarray:
         """P(lower < sample <= upper), taken from whichever tail keeps its precision."""
@@ -765,18 +797,20 @@ def jitter_weights(jitter_s: float, step_s: float, reach: float = 8.0) -> tuple[
 
 
 def error_map(pulses: PulseSet, code: int, tap: int, phases, thresholds_v=0.0,
-              noise_input_v: float = 1e-3, jitter_s: float = 0.5e-12, offset_v: float = 0.0) -> np.ndarray:
+              noise_input_v: float = 1e-3, jitter_s: float = 0.5e-12, offset_v: float = 0.0,
+              band_v: float = 0.0) -> np.ndarray:
     """Estimated error rate at each phase (rows) and decision threshold (columns).
 
     Jitter moves the sampling instant, so the rate at a phase is the jitter-free rate averaged
     over the Gaussian of instants around it. phases must be evenly spaced when there is jitter.
+    A sample within band_v of the threshold is an error.
     """
     phases = np.atleast_1d(np.asarray(phases, dtype=float))
     thresholds_v = np.atleast_1d(np.asarray(thresholds_v, dtype=float))
 
     def rates_at(instants):
         return np.array([sample_distribution(pulses, code, tap, instant, noise_input_v, offset_v)
-                         .error_rate(thresholds_v) for instant in instants])
+                         .error_rate(thresholds_v, band_v) for instant in instants])
 
     if phases.size == 1:
         offsets, weights = jitter_weights(jitter_s, max(jitter_s / 8, 1e-15))
@@ -792,16 +826,21 @@ def error_map(pulses: PulseSet, code: int, tap: int, phases, thresholds_v=0.0,
 
 
 def error_rate(pulses: PulseSet, code: int, tap: int, phase: float, threshold_v: float = 0.0,
-               noise_input_v: float = 1e-3, jitter_s: float = 0.5e-12, offset_v: float = 0.0) -> float:
+               noise_input_v: float = 1e-3, jitter_s: float = 0.5e-12, offset_v: float = 0.0,
+               band_v: float = 0.0) -> float:
     """Estimated bit error rate at one phase and decision threshold."""
-    return float(error_map(pulses, code, tap, [phase], [threshold_v], noise_input_v, jitter_s, offset_v)[0, 0])
+    return float(error_map(pulses, code, tap, [phase], [threshold_v], noise_input_v, jitter_s, offset_v,
+                           band_v)[0, 0])
 
 
 def open_run(values: np.ndarray, axis: np.ndarray, start: int, limit: float,
-             logarithmic: bool = False) -> tuple[float, float]:
-    """Ends of the run of values under limit that holds index start, placed between grid points."""
+             logarithmic: bool = False, strict: bool = False) -> tuple[float, float]:
+    """Ends of the run of values under limit that holds index start, placed between grid points.
+
+    A value equal to limit belongs to the run unless strict is set.
+    """
     scale = (lambda x: np.log10(np.maximum(x, 1e-300))) if logarithmic else (lambda x: x)
-    inside = values <= limit
+    inside = values < limit if strict else values <= limit
     if not inside[start]:
         raise ModelError("the run does not hold its start")
     closed = np.flatnonzero(~inside)
@@ -819,58 +858,124 @@ def open_run(values: np.ndarray, axis: np.ndarray, start: int, limit: float,
     return float(crossing(i, i + 1)), float(crossing(j, j - 1))
 
 
+# The slicer's decision band
+
+OFFSET_AFTER_TRIM = 12e-3
+
+
+def decision_band(pulses: PulseSet, offset_v: float = OFFSET_AFTER_TRIM) -> float:
+    """Half-width of the band around the threshold where a decision is not trusted (V).
+
+    A slicer trimmed to within offset_v still needs the latch's sensitivity beyond its own
+    level, so either symbol landing within offset + sensitivity of the threshold is an error.
+    """
+    return _number("offset after trim", offset_v, low=0.0) + pulses.sensitivity_v
+
+
+def open_runs(rates: np.ndarray, limit: float) -> list[tuple[int, int]]:
+    """First and last index of each run of rates at or under limit."""
+    inside = np.concatenate(([False], rates <= limit, [False])).astype(int)
+    steps = np.diff(inside)
+    return list(zip(np.flatnonzero(steps == 1), np.flatnonzero(steps == -1) - 1))
+
+
+def sampling_phase(pulses: PulseSet, code: int, tap: int, rate: float = ESTIMATE_RATE,
+                   noise_input_v: float = 1e-3, jitter_s: float = 0.5e-12, band_v: float | None = None,
+                   step_s: float = 0.5e-12) -> float:
+    """Centre of the widest opening at rate within one UI of the response's peak (s from launch).
+
+    Where no phase reaches rate, the phase of the lowest rate is returned, so that the timing
+    margin there shows the closed eye instead of a phase picked from another setting.
+    """
+    rate = _number("error rate", rate, positive=True, high=0.5)
+    band_v = decision_band(pulses) if band_v is None else _number("decision band", band_v, low=0.0)
+    phases = phase_grid(pulses, code, step_s)
+    rates = error_map(pulses, code, tap, phases, 0.0, noise_input_v, jitter_s, 0.0, band_v)[:, 0]
+    runs = open_runs(rates, rate)
+    if not runs:
+        return float(phases[int(np.argmin(rates))])
+    first, last = max(runs, key=lambda run: (run[1] - run[0], -run[0]))
+    left, right = open_run(rates, phases, (first + last) // 2, rate, logarithmic=True)
+    return 0.5 * (left + right)
+
+
 @dataclass(frozen=True)
 class TimingMargin:
-    """Statistical eye width at the slicer threshold, less the latch window and duty-cycle error."""
+    """Statistical eye around the sampling phase, less the latch window and duty-cycle error.
+
+    The margin is twice the phase's distance to the nearer edge of the opening, so a phase off
+    centre loses what it gives away on its short side. Where the rate at the phase is above
+    target the eye counts as closed there and the margin is negative.
+    """
 
     ctle: int
     tap: int
     rate: float
     noise_input_v: float
     jitter_s: float
+    band_v: float
+    centre_s: float
+    centre_rate: float
     left_s: float
     right_s: float
     width_ui: float
+    nearer_ui: float
     window_ui: float
     duty_cycle_ui: float
     margin_ui: float
 
+    @property
+    def closed(self) -> bool:
+        return self.centre_rate > self.rate
+
     def describe(self) -> str:
-        return (f"timing margin {self.margin_ui:.3f} UI, an estimate at {self.rate:.0e} error rate "
-                f"assuming {self.noise_input_v * 1e3:g} mV rms input noise and {self.jitter_s * 1e12:g} ps rms "
-                f"clock jitter: eye width {self.width_ui:.3f} UI less sampling window {self.window_ui:.3f} UI "
-                f"and duty-cycle error {self.duty_cycle_ui:.3f} UI")
+        assumed = (f"an estimate at {self.rate:.0e} error rate assuming {self.noise_input_v * 1e3:g} mV rms "
+                   f"input noise and {self.jitter_s * 1e12:g} ps rms clock jitter, with samples within "
+                   f"{self.band_v * 1e3:.1f} mV of the threshold counted as errors")
+        if self.closed:
+            return (f"timing margin {self.margin_ui:.3f} UI, {assumed}: the eye is closed at the sampling phase "
+                    f"{self.centre_s * 1e12:.2f} ps, where the estimated rate is {self.centre_rate:.1e}")
+        return (f"timing margin {self.margin_ui:.3f} UI, {assumed}: the sampling phase {self.centre_s * 1e12:.2f} ps "
+                f"lies {(self.centre_s - self.left_s) * 1e12:.1f} ps from the early edge and "
+                f"{(self.right_s - self.centre_s) * 1e12:.1f} ps from the late one (eye width "
+                f"{self.width_ui:.3f} UI), and twice the nearer side, {2 * self.nearer_ui:.3f} UI, less sampling "
+                f"window {self.window_ui:.3f} UI and duty-cycle error {self.duty_cycle_ui:.3f} UI")
 
 
 def timing_margin(pulses: PulseSet, code: int, tap: int, centre_s: float, rate: float = ESTIMATE_RATE,
                   noise_input_v: float = 1e-3, jitter_s: float = 0.5e-12, duty_cycle_s: float = 1e-12,
-                  offset_v: float = 0.0, step_s: float = 0.5e-12) -> TimingMargin:
-    """Width in UI of the eye at an estimated error rate at the slicer threshold, less window and duty cycle.
+                  offset_v: float = 0.0, step_s: float = 0.5e-12, band_v: float | None = None) -> TimingMargin:
+    """Timing margin in UI around the sampling phase centre_s, at an estimated error rate.
 
-    The scan runs one UI either side of centre_s. Where the eye is closed at centre_s, the open
-    phases around the lowest rate are taken, and where it is closed everywhere the width is zero.
+    The decision band is the offset after trim and the latch's sensitivity unless band_v is
+    given, and offset_v shifts the samples themselves. The scan runs one UI either side of
+    centre_s.
     """
     rate = _number("error rate", rate, positive=True, high=0.5)
     duty_cycle_s = _number("duty-cycle error", duty_cycle_s, low=0.0)
+    band_v = decision_band(pulses) if band_v is None else _number("decision band", band_v, low=0.0)
     count = int(round(pulses.ui_s / _number("phase step", step_s, positive=True)))
-    phases = _number("centre", centre_s, low=0.0) + step_s * np.arange(-count, count + 1)
+    centre_s = _number("centre", centre_s, low=0.0)
+    phases = centre_s + step_s * np.arange(-count, count + 1)
     if phases[0] < 0:
         raise ModelError("the scan reaches before launch; the centre is too early")
-    rates = error_map(pulses, code, tap, phases, 0.0, noise_input_v, jitter_s, offset_v)[:, 0]
-    start = count if rates[count] <= rate else int(np.argmin(rates))
-    if rates[start] <= rate:
-        left, right = open_run(rates, phases, start, rate, logarithmic=True)
-    else:
+    rates = error_map(pulses, code, tap, phases, 0.0, noise_input_v, jitter_s, offset_v, band_v)[:, 0]
+    centre_rate = float(rates[count])
+
+    # Closed at the sampling phase
+    if centre_rate > rate:
         left = right = centre_s
+    else:
+        left, right = open_run(rates, phases, count, rate, logarithmic=True)
     width = (right - left) / pulses.ui_s
+    nearer = min(centre_s - left, right - centre_s) / pulses.ui_s
     duty = duty_cycle_s / pulses.ui_s
-    return TimingMargin(code, tap, rate, noise_input_v, jitter_s, left, right, width, pulses.window_ui, duty,
-                        width - pulses.window_ui - duty)
+    return TimingMargin(code, tap, rate, noise_input_v, jitter_s, band_v, centre_s, centre_rate, left, right,
+                        width, nearer, pulses.window_ui, duty, 2 * nearer - pulses.window_ui - duty)
 
 
 # Vertical and horizontal budget
 
-OFFSET_AFTER_TRIM = 12e-3
 NOISE_SIGMAS = 7.0
 JITTER_SIGMAS = 14.1
 DUTY_CYCLE = 1e-12
@@ -889,7 +994,7 @@ class Budget:
     spare_v: float
     isi_ui: float
     jitter_ui: float
-    noise_ui: float
+    vertical_ui: float
     window_ui: float
     duty_cycle_ui: float
     left_ui: float
@@ -905,36 +1010,39 @@ def worst_eye_width(pulses: PulseSet, setting: Setting, level_v: float, step_s: 
     start = int(np.argmin(np.abs(phases - setting.phase_s)))
     if eyes[start] <= level_v:
         return 0.0
-    left, right = open_run(-eyes, phases, start, -level_v)
+    left, right = open_run(-eyes, phases, start, -level_v, strict=True)
     return (right - left) / pulses.ui_s
 
 
-def budget(pulses: PulseSet, ctle: int | None = None, tap: int | None = None, phase_s: float | None = None,
-           offset_v: float = OFFSET_AFTER_TRIM, noise_input_v: float = 1e-3, jitter_s: float = 0.5e-12,
-           duty_cycle_s: float = DUTY_CYCLE, step_s: float = 0.5e-12) -> Budget:
-    """Vertical budget and UI split at the given codes and phase, or at the best ones searched.
+def budget(pulses: PulseSet, ctle: int, tap: int, phase_s: float, offset_v: float = OFFSET_AFTER_TRIM,
+           noise_input_v: float = 1e-3, jitter_s: float = 0.5e-12, duty_cycle_s: float = DUTY_CYCLE,
+           step_s: float = 0.5e-12) -> Budget:
+    """Vertical budget and UI split at the trained codes and sampling phase.
 
     Vertically the worst eye must hold twice the offset after trim, the latch's sensitivity and
-    NOISE_SIGMAS of the summer noise. In time the peak-distortion eye gives the ISI and, through
-    its edges, the width that the noise costs; random jitter is JITTER_SIGMAS rms, peak to peak
-    at 1e-12.
+    NOISE_SIGMAS of the summer noise. In time the peak-distortion eye gives the ISI, and the
+    phases where it still holds that vertical budget give the width that the slicer and the
+    noise cost. Random jitter is JITTER_SIGMAS rms, peak to peak at 1e-12.
     """
-    setting = best_setting(pulses, None if ctle is None else [ctle], None if tap is None else [tap],
-                           None if phase_s is None else [phase_s], step_s)
-    noise = NOISE_SIGMAS * pulses.noise_sigma(setting.ctle, noise_input_v)
+    ctle = _code("ctle", ctle, CTLE_CODES - 1)
+    tap = _code("tap", tap, CODE_TOP)
+    phase_s = _number("phase", phase_s, low=0.0)
+    cursor = peak_distortion(pulses, ctle, tap, phase_s)
+    setting = Setting(ctle, tap, phase_s, cursor.eye_v)
+    noise = NOISE_SIGMAS * pulses.noise_sigma(ctle, noise_input_v)
     offset_v = _number("offset after trim", offset_v, low=0.0)
-    spare = setting.eye_v - 2 * (offset_v + pulses.sensitivity_v + noise)
-    main = peak_distortion(pulses, setting.ctle, setting.tap, setting.phase_s).main_v
+    needed = 2 * (offset_v + pulses.sensitivity_v + noise)
 
     open_width = worst_eye_width(pulses, setting, 0.0, step_s / 4)
-    noisy_width = worst_eye_width(pulses, setting, 2 * noise, step_s / 4)
+    budget_width = worst_eye_width(pulses, setting, needed, step_s / 4)
     jitter = JITTER_SIGMAS * _number("jitter", jitter_s, low=0.0) / pulses.ui_s
     duty = _number("duty-cycle error", duty_cycle_s, low=0.0) / pulses.ui_s
-    left = noisy_width - jitter - pulses.window_ui - duty
-    margin = timing_margin(pulses, setting.ctle, setting.tap, setting.phase_s, noise_input_v=noise_input_v,
-                           jitter_s=jitter_s, duty_cycle_s=duty_cycle_s, step_s=step_s)
-    return Budget(pulses.corner, setting, main, offset_v, pulses.sensitivity_v, noise, spare,
-                  1 - open_width, jitter, open_width - noisy_width, pulses.window_ui, duty, left, margin)
+    left = budget_width - jitter - pulses.window_ui - duty
+    margin = timing_margin(pulses, ctle, tap, phase_s, noise_input_v=noise_input_v, jitter_s=jitter_s,
+                           duty_cycle_s=duty_cycle_s, step_s=step_s, band_v=decision_band(pulses, offset_v))
+    return Budget(pulses.corner, setting, cursor.main_v, offset_v, pulses.sensitivity_v, noise,
+                  cursor.eye_v - needed, 1 - open_width, jitter, open_width - budget_width, pulses.window_ui,
+                  duty, left, margin)
 
 
 def format_budget(result: Budget, pulses: PulseSet) -> str:
@@ -955,7 +1063,7 @@ def format_budget(result: Budget, pulses: PulseSet) -> str:
         f"UI split ({ui_ps:g} ps)",
         f"  {'ISI (peak distortion)':<40}{result.isi_ui:9.3f} UI",
         f"  {f'random jitter, {JITTER_SIGMAS:g} x {result.margin.jitter_s * 1e12:g} ps':<40}{result.jitter_ui:9.3f} UI",
-        f"  {'noise to timing':<40}{result.noise_ui:9.3f} UI",
+        f"  {'offset, sensitivity and noise':<40}{result.vertical_ui:9.3f} UI",
         f"  {'sampling window':<40}{result.window_ui:9.3f} UI",
         f"  {'duty-cycle error':<40}{result.duty_cycle_ui:9.3f} UI",
         f"  {'left':<40}{result.left_ui:9.3f} UI",
@@ -971,6 +1079,37 @@ def format_budget(result: Budget, pulses: PulseSet) -> str:
         f"assumed_jitter_ps = {result.margin.jitter_s * 1e12:g}",
     ]
     return "\n".join(rows)
+
+
+# Trained setting of a model run
+
+def save_setting(path, corner: str, ctle: int, tap: int, phase_s: float) -> None:
+    table = {"corner": corner, "ctle": _code("ctle", ctle, CTLE_CODES - 1), "tap": _code("tap", tap, CODE_TOP),
+             "phase_s": _number("phase", phase_s, low=0.0)}
+    Path(path).write_text(json.dumps(table, indent=1) + "\n")
+
+
+def load_setting(path, corner: str) -> tuple[int, int, float]:
+    """CTLE code, tap code and sampling phase that a model run at corner left in path."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"no trained setting {path}")
+    try:
+        table = json.loads(path.read_text())
+    except (UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise ModelError(f"{path}: not a JSON setting ({error})") from None
+    if not isinstance(table, dict):
+        raise ModelError(f"{path}: not a JSON object")
+    missing = [name for name in ("corner", "ctle", "tap", "phase_s") if name not in table]
+    if missing:
+        raise ModelError(f"{path}: no field {', '.join(missing)}")
+    if table["corner"] != corner:
+        raise ModelError(f"{path}: trained at corner {table['corner']!r}, the pulse set is {corner!r}")
+    try:
+        return (_code("ctle", table["ctle"], CTLE_CODES - 1), _code("tap", table["tap"], CODE_TOP),
+                _number("phase_s", table["phase_s"], low=0.0))
+    except ModelError as error:
+        raise ModelError(f"{path}: {error}") from None
 
 
 # Monitor bathtub
@@ -1139,11 +1278,12 @@ def eye_errors(model: measure.Eye, transistors: measure.Eye) -> tuple[float, flo
 
 # Command line
 
-def _setting_arguments(parser) -> None:
+def _setting_arguments(parser, searched: bool) -> None:
+    when_absent = ", searched when absent" if searched else ""
     parser.add_argument("pulses", type=Path, help="pulse set (JSON)")
-    parser.add_argument("--ctle", type=int, help="CTLE code, searched when absent")
-    parser.add_argument("--tap", type=int, help="tap code, searched when absent")
-    parser.add_argument("--phase", type=float, help="sampling phase in ps from launch, searched when absent")
+    parser.add_argument("--ctle", type=int, help=f"CTLE code{when_absent}")
+    parser.add_argument("--tap", type=int, help=f"tap code{when_absent}")
+    parser.add_argument("--phase", type=float, help=f"sampling phase in ps from launch{when_absent}")
     parser.add_argument("--noise-uv", type=float, default=1000.0, help="rms input noise (uV)")
     parser.add_argument("--jitter-ps", type=float, default=0.5, help="rms clock jitter (ps)")
 
@@ -1154,14 +1294,16 @@ def main(argv=None) -> int:
 
     parser = argparse.ArgumentParser(prog="python3 -m stirna.model", description="Stirna link model")
     commands = parser.add_subparsers(dest="command", required=True)
-    budget_command = commands.add_parser("budget", help="vertical budget and UI split")
-    _setting_arguments(budget_command)
+    budget_command = commands.add_parser("budget", help="vertical budget and UI split at the trained setting")
+    _setting_arguments(budget_command, searched=False)
+    budget_command.add_argument("--setting", type=Path,
+                                help="trained codes and phase that the model bench left in its run folder (JSON)")
     budget_command.add_argument("--offset-mv", type=float, default=OFFSET_AFTER_TRIM * 1e3,
                                 help="slicer offset after trim (mV)")
     budget_command.add_argument("--duty-cycle-ps", type=float, default=DUTY_CYCLE * 1e12,
                                 help="duty-cycle error allowance (ps)")
     scan_command = commands.add_parser("scan", help="vertical bathtub of the monitor")
-    _setting_arguments(scan_command)
+    _setting_arguments(scan_command, searched=True)
     scan_command.add_argument("--plot", type=Path, help="write the bathtub as a PNG")
     arguments = parser.parse_args(argv)
 
@@ -1171,8 +1313,15 @@ def main(argv=None) -> int:
         jitter = arguments.jitter_ps * 1e-12
         phase = None if arguments.phase is None else arguments.phase * 1e-12
         if arguments.command == "budget":
-            result = budget(pulses, arguments.ctle, arguments.tap, phase, arguments.offset_mv * 1e-3,
-                            noise, jitter, arguments.duty_cycle_ps * 1e-12)
+            given = (arguments.ctle, arguments.tap, phase)
+            if arguments.setting is not None:
+                if any(value is not None for value in given):
+                    raise ModelError("give either --setting or --ctle, --tap and --phase, not both")
+                given = load_setting(arguments.setting, pulses.corner)
+            elif any(value is None for value in given):
+                raise ModelError("the budget needs the trained setting: --setting, or --ctle, --tap and --phase")
+            result = budget(pulses, *given, arguments.offset_mv * 1e-3, noise, jitter,
+                            arguments.duty_cycle_ps * 1e-12)
             print(format_budget(result, pulses))
         else:
             setting = best_setting(pulses, None if arguments.ctle is None else [arguments.ctle],

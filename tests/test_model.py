@@ -13,6 +13,7 @@ from stirna.model import (
     PulseSet,
     best_setting,
     budget,
+    decision_band,
     error_map,
     error_rate,
     eye_errors,
@@ -20,6 +21,7 @@ from stirna.model import (
     isi_distribution,
     jitter_weights,
     lane_offset,
+    load_setting,
     main,
     model_eye,
     monitor_bathtub,
@@ -28,9 +30,13 @@ from stirna.model import (
     peak_distortion_eyes,
     response_from_waveform,
     sample_distribution,
+    sampling_phase,
+    save_setting,
+    slicer_offsets,
     summer_noise,
     summer_waveform,
     timing_margin,
+    trims_for_transistors,
 )
 
 CASES = Path(__file__).parent / "cases"
@@ -445,6 +451,9 @@ def test_open_run_places_both_ends_between_grid_points():
     values = np.array([10.0, 4.0, 1.0, 0.0, 2.0, 3.0, 8.0])
     assert open_run(values, axis, 3, 3.0) == pytest.approx((1 + 1 / 3, 5.0))
     assert open_run(values[::-1], axis, 3, 3.0) == pytest.approx((1.0, 5 - 1 / 3))
+    plateau = np.array([10.0, 3.0, 3.0, 0.0, 3.0, 3.0, 8.0])
+    assert open_run(plateau, axis, 3, 3.0) == pytest.approx((1.0, 5.0))
+    assert open_run(plateau, axis, 3, 3.0, strict=True) == pytest.approx((2.0, 4.0))
     with pytest.raises(ModelError):
         open_run(np.zeros(5), np.arange(5.0), 2, 1.0)
 
@@ -473,8 +482,9 @@ def test_timing_margin_falls_when_jitter_or_noise_rises():
         figures[noise, jitter] = timing_margin(pulses, 5, 29, 230e-12, noise_input_v=noise, jitter_s=jitter,
                                                step_s=1e-12)
     reference = figures[1e-3, 0.5e-12]
-    assert reference.margin_ui == pytest.approx(0.613, abs=0.01)
-    assert reference.width_ui - reference.margin_ui == pytest.approx(0.08 + 1 / 62.5)
+    assert reference.band_v == pytest.approx(17e-3)
+    assert reference.margin_ui == pytest.approx(0.472, abs=0.01)
+    assert 2 * reference.nearer_ui - reference.margin_ui == pytest.approx(0.08 + 1 / 62.5)
     assert figures[1e-3, 1.5e-12].margin_ui < reference.margin_ui - 0.05
     assert figures[4e-3, 0.5e-12].margin_ui < reference.margin_ui - 0.03
     assert "estimate" in reference.describe() and "1 mV rms" in reference.describe()
@@ -483,19 +493,20 @@ def test_timing_margin_falls_when_jitter_or_noise_rises():
 
 def test_synthetic_budget_and_a_doubled_pulse_set():
     pulses = synthetic()
-    result = budget(pulses, ctle=5, tap=29, step_s=1e-12)
+    result = budget(pulses, 5, 29, 230e-12, step_s=1e-12)
     noise = 7.0 * pulses.summer_noise_v[5]
+    assert result.setting.eye_v == pytest.approx(peak_distortion(pulses, 5, 29, 230e-12).eye_v)
     assert result.spare_v == pytest.approx(result.setting.eye_v - 2 * (12e-3 + 5e-3 + noise))
-    parts = result.isi_ui + result.jitter_ui + result.noise_ui + result.window_ui + result.duty_cycle_ui
+    parts = result.isi_ui + result.jitter_ui + result.vertical_ui + result.window_ui + result.duty_cycle_ui
     assert parts + result.left_ui == pytest.approx(1.0)
     assert result.jitter_ui == pytest.approx(14.1 * 0.5 / 62.5)
-    assert 0.2 < result.isi_ui < 0.5 and 0.02 < result.noise_ui < 0.15
+    assert 0.2 < result.isi_ui < 0.5 and 0.1 < result.vertical_ui < 0.3
 
     doubled = PulseSet(**{**{name: getattr(pulses, name) for name in (
         "generator", "corner", "ui_s", "dt_s", "long_code", "tap_lsb_v", "trim_lsb_v", "threshold_lsb_v",
         "summer_noise_v", "noise_band_hz", "sensitivity_v", "window_ui")},
         "codes": {code: 2 * h for code, h in pulses.codes.items()}, "long": 2 * pulses.long})
-    wrong = budget(doubled, ctle=5, tap=29, step_s=1e-12)
+    wrong = budget(doubled, 5, 29, 230e-12, step_s=1e-12)
     assert abs(wrong.setting.eye_v - result.setting.eye_v) > 20e-3
     assert abs(wrong.spare_v - result.spare_v) > 20e-3
     text = format_budget(result, pulses)
@@ -612,6 +623,38 @@ def test_scan_command_writes_the_bathtub(tmp_path, capsys):
 def test_commands_fail_on_a_missing_pulse_set(tmp_path, capsys):
     assert main(["budget", str(tmp_path / "absent.json")]) == 1
     assert "no pulse set" in capsys.readouterr().err
+
+
+def test_budget_command_takes_the_setting_that_the_model_run_left(tmp_path, capsys):
+    setting = tmp_path / "setting.json"
+    save_setting(setting, "synthetic", 5, 29, 230e-12)
+    assert main(["budget", str(SYNTHETIC), "--setting", str(setting)]) == 0
+    text = capsys.readouterr().out
+    assert "CTLE code 5, tap code 29, phase 230.00 ps" in text and "spare_mv = " in text
+
+
+def test_budget_command_refuses_to_search_for_its_setting(tmp_path, capsys):
+    assert main(["budget", str(SYNTHETIC), "--ctle", "5", "--tap", "29"]) == 1
+    assert "trained setting" in capsys.readouterr().err
+    setting = tmp_path / "setting.json"
+    save_setting(setting, "synthetic", 5, 29, 230e-12)
+    assert main(["budget", str(SYNTHETIC), "--setting", str(setting), "--phase", "230"]) == 1
+    assert "not both" in capsys.readouterr().err
+
+
+def test_setting_file_round_trips_and_a_wrong_or_garbled_one_fails(tmp_path):
+    path = tmp_path / "setting.json"
+    save_setting(path, "tt", 5, 3, 148.25e-12)
+    assert load_setting(path, "tt") == (5, 3, pytest.approx(148.25e-12))
+    with pytest.raises(ModelError, match="corner"):
+        load_setting(path, "ss")
+    with pytest.raises(ModelError, match="no trained setting"):
+        load_setting(tmp_path / "absent.json", "tt")
+    for garbled in ('{"corner": "tt", "ctle": 5, "tap": 3}', '{"corner": "tt", "ctle": 16, "tap": 3, "phase_s": 1e-10}',
+                    '{"corner": "tt", "ctle": 5, "tap": 3, "phase_s": "early"}', "[5, 3]", "ctle 5"):
+        path.write_text(garbled)
+        with pytest.raises(ModelError):
+            load_setting(path, "tt")
 
 
 def test_decision_chain_matches_a_bit_by_bit_loop():
@@ -733,3 +776,155 @@ def test_summer_noise_from_the_front_end_gain():
         summer_noise(frequency[::-1], gain, 10e9)
     with pytest.raises(ModelError):
         summer_noise(frequency, gain[:-1], 10e9)
+
+
+# Decision band and sampling phase
+
+TRIANGLE = [0.25, 0.5, 0.75, 1.0, 0.75, 0.5, 0.25]
+
+
+def scaled_set(pulses, scale):
+    """The pulse set of a front end whose gain is scaled, with its noise at the summer scaled alike."""
+    return PulseSet(
+        generator=pulses.generator, corner=pulses.corner, ui_s=pulses.ui_s, dt_s=pulses.dt_s,
+        codes={code: scale * h for code, h in pulses.codes.items()}, long_code=pulses.long_code,
+        long=scale * pulses.long, tap_lsb_v=scale * pulses.tap_lsb_v, trim_lsb_v=pulses.trim_lsb_v,
+        threshold_lsb_v=pulses.threshold_lsb_v,
+        summer_noise_v={code: scale * value for code, value in pulses.summer_noise_v.items()},
+        noise_band_hz=pulses.noise_band_hz, sensitivity_v=pulses.sensitivity_v, window_ui=pulses.window_ui)
+
+
+def test_decision_band_is_the_offset_after_trim_and_the_sensitivity():
+    assert decision_band(cursor_pulses({0: 0.1}, sensitivity=5e-3)) == pytest.approx(17e-3)
+    assert decision_band(cursor_pulses({0: 0.1}, sensitivity=5e-3), 3e-3) == pytest.approx(8e-3)
+    assert decision_band(cursor_pulses({0: 0.1})) == pytest.approx(12e-3)
+    with pytest.raises(ModelError):
+        decision_band(cursor_pulses({0: 0.1}), -1e-3)
+
+
+def test_a_sample_inside_the_band_counts_as_an_error():
+    distribution = sample_distribution(cursor_pulses({0: 0.1}), 0, 0, PHASE, noise_input_v=0.0)
+    assert distribution.error_rate([0.0], band_v=0.0999)[0] == 0.0
+    assert distribution.error_rate([0.0], band_v=0.1001)[0] == 1.0
+    # The ones at +100 mV enter a band around +50 mV, the zeros at -100 mV one around -50 mV
+    assert distribution.error_rate([0.05], band_v=0.04)[0] == 0.0
+    assert distribution.error_rate([0.05], band_v=0.06)[0] == pytest.approx(0.5)
+    assert distribution.error_rate([-0.05], band_v=0.06)[0] == pytest.approx(0.5)
+    with pytest.raises(ModelError):
+        distribution.error_rate([0.0], band_v=-0.01)
+
+
+def test_band_moves_the_gaussian_tail_by_its_width():
+    pulses = cursor_pulses({0: 0.1}, noise=10e-3)
+    distribution = sample_distribution(pulses, 0, 0, PHASE, noise_input_v=1e-3)
+    for band, sigmas in ((0.0, 10.0), (0.02, 8.0), (0.04, 6.0)):
+        assert distribution.error_rate([0.0], band_v=band)[0] == pytest.approx(gaussian_tail(sigmas), rel=1e-6)
+    assert error_rate(pulses, 0, 0, PHASE, jitter_s=0.0, band_v=0.02) == pytest.approx(gaussian_tail(8.0),
+                                                                                        rel=1e-6)
+
+
+def test_pulses_scaled_by_a_tenth_lower_the_margin():
+    pulses = synthetic()
+    small = scaled_set(pulses, 0.1)
+    reference = timing_margin(pulses, 5, 29, 230e-12, step_s=1e-12)
+    scaled = timing_margin(small, 5, 29, 230e-12, step_s=1e-12)
+    assert reference.margin_ui > 0.4
+    assert scaled.closed and scaled.margin_ui < 0.0
+    # Without the band the statistical eye only scales, so the margin does not see the gain
+    blind = [timing_margin(pulse_set, 5, 29, 230e-12, step_s=1e-12, band_v=0.0).margin_ui
+             for pulse_set in (pulses, small)]
+    assert blind[0] == pytest.approx(blind[1], abs=0.01)
+
+
+def test_synthetic_sampling_phase_is_the_centre_of_its_opening():
+    pulses = synthetic()
+    centre = sampling_phase(pulses, 5, 29, step_s=1e-12)
+    assert centre == pytest.approx(230.2e-12, abs=0.5e-12)
+    result = timing_margin(pulses, 5, 29, centre, step_s=1e-12)
+    assert centre - result.left_s == pytest.approx(result.right_s - centre, abs=0.2e-12)
+    assert result.margin_ui == pytest.approx(result.width_ui - 0.08 - 1 / 62.5, abs=0.01)
+
+
+def test_sampling_phase_of_a_lopsided_pulse():
+    # The main cursor rises over 2 samples and falls over 6, so at 40 mV of band the opening runs
+    # from 1.2 samples before its peak to 3.6 after, and its centre lies 1.2 samples late.
+    lopsided = [0.0] * 5 + [0.5, 1.0] + [5 / 6, 4 / 6, 3 / 6, 2 / 6, 1 / 6, 0.0]
+    pulses = cursor_pulses({0: 0.1}, shapes={0: lopsided})
+    centre = sampling_phase(pulses, 0, 0, noise_input_v=0.0, jitter_s=0.0, band_v=0.04, step_s=0.1e-12)
+    assert centre == pytest.approx(PHASE + 1.2 * DT, abs=0.15e-12)
+    result = timing_margin(pulses, 0, 0, centre, noise_input_v=0.0, jitter_s=0.0, band_v=0.04, step_s=0.1e-12)
+    assert result.width_ui == pytest.approx(4.8 / 16, abs=0.005)
+
+
+def test_a_sampling_phase_outside_the_eye_fails_the_row():
+    pulses = synthetic()
+    centre = sampling_phase(pulses, 5, 29, step_s=1e-12)
+    outside = timing_margin(pulses, 5, 29, centre + 28e-12, step_s=1e-12)
+    assert outside.closed and outside.centre_rate > 1e-6
+    assert outside.width_ui == 0.0
+    assert outside.margin_ui == pytest.approx(-0.08 - 1 / 62.5)
+    assert "closed at the sampling phase" in outside.describe()
+
+
+@pytest.mark.parametrize("shift", [5e-12, -5e-12])
+def test_a_phase_off_centre_loses_twice_its_shift(shift):
+    pulses = synthetic()
+    centre = sampling_phase(pulses, 5, 29, step_s=1e-12)
+    centred = timing_margin(pulses, 5, 29, centre, step_s=1e-12)
+    moved = timing_margin(pulses, 5, 29, centre + shift, step_s=1e-12)
+    assert centred.margin_ui - moved.margin_ui == pytest.approx(2 * 5 / 62.5, abs=0.01)
+    assert moved.width_ui == pytest.approx(centred.width_ui, abs=0.01)
+
+
+def test_without_an_opening_the_phase_of_the_lowest_rate_is_closed():
+    pulses = cursor_pulses({0: 0.1, 1: 0.06, 2: 0.05}, noise=1e-3)
+    centre = sampling_phase(pulses, 0, 0, step_s=1e-12)
+    assert centre == pytest.approx(PHASE, abs=1e-12)
+    result = timing_margin(pulses, 0, 0, centre, step_s=1e-12)
+    assert result.closed and result.margin_ui < 0
+
+
+# Vertical budget
+
+def test_budget_of_known_cursors():
+    pulses = cursor_pulses({0: 0.1, 1: 0.03, 2: 0.01}, noise=1e-3, sensitivity=5e-3)
+    result = budget(pulses, 0, 30, PHASE)
+    assert result.setting.eye_v == pytest.approx(0.18, abs=1e-9)
+    assert result.noise_v == pytest.approx(7e-3)
+    assert result.spare_v == pytest.approx(0.18 - 2 * (12e-3 + 5e-3 + 7e-3), abs=1e-9)
+    assert budget(pulses, 0, 30, PHASE, offset_v=6e-3).spare_v == pytest.approx(0.144, abs=1e-9)
+    assert budget(pulses, 0, 30, PHASE, noise_input_v=2e-3).spare_v == pytest.approx(0.118, abs=1e-9)
+
+
+def test_budget_converts_the_whole_vertical_budget_into_time():
+    # A triangle of 100 mV peak, zero 4 samples either side: the eye is open over 8 samples
+    # (0.5 UI) and holds the 48 mV budget over 6.08 of them.
+    pulses = cursor_pulses({0: 0.1}, noise=1e-3, sensitivity=5e-3, shapes={0: TRIANGLE})
+    result = budget(pulses, 0, 0, PHASE, jitter_s=0.5e-12)
+    assert result.spare_v == pytest.approx(0.2 - 0.048, abs=1e-9)
+    assert result.isi_ui == pytest.approx(0.5, abs=0.002)
+    assert result.vertical_ui == pytest.approx(0.5 - 6.08 / 16, abs=0.002)
+    assert result.left_ui == pytest.approx(6.08 / 16 - 14.1 * 0.5 / 62.5 - 0.08 - 1 / 62.5, abs=0.002)
+    assert result.margin.band_v == pytest.approx(17e-3)
+
+
+# Slicer offsets of the model
+
+def test_model_slicer_offsets_are_fixed_and_scale_with_their_rms():
+    assert slicer_offsets() == pytest.approx((-5.214e-3, -1.398e-3, 13.310e-3), abs=1e-6)
+    assert slicer_offsets() == slicer_offsets()
+    assert slicer_offsets(16e-3) == pytest.approx(tuple(2 * value for value in slicer_offsets()))
+    assert slicer_offsets(seed=5) != slicer_offsets()
+
+
+def test_lane_trims_leave_out_the_steps_that_cancel_the_model_offsets():
+    pulses = cursor_pulses({0: 0.1}, trim_lsb=1e-3, offsets=(3e-3, -4e-3, 2e-3))
+    trained = codes(trim_even=29, trim_odd=36, trim_monitor=30, cal_mode=True)
+    link = quiet_link(pulses)
+    link.word(trained)
+    assert np.allclose(link.samples, 0.0, atol=1e-12)
+    lane = trims_for_transistors(pulses, trained)
+    assert (lane.trim_even, lane.trim_odd, lane.trim_monitor) == (32, 32, 32)
+    assert (lane.ctle, lane.tap, lane.threshold, lane.cal_mode) == (5, 0, 32, True)
+    lane = trims_for_transistors(pulses, codes(trim_even=62, trim_odd=2, trim_monitor=20))
+    assert (lane.trim_even, lane.trim_odd, lane.trim_monitor) == (63, 0, 22)
