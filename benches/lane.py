@@ -644,6 +644,7 @@ def measure_blocks(run: Setup) -> tuple[model.PulseSet, float]:
     pulses = model.PulseSet(
         generator=f"benches/lane.py, pulse step of the model bench at {run.corner}", corner=run.corner,
         ui_s=UI, dt_s=UI / SAMPLES_PER_UI, codes=short, long_code=LONG_CODE, long=long,
+        offsets_v=model.slicer_offsets(),
         tap_lsb_v=steps.tap_lsb, trim_lsb_v=steps.trim_lsb, threshold_lsb_v=steps.threshold_lsb,
         summer_noise_v=summer_noise, noise_band_hz=NOISE_BAND, sensitivity_v=SENSITIVITY, window_ui=WINDOW_UI)
     pulses.save(run.folder / "pulses.json")
@@ -655,25 +656,42 @@ class Training:
     codes: model.Codes
     phase: float
     source: str
+    logic_codes: model.Codes
+    trained_phase: float
+
+
+PHASE_TOLERANCE = 1e-12
 
 
 def train(run: Setup, pulses: model.PulseSet) -> Training:
-    """Codes from the logic, trained in Icarus on this corner's model at the model's best phase."""
+    """Codes from the logic, trained in Icarus on this corner's model, and the phase the lane samples at.
+
+    The first training runs at the phase of the peak-distortion search over every code. The lane
+    samples at the centre of the 1e-12 opening at the trained codes, and the logic trains once
+    more there if that centre lies more than PHASE_TOLERANCE away.
+    """
     sys.path.insert(0, str(ROOT / "tb"))
     import train as logic  # noqa: E402
     from summary import SummaryError  # noqa: E402
 
     phase = model.best_setting(pulses).phase_s
-    try:
-        found = logic.train(run.folder / "pulses.json", run.folder / "training", phase)
-    except (SummaryError, OSError, ValueError, KeyError) as failure:
-        raise LaneError(f"training: {failure}") from None
-    trims = found["trims"]
-    codes = model.Codes(ctle=found["ctle"], tap=found["tap"], trim_even=trims[0], trim_odd=trims[1],
-                        trim_monitor=trims[2], threshold=found["threshold"])
-    print(f"training: {found['words']} words, status {found['cal_status']}, "
-          f"{found['prbs_errors']} PRBS errors in {found['prbs_words']} words after freezing")
-    return Training(codes, phase, "the logic, trained in Icarus on this corner's model")
+    for attempt in range(2):
+        try:
+            found = logic.train(run.folder / "pulses.json", run.folder / "training", phase)
+        except (SummaryError, OSError, ValueError, KeyError) as failure:
+            raise LaneError(f"training: {failure}") from None
+        trims = found["trims"]
+        codes = model.Codes(ctle=found["ctle"], tap=found["tap"], trim_even=trims[0], trim_odd=trims[1],
+                            trim_monitor=trims[2], threshold=found["threshold"])
+        centre = model.sampling_phase(pulses, codes.ctle, codes.tap)
+        print(f"training at {phase * 1e12:.2f} ps: {found['words']} words, status {found['cal_status']}, "
+              f"{found['prbs_errors']} PRBS errors in {found['prbs_words']} words after freezing, "
+              f"CTLE code {codes.ctle}, tap code {codes.tap}, opening centred at {centre * 1e12:.2f} ps")
+        if abs(centre - phase) <= PHASE_TOLERANCE or attempt == 1:
+            break
+        phase = centre
+    return Training(model.trims_for_transistors(pulses, codes), centre,
+                    "the logic, trained in Icarus on this corner's model", codes, phase)
 
 
 def rising(t: np.ndarray, v: np.ndarray) -> np.ndarray:
@@ -745,30 +763,33 @@ def main(argv: list[str]) -> int:
     pulses, input_noise = measure_blocks(run)
     training = train(run, pulses)
     codes = training.codes
-    margin = model.timing_margin(pulses, codes.ctle, codes.tap, training.phase)
-    cursor = model.peak_distortion(pulses, codes.ctle, codes.tap, training.phase)
+    model.save_setting(run.folder / "setting.json", run.corner, codes.ctle, codes.tap, training.phase)
+    budget = model.budget(pulses, codes.ctle, codes.tap, training.phase)
+    margin = budget.margin
     print(f"codes from {training.source}")
     print(f"{margin.describe()}")
+    print(f"slicer offsets on the model (even, odd, monitor): "
+          f"{', '.join(f'{1e3 * value:.2f}' for value in pulses.offsets_v)} mV")
     print(f"tap_lsb_mv = {pulses.tap_lsb_v * 1e3:.3f}")
     print(f"trim_lsb_mv = {pulses.trim_lsb_v * 1e3:.3f}")
     print(f"threshold_lsb_mv = {pulses.threshold_lsb_v * 1e3:.3f}")
     print(f"sensitivity_mv = {pulses.sensitivity_v * 1e3:.2f} (budget)")
     print(f"window_ui = {pulses.window_ui:.4f} (budget)")
     print(f"summer_noise_mv = {pulses.noise_sigma(codes.ctle) * 1e3:.3f}")
-    print(f"pulse_h0_mv = {cursor.main_v * 1e3:.2f}")
-    print(f"pulse_h1_mv = {cursor.h1_v * 1e3:.2f}")
+    print(f"pulse_h0_mv = {budget.main_v * 1e3:.2f}")
+    print(f"pulse_h1_mv = {model.peak_distortion(pulses, codes.ctle, codes.tap, training.phase).h1_v * 1e3:.2f}")
+    print(f"trained_phase_ps = {training.trained_phase * 1e12:.2f}")
     print(f"sample_phase_ps = {training.phase * 1e12:.2f}")
     print(f"ctle_code = {codes.ctle}")
     print(f"tap_code = {codes.tap}")
+    print(f"model_trim_even = {training.logic_codes.trim_even}")
+    print(f"model_trim_odd = {training.logic_codes.trim_odd}")
     print(f"trim_even = {codes.trim_even}")
     print(f"trim_odd = {codes.trim_odd}")
     print(f"input_noise_uv = {input_noise * 1e6:.1f}")
+    print(f"worst_eye_mv = {budget.setting.eye_v * 1e3:.2f}")
+    print(f"vertical_spare_mv = {budget.spare_v * 1e3:.2f}")
     print(f"timing_margin_ui = {margin.margin_ui:.4f}")
-
-    best = model.best_setting(pulses)
-    best_margin = model.timing_margin(pulses, best.ctle, best.tap, best.phase_s)
-    print(f"peak-distortion setting: CTLE code {best.ctle}, tap code {best.tap}, eye {best.eye_v * 1e3:.1f} mV, "
-          f"{best_margin.describe()}")
     if argv[0] == "model":
         return 0
     print(f"lane codes from {training.source}")
