@@ -15,14 +15,17 @@ lane: setup
 model: setup
 	signoff sim $(CONFIG) model --corner $(CORNER)
 
-# The pulse set that the model bench made at this corner, made first where there is none
+# The pulse set and trained setting of the model bench at this corner, made again when a circuit,
+# the channel, the bench or the logic it trains has changed since
 MODEL_RUN ?= build/signoff/stirna.sim.model/spec/model/$(CORNER)
+MODEL_INPUTS := $(wildcard circuits/*.sp) channel/cable.sp benches/lane.py $(wildcard stirna/*.py) \
+  $(wildcard rtl/*.sv) tb/bench_top.sv tb/harness.py tb/train.py tb/training_run.py
 
-$(MODEL_RUN)/pulses.json:
+$(MODEL_RUN)/setting.json: $(MODEL_INPUTS)
 	signoff sim $(CONFIG) model --corner $(CORNER)
 
-budget: setup $(MODEL_RUN)/pulses.json
-	$(PYTHON) -m stirna.model budget $(MODEL_RUN)/pulses.json
+budget: setup $(MODEL_RUN)/setting.json
+	$(PYTHON) -m stirna.model budget $(MODEL_RUN)/pulses.json --setting $(MODEL_RUN)/setting.json
 
 # The logic's threshold scan around the model, on the corner's pulse set from tests/cases
 SCAN_PULSES ?= tests/cases/pulses_$(CORNER).json
