@@ -1,8 +1,9 @@
 // PRBS-7 (x^7 + x^6 + 1) and PRBS-31 (x^31 + x^28 + 1) checker on the 128-bit
 // word. Unlocked, it seeds its reference from the last received bits and locks
-// after three clean words in a row, then runs its own reference, so a single bit
-// error is counted once. A word with more than a quarter of its bits wrong
-// drops the lock. Errors and checked words are counted only while locked.
+// after three clean words in a row with ones in the reference, then runs its own
+// reference, so a single bit error is counted once. A word with more than a quarter
+// of its bits wrong, or an all-zero reference, drops the lock. Errors and checked
+// words are counted only while locked.
 module prbs_checker (
   input  logic         clk,
   input  logic         rst_n,
@@ -49,7 +50,7 @@ module prbs_checker (
   // lock and the counters each have a clk_125 cycle. Lock acts on the word compared one
   // cycle before, and the counters on the one before that.
   logic [5:0]  wrong_quarter [4];
-  logic        compared, compared_locked, counting;
+  logic        compared, compared_locked, compared_live, counting;
   logic [7:0]  wrong_total;
   logic [32:0] error_sum;
 
@@ -63,11 +64,13 @@ module prbs_checker (
         wrong_quarter[quarter] <= '0;
       compared        <= 1'b0;
       compared_locked <= 1'b0;
+      compared_live   <= 1'b0;
     end else begin
       for (int quarter = 0; quarter < 4; quarter++)
         wrong_quarter[quarter] <= 6'($countones(wrong[32 * quarter +: 32]));
       compared        <= pattern == prbs31;
       compared_locked <= locked && pattern == prbs31;
+      compared_live   <= |reference;
     end
 
   always_ff @(posedge clk or negedge rst_n)
@@ -83,7 +86,7 @@ module prbs_checker (
     end else begin
       pattern     <= prbs31;
       wrong_total <= wrong_count;
-      counting    <= compared_locked && wrong_count <= 8'(LOSS_ERRORS);
+      counting    <= compared_locked && compared_live && wrong_count <= 8'(LOSS_ERRORS);
 
       if (pattern != prbs31 || !compared) begin
         locked      <= 1'b0;
@@ -91,13 +94,14 @@ module prbs_checker (
         history     <= word;
       end else if (!locked) begin
         history <= word;
-        if (wrong_count != 0)
+        // An all-zero seed predicts all zeros, which a dead link matches.
+        if (wrong_count != 0 || !compared_live)
           clean_words <= '0;
         else if (clean_words == 2'(LOCK_WORDS - 1))
           locked <= 1'b1;
         else
           clean_words <= clean_words + 2'd1;
-      end else if (compared_locked && wrong_count > 8'(LOSS_ERRORS)) begin
+      end else if (compared_locked && (wrong_count > 8'(LOSS_ERRORS) || !compared_live)) begin
         locked      <= 1'b0;
         clean_words <= '0;
         history     <= word;
