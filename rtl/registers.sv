@@ -56,7 +56,7 @@ module registers (
     if (!rst_n) begin
       prbs31         <= 1'b0;
       ctle_start     <= 4'd8;
-      centre_scale   <= 8'd72;
+      centre_scale   <= 8'd89;
       scratch        <= '0;
       restart        <= 1'b0;
       clear_counters <= 1'b0;

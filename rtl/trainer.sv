@@ -1,11 +1,11 @@
-// Training sequencer. After reset it waits until every slicer line toggles,
-// calibrates the three slicer offsets at once by a binary search on the trims
-// with cal_mode asserted, finds the monitor's delay against even line 0, and
-// runs sign-sign LMS on the threshold, tap and CTLE code from the monitor's
-// error. A centring step then tracks the +1 and -1 levels and takes their
-// midpoint off all three trims before the codes freeze. Every decision is taken
-// on a window of words that starts a fixed number of words after the last
-// code change.
+// Training sequencer. After reset it waits until every slicer line toggles, then
+// calibrates the three slicers at once with cal_mode asserted, by two binary searches
+// on the trims for the codes where a quarter and three quarters of the decisions are
+// ones, and sets each trim midway. It finds the monitor's delay against even line 0 and
+// runs sign-sign LMS on the threshold, tap and CTLE code from the monitor's error. A
+// centring step then tracks the +1 and -1 levels and takes their midpoint, the front
+// end's offset, off all three trims before the codes freeze. Every decision is taken on
+// a window of words that starts a fixed number of words after the last code change.
 module trainer #(
   parameter int SKIP_CYCLES     = 4,
   parameter int CAL_CYCLES      = 8,
@@ -54,7 +54,7 @@ module trainer #(
   output logic [7:0]   centre_delta
 );
 
-  localparam logic [3:0] LIVE = 4'd0, CALIBRATE = 4'd1, CHECK = 4'd2, ALIGN = 4'd3,
+  localparam logic [3:0] LIVE = 4'd0, CALIBRATE_LOW = 4'd1, CALIBRATE_HIGH = 4'd2, ALIGN = 4'd3,
                          LMS = 4'd4, CENTRE_PLUS = 4'd5, CENTRE_MINUS = 4'd6,
                          APPLY = 4'd7, FROZEN = 4'd8, SCAN = 4'd9, SCAN_HOLD = 4'd10,
                          HALTED = 4'd11;
@@ -135,18 +135,22 @@ module trainer #(
 
   always_comb
     case (state)
-      CALIBRATE, CHECK: window_cycles = 10'(CAL_CYCLES);
+      CALIBRATE_LOW, CALIBRATE_HIGH: window_cycles = 10'(CAL_CYCLES);
       ALIGN:            window_cycles = 10'(ALIGN_CYCLES);
       SCAN:             window_cycles = 10'(SCAN_CYCLES);
       default:          window_cycles = 10'(LMS_CYCLES);
     endcase
 
-  // majority per slicer over a calibration window
-  logic [2:0] majority;
+  // The latch decides at random within its sensitivity of zero, so the fraction of ones
+  // is flat at one half there and a majority search stops anywhere in that band. We find
+  // the band's edges instead, where a quarter and three quarters of the decisions are ones.
+  logic [8:0] ones_limit;
+  logic [2:0] too_high;
 
-  assign majority[0] = sum_even > 8'(CAL_CYCLES * 8);
-  assign majority[1] = sum_odd > 8'(CAL_CYCLES * 8);
-  assign majority[2] = sum_monitor > 9'(CAL_CYCLES * 8);
+  assign ones_limit  = (state == CALIBRATE_HIGH) ? 9'(CAL_CYCLES * 12) : 9'(CAL_CYCLES * 4);
+  assign too_high[0] = {1'b0, sum_even} > ones_limit;
+  assign too_high[1] = {1'b0, sum_odd} > ones_limit;
+  assign too_high[2] = sum_monitor > ones_limit;
 
   // one step toward more than half agreeing, none on a tie
   function automatic logic [5:0] step_code(input logic [5:0] code, input logic [8:0] agree,
@@ -191,7 +195,7 @@ module trainer #(
   logic [2:0]  live;
   logic [10:0] watchdog;
   logic [2:0]  search_bit;
-  logic [2:0]  checking;
+  logic [5:0]  low_even, low_odd, low_monitor;
   logic [5:0]  saved_threshold;
 
   assign seen = seen_one & seen_zero;
@@ -202,9 +206,21 @@ module trainer #(
 
   assign threshold_step = step_code(threshold, sum_above, sum_qualified);
   assign bit_mask       = 6'd1 << search_bit;
-  assign even_code      = majority[0] ? trim_even & ~bit_mask : trim_even;
-  assign odd_code       = majority[1] ? trim_odd & ~bit_mask : trim_odd;
-  assign monitor_code   = majority[2] ? trim_monitor & ~bit_mask : trim_monitor;
+  assign even_code      = too_high[0] ? trim_even & ~bit_mask : trim_even;
+  assign odd_code       = too_high[1] ? trim_odd & ~bit_mask : trim_odd;
+  assign monitor_code   = too_high[2] ? trim_monitor & ~bit_mask : trim_monitor;
+
+  // midway between the two edges, and out of range when both searches end at one end code
+  logic [5:0] even_centre, odd_centre, monitor_centre;
+  logic [2:0] out_of_range;
+
+  assign even_centre    = 6'((7'(low_even) + 7'(even_code) + 7'd1) >> 1);
+  assign odd_centre     = 6'((7'(low_odd) + 7'(odd_code) + 7'd1) >> 1);
+  assign monitor_centre = 6'((7'(low_monitor) + 7'(monitor_code) + 7'd1) >> 1);
+
+  assign out_of_range[0] = low_even == even_code && (even_code == 6'd0 || even_code == 6'd63);
+  assign out_of_range[1] = low_odd == odd_code && (odd_code == 6'd0 || odd_code == 6'd63);
+  assign out_of_range[2] = low_monitor == monitor_code && (monitor_code == 6'd0 || monitor_code == 6'd63);
 
   // The midpoint is in 1/32 of a threshold code and the scale in 1/16 of a trim code a
   // threshold code, so the trim step is their product over 512. APPLY forms it by shift
@@ -251,7 +267,9 @@ module trainer #(
       seen_zero    <= '0;
       watchdog     <= '0;
       search_bit   <= '0;
-      checking     <= '0;
+      low_even     <= '0;
+      low_odd      <= '0;
+      low_monitor  <= '0;
       steps        <= '0;
       saved_threshold <= 6'd32;
       product      <= '0;
@@ -332,7 +350,7 @@ module trainer #(
           seen_zero <= seen_zero | line_zero;
           watchdog  <= watchdog + 11'd1;
           if (&live) begin
-            state        <= CALIBRATE;
+            state        <= CALIBRATE_LOW;
             cal_mode     <= 1'b1;
             search_bit   <= 3'd5;
             trim_even    <= 6'd32;
@@ -346,48 +364,36 @@ module trainer #(
           end
         end
 
-        // binary search, MSB first: a majority of ones means the trim is too high
-        CALIBRATE:
+        // binary searches, MSB first: more ones than the limit means the trim is too high
+        CALIBRATE_LOW, CALIBRATE_HIGH:
           if (phase == DECIDING) begin
             if (search_bit != 3'd0) begin
               trim_even    <= even_code | (bit_mask >> 1);
               trim_odd     <= odd_code | (bit_mask >> 1);
               trim_monitor <= monitor_code | (bit_mask >> 1);
               search_bit   <= search_bit - 3'd1;
+            end else if (state == CALIBRATE_LOW) begin
+              low_even     <= even_code;
+              low_odd      <= odd_code;
+              low_monitor  <= monitor_code;
+              trim_even    <= 6'd32;
+              trim_odd     <= 6'd32;
+              trim_monitor <= 6'd32;
+              search_bit   <= 3'd5;
+              state        <= CALIBRATE_HIGH;
             end else begin
-              // an end code is checked against its neighbour: 0 against 1, 63 against 62
-              checking     <= {monitor_code == 6'd0 || monitor_code == 6'd63,
-                               odd_code == 6'd0 || odd_code == 6'd63,
-                               even_code == 6'd0 || even_code == 6'd63};
-              trim_even    <= even_code == 6'd63 ? 6'd62 : even_code;
-              trim_odd     <= odd_code == 6'd63 ? 6'd62 : odd_code;
-              trim_monitor <= monitor_code == 6'd63 ? 6'd62 : monitor_code;
-              state        <= CHECK;
+              trim_even     <= even_centre;
+              trim_odd      <= odd_centre;
+              trim_monitor  <= monitor_centre;
+              cal_status[0] <= out_of_range[0];
+              cal_status[2] <= out_of_range[1];
+              cal_status[4] <= out_of_range[2];
+              state         <= ALIGN;
+              cal_mode      <= 1'b0;
+              tap_enable    <= 1'b1;
+              shift         <= '0;
+              watchdog      <= '0;
             end
-          end
-
-        // the decision at 1 was a majority of ones and at 63 a majority of zeros
-        CHECK:
-          if (checking == 3'b000 || phase == DECIDING) begin
-            if (checking[0]) begin
-              cal_status[0] <= (trim_even == 6'd0) ? majority[0] : !majority[0];
-              if (trim_even == 6'd62) trim_even <= 6'd63;
-            end
-            if (checking[1]) begin
-              cal_status[2] <= (trim_odd == 6'd0) ? majority[1] : !majority[1];
-              if (trim_odd == 6'd62) trim_odd <= 6'd63;
-            end
-            if (checking[2]) begin
-              cal_status[4] <= (trim_monitor == 6'd0) ? majority[2] : !majority[2];
-              if (trim_monitor == 6'd62) trim_monitor <= 6'd63;
-            end
-            state      <= ALIGN;
-            cal_mode   <= 1'b0;
-            tap_enable <= 1'b1;
-            shift      <= '0;
-            watchdog   <= '0;
-            phase      <= SKIPPING;
-            cycle      <= '0;
           end
 
         // monitor against even line 0, one delay of 8 UI after another
@@ -480,9 +486,10 @@ module trainer #(
 
         FROZEN, HALTED: begin
           if (write_codes) begin
-            ctle_code <= write_value[3:0];
-            tap_code  <= write_value[13:8];
-            threshold <= write_value[21:16];
+            ctle_code  <= write_value[3:0];
+            tap_code   <= write_value[13:8];
+            threshold  <= write_value[21:16];
+            tap_enable <= write_value[25];
           end
           if (write_trims) begin
             trim_even    <= write_value[5:0];
