@@ -22,13 +22,16 @@ ERRORS, WORDS, SCAN, CENTRE, LEVELS, SCRATCH = 0x14, 0x18, 0x1C, 0x20, 0x24, 0x2
 IDENTITY = 0x5354524E
 
 # Trainer states
-LIVE, CALIBRATE, CHECK, ALIGN, LMS = 0, 1, 2, 3, 4
+LIVE, CALIBRATE_LOW, CALIBRATE_HIGH, ALIGN, LMS = 0, 1, 2, 3, 4
 CENTRE_PLUS, CENTRE_MINUS, APPLY, FROZEN, SCANNING, SCAN_HOLD, HALTED = 5, 6, 7, 8, 9, 10, 11
 
 # Line check and alignment time-out of rtl/trainer.sv (clk_125 cycles)
 WATCHDOG_CYCLES = 1024
 
-# Training from reset to freeze takes about 9,400 words.
+# Reset value of the centring scale in rtl/registers.sv
+CENTRE_SCALE_RESET = 89
+
+# Training from reset to freeze takes about 9,600 words.
 TRAINING_WORD_LIMIT = 16000
 
 OUTPUTS = ("ctle_code", "tap_code", "trim_even", "trim_odd", "trim_monitor", "threshold",
@@ -59,6 +62,7 @@ def pack(bits: np.ndarray) -> int:
 class Hooks:
     """Changes made to the words on their way from the model to the logic."""
     stuck_monitor: int | None = None
+    stuck_lines: dict = field(default_factory=dict)  # data line -> level it is held at
     flips: dict = field(default_factory=dict)        # word index -> data bit indices
 
 
@@ -116,7 +120,11 @@ class Bench:
             data, monitor = self.link.word(codes)
             sent = self.link.sent()
             flips = self.hooks.flips.get(self.words)
-            if not codes.cal_mode:
+            if self.hooks.stuck_lines:
+                data = data.copy()
+                for line, level in self.hooks.stuck_lines.items():
+                    data[8 * line:8 * line + 8] = level
+            elif not codes.cal_mode:
                 wrong = data != sent
                 if flips:
                     wrong[list(flips)] = False
@@ -173,9 +181,7 @@ class Bench:
             await self.run_words(every)
 
     async def train(self, centre_scale: int | None = None) -> dict:
-        """From reset to freeze, with the centring scale written for the link's pulse set."""
-        if centre_scale is None and self.link is not None:
-            centre_scale = round(16 * self.link.pulses.threshold_lsb_v / self.link.pulses.trim_lsb_v)
+        """From reset to freeze, with the centring scale at its reset value unless one is given."""
         if centre_scale is not None:
             await self.write(CENTRE, centre_scale)
         status = await self.until_state({FROZEN, HALTED}, TRAINING_WORD_LIMIT)

@@ -23,9 +23,11 @@ CASES = [
     "watchdog",
     "prbs7_errors",
     "prbs31_errors",
+    "dead_link",
     "lms_tt",
     "lms_ss",
-    "centring",
+    "centring_tt",
+    "centring_ss",
     "retraining",
     "scan_bathtub",
 ]

@@ -8,12 +8,20 @@ import numpy as np
 import cocotb
 from cocotb.triggers import ClockCycles, ReadOnly
 
-from harness import (ALIGN, CENTRE, CODES, CONTROL, ERRORS, FROZEN, HALTED, ID, IDENTITY, LEVELS,
-                     OUTPUTS, SCAN, SCRATCH, STATUS, TRIMS, WATCHDOG_CYCLES, WORDS, Bench,
-                     pulse_file, read_codes, record)
+from harness import (ALIGN, CENTRE, CENTRE_SCALE_RESET, CODES, CONTROL, ERRORS, FROZEN, HALTED, ID,
+                     IDENTITY, LEVELS, OUTPUTS, SCAN, SCRATCH, STATUS, TRIMS, WATCHDOG_CYCLES, WORDS,
+                     Bench, pulse_file, read_codes, record)
 from stirna.model import Link, PulseSet, Setting, best_setting, monitor_bathtub
 
 SCAN_SAMPLES = 32 * 16
+
+# Slicer offsets before trim (even, odd, monitor) of the specification's 12 mV size, and an
+# offset ahead of the summer, both fixed for each corner
+SLICER_OFFSETS = {"tt": (9.5e-3, -12.0e-3, 6.5e-3), "ss": (-11.0e-3, 7.0e-3, -12.0e-3)}
+FRONTEND_OFFSETS = {"tt": 8e-3, "ss": -8e-3}
+
+# Trim codes of the offset that each slicer can't reach (bit 2s of cal_status)
+BEYOND_TRIMS = 45
 
 
 @functools.lru_cache(maxsize=None)
@@ -33,6 +41,24 @@ def new_link(corner: str = "tt", **options) -> Link:
 
 def tap_optimum(pulses: PulseSet, ctle: int, phase: float) -> int:
     return best_setting(pulses, ctles=[ctle], phases=[phase]).tap
+
+
+def ctle_optimum(pulses: PulseSet, phase: float) -> float:
+    """CTLE code, between whole codes, where the second post-cursor h2 crosses zero.
+
+    The CTLE vote correlates the monitor's error with the bit two back, so sign-sign LMS
+    settles where h2 at the sampling phase is zero.
+    """
+    h2 = np.array([pulses.cursors(code, phase, 3)[2] for code in range(16)])
+    for code in range(15):
+        if h2[code] > 0 >= h2[code + 1]:
+            return code + h2[code] / (h2[code] - h2[code + 1])
+    raise AssertionError(f"h2 does not fall through zero over the CTLE codes: {h2}")
+
+
+def calibration_limit(pulses: PulseSet) -> float:
+    """Offset that calibration may leave at a slicer: half the latch's sensitivity and a trim step (V)."""
+    return pulses.sensitivity_v / 2 + pulses.trim_lsb_v
 
 
 def unknown_bits(dut) -> int:
@@ -112,12 +138,19 @@ async def registers(dut):
     codes = await read_codes(bench)
     assert (codes["ctle"], codes["tap"], codes["threshold"]) == (3, 17, 40), codes
     assert codes["trims"] == [63, 10, 21], codes
+    assert codes["tap_enable"] == 0, codes
     assert int(dut.codes.value) & 0xFFFFFFFFF == (40 << 28 | 21 << 22 | 10 << 16 | 63 << 10 | 17 << 4 | 3)
+
+    # a halt leaves the tap DAC off until tap_enable is written
+    await bench.write(CODES, 1 << 25 | 0x00281103)
+    codes = await read_codes(bench)
+    assert codes["tap_enable"] == 1 and codes["cal_mode"] == 0, codes
+    assert int(dut.codes.value) >> 34 & 3 == 1
 
 
 @cocotb.test()
 async def calibration(dut):
-    """Three slicers with fixed-seed offsets are trimmed to within the latch's sensitivity and a step."""
+    """Three slicers with fixed-seed offsets are trimmed to within half the latch's sensitivity and a step."""
     offsets = tuple(float(value) for value in np.random.default_rng(11).normal(0.0, 8e-3, 3))
     link = new_link(offsets_v=offsets)
     bench = Bench(dut, link)
@@ -125,7 +158,7 @@ async def calibration(dut):
     status = await bench.until_state({ALIGN, HALTED}, 2000, every=16)
     trims = (await read_codes(bench))["trims"]
     left = calibration_residuals(link, trims)
-    limit = link.pulses.sensitivity_v + link.pulses.trim_lsb_v
+    limit = calibration_limit(link.pulses)
     record("calibration", {"offsets_mv": [1e3 * value for value in offsets], "trims": trims,
                            "residual_mv": [1e3 * value for value in left], "limit_mv": 1e3 * limit,
                            "cal_status": status["cal_status"]})
@@ -157,45 +190,73 @@ async def calibration_conditions(dut):
 
 @cocotb.test()
 async def calibration_out_of_range(dut):
-    """Offsets beyond the trim range set out of range, and the end codes 63 and 0 are kept."""
+    """Each slicer's offset beyond either end of the trim range sets its bit and keeps the end code."""
     pulses = pulses_of("tt")
-    beyond = 45 * pulses.trim_lsb_v
-    link = new_link(offsets_v=(0.0, -beyond, beyond))
-    bench = Bench(dut, link)
+    beyond = BEYOND_TRIMS * pulses.trim_lsb_v
+    bench = Bench(dut, new_link(offsets_v=(beyond, -beyond, beyond)))
     await bench.start()
-    status = await bench.until_state({ALIGN, HALTED}, 2000, every=16)
-    await bench.run_words(16)
-    trims = (await read_codes(bench))["trims"]
-    record("calibration_out_of_range", {"trims": trims, "cal_status": status["cal_status"]})
-    assert status["cal_status"] == 0b010100, f"cal_status {status['cal_status']:06b}"
-    assert trims[1:] == [63, 0], trims
-    assert abs(calibration_residuals(link, trims)[0]) <= pulses.sensitivity_v + pulses.trim_lsb_v
+    results = []
+    for sign in (1, -1):
+        if sign < 0:
+            bench.link = new_link(offsets_v=(-beyond, beyond, -beyond))
+            await bench.write(CONTROL, 1 << 8 | 8 << 4)
+            await bench.run_words(16)
+        status = await bench.until_state({ALIGN, HALTED}, 2000, every=16)
+        await bench.run_words(16)
+        trims = (await read_codes(bench))["trims"]
+        results.append({"offsets_mv": [1e3 * value for value in bench.link.extra_offsets_v],
+                        "trims": trims, "cal_status": status["cal_status"]})
+    record("calibration_out_of_range", {"runs": results})
+
+    # a positive offset takes the trim to 0, a negative one to 63
+    expected = [[0, 63, 0], [63, 0, 63]]
+    for run, trims in zip(results, expected):
+        assert run["cal_status"] == 0b010101, f"offsets {run['offsets_mv']} mV: cal_status {run['cal_status']:06b}"
+        assert run["trims"] == trims, f"offsets {run['offsets_mv']} mV: trims {run['trims']}, expected {trims}"
 
 
 @cocotb.test()
 async def watchdog(dut):
-    """A monitor line stuck at reset, or after calibration, sets the monitor's watchdog bit."""
-    link = new_link()
-    bench = Bench(dut, link)
-    bench.hooks.stuck_monitor = 0
-    await bench.start()
-    status = await bench.until_state(HALTED, 2 * WATCHDOG_CYCLES + 200)
-    first = status["cal_status"]
-    unknown = unknown_bits(dut)
+    """Every slicer's lines held at 0 or at 1 from reset set its watchdog bit, as does the monitor after calibration."""
+    bench = Bench(dut, new_link())
+    halts = []
+    lines = {0: (0, 1, 2, 3), 1: (4, 5, 6, 7)}
+    for slicer in (0, 1, 2):
+        for level in (0, 1):
+            if slicer == 2:
+                bench.hooks.stuck_monitor = level
+            else:
+                bench.hooks.stuck_lines = {line: level for line in lines[slicer]}
+            if halts:
+                await bench.write(CONTROL, 1 << 8 | 8 << 4)
+            else:
+                await bench.start()
+            status = await bench.until_state(HALTED, 2 * WATCHDOG_CYCLES + 200)
+            halts.append({"slicer": slicer, "level": level, "when": "reset", "cal_status": status["cal_status"],
+                          "unknown_outputs": unknown_bits(dut)})
+            bench.hooks.stuck_monitor = None
+            bench.hooks.stuck_lines = {}
 
-    bench.hooks.stuck_monitor = None
-    await bench.write(CONTROL, 1 << 8 | 8 << 4)
-    await bench.until_state(ALIGN, 2000, every=8)
-    bench.hooks.stuck_monitor = 1
-    status = await bench.until_state({HALTED, FROZEN}, 2 * WATCHDOG_CYCLES + 400)
-    second = status["cal_status"]
-    codes = await read_codes(bench)
-    record("watchdog", {"at_reset": first, "after_calibration": second, "state": status["state"]})
-    assert first == 0b100000, f"stuck from reset: cal_status {first:06b}"
-    assert unknown == 0
-    assert status["state"] == HALTED and second == 0b100000, \
-        f"stuck after calibration: state {status['state']}, cal_status {second:06b}"
-    assert codes["tap_enable"] == 1 and codes["cal_mode"] == 0
+    # the monitor held after calibration stops the alignment
+    for level in (0, 1):
+        await bench.write(CONTROL, 1 << 8 | 8 << 4)
+        await bench.until_state(ALIGN, 2000, every=8)
+        bench.hooks.stuck_monitor = level
+        status = await bench.until_state({HALTED, FROZEN}, 2 * WATCHDOG_CYCLES + 400)
+        codes = await read_codes(bench)
+        halts.append({"slicer": 2, "level": level, "when": "alignment", "state": status["state"],
+                      "cal_status": status["cal_status"], "tap_enable": codes["tap_enable"],
+                      "cal_mode": codes["cal_mode"], "unknown_outputs": unknown_bits(dut)})
+        bench.hooks.stuck_monitor = None
+    record("watchdog", {"halts": halts})
+
+    for halt in halts:
+        expected = 1 << (2 * halt["slicer"] + 1)
+        assert halt["cal_status"] == expected, \
+            f"slicer {halt['slicer']} held at {halt['level']} from {halt['when']}: cal_status {halt['cal_status']:06b}"
+        assert halt["unknown_outputs"] == 0, halt
+    for halt in halts[6:]:
+        assert halt["state"] == HALTED and halt["tap_enable"] == 1 and halt["cal_mode"] == 0, halt
 
 
 async def errors_counted(dut, pattern: str):
@@ -242,22 +303,52 @@ async def prbs31_errors(dut):
     await errors_counted(dut, "prbs31")
 
 
+@cocotb.test()
+async def dead_link(dut):
+    """Data held at 0 after lock drops the PRBS lock and counts no clean word; live data relocks."""
+    bench = Bench(dut, new_link())
+    await bench.start()
+    await bench.train()
+    await bench.run_words(64)
+    before = (await bench.status())["locked"]
+
+    bench.hooks.stuck_lines = {line: 0 for line in range(8)}
+    await bench.run_words(64)
+    dead_errors, dead_words, dead_locked = await bench.prbs_check(2000)
+
+    bench.hooks.stuck_lines = {}
+    await bench.run_words(64)
+    errors, counted, locked = await error_free(bench)
+    record("dead_link", {"locked_before": before, "dead": {"locked": dead_locked, "errors": dead_errors,
+                                                           "words": dead_words},
+                         "revived": {"locked": locked, "errors": errors, "words": counted,
+                                     "link_errors": bench.mismatches}})
+    assert before, "checker not locked after training"
+    assert not dead_locked and dead_words == 0, \
+        f"dead link: locked {dead_locked}, {dead_words} words counted with {dead_errors} errors"
+    assert locked and errors == 0 and counted > 900 and bench.mismatches == 0, \
+        f"live again: locked {locked}, {errors} errors in {counted} words"
+
+
 async def settle(dut, corner: str, name: str):
-    link = new_link(corner)
+    link = new_link(corner, offsets_v=SLICER_OFFSETS[corner])
     bench = Bench(dut, link)
     bench.trace_every = 32
     await bench.start()
     await bench.train()
     codes = await read_codes(bench)
     best = tap_optimum(link.pulses, codes["ctle"], link.phase)
+    ctle_best = ctle_optimum(link.pulses, link.phase)
     errors, counted, locked = await error_free(bench)
     overall = optimum(corner)
     record(name, {"pulses": str(pulse_file(corner)), "corner": link.pulses.corner, "codes": codes,
-                  "tap_optimum": best, "optimum": {"ctle": overall.ctle, "tap": overall.tap,
-                                                   "phase_ps": overall.phase_s * 1e12},
+                  "offsets_mv": [1e3 * value for value in SLICER_OFFSETS[corner]],
+                  "tap_optimum": best, "ctle_optimum": ctle_best,
+                  "optimum": {"ctle": overall.ctle, "tap": overall.tap, "phase_ps": overall.phase_s * 1e12},
                   "errors": errors, "words_checked": counted, "link_errors": bench.mismatches,
                   "trace": bench.trace})
-    dut._log.info(f"{name}: settled {codes}, tap optimum {best} at CTLE {codes['ctle']}")
+    dut._log.info(f"{name}: settled {codes}, CTLE optimum {ctle_best:.2f}, tap optimum {best} at CTLE {codes['ctle']}")
+    assert abs(codes["ctle"] - ctle_best) < 1, f"CTLE code {codes['ctle']} against h2 = 0 at {ctle_best:.2f}"
     assert abs(codes["tap"] - best) <= 2, f"tap {codes['tap']} against the optimum {best}"
     assert locked and errors == 0 and bench.mismatches == 0, \
         f"after training: locked {locked}, {errors} errors counted, {bench.mismatches} made"
@@ -265,38 +356,57 @@ async def settle(dut, corner: str, name: str):
 
 @cocotb.test()
 async def lms_tt(dut):
-    """From a cold start the tap settles within 2 codes of the peak-distortion optimum (tt pulses)."""
+    """From a cold start the CTLE code brackets h2 = 0 and the tap is within 2 codes of its optimum (tt pulses)."""
     await settle(dut, "tt", "lms_tt")
 
 
 @cocotb.test()
 async def lms_ss(dut):
-    """From a cold start the tap settles within 2 codes of the peak-distortion optimum (ss pulses)."""
+    """From a cold start the CTLE code brackets h2 = 0 and the tap is within 2 codes of its optimum (ss pulses)."""
     await settle(dut, "ss", "lms_ss")
 
 
-@cocotb.test()
-async def centring(dut):
-    """The front end's offset comes off all three trims to within 2 mV as the monitor sees it."""
-    frontend = 4e-3
-    link = new_link(offsets_v=(1e-3, -2e-3, 1.5e-3), frontend_offset_v=frontend)
+async def centre(dut, corner: str, name: str):
+    frontend = FRONTEND_OFFSETS[corner]
+    link = new_link(corner, offsets_v=SLICER_OFFSETS[corner], frontend_offset_v=frontend)
     bench = Bench(dut, link)
     await bench.start()
     await bench.until_state(ALIGN, 2000, every=16)
     calibrated = (await read_codes(bench))["trims"]
     await bench.train()
     centred = (await read_codes(bench))["trims"]
+    scale = (await bench.read(CENTRE)) & 0xFF
     moved = [before - after for before, after in zip(calibrated, centred)]
-    monitor_before = frontend + calibration_residuals(link, calibrated)[2]
-    monitor_after = residuals(link, centred)[2]
+    frontend_left = frontend - moved[0] * link.pulses.trim_lsb_v
+    before = [frontend + value for value in calibration_residuals(link, calibrated)]
+    after = residuals(link, centred)
+    limit = calibration_limit(link.pulses)
     levels = await bench.read(LEVELS)
-    record("centring", {"frontend_mv": frontend * 1e3, "trims_calibrated": calibrated,
-                        "trims_centred": centred, "monitor_before_mv": monitor_before * 1e3,
-                        "monitor_after_mv": monitor_after * 1e3,
-                        "level_plus": (levels & 0x3FF) / 16, "level_minus": (levels >> 16 & 0x3FF) / 16})
+    record(name, {"frontend_mv": frontend * 1e3, "offsets_mv": [1e3 * value for value in SLICER_OFFSETS[corner]],
+                  "centre_scale": scale, "step_ratio": 16 * link.pulses.threshold_lsb_v / link.pulses.trim_lsb_v,
+                  "trims_calibrated": calibrated, "trims_centred": centred,
+                  "before_mv": [1e3 * value for value in before], "after_mv": [1e3 * value for value in after],
+                  "frontend_left_mv": frontend_left * 1e3, "limit_mv": limit * 1e3,
+                  "level_plus": (levels & 0x3FF) / 16, "level_minus": (levels >> 16 & 0x3FF) / 16})
+    assert scale == CENTRE_SCALE_RESET, f"centring scale {scale}, reset value {CENTRE_SCALE_RESET}"
     assert len(set(moved)) == 1, f"trims moved unequally: {moved}"
-    assert abs(monitor_after) <= 2e-3, \
-        f"{monitor_after * 1e3:.2f} mV left at the monitor (before centring {monitor_before * 1e3:.2f} mV)"
+    assert abs(frontend_left) <= 2e-3, \
+        f"{frontend_left * 1e3:.2f} mV of the front end's {frontend * 1e3:.1f} mV left after centring"
+    for slicer, value in zip(("even", "odd", "monitor"), after):
+        assert abs(value) <= limit, \
+            f"{slicer} slicer {value * 1e3:.2f} mV off after centring, limit {limit * 1e3:.2f} mV"
+
+
+@cocotb.test()
+async def centring_tt(dut):
+    """With the reset centring scale the front end's offset comes off to 2 mV and every slicer is within its calibration limit (tt)."""
+    await centre(dut, "tt", "centring_tt")
+
+
+@cocotb.test()
+async def centring_ss(dut):
+    """With the reset centring scale the front end's offset comes off to 2 mV and every slicer is within its calibration limit (ss)."""
+    await centre(dut, "ss", "centring_ss")
 
 
 def slower(pulses: PulseSet, codes: int = 4) -> PulseSet:
@@ -312,12 +422,13 @@ def slower(pulses: PulseSet, codes: int = 4) -> PulseSet:
 
 @cocotb.test()
 async def retraining(dut):
-    """After the pulse set changes mid-run, a restart trains to the new set's optimum."""
+    """After the CTLE's codes move up by 4, a restart moves the CTLE code up by 4 and the tap to its optimum."""
     link = new_link()
     bench = Bench(dut, link)
     await bench.start()
     await bench.train()
     first = await read_codes(bench)
+    ctle_before = ctle_optimum(link.pulses, link.phase)
 
     link.set_pulses(slower(link.pulses))
     await bench.run_words(200)
@@ -326,10 +437,16 @@ async def retraining(dut):
     await bench.train()
     second = await read_codes(bench)
     best = tap_optimum(link.pulses, second["ctle"], link.phase)
+    ctle_after = ctle_optimum(link.pulses, link.phase)
     errors, counted, locked = await error_free(bench)
-    record("retraining", {"first": first, "second": second, "tap_optimum": best, "errors": errors})
-    dut._log.info(f"retraining: {first} then {second}, tap optimum {best}")
-    assert second["ctle"] != first["ctle"], "the CTLE code did not move with the pulse set"
+    move = second["ctle"] - first["ctle"]
+    record("retraining", {"first": first, "second": second, "ctle_optimum": [ctle_before, ctle_after],
+                          "tap_optimum": best, "errors": errors})
+    dut._log.info(f"retraining: {first} then {second}, CTLE optima {ctle_before:.2f} and {ctle_after:.2f}, "
+                  f"tap optimum {best}")
+    assert abs(move - (ctle_after - ctle_before)) <= 1, \
+        f"CTLE code moved by {move}, its optimum by {ctle_after - ctle_before:+.2f}"
+    assert abs(second["ctle"] - ctle_after) < 1, f"CTLE code {second['ctle']} against h2 = 0 at {ctle_after:.2f}"
     assert abs(second["tap"] - best) <= 2, f"tap {second['tap']} against the optimum {best}"
     assert locked and errors == 0 and bench.mismatches == 0
 
