@@ -4,8 +4,9 @@
 // ones, and sets each trim midway. It finds the monitor's delay against even line 0 and
 // runs sign-sign LMS on the threshold, tap and CTLE code from the monitor's error. A
 // centring step then tracks the +1 and -1 levels and takes their midpoint, the front
-// end's offset, off all three trims before the codes freeze. Every decision is taken on
-// a window of words that starts a fixed number of words after the last code change.
+// end's offset, off all three trims, twice, before the codes freeze. Every decision is
+// taken on a window of words that starts a fixed number of words after the last code
+// change.
 module trainer #(
   parameter int SKIP_CYCLES     = 4,
   parameter int CAL_CYCLES      = 8,
@@ -228,12 +229,15 @@ module trainer #(
   logic signed [11:0] midpoint;
   logic signed [19:0] product, addend;
   logic        [7:0]  scale_left;
-  logic signed [11:0] delta;
+  logic signed [11:0] delta, delta_total;
   logic signed [11:0] half_eye;
+  logic               second_pass;
 
   assign midpoint = $signed({2'b00, level_plus}) + $signed({2'b00, level_minus}) - 12'sd1024;
   assign delta    = 12'((product + 20'sd256) >>> 9);
   assign half_eye = ($signed({2'b00, level_plus}) - $signed({2'b00, level_minus})) >>> 5;
+
+  assign delta_total = second_pass ? delta + 12'(signed'(centre_delta)) : delta;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -263,6 +267,7 @@ module trainer #(
       level_plus   <= '0;
       level_minus  <= '0;
       centre_delta <= '0;
+      second_pass  <= 1'b0;
       seen_one     <= '0;
       seen_zero    <= '0;
       watchdog     <= '0;
@@ -435,6 +440,7 @@ module trainer #(
               state <= CENTRE_PLUS;
               steps <= '0;
               level_plus <= '0;
+              second_pass <= 1'b0;
             end
           end
 
@@ -476,12 +482,25 @@ module trainer #(
             addend     <= addend <<< 1;
             scale_left <= scale_left >> 1;
           end else begin
-            centre_delta <= (delta > 12'sd127) ? 8'sd127 : (delta < -12'sd128) ? -8'sd128 : 8'(delta);
+            centre_delta <= (delta_total > 12'sd127) ? 8'sd127
+                          : (delta_total < -12'sd128) ? -8'sd128 : 8'(delta_total);
             trim_even    <= clamp_code($signed({6'd0, trim_even}) - delta);
             trim_odd     <= clamp_code($signed({6'd0, trim_odd}) - delta);
             trim_monitor <= clamp_code($signed({6'd0, trim_monitor}) - delta);
             threshold    <= clamp_code(12'sd32 + half_eye);
-            state        <= FROZEN;
+
+            // The scale is only known to about 10%, so the second pass takes off what the
+            // first left.
+            if (second_pass) begin
+              state <= FROZEN;
+            end else begin
+              second_pass <= 1'b1;
+              state       <= CENTRE_PLUS;
+              steps       <= '0;
+              level_plus  <= '0;
+              phase       <= SKIPPING;
+              cycle       <= '0;
+            end
           end
 
         FROZEN, HALTED: begin

@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 import functools
+import os
 
 import numpy as np
 import cocotb
@@ -36,6 +37,7 @@ def optimum(corner: str) -> Setting:
 
 
 def new_link(corner: str = "tt", **options) -> Link:
+    options.setdefault("seed", int(os.environ.get("STIRNA_LOGIC_SEED", "1")))
     return Link(pulses_of(corner), optimum(corner).phase_s, **options)
 
 
@@ -444,7 +446,7 @@ async def retraining(dut):
                           "tap_optimum": best, "errors": errors})
     dut._log.info(f"retraining: {first} then {second}, CTLE optima {ctle_before:.2f} and {ctle_after:.2f}, "
                   f"tap optimum {best}")
-    assert abs(move - (ctle_after - ctle_before)) <= 1, \
+    assert abs(move - round(ctle_after - ctle_before, 6)) <= 1, \
         f"CTLE code moved by {move}, its optimum by {ctle_after - ctle_before:+.2f}"
     assert abs(second["ctle"] - ctle_after) < 1, f"CTLE code {second['ctle']} against h2 = 0 at {ctle_after:.2f}"
     assert abs(second["tap"] - best) <= 2, f"tap {second['tap']} against the optimum {best}"
