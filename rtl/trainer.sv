@@ -17,7 +17,8 @@ module trainer #(
   parameter int AVERAGE_STEPS   = 64,
   parameter int CTLE_LIMIT      = 32,
   parameter int CTLE_LATE_LIMIT = 96,
-  parameter int CENTRE_STEPS    = 48,
+  parameter int CENTRE_STEPS    = 96,
+  parameter int CENTRE_AVERAGE  = 64,
   parameter int SCAN_CYCLES     = 32,
   parameter int WATCHDOG_CYCLES = 1024
 ) (
@@ -223,19 +224,25 @@ module trainer #(
   assign out_of_range[1] = low_odd == odd_code && (odd_code == 6'd0 || odd_code == 6'd63);
   assign out_of_range[2] = low_monitor == monitor_code && (monitor_code == 6'd0 || monitor_code == 6'd63);
 
-  // The midpoint is in 1/32 of a threshold code and the scale in 1/16 of a trim code a
-  // threshold code, so the trim step is their product over 512. APPLY forms it by shift
-  // and add, one scale bit a cycle.
-  logic signed [11:0] midpoint;
-  logic signed [19:0] product, addend;
+  // Each level is the sum of its last CENTRE_AVERAGE threshold codes (a power of 2, at most
+  // 64), so the midpoint is in 1/(2 CENTRE_AVERAGE) of a threshold code. The scale is in
+  // 1/16 of a trim code a threshold code, and APPLY forms their product by shift and add,
+  // one scale bit a cycle.
+  localparam int AVERAGE_BITS = $clog2(CENTRE_AVERAGE);
+
+  logic        [11:0] sum_plus, sum_minus;
+  logic signed [13:0] midpoint;
+  logic signed [21:0] product, addend;
   logic        [7:0]  scale_left;
   logic signed [11:0] delta, delta_total;
   logic signed [11:0] half_eye;
   logic               second_pass;
 
-  assign midpoint = $signed({2'b00, level_plus}) + $signed({2'b00, level_minus}) - 12'sd1024;
-  assign delta    = 12'((product + 20'sd256) >>> 9);
-  assign half_eye = ($signed({2'b00, level_plus}) - $signed({2'b00, level_minus})) >>> 5;
+  assign midpoint    = $signed({2'b00, sum_plus}) + $signed({2'b00, sum_minus}) - 14'(64 * CENTRE_AVERAGE);
+  assign delta       = 12'((product + 22'(1 << (AVERAGE_BITS + 4))) >>> (AVERAGE_BITS + 5));
+  assign half_eye    = 12'(($signed({2'b00, sum_plus}) - $signed({2'b00, sum_minus})) >>> (AVERAGE_BITS + 1));
+  assign level_plus  = 10'(sum_plus >> (AVERAGE_BITS - 4));
+  assign level_minus = 10'(sum_minus >> (AVERAGE_BITS - 4));
 
   assign delta_total = second_pass ? delta + 12'(signed'(centre_delta)) : delta;
 
@@ -264,8 +271,8 @@ module trainer #(
       scan_valid   <= 1'b0;
       scan_code    <= '0;
       scan_count   <= '0;
-      level_plus   <= '0;
-      level_minus  <= '0;
+      sum_plus     <= '0;
+      sum_minus    <= '0;
       centre_delta <= '0;
       second_pass  <= 1'b0;
       seen_one     <= '0;
@@ -439,22 +446,22 @@ module trainer #(
               tap_code <= 6'((tap_sum_next + 12'(AVERAGE_STEPS / 2)) / 12'(AVERAGE_STEPS));
               state <= CENTRE_PLUS;
               steps <= '0;
-              level_plus <= '0;
+              sum_plus <= '0;
               second_pass <= 1'b0;
             end
           end
 
-        // centring: the threshold alone tracks each level, and the last 16 codes add up
+        // centring: the threshold alone tracks each level, and its last codes add up
         CENTRE_PLUS:
           if (phase == DECIDING) begin
             threshold <= threshold_step;
             steps <= steps + 9'd1;
-            if (steps >= 9'(CENTRE_STEPS - 16))
-              level_plus <= level_plus + 10'(threshold_step);
+            if (steps >= 9'(CENTRE_STEPS - CENTRE_AVERAGE))
+              sum_plus <= sum_plus + 12'(threshold_step);
             if (steps == 9'(CENTRE_STEPS - 1)) begin
               state <= CENTRE_MINUS;
               steps <= '0;
-              level_minus <= '0;
+              sum_minus <= '0;
               threshold <= 6'd63 - threshold_step;
             end
           end
@@ -463,8 +470,8 @@ module trainer #(
           if (phase == DECIDING) begin
             threshold <= threshold_step;
             steps <= steps + 9'd1;
-            if (steps >= 9'(CENTRE_STEPS - 16))
-              level_minus <= level_minus + 10'(threshold_step);
+            if (steps >= 9'(CENTRE_STEPS - CENTRE_AVERAGE))
+              sum_minus <= sum_minus + 12'(threshold_step);
             if (steps == 9'(CENTRE_STEPS - 1)) begin
               state <= APPLY;
               steps <= '0;
@@ -474,7 +481,7 @@ module trainer #(
         APPLY:
           if (steps == 9'd0) begin
             product    <= '0;
-            addend     <= {{8{midpoint[11]}}, midpoint};
+            addend     <= 22'(midpoint);
             scale_left <= centre_scale;
             steps      <= 9'd1;
           end else if (scale_left != 8'd0) begin
@@ -497,7 +504,7 @@ module trainer #(
               second_pass <= 1'b1;
               state       <= CENTRE_PLUS;
               steps       <= '0;
-              level_plus  <= '0;
+              sum_plus    <= '0;
               phase       <= SKIPPING;
               cycle       <= '0;
             end

@@ -31,8 +31,8 @@ WATCHDOG_CYCLES = 1024
 # Reset value of the centring scale in rtl/registers.sv
 CENTRE_SCALE_RESET = 89
 
-# Training from reset to freeze takes about 9,600 words.
-TRAINING_WORD_LIMIT = 16000
+# Training from reset to freeze takes about 17,000 words.
+TRAINING_WORD_LIMIT = 24000
 
 OUTPUTS = ("ctle_code", "tap_code", "trim_even", "trim_odd", "trim_monitor", "threshold",
            "cal_mode", "tap_enable", "clk_125", "reg_rdata", "cal_status")

@@ -195,18 +195,25 @@ async def calibration_out_of_range(dut):
     """Each slicer's offset beyond either end of the trim range sets its bit and keeps the end code."""
     pulses = pulses_of("tt")
     beyond = BEYOND_TRIMS * pulses.trim_lsb_v
-    bench = Bench(dut, new_link(offsets_v=(beyond, -beyond, beyond)))
+
+    def link(sign: int) -> Link:
+        # totals of exactly +-45 trim steps, whatever offsets the pulse set carries
+        totals = (sign * beyond, -sign * beyond, sign * beyond)
+        return new_link(offsets_v=tuple(total - own for total, own in zip(totals, pulses.offsets_v)))
+
+    bench = Bench(dut, link(1))
     await bench.start()
     results = []
     for sign in (1, -1):
         if sign < 0:
-            bench.link = new_link(offsets_v=(-beyond, beyond, -beyond))
+            bench.link = link(-1)
             await bench.write(CONTROL, 1 << 8 | 8 << 4)
             await bench.run_words(16)
         status = await bench.until_state({ALIGN, HALTED}, 2000, every=16)
         await bench.run_words(16)
         trims = (await read_codes(bench))["trims"]
-        results.append({"offsets_mv": [1e3 * value for value in bench.link.extra_offsets_v],
+        results.append({"offsets_mv": [1e3 * value for value in
+                                       np.add(bench.link.extra_offsets_v, pulses.offsets_v)],
                         "trims": trims, "cal_status": status["cal_status"]})
     record("calibration_out_of_range", {"runs": results})
 
