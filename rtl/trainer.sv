@@ -193,6 +193,7 @@ module trainer #(
   assign tap_sum_next = tap_sum + 12'(tap_step);
 
   // sequencer
+  logic [5:0]  monitor_trim;
   logic [8:0]  seen_one, seen_zero, seen;
   logic [2:0]  live;
   logic [10:0] watchdog;
@@ -210,7 +211,7 @@ module trainer #(
   assign bit_mask       = 6'd1 << search_bit;
   assign even_code      = too_high[0] ? trim_even & ~bit_mask : trim_even;
   assign odd_code       = too_high[1] ? trim_odd & ~bit_mask : trim_odd;
-  assign monitor_code   = too_high[2] ? trim_monitor & ~bit_mask : trim_monitor;
+  assign monitor_code   = too_high[2] ? monitor_trim & ~bit_mask : monitor_trim;
 
   // midway between the two edges, and out of range when both searches end at one end code
   logic [5:0] even_centre, odd_centre, monitor_centre;
@@ -246,6 +247,28 @@ module trainer #(
 
   assign delta_total = second_pass ? delta + 12'(signed'(centre_delta)) : delta;
 
+  // Centring dithers the monitor's trim over about one threshold step, with a mean of zero
+  // over every 8 windows. Without it a level with little spread has the threshold alternate
+  // between two codes, and the mean of the walk sticks at the half code between them.
+  logic [2:0]        dither_phase;
+  logic signed [2:0] dither;
+  logic              dithering;
+
+  always_comb
+    case (dither_phase)
+      3'd0:    dither = -3'sd3;
+      3'd1:    dither = 3'sd2;
+      3'd2:    dither = -3'sd1;
+      3'd4:    dither = 3'sd3;
+      3'd5:    dither = -3'sd2;
+      3'd6:    dither = 3'sd1;
+      default: dither = 3'sd0;
+    endcase
+
+  assign dithering    = state == CENTRE_PLUS || state == CENTRE_MINUS;
+  assign trim_monitor = dithering ? clamp_code($signed({6'd0, monitor_trim}) + $signed({{9{dither[2]}}, dither}))
+                                  : monitor_trim;
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       previous <= '0;
@@ -262,7 +285,7 @@ module trainer #(
       tap_code     <= '0;
       trim_even    <= 6'd32;
       trim_odd     <= 6'd32;
-      trim_monitor <= 6'd32;
+      monitor_trim <= 6'd32;
       threshold    <= 6'd32;
       cal_mode     <= 1'b0;
       tap_enable   <= 1'b0;
@@ -275,6 +298,7 @@ module trainer #(
       sum_minus    <= '0;
       centre_delta <= '0;
       second_pass  <= 1'b0;
+      dither_phase <= '0;
       seen_one     <= '0;
       seen_zero    <= '0;
       watchdog     <= '0;
@@ -305,7 +329,7 @@ module trainer #(
       tap_code     <= '0;
       trim_even    <= 6'd32;
       trim_odd     <= 6'd32;
-      trim_monitor <= 6'd32;
+      monitor_trim <= 6'd32;
       threshold    <= 6'd32;
       cal_mode     <= 1'b0;
       tap_enable   <= 1'b0;
@@ -367,7 +391,7 @@ module trainer #(
             search_bit   <= 3'd5;
             trim_even    <= 6'd32;
             trim_odd     <= 6'd32;
-            trim_monitor <= 6'd32;
+            monitor_trim <= 6'd32;
             phase        <= SKIPPING;
             cycle        <= '0;
           end else if (watchdog == 11'(WATCHDOG_CYCLES - 1)) begin
@@ -382,7 +406,7 @@ module trainer #(
             if (search_bit != 3'd0) begin
               trim_even    <= even_code | (bit_mask >> 1);
               trim_odd     <= odd_code | (bit_mask >> 1);
-              trim_monitor <= monitor_code | (bit_mask >> 1);
+              monitor_trim <= monitor_code | (bit_mask >> 1);
               search_bit   <= search_bit - 3'd1;
             end else if (state == CALIBRATE_LOW) begin
               low_even     <= even_code;
@@ -390,13 +414,13 @@ module trainer #(
               low_monitor  <= monitor_code;
               trim_even    <= 6'd32;
               trim_odd     <= 6'd32;
-              trim_monitor <= 6'd32;
+              monitor_trim <= 6'd32;
               search_bit   <= 3'd5;
               state        <= CALIBRATE_HIGH;
             end else begin
               trim_even     <= even_centre;
               trim_odd      <= odd_centre;
-              trim_monitor  <= monitor_centre;
+              monitor_trim  <= monitor_centre;
               cal_status[0] <= out_of_range[0];
               cal_status[2] <= out_of_range[1];
               cal_status[4] <= out_of_range[2];
@@ -448,6 +472,7 @@ module trainer #(
               steps <= '0;
               sum_plus <= '0;
               second_pass <= 1'b0;
+              dither_phase <= '0;
             end
           end
 
@@ -455,6 +480,7 @@ module trainer #(
         CENTRE_PLUS:
           if (phase == DECIDING) begin
             threshold <= threshold_step;
+            dither_phase <= dither_phase + 3'd1;
             steps <= steps + 9'd1;
             if (steps >= 9'(CENTRE_STEPS - CENTRE_AVERAGE))
               sum_plus <= sum_plus + 12'(threshold_step);
@@ -469,6 +495,7 @@ module trainer #(
         CENTRE_MINUS:
           if (phase == DECIDING) begin
             threshold <= threshold_step;
+            dither_phase <= dither_phase + 3'd1;
             steps <= steps + 9'd1;
             if (steps >= 9'(CENTRE_STEPS - CENTRE_AVERAGE))
               sum_minus <= sum_minus + 12'(threshold_step);
@@ -493,7 +520,7 @@ module trainer #(
                           : (delta_total < -12'sd128) ? -8'sd128 : 8'(delta_total);
             trim_even    <= clamp_code($signed({6'd0, trim_even}) - delta);
             trim_odd     <= clamp_code($signed({6'd0, trim_odd}) - delta);
-            trim_monitor <= clamp_code($signed({6'd0, trim_monitor}) - delta);
+            monitor_trim <= clamp_code($signed({6'd0, monitor_trim}) - delta);
             threshold    <= clamp_code(12'sd32 + half_eye);
 
             // The scale is only known to about 10%, so the second pass takes off what the
@@ -505,6 +532,7 @@ module trainer #(
               state       <= CENTRE_PLUS;
               steps       <= '0;
               sum_plus    <= '0;
+              dither_phase <= '0;
               phase       <= SKIPPING;
               cycle       <= '0;
             end
@@ -520,7 +548,7 @@ module trainer #(
           if (write_trims) begin
             trim_even    <= write_value[5:0];
             trim_odd     <= write_value[13:8];
-            trim_monitor <= write_value[21:16];
+            monitor_trim <= write_value[21:16];
           end
           if (scan_start && state == FROZEN) begin
             state           <= SCAN;
