@@ -57,6 +57,7 @@ Training starts after reset and after a restart, and runs these steps in order:
    code held, and adds up the last 64 threshold codes of each. Their midpoint, scaled by
    ``CENTRE[7:0]``, comes off all three trims, and the threshold is left at half the eye above
    mid code. Centring then runs a second time from there and takes off what the first pass left.
+   While it tracks a level, the monitor's trim is dithered around its code.
 6. The codes freeze until a restart or a scan.
 
 The mean matters because the monitor's latch decides at random within its sensitivity of the
@@ -95,9 +96,14 @@ and the second pass cuts that to a tenth of the first pass's remainder. Software
 measured ratio, but the testbench trains with the reset value.
 
 What is left after two passes comes mostly from the levels themselves. The threshold steps by
-6 mV and dithers by a code around each level, so a mean over 16 windows was off by up to 2.4 mV
-in the midpoint, and the front end's remainder reached 2.7 mV in one of seven seeds at tt. The
-mean over 64 windows kept it within 1.5 mV in the same seeds, and every slicer within 2.7 mV.
+6 mV, and where a level has little spread it alternates between two codes, so the mean of the walk
+sticks at the half code between them wherever the level lies. Centring therefore dithers the
+monitor's trim by -3 to +3 codes in a cycle of 8 windows, about one threshold step with a mean of
+zero, and the mean then resolves the level below half a code. With means over 16 windows and no
+dither the front end's remainder reached 2.7 mV in one of seven noise seeds at tt, and 2.06 mV
+with offsets in the pulse set. With means over 64 windows and the dither it stayed within 0.9 mV
+over seeds 1 to 7 on the committed pulse sets and within 1.6 mV with offsets in them (seeds 1, 4
+and 7), and every slicer ended within 1.6 mV.
 
 Ports
 -----
@@ -166,30 +172,45 @@ pulse set carries. The centring cases add a front-end offset of 8 mV at tt and -
 calibration limit is half the latch's sensitivity plus one trim step, 3.69 mV at tt and 3.46 mV at
 ss.
 
-==========================  ==================================================================
-Case                        Passes when
-==========================  ==================================================================
-reset_outputs_known         no output bit is X or Z after reset
-registers                   fields read back, read-only fields ignore writes, codes and
-                            ``tap_enable`` are written only after a halt
-calibration                 three slicers with offsets end within the calibration limit
-calibration_conditions      the taps are off and the threshold at 32 while ``cal_mode`` is on
-calibration_out_of_range    each slicer beyond either end of the trim range sets its bit and
-                            keeps its end code, in two runs with opposite offsets
-watchdog                    each slicer's lines held at 0 and at 1 from reset set its own
-                            watchdog bit, and the monitor held at either level after
-                            calibration sets the monitor's
-prbs7_errors, prbs31_errors every injected bit error is counted once
-dead_link                   data held at 0 after lock drops the lock and counts no word, and
-                            live data relocks with no error
-lms_tt, lms_ss              the CTLE code is within one code of the zero of h2, the tap within
-                            2 codes of its optimum at that CTLE code, and the link is error free
-centring_tt, centring_ss    with the reset scale, at most 2 mV of the front end's offset is
-                            left and every slicer is within the calibration limit
-retraining                  after the CTLE's codes move up by 4, a restart moves the CTLE code
-                            by 4 +/- 1 to the new zero of h2
-scan_bathtub                the threshold scan follows the model's monitor bathtub
-==========================  ==================================================================
+=============================  ==================================================================
+Case                           Passes when
+=============================  ==================================================================
+reset_outputs_known            no output bit is X or Z after reset
+registers                      fields read back, read-only fields ignore writes, codes and
+                               ``tap_enable`` are written only after a halt
+calibration                    three slicers with offsets end within the calibration limit
+calibration_conditions         the taps are off and the threshold at 32 while ``cal_mode`` is on
+calibration_out_of_range       each slicer beyond either end of the trim range sets its bit and
+                               keeps its end code, in two runs with opposite offsets
+watchdog                       each slicer's lines held at 0 and at 1 from reset set its own
+                               watchdog bit, and the monitor held at either level after
+                               calibration sets the monitor's
+prbs7_errors, prbs31_errors    every injected bit error is counted once
+dead_link                      data held at 0 after lock drops the lock and counts no word, and
+                               live data relocks with no error
+lms_tt, lms_ss                 the CTLE code is within one code of the zero of h2, the tap within
+                               2 codes of its optimum at that CTLE code, and the link is error free
+centring_tt, centring_ss       with the reset scale, at most 2 mV of the front end's offset is
+                               left and every slicer is within the calibration limit
+retraining                     after the CTLE's codes move up by 4, a restart moves the CTLE code
+                               by 4 +/- 1 to the new zero of h2
+scan_bathtub                   the threshold scan follows the model's monitor bathtub
+=============================  ==================================================================
+
+The bench's figures with noise seed 1 are below, on the committed pulse sets and on the same
+sets with slicer offsets of 12.3, -15.3 and 2.5 mV (tt) and -3.9, -1.1 and 10.0 mV (ss) written
+into them. Offsets are in mV at the summer, for the even, odd and monitor slicers.
+
+=====================================  ====================  ====================  ====================  ====================
+Figure                                 tt                    ss                    tt, set offsets       ss, set offsets
+=====================================  ====================  ====================  ====================  ====================
+CTLE code (zero of h2)                 4 (4.71)              5 (4.24)              5 (4.71)              4 (4.24)
+Tap code (optimum at that CTLE code)   4 (4)                 6 (6)                 2 (2)                 7 (7)
+Slicers after calibration              -0.91, 0.18, -0.90                          -0.55, 0.30, -0.76
+Front end left after centring          -0.32                 -0.31                 -0.32                 -0.31
+Slicers after centring                 -0.32, -0.44, -0.95   -0.74, -0.04, -0.78   -1.15, -0.32, -0.81   -0.81, -1.09, -0.41
+CTLE code on retraining (+4 codes)     5 to 9                                      4 to 9
+=====================================  ====================  ====================  ====================  ====================
 
 Two planted bugs in ``tests/faults`` are applied to a copy of the tree by
 ``tests/test_logic_faults.py`` and by the sign-off's fault runs, and each must make one case

@@ -138,9 +138,9 @@ module trainer #(
   always_comb
     case (state)
       CALIBRATE_LOW, CALIBRATE_HIGH: window_cycles = 10'(CAL_CYCLES);
-      ALIGN:            window_cycles = 10'(ALIGN_CYCLES);
-      SCAN:             window_cycles = 10'(SCAN_CYCLES);
-      default:          window_cycles = 10'(LMS_CYCLES);
+      ALIGN:                         window_cycles = 10'(ALIGN_CYCLES);
+      SCAN:                          window_cycles = 10'(SCAN_CYCLES);
+      default:                       window_cycles = 10'(LMS_CYCLES);
     endcase
 
   // The latch decides at random within its sensitivity of zero, so the fraction of ones
