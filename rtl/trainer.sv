@@ -1,11 +1,12 @@
-// Training sequencer. After reset it waits until every slicer line toggles,
-// calibrates the three slicer offsets at once by a binary search on the trims
-// with cal_mode asserted, finds the monitor's delay against even line 0, and
-// runs sign-sign LMS on the threshold, tap and CTLE code from the monitor's
-// error. A centring step then tracks the +1 and -1 levels and takes their
-// midpoint off all three trims before the codes freeze. Every decision is taken
-// on a window of words that starts a fixed number of words after the last
-// code change.
+// Training sequencer. After reset it waits until every slicer line toggles, then
+// calibrates the three slicers at once with cal_mode asserted, by two binary searches
+// on the trims for the codes where a quarter and three quarters of the decisions are
+// ones, and sets each trim midway. It finds the monitor's delay against even line 0 and
+// runs sign-sign LMS on the threshold, tap and CTLE code from the monitor's error. A
+// centring step then tracks the +1 and -1 levels and takes their midpoint, the front
+// end's offset, off all three trims, twice, before the codes freeze. Every decision is
+// taken on a window of words that starts a fixed number of words after the last code
+// change.
 module trainer #(
   parameter int SKIP_CYCLES     = 4,
   parameter int CAL_CYCLES      = 8,
@@ -16,7 +17,8 @@ module trainer #(
   parameter int AVERAGE_STEPS   = 64,
   parameter int CTLE_LIMIT      = 32,
   parameter int CTLE_LATE_LIMIT = 96,
-  parameter int CENTRE_STEPS    = 48,
+  parameter int CENTRE_STEPS    = 96,
+  parameter int CENTRE_AVERAGE  = 64,
   parameter int SCAN_CYCLES     = 32,
   parameter int WATCHDOG_CYCLES = 1024
 ) (
@@ -54,7 +56,7 @@ module trainer #(
   output logic [7:0]   centre_delta
 );
 
-  localparam logic [3:0] LIVE = 4'd0, CALIBRATE = 4'd1, CHECK = 4'd2, ALIGN = 4'd3,
+  localparam logic [3:0] LIVE = 4'd0, CALIBRATE_LOW = 4'd1, CALIBRATE_HIGH = 4'd2, ALIGN = 4'd3,
                          LMS = 4'd4, CENTRE_PLUS = 4'd5, CENTRE_MINUS = 4'd6,
                          APPLY = 4'd7, FROZEN = 4'd8, SCAN = 4'd9, SCAN_HOLD = 4'd10,
                          HALTED = 4'd11;
@@ -135,18 +137,22 @@ module trainer #(
 
   always_comb
     case (state)
-      CALIBRATE, CHECK: window_cycles = 10'(CAL_CYCLES);
-      ALIGN:            window_cycles = 10'(ALIGN_CYCLES);
-      SCAN:             window_cycles = 10'(SCAN_CYCLES);
-      default:          window_cycles = 10'(LMS_CYCLES);
+      CALIBRATE_LOW, CALIBRATE_HIGH: window_cycles = 10'(CAL_CYCLES);
+      ALIGN:                         window_cycles = 10'(ALIGN_CYCLES);
+      SCAN:                          window_cycles = 10'(SCAN_CYCLES);
+      default:                       window_cycles = 10'(LMS_CYCLES);
     endcase
 
-  // majority per slicer over a calibration window
-  logic [2:0] majority;
+  // The latch decides at random within its sensitivity of zero, so the fraction of ones
+  // is flat at one half there and a majority search stops anywhere in that band. We find
+  // the band's edges instead, where a quarter and three quarters of the decisions are ones.
+  logic [8:0] ones_limit;
+  logic [2:0] too_high;
 
-  assign majority[0] = sum_even > 8'(CAL_CYCLES * 8);
-  assign majority[1] = sum_odd > 8'(CAL_CYCLES * 8);
-  assign majority[2] = sum_monitor > 9'(CAL_CYCLES * 8);
+  assign ones_limit  = (state == CALIBRATE_HIGH) ? 9'(CAL_CYCLES * 12) : 9'(CAL_CYCLES * 4);
+  assign too_high[0] = {1'b0, sum_even} > ones_limit;
+  assign too_high[1] = {1'b0, sum_odd} > ones_limit;
+  assign too_high[2] = sum_monitor > ones_limit;
 
   // one step toward more than half agreeing, none on a tie
   function automatic logic [5:0] step_code(input logic [5:0] code, input logic [8:0] agree,
@@ -187,11 +193,12 @@ module trainer #(
   assign tap_sum_next = tap_sum + 12'(tap_step);
 
   // sequencer
+  logic [5:0]  monitor_trim;
   logic [8:0]  seen_one, seen_zero, seen;
   logic [2:0]  live;
   logic [10:0] watchdog;
   logic [2:0]  search_bit;
-  logic [2:0]  checking;
+  logic [5:0]  low_even, low_odd, low_monitor;
   logic [5:0]  saved_threshold;
 
   assign seen = seen_one & seen_zero;
@@ -202,22 +209,65 @@ module trainer #(
 
   assign threshold_step = step_code(threshold, sum_above, sum_qualified);
   assign bit_mask       = 6'd1 << search_bit;
-  assign even_code      = majority[0] ? trim_even & ~bit_mask : trim_even;
-  assign odd_code       = majority[1] ? trim_odd & ~bit_mask : trim_odd;
-  assign monitor_code   = majority[2] ? trim_monitor & ~bit_mask : trim_monitor;
+  assign even_code      = too_high[0] ? trim_even & ~bit_mask : trim_even;
+  assign odd_code       = too_high[1] ? trim_odd & ~bit_mask : trim_odd;
+  assign monitor_code   = too_high[2] ? monitor_trim & ~bit_mask : monitor_trim;
 
-  // The midpoint is in 1/32 of a threshold code and the scale in 1/16 of a trim code a
-  // threshold code, so the trim step is their product over 512. APPLY forms it by shift
-  // and add, one scale bit a cycle.
-  logic signed [11:0] midpoint;
-  logic signed [19:0] product, addend;
+  // midway between the two edges, and out of range when both searches end at one end code
+  logic [5:0] even_centre, odd_centre, monitor_centre;
+  logic [2:0] out_of_range;
+
+  assign even_centre    = 6'((7'(low_even) + 7'(even_code) + 7'd1) >> 1);
+  assign odd_centre     = 6'((7'(low_odd) + 7'(odd_code) + 7'd1) >> 1);
+  assign monitor_centre = 6'((7'(low_monitor) + 7'(monitor_code) + 7'd1) >> 1);
+
+  assign out_of_range[0] = low_even == even_code && (even_code == 6'd0 || even_code == 6'd63);
+  assign out_of_range[1] = low_odd == odd_code && (odd_code == 6'd0 || odd_code == 6'd63);
+  assign out_of_range[2] = low_monitor == monitor_code && (monitor_code == 6'd0 || monitor_code == 6'd63);
+
+  // Each level is the sum of its last CENTRE_AVERAGE threshold codes (a power of 2, at most
+  // 64), so the midpoint is in 1/(2 CENTRE_AVERAGE) of a threshold code. The scale is in
+  // 1/16 of a trim code a threshold code, and APPLY forms their product by shift and add,
+  // one scale bit a cycle.
+  localparam int AVERAGE_BITS = $clog2(CENTRE_AVERAGE);
+
+  logic        [11:0] sum_plus, sum_minus;
+  logic signed [13:0] midpoint;
+  logic signed [21:0] product, addend;
   logic        [7:0]  scale_left;
-  logic signed [11:0] delta;
+  logic signed [11:0] delta, delta_total;
   logic signed [11:0] half_eye;
+  logic               second_pass;
 
-  assign midpoint = $signed({2'b00, level_plus}) + $signed({2'b00, level_minus}) - 12'sd1024;
-  assign delta    = 12'((product + 20'sd256) >>> 9);
-  assign half_eye = ($signed({2'b00, level_plus}) - $signed({2'b00, level_minus})) >>> 5;
+  assign midpoint    = $signed({2'b00, sum_plus}) + $signed({2'b00, sum_minus}) - 14'(64 * CENTRE_AVERAGE);
+  assign delta       = 12'((product + 22'(1 << (AVERAGE_BITS + 4))) >>> (AVERAGE_BITS + 5));
+  assign half_eye    = 12'(($signed({2'b00, sum_plus}) - $signed({2'b00, sum_minus})) >>> (AVERAGE_BITS + 1));
+  assign level_plus  = 10'(sum_plus >> (AVERAGE_BITS - 4));
+  assign level_minus = 10'(sum_minus >> (AVERAGE_BITS - 4));
+
+  assign delta_total = second_pass ? delta + 12'(signed'(centre_delta)) : delta;
+
+  // Centring dithers the monitor's trim over about one threshold step, with a mean of zero
+  // over every 8 windows. Without it a level with little spread has the threshold alternate
+  // between two codes, and the mean of the walk sticks at the half code between them.
+  logic [2:0]        dither_phase;
+  logic signed [2:0] dither;
+  logic              dithering;
+
+  always_comb
+    case (dither_phase)
+      3'd0:    dither = -3'sd3;
+      3'd1:    dither = 3'sd2;
+      3'd2:    dither = -3'sd1;
+      3'd4:    dither = 3'sd3;
+      3'd5:    dither = -3'sd2;
+      3'd6:    dither = 3'sd1;
+      default: dither = 3'sd0;
+    endcase
+
+  assign dithering    = state == CENTRE_PLUS || state == CENTRE_MINUS;
+  assign trim_monitor = dithering ? clamp_code($signed({6'd0, monitor_trim}) + $signed({{9{dither[2]}}, dither}))
+                                  : monitor_trim;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -235,7 +285,7 @@ module trainer #(
       tap_code     <= '0;
       trim_even    <= 6'd32;
       trim_odd     <= 6'd32;
-      trim_monitor <= 6'd32;
+      monitor_trim <= 6'd32;
       threshold    <= 6'd32;
       cal_mode     <= 1'b0;
       tap_enable   <= 1'b0;
@@ -244,14 +294,18 @@ module trainer #(
       scan_valid   <= 1'b0;
       scan_code    <= '0;
       scan_count   <= '0;
-      level_plus   <= '0;
-      level_minus  <= '0;
+      sum_plus     <= '0;
+      sum_minus    <= '0;
       centre_delta <= '0;
+      second_pass  <= 1'b0;
+      dither_phase <= '0;
       seen_one     <= '0;
       seen_zero    <= '0;
       watchdog     <= '0;
       search_bit   <= '0;
-      checking     <= '0;
+      low_even     <= '0;
+      low_odd      <= '0;
+      low_monitor  <= '0;
       steps        <= '0;
       saved_threshold <= 6'd32;
       product      <= '0;
@@ -275,7 +329,7 @@ module trainer #(
       tap_code     <= '0;
       trim_even    <= 6'd32;
       trim_odd     <= 6'd32;
-      trim_monitor <= 6'd32;
+      monitor_trim <= 6'd32;
       threshold    <= 6'd32;
       cal_mode     <= 1'b0;
       tap_enable   <= 1'b0;
@@ -332,12 +386,12 @@ module trainer #(
           seen_zero <= seen_zero | line_zero;
           watchdog  <= watchdog + 11'd1;
           if (&live) begin
-            state        <= CALIBRATE;
+            state        <= CALIBRATE_LOW;
             cal_mode     <= 1'b1;
             search_bit   <= 3'd5;
             trim_even    <= 6'd32;
             trim_odd     <= 6'd32;
-            trim_monitor <= 6'd32;
+            monitor_trim <= 6'd32;
             phase        <= SKIPPING;
             cycle        <= '0;
           end else if (watchdog == 11'(WATCHDOG_CYCLES - 1)) begin
@@ -346,48 +400,36 @@ module trainer #(
           end
         end
 
-        // binary search, MSB first: a majority of ones means the trim is too high
-        CALIBRATE:
+        // binary searches, MSB first: more ones than the limit means the trim is too high
+        CALIBRATE_LOW, CALIBRATE_HIGH:
           if (phase == DECIDING) begin
             if (search_bit != 3'd0) begin
               trim_even    <= even_code | (bit_mask >> 1);
               trim_odd     <= odd_code | (bit_mask >> 1);
-              trim_monitor <= monitor_code | (bit_mask >> 1);
+              monitor_trim <= monitor_code | (bit_mask >> 1);
               search_bit   <= search_bit - 3'd1;
+            end else if (state == CALIBRATE_LOW) begin
+              low_even     <= even_code;
+              low_odd      <= odd_code;
+              low_monitor  <= monitor_code;
+              trim_even    <= 6'd32;
+              trim_odd     <= 6'd32;
+              monitor_trim <= 6'd32;
+              search_bit   <= 3'd5;
+              state        <= CALIBRATE_HIGH;
             end else begin
-              // an end code is checked against its neighbour: 0 against 1, 63 against 62
-              checking     <= {monitor_code == 6'd0 || monitor_code == 6'd63,
-                               odd_code == 6'd0 || odd_code == 6'd63,
-                               even_code == 6'd0 || even_code == 6'd63};
-              trim_even    <= even_code == 6'd63 ? 6'd62 : even_code;
-              trim_odd     <= odd_code == 6'd63 ? 6'd62 : odd_code;
-              trim_monitor <= monitor_code == 6'd63 ? 6'd62 : monitor_code;
-              state        <= CHECK;
+              trim_even     <= even_centre;
+              trim_odd      <= odd_centre;
+              monitor_trim  <= monitor_centre;
+              cal_status[0] <= out_of_range[0];
+              cal_status[2] <= out_of_range[1];
+              cal_status[4] <= out_of_range[2];
+              state         <= ALIGN;
+              cal_mode      <= 1'b0;
+              tap_enable    <= 1'b1;
+              shift         <= '0;
+              watchdog      <= '0;
             end
-          end
-
-        // the decision at 1 was a majority of ones and at 63 a majority of zeros
-        CHECK:
-          if (checking == 3'b000 || phase == DECIDING) begin
-            if (checking[0]) begin
-              cal_status[0] <= (trim_even == 6'd0) ? majority[0] : !majority[0];
-              if (trim_even == 6'd62) trim_even <= 6'd63;
-            end
-            if (checking[1]) begin
-              cal_status[2] <= (trim_odd == 6'd0) ? majority[1] : !majority[1];
-              if (trim_odd == 6'd62) trim_odd <= 6'd63;
-            end
-            if (checking[2]) begin
-              cal_status[4] <= (trim_monitor == 6'd0) ? majority[2] : !majority[2];
-              if (trim_monitor == 6'd62) trim_monitor <= 6'd63;
-            end
-            state      <= ALIGN;
-            cal_mode   <= 1'b0;
-            tap_enable <= 1'b1;
-            shift      <= '0;
-            watchdog   <= '0;
-            phase      <= SKIPPING;
-            cycle      <= '0;
           end
 
         // monitor against even line 0, one delay of 8 UI after another
@@ -428,21 +470,24 @@ module trainer #(
               tap_code <= 6'((tap_sum_next + 12'(AVERAGE_STEPS / 2)) / 12'(AVERAGE_STEPS));
               state <= CENTRE_PLUS;
               steps <= '0;
-              level_plus <= '0;
+              sum_plus <= '0;
+              second_pass <= 1'b0;
+              dither_phase <= '0;
             end
           end
 
-        // centring: the threshold alone tracks each level, and the last 16 codes add up
+        // centring: the threshold alone tracks each level, and its last codes add up
         CENTRE_PLUS:
           if (phase == DECIDING) begin
             threshold <= threshold_step;
+            dither_phase <= dither_phase + 3'd1;
             steps <= steps + 9'd1;
-            if (steps >= 9'(CENTRE_STEPS - 16))
-              level_plus <= level_plus + 10'(threshold_step);
+            if (steps >= 9'(CENTRE_STEPS - CENTRE_AVERAGE))
+              sum_plus <= sum_plus + 12'(threshold_step);
             if (steps == 9'(CENTRE_STEPS - 1)) begin
               state <= CENTRE_MINUS;
               steps <= '0;
-              level_minus <= '0;
+              sum_minus <= '0;
               threshold <= 6'd63 - threshold_step;
             end
           end
@@ -450,9 +495,10 @@ module trainer #(
         CENTRE_MINUS:
           if (phase == DECIDING) begin
             threshold <= threshold_step;
+            dither_phase <= dither_phase + 3'd1;
             steps <= steps + 9'd1;
-            if (steps >= 9'(CENTRE_STEPS - 16))
-              level_minus <= level_minus + 10'(threshold_step);
+            if (steps >= 9'(CENTRE_STEPS - CENTRE_AVERAGE))
+              sum_minus <= sum_minus + 12'(threshold_step);
             if (steps == 9'(CENTRE_STEPS - 1)) begin
               state <= APPLY;
               steps <= '0;
@@ -462,7 +508,7 @@ module trainer #(
         APPLY:
           if (steps == 9'd0) begin
             product    <= '0;
-            addend     <= {{8{midpoint[11]}}, midpoint};
+            addend     <= 22'(midpoint);
             scale_left <= centre_scale;
             steps      <= 9'd1;
           end else if (scale_left != 8'd0) begin
@@ -470,24 +516,39 @@ module trainer #(
             addend     <= addend <<< 1;
             scale_left <= scale_left >> 1;
           end else begin
-            centre_delta <= (delta > 12'sd127) ? 8'sd127 : (delta < -12'sd128) ? -8'sd128 : 8'(delta);
+            centre_delta <= (delta_total > 12'sd127) ? 8'sd127
+                          : (delta_total < -12'sd128) ? -8'sd128 : 8'(delta_total);
             trim_even    <= clamp_code($signed({6'd0, trim_even}) - delta);
             trim_odd     <= clamp_code($signed({6'd0, trim_odd}) - delta);
-            trim_monitor <= clamp_code($signed({6'd0, trim_monitor}) - delta);
+            monitor_trim <= clamp_code($signed({6'd0, monitor_trim}) - delta);
             threshold    <= clamp_code(12'sd32 + half_eye);
-            state        <= FROZEN;
+
+            // The scale is only known to about 10%, so the second pass takes off what the
+            // first left.
+            if (second_pass) begin
+              state <= FROZEN;
+            end else begin
+              second_pass <= 1'b1;
+              state       <= CENTRE_PLUS;
+              steps       <= '0;
+              sum_plus    <= '0;
+              dither_phase <= '0;
+              phase       <= SKIPPING;
+              cycle       <= '0;
+            end
           end
 
         FROZEN, HALTED: begin
           if (write_codes) begin
-            ctle_code <= write_value[3:0];
-            tap_code  <= write_value[13:8];
-            threshold <= write_value[21:16];
+            ctle_code  <= write_value[3:0];
+            tap_code   <= write_value[13:8];
+            threshold  <= write_value[21:16];
+            tap_enable <= write_value[25];
           end
           if (write_trims) begin
             trim_even    <= write_value[5:0];
             trim_odd     <= write_value[13:8];
-            trim_monitor <= write_value[21:16];
+            monitor_trim <= write_value[21:16];
           end
           if (scan_start && state == FROZEN) begin
             state           <= SCAN;
