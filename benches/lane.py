@@ -582,7 +582,7 @@ def code_steps(run: Setup, guess: list[str]) -> Steps:
         body += ["Vforce_p xrx.fbo_p 0 {vcc - 0.05}", "Vforce_n xrx.fbo_n 0 {vcc - 0.35}"]
         body += [line for line in receiver_instance(0, 0) if not line.startswith("Xcap_")]
         body += code_sources("thr", 32, 6)
-        body.append(f"Xthreshold {code_nodes('thr', 6)} xrx.sum_e_p xrx.sum_e_n vdd 0 xrx.vbias steer_dac "
+        body.append(f"Xthreshold {code_nodes('thr', 6)} xrx.dac_e_p xrx.dac_e_n vdd 0 xrx.vbias steer_dac "
                     f"iunit={THRESHOLD_UNIT}")
         body += guess + [ctle_guess(run, 0)] if held else [bias_guess(run)]
         summer = "let summer = v(xrx.sum_e_p) - v(xrx.sum_e_n)"
