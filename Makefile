@@ -4,7 +4,7 @@ CORNER ?= tt
 PYTHON ?= python3
 CONFIG := signoff/stirna.toml
 
-.PHONY: setup lane model budget scan pulse-cases test pytest signoff crossed channel tables plots logic training-plot
+.PHONY: setup lane model budget scan pulse-cases test pytest signoff crossed channel tables plots logic training-plot trim-sweep
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -14,6 +14,11 @@ lane: setup
 
 model: setup
 	signoff sim $(CONFIG) model --corner $(CORNER)
+
+# One continuous cal-mode transient with the even trim stepped up through its codes and back down,
+# on the dfe bench's cells; it prints the code at which the slicer switches each way
+trim-sweep:
+	STIRNA_TRIM_SWEEP=1 signoff sim -j 1 --out build/trim_sweep/$(CORNER) $(CONFIG) dfe --corner $(CORNER)
 
 # The pulse set that the model bench made at this corner, made first where there is none
 MODEL_RUN ?= build/signoff/stirna.sim.model/spec/model/$(CORNER)
