@@ -22,8 +22,9 @@ PS = 1e-12
 UI = circuit.UNIT_INTERVAL * PS
 DECK = ROOT / "benches" / "dfe.sp"
 
-# A 2 ps cap moved no summer sample of a full-cursor run by more than 0.04 mV against 1 ps.
-STEP = "tran 2p {stop} 0 2p"
+# A 3 ps cap moved the summer samples of the bits under test by 0.011 mV against 2 ps at tt, in
+# 20% less time. 4 ps moved them by 0.05 mV.
+STEP = "tran 2p {stop} 0 3p"
 
 # The bits under test are searched over -TOP to TOP at the input, because the summer still
 # carries some of the run's h1 at the sampling instant, and that share decides where zero lies.
@@ -56,7 +57,6 @@ class Figures:
     window_level: float
     clock_to_output: float
     tap_settling: float
-    clock_to_output_small: float
     rise_time: float
     runs: int
 
@@ -194,29 +194,33 @@ def test_samples(wave: dict, centre: float) -> tuple[float, float]:
 
 
 def loop_timing(wave: dict) -> tuple[np.ndarray, np.ndarray]:
-    """Odd master clock-to-output and the monitor's tap settling behind it, at every odd decision that changes.
+    """Odd master's half-swing time against its hold edge, and the monitor's tap settling behind it.
 
-    Clock-to-output runs from the odd hold edge at the source until the master reaches half its
-    swing, which a full-size bit reaches while the master still tracks, so it can be zero. Tap
-    settling runs from there until the monitor's tap-only summer covers 90% of its step, taken
-    against its level 30 ps before the master's zero crossing and 80 ps after the edge.
+    Both are taken at every checked odd decision that changes. A full-size bit takes the master past half
+    its swing while it still tracks, so the first figure can be negative. Tap settling runs from
+    there until the monitor's tap-only summer covers 90% of its step, against its level 30 ps
+    before the master's zero crossing and 80 ps after the edge.
     """
     bits, _ = circuit.pattern()
     t = wave["time"]
     master = difference(wave, "fb", "odd")
     tap = difference(wave, "ioff", "monitor")
-    changes = [k for k in range(FIRST_CHECKED + 2, len(bits)) if k % 2 and bits[k] != bits[k - 2]]
+    changes = [k for k in checked_bits() if k % 2 and k >= FIRST_CHECKED + 2 and bits[k] != bits[k - 2]]
     if not changes:
         raise measure.MeasureError("no odd decision changes in the pattern")
-    edges = np.array([edge_of(k) for k in changes])
-    delays = sampling.clock_to_output(t, master, edges, MASTER_READ)
-    settling = []
-    for k, edge, delay in zip(changes, edges, delays):
+    halves, settling = [], []
+    for k in changes:
+        edge = edge_of(k)
         inside = (t > edge - 90 * PS) & (t < edge + 60 * PS)
+        final = float(np.interp(edge + MASTER_READ, t, master))
+        if final * bits[k] <= 0:
+            raise measure.MeasureError(f"the odd master decided bit {k} wrong")
         crossing = sampling.transition_times(t[inside], master[inside], 0.0, [edge], bits[k] > 0, 90 * PS)[0]
+        half = sampling.transition_times(t[inside], master[inside], final / 2, [crossing], bits[k] > 0, 90 * PS)[0]
         start, end = float(np.interp(crossing - 30 * PS, t, tap)), float(np.interp(edge + 80 * PS, t, tap))
-        settling.append(sampling.settled_at(t, tap, start, end, edge + delay) - edge - delay)
-    return delays, np.array(settling)
+        halves.append(half - edge)
+        settling.append(sampling.settled_at(t, tap, start, end, half) - half)
+    return np.array(halves), np.array(settling)
 
 
 def window_run(bench: Bench, level: float) -> tuple[sampling.Window, float, float]:
@@ -278,18 +282,9 @@ def dfe_figures(folder: Path, corner: str, header: Path, cells: Path) -> Figures
         print(f"summer gain {gain:.3f}, tap step {1e3 * tap_step:.1f} mV, post-cursor {1e3 * post_cursor:.1f} mV")
         bench.set(astart=0.0, ten=1.0, a1=post_cursor)
 
-        top = bench.run(ap=TOP, an=TOP)
-        if run_verdict(top) != (True, True):
-            raise measure.MeasureError(f"a bit under test at {1e3 * TOP:.0f} mV at the input was decided wrong")
-        delays, settling = loop_timing(top)
-        loop = delays + settling
-        print(f"odd master clock-to-output {1e12 * np.min(delays):.1f} to {1e12 * np.max(delays):.1f} ps, tap settling "
-              f"{1e12 * np.min(settling):.1f} to {1e12 * np.max(settling):.1f} ps over {settling.size} decisions")
-        worst = int(np.argmax(loop))
-
         searches = (sampling.Bisection(-TOP, TOP), sampling.Bisection(-TOP, TOP))
         waves = {}
-        for _ in range(STEPS):
+        for step in range(STEPS):
             levels = tuple(search.next_level() for search in searches)
             wave = bench.run(ap=levels[0], an=levels[1])
             verdict = run_verdict(wave)
@@ -298,10 +293,18 @@ def dfe_figures(folder: Path, corner: str, header: Path, cells: Path) -> Figures
                 waves[(search is searches[1], level)] = wave
             print(f"search: ap {1e3 * levels[0]:.2f} mV {'pass' if verdict[0] else 'fail'}, "
                   f"an {1e3 * levels[1]:.2f} mV {'pass' if verdict[1] else 'fail'}")
+            if step == 0:
+                halves, settling = loop_timing(wave)
+                print(f"odd master at half swing {1e12 * np.min(halves):.1f} to {1e12 * np.max(halves):.1f} ps from "
+                      f"its edge, tap settling {1e12 * np.min(settling):.1f} to {1e12 * np.max(settling):.1f} ps "
+                      f"behind it, over {settling.size} decisions")
+        if any(search.passing == TOP for search in searches):
+            raise measure.MeasureError(f"a bit under test was decided wrong at every level up to {1e3 * TOP:.0f} mV "
+                                       "at the input")
 
         # The summer at the source edge gives the level for the window run, whose centre then
         # places the sampling instant for the figure.
-        passing_waves = [waves.get((index == 1, search.passing), top) for index, search in enumerate(searches)]
+        passing_waves = [waves[(index == 1, search.passing)] for index, search in enumerate(searches)]
         first = sampling.worst_sample([test_samples(wave, 0.0)[index] for index, wave in enumerate(passing_waves)])
         level = first / gain
         print(f"summer at the source edge in the lowest passing runs {1e3 * first:.2f} mV; window at "
@@ -319,8 +322,7 @@ def dfe_figures(folder: Path, corner: str, header: Path, cells: Path) -> Figures
           f"{1e3 * failing[0]:.2f} and {1e3 * failing[1]:.2f} mV")
     sensitivity = sampling.worst_sample(passing)
     return Figures(gain, tap_step, post_cursor, sensitivity, (passing[0], passing[1]), (failing[0], failing[1]),
-                   window, level, float(delays[worst]), float(settling[worst]), clock_to_output, rise_time,
-                   bench.runs)
+                   window, level, clock_to_output, float(np.max(settling)), rise_time, bench.runs)
 
 
 def latch_figures(setup) -> tuple[float, float]:
@@ -357,7 +359,7 @@ def main() -> int:
     print(f"sensitivity_mv = {1e3 * figures.sensitivity:.3f}")
     print(f"sensitivity_positive_mv = {1e3 * figures.samples[0]:.3f}")
     print(f"sensitivity_negative_mv = {1e3 * figures.samples[1]:.3f}")
-    print(f"window_level_mv = {1e3 * figures.window_level:.2f}")
+    print(f"window_input_level_mv = {1e3 * figures.window_level:.2f}")
     print(f"setup_ps = {figures.window.setup / PS:.2f}")
     print(f"hold_ps = {figures.window.hold / PS:.2f}")
     print(f"window_centre_ps = {figures.window.centre / PS:.2f}")
@@ -367,7 +369,6 @@ def main() -> int:
     print(f"loop_delay_ps = {figures.loop_delay / PS:.2f}")
     print(f"loop_with_setup_ps = {(figures.loop_delay + figures.window.setup) / PS:.2f}")
     print(f"loop_budget_ps = {LOOP_BUDGET / PS:.0f}")
-    print(f"clock_to_output_window_level_ps = {figures.clock_to_output_small / PS:.2f}")
     print(f"summer_rise_ps = {figures.rise_time / PS:.2f}")
     print(f"runs = {figures.runs}")
     print(f"cpu_s = {cpu_seconds() - start:.1f}")

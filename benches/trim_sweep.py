@@ -21,7 +21,7 @@ PS = 1e-12
 CLOCK = 125.0
 EDGE = 20.0
 CYCLES = 4
-SETTLE_CYCLES = 2
+SKIPPED_CYCLES = 2
 SLAVE_READ = 100.0
 PROBES = ["v(outp_even)", "v(outn_even)", "v(ioffp_even)", "v(ioffn_even)", "v(xeven.footp)", "v(xeven.footn)",
           "v(itap_even)"]
@@ -29,7 +29,6 @@ PROBES = ["v(outp_even)", "v(outn_even)", "v(ioffp_even)", "v(ioffn_even)", "v(x
 
 def sweep_codes(low: int = 0, high: int = 63) -> list[int]:
     return list(range(low, high + 1)) + list(range(high, low - 1, -1))
-
 
 
 def step_ps() -> float:
@@ -148,7 +147,7 @@ def main(argv: list[str] | None = None) -> int:
     edges = clock_edges(codes)
     decisions = measure.sample(t, wave["v(outp_even)"] - wave["v(outn_even)"], edges + SLAVE_READ * PS)
     summer = wave["v(ioffp_even)"] - wave["v(ioffn_even)"]
-    sweep = sampling.code_decisions(decisions, edges, start_ps() * PS, step_ps() * PS, codes, SETTLE_CYCLES)
+    sweep = sampling.code_decisions(decisions, edges, start_ps() * PS, step_ps() * PS, codes, SKIPPED_CYCLES)
     up, down = sampling.switching_codes(sweep, codes)
     levels = sampling.code_levels(t, summer, start_ps() * PS, step_ps() * PS, codes)
     span = np.arange(args.low, args.high + 1)

@@ -147,10 +147,10 @@ def test_samples_at_the_sampling_instant_carry_each_bit():
 def test_loop_timing_of_a_known_master_ramp_and_tap():
     # The master ramps over 20 ps from the edge, so it crosses zero at 10 ps and half its swing at
     # 15 ps; the tap covers 90% of its step settle_ps after the zero crossing.
-    delays, fast = dfe_bench.loop_timing(synthetic_run(settle_ps=10.0))
+    halves, fast = dfe_bench.loop_timing(synthetic_run(settle_ps=10.0))
     _, slow = dfe_bench.loop_timing(synthetic_run(settle_ps=20.0))
     assert fast.size > 4
-    assert np.median(delays) == pytest.approx(15e-12, abs=1e-12)
+    assert np.median(halves) == pytest.approx(15e-12, abs=1e-12)
     assert np.median(fast) == pytest.approx(5e-12, abs=1e-12)
     assert np.median(slow) == pytest.approx(15e-12, abs=1e-12)
 
@@ -165,7 +165,7 @@ def test_latch_figures_give_sensitivity_and_window_in_ui(tmp_path, monkeypatch):
         seen.update(folder=folder, corner=corner)
         window = dfe_bench.sampling.Window(15e-12, 10e-12)
         return dfe_bench.Figures(0.84, 0.037, 0.044, 3e-3, (3e-3, 2e-3), (1e-3, 0.5e-3), window, 4e-3, 23e-12,
-                                 15e-12, 25e-12, 30e-12, 7)
+                                 15e-12, 30e-12, 7)
 
     monkeypatch.setattr(dfe_bench, "dfe_figures", figures)
     sensitivity, window_ui = dfe_bench.latch_figures(Setup)
@@ -177,7 +177,7 @@ def test_latch_figures_give_sensitivity_and_window_in_ui(tmp_path, monkeypatch):
 def test_window_never_reads_below_zero():
     window = dfe_bench.sampling.Window(-6e-12, 2e-12)
     figures = dfe_bench.Figures(0.84, 0.037, 0.044, 3e-3, (3e-3, 2e-3), (1e-3, 0.5e-3), window, 4e-3, 23e-12,
-                                15e-12, 25e-12, 30e-12, 7)
+                                15e-12, 30e-12, 7)
     assert figures.window_ui == 0.0
     assert figures.loop_delay == pytest.approx(38e-12)
 
@@ -282,3 +282,10 @@ def test_every_call_sends_every_parameter(bench):
     commands = bench.set(ap=-3e-3)
     assert "alterparam ap = -0.003" in commands and "alterparam an = 0.1" in commands
     assert commands[-1] == "reset"
+
+
+def test_loop_timing_refuses_a_wrong_odd_decision():
+    bits, _ = generate_dfe.pattern()
+    k = next(k for k in range(5, len(bits)) if k % 2 and bits[k] != bits[k - 2])
+    with pytest.raises(dfe_bench.measure.MeasureError):
+        dfe_bench.loop_timing(synthetic_run(wrong=(k,)))
