@@ -26,11 +26,12 @@ DECK = ROOT / "benches" / "dfe.sp"
 # 20% less time. 4 ps moved them by 0.05 mV.
 STEP = "tran 2p {stop} 0 3p"
 
-# The bits under test are searched over -TOP to TOP at the input, because the summer still
-# carries some of the run's h1 at the sampling instant, and that share decides where zero lies.
+# The summer still carries some of the run's h1 at the sampling instant (14 mV at tt, 25 mV at ss
+# with Nx=1 data devices), so a first run with both bits under test at zero amplitude finds where
+# the summer crosses zero, and each search spans SPAN either side of that at the input.
 CURSOR = 0.1
-TOP = 0.024
-STEPS = 6
+SPAN = 0.012
+STEPS = 5
 MASTER_READ = 50 * PS
 RESOLVED = 0.5
 LOOP_BUDGET = 45 * PS
@@ -282,29 +283,36 @@ def dfe_figures(folder: Path, corner: str, header: Path, cells: Path) -> Figures
         print(f"summer gain {gain:.3f}, tap step {1e3 * tap_step:.1f} mV, post-cursor {1e3 * post_cursor:.1f} mV")
         bench.set(astart=0.0, ten=1.0, a1=post_cursor)
 
-        searches = (sampling.Bisection(-TOP, TOP), sampling.Bisection(-TOP, TOP))
+        probe = bench.run(ap=0.0, an=0.0)
+        run_verdict(probe)
+        halves, settling = loop_timing(probe)
+        print(f"odd master at half swing {1e12 * np.min(halves):.1f} to {1e12 * np.max(halves):.1f} ps from its edge, "
+              f"tap settling {1e12 * np.min(settling):.1f} to {1e12 * np.max(settling):.1f} ps behind it, over "
+              f"{settling.size} decisions")
+        residual = test_samples(probe, 0.0)
+        centres = [-sample / gain for sample in residual]
+        print(f"summer at the source edge with no cursor on the bits under test {1e3 * residual[0]:.2f} and "
+              f"{1e3 * residual[1]:.2f} mV")
+
+        searches = [sampling.Bisection(centre - SPAN, centre + SPAN) for centre in centres]
         waves = {}
-        for step in range(STEPS):
+        for _ in range(STEPS):
             levels = tuple(search.next_level() for search in searches)
             wave = bench.run(ap=levels[0], an=levels[1])
             verdict = run_verdict(wave)
-            for search, level, right in zip(searches, levels, verdict):
+            for index, (search, level, right) in enumerate(zip(searches, levels, verdict)):
                 search.record(level, right)
-                waves[(search is searches[1], level)] = wave
+                waves[(index, level)] = wave
             print(f"search: ap {1e3 * levels[0]:.2f} mV {'pass' if verdict[0] else 'fail'}, "
                   f"an {1e3 * levels[1]:.2f} mV {'pass' if verdict[1] else 'fail'}")
-            if step == 0:
-                halves, settling = loop_timing(wave)
-                print(f"odd master at half swing {1e12 * np.min(halves):.1f} to {1e12 * np.max(halves):.1f} ps from "
-                      f"its edge, tap settling {1e12 * np.min(settling):.1f} to {1e12 * np.max(settling):.1f} ps "
-                      f"behind it, over {settling.size} decisions")
-        if any(search.passing == TOP for search in searches):
-            raise measure.MeasureError(f"a bit under test was decided wrong at every level up to {1e3 * TOP:.0f} mV "
-                                       "at the input")
+        for index, search in enumerate(searches):
+            if search.failing is None or search.passing == search.top:
+                raise measure.MeasureError(f"search {index} never {'failed' if search.failing is None else 'passed'} "
+                                           f"within {1e3 * SPAN:.0f} mV of {1e3 * centres[index]:.2f} mV at the input")
 
         # The summer at the source edge gives the level for the window run, whose centre then
         # places the sampling instant for the figure.
-        passing_waves = [waves[(index == 1, search.passing)] for index, search in enumerate(searches)]
+        passing_waves = [waves[(index, search.passing)] for index, search in enumerate(searches)]
         first = sampling.worst_sample([test_samples(wave, 0.0)[index] for index, wave in enumerate(passing_waves)])
         level = first / gain
         print(f"summer at the source edge in the lowest passing runs {1e3 * first:.2f} mV; window at "
@@ -315,8 +323,7 @@ def dfe_figures(folder: Path, corner: str, header: Path, cells: Path) -> Figures
 
     centre = window.centre
     passing = [test_samples(wave, centre)[index] for index, wave in enumerate(passing_waves)]
-    failing = [test_samples(waves[(index == 1, search.failing)], centre)[index] if search.failing is not None
-               else float("nan") for index, search in enumerate(searches)]
+    failing = [test_samples(waves[(index, search.failing)], centre)[index] for index, search in enumerate(searches)]
     print(f"sampling instant {1e12 * centre:.2f} ps after the source edge; summer at the lowest passing runs "
           f"{1e3 * passing[0]:.2f} and {1e3 * passing[1]:.2f} mV, at the highest failing "
           f"{1e3 * failing[0]:.2f} and {1e3 * failing[1]:.2f} mV")

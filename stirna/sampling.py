@@ -213,6 +213,7 @@ class Bisection:
         if not high > low:
             raise MeasureError("the search needs a bracket with high above low")
         self.low, self.high = float(low), float(high)
+        self.top = self.high
         self.failing: float | None = None
 
     def next_level(self) -> float:

@@ -155,3 +155,11 @@ def test_settled_at_refuses_a_step_the_wrong_way_or_none():
         sampling.settled_at(t, wave, 0.05, 0.05, 40e-12)
     with pytest.raises(MeasureError):
         sampling.settled_at(t, np.full_like(t, 0.05), 0.05, -0.05, 40e-12)
+
+
+def test_bisection_that_never_passes_stays_at_its_top():
+    search = sampling.Bisection(-0.012, 0.012)
+    for _ in range(5):
+        search.record(search.next_level(), False)
+    assert search.passing == search.top == 0.012
+    assert search.failing == pytest.approx(0.012 - 0.024 / 32)
