@@ -220,11 +220,55 @@ found no operating point.
 The dfe bench was not run at the crossings on these circuits. Before the summer was re-staged it
 ran at ff_hot_low and ss_high, where it seemed most likely to break, and gave no figure at either
 (design notes, Crossed corners). The CTLE boost and base common-mode misses that the first run of
-the crossings found at ss_bcs (11.42 dB and 100.2 mV) are mended (design notes). The dac bench
-finds no operating point at ff_hot_low, ff_hot_high, sf and fs, with or without its guesses for
-the bias block, and this is listed in ``signoff/pending``. Among the frontend's mismatch samples
+the crossings found at ss_bcs (11.42 dB and 100.2 mV) are mended (design notes). The dac
+figures in the table come from the summer before its DAC cascodes, and the section below has the
+dac bench on the cascoded summer. Among the frontend's mismatch samples
 the base common-mode error reaches about 109 mV at the fast hot crossings, but the base_cm_error
 row judges only the run without mismatch.
+
+Threshold DAC on the cascoded summer
+------------------------------------
+
+On the cascoded summer the dac bench's first operating point failed at tt in some mismatch
+samples, as it had at sf, fs and the fast hot crossings. The bench now powers everything but
+the bias block up from zero in the first 100 points of its sweep, so its first operating point
+is that of the bias block alone, which converged by itself at sf in 0.4 CPU s. The bench then
+gets past the first operating point at every crossing, and completes at ff_hot_low, but at the other three it
+loses the operating point at a code carry further on, as it does in half of the mismatch samples
+at tt. These runs are from the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - dac_range (mV)
+     - dac_dnl (LSB)
+     - Where the sweep stopped
+   * - tt
+     - 184.7
+     - 0.012
+     - completed
+   * - sf
+     - no figure
+     - no figure
+     - carry from code 7 to 8
+   * - fs
+     - no figure
+     - no figure
+     - carry from code 23 to 24
+   * - ff_hot_low
+     - 192.5
+     - 0.009
+     - completed
+   * - ff_hot_high
+     - no figure
+     - no figure
+     - carry from code 7 to 8
+
+At ff_hot_low the DAC cascodes keep 0.78 to 1.03 V of VCE over the codes, against 0.87 to
+1.13 V at tt, but the monitor's tap pair sits at 0.28 V, under the 0.4 V that the npn13G2 rows
+ask for. The runs that stopped took 172 to 179 CPU s, most of it in ngspice's fallbacks at the
+lost point, and the run at ff_hot_low took 32 CPU s.
 
 Near the typical supply the base common mode lands within 3 mV of 1.7 V, which signoff takes
 for a figure printed without its prefix, so both configurations list ``base_cm_error_mv`` in the
