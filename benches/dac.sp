@@ -19,9 +19,9 @@ xbias vbias vcc vdd 0 bias
 * power-up
 * The sweep starts at -5 with everything but the bias block unpowered and ramps vccr and vddr
 * up to the supplies by 0, so the first operating point is that of the bias block alone and every
-* later point is solved from the one before. On the cascoded summer the first operating point at
-* code 0 failed in every strategy, at tt in mismatch samples and at sf, fs and ff with hot
-* junctions, while the bias block alone converges at each of them.
+* later point is solved from the one before. The first operating point at code 0 failed in every
+* strategy at sf, fs and ff with hot junctions, and on the cascoded summer in mismatch samples at
+* tt too, while the bias block alone converged at sf.
 .func powerup(u) {min(max(1 + u / 5, 0), 1)}
 bvccr vccr 0 v = v(vcc) * powerup(v(sweep))
 bvddr vddr 0 v = v(vdd) * powerup(v(sweep))
