@@ -17,7 +17,7 @@ vdd vdd 0 {vdd}
 xbias vbias vcc vdd 0 bias
 
 * power-up
-* The sweep starts at -5 with everything but the bias block unpowered and ramps vccr and vddr
+* Every sweep starts at -5 with everything but the bias block unpowered and ramps vccr and vddr
 * up to the supplies by 0, so the first operating point is that of the bias block alone and every
 * later point is solved from the one before. The first operating point at code 0 failed in every
 * strategy at sf, fs and ff with hot junctions, and on the cascoded summer in mismatch samples at
@@ -31,11 +31,11 @@ bhigh high 0 v = v(vddr)
 vlow low 0 0
 
 * codes
-* One dc sweep counts from 0 to 63 and then moves the tap from ioffn to ioffp at code 63.
-* Each bit ramps over 0.8 of a code about the midpoint between two codes and is flat at every
-* whole count, so each code's operating point is solved from the previous code's in steps of
-* 0.05. Abrupt bits sent Newton to gmin stepping at every code and lost the operating point at
-* ss, and steps of 0.1 lost it at tt.
+* Each dc sweep holds code[5:3] on the select sources and counts code[2:0] from 0 to 7. A bit
+* ramps over 0.8 of a code about the midpoint between two codes and is flat at every whole count,
+* so each code's operating point is solved from the previous code's in steps of 0.05. Abrupt bits
+* sent Newton to gmin stepping at every code and lost the operating point at ss, and steps of 0.1
+* lost it at tt.
 * The count drives the threshold DAC and the even trim alike. The even summer's common mode
 * stays put while its trim steps, because a steering DAC's total current does not change
 * with its code.
@@ -43,13 +43,16 @@ vlow low 0 0
 .func phase(u, half) {u + 0.5 - 2 * half * floor((u + 0.5) / (2 * half))}
 .func bit(u, half) {ramp(phase(u, half) - half) - ramp(phase(u, half) - 2 * half) - ramp(phase(u, half)) + 1}
 vsweep sweep 0 0
-bcount count 0 v = min(max(v(sweep), 0), 63)
+vselect3 select3 0 0
+vselect4 select4 0 0
+vselect5 select5 0 0
+bcount count 0 v = min(max(v(sweep), 0), 7)
 bcode0 code0 0 v = v(vddr) * bit(v(count), 1)
 bcode1 code1 0 v = v(vddr) * bit(v(count), 2)
 bcode2 code2 0 v = v(vddr) * bit(v(count), 4)
-bcode3 code3 0 v = v(vddr) * bit(v(count), 8)
-bcode4 code4 0 v = v(vddr) * bit(v(count), 16)
-bcode5 code5 0 v = v(vddr) * bit(v(count), 32)
+bcode3 code3 0 v = v(vddr) * v(select3)
+bcode4 code4 0 v = v(vddr) * v(select4)
+bcode5 code5 0 v = v(vddr) * v(select5)
 
 * summer inputs
 * The second CTLE stage's output common mode, vcc - 0.4 V, from 50 ohm a side with no drive
@@ -75,8 +78,8 @@ cwckn ckn 0 30f
 * odd master stand-in
 * A master output is vcc or vcc - 0.3 V behind its 150 ohm rppd load. Over the count tapn is
 * high and the tap current goes to ioffn, the side that the threshold pulls down at code 0.
-* At the end the tap moves to ioffp, which code 63 pulls down.
-btapside tapside 0 v = ramp(v(sweep) - 63.5)
+* After code[2:0] = 7 the tap moves to ioffp, which code 63 pulls down.
+btapside tapside 0 v = ramp(v(sweep) - 7.5)
 btapp stapp 0 v = v(vccr) - 0.3 / {vcc} * v(vccr) * (1 - v(tapside))
 btapn stapn 0 v = v(vccr) - 0.3 / {vcc} * v(vccr) * v(tapside)
 xtapsourcep stapp tapp 0 rppd w=2u l=0.885u b=0 m=1
@@ -135,22 +138,18 @@ cwoutn_even outn_even 0 16f
 
 .control
 set num_threads=1
-dc vsweep -5 64.02 0.05
 
-* whole codes
-* Code k is point 100 + 20 k, and point 1380 is code 63 with the tap on ioffp. A sweep that failed
-* or stopped early, points off the whole codes and figures that are not numbers stop the deck.
-* Each check sets its flag only where it passes, because a condition on a missing vector is
-* false and its branch is skipped.
-set whole = 0
-if length(v(sweep)) = 1381
-  set whole = 1
-end
-if $whole = 0
-  echo error: the sweep did not reach its 1381 points
-  quit 1
-end
-let swept = v(sweep)
+* one sweep for each code[5:3]
+* A carry into code[5:3] switches the thermometer decoder, and Newton lost the operating point
+* halfway through one in half the tt samples and at three crossings, while a fresh solve at the
+* same code converged. So each sweep holds code[5:3], powers up from its own first operating point
+* and counts code[2:0] from 0 to 7, and we join the eight for the 64 codes.
+* Code[2:0] = k is point 100 + 20 k of a sweep, and point 260 is code 7 with the tap on ioffp,
+* which we read in the last sweep only. A sweep that failed or stopped early, points off the
+* whole codes, a bit that was not set and figures that are not numbers stop the deck. Each check
+* sets its flag only where it passes, because a condition on a missing vector is false and its
+* branch is skipped. A failed sweep leaves the previous sweep's vectors in view, which the bit
+* check catches.
 let threshold = vector(65)
 let trim = vector(65)
 let cm_monitor = vector(65)
@@ -160,42 +159,85 @@ let drop_monitor = vector(65)
 let drop_even = vector(65)
 let cascode_low = vector(65)
 let cascode_high = vector(65)
+let segment = 0
+let step = 0
+let reads = 0
 let code = 0
-repeat 65
-  let at = 100 + 20 * code
-  set aligned = 0
-  if abs(swept[at] - code) < 0.01
-    set aligned = 1
+let at = 0
+let bit3 = 0
+let bit4 = 0
+let bit5 = 0
+repeat 8
+  let bit5 = floor(segment / 4)
+  let bit4 = floor(segment / 2) - 2 * bit5
+  let bit3 = segment - 2 * floor(segment / 2)
+  alter vselect3 dc = $&bit3
+  alter vselect4 dc = $&bit4
+  alter vselect5 dc = $&bit5
+  dc vsweep -5 8.02 0.05
+
+  set whole = 0
+  if length(v(sweep)) = 261
+    set whole = 1
   end
-  if $aligned = 0
-    echo error: point $&at is off code $&code
+  if $whole = 0
+    echo error: sweep $&segment did not reach its 261 points
     quit 1
   end
-  let p = v(ioffp_monitor)[at]
-  let n = v(ioffn_monitor)[at]
-  let p_even = v(ioffp_even)[at]
-  let n_even = v(ioffn_even)[at]
-  let supply = v(vcc)[at]
-  let vce_p = p - v(dacp_monitor)[at]
-  let vce_n = n - v(dacn_monitor)[at]
-  set cascoded = 0
-  if abs(vce_p) + abs(vce_n) < 1e6
-    set cascoded = 1
+
+  let reads = 8
+  if segment = 7
+    let reads = 9
   end
-  if $cascoded = 0
-    echo error: no DAC cascode VCE at code $&code
-    quit 1
+  let step = 0
+  repeat 9
+    if step < reads
+      let at = 100 + 20 * step
+      let code = 8 * segment + step
+      set aligned = 0
+      if abs(v(sweep)[at] - step) < 0.01
+        set aligned = 1
+      end
+      if $aligned = 0
+        echo error: point $&at of sweep $&segment is off code $&code
+        quit 1
+      end
+      set selected = 0
+      if abs(v(code3)[at] - bit3 * v(vdd)[at]) + abs(v(code4)[at] - bit4 * v(vdd)[at]) + abs(v(code5)[at] - bit5 * v(vdd)[at]) < 0.01
+        set selected = 1
+      end
+      if $selected = 0
+        echo error: code[5:3] is not set at code $&code
+        quit 1
+      end
+      let p = v(ioffp_monitor)[at]
+      let n = v(ioffn_monitor)[at]
+      let p_even = v(ioffp_even)[at]
+      let n_even = v(ioffn_even)[at]
+      let supply = v(vcc)[at]
+      let vce_p = p - v(dacp_monitor)[at]
+      let vce_n = n - v(dacn_monitor)[at]
+      set cascoded = 0
+      if abs(vce_p) + abs(vce_n) < 1e6
+        set cascoded = 1
+      end
+      if $cascoded = 0
+        echo error: no DAC cascode VCE at code $&code
+        quit 1
+      end
+      let threshold[code] = n - p
+      let trim[code] = p_even - n_even
+      let cm_monitor[code] = supply - (p + n) / 2
+      let cm_even[code] = supply - (p_even + n_even) / 2
+      let vce[code] = min(p, n) - v(itap_monitor)[at]
+      let drop_monitor[code] = supply - min(p, n)
+      let drop_even[code] = supply - min(p_even, n_even)
+      let cascode_low[code] = min(vce_p, vce_n)
+      let cascode_high[code] = max(vce_p, vce_n)
+    end
+    let step = step + 1
   end
-  let threshold[code] = n - p
-  let trim[code] = p_even - n_even
-  let cm_monitor[code] = supply - (p + n) / 2
-  let cm_even[code] = supply - (p_even + n_even) / 2
-  let vce[code] = min(p, n) - v(itap_monitor)[at]
-  let drop_monitor[code] = supply - min(p, n)
-  let drop_even[code] = supply - min(p_even, n_even)
-  let cascode_low[code] = min(vce_p, vce_n)
-  let cascode_high[code] = max(vce_p, vce_n)
-  let code = code + 1
+  let segment = segment + 1
 end
 
 * range and DNL of the threshold, read as v(n) - v(p), which rises with the code
