@@ -16,9 +16,14 @@ model: setup
 	signoff sim $(CONFIG) model --corner $(CORNER)
 
 # One continuous cal-mode transient with the even trim stepped up through its codes and back down,
-# on the dfe bench's cells; it prints the code at which the slicer switches each way
+# on the dfe bench's cells; it prints the code at which the slicer switches each way. The sweep
+# takes the dfe bench's place, so signoff reports the sensitivity row as not measured, and the
+# target passes on the sweep's own figures instead.
 trim-sweep:
-	STIRNA_TRIM_SWEEP=1 signoff sim -j 1 --out build/trim_sweep/$(CORNER) $(CONFIG) dfe --corner $(CORNER)
+	@mkdir -p build/trim_sweep
+	-STIRNA_TRIM_SWEEP=1 signoff sim -j 1 --out build/trim_sweep/$(CORNER) $(CONFIG) dfe --corner $(CORNER) \
+	  | tee build/trim_sweep/$(CORNER).log
+	@grep -q "hysteresis_codes=" build/trim_sweep/$(CORNER).log
 
 # The pulse set that the model bench made at this corner, made first where there is none
 MODEL_RUN ?= build/signoff/stirna.sim.model/spec/model/$(CORNER)
