@@ -1,4 +1,4 @@
-"""Figures of the lane taken from ngspice waveforms: eye, errors, supply power and VCE."""
+"""Figures of the lane taken from ngspice waveforms and sweeps: eye, errors, noise, DAC steps, supply power and VCE."""
 
 from __future__ import annotations
 
@@ -40,11 +40,11 @@ def bit_vector(label: str, values) -> np.ndarray:
     return array.astype(np.uint8)
 
 
-def read_wrdata(path: str | Path, names: Iterable[str]) -> dict[str, np.ndarray]:
-    """Columns of an ngspice wrdata file, keyed 'time' and by the requested names.
+def read_wrdata(path: str | Path, names: Iterable[str], scale: str = "time") -> dict[str, np.ndarray]:
+    """Columns of an ngspice wrdata file, keyed by the scale ('time' or 'frequency') and the requested names.
 
     The file must be written with `set wr_singlescale` and `set wr_vecnames`,
-    so its first line names the columns, `time` first. Names match as ngspice
+    so its first line names the columns, the scale first. Names match as ngspice
     writes them (`v(xrx.sump)`, `i(vcc)`), ignoring case. Time is in s.
     Where ngspice repeats a time point at a breakpoint, we keep the first row
     of the pair and drop the later one, because interpolation needs strictly
@@ -60,9 +60,9 @@ def read_wrdata(path: str | Path, names: Iterable[str]) -> dict[str, np.ndarray]
     if not lines:
         raise MeasureError(f"{path}: empty file")
     header = [name.lower() for name in lines[0]]
-    if header[0] != "time":
-        raise MeasureError(f"{path}: first column is {lines[0][0]!r}, not time")
-    if header.count("time") > 1:
+    if header[0] != scale:
+        raise MeasureError(f"{path}: first column is {lines[0][0]!r}, not {scale}")
+    if header.count(scale) > 1:
         raise MeasureError(f"{path}: several time columns, write it with wr_singlescale set")
 
     # Column lookup
@@ -91,11 +91,11 @@ def read_wrdata(path: str | Path, names: Iterable[str]) -> dict[str, np.ndarray]
     time = table[:, 0]
     step = np.diff(time)
     if np.any(step < 0):
-        raise MeasureError(f"{path}: time decreases after {time[:-1][step < 0][0]:g} s")
+        raise MeasureError(f"{path}: {scale} decreases after {time[:-1][step < 0][0]:g}")
     keep = np.concatenate(([True], step > 0))
     table = table[keep]
 
-    result = {"time": table[:, 0]}
+    result = {scale: table[:, 0]}
     for name, index in columns.items():
         result[name] = table[:, index]
     return result
@@ -176,6 +176,37 @@ def sampling_margin(clock_edges, data_edges) -> tuple[float, float]:
     setup = clock_edges - data_edges[after - 1]
     hold = data_edges[after] - clock_edges
     return float(setup.min()), float(hold.min())
+
+
+def duty_error(t, v, start: float, stop: float) -> float:
+    """High time less half the period (s), averaged over the whole periods of v(t) within start to stop.
+
+    A period runs from one rising zero crossing to the next, and the crossings are placed by
+    linear interpolation.
+    """
+    t = finite_vector("time", t)
+    v = finite_vector("waveform", v)
+    if t.shape != v.shape:
+        raise MeasureError(f"time has {t.size} points, waveform {v.size}")
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError("time is not strictly increasing")
+    if not (start < stop and start >= t[0] and stop <= t[-1]):
+        raise MeasureError(f"window {start:g} to {stop:g} s is empty or reaches outside {t[0]:g} to {t[-1]:g} s")
+    change = np.flatnonzero((v[:-1] < 0) != (v[1:] < 0))
+    times = t[change] - v[change] * (t[change + 1] - t[change]) / (v[change + 1] - v[change])
+    rising = v[change + 1] >= 0
+    inside = (times >= start) & (times <= stop)
+    times, rising = times[inside], rising[inside]
+    rises = times[rising]
+    errors = []
+    for first, second in zip(rises[:-1], rises[1:]):
+        falls = times[~rising & (times > first) & (times < second)]
+        if falls.size != 1:
+            raise MeasureError(f"{falls.size} falling crossings between rising ones at {first:g} and {second:g} s")
+        errors.append(falls[0] - first - (second - first) / 2)
+    if len(errors) < 2:
+        raise MeasureError(f"fewer than two whole periods between {start:g} and {stop:g} s")
+    return float(np.mean(errors))
 
 
 def count_errors(received, expected) -> int:
@@ -291,3 +322,108 @@ def conducting_vce(found: Mapping[str, tuple[float, float, float]]) -> tuple[str
         raise MeasureError("no transistor conducts in the settled run")
     lowest = min(conducting, key=lambda device: conducting[device][1])
     return highest, found[highest][0], lowest, conducting[lowest][1]
+
+
+# Noise over the front end's band
+
+def rising_sweep(frequency, values, label: str) -> tuple[np.ndarray, np.ndarray]:
+    frequency = finite_vector("frequency", frequency)
+    values = np.abs(finite_vector(label, values))
+    if frequency.size != values.size:
+        raise MeasureError(f"{frequency.size} frequencies for {values.size} values of the {label}")
+    if frequency[0] < 0 or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("frequencies must rise from zero or above")
+    return frequency, values
+
+
+HALF_POWER_DB = 10 * np.log10(2)
+
+
+def band_edge(frequency, gain, drop_db: float = HALF_POWER_DB) -> float:
+    """Frequency (Hz) above the gain's peak where it has first fallen drop_db (3 dB) below the peak.
+
+    The crossing is placed by linear interpolation between the sweep's points.
+    """
+    frequency, gain = rising_sweep(frequency, gain, "gain")
+    if not drop_db > 0:
+        raise MeasureError(f"a band edge {drop_db} dB down must be below the peak")
+    peak = int(np.argmax(gain))
+    if not gain[peak] > 0:
+        raise MeasureError("the gain is zero over the whole sweep")
+    level = gain[peak] * 10 ** (-drop_db / 20)
+    below = np.flatnonzero(gain[peak:] <= level)
+    if not below.size:
+        raise MeasureError(f"the gain stays within {drop_db:g} dB of its peak up to the sweep's end "
+                           f"at {frequency[-1]:g} Hz")
+    i = peak + int(below[0])
+    return float(frequency[i - 1] + (frequency[i] - frequency[i - 1]) * (gain[i - 1] - level) / (gain[i - 1] - gain[i]))
+
+
+def band_rms(frequency, density, band_hz: float) -> float:
+    """rms over 0 to band_hz of a spectral density given at each frequency (units of density times sqrt(Hz)).
+
+    The density is taken as flat below the sweep's first point, and its square is integrated by
+    trapezoids.
+    """
+    frequency, density = rising_sweep(frequency, density, "density")
+    if not (np.isfinite(band_hz) and band_hz > 0):
+        raise MeasureError(f"noise band {band_hz} Hz is not positive")
+    if frequency[-1] < band_hz * (1 - 1e-9):
+        raise MeasureError(f"the sweep ends at {frequency[-1]:g} Hz, short of the {band_hz:g} Hz band")
+    inside = frequency < band_hz
+    f = np.concatenate(([0.0], frequency[inside], [band_hz]))
+    d = np.concatenate(([density[0]], density[inside], np.interp([band_hz], frequency, density)))
+    return float(np.sqrt(np.sum(np.diff(f) * (d[1:] ** 2 + d[:-1] ** 2) / 2)))
+
+
+def noise_gain(frequency, gain, band_hz: float) -> float:
+    """rms of the gain over 0 to band_hz: the output's rms noise per rms of white input noise over that band."""
+    return band_rms(frequency, gain, band_hz) / float(np.sqrt(band_hz))
+
+
+def input_noise(frequency, output_density, gain, band_hz: float) -> float:
+    """White noise (V rms) over 0 to band_hz at the input that gives the output as much noise as its own.
+
+    output_density is the output's own noise (V/sqrt(Hz)) and gain the transfer from the input,
+    both at the same frequencies.
+    """
+    gain_rms = noise_gain(frequency, gain, band_hz)
+    if not gain_rms > 0:
+        raise MeasureError("the gain is zero over the noise band")
+    return band_rms(frequency, output_density, band_hz) / gain_rms
+
+
+# DAC steps at the summer
+
+@dataclass(frozen=True)
+class Steps:
+    """Summer step (V differential) per code of the tap, trim and threshold DACs."""
+
+    tap_lsb: float
+    trim_lsb: float
+    threshold_lsb: float
+
+
+TAP_TOP = 63
+TRIM_MIDDLE = 32
+
+
+def code_steps(zero: float, tap: float, trim: float, threshold: float) -> Steps:
+    """Step per code from the summer (V, sum_p - sum_n) at four settings.
+
+    zero is the summer with the tap at code 0 and the trim and threshold at their middle code 32.
+    Each other figure is the summer with that one DAC at code 63. The odd half holds a 1, so a
+    larger tap lowers the summer. A higher trim code raises it (calibration clears a trim bit
+    when the summer sits above zero), and a higher threshold code lowers it.
+    """
+    for label, value in (("zero", zero), ("tap", tap), ("trim", trim), ("threshold", threshold)):
+        if isinstance(value, bool) or not isinstance(value, (int, float, np.integer, np.floating)) \
+                or not np.isfinite(value):
+            raise MeasureError(f"summer at the {label} setting is not a number: {value!r}")
+    steps = Steps(tap_lsb=(zero - tap) / TAP_TOP, trim_lsb=(trim - zero) / (TAP_TOP - TRIM_MIDDLE),
+                  threshold_lsb=(zero - threshold) / (TAP_TOP - TRIM_MIDDLE))
+    for label, value in (("tap", steps.tap_lsb), ("trim", steps.trim_lsb), ("threshold", steps.threshold_lsb)):
+        if not value > 0:
+            raise MeasureError(f"the {label} DAC moves the summer by {value * 1e3:+.4f} mV a code, "
+                               "the wrong way or not at all")
+    return steps

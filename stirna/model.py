@@ -123,7 +123,7 @@ class PulseSet:
     trim_lsb_v: float
     threshold_lsb_v: float
     summer_noise_v: dict[int, float]
-    noise_band_hz: float
+    noise_band_hz: dict[int, float] | float
     sensitivity_v: float
     window_ui: float
     offsets_v: tuple[float, float, float] = (0.0, 0.0, 0.0)
@@ -158,7 +158,13 @@ class PulseSet:
         noise = _by_code("summer_noise_v", self.summer_noise_v)
         self.summer_noise_v = {code: _number(f"summer_noise_v[{code}]", noise[code], low=0.0)
                                for code in range(CTLE_CODES)}
-        self.noise_band_hz = _number("noise_band_hz", self.noise_band_hz, positive=True)
+        # A single band stands for every code, as in pulse sets written before the band was measured
+        if isinstance(self.noise_band_hz, dict):
+            bands = _by_code("noise_band_hz", self.noise_band_hz)
+        else:
+            bands = dict.fromkeys(range(CTLE_CODES), self.noise_band_hz)
+        self.noise_band_hz = {code: _number(f"noise_band_hz[{code}]", bands[code], positive=True)
+                              for code in range(CTLE_CODES)}
         self.sensitivity_v = _number("sensitivity_v", self.sensitivity_v, low=0.0)
         self.window_ui = _number("window_ui", self.window_ui, low=0.0, high=1.0)
         if self.offsets_v is None or isinstance(self.offsets_v, (str, bytes)) or len(self.offsets_v) != 3:
@@ -205,7 +211,7 @@ class PulseSet:
             "trim_lsb_v": self.trim_lsb_v,
             "threshold_lsb_v": self.threshold_lsb_v,
             "summer_noise_v": {str(code): value for code, value in self.summer_noise_v.items()},
-            "noise_band_hz": self.noise_band_hz,
+            "noise_band_hz": {str(code): value for code, value in self.noise_band_hz.items()},
             "sensitivity_v": self.sensitivity_v,
             "window_ui": self.window_ui,
             "offsets_v": list(self.offsets_v),

@@ -10,11 +10,17 @@ from stirna.measure import (
     Eye,
     MeasureError,
     align,
+    band_edge,
+    band_rms,
+    code_steps,
     conducting_vce,
     count_errors,
     current_probe,
+    duty_error,
     energy_pj_per_bit,
     eye,
+    input_noise,
+    noise_gain,
     read_wrdata,
     sample,
     sampling_margin,
@@ -385,3 +391,153 @@ def test_margin_ignores_edges_outside_the_data():
 def test_margin_without_a_framed_edge_fails(clock, data):
     with pytest.raises(MeasureError):
         sampling_margin(clock, data)
+
+
+def test_read_wrdata_of_a_frequency_sweep(tmp_path):
+    path = tmp_path / "ac.txt"
+    path.write_text(" frequency gain\n 1e6 2.0\n 2e6 1.5\n")
+    found = read_wrdata(path, ["gain"], scale="frequency")
+    assert found["frequency"].tolist() == [1e6, 2e6]
+    assert found["gain"].tolist() == [2.0, 1.5]
+    with pytest.raises(MeasureError, match="not time"):
+        read_wrdata(path, ["gain"])
+
+
+# Noise band
+
+FREQUENCY = np.linspace(0, 60e9, 6001)
+
+
+def peaking(frequency, peak=2.5, corner=20e9):
+    """A gain of 1 at DC that rises to peak near corner and falls past it as two poles."""
+    s = 1j * frequency / corner
+    return np.abs((1 + (peak * 1.6) * s) / (1 + 0.5 * s) / (1 + s) ** 2)
+
+
+def test_band_edge_of_a_single_pole():
+    gain = 2 / np.sqrt(1 + (FREQUENCY / 7e9) ** 2)
+    assert band_edge(FREQUENCY, gain) == pytest.approx(7e9, rel=1e-4)
+    assert band_edge(FREQUENCY, 2 * gain) == pytest.approx(7e9, rel=1e-4)
+    assert band_edge(FREQUENCY, gain, drop_db=6.0206) == pytest.approx(7e9 * np.sqrt(3), rel=1e-4)
+
+
+def test_band_edge_is_taken_above_the_peak():
+    gain = peaking(FREQUENCY)
+    edge = band_edge(FREQUENCY, gain)
+    peak = FREQUENCY[np.argmax(gain)]
+    fine = np.linspace(peak, 60e9, 2_000_001)
+    exact = fine[np.argmax(peaking(fine) <= peaking(fine).max() / np.sqrt(2))]
+    assert gain[0] < gain.max() / np.sqrt(2)
+    assert edge > peak > 5e9
+    assert edge == pytest.approx(exact, abs=2e6)
+
+
+@pytest.mark.parametrize("frequency, gain", [
+    (FREQUENCY, np.ones(FREQUENCY.size)),
+    (FREQUENCY, np.zeros(FREQUENCY.size)),
+    (FREQUENCY[::-1], 1 / (1 + FREQUENCY / 7e9)),
+    (FREQUENCY, np.append(1 / (1 + FREQUENCY[:-1] / 7e9), np.nan)),
+    (FREQUENCY[:-1], 1 / (1 + FREQUENCY / 7e9)),
+])
+def test_band_edge_fails_without_a_fall(frequency, gain):
+    with pytest.raises(MeasureError):
+        band_edge(frequency, gain)
+
+
+def test_noise_gain_is_the_rms_of_the_gain_over_the_band():
+    assert noise_gain(FREQUENCY, np.full(FREQUENCY.size, 1.66), 16e9) == pytest.approx(1.66, rel=1e-9)
+    pole = 5e9
+    gain = 1 / np.sqrt(1 + (FREQUENCY / pole) ** 2)
+    expected = np.sqrt(pole * np.arctan(20e9 / pole) / 20e9)
+    assert noise_gain(FREQUENCY, gain, 20e9) == pytest.approx(expected, rel=1e-4)
+    assert noise_gain(FREQUENCY, 2 * gain, 20e9) == pytest.approx(2 * expected, rel=1e-4)
+    assert noise_gain(FREQUENCY, -gain, 20e9) == pytest.approx(expected, rel=1e-4)
+
+
+def test_band_rms_integrates_the_square_of_the_density():
+    density = np.full(FREQUENCY.size, 10e-9)
+    assert band_rms(FREQUENCY, density, 25e9) == pytest.approx(10e-9 * np.sqrt(25e9), rel=1e-9)
+    rising = 1e-9 * np.sqrt(FREQUENCY / 1e9)
+    assert band_rms(FREQUENCY, rising, 40e9) == pytest.approx(1e-9 * np.sqrt(40e9 ** 2 / 2e9), rel=1e-4)
+    assert band_rms(FREQUENCY[10:], density[10:], 25e9) == pytest.approx(10e-9 * np.sqrt(25e9), rel=1e-9)
+
+
+def test_input_noise_refers_the_output_through_the_gain():
+    gain = np.full(FREQUENCY.size, 2.0)
+    own = np.full(FREQUENCY.size, 2 * 6e-9)
+    assert input_noise(FREQUENCY, own, gain, 20e9) == pytest.approx(6e-9 * np.sqrt(20e9), rel=1e-9)
+    pole = 8e9
+    gain = 2 / np.sqrt(1 + (FREQUENCY / pole) ** 2)
+    own = 6e-9 * gain
+    assert input_noise(FREQUENCY, own, gain, 20e9) == pytest.approx(6e-9 * np.sqrt(20e9), rel=1e-6)
+    assert input_noise(FREQUENCY, own, 2 * gain, 20e9) == pytest.approx(3e-9 * np.sqrt(20e9), rel=1e-6)
+
+
+@pytest.mark.parametrize("frequency, density, band", [
+    (FREQUENCY, np.ones(FREQUENCY.size), 70e9),
+    (FREQUENCY, np.ones(FREQUENCY.size), 0.0),
+    (FREQUENCY, np.ones(FREQUENCY.size - 1), 20e9),
+    (FREQUENCY[::-1], np.ones(FREQUENCY.size), 20e9),
+    (FREQUENCY, np.full(FREQUENCY.size, np.inf), 20e9),
+])
+def test_band_rms_rejects_a_short_or_garbled_sweep(frequency, density, band):
+    with pytest.raises(MeasureError):
+        band_rms(frequency, density, band)
+
+
+def test_input_noise_without_gain_fails():
+    with pytest.raises(MeasureError):
+        input_noise(FREQUENCY, np.ones(FREQUENCY.size), np.zeros(FREQUENCY.size), 20e9)
+
+
+# DAC steps
+
+def test_code_steps_per_code():
+    steps = code_steps(zero=-0.004, tap=-0.004 - 63 * 2.25e-3, trim=-0.004 + 31 * 1.2e-3, threshold=-0.004 - 31 * 6e-3)
+    assert steps.tap_lsb == pytest.approx(2.25e-3, rel=1e-9)
+    assert steps.trim_lsb == pytest.approx(1.2e-3, rel=1e-9)
+    assert steps.threshold_lsb == pytest.approx(6e-3, rel=1e-9)
+
+
+@pytest.mark.parametrize("swapped", ["tap", "trim", "threshold"])
+def test_code_steps_the_wrong_way_fail(swapped):
+    summer = {"zero": 0.01, "tap": 0.01 - 0.14, "trim": 0.01 + 0.037, "threshold": 0.01 - 0.19}
+    summer[swapped] = 0.02 - summer[swapped]
+    with pytest.raises(MeasureError, match=swapped):
+        code_steps(**summer)
+
+
+@pytest.mark.parametrize("value", [float("nan"), None, "0.1", True])
+def test_code_steps_of_a_garbled_summer_fail(value):
+    with pytest.raises(MeasureError):
+        code_steps(zero=0.0, tap=-0.1, trim=value, threshold=-0.2)
+
+
+# Clock duty cycle
+
+def clock_wave(high, period=125e-12, stop=3e-9, step=0.25e-12, delay=10e-12):
+    t = np.arange(0, stop, step)
+    phase = np.mod(t - delay, period)
+    return t, np.where(phase < high, 1.0, -1.0) + 0.01 * np.sin(2 * np.pi * t / period)
+
+
+def test_duty_error_of_a_long_high_time():
+    t, v = clock_wave(high=66.5e-12)
+    assert duty_error(t, v, 0.5e-9, 2.5e-9) == pytest.approx(4e-12, abs=0.3e-12)
+    t, v = clock_wave(high=58.5e-12)
+    assert duty_error(t, v, 0.5e-9, 2.5e-9) == pytest.approx(-4e-12, abs=0.3e-12)
+    assert duty_error(t, -v, 0.5e-9, 2.5e-9) == pytest.approx(4e-12, abs=0.3e-12)
+
+
+@pytest.mark.parametrize("start, stop", [(0.5e-9, 0.6e-9), (2e-9, 1e-9), (0.0, 4e-9)])
+def test_duty_error_needs_whole_periods_inside_the_run(start, stop):
+    t, v = clock_wave(high=62.5e-12)
+    with pytest.raises(MeasureError):
+        duty_error(t, v, start, stop)
+
+
+def test_duty_error_of_a_stopped_clock_fails():
+    t = np.arange(0, 3e-9, 1e-12)
+    with pytest.raises(MeasureError):
+        duty_error(t, np.ones(t.size), 0.5e-9, 2.5e-9)
+
