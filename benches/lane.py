@@ -16,7 +16,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from stirna import decode, measure, model, netlist, prbs, sender  # noqa: E402
+from stirna import decode, measure, model, netlist, prbs, sender, transfer  # noqa: E402
 
 UI = 62.5e-12
 BIT_RATE = 1 / UI
@@ -324,11 +324,16 @@ def clock_source(crossing: float) -> list[str]:
 
     A sine at 8 GHz has 25.6 ps 20-80 edges. A PULSE source would put four breakpoints in
     every clock period, and ngspice cuts its step to a fraction of a picosecond after each.
+
+    The sines start from their mean at the first crossing and hold it before, so the operating
+    point charges the clock buffer's input coupling (3.9 ns) to its settled value. Started at
+    another phase, the coupling carried up to 0.15 V of error into the run, and the duty cycle
+    was still 4 to 5 ps off at 4 ns.
     """
-    frequency = 1 / (2 * UI)
-    phase = (-360 * frequency * crossing) % 360
-    return [f"Vckp ckp_src 0 SIN(0.95 0.15 {frequency:.6e} 0 0 {phase:.4f})",
-            f"Vckn ckn_src 0 SIN(0.95 -0.15 {frequency:.6e} 0 0 {phase:.4f})",
+    period = 2 * UI
+    delay = crossing % period
+    return [f"Vckp ckp_src 0 SIN(0.95 0.15 {1 / period:.6e} {delay:.6e} 0 0)",
+            f"Vckn ckn_src 0 SIN(0.95 -0.15 {1 / period:.6e} {delay:.6e} 0 0)",
             "Rckp ckp_src ckp 50", "Rckn ckn_src ckn 50"]
 
 
@@ -352,11 +357,13 @@ def run_folder() -> Path:
 
 # Pulse responses and the rule that sets the codes
 #
-# The pulse decks hold the sampling clock: the even master tracks and the odd one holds, driven
-# at the clock buffer's level K through 50 ohm. With no clock edge ngspice takes long steps
-# between the sender's edges, and no clock feedthrough lands on the summer to be counted as
-# ISI. The clock buffer, dividers and demultiplexers load nothing on the way from the pads to
-# the summer, so these decks leave them out.
+# The front end is staged to be linear, so each code's pulse response comes from one AC deck: the
+# transfer from the sender's open-circuit voltage through the cable and pads to the even summer,
+# times the spectrum of the sender's lone 1, back to time. The decks hold the sampling clock: the
+# even master tracks and the odd one holds, driven at the clock buffer's level K through 50 ohm,
+# so the summer carries the tracking master's load and no clock feedthrough. The clock buffer,
+# dividers and demultiplexers load nothing on the way from the pads to the summer, so these decks
+# leave them out.
 
 PULSE_BIT = 4
 PULSE_UI = 64
@@ -366,7 +373,12 @@ PULSE_CODES = tuple(range(16))
 SAMPLES_PER_UI = 16
 PULSE_DROPS = ("xdiv", "xdemux")
 HELD_DROPS = PULSE_DROPS + ("xclock",)
-NOISE_BAND = 16e9
+
+# The slow poles of the cable (136 ns) and the level shift's common-mode loop (2 MHz) lie in the
+# log sweep. Above it, 20 MHz steps turn the path's phase by about a degree, and by 64 GHz the
+# output spectrum of a lone 1 is some 80 dB under its peak.
+TRANSFER_SWEEPS = ("dec 40 1e4 1e8", "lin 3200 1e8 6.4e10")
+NOISE_POINTS = 400
 
 
 def held_clock() -> list[str]:
@@ -424,142 +436,98 @@ def code_free_guess(found: dict[str, float]) -> list[str]:
                      if name.startswith("xrx.") and not CODE_NODE.match(name)})
 
 
-# Outputs of the latches that hold while the clock is held: the even slave, and the odd master
-# with its slave, which takes the odd master's state
-HELD_OUTPUTS = ("oute", "fbo", "outo")
+def sender_drive() -> list[str]:
+    """The sender as an AC source of 1 V differential open-circuit, 50 ohm and 200 fF a side, and the cable."""
+    return ["Vcm mid 0 {:.3f}".format(SENDER_CM), "Vsend sendp mid dc 0 ac 0.5", "Esend sendn mid mid sendp 1",
+            "Rsendp sendp txp 50", "Rsendn sendn txn 50", "Cpad_txp txp 0 200f", "Cpad_txn txn 0 200f",
+            f"Xcable txp txn rxp rxn cable delay={UI:.4e}"]
 
 
-def held_at_zero(found: dict[str, float]) -> dict[str, float]:
-    """The operating point with every holding latch at the even master's levels.
+@dataclass
+class Transfer:
+    frequency: np.ndarray
+    sender: np.ndarray
+    gain: np.ndarray
 
-    The operating point can leave these latches balanced, and they then resolve either way in
-    the first UI of a run, which moved the summer by up to 9 mV (at ff) while the level before the
-    pulse was read. Each is given the state it would hold after a run of zeros, which is what
-    the even master shows.
+
+def summer_transfer(run: Setup, code: int, guess: list[str]) -> Transfer:
+    """The even summer's complex transfer from the sender, and its gain from the pads, at one code."""
+    columns = ["sender_re", "sender_im", "gain"]
+    control = ["set wr_singlescale", "set wr_vecnames"]
+    for index, sweep in enumerate(TRANSFER_SWEEPS):
+        control += [f"ac {sweep}", "let summer = v(xrx.sum_e_p) - v(xrx.sum_e_n)",
+                    "let sender_re = real(summer / (v(sendp) - v(sendn)))",
+                    "let sender_im = imag(summer / (v(sendp) - v(sendn)))",
+                    "let gain = mag(summer / (v(rxp) - v(rxn)))",
+                    f"wrdata transfer_{code}_{index}.txt {' '.join(columns)}"]
+    simulate_cml(run, f"transfer_{code}", front_deck(run, "transfer", code, guess) + sender_drive(), control)
+    parts = [measure.read_wrdata(run.folder / f"transfer_{code}_{index}.txt", columns, scale="frequency")
+             for index in range(len(TRANSFER_SWEEPS))]
+
+    # The log sweep ends where the linear one begins
+    low = parts[0]["frequency"] < parts[1]["frequency"][0]
+    whole = {name: np.concatenate((parts[0][name][low], parts[1][name])) for name in ["frequency"] + columns}
+    return Transfer(whole["frequency"], whole["sender_re"] + 1j * whole["sender_im"], whole["gain"])
+
+
+def transfer_guess(run: Setup) -> list[str]:
+    """Nodesets for the transfer decks: the front end's balanced operating point less the code bits' nodes.
+
+    The holding latches keep the states they took in that operating point.
     """
-    values = dict(found)
-    for leg in "pn":
-        level = found.get(f"xrx.fbe_{leg}")
-        if level is None:
-            raise LaneError(f"no voltage for xrx.fbe_{leg} in the pulse operating point")
-        for name in HELD_OUTPUTS:
-            values[f"xrx.{name}_{leg}"] = level
-    return values
+    return code_free_guess(node_voltages(run.folder / "front_op.txt"))
 
 
-def pulse_guess(run: Setup, front: list[str], source: list[str]) -> list[str]:
-    """Nodesets for the pulse decks, from the operating point of the pulse deck at LONG_CODE.
+def pulse_responses(transfers: dict[int, Transfer]) -> tuple[dict[int, np.ndarray], np.ndarray]:
+    """The even summer's h(t) at every CTLE code, and a long one at LONG_CODE, tap off."""
+    dt = UI / SAMPLES_PER_UI
 
-    The sender's all-zeros level steers the front end, so its balanced operating point is a poor
-    guess for these decks. From this one, Newton converged in about 10 iterations at every code
-    tried at tt, ss_cold and ff, where each code had taken 400 to 6,600 iterations of gmin or
-    source stepping.
-    """
-    body = front_deck(run, "pulse operating point", LONG_CODE, front) + source
-    simulate_cml(run, "pulse_op", body, ["op", "print all > pulse_op.txt"])
-    return code_free_guess(held_at_zero(node_voltages(run.folder / "pulse_op.txt")))
+    def lone(code, length):
+        found = transfers[code]
+        return transfer.lone_pulse(found.frequency, found.sender.real, found.sender.imag, UI, dt,
+                                   length - PULSE_BIT, PULSE_BIT)
 
-
-def summer_response(wave: dict, length_ui: int, step: bool = False) -> np.ndarray:
-    """h(t) from launch: half the even summer's change from its all-zeros level.
-
-    For a lone 1 that change is h itself. For a step, the change s(t) of a run of ones gives
-    h(t) = s(t) - s(t - UI), with s zero before launch.
-    """
-    t = wave["time"]
-    summer = wave["v(xrx.sum_e_p)"] - wave["v(xrx.sum_e_n)"]
-    launch = PULSE_BIT * UI
-    before = t < launch - UI
-    if np.count_nonzero(before) < 3:
-        raise LaneError("pulse: no settled level before the pulse")
-    grid = launch + UI / SAMPLES_PER_UI * np.arange(length_ui * SAMPLES_PER_UI)
-    if grid[-1] > t[-1]:
-        raise LaneError(f"pulse: the run ends at {t[-1]:.3e} s, before {grid[-1]:.3e} s")
-    level = np.mean(summer[before])
-    change = (np.interp(grid, t, summer) - level) / 2
-    if not step:
-        return change
-    earlier = (np.interp(grid - UI, t, summer) - level) / 2
-    return change - np.where(grid - UI < launch, 0.0, earlier)
+    return {code: lone(code, PULSE_UI) for code in PULSE_CODES}, lone(LONG_CODE, LONG_UI)
 
 
-def pulse_responses(run: Setup, guess: list[str]) -> tuple[dict[int, np.ndarray], np.ndarray]:
-    """The even summer's h(t) at every CTLE code, and a long one at LONG_CODE, tap off.
-
-    The long h comes from a step. A lone 1 left a tail of about 0.27 mV a UI at tt that summed
-    to 212 mV over 300 UI, against the 140 mV that a run of ones settles to, so the model held
-    that much of a first bit for the whole lane. A step settles to the front end's own level.
-    """
-    pulse = channel(sender.isolated_pulse(PULSE_UI, PULSE_BIT), 0.0, "pulse", noise=False)
-    step_bits = np.zeros(LONG_UI, dtype=np.uint8)
-    step_bits[PULSE_BIT:] = 1
-    step = channel(step_bits, 0.0, "step", noise=False)
-    probes = "v(xrx.sum_e_p) v(xrx.sum_e_n)"
-    names = probes.split()
-
-    guess = pulse_guess(run, guess, pulse)
-
-    runs = [(code, PULSE_UI, f"pulse_{code}", pulse) for code in PULSE_CODES]
-    runs += [(LONG_CODE, LONG_UI, "step_long", step)]
-    found = {}
-    for code, length, name, source in runs:
-        body = front_deck(run, "pulse response", code, guess) + source
-        control = ["set wr_singlescale", "set wr_vecnames", f"save {probes}",
-                   f"tran {STEP:.1e} {length * UI:.4e}", f"wrdata {name}.txt {probes}"]
-        simulate_cml(run, name, body, control)
-        found[name] = summer_response(measure.read_wrdata(run.folder / f"{name}.txt", names), length - PULSE_BIT,
-                                      step=name == "step_long")
-    return {code: found[f"pulse_{code}"] for code in PULSE_CODES}, found["step_long"]
+def noise_bands(transfers: dict[int, Transfer]) -> tuple[dict[int, float], dict[int, float]]:
+    """Each code's noise band, to where the gain from the pads falls 3 dB under its peak, and the
+    summer's rms noise for 1 mV rms of white input noise over that band."""
+    bands = {code: measure.band_edge(found.frequency, found.gain) for code, found in transfers.items()}
+    summer = {code: 1e-3 * measure.noise_gain(found.frequency, found.gain, bands[code])
+              for code, found in transfers.items()}
+    return bands, summer
 
 
-def noise_gains(run: Setup) -> tuple[dict[int, float], float]:
-    """Summer noise per code for 1 mV rms of white input noise, and the front end's own input noise.
+def front_input_noise(run: Setup, code: int, band: float) -> float:
+    """The front end's own noise at the summer, referred to white noise over band at the pads (V rms).
 
-    The input is the differential voltage at the pads, driven from a noiseless 50 ohm a side. The
-    front end's input noise is the white noise over NOISE_BAND at the pads that would give the
-    summer as much noise as its own devices do, at LONG_CODE.
-
-    These decks take the level shifters' guess alone. With the input balanced their gmin stepping
-    is short at every corner, while the front end's operating point as a guess made it three to
-    four times as costly at ss.
+    The pads are driven from a noiseless 50 ohm a side. This deck takes the level shifters' guess
+    alone: with the input balanced its gmin stepping is short at every corner, while the front
+    end's operating point as a guess made it three to four times as costly at ss.
     """
     drive = ["Vcm mid 0 {:.3f}".format(SENDER_CM), "Vdrive drivep mid dc 0 ac 0.5",
              "Emirror driven mid mid drivep 1", "Rdrivep drivep rxp 50 noisy=0", "Rdriven driven rxn 50 noisy=0",
              "Cpad_p rxp 0 200f", "Cpad_n rxn 0 200f"]
-    points = 320
-    sweep = f"lin {points} {NOISE_BAND / points:.6e} {NOISE_BAND:.6e}"
-    power = {}
-    total = None
-    for code in PULSE_CODES:
-        control = [f"ac {sweep}", "let gain = mag((v(xrx.sum_e_p) - v(xrx.sum_e_n)) / (v(rxp) - v(rxn)))",
-                   "let power = mean(gain * gain)", f'echo "gain {code} $&power"']
-        if code == LONG_CODE:
-            control += [f"noise v(xrx.sum_e_p, xrx.sum_e_n) vdrive {sweep}", "setplot noise2",
-                        'echo "summer_noise $&onoise_total"']
-        log, _ = simulate_cml(run, f"noise_{code}", front_deck(run, "noise", code, []) + drive, control)
-        power.update({int(c): float(v) for c, v in re.findall(r"^gain (\d+) (\S+)$", log, re.MULTILINE)})
-        if code == LONG_CODE:
-            totals = re.findall(r"^summer_noise (\S+)$", log, re.MULTILINE)
-            total = float(totals[0]) if len(totals) == 1 else None
-    if set(power) != set(PULSE_CODES) or total is None:
-        raise LaneError("noise: a gain or the summer noise is missing from the logs")
-    if not all(np.isfinite(value) and value > 0 for value in power.values()) or not (np.isfinite(total) and total > 0):
-        raise LaneError(f"noise: gains {power} and summer noise {total} must be positive")
-    summer = {code: 1e-3 * float(np.sqrt(value)) for code, value in power.items()}
-    return summer, total / float(np.sqrt(power[LONG_CODE]))
-
-
-@dataclass
-class Steps:
-    tap_lsb: float
-    trim_lsb: float
-    threshold_lsb: float
+    top = 1.02 * band
+    sweep = f"lin {NOISE_POINTS} {top / NOISE_POINTS:.6e} {top:.6e}"
+    control = ["set wr_singlescale", "set wr_vecnames", f"ac {sweep}",
+               "let gain = mag((v(xrx.sum_e_p) - v(xrx.sum_e_n)) / (v(rxp) - v(rxn)))",
+               f"wrdata noise_gain_{code}.txt gain",
+               f"noise v(xrx.sum_e_p, xrx.sum_e_n) vdrive {sweep}", "setplot noise1",
+               f"wrdata noise_{code}.txt onoise_spectrum"]
+    simulate_cml(run, f"noise_{code}", front_deck(run, "noise", code, []) + drive, control)
+    gain = measure.read_wrdata(run.folder / f"noise_gain_{code}.txt", ["gain"], scale="frequency")
+    own = measure.read_wrdata(run.folder / f"noise_{code}.txt", ["onoise_spectrum"], scale="frequency")
+    if gain["frequency"].shape != own["frequency"].shape or not np.allclose(gain["frequency"], own["frequency"]):
+        raise LaneError("noise: the AC and noise sweeps do not share their frequencies")
+    return measure.input_noise(own["frequency"], own["onoise_spectrum"], gain["gain"], band)
 
 
 THRESHOLD_UNIT = "6.25u"
 
 
-def code_steps(run: Setup, guess: list[str]) -> Steps:
+def code_steps(run: Setup, guess: list[str]) -> measure.Steps:
     """Summer output step (V differential) per code of the tap, the trim and the monitor threshold.
 
     Each comes from two operating points, at code 0 and 63 for the tap and 32 and 63 for the
@@ -603,10 +571,10 @@ def code_steps(run: Setup, guess: list[str]) -> Steps:
     values = dict(re.findall(r"^step (\w+) (\S+)$", log, re.MULTILINE))
     if set(values) != {"zero", "tap", "trim", "threshold"}:
         raise LaneError(f"code steps: results missing from the log ({sorted(values)})")
-    zero = float(values["zero"])
-    return Steps(tap_lsb=abs(float(values["tap"]) - zero) / 63,
-                 trim_lsb=(float(values["trim"]) - zero) / 31,
-                 threshold_lsb=(zero - float(values["threshold"])) / 31)
+    try:
+        return measure.code_steps(**{name: float(value) for name, value in values.items()})
+    except ValueError as failure:
+        raise LaneError(f"code steps: {failure}") from None
 
 
 def clock_delay(run: Setup) -> float:
@@ -635,19 +603,21 @@ SENSITIVITY = 5e-3
 WINDOW_UI = 0.08
 
 
-def measure_blocks(run: Setup) -> tuple[model.PulseSet, float]:
-    """This corner's pulse set for the model, and the front end's input noise (V rms)."""
+def measure_blocks(run: Setup) -> model.PulseSet:
+    """This corner's pulse set for the model."""
     guess = front_guess(run)
     steps = code_steps(run, guess)
-    short, long = pulse_responses(run, guess)
-    summer_noise, input_noise = noise_gains(run)
+    found = transfer_guess(run)
+    transfers = {code: summer_transfer(run, code, found) for code in PULSE_CODES}
+    short, long = pulse_responses(transfers)
+    bands, summer_noise = noise_bands(transfers)
     pulses = model.PulseSet(
         generator=f"benches/lane.py, pulse step of the model bench at {run.corner}", corner=run.corner,
         ui_s=UI, dt_s=UI / SAMPLES_PER_UI, codes=short, long_code=LONG_CODE, long=long,
         tap_lsb_v=steps.tap_lsb, trim_lsb_v=steps.trim_lsb, threshold_lsb_v=steps.threshold_lsb,
-        summer_noise_v=summer_noise, noise_band_hz=NOISE_BAND, sensitivity_v=SENSITIVITY, window_ui=WINDOW_UI)
+        summer_noise_v=summer_noise, noise_band_hz=bands, sensitivity_v=SENSITIVITY, window_ui=WINDOW_UI)
     pulses.save(run.folder / "pulses.json")
-    return pulses, input_noise
+    return pulses
 
 
 @dataclass
@@ -698,7 +668,7 @@ def lane(run: Setup, training: Training, clock_delay: float,
               "v(xrx.clk_e_p)", "v(xrx.clk_e_n)", "v(xrx.clk1g)", "v(clk250m)",
               "i(vvcc)", "i(vvdd)", "i(vtree)", "i(vfirst)"]
     probes += [f"v(xrx.line{line})" for line in range(8)]
-    probes += [f"v(xrx.{clock}_{leg})" for clock in ("c2i", "c2q") for leg in "pn"]
+    probes += [f"v(xrx.{clock}_{leg})" for clock in ("c4i", "c4q", "c2i", "c2q", "oute", "outo") for leg in "pn"]
     probes += [f"v(xrx.xdemux_{half}.{branch}{leg})" for half in "eo" for branch in "ab" for leg in "pn"]
     probes += [f"v(d{bit})" for bit in range(8)]
     probes += [f"v(f{line}{half})" for line in range(1, 8) for half in "ab"]
@@ -742,9 +712,11 @@ def main(argv: list[str]) -> int:
     run.library = cell_library(run)
 
     # Model bench
-    pulses, input_noise = measure_blocks(run)
+    pulses = measure_blocks(run)
     training = train(run, pulses)
     codes = training.codes
+    band = pulses.noise_band_hz[codes.ctle]
+    input_noise = front_input_noise(run, codes.ctle, band)
     margin = model.timing_margin(pulses, codes.ctle, codes.tap, training.phase)
     cursor = model.peak_distortion(pulses, codes.ctle, codes.tap, training.phase)
     print(f"codes from {training.source}")
@@ -762,6 +734,7 @@ def main(argv: list[str]) -> int:
     print(f"tap_code = {codes.tap}")
     print(f"trim_even = {codes.trim_even}")
     print(f"trim_odd = {codes.trim_odd}")
+    print(f"noise_band_ghz = {band / 1e9:.2f}")
     print(f"input_noise_uv = {input_noise * 1e6:.1f}")
     print(f"timing_margin_ui = {margin.margin_ui:.4f}")
 
@@ -782,8 +755,19 @@ def main(argv: list[str]) -> int:
     delay = clock_delay(run)
     print(f"clock_delay_ps = {delay * 1e12:.2f}")
     data, log, cpu = lane(run, training, delay, hbts)
+    early, late = clock_duty(data)
+    print(f"clock_duty_error_start_ps = {early * 1e12:.2f}")
+    print(f"clock_duty_error_end_ps = {late * 1e12:.2f}")
     report(run, pulses, training, data, log, cpu, hbts)
     return 0
+
+
+def clock_duty(data: dict) -> tuple[float, float]:
+    """Duty-cycle error (s) of the even clock pins over the first ns the lane counts and over its last ns."""
+    t = data["time"]
+    clock = data["v(xrx.clk_e_p)"] - data["v(xrx.clk_e_n)"]
+    return (measure.duty_error(t, clock, SETTLE, SETTLE + 1e-9),
+            measure.duty_error(t, clock, t[-1] - 1e-9, t[-1]))
 
 
 LINE_PERIOD = 8 * UI
@@ -866,7 +850,8 @@ def compare(data: dict, vdd: float) -> tuple[int, int, list[str]]:
 
 
 def margins(data: dict, vdd: float) -> dict[str, tuple[float, float]]:
-    """Setup- and hold-side sampling margins (s) of the 2 GHz second stages and of the trees' first stage."""
+    """Setup- and hold-side sampling margins (s) of the 4 GHz first and 2 GHz second demultiplexer
+    stages and of the trees' first stage."""
     t = data["time"]
 
     def edges(wave, level=0.0):
@@ -877,6 +862,9 @@ def margins(data: dict, vdd: float) -> dict[str, tuple[float, float]]:
         return data[f"v(xrx.{node}p)"] - data[f"v(xrx.{node}n)"]
 
     found = {}
+    for half, clock in (("even", "c4q_"), ("odd", "c4i_")):
+        found[f"{half} first stage"] = measure.sampling_margin(edges(differential(clock)),
+                                                               edges(differential(f"out{half[0]}_")))
     for half, clock in (("even", "c2i_"), ("odd", "c2q_")):
         inputs = np.concatenate([edges(differential(f"xdemux_{half[0]}.{branch}")) for branch in "ab"])
         found[f"{half} second stage"] = measure.sampling_margin(edges(differential(clock)), inputs)

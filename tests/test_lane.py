@@ -113,78 +113,28 @@ def test_a_missing_output_fails():
         lane.compare(data, 1.2)
 
 
-def pulse_run(main, post, level=-0.1, stop=64 * UI):
-    """Summer legs of a triangular lone-1 response on an all-zeros level, launched at bit 4."""
-    t = np.arange(0, stop, 1e-12)
-    peak = (lane.PULSE_BIT + 2.5) * UI
-    h = main * np.clip(1 - np.abs(t - peak) / UI, 0, None) + post * np.clip(1 - np.abs(t - peak - UI) / UI, 0, None)
-    summer = level + 2 * h
-    return {"time": t, "v(xrx.sum_e_p)": 0.5 + summer / 2, "v(xrx.sum_e_n)": 0.5 - summer / 2}
-
-
-@pytest.mark.parametrize("main, post", [(0.1, 0.02), (0.12, -0.05)])
-def test_pulse_is_half_the_change_from_the_all_zeros_level(main, post):
-    h = lane.summer_response(pulse_run(main, post), 60)
-    step = UI / lane.SAMPLES_PER_UI
-    assert h.size == 60 * lane.SAMPLES_PER_UI
-    assert h[int(round(2.5 * UI / step))] == pytest.approx(main, abs=1e-3)
-    assert h[int(round(3.5 * UI / step))] == pytest.approx(post, abs=1e-3)
-    assert abs(h[0]) < 1e-9
-
-
-def step_run(main, post, level=-0.1, stop=64 * UI):
-    """Summer legs of a run of ones from bit 4 whose lone-1 response is pulse_run's."""
-    t = np.arange(0, stop, 1e-12)
-    peak = (lane.PULSE_BIT + 2.5) * UI
-    change = np.zeros_like(t)
-    for bit in range(int(stop / UI)):
-        shift = bit * UI
-        change += main * np.clip(1 - np.abs(t - peak - shift) / UI, 0, None)
-        change += post * np.clip(1 - np.abs(t - peak - UI - shift) / UI, 0, None)
-    summer = level + 2 * change
-    return {"time": t, "v(xrx.sum_e_p)": 0.5 + summer / 2, "v(xrx.sum_e_n)": 0.5 - summer / 2}
-
-
-@pytest.mark.parametrize("main, post", [(0.1, 0.02), (0.12, -0.05)])
-def test_step_gives_the_lone_pulse(main, post):
-    h = lane.summer_response(step_run(main, post), 60, step=True)
-    lone = lane.summer_response(pulse_run(main, post), 60)
-    assert np.max(np.abs(h - lone)) < 1e-3
-    assert h[int(round(2.5 * lane.SAMPLES_PER_UI))] == pytest.approx(main, abs=1e-3)
-
-
-def test_step_read_as_a_lone_pulse_is_far_off():
-    h = lane.summer_response(step_run(0.1, 0.02), 60)
-    assert h[int(round(10.5 * lane.SAMPLES_PER_UI))] == pytest.approx(0.12, abs=2e-3)
-
-
-def test_pulse_of_a_run_that_ends_early_fails():
-    with pytest.raises(lane.LaneError):
-        lane.summer_response(pulse_run(0.1, 0.02, stop=40 * UI), 60)
-
-
-def test_pulse_without_a_level_before_it_fails():
-    data = pulse_run(0.1, 0.02)
-    keep = data["time"] > lane.PULSE_BIT * UI - 0.5 * UI
-    with pytest.raises(lane.LaneError):
-        lane.summer_response({name: values[keep] for name, values in data.items()}, 60)
-
-
-def sine_sources(lines):
-    """Differential voltage of the clock's two SIN sources as a function of time."""
+def sine_source_waves(lines):
+    """Each clock SIN source's voltage as a function of time, as ngspice runs it from its delay on."""
     found = {}
     for line in lines:
         match = re.match(r"^V(ck[pn]) \S+ 0 SIN\((\S+) (\S+) (\S+) (\S+) (\S+) (\S+)\)$", line)
         if match:
-            offset, amplitude, frequency, _, _, phase = map(float, match.groups()[1:])
-            found[match.group(1)] = (offset, amplitude, frequency, phase)
+            found[match.group(1)] = tuple(map(float, match.groups()[1:]))
     assert set(found) == {"ckp", "ckn"}
 
     def wave(t, side):
-        offset, amplitude, frequency, phase = found[side]
-        return offset + amplitude * np.sin(2 * np.pi * frequency * t + np.radians(phase))
+        offset, amplitude, frequency, delay, damping, phase = found[side]
+        assert damping == 0
+        angle = np.where(t < delay, 0.0, 2 * np.pi * frequency * (t - delay)) + np.radians(phase)
+        return offset + amplitude * np.sin(angle)
 
-    return lambda t: wave(t, "ckp") - wave(t, "ckn")
+    return {side: (lambda t, side=side: wave(t, side)) for side in found}
+
+
+def sine_sources(lines):
+    """Differential voltage of the clock's two SIN sources as a function of time."""
+    waves = sine_source_waves(lines)
+    return lambda t: waves["ckp"](t) - waves["ckn"](t)
 
 
 @pytest.mark.parametrize("crossing", [0.0, 30e-12, 100e-12, 124e-12])
@@ -197,11 +147,20 @@ def test_clock_rises_through_zero_at_the_crossing_asked_for(crossing):
     assert np.ptp(clock(t)) == pytest.approx(0.6, abs=1e-3)
 
 
+@pytest.mark.parametrize("crossing", [0.0, 30e-12, 100e-12, 124e-12, 160e-12])
+def test_clock_sources_start_at_their_mean(crossing):
+    waves = sine_source_waves(lane.clock_source(crossing))
+    before = np.linspace(0, crossing % (2 * UI), 50)
+    for side in ("ckp", "ckn"):
+        assert waves[side](before) == pytest.approx(np.full(before.size, 0.95), abs=1e-9)
+        assert np.mean(waves[side](np.arange(0, 40 * UI, 0.01e-12))) == pytest.approx(0.95, abs=2e-3)
+
+
 def test_clock_edges_are_25_ps():
-    clock = sine_sources(lane.clock_source(0.0))
-    t = np.arange(-UI, UI, 0.01e-12)
+    clock = sine_sources(lane.clock_source(UI))
+    t = np.arange(0, 5 * UI, 0.01e-12)
     v = clock(t)
-    rise = t[(v > -0.18) & (v < 0.18) & (t > -UI / 2) & (t < UI / 2)]
+    rise = t[(v > -0.18) & (v < 0.18) & (t > 2.5 * UI) & (t < 3.5 * UI)]
     assert rise[-1] - rise[0] == pytest.approx(25.6e-12, abs=0.5e-12)
 
 
@@ -230,9 +189,15 @@ def toggling(t, period, delay, high=1.0, low=-1.0):
     return np.where(index % 2 == 0, high, low)
 
 
-def clocked_demux(even_setup=120e-12, odd_setup=90e-12, tree_setup=230e-12):
+def clocked_demux(even_setup=120e-12, odd_setup=90e-12, tree_setup=230e-12, first_setups=(50e-12, 70e-12)):
     t = np.arange(0, 12e-9, 0.5e-12)
     data = {"time": t}
+    first_clocks = {"c4q": 12e-12, "c4i": 12e-12 + 62.5e-12}
+    for (clock, edge), half, setup in zip(first_clocks.items(), "eo", first_setups):
+        wave = toggling(t, 125e-12, edge)
+        data[f"v(xrx.{clock}_p)"], data[f"v(xrx.{clock}_n)"] = wave / 2, -wave / 2
+        wave = toggling(t, 125e-12, edge - setup)
+        data[f"v(xrx.out{half}_p)"], data[f"v(xrx.out{half}_n)"] = wave / 2, -wave / 2
     clocks = {"c2i": 37e-12, "c2q": 37e-12 + 125e-12}
     for clock, edge in clocks.items():
         wave = toggling(t, 250e-12, edge)
@@ -249,10 +214,14 @@ def clocked_demux(even_setup=120e-12, odd_setup=90e-12, tree_setup=230e-12):
 
 def test_margins_of_each_sampling_stage():
     found = lane.margins(clocked_demux(), 1.2)
+    assert found["even first stage"] == pytest.approx((50e-12, 75e-12), abs=1e-12)
+    assert found["odd first stage"] == pytest.approx((70e-12, 55e-12), abs=1e-12)
     assert found["even second stage"] == pytest.approx((120e-12, 130e-12), abs=1e-12)
     assert found["odd second stage"] == pytest.approx((90e-12, 160e-12), abs=1e-12)
     assert found["trees"] == pytest.approx((230e-12, 270e-12), abs=1e-12)
-    swapped = lane.margins(clocked_demux(even_setup=90e-12, odd_setup=120e-12), 1.2)
+    swapped = lane.margins(clocked_demux(even_setup=90e-12, odd_setup=120e-12, first_setups=(70e-12, 50e-12)), 1.2)
+    assert swapped["even first stage"] == pytest.approx((70e-12, 55e-12), abs=1e-12)
+    assert swapped["odd first stage"] == pytest.approx((50e-12, 75e-12), abs=1e-12)
     assert swapped["even second stage"] == pytest.approx((90e-12, 160e-12), abs=1e-12)
     assert swapped["odd second stage"] == pytest.approx((120e-12, 130e-12), abs=1e-12)
 
@@ -286,19 +255,3 @@ def test_nodesets_hold_eight_nodes_a_line():
 def test_a_guess_without_nodes_fails():
     with pytest.raises(lane.LaneError):
         lane.code_free_guess({"xrx.xctle1.on0": 2.4, "rxp": 0.9})
-
-
-@pytest.mark.parametrize("low, high", [(2.1, 2.37), (2.37, 2.1)])
-def test_holding_latches_take_the_even_master_levels(low, high):
-    found = {"xrx.fbe_p": low, "xrx.fbe_n": high, "xrx.oute_p": 2.24, "xrx.oute_n": 2.24,
-             "xrx.fbo_p": 2.24, "xrx.fbo_n": 2.25, "xrx.outo_p": 2.3, "xrx.outo_n": 2.2, "xrx.sum_e_p": 2.2}
-    values = lane.held_at_zero(found)
-    for name in ("oute", "fbo", "outo"):
-        assert (values[f"xrx.{name}_p"], values[f"xrx.{name}_n"]) == (low, high)
-    assert values["xrx.sum_e_p"] == 2.2 and values["xrx.fbe_p"] == low
-    assert found["xrx.oute_p"] == 2.24
-
-
-def test_holding_latches_without_the_master_fail():
-    with pytest.raises(lane.LaneError):
-        lane.held_at_zero({"xrx.fbe_p": 2.1, "xrx.oute_p": 2.2})
