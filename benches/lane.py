@@ -517,8 +517,13 @@ def front_input_noise(run: Setup, code: int, band: float) -> float:
                f"noise v(xrx.sum_e_p, xrx.sum_e_n) vdrive {sweep}", "setplot noise1",
                f"wrdata noise_{code}.txt onoise_spectrum"]
     simulate_cml(run, f"noise_{code}", front_deck(run, "noise", code, []) + drive, control)
-    gain = measure.read_wrdata(run.folder / f"noise_gain_{code}.txt", ["gain"], scale="frequency")
-    own = measure.read_wrdata(run.folder / f"noise_{code}.txt", ["onoise_spectrum"], scale="frequency")
+    return referred_noise(run.folder, code, band)
+
+
+def referred_noise(folder: Path, code: int, band: float) -> float:
+    """Input noise (V rms) over band from a noise deck's gain and output noise files."""
+    gain = measure.read_wrdata(folder / f"noise_gain_{code}.txt", ["gain"], scale="frequency")
+    own = measure.read_wrdata(folder / f"noise_{code}.txt", ["onoise_spectrum"], scale="frequency")
     if gain["frequency"].shape != own["frequency"].shape or not np.allclose(gain["frequency"], own["frequency"]):
         raise LaneError("noise: the AC and noise sweeps do not share their frequencies")
     return measure.input_noise(own["frequency"], own["onoise_spectrum"], gain["gain"], band)
@@ -568,8 +573,14 @@ def code_steps(run: Setup, guess: list[str]) -> measure.Steps:
             failures.append(str(failure))
     else:
         raise LaneError(f"code steps: no operating point with the clock balanced or held: {failures[-1]}")
-    values = dict(re.findall(r"^step (\w+) (\S+)$", log, re.MULTILINE))
-    if set(values) != {"zero", "tap", "trim", "threshold"}:
+    return steps_from_log(log)
+
+
+def steps_from_log(log: str) -> measure.Steps:
+    """DAC steps from the summer voltages that the code-step deck echoes."""
+    lines = re.findall(r"^step (\w+) (\S+)$", log, re.MULTILINE)
+    values = dict(lines)
+    if len(lines) != 4 or set(values) != {"zero", "tap", "trim", "threshold"}:
         raise LaneError(f"code steps: results missing from the log ({sorted(values)})")
     try:
         return measure.code_steps(**{name: float(value) for name, value in values.items()})

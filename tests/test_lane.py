@@ -255,3 +255,78 @@ def test_nodesets_hold_eight_nodes_a_line():
 def test_a_guess_without_nodes_fails():
     with pytest.raises(lane.LaneError):
         lane.code_free_guess({"xrx.xctle1.on0": 2.4, "rxp": 0.9})
+
+
+# Pulse set from the AC decks
+
+SWEEP = np.concatenate((np.logspace(4, 8, 161)[:-1], np.linspace(1e8, 64e9, 3200)))
+
+
+def front_transfer(gain=2.0, corner=20e9, delay=150e-12):
+    """A path whose gain from the pads is a single pole, behind a matched cable that halves the sender's voltage."""
+    pads = gain / (1 + 1j * SWEEP / corner)
+    return lane.Transfer(SWEEP, 0.5 * pads * np.exp(-2j * np.pi * SWEEP * delay), np.abs(pads))
+
+
+def test_noise_bands_count_white_noise_to_the_3_db_point():
+    bands, summer = lane.noise_bands({code: front_transfer(gain=1 + code / 10) for code in lane.PULSE_CODES})
+    for code in lane.PULSE_CODES:
+        assert bands[code] == pytest.approx(20e9, rel=1e-3)
+        expected = 1e-3 * (1 + code / 10) * np.sqrt(np.arctan(1.0))
+        assert summer[code] == pytest.approx(expected, rel=1e-3)
+
+
+def test_pulse_responses_at_every_code_and_the_long_one():
+    transfers = {code: front_transfer(gain=1 + code / 10) for code in lane.PULSE_CODES}
+    short, long = lane.pulse_responses(transfers)
+    assert sorted(short) == list(lane.PULSE_CODES)
+    assert all(h.size == (lane.PULSE_UI - lane.PULSE_BIT) * lane.SAMPLES_PER_UI for h in short.values())
+    assert long.size == (lane.LONG_UI - lane.PULSE_BIT) * lane.SAMPLES_PER_UI
+    peak = [np.max(short[code]) for code in (0, 10)]
+    assert peak[1] == pytest.approx(2 * peak[0], rel=1e-6)
+    assert np.max(long) == pytest.approx(np.max(short[lane.LONG_CODE]), rel=1e-9)
+    assert np.sum(long[8::16]) == pytest.approx(0.5 * (1 + lane.LONG_CODE / 10) * 0.7, rel=2e-3)
+
+
+def log_of_steps(zero=-0.0045, tap=-0.1461, trim=0.0324, threshold=-0.1905):
+    return f"Circuit: code steps\nstep zero {zero}\nstep tap {tap}\nstep trim {trim}\nstep threshold {threshold}\n"
+
+
+def test_steps_from_the_code_step_log():
+    steps = lane.steps_from_log(log_of_steps())
+    assert steps.tap_lsb == pytest.approx(0.1416 / 63)
+    assert steps.trim_lsb == pytest.approx(0.0369 / 31)
+    assert steps.threshold_lsb == pytest.approx(0.186 / 31)
+
+
+@pytest.mark.parametrize("log", [
+    log_of_steps(trim=-0.05),
+    log_of_steps(tap=0.1),
+    log_of_steps().replace("step trim 0.0324\n", ""),
+    log_of_steps().replace("0.0324", "nan"),
+    log_of_steps() + "step tap -0.2\n",
+])
+def test_steps_from_a_wrong_or_garbled_log_fail(log):
+    with pytest.raises(lane.LaneError):
+        lane.steps_from_log(log)
+
+
+def write_noise(folder, code, gain, density, frequency=np.linspace(50e6, 20e9, 400)):
+    (folder / f"noise_gain_{code}.txt").write_text(
+        " frequency gain\n" + "".join(f" {f:.8e} {gain:.8e}\n" for f in frequency))
+    (folder / f"noise_{code}.txt").write_text(
+        " frequency onoise_spectrum\n" + "".join(f" {f:.8e} {density:.8e}\n" for f in frequency))
+
+
+def test_noise_is_referred_to_the_pads_over_the_band(tmp_path):
+    write_noise(tmp_path, 5, 2.0, 8e-9)
+    assert lane.referred_noise(tmp_path, 5, 19e9) == pytest.approx(4e-9 * np.sqrt(19e9), rel=1e-6)
+
+
+def test_noise_files_of_different_sweeps_fail(tmp_path):
+    write_noise(tmp_path, 5, 2.0, 8e-9)
+    (tmp_path / "noise_5.txt").write_text(" frequency onoise_spectrum\n 1e9 1e-9\n 2e9 1e-9\n")
+    with pytest.raises(lane.LaneError):
+        lane.referred_noise(tmp_path, 5, 1.5e9)
+    with pytest.raises(measure.MeasureError):
+        lane.referred_noise(tmp_path, 6, 1.5e9)
