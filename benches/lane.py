@@ -375,8 +375,8 @@ PULSE_DROPS = ("xdiv", "xdemux")
 HELD_DROPS = PULSE_DROPS + ("xclock",)
 
 # The slow poles of the cable (136 ns) and the level shift's common-mode loop (2 MHz) lie in the
-# log sweep. Above it, 20 MHz steps turn the path's phase by about a degree, and by 64 GHz the
-# output spectrum of a lone 1 is some 80 dB under its peak.
+# log sweep. Above it, 20 MHz steps turn the path's phase by about a degree. Above 40 GHz the
+# output spectrum of a lone 1 was 99 dB under its peak at tt, code 8.
 TRANSFER_SWEEPS = ("dec 40 1e4 1e8", "lin 3200 1e8 6.4e10")
 NOISE_POINTS = 400
 

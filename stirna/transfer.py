@@ -7,8 +7,9 @@ import numpy as np
 from stirna import sender
 from stirna.measure import MeasureError, finite_vector
 
-# Share of the output spectrum's peak that may remain at the top of the sweep, above which the
-# transfer is taken as zero
+# Share of the output spectrum's peak that may remain over the top tenth of the sweep, above which
+# the transfer is taken as zero. The top tenth rather than the last point, because the spectrum of
+# a one-UI bit has nulls at every multiple of the bit rate.
 SPECTRUM_FLOOR = 1e-3
 
 
@@ -64,13 +65,15 @@ def lone_pulse(frequency, real, imaginary, ui: float, dt: float, length_ui: int,
     output = uniform_transfer(frequency, real, imaginary, step_hz, spectrum.size) * spectrum
 
     # The sweep must reach past the output spectrum
-    top = np.flatnonzero(step_hz * np.arange(spectrum.size) <= finite_vector("frequency", frequency)[-1])[-1]
+    grid = step_hz * np.arange(spectrum.size)
+    top = float(np.asarray(frequency, dtype=float)[-1])
     peak = np.max(np.abs(output))
     if not peak > 0:
         raise MeasureError("the transfer passes nothing of the pulse")
-    if np.abs(output[top]) > SPECTRUM_FLOOR * peak:
-        raise MeasureError(f"the sweep stops at {step_hz * top:.4g} Hz, where the output spectrum is still "
-                           f"{np.abs(output[top]) / peak:.2g} of its peak")
+    highest = np.max(np.abs(output[(grid >= 0.9 * top) & (grid <= top)]), initial=0.0)
+    if highest > SPECTRUM_FLOOR * peak:
+        raise MeasureError(f"the sweep stops at {top:.4g} Hz, where the output spectrum is still "
+                           f"{highest / peak:.2g} of its peak")
 
     response = np.fft.irfft(output, count)
     level = float(np.mean(response[:(launch_ui - 1) * per_ui]))

@@ -64,6 +64,12 @@ def test_a_slow_tail_sums_to_the_step():
                                                  rel=0.05)
 
 
+def test_a_sweep_that_ends_on_a_null_of_the_bit_fails():
+    frequency = np.linspace(0, 16e9, 801)
+    with pytest.raises(MeasureError, match="still"):
+        lone_pulse(frequency, np.full(frequency.size, 0.5), np.zeros(frequency.size), UI, DT, 60)
+
+
 def test_uniform_transfer_holds_the_first_point_and_ends_at_the_last():
     found = uniform_transfer([1e6, 2e6], [1.0, 3.0], [0.0, -1.0], 0.5e6, 6)
     assert found.tolist() == [1, 1, 1, 2 - 0.5j, 3 - 1j, 0]
