@@ -357,13 +357,19 @@ def run_folder() -> Path:
 
 # Pulse responses and the rule that sets the codes
 #
-# The front end is staged to be linear, so each code's pulse response comes from one AC deck: the
-# transfer from the sender's open-circuit voltage through the cable and pads to the even summer,
-# times the spectrum of the sender's lone 1, back to time. The decks hold the sampling clock: the
-# even master tracks and the odd one holds, driven at the clock buffer's level K through 50 ohm,
-# so the summer carries the tracking master's load and no clock feedthrough. The clock buffer,
-# dividers and demultiplexers load nothing on the way from the pads to the summer, so these decks
-# leave them out.
+# Each code's pulse response comes from one AC deck: the transfer from the sender's open-circuit
+# voltage through the cable and pads to the even summer, times the spectrum of the sender's lone 1,
+# back to time. The decks hold the sampling clock: the even master tracks and the odd one holds,
+# driven at the clock buffer's level K through 50 ohm, so the summer carries the tracking master's
+# load and no clock feedthrough. The clock buffer, dividers and demultiplexers load nothing on the
+# way from the pads to the summer, so these decks leave them out.
+#
+# The front end is staged to be linear, but not quite: at tt the small-signal pulse at balance
+# stood 11 to 17% above the transient pulse from the all-zeros level, and the model then trained
+# a CTLE code and tap at ss that closed the transistor eye from 110 to 89 mV. We take each
+# transfer at balance and at the sender's all-zeros level and weight them 2 to 1. For an odd
+# compression that is Simpson's rule for the mean slope over the whole swing, and it came within
+# 1 to 4% of the transient pulses' peaks at every code at tt.
 
 PULSE_BIT = 4
 PULSE_UI = 64
@@ -437,7 +443,10 @@ def code_free_guess(found: dict[str, float]) -> list[str]:
 
 
 def sender_drive() -> list[str]:
-    """The sender as an AC source of 1 V differential open-circuit, 50 ohm and 200 fF a side, and the cable."""
+    """The sender as an AC source of 1 V differential open-circuit, 50 ohm and 200 fF a side, and the cable.
+
+    Vsend's DC level sets the sender's differential level, open-circuit, at twice its value.
+    """
     return ["Vcm mid 0 {:.3f}".format(SENDER_CM), "Vsend sendp mid dc 0 ac 0.5", "Esend sendn mid mid sendp 1",
             "Rsendp sendp txp 50", "Rsendn sendn txn 50", "Cpad_txp txp 0 200f", "Cpad_txn txn 0 200f",
             f"Xcable txp txn rxp rxn cable delay={UI:.4e}"]
@@ -445,29 +454,45 @@ def sender_drive() -> list[str]:
 
 @dataclass
 class Transfer:
+    """Transfers from the sender to the summer at balance and at the all-zeros level, and the gain from the pads at balance."""
+
     frequency: np.ndarray
-    sender: np.ndarray
+    balanced: np.ndarray
+    zeros: np.ndarray
     gain: np.ndarray
+
+    @property
+    def large_signal(self) -> np.ndarray:
+        return (2 * self.balanced + self.zeros) / 3
 
 
 def summer_transfer(run: Setup, code: int, guess: list[str]) -> Transfer:
-    """The even summer's complex transfer from the sender, and its gain from the pads, at one code."""
+    """The even summer's complex transfers from the sender, and its gain from the pads, at one code."""
     columns = ["sender_re", "sender_im", "gain"]
     control = ["set wr_singlescale", "set wr_vecnames"]
-    for index, sweep in enumerate(TRANSFER_SWEEPS):
-        control += [f"ac {sweep}", "let summer = v(xrx.sum_e_p) - v(xrx.sum_e_n)",
-                    "let sender_re = real(summer / (v(sendp) - v(sendn)))",
-                    "let sender_im = imag(summer / (v(sendp) - v(sendn)))",
-                    "let gain = mag(summer / (v(rxp) - v(rxn)))",
-                    f"wrdata transfer_{code}_{index}.txt {' '.join(columns)}"]
+    for level, drive in (("balanced", 0.0), ("zeros", -sender.SWING / 2)):
+        control.append(f"alter vsend dc = {drive}")
+        for index, sweep in enumerate(TRANSFER_SWEEPS):
+            control += [f"ac {sweep}", "let summer = v(xrx.sum_e_p) - v(xrx.sum_e_n)",
+                        "let sender_re = real(summer / (v(sendp) - v(sendn)))",
+                        "let sender_im = imag(summer / (v(sendp) - v(sendn)))",
+                        "let gain = mag(summer / (v(rxp) - v(rxn)))",
+                        f"wrdata transfer_{code}_{level}_{index}.txt {' '.join(columns)}"]
     simulate_cml(run, f"transfer_{code}", front_deck(run, "transfer", code, guess) + sender_drive(), control)
-    parts = [measure.read_wrdata(run.folder / f"transfer_{code}_{index}.txt", columns, scale="frequency")
-             for index in range(len(TRANSFER_SWEEPS))]
 
-    # The log sweep ends where the linear one begins
-    low = parts[0]["frequency"] < parts[1]["frequency"][0]
-    whole = {name: np.concatenate((parts[0][name][low], parts[1][name])) for name in ["frequency"] + columns}
-    return Transfer(whole["frequency"], whole["sender_re"] + 1j * whole["sender_im"], whole["gain"])
+    found = {}
+    for level in ("balanced", "zeros"):
+        parts = [measure.read_wrdata(run.folder / f"transfer_{code}_{level}_{index}.txt", columns, scale="frequency")
+                 for index in range(len(TRANSFER_SWEEPS))]
+
+        # The log sweep ends where the linear one begins
+        low = parts[0]["frequency"] < parts[1]["frequency"][0]
+        found[level] = {name: np.concatenate((parts[0][name][low], parts[1][name])) for name in ["frequency"] + columns}
+    if not np.array_equal(found["balanced"]["frequency"], found["zeros"]["frequency"]):
+        raise LaneError(f"transfer at code {code}: the two sweeps do not share their frequencies")
+    return Transfer(found["balanced"]["frequency"],
+                    *(found[level]["sender_re"] + 1j * found[level]["sender_im"] for level in ("balanced", "zeros")),
+                    found["balanced"]["gain"])
 
 
 def transfer_guess(run: Setup) -> list[str]:
@@ -484,7 +509,7 @@ def pulse_responses(transfers: dict[int, Transfer]) -> tuple[dict[int, np.ndarra
 
     def lone(code, length):
         found = transfers[code]
-        return transfer.lone_pulse(found.frequency, found.sender.real, found.sender.imag, UI, dt,
+        return transfer.lone_pulse(found.frequency, found.large_signal.real, found.large_signal.imag, UI, dt,
                                    length - PULSE_BIT, PULSE_BIT)
 
     return {code: lone(code, PULSE_UI) for code in PULSE_CODES}, lone(LONG_CODE, LONG_UI)
@@ -531,17 +556,38 @@ def referred_noise(folder: Path, code: int, band: float) -> float:
 
 THRESHOLD_UNIT = "6.25u"
 
+# One DC sweep takes each DAC from its reference code to 63 and back in turn: the tap from 0 over
+# 0 to 2, the trim from 32 over 2 to 4 and the threshold from 32 over 4 to 5, the code bits
+# moving together as analog levels between.
+STEP_LEGS = (("tap", 1.0, 6), ("trime", 3.0, 5), ("thr", 5.0, 5))
+STEP_POINTS = {"zero": 0.0, "tap": 1.0, "trim": 3.0, "threshold": 5.0}
+STEP_SIZE = 0.05
+
+
+def step_drivers() -> list[str]:
+    lines = ["Vsweep sweep 0 0"]
+    for prefix, top, moving in STEP_LEGS:
+        for bit in range(6):
+            if bit < moving:
+                lines.append(f"B{prefix}{bit} {prefix}{bit} 0 V = {{vdd}} * max(0, 1 - abs(v(sweep) - {top}))")
+            else:
+                lines.append(f"V{prefix}{bit} {prefix}{bit} 0 {{vdd}}")
+    return lines
+
 
 def code_steps(run: Setup, guess: list[str]) -> measure.Steps:
     """Summer output step (V differential) per code of the tap, the trim and the monitor threshold.
 
-    Each comes from two operating points, at code 0 and 63 for the tap and 32 and 63 for the
-    offset-binary DACs. The threshold DAC is the monitor half's, placed here on the even summer,
-    which is the same cell. With the clock held, gmin and source stepping from the front end's
-    own operating point find these operating points in about a minute at tt and ff but fail at
-    ss_cold after about 7 minutes, where plain Newton behind the clock buffer's balanced output
-    finds them (it took 28 minutes to fail at ff with every strategy). The two decks are tried
-    in that order.
+    The tap is stepped from code 0 to 63 and the offset-binary DACs from 32 to 63. The threshold
+    DAC is the monitor half's, placed here on the even summer, which is the same cell. The codes
+    move in one DC sweep, so only its first point costs a whole operating point. Separate
+    operating points at each code took about 2 minutes at tt, each one stepping gmin and the
+    sources anew.
+
+    With the clock held, gmin and source stepping from the front end's own operating point find
+    the first point at tt and ff but failed at ss_cold after about 7 minutes, where plain Newton
+    behind the clock buffer's balanced output finds it (it took 28 minutes to fail at ff with
+    every strategy). The two decks are tried in that order.
     """
     failures = []
     for held in (True, False):
@@ -553,37 +599,40 @@ def code_steps(run: Setup, guess: list[str]) -> measure.Steps:
         # The odd master's outputs are held at the master's own levels to switch the even tap
         # pair fully, because behind a balanced clock it splits the tap current equally.
         body += ["Vforce_p xrx.fbo_p 0 {vcc - 0.05}", "Vforce_n xrx.fbo_n 0 {vcc - 0.35}"]
-        body += [line for line in receiver_instance(0, 0) if not line.startswith("Xcap_")]
-        body += code_sources("thr", 32, 6)
+        body += [line for line in receiver_instance(0, 0)
+                 if not line.startswith("Xcap_") and not re.match(r"V(tap|trime)\d ", line)]
+        body += step_drivers()
         body.append(f"Xthreshold {code_nodes('thr', 6)} xrx.sum_e_p xrx.sum_e_n vdd 0 xrx.vbias steer_dac "
                     f"iunit={THRESHOLD_UNIT}")
         body += guess + [ctle_guess(run, 0)] if held else [bias_guess(run)]
-        summer = "let summer = v(xrx.sum_e_p) - v(xrx.sum_e_n)"
-        control = ["op", summer, 'echo "step zero $&summer"']
-        for prefix, name in (("vtap", "tap"), ("vtrime", "trim"), ("vthr", "threshold")):
-            control += [f"alter {prefix}{bit} dc = {run.vdd}" for bit in range(6)]
-            control += ["op", summer, f'echo "step {name} $&summer"']
-            control += [f"alter {prefix}{bit} dc = {run.vdd * ((code >> bit) & 1)}"
-                        for bit, code in zip(range(6), [0 if prefix == "vtap" else 32] * 6)]
+
+        # A sweep point that Newton misses in 50 iterations falls back on gmin stepping, which
+        # took the sweep at ff from 52 to 171 s.
+        body.append(".option itl2=200")
+        name = "steps_held" if held else "steps"
+        control = ["set wr_singlescale", "set wr_vecnames", f"dc vsweep 0 {max(STEP_POINTS.values())} {STEP_SIZE}",
+                   "let summer = v(xrx.sum_e_p) - v(xrx.sum_e_n)", f"wrdata {name}.txt summer"]
         try:
-            log, _ = simulate_cml(run, "steps_held" if held else "steps", body, control,
-                                  (STEPPING,) if held else (NEWTON,))
+            simulate_cml(run, name, body, control, (STEPPING,) if held else (NEWTON,))
             break
         except LaneError as failure:
             failures.append(str(failure))
     else:
         raise LaneError(f"code steps: no operating point with the clock balanced or held: {failures[-1]}")
-    return steps_from_log(log)
+    return steps_from_sweep(measure.read_wrdata(run.folder / f"{name}.txt", ["summer"], scale="v-sweep"))
 
 
-def steps_from_log(log: str) -> measure.Steps:
-    """DAC steps from the summer voltages that the code-step deck echoes."""
-    lines = re.findall(r"^step (\w+) (\S+)$", log, re.MULTILINE)
-    values = dict(lines)
-    if len(lines) != 4 or set(values) != {"zero", "tap", "trim", "threshold"}:
-        raise LaneError(f"code steps: results missing from the log ({sorted(values)})")
+def steps_from_sweep(data: dict) -> measure.Steps:
+    """DAC steps from the summer over the code-step sweep."""
+    sweep = data["v-sweep"]
+    found = {}
+    for name, point in STEP_POINTS.items():
+        index = np.flatnonzero(np.abs(sweep - point) < 1e-6)
+        if index.size != 1:
+            raise LaneError(f"code steps: the sweep holds {index.size} points at {point}")
+        found[name] = float(data["summer"][index[0]])
     try:
-        return measure.code_steps(**{name: float(value) for name, value in values.items()})
+        return measure.code_steps(**found)
     except ValueError as failure:
         raise LaneError(f"code steps: {failure}") from None
 

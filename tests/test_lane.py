@@ -262,10 +262,12 @@ def test_a_guess_without_nodes_fails():
 SWEEP = np.concatenate((np.logspace(4, 8, 161)[:-1], np.linspace(1e8, 64e9, 3200)))
 
 
-def front_transfer(gain=2.0, corner=20e9, delay=150e-12):
-    """A path whose gain from the pads is a single pole, behind a matched cable that halves the sender's voltage."""
+def front_transfer(gain=2.0, corner=20e9, delay=150e-12, compression=1.0):
+    """A path whose gain from the pads is a single pole, behind a matched cable that halves the sender's
+    voltage, with its gain at the all-zeros level cut by compression."""
     pads = gain / (1 + 1j * SWEEP / corner)
-    return lane.Transfer(SWEEP, 0.5 * pads * np.exp(-2j * np.pi * SWEEP * delay), np.abs(pads))
+    sender = 0.5 * pads * np.exp(-2j * np.pi * SWEEP * delay)
+    return lane.Transfer(SWEEP, sender, compression * sender, np.abs(pads))
 
 
 def test_noise_bands_count_white_noise_to_the_3_db_point():
@@ -288,27 +290,59 @@ def test_pulse_responses_at_every_code_and_the_long_one():
     assert np.sum(long[8::16]) == pytest.approx(0.5 * (1 + lane.LONG_CODE / 10) * 0.7, rel=2e-3)
 
 
-def log_of_steps(zero=-0.0045, tap=-0.1461, trim=0.0324, threshold=-0.1905):
-    return f"Circuit: code steps\nstep zero {zero}\nstep tap {tap}\nstep trim {trim}\nstep threshold {threshold}\n"
+def test_pulses_weight_the_balanced_transfer_twice_the_all_zeros_one():
+    plain, _ = lane.pulse_responses({code: front_transfer() for code in lane.PULSE_CODES})
+    compressed, long = lane.pulse_responses({code: front_transfer(compression=0.7) for code in lane.PULSE_CODES})
+    assert np.max(compressed[3]) == pytest.approx(0.9 * np.max(plain[3]), rel=1e-6)
+    assert np.max(long) == pytest.approx(0.9 * np.max(plain[lane.LONG_CODE]), rel=1e-6)
+    bands, summer = lane.noise_bands({code: front_transfer(compression=0.7) for code in lane.PULSE_CODES})
+    assert summer[3] == pytest.approx(1e-3 * 2 * np.sqrt(np.arctan(1.0)), rel=1e-3)
 
 
-def test_steps_from_the_code_step_log():
-    steps = lane.steps_from_log(log_of_steps())
+def codes_along_the_sweep(point, vdd=1.2):
+    """Codes that the step deck's drivers set at one sweep point, read from their expressions."""
+    levels = {}
+    for line in lane.step_drivers():
+        words = line.split()
+        if words[0] == "Vsweep":
+            continue
+        if words[0].startswith("B"):
+            expression = line.split("V = ", 1)[1].replace("{vdd}", str(vdd)).replace("v(sweep)", str(point))
+            levels[words[1]] = eval(expression, {"max": max, "abs": abs})
+        else:
+            levels[words[1]] = vdd if words[3] == "{vdd}" else float(words[3])
+    return {prefix: sum(round(levels[f"{prefix}{bit}"] / vdd) << bit for bit in range(6))
+            for prefix in ("tap", "trime", "thr")}
+
+
+@pytest.mark.parametrize("point, codes", [(0.0, (0, 32, 32)), (1.0, (63, 32, 32)), (2.0, (0, 32, 32)),
+                                          (3.0, (0, 63, 32)), (4.0, (0, 32, 32)), (5.0, (0, 32, 63))])
+def test_the_step_sweep_moves_one_dac_at_a_time(point, codes):
+    assert codes_along_the_sweep(point) == dict(zip(("tap", "trime", "thr"), codes))
+
+
+def sweep_of_steps(zero=-0.0045, tap=-0.1461, trim=0.0324, threshold=-0.1905, step=lane.STEP_SIZE):
+    sweep = np.round(np.arange(0, 5 + step / 2, step), 9)
+    summer = np.interp(sweep, [0, 1, 2, 3, 4, 5], [zero, tap, zero, trim, zero, threshold])
+    return {"v-sweep": sweep, "summer": summer}
+
+
+def test_steps_from_the_code_step_sweep():
+    steps = lane.steps_from_sweep(sweep_of_steps())
     assert steps.tap_lsb == pytest.approx(0.1416 / 63)
     assert steps.trim_lsb == pytest.approx(0.0369 / 31)
     assert steps.threshold_lsb == pytest.approx(0.186 / 31)
 
 
-@pytest.mark.parametrize("log", [
-    log_of_steps(trim=-0.05),
-    log_of_steps(tap=0.1),
-    log_of_steps().replace("step trim 0.0324\n", ""),
-    log_of_steps().replace("0.0324", "nan"),
-    log_of_steps() + "step tap -0.2\n",
+@pytest.mark.parametrize("data", [
+    sweep_of_steps(trim=-0.05),
+    sweep_of_steps(tap=0.1),
+    sweep_of_steps(step=0.3),
+    {"v-sweep": np.array([0.0, 1.0, 3.0]), "summer": np.array([0.0, -0.1, 0.03])},
 ])
-def test_steps_from_a_wrong_or_garbled_log_fail(log):
+def test_steps_from_a_wrong_or_short_sweep_fail(data):
     with pytest.raises(lane.LaneError):
-        lane.steps_from_log(log)
+        lane.steps_from_sweep(data)
 
 
 def write_noise(folder, code, gain, density, frequency=np.linspace(50e6, 20e9, 400)):
