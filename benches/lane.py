@@ -381,9 +381,9 @@ PULSE_DROPS = ("xdiv", "xdemux")
 HELD_DROPS = PULSE_DROPS + ("xclock",)
 
 # The slow poles of the cable (136 ns) and the level shift's common-mode loop (2 MHz) lie in the
-# log sweep. Above it, 20 MHz steps turn the path's phase by about a degree. Above 40 GHz the
-# output spectrum of a lone 1 was 99 dB under its peak at tt, code 8.
-TRANSFER_SWEEPS = ("dec 40 1e4 1e8", "lin 3200 1e8 6.4e10")
+# log sweep. Above it, 20 MHz steps turn the path's phase by about a degree. Above 30 GHz the
+# output spectrum of a lone 1 was 76 dB under its peak at tt, code 8, and above 40 GHz 99 dB.
+TRANSFER_SWEEPS = ("dec 40 1e4 1e8", "lin 2000 1e8 4e10")
 NOISE_POINTS = 400
 
 
