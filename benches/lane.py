@@ -381,9 +381,11 @@ PULSE_DROPS = ("xdiv", "xdemux")
 HELD_DROPS = PULSE_DROPS + ("xclock",)
 
 # The slow poles of the cable (136 ns) and the level shift's common-mode loop (2 MHz) lie in the
-# log sweep. Above it, 20 MHz steps turn the path's phase by about a degree. Above 30 GHz the
-# output spectrum of a lone 1 was 76 dB under its peak at tt, code 8, and above 40 GHz 99 dB.
-TRANSFER_SWEEPS = ("dec 40 1e4 1e8", "lin 2000 1e8 4e10")
+# log sweep. Above it, 20 MHz steps turn the path's phase by about a degree. Above 40 GHz the
+# output spectrum of a lone 1 was 99 dB under its peak at tt, code 8, so the last sweep is coarse.
+# It reaches 120 GHz because the gain from the pads peaks near 30 GHz at code 0 and falls 3 dB
+# only at 57 GHz (tt).
+TRANSFER_SWEEPS = ("dec 40 1e4 1e8", "lin 2000 1e8 4e10", "lin 400 4.02e10 1.2e11")
 NOISE_POINTS = 400
 
 
@@ -484,15 +486,22 @@ def summer_transfer(run: Setup, code: int, guess: list[str]) -> Transfer:
     for level in ("balanced", "zeros"):
         parts = [measure.read_wrdata(run.folder / f"transfer_{code}_{level}_{index}.txt", columns, scale="frequency")
                  for index in range(len(TRANSFER_SWEEPS))]
-
-        # The log sweep ends where the linear one begins
-        low = parts[0]["frequency"] < parts[1]["frequency"][0]
-        found[level] = {name: np.concatenate((parts[0][name][low], parts[1][name])) for name in ["frequency"] + columns}
+        found[level] = joined_sweeps(parts, ["frequency"] + columns)
     if not np.array_equal(found["balanced"]["frequency"], found["zeros"]["frequency"]):
         raise LaneError(f"transfer at code {code}: the two sweeps do not share their frequencies")
     return Transfer(found["balanced"]["frequency"],
                     *(found[level]["sender_re"] + 1j * found[level]["sender_im"] for level in ("balanced", "zeros")),
                     found["balanced"]["gain"])
+
+
+def joined_sweeps(parts: list[dict], names: list[str]) -> dict[str, np.ndarray]:
+    """Sweeps in rising order as one, each cut where the next begins."""
+    for earlier, later in zip(parts[:-1], parts[1:]):
+        if not later["frequency"][0] > earlier["frequency"][0]:
+            raise LaneError("transfer: the sweeps do not follow each other upwards")
+    keep = [part["frequency"] < later["frequency"][0] for part, later in zip(parts[:-1], parts[1:])]
+    keep.append(np.ones(parts[-1]["frequency"].size, dtype=bool))
+    return {name: np.concatenate([part[name][mask] for part, mask in zip(parts, keep)]) for name in names}
 
 
 def transfer_guess(run: Setup) -> list[str]:
@@ -602,7 +611,7 @@ def code_steps(run: Setup, guess: list[str]) -> measure.Steps:
         body += [line for line in receiver_instance(0, 0)
                  if not line.startswith("Xcap_") and not re.match(r"V(tap|trime)\d ", line)]
         body += step_drivers()
-        body.append(f"Xthreshold {code_nodes('thr', 6)} xrx.sum_e_p xrx.sum_e_n vdd 0 xrx.vbias steer_dac "
+        body.append(f"Xthreshold {code_nodes('thr', 6)} xrx.dac_e_p xrx.dac_e_n vdd 0 xrx.vbias steer_dac "
                     f"iunit={THRESHOLD_UNIT}")
         body += guess + [ctle_guess(run, 0)] if held else [bias_guess(run)]
 

@@ -364,3 +364,15 @@ def test_noise_files_of_different_sweeps_fail(tmp_path):
         lane.referred_noise(tmp_path, 5, 1.5e9)
     with pytest.raises(measure.MeasureError):
         lane.referred_noise(tmp_path, 6, 1.5e9)
+
+
+def test_sweeps_are_joined_where_each_next_one_begins():
+    parts = [{"frequency": np.array([1e4, 1e6, 1e8]), "gain": np.array([1.0, 2.0, 3.0])},
+             {"frequency": np.array([1e8, 2e8, 4e10]), "gain": np.array([3.5, 4.0, 5.0])},
+             {"frequency": np.array([4.02e10, 1.2e11]), "gain": np.array([6.0, 7.0])}]
+    joined = lane.joined_sweeps(parts, ["frequency", "gain"])
+    assert joined["frequency"].tolist() == [1e4, 1e6, 1e8, 2e8, 4e10, 4.02e10, 1.2e11]
+    assert joined["gain"].tolist() == [1.0, 2.0, 3.5, 4.0, 5.0, 6.0, 7.0]
+    with pytest.raises(lane.LaneError):
+        lane.joined_sweeps(parts[::-1], ["frequency", "gain"])
+
