@@ -380,12 +380,13 @@ SAMPLES_PER_UI = 16
 PULSE_DROPS = ("xdiv", "xdemux")
 HELD_DROPS = PULSE_DROPS + ("xclock",)
 
-# The slow poles of the cable (136 ns) and the level shift's common-mode loop (2 MHz) lie in the
-# log sweep. Above it, 20 MHz steps turn the path's phase by about a degree. Above 40 GHz the
-# output spectrum of a lone 1 was 99 dB under its peak at tt, code 8, so the last sweep is coarse.
-# It reaches 120 GHz because the gain from the pads peaks near 30 GHz at code 0 and falls 3 dB
-# only at 57 GHz (tt).
-TRANSFER_SWEEPS = ("dec 40 1e4 1e8", "lin 2000 1e8 4e10", "lin 400 4.02e10 1.2e11")
+# A log sweep covers the slow poles of the cable (136 ns) and of the level shift's common-mode loop
+# (2 MHz), and reaches 120 GHz because the gain from the pads peaks near 30 GHz at code 0 and
+# falls 3 dB only at 57 GHz (tt). A linear sweep in 20 MHz steps, which turn the path's phase by
+# about a degree, takes its place from 20 MHz to 40 GHz. Above 40 GHz the output spectrum of a
+# lone 1 was 99 dB under its peak at tt, code 8. Each ac command solves its own operating point,
+# so the decks keep to two.
+TRANSFER_SWEEPS = ("dec 40 1e4 1.2e11", "lin 2000 2e7 4e10")
 NOISE_POINTS = 400
 
 
@@ -423,25 +424,11 @@ def front_guess(run: Setup) -> list[str]:
                      if name.startswith("xrx.") and not re.match(r"xrx\.xctle[12]\.(on|off)\d$", name)})
 
 
-# Nodes of one CTLE code bit: its level shifter, inverter, switches and switched capacitors
-CODE_NODE = re.compile(r"^xrx\.xctle[12]\.(?:on|off|code|cap|xcap|xswitch|xinv[pn]|xshift[np])\d")
-
-
 def nodesets(values: dict[str, float]) -> list[str]:
     if not values:
         raise LaneError("no node voltage for a guess")
     pairs = [f"v({name})={value:.9e}" for name, value in values.items()]
     return [".nodeset " + " ".join(pairs[index:index + 8]) for index in range(0, len(pairs), 8)]
-
-
-def code_free_guess(found: dict[str, float]) -> list[str]:
-    """Nodesets for the receiver's nodes except those of the CTLE code bits.
-
-    Only these nodes change with the code at DC, because the code switches capacitors. Left out
-    of the guess, they are solved by Newton from each code's own level shifter guess.
-    """
-    return nodesets({name: value for name, value in found.items()
-                     if name.startswith("xrx.") and not CODE_NODE.match(name)})
 
 
 def sender_drive() -> list[str]:
@@ -468,8 +455,13 @@ class Transfer:
         return (2 * self.balanced + self.zeros) / 3
 
 
-def summer_transfer(run: Setup, code: int, guess: list[str]) -> Transfer:
-    """The even summer's complex transfers from the sender, and its gain from the pads, at one code."""
+def summer_transfer(run: Setup, code: int) -> Transfer:
+    """The even summer's complex transfers from the sender, and its gain from the pads, at one code.
+
+    These decks take the level shifters' guess alone. With the summer's DACs behind cascodes, the
+    front end's balanced operating point as a guess took an operating point at tt from 437 to 766
+    iterations and from 3 to 11 s.
+    """
     columns = ["sender_re", "sender_im", "gain"]
     control = ["set wr_singlescale", "set wr_vecnames"]
     for level, drive in (("balanced", 0.0), ("zeros", -sender.SWING / 2)):
@@ -480,13 +472,13 @@ def summer_transfer(run: Setup, code: int, guess: list[str]) -> Transfer:
                         "let sender_im = imag(summer / (v(sendp) - v(sendn)))",
                         "let gain = mag(summer / (v(rxp) - v(rxn)))",
                         f"wrdata transfer_{code}_{level}_{index}.txt {' '.join(columns)}"]
-    simulate_cml(run, f"transfer_{code}", front_deck(run, "transfer", code, guess) + sender_drive(), control)
+    simulate_cml(run, f"transfer_{code}", front_deck(run, "transfer", code, []) + sender_drive(), control)
 
     found = {}
     for level in ("balanced", "zeros"):
         parts = [measure.read_wrdata(run.folder / f"transfer_{code}_{level}_{index}.txt", columns, scale="frequency")
                  for index in range(len(TRANSFER_SWEEPS))]
-        found[level] = joined_sweeps(parts, ["frequency"] + columns)
+        found[level] = joined_sweeps(*parts, ["frequency"] + columns)
     if not np.array_equal(found["balanced"]["frequency"], found["zeros"]["frequency"]):
         raise LaneError(f"transfer at code {code}: the two sweeps do not share their frequencies")
     return Transfer(found["balanced"]["frequency"],
@@ -494,22 +486,14 @@ def summer_transfer(run: Setup, code: int, guess: list[str]) -> Transfer:
                     found["balanced"]["gain"])
 
 
-def joined_sweeps(parts: list[dict], names: list[str]) -> dict[str, np.ndarray]:
-    """Sweeps in rising order as one, each cut where the next begins."""
-    for earlier, later in zip(parts[:-1], parts[1:]):
-        if not later["frequency"][0] > earlier["frequency"][0]:
-            raise LaneError("transfer: the sweeps do not follow each other upwards")
-    keep = [part["frequency"] < later["frequency"][0] for part, later in zip(parts[:-1], parts[1:])]
-    keep.append(np.ones(parts[-1]["frequency"].size, dtype=bool))
-    return {name: np.concatenate([part[name][mask] for part, mask in zip(parts, keep)]) for name in names}
-
-
-def transfer_guess(run: Setup) -> list[str]:
-    """Nodesets for the transfer decks: the front end's balanced operating point less the code bits' nodes.
-
-    The holding latches keep the states they took in that operating point.
-    """
-    return code_free_guess(node_voltages(run.folder / "front_op.txt"))
+def joined_sweeps(wide: dict, dense: dict, names: list[str]) -> dict[str, np.ndarray]:
+    """A wide sweep with a dense one in place of its points over the dense one's span."""
+    low, high = dense["frequency"][0], dense["frequency"][-1]
+    if not wide["frequency"][0] < low < high < wide["frequency"][-1]:
+        raise LaneError("transfer: the dense sweep does not lie inside the wide one")
+    below = wide["frequency"] < low
+    above = wide["frequency"] > high
+    return {name: np.concatenate((wide[name][below], dense[name], wide[name][above])) for name in names}
 
 
 def pulse_responses(transfers: dict[int, Transfer]) -> tuple[dict[int, np.ndarray], np.ndarray]:
@@ -676,8 +660,7 @@ def measure_blocks(run: Setup) -> model.PulseSet:
     """This corner's pulse set for the model."""
     guess = front_guess(run)
     steps = code_steps(run, guess)
-    found = transfer_guess(run)
-    transfers = {code: summer_transfer(run, code, found) for code in PULSE_CODES}
+    transfers = {code: summer_transfer(run, code) for code in PULSE_CODES}
     short, long = pulse_responses(transfers)
     bands, summer_noise = noise_bands(transfers)
     pulses = model.PulseSet(

@@ -233,18 +233,6 @@ def test_margins_without_a_clock_fail():
         lane.margins(data, 1.2)
 
 
-def test_guess_leaves_out_every_node_of_the_code_bits():
-    found = {"xrx.xctle1.emitp": 1.1, "xrx.xctle2.common": 2.2, "xrx.xbias.xqd1.t": 0.3,
-             "xrx.xctle1.on3": 2.4, "xrx.xctle2.off0": 0.0, "xrx.xctle1.code2_inv": 1.1,
-             "xrx.xctle2.cap1p": 0.7, "xrx.xctle1.xcap0n.1": 0.6, "xrx.xctle2.xswitch3p.x": 0.5,
-             "xrx.xctle1.xinvp2.y": 0.4, "xrx.xctle2.xshiftn1a.z": 0.3, "xrx.xctle1.xq1.t": 0.9,
-             "xcable.pend": 0.95, "rxp": 0.95}
-    text = " ".join(lane.code_free_guess(found))
-    kept = re.findall(r"v\((\S+?)\)=", text)
-    assert kept == ["xrx.xctle1.emitp", "xrx.xctle2.common", "xrx.xbias.xqd1.t", "xrx.xctle1.xq1.t"]
-    assert "v(xrx.xctle2.common)=2.200000000e+00" in text
-
-
 def test_nodesets_hold_eight_nodes_a_line():
     lines = lane.nodesets({f"n{index}": index / 10 for index in range(17)})
     assert [line.count("v(") for line in lines] == [8, 8, 1]
@@ -254,7 +242,7 @@ def test_nodesets_hold_eight_nodes_a_line():
 
 def test_a_guess_without_nodes_fails():
     with pytest.raises(lane.LaneError):
-        lane.code_free_guess({"xrx.xctle1.on0": 2.4, "rxp": 0.9})
+        lane.nodesets({})
 
 
 # Pulse set from the AC decks
@@ -366,13 +354,11 @@ def test_noise_files_of_different_sweeps_fail(tmp_path):
         lane.referred_noise(tmp_path, 6, 1.5e9)
 
 
-def test_sweeps_are_joined_where_each_next_one_begins():
-    parts = [{"frequency": np.array([1e4, 1e6, 1e8]), "gain": np.array([1.0, 2.0, 3.0])},
-             {"frequency": np.array([1e8, 2e8, 4e10]), "gain": np.array([3.5, 4.0, 5.0])},
-             {"frequency": np.array([4.02e10, 1.2e11]), "gain": np.array([6.0, 7.0])}]
-    joined = lane.joined_sweeps(parts, ["frequency", "gain"])
-    assert joined["frequency"].tolist() == [1e4, 1e6, 1e8, 2e8, 4e10, 4.02e10, 1.2e11]
-    assert joined["gain"].tolist() == [1.0, 2.0, 3.5, 4.0, 5.0, 6.0, 7.0]
+def test_the_dense_sweep_takes_the_place_of_the_wide_one_over_its_span():
+    wide = {"frequency": np.array([1e4, 1e6, 1e8, 1e10, 5e10, 1e11]), "gain": np.array([1.0, 2.0, 3.0, 4.0, 5.0, 6.0])}
+    dense = {"frequency": np.array([2e7, 1e9, 4e10]), "gain": np.array([2.5, 3.5, 4.5])}
+    joined = lane.joined_sweeps(wide, dense, ["frequency", "gain"])
+    assert joined["frequency"].tolist() == [1e4, 1e6, 2e7, 1e9, 4e10, 5e10, 1e11]
+    assert joined["gain"].tolist() == [1.0, 2.0, 2.5, 3.5, 4.5, 5.0, 6.0]
     with pytest.raises(lane.LaneError):
-        lane.joined_sweeps(parts[::-1], ["frequency", "gain"])
-
+        lane.joined_sweeps(dense, wide, ["frequency", "gain"])
