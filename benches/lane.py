@@ -385,7 +385,7 @@ HELD_DROPS = PULSE_DROPS + ("xclock",)
 # falls 3 dB only at 57 GHz (tt). A linear sweep in 20 MHz steps, which turn the path's phase by
 # about a degree, takes its place from 20 MHz to 40 GHz. Above 40 GHz the output spectrum of a
 # lone 1 was 99 dB under its peak at tt, code 8. Each ac command solves its own operating point,
-# so the decks keep to two.
+# so the decks keep to three.
 TRANSFER_SWEEPS = ("dec 40 1e4 1.2e11", "lin 2000 2e7 4e10")
 NOISE_POINTS = 400
 
@@ -460,30 +460,49 @@ def summer_transfer(run: Setup, code: int) -> Transfer:
 
     These decks take the level shifters' guess alone. With the summer's DACs behind cascodes, the
     front end's balanced operating point as a guess took an operating point at tt from 437 to 766
-    iterations and from 3 to 11 s.
+    iterations and from 3 to 11 s. The all-zeros operating point took about 3,000 iterations and
+    14 s, so that level gets the dense sweep alone. Below and above it, its ratio to the balanced
+    transfer is held at the sweep's ends; at tt that moved no sample of h by more than 2 uV.
     """
     columns = ["sender_re", "sender_im", "gain"]
     control = ["set wr_singlescale", "set wr_vecnames"]
-    for level, drive in (("balanced", 0.0), ("zeros", -sender.SWING / 2)):
-        control.append(f"alter vsend dc = {drive}")
-        for index, sweep in enumerate(TRANSFER_SWEEPS):
-            control += [f"ac {sweep}", "let summer = v(xrx.sum_e_p) - v(xrx.sum_e_n)",
-                        "let sender_re = real(summer / (v(sendp) - v(sendn)))",
-                        "let sender_im = imag(summer / (v(sendp) - v(sendn)))",
-                        "let gain = mag(summer / (v(rxp) - v(rxn)))",
-                        f"wrdata transfer_{code}_{level}_{index}.txt {' '.join(columns)}"]
+    runs = [("balanced", 0.0, index) for index in range(len(TRANSFER_SWEEPS))] + [("zeros", -sender.SWING / 2, 1)]
+    for level, drive, index in runs:
+        control += [f"alter vsend dc = {drive}", f"ac {TRANSFER_SWEEPS[index]}",
+                    "let summer = v(xrx.sum_e_p) - v(xrx.sum_e_n)",
+                    "let sender_re = real(summer / (v(sendp) - v(sendn)))",
+                    "let sender_im = imag(summer / (v(sendp) - v(sendn)))",
+                    "let gain = mag(summer / (v(rxp) - v(rxn)))",
+                    f"wrdata transfer_{code}_{level}_{index}.txt {' '.join(columns)}"]
     simulate_cml(run, f"transfer_{code}", front_deck(run, "transfer", code, []) + sender_drive(), control)
 
-    found = {}
-    for level in ("balanced", "zeros"):
-        parts = [measure.read_wrdata(run.folder / f"transfer_{code}_{level}_{index}.txt", columns, scale="frequency")
-                 for index in range(len(TRANSFER_SWEEPS))]
-        found[level] = joined_sweeps(*parts, ["frequency"] + columns)
-    if not np.array_equal(found["balanced"]["frequency"], found["zeros"]["frequency"]):
-        raise LaneError(f"transfer at code {code}: the two sweeps do not share their frequencies")
-    return Transfer(found["balanced"]["frequency"],
-                    *(found[level]["sender_re"] + 1j * found[level]["sender_im"] for level in ("balanced", "zeros")),
-                    found["balanced"]["gain"])
+    found = {(level, index): measure.read_wrdata(run.folder / f"transfer_{code}_{level}_{index}.txt", columns,
+                                                 scale="frequency")
+             for level, _, index in runs}
+    complex_of = {key: part["sender_re"] + 1j * part["sender_im"] for key, part in found.items()}
+    balanced = joined_sweeps(found["balanced", 0], found["balanced", 1], ["frequency", "sender_re", "sender_im", "gain"])
+    zeros = level_transfer(balanced["frequency"], balanced["sender_re"] + 1j * balanced["sender_im"],
+                           found["balanced", 1]["frequency"], complex_of["balanced", 1],
+                           found["zeros", 1]["frequency"], complex_of["zeros", 1])
+    return Transfer(balanced["frequency"], balanced["sender_re"] + 1j * balanced["sender_im"], zeros, balanced["gain"])
+
+
+def level_transfer(frequency, balanced, dense_frequency, dense_balanced, level_frequency, level) -> np.ndarray:
+    """A transfer at another level on the balanced transfer's frequencies, from its dense sweep alone.
+
+    Outside the dense sweep the level's ratio to the balanced transfer holds its value at the
+    nearer end.
+    """
+    if not np.array_equal(dense_frequency, level_frequency):
+        raise LaneError("transfer: the two levels' dense sweeps do not share their frequencies")
+    if not np.all(np.abs(dense_balanced[[0, -1]]) > 0):
+        raise LaneError("transfer: the balanced transfer is zero at an end of the dense sweep")
+    ratio = level[[0, -1]] / dense_balanced[[0, -1]]
+    found = balanced * np.where(frequency < dense_frequency[0], ratio[0], ratio[1])
+    inside = (frequency >= dense_frequency[0]) & (frequency <= dense_frequency[-1])
+    found[inside] = (np.interp(frequency[inside], dense_frequency, level.real)
+                     + 1j * np.interp(frequency[inside], dense_frequency, level.imag))
+    return found
 
 
 def joined_sweeps(wide: dict, dense: dict, names: list[str]) -> dict[str, np.ndarray]:

@@ -362,3 +362,15 @@ def test_the_dense_sweep_takes_the_place_of_the_wide_one_over_its_span():
     assert joined["gain"].tolist() == [1.0, 2.0, 2.5, 3.5, 4.5, 5.0, 6.0]
     with pytest.raises(lane.LaneError):
         lane.joined_sweeps(dense, wide, ["frequency", "gain"])
+
+
+def test_a_level_swept_densely_alone_keeps_its_ratio_outside_the_sweep():
+    frequency = np.array([1e4, 1e6, 2e7, 1e9, 4e10, 1e11])
+    balanced = np.array([1.0, 1.0, 1.0 - 0.1j, 0.8 - 0.5j, 0.1 - 0.2j, 0.01 + 0.0j])
+    dense = frequency[2:5]
+    level = lane.level_transfer(frequency, balanced, dense, balanced[2:5], dense, 0.7 * balanced[2:5] * [1, 0.9, 0.8])
+    expected = balanced * np.array([0.7, 0.7, 0.7, 0.63, 0.56, 0.56])
+    assert level == pytest.approx(expected, rel=1e-12)
+    with pytest.raises(lane.LaneError):
+        lane.level_transfer(frequency, balanced, dense, balanced[2:5], dense * 1.01, balanced[2:5])
+
