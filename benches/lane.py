@@ -365,11 +365,11 @@ def run_folder() -> Path:
 # way from the pads to the summer, so these decks leave them out.
 #
 # The front end is staged to be linear, but not quite: at tt the small-signal pulse at balance
-# stood 11 to 17% above the transient pulse from the all-zeros level, and the model then trained
-# a CTLE code and tap at ss that closed the transistor eye from 110 to 89 mV. We take each
-# transfer at balance and at the sender's all-zeros level and weight them 2 to 1. For an odd
-# compression that is Simpson's rule for the mean slope over the whole swing, and it came within
-# 1 to 4% of the transient pulses' peaks at every code at tt.
+# stood 11 to 17% above the transient pulse from the all-zeros level, and the model's eye stood
+# 13% (tt) and 18% (ss) above the transistors'. We take each transfer at balance and at the
+# sender's all-zeros level and weight them 2 to 1. For an odd compression that is Simpson's rule
+# for the mean slope over the whole swing. It came within 1 to 4% of the transient pulses' peaks
+# at every code at tt, and the eye within 1.2% (tt) and 3.8% (ss).
 
 PULSE_BIT = 4
 PULSE_UI = 64
