@@ -113,78 +113,28 @@ def test_a_missing_output_fails():
         lane.compare(data, 1.2)
 
 
-def pulse_run(main, post, level=-0.1, stop=64 * UI):
-    """Summer legs of a triangular lone-1 response on an all-zeros level, launched at bit 4."""
-    t = np.arange(0, stop, 1e-12)
-    peak = (lane.PULSE_BIT + 2.5) * UI
-    h = main * np.clip(1 - np.abs(t - peak) / UI, 0, None) + post * np.clip(1 - np.abs(t - peak - UI) / UI, 0, None)
-    summer = level + 2 * h
-    return {"time": t, "v(xrx.sum_e_p)": 0.5 + summer / 2, "v(xrx.sum_e_n)": 0.5 - summer / 2}
-
-
-@pytest.mark.parametrize("main, post", [(0.1, 0.02), (0.12, -0.05)])
-def test_pulse_is_half_the_change_from_the_all_zeros_level(main, post):
-    h = lane.summer_response(pulse_run(main, post), 60)
-    step = UI / lane.SAMPLES_PER_UI
-    assert h.size == 60 * lane.SAMPLES_PER_UI
-    assert h[int(round(2.5 * UI / step))] == pytest.approx(main, abs=1e-3)
-    assert h[int(round(3.5 * UI / step))] == pytest.approx(post, abs=1e-3)
-    assert abs(h[0]) < 1e-9
-
-
-def step_run(main, post, level=-0.1, stop=64 * UI):
-    """Summer legs of a run of ones from bit 4 whose lone-1 response is pulse_run's."""
-    t = np.arange(0, stop, 1e-12)
-    peak = (lane.PULSE_BIT + 2.5) * UI
-    change = np.zeros_like(t)
-    for bit in range(int(stop / UI)):
-        shift = bit * UI
-        change += main * np.clip(1 - np.abs(t - peak - shift) / UI, 0, None)
-        change += post * np.clip(1 - np.abs(t - peak - UI - shift) / UI, 0, None)
-    summer = level + 2 * change
-    return {"time": t, "v(xrx.sum_e_p)": 0.5 + summer / 2, "v(xrx.sum_e_n)": 0.5 - summer / 2}
-
-
-@pytest.mark.parametrize("main, post", [(0.1, 0.02), (0.12, -0.05)])
-def test_step_gives_the_lone_pulse(main, post):
-    h = lane.summer_response(step_run(main, post), 60, step=True)
-    lone = lane.summer_response(pulse_run(main, post), 60)
-    assert np.max(np.abs(h - lone)) < 1e-3
-    assert h[int(round(2.5 * lane.SAMPLES_PER_UI))] == pytest.approx(main, abs=1e-3)
-
-
-def test_step_read_as_a_lone_pulse_is_far_off():
-    h = lane.summer_response(step_run(0.1, 0.02), 60)
-    assert h[int(round(10.5 * lane.SAMPLES_PER_UI))] == pytest.approx(0.12, abs=2e-3)
-
-
-def test_pulse_of_a_run_that_ends_early_fails():
-    with pytest.raises(lane.LaneError):
-        lane.summer_response(pulse_run(0.1, 0.02, stop=40 * UI), 60)
-
-
-def test_pulse_without_a_level_before_it_fails():
-    data = pulse_run(0.1, 0.02)
-    keep = data["time"] > lane.PULSE_BIT * UI - 0.5 * UI
-    with pytest.raises(lane.LaneError):
-        lane.summer_response({name: values[keep] for name, values in data.items()}, 60)
-
-
-def sine_sources(lines):
-    """Differential voltage of the clock's two SIN sources as a function of time."""
+def sine_source_waves(lines):
+    """Each clock SIN source's voltage as a function of time, as ngspice runs it from its delay on."""
     found = {}
     for line in lines:
         match = re.match(r"^V(ck[pn]) \S+ 0 SIN\((\S+) (\S+) (\S+) (\S+) (\S+) (\S+)\)$", line)
         if match:
-            offset, amplitude, frequency, _, _, phase = map(float, match.groups()[1:])
-            found[match.group(1)] = (offset, amplitude, frequency, phase)
+            found[match.group(1)] = tuple(map(float, match.groups()[1:]))
     assert set(found) == {"ckp", "ckn"}
 
     def wave(t, side):
-        offset, amplitude, frequency, phase = found[side]
-        return offset + amplitude * np.sin(2 * np.pi * frequency * t + np.radians(phase))
+        offset, amplitude, frequency, delay, damping, phase = found[side]
+        assert damping == 0
+        angle = np.where(t < delay, 0.0, 2 * np.pi * frequency * (t - delay)) + np.radians(phase)
+        return offset + amplitude * np.sin(angle)
 
-    return lambda t: wave(t, "ckp") - wave(t, "ckn")
+    return {side: (lambda t, side=side: wave(t, side)) for side in found}
+
+
+def sine_sources(lines):
+    """Differential voltage of the clock's two SIN sources as a function of time."""
+    waves = sine_source_waves(lines)
+    return lambda t: waves["ckp"](t) - waves["ckn"](t)
 
 
 @pytest.mark.parametrize("crossing", [0.0, 30e-12, 100e-12, 124e-12])
@@ -197,11 +147,20 @@ def test_clock_rises_through_zero_at_the_crossing_asked_for(crossing):
     assert np.ptp(clock(t)) == pytest.approx(0.6, abs=1e-3)
 
 
+@pytest.mark.parametrize("crossing", [0.0, 30e-12, 100e-12, 124e-12, 160e-12])
+def test_clock_sources_start_at_their_mean(crossing):
+    waves = sine_source_waves(lane.clock_source(crossing))
+    before = np.linspace(0, crossing % (2 * UI), 50)
+    for side in ("ckp", "ckn"):
+        assert waves[side](before) == pytest.approx(np.full(before.size, 0.95), abs=1e-9)
+        assert np.mean(waves[side](np.arange(0, 40 * UI, 0.01e-12))) == pytest.approx(0.95, abs=2e-3)
+
+
 def test_clock_edges_are_25_ps():
-    clock = sine_sources(lane.clock_source(0.0))
-    t = np.arange(-UI, UI, 0.01e-12)
+    clock = sine_sources(lane.clock_source(UI))
+    t = np.arange(0, 5 * UI, 0.01e-12)
     v = clock(t)
-    rise = t[(v > -0.18) & (v < 0.18) & (t > -UI / 2) & (t < UI / 2)]
+    rise = t[(v > -0.18) & (v < 0.18) & (t > 2.5 * UI) & (t < 3.5 * UI)]
     assert rise[-1] - rise[0] == pytest.approx(25.6e-12, abs=0.5e-12)
 
 
@@ -230,9 +189,15 @@ def toggling(t, period, delay, high=1.0, low=-1.0):
     return np.where(index % 2 == 0, high, low)
 
 
-def clocked_demux(even_setup=120e-12, odd_setup=90e-12, tree_setup=230e-12):
+def clocked_demux(even_setup=120e-12, odd_setup=90e-12, tree_setup=230e-12, first_setups=(50e-12, 70e-12)):
     t = np.arange(0, 12e-9, 0.5e-12)
     data = {"time": t}
+    first_clocks = {"c4q": 12e-12, "c4i": 12e-12 + 62.5e-12}
+    for (clock, edge), half, setup in zip(first_clocks.items(), "eo", first_setups):
+        wave = toggling(t, 125e-12, edge)
+        data[f"v(xrx.{clock}_p)"], data[f"v(xrx.{clock}_n)"] = wave / 2, -wave / 2
+        wave = toggling(t, 125e-12, edge - setup)
+        data[f"v(xrx.out{half}_p)"], data[f"v(xrx.out{half}_n)"] = wave / 2, -wave / 2
     clocks = {"c2i": 37e-12, "c2q": 37e-12 + 125e-12}
     for clock, edge in clocks.items():
         wave = toggling(t, 250e-12, edge)
@@ -249,10 +214,14 @@ def clocked_demux(even_setup=120e-12, odd_setup=90e-12, tree_setup=230e-12):
 
 def test_margins_of_each_sampling_stage():
     found = lane.margins(clocked_demux(), 1.2)
+    assert found["even first stage"] == pytest.approx((50e-12, 75e-12), abs=1e-12)
+    assert found["odd first stage"] == pytest.approx((70e-12, 55e-12), abs=1e-12)
     assert found["even second stage"] == pytest.approx((120e-12, 130e-12), abs=1e-12)
     assert found["odd second stage"] == pytest.approx((90e-12, 160e-12), abs=1e-12)
     assert found["trees"] == pytest.approx((230e-12, 270e-12), abs=1e-12)
-    swapped = lane.margins(clocked_demux(even_setup=90e-12, odd_setup=120e-12), 1.2)
+    swapped = lane.margins(clocked_demux(even_setup=90e-12, odd_setup=120e-12, first_setups=(70e-12, 50e-12)), 1.2)
+    assert swapped["even first stage"] == pytest.approx((70e-12, 55e-12), abs=1e-12)
+    assert swapped["odd first stage"] == pytest.approx((50e-12, 75e-12), abs=1e-12)
     assert swapped["even second stage"] == pytest.approx((90e-12, 160e-12), abs=1e-12)
     assert swapped["odd second stage"] == pytest.approx((120e-12, 130e-12), abs=1e-12)
 
@@ -264,18 +233,6 @@ def test_margins_without_a_clock_fail():
         lane.margins(data, 1.2)
 
 
-def test_guess_leaves_out_every_node_of_the_code_bits():
-    found = {"xrx.xctle1.emitp": 1.1, "xrx.xctle2.common": 2.2, "xrx.xbias.xqd1.t": 0.3,
-             "xrx.xctle1.on3": 2.4, "xrx.xctle2.off0": 0.0, "xrx.xctle1.code2_inv": 1.1,
-             "xrx.xctle2.cap1p": 0.7, "xrx.xctle1.xcap0n.1": 0.6, "xrx.xctle2.xswitch3p.x": 0.5,
-             "xrx.xctle1.xinvp2.y": 0.4, "xrx.xctle2.xshiftn1a.z": 0.3, "xrx.xctle1.xq1.t": 0.9,
-             "xcable.pend": 0.95, "rxp": 0.95}
-    text = " ".join(lane.code_free_guess(found))
-    kept = re.findall(r"v\((\S+?)\)=", text)
-    assert kept == ["xrx.xctle1.emitp", "xrx.xctle2.common", "xrx.xbias.xqd1.t", "xrx.xctle1.xq1.t"]
-    assert "v(xrx.xctle2.common)=2.200000000e+00" in text
-
-
 def test_nodesets_hold_eight_nodes_a_line():
     lines = lane.nodesets({f"n{index}": index / 10 for index in range(17)})
     assert [line.count("v(") for line in lines] == [8, 8, 1]
@@ -285,20 +242,135 @@ def test_nodesets_hold_eight_nodes_a_line():
 
 def test_a_guess_without_nodes_fails():
     with pytest.raises(lane.LaneError):
-        lane.code_free_guess({"xrx.xctle1.on0": 2.4, "rxp": 0.9})
+        lane.nodesets({})
 
 
-@pytest.mark.parametrize("low, high", [(2.1, 2.37), (2.37, 2.1)])
-def test_holding_latches_take_the_even_master_levels(low, high):
-    found = {"xrx.fbe_p": low, "xrx.fbe_n": high, "xrx.oute_p": 2.24, "xrx.oute_n": 2.24,
-             "xrx.fbo_p": 2.24, "xrx.fbo_n": 2.25, "xrx.outo_p": 2.3, "xrx.outo_n": 2.2, "xrx.sum_e_p": 2.2}
-    values = lane.held_at_zero(found)
-    for name in ("oute", "fbo", "outo"):
-        assert (values[f"xrx.{name}_p"], values[f"xrx.{name}_n"]) == (low, high)
-    assert values["xrx.sum_e_p"] == 2.2 and values["xrx.fbe_p"] == low
-    assert found["xrx.oute_p"] == 2.24
+# Pulse set from the AC decks
+
+SWEEP = np.concatenate((np.logspace(4, 8, 161)[:-1], np.linspace(1e8, 64e9, 3200)))
 
 
-def test_holding_latches_without_the_master_fail():
+def front_transfer(gain=2.0, corner=20e9, delay=150e-12, compression=1.0):
+    """A path whose gain from the pads is a single pole, behind a matched cable that halves the sender's
+    voltage, with its gain at the all-zeros level cut by compression."""
+    pads = gain / (1 + 1j * SWEEP / corner)
+    sender = 0.5 * pads * np.exp(-2j * np.pi * SWEEP * delay)
+    return lane.Transfer(SWEEP, sender, compression * sender, np.abs(pads))
+
+
+def test_noise_bands_count_white_noise_to_the_3_db_point():
+    bands, summer = lane.noise_bands({code: front_transfer(gain=1 + code / 10) for code in lane.PULSE_CODES})
+    for code in lane.PULSE_CODES:
+        assert bands[code] == pytest.approx(20e9, rel=1e-3)
+        expected = 1e-3 * (1 + code / 10) * np.sqrt(np.arctan(1.0))
+        assert summer[code] == pytest.approx(expected, rel=1e-3)
+
+
+def test_pulse_responses_at_every_code_and_the_long_one():
+    transfers = {code: front_transfer(gain=1 + code / 10) for code in lane.PULSE_CODES}
+    short, long = lane.pulse_responses(transfers)
+    assert sorted(short) == list(lane.PULSE_CODES)
+    assert all(h.size == (lane.PULSE_UI - lane.PULSE_BIT) * lane.SAMPLES_PER_UI for h in short.values())
+    assert long.size == (lane.LONG_UI - lane.PULSE_BIT) * lane.SAMPLES_PER_UI
+    peak = [np.max(short[code]) for code in (0, 10)]
+    assert peak[1] == pytest.approx(2 * peak[0], rel=1e-6)
+    assert np.max(long) == pytest.approx(np.max(short[lane.LONG_CODE]), rel=1e-9)
+    assert np.sum(long[8::16]) == pytest.approx(0.5 * (1 + lane.LONG_CODE / 10) * 0.7, rel=2e-3)
+
+
+def test_pulses_weight_the_balanced_transfer_twice_the_all_zeros_one():
+    plain, _ = lane.pulse_responses({code: front_transfer() for code in lane.PULSE_CODES})
+    compressed, long = lane.pulse_responses({code: front_transfer(compression=0.7) for code in lane.PULSE_CODES})
+    assert np.max(compressed[3]) == pytest.approx(0.9 * np.max(plain[3]), rel=1e-6)
+    assert np.max(long) == pytest.approx(0.9 * np.max(plain[lane.LONG_CODE]), rel=1e-6)
+    bands, summer = lane.noise_bands({code: front_transfer(compression=0.7) for code in lane.PULSE_CODES})
+    assert summer[3] == pytest.approx(1e-3 * 2 * np.sqrt(np.arctan(1.0)), rel=1e-3)
+
+
+def codes_along_the_sweep(point, vdd=1.2):
+    """Codes that the step deck's drivers set at one sweep point, read from their expressions."""
+    levels = {}
+    for line in lane.step_drivers():
+        words = line.split()
+        if words[0] == "Vsweep":
+            continue
+        if words[0].startswith("B"):
+            expression = line.split("V = ", 1)[1].replace("{vdd}", str(vdd)).replace("v(sweep)", str(point))
+            levels[words[1]] = eval(expression, {"max": max, "abs": abs})
+        else:
+            levels[words[1]] = vdd if words[3] == "{vdd}" else float(words[3])
+    return {prefix: sum(round(levels[f"{prefix}{bit}"] / vdd) << bit for bit in range(6))
+            for prefix in ("tap", "trime", "thr")}
+
+
+@pytest.mark.parametrize("point, codes", [(0.0, (0, 32, 32)), (1.0, (63, 32, 32)), (2.0, (0, 32, 32)),
+                                          (3.0, (0, 63, 32)), (4.0, (0, 32, 32)), (5.0, (0, 32, 63))])
+def test_the_step_sweep_moves_one_dac_at_a_time(point, codes):
+    assert codes_along_the_sweep(point) == dict(zip(("tap", "trime", "thr"), codes))
+
+
+def sweep_of_steps(zero=-0.0045, tap=-0.1461, trim=0.0324, threshold=-0.1905, step=lane.STEP_SIZE):
+    sweep = np.round(np.arange(0, 5 + step / 2, step), 9)
+    summer = np.interp(sweep, [0, 1, 2, 3, 4, 5], [zero, tap, zero, trim, zero, threshold])
+    return {"v-sweep": sweep, "summer": summer}
+
+
+def test_steps_from_the_code_step_sweep():
+    steps = lane.steps_from_sweep(sweep_of_steps())
+    assert steps.tap_lsb == pytest.approx(0.1416 / 63)
+    assert steps.trim_lsb == pytest.approx(0.0369 / 31)
+    assert steps.threshold_lsb == pytest.approx(0.186 / 31)
+
+
+@pytest.mark.parametrize("data", [
+    sweep_of_steps(trim=-0.05),
+    sweep_of_steps(tap=0.1),
+    sweep_of_steps(step=0.3),
+    {"v-sweep": np.array([0.0, 1.0, 3.0]), "summer": np.array([0.0, -0.1, 0.03])},
+])
+def test_steps_from_a_wrong_or_short_sweep_fail(data):
     with pytest.raises(lane.LaneError):
-        lane.held_at_zero({"xrx.fbe_p": 2.1, "xrx.oute_p": 2.2})
+        lane.steps_from_sweep(data)
+
+
+def write_noise(folder, code, gain, density, frequency=np.linspace(50e6, 20e9, 400)):
+    (folder / f"noise_gain_{code}.txt").write_text(
+        " frequency gain\n" + "".join(f" {f:.8e} {gain:.8e}\n" for f in frequency))
+    (folder / f"noise_{code}.txt").write_text(
+        " frequency onoise_spectrum\n" + "".join(f" {f:.8e} {density:.8e}\n" for f in frequency))
+
+
+def test_noise_is_referred_to_the_pads_over_the_band(tmp_path):
+    write_noise(tmp_path, 5, 2.0, 8e-9)
+    assert lane.referred_noise(tmp_path, 5, 19e9) == pytest.approx(4e-9 * np.sqrt(19e9), rel=1e-6)
+
+
+def test_noise_files_of_different_sweeps_fail(tmp_path):
+    write_noise(tmp_path, 5, 2.0, 8e-9)
+    (tmp_path / "noise_5.txt").write_text(" frequency onoise_spectrum\n 1e9 1e-9\n 2e9 1e-9\n")
+    with pytest.raises(lane.LaneError):
+        lane.referred_noise(tmp_path, 5, 1.5e9)
+    with pytest.raises(measure.MeasureError):
+        lane.referred_noise(tmp_path, 6, 1.5e9)
+
+
+def test_the_dense_sweep_takes_the_place_of_the_wide_one_over_its_span():
+    wide = {"frequency": np.array([1e4, 1e6, 1e8, 1e10, 5e10, 1e11]), "gain": np.array([1.0, 2.0, 3.0, 4.0, 5.0, 6.0])}
+    dense = {"frequency": np.array([2e7, 1e9, 4e10]), "gain": np.array([2.5, 3.5, 4.5])}
+    joined = lane.joined_sweeps(wide, dense, ["frequency", "gain"])
+    assert joined["frequency"].tolist() == [1e4, 1e6, 2e7, 1e9, 4e10, 5e10, 1e11]
+    assert joined["gain"].tolist() == [1.0, 2.0, 2.5, 3.5, 4.5, 5.0, 6.0]
+    with pytest.raises(lane.LaneError):
+        lane.joined_sweeps(dense, wide, ["frequency", "gain"])
+
+
+def test_a_level_swept_densely_alone_keeps_its_ratio_outside_the_sweep():
+    frequency = np.array([1e4, 1e6, 2e7, 1e9, 4e10, 1e11])
+    balanced = np.array([1.0, 1.0, 1.0 - 0.1j, 0.8 - 0.5j, 0.1 - 0.2j, 0.01 + 0.0j])
+    dense = frequency[2:5]
+    level = lane.level_transfer(frequency, balanced, dense, balanced[2:5], dense, 0.7 * balanced[2:5] * [1, 0.9, 0.8])
+    expected = balanced * np.array([0.7, 0.7, 0.7, 0.63, 0.56, 0.56])
+    assert level == pytest.approx(expected, rel=1e-12)
+    with pytest.raises(lane.LaneError):
+        lane.level_transfer(frequency, balanced, dense, balanced[2:5], dense * 1.01, balanced[2:5])
+
