@@ -4,7 +4,7 @@ CORNER ?= tt
 PYTHON ?= python3
 CONFIG := signoff/stirna.toml
 
-.PHONY: setup lane model budget scan pulse-cases test pytest signoff crossed channel tables plots logic training-plot trim-sweep
+.PHONY: setup lane model budget scan pulse-cases test pytest signoff crossed channel tables plots logic training-plot
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -14,16 +14,6 @@ lane: setup
 
 model: setup
 	signoff sim $(CONFIG) model --corner $(CORNER)
-
-# One continuous cal-mode transient with the even trim stepped up through its codes and back down,
-# on the dfe bench's cells; it prints the code at which the slicer switches each way. The sweep
-# takes the dfe bench's place, so signoff reports the sensitivity row as not measured, and the
-# target passes on the sweep's own figures instead.
-trim-sweep:
-	@mkdir -p build/trim_sweep
-	-STIRNA_TRIM_SWEEP=1 signoff sim -j 1 --out build/trim_sweep/$(CORNER) $(CONFIG) dfe --corner $(CORNER) \
-	  | tee build/trim_sweep/$(CORNER).log
-	@grep -q "hysteresis_codes=" build/trim_sweep/$(CORNER).log
 
 # The pulse set and trained setting of the model bench at this corner, made again when a circuit,
 # the channel, the bench or the logic it trains has changed since

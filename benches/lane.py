@@ -623,7 +623,7 @@ def code_steps(run: Setup, guess: list[str]) -> measure.Steps:
         body += [line for line in receiver_instance(0, 0)
                  if not line.startswith("Xcap_") and not re.match(r"V(tap|trime)\d ", line)]
         body += step_drivers()
-        body.append(f"Xthreshold {code_nodes('thr', 6)} xrx.dac_e_p xrx.dac_e_n vdd 0 xrx.vbias steer_dac "
+        body.append(f"Xthreshold {code_nodes('thr', 6)} xrx.sum_e_p xrx.sum_e_n vdd 0 xrx.vbias steer_dac "
                     f"iunit={THRESHOLD_UNIT}")
         body += guess + [ctle_guess(run, 0)] if held else [bias_guess(run)]
 

@@ -220,157 +220,11 @@ found no operating point.
 The dfe bench was not run at the crossings on these circuits. Before the summer was re-staged it
 ran at ff_hot_low and ss_high, where it seemed most likely to break, and gave no figure at either
 (design notes, Crossed corners). The CTLE boost and base common-mode misses that the first run of
-the crossings found at ss_bcs (11.42 dB and 100.2 mV) are mended (design notes). The dac
-figures in the table come from the summer before its DAC cascodes, and the section below has the
-dac bench on the cascoded summer. Among the frontend's mismatch samples
+the crossings found at ss_bcs (11.42 dB and 100.2 mV) are mended (design notes). The dac bench
+finds no operating point at ff_hot_low, ff_hot_high, sf and fs, with or without its guesses for
+the bias block, and this is listed in ``signoff/pending``. Among the frontend's mismatch samples
 the base common-mode error reaches about 109 mV at the fast hot crossings, but the base_cm_error
 row judges only the run without mismatch.
-
-Threshold DAC on the cascoded summer
-------------------------------------
-
-On the cascoded summer the dac bench's first operating point at code 0 failed at sf, fs, the
-fast hot crossings and in some tt mismatch samples. The bench powers everything but the bias
-block up from zero over the first 100 points of a sweep, so the first operating point is that of
-the bias block alone. With all 64 codes in one sweep, Newton then lost the operating point
-halfway through a carry into code[5:3] at sf, fs, ff_hot_high and in tt samples 1, 2, 5 and 8,
-although a sweep started fresh at the same code converged there. Those three bits drive the
-thermometer decoder of steer_dac, so the bench now runs one sweep for each value of code[5:3],
-each with its own power-up, and counts code[2:0] from 0 to 7 in it. The 64 codes are joined for
-range and DNL, and a step across two sweeps is taken between two converged points.
-
-Every run below completed. The figures are from the schematic, printed by ``signoff sim`` on
-``signoff/stirna.toml`` (tt, ss, ss_cold, ff) and on ``signoff/crossed.toml`` with
-``--samples 0`` (the crossings). The VCE columns are the lowest of the monitor's DAC cascodes
-over all codes and of its tap pair at code 0.
-
-.. list-table::
-   :header-rows: 1
-   :stub-columns: 1
-
-   * - Run
-     - dac_range (mV)
-     - dac_dnl (LSB)
-     - DAC cascode VCE (V)
-     - Tap pair VCE (V)
-     - CPU (s)
-   * - tt
-     - 184.7
-     - 0.012
-     - 0.87
-     - 0.35
-     - 61 (average)
-   * - ss
-     - 178.5
-     - 0.022
-     - 0.85
-     - 0.33
-     - 51
-   * - ss_cold
-     - 171.5
-     - 0.012
-     - 0.92
-     - 0.42
-     - 64
-   * - ff
-     - 194.8
-     - 0.006
-     - 0.89
-     - 0.35
-     - 53
-   * - ff_hot_low
-     - 192.5
-     - 0.009
-     - 0.78
-     - 0.28
-     - 39
-   * - ff_hot_high
-     - 199.5
-     - 0.010
-     - 0.81
-     - 0.26
-     - 50
-   * - ss_high
-     - 183.7
-     - 0.024
-     - 0.86
-     - 0.30
-     - 51
-   * - ss_bcs
-     - 181.6
-     - 0.021
-     - 0.87
-     - 0.35
-     - 53
-   * - ff_wcs
-     - 193.3
-     - 0.006
-     - 0.88
-     - 0.35
-     - 91
-   * - tt_wcs
-     - 183.8
-     - 0.013
-     - 0.86
-     - 0.34
-     - 51
-   * - tt_bcs
-     - 186.0
-     - 0.012
-     - 0.87
-     - 0.35
-     - 43
-   * - sf
-     - 184.4
-     - 0.012
-     - 0.88
-     - 0.35
-     - 52
-   * - fs
-     - 185.3
-     - 0.013
-     - 0.86
-     - 0.34
-     - 51
-
-All eight tt mismatch samples of dac_dnl_mismatch complete as well.
-
-.. list-table::
-   :header-rows: 1
-   :stub-columns: 1
-
-   * - tt sample
-     - 1
-     - 2
-     - 3
-     - 4
-     - 5
-     - 6
-     - 7
-     - 8
-   * - dac_range (mV)
-     - 191.6
-     - 189.9
-     - 190.7
-     - 176.7
-     - 182.1
-     - 165.4
-     - 185.5
-     - 191.5
-   * - dac_dnl (LSB)
-     - 0.035
-     - 0.038
-     - 0.064
-     - 0.034
-     - 0.038
-     - 0.052
-     - 0.050
-     - 0.034
-
-The tt run with its eight samples took 552 CPU s on two cores, about 61 CPU s a run. The monitor's
-tap pair sits under the 0.4 V of VCE that the npn13G2 rows ask for at every run but ss_cold, and
-lowest (0.26 V) at ff_hot_high. The even trim on trim_dac, which no row judges here, reads 0.19
-to 0.72 LSB of DNL over the samples against 0.003 without mismatch.
 
 Near the typical supply the base common mode lands within 3 mV of 1.7 V, which signoff takes
 for a figure printed without its prefix, so both configurations list ``base_cm_error_mv`` in the
@@ -379,8 +233,7 @@ frontend bench's ``as_printed``.
 Cost
 ----
 
-The 27 short runs took 10 to 32 CPU s each, 493 CPU s in all, before the dac bench was split
-into eight sweeps. The dac bench now takes 39 to 91 CPU s a run (table above). The dfe bench took 98 CPU s at
+The 27 short runs took 10 to 32 CPU s each, 493 CPU s in all. The dfe bench took 98 CPU s at
 ff_hot_low, where it stopped at its first operating point, and 306 CPU s at ss_high, where it
 stopped after training. The trials in the design notes took about 26 CPU minutes more, 13 of
 them in the dfe bench with the shunt.

@@ -721,3 +721,121 @@ Slicer bench at ss_high as at ss
    decides the same way in every slot, the 10 mV window passes, training moves a1 to -32.0 and
    then -25.6 mV, and the halves miss a bit at the full cursor. The higher supplies do not help,
    so this stays with the open slicer_sensitivity item.
+
+Slicers, model and logic after the second review
+------------------------------------------------
+
+Memory in calibration
+   With the tap DAC's keepers on while tap_enable is low, and the master at Nx=1 and 2 mA, a
+   continuous cal-mode transient at tt decided 0 at every trim code from 20 to 44. Gating the
+   keepers and cutting the idle tap pair off (an rhigh pull-up lifts itap to vcc) was not
+   enough: with the master's hold pair at Nx=4 the trim sweep (``make trim-sweep``) still
+   switched at code 39 going up and 31 coming down, and 38 and 31 with self-heating turned off
+   in the model, so most of what was left was electrical. The summer jumps about 20 mV towards
+   each new decision at the hold edge and decays over about 100 ps, because the master's data
+   pair hands its base charge back to the summer as it turns off. Short sweeps over codes 24 to
+   40 at tt gave gaps between the up and down codes of 5 (data pair Nx=4 neutralized), 3 (Nx=2
+   neutralized), 5 (Nx=1 neutralized) and 6 (Nx=2 plain). Neutralizing the tap pair or 10 pF on
+   vbias or on the cascode base left 4. We keep a neutralized Nx=2 data pair and an Nx=4 hold
+   pair, and the sweep now follows its trim (34 up and 31 down at tt, 38 and 31 at ss). The gap
+   of 3 codes at tt and 7 at ss is what is left. A buffer between summer and master would remove
+   it.
+
+Cal foot in triode at the slow corners
+   With the 8 um cal switches on the summer, the foot fell from 0.34 to 0.18 V in calibration at
+   tt, and with cal switches the size of the tail cascodes it was 0.22 V at ss_cold, where the
+   tails lose 14% of their current against a 0.5 V foot. The cal switches are now 120 um and
+   sit on the DAC cascodes' emitters, off the summer, which gives a cal foot of 0.39, 0.32,
+   0.258 and 0.47 V at tt, ss, ss_cold and ff.
+
+Sensitivity search that never reached the threshold
+   The first search of the rewritten dfe bench ran from zero to the full cursor and passed at
+   every level down to 0.75 mV at tt, because the summer still held 14 mV of the run's h1 at the
+   sampling instant. A probe run with no cursor on the bits under test now centres the search,
+   and a search that never fails or never passes stops the bench.
+
+Tap settling read from the wrong edge
+   Measured from the master's zero crossing, the tap settling read 53 to 69 ps at tt, because
+   full-size bits push the master through zero while it still tracks. Measured from the clock
+   edge, it read 0 at ff. The bench now takes clock-to-output at the sensitivity level and the
+   tap settling from the master's half swing.
+
+Sensitivity at ss over its limit (open)
+   The dfe bench reads 2.69, 5.54, 4.25 and 2.39 mV at tt, ss, ss_cold and ff on the summer as
+   it stands. At ss the summer (33 ps from 10 to 90%) is still moving through a latch aperture
+   of about 27 ps. With the bench clock 10 ps later, in a diagnostic copy, the bits under test
+   resolved at -1 mV, so the figure depends on the sampling phase. The loop delay
+   (clock-to-output plus tap settling) is 51, 79, 63 and 31 ps against the architecture's 45 ps.
+   Three more attempts were made on dfe_half, each on top of the one before, with gain, swing
+   and common mode held:
+
+   1. Summer load 480 to 400 ohm, main tails 1.2 times wider, degeneration about 710 ohm. The
+      summer got 22% faster (25.8 ps) but ss read 5.17 mV and ss_cold 5.30 mV, because the
+      master's outputs still lagged the summer at the hold edge.
+   2. Master hold pair Nx=4 to Nx=2, which took half the capacitance off the master outputs.
+      ss read 4.67 mV, and at ss_cold the bench stopped: a passing bit showed a summer sample
+      of the wrong sign, because the summer still moved several mV through the aperture.
+   3. Summer load 360 ohm on top. ss read 4.36 mV and ss_cold 1.62 mV, but the bench stopped at
+      tt and ff. At 1.8 mV the window run is below the kick that the master's data pair leaves
+      on the summer 125 ps after its hold edge, and at ff the next full-size bit reaches the
+      summer 10 ps after the edge. The loop delay at ss rose to 85 to 92 ps in every attempt.
+
+   None was kept, because none gave a figure at all four corners, and the lower loads would also
+   need tap and trim units 4/3 larger. The next step is a buffer between summer and master, which
+   removes the master's kick, with a sampling phase that follows the corner.
+
+DAC sweep lost at thermometer carries
+   With all 64 threshold codes in one DC sweep, Newton lost the operating point half way through
+   a carry into code[5:3] in tt samples 1, 2, 5 and 8 and at the crossings sf, fs and
+   ff_hot_high. A sweep started afresh at the same code converged, and its node voltages matched
+   the long sweep's to 1e-8 V, so the circuit has a solution there. The dac bench now runs one
+   sweep for each value of code[5:3], each from its own power-up ramp, and joins them. Every
+   sample and every crossing completes, and dac_dnl_mismatch reads 0.064 LSB at worst.
+
+DAC bench first operating point
+   On the cascoded summer the first operating point at code 0 failed at sf and in tt sample 1,
+   with an npn13G2 thermal node at NaN in the bias block. The bias block alone converges. The
+   bench now ramps every supply but the bias block's from zero before code 0, so the first point
+   is the bias block alone and every later point starts from the one before.
+
+AC pulses too large
+   Pulse responses taken from the AC transfer at balance stood 11 to 17% above the transient
+   pulses at tt, because the front end compresses a lone 1 that starts from the all-zeros level.
+   The eye height from such a model was 13.3% off the transistors at tt and 18.1% at ss. The
+   pulses now weight the transfer at balance and at the all-zeros level 2 to 1 (Simpson's rule
+   for a compression that is odd in the signal), and the height error fell to 1.2% and 3.8%.
+
+Noise band to the front end's own 3 dB point
+   Counted to the frequency where the front end's gain at the trained code falls 3 dB below its
+   peak (27 to 36 GHz at the trained codes), the input noise at ss is 1147 uV at code 5, against
+   667 uV to 16 GHz. The summer's own noise above 16 GHz is the larger part. This is open.
+
+Code steps from four operating points
+   The tap, trim and threshold steps took 116 to 128 CPU s at tt from four separate operating
+   points, and the held deck failed at ss_cold after about 7 minutes. One DC sweep of the three
+   DACs gives the same steps to four digits in 26 s, and in 52 s at ff with 200 Newton
+   iterations a point.
+
+Zero eye counted as open
+   The budget of a 100 mV triangle pulse in the model's tests gave an ISI of -0.5 UI, because
+   phases with no pulse at all, where the eye is exactly 0, counted as open. Peak-distortion
+   widths now take the strict inequality.
+
+Majority calibration inside the latch's random band
+   A Monte Carlo of the logic's old search (the model's 5 mV band, 128 decisions a step, 1.97
+   and 1.21 mV of noise at tt and ss) left 1.3% of slicers at tt and 12.9% at ss further off than
+   half the sensitivity plus one trim step. The calibration now searches for the codes where a
+   quarter and three quarters of the decisions are ones and sets the trim midway, which left
+   1.78 and 1.38 mV at worst.
+
+Centring left with the reset scale
+   With the reset value of the centring scale and one pass of 16-window means, 2.69 mV of an
+   8 mV front-end offset was left at tt (seed 7) and the even slicer ended at -3.89 mV. Two
+   passes alone left 2.06 mV, because the level means are quantised, and 64-window means left
+   level sums at half codes. Two passes, 64-window means and a dither of the monitor's trim over
+   one threshold step bring every case within 0.9 mV of the front end and 1.5 mV of each slicer
+   over seeds 1 to 7.
+
+Retraining compared floats exactly
+   A CTLE move of 5 against an optimum move of 4 less a rounding error gave a false miss. The
+   bench rounds the optimum move.

@@ -1,4 +1,4 @@
-"""Latch sampling window, sensitivity search, trim sweeps and the DFE loop delay."""
+"""Latch sampling window, summer samples at the decision instant, and the DFE loop delay."""
 
 from __future__ import annotations
 
@@ -126,149 +126,109 @@ def tap_settling(t, master, tap, after: float, levels: tuple[float, float]) -> n
     return np.array(delays)
 
 
-def _steps(codes, start: float, step: float) -> list[tuple[int, int, float]]:
-    """(code, pass, start time) of every step of a code sequence; pass counts earlier steps at the same code."""
-    if not step > 0:
-        raise MeasureError("a code step must last a positive time")
-    seen: dict[int, int] = {}
-    found = []
-    for index, code in enumerate(codes):
-        found.append((int(code), seen.get(int(code), 0), start + index * step))
-        seen[int(code)] = seen.get(int(code), 0) + 1
-    if not found:
-        raise MeasureError("no codes")
-    return found
+def threshold_runs(passes, fails, least_slope: float):
+    """Lowest passing run above the highest failing one, that failing run, and the local slope.
 
-
-def code_decisions(decisions, edges, start: float, step: float, codes, skip: int) -> dict[tuple[int, int], float]:
-    """Mean decision sign at each (code, pass), from the clock edges inside its step after the first skip."""
-    decisions = finite_vector("decisions", decisions)
-    edges = finite_vector("edges", edges)
-    if decisions.size != edges.size:
-        raise MeasureError("need one decision for each clock edge")
-    found = {}
-    for code, run, begin in _steps(codes, start, step):
-        inside = np.flatnonzero((edges >= begin) & (edges < begin + step))[skip:]
-        if inside.size == 0:
-            raise MeasureError(f"no decision left in the step of code {code} after skipping {skip}")
-        found[(code, run)] = float(np.mean(np.sign(decisions[inside])))
-    return found
-
-
-def code_levels(t, wave, start: float, step: float, codes) -> dict[tuple[int, int], float]:
-    """Mean of wave over the second half of each (code, pass) step."""
-    t = finite_vector("time", t)
-    wave = finite_vector("wave", wave)
-    found = {}
-    for code, run, begin in _steps(codes, start, step):
-        inside = (t >= begin + step / 2) & (t < begin + step)
-        if np.count_nonzero(inside) < 2:
-            raise MeasureError(f"fewer than two time points in the step of code {code}")
-        found[(code, run)] = float(np.mean(wave[inside]))
-    return found
-
-
-def switching_codes(sweep: dict[tuple[int, int], float], codes) -> tuple[int, int]:
-    """Lowest code deciding one on the way up and on the way down of a sweep that rises and then falls.
-
-    Each pass must decide zero below its code and one from it on, so a slicer stuck at one value
-    or one that changes its mind twice raises.
+    Runs are (cursor, smallest summer sample) pairs. The slope is that of the smallest sample
+    between the two lowest passing runs above the failing one, and never below least_slope.
     """
-    steps = [(code, run) for code, run, _ in _steps(codes, 0.0, 1.0)]
-    top = max(code for code, _ in steps)
-    first = min(index for index, (code, _) in enumerate(steps) if code == top)
-    last = max(index for index, (code, _) in enumerate(steps) if code == top)
-    found = []
-    for direction, passes in (("up", steps[:first + 1]), ("down", steps[last:][::-1])):
-        order = [code for code, _ in passes]
-        if len(order) < 2 or any(b <= a for a, b in zip(order, order[1:])):
-            raise MeasureError("the sweep must rise and then fall")
-        try:
-            signs = [sweep[key] > 0 for key in passes]
-        except KeyError as missing:
-            raise MeasureError(f"no decision at code and pass {missing}") from None
-        changes = [index for index in range(1, len(signs)) if signs[index] != signs[index - 1]]
-        if len(changes) != 1 or signs[0]:
-            raise MeasureError(f"the {direction} pass does not go once from zero to one over the codes: "
-                               + "".join("1" if sign else "0" for sign in signs))
-        found.append(order[changes[0]])
-    return found[0], found[1]
+    if not passes or not fails:
+        raise MeasureError("need a passing and a failing run")
+    failing = max(fails)
+    above = sorted(run for run in passes if run[0] > failing[0])
+    if not above:
+        raise MeasureError(f"no run passes above the failing cursor {failing[0]:.4e}")
+    slope = least_slope
+    if len(above) > 1:
+        slope = max(slope, (above[1][1] - above[0][1]) / (above[1][0] - above[0][0]))
+    return above[0], failing, slope
 
 
-def resolved(values, swing: float, fraction: float) -> np.ndarray:
-    """Whether each master output (times its bit) has gone the right way by fraction of the full swing."""
-    values = finite_vector("master values", values)
-    if not swing > 0 or not 0 < fraction < 1:
-        raise MeasureError("the swing must be positive and the fraction between 0 and 1")
-    return values >= fraction * swing
+@dataclass(frozen=True)
+class H1Fit:
+    """Summer samples split into the present bit and what the last bit leaves (V a unit of each)."""
+
+    cursor: float
+    residual: float
+    right: float
 
 
-class Bisection:
-    """Search for the smallest level that passes, between a failing low end and a passing high end.
+def h1_fit(samples, bits, previous, decisions) -> H1Fit:
+    """Least-squares fit of summer samples to the present bit, the last bit and the last decision.
 
-    The high end is taken as passing; the caller checks it first. Each step halves the bracket.
+    bits, previous and decisions are +-1. The input's h1 follows the last bit and the tap the
+    last decision, so residual is their sum, the h1 that a loop with every decision right leaves
+    at the summer. Where every decision was right the two can't be told apart and only that sum
+    is fitted; where decisions went wrong they can, so a loop that misses bits still gives the
+    residual that the training needs.
     """
-
-    def __init__(self, low: float, high: float):
-        if not high > low:
-            raise MeasureError("the search needs a bracket with high above low")
-        self.low, self.high = float(low), float(high)
-        self.top = self.high
-        self.failing: float | None = None
-
-    def next_level(self) -> float:
-        return (self.low + self.high) / 2
-
-    def record(self, level: float, passed: bool):
-        if not self.low < level < self.high:
-            raise MeasureError(f"level {level:.4e} lies outside the bracket {self.low:.4e} to {self.high:.4e}")
-        if passed:
-            self.high = level
-        else:
-            self.low = self.failing = level
-
-    @property
-    def passing(self) -> float:
-        return self.high
-
-
-def rise_time(t, wave, start: float, low: float, high: float) -> float:
-    """10-90% time of the first transition from low toward high after start."""
-    t = finite_vector("time", t)
-    wave = finite_vector("wave", wave)
-    if low == high:
-        raise MeasureError("the step's two levels are equal")
-    times = []
-    for fraction in (0.1, 0.9):
-        found = crossings(t, wave, low + fraction * (high - low))
-        found = found[found > start]
-        if found.size == 0:
-            raise MeasureError(f"the wave never crosses {100 * fraction:.0f}% of its step after {start:.4e} s")
-        times.append(found[0])
-    if not times[1] > times[0]:
-        raise MeasureError("the 90% crossing comes before the 10% crossing")
-    return float(times[1] - times[0])
-
-
-def worst_sample(samples) -> float:
-    """The larger of the lowest passing summer samples (times their bits); every one must be of the right sign."""
     samples = finite_vector("samples", samples)
-    if np.any(samples <= 0):
-        raise MeasureError(f"a lowest passing summer sample has the wrong sign ({samples})")
-    return float(np.max(samples))
+    columns = {}
+    for name, values in (("bits", bits), ("previous bits", previous), ("decisions", decisions)):
+        values = finite_vector(name, values)
+        if values.size != samples.size:
+            raise MeasureError(f"{name} and samples differ in length")
+        if not np.all(np.abs(values) == 1):
+            raise MeasureError(f"{name} must be +-1")
+        columns[name] = values
+    if samples.size < 8:
+        raise MeasureError("need eight or more samples")
+    ones = np.ones(samples.size)
+    base = np.column_stack([columns["bits"], columns["previous bits"], ones])
+    if np.linalg.matrix_rank(base) < 3:
+        raise MeasureError("the bits need both values and both transitions")
+    right = float(np.mean(columns["decisions"] == columns["previous bits"]))
+    if right == 1.0:
+        coefficients = np.linalg.lstsq(base, samples, rcond=None)[0]
+        return H1Fit(float(coefficients[0]), float(coefficients[1]), right)
+    full = np.column_stack([base, columns["decisions"]])
+    if np.linalg.matrix_rank(full) < 4:
+        raise MeasureError(f"the decisions ({100 * right:.0f}% right) can't be told from the bits")
+    coefficients = np.linalg.lstsq(full, samples, rcond=None)[0]
+    return H1Fit(float(coefficients[0]), float(coefficients[1] + coefficients[3]), right)
 
 
-def settled_at(t, wave, start: float, final: float, after: float, fraction: float = 0.9) -> float:
-    """First time after after at which wave has covered fraction of its step from start toward final."""
-    t = finite_vector("time", t)
-    wave = finite_vector("wave", wave)
-    if start == final:
-        raise MeasureError("the step's two levels are equal")
-    level = start + fraction * (final - start)
-    if (float(np.interp(after, t, wave)) - level) * (final - start) >= 0:
-        return float(after)
-    found = crossings(t, wave, level)
-    found = found[found > after]
-    if found.size == 0:
-        raise MeasureError(f"the wave never covers {100 * fraction:.0f}% of its step after {after:.4e} s")
-    return float(found[0])
+def next_post_cursor(history, gain: float, largest_step: float) -> float:
+    """The next post-cursor of a training from (post-cursor, residual) pairs, the residual rising with it.
+
+    Runs on both sides of zero bracket it, and the next value interpolates between the closest
+    pair. Otherwise it steps from the last run along the slope of the last two, or along gain
+    after one run. The slope is never taken flatter than a quarter of gain nor the step longer
+    than largest_step, so a compressed summer can't throw the training far off. gain is the
+    expected slope of the residual, which the caller may set below the cursor gain.
+    """
+    if not history:
+        raise MeasureError("no training run yet")
+    if not (gain > 0 and largest_step > 0):
+        raise MeasureError("gain and step limit must be positive")
+    points = [(float(value), float(residual)) for value, residual in history]
+    if not all(np.isfinite(value) and np.isfinite(residual) for value, residual in points):
+        raise MeasureError("a training run is not finite")
+    below = [point for point in points if point[1] < 0]
+    above = [point for point in points if point[1] > 0]
+    if below and above:
+        low, high = max(below), min(above)
+        if low[0] < high[0]:
+            return low[0] + (high[0] - low[0]) * (-low[1]) / (high[1] - low[1])
+    last = points[-1]
+    slope = gain
+    if len(points) > 1 and points[-2][0] != last[0]:
+        slope = max(gain / 4, (last[1] - points[-2][1]) / (last[0] - points[-2][0]))
+    return last[0] + float(np.clip(-last[1] / slope, -largest_step, largest_step))
+
+
+def smallest_resolved(samples, right) -> tuple[float, int]:
+    """Smallest summer sample (times its bit) among the bits decided right from a sample of the right sign.
+
+    A bit that the latch decides right from a sample of the wrong sign was carried by what the
+    master had already tracked before its window, not resolved from the summer output, so it is
+    left out and counted. Leaving it out can only raise the figure.
+    """
+    samples = finite_vector("samples", samples)
+    right = np.asarray(right)
+    if right.shape != samples.shape or right.dtype != bool:
+        raise MeasureError("need one right-or-wrong flag for each sample")
+    resolved = right & (samples > 0)
+    if not np.any(resolved):
+        raise MeasureError("no bit was decided right from a sample of the right sign")
+    return float(np.min(samples[resolved])), int(np.sum(right & (samples <= 0)))

@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 DECK = Path(__file__).parents[1] / "benches" / "dac.sp"
-SWEEP = "dc vsweep -5 8.02 0.05"
+SWEEP = "dc vsweep 0 64.02 0.05"
 
 
 def control() -> str:
@@ -24,17 +24,11 @@ def staircase(steps_mv: list[float], start_mv: float = -190.0) -> list[float]:
     return levels
 
 
-def run(
-    tmp_path: Path,
-    threshold_mv: list[float],
-    sweep: str = SWEEP,
-    cascodes: tuple[str, str] = ("1.2", "1.1"),
-) -> tuple[int, dict[str, float], str]:
+def run(tmp_path: Path, threshold_mv: list[float], sweep: str = SWEEP) -> tuple[int, dict[str, float], str]:
     """Run the deck's own measurement on summer voltages that follow a given staircase.
 
     threshold_mv holds v(n) - v(p) of the monitor summer at codes 0 to 63, and the tap's move at
-    code 63 repeats the last level. The even trim follows the same staircase at a fifth. The
-    monitor's DAC cascode emitters sit at the levels in cascodes (p leg, n leg).
+    code 63 repeats the last level. The even trim follows the same staircase at a fifth.
     """
     ngspice = shutil.which("ngspice")
     if ngspice is None:
@@ -45,25 +39,13 @@ def run(
     lines = [
         "* dac deck measurement on a known staircase",
         "vsweep sweep 0 0",
-        "vselect3 select3 0 0",
-        "vselect4 select4 0 0",
-        "vselect5 select5 0 0",
         "vcc vcc 0 2.5",
-        "vdd vdd 0 1.2",
-        "bcode3 code3 0 v = 1.2 * v(select3)",
-        "bcode4 code4 0 v = 1.2 * v(select4)",
-        "bcode5 code5 0 v = 1.2 * v(select5)",
-        "bcount count 0 v = min(v(sweep), 7) + 8 * (v(select3) + 2 * v(select4) + 4 * v(select5))",
-        "btap tap 0 v = v(sweep) > 7.5 ? 1 : 0",
-        # The power-up points before code 0 hold levels that no code gives
-        "blevel level 0 v = pwl(v(count) + v(tap), " + table + ") + (v(sweep) < -0.01 ? 0.5 : 0)",
-        "bn ioffn_monitor 0 v = 2.1 + v(level) / 2",
-        "bp ioffp_monitor 0 v = 2.1 - v(level) / 2",
-        "bpe ioffp_even 0 v = 2.2 + v(level) / 10",
-        "bne ioffn_even 0 v = 2.2 - v(level) / 10",
+        "bthreshold threshold 0 v = pwl(v(sweep), " + table + ")",
+        "bn ioffn_monitor 0 v = 2.1 + v(threshold) / 2",
+        "bp ioffp_monitor 0 v = 2.1 - v(threshold) / 2",
+        "bpe ioffp_even 0 v = 2.2 + v(threshold) / 10",
+        "bne ioffn_even 0 v = 2.2 - v(threshold) / 10",
         "vtail itap_monitor 0 1.6",
-        f"bdacp dacp_monitor 0 v = {cascodes[0]}",
-        f"bdacn dacn_monitor 0 v = {cascodes[1]}",
         control().replace(SWEEP, sweep),
         ".end",
     ]
@@ -90,7 +72,7 @@ def test_half_the_steps_halve_the_range(tmp_path):
     assert figures["range_mv"] == pytest.approx(93.0, abs=0.01)
 
 
-@pytest.mark.parametrize("at", [5, 31, 40])
+@pytest.mark.parametrize("at", [5, 40])
 def test_missing_code(tmp_path, at):
     steps = [6.0] * 63
     steps[at] = 0.0
@@ -134,62 +116,22 @@ def test_swapped_sign_gives_a_negative_range(tmp_path):
     assert figures["range_mv"] == pytest.approx(-192.0, abs=0.01)
 
 
-@pytest.mark.parametrize("cascodes, low, high", [(("1.2", "1.1"), 0.806, 1.094), (("1.1", "1.2"), 0.805, 1.095)])
-def test_cascode_vce_takes_both_legs(tmp_path, cascodes, low, high):
-    # The p leg's VCE falls and the n leg's rises with the code, so the lowest VCE sits at code 63
-    # on one leg and at code 0 on the other.
-    code, figures, log = run(tmp_path, staircase([6.0] * 63), cascodes=cascodes)
-    assert code == 0, log
-    assert figures["dac_cascode_vce_min_v"] == pytest.approx(low, abs=1e-6)
-    assert figures["dac_cascode_vce_max_v"] == pytest.approx(high, abs=1e-6)
-
-
-def test_cascode_vce_follows_the_emitter(tmp_path):
-    # The p leg's emitter rises by 0.1 V over the sweep, so its lowest VCE comes with the tap's
-    # move after code 63.
-    code, figures, log = run(tmp_path, staircase([6.0] * 63), cascodes=("1.2 + (v(count) + v(tap)) / 640", "1.1"))
-    assert code == 0, log
-    assert figures["dac_cascode_vce_min_v"] == pytest.approx(0.706, abs=1e-6)
-    assert figures["dac_cascode_vce_max_v"] == pytest.approx(1.094, abs=1e-6)
-
-
-def test_missing_cascode_fails(tmp_path):
-    code, figures, log = run(tmp_path, staircase([6.0] * 63), cascodes=("1.2", "1.1"))
-    assert code == 0, log
-    deck = (tmp_path / "dac.sp").read_text().replace("bdacn dacn_monitor", "bdacn dacn_other")
-    (tmp_path / "dac.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "dac.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
-    log = result.stdout + result.stderr
-    assert result.returncode != 0
-    assert "dac_cascode_vce_min_v =" not in log and "range_mv =" not in log
-    assert "error: no DAC cascode VCE at code 0" in log
-
-
 def test_short_sweep_fails(tmp_path):
-    code, figures, log = run(tmp_path, staircase([6.0] * 63), sweep="dc vsweep -5 6.02 0.05")
+    code, figures, log = run(tmp_path, staircase([6.0] * 63), sweep="dc vsweep 0 40.02 0.05")
     assert code != 0
     assert "range_mv" not in figures and "dnl_lsb" not in figures
-    assert "error: sweep 0 did not reach its 261 points" in log
+    assert "error: the sweep did not reach its 1281 points" in log
 
 
 def test_failed_sweep_fails(tmp_path):
     code, figures, log = run(tmp_path, staircase([6.0] * 63), sweep="")
     assert code != 0
     assert "range_mv" not in figures and "dnl_lsb" not in figures
-    assert "error: sweep 0 did not reach" in log
+    assert "error: the sweep did not reach" in log
 
 
 def test_points_off_the_codes_fail(tmp_path):
-    code, figures, log = run(tmp_path, staircase([6.0] * 63), sweep="dc vsweep -4.5 8.52 0.05")
+    code, figures, log = run(tmp_path, staircase([6.0] * 63), sweep="dc vsweep 0.5 64.52 0.05")
     assert code != 0
     assert "range_mv" not in figures and "dnl_lsb" not in figures
     assert "off code 0" in log
-
-
-def test_failed_later_sweep_fails(tmp_path):
-    # The sweep for code[5:3] = 3 never runs, so the vectors in view are those of the sweep before.
-    sweep = "if segment <> 3\n" + SWEEP + "\nend"
-    code, figures, log = run(tmp_path, staircase([6.0] * 63), sweep=sweep)
-    assert code != 0
-    assert "range_mv" not in figures and "dnl_lsb" not in figures
-    assert "error: code[5:3] is not set at code 24" in log

@@ -203,3 +203,20 @@ def test_undecided_master_and_unsettled_tap_raise():
     master = np.where(t > 100e-12, 0.3, -0.3)
     with pytest.raises(MeasureError, match="never settles"):
         sampling.tap_settling(t, master, np.where(t > 100e-12, 0.0, 0.05), 50e-12, (0.05, -0.05))
+
+
+def test_threshold_runs_take_the_lowest_pass_above_the_highest_fail():
+    passes = [(80e-3, 50e-3), (40e-3, 8e-3), (39e-3, 5e-3), (37e-3, 2e-3)]
+    fails = [(38e-3, -1e-3), (32e-3, -0.16)]
+    passing, failing, slope = sampling.threshold_runs(passes, fails, 0.9)
+    assert passing == (39e-3, 5e-3) and failing == (38e-3, -1e-3)
+    assert slope == pytest.approx(3.0)
+    _, _, flat = sampling.threshold_runs([(40e-3, 8e-3), (44e-3, 8.4e-3)], fails, 0.9)
+    assert flat == pytest.approx(0.9)
+
+
+def test_threshold_runs_refuse_missing_sides():
+    with pytest.raises(MeasureError):
+        sampling.threshold_runs([], [(38e-3, -1e-3)], 1.0)
+    with pytest.raises(MeasureError):
+        sampling.threshold_runs([(30e-3, 1e-3)], [(38e-3, -1e-3)], 1.0)
