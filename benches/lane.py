@@ -215,15 +215,17 @@ def operating_point(run: Setup, lines: list[str], codes: model.Codes) -> list[st
     guess.update({name: value for name, value in cmos.items() if not name.startswith("shared_")})
     # The cable's nodes are left out. Some sit between two controlled sources with no conductance
     # of their own, where KLU can place no nodeset, and the linear cable needs no guess.
-    return nodesets({name: value for name, value in guess.items() if not name.startswith("xcable.")})
+    pairs = [f"v({name})={value:.9e}" for name, value in guess.items()
+             if not name.startswith("xcable.") and not idle_thermal_node(name, value)]
+    return [".nodeset " + " ".join(pairs[index:index + 8]) for index in range(0, len(pairs), 8)]
 
 
 def idle_thermal_node(name: str, rise: float) -> bool:
     """The thermal node of an HBT that dissipates nothing, such as dfe_half's neutralizing devices
-    or the tap pair that its pull-up cuts off.
+    with the emitter tied to the base.
 
-    A nodeset there, even at 0 K, sent the VBIC temperature limit to NaN in the first Newton
-    iteration at tt, and every node followed. Newton starts the node at ambient anyway.
+    A nodeset there, even at 0 K, sends the VBIC temperature limit to NaN in the first Newton
+    iteration and every node follows, at every corner. Newton starts the node at ambient anyway.
     """
     return name.endswith(".t") and abs(rise) < 1e-6
 
@@ -436,7 +438,7 @@ def front_guess(run: Setup) -> list[str]:
 def nodesets(values: dict[str, float]) -> list[str]:
     if not values:
         raise LaneError("no node voltage for a guess")
-    pairs = [f"v({name})={value:.9e}" for name, value in values.items() if not idle_thermal_node(name, value)]
+    pairs = [f"v({name})={value:.9e}" for name, value in values.items()]
     return [".nodeset " + " ".join(pairs[index:index + 8]) for index in range(0, len(pairs), 8)]
 
 

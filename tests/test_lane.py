@@ -248,11 +248,6 @@ def test_only_the_thermal_nodes_of_idle_hbts_lose_their_guess():
     assert not lane.idle_thermal_node("xrx.xtree0.early", 7e-8)
 
 
-def test_nodesets_leave_out_an_idle_thermal_node():
-    lines = lane.nodesets({"xrx.xeven.xqmneutp.t": 8.8e-11, "xrx.xeven.xqmholdp.t": 2.0})
-    assert lines == [".nodeset v(xrx.xeven.xqmholdp.t)=2.000000000e+00"]
-
-
 def test_a_guess_without_nodes_fails():
     with pytest.raises(lane.LaneError):
         lane.nodesets({})
