@@ -215,19 +215,8 @@ def operating_point(run: Setup, lines: list[str], codes: model.Codes) -> list[st
     guess.update({name: value for name, value in cmos.items() if not name.startswith("shared_")})
     # The cable's nodes are left out. Some sit between two controlled sources with no conductance
     # of their own, where KLU can place no nodeset, and the linear cable needs no guess.
-    pairs = [f"v({name})={value:.9e}" for name, value in guess.items()
-             if not name.startswith("xcable.") and not idle_thermal_node(name, value)]
+    pairs = [f"v({name})={value:.9e}" for name, value in guess.items() if not name.startswith("xcable.")]
     return [".nodeset " + " ".join(pairs[index:index + 8]) for index in range(0, len(pairs), 8)]
-
-
-def idle_thermal_node(name: str, rise: float) -> bool:
-    """The thermal node of an HBT that dissipates nothing, such as dfe_half's neutralizing devices
-    with the emitter tied to the base.
-
-    A nodeset there, even at 0 K, sends the VBIC temperature limit to NaN in the first Newton
-    iteration and every node follows, at every corner. Newton starts the node at ambient anyway.
-    """
-    return name.endswith(".t") and abs(rise) < 1e-6
 
 
 def ctle_guess(run: Setup, code: int) -> str:
