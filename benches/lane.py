@@ -622,8 +622,13 @@ def code_steps(run: Setup, guess: list[str]) -> measure.Steps:
         # took the sweep at ff from 52 to 171 s.
         body.append(".option itl2=200")
         name = "steps_held" if held else "steps"
-        control = ["set wr_singlescale", "set wr_vecnames", f"dc vsweep 0 {max(STEP_POINTS.values())} {STEP_SIZE}",
-                   "let summer = v(xrx.sum_e_p) - v(xrx.sum_e_n)", f"wrdata {name}.txt summer"]
+        # The threshold's thermometer MSBs switch half way through a ramp, where Newton lost the
+        # sweep at tt, so its top code gets a sweep of its own from a fresh operating point.
+        threshold = STEP_POINTS["threshold"]
+        control = ["set wr_singlescale", "set wr_vecnames", f"dc vsweep 0 {STEP_POINTS['trim'] + 1} {STEP_SIZE}",
+                   "let summer = v(xrx.sum_e_p) - v(xrx.sum_e_n)", f"wrdata {name}.txt summer",
+                   f"dc vsweep {threshold} {threshold + STEP_SIZE} {STEP_SIZE}",
+                   "let summer = v(xrx.sum_e_p) - v(xrx.sum_e_n)", f"wrdata {name}_threshold.txt summer"]
         try:
             simulate_cml(run, name, body, control, (STEPPING,) if held else (NEWTON,))
             break
@@ -631,7 +636,9 @@ def code_steps(run: Setup, guess: list[str]) -> measure.Steps:
             failures.append(str(failure))
     else:
         raise LaneError(f"code steps: no operating point with the clock balanced or held: {failures[-1]}")
-    return steps_from_sweep(measure.read_wrdata(run.folder / f"{name}.txt", ["summer"], scale="v-sweep"))
+    parts = [measure.read_wrdata(run.folder / f"{name}{part}.txt", ["summer"], scale="v-sweep")
+             for part in ("", "_threshold")]
+    return steps_from_sweep({key: np.concatenate([part[key] for part in parts]) for key in ("v-sweep", "summer")})
 
 
 def steps_from_sweep(data: dict) -> measure.Steps:

@@ -725,6 +725,14 @@ Slicer bench at ss_high as at ss
 Slicers, model and logic after the second review
 ------------------------------------------------
 
+We built a summer with the trims, the threshold and the cal half-tails behind one npn13G2
+common-base cascode a leg, a fixed threshold copy on the data summers (threshold_sink), the tap
+DAC's keepers gated by tap_enable with an rhigh pull-up that cuts the idle tap pair off, and a
+master with a neutralized Nx=2 data pair and an Nx=4 hold pair. It lives on the branch slicer
+with its dfe bench, the trim sweep and the eight-sweep dac bench. The notes on it below come
+from those benches. It is not in the lane or the sign-off, because its operating points failed
+there (see "Operating points on the cascoded summer"), so both still run the summer before it.
+
 Memory in calibration
    With the tap DAC's keepers on while tap_enable is low, and the master at Nx=1 and 2 mA, a
    continuous cal-mode transient at tt decided 0 at every trim code from 20 to 44. Gating the
@@ -788,15 +796,17 @@ DAC sweep lost at thermometer carries
    With all 64 threshold codes in one DC sweep, Newton lost the operating point half way through
    a carry into code[5:3] in tt samples 1, 2, 5 and 8 and at the crossings sf, fs and
    ff_hot_high. A sweep started afresh at the same code converged, and its node voltages matched
-   the long sweep's to 1e-8 V, so the circuit has a solution there. The dac bench now runs one
-   sweep for each value of code[5:3], each from its own power-up ramp, and joins them. Every
-   sample and every crossing completes, and dac_dnl_mismatch reads 0.064 LSB at worst.
+   the long sweep's to 1e-8 V, so the circuit has a solution there. The dac bench on the branch
+   runs one sweep for each value of code[5:3], each from its own power-up ramp, and joins them.
+   There every sample and every crossing completes, and the DNL over the eight tt samples is
+   0.064 LSB at worst. The sign-off's dac bench, on the summer in the lane, is still the single
+   sweep, so dac_dnl_mismatch stays open there.
 
 DAC bench first operating point
    On the cascoded summer the first operating point at code 0 failed at sf and in tt sample 1,
    with an npn13G2 thermal node at NaN in the bias block. The bias block alone converges. The
-   bench now ramps every supply but the bias block's from zero before code 0, so the first point
-   is the bias block alone and every later point starts from the one before.
+   branch's bench ramps every supply but the bias block's from zero before code 0, so the first
+   point is the bias block alone and every later point starts from the one before.
 
 AC pulses too large
    Pulse responses taken from the AC transfer at balance stood 11 to 17% above the transient
@@ -814,7 +824,9 @@ Code steps from four operating points
    The tap, trim and threshold steps took 116 to 128 CPU s at tt from four separate operating
    points, and the held deck failed at ss_cold after about 7 minutes. One DC sweep of the three
    DACs gives the same steps to four digits in 26 s, and in 52 s at ff with 200 Newton
-   iterations a point.
+   iterations a point. In one tt run that sweep lost its operating point at 4.45, half way up
+   the threshold's ramp, where its thermometer MSBs switch (as on the dac bench). The threshold's
+   top code now has a sweep of its own that starts from a fresh operating point.
 
 Zero eye counted as open
    The budget of a 100 mV triangle pulse in the model's tests gave an ISI of -0.5 UI, because
@@ -836,6 +848,29 @@ Centring left with the reset scale
    one threshold step bring every case within 0.9 mV of the front end and 1.5 mV of each slicer
    over seeds 1 to 7.
 
+Operating points on the cascoded summer
+   On the cascoded summer the whole lane's operating point failed at ss with KLU, in the first
+   Newton iteration ("the temperature limiting function received NaN"), with a nodeset on every
+   node. Without KLU it came up, but the transient ran past the bench's 60 minutes. The code-step
+   sweep failed at ff in every strategy, and the offset bench's decks failed in plain Newton and
+   with rshunt in 5 of 8 tt samples and in ss_cold samples, some of them at a later search step.
+   Two causes were found. A nodeset on the thermal node of an HBT that dissipates nothing (the
+   neutralizing devices, the idle tap pair) sends the VBIC temperature limit to NaN. A lane that
+   leaves such nodes out of its guesses (branch laneop) ran at tt, 0 errors at 1.86 CPU s a UI.
+   On the summer in the lane the same rule left out one slave hold device at tt, whose node had
+   always been in the guess, and the held code-step deck then failed at its first point at tt,
+   where it had passed before the rule. The lane keeps its whole guess. A
+   front-end deck of the offset bench that failed in every strategy converged in 15 s once the
+   DAC cascodes' emitters had a nodeset a VBE under their base. Neither mended ss and ff, so the
+   cascoded summer waits for a start-up that serves every deck (a supply ramp, as the dac bench
+   already has).
+
 Retraining compared floats exactly
    A CTLE move of 5 against an optimum move of 4 less a rounding error gave a false miss. The
    bench rounds the optimum move.
+
+Model-row fault on a missed row
+   The CTLE-load fault was caught by input_noise. Counted over the 3 dB band, input_noise misses
+   at ss on the clean design, so the fault could no longer show that it moves the row. It now
+   fails vertical_spare, which holds at every corner on the clean design and falls below zero
+   once the front end loses three quarters of its gain.

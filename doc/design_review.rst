@@ -236,3 +236,97 @@ per-metre figures.
        inside both ranges with a positive h1, and the lane runs on those codes. Row timing_margin
        met: 0.58 to 0.65 UI.
 
+
+Review of the model, the logic and the slicers
+----------------------------------------------
+
+The second landing of the model and the logic was reviewed with its circuits, waveforms, model,
+logic and a clean-clone sign-off. The findings lie in what the figures left out.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - #
+     - Failing case
+     - Fix
+     - Covered by, and result
+   * - R8
+     - The timing margin took the decision level at 0 V and left out the slicer's offset and
+       sensitivity, so pulses scaled to a 3.5 mV eye still gave 0.51 UI.
+     - Error rates counted against a band of plus and minus (12 mV + sensitivity), a sample
+       inside it counted as an error. The vertical budget becomes row vertical_spare.
+     - Model tests: pulses scaled by 1/10 take the margin below zero, and a sample inside the
+       band counts as an error. Rows timing_margin and vertical_spare on the model bench
+       (figures in the README).
+   * - R9
+     - Where the eye was closed at the trained phase, the margin was taken around the lowest
+       rate anywhere in the UI.
+     - The lane samples at the centre of the banded 1e-12 opening at the trained codes, and the
+       margin is twice the nearer side less window and duty cycle, failing where the rate at
+       that phase is above 1e-12.
+     - Model tests: a centre 28 ps off fails the row, and a 5 ps shift costs 0.16 UI. The model
+       bench prints the trained and the sampling phase.
+   * - R10
+     - The noise gain and the tap, trim and threshold steps had no tests.
+     - Package functions with known answers.
+     - Tests in tests/test_measure.py and tests/test_transfer.py. Six slips planted in a copy
+       (LSB divisor, tap sign, noise doubled, gain without its root, 6 dB band edge, weights
+       swapped) each failed a test.
+   * - R11
+     - ``make budget`` searched every code, converted only the noise into time and reused a
+       stale pulse set.
+     - Budget at the model run's trained codes and phase, 2 x (offset + sensitivity + 7 sigma)
+       in time, and a pulse set that depends on the circuits.
+     - The model bench writes its setting, ``make budget`` reads it and reruns the model bench
+       when a circuit, the channel, the bench or the logic changes. Model test on a known pulse.
+   * - R12
+     - No logic case checked the CTLE loop.
+     - The LMS cases assert the CTLE code against the model's optimum for the loop's objective
+       (h2 = 0), and retraining asserts the move's direction and size.
+     - Logic bench cases lms_tt, lms_ss and retraining (pass). The swapped CTLE step is a patch
+       in tests/faults that a pytest applies to a copy, where lms_tt misses.
+   * - R13
+     - An all-zero history predicted all zeros, so a dead link read as clean.
+     - Lock only from a reference with ones in it, and loss of lock on an all-zero reference.
+     - Logic bench case dead_link: no lock and no word counted while the data is held at zero,
+       then 0 errors in 1003 words after it returns (pass).
+   * - R14
+     - Centring took the monitor's correction off all three trims, and the bench gave the logic
+       an exact scale.
+     - Centring with the reset scale (89, between the measured step ratios of 80.8/16 at tt and
+       97.5/16 at ss) in two passes with a dithered monitor trim, all three residuals checked.
+     - Logic bench cases centring_tt and centring_ss: the front end within 0.9 mV and each
+       slicer within 1.5 mV over seeds 1 to 7 (pass); leaving the data trims out of the
+       centring makes both miss.
+   * - R15
+     - Steering DACs hung on the summer node cut its bandwidth from 18.5 to 2.8 GHz.
+     - Trims and threshold behind one npn13G2 cascode a leg, and a fixed sink for the
+       threshold's common-mode copy on the data summers.
+     - Built with the cascoded summer and measured on the dfe bench (summer 10-90% of 25.3,
+       32.9, 25.5 and 21.0 ps at tt, ss, ss_cold and ff with every summer DAC connected). Not in
+       the lane: its operating point failed there at ss and ff (pending item
+       summer_dac_cascodes).
+   * - R16
+     - The tap DAC's keepers stayed on in calibration and the master heated itself, so a
+       continuous cal-mode transient decided 0 at every trim code from 20 to 44.
+     - Keepers gated by tap_enable with the idle tap pair cut off, a neutralized Nx=2 master
+       data pair and an Nx=4 hold pair, and the offset search as one continuous transient.
+     - On the cascoded summer a continuous trim sweep follows its trim (switching at 34 up and
+       31 down at tt, 38 and 31 at ss). The continuous offset bench is built but its operating
+       points failed in most mismatch samples (pending items summer_dac_cascodes and
+       offset_continuous). Row offset_after_trim on the bench that restarts each step.
+   * - R17
+     - In cal mode the summer's foot fell to 0.18 V at tt and near 0 V at ss.
+     - Cal path sized for ss_cold, and the offset held at the slow and fast corners.
+     - On the cascoded summer the cal foot is 0.39, 0.32, 0.258 and 0.47 V at tt, ss, ss_cold
+       and ff. Row offset_after_trim_corners is pending: 0.94 to 5.81 mV in the samples that
+       finished at ss_cold and ff, and no figure at ss.
+
+The minor findings are mended as follows. The 8 GHz clock sines hold their mean until the first
+crossing, so the input coupling starts settled (duty-cycle error under 0.1 ps at 4 ns, against 4
+to 5 ps). The lane prints the 4 GHz first stage's sampling margin. The noise is counted to each
+code's own 3 dB band, and input_noise is measured at the trained code. The pulse sets carry
+fixed-seed slicer offsets. The logic's reset release is synchronised to the capture edge, and
+tap_enable can be written after a halt. On the cascoded summer the slave tail resistor is 0.50 um
+long, the summer ports carry their wire load once and the two wrong reasons are corrected.

@@ -71,10 +71,10 @@ Two commands set everything up on a fresh machine of this kind and run it:
 | Command | What it does |
 |---|---|
 | `make lane CORNER=tt` | installs the Python packages, then runs the model bench and sends PRBS-7 through sender, cable and pads into the whole receiver at one corner (tt, ss, ss_cold or ff), and prints the summer eye, the bits compared, the errors, the energy, the VCE range, the model's eye beside the transistors' and the lane's cost |
-| `make model CORNER=tt` | the model bench alone: pulse responses at the 16 CTLE codes and a long one, code steps and noise, then the logic trained on the model, the timing margin and the input noise |
-| `make budget CORNER=tt` | the vertical budget and the UI split from the pulse set that the model bench made at that corner (runs the model bench first if there is none) |
+| `make model CORNER=tt` | the model bench alone: pulse responses and noise bands at the 16 CTLE codes, code steps, then the logic trained on the model, the timing margin, the vertical spare and the input noise |
+| `make budget CORNER=tt` | the vertical budget and the UI split at the codes and phase that the model bench trained at that corner, on its pulse set (runs the model bench again when a circuit, the channel, the bench or the logic has changed since) |
 | `make scan CORNER=tt` | the logic's threshold scan on the model, printed as the vertical bathtub and drawn to `doc/plots/bathtub_tt.png` |
-| `make logic` | the logic bench: 13 cocotb cases in Icarus around the model |
+| `make logic` | the logic bench: 15 cocotb cases in Icarus around the model |
 | `make test` | installs the Python packages, runs the tests, then the whole sign-off and prints `signoff/pending` |
 
 `.ci/run` calls `make test`. Other targets: `make channel` writes the cable netlist again from
@@ -95,19 +95,32 @@ The project needs the following, which the machine image provides:
 ## How the model and the lane run
 
 `benches/lane.py` holds two command benches of `signoff/stirna.toml`. The `model` bench measures
-the blocks at its corner: the even summer's response to a lone 1 at each of the 16 CTLE codes
-(60 UI) and its response to a step at code 8 (300 UI, for the slow tail of cable and level shift,
-taken as h(t) = s(t) - s(t - UI)), with the sampling clock held so that no clock edge lands on the
-summer, the summer's step per tap, trim and threshold code from operating points, and the front
-end's gain and noise from the pads to the summer in an AC and a `.noise` run. These make the
-corner's pulse set, from which `stirna/model.py` runs the receiver bit by bit and computes its
-statistical eye. The logic is then trained in Icarus on that model (`tb/train.py`), and the bench
-prints the trained codes, the timing margin at an estimated 1e-12 error rate (0.5 ps rms clock
-jitter and 1 mV rms input noise assumed) and the front end's input-referred noise. The model takes
-the latch's sensitivity and sampling window from the architecture's budget (5 mV, 0.08 UI) for now.
+the blocks at its corner. One AC deck a CTLE code gives the transfer from the sender through cable
+and pads to the even summer, with the sampling clock held, and the lone-1 response comes from it
+by an inverse FFT of the sender's bit. The front end compresses a little, so each transfer is
+taken at balance and at the all-zeros level and weighted 2 to 1. One DC sweep gives the summer's
+step per tap and trim code, and a fresh operating point the threshold's. The same AC decks give
+the gain from the pads, and the 1 mV of input noise is counted white up to the frequency where
+that gain has fallen 3 dB below its peak at each code. These make the corner's pulse set, which
+also carries fixed-seed offsets for the three slicers (8 mV rms), and from which
+`stirna/model.py` runs the receiver bit by bit and computes its statistical eye. The logic is
+then trained in Icarus on that model (`tb/train.py`).
+
+The timing margin is taken at the phase the lane samples at, which is the centre of the opening
+where the estimated error rate is 1e-12 or less at the trained codes. A sample within plus or
+minus 17 mV of the threshold (12 mV of offset after trim and 5 mV of sensitivity) counts as an
+error. The margin is twice the distance to the nearer edge of that opening, less the latch's
+sampling window (0.08 UI) and 1 ps of duty-cycle error, with 0.5 ps rms clock jitter and 1 mV
+rms input noise assumed, and it fails where the rate at the sampling phase is above 1e-12. The
+vertical spare is the worst peak-distortion eye at the trained codes and phase less
+2 x (12 mV + 5 mV + 7 sigma of the summer noise). The bench also prints the front end's
+input-referred noise over the trained code's band, from a `.noise` run at that code. The model
+takes the latch's sensitivity and window from the architecture's budget (5 mV, 0.08 UI), because
+the dfe bench gives neither at all four corners.
 
 The `lane` bench does the same and goes on to the whole transistor receiver, on the CTLE code, tap
-code, trims and clock phase that the logic found on the model. It compares the model's eye with
+code and clock phase that the logic found on the model, and on its trims less the steps that
+cancelled the model's own slicer offsets. It compares the model's eye with
 the transistors' on the same bits, codes and phase.
 
 The whole receiver has no operating point that Newton finds from scratch, so the lane solves the
@@ -116,14 +129,15 @@ CML part and the CMOS part apart and hands both to the whole deck as a guess (se
 are read at the centre of their bits from 4 ns on and aligned with the sent PRBS-7 once a half.
 Every tree output is compared with the bits its line should carry, from the time its own bits
 left start-up: 8 ns later for the complete tree's words and 2 ns later for the first stages.
-The lane also prints how far each 2 GHz second stage and the trees sample from their data's
-transitions, and the highest and lowest VCE, the lowest counted only while a transistor carries
+The lane also prints how far each 4 GHz first stage, each 2 GHz second stage and the trees sample
+from their data's transitions, and the highest and lowest VCE, the lowest counted only while a transistor carries
 over 10 uA after 4 ns.
 
 The sender's two sides are B sources that follow the PRBS-7 waveform piecewise linearly, and the
 8 GHz clock is a sine through 50 ohm a side (25.6 ps 20-80 edges). Neither sets breakpoints, so
 ngspice runs at its 5 ps step cap instead of restarting near 1 ps at every corner of a PWL or
-PULSE source, and the lane's transient uses KLU.
+PULSE source, and the lane's transient uses KLU. The clock sines hold their mean until their
+first crossing, so the clock buffer's input coupling starts at its settled charge.
 
 ## Logic
 
