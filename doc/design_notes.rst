@@ -728,9 +728,10 @@ Slicers, model and logic after the second review
 We built a summer with the trims, the threshold and the cal half-tails behind one npn13G2
 common-base cascode a leg, a fixed threshold copy on the data summers (threshold_sink), the tap
 DAC's keepers gated by tap_enable with an rhigh pull-up that cuts the idle tap pair off, and a
-master with a neutralized Nx=2 data pair and an Nx=4 hold pair. It lives on the branch slicer
-with its dfe bench, the trim sweep and the eight-sweep dac bench. The notes on it below come
-from those benches. It is not in the lane or the sign-off, because its operating points failed
+master with a neutralized Nx=2 data pair and an Nx=4 hold pair. It is in the tree of commit
+b6e205f with its dfe bench, the trim sweep (``make trim-sweep``) and the eight-sweep dac bench,
+and the offset search as one continuous transient is in commit 0e2d8b8. The notes on it below
+come from those benches. It is not in the lane or the sign-off, because its operating points failed
 there (see "Operating points on the cascoded summer"), so both still run the summer before it.
 
 Memory in calibration
@@ -796,7 +797,7 @@ DAC sweep lost at thermometer carries
    With all 64 threshold codes in one DC sweep, Newton lost the operating point half way through
    a carry into code[5:3] in tt samples 1, 2, 5 and 8 and at the crossings sf, fs and
    ff_hot_high. A sweep started afresh at the same code converged, and its node voltages matched
-   the long sweep's to 1e-8 V, so the circuit has a solution there. The dac bench on the branch
+   the long sweep's to 1e-8 V, so the circuit has a solution there. The dac bench of commit b6e205f
    runs one sweep for each value of code[5:3], each from its own power-up ramp, and joins them.
    There every sample and every crossing completes, and the DNL over the eight tt samples is
    0.064 LSB at worst. The sign-off's dac bench, on the summer in the lane, is still the single
@@ -804,8 +805,8 @@ DAC sweep lost at thermometer carries
 
 DAC bench first operating point
    On the cascoded summer the first operating point at code 0 failed at sf and in tt sample 1,
-   with an npn13G2 thermal node at NaN in the bias block. The bias block alone converges. The
-   branch's bench ramps every supply but the bias block's from zero before code 0, so the first
+   with an npn13G2 thermal node at NaN in the bias block. The bias block alone converges. That
+   bench ramps every supply but the bias block's from zero before code 0, so the first
    point is the bias block alone and every later point starts from the one before.
 
 AC pulses too large
@@ -856,7 +857,7 @@ Operating points on the cascoded summer
    with rshunt in 5 of 8 tt samples and in ss_cold samples, some of them at a later search step.
    Two causes were found. A nodeset on the thermal node of an HBT that dissipates nothing (the
    neutralizing devices, the idle tap pair) sends the VBIC temperature limit to NaN. A lane that
-   leaves such nodes out of its guesses (branch laneop) ran at tt, 0 errors at 1.86 CPU s a UI.
+   leaves such nodes out of its guesses (commit b6e205f) ran at tt, 0 errors at 1.86 CPU s a UI.
    On the summer in the lane the same rule left out one slave hold device at tt, whose node had
    always been in the guess, and the held code-step deck then failed at its first point at tt,
    where it had passed before the rule. The lane keeps its whole guess. A

@@ -22,36 +22,39 @@ built yet. `signoff/pending` lists them with every other open item.
 ## Results
 
 All figures below come from the schematic (no layout is drawn yet) with the kit's corner models,
-or from the model where a row says so. They were printed by a clean-clone `.ci/run` of commit
-87db3eb (the whole sign-off, 2273 s wall and 172.7 CPU minutes on 8 cores), in the bench named in
-the last column at each corner it names.
+or from the model where a row says so. The lane and model figures were printed by
+`signoff sim signoff/stirna.toml lane` at each corner on the circuits and benches of this
+commit, and the others by the clean-clone sign-off of 87db3eb, whose circuits and benches for
+them are the same. The last column names the bench and, where it is one, the corner.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
 | Errors on the eight 2 Gb/s lines, tt, ss, ss_cold and ff | 0 in 248 bits at each | 0 | lane |
-| Errors on the tree outputs, tt, ss, ss_cold and ff | 0 in 198, 190, 198 and 198 bits | 0 | lane |
-| Summer eye height, tt, ss, ss_cold and ff (smaller of the two halves) | 136.2, 110.4, 153.1, 170.0 mV | at least 60 mV at ss and ss_cold | lane |
-| Summer eye width, tt, ss, ss_cold and ff | 0.830, 0.854, 0.804, 0.823 UI | at least 0.45 UI at ss and ss_cold | lane |
-| Model's eye on the same bits, codes and phase, height and width error | tt 0.2% and 6.2%, ss 2.5% and 6.6%, ss_cold 1.6% and 10.4%, ff 6.1% and 1.8% | at most 20% | lane |
-| Smallest sampling margin of the 2 GHz stages and trees, tt, ss, ss_cold and ff | 75.3, 52.5, 72.0, 60.5 ps | | lane |
+| Errors on the tree outputs, tt, ss, ss_cold and ff | 0 in 198, 198, 198, 204 bits | 0 | lane |
+| Summer eye height, tt, ss, ss_cold and ff (smaller of the two halves) | 132.2, 89.1, 147.1, 168.9 mV | at least 60 mV at ss and ss_cold | lane |
+| Summer eye width, tt, ss, ss_cold and ff | 0.848, 0.836, 0.826, 0.821 UI | at least 0.45 UI at ss and ss_cold | lane |
+| Model's eye on the same bits, codes and phase, height and width error | tt 2.3% and 1.7%; ss 3.6% and 6.0%; ss_cold 8.4% and 3.3%; ff 1.0% and 3.1% | at most 20% | lane |
+| Smallest sampling margin of the 4 GHz and 2 GHz stages and the trees, tt, ss, ss_cold and ff | 50.1, 46.7, 49.4, 53.4 ps | | lane |
 | Energy per bit, tt | 8.84 pJ/bit (129.1 mW from vcc, 12.4 mW from vdd) | at most 15 | lane tt |
 | Highest npn13G2 VCE, tt, ss, ss_cold and ff | 1.27, 1.17, 1.36, 1.36 V | at most 1.6 V | lane |
 | Lowest npn13G2 VCE while over 10 uA after 4 ns | 0.51, 0.44, 0.56, 0.56 V | at least 0.4 V | lane |
-| Lane cost | 1.69, 1.95, 2.10 and 2.20 CPU s a UI at tt, ss, ss_cold and ff, with every bench running at once | 2 at ss | lane |
-| CTLE and tap codes the logic trains on the model, which the lane runs on | CTLE 5 tap 3, CTLE 5 tap 7, CTLE 4 tap 2, CTLE 6 tap 1 | inside their ranges, tap carrying h1 | lane |
-| Timing margin at an estimated 1e-12 (model, 0.5 ps rms jitter and 1 mV rms input noise assumed), on the logic's codes | 0.59, 0.65, 0.60, 0.58 UI | at least 0.20 UI | lane |
-| Front end's input-referred noise, tt, ss, ss_cold and ff | 411, 667, 330, 269 uV rms | at most 1000 uV | lane |
+| Lane cost | 1.36, 1.99, 1.94, 2.02 CPU s a UI at tt, ss, ss_cold and ff, with other benches running | 2 at ss | lane |
+| CTLE and tap codes the logic trains on the model, which the lane runs on | CTLE 5 tap 4, CTLE 4 tap 9, CTLE 4 tap 4, CTLE 6 tap 1 | inside their ranges, tap carrying h1 | lane |
+| Timing margin at an estimated 1e-12 (model, 0.5 ps rms jitter and 1 mV rms input noise assumed, slicer band of plus and minus 17 mV, at the lane's sampling phase) | 0.36, 0.27, 0.34, 0.40 UI | at least 0.20 UI | lane |
+| Vertical spare (model, worst peak-distortion eye less 2 x (12 mV + 5 mV + 7 sigma)) | 40.2, 16.5, 34.5, 51.9 mV | at least 0 mV | lane |
+| Front end's input-referred noise over the trained code's 3 dB band, tt, ss, ss_cold and ff | 616, 1057, 534, 377 uV rms over 34.0, 30.4, 32.7, 39.8 GHz | at most 1000 uV (missed at ss, see `signoff/pending`) | lane |
 | Cable loss at 8 GHz | 16.26 dB | 16.0 to 16.5 dB | channel tt |
 | Cable return loss, 100 MHz to 16 GHz | 39.7 dB | at least 15 dB | channel tt |
 | CTLE boost at code 0, worst of ss and ss_cold | 2.17 dB | at most 4 dB | ctle ss |
 | CTLE boost at code 15, worst of ss and ss_cold | 14.44 dB | at least 12 dB | ctle ss |
 | Base common-mode error, worst corner | 86.4 mV | at most 100 mV | frontend ss |
 | Common-mode to differential at 1 GHz, 6 mismatch samples a corner | -56.6 dB | at most -25 dB | frontend ss |
-| Slicer offset after calibration, worst of 8 samples, tt | 5.4 mV | at most 12 mV | offset tt |
-| Slicer sensitivity | no figure at any corner (see `signoff/pending`) | at most 5 mV | dfe |
+| Slicer offset after calibration, worst of 8 samples, tt | 5.44 mV (`signoff sim ... offset --corner tt` on this commit's circuits) | at most 12 mV | offset tt |
+| Slicer offset after calibration, 3 samples at ss, ss_cold and ff | 0.94 to 5.81 mV in the five samples that finished at ss_cold and ff, none at ss (see `signoff/pending`) | at most 12 mV | offset |
+| Slicer sensitivity | no figure on the summer in the lane (see `signoff/pending`) | at most 5 mV | dfe |
 | Monitor DAC range, worst corner | 172.5 mV | at least 150 mV | dac ss_cold |
 | Monitor DAC DNL, worst corner | 0.020 LSB | at most 0.5 LSB | dac ss |
-| Logic bench | 13 cases, no miss, 0 unknown outputs | 6 cases or more, no miss, no unknown | logic |
+| Logic bench | 15 cases, no miss, 0 unknown outputs | 6 cases or more, no miss, no unknown | logic |
 
 The energy counts both supplies, the clock buffer and the dividers, and eight trees scaled from
 the one complete tree that the lane simulates (the seven first stages it also simulates are left
