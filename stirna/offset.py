@@ -1,4 +1,4 @@
-"""Slicer decisions, the trim search of the calibration logic, and offsets from a ramp."""
+"""Slicer decisions, the trim search of the calibration logic, the split search and the step clock."""
 
 from __future__ import annotations
 
@@ -147,6 +147,90 @@ class SplitSearch:
             edge = "above" if self.zeros else "below"
             raise MeasureError(f"every decision was {int(self.ones)}: the split lies {edge} the search range")
         return (self.low + self.high) / 2
+
+
+@dataclass(frozen=True)
+class Steps:
+    """Clock cycles of a search that runs its steps one after another in a single transient.
+
+    A lead of cycles comes first. Each step then has skipped plus counted cycles, and its codes
+    change settle after the rising edge that opens it. The first skipped decisions of a step are
+    left out, and a decision is read delay after its rising edge.
+    """
+
+    first_edge: float
+    period: float
+    lead: int
+    skipped: int
+    counted: int
+    settle: float
+
+    def __post_init__(self):
+        if not (np.isfinite(self.first_edge) and self.period > 0):
+            raise MeasureError("the clock needs a first edge and a positive period")
+        if self.lead < 0 or self.skipped < 0 or self.counted < 1:
+            raise MeasureError("a step counts at least one decision and skips none or more")
+        if not 0 <= self.settle < self.period:
+            raise MeasureError("the codes must change within the cycle that opens a step")
+
+    @property
+    def cycles(self) -> int:
+        return self.skipped + self.counted
+
+    def edge(self, cycle) -> np.ndarray | float:
+        return self.first_edge + np.asarray(cycle) * self.period
+
+    def opening(self, step: int) -> int:
+        if step < 0:
+            raise MeasureError(f"no step {step}")
+        return self.lead + step * self.cycles
+
+    def change(self, step: int) -> float:
+        """When the codes of a step are applied, which is also when the step before it is read."""
+        return float(self.edge(self.opening(step))) + self.settle
+
+    def strobes(self, step: int, delay: float) -> np.ndarray:
+        """Read times of the counted decisions of a step."""
+        if not 0 < delay < self.period + self.settle:
+            raise MeasureError(f"a read {delay:.3e} s after the edge falls outside its step")
+        first = self.opening(step) + self.skipped
+        return self.edge(np.arange(first, first + self.counted)) + delay
+
+    def window(self, step: int) -> tuple[float, float]:
+        """The counted cycles of a step, from their first rising edge to the edge after them."""
+        first = self.opening(step) + self.skipped
+        return float(self.edge(first)), float(self.edge(first + self.counted))
+
+
+def window_mean(t, v, start: float, stop: float) -> float:
+    """Time average of a waveform from start to stop, by the trapezoid rule."""
+    t = finite_vector("time", t)
+    v = finite_vector("waveform", v)
+    if t.size != v.size:
+        raise MeasureError("time and waveform differ in length")
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError("time must increase")
+    if not stop > start:
+        raise MeasureError("the window must have a positive length")
+    if start < t[0] or stop > t[-1]:
+        raise MeasureError("the window lies outside the simulated time")
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    values = np.interp(times, t, v)
+    return float(np.sum((values[1:] + values[:-1]) * np.diff(times)) / 2 / (stop - start))
+
+
+def summer_gain(low: float, high: float, step: float) -> float:
+    """Summer output change per volt at the input, which must be a plausible positive gain."""
+    for name, value in (("low", low), ("high", high), ("step", step)):
+        if not np.isfinite(value):
+            raise MeasureError(f"{name} summer reading is not finite")
+    if step <= 0:
+        raise MeasureError("the input step must be positive")
+    gain = (high - low) / step
+    if not 0.5 < gain < 10:
+        raise MeasureError(f"summer gain {gain:.3f} is outside 0.5 to 10")
+    return gain
 
 
 def worst(values: dict[str, float]) -> tuple[str, float]:

@@ -1,3 +1,7 @@
+import importlib.util
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -5,6 +9,10 @@ from stirna import offset, sampling
 from stirna.measure import MeasureError
 
 LSB = 1.2e-3
+
+spec = importlib.util.spec_from_file_location("offset_bench", Path(__file__).parents[1] / "benches" / "offset.py")
+bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bench)
 
 
 def slicer(summer_offset):
@@ -143,6 +151,233 @@ def test_worst_refuses_nothing_and_nan():
         offset.worst({})
     with pytest.raises(MeasureError):
         offset.worst({"even": float("nan"), "odd": 1e-3})
+
+
+# steps of the continuous search
+
+STEPS = offset.Steps(first_edge=112.5e-12, period=125e-12, lead=8, skipped=4, counted=16, settle=62.5e-12)
+
+
+def test_steps_place_changes_and_counted_reads():
+    assert STEPS.change(0) == pytest.approx(112.5e-12 + 8 * 125e-12 + 62.5e-12)
+    assert STEPS.change(2) - STEPS.change(1) == pytest.approx(20 * 125e-12)
+    reads = STEPS.strobes(1, 100e-12)
+    assert reads.size == 16
+    assert reads[0] == pytest.approx(112.5e-12 + (8 + 20 + 4) * 125e-12 + 100e-12)
+    assert np.diff(reads) == pytest.approx(np.full(15, 125e-12))
+    assert STEPS.window(1) == pytest.approx((reads[0] - 100e-12, reads[-1] - 100e-12 + 125e-12))
+
+
+@pytest.mark.parametrize("delay", [100e-12, 162.5e-12])
+def test_every_counted_read_lies_between_the_changes_of_its_step(delay):
+    for step in range(5):
+        reads = STEPS.strobes(step, delay)
+        assert STEPS.change(step) < reads[0] and reads[-1] < STEPS.change(step + 1)
+
+
+def test_steps_refuse_reads_outside_their_step_and_bad_counts():
+    with pytest.raises(MeasureError):
+        STEPS.strobes(0, 200e-12)
+    with pytest.raises(MeasureError):
+        STEPS.strobes(0, -10e-12)
+    with pytest.raises(MeasureError):
+        STEPS.change(-1)
+    with pytest.raises(MeasureError):
+        offset.Steps(first_edge=0.0, period=125e-12, lead=0, skipped=4, counted=0, settle=0.0)
+    with pytest.raises(MeasureError):
+        offset.Steps(first_edge=0.0, period=125e-12, lead=0, skipped=4, counted=16, settle=125e-12)
+    with pytest.raises(MeasureError):
+        offset.Steps(first_edge=float("nan"), period=125e-12, lead=0, skipped=4, counted=16, settle=0.0)
+
+
+def test_bench_steps_count_sixteen_decisions_over_two_nanoseconds_or_more():
+    assert bench.STEPS.counted >= 16
+    assert bench.STEPS.counted * bench.STEPS.period >= 2e-9
+    for half, delay in bench.DELAYS.items():
+        reads = bench.STEPS.strobes(3, delay)
+        assert bench.STEPS.change(3) < reads[0] and reads[-1] < bench.STEPS.change(4)
+    assert bench.STEPS.change(bench.CAL_STEPS + 1 + bench.SPLIT_STEPS) < bench.STOP
+
+
+# window mean
+
+def test_window_mean_of_a_step_and_a_ramp():
+    t = np.linspace(0, 3e-9, 301)
+    step = np.where(t < 1e-9, 0.0, 0.3)
+    assert offset.window_mean(t, step, 0.5e-9, 2e-9) == pytest.approx(0.2, abs=2e-3)
+    ramp = 0.1 + t * 1e8
+    assert offset.window_mean(t, ramp, 1.005e-9, 2.005e-9) == pytest.approx(0.1 + 1.505e-9 * 1e8)
+
+
+def test_window_mean_refuses_missing_or_garbled_input():
+    t = np.linspace(0, 1e-9, 101)
+    with pytest.raises(MeasureError):
+        offset.window_mean(t, np.ones_like(t), 0.5e-9, 2e-9)
+    with pytest.raises(MeasureError):
+        offset.window_mean(t, np.ones_like(t), 0.5e-9, 0.5e-9)
+    with pytest.raises(MeasureError):
+        offset.window_mean(t, np.ones(50), 0.1e-9, 0.5e-9)
+    with pytest.raises(MeasureError):
+        offset.window_mean(t, np.where(t > 0.3e-9, np.nan, 1.0), 0.1e-9, 0.5e-9)
+    with pytest.raises(MeasureError):
+        offset.window_mean(t[::-1], np.ones_like(t), 0.1e-9, 0.5e-9)
+
+
+# summer gain
+
+def test_summer_gain_known_answer_and_refusals():
+    assert offset.summer_gain(-0.2e-3, 1.26e-3, 2e-3) == pytest.approx(0.73)
+    with pytest.raises(MeasureError):
+        offset.summer_gain(1.26e-3, -0.2e-3, 2e-3)
+    with pytest.raises(MeasureError):
+        offset.summer_gain(0.0, 1.46e-3, -2e-3)
+    with pytest.raises(MeasureError):
+        offset.summer_gain(float("nan"), 1.46e-3, 2e-3)
+
+
+# the bench's stimulus
+
+def test_trim_codes_reach_their_own_bits():
+    slicers = object.__new__(bench.Slicers)
+    slicers.vdd = 1.2
+    commands = slicers.codes({"odd": 41})
+    levels = {int(re.match(r"alter vtrim_odd(\d) dc = (\S+)", line).group(1)):
+              float(re.match(r"alter vtrim_odd(\d) dc = (\S+)", line).group(2)) for line in commands}
+    assert levels == {0: 1.2, 1: 0.0, 2: 0.0, 3: 1.2, 4: 0.0, 5: 1.2}
+    with pytest.raises(MeasureError):
+        slicers.codes({"even": 64})
+
+
+def test_deck_drives_every_code_bit_from_a_cmos_inverter():
+    env = {"SIGNOFF_CORNER": "tt", "SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice"}
+    deck = bench.slicer_deck(env, 1.2).splitlines()
+    for net in ["cal"] + [f"trim_{half}{bit}" for half in bench.HALVES for bit in range(6)]:
+        drivers = [line.split()[0] for line in deck if line.split()[1:2] == [net] and line.startswith(("xp", "xn", "v"))]
+        assert drivers == [f"xp1_{net}", f"xn1_{net}"], net
+        assert any(line.startswith(f"v{net} set_{net} 0 ") for line in deck)
+    assert sum(line.startswith("xthreshold ") and "sump_monitor sumn_monitor" in line for line in deck) == 1
+    for half in bench.HALVES:
+        assert sum(line.startswith(f"x{half} ") and line.endswith("dfe_half") for line in deck) == 1
+
+
+def test_clocks_first_rise_where_the_steps_count_from():
+    points = bench.clock_points(1)
+    times = [time for time, _ in points]
+    rise = [time for (time, level), (_, following) in zip(points, points[1:]) if level != following][:1]
+    assert points[0][1] == "{vcc-1.05}"
+    assert rise[0] + bench.EDGE / 2 == pytest.approx(bench.STEPS.first_edge)
+    assert times[-1] >= bench.STOP - bench.PERIOD
+    odd = bench.clock_points(1, True)
+    assert odd[0][1] == "{vcc-0.75}"
+    assert [p for p in odd if p[0] >= bench.FIRST_EDGE + bench.PERIOD][:4] == \
+        [p for p in points if p[0] >= bench.FIRST_EDGE + bench.PERIOD][:4]
+
+
+# the search loop on a slicer model
+
+class ModelSlicers(bench.Slicers):
+    """Three noiseless slicers with known offsets in place of the ngspice session.
+
+    A half decides one where gain x centre + (code - 32) x LSB + its offset is positive. In
+    calibration the main pair carries nothing, so the offset there is cal_offset instead.
+    """
+
+    def __init__(self, offsets, cal_offsets=None, gain=0.73):
+        self.vdd = 1.2
+        self.offsets = offsets
+        self.cal_offsets = cal_offsets or offsets
+        self.gain = gain
+        self.state = {"cal": 0.0, "send": 0.0} | {f"centre_{half}": 0.0 for half in bench.HALVES}
+        self.state |= {f"trim_{half}{bit}": 1.2 * (bit == 5) for half in bench.HALVES for bit in range(6)}
+        self.now = 0.0
+        self.wave = {name: [] for name in ["time"] + bench.PROBES}
+        self.cal_steps = self.split_steps = 0
+
+    def apply(self, commands):
+        for command in commands:
+            match = re.match(r"alter v(\S+) dc = (\S+)$", command)
+            assert match, command
+            self.state[match.group(1)] = float(match.group(2))
+
+    def code(self, half):
+        return sum(1 << bit for bit in range(6) if self.state[f"trim_{half}{bit}"] > 0.6)
+
+    def summer(self, half, cal):
+        offset_ = self.cal_offsets[half] if cal else self.offsets[half]
+        drive = 0.0 if cal else self.gain * self.state[f"centre_{half}"]
+        return drive + (self.code(half) - 32) * LSB + offset_
+
+    def summers(self, commands):
+        self.apply(commands)
+        return {half: self.summer(half, False) for half in bench.HALVES}
+
+    def start(self, until):
+        self.extend(until, counted=False)
+
+    def extend(self, until, counted=True):
+        cal = self.state["cal"] > 0.6
+        times = np.arange(self.now + 1e-12, until + 5e-12, 1e-12)
+        self.wave["time"].extend(times)
+        for half in bench.HALVES:
+            out = 0.15 if self.summer(half, cal) > 0 else -0.15
+            self.wave[f"v(outp_{half})"].extend(np.full(times.size, out))
+            self.wave[f"v(outn_{half})"].extend(np.full(times.size, -out))
+            for leg in ("p", "n"):
+                self.wave[f"v(sum{leg}_{half})"].extend(np.zeros(times.size))
+                foot = (0.18 if cal else 0.34) - (0.01 if (half, leg) == ("odd", "n") else 0.0)
+                self.wave[f"v(x{half}.foot{leg})"].extend(np.full(times.size, foot))
+        self.now = times[-1]
+        if not counted:
+            return
+        if cal:
+            self.cal_steps += 1
+        elif self.state["send"] == 0:
+            self.split_steps += 1
+
+    def advance(self, commands, until):
+        self.apply(commands)
+        self.extend(until)
+        return {name: np.array(values) for name, values in self.wave.items()}
+
+    def finish(self):
+        pass
+
+
+@pytest.mark.parametrize("offsets", [{"even": 7.0e-3, "odd": -3.1e-3, "monitor": 20e-3},
+                                     {"even": -20e-3, "odd": 0.4e-3, "monitor": -7.0e-3}])
+def test_search_finds_known_offsets_before_and_after_trim(offsets):
+    slicers = ModelSlicers(offsets)
+    found = bench.search(slicers)
+    assert slicers.cal_steps == 6 and slicers.split_steps == 1 + bench.SPLIT_STEPS
+    for half, value in offsets.items():
+        code = found["searches"][half].code
+        residual = (code - 32) * LSB + value
+        assert -LSB < residual <= 0
+        assert found["gain"][half] == pytest.approx(0.73)
+        assert found["shift"][half] == pytest.approx((code - 32) * LSB)
+        assert found["after"][half] == pytest.approx(-residual, abs=bench.SPLIT_RESOLUTION / 2 + 1e-9)
+        assert found["after"][half] + found["shift"][half] == pytest.approx(-value, abs=bench.SPLIT_RESOLUTION / 2 + 1e-9)
+    assert found["cal_foot"] == ("odd footn", pytest.approx(0.17))
+    assert found["live_foot"] == ("odd footn", pytest.approx(0.33))
+    assert not found["unresolved"]
+
+
+def test_search_sees_what_calibration_leaves_of_the_main_pair():
+    # calibration sees no main-pair offset, so the trims null only the rest
+    offsets = {"even": 9e-3, "odd": -2e-3, "monitor": 1e-3}
+    cal = {"even": 4e-3, "odd": -2e-3, "monitor": 1e-3}
+    found = bench.search(ModelSlicers(offsets, cal))
+    code = found["searches"]["even"].code
+    assert -LSB < (code - 32) * LSB + 4e-3 <= 0
+    assert found["after"]["even"] == pytest.approx(-((code - 32) * LSB + 9e-3), abs=bench.SPLIT_RESOLUTION / 2 + 1e-9)
+    assert offset.worst(found["after"])[0] == "even"
+
+
+def test_search_runs_to_the_end_code_check_and_reports_an_unresolved_split():
+    found = bench.search(ModelSlicers({"even": 80e-3, "odd": 0.0, "monitor": 0.0}))
+    assert found["searches"]["even"].code == 0 and found["searches"]["even"].out_of_range is True
+    assert set(found["unresolved"]) == {"even"}
+    assert "below" in found["unresolved"]["even"]
 
 
 # sampling window and loop delay
