@@ -44,7 +44,7 @@ SWING = 0.08
 
 # Split search after calibration, in summer output volts, continuing the same transient
 SPLIT_RANGE = 24e-3
-SPLIT_RESOLUTION = 0.75e-3
+SPLIT_RESOLUTION = 0.8e-3
 SPLIT_STEPS = math.ceil(math.log2(2 * SPLIT_RANGE / SPLIT_RESOLUTION))
 
 STOP = STEPS.change(CAL_STEPS + 1 + SPLIT_STEPS) + 10e-12
@@ -56,6 +56,11 @@ CTLE_CODE = 8
 THRESHOLD_UNIT = "6.25u"
 SENDER_COMMON_MODES = (0.95, 1.45)
 UNDECIDED = 0.05
+
+# Calibration brings each summer to the latch's threshold, where a master can still be undecided
+# when its slave is read. Such a decision counts half a vote, as the logic would take either
+# value, and more than a quarter of a step's decisions undecided fails the bench.
+TOLERATED = COUNTED // 4
 
 PROBES = [f"v({net}_{half})" for half in HALVES for net in ("outp", "outn", "sump", "sumn")]
 PROBES += [f"v(x{half}.{leg})" for half in HALVES for leg in ("footp", "footn")]
@@ -212,8 +217,19 @@ def slicer_deck(env: dict, vdd: float, options: str = "", bias: str = "") -> str
     lines += ["* monitor threshold at mid code, its ip leg on sump",
               f"xthreshold {code_nodes('thr')} sump_monitor sumn_monitor vdd 0 vbias steer_dac iunit={THRESHOLD_UNIT}"]
     lines += master_loads()
-    lines += [bias, options, ".end"]
+    lines += ["", "* summer guesses",
+              "* Without them every strategy's operating point sent the bias core to NaN at ss and ff."]
+    lines += summer_guesses() + [bias, options, ".end"]
     return "\n".join(lines) + "\n"
+
+
+def summer_guesses() -> list[str]:
+    guesses = []
+    for half in HALVES:
+        guesses += [f"v(x{half}.emitp)={{vcc-1.25}}", f"v(x{half}.emitn)={{vcc-1.25}}", f"v(x{half}.footp)=0.3",
+                    f"v(x{half}.footn)=0.3", f"v(sump_{half})={{vcc-0.2}}", f"v(sumn_{half})={{vcc-0.2}}",
+                    f"v(itap_{half})={{vcc-1.05}}"]
+    return [".nodeset " + " ".join(guesses[i:i + 7]) for i in range(0, len(guesses), 7)]
 
 
 def frontend_deck(env: dict, vdd: float, bias: str = "") -> str:
@@ -324,14 +340,15 @@ class Slicers:
         self.session.close()
 
 
-def decided(wave: dict[str, np.ndarray], step: int) -> dict[str, int]:
-    """Majority of the counted decisions of each half in a step."""
-    found = {}
+def decided(wave: dict[str, np.ndarray], step: int) -> tuple[dict[str, int], int]:
+    """Majority of the counted decisions of each half in a step, and how many were undecided."""
+    found, undecided = {}, 0
     for half in HALVES:
         difference = wave[f"v(outp_{half})"] - wave[f"v(outn_{half})"]
-        bits = offset.decisions(wave["time"], difference, STEPS.strobes(step, DELAYS[half]), UNDECIDED)
+        bits = offset.decisions(wave["time"], difference, STEPS.strobes(step, DELAYS[half]), UNDECIDED, TOLERATED)
         found[half] = offset.majority(bits)
-    return found
+        undecided += int(np.count_nonzero(bits == 0.5))
+    return found, undecided
 
 
 def lowest_foot(wave: dict[str, np.ndarray], steps: range) -> tuple[str, float]:
@@ -360,12 +377,14 @@ def search(slicers: Slicers) -> dict:
     slicers.advance(slicers.mode(False, True, quiet), STEPS.change(0))
     searches = {half: offset.TrimSearch() for half in HALVES}
     commands = [f"alter vcal dc = {slicers.vdd}"]
-    step = 0
+    step = undecided = 0
     while not all(search.done for search in searches.values()):
         codes = {half: search.code if search.done else search.next_code() for half, search in searches.items()}
         wave = slicers.advance(commands + slicers.codes(codes), STEPS.change(step + 1))
-        found = decided(wave, step)
-        print(f"calibration step {step}: " + ", ".join(f"{half} {codes[half]} gives {found[half]}" for half in HALVES))
+        found, unsure = decided(wave, step)
+        undecided += unsure
+        print(f"calibration step {step}: " + ", ".join(f"{half} {codes[half]} gives {found[half]}" for half in HALVES)
+              + f", {unsure} undecided")
         for half, ones in found.items():
             if not searches[half].done:
                 searches[half].record(ones)
@@ -386,9 +405,10 @@ def search(slicers: Slicers) -> dict:
         levels = {half: split.low if split.done else split.next_level() for half, split in splits.items()}
         commands += [f"alter vcentre_{half} dc = {level / gain[half]:.6e}" for half, level in levels.items()]
         wave = slicers.advance(commands, STEPS.change(step + 1))
-        found = decided(wave, step)
+        found, unsure = decided(wave, step)
+        undecided += unsure
         print(f"split step {step}: " + ", ".join(f"{half} {1e3 * levels[half]:+.2f} mV gives {found[half]}"
-                                                 for half in HALVES))
+                                                 for half in HALVES) + f", {unsure} undecided")
         for half, ones in found.items():
             if not splits[half].done:
                 splits[half].record(ones)
@@ -409,7 +429,7 @@ def search(slicers: Slicers) -> dict:
     at_middle = slicers.summers(slicers.codes({half: MID_CODE for half in HALVES}))
     shift = {half: at_final[half] - at_middle[half] for half in HALVES}
     return {"searches": searches, "gain": gain, "after": after, "unresolved": unresolved, "shift": shift,
-            "cal_foot": cal_foot, "live_foot": live_foot, "steps": step}
+            "cal_foot": cal_foot, "live_foot": live_foot, "steps": step, "undecided": undecided}
 
 
 def slicer_figures(folder: Path, env: dict, vdd: float, bias: str) -> tuple[dict, int]:
@@ -483,6 +503,7 @@ def main() -> int:
     worst_gain = max(gain.values())
     print(f"frontend_mv = {1e3 * worst_gain * offset.worst({str(cm): v for cm, v in ahead.items()})[1]:.3f}")
     print(f"search_steps = {found['steps']}")
+    print(f"undecided = {found['undecided']}")
     print(f"operating_point_strategy = {strategy}")
     print(f"cpu_s = {cpu_seconds() - start:.1f}")
     if found["unresolved"]:

@@ -12,11 +12,11 @@ CODE_BITS = 6
 LAST_CODE = (1 << CODE_BITS) - 1
 
 
-def decisions(t, difference, strobes, least: float) -> np.ndarray:
-    """Bits of a latch output (1 where the difference is positive) at each strobe time.
+def decisions(t, difference, strobes, least: float, tolerate: int = 0) -> np.ndarray:
+    """Decisions of a latch output at each strobe time: 1 where the difference is positive, else 0.
 
-    A strobe that falls outside the waveform, or where the output is within least of zero, is
-    undecided and raises.
+    A strobe where the output is within least of zero is undecided and reads 0.5, half a vote
+    either way. More than tolerate of them raise, as does a strobe outside the waveform.
     """
     t = finite_vector("time", t)
     difference = finite_vector("latch output", difference)
@@ -29,20 +29,24 @@ def decisions(t, difference, strobes, least: float) -> np.ndarray:
         raise MeasureError("a strobe lies outside the simulated time")
     values = np.interp(strobes, t, difference)
     undecided = np.abs(values) < least
-    if np.any(undecided):
-        where = strobes[np.argmax(undecided)]
-        raise MeasureError(f"latch output undecided ({values[np.argmax(undecided)]:.4f} V) at {where:.4e} s")
-    return (values > 0).astype(np.uint8)
+    if np.count_nonzero(undecided) > tolerate:
+        where = np.flatnonzero(undecided)[tolerate]
+        raise MeasureError(f"latch output undecided ({values[where]:.4f} V) at {strobes[where]:.4e} s, "
+                           f"{np.count_nonzero(undecided)} of {values.size} reads")
+    return np.where(undecided, 0.5, (values > 0).astype(float))
 
 
 def majority(bits) -> int:
-    """1 when more than half of the decisions are 1, as the calibration logic counts them."""
-    bits = np.asarray(bits)
+    """1 when more than half of the decisions are 1, as the calibration logic counts them.
+
+    An undecided decision (0.5) counts as half a one.
+    """
+    bits = np.asarray(bits, dtype=float)
     if bits.ndim != 1 or bits.size == 0:
         raise MeasureError("no decisions to count")
-    if not np.all((bits == 0) | (bits == 1)):
-        raise MeasureError("decisions must be 0 or 1")
-    return int(2 * int(np.sum(bits)) > bits.size)
+    if not np.all((bits == 0) | (bits == 0.5) | (bits == 1)):
+        raise MeasureError("decisions must be 0, 1 or 0.5 for undecided")
+    return int(2 * np.sum(bits) > bits.size)
 
 
 @dataclass

@@ -48,12 +48,22 @@ def test_undecided_or_outside_strobes_raise():
         offset.decisions(t, np.full(50, 0.3), [0.5e-9], 0.05)
 
 
-@pytest.mark.parametrize("bits, expected", [([1, 1, 0], 1), ([0, 1, 0], 0), ([1, 0, 1, 0], 0), ([1], 1)])
+def test_undecided_reads_are_half_votes_up_to_a_tolerance():
+    t = np.linspace(0, 4e-9, 401)
+    latch = np.select([t < 1e-9, t < 2e-9, t < 3e-9], [0.3, 0.01, -0.3], -0.02)
+    strobes = [0.5e-9, 1.5e-9, 2.5e-9, 3.5e-9]
+    assert offset.decisions(t, latch, strobes, 0.05, 2).tolist() == [1, 0.5, 0, 0.5]
+    with pytest.raises(MeasureError, match="2 of 4"):
+        offset.decisions(t, latch, strobes, 0.05, 1)
+
+
+@pytest.mark.parametrize("bits, expected", [([1, 1, 0], 1), ([0, 1, 0], 0), ([1, 0, 1, 0], 0), ([1], 1),
+                                            ([1, 0.5, 0], 0), ([1, 0.5, 1, 0], 1), ([0.5] * 4, 0), ([1, 0.5], 1)])
 def test_majority_needs_more_than_half(bits, expected):
     assert offset.majority(bits) == expected
 
 
-@pytest.mark.parametrize("bits", [[], [1, 2, 0], [[1, 0]]])
+@pytest.mark.parametrize("bits", [[], [1, 2, 0], [[1, 0]], [0.25, 1]])
 def test_majority_refuses_garbled_counts(bits):
     with pytest.raises(MeasureError):
         offset.majority(bits)
