@@ -20,6 +20,7 @@ PERIOD = 2 * UI
 EDGE = 25e-12
 FIRST_EDGE = 100e-12
 STROBE = 100e-12
+# A 10 ps cap on the time step lost the transient at 0.55 ns at tt (timestep too small).
 STEP = 5e-12
 HALVES = ("even", "odd", "monitor")
 DELAYS = {"even": STROBE, "odd": UI + STROBE, "monitor": STROBE}
@@ -203,6 +204,7 @@ def slicer_deck(env: dict, vdd: float, options: str = "", bias: str = "") -> str
                       f"cwck{leg}_{half} ck{leg}_{half} 0 30f"]
 
     lines += ["", "* logic outputs: calibration mode and trims, tap and threshold held"]
+    # cal drives the calibration switches of three halves
     lines += driven_bit("cal", 0, wide=True)
     for half in HALVES:
         for bit in range(6):
@@ -218,7 +220,7 @@ def slicer_deck(env: dict, vdd: float, options: str = "", bias: str = "") -> str
               f"xthreshold {code_nodes('thr')} sump_monitor sumn_monitor vdd 0 vbias steer_dac iunit={THRESHOLD_UNIT}"]
     lines += master_loads()
     lines += ["", "* summer guesses",
-              "* Without them every strategy's operating point sent the bias core to NaN at ss and ff."]
+              "* Without them the operating point sent the bias core to NaN at ss, in every strategy, and at ff."]
     lines += summer_guesses() + [bias, options, ".end"]
     return "\n".join(lines) + "\n"
 

@@ -369,7 +369,7 @@ def test_search_finds_known_offsets_before_and_after_trim(offsets):
         assert found["after"][half] + found["shift"][half] == pytest.approx(-value, abs=bench.SPLIT_RESOLUTION / 2 + 1e-9)
     assert found["cal_foot"] == ("odd footn", pytest.approx(0.17))
     assert found["live_foot"] == ("odd footn", pytest.approx(0.33))
-    assert not found["unresolved"]
+    assert not found["unresolved"] and found["undecided"] == 0
 
 
 def test_search_sees_what_calibration_leaves_of_the_main_pair():
