@@ -132,18 +132,23 @@ def control(name: str, level: float) -> list[str]:
 
 
 def half_lines(half: str, inputs: str, taps: str, clock: str, trim: str) -> list[str]:
-    """A dfe_half as the receiver wires it, with its tap DAC, trim and loads."""
+    """A dfe_half as the receiver wires it, with its tap DAC, trim, threshold or its copy, and loads."""
     lines = [
-        f"x{half} {inputs} {taps} {clock} cal itap_{half} sump_{half} sumn_{half} "
+        f"x{half} {inputs} {taps} {clock} cal itap_{half} sump_{half} sumn_{half} dacp_{half} dacn_{half} "
         f"fbp_{half} fbn_{half} outp_{half} outn_{half} vcc vdd 0 vbias dfe_half",
         f"xtap_{half} {code_nodes('tap')} tapen itap_{half} vdd 0 vbias tap_dac",
         # A higher trim code raises sump - sumn, as the calibration logic assumes, so the DAC's ip
-        # leg takes its current from sumn.
-        f"xtrim_{half} {code_nodes(trim)} sumn_{half} sump_{half} vdd 0 vbias trim_dac",
-        "* demultiplexer input stand-in, one latch data pair",
-        f"xdemux_{half} outp_{half} outn_{half} vcc 0 vbias tap_dummy",
+        # leg takes its current through the sumn cascode.
+        f"xtrim_{half} {code_nodes(trim)} dacn_{half} dacp_{half} vdd 0 vbias trim_dac",
     ]
-    for net, load in (("fbp", 20), ("fbn", 20), ("outp", 16), ("outn", 16), ("sump", 10), ("sumn", 10), ("itap", 10)):
+    if half == "monitor":
+        lines += ["* threshold at mid code, its ip leg on dacp",
+                  f"xthreshold {code_nodes('thr')} dacp_{half} dacn_{half} vdd 0 vbias steer_dac iunit={THRESHOLD_UNIT}"]
+    else:
+        lines += [f"xlevel_{half} dacp_{half} dacn_{half} vdd 0 vbias threshold_sink"]
+    lines += ["* demultiplexer input stand-in, one latch data pair",
+              f"xdemux_{half} outp_{half} outn_{half} vcc 0 vbias tap_dummy"]
+    for net, load in (("fbp", 20), ("fbn", 20), ("outp", 16), ("outn", 16), ("dacp", 10), ("dacn", 10), ("itap", 10)):
         lines += ["* wire", f"cw{net}_{half} {net}_{half} 0 {load}f"]
     return lines
 
@@ -216,8 +221,6 @@ def slicer_deck(env: dict, vdd: float, options: str = "", bias: str = "") -> str
     lines += half_lines("odd", "inp_odd inn_odd", "fbp_even fbn_even", "ckn_odd ckp_odd", "trim_odd")
     lines += half_lines("monitor", "inp_monitor inn_monitor", "fbp_odd fbn_odd", "ckp_monitor ckn_monitor",
                         "trim_monitor")
-    lines += ["* monitor threshold at mid code, its ip leg on sump",
-              f"xthreshold {code_nodes('thr')} sump_monitor sumn_monitor vdd 0 vbias steer_dac iunit={THRESHOLD_UNIT}"]
     lines += master_loads()
     lines += ["", "* summer guesses",
               "* Without them the operating point sent the bias core to NaN at ss, in every strategy, and at ff."]
@@ -230,7 +233,7 @@ def summer_guesses() -> list[str]:
     for half in HALVES:
         guesses += [f"v(x{half}.emitp)={{vcc-1.25}}", f"v(x{half}.emitn)={{vcc-1.25}}", f"v(x{half}.footp)=0.3",
                     f"v(x{half}.footn)=0.3", f"v(sump_{half})={{vcc-0.2}}", f"v(sumn_{half})={{vcc-0.2}}",
-                    f"v(itap_{half})={{vcc-1.05}}"]
+                    f"v(itap_{half})={{vcc}}"]
     return [".nodeset " + " ".join(guesses[i:i + 7]) for i in range(0, len(guesses), 7)]
 
 
@@ -255,7 +258,7 @@ def frontend_deck(env: dict, vdd: float, bias: str = "") -> str:
     lines += [f"vctle{bit} ctle{bit} 0 {vdd * ((CTLE_CODE >> bit) & 1)}" for bit in range(4)]
     lines += ["", "* summers as loads, clock held, calibration off, taps off",
               "vckp ckp 0 {vcc-1.05}", "vckn ckn 0 {vcc-0.75}", "vcal cal 0 0", "vtapen tapen 0 0"]
-    lines += held_code("tap", MID_CODE, vdd) + held_code("trim", MID_CODE, vdd)
+    lines += held_code("tap", MID_CODE, vdd) + held_code("trim", MID_CODE, vdd) + held_code("thr", MID_CODE, vdd)
     lines += half_lines("even", "c2p c2n", "fbp_odd fbn_odd", "ckp ckn", "trim")
     lines += half_lines("odd", "c2p c2n", "fbp_even fbn_even", "ckn ckp", "trim")
     lines += half_lines("monitor", "c2p c2n", "fbp_odd fbn_odd", "ckp ckn", "trim")
