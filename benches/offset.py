@@ -48,7 +48,11 @@ SPLIT_RANGE = 24e-3
 SPLIT_RESOLUTION = 0.8e-3
 SPLIT_STEPS = math.ceil(math.log2(2 * SPLIT_RANGE / SPLIT_RESOLUTION))
 
-STOP = STEPS.change(CAL_STEPS + 1 + SPLIT_STEPS) + 10e-12
+# On the summer with DAC cascodes the feet took two steps at ss to come back from calibration,
+# at about 0.06 V in the first.
+SETTLE_STEPS = 2
+
+STOP = STEPS.change(CAL_STEPS + SETTLE_STEPS + SPLIT_STEPS) + 10e-12
 SENDER_START = 20e-12
 
 GAIN_STEP = 2e-3
@@ -232,9 +236,9 @@ def summer_guesses() -> list[str]:
     guesses = []
     for half in HALVES:
         guesses += [f"v(x{half}.emitp)={{vcc-1.25}}", f"v(x{half}.emitn)={{vcc-1.25}}", f"v(x{half}.footp)=0.3",
-                    f"v(x{half}.footn)=0.3", f"v(sump_{half})={{vcc-0.2}}", f"v(sumn_{half})={{vcc-0.2}}",
-                    f"v(itap_{half})={{vcc}}"]
-    return [".nodeset " + " ".join(guesses[i:i + 7]) for i in range(0, len(guesses), 7)]
+                    f"v(x{half}.footn)=0.3", f"v(sump_{half})={{vcc-0.3}}", f"v(sumn_{half})={{vcc-0.3}}",
+                    f"v(dacp_{half})={{0.8*vcc-0.9}}", f"v(dacn_{half})={{0.8*vcc-0.9}}", f"v(itap_{half})={{vcc}}"]
+    return [".nodeset " + " ".join(guesses[i:i + 9]) for i in range(0, len(guesses), 9)]
 
 
 def frontend_deck(env: dict, vdd: float, bias: str = "") -> str:
@@ -399,10 +403,8 @@ def search(slicers: Slicers) -> dict:
     final = {half: search.code for half, search in searches.items()}
 
     # split of each half at its final code, in normal operation with the sender quiet
-    # The summer feet take most of a step to come back from calibration, so the split starts a
-    # step after it.
-    slicers.advance(slicers.codes(final) + ["alter vcal dc = 0", "alter vsend dc = 0"], STEPS.change(step + 1))
-    step += 1
+    step += SETTLE_STEPS
+    slicers.advance(slicers.codes(final) + ["alter vcal dc = 0", "alter vsend dc = 0"], STEPS.change(step))
     splits = {half: offset.SplitSearch(-SPLIT_RANGE, SPLIT_RANGE, SPLIT_RESOLUTION) for half in HALVES}
     commands = []
     split_first = step

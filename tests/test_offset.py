@@ -206,7 +206,7 @@ def test_bench_steps_count_sixteen_decisions_over_two_nanoseconds_or_more():
     for half, delay in bench.DELAYS.items():
         reads = bench.STEPS.strobes(3, delay)
         assert bench.STEPS.change(3) < reads[0] and reads[-1] < bench.STEPS.change(4)
-    assert bench.STEPS.change(bench.CAL_STEPS + 1 + bench.SPLIT_STEPS) < bench.STOP
+    assert bench.STEPS.change(bench.CAL_STEPS + bench.SETTLE_STEPS + bench.SPLIT_STEPS) < bench.STOP
 
 
 # window mean
@@ -303,6 +303,7 @@ class ModelSlicers(bench.Slicers):
         self.now = 0.0
         self.wave = {name: [] for name in ["time"] + bench.PROBES}
         self.cal_steps = self.split_steps = 0
+        self.stops = []
 
     def apply(self, commands):
         for command in commands:
@@ -347,6 +348,7 @@ class ModelSlicers(bench.Slicers):
 
     def advance(self, commands, until):
         self.apply(commands)
+        self.stops.append(until)
         self.extend(until)
         return {name: np.array(values) for name, values in self.wave.items()}
 
@@ -360,6 +362,8 @@ def test_search_finds_known_offsets_before_and_after_trim(offsets):
     slicers = ModelSlicers(offsets)
     found = bench.search(slicers)
     assert slicers.cal_steps == 6 and slicers.split_steps == 1 + bench.SPLIT_STEPS
+    assert slicers.stops[7] == pytest.approx(bench.STEPS.change(6 + bench.SETTLE_STEPS))
+    assert slicers.stops[-1] == pytest.approx(bench.STEPS.change(6 + bench.SETTLE_STEPS + bench.SPLIT_STEPS))
     for half, value in offsets.items():
         code = found["searches"][half].code
         residual = (code - 32) * LSB + value
