@@ -176,6 +176,8 @@ def slicer_deck(env: dict, vdd: float, options: str = "", bias: str = "") -> str
         "vvcc vcc 0 {vcc}",
         "vvdd vdd 0 {vdd}",
         "xbias vbias vcc vdd 0 bias",
+        "* wire",
+        "cwvbias vbias 0 120f",
         "",
         "* sender at the summer inputs, 50 ohm a side, one for each half",
         "* Each half has its own level so that the split searches run side by side. prbs, send and",
@@ -249,6 +251,8 @@ def frontend_deck(env: dict, vdd: float, bias: str = "") -> str:
         "vvcc vcc 0 {vcc}",
         "vvdd vdd 0 {vdd}",
         "xbias vbias vcc vdd 0 bias",
+        "* wire",
+        "cwvbias vbias 0 120f",
         "",
         "* sender, no differential signal, 50 ohm a side",
         f"vcm sendcm 0 {SENDER_COMMON_MODES[0]}",
@@ -440,14 +444,15 @@ def search(slicers: Slicers) -> dict:
 
 
 def slicer_figures(folder: Path, env: dict, vdd: float, bias: str) -> tuple[dict, int]:
+    """The whole search, from the start with the next strategy wherever ngspice fails."""
     for strategy in range(len(STRATEGIES)):
         slicers = Slicers(folder, env, vdd, bias, strategy)
         try:
             return search(slicers), strategy
         except SpiceError as failure:
-            if strategy + 1 == len(STRATEGIES) or not operating_point_failed(failure):
+            if strategy + 1 == len(STRATEGIES):
                 raise
-            print(f"slicers: operating point failed ({failure}); again with {STRATEGIES[strategy + 1]}")
+            print(f"slicers: {failure}; again with {STRATEGIES[strategy + 1]}")
         finally:
             slicers.close()
     raise SpiceError("no strategy left")
