@@ -818,8 +818,9 @@ AC pulses too large
 
 Noise band to the front end's own 3 dB point
    Counted to the frequency where the front end's gain at the trained code falls 3 dB below its
-   peak (27 to 36 GHz at the trained codes), the input noise at ss is 1147 uV at code 5, against
-   667 uV to 16 GHz. The summer's own noise above 16 GHz is the larger part. This is open.
+   peak (30 to 40 GHz at the trained codes), the input noise at ss is 1057 uV at code 4, against
+   667 uV to 16 GHz (1147 uV at code 5 on the cascoded summer). The summer's own noise above
+   16 GHz is the larger part. This is open.
 
 Code steps from four operating points
    The tap, trim and threshold steps took 116 to 128 CPU s at tt from four separate operating
