@@ -876,3 +876,15 @@ Model-row fault on a missed row
    at ss on the clean design, so the fault could no longer show that it moves the row. It now
    fails vertical_spare, which holds at every corner on the clean design and falls below zero
    once the front end loses three quarters of its gain.
+
+Model-row fault that stops the model bench
+   In the clean-clone sign-off of 9aa152e the CTLE-load fault took vertical_spare to -15.0 mV at
+   tt and -16.9 mV at ss_cold, but the patched model bench stopped at ss (the logic's training
+   never froze on the weak eye) and at ff (no operating point for the code-step sweep in either
+   deck). A row with runs that give no value is an error, not a failure, so the fault check
+   failed. The same patch ran through at every corner with the four separate code-step
+   operating points and the transient pulses of 87db3eb. This is open. The model bench must
+   either run through on a front end with a quarter of its gain (a code-step fallback to
+   separate operating points, and figures from the codes the logic holds when training does not
+   freeze), or the model-row fault must be a slip that leaves training and the operating points
+   intact.
