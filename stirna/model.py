@@ -101,6 +101,18 @@ def _by_code(label: str, table) -> dict:
     return found
 
 
+def _json_table(path: Path, what: str) -> dict:
+    if not path.is_file():
+        raise ModelError(f"no {what} {path}")
+    try:
+        table = json.loads(path.read_text())
+    except (UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise ModelError(f"{path}: not a JSON {what} ({error})") from None
+    if not isinstance(table, dict):
+        raise ModelError(f"{path}: not a JSON object")
+    return table
+
+
 # Pulse responses
 
 @dataclass
@@ -176,14 +188,7 @@ class PulseSet:
     @classmethod
     def load(cls, path) -> "PulseSet":
         path = Path(path)
-        if not path.is_file():
-            raise ModelError(f"no pulse set {path}")
-        try:
-            table = json.loads(path.read_text())
-        except (UnicodeDecodeError, json.JSONDecodeError) as error:
-            raise ModelError(f"{path}: not a JSON pulse set ({error})") from None
-        if not isinstance(table, dict):
-            raise ModelError(f"{path}: not a JSON object")
+        table = _json_table(path, "pulse set")
         names = ("generator", "corner", "ui_s", "dt_s", "codes", "long_code", "long", "tap_lsb_v",
                  "trim_lsb_v", "threshold_lsb_v", "summer_noise_v", "noise_band_hz", "sensitivity_v",
                  "window_ui")
@@ -1098,14 +1103,7 @@ def save_setting(path, corner: str, ctle: int, tap: int, phase_s: float) -> None
 def load_setting(path, corner: str) -> tuple[int, int, float]:
     """CTLE code, tap code and sampling phase that a model run at corner left in path."""
     path = Path(path)
-    if not path.is_file():
-        raise ModelError(f"no trained setting {path}")
-    try:
-        table = json.loads(path.read_text())
-    except (UnicodeDecodeError, json.JSONDecodeError) as error:
-        raise ModelError(f"{path}: not a JSON setting ({error})") from None
-    if not isinstance(table, dict):
-        raise ModelError(f"{path}: not a JSON object")
+    table = _json_table(path, "trained setting")
     missing = [name for name in ("corner", "ctle", "tap", "phase_s") if name not in table]
     if missing:
         raise ModelError(f"{path}: no field {', '.join(missing)}")
