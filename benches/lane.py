@@ -600,23 +600,16 @@ def code_steps(run: Setup, guess: list[str]) -> measure.Steps:
     the first point at tt and ff but failed at ss_cold after about 7 minutes, where plain Newton
     behind the clock buffer's balanced output finds it (it took 28 minutes to fail at ff with
     every strategy). The two decks are tried in that order.
+
+    Where the sweep loses its operating point in both decks (at ff with the CTLE loads of the
+    model-row fault, where a step of 0.05 sent an HBT's temperature to NaN), the four codes get
+    operating points of their own, each solved anew (code_steps_apart).
     """
     failures = []
     for held in (True, False):
-        cml_file, _, _ = split_receiver(run, drop=HELD_DROPS if held else PULSE_DROPS)
-        body = [f"* code steps at {run.corner}"] + includes(run, cml_file) + supplies()
-        body += ["Vpad_p rxp 0 {:.3f}".format(SENDER_CM), "Vpad_n rxn 0 {:.3f}".format(SENDER_CM)]
-        body += held_clock() if held else ["Vck_p ckp 0 1.1", "Vck_n ckn 0 0.8"]
-
-        # The odd master's outputs are held at the master's own levels to switch the even tap
-        # pair fully, because behind a balanced clock it splits the tap current equally.
-        body += ["Vforce_p xrx.fbo_p 0 {vcc - 0.05}", "Vforce_n xrx.fbo_n 0 {vcc - 0.35}"]
-        body += [line for line in receiver_instance(0, 0)
-                 if not line.startswith("Xcap_") and not re.match(r"V(tap|trime)\d ", line)]
+        body = steps_deck(run, guess, held)
+        body = [line for line in body if not re.match(r"V(tap|trime|thr)\d ", line)]
         body += step_drivers()
-        body.append(f"Xthreshold {code_nodes('thr', 6)} xrx.sum_e_p xrx.sum_e_n vdd 0 xrx.vbias steer_dac "
-                    f"iunit={THRESHOLD_UNIT}")
-        body += guess + [ctle_guess(run, 0)] if held else [bias_guess(run)]
 
         # A sweep point that Newton misses in 50 iterations falls back on gmin stepping, which
         # took the sweep at ff from 52 to 171 s.
@@ -635,10 +628,65 @@ def code_steps(run: Setup, guess: list[str]) -> measure.Steps:
         except LaneError as failure:
             failures.append(str(failure))
     else:
-        raise LaneError(f"code steps: no operating point with the clock balanced or held: {failures[-1]}")
+        print(f"code steps: the sweep lost its operating point with the clock held and balanced "
+              f"({failures[-1]}); each code is solved apart")
+        return code_steps_apart(run, guess)
     parts = [measure.read_wrdata(run.folder / f"{name}{part}.txt", ["summer"], scale="v-sweep")
              for part in ("", "_threshold")]
     return steps_from_sweep({key: np.concatenate([part[key] for part in parts]) for key in ("v-sweep", "summer")})
+
+
+def steps_deck(run: Setup, guess: list[str], held: bool) -> list[str]:
+    """The code-step deck with every DAC at its reference code: the tap at 0, the trim and the threshold at 32."""
+    cml_file, _, _ = split_receiver(run, drop=HELD_DROPS if held else PULSE_DROPS)
+    body = [f"* code steps at {run.corner}"] + includes(run, cml_file) + supplies()
+    body += ["Vpad_p rxp 0 {:.3f}".format(SENDER_CM), "Vpad_n rxn 0 {:.3f}".format(SENDER_CM)]
+    body += held_clock() if held else ["Vck_p ckp 0 1.1", "Vck_n ckn 0 0.8"]
+
+    # The odd master's outputs are held at the master's own levels to switch the even tap
+    # pair fully, because behind a balanced clock it splits the tap current equally.
+    body += ["Vforce_p xrx.fbo_p 0 {vcc - 0.05}", "Vforce_n xrx.fbo_n 0 {vcc - 0.35}"]
+    body += [line for line in receiver_instance(0, 0) if not line.startswith("Xcap_")]
+    body += code_sources("thr", TRIM_ZERO, 6)
+    body.append(f"Xthreshold {code_nodes('thr', 6)} xrx.sum_e_p xrx.sum_e_n vdd 0 xrx.vbias steer_dac "
+                f"iunit={THRESHOLD_UNIT}")
+    return body + (guess + [ctle_guess(run, 0)] if held else [bias_guess(run)])
+
+
+def code_steps_apart(run: Setup, guess: list[str]) -> measure.Steps:
+    """The code steps from four operating points, each solved anew: every DAC at its reference
+    code, then the tap, the trim and the threshold each at 63 in turn.
+
+    This costs about four times the sweep's first point, and is taken only where the sweep fails.
+    """
+    summer = "let summer = v(xrx.sum_e_p) - v(xrx.sum_e_n)"
+    control = ["op", summer, 'echo "step zero $&summer"']
+    for prefix, name, reference in (("vtap", "tap", 0), ("vtrime", "trim", TRIM_ZERO), ("vthr", "threshold", TRIM_ZERO)):
+        control += [f"alter {prefix}{bit} dc = {run.vdd}" for bit in range(6)]
+        control += ["op", summer, f'echo "step {name} $&summer"']
+        control += [f"alter {prefix}{bit} dc = {run.vdd * ((reference >> bit) & 1)}" for bit in range(6)]
+    failures = []
+    for held in (True, False):
+        name = "steps_apart_held" if held else "steps_apart"
+        try:
+            log, _ = simulate_cml(run, name, steps_deck(run, guess, held), control, (STEPPING,) if held else (NEWTON,))
+            break
+        except LaneError as failure:
+            failures.append(str(failure))
+    else:
+        raise LaneError(f"code steps: no operating point with the clock balanced or held: {failures[-1]}")
+    return steps_from_log(log)
+
+
+def steps_from_log(log: str) -> measure.Steps:
+    """DAC steps from the summer levels that code_steps_apart's deck echoes."""
+    values = dict(re.findall(r"^step (\w+) (\S+)$", log, re.MULTILINE))
+    if set(values) != set(STEP_POINTS):
+        raise LaneError(f"code steps: results missing from the log ({sorted(values)})")
+    try:
+        return measure.code_steps(**{name: float(value) for name, value in values.items()})
+    except ValueError as failure:
+        raise LaneError(f"code steps: {failure}") from None
 
 
 def steps_from_sweep(data: dict) -> measure.Steps:

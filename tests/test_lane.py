@@ -333,6 +333,26 @@ def test_steps_from_a_wrong_or_short_sweep_fail(data):
         lane.steps_from_sweep(data)
 
 
+def log_of_steps(zero="-4.5e-03", tap="-1.461e-01", trim="3.24e-02", threshold="-1.905e-01"):
+    lines = ["Note: operating point", f"step zero {zero}", f"step tap {tap}", f"step trim {trim}",
+             f"step threshold {threshold}", ""]
+    return "\n".join(line for line in lines if not line.endswith("None"))
+
+
+def test_steps_from_operating_points_apart():
+    steps = lane.steps_from_log(log_of_steps())
+    assert steps.tap_lsb == pytest.approx(0.1416 / 63)
+    assert steps.trim_lsb == pytest.approx(0.0369 / 31)
+    assert steps.threshold_lsb == pytest.approx(0.186 / 31)
+
+
+@pytest.mark.parametrize("log", [log_of_steps(trim="-5e-02"), log_of_steps(tap="1e-01"),
+                                 log_of_steps(threshold=None), log_of_steps(zero="nan-ish"), ""])
+def test_steps_from_a_wrong_or_short_log_fail(log):
+    with pytest.raises(lane.LaneError):
+        lane.steps_from_log(log)
+
+
 def write_noise(folder, code, gain, density, frequency=np.linspace(50e6, 20e9, 400)):
     (folder / f"noise_gain_{code}.txt").write_text(
         " frequency gain\n" + "".join(f" {f:.8e} {gain:.8e}\n" for f in frequency))
