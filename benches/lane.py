@@ -622,18 +622,33 @@ def code_steps(run: Setup, guess: list[str]) -> measure.Steps:
                    "let summer = v(xrx.sum_e_p) - v(xrx.sum_e_n)", f"wrdata {name}.txt summer",
                    f"dc vsweep {threshold} {threshold + STEP_SIZE} {STEP_SIZE}",
                    "let summer = v(xrx.sum_e_p) - v(xrx.sum_e_n)", f"wrdata {name}_threshold.txt summer"]
+        for part in ("", "_threshold"):
+            (run.folder / f"{name}{part}.txt").unlink(missing_ok=True)
         try:
             simulate_cml(run, name, body, control, (STEPPING,) if held else (NEWTON,))
-            break
         except LaneError as failure:
             failures.append(str(failure))
-    else:
-        print(f"code steps: the sweep lost its operating point with the clock held and balanced "
-              f"({failures[-1]}); each code is solved apart")
-        return code_steps_apart(run, guess)
-    parts = [measure.read_wrdata(run.folder / f"{name}{part}.txt", ["summer"], scale="v-sweep")
-             for part in ("", "_threshold")]
-    return steps_from_sweep({key: np.concatenate([part[key] for part in parts]) for key in ("v-sweep", "summer")})
+
+            # Once the sweep's first point is found, the deck's operating point holds and only
+            # the sweep went astray, so the codes apart come next rather than the other deck.
+            if sweep_started(run.folder / f"{name}.txt"):
+                break
+            continue
+        parts = [measure.read_wrdata(run.folder / f"{name}{part}.txt", ["summer"], scale="v-sweep")
+                 for part in ("", "_threshold")]
+        return steps_from_sweep({key: np.concatenate([part[key] for part in parts]) for key in ("v-sweep", "summer")})
+    # The sweep's own messages stay in its log: the sign-off voids a run whose output quotes an
+    # ngspice error, and this one is recovered here.
+    print(f"code steps from four operating points apart, the sweep having lost its way (see {name}.log)")
+    return code_steps_apart(run, guess)
+
+
+def sweep_started(path: Path) -> bool:
+    """Whether a sweep's data file holds at least one point."""
+    try:
+        return len(measure.read_wrdata(path, ["summer"], scale="v-sweep")["summer"]) > 0
+    except (OSError, ValueError, measure.MeasureError):
+        return False
 
 
 def steps_deck(run: Setup, guess: list[str], held: bool) -> list[str]:

@@ -883,8 +883,13 @@ Model-row fault that stops the model bench
    never froze on the weak eye) and at ff (no operating point for the code-step sweep in either
    deck). A row with runs that give no value is an error, not a failure, so the fault check
    failed. The same patch ran through at every corner with the four separate code-step
-   operating points and the transient pulses of 87db3eb. This is open. The model bench must
-   either run through on a front end with a quarter of its gain (a code-step fallback to
-   separate operating points, and figures from the codes the logic holds when training does not
-   freeze), or the model-row fault must be a slip that leaves training and the operating points
-   intact.
+   operating points and the transient pulses of 87db3eb.
+
+   Two changes mend it. The code steps fall back on four operating points solved apart where
+   the sweep loses its way after its first point, which is what happened at ff. The fault is
+   now loads drawn 14 um wide, so the front end keeps about half its gain and the logic still
+   trains at every corner. On a patched copy (``signoff sim ... model``, each corner) the model
+   bench gave vertical_spare 4.68, -7.05, 1.22 and 10.51 mV at tt, ss, ss_cold and ff, so the
+   row fails at ss, against 40.2, 16.5, 34.5 and 51.9 mV clean. We did not make the model bench
+   report figures when training does not freeze, because a lane that the logic cannot train has
+   no trained codes to judge.

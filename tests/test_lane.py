@@ -353,6 +353,14 @@ def test_steps_from_a_wrong_or_short_log_fail(log):
         lane.steps_from_log(log)
 
 
+@pytest.mark.parametrize("text, started", [(" v-sweep summer\n 0.0 -5.2e-03\n", True), (" v-sweep summer\n", False),
+                                            ("", False), (" time summer\n 0.0 -5.2e-03\n", False)])
+def test_a_sweep_has_started_only_with_a_point(tmp_path, text, started):
+    (tmp_path / "steps_held.txt").write_text(text)
+    assert lane.sweep_started(tmp_path / "steps_held.txt") is started
+    assert not lane.sweep_started(tmp_path / "missing.txt")
+
+
 def write_noise(folder, code, gain, density, frequency=np.linspace(50e6, 20e9, 400)):
     (folder / f"noise_gain_{code}.txt").write_text(
         " frequency gain\n" + "".join(f" {f:.8e} {gain:.8e}\n" for f in frequency))
