@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 DECK = Path(__file__).parents[1] / "benches" / "dac.sp"
-SWEEP = "dc vsweep 0 64.02 0.05"
+SWEEP = "dc vsweep -5 8.02 0.05"
 
 
 def control() -> str:
@@ -24,27 +24,43 @@ def staircase(steps_mv: list[float], start_mv: float = -190.0) -> list[float]:
     return levels
 
 
-def run(tmp_path: Path, threshold_mv: list[float], sweep: str = SWEEP) -> tuple[int, dict[str, float], str]:
+def run(
+    tmp_path: Path,
+    threshold_mv: list[float],
+    sweep: str = SWEEP,
+    tap_mv: float | None = None,
+) -> tuple[int, dict[str, float], str]:
     """Run the deck's own measurement on summer voltages that follow a given staircase.
 
     threshold_mv holds v(n) - v(p) of the monitor summer at codes 0 to 63, and the tap's move at
-    code 63 repeats the last level. The even trim follows the same staircase at a fifth.
+    code 63 gives tap_mv, or repeats the last level. The even trim follows the same staircase at a
+    fifth.
     """
     ngspice = shutil.which("ngspice")
     if ngspice is None:
         pytest.fail("ngspice is not on PATH")
     assert len(threshold_mv) == 64
-    levels = threshold_mv + [threshold_mv[-1]]
+    levels = threshold_mv + [threshold_mv[-1] if tap_mv is None else tap_mv]
     table = ", ".join(f"{code}, {level / 1000:.9g}" for code, level in enumerate(levels))
     lines = [
         "* dac deck measurement on a known staircase",
         "vsweep sweep 0 0",
+        "vselect3 select3 0 0",
+        "vselect4 select4 0 0",
+        "vselect5 select5 0 0",
         "vcc vcc 0 2.5",
-        "bthreshold threshold 0 v = pwl(v(sweep), " + table + ")",
-        "bn ioffn_monitor 0 v = 2.1 + v(threshold) / 2",
-        "bp ioffp_monitor 0 v = 2.1 - v(threshold) / 2",
-        "bpe ioffp_even 0 v = 2.2 + v(threshold) / 10",
-        "bne ioffn_even 0 v = 2.2 - v(threshold) / 10",
+        "vdd vdd 0 1.2",
+        "bcode3 code3 0 v = 1.2 * v(select3)",
+        "bcode4 code4 0 v = 1.2 * v(select4)",
+        "bcode5 code5 0 v = 1.2 * v(select5)",
+        "bcount count 0 v = min(v(sweep), 7) + 8 * (v(select3) + 2 * v(select4) + 4 * v(select5))",
+        "btap tap 0 v = v(sweep) > 7.5 ? 1 : 0",
+        # The power-up points before code 0 hold levels that no code gives
+        "blevel level 0 v = pwl(v(count) + v(tap), " + table + ") + (v(sweep) < -0.01 ? 0.5 : 0)",
+        "bn ioffn_monitor 0 v = 2.1 + v(level) / 2",
+        "bp ioffp_monitor 0 v = 2.1 - v(level) / 2",
+        "bpe ioffp_even 0 v = 2.2 + v(level) / 10",
+        "bne ioffn_even 0 v = 2.2 - v(level) / 10",
         "vtail itap_monitor 0 1.6",
         control().replace(SWEEP, sweep),
         ".end",
@@ -72,7 +88,7 @@ def test_half_the_steps_halve_the_range(tmp_path):
     assert figures["range_mv"] == pytest.approx(93.0, abs=0.01)
 
 
-@pytest.mark.parametrize("at", [5, 40])
+@pytest.mark.parametrize("at", [5, 31, 40])
 def test_missing_code(tmp_path, at):
     steps = [6.0] * 63
     steps[at] = 0.0
@@ -116,22 +132,42 @@ def test_swapped_sign_gives_a_negative_range(tmp_path):
     assert figures["range_mv"] == pytest.approx(-192.0, abs=0.01)
 
 
+def test_tap_side_is_read_after_code_63(tmp_path):
+    code, figures, log = run(tmp_path, staircase([6.0] * 63), tap_mv=100.0)
+    assert code == 0, log
+    assert figures["range_mv"] == pytest.approx(186.0, abs=0.01)
+    assert figures["tap_vce_code0_v"] == pytest.approx(0.405, abs=1e-6)
+    assert figures["tap_vce_code63_v"] == pytest.approx(0.45, abs=1e-6)
+    assert figures["monitor_drop_code0_v"] == pytest.approx(0.495, abs=1e-6)
+    assert figures["monitor_drop_code63_v"] == pytest.approx(0.45, abs=1e-6)
+    assert figures["monitor_cm_code63_v"] == pytest.approx(0.4, abs=1e-6)
+
+
 def test_short_sweep_fails(tmp_path):
-    code, figures, log = run(tmp_path, staircase([6.0] * 63), sweep="dc vsweep 0 40.02 0.05")
+    code, figures, log = run(tmp_path, staircase([6.0] * 63), sweep="dc vsweep -5 6.02 0.05")
     assert code != 0
     assert "range_mv" not in figures and "dnl_lsb" not in figures
-    assert "error: the sweep did not reach its 1281 points" in log
+    assert "error: sweep 0 did not reach its 261 points" in log
 
 
 def test_failed_sweep_fails(tmp_path):
     code, figures, log = run(tmp_path, staircase([6.0] * 63), sweep="")
     assert code != 0
     assert "range_mv" not in figures and "dnl_lsb" not in figures
-    assert "error: the sweep did not reach" in log
+    assert "error: sweep 0 did not reach" in log
 
 
 def test_points_off_the_codes_fail(tmp_path):
-    code, figures, log = run(tmp_path, staircase([6.0] * 63), sweep="dc vsweep 0.5 64.52 0.05")
+    code, figures, log = run(tmp_path, staircase([6.0] * 63), sweep="dc vsweep -4.5 8.52 0.05")
     assert code != 0
     assert "range_mv" not in figures and "dnl_lsb" not in figures
     assert "off code 0" in log
+
+
+def test_failed_later_sweep_fails(tmp_path):
+    # The sweep for code[5:3] = 3 never runs, so the vectors in view are those of the sweep before.
+    sweep = "if segment <> 3\n" + SWEEP + "\nend"
+    code, figures, log = run(tmp_path, staircase([6.0] * 63), sweep=sweep)
+    assert code != 0
+    assert "range_mv" not in figures and "dnl_lsb" not in figures
+    assert "error: code[5:3] is not set at code 24" in log
