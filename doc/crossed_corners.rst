@@ -109,8 +109,7 @@ Results
 The figures below are from the schematic, printed by ``make crossed CROSSED_DFE=`` on the circuits
 with the front end staged for a linear summer, the 48 um injection devices and the trims on
 trim_dac, before the summer's tails and calibration switches were enlarged (which the ctle and
-frontend benches do not hold). A figure in bold misses its row, and "no figure" marks a run that
-found no operating point.
+frontend benches do not hold). Every figure meets its row.
 
 .. list-table::
    :header-rows: 1
@@ -186,26 +185,6 @@ found no operating point.
      - 1.7
      - 1.4
      - 1.7
-   * - dac_range (at least 150 mV)
-     - **no figure**
-     - **no figure**
-     - 184.4
-     - 184.3
-     - 194.1
-     - 184.4
-     - 186.5
-     - **no figure**
-     - **no figure**
-   * - dac_dnl (at most 0.5 LSB)
-     - **no figure**
-     - **no figure**
-     - 0.020
-     - 0.022
-     - 0.005
-     - 0.011
-     - 0.011
-     - **no figure**
-     - **no figure**
    * - slicer_sensitivity (at most 5 mV)
      - not run
      - not run
@@ -220,15 +199,73 @@ found no operating point.
 The dfe bench was not run at the crossings on these circuits. Before the summer was re-staged it
 ran at ff_hot_low and ss_high, where it seemed most likely to break, and gave no figure at either
 (design notes, Crossed corners). The CTLE boost and base common-mode misses that the first run of
-the crossings found at ss_bcs (11.42 dB and 100.2 mV) are mended (design notes). The dac bench
-finds no operating point at ff_hot_low, ff_hot_high, sf and fs, with or without its guesses for
-the bias block, and this is listed in ``signoff/pending``. Among the frontend's mismatch samples
-the base common-mode error reaches about 109 mV at the fast hot crossings, but the base_cm_error
-row judges only the run without mismatch.
+the crossings found at ss_bcs (11.42 dB and 100.2 mV) are mended (design notes). Among the
+frontend's mismatch samples the base common-mode error reaches about 109 mV at the fast hot
+crossings, but the base_cm_error row judges only the run without mismatch.
 
 Near the typical supply the base common mode lands within 3 mV of 1.7 V, which signoff takes
 for a figure printed without its prefix, so both configurations list ``base_cm_error_mv`` in the
 frontend bench's ``as_printed``.
+
+Dac bench
+~~~~~~~~~
+
+The dac bench runs one DC sweep for each value of code[5:3], each from its own power-up ramp,
+and joins the eight for the 64 codes. With all codes in one sweep it found no operating point at
+ff_hot_low, ff_hot_high, sf and fs. The figures below are from the schematic, on the circuits of
+the sign-off at 920e4a4, with ``signoff sim -j 1 signoff/crossed.toml dac --corner CORNER
+--samples 0`` run at each crossing as ``make crossed`` runs it. Every crossing completes and
+meets both rows.
+
+.. list-table::
+   :header-rows: 1
+   :stub-columns: 1
+
+   * - Crossing
+     - dac_range (at least 150 mV)
+     - dac_dnl (at most 0.5 LSB)
+     - CPU time
+   * - ff_hot_low
+     - 192.9
+     - 0.009
+     - 73 s
+   * - ff_hot_high
+     - 199.9
+     - 0.010
+     - 59 s
+   * - ss_high
+     - 184.4
+     - 0.020
+     - 71 s
+   * - ss_bcs
+     - 184.4
+     - 0.022
+     - 70 s
+   * - ff_wcs
+     - 194.0
+     - 0.005
+     - 83 s
+   * - tt_wcs
+     - 184.4
+     - 0.011
+     - 64 s
+   * - tt_bcs
+     - 186.6
+     - 0.011
+     - 63 s
+   * - sf
+     - 185.1
+     - 0.011
+     - 67 s
+   * - fs
+     - 185.9
+     - 0.011
+     - 69 s
+
+The same bench at the locked corners, with 8 mismatch samples at each, completed every run. Over
+the samples the DNL reads 0.028 to 0.060 LSB at tt, where dac_dnl_mismatch is judged, and at most
+0.069, 0.077 and 0.064 LSB at ss, ss_cold and ff. At tt the run without mismatch prints the
+same 16 figures as the single sweep to four digits.
 
 Cost
 ----
@@ -237,3 +274,5 @@ The 27 short runs took 10 to 32 CPU s each, 493 CPU s in all. The dfe bench took
 ff_hot_low, where it stopped at its first operating point, and 306 CPU s at ss_high, where it
 stopped after training. The trials in the design notes took about 26 CPU minutes more, 13 of
 them in the dfe bench with the shunt.
+
+The nine dac runs of the eight-sweep bench took 59 to 83 CPU s each, 619 CPU s in all.
