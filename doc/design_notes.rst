@@ -131,8 +131,8 @@ Threshold DNL over the mismatch samples on the dc bench (open)
    midpoints (23.55 and 39.55), so the trouble sits where the changing bits are at half swing
    together. A 100 Mohm shunt found the first operating point of sample 6 in 6 s but did not
    help at the carries, and a nodeset on the bias block and the slave outputs made the first
-   operating point fail in samples 6 and 8. The dac_dnl_mismatch row stays open until every
-   sample completes its sweep.
+   operating point fail in samples 6 and 8. The row waited for every sample to complete its
+   sweep (see "DAC sweep lost at thermometer carries").
 
 Calibration with the foot in triode
    With the summer at 0.3 mA a side, the offset bench read 19.7 mV after calibration in one of its
@@ -800,8 +800,17 @@ DAC sweep lost at thermometer carries
    the long sweep's to 1e-8 V, so the circuit has a solution there. The dac bench of commit b6e205f
    runs one sweep for each value of code[5:3], each from its own power-up ramp, and joins them.
    There every sample and every crossing completes, and the DNL over the eight tt samples is
-   0.064 LSB at worst. The sign-off's dac bench, on the summer in the lane, is still the single
-   sweep, so dac_dnl_mismatch stays open there.
+   0.064 LSB at worst. The sign-off's dac bench now has the same eight sweeps on the summer in
+   the lane (``signoff sim ... dac``, schematic): the eight tt samples read 0.028 to 0.060 LSB,
+   samples 2 and 5 among them, and ss, ss_cold, ff and all nine crossings complete, so
+   dac_dnl_mismatch is met. At tt without mismatch the eight sweeps and the single sweep agree
+   to four digits on every figure.
+
+Trim steps that go backwards under mismatch (open)
+   The same runs read the even trim_dac's DNL as 0.996 LSB in tt sample 4, 1.058 in ss sample 4
+   and 1.165 in ss_cold sample 4, against 0.001 to 0.008 LSB without mismatch. Above 1 LSB one
+   step goes backwards, so the calibration's binary search can end a code away from the best
+   trim. No row holds the trims' DNL, and we have not found which code it is.
 
 DAC bench first operating point
    On the cascoded summer the first operating point at code 0 failed at sf and in tt sample 1,

@@ -52,7 +52,7 @@ them are the same. The last column names the bench and, where it is one, the cor
 | Slicer offset after calibration, worst of 8 samples, tt | 5.44 mV (`signoff sim ... offset --corner tt` on this commit's circuits) | at most 12 mV | offset tt |
 | Slicer offset after calibration, 3 samples at ss, ss_cold and ff | 0.94 to 5.81 mV in the five samples that finished at ss_cold and ff, none at ss (see `signoff/pending`) | at most 12 mV | offset |
 | Slicer sensitivity | no figure on the summer in the lane (see `signoff/pending`) | at most 5 mV | dfe |
-| Monitor DAC range, worst corner | 172.5 mV | at least 150 mV | dac ss_cold |
+| Monitor DAC range, worst corner | 172.4 mV | at least 150 mV | dac ss_cold |
 | Monitor DAC DNL, worst corner | 0.020 LSB | at most 0.5 LSB | dac ss |
 | Logic bench | 15 cases, no miss, 0 unknown outputs | 6 cases or more, no miss, no unknown | logic |
 
