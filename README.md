@@ -54,6 +54,7 @@ them are the same. The last column names the bench and, where it is one, the cor
 | Slicer sensitivity | no figure on the summer in the lane (see `signoff/pending`) | at most 5 mV | dfe |
 | Monitor DAC range, worst corner | 172.4 mV | at least 150 mV | dac ss_cold |
 | Monitor DAC DNL, worst corner | 0.020 LSB | at most 0.5 LSB | dac ss |
+| Monitor DAC DNL, worst of 8 mismatch samples at tt | 0.060 LSB | at most 0.5 LSB | dac tt |
 | Logic bench | 15 cases, no miss, 0 unknown outputs | 6 cases or more, no miss, no unknown | logic |
 
 The energy counts both supplies, the clock buffer and the dividers, and eight trees scaled from
