@@ -10,45 +10,52 @@ OUTPUT = ROOT / "benches" / "dfe.sp"
 
 UNIT_INTERVAL = 62.5
 EDGE = 25.0
-PRBS_BITS = 44
-SKIPPED_BITS = 8
 CLOCK_SKEW = 15.0
 SAMPLE = UNIT_INTERVAL / 2 + CLOCK_SKEW
 HALVES = ("even", "odd", "monitor")
-HELD = [1, 1, 1, 1, -1, -1, -1, -1, 1, 1, 1, 1, -1, -1, -1, -1]
 
-# Every run takes its operating point with the input at astart (V differential) for the first UI,
-# whatever the amplitudes, so the runs with the tap on all share one operating point.
-START_LEVEL = -0.08
+# The longest run of one value that PRBS-31 gives is 31 bits, so one half sees up to 15 equal
+# decisions of the other value before the bit under test. Pairs of equal bits around the runs
+# toggle both halves every decision for the loop timing.
+RUN = 30
+TOGGLES = [-1, -1, 1, 1, -1, -1, 1, 1]
 
 # Sampling window slots on the even half's edges, in ps at the source. A setup slot goes from
 # the negative level to the positive one SETUP before the edge and holds it until SMALL_UNTIL
 # after, and a hold slot holds the positive level from SMALL_FROM before the edge until HOLD
-# after it. The ranges cover the latch's slower clock path at ss, and no slot's edges overlap
-# the next one's.
+# after it. No slot's edges overlap the next one's.
 WINDOW_FIRST = 4
 DELAY_STEP = (250.0, 450.0)
-SETUP = [-6.0 + 6.0 * k for k in range(12)]
-HOLD = [-30.0 + 6.0 * k for k in range(12)]
+SETUP = [-8.0 + 4.0 * k for k in range(12)]
+HOLD = [-20.0 + 4.0 * k for k in range(12)]
 SMALL_FROM = 60.0
-SMALL_UNTIL = 35.0
+SMALL_UNTIL = 36.0
 
 
-def bit_sequence():
-    # PRBS-7, seed 0x7f, x^7 + x^6 + 1
-    state = 0x7f
-    bits = []
-    for _ in range(PRBS_BITS):
-        new = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | new) & 0x7f
-        bits.append(1 if new else -1)
+def pattern():
+    """Bits (+-1) and their amplitude names: a0 for every bit but the two under test, ap and an.
 
-    # A held stretch at the end gives clean toggles for the loop figures.
-    return bits + HELD
+    The positive bit under test follows RUN negative bits and starts RUN positive ones, and the
+    negative bit under test follows those, so both fall on the even half after 15 equal decisions.
+    """
+    bits = TOGGLES + [-1] * RUN + [1] * RUN + [-1] + TOGGLES
+    amplitudes = ["a0"] * len(bits)
+    first, second = test_bits()
+    amplitudes[first], amplitudes[second] = "ap", "an"
+    return bits, amplitudes
+
+
+def test_bits():
+    """Indices of the two bits under test, the positive one first."""
+    first = len(TOGGLES) + RUN
+    second = first + RUN
+    if first % 2 or second % 2:
+        raise ValueError("both bits under test must fall on the even half")
+    return first, second
 
 
 def stop_ps():
-    return len(bit_sequence()) * UNIT_INTERVAL + 50
+    return len(pattern()[0]) * UNIT_INTERVAL + 100
 
 
 def point_lines(points):
@@ -59,12 +66,12 @@ def point_lines(points):
                      for i in range(0, len(pairs), 4))
 
 
-def data_points(bits):
-    """Half the differential data: the start level for the first UI, then bit k as a0 and bit k-1 as a1."""
+def data_points(bits, amplitudes):
+    """Half the differential data: astart for the first UI, then bit k at its amplitude plus a1 times bit k-1."""
     def level(k):
         if k == 0:
             return "{0.5*astart}"
-        return f"{{{0.5 * bits[k]}*a0+{0.5 * bits[k - 1]}*a1}}"
+        return f"{{{0.5 * bits[k]}*{amplitudes[k]}+{0.5 * bits[k - 1]}*a1}}"
 
     points = [(0.0, level(0))]
     for k in range(1, len(bits)):
@@ -141,17 +148,16 @@ def nodeset_lines():
 
 
 def deck():
-    bits = bit_sequence()
+    bits, amplitudes = pattern()
     fields = {
         "CLOCK_P": point_lines(clock_points(1)),
         "CLOCK_N": point_lines(clock_points(-1)),
         "CLOCK_P_ODD": point_lines(clock_points(1, True)),
         "CLOCK_N_ODD": point_lines(clock_points(-1, True)),
-        "DATA": point_lines(data_points(bits)),
+        "DATA": point_lines(data_points(bits, amplitudes)),
         "WINDOW": point_lines(window_points()),
         "STEP": point_lines(step_points()),
         "NODESET": nodeset_lines(),
-        "START": f"{START_LEVEL:g}",
     }
 
     text = TEMPLATE.read_text()

@@ -1,4 +1,4 @@
-"""Latch sampling window, summer samples at the decision instant, and the DFE loop delay."""
+"""Latch sampling window, sensitivity search and the DFE loop delay."""
 
 from __future__ import annotations
 
@@ -62,20 +62,6 @@ def transition_times(t, wave, level: float, guesses, rising: bool, reach: float)
     return np.array(times)
 
 
-def window_averages(t, wave, instants, width: float, points: int = 11) -> np.ndarray:
-    """Mean of wave over [instant - width/2, instant + width/2] for each instant (its value where width is 0)."""
-    t = finite_vector("time", t)
-    wave = finite_vector("wave", wave)
-    instants = finite_vector("instants", instants)
-    if width < 0:
-        raise MeasureError("a window can't be negative")
-    spread = np.linspace(-width / 2, width / 2, points) if width > 0 else np.zeros(1)
-    times = instants[:, None] + spread[None, :]
-    if times.min() < t[0] or times.max() > t[-1]:
-        raise MeasureError("a sample window lies outside the simulated time")
-    return np.interp(times, t, wave).mean(axis=1)
-
-
 def clock_to_output(t, master, edges, settled: float) -> np.ndarray:
     """Time from each hold edge until the master has reached half its swing the way it decides.
 
@@ -100,135 +86,82 @@ def clock_to_output(t, master, edges, settled: float) -> np.ndarray:
     return np.array(delays)
 
 
-def tap_settling(t, master, tap, after: float, levels: tuple[float, float]) -> np.ndarray:
-    """Time from each crossing of zero by the master until the tap-only summer covers 90% of its step."""
+
+def resolved(values, swing: float, fraction: float) -> np.ndarray:
+    """Whether each master output (times its bit) has gone the right way by fraction of the full swing."""
+    values = finite_vector("master values", values)
+    if not swing > 0 or not 0 < fraction < 1:
+        raise MeasureError("the swing must be positive and the fraction between 0 and 1")
+    return values >= fraction * swing
+
+
+class Bisection:
+    """Search for the smallest level that passes, between a failing low end and a passing high end.
+
+    The high end is taken as passing, so the caller must check that a search has passed below it.
+    Each step halves the bracket.
+    """
+
+    def __init__(self, low: float, high: float):
+        if not high > low:
+            raise MeasureError("the search needs a bracket with high above low")
+        self.low, self.high = float(low), float(high)
+        self.top = self.high
+        self.failing: float | None = None
+
+    def next_level(self) -> float:
+        return (self.low + self.high) / 2
+
+    def record(self, level: float, passed: bool):
+        if not self.low < level < self.high:
+            raise MeasureError(f"level {level:.4e} lies outside the bracket {self.low:.4e} to {self.high:.4e}")
+        if passed:
+            self.high = level
+        else:
+            self.low = self.failing = level
+
+    @property
+    def passing(self) -> float:
+        return self.high
+
+
+def rise_time(t, wave, start: float, low: float, high: float) -> float:
+    """10-90% time of the first transition from low toward high after start."""
     t = finite_vector("time", t)
-    master = finite_vector("master", master)
-    tap = finite_vector("tap summer", tap)
-    low, high = sorted(levels)
-    if not high > low:
-        raise MeasureError("the tap's settled levels must differ")
-    edges = crossings(t, master, 0.0)
-    edges = edges[edges > after]
-    if edges.size == 0:
-        raise MeasureError("the master never switches after the start")
-    delays = []
-    for edge in edges:
-        rises = np.interp(edge + 1e-13, t, master) > np.interp(edge - 1e-13, t, master)
-        start = float(np.interp(edge, t, tap))
-        falls = start > (high + low) / 2 if abs(start - (high + low) / 2) > 0.05 * (high - low) else rises
-        target = high - 0.9 * (high - low) if falls else low + 0.9 * (high - low)
-        later = crossings(t, tap, target)
-        later = later[later > edge]
-        if later.size == 0:
-            raise MeasureError(f"the tap never settles after {edge:.4e} s")
-        delays.append(float(later[0] - edge))
-    return np.array(delays)
+    wave = finite_vector("wave", wave)
+    if low == high:
+        raise MeasureError("the step's two levels are equal")
+    times = []
+    for fraction in (0.1, 0.9):
+        found = crossings(t, wave, low + fraction * (high - low))
+        found = found[found > start]
+        if found.size == 0:
+            raise MeasureError(f"the wave never crosses {100 * fraction:.0f}% of its step after {start:.4e} s")
+        times.append(found[0])
+    if not times[1] > times[0]:
+        raise MeasureError("the 90% crossing comes before the 10% crossing")
+    return float(times[1] - times[0])
 
 
-def threshold_runs(passes, fails, least_slope: float):
-    """Lowest passing run above the highest failing one, that failing run, and the local slope.
-
-    Runs are (cursor, smallest summer sample) pairs. The slope is that of the smallest sample
-    between the two lowest passing runs above the failing one, and never below least_slope.
-    """
-    if not passes or not fails:
-        raise MeasureError("need a passing and a failing run")
-    failing = max(fails)
-    above = sorted(run for run in passes if run[0] > failing[0])
-    if not above:
-        raise MeasureError(f"no run passes above the failing cursor {failing[0]:.4e}")
-    slope = least_slope
-    if len(above) > 1:
-        slope = max(slope, (above[1][1] - above[0][1]) / (above[1][0] - above[0][0]))
-    return above[0], failing, slope
-
-
-@dataclass(frozen=True)
-class H1Fit:
-    """Summer samples split into the present bit and what the last bit leaves (V a unit of each)."""
-
-    cursor: float
-    residual: float
-    right: float
-
-
-def h1_fit(samples, bits, previous, decisions) -> H1Fit:
-    """Least-squares fit of summer samples to the present bit, the last bit and the last decision.
-
-    bits, previous and decisions are +-1. The input's h1 follows the last bit and the tap the
-    last decision, so residual is their sum, the h1 that a loop with every decision right leaves
-    at the summer. Where every decision was right the two can't be told apart and only that sum
-    is fitted; where decisions went wrong they can, so a loop that misses bits still gives the
-    residual that the training needs.
-    """
+def worst_sample(samples) -> float:
+    """The larger of the lowest passing summer samples (times their bits); every one must be of the right sign."""
     samples = finite_vector("samples", samples)
-    columns = {}
-    for name, values in (("bits", bits), ("previous bits", previous), ("decisions", decisions)):
-        values = finite_vector(name, values)
-        if values.size != samples.size:
-            raise MeasureError(f"{name} and samples differ in length")
-        if not np.all(np.abs(values) == 1):
-            raise MeasureError(f"{name} must be +-1")
-        columns[name] = values
-    if samples.size < 8:
-        raise MeasureError("need eight or more samples")
-    ones = np.ones(samples.size)
-    base = np.column_stack([columns["bits"], columns["previous bits"], ones])
-    if np.linalg.matrix_rank(base) < 3:
-        raise MeasureError("the bits need both values and both transitions")
-    right = float(np.mean(columns["decisions"] == columns["previous bits"]))
-    if right == 1.0:
-        coefficients = np.linalg.lstsq(base, samples, rcond=None)[0]
-        return H1Fit(float(coefficients[0]), float(coefficients[1]), right)
-    full = np.column_stack([base, columns["decisions"]])
-    if np.linalg.matrix_rank(full) < 4:
-        raise MeasureError(f"the decisions ({100 * right:.0f}% right) can't be told from the bits")
-    coefficients = np.linalg.lstsq(full, samples, rcond=None)[0]
-    return H1Fit(float(coefficients[0]), float(coefficients[1] + coefficients[3]), right)
+    if np.any(samples <= 0):
+        raise MeasureError(f"a lowest passing summer sample has the wrong sign ({samples})")
+    return float(np.max(samples))
 
 
-def next_post_cursor(history, gain: float, largest_step: float) -> float:
-    """The next post-cursor of a training from (post-cursor, residual) pairs, the residual rising with it.
-
-    Runs on both sides of zero bracket it, and the next value interpolates between the closest
-    pair. Otherwise it steps from the last run along the slope of the last two, or along gain
-    after one run. The slope is never taken flatter than a quarter of gain nor the step longer
-    than largest_step, so a compressed summer can't throw the training far off. gain is the
-    expected slope of the residual, which the caller may set below the cursor gain.
-    """
-    if not history:
-        raise MeasureError("no training run yet")
-    if not (gain > 0 and largest_step > 0):
-        raise MeasureError("gain and step limit must be positive")
-    points = [(float(value), float(residual)) for value, residual in history]
-    if not all(np.isfinite(value) and np.isfinite(residual) for value, residual in points):
-        raise MeasureError("a training run is not finite")
-    below = [point for point in points if point[1] < 0]
-    above = [point for point in points if point[1] > 0]
-    if below and above:
-        low, high = max(below), min(above)
-        if low[0] < high[0]:
-            return low[0] + (high[0] - low[0]) * (-low[1]) / (high[1] - low[1])
-    last = points[-1]
-    slope = gain
-    if len(points) > 1 and points[-2][0] != last[0]:
-        slope = max(gain / 4, (last[1] - points[-2][1]) / (last[0] - points[-2][0]))
-    return last[0] + float(np.clip(-last[1] / slope, -largest_step, largest_step))
-
-
-def smallest_resolved(samples, right) -> tuple[float, int]:
-    """Smallest summer sample (times its bit) among the bits decided right from a sample of the right sign.
-
-    A bit that the latch decides right from a sample of the wrong sign was carried by what the
-    master had already tracked before its window, not resolved from the summer output, so it is
-    left out and counted. Leaving it out can only raise the figure.
-    """
-    samples = finite_vector("samples", samples)
-    right = np.asarray(right)
-    if right.shape != samples.shape or right.dtype != bool:
-        raise MeasureError("need one right-or-wrong flag for each sample")
-    resolved = right & (samples > 0)
-    if not np.any(resolved):
-        raise MeasureError("no bit was decided right from a sample of the right sign")
-    return float(np.min(samples[resolved])), int(np.sum(right & (samples <= 0)))
+def settled_at(t, wave, start: float, final: float, after: float, fraction: float = 0.9) -> float:
+    """First time from after at which wave has covered fraction of its step from start toward final."""
+    t = finite_vector("time", t)
+    wave = finite_vector("wave", wave)
+    if start == final:
+        raise MeasureError("the step's two levels are equal")
+    level = start + fraction * (final - start)
+    if (float(np.interp(after, t, wave)) - level) * (final - start) >= 0:
+        return float(after)
+    found = crossings(t, wave, level)
+    found = found[found > after]
+    if found.size == 0:
+        raise MeasureError(f"the wave never covers {100 * fraction:.0f}% of its step after {after:.4e} s")
+    return float(found[0])

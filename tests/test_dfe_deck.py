@@ -11,9 +11,27 @@ spec = importlib.util.spec_from_file_location("generate_dfe", BENCHES / "generat
 generate_dfe = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(generate_dfe)
 
+dfe_spec = importlib.util.spec_from_file_location("dfe_bench", BENCHES / "dfe.py")
+dfe_bench = importlib.util.module_from_spec(dfe_spec)
+sys.modules["dfe_bench"] = dfe_bench
+dfe_spec.loader.exec_module(dfe_bench)
+
+PS = 1e-12
+
 
 def test_committed_deck_is_what_the_generator_writes():
     assert (BENCHES / "dfe.sp").read_text() == generate_dfe.deck()
+
+
+def test_bits_under_test_follow_fifteen_even_decisions_of_the_other_value():
+    bits, amplitudes = generate_dfe.pattern()
+    for k, sign, name in zip(generate_dfe.test_bits(), (1, -1), ("ap", "an")):
+        assert k % 2 == 0
+        assert bits[k] == sign and amplitudes[k] == name
+        before = bits[k - generate_dfe.RUN:k]
+        assert before == [-sign] * generate_dfe.RUN and bits[k - generate_dfe.RUN - 1] == sign
+        assert sum(1 for j in range(k - generate_dfe.RUN, k) if j % 2 == 0) == 15
+    assert amplitudes.count("a0") == len(bits) - 2
 
 
 def test_window_slots_sit_on_even_edges_after_the_delay_step():
@@ -22,14 +40,14 @@ def test_window_slots_sit_on_even_edges_after_the_delay_step():
     edges = [edge for edge, _, _ in slots]
     assert edges[0] == pytest.approx(generate_dfe.even_edge(generate_dfe.WINDOW_FIRST))
     assert all(later - earlier == pytest.approx(125.0) for earlier, later in zip(edges, edges[1:]))
-    assert edges[-1] + 125.0 < generate_dfe.stop_ps()
+    assert edges[-1] + 150.0 < generate_dfe.stop_ps()
     first_start = min(time for time, _ in generate_dfe.window_points()[3:])
     assert generate_dfe.DELAY_STEP[1] + generate_dfe.EDGE / 2 < first_start
 
 
 def test_every_source_rises_in_time():
     sources = {
-        "data": generate_dfe.data_points(generate_dfe.bit_sequence()),
+        "data": generate_dfe.data_points(*generate_dfe.pattern()),
         "window": generate_dfe.window_points(),
         "step": generate_dfe.step_points(),
         "clock": generate_dfe.clock_points(1),
@@ -40,22 +58,14 @@ def test_every_source_rises_in_time():
         assert all(later > earlier for earlier, later in zip(times, times[1:])), name
 
 
-def test_every_run_starts_from_the_same_input():
-    data = generate_dfe.data_points(generate_dfe.bit_sequence())
-    first = [level for time, level in data if time < generate_dfe.UNIT_INTERVAL - generate_dfe.EDGE / 2]
-    assert first and all(level == "{0.5*astart}" for level in first)
-    assert f"astart={generate_dfe.START_LEVEL:g} " in generate_dfe.deck()
-    for points in (generate_dfe.window_points(), generate_dfe.step_points()):
-        early = [level for time, level in points if time < generate_dfe.UNIT_INTERVAL - generate_dfe.EDGE / 2]
-        assert early and all(level == "0" for level in early)
-
-
 def test_data_levels_carry_the_cursor_and_the_last_bit():
-    bits = generate_dfe.bit_sequence()
-    data = generate_dfe.data_points(bits)
-    k = 9
-    level = dict(data)[k * generate_dfe.UNIT_INTERVAL + generate_dfe.EDGE / 2]
-    assert level == f"{{{0.5 * bits[k]}*a0+{0.5 * bits[k - 1]}*a1}}"
+    bits, amplitudes = generate_dfe.pattern()
+    data = dict(generate_dfe.data_points(bits, amplitudes))
+    first, second = generate_dfe.test_bits()
+    assert data[first * generate_dfe.UNIT_INTERVAL + generate_dfe.EDGE / 2] == "{0.5*ap+-0.5*a1}"
+    assert data[second * generate_dfe.UNIT_INTERVAL + generate_dfe.EDGE / 2] == "{-0.5*an+0.5*a1}"
+    assert data[(first + 1) * generate_dfe.UNIT_INTERVAL + generate_dfe.EDGE / 2] == "{0.5*a0+0.5*a1}"
+    assert data[0.0] == "{0.5*astart}"
 
 
 def test_odd_clock_matches_the_even_one_after_its_start():
@@ -65,19 +75,164 @@ def test_odd_clock_matches_the_even_one_after_its_start():
     assert odd[0.0] == "{vcc-0.75}" and even[0.0] == "{vcc-1.05}"
 
 
-def test_deck_sources_hold_their_last_level():
+def test_deck_connects_every_summer_dac_as_the_receiver_does():
     deck = generate_dfe.deck()
     assert "@" not in deck
-    lines = generate_dfe.point_lines([(0.0, "0"), (10.0, "{a0}")]).split()
-    assert lines[-2:] == ["1.000010e-06,", "{a0}"]
+    for half in generate_dfe.HALVES:
+        assert f"low high low low low low tapen itap_{half} vdd 0 vbias tap_dac" in deck
+        assert f"high low low low low low ioffn_{half} ioffp_{half} vdd 0 vbias trim_dac" in deck
+        for node in ("ioffp", "ioffn", "itap"):
+            assert f"\ncw{node}_{half} {node}_{half} 0 10f\n" in deck
+    assert deck.count("steer_dac") == 1
+    assert "ioffp_monitor ioffn_monitor vdd 0 vbias steer_dac iunit=6.25u" in deck
+    assert "threshold_sink" not in deck and "dacp_" not in deck
+
+
+# bench readings on synthetic runs
+
+
+def synthetic_run(levels=None, wrong=(), settle_ps=10.0):
+    """Summers at the level of each bit, masters deciding each bit from its edge, a tap-only monitor summer."""
+    bits, _ = generate_dfe.pattern()
+    levels = levels or {}
+    t = np.arange(0.0, generate_dfe.stop_ps() * PS, 0.5 * PS)
+    wave = {"time": t}
+    for half in generate_dfe.HALVES:
+        for node in ("ioff", "fb"):
+            wave[f"v({node}p_{half})"] = np.zeros_like(t)
+            wave[f"v({node}n_{half})"] = np.zeros_like(t)
+    for k in range(1, len(bits)):
+        half = dfe_bench.half_of(k)
+        edge = dfe_bench.edge_of(k)
+        around = (t >= edge - 60 * PS) & (t < edge + 60 * PS)
+        wave[f"v(ioffp_{half})"][around] = levels.get(k, 0.05) * bits[k]
+        decided = -bits[k] if k in wrong else bits[k]
+        ramp = np.clip((t - edge) / (20 * PS), 0, 1)
+        held = (t >= edge - 125 * PS) & (t < edge + 125 * PS)
+        previous = decided if k < 3 else (-bits[k - 2] if k - 2 in wrong else bits[k - 2])
+        wave[f"v(fbp_{half})"][held & (t >= edge)] = 0.3 * (previous + (decided - previous) * ramp[held & (t >= edge)])
+    master = wave["v(fbp_odd)"]
+    crossing_level = np.sign(master)
+    tap = np.zeros_like(t)
+    tau = settle_ps / np.log(10) * PS
+    state = crossing_level[0]
+    last = 0.0
+    for i in range(1, t.size):
+        if crossing_level[i] != 0 and crossing_level[i] != state:
+            state, last = crossing_level[i], t[i]
+        target = -0.04 * state
+        tap[i] = target + (tap[i - 1] - target) * np.exp(-(t[i] - t[i - 1]) / tau)
+    wave["v(ioffp_monitor)"] = tap
+    return wave
+
+
+def test_run_verdict_reads_both_bits_under_test():
+    first, second = generate_dfe.test_bits()
+    assert dfe_bench.run_verdict(synthetic_run()) == (True, True)
+    assert dfe_bench.run_verdict(synthetic_run(wrong=(first,))) == (False, True)
+    assert dfe_bench.run_verdict(synthetic_run(wrong=(second,))) == (True, False)
+
+
+def test_a_wrong_bit_away_from_the_test_fails_the_run():
+    with pytest.raises(dfe_bench.measure.MeasureError, match="decided wrong"):
+        dfe_bench.run_verdict(synthetic_run(wrong=(20,)))
+    first, _ = generate_dfe.test_bits()
+    assert dfe_bench.run_verdict(synthetic_run(wrong=(first, first + 1))) == (False, True)
+
+
+def test_samples_at_the_sampling_instant_carry_each_bit():
+    first, second = generate_dfe.test_bits()
+    wave = synthetic_run({first: 0.003, second: 0.006})
+    assert dfe_bench.test_samples(wave, 5 * PS) == (pytest.approx(0.003), pytest.approx(0.006))
+    assert dfe_bench.test_samples(wave, 80 * PS) != (pytest.approx(0.003), pytest.approx(0.006))
+
+
+def test_loop_timing_of_a_known_master_ramp_and_tap():
+    # The master ramps over 20 ps from the edge, so it crosses zero at 10 ps and half its swing at
+    # 15 ps; the tap covers 90% of its step settle_ps after the zero crossing.
+    halves, fast = dfe_bench.loop_timing(synthetic_run(settle_ps=10.0))
+    _, slow = dfe_bench.loop_timing(synthetic_run(settle_ps=20.0))
+    assert fast.size > 4
+    assert np.median(halves) == pytest.approx(15e-12, abs=1e-12)
+    assert np.median(fast) == pytest.approx(5e-12, abs=1e-12)
+    assert np.median(slow) == pytest.approx(15e-12, abs=1e-12)
+
+
+def test_latch_figures_give_sensitivity_and_window_in_ui(tmp_path, monkeypatch):
+    class Setup:
+        corner, header, cells, folder = "ss", tmp_path / "h", tmp_path / "c", tmp_path
+
+    seen = {}
+
+    def figures(folder, corner, header, cells):
+        seen.update(folder=folder, corner=corner)
+        window = dfe_bench.sampling.Window(15e-12, 10e-12)
+        return dfe_bench.Figures(0.84, 0.037, 0.044, 3e-3, (3e-3, 2e-3), (1e-3, 0.5e-3), window, 4e-3, 23e-12,
+                                 15e-12, 30e-12, 7)
+
+    monkeypatch.setattr(dfe_bench, "dfe_figures", figures)
+    sensitivity, window_ui = dfe_bench.latch_figures(Setup)
+    assert sensitivity == pytest.approx(3e-3)
+    assert window_ui == pytest.approx(25 / 62.5)
+    assert seen == {"folder": tmp_path / "dfe", "corner": "ss"}
+
+
+def test_window_never_reads_below_zero():
+    window = dfe_bench.sampling.Window(-6e-12, 2e-12)
+    figures = dfe_bench.Figures(0.84, 0.037, 0.044, 3e-3, (3e-3, 2e-3), (1e-3, 0.5e-3), window, 4e-3, 23e-12,
+                                15e-12, 30e-12, 7)
+    assert figures.window_ui == 0.0
+    assert figures.loop_delay == pytest.approx(38e-12)
+
+
+# sampling window from the slots
+
+
+class WindowBench:
+    """Gives window runs whose master decides right past setup_ps and hold_ps, behind a summer delay."""
+
+    def __init__(self, setup_ps, hold_ps, delay_ps=7.0, rise_ps=20.0):
+        self.setup_ps, self.hold_ps, self.delay_ps, self.rise_ps = setup_ps, hold_ps, delay_ps, rise_ps
+
+    def run(self, stop=None, **params):
+        t = np.arange(0.0, generate_dfe.stop_ps() * PS, 0.25 * PS)
+        rise, fall = (time + self.delay_ps for time in generate_dfe.DELAY_STEP)
+        half = self.rise_ps / 0.8 / 2
+        summer = np.interp(t, np.array([0.0, rise - half, rise + half, fall - half, fall + half, 1e6]) * PS,
+                           [-0.05, -0.05, 0.05, 0.05, -0.05, -0.05])
+        master = np.zeros_like(t)
+        for edge, kind, value in generate_dfe.window_slots():
+            right = value > (self.setup_ps if kind == "setup" else self.hold_ps)
+            master[(t >= edge * PS) & (t < (edge + 100) * PS)] = 0.3 if right else -0.3
+            ramp = (t >= edge * PS) & (t < (edge + 16) * PS)
+            master[ramp] *= (t[ramp] - edge * PS) / (16 * PS)
+        zero = np.zeros_like(t)
+        return {"time": t, "v(ioffp_even)": summer, "v(ioffn_even)": zero, "v(fbp_even)": master, "v(fbn_even)": zero}
+
+
+def test_window_from_the_slots_and_the_summer_delay():
+    window, rise, clock_to_output = dfe_bench.window_run(WindowBench(15.0, -3.0), 4e-3)
+    assert window.setup == pytest.approx(15e-12 - 7e-12, abs=0.2e-12)
+    assert window.hold == pytest.approx(-1e-12 + 7e-12, abs=0.2e-12)
+    assert rise == pytest.approx(20e-12, abs=0.5e-12)
+    assert clock_to_output == pytest.approx(8e-12, abs=0.5e-12)
+    window, _, _ = dfe_bench.window_run(WindowBench(-3.0, 15.0), 4e-3)
+    assert window.setup == pytest.approx(-1e-12 - 7e-12, abs=0.2e-12)
+    assert window.hold == pytest.approx(15e-12 + 7e-12, abs=0.2e-12)
+
+
+def test_window_run_fails_where_no_slot_resolves():
+    class Stuck(WindowBench):
+        def run(self, stop=None, **params):
+            wave = super().run(stop, **params)
+            wave["v(fbp_even)"] = -np.abs(wave["v(fbp_even)"])
+            return wave
+
+    with pytest.raises(dfe_bench.measure.MeasureError):
+        dfe_bench.window_run(Stuck(15.0, -3.0), 4e-3)
 
 
 # operating-point fallback of the bench
-
-dfe_spec = importlib.util.spec_from_file_location("dfe_bench", BENCHES / "dfe.py")
-dfe_bench = importlib.util.module_from_spec(dfe_spec)
-sys.modules["dfe_bench"] = dfe_bench
-dfe_spec.loader.exec_module(dfe_bench)
 
 
 class FakeSession:
@@ -103,7 +258,7 @@ def bench(tmp_path, monkeypatch):
     cells.write_text("* cells\n")
     FakeSession.failures, FakeSession.decks = [], []
     monkeypatch.setattr(dfe_bench, "Session", FakeSession)
-    return dfe_bench.Bench(tmp_path, "tt", header, cells)
+    return dfe_bench.Bench(tmp_path, "tt", header, cells, ".nodeset v(vbias)=0.68")
 
 
 def test_failed_operating_point_goes_on_in_a_new_session(bench):
@@ -112,6 +267,9 @@ def test_failed_operating_point_goes_on_in_a_new_session(bench):
     assert bench.strategy == 1
     assert dfe_bench.OP_OPTIONS[1] in FakeSession.decks[-1]
     assert dfe_bench.OP_OPTIONS[1] not in FakeSession.decks[0]
+    for deck in FakeSession.decks:
+        assert deck.count(".nodeset v(vbias)=0.68") == 1
+        assert deck.rstrip().endswith(".end")
 
 
 def test_other_failures_and_the_last_strategy_raise(bench):
@@ -123,141 +281,121 @@ def test_other_failures_and_the_last_strategy_raise(bench):
         bench.call(["op"])
 
 
-def test_guess_stays_in_the_deck_of_every_session(tmp_path, monkeypatch):
+def test_every_call_sends_every_parameter(bench):
+    commands = bench.set(ap=-3e-3)
+    assert "alterparam ap = -0.003" in commands and "alterparam an = 0.1" in commands
+    assert commands[-1] == "reset"
+
+
+def test_loop_timing_refuses_a_wrong_odd_decision():
+    bits, _ = generate_dfe.pattern()
+    k = next(k for k in range(5, len(bits)) if k % 2 and bits[k] != bits[k - 2])
+    with pytest.raises(dfe_bench.measure.MeasureError):
+        dfe_bench.loop_timing(synthetic_run(wrong=(k,)))
+
+
+def test_flat_masters_and_a_missing_run_file_fail(bench):
+    wave = synthetic_run()
+    for half in generate_dfe.HALVES:
+        wave[f"v(fbp_{half})"][:] = 0.0
+    with pytest.raises(dfe_bench.measure.MeasureError, match="do not switch"):
+        dfe_bench.run_verdict(wave)
+    with pytest.raises(dfe_bench.measure.MeasureError, match="no wrdata file"):
+        bench.run(ap=0.0)
+
+
+def test_a_run_file_without_a_probe_fails(bench):
+    (bench.folder / "run1.txt").write_text("time v(ioffp_even)\n0 0\n1e-12 0\n")
+    with pytest.raises(dfe_bench.measure.MeasureError, match="no column"):
+        bench.run(ap=0.0)
+
+
+def test_missing_cells_and_a_run_outside_signoff_fail(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    with pytest.raises(dfe_bench.SpiceError, match="no file"):
+        dfe_bench.dfe_figures(tmp_path, "tt", header, tmp_path / "cells.spice")
+    for name in ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(dfe_bench.SpiceError, match="run under signoff"):
+        dfe_bench.main()
+
+
+# the whole bench on a synthetic latch
+
+
+class LatchBench:
+    """A summer of gain GAIN that leaves RESIDUAL on the bits under test, and a latch that decides
+    each of them right once its summer sample reaches that bit's threshold (times invert)."""
+
+    GAIN = 0.8
+    TAP_STEP = 0.032
+    RESIDUAL = 0.002
+
+    def __init__(self, thresholds, invert=1):
+        self.thresholds, self.invert = thresholds, invert
+        self.params = {"astart": 0.0, "ten": 1.0, "ap": 0.1, "an": 0.1}
+        self.runs = 0
+
+    def set(self, **params):
+        self.params.update(params)
+
+    def summers(self, **params):
+        self.set(**params)
+        level = self.GAIN * self.params["astart"] - self.TAP_STEP * self.params["ten"]
+        return {half: level for half in generate_dfe.HALVES}
+
+    def run(self, stop=None, **params):
+        self.set(**params)
+        self.runs += 1
+        if self.params.get("wbig", 0.0) > 0:
+            return WindowBench(15.0, -3.0).run()
+        first, second = generate_dfe.test_bits()
+        levels = {first: self.GAIN * self.params["ap"] + self.RESIDUAL,
+                  second: self.GAIN * self.params["an"] + self.RESIDUAL}
+        wrong = [k for k, threshold in zip((first, second), self.thresholds)
+                 if self.invert * levels[k] < threshold]
+        return synthetic_run(levels, wrong)
+
+    def close(self):
+        pass
+
+
+def latch_run(tmp_path, monkeypatch, thresholds, invert=1):
     header, cells = tmp_path / "header.spice", tmp_path / "cells.spice"
     header.write_text("* header\n")
     cells.write_text("* cells\n")
-    FakeSession.failures, FakeSession.decks = ["ngspice: Error: DC solution failed; see dfe.log"], []
-    monkeypatch.setattr(dfe_bench, "Session", FakeSession)
-    bench = dfe_bench.Bench(tmp_path, "tt", header, cells, ".nodeset v(vbias)=0.68")
-    bench.call(["op"])
-    assert len(FakeSession.decks) == 2
-    for deck in FakeSession.decks:
-        assert deck.count(".nodeset v(vbias)=0.68") == 1
-        assert deck.index(".nodeset v(vbias)=0.68") < deck.rindex("\n.end")
-        assert deck.rstrip().endswith(".end")
+    monkeypatch.setattr(dfe_bench, "Bench", lambda *args: LatchBench(thresholds, invert))
+    monkeypatch.setattr(dfe_bench, "bias_guess", lambda *args: "")
+    return dfe_bench.dfe_figures(tmp_path / "dfe", "tt", header, cells)
 
 
-# bench readings on a synthetic run
+def test_bench_finds_a_known_sensitivity_and_its_double(tmp_path, monkeypatch):
+    # Five halvings of 24 mV at the input are 0.6 mV at the summer, so the figure lies within
+    # that above the threshold.
+    figures = latch_run(tmp_path, monkeypatch, (3e-3, 3e-3))
+    assert 3e-3 <= figures.sensitivity <= 3.6e-3
+    doubled = latch_run(tmp_path, monkeypatch, (6e-3, 6e-3))
+    assert 6e-3 <= doubled.sensitivity <= 6.6e-3
+    assert figures.summer_gain == pytest.approx(LatchBench.GAIN)
+    assert figures.post_cursor == pytest.approx(LatchBench.TAP_STEP / LatchBench.GAIN)
+    assert figures.window_ui == pytest.approx(14 / 62.5, abs=0.01)
 
 
-def synthetic_run(cursor, residual, flip=()):
-    """Summers of cursor * bit + residual * last bit, masters and slaves holding each decision for two UI."""
-    ui = generate_dfe.UNIT_INTERVAL * 1e-12
-    bits = np.array(generate_dfe.bit_sequence(), dtype=float)
-    decided = bits.copy()
-    decided[list(flip)] *= -1
-    t = np.arange(0.0, generate_dfe.stop_ps() * 1e-12, 0.25e-12)
-    wave = {"time": t}
-    for half in ("even", "odd", "monitor"):
-        for node in ("ioff", "fb", "out"):
-            wave[f"v({node}p_{half})"] = np.zeros_like(t)
-            wave[f"v({node}n_{half})"] = np.zeros_like(t)
-    for k in range(1, len(bits)):
-        half = "even" if k % 2 == 0 else "odd"
-        edge = (generate_dfe.SAMPLE + k * generate_dfe.UNIT_INTERVAL) * 1e-12
-        around = (t >= edge - ui) & (t < edge + ui)
-        wave[f"v(ioffp_{half})"][around] = cursor * bits[k] + residual * bits[k - 1]
-        held = (t >= edge) & (t < edge + 2 * ui)
-        wave[f"v(fbp_{half})"][held] = 0.3 * decided[k]
-        wave[f"v(outp_{half})"][held] = 0.3 * decided[k]
-    return wave
+def test_bench_takes_the_worse_bit_in_either_order(tmp_path, monkeypatch):
+    for thresholds in ((2e-3, 5e-3), (5e-3, 2e-3)):
+        figures = latch_run(tmp_path, monkeypatch, thresholds)
+        assert 5e-3 <= figures.sensitivity <= 5.6e-3
+        assert min(figures.samples) < 2.6e-3
 
 
-
-def test_bench_reads_a_known_residual_and_smallest_sample():
-    window = dfe_bench.sampling.Window(5e-12, 5e-12)
-    wave = synthetic_run(0.02, -0.004)
-    fit = dfe_bench.h1_left(wave, window)
-    assert fit.cursor == pytest.approx(0.02)
-    assert fit.residual == pytest.approx(-0.004)
-    assert dfe_bench.decisions_right(wave)[0]
-    assert dfe_bench.smallest_sample(wave, window) == (pytest.approx(0.016), 0)
-    assert dfe_bench.smallest_sample(synthetic_run(0.02, 0.004), window) == (pytest.approx(0.016), 0)
+def test_bench_fails_on_a_latch_that_decides_backwards(tmp_path, monkeypatch):
+    with pytest.raises(dfe_bench.measure.MeasureError, match="never passed"):
+        latch_run(tmp_path, monkeypatch, (3e-3, 3e-3), invert=-1)
 
 
-def test_bench_sees_a_missed_bit_and_a_short_run():
-    window = dfe_bench.sampling.Window(5e-12, 5e-12)
-    assert not dfe_bench.decisions_right(synthetic_run(0.02, 0.0, flip=(20,)))[0]
-    wave = synthetic_run(0.02, 0.0)
-    end = (generate_dfe.SAMPLE + 30 * generate_dfe.UNIT_INTERVAL) * 1e-12
-    short = {name: values[wave["time"] < end] for name, values in wave.items()}
-    assert len(dfe_bench.checked_bits(short)) == 30 - 1 - generate_dfe.SKIPPED_BITS
-
-
-def test_latch_figures_give_sensitivity_and_window_in_ui(tmp_path, monkeypatch):
-    class Setup:
-        corner, header, cells, folder = "ss", tmp_path / "h", tmp_path / "c", tmp_path
-
-    seen = {}
-
-    def figures(folder, corner, header, cells):
-        seen.update(folder=folder, corner=corner)
-        window = dfe_bench.sampling.Window(15e-12, 10e-12)
-        return dfe_bench.Figures(1.2, 0.87, window, 5e-3, 3e-3, 0.03, 0.029, -0.008, 0.085, -1e-3, 0, 23e-12,
-                                 41e-12, 13)
-
-    monkeypatch.setattr(dfe_bench, "dfe_figures", figures)
-    sensitivity, window_ui = dfe_bench.latch_figures(Setup)
-    assert sensitivity == pytest.approx(3e-3)
-    assert window_ui == pytest.approx(25 / 62.5)
-    assert seen == {"folder": tmp_path / "dfe", "corner": "ss"}
-
-
-def test_bench_averages_each_sample_over_the_window():
-    window = dfe_bench.sampling.Window(10e-12, 10e-12)
-    wave = synthetic_run(0.02, 0.0)
-    k = 20
-    edge = (generate_dfe.SAMPLE + k * generate_dfe.UNIT_INTERVAL) * 1e-12
-    dip = np.abs(wave["time"] - edge) < 2.5e-12
-    bit = generate_dfe.bit_sequence()[k]
-    wave["v(ioffp_even)"][dip] = -0.002 * bit
-    smallest, carried = dfe_bench.smallest_sample(wave, window)
-    assert carried == 0
-    assert 0.012 < smallest < 0.018
-    low, high = dfe_bench.summer_span(wave, window, k - generate_dfe.SKIPPED_BITS)
-    assert low == pytest.approx(-0.002) and high == pytest.approx(0.02)
-    assert dfe_bench.summer_span(wave, window, k + 1 - generate_dfe.SKIPPED_BITS) == (pytest.approx(0.02),
-                                                                                    pytest.approx(0.02))
-
-
-# sampling window from the slots
-
-
-class WindowBench:
-    """Gives window runs whose master decides right past setup_ps and hold_ps, behind a summer delay."""
-
-    def __init__(self, setup_ps, hold_ps, delay_ps=7.0):
-        self.setup_ps, self.hold_ps, self.delay_ps = setup_ps, hold_ps, delay_ps
-        self.levels = []
-
-    def run(self, **params):
-        self.levels.append(params["wbig"])
-        ps = 1e-12
-        t = np.arange(0.0, generate_dfe.stop_ps() * ps, 0.25 * ps)
-        rise, fall = (time + self.delay_ps for time in generate_dfe.DELAY_STEP)
-        summer = np.interp(t, np.array([0.0, rise - 1, rise + 1, fall - 1, fall + 1, 1e6]) * ps,
-                           [0.0, 0.0, 0.1, 0.1, 0.0, 0.0])
-        master = np.zeros_like(t)
-        for edge, kind, value in generate_dfe.window_slots():
-            right = value > (self.setup_ps if kind == "setup" else self.hold_ps)
-            master[(t >= edge * ps) & (t < (edge + 100) * ps)] = 0.3 if right else -0.3
-        zero = np.zeros_like(t)
-        return {"time": t, "v(ioffp_even)": summer, "v(ioffn_even)": zero, "v(fbp_even)": master, "v(fbn_even)": zero}
-
-
-def test_window_from_the_slots_and_the_summer_delay():
-    window, _, level = dfe_bench.measure_window(WindowBench(15.0, -3.0), 1.0)
-    assert level == dfe_bench.WINDOW_LEVELS[0]
-    assert window.setup == pytest.approx(9.5e-12, abs=0.1e-12)
-    assert window.hold == pytest.approx(5.5e-12, abs=0.1e-12)
-    window, _, _ = dfe_bench.measure_window(WindowBench(-3.0, 15.0), 1.0)
-    assert window.setup == pytest.approx(-8.5e-12, abs=0.1e-12)
-    assert window.hold == pytest.approx(23.5e-12, abs=0.1e-12)
-
-
-def test_overlapping_setup_and_hold_fail_without_a_higher_level():
-    bench = WindowBench(3.0, -9.0)
-    with pytest.raises(dfe_bench.UnresolvedWindow, match="narrower than the 6 ps slots"):
-        dfe_bench.measure_window(bench, 1.0)
-    assert bench.levels == [dfe_bench.WINDOW_LEVELS[0]]
+def test_bench_fails_where_the_threshold_lies_outside_the_search(tmp_path, monkeypatch):
+    with pytest.raises(dfe_bench.measure.MeasureError, match="never passed"):
+        latch_run(tmp_path, monkeypatch, (20e-3, 3e-3))
+    with pytest.raises(dfe_bench.measure.MeasureError, match="never failed"):
+        latch_run(tmp_path, monkeypatch, (-20e-3, 3e-3))

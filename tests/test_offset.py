@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from stirna import offset, sampling
+from stirna import offset
 from stirna.measure import MeasureError
 
 LSB = 1.2e-3
@@ -143,80 +143,3 @@ def test_worst_refuses_nothing_and_nan():
         offset.worst({})
     with pytest.raises(MeasureError):
         offset.worst({"even": float("nan"), "odd": 1e-3})
-
-
-# sampling window and loop delay
-
-def test_zero_crossing_interpolates_between_slots():
-    assert sampling.zero_crossing([0, 4e-12, 8e-12, 12e-12], [-0.3, -0.1, 0.3, 0.3]) == pytest.approx(5e-12)
-    assert sampling.zero_crossing([12e-12, 0, 8e-12, 4e-12], [0.3, -0.3, 0.3, -0.1]) == pytest.approx(5e-12)
-
-
-@pytest.mark.parametrize("values", [[0.3, 0.1, -0.3], [-0.3, 0.3, -0.3, 0.3], [-0.3, -0.2, -0.1]])
-def test_zero_crossing_refuses_swapped_or_ragged_slots(values):
-    with pytest.raises(MeasureError):
-        sampling.zero_crossing(np.arange(len(values)) * 1e-12, values)
-
-
-def test_window_width_and_centre():
-    window = sampling.Window(setup=6e-12, hold=2e-12)
-    assert window.width == pytest.approx(8e-12)
-    assert window.centre == pytest.approx(-2e-12)
-
-
-def test_window_averages_of_a_ramp_and_a_point():
-    t = np.linspace(0, 100e-12, 1001)
-    ramp = t * 1e9
-    assert sampling.window_averages(t, ramp, [50e-12], 10e-12)[0] == pytest.approx(0.05)
-    assert sampling.window_averages(t, ramp, [20e-12], 0.0)[0] == pytest.approx(0.02)
-    with pytest.raises(MeasureError):
-        sampling.window_averages(t, ramp, [99e-12], 10e-12)
-
-
-def test_transition_times_pick_the_direction():
-    t = np.linspace(0, 200e-12, 2001)
-    wave = np.where(t < 50e-12, -0.1, np.where(t < 150e-12, 0.1, -0.1))
-    assert sampling.transition_times(t, wave, 0.0, [55e-12], True, 20e-12)[0] == pytest.approx(50e-12, abs=1e-13)
-    assert sampling.transition_times(t, wave, 0.0, [140e-12], False, 20e-12)[0] == pytest.approx(150e-12, abs=1e-13)
-    with pytest.raises(MeasureError):
-        sampling.transition_times(t, wave, 0.0, [55e-12], False, 20e-12)
-
-
-def test_clock_to_output_and_tap_settling_of_synthetic_waves():
-    t = np.arange(0, 600e-12, 0.25e-12)
-    edges = np.array([100e-12, 350e-12])
-    master = np.where(t < edges[0], -0.02, 0.3 * np.tanh((t - edges[0]) / 10e-12))
-    master = np.where(t > edges[1], -0.3 * np.tanh((t - edges[1]) / 20e-12), master)
-    delays = sampling.clock_to_output(t, master, edges, 60e-12)
-    assert delays[0] == pytest.approx(10e-12 * np.arctanh(0.5 * np.tanh(6)), abs=0.5e-12)
-    assert delays[1] == pytest.approx(20e-12 * np.arctanh(0.5 * np.tanh(3)), abs=0.5e-12)
-    tap = np.where(t > 100e-12, 0.05 - 0.1 * np.clip((t - 100e-12) / 20e-12, 0, 1), 0.05)
-    tap = np.where(t > 350e-12, -0.05 + 0.1 * np.clip((t - 350e-12) / 40e-12, 0, 1), tap)
-    settling = sampling.tap_settling(t, master, tap, 50e-12, (0.05, -0.05))
-    assert settling == pytest.approx([18e-12, 36e-12], abs=0.5e-12)
-
-
-def test_undecided_master_and_unsettled_tap_raise():
-    t = np.arange(0, 300e-12, 0.25e-12)
-    with pytest.raises(MeasureError, match="not decided"):
-        sampling.clock_to_output(t, np.where(t > 100e-12, 0.001, 0.3), [100e-12], 60e-12)
-    master = np.where(t > 100e-12, 0.3, -0.3)
-    with pytest.raises(MeasureError, match="never settles"):
-        sampling.tap_settling(t, master, np.where(t > 100e-12, 0.0, 0.05), 50e-12, (0.05, -0.05))
-
-
-def test_threshold_runs_take_the_lowest_pass_above_the_highest_fail():
-    passes = [(80e-3, 50e-3), (40e-3, 8e-3), (39e-3, 5e-3), (37e-3, 2e-3)]
-    fails = [(38e-3, -1e-3), (32e-3, -0.16)]
-    passing, failing, slope = sampling.threshold_runs(passes, fails, 0.9)
-    assert passing == (39e-3, 5e-3) and failing == (38e-3, -1e-3)
-    assert slope == pytest.approx(3.0)
-    _, _, flat = sampling.threshold_runs([(40e-3, 8e-3), (44e-3, 8.4e-3)], fails, 0.9)
-    assert flat == pytest.approx(0.9)
-
-
-def test_threshold_runs_refuse_missing_sides():
-    with pytest.raises(MeasureError):
-        sampling.threshold_runs([], [(38e-3, -1e-3)], 1.0)
-    with pytest.raises(MeasureError):
-        sampling.threshold_runs([(30e-3, 1e-3)], [(38e-3, -1e-3)], 1.0)
