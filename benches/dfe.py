@@ -32,6 +32,8 @@ STEP = "tran 2p {stop} 0 3p"
 CURSOR = 0.1
 SPAN = 0.012
 STEPS = 5
+MOVES = 2
+WINDOW_GUESS = 5e-3
 MASTER_READ = 50 * PS
 RESOLVED = 0.5
 LOOP_BUDGET = 45 * PS
@@ -281,55 +283,82 @@ def dfe_figures(folder: Path, corner: str, header: Path, cells: Path) -> Figures
             raise measure.MeasureError(f"summer DC gain {gain:.3f}, tap step {1e3 * tap_step:.1f} mV")
         post_cursor = tap_step / gain
         print(f"summer gain {gain:.3f}, tap step {1e3 * tap_step:.1f} mV, post-cursor {1e3 * post_cursor:.1f} mV")
-        bench.set(astart=0.0, ten=1.0, a1=post_cursor)
+        loop = {"a0": CURSOR, "a1": post_cursor, "astart": 0.0, "ten": 1.0, "wbig": 0.0, "wsmall": 0.0, "wstep": 0.0}
 
-        probe = bench.run(ap=0.0, an=0.0)
+        probe = bench.run(ap=0.0, an=0.0, **loop)
         run_verdict(probe)
         halves, settling = loop_timing(probe)
         print(f"odd master at half swing {1e12 * np.min(halves):.1f} to {1e12 * np.max(halves):.1f} ps from its edge, "
               f"tap settling {1e12 * np.min(settling):.1f} to {1e12 * np.max(settling):.1f} ps behind it, over "
               f"{settling.size} decisions")
-        residual = test_samples(probe, 0.0)
+        # The window at the budget's level places the sampling instant, where the probe's summer
+        # centres each search. The search's own level then sets the window for the figure.
+        first_window, _, _ = window_run(bench, WINDOW_GUESS / gain)
+        instant = first_window.centre
+        residual = test_samples(probe, instant)
         centres = [-sample / gain for sample in residual]
-        print(f"summer at the source edge with no cursor on the bits under test {1e3 * residual[0]:.2f} and "
-              f"{1e3 * residual[1]:.2f} mV")
+        print(f"summer {1e12 * instant:.2f} ps after the source edge with no cursor on the bits under test "
+              f"{1e3 * residual[0]:.2f} and {1e3 * residual[1]:.2f} mV")
 
-        searches = [sampling.Bisection(centre - SPAN, centre + SPAN) for centre in centres]
-        waves = {}
-        for _ in range(STEPS):
-            levels = tuple(search.next_level() for search in searches)
-            wave = bench.run(ap=levels[0], an=levels[1])
-            verdict = run_verdict(wave)
-            for index, (search, level, right) in enumerate(zip(searches, levels, verdict)):
-                search.record(level, right)
-                waves[(index, level)] = wave
-            print(f"search: ap {1e3 * levels[0]:.2f} mV {'pass' if verdict[0] else 'fail'}, "
-                  f"an {1e3 * levels[1]:.2f} mV {'pass' if verdict[1] else 'fail'}")
-        for index, search in enumerate(searches):
-            if search.failing is None or search.passing == search.top:
-                raise measure.MeasureError(f"search {index} never {'failed' if search.failing is None else 'passed'} "
-                                           f"within {1e3 * SPAN:.0f} mV of {1e3 * centres[index]:.2f} mV at the input")
-
-        # The summer at the source edge gives the level for the window run, whose centre then
-        # places the sampling instant for the figure.
-        passing_waves = [waves[(index, search.passing)] for index, search in enumerate(searches)]
-        first = sampling.worst_sample([test_samples(wave, 0.0)[index] for index, wave in enumerate(passing_waves)])
+        searches, waves = search(bench, centres, loop)
+        passing_waves = [waves[(index, found.passing)] for index, found in enumerate(searches)]
+        first = sampling.worst_sample([test_samples(wave, instant)[index] for index, wave in enumerate(passing_waves)])
         level = first / gain
-        print(f"summer at the source edge in the lowest passing runs {1e3 * first:.2f} mV; window at "
-              f"{1e3 * level:.2f} mV at the input")
+        print(f"summer in the lowest passing runs {1e3 * first:.2f} mV; window at {1e3 * level:.2f} mV at the input")
         window, rise_time, clock_to_output = window_run(bench, level)
     finally:
         bench.close()
 
     centre = window.centre
     passing = [test_samples(wave, centre)[index] for index, wave in enumerate(passing_waves)]
-    failing = [test_samples(waves[(index, search.failing)], centre)[index] for index, search in enumerate(searches)]
+    failing = [test_samples(waves[(index, found.failing)], centre)[index] for index, found in enumerate(searches)]
     print(f"sampling instant {1e12 * centre:.2f} ps after the source edge; summer at the lowest passing runs "
           f"{1e3 * passing[0]:.2f} and {1e3 * passing[1]:.2f} mV, at the highest failing "
           f"{1e3 * failing[0]:.2f} and {1e3 * failing[1]:.2f} mV")
     sensitivity = sampling.worst_sample(passing)
     return Figures(gain, tap_step, post_cursor, sensitivity, (passing[0], passing[1]), (failing[0], failing[1]),
                    window, level, clock_to_output, float(np.max(settling)), rise_time, bench.runs)
+
+
+def search(bench: Bench, centres: list[float], loop: dict) -> tuple[list[sampling.Bisection], dict]:
+    """Both bits' searches, SPAN either side of their centres, in shared runs with the loop's amplitudes.
+
+    A search that never passes or never fails moves its bracket by twice SPAN that way, at most
+    MOVES times, while the other bit holds its lowest passing level.
+    """
+    searches = [sampling.Bisection(centre - SPAN, centre + SPAN) for centre in centres]
+    waves = {}
+    active = [0, 1]
+    for move in range(MOVES + 1):
+        for _ in range(STEPS):
+            levels = tuple(found.next_level() if index in active else found.passing
+                           for index, found in enumerate(searches))
+            wave = bench.run(ap=levels[0], an=levels[1], **loop)
+            verdict = run_verdict(wave)
+            for index in active:
+                searches[index].record(levels[index], verdict[index])
+                waves[(index, levels[index])] = wave
+            print(f"search: ap {1e3 * levels[0]:.2f} mV {'pass' if verdict[0] else 'fail'}, "
+                  f"an {1e3 * levels[1]:.2f} mV {'pass' if verdict[1] else 'fail'}")
+
+        # The top of a bracket is taken as passing without a run, so a passing level without a
+        # wave means the search never passed.
+        stuck = {index: found for index, found in enumerate(searches)
+                 if found.failing is None or (index, found.passing) not in waves}
+        if not stuck:
+            return searches, waves
+        if move == MOVES:
+            index, found = next(iter(stuck.items()))
+            raise measure.MeasureError(f"search {index} never {'failed' if found.failing is None else 'passed'} "
+                                       f"within {MOVES} moves of {1e3 * 2 * SPAN:.0f} mV from {1e3 * centres[index]:.2f} "
+                                       "mV at the input")
+        for index, found in stuck.items():
+            if found.failing is None:
+                searches[index] = sampling.Bisection(found.passing - 2 * SPAN, found.passing)
+            else:
+                searches[index] = sampling.Bisection(found.failing, found.failing + 2 * SPAN)
+            print(f"search {index} moves to {1e3 * searches[index].low:.2f} to {1e3 * searches[index].high:.2f} mV")
+        active = list(stuck)
 
 
 def latch_figures(setup) -> tuple[float, float]:

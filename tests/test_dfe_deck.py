@@ -394,8 +394,17 @@ def test_bench_fails_on_a_latch_that_decides_backwards(tmp_path, monkeypatch):
         latch_run(tmp_path, monkeypatch, (3e-3, 3e-3), invert=-1)
 
 
-def test_bench_fails_where_the_threshold_lies_outside_the_search(tmp_path, monkeypatch):
+def test_bench_moves_a_search_that_never_passes(tmp_path, monkeypatch):
+    figures = latch_run(tmp_path, monkeypatch, (20e-3, 3e-3))
+    assert 20e-3 <= figures.sensitivity <= 20.6e-3
+
+    # A bit that resolves right from a summer of the wrong sign leaves no figure.
+    with pytest.raises(dfe_bench.measure.MeasureError, match="wrong sign"):
+        latch_run(tmp_path, monkeypatch, (3e-3, -15e-3))
+
+
+def test_bench_fails_where_the_threshold_lies_beyond_its_moves(tmp_path, monkeypatch):
     with pytest.raises(dfe_bench.measure.MeasureError, match="never passed"):
-        latch_run(tmp_path, monkeypatch, (20e-3, 3e-3))
+        latch_run(tmp_path, monkeypatch, (80e-3, 3e-3))
     with pytest.raises(dfe_bench.measure.MeasureError, match="never failed"):
-        latch_run(tmp_path, monkeypatch, (-20e-3, 3e-3))
+        latch_run(tmp_path, monkeypatch, (3e-3, -80e-3))
