@@ -226,15 +226,19 @@ def loop_timing(wave: dict) -> tuple[np.ndarray, np.ndarray]:
     return np.array(halves), np.array(settling)
 
 
-def window_run(bench: Bench, level: float) -> tuple[sampling.Window, float, float]:
+def window_run(bench: Bench, level: float, keeper: float) -> tuple[sampling.Window, float, float]:
     """Setup and hold of the even half with level at the input either side of zero, tap off, the
     summer's 10-90% time, and the master's median clock-to-output over the slots it resolved.
 
     The slots are timed at the source, and a full-swing step ahead of them gives the delay from
     the source to the summer output, which turns them into summer-output time.
     """
+    # The tap DAC's keeper stays on with the tap disabled, and the odd master decides the
+    # negative level ahead of every slot, so the even summer carries keeper on top of the input.
+    # Both levels are moved at the input to take it off.
     stop = max(edge for edge, _, _ in circuit.window_slots()) + 150
-    wave = bench.run(stop, a0=0.0, a1=0.0, ap=0.0, an=0.0, wbig=level, wsmall=level, wstep=2 * CURSOR, ten=0.0)
+    wave = bench.run(stop, a0=0.0, a1=0.0, ap=0.0, an=0.0, wbig=level + keeper, wsmall=level - keeper,
+                     wstep=2 * CURSOR, ten=0.0)
     t = wave["time"]
     summer = difference(wave, "ioff", "even")
     master = difference(wave, "fb", "even")
@@ -273,16 +277,24 @@ def dfe_figures(folder: Path, corner: str, header: Path, cells: Path) -> Figures
     write_spiceinit(folder)
     bench = Bench(folder, corner, header, cells, bias_guess(folder, header, cells))
     try:
-        # summer gain and tap step from operating points with every master tracking
+        # summer gain and tap from operating points with every master tracking
+        # The odd master follows the input there, and the tap DAC's keeper stays on when the tap is
+        # disabled, so the monitor's tap-only summer gives the keeper's h1 and the whole tap's,
+        # and the even summer's swing is corrected by the keeper.
         negative = bench.summers(astart=-CURSOR, ten=0.0)
         positive = bench.summers(astart=CURSOR, ten=0.0)
+        tapped_negative = bench.summers(astart=-CURSOR, ten=1.0)
         tapped = bench.summers(astart=CURSOR, ten=1.0)
-        gain = (positive["even"] - negative["even"]) / (2 * CURSOR)
-        tap_step = positive["even"] - tapped["even"]
-        if not 0.3 < gain < 10 or not tap_step > 0:
-            raise measure.MeasureError(f"summer DC gain {gain:.3f}, tap step {1e3 * tap_step:.1f} mV")
+        keeper = (negative["monitor"] - positive["monitor"]) / 2
+        tap_step = (tapped_negative["monitor"] - tapped["monitor"]) / 2
+        code_step = positive["even"] - tapped["even"]
+        gain = (positive["even"] - negative["even"] + 2 * keeper) / (2 * CURSOR)
+        if not 0.3 < gain < 10 or not tap_step > keeper >= 0 or not code_step > 0:
+            raise measure.MeasureError(f"summer DC gain {gain:.3f}, tap {1e3 * tap_step:.1f} mV with a keeper of "
+                                       f"{1e3 * keeper:.1f} mV, code step {1e3 * code_step:.1f} mV")
         post_cursor = tap_step / gain
-        print(f"summer gain {gain:.3f}, tap step {1e3 * tap_step:.1f} mV, post-cursor {1e3 * post_cursor:.1f} mV")
+        print(f"summer gain {gain:.3f}, tap {1e3 * tap_step:.1f} mV of which the keeper {1e3 * keeper:.1f} mV, "
+              f"even code step {1e3 * code_step:.1f} mV, post-cursor {1e3 * post_cursor:.1f} mV")
         loop = {"a0": CURSOR, "a1": post_cursor, "astart": 0.0, "ten": 1.0, "wbig": 0.0, "wsmall": 0.0, "wstep": 0.0}
 
         probe = bench.run(ap=0.0, an=0.0, **loop)
@@ -293,7 +305,7 @@ def dfe_figures(folder: Path, corner: str, header: Path, cells: Path) -> Figures
               f"{settling.size} decisions")
         # The window at the budget's level places the sampling instant, where the probe's summer
         # centres each search. The search's own level then sets the window for the figure.
-        first_window, _, _ = window_run(bench, WINDOW_GUESS / gain)
+        first_window, _, _ = window_run(bench, WINDOW_GUESS / gain, keeper / gain)
         instant = first_window.centre
         residual = test_samples(probe, instant)
         centres = [-sample / gain for sample in residual]
@@ -305,7 +317,7 @@ def dfe_figures(folder: Path, corner: str, header: Path, cells: Path) -> Figures
         first = sampling.worst_sample([test_samples(wave, instant)[index] for index, wave in enumerate(passing_waves)])
         level = first / gain
         print(f"summer in the lowest passing runs {1e3 * first:.2f} mV; window at {1e3 * level:.2f} mV at the input")
-        window, rise_time, clock_to_output = window_run(bench, level)
+        window, rise_time, clock_to_output = window_run(bench, level, keeper / gain)
     finally:
         bench.close()
 

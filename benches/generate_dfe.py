@@ -23,12 +23,13 @@ TOGGLES = [-1, -1, 1, 1, -1, -1, 1, 1]
 # Sampling window slots on the even half's edges, in ps at the source. A setup slot goes from
 # the negative level to the positive one SETUP before the edge and holds it until SMALL_UNTIL
 # after, and a hold slot holds the positive level from SMALL_FROM before the edge until HOLD
-# after it. No slot's edges overlap the next one's.
+# after it. No slot's edges overlap the next one's, and the odd master decides the negative
+# level ahead of every slot.
 WINDOW_FIRST = 4
 DELAY_STEP = (250.0, 450.0)
 SETUP = [-8.0 + 4.0 * k for k in range(12)]
 HOLD = [-20.0 + 4.0 * k for k in range(12)]
-SMALL_FROM = 60.0
+SMALL_FROM = 46.0
 SMALL_UNTIL = 36.0
 
 

@@ -211,12 +211,12 @@ class WindowBench:
 
 
 def test_window_from_the_slots_and_the_summer_delay():
-    window, rise, clock_to_output = dfe_bench.window_run(WindowBench(15.0, -3.0), 4e-3)
+    window, rise, clock_to_output = dfe_bench.window_run(WindowBench(15.0, -3.0), 4e-3, 1e-3)
     assert window.setup == pytest.approx(15e-12 - 7e-12, abs=0.2e-12)
     assert window.hold == pytest.approx(-1e-12 + 7e-12, abs=0.2e-12)
     assert rise == pytest.approx(20e-12, abs=0.5e-12)
     assert clock_to_output == pytest.approx(8e-12, abs=0.5e-12)
-    window, _, _ = dfe_bench.window_run(WindowBench(-3.0, 15.0), 4e-3)
+    window, _, _ = dfe_bench.window_run(WindowBench(-3.0, 15.0), 4e-3, 1e-3)
     assert window.setup == pytest.approx(-1e-12 - 7e-12, abs=0.2e-12)
     assert window.hold == pytest.approx(15e-12 + 7e-12, abs=0.2e-12)
 
@@ -229,7 +229,7 @@ def test_window_run_fails_where_no_slot_resolves():
             return wave
 
     with pytest.raises(dfe_bench.measure.MeasureError):
-        dfe_bench.window_run(Stuck(15.0, -3.0), 4e-3)
+        dfe_bench.window_run(Stuck(15.0, -3.0), 4e-3, 1e-3)
 
 
 # operating-point fallback of the bench
@@ -329,26 +329,30 @@ class LatchBench:
     each of them right once its summer sample reaches that bit's threshold (times invert)."""
 
     GAIN = 0.8
-    TAP_STEP = 0.032
+    KEEPER = 0.004
+    CODE_STEP = 0.032
     RESIDUAL = 0.002
 
     def __init__(self, thresholds, invert=1):
         self.thresholds, self.invert = thresholds, invert
         self.params = {"astart": 0.0, "ten": 1.0, "ap": 0.1, "an": 0.1}
         self.runs = 0
+        self.windows = []
 
     def set(self, **params):
         self.params.update(params)
 
     def summers(self, **params):
+        """The odd master follows the input, and its tap pair carries the keeper even when disabled."""
         self.set(**params)
-        level = self.GAIN * self.params["astart"] - self.TAP_STEP * self.params["ten"]
-        return {half: level for half in generate_dfe.HALVES}
+        tap = np.sign(self.params["astart"]) * (self.KEEPER + self.CODE_STEP * self.params["ten"])
+        return {"even": self.GAIN * self.params["astart"] - tap, "odd": 0.0, "monitor": 0.3 - tap}
 
     def run(self, stop=None, **params):
         self.set(**params)
         self.runs += 1
         if self.params.get("wbig", 0.0) > 0:
+            self.windows.append((self.params["wbig"], self.params["wsmall"]))
             return WindowBench(15.0, -3.0).run()
         first, second = generate_dfe.test_bits()
         levels = {first: self.GAIN * self.params["ap"] + self.RESIDUAL,
@@ -365,26 +369,42 @@ def latch_run(tmp_path, monkeypatch, thresholds, invert=1):
     header, cells = tmp_path / "header.spice", tmp_path / "cells.spice"
     header.write_text("* header\n")
     cells.write_text("* cells\n")
-    monkeypatch.setattr(dfe_bench, "Bench", lambda *args: LatchBench(thresholds, invert))
+    benches = []
+
+    def start(*args):
+        benches.append(LatchBench(thresholds, invert))
+        return benches[-1]
+
+    monkeypatch.setattr(dfe_bench, "Bench", start)
     monkeypatch.setattr(dfe_bench, "bias_guess", lambda *args: "")
-    return dfe_bench.dfe_figures(tmp_path / "dfe", "tt", header, cells)
+    figures = dfe_bench.dfe_figures(tmp_path / "dfe", "tt", header, cells)
+    return figures, benches[0]
 
 
 def test_bench_finds_a_known_sensitivity_and_its_double(tmp_path, monkeypatch):
     # Five halvings of 24 mV at the input are 0.6 mV at the summer, so the figure lies within
     # that above the threshold.
-    figures = latch_run(tmp_path, monkeypatch, (3e-3, 3e-3))
+    figures, _ = latch_run(tmp_path, monkeypatch, (3e-3, 3e-3))
     assert 3e-3 <= figures.sensitivity <= 3.6e-3
-    doubled = latch_run(tmp_path, monkeypatch, (6e-3, 6e-3))
+    doubled, _ = latch_run(tmp_path, monkeypatch, (6e-3, 6e-3))
     assert 6e-3 <= doubled.sensitivity <= 6.6e-3
-    assert figures.summer_gain == pytest.approx(LatchBench.GAIN)
-    assert figures.post_cursor == pytest.approx(LatchBench.TAP_STEP / LatchBench.GAIN)
     assert figures.window_ui == pytest.approx(14 / 62.5, abs=0.01)
+
+
+def test_bench_counts_the_keeper_in_the_gain_the_tap_and_the_window(tmp_path, monkeypatch):
+    figures, bench = latch_run(tmp_path, monkeypatch, (3e-3, 3e-3))
+    assert figures.summer_gain == pytest.approx(LatchBench.GAIN)
+    assert figures.tap_step == pytest.approx(LatchBench.KEEPER + LatchBench.CODE_STEP)
+    assert figures.post_cursor == pytest.approx((LatchBench.KEEPER + LatchBench.CODE_STEP) / LatchBench.GAIN)
+    first, last = bench.windows
+    assert first[0] - first[1] == pytest.approx(2 * LatchBench.KEEPER / LatchBench.GAIN)
+    assert first[0] + first[1] == pytest.approx(2 * 5e-3 / LatchBench.GAIN)
+    assert last[0] + last[1] == pytest.approx(2 * figures.window_level)
 
 
 def test_bench_takes_the_worse_bit_in_either_order(tmp_path, monkeypatch):
     for thresholds in ((2e-3, 5e-3), (5e-3, 2e-3)):
-        figures = latch_run(tmp_path, monkeypatch, thresholds)
+        figures, _ = latch_run(tmp_path, monkeypatch, thresholds)
         assert 5e-3 <= figures.sensitivity <= 5.6e-3
         assert min(figures.samples) < 2.6e-3
 
@@ -395,7 +415,7 @@ def test_bench_fails_on_a_latch_that_decides_backwards(tmp_path, monkeypatch):
 
 
 def test_bench_moves_a_search_that_never_passes(tmp_path, monkeypatch):
-    figures = latch_run(tmp_path, monkeypatch, (20e-3, 3e-3))
+    figures, _ = latch_run(tmp_path, monkeypatch, (20e-3, 3e-3))
     assert 20e-3 <= figures.sensitivity <= 20.6e-3
 
     # A bit that resolves right from a summer of the wrong sign leaves no figure.
