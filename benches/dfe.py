@@ -236,8 +236,7 @@ def window_run(bench: Bench, level: float, keeper: float) -> tuple[sampling.Wind
     # The tap DAC's keeper stays on with the tap disabled, and the odd master decides the
     # negative level ahead of every slot, so the even summer carries keeper on top of the input.
     # Both levels are moved at the input to take it off.
-    stop = max(edge for edge, _, _ in circuit.window_slots()) + 150
-    wave = bench.run(stop, a0=0.0, a1=0.0, ap=0.0, an=0.0, wbig=level + keeper, wsmall=level - keeper,
+    wave = bench.run(circuit.window_stop_ps(), a0=0.0, a1=0.0, ap=0.0, an=0.0, wbig=level + keeper, wsmall=level - keeper,
                      wstep=2 * CURSOR, ten=0.0)
     t = wave["time"]
     summer = difference(wave, "ioff", "even")

@@ -20,11 +20,13 @@ HALVES = ("even", "odd", "monitor")
 RUN = 30
 TOGGLES = [-1, -1, 1, 1, -1, -1, 1, 1]
 
-# Sampling window slots on the even half's edges, in ps at the source. A setup slot goes from
+# Sampling window slots on every other even edge, in ps at the source. A setup slot goes from
 # the negative level to the positive one SETUP before the edge and holds it until SMALL_UNTIL
 # after, and a hold slot holds the positive level from SMALL_FROM before the edge until HOLD
 # after it. No slot's edges overlap the next one's, and the odd master decides the negative
-# level ahead of every slot.
+# level ahead of every slot. The even edge between two slots decides the negative level, so the
+# master's thermal nodes see both decisions in turn. With slots on every even edge, most slots
+# decided positive and at tt every hold slot came out right at 5 mV.
 WINDOW_FIRST = 4
 DELAY_STEP = (250.0, 450.0)
 SETUP = [-8.0 + 4.0 * k for k in range(12)]
@@ -57,6 +59,10 @@ def test_bits():
 
 def stop_ps():
     return len(pattern()[0]) * UNIT_INTERVAL + 100
+
+
+def window_stop_ps():
+    return max(edge for edge, _, _ in window_slots()) + 150
 
 
 def point_lines(points):
@@ -100,7 +106,7 @@ def clock_points(sign, tracking_start=False):
     else:
         points = [(0.0, low)]
         edge = first
-    while edge < stop_ps():
+    while edge < max(stop_ps(), window_stop_ps()):
         points += [(edge, low), (edge + EDGE, high), (edge + UNIT_INTERVAL, high),
                    (edge + UNIT_INTERVAL + EDGE, low)]
         edge += 2 * UNIT_INTERVAL
@@ -110,7 +116,7 @@ def clock_points(sign, tracking_start=False):
 def window_slots():
     """(edge, kind, offset) of every window slot: kind is 'setup' or 'hold', offset in ps."""
     slots = [("setup", value) for value in SETUP] + [("hold", value) for value in HOLD]
-    return [(even_edge(WINDOW_FIRST + index), kind, value) for index, (kind, value) in enumerate(slots)]
+    return [(even_edge(WINDOW_FIRST + 2 * index), kind, value) for index, (kind, value) in enumerate(slots)]
 
 
 def window_points():

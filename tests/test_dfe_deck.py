@@ -39,8 +39,10 @@ def test_window_slots_sit_on_even_edges_after_the_delay_step():
     assert len(slots) == len(generate_dfe.SETUP) + len(generate_dfe.HOLD)
     edges = [edge for edge, _, _ in slots]
     assert edges[0] == pytest.approx(generate_dfe.even_edge(generate_dfe.WINDOW_FIRST))
-    assert all(later - earlier == pytest.approx(125.0) for earlier, later in zip(edges, edges[1:]))
-    assert edges[-1] + 150.0 < generate_dfe.stop_ps()
+    assert all(later - earlier == pytest.approx(250.0) for earlier, later in zip(edges, edges[1:]))
+    assert edges[-1] + 150.0 <= generate_dfe.window_stop_ps()
+    clock = [time for time, _ in generate_dfe.clock_points(1)]
+    assert clock[-2] > generate_dfe.window_stop_ps()
     first_start = min(time for time, _ in generate_dfe.window_points()[3:])
     assert generate_dfe.DELAY_STEP[1] + generate_dfe.EDGE / 2 < first_start
 
@@ -195,7 +197,7 @@ class WindowBench:
         self.setup_ps, self.hold_ps, self.delay_ps, self.rise_ps = setup_ps, hold_ps, delay_ps, rise_ps
 
     def run(self, stop=None, **params):
-        t = np.arange(0.0, generate_dfe.stop_ps() * PS, 0.25 * PS)
+        t = np.arange(0.0, generate_dfe.window_stop_ps() * PS, 0.25 * PS)
         rise, fall = (time + self.delay_ps for time in generate_dfe.DELAY_STEP)
         half = self.rise_ps / 0.8 / 2
         summer = np.interp(t, np.array([0.0, rise - half, rise + half, fall - half, fall + half, 1e6]) * PS,
