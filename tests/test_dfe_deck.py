@@ -430,3 +430,16 @@ def test_bench_fails_where_the_threshold_lies_beyond_its_moves(tmp_path, monkeyp
         latch_run(tmp_path, monkeypatch, (80e-3, 3e-3))
     with pytest.raises(dfe_bench.measure.MeasureError, match="never failed"):
         latch_run(tmp_path, monkeypatch, (3e-3, -80e-3))
+
+
+def test_odd_master_and_the_edge_between_slots_see_the_negative_level():
+    signs = {"{-0.5*wbig}": -1.0, "{0.5*wsmall}": 1.0, "0": 0.0}
+    points = generate_dfe.window_points()
+    times = np.array([time for time, _ in points])
+    levels = np.array([signs[level] for _, level in points])
+    for edge, kind, value in generate_dfe.window_slots():
+        for instant in (edge - generate_dfe.UNIT_INTERVAL - 10.0, edge - generate_dfe.UNIT_INTERVAL,
+                        edge + 2 * generate_dfe.UNIT_INTERVAL):
+            assert np.interp(instant, times, levels) == -1.0, (kind, value, instant - edge)
+        assert np.interp(edge + value + 12.5 if kind == "hold" else edge - value + 12.5, times, levels) == (
+            -1.0 if kind == "hold" else 1.0)
