@@ -34,6 +34,13 @@ SPAN = 0.012
 STEPS = 5
 MOVES = 2
 WINDOW_GUESS = 5e-3
+
+# Where the slots at a level do not pass once from wrong to right, the window is taken again at
+# twice the level, at most WINDOW_DOUBLINGS times, and the level used is printed. At tt every hold
+# slot down to 20 ps ahead of the edge came out right at 5 mV, because the master's kick at the
+# hold edge holds the summer on the side it tracked. At ss the master reached half its swing in
+# none of the slots at 5 mV.
+WINDOW_DOUBLINGS = 3
 MASTER_READ = 50 * PS
 RESOLVED = 0.5
 LOOP_BUDGET = 45 * PS
@@ -226,6 +233,17 @@ def loop_timing(wave: dict) -> tuple[np.ndarray, np.ndarray]:
     return np.array(halves), np.array(settling)
 
 
+def window_at(bench: Bench, level: float, keeper: float) -> tuple[sampling.Window, float, float, float]:
+    """window_run at level, or at the first of its doublings whose slots resolve, and the level used."""
+    for doubling in range(WINDOW_DOUBLINGS + 1):
+        try:
+            return (*window_run(bench, level * 2 ** doubling, keeper), level * 2 ** doubling)
+        except measure.MeasureError as failure:
+            if doubling == WINDOW_DOUBLINGS:
+                raise
+            print(f"window at {1e3 * level * 2 ** doubling:.2f} mV at the input: {failure}")
+
+
 def window_run(bench: Bench, level: float, keeper: float) -> tuple[sampling.Window, float, float]:
     """Setup and hold of the even half with level at the input either side of zero, tap off, the
     summer's 10-90% time, and the master's median clock-to-output over the slots it resolved.
@@ -304,7 +322,7 @@ def dfe_figures(folder: Path, corner: str, header: Path, cells: Path) -> Figures
               f"{settling.size} decisions")
         # The window at the budget's level places the sampling instant, where the probe's summer
         # centres each search. The search's own level then sets the window for the figure.
-        first_window, _, _ = window_run(bench, WINDOW_GUESS / gain, keeper / gain)
+        first_window, _, _, _ = window_at(bench, WINDOW_GUESS / gain, keeper / gain)
         instant = first_window.centre
         residual = test_samples(probe, instant)
         centres = [-sample / gain for sample in residual]
@@ -316,7 +334,7 @@ def dfe_figures(folder: Path, corner: str, header: Path, cells: Path) -> Figures
         first = sampling.worst_sample([test_samples(wave, instant)[index] for index, wave in enumerate(passing_waves)])
         level = first / gain
         print(f"summer in the lowest passing runs {1e3 * first:.2f} mV; window at {1e3 * level:.2f} mV at the input")
-        window, rise_time, clock_to_output = window_run(bench, level, keeper / gain)
+        window, rise_time, clock_to_output, level = window_at(bench, first / gain, keeper / gain)
     finally:
         bench.close()
 

@@ -234,6 +234,29 @@ def test_window_run_fails_where_no_slot_resolves():
         dfe_bench.window_run(Stuck(15.0, -3.0), 4e-3, 1e-3)
 
 
+def test_window_doubles_its_level_until_the_slots_resolve():
+    class Sticky(WindowBench):
+        """Every hold slot decides right below 8 mV at the input."""
+
+        levels = []
+
+        def run(self, stop=None, **params):
+            level = (params["wbig"] + params["wsmall"]) / 2
+            self.levels.append(level)
+            self.hold_ps = -3.0 if level >= 8e-3 else -40.0
+            return super().run(stop, **params)
+
+    bench = Sticky(15.0, -3.0)
+    window, _, _, level = dfe_bench.window_at(bench, 3e-3, 1e-3)
+    assert level == pytest.approx(12e-3)
+    assert bench.levels == pytest.approx([3e-3, 6e-3, 12e-3])
+    assert window.hold == pytest.approx(-1e-12 + 7e-12, abs=0.2e-12)
+    bench.levels.clear()
+    with pytest.raises(dfe_bench.measure.MeasureError):
+        dfe_bench.window_at(bench, 0.5e-3, 1e-3)
+    assert len(bench.levels) == dfe_bench.WINDOW_DOUBLINGS + 1
+
+
 # operating-point fallback of the bench
 
 
