@@ -31,7 +31,10 @@ STEP = "tran 2p {stop} 0 3p"
 # the summer crosses zero, and each search spans SPAN either side of that at the input.
 CURSOR = 0.1
 SPAN = 0.012
-STEPS = 5
+
+# Six halvings of 24 mV leave 0.375 mV at the input, which is within the 0.5 mV resolution at
+# the summer for a gain up to 1.3. Five left 0.61 mV at tt.
+STEPS = 6
 MOVES = 2
 WINDOW_GUESS = 5e-3
 

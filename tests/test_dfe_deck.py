@@ -410,9 +410,9 @@ def test_bench_finds_a_known_sensitivity_and_its_double(tmp_path, monkeypatch):
     # Five halvings of 24 mV at the input are 0.6 mV at the summer, so the figure lies within
     # that above the threshold.
     figures, _ = latch_run(tmp_path, monkeypatch, (3e-3, 3e-3))
-    assert 3e-3 <= figures.sensitivity <= 3.6e-3
+    assert 3e-3 <= figures.sensitivity <= 3.3e-3
     doubled, _ = latch_run(tmp_path, monkeypatch, (6e-3, 6e-3))
-    assert 6e-3 <= doubled.sensitivity <= 6.6e-3
+    assert 6e-3 <= doubled.sensitivity <= 6.3e-3
     assert figures.window_ui == pytest.approx(14 / 62.5, abs=0.01)
 
 
@@ -430,8 +430,8 @@ def test_bench_counts_the_keeper_in_the_gain_the_tap_and_the_window(tmp_path, mo
 def test_bench_takes_the_worse_bit_in_either_order(tmp_path, monkeypatch):
     for thresholds in ((2e-3, 5e-3), (5e-3, 2e-3)):
         figures, _ = latch_run(tmp_path, monkeypatch, thresholds)
-        assert 5e-3 <= figures.sensitivity <= 5.6e-3
-        assert min(figures.samples) < 2.6e-3
+        assert 5e-3 <= figures.sensitivity <= 5.3e-3
+        assert min(figures.samples) < 2.3e-3
 
 
 def test_bench_fails_on_a_latch_that_decides_backwards(tmp_path, monkeypatch):
@@ -441,7 +441,7 @@ def test_bench_fails_on_a_latch_that_decides_backwards(tmp_path, monkeypatch):
 
 def test_bench_moves_a_search_that_never_passes(tmp_path, monkeypatch):
     figures, _ = latch_run(tmp_path, monkeypatch, (20e-3, 3e-3))
-    assert 20e-3 <= figures.sensitivity <= 20.6e-3
+    assert 20e-3 <= figures.sensitivity <= 20.3e-3
 
     # A bit that resolves right from a summer of the wrong sign leaves no figure.
     with pytest.raises(dfe_bench.measure.MeasureError, match="wrong sign"):
