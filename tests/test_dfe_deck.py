@@ -407,7 +407,7 @@ def latch_run(tmp_path, monkeypatch, thresholds, invert=1):
 
 
 def test_bench_finds_a_known_sensitivity_and_its_double(tmp_path, monkeypatch):
-    # Five halvings of 24 mV at the input are 0.6 mV at the summer, so the figure lies within
+    # Six halvings of 24 mV at the input are 0.3 mV at the summer, so the figure lies within
     # that above the threshold.
     figures, _ = latch_run(tmp_path, monkeypatch, (3e-3, 3e-3))
     assert 3e-3 <= figures.sensitivity <= 3.3e-3
