@@ -22,13 +22,13 @@ PS = 1e-12
 UI = circuit.UNIT_INTERVAL * PS
 DECK = ROOT / "benches" / "dfe.sp"
 
-# A 3 ps cap moved the summer samples of the bits under test by 0.011 mV against 2 ps at tt, in
-# 20% less time. 4 ps moved them by 0.05 mV.
+# On the cascoded summer of commit b6e205f, a 3 ps cap moved the summer samples of the bits under
+# test by 0.011 mV against 2 ps at tt, in 20% less time, and 4 ps moved them by 0.05 mV.
 STEP = "tran 2p {stop} 0 3p"
 
-# The summer still carries some of the run's h1 at the sampling instant (14 mV at tt, 25 mV at ss
-# with Nx=1 data devices), so a first run with both bits under test at zero amplitude finds where
-# the summer crosses zero, and each search spans SPAN either side of that at the input.
+# The summer still carries some of the run's h1 at the sampling instant (12 to 13 mV at tt and
+# 17 mV at ss), so a first run with both bits under test at zero amplitude finds where the summer
+# crosses zero, and each search spans SPAN either side of that at the input.
 CURSOR = 0.1
 SPAN = 0.012
 

@@ -85,9 +85,7 @@ def test_deck_connects_every_summer_dac_as_the_receiver_does():
         assert f"high low low low low low ioffn_{half} ioffp_{half} vdd 0 vbias trim_dac" in deck
         for node in ("ioffp", "ioffn", "itap"):
             assert f"\ncw{node}_{half} {node}_{half} 0 10f\n" in deck
-    assert deck.count("steer_dac") == 1
-    assert "ioffp_monitor ioffn_monitor vdd 0 vbias steer_dac iunit=6.25u" in deck
-    assert "threshold_sink" not in deck and "dacp_" not in deck
+    assert "steer_dac" not in deck and "threshold_sink" not in deck and "dacp_" not in deck
 
 
 # bench readings on synthetic runs
