@@ -90,8 +90,7 @@ def deck_text(header: Path, cells: Path) -> str:
 
 
 # Operating-point options tried in turn, each in a new session, when an operating point fails.
-# The deck's own rshunt comes first. At ss_cold the tapped operating point failed gmin and source
-# stepping with the first.
+# The deck's own rshunt comes first.
 OP_OPTIONS = ("", ".option noopiter gmin=1e-10")
 OP_FAILURE = ("Transient op failed", "DC solution failed", "doesn't converge", "no convergence",
               "operating point could not be simulated")
