@@ -333,9 +333,13 @@ def dfe_figures(folder: Path, corner: str, header: Path, cells: Path) -> Figures
 
         searches, waves = search(bench, centres, loop)
         passing_waves = [waves[(index, found.passing)] for index, found in enumerate(searches)]
-        first = sampling.worst_sample([test_samples(wave, instant)[index] for index, wave in enumerate(passing_waves)])
-        level = first / gain
-        print(f"summer in the lowest passing runs {1e3 * first:.2f} mV; window at {1e3 * level:.2f} mV at the input")
+        # The sign of each sample is checked at the final instant, which can lie later than this one.
+        first = max(test_samples(wave, instant)[index] for index, wave in enumerate(passing_waves))
+        if not first > 0:
+            raise measure.MeasureError(f"both lowest passing runs have their summer on the wrong side {1e12 * instant:.2f} "
+                                       "ps after the source edge")
+        print(f"summer in the lowest passing runs up to {1e3 * first:.2f} mV; window at {1e3 * first / gain:.2f} mV "
+              "at the input")
         window, rise_time, clock_to_output, level = window_at(bench, first / gain, keeper / gain)
     finally:
         bench.close()
