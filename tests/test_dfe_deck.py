@@ -464,3 +464,8 @@ def test_odd_master_and_the_edge_between_slots_see_the_negative_level():
             assert np.interp(instant, times, levels) == -1.0, (kind, value, instant - edge)
         assert np.interp(edge + value + 12.5 if kind == "hold" else edge - value + 12.5, times, levels) == (
             -1.0 if kind == "hold" else 1.0)
+
+
+def test_bench_fails_where_both_bits_pass_from_the_wrong_side(tmp_path, monkeypatch):
+    with pytest.raises(dfe_bench.measure.MeasureError, match="both lowest passing runs"):
+        latch_run(tmp_path, monkeypatch, (-15e-3, -15e-3))
