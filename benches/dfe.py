@@ -40,9 +40,9 @@ WINDOW_GUESS = 5e-3
 
 # Where the slots at a level do not pass once from wrong to right, the window is taken again at
 # twice the level, at most WINDOW_DOUBLINGS times, and the level used is printed. At tt every hold
-# slot down to 20 ps ahead of the edge came out right at 5 mV, because the master's kick at the
-# hold edge holds the summer on the side it tracked. At ss the master reached half its swing in
-# none of the slots at 5 mV.
+# slot down to 20 ps ahead of the edge came out right at 5 mV, because the summer stayed 2 mV on
+# the side the master had tracked until 10 ps after the edge. At ss the master reached half its
+# swing in none of the slots at 5 mV.
 WINDOW_DOUBLINGS = 3
 MASTER_READ = 50 * PS
 RESOLVED = 0.5
