@@ -138,6 +138,13 @@ CML_STRATEGIES = (NEWTON, RAMP, STEPPING)
 LANE_STRATEGIES = (STEPPING, NEWTON, RAMP)
 LANE_OPTIONS = ".option klu gminsteps=0 itl1=50"
 
+# ngspice starts each npn13G2 at a base-emitter voltage set by the nominal saturation current and
+# the device's own temperature (1.16 V at 105 C), where the hot model carries amperes, and its
+# self-heating runs away through the first Newton pass into NaN at every corner. At ss the dynamic
+# gmin stepping after that pass failed where it converges alone, so the transfer decks skip it.
+GMIN_FIRST = (".option noopiter rshunt=1e9", "")
+TRANSFER_STRATEGIES = (GMIN_FIRST, RAMP, STEPPING)
+
 
 def simulate_cml(run: Setup, name: str, body: list[str], control: list[str],
                  strategies: tuple = CML_STRATEGIES) -> tuple[str, float]:
@@ -474,7 +481,8 @@ def summer_transfer(run: Setup, code: int) -> Transfer:
                     "let sender_im = imag(summer / (v(sendp) - v(sendn)))",
                     "let gain = mag(summer / (v(rxp) - v(rxn)))",
                     f"wrdata transfer_{code}_{level}_{index}.txt {' '.join(columns)}"]
-    simulate_cml(run, f"transfer_{code}", front_deck(run, "transfer", code, []) + sender_drive(), control)
+    simulate_cml(run, f"transfer_{code}", front_deck(run, "transfer", code, []) + sender_drive(), control,
+                 TRANSFER_STRATEGIES)
 
     found = {(level, index): measure.read_wrdata(run.folder / f"transfer_{code}_{level}_{index}.txt", columns,
                                                  scale="frequency")

@@ -245,6 +245,24 @@ def test_a_guess_without_nodes_fails():
         lane.nodesets({})
 
 
+def test_transfer_decks_skip_the_first_newton_pass(tmp_path, monkeypatch):
+    run = lane.Setup("ss", tmp_path / "header.spice", tmp_path / "cells.sp", tmp_path, 1.14, 2.375,
+                     tmp_path / "cells_lane.sp")
+    decks = []
+
+    def refuse(run, name, text):
+        decks.append(text)
+        raise lane.LaneError(f"{name}: no operating point")
+
+    monkeypatch.setattr(lane, "simulate", refuse)
+    with pytest.raises(lane.LaneError):
+        lane.summer_transfer(run, 3)
+    options = [[line for line in deck.splitlines() if line.startswith(".option")] for deck in decks]
+    assert options == [[options_line] for options_line, _ in lane.TRANSFER_STRATEGIES]
+    assert options[0] == [".option noopiter rshunt=1e9"]
+    assert all(deck.count("\nac ") == 3 for deck in decks)
+
+
 # Pulse set from the AC decks
 
 SWEEP = np.concatenate((np.logspace(4, 8, 161)[:-1], np.linspace(1e8, 64e9, 3200)))
