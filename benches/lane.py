@@ -267,6 +267,12 @@ def node_voltages(path: Path) -> dict[str, float]:
             found[match.group(1)] = float(match.group(2))
     if not found:
         raise LaneError(f"no node voltage in {path}")
+
+    # After a Newton pass that ran into the HBT temperature NaN, ngspice can report its transient
+    # operating point as found and list NaN at every node.
+    broken = [name for name, value in found.items() if not np.isfinite(value)]
+    if broken:
+        raise LaneError(f"{path}: no finite voltage at {broken[0]} and {len(broken) - 1} more nodes")
     return found
 
 

@@ -245,6 +245,24 @@ def test_a_guess_without_nodes_fails():
         lane.nodesets({})
 
 
+def test_an_operating_point_listing_gives_node_voltages_alone(tmp_path):
+    listing = tmp_path / "op.txt"
+    listing.write_text("xrx.vbias = 7.500000e-01\nxrx.xbias.xq3.t = 3.271907e-01\n"
+                       "q.xrx.xbias.xq3.qnpn13g2#collci = 7.2e-01\nvvcc#branch = -1.6e-04\n")
+    assert lane.node_voltages(listing) == {"xrx.vbias": 0.75, "xrx.xbias.xq3.t": 0.3271907}
+
+
+@pytest.mark.parametrize("text", ["xrx.vbias = nan\nxrx.c5 = 1.0\n", "xrx.c5 = 1.0\nxrx.xq1.t = -nan\n",
+                                  "xrx.c5 = inf\n", "vvcc#branch = 1e-3\n", ""])
+def test_an_operating_point_listing_without_finite_voltages_fails(tmp_path, text):
+    listing = tmp_path / "op.txt"
+    listing.write_text(text)
+    with pytest.raises(lane.LaneError):
+        lane.node_voltages(listing)
+    with pytest.raises(lane.LaneError):
+        lane.node_voltages(tmp_path / "missing.txt")
+
+
 def test_transfer_decks_skip_the_first_newton_pass(tmp_path, monkeypatch):
     run = lane.Setup("ss", tmp_path / "header.spice", tmp_path / "cells.sp", tmp_path, 1.14, 2.375,
                      tmp_path / "cells_lane.sp")
