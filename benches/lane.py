@@ -139,7 +139,7 @@ LANE_STRATEGIES = (STEPPING, NEWTON, RAMP)
 LANE_OPTIONS = ".option klu gminsteps=0 itl1=50"
 
 # ngspice starts each npn13G2 at a base-emitter voltage set by the nominal saturation current and
-# the device's own temperature (1.16 V at 105 C), where the hot model carries amperes, and its
+# the device's own temperature (1.16 V at 105 C), far above its working point, and its
 # self-heating runs away through the first Newton pass into NaN at every corner. At ss the dynamic
 # gmin stepping after that pass failed where it converges alone, so the transfer decks skip it.
 GMIN_FIRST = (".option noopiter rshunt=1e9", "")
