@@ -245,6 +245,42 @@ def test_a_guess_without_nodes_fails():
         lane.nodesets({})
 
 
+def test_an_operating_point_listing_gives_node_voltages_alone(tmp_path):
+    listing = tmp_path / "op.txt"
+    listing.write_text("xrx.vbias = 7.500000e-01\nxrx.xbias.xq3.t = 3.271907e-01\n"
+                       "q.xrx.xbias.xq3.qnpn13g2#collci = 7.2e-01\nvvcc#branch = -1.6e-04\n")
+    assert lane.node_voltages(listing) == {"xrx.vbias": 0.75, "xrx.xbias.xq3.t": 0.3271907}
+
+
+@pytest.mark.parametrize("text", ["xrx.vbias = nan\nxrx.c5 = 1.0\n", "xrx.c5 = 1.0\nxrx.xq1.t = -nan\n",
+                                  "xrx.c5 = inf\n", "vvcc#branch = 1e-3\n", ""])
+def test_an_operating_point_listing_without_finite_voltages_fails(tmp_path, text):
+    listing = tmp_path / "op.txt"
+    listing.write_text(text)
+    with pytest.raises(lane.LaneError):
+        lane.node_voltages(listing)
+    with pytest.raises(lane.LaneError):
+        lane.node_voltages(tmp_path / "missing.txt")
+
+
+def test_transfer_decks_skip_the_first_newton_pass(tmp_path, monkeypatch):
+    run = lane.Setup("ss", tmp_path / "header.spice", tmp_path / "cells.sp", tmp_path, 1.14, 2.375,
+                     tmp_path / "cells_lane.sp")
+    decks = []
+
+    def refuse(run, name, text):
+        decks.append(text)
+        raise lane.LaneError(f"{name}: no operating point")
+
+    monkeypatch.setattr(lane, "simulate", refuse)
+    with pytest.raises(lane.LaneError):
+        lane.summer_transfer(run, 3)
+    options = [[line for line in deck.splitlines() if line.startswith(".option")] for deck in decks]
+    assert options == [[options_line] for options_line, _ in lane.TRANSFER_STRATEGIES]
+    assert options[0] == [".option noopiter rshunt=1e9"]
+    assert all(deck.count("\nac ") == 3 for deck in decks)
+
+
 # Pulse set from the AC decks
 
 SWEEP = np.concatenate((np.logspace(4, 8, 161)[:-1], np.linspace(1e8, 64e9, 3200)))
