@@ -902,3 +902,62 @@ Model-row fault that stops the model bench
    row fails at ss, against 40.2, 16.5, 34.5 and 51.9 mV clean. We did not make the model bench
    report figures when training does not freeze, because a lane that the logic cannot train has
    no trained codes to judge.
+
+Slicer figures on the summer in the lane (open)
+   The rewritten dfe bench now runs on the summer that the lane carries, with every summer DAC
+   connected as in the receiver and 10 fF of wire on the summer and itap nodes. On the schematic
+   (``signoff sim ... dfe``, each corner) it reads a sensitivity of 5.29, 15.13 and 6.16 mV at
+   tt, ss and ss_cold against 5 mV, a window of 0, 0.358 and 0.104 UI, a loop delay of 46.5,
+   67.6 and 64.1 ps against 45 ps and a summer 10-90% time of 23.9, 30.5 and 23.7 ps. The same
+   bench gave 2.69 to 5.54 mV on the cascoded summer, so the present summer misses by more.
+   At ff the bench stops without a figure: the bit under test passes from the wrong side (its
+   master sits near zero through the edge and resolves on the next bit, of the same sign).
+   Following each bit under test with one of the opposite sign is the next step. It was not
+   run. The model keeps the budget's 5 mV and 0.08 UI until every corner has a figure, so its
+   vertical spare at ss counts 10 mV less sensitivity than the dfe bench reads there.
+
+Tap keeper on with the tap disabled
+   On the tap_dac in the lane the keeper's two units stay on at tap_enable low, so the odd
+   master's last decision put 4.4 mV of h1 on the even summer at tt, in the window run and in
+   the gain's operating points. The gain read 0.795 instead of 0.839 and the tap 32.2 instead
+   of 36.4 mV. The dfe bench now reads keeper and tap from the monitor's tap-only summer,
+   corrects the gain and moves the window's two levels by the keeper. Gating the keepers is
+   part of the cascoded summer.
+
+Window slots that do not resolve at 5 mV
+   At tt every hold slot down to 20 ps before the edge decided right: the summer stayed at +2.0
+   to +2.6 mV from the edge to 10 ps after it, although the source had gone negative 20 ps
+   before the edge. At ss no slot reached half the master's swing. Slots on every other even
+   edge, so that the master's thermal nodes see both decisions, changed nothing at tt. The
+   window level now doubles until its slots resolve, and the bench prints the level it used
+   (12.6 mV at the input at tt, 13.8 mV at ss_cold).
+
+Threshold DAC on the dfe bench's monitor stand-in
+   With a threshold DAC on the monitor stand-in the ff operating point failed in both
+   strategies, and it moved the tap settling at tt from 18.0-46.9 ps to 0.0-20.9 ps. The stand-in
+   carries no threshold DAC, as the deck had before.
+
+Temperature NaN on the first Newton pass
+   ngspice starts each npn13G2 at a base-emitter voltage worked out from the nominal saturation
+   current at the device's own temperature (0.91 V at 27 C, 1.157 V at 105 C), where the hot
+   model carries amperes. The self-heating then climbs about 100 K an iteration and the device
+   returns NaN near a rise of 840 K. A single npn13G2 with its terminals grounded does it at tt
+   and ss, and on a copy of the model card it goes away only without avc1 or rth. Nodesets do
+   not reach that first iteration, thermal nodesets left 45 HBTs of the front end limiting for
+   100 iterations, and nodedamping did not help. The transfer decks now go to gmin stepping at
+   once (noopiter), which took the 16 decks at ss from 903 to 793 s with every figure of the
+   model bench unchanged at ss, ss_cold and ff (last-digit moves at tt). Most of what is left is
+   the all-zeros operating point (about 33 of 52 s a deck at ss), where dynamic gmin stepping
+   stalls near 3.7e-5 S, probably at a latch's fold.
+
+Operating points that are not unique
+   The front-end decks hold latches behind the summer (the hold and slave stages, the odd
+   dummy) that have a balanced solution and decided ones, and which one ngspice finds depends on
+   the stepping path. At ss code 3 the two odd master-hold devices sat at 8.30 K each on the old
+   path and at 0.67 K and 13.7 K on the new one. The summer transfers moved by up to 8e-4 at
+   balance and 2.4e-3 at the all-zeros level, so any change of strategy can move a figure in
+   its last digit.
+
+Node listings with NaN
+   At 105 C ngspice once reported "Transient op finished successfully" and then listed NaN at
+   every node. The operating-point reader refuses a listing with a value that is not finite.
