@@ -306,7 +306,9 @@ logic and a clean-clone sign-off. The findings lie in what the figures left out.
      - Built with the cascoded summer and measured on the dfe bench (summer 10-90% of 25.3,
        32.9, 25.5 and 21.0 ps at tt, ss, ss_cold and ff with every summer DAC connected). Not in
        the lane: its operating point failed there at ss and ff (pending item
-       summer_dac_cascodes).
+       summer_dac_cascodes). On the summer in the lane the same bench reads 23.9, 30.5 and
+       23.7 ps at tt, ss and ss_cold with every DAC on the summer node, and a sensitivity of
+       5.29, 15.13 and 6.16 mV (row slicer_sensitivity pending, no figure at ff).
    * - R16
      - The tap DAC's keepers stayed on in calibration and the master heated itself, so a
        continuous cal-mode transient decided 0 at every trim code from 20 to 44.
