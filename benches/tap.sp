@@ -71,13 +71,13 @@ cwinn inn 0 20f
 
 * halves
 * The odd half is the same cell with its clock legs swapped.
-xeven inp inn fbp_odd fbn_odd ckp ckn low itap_even ioffp_even ioffn_even fbp_even fbn_even outp_even outn_even vcc vdd 0 vbias dfe_half
-xodd inp inn fbp_even fbn_even ckn ckp low itap_odd ioffp_odd ioffn_odd fbp_odd fbn_odd outp_odd outn_odd vcc vdd 0 vbias dfe_half
+xeven inp inn fbp_odd fbn_odd ckp ckn low itap_even ioffp_even ioffn_even dacp_even dacn_even fbp_even fbn_even outp_even outn_even vcc vdd 0 vbias dfe_half
+xodd inp inn fbp_even fbn_even ckn ckp low itap_odd ioffp_odd ioffn_odd dacp_odd dacn_odd fbp_odd fbn_odd outp_odd outn_odd vcc vdd 0 vbias dfe_half
 
 * monitor stand-in
 * A third half in calibration mode on the odd master takes the monitor's tap pair. With the
 * main pair's drive removed its summer carries the tap alone, so the tap settling is read there.
-xmonitor inp inn fbp_odd fbn_odd ckp ckn high itap_monitor ioffp_monitor ioffn_monitor fbp_monitor fbn_monitor outp_monitor outn_monitor vcc vdd 0 vbias dfe_half
+xmonitor inp inn fbp_odd fbn_odd ckp ckn high itap_monitor ioffp_monitor ioffn_monitor dacp_monitor dacn_monitor fbp_monitor fbn_monitor outp_monitor outn_monitor vcc vdd 0 vbias dfe_half
 xdummy fbp_even fbn_even vcc 0 vbias tap_dummy
 
 * tap DACs at code 32, trims at 32
@@ -91,11 +91,11 @@ vcode1 code1 0 0
 vcode0 code0 0 0
 venable enable 0 {vdd}
 xtap_even code5 code4 code3 code2 code1 code0 enable itap_even vdd 0 vbias tap_dac
-xtrim_even high low low low low low ioffp_even ioffn_even vdd 0 vbias steer_dac iunit=1.25u
+xtrim_even high low low low low low dacp_even dacn_even vdd 0 vbias steer_dac iunit=1.25u
 xtap_odd code5 code4 code3 code2 code1 code0 enable itap_odd vdd 0 vbias tap_dac
-xtrim_odd high low low low low low ioffp_odd ioffn_odd vdd 0 vbias steer_dac iunit=1.25u
+xtrim_odd high low low low low low dacp_odd dacn_odd vdd 0 vbias steer_dac iunit=1.25u
 xtap_monitor code5 code4 code3 code2 code1 code0 enable itap_monitor vdd 0 vbias tap_dac
-xtrim_monitor high low low low low low ioffp_monitor ioffn_monitor vdd 0 vbias steer_dac iunit=1.25u
+xtrim_monitor high low low low low low dacp_monitor dacn_monitor vdd 0 vbias steer_dac iunit=1.25u
 
 * master wires, 100 um each
 * wire
