@@ -961,3 +961,31 @@ Operating points that are not unique
 Node listings with NaN
    At 105 C ngspice once reported "Transient op finished successfully" and then listed NaN at
    every node. The operating-point reader refuses a listing with a value that is not finite.
+
+Newton's first iteration on the cascoded summer
+   On the cascoded summer every code-step deck at ff lost its operating point in Newton's first
+   iteration, whatever the strategy, and the model bench ran out of its 30 minutes. Stripped
+   copies of the held deck gave the NaN with no guess, with every source at zero and with .ic on
+   every node. It went away without the neutralizing devices, at a vcc of 2.5 V instead of
+   2.625 V and with typical HBT models, and stayed at 27, 200 and 500 C. The first iteration
+   sets every junction to its critical voltage whatever the guess, so no guess mends it. In
+   commit 8e5573d the code steps come from one transient with uic from a 2 ns supply ramp, 600 ns
+   of settling and 150 ns a code, with the reference code visited three times to show drift.
+   On the model deck at ss it gives steps of 1.794, 0.916 and 5.820 mV against 1.794, 0.916 and
+   5.813 mV from the DC sweep, in 15 s. With it the model bench runs on the cascoded summer at
+   every corner (schematic, vertical_spare 27.2, 25.0, 43.8 and 52.5 mV, timing margin 0.319,
+   0.334, 0.371 and 0.407 UI, input noise 807, 1271, 630 and 426 uV at tt, ss, ss_cold and ff),
+   and the lane runs at tt and ss_cold with no error (eye 117.4 and 163.9 mV).
+
+Lane on the cascoded summer at ss and ff (open)
+   The lane at ss with KLU stopped on NaN after 5.3 minutes at its first operating point, and
+   without KLU it ran past 60 minutes. An .ic on every node from the CML and CMOS operating
+   points gave NaN after 319 iterations with KLU and after 61 s without. A uic start from that
+   state failed at its first time step, because the HBTs' internal nodes take no starting value.
+   A 10 ns optran from the guess ran through but left vbias at 0.511 V against 0.751 V, since
+   device charges start from zero. A power-up as in the code steps would need about 1 us of
+   settling for the cable's 136 ns pole and the common-mode loop's 80 ns, which at the lane's
+   5 ps step is far more than the lane run. At ff the CML part's own operating point fails in
+   the first iteration as well. A start that keeps the device states, or a first microsecond
+   at a larger step, is the next thing to try. The cascoded summer's input noise at ss is
+   1271 uV over 30.2 GHz, against 1057 uV on the summer in the lane.
