@@ -24,8 +24,8 @@ built yet. `signoff/pending` lists them with every other open item.
 All figures below come from the schematic (no layout is drawn yet) with the kit's corner models,
 or from the model where a row says so. The lane and model figures were printed by
 `signoff sim signoff/stirna.toml lane` at each corner on the circuits and benches of this
-commit, and the others by the clean-clone sign-off of 87db3eb, whose circuits and benches for
-them are the same. The last column names the bench and, where it is one, the corner.
+commit, and the others by the clean-clone sign-off of 956e91d, whose circuits and benches for
+them are the same. That sign-off printed the same lane and model figures. The last column names the bench and, where it is one, the corner.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
