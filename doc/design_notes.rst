@@ -989,3 +989,26 @@ Lane on the cascoded summer at ss and ff (open)
    the first iteration as well. A start that keeps the device states, or a first microsecond
    at a larger step, is the next thing to try. The cascoded summer's input noise at ss is
    1271 uV over 30.2 GHz, against 1057 uV on the summer in the lane.
+
+Power-up code steps on the summer in the lane (not yet in the sign-off)
+   Commit 3fb9dcc takes the code steps first from one uic transient from a supply ramp, with
+   the sweep and the operating points apart behind it. On the model bench (schematic, each
+   corner) every printed figure equals the clean-clone sign-off of 956e91d at tt, ss, ss_cold
+   and ff, and the power-up run takes 25 to 29 s against 71 to 229 s for the held sweep. With
+   the model-row fault it reads vertical_spare -7.05 mV at ss and 10.51 mV at ff, as in that
+   sign-off, in 504 and 256 s, against about 616 and 932 s there. It waits for a clean-clone
+   sign-off of its own. Two failures came first. Under the trapezoidal rule the odd tap dummy's
+   cut-off HBT went to NaN just after the ramp at ss and during the threshold code at ff, and
+   Gear integration runs through both. With 150 ns a code the summer's common mode, which
+   settles over 47 to 93 ns, left the threshold LSB 0.05 to 0.12% off the DC sweep, so each code
+   is now held for 600 ns and a run still moving at the end of a hold fails.
+
+Trained codes that hang on a tie (open)
+   That 0.05% on the threshold LSB at tt was enough for the logic to train CTLE 4 and tap 5
+   instead of 5 and 4, and the model bench then read vertical_spare 17.08 mV instead of 40.22
+   and a timing margin of 0.263 UI instead of 0.361. Rerunning the logic on the tt pulse set
+   with only the LSBs changed gave 5/4 at 6.0018 and 6.003 mV, 4/5 at 6.000 and 5.990 mV and
+   5/5 at 6.010 mV. The fault run at ss likewise trained 4/5 or 5/4 depending on the hold. The
+   training's CTLE and tap choice sits on a near-tie at tt, and the two settings differ by more
+   than half the vertical spare. The logic's choice between neighbouring settings, or the
+   model's objective near that tie, needs a look before the figures can be trusted to a few mV.
