@@ -1012,3 +1012,22 @@ Trained codes that hang on a tie (open)
    training's CTLE and tap choice sits on a near-tie at tt, and the two settings differ by more
    than half the vertical spare. The logic's choice between neighbouring settings, or the
    model's objective near that tie, needs a look before the figures can be trusted to a few mV.
+
+Late resolution counted as a pass (not yet in the sign-off)
+   In the dfe bench the bits after each bit under test had its own sign, so a master that had
+   not resolved by the end of its edge was pulled the right way by the next bits and counted as
+   a pass. Commit e502893 follows each bit under test with two bits of the other value. On the
+   schematic (``signoff sim ... dfe``, each corner, branch of 3d87a25) the sensitivity then
+   reads 7.93, 20.49, 9.51 and 11.85 mV at tt, ss, ss_cold and ff, against 5.29, 15.13 and
+   6.16 mV and no figure with the old pattern. A run of the old pattern at tt reproduced 5.29 mV,
+   so the move comes from the pattern. At ff the bench gives a figure only with commit bab26d1,
+   which takes the larger of the two bits' lowest passing samples and allows the other one a
+   wrong sign. That reverses the rule of "Negative slicer sensitivity", so it waits for a
+   decision and a clean-clone sign-off.
+
+Master offset at ff (open)
+   At ff the negative bit is resolved right in its own slot while the summer stays 3.5 to 5.4 mV
+   on the wrong side through the aperture. While tracking, the master sits 5 to 7 mV below the
+   summer on both bits, so the even master carries about 7.7 mV of offset at ff, and about
+   2.7 mV the other way at tt. Its cause has not been looked for. The trims at code 32 and the
+   master's loading are the first candidates.
