@@ -615,9 +615,10 @@ def code_steps(run: Setup, guess: list[str]) -> measure.Steps:
     behind the clock buffer's balanced output finds it (it took 28 minutes to fail at ff with
     every strategy). The two decks are tried in that order.
 
-    Where the sweep loses its operating point in both decks (at ff with the CTLE loads of the
-    model-row fault, where a step of 0.05 sent an HBT's temperature to NaN), the four codes get
-    operating points of their own, each solved anew (code_steps_apart).
+    Where a deck finds the sweep's first point and then loses the sweep (at ff with the CTLE
+    loads of the model-row fault, where a step of 0.05 sent an HBT's temperature to NaN), the
+    four codes get operating points of their own in that deck, each solved anew
+    (code_steps_apart).
     """
     failures = []
     for held in (True, False):
@@ -645,23 +646,23 @@ def code_steps(run: Setup, guess: list[str]) -> measure.Steps:
 
             # Once the sweep's first point is found, the deck's operating point holds and only
             # the sweep went astray, so the codes apart come next rather than the other deck.
+            # The sweep's own messages stay in its log, because the sign-off voids a run whose
+            # output quotes an ngspice error.
             if sweep_started(run.folder / f"{name}.txt"):
-                break
+                print(f"code steps from four operating points apart, the sweep having lost its way (see {name}.log)")
+                return code_steps_apart(run, guess, held)
             continue
         parts = [measure.read_wrdata(run.folder / f"{name}{part}.txt", ["summer"], scale="v-sweep")
                  for part in ("", "_threshold")]
         return steps_from_sweep({key: np.concatenate([part[key] for part in parts]) for key in ("v-sweep", "summer")})
-    # The sweep's own messages stay in its log: the sign-off voids a run whose output quotes an
-    # ngspice error, and this one is recovered here.
-    print(f"code steps from four operating points apart, the sweep having lost its way (see {name}.log)")
-    return code_steps_apart(run, guess)
+    raise LaneError(f"code steps: no operating point with the clock balanced or held: {failures[-1]}")
 
 
 def sweep_started(path: Path) -> bool:
     """Whether a sweep's data file holds at least one point."""
     try:
         return len(measure.read_wrdata(path, ["summer"], scale="v-sweep")["summer"]) > 0
-    except (OSError, ValueError, measure.MeasureError):
+    except (OSError, ValueError):
         return False
 
 
@@ -682,11 +683,12 @@ def steps_deck(run: Setup, guess: list[str], held: bool) -> list[str]:
     return body + (guess + [ctle_guess(run, 0)] if held else [bias_guess(run)])
 
 
-def code_steps_apart(run: Setup, guess: list[str]) -> measure.Steps:
+def code_steps_apart(run: Setup, guess: list[str], held: bool) -> measure.Steps:
     """The code steps from four operating points, each solved anew: every DAC at its reference
     code, then the tap, the trim and the threshold each at 63 in turn.
 
-    This costs about four times the sweep's first point, and is taken only where the sweep fails.
+    This costs about four times the sweep's first point, and is taken only where the sweep was
+    lost after that point, in the same deck.
     """
     summer = "let summer = v(xrx.sum_e_p) - v(xrx.sum_e_n)"
     control = ["op", summer, 'echo "step zero $&summer"']
@@ -694,16 +696,8 @@ def code_steps_apart(run: Setup, guess: list[str]) -> measure.Steps:
         control += [f"alter {prefix}{bit} dc = {run.vdd}" for bit in range(6)]
         control += ["op", summer, f'echo "step {name} $&summer"']
         control += [f"alter {prefix}{bit} dc = {run.vdd * ((reference >> bit) & 1)}" for bit in range(6)]
-    failures = []
-    for held in (True, False):
-        name = "steps_apart_held" if held else "steps_apart"
-        try:
-            log, _ = simulate_cml(run, name, steps_deck(run, guess, held), control, (STEPPING,) if held else (NEWTON,))
-            break
-        except LaneError as failure:
-            failures.append(str(failure))
-    else:
-        raise LaneError(f"code steps: no operating point with the clock balanced or held: {failures[-1]}")
+    name = "steps_apart_held" if held else "steps_apart"
+    log, _ = simulate_cml(run, name, steps_deck(run, guess, held), control, (STEPPING,) if held else (NEWTON,))
     return steps_from_log(log)
 
 

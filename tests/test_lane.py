@@ -397,6 +397,41 @@ def test_a_sweep_has_started_only_with_a_point(tmp_path, text, started):
     assert not lane.sweep_started(tmp_path / "missing.txt")
 
 
+def steps_run(tmp_path, monkeypatch, started):
+    """code_steps with every deck refused; the decks named in started leave a sweep point behind."""
+    run = lane.Setup("ff", tmp_path / "header.spice", tmp_path / "cells.sp", tmp_path, 1.26, 2.625,
+                     tmp_path / "cells_lane.sp")
+    decks = []
+
+    def refuse(run, name, text):
+        decks.append(name)
+        if name in started:
+            (run.folder / f"{name}.txt").write_text(" v-sweep summer\n 0.0 -5.2e-03\n")
+        if name.startswith("steps_apart"):
+            return log_of_steps(), 1.0
+        raise lane.LaneError(f"{name}: no operating point")
+
+    monkeypatch.setattr(lane, "simulate", refuse)
+    monkeypatch.setattr(lane, "steps_deck", lambda run, guess, held: ["* steps"])
+    return lane.code_steps(run, []), decks
+
+
+def test_a_lost_sweep_goes_apart_in_its_own_deck(tmp_path, monkeypatch):
+    steps, decks = steps_run(tmp_path, monkeypatch, {"steps_held"})
+    assert steps.tap_lsb == pytest.approx(0.1416 / 63)
+    assert decks == ["steps_held", "steps_apart_held"]
+
+
+def test_a_sweep_lost_behind_the_balanced_clock_goes_apart_there(tmp_path, monkeypatch):
+    _, decks = steps_run(tmp_path, monkeypatch, {"steps"})
+    assert decks == ["steps_held", "steps", "steps_apart"]
+
+
+def test_code_steps_without_any_operating_point_fail(tmp_path, monkeypatch):
+    with pytest.raises(lane.LaneError, match="no operating point"):
+        steps_run(tmp_path, monkeypatch, set())
+
+
 def write_noise(folder, code, gain, density, frequency=np.linspace(50e6, 20e9, 400)):
     (folder / f"noise_gain_{code}.txt").write_text(
         " frequency gain\n" + "".join(f" {f:.8e} {gain:.8e}\n" for f in frequency))
