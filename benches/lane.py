@@ -601,12 +601,115 @@ def step_drivers() -> list[str]:
     return lines
 
 
+# Power-up start
+#
+# On the cascoded summer Newton's first iteration, which puts every junction at its critical
+# voltage whatever the guess, sent the npn13G2 temperatures to NaN at ff in every code-step deck,
+# even with every source at zero and no guess at all. A transient from zero with "uic" never
+# takes that iteration. Every source ramps up from zero over POWER_UP_RISE, and a transient with
+# steps of up to 2 ns then settles the bias, thermal and common-mode loops before anything is
+# measured. ngspice's transient operating point (optran), which switches the sources on at
+# once, ran at ff from the front end's guess but failed at ss with or without it.
+POWER_UP_RISE = 2e-9
+POWER_UP_STEP = 2e-9
+STEPS_SETTLE = 600e-9
+STEPS_RAMP = 20e-9
+STEPS_HOLD = 150e-9
+# The sweep visits the reference codes again at 2 and 4, so the drift of the summer between
+# the first and last visit shows how well the deck had settled.
+STEPS_PATH = (1.0, 2.0, 3.0, 4.0, 5.0)
+STEPS_DRIFT = 0.05
+
+
+def powered_up(lines: list[str], rise: float = POWER_UP_RISE) -> list[str]:
+    """A deck's lines with every DC voltage source ramping up from zero over rise, and no guesses."""
+    found = []
+    for line in lines:
+        words = line.split(None, 3)
+        if line.startswith(".nodeset"):
+            continue
+        if line[:1].lower() == "v" and len(words) == 4 and not re.search(r"\w\s*\(", words[3]):
+            found.append(f"{words[0]} {words[1]} {words[2]} pwl(0 0 {rise:.3e} {words[3].strip()})")
+        else:
+            found.append(line)
+    return found
+
+
+def steps_schedule() -> list[tuple[float, float]]:
+    """(time, sweep value) at the end of each hold of the power-up code-step run."""
+    found = [(STEPS_SETTLE, 0.0)]
+    for value in STEPS_PATH:
+        found.append((found[-1][0] + STEPS_RAMP + STEPS_HOLD, value))
+    return found
+
+
+def steps_pwl() -> str:
+    points = [(0.0, 0.0), (STEPS_SETTLE, 0.0)]
+    for (start, _), (end, value) in zip(steps_schedule(), steps_schedule()[1:]):
+        points += [(start + STEPS_RAMP, value), (end, value)]
+    return " ".join(f"{time * 1e9:.1f}n {value:g}" for time, value in points)
+
+
+def code_steps_powered(run: Setup) -> measure.Steps:
+    """The code steps as one transient from power-up, the sweep held at each code."""
+    body = [line for line in steps_deck(run, [], True) if not re.match(r"V(tap|trime|thr)\d ", line)]
+    body = powered_up(body + step_drivers()[1:]) + [f"Vsweep sweep 0 pwl({steps_pwl()})"]
+    body.append(".option rshunt=1e9")
+    stop = steps_schedule()[-1][0] + 10e-9
+    control = ["set wr_singlescale", "set wr_vecnames",
+               f"tran 10p {stop:.4e} 0 {POWER_UP_STEP:.1e} uic",
+               "let summer = v(xrx.sum_e_p) - v(xrx.sum_e_n)", "wrdata steps_powered.txt v(sweep) summer"]
+    control.append("let last = length(time) - 1")
+    control += [f"print v(xrx.{stage}.on{bit})[last] v(xrx.{stage}.off{bit})[last]"
+                for stage in ("xctle1", "xctle2") for bit in range(4)]
+    (run.folder / "steps_powered.txt").unlink(missing_ok=True)
+    log, _ = simulate(run, "steps_powered", "\n".join(body + [".control"] + control + [".endc", ".end"]) + "\n")
+    level_shifters_at(log, 0, run.vcc)
+    return steps_from_run(measure.read_wrdata(run.folder / "steps_powered.txt", ["v(sweep)", "summer"]))
+
+
+def level_shifters_at(log: str, code: int, vcc: float) -> None:
+    """Fail unless every CTLE code level shifter printed in log holds its bit of code."""
+    found = {name: float(value) for name, value in re.findall(r"^v\(xrx\.(xctle[12]\.o\w+)\)\[?\w*\]? = (\S+)$", log, re.MULTILINE)}
+    for stage in ("xctle1", "xctle2"):
+        for bit in range(4):
+            on, off = found.get(f"{stage}.on{bit}"), found.get(f"{stage}.off{bit}")
+            if on is None or off is None:
+                raise LaneError(f"code steps: no level of {stage} bit {bit} in the log")
+            if not (np.isfinite(on) and np.isfinite(off)) or ((code >> bit) & 1) != (on > off) or abs(on - off) < vcc / 2:
+                raise LaneError(f"code steps: {stage} bit {bit} powered up at on {on:.3f} V, off {off:.3f} V")
+
+
+def steps_from_run(data: dict) -> measure.Steps:
+    """DAC steps from the summer at the end of each hold of the power-up run."""
+    t = data["time"]
+    found = {}
+    for end, value in steps_schedule():
+        index = np.searchsorted(t, end, side="right") - 1
+        if index < 0 or t[-1] < end:
+            raise LaneError(f"code steps: the run stopped before {end * 1e9:.0f} ns")
+        if abs(data["v(sweep)"][index] - value) > 1e-6:
+            raise LaneError(f"code steps: the sweep is at {data['v(sweep)'][index]:.4f}, not {value}, at {end * 1e9:.0f} ns")
+        found[value] = float(data["summer"][index])
+    zeros = [found[value] for value in (0.0, 2.0, 4.0)]
+    steps = steps_from_sweep({"v-sweep": np.array(list(found)), "summer": np.array(list(found.values()))})
+    smallest = min(abs(steps.tap_lsb), abs(steps.trim_lsb), abs(steps.threshold_lsb))
+    drift = max(zeros) - min(zeros)
+    print(f"code steps from the power-up run: reference level drifted {drift * 1e6:.1f} uV over the run")
+    if drift > STEPS_DRIFT * smallest:
+        raise LaneError(f"code steps: the reference level drifted {drift * 1e6:.1f} uV, over "
+                        f"{STEPS_DRIFT:.0%} of the smallest LSB")
+    return steps
+
+
 def code_steps(run: Setup, guess: list[str]) -> measure.Steps:
     """Summer output step (V differential) per code of the tap, the trim and the monitor threshold.
 
     The tap is stepped from code 0 to 63 and the offset-binary DACs from 32 to 63. The threshold
-    DAC is the monitor half's, placed here on the even summer, which is the same cell. The codes
-    move in one DC sweep, so only its first point costs a whole operating point. Separate
+    DAC is the monitor half's, placed here on the even summer, which is the same cell. The steps
+    come from one transient from power-up (code_steps_powered), which reached them at every
+    corner. The DC sweeps below are what came before it and remain for a deck where it fails.
+    There the codes move in one DC sweep, so only its first point costs a whole operating point. Separate
     operating points at each code took about 2 minutes at tt, each one stepping gmin and the
     sources anew.
 
@@ -620,6 +723,10 @@ def code_steps(run: Setup, guess: list[str]) -> measure.Steps:
     four codes get operating points of their own in that deck, each solved anew
     (code_steps_apart).
     """
+    try:
+        return code_steps_powered(run)
+    except (LaneError, measure.MeasureError):
+        print("code steps: no steps from the power-up run (see steps_powered.log), so the sweeps follow")
     failures = []
     for held in (True, False):
         body = steps_deck(run, guess, held)

@@ -419,17 +419,113 @@ def steps_run(tmp_path, monkeypatch, started):
 def test_a_lost_sweep_goes_apart_in_its_own_deck(tmp_path, monkeypatch):
     steps, decks = steps_run(tmp_path, monkeypatch, {"steps_held"})
     assert steps.tap_lsb == pytest.approx(0.1416 / 63)
-    assert decks == ["steps_held", "steps_apart_held"]
+    assert decks == ["steps_powered", "steps_held", "steps_apart_held"]
 
 
 def test_a_sweep_lost_behind_the_balanced_clock_goes_apart_there(tmp_path, monkeypatch):
     _, decks = steps_run(tmp_path, monkeypatch, {"steps"})
-    assert decks == ["steps_held", "steps", "steps_apart"]
+    assert decks == ["steps_powered", "steps_held", "steps", "steps_apart"]
 
 
 def test_code_steps_without_any_operating_point_fail(tmp_path, monkeypatch):
     with pytest.raises(lane.LaneError, match="no operating point"):
         steps_run(tmp_path, monkeypatch, set())
+
+
+def test_power_up_ramps_every_dc_source_and_drops_the_guesses():
+    lines = ["Vvcc vcc 0 {vcc}", "Vpad_p rxp 0 0.950", "Vclk_p clk_hold_p 0 {vcc - 1.05}",
+             "Vckp ckp_src 0 SIN(0.95 0.15 8e9 0 0 0)", "Vsweep sweep 0 pwl(0 0 1n 1)",
+             "Btap0 tap0 0 V = {vdd} * max(0, 1 - abs(v(sweep) - 1.0))", "Rckp ckp_src ckp 50",
+             ".nodeset v(xrx.vbias)=0.7", ".option rshunt=1e9", ""]
+    found = lane.powered_up(lines, rise=2e-9)
+    assert found[:3] == ["Vvcc vcc 0 pwl(0 0 2.000e-09 {vcc})", "Vpad_p rxp 0 pwl(0 0 2.000e-09 0.950)",
+                         "Vclk_p clk_hold_p 0 pwl(0 0 2.000e-09 {vcc - 1.05})"]
+    assert found[3:] == lines[3:7] + lines[8:]
+
+
+def test_the_power_up_run_holds_each_code_after_the_settling_time():
+    schedule = lane.steps_schedule()
+    assert [value for _, value in schedule] == [0.0, 1.0, 2.0, 3.0, 4.0, 5.0]
+    assert schedule[0][0] == pytest.approx(lane.STEPS_SETTLE)
+    hold = lane.STEPS_RAMP + lane.STEPS_HOLD
+    assert np.diff([time for time, _ in schedule]) == pytest.approx([hold] * 5)
+    points = lane.steps_pwl().split()
+    times = [float(word[:-1]) * 1e-9 for word in points[0::2]]
+    values = [float(word) for word in points[1::2]]
+    for end, value in schedule:
+        assert np.interp(end - lane.STEPS_HOLD / 2, times, values) == value
+
+
+def run_of_steps(zero=-0.0045, tap=-0.1461, trim=0.0324, threshold=-0.1905, drift=0.0, stop=None):
+    """A power-up run sampled every 2 ns: the summer follows the sweep, plus a drift that grows with time."""
+    points = lane.steps_pwl().split()
+    times = [float(word[:-1]) * 1e-9 for word in points[0::2]]
+    values = [float(word) for word in points[1::2]]
+    t = np.arange(0, (stop or times[-1] + 10e-9), 2e-9)
+    sweep = np.interp(t, times, values)
+    summer = np.interp(sweep, [0, 1, 2, 3, 4, 5], [zero, tap, zero, trim, zero, threshold]) + drift * t / t[-1]
+    return {"time": t, "v(sweep)": sweep, "summer": summer}
+
+
+def test_steps_from_the_power_up_run():
+    steps = lane.steps_from_run(run_of_steps())
+    assert steps.tap_lsb == pytest.approx(0.1416 / 63)
+    assert steps.trim_lsb == pytest.approx(0.0369 / 31)
+    assert steps.threshold_lsb == pytest.approx(0.186 / 31)
+
+
+@pytest.mark.parametrize("data", [
+    run_of_steps(trim=-0.05),
+    run_of_steps(tap=0.1),
+    run_of_steps(stop=1.2e-6),
+    run_of_steps(drift=0.2e-3),
+    run_of_steps(drift=-0.2e-3),
+])
+def test_steps_from_a_wrong_short_or_drifting_run_fail(data):
+    with pytest.raises(lane.LaneError):
+        lane.steps_from_run(data)
+
+
+def test_a_run_whose_sweep_lags_its_schedule_fails():
+    data = run_of_steps()
+    data["v(sweep)"] = np.interp(data["time"] - 160e-9, data["time"], data["v(sweep)"])
+    with pytest.raises(lane.LaneError):
+        lane.steps_from_run(data)
+
+
+def level_shifter_log(code=0, vcc=2.5, flip=None, missing=None, on_of_bit=None):
+    lines = ["Note: transient"]
+    for stage in ("xctle1", "xctle2"):
+        for bit in range(4):
+            high = bool((code >> bit) & 1) != (flip == (stage, bit))
+            on = on_of_bit if on_of_bit is not None and (stage, bit) == ("xctle2", 3) else (vcc if high else 1e-7)
+            off = 1e-7 if high else vcc
+            if missing != (stage, bit):
+                lines += [f"v(xrx.{stage}.on{bit})[last] = {on}", f"v(xrx.{stage}.off{bit})[last] = {off}"]
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("code", [0, 8, 15])
+def test_level_shifters_that_hold_the_code_pass(code):
+    lane.level_shifters_at(level_shifter_log(code), code, 2.5)
+
+
+@pytest.mark.parametrize("log", [
+    level_shifter_log(flip=("xctle1", 2)),
+    level_shifter_log(flip=("xctle2", 0)),
+    level_shifter_log(missing=("xctle2", 3)),
+    level_shifter_log(on_of_bit=1.3),
+    level_shifter_log(on_of_bit="nan"),
+    "",
+])
+def test_level_shifters_flipped_midway_or_missing_fail(log):
+    with pytest.raises(lane.LaneError):
+        lane.level_shifters_at(log, 0, 2.5)
+
+
+def test_level_shifters_of_another_code_fail():
+    with pytest.raises(lane.LaneError):
+        lane.level_shifters_at(level_shifter_log(8), 0, 2.5)
 
 
 def write_noise(folder, code, gain, density, frequency=np.linspace(50e6, 20e9, 400)):
