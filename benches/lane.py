@@ -601,15 +601,12 @@ def step_drivers() -> list[str]:
     return lines
 
 
-# Power-up start
+# Power-up run
 #
-# On the cascoded summer Newton's first iteration, which puts every junction at its critical
-# voltage whatever the guess, sent the npn13G2 temperatures to NaN at ff in every code-step deck,
-# even with every source at zero and no guess at all. A transient from zero with "uic" never
-# takes that iteration. Every source ramps up from zero over POWER_UP_RISE, and a transient with
-# steps of up to 2 ns then settles the bias, thermal and common-mode loops before anything is
-# measured. ngspice's transient operating point (optran), which switches the sources on at
-# once, ran at ff from the front end's guess but failed at ss with or without it.
+# An operating point starts Newton with every junction at its critical voltage whatever the
+# guess, and from there the npn13G2 temperatures have run to NaN. A transient from zero with
+# "uic" never takes that iteration. Every source ramps up from zero over POWER_UP_RISE, and steps
+# of up to 2 ns then settle the bias, thermal and common-mode loops before anything is measured.
 POWER_UP_RISE = 2e-9
 POWER_UP_STEP = 2e-9
 STEPS_SETTLE = 600e-9
@@ -654,7 +651,9 @@ def code_steps_powered(run: Setup) -> measure.Steps:
     """The code steps as one transient from power-up, the sweep held at each code."""
     body = [line for line in steps_deck(run, [], True) if not re.match(r"V(tap|trime|thr)\d ", line)]
     body = powered_up(body + step_drivers()[1:]) + [f"Vsweep sweep 0 pwl({steps_pwl()})"]
-    body.append(".option rshunt=1e9")
+    # Gear integration, because with the trapezoidal rule an idle tap-dummy HBT's temperature
+    # went to NaN at ss (7 ns, just after the ramp) and at ff (in the threshold's ramp).
+    body.append(".option rshunt=1e9 method=gear")
     stop = steps_schedule()[-1][0] + 10e-9
     control = ["set wr_singlescale", "set wr_vecnames",
                f"tran 10p {stop:.4e} 0 {POWER_UP_STEP:.1e} uic",
@@ -707,11 +706,12 @@ def code_steps(run: Setup, guess: list[str]) -> measure.Steps:
 
     The tap is stepped from code 0 to 63 and the offset-binary DACs from 32 to 63. The threshold
     DAC is the monitor half's, placed here on the even summer, which is the same cell. The steps
-    come from one transient from power-up (code_steps_powered), which reached them at every
-    corner. The DC sweeps below are what came before it and remain for a deck where it fails.
-    There the codes move in one DC sweep, so only its first point costs a whole operating point. Separate
-    operating points at each code took about 2 minutes at tt, each one stepping gmin and the
-    sources anew.
+    come from one transient from power-up (code_steps_powered), which takes 10 to 15 s where the
+    DC sweep below took 1 to 4 minutes.
+
+    Where that run fails, the codes move in one DC sweep, so only its first point costs a whole
+    operating point. Separate operating points at each code took about 2 minutes at tt, each one
+    stepping gmin and the sources anew.
 
     With the clock held, gmin and source stepping from the front end's own operating point find
     the first point at tt and ff but failed at ss_cold after about 7 minutes, where plain Newton
