@@ -443,6 +443,33 @@ def test_power_up_ramps_every_dc_source_and_drops_the_guesses():
     assert found[3:] == lines[3:7] + lines[8:]
 
 
+def test_code_steps_start_from_power_up_and_fall_back_on_the_sweeps(tmp_path, monkeypatch):
+    run = lane.Setup("ff", tmp_path / "header.spice", tmp_path / "cells.sp", tmp_path, 1.26, 2.625,
+                     tmp_path / "cells_lane.sp")
+    deck = ["* code steps at ff", "Vvcc vcc 0 {vcc}", "Vtap0 tap0 0 {vdd * 0}", "Vtrime5 trime5 0 {vdd * 1}",
+            "Vthr3 thr3 0 {vdd * 0}", ".nodeset v(xrx.vbias)=0.7"]
+    monkeypatch.setattr(lane, "steps_deck", lambda run, guess, held: deck)
+    decks = []
+
+    def refuse(run, name, text):
+        decks.append((name, text))
+        raise lane.LaneError(f"{name}: no operating point")
+
+    monkeypatch.setattr(lane, "simulate", refuse)
+    with pytest.raises(lane.LaneError):
+        lane.code_steps(run, [])
+    names = [name for name, _ in decks]
+    assert names[0] == "steps_powered"
+    assert names[1:] == ["steps_held", "steps", "steps_apart_held", "steps_apart"]
+
+    powered = decks[0][1].splitlines()
+    assert "Vvcc vcc 0 pwl(0 0 2.000e-09 {vcc})" in powered
+    assert not [line for line in powered if line.startswith((".nodeset", "Vtap0", "Vthr3"))]
+    assert [line for line in powered if line.startswith("Btap0 ")]
+    assert [line.split()[-1] for line in powered if line.startswith("tran ")] == ["uic"]
+    assert "method=gear" in [line for line in powered if line.startswith(".option")][0].split()
+
+
 def test_the_power_up_run_holds_each_code_after_the_settling_time():
     schedule = lane.steps_schedule()
     assert [value for _, value in schedule] == [0.0, 1.0, 2.0, 3.0, 4.0, 5.0]
