@@ -611,11 +611,15 @@ POWER_UP_RISE = 2e-9
 POWER_UP_STEP = 2e-9
 STEPS_SETTLE = 600e-9
 STEPS_RAMP = 20e-9
-STEPS_HOLD = 150e-9
+# The threshold's step moves the summer's common mode, which settles with a time constant of
+# 47 to 93 ns (ff to ss). A hold of 150 ns left up to 216 uV of it, enough to move the trained
+# codes at tt, so each code is held for six of the slowest.
+STEPS_HOLD = 600e-9
 # The sweep visits the reference codes again at 2 and 4, so the drift of the summer between
 # the first and last visit shows how well the deck had settled.
 STEPS_PATH = (1.0, 2.0, 3.0, 4.0, 5.0)
 STEPS_DRIFT = 0.05
+STEPS_SETTLED = 0.02
 
 
 def powered_up(lines: list[str], rise: float = POWER_UP_RISE) -> list[str]:
@@ -683,6 +687,7 @@ def steps_from_run(data: dict) -> measure.Steps:
     """DAC steps from the summer at the end of each hold of the power-up run."""
     t = data["time"]
     found = {}
+    moved = {}
     for end, value in steps_schedule():
         index = np.searchsorted(t, end, side="right") - 1
         if index < 0 or t[-1] < end:
@@ -690,6 +695,7 @@ def steps_from_run(data: dict) -> measure.Steps:
         if abs(data["v(sweep)"][index] - value) > 1e-6:
             raise LaneError(f"code steps: the sweep is at {data['v(sweep)'][index]:.4f}, not {value}, at {end * 1e9:.0f} ns")
         found[value] = float(data["summer"][index])
+        moved[value] = abs(found[value] - float(np.interp(end - STEPS_HOLD / 4, t, data["summer"])))
     zeros = [found[value] for value in (0.0, 2.0, 4.0)]
     steps = steps_from_sweep({"v-sweep": np.array(list(found)), "summer": np.array(list(found.values()))})
     smallest = min(abs(steps.tap_lsb), abs(steps.trim_lsb), abs(steps.threshold_lsb))
@@ -698,6 +704,12 @@ def steps_from_run(data: dict) -> measure.Steps:
     if drift > STEPS_DRIFT * smallest:
         raise LaneError(f"code steps: the reference level drifted {drift * 1e6:.1f} uV, over "
                         f"{STEPS_DRIFT:.0%} of the smallest LSB")
+
+    # Over the last quarter of each hold
+    value = max(moved, key=moved.get)
+    if moved[value] > STEPS_SETTLED * smallest:
+        raise LaneError(f"code steps: the summer still moved {moved[value] * 1e6:.1f} uV at the end of the "
+                        f"hold at {value:g}, over {STEPS_SETTLED:.0%} of the smallest LSB")
     return steps
 
 
@@ -706,8 +718,8 @@ def code_steps(run: Setup, guess: list[str]) -> measure.Steps:
 
     The tap is stepped from code 0 to 63 and the offset-binary DACs from 32 to 63. The threshold
     DAC is the monitor half's, placed here on the even summer, which is the same cell. The steps
-    come from one transient from power-up (code_steps_powered), which takes 10 to 15 s where the
-    DC sweep below took 1 to 4 minutes.
+    come from one transient from power-up (code_steps_powered), which takes well under a
+    minute where the DC sweep below took 1 to 4 minutes.
 
     Where that run fails, the codes move in one DC sweep, so only its first point costs a whole
     operating point. Separate operating points at each code took about 2 minutes at tt, each one

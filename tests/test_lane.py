@@ -483,22 +483,29 @@ def test_the_power_up_run_holds_each_code_after_the_settling_time():
         assert np.interp(end - lane.STEPS_HOLD / 2, times, values) == value
 
 
-def run_of_steps(zero=-0.0045, tap=-0.1461, trim=0.0324, threshold=-0.1905, drift=0.0, stop=None):
-    """A power-up run sampled every 2 ns: the summer follows the sweep, plus a drift that grows with time."""
+def run_of_steps(zero=-0.0045, tap=-0.1461, trim=0.0324, threshold=-0.1905, drift=0.0, stop=None, lag=0.0):
+    """A power-up run sampled every 2 ns: the summer follows the sweep through a single pole of time
+    constant lag, plus a drift that grows with time."""
     points = lane.steps_pwl().split()
     times = [float(word[:-1]) * 1e-9 for word in points[0::2]]
     values = [float(word) for word in points[1::2]]
     t = np.arange(0, (stop or times[-1] + 10e-9), 2e-9)
     sweep = np.interp(t, times, values)
-    summer = np.interp(sweep, [0, 1, 2, 3, 4, 5], [zero, tap, zero, trim, zero, threshold]) + drift * t / t[-1]
-    return {"time": t, "v(sweep)": sweep, "summer": summer}
+    target = np.interp(sweep, [0, 1, 2, 3, 4, 5], [zero, tap, zero, trim, zero, threshold])
+    summer = target.copy()
+    if lag:
+        share = 1 - np.exp(-2e-9 / lag)
+        for index in range(1, len(t)):
+            summer[index] = summer[index - 1] + share * (target[index] - summer[index - 1])
+    return {"time": t, "v(sweep)": sweep, "summer": summer + drift * t / t[-1]}
 
 
-def test_steps_from_the_power_up_run():
-    steps = lane.steps_from_run(run_of_steps())
-    assert steps.tap_lsb == pytest.approx(0.1416 / 63)
-    assert steps.trim_lsb == pytest.approx(0.0369 / 31)
-    assert steps.threshold_lsb == pytest.approx(0.186 / 31)
+@pytest.mark.parametrize("lag", [0.0, 40e-9])
+def test_steps_from_the_power_up_run(lag):
+    steps = lane.steps_from_run(run_of_steps(lag=lag))
+    assert steps.tap_lsb == pytest.approx(0.1416 / 63, rel=1e-5)
+    assert steps.trim_lsb == pytest.approx(0.0369 / 31, rel=1e-5)
+    assert steps.threshold_lsb == pytest.approx(0.186 / 31, rel=1e-5)
 
 
 @pytest.mark.parametrize("data", [
@@ -507,15 +514,16 @@ def test_steps_from_the_power_up_run():
     run_of_steps(stop=1.2e-6),
     run_of_steps(drift=0.2e-3),
     run_of_steps(drift=-0.2e-3),
+    run_of_steps(lag=60e-9),
 ])
-def test_steps_from_a_wrong_short_or_drifting_run_fail(data):
+def test_steps_from_a_wrong_short_drifting_or_unsettled_run_fail(data):
     with pytest.raises(lane.LaneError):
         lane.steps_from_run(data)
 
 
 def test_a_run_whose_sweep_lags_its_schedule_fails():
     data = run_of_steps()
-    data["v(sweep)"] = np.interp(data["time"] - 160e-9, data["time"], data["v(sweep)"])
+    data["v(sweep)"] = np.interp(data["time"] - lane.STEPS_HOLD - 10e-9, data["time"], data["v(sweep)"])
     with pytest.raises(lane.LaneError):
         lane.steps_from_run(data)
 
