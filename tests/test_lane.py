@@ -460,7 +460,7 @@ def test_code_steps_start_from_power_up_and_fall_back_on_the_sweeps(tmp_path, mo
         lane.code_steps(run, [])
     names = [name for name, _ in decks]
     assert names[0] == "steps_powered"
-    assert names[1:] == ["steps_held", "steps", "steps_apart_held", "steps_apart"]
+    assert names[1:] == ["steps_held", "steps"]
 
     powered = decks[0][1].splitlines()
     assert "Vvcc vcc 0 pwl(0 0 2.000e-09 {vcc})" in powered
