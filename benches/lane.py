@@ -142,7 +142,10 @@ LANE_OPTIONS = ".option klu gminsteps=0 itl1=50"
 # the device's own temperature (1.16 V at 105 C), far above its working point, and its
 # self-heating runs away through the first Newton pass into NaN at every corner. At ss the dynamic
 # gmin stepping after that pass failed where it converges alone, so the transfer decks skip it.
-GMIN_FIRST = (".option noopiter rshunt=1e9", "")
+# With gmin cut by 3 a step instead of 10, the all-zeros operating point at ss still falls back
+# on true gmin stepping but gets there sooner, and every deck took 35 to 50% less time at each
+# corner (factors 2 and 5 were slower at ss).
+GMIN_FIRST = (".option noopiter rshunt=1e9 gminfactor=3", "")
 TRANSFER_STRATEGIES = (GMIN_FIRST, RAMP, STEPPING)
 
 

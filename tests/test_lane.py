@@ -277,7 +277,7 @@ def test_transfer_decks_skip_the_first_newton_pass(tmp_path, monkeypatch):
         lane.summer_transfer(run, 3)
     options = [[line for line in deck.splitlines() if line.startswith(".option")] for deck in decks]
     assert options == [[options_line] for options_line, _ in lane.TRANSFER_STRATEGIES]
-    assert options[0] == [".option noopiter rshunt=1e9"]
+    assert options[0] == [".option noopiter rshunt=1e9 gminfactor=3"]
     assert all(deck.count("\nac ") == 3 for deck in decks)
 
 
