@@ -958,6 +958,19 @@ Operating points that are not unique
    balance and 2.4e-3 at the all-zeros level, so any change of strategy can move a figure in
    its last digit.
 
+All-zeros operating point slow at ss
+   After the first Newton pass was skipped, the all-zeros operating point still took about 33 of
+   52 s of each transfer deck at ss, where ngspice's dynamic gmin stepping stalls and falls back
+   on true gmin stepping. With gmin cut by a factor of 3 a step instead of 10
+   (``gminfactor=3``), the same fallback comes sooner. On the ss, tt, ss_cold and ff decks of
+   code 3 from the clean-clone sign-off of b14c02b, each deck took 35 to 50% less CPU time (ss
+   43 to 29 s, tt 15 to 8 s), and codes 0, 8 and 15 at ss did the same. Factors of 2 and 5 were
+   slower than 10 at ss, true gmin stepping alone took over 4 minutes, and KLU found another
+   balanced solution at ff (transfers 14% apart). The model bench at ss then took 7.5 minutes
+   instead of 17 with every printed figure unchanged, and at tt vertical_spare moved from 40.22
+   to 40.23 mV (``signoff sim ... model``, schematic). The lane bench at ss took 17 minutes
+   instead of 27, with no error in 248 bits and an eye of 88.37 mV against 89.12 mV.
+
 Node listings with NaN
    At 105 C ngspice once reported "Transient op finished successfully" and then listed NaN at
    every node. The operating-point reader refuses a listing with a value that is not finite.
@@ -990,14 +1003,13 @@ Lane on the cascoded summer at ss and ff (open)
    at a larger step, is the next thing to try. The cascoded summer's input noise at ss is
    1271 uV over 30.2 GHz, against 1057 uV on the summer in the lane.
 
-Power-up code steps on the summer in the lane (not yet in the sign-off)
+Power-up code steps on the summer in the lane
    Commit 3fb9dcc takes the code steps first from one uic transient from a supply ramp, with
    the sweep and the operating points apart behind it. On the model bench (schematic, each
    corner) every printed figure equals the clean-clone sign-off of 956e91d at tt, ss, ss_cold
    and ff, and the power-up run takes 25 to 29 s against 71 to 229 s for the held sweep. With
    the model-row fault it reads vertical_spare -7.05 mV at ss and 10.51 mV at ff, as in that
-   sign-off, in 504 and 256 s, against about 616 and 932 s there. It waits for a clean-clone
-   sign-off of its own. Two failures came first. Under the trapezoidal rule the odd tap dummy's
+   sign-off, in 504 and 256 s, against about 616 and 932 s there. Two failures came first. Under the trapezoidal rule the odd tap dummy's
    cut-off HBT went to NaN just after the ramp at ss and during the threshold code at ff, and
    Gear integration runs through both. With 150 ns a code the summer's common mode, which
    settles over 47 to 93 ns, left the threshold LSB 0.05 to 0.12% off the DC sweep, so each code
