@@ -20,6 +20,11 @@ HALVES = ("even", "odd", "monitor")
 RUN = 30
 TOGGLES = [-1, -1, 1, 1, -1, -1, 1, 1]
 
+# The two bits after each bit under test take the other value. At ff a master that sat near zero
+# through its edge resolved on the next bits and was counted right when they had its sign.
+# Nine bits end on the value ahead of the next run, so both bits under test stay even.
+AFTER = [-1, -1, 1, 1, -1, -1, 1, 1, -1]
+
 # Sampling window slots on every other even edge, in ps at the source. A setup slot goes from
 # the negative level to the positive one SETUP before the edge and holds it until SMALL_UNTIL
 # after, and a hold slot holds the positive level from SMALL_FROM before the edge until HOLD
@@ -38,10 +43,12 @@ SMALL_UNTIL = 36.0
 def pattern():
     """Bits (+-1) and their amplitude names: a0 for every bit but the two under test, ap and an.
 
-    The positive bit under test follows RUN negative bits and starts RUN positive ones, and the
-    negative bit under test follows those, so both fall on the even half after 15 equal decisions.
+    Each bit under test follows RUN bits of the other value, so it falls on the even half after
+    15 equal decisions, and is followed by AFTER times its own value.
     """
-    bits = TOGGLES + [-1] * RUN + [1] * RUN + [-1] + TOGGLES
+    bits = TOGGLES
+    for sign in (1, -1):
+        bits = bits + [-sign] * RUN + [sign] + [sign * value for value in AFTER]
     amplitudes = ["a0"] * len(bits)
     first, second = test_bits()
     amplitudes[first], amplitudes[second] = "ap", "an"
@@ -51,7 +58,7 @@ def pattern():
 def test_bits():
     """Indices of the two bits under test, the positive one first."""
     first = len(TOGGLES) + RUN
-    second = first + RUN
+    second = first + 1 + len(AFTER) + RUN
     if first % 2 or second % 2:
         raise ValueError("both bits under test must fall on the even half")
     return first, second

@@ -66,7 +66,7 @@ def test_data_levels_carry_the_cursor_and_the_last_bit():
     first, second = generate_dfe.test_bits()
     assert data[first * generate_dfe.UNIT_INTERVAL + generate_dfe.EDGE / 2] == "{0.5*ap+-0.5*a1}"
     assert data[second * generate_dfe.UNIT_INTERVAL + generate_dfe.EDGE / 2] == "{-0.5*an+0.5*a1}"
-    assert data[(first + 1) * generate_dfe.UNIT_INTERVAL + generate_dfe.EDGE / 2] == "{0.5*a0+0.5*a1}"
+    assert data[(first + 1) * generate_dfe.UNIT_INTERVAL + generate_dfe.EDGE / 2] == "{-0.5*a0+0.5*a1}"
     assert data[0.0] == "{0.5*astart}"
 
 
