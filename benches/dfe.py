@@ -175,6 +175,10 @@ def checked_bits() -> list[int]:
 def master_values(wave: dict, indices) -> np.ndarray:
     """Each bit's master output MASTER_READ after its edge, times the bit."""
     bits, _ = circuit.pattern()
+    indices = list(indices)
+    last = max(edge_of(k) for k in indices) + MASTER_READ
+    if not wave["time"][-1] >= last:
+        raise measure.MeasureError(f"the run ends at {wave['time'][-1]:.4e} s, before the master is read at {last:.4e} s")
     return np.array([bits[k] * float(np.interp(edge_of(k) + MASTER_READ, wave["time"], difference(wave, "fb", half_of(k))))
                      for k in indices])
 

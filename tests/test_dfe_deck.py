@@ -91,10 +91,19 @@ def test_deck_connects_every_summer_dac_as_the_receiver_does():
 # bench readings on synthetic runs
 
 
-def synthetic_run(levels=None, wrong=(), settle_ps=10.0):
-    """Summers at the level of each bit, masters deciding each bit from its edge, a tap-only monitor summer."""
+def synthetic_run(levels=None, wrong=(), settle_ps=10.0, late=()):
+    """Summers at the level of each bit, masters deciding each bit from its edge, a tap-only monitor summer.
+
+    A master in late stays at zero for 10 ps after its edge and then takes the next bit's value.
+    """
     bits, _ = generate_dfe.pattern()
     levels = levels or {}
+
+    def decision(k):
+        if k in late:
+            return bits[k + 1]
+        return -bits[k] if k in wrong else bits[k]
+
     t = np.arange(0.0, generate_dfe.stop_ps() * PS, 0.5 * PS)
     wave = {"time": t}
     for half in generate_dfe.HALVES:
@@ -106,10 +115,13 @@ def synthetic_run(levels=None, wrong=(), settle_ps=10.0):
         edge = dfe_bench.edge_of(k)
         around = (t >= edge - 60 * PS) & (t < edge + 60 * PS)
         wave[f"v(ioffp_{half})"][around] = levels.get(k, 0.05) * bits[k]
-        decided = -bits[k] if k in wrong else bits[k]
+        decided = decision(k)
         ramp = np.clip((t - edge) / (20 * PS), 0, 1)
         held = (t >= edge - 125 * PS) & (t < edge + 125 * PS)
-        previous = decided if k < 3 else (-bits[k - 2] if k - 2 in wrong else bits[k - 2])
+        previous = decided if k < 3 else decision(k - 2)
+        if k in late:
+            ramp = np.clip((t - edge - 10 * PS) / (20 * PS), 0, 1)
+            previous = 0.0
         wave[f"v(fbp_{half})"][held & (t >= edge)] = 0.3 * (previous + (decided - previous) * ramp[held & (t >= edge)])
     master = wave["v(fbp_odd)"]
     crossing_level = np.sign(master)
@@ -131,6 +143,34 @@ def test_run_verdict_reads_both_bits_under_test():
     assert dfe_bench.run_verdict(synthetic_run()) == (True, True)
     assert dfe_bench.run_verdict(synthetic_run(wrong=(first,))) == (False, True)
     assert dfe_bench.run_verdict(synthetic_run(wrong=(second,))) == (True, False)
+
+
+def test_each_bit_under_test_is_followed_by_two_of_the_other_value():
+    bits, _ = generate_dfe.pattern()
+    for k in generate_dfe.test_bits():
+        assert bits[k + 1] == bits[k + 2] == -bits[k]
+    assert len(bits) == 88
+
+
+def test_a_master_that_resolves_on_the_next_bits_fails_its_bit_under_test():
+    first, second = generate_dfe.test_bits()
+    assert dfe_bench.run_verdict(synthetic_run(late=(first,))) == (False, True)
+    assert dfe_bench.run_verdict(synthetic_run(late=(second,))) == (True, False)
+    assert dfe_bench.run_verdict(synthetic_run(late=(first, second))) == (False, False)
+
+
+def test_bits_under_test_on_the_odd_half_are_refused(monkeypatch):
+    monkeypatch.setattr(generate_dfe, "AFTER", generate_dfe.AFTER[:-1])
+    with pytest.raises(ValueError, match="even half"):
+        generate_dfe.test_bits()
+
+
+def test_a_run_that_ends_before_the_last_read_fails():
+    wave = synthetic_run()
+    last = dfe_bench.edge_of(len(generate_dfe.pattern()[0]) - 1)
+    short = {name: values[wave["time"] < last] for name, values in wave.items()}
+    with pytest.raises(dfe_bench.measure.MeasureError, match="run ends"):
+        dfe_bench.run_verdict(short)
 
 
 def test_a_wrong_bit_away_from_the_test_fails_the_run():
@@ -356,8 +396,8 @@ class LatchBench:
     CODE_STEP = 0.032
     RESIDUAL = 0.002
 
-    def __init__(self, thresholds, invert=1):
-        self.thresholds, self.invert = thresholds, invert
+    def __init__(self, thresholds, invert=1, late=False):
+        self.thresholds, self.invert, self.late = thresholds, invert, late
         self.params = {"astart": 0.0, "ten": 1.0, "ap": 0.1, "an": 0.1}
         self.runs = 0
         self.windows = []
@@ -382,20 +422,22 @@ class LatchBench:
                   second: self.GAIN * self.params["an"] + self.RESIDUAL}
         wrong = [k for k, threshold in zip((first, second), self.thresholds)
                  if self.invert * levels[k] < threshold]
+        if self.late:
+            return synthetic_run(levels, late=wrong)
         return synthetic_run(levels, wrong)
 
     def close(self):
         pass
 
 
-def latch_run(tmp_path, monkeypatch, thresholds, invert=1):
+def latch_run(tmp_path, monkeypatch, thresholds, invert=1, late=False):
     header, cells = tmp_path / "header.spice", tmp_path / "cells.spice"
     header.write_text("* header\n")
     cells.write_text("* cells\n")
     benches = []
 
     def start(*args):
-        benches.append(LatchBench(thresholds, invert))
+        benches.append(LatchBench(thresholds, invert, late))
         return benches[-1]
 
     monkeypatch.setattr(dfe_bench, "Bench", start)
@@ -469,3 +511,12 @@ def test_odd_master_and_the_edge_between_slots_see_the_negative_level():
 def test_bench_fails_where_both_bits_pass_from_the_wrong_side(tmp_path, monkeypatch):
     with pytest.raises(dfe_bench.measure.MeasureError, match="both lowest passing runs"):
         latch_run(tmp_path, monkeypatch, (-15e-3, -15e-3))
+
+
+def test_bench_finds_the_threshold_of_a_latch_that_resolves_late(tmp_path, monkeypatch):
+    # Below its threshold the master sits at zero through the edge and takes the next bits'
+    # value, the other one, so the search reads the threshold in either order.
+    for thresholds in ((2e-3, 5e-3), (5e-3, 2e-3)):
+        figures, _ = latch_run(tmp_path, monkeypatch, thresholds, late=True)
+        assert 5e-3 <= figures.sensitivity <= 5.3e-3
+        assert 2e-3 <= min(figures.samples) <= 2.3e-3
