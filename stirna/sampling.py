@@ -144,11 +144,16 @@ def rise_time(t, wave, start: float, low: float, high: float) -> float:
 
 
 def worst_sample(samples) -> float:
-    """The larger of the lowest passing summer samples (times their bits); every one must be of the right sign."""
+    """The larger of the lowest passing summer samples (times their bits), which must be of the right sign.
+
+    A smaller sample of the wrong sign is the latch's offset toward that bit, and the larger one
+    carries it.
+    """
     samples = finite_vector("samples", samples)
-    if np.any(samples <= 0):
-        raise MeasureError(f"a lowest passing summer sample has the wrong sign ({samples})")
-    return float(np.max(samples))
+    worst = float(np.max(samples))
+    if not worst > 0:
+        raise MeasureError(f"every lowest passing summer sample has the wrong sign ({samples})")
+    return worst
 
 
 def settled_at(t, wave, start: float, final: float, after: float, fraction: float = 0.9) -> float:

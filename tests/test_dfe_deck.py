@@ -483,9 +483,10 @@ def test_bench_moves_a_search_that_never_passes(tmp_path, monkeypatch):
     figures, _ = latch_run(tmp_path, monkeypatch, (20e-3, 3e-3))
     assert 20e-3 <= figures.sensitivity <= 20.3e-3
 
-    # A bit that resolves right from a summer of the wrong sign leaves no figure.
-    with pytest.raises(dfe_bench.measure.MeasureError, match="wrong sign"):
-        latch_run(tmp_path, monkeypatch, (3e-3, -15e-3))
+    # A bit that resolves right from a summer of the wrong sign leaves the figure to the other bit.
+    figures, _ = latch_run(tmp_path, monkeypatch, (3e-3, -15e-3))
+    assert 3e-3 <= figures.sensitivity <= 3.3e-3
+    assert -15e-3 <= figures.samples[1] <= -14.7e-3
 
 
 def test_bench_fails_where_the_threshold_lies_beyond_its_moves(tmp_path, monkeypatch):

@@ -95,10 +95,11 @@ def test_bisection_that_never_passes_stays_at_its_top():
 def test_worst_sample_takes_the_larger_in_either_order():
     assert sampling.worst_sample([2e-3, 4e-3]) == 4e-3
     assert sampling.worst_sample([4e-3, 2e-3]) == 4e-3
-    with pytest.raises(MeasureError):
-        sampling.worst_sample([4e-3, -1e-3])
-    with pytest.raises(MeasureError):
-        sampling.worst_sample([])
+    assert sampling.worst_sample([4e-3, -1e-3]) == 4e-3
+    assert sampling.worst_sample([-1e-3, 4e-3]) == 4e-3
+    for samples in ([-4e-3, -1e-3], [0.0, -1e-3], [], [4e-3, np.nan]):
+        with pytest.raises(MeasureError):
+            sampling.worst_sample(samples)
 
 
 # summer step and tap settling
