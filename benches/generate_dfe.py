@@ -20,9 +20,10 @@ HALVES = ("even", "odd", "monitor")
 RUN = 30
 TOGGLES = [-1, -1, 1, 1, -1, -1, 1, 1]
 
-# The two bits after each bit under test take the other value. At ff a master that sat near zero
-# through its edge resolved on the next bits and was counted right when they had its sign.
-# Nine bits end on the value ahead of the next run, so both bits under test stay even.
+# The two bits after each bit under test take the other value, so a master that has not
+# resolved by the end of its clock edge is pulled the wrong way. With bits of its own sign there,
+# the master at ff sat near zero through the edge and was still counted right. An odd count
+# keeps both bits under test on the even half.
 AFTER = [-1, -1, 1, 1, -1, -1, 1, 1, -1]
 
 # Sampling window slots on every other even edge, in ps at the source. A setup slot goes from
