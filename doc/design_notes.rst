@@ -1025,17 +1025,23 @@ Trained codes that hang on a tie (open)
    than half the vertical spare. The logic's choice between neighbouring settings, or the
    model's objective near that tie, needs a look before the figures can be trusted to a few mV.
 
-Late resolution counted as a pass (not yet in the sign-off)
+Late resolution counted as a pass
    In the dfe bench the bits after each bit under test had its own sign, so a master that had
    not resolved by the end of its edge was pulled the right way by the next bits and counted as
-   a pass. Commit e502893 follows each bit under test with two bits of the other value. On the
-   schematic (``signoff sim ... dfe``, each corner, branch of 3d87a25) the sensitivity then
-   reads 7.93, 20.49, 9.51 and 11.85 mV at tt, ss, ss_cold and ff, against 5.29, 15.13 and
-   6.16 mV and no figure with the old pattern. A run of the old pattern at tt reproduced 5.29 mV,
-   so the move comes from the pattern. At ff the bench gives a figure only with commit bab26d1,
-   which takes the larger of the two bits' lowest passing samples and allows the other one a
-   wrong sign. That reverses the rule of "Negative slicer sensitivity", so it waits for a
-   decision and a clean-clone sign-off.
+   a pass. Each bit under test is now followed by two bits of the other value. On the schematic
+   (``signoff sim ... dfe``, each corner) the sensitivity then reads 7.93, 20.49, 9.51 and
+   11.85 mV at tt, ss, ss_cold and ff, against 5.29, 15.13 and 6.16 mV and no figure with the
+   old pattern. A run of the old pattern at tt reproduced 5.29 mV, so the move comes from the
+   pattern.
+
+   At ff the negative bit passes from a summer 3.5 mV on the wrong side, which the rule of
+   "Negative slicer sensitivity" refused. That rule came from reading the summer at the clock's
+   crossing at the pins, which the bench no longer does. A bit that passes from the wrong side
+   now shows the master's own offset at trim code 32, so the figure is the larger of the two
+   bits' lowest passing samples, which must be of the right sign. That is the smallest summer
+   that the master resolves the right way for both bits, as the row defines it, and it counts
+   the master's offset (about 2.7 mV at tt and 7.7 mV at ff, half the gap between the two bits)
+   on top of its sensitivity.
 
 Master offset at ff (open)
    At ff the negative bit is resolved right in its own slot while the summer stays 3.5 to 5.4 mV
