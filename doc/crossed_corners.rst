@@ -196,12 +196,13 @@ frontend benches do not hold). Every figure meets its row.
      - not run
      - not run
 
-The dfe bench ran at ff_hot_low and ss_high, where it seemed most likely to break, on the circuits
-of the sign-off at ff27f49 (``signoff sim -j 1 signoff/crossed.toml dfe --corner CORNER``,
-schematic). Before the summer was re-staged it gave no figure at either. Now it reads a
-sensitivity of 4.07 mV at ff_hot_low, which meets slicer_sensitivity, and 13.10 mV at ss_high,
-which misses it as ss does (15.13 mV). The loop delay is 44.5 and 68.3 ps against 45 ps, and the
-window 0 and 0.334 UI. The CTLE boost and base common-mode misses that the first run of
+The dfe bench ran at ff_hot_low and ss_high, where it seemed most likely to break
+(``signoff sim -j 1 signoff/crossed.toml dfe --corner CORNER``, schematic). Before the summer was
+re-staged it gave no figure at either. With two bits of the other value after each bit under
+test, on the circuits of commit fb6795f, it reads a sensitivity of 6.06 mV at ff_hot_low and
+18.31 mV at ss_high, which both miss slicer_sensitivity, as tt and ss do (7.93 and 20.49 mV).
+The loop delay is 42.3 and 67.0 ps against 45 ps, and the window 0 and 0.286 UI. With the
+earlier pattern the same corners read 4.07 and 13.10 mV. The CTLE boost and base common-mode misses that the first run of
 the crossings found at ss_bcs (11.42 dB and 100.2 mV) are mended (design notes). Among the
 frontend's mismatch samples the base common-mode error reaches about 109 mV at the fast hot
 crossings, but the base_cm_error row judges only the run without mismatch.
@@ -278,5 +279,5 @@ ff_hot_low, where it stopped at its first operating point, and 306 CPU s at ss_h
 stopped after training. The trials in the design notes took about 26 CPU minutes more, 13 of
 them in the dfe bench with the shunt.
 
-The nine dac runs of the eight-sweep bench took 59 to 83 CPU s each, 619 CPU s in all. The two dfe runs on the circuits of ff27f49 took 449 CPU s at ff_hot_low and 621 CPU s at
+The nine dac runs of the eight-sweep bench took 59 to 83 CPU s each, 619 CPU s in all. The two dfe runs on the circuits of fb6795f took 437 CPU s at ff_hot_low and 596 CPU s at
 ss_high.
