@@ -308,7 +308,8 @@ logic and a clean-clone sign-off. The findings lie in what the figures left out.
        the lane: its operating point failed there at ss and ff (pending item
        summer_dac_cascodes). On the summer in the lane the same bench reads 23.9, 30.5 and
        23.7 ps at tt, ss and ss_cold with every DAC on the summer node, and a sensitivity of
-       5.29, 15.13 and 6.16 mV (row slicer_sensitivity pending, no figure at ff).
+       7.93, 20.49, 9.51 and 11.85 mV at tt, ss, ss_cold and ff with two bits of the other
+       value after each bit under test (row slicer_sensitivity pending).
    * - R16
      - The tap DAC's keepers stayed on in calibration and the master heated itself, so a
        continuous cal-mode transient decided 0 at every trim code from 20 to 44.
