@@ -42,7 +42,11 @@ GAIN_STEP = 2e-3
 MID_CODE = 32
 CTLE_CODE = 8
 SENDER_COMMON_MODES = (0.95, 1.45)
-UNDECIDED = 0.05
+
+# A strobe closer to zero than this is undecided. At ss the master regenerates with a time constant
+# near 16 ps, against about 10 ps at tt, and a trial that lands on the split leaves the slave
+# output well under this at the strobe.
+DECIDED = 0.05
 
 
 def even_edge(k: int) -> float:
@@ -161,7 +165,15 @@ def slicer_deck(env: dict, vdd: float, options: str = "", bias: str = "") -> str
     lines += ["", "* halves as in the receiver, the odd one on the inverted clock"]
     lines += half_lines("even", "odd", "ckp_even ckn_even", "inp_even inn_even", "trim_even")
     lines += half_lines("odd", "even", "ckn_odd ckp_odd", "inp_odd inn_odd", "trim_odd")
-    lines += [bias, options, ".end"]
+    lines += [
+        "",
+        "* The slaves hold at the operating point. Latched there, one hold transistor ran 8 K hotter",
+        "* than its partner at ss, an offset that outlasts the run and pulled weak decisions back to",
+        "* that state. Both legs are held at one level for the operating point, as the thermal state",
+        "* of a slave that decides 50/50 would be; the transient then lets them go.",
+        ".ic " + " ".join(f"v({leg}_{half})={{vcc-0.1}}" for half in HALVES for leg in ("outp", "outn")),
+        bias, options, ".end",
+    ]
     return "\n".join(lines) + "\n"
 
 
@@ -216,6 +228,7 @@ class Slicers:
         self.bias = bias
         self.strategy = 0
         self.sources: dict[str, str] = {}
+        self.feet: dict[str, float] = {}
         self.session = self.start()
         self.runs = 0
 
@@ -273,11 +286,13 @@ class Slicers:
         stop = strobe_times("odd", decisions)[-1] + 10e-12
         name = f"run{self.runs}.txt"
         probes = [f"v({leg}_{half})" for half in HALVES for leg in ("outp", "outn")]
+        feet = [f"v(x{half}.foot{leg})" for half in HALVES for leg in "pn"]
         self.call(commands + ["set wr_singlescale", "set wr_vecnames", f"tran {STEP:.1e} {stop:.4e}",
-                              f"wrdata {name} {' '.join(probes)}"])
-        wave = measure.read_wrdata(self.folder / name, probes)
+                              f"wrdata {name} {' '.join(probes + feet)}"])
+        wave = measure.read_wrdata(self.folder / name, probes + feet)
+        self.feet = {half: min(wave[f"v(x{half}.foot{leg})"][0] for leg in "pn") for half in HALVES}
         return {half: offset.decisions(wave["time"], wave[f"v(outp_{half})"] - wave[f"v(outn_{half})"],
-                                       strobe_times(half, decisions), UNDECIDED)
+                                       strobe_times(half, decisions), DECIDED)
                 for half in HALVES}
 
     def close(self):
@@ -299,8 +314,8 @@ def calibrate(slicers: Slicers) -> dict[str, offset.TrimSearch]:
     return searches
 
 
-def split(slicers: Slicers, codes: dict[str, int], gain: dict[str, float]) -> dict[str, float]:
-    """Summer-referred level at which each half's decisions split 50/50, in normal operation."""
+def split(slicers: Slicers, codes: dict[str, int], gain: dict[str, float]) -> dict[str, offset.SplitSearch]:
+    """Search for the summer-referred level at which each half's decisions split 50/50, in normal operation."""
     searches = {half: offset.SplitSearch(-SPLIT_RANGE, SPLIT_RANGE, SPLIT_RESOLUTION) for half in HALVES}
     setup = slicers.set_codes(codes) + ["alter vcal dc = 0", "alter vtapen dc = 0", "alter vsend dc = 0"]
     while not all(search.done for search in searches.values()):
@@ -311,11 +326,106 @@ def split(slicers: Slicers, codes: dict[str, int], gain: dict[str, float]) -> di
             if not search.done:
                 search.record(offset.majority(found[half]))
         setup = []
-    return {half: search.split for half, search in searches.items()}
+    return searches
+
+
+# Front end from power-up
+#
+# An operating point starts Newton from the junctions' critical voltages, and in ff sample 2 that
+# first pass ran the npn13G2 temperatures to NaN, after which gmin, source and transient stepping
+# all failed. A transient from zero with uic never takes that pass. The supplies and codes ramp up
+# over POWER_UP_RISE, and each sender common mode is held for HOLD, about twice what the 2 MHz
+# common-mode loop in cm_shift took to settle at ff. In ff sample 1 the ends of the holds matched
+# the operating points to 0.1 uV. Gear integration as in the lane bench, whose power-up run
+# under the trapezoidal rule sent an idle HBT's temperature to NaN.
+POWER_UP_RISE = 2e-9
+POWER_UP_STEP = 2e-9
+HOLD = 1.5e-6
+COMMON_MODE_RAMP = 20e-9
+DRIFT_WINDOW = 0.5e-6
+SETTLED = 20e-6
+
+
+def hold_ends() -> list[float]:
+    return [HOLD + index * (HOLD + COMMON_MODE_RAMP) for index in range(len(SENDER_COMMON_MODES))]
+
+
+def powered_up(lines: list[str]) -> list[str]:
+    """Deck lines with every DC voltage source ramping up from zero, the sender's common mode
+    stepping through its holds, and no guesses."""
+    points = [(0.0, 0.0)]
+    for index, (end, common_mode) in enumerate(zip(hold_ends(), SENDER_COMMON_MODES)):
+        start = POWER_UP_RISE if index == 0 else end - HOLD
+        points += [(start, common_mode), (end, common_mode)]
+    found = []
+    for line in lines:
+        words = line.split(None, 3)
+        if line.startswith(".nodeset"):
+            continue
+        if words[:1] == ["vcm"]:
+            found.append("vcm sendcm 0 pwl(" + " ".join(f"{time * 1e9:.3f}n {value}" for time, value in points) + ")")
+        elif line[:1] == "v" and len(words) == 4 and "(" not in words[3]:
+            found.append(f"{words[0]} {words[1]} {words[2]} pwl(0 0 {POWER_UP_RISE * 1e9:.1f}n {words[3]})")
+        else:
+            found.append(line)
+    return found
+
+
+def frontend_powered(folder: Path, env: dict, vdd: float) -> dict[float, float]:
+    """Differential offset at the second CTLE output at the end of each common-mode hold."""
+    lines = powered_up(frontend_deck(env, vdd).splitlines()[:-1])
+    deck = folder / "frontend_powered.sp"
+    deck.write_text("\n".join(lines + [".option rshunt=1e9 method=gear", ".end"]) + "\n")
+    data = folder / "frontend_powered.txt"
+    data.unlink(missing_ok=True)
+    shifters = [f"{leg}{stage}{bit}" for stage in (1, 2) for bit in range(4) for leg in ("on", "off")]
+    with Session(deck, folder / "frontend_powered.log") as session:
+        levels = session.values(
+            ["set wr_singlescale", "set wr_vecnames",
+             f"tran 10p {hold_ends()[-1]:.4e} 0 {POWER_UP_STEP:.1e} uic",
+             "let ctle_out = v(c2p) - v(c2n)", f"wrdata {data.name} ctle_out v(sendcm)",
+             "let last = length(time) - 1"]
+            + [f"let {name} = v(xctle{name[-2]}.{name[:-2]}{name[-1]})[last]" for name in shifters]
+            + [f"print {name}" for name in shifters], shifters)
+    level_shifters(levels, env)
+
+    wave = measure.read_wrdata(data, ["ctle_out", "v(sendcm)"])
+    found = {}
+    for end, common_mode in zip(hold_ends(), SENDER_COMMON_MODES):
+        if wave["time"][-1] < end * (1 - 1e-9):
+            raise SpiceError(f"front end: the power-up run stopped at {wave['time'][-1]:.4e} s")
+        sender = float(np.interp(end, wave["time"], wave["v(sendcm)"]))
+        if abs(sender - common_mode) > 1e-6:
+            raise measure.MeasureError(f"front end: sender at {sender:.4f} V, not {common_mode} V, at {end:.4e} s")
+        value = float(np.interp(end, wave["time"], wave["ctle_out"]))
+        drift = value - float(np.interp(end - DRIFT_WINDOW, wave["time"], wave["ctle_out"]))
+        if abs(drift) > SETTLED:
+            raise measure.MeasureError(f"front end: still moving {1e6 * drift:.1f} uV over the last "
+                                       f"{DRIFT_WINDOW * 1e9:.0f} ns of the {common_mode} V hold")
+        found[common_mode] = value
+    return found
+
+
+def level_shifters(levels: dict[str, float], env: dict) -> None:
+    """Fail unless every CTLE code level shifter powered up holding its bit of CTLE_CODE."""
+    swing = float(env["SIGNOFF_VCC"]) / 2
+    for stage in (1, 2):
+        for bit in range(4):
+            on, off = levels[f"on{stage}{bit}"], levels[f"off{stage}{bit}"]
+            if ((CTLE_CODE >> bit) & 1) != (on > off) or abs(on - off) < swing:
+                raise measure.MeasureError(f"front end: CTLE stage {stage} bit {bit} powered up at "
+                                           f"on {on:.3f} V, off {off:.3f} V")
 
 
 def frontend(folder: Path, env: dict, vdd: float, bias: str = "") -> dict[float, float]:
-    """Differential offset at the second CTLE output for each sender common mode."""
+    """Differential offset at the second CTLE output for each sender common mode.
+
+    The power-up run comes first, and the operating points follow where it fails.
+    """
+    try:
+        return frontend_powered(folder, env, vdd)
+    except (SpiceError, measure.MeasureError) as failure:
+        print(f"front end: no result from the power-up run ({failure}); operating points follow")
     for strategy, options in enumerate(STRATEGIES):
         deck = folder / f"frontend{strategy}.sp"
         deck.write_text(frontend_deck(env, vdd, bias).replace(".end\n", f"{options}\n.end\n"))
@@ -349,6 +459,8 @@ def main() -> int:
         searches = calibrate(slicers)
         codes = {half: search.code for half, search in searches.items()}
 
+        cal_feet = slicers.feet
+
         # gain and trim shift at the operating point, calibration off, sender quiet
         quiet = ["alter vcal dc = 0", "alter vtapen dc = 0", "alter vsend dc = 0"]
         centre = [f"alter vcentre_{half} dc = 0" for half in HALVES]
@@ -361,7 +473,9 @@ def main() -> int:
             if not 0.5 < gain[half] < 10:
                 raise measure.MeasureError(f"summer gain of the {half} half is {gain[half]:.3f}")
 
-        after = split(slicers, codes, gain)
+        splits = split(slicers, codes, gain)
+        after = {half: search.split for half, search in splits.items()}
+        normal_feet = slicers.feet
         slicer_runs = slicers.runs
         strategy = slicers.strategy
     finally:
@@ -373,7 +487,13 @@ def main() -> int:
         search = searches[half]
         print(f"{half}: end code {search.code}, tried {dict(sorted(search.tried.items()))}, "
               f"gain {gain[half]:.3f}, trim shift {1e3 * shift[half]:.2f} mV, "
+              f"tail foot {cal_feet[half]:.3f} V in calibration and {normal_feet[half]:.3f} V in operation, "
               f"offset {1e3 * before[half]:.2f} mV before and {1e3 * after[half]:.2f} mV after")
+        if search.undecided:
+            print(f"{half}: undecided at trim codes {search.undecided}, where the search kept the bit")
+        if splits[half].undecided:
+            print(f"{half}: undecided at {splits[half].listed()} mV in the split search, which ended between "
+                  f"{1e3 * splits[half].low:.3f} and {1e3 * splits[half].high:.3f} mV")
     for common_mode, value in ahead.items():
         print(f"sender common mode {common_mode} V: {1e3 * value:.3f} mV at the second CTLE output")
     print(f"code_even = {searches['even'].code}")
@@ -382,9 +502,13 @@ def main() -> int:
     print(f"gain_even = {gain['even']:.4f}")
     print(f"gain_odd = {gain['odd']:.4f}")
     print(f"before_mv = {1e3 * offset.worst(before)[1]:.3f}")
-    print(f"after_mv = {1e3 * offset.worst(after)[1]:.3f}")
+    print(f"after_mv = {1e3 * offset.worst({half: search.bound for half, search in splits.items()})[1]:.3f}")
     worst_gain = max(gain.values())
     print(f"frontend_mv = {1e3 * worst_gain * offset.worst({str(cm): v for cm, v in ahead.items()})[1]:.3f}")
+    print(f"foot_cal_v = {min(cal_feet.values()):.4f}")
+    print(f"foot_v = {min(normal_feet.values()):.4f}")
+    print(f"undecided_steps = {sum(len(search.undecided) for search in searches.values())}")
+    print(f"undecided_splits = {sum(len(search.undecided) for search in splits.values())}")
     print(f"slicer_runs = {slicer_runs}")
     print(f"operating_point_strategy = {strategy}")
     print(f"cpu_s = {cpu_seconds() - start:.1f}")

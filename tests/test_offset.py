@@ -30,14 +30,28 @@ def test_decisions_read_the_sign_at_each_strobe():
     assert bits.tolist() == [1, 0, 1, 0]
 
 
-def test_undecided_or_outside_strobes_raise():
+def test_outputs_near_zero_are_undecided_in_either_sign():
+    t = np.linspace(0, 4e-9, 401)
+    latch = np.interp(t, [0, 1e-9, 2e-9, 3e-9, 4e-9], [0.3, 0.03, -0.03, -0.3, -0.3])
+    bits = offset.decisions(t, latch, [0.0, 1e-9, 2e-9, 3e-9], 0.05)
+    assert bits.tolist() == [1, offset.UNDECIDED, offset.UNDECIDED, 0]
+    # twice the level leaves 0.08 V undecided
+    assert offset.decisions(t, np.full_like(t, 0.08), [1e-9], 0.1).tolist() == [offset.UNDECIDED]
+    assert offset.decisions(t, np.full_like(t, -0.08), [1e-9], 0.05).tolist() == [0]
+
+
+def test_outside_strobes_and_garbled_waveforms_raise():
     t = np.linspace(0, 1e-9, 101)
-    with pytest.raises(MeasureError, match="undecided"):
-        offset.decisions(t, np.full_like(t, 0.01), [0.5e-9], 0.05)
     with pytest.raises(MeasureError, match="outside"):
         offset.decisions(t, np.full_like(t, 0.3), [2e-9], 0.05)
     with pytest.raises(MeasureError):
         offset.decisions(t, np.full(50, 0.3), [0.5e-9], 0.05)
+    with pytest.raises(MeasureError):
+        offset.decisions(t[::-1], np.full_like(t, 0.3), [0.5e-9], 0.05)
+    with pytest.raises(MeasureError):
+        offset.decisions(t, np.full_like(t, np.nan), [0.5e-9], 0.05)
+    with pytest.raises(MeasureError, match="positive"):
+        offset.decisions(t, np.full_like(t, 0.3), [0.5e-9], 0.0)
 
 
 @pytest.mark.parametrize("bits, expected", [([1, 1, 0], 1), ([0, 1, 0], 0), ([1, 0, 1, 0], 0), ([1], 1)])
@@ -45,7 +59,17 @@ def test_majority_needs_more_than_half(bits, expected):
     assert offset.majority(bits) == expected
 
 
-@pytest.mark.parametrize("bits", [[], [1, 2, 0], [[1, 0]]])
+U = offset.UNDECIDED
+
+
+@pytest.mark.parametrize("bits, expected", [([1, 1, U], 1), ([U, 1, 1], 1), ([0, 0, U], 0), ([U, 0, 0], 0),
+                                            ([1, 0, U], None), ([U, 0, 1], None), ([U], None), ([1, U, U], None),
+                                            ([0, U, U], None), ([1, 1, 0, U], None), ([0, 0, 1, U], 0)])
+def test_majority_is_open_only_where_undecided_strobes_could_tip_it(bits, expected):
+    assert offset.majority(bits) == expected
+
+
+@pytest.mark.parametrize("bits", [[], [1, 2, 0], [[1, 0]], [1, -2]])
 def test_majority_refuses_garbled_counts(bits):
     with pytest.raises(MeasureError):
         offset.majority(bits)
@@ -92,6 +116,24 @@ def test_an_end_code_with_a_different_neighbour_is_in_range():
     assert search.out_of_range is False
 
 
+def test_an_undecided_step_keeps_its_bit_and_the_search_ends_at_that_code():
+    # undecided at code 40, which puts the summer 0.4 mV below its split
+    def ones(code):
+        return None if code == 40 else slicer(-10e-3 + 0.4e-3)(code)
+    search = calibrate(ones)
+    assert search.code == 40
+    assert search.undecided == [40]
+    assert search.tried[40] is None
+    assert search.out_of_range is False
+
+
+def test_an_undecided_end_code_is_in_range():
+    def ones(code):
+        return None if code == 0 else slicer(60e-3)(code)
+    search = calibrate(ones)
+    assert search.code == 0 and search.out_of_range is False and search.undecided == [0]
+
+
 def test_search_refuses_a_garbled_majority_and_runs_past_its_end():
     search = offset.TrimSearch()
     with pytest.raises(MeasureError):
@@ -118,6 +160,73 @@ def test_split_outside_the_range_raises():
             search.record(int(search.next_level() > split))
         with pytest.raises(MeasureError, match=side):
             search.split
+
+
+def latch(split, band):
+    """1 above the split, 0 below, undecided within band of it."""
+    def ones(level):
+        if abs(level - split) < band:
+            return None
+        return int(level > split)
+    return ones
+
+
+def search_split(ones, **options):
+    search = offset.SplitSearch(-24e-3, 24e-3, 0.5e-3, **options)
+    while not search.done:
+        search.record(ones(search.next_level()))
+    return search
+
+
+@pytest.mark.parametrize("split", [-6.02e-3, -0.01e-3, 3.01e-3, 12.02e-3])
+def test_split_search_steps_past_a_narrow_undecided_band(split):
+    # the bisection lands within 0.05 mV of each of these splits
+    search = search_split(latch(split, 0.05e-3))
+    assert search.undecided
+    assert search.low < split < search.high
+    assert search.high - search.low <= 0.5e-3
+    assert abs(search.split - split) <= 0.25e-3
+    assert search.bound >= abs(split)
+
+
+@pytest.mark.parametrize("split", [-5.0e-3, 5.0e-3])
+def test_a_wide_undecided_band_ends_the_search_on_its_far_edge(split):
+    search = search_split(latch(split, 1e-3))
+    assert search.untried() is None or len(search.undecided) == search.most_undecided
+    assert not search.narrow
+    assert search.low <= split - 1e-3 and search.high >= split + 1e-3
+    farthest = max(abs(search.low), abs(search.high), *(abs(level) for level in search.undecided))
+    assert search.bound == farthest
+    assert abs(split) + 1e-3 <= search.bound <= abs(split) + 4e-3
+
+
+def test_bound_takes_an_undecided_level_beyond_the_bracket_in_either_sign():
+    for sign in (1, -1):
+        search = offset.SplitSearch(-24e-3, 24e-3, 0.5e-3)
+        search.undecided.append(sign * 6e-3)
+        search.low, search.high = sorted((sign * 4.75e-3, sign * 4.5e-3))
+        search.ones = search.zeros = True
+        assert search.done
+        assert search.bound == pytest.approx(6e-3)
+        assert search.split == pytest.approx(sign * 4.625e-3)
+
+
+def test_bound_is_the_middle_without_undecided_trials():
+    search = search_split(latch(-3.3e-3, 0.0))
+    assert not search.undecided
+    assert search.bound == pytest.approx(abs(search.split))
+
+
+def test_a_latch_undecided_everywhere_never_gives_a_split():
+    search = search_split(lambda level: None)
+    with pytest.raises(MeasureError, match="every decision"):
+        search.split
+
+
+def test_split_search_refuses_a_garbled_majority():
+    search = offset.SplitSearch(-24e-3, 24e-3, 0.5e-3)
+    with pytest.raises(MeasureError):
+        search.record(2)
 
 
 def test_split_search_checks_its_range():
