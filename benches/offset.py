@@ -43,9 +43,9 @@ MID_CODE = 32
 CTLE_CODE = 8
 SENDER_COMMON_MODES = (0.95, 1.45)
 
-# A strobe closer to zero than this is undecided. At ss the master regenerates with a time constant
-# near 16 ps, against about 10 ps at tt, and a trial that lands on the split leaves the slave
-# output well under this at the strobe.
+# A strobe closer to zero than this is undecided. At ss the masters regenerate slowly, and in
+# sample 1 the odd half was left undecided at levels from -6.0 to -4.4 mV, around a split that
+# decided trials put near -4.6 mV.
 DECIDED = 0.05
 
 

@@ -129,18 +129,20 @@ class SplitSearch:
     split outside the range and raises.
 
     An undecided trial (None) tells nothing about the split, so the bracket stays, and the next
-    trial steps a quarter or a half of the resolution to one side of it, or else a quarter of the
-    bracket in from one end. Only decided trials close the bracket. After most_undecided
-    undecided trials, or with no level left to try, the search ends on a wider bracket.
+    trial steps a quarter or a half of the resolution to one side of it. Only decided trials close
+    the bracket. After most_undecided undecided trials or most_trials in all, or with no level
+    left to try, the search ends on a wider bracket.
     """
 
     low: float
     high: float
     resolution: float
     most_undecided: int = 6
+    most_trials: int = 20
     ones: bool = False
     zeros: bool = False
     undecided: list[float] = field(default_factory=list)
+    trials: int = 0
 
     def __post_init__(self):
         if not (np.isfinite(self.low) and np.isfinite(self.high) and self.high > self.low):
@@ -150,19 +152,18 @@ class SplitSearch:
 
     @property
     def done(self) -> bool:
-        return self.narrow or len(self.undecided) >= self.most_undecided or self.untried() is None
+        return (self.narrow or len(self.undecided) >= self.most_undecided or self.trials >= self.most_trials
+                or self.untried() is None)
 
     @property
     def narrow(self) -> bool:
         return self.high - self.low <= self.resolution
 
     def untried(self) -> float | None:
-        """The middle of the bracket, or the nearest level beside it clear of undecided trials,
-        or else a quarter of the way in from either end."""
+        """The middle of the bracket, or the nearest level beside it clear of undecided trials."""
         middle = (self.low + self.high) / 2
-        width = self.high - self.low
-        levels = [middle + step * self.resolution for step in (0.0, -0.25, 0.25, -0.5, 0.5)]
-        for level in levels + [self.low + width / 4, self.high - width / 4]:
+        for step in (0.0, -0.25, 0.25, -0.5, 0.5):
+            level = middle + step * self.resolution
             clear = all(abs(level - tried) > self.resolution / 8 for tried in self.undecided)
             if self.low < level < self.high and clear:
                 return level
@@ -177,6 +178,7 @@ class SplitSearch:
         if ones not in (0, 1, None):
             raise MeasureError(f"a majority is 0, 1 or None, not {ones!r}")
         level = self.next_level()
+        self.trials += 1
         if ones is None:
             self.undecided.append(level)
         elif ones:

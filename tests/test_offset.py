@@ -200,6 +200,21 @@ def test_a_wide_undecided_band_ends_the_search_on_its_far_edge(split):
     assert abs(split) + 1e-3 <= search.bound <= abs(split) + 4e-3
 
 
+def test_a_band_just_under_the_resolution_ends_within_the_trials():
+    # Undecided from 4.19 to 4.64 mV: with the middle blocked, each decided step half a resolution
+    # above it narrows the bracket towards the resolution without reaching it.
+    def ones(level):
+        if 4.19e-3 < level < 4.64e-3:
+            return None
+        return int(level >= 4.64e-3)
+    endless = search_split(ones, most_undecided=1000, most_trials=1000)
+    assert endless.trials > 40
+    search = search_split(ones, most_undecided=1000)
+    assert search.trials == search.most_trials
+    assert search.low <= 4.19e-3 and search.high >= 4.64e-3
+    assert search.bound >= 4.64e-3
+
+
 def test_bound_takes_an_undecided_level_beyond_the_bracket_in_either_sign():
     for sign in (1, -1):
         search = offset.SplitSearch(-24e-3, 24e-3, 0.5e-3)
