@@ -387,18 +387,23 @@ def frontend_powered(folder: Path, env: dict, vdd: float) -> dict[float, float]:
              "let last = length(time) - 1"]
             + [f"let {name} = v(xctle{name[-2]}.{name[:-2]}{name[-1]})[last]" for name in shifters]
             + [f"print {name}" for name in shifters], shifters)
-    level_shifters(levels, env)
+    level_shifters(levels, float(env["SIGNOFF_VCC"]))
+    return hold_values(measure.read_wrdata(data, ["ctle_out", "v(sendcm)"]))
 
-    wave = measure.read_wrdata(data, ["ctle_out", "v(sendcm)"])
+
+def hold_values(wave: dict[str, np.ndarray]) -> dict[float, float]:
+    """The second CTLE output at the end of each common-mode hold, once it has settled there."""
+    t = measure.finite_vector("time", wave["time"])
     found = {}
     for end, common_mode in zip(hold_ends(), SENDER_COMMON_MODES):
-        if wave["time"][-1] < end * (1 - 1e-9):
-            raise SpiceError(f"front end: the power-up run stopped at {wave['time'][-1]:.4e} s")
-        sender = float(np.interp(end, wave["time"], wave["v(sendcm)"]))
+        if t[-1] < end * (1 - 1e-9):
+            raise measure.MeasureError(f"front end: the power-up run stopped at {t[-1]:.4e} s")
+        sender = float(np.interp(end, t, measure.finite_vector("sender", wave["v(sendcm)"])))
         if abs(sender - common_mode) > 1e-6:
             raise measure.MeasureError(f"front end: sender at {sender:.4f} V, not {common_mode} V, at {end:.4e} s")
-        value = float(np.interp(end, wave["time"], wave["ctle_out"]))
-        drift = value - float(np.interp(end - DRIFT_WINDOW, wave["time"], wave["ctle_out"]))
+        output = measure.finite_vector("CTLE output", wave["ctle_out"])
+        value = float(np.interp(end, t, output))
+        drift = value - float(np.interp(end - DRIFT_WINDOW, t, output))
         if abs(drift) > SETTLED:
             raise measure.MeasureError(f"front end: still moving {1e6 * drift:.1f} uV over the last "
                                        f"{DRIFT_WINDOW * 1e9:.0f} ns of the {common_mode} V hold")
@@ -406,13 +411,15 @@ def frontend_powered(folder: Path, env: dict, vdd: float) -> dict[float, float]:
     return found
 
 
-def level_shifters(levels: dict[str, float], env: dict) -> None:
+def level_shifters(levels: dict[str, float], vcc: float) -> None:
     """Fail unless every CTLE code level shifter powered up holding its bit of CTLE_CODE."""
-    swing = float(env["SIGNOFF_VCC"]) / 2
     for stage in (1, 2):
         for bit in range(4):
-            on, off = levels[f"on{stage}{bit}"], levels[f"off{stage}{bit}"]
-            if ((CTLE_CODE >> bit) & 1) != (on > off) or abs(on - off) < swing:
+            on, off = levels.get(f"on{stage}{bit}"), levels.get(f"off{stage}{bit}")
+            if on is None or off is None:
+                raise measure.MeasureError(f"front end: no level of CTLE stage {stage} bit {bit}")
+            if not (np.isfinite(on) and np.isfinite(off)) or ((CTLE_CODE >> bit) & 1) != (on > off) \
+                    or abs(on - off) < vcc / 2:
                 raise measure.MeasureError(f"front end: CTLE stage {stage} bit {bit} powered up at "
                                            f"on {on:.3f} V, off {off:.3f} V")
 
