@@ -336,7 +336,7 @@ def split(slicers: Slicers, codes: dict[str, int], gain: dict[str, float]) -> di
 # all failed. A transient from zero with uic never takes that pass. The supplies and codes ramp up
 # over POWER_UP_RISE, and each sender common mode is held for HOLD, about twice what the 2 MHz
 # common-mode loop in cm_shift took to settle at ff. In ff sample 1 the ends of the holds matched
-# the operating points to 0.1 uV. Gear integration as in the lane bench, whose power-up run
+# the operating points to within 1 uV. Gear integration as in the lane bench, whose power-up run
 # under the trapezoidal rule sent an idle HBT's temperature to NaN.
 POWER_UP_RISE = 2e-9
 POWER_UP_STEP = 2e-9
