@@ -217,9 +217,23 @@ def frontend_deck(env: dict, vdd: float, bias: str = "") -> str:
 # stepping fails in some mismatch samples; 1 Gohm on every node moves a summer by microvolts.
 STRATEGIES = ("", ".option rshunt=1e9", ".option noopiter gmin=1e-10 rshunt=1e9")
 
+# At ff_hot_high two samples stopped on a time step too small near the first clock edges, at the
+# main pair or the bias block, with every strategy after a restart; at most 1 ps a step cleared it.
+FINE_STEP = 1e-12
+
+
+def numerical(failure: SpiceError) -> bool:
+    """Whether a failure is one that another strategy can clear."""
+    text = str(failure).lower()
+    return any(words in text for words in ("op failed", "operating point", "timestep too small"))
+
 
 class Slicers:
-    """The slicer deck in an ngspice session, started again with the next strategy if an operating point fails."""
+    """The slicer deck in an ngspice session, started again with the next strategy if an operating point fails.
+
+    A transient that stops on a time step too small is run again first with steps of at most
+    FINE_STEP, in a fresh session on the same strategy.
+    """
 
     def __init__(self, folder: Path, env: dict, vdd: float, bias: str = ""):
         self.folder = folder
@@ -227,15 +241,20 @@ class Slicers:
         self.vdd = vdd
         self.bias = bias
         self.strategy = 0
+        self.fine = False
         self.sources: dict[str, str] = {}
         self.feet: dict[str, float] = {}
         self.session = self.start()
         self.runs = 0
 
     def start(self) -> Session:
-        deck = self.folder / f"slicers{self.strategy}.sp"
+        name = f"slicers{self.strategy}{'_fine' if self.fine else ''}"
+        deck = self.folder / f"{name}.sp"
         deck.write_text(slicer_deck(self.env, self.vdd, STRATEGIES[self.strategy], self.bias))
-        return Session(deck, self.folder / f"slicers{self.strategy}.log")
+        return Session(deck, self.folder / f"{name}.log")
+
+    def tran(self, stop: float) -> str:
+        return f"tran {STEP:.1e} {stop:.4e}" + (f" 0 {FINE_STEP:.1e}" if self.fine else "")
 
     def call(self, commands: list[str]) -> list[str]:
         for command in commands:
@@ -246,17 +265,21 @@ class Slicers:
             try:
                 return self.session.call(commands)
             except SpiceError as failure:
-                text = str(failure).lower()
-                if "op failed" not in text and "operating point" not in text:
+                if not numerical(failure):
                     raise
                 self.session.close()
-                self.strategy += 1
-                if self.strategy == len(STRATEGIES):
-                    raise
-                print(f"operating point failed ({failure}); again with {STRATEGIES[self.strategy]}")
+                if "doanalyses: tran" in str(failure).lower() and not self.fine:
+                    self.fine = True
+                    print(f"time step failed ({failure}); again with steps of at most {FINE_STEP:.0e} s")
+                else:
+                    self.strategy += 1
+                    if self.strategy == len(STRATEGIES):
+                        raise
+                    print(f"operating point failed ({failure}); again with {STRATEGIES[self.strategy]}")
                 self.session = self.start()
                 commands = [f"alter {name} dc = {value}" for name, value in self.sources.items()] + \
-                           [command for command in commands if not command.startswith("alter ")]
+                           [self.tran(float(command.split()[2])) if command.startswith("tran ") else command
+                            for command in commands if not command.startswith("alter ")]
 
     def set_codes(self, codes: dict[str, int]) -> list[str]:
         commands = []
@@ -287,7 +310,7 @@ class Slicers:
         name = f"run{self.runs}.txt"
         probes = [f"v({leg}_{half})" for half in HALVES for leg in ("outp", "outn")]
         feet = [f"v(x{half}.foot{leg})" for half in HALVES for leg in "pn"]
-        self.call(commands + ["set wr_singlescale", "set wr_vecnames", f"tran {STEP:.1e} {stop:.4e}",
+        self.call(commands + ["set wr_singlescale", "set wr_vecnames", self.tran(stop),
                               f"wrdata {name} {' '.join(probes + feet)}"])
         wave = measure.read_wrdata(self.folder / name, probes + feet)
         self.feet = {half: min(wave[f"v(x{half}.foot{leg})"][0] for leg in "pn") for half in HALVES}
@@ -445,8 +468,7 @@ def frontend(folder: Path, env: dict, vdd: float, bias: str = "") -> dict[float,
                     found[common_mode] = values["ctle_out"]
             return found
         except SpiceError as failure:
-            text = str(failure).lower()
-            if strategy + 1 == len(STRATEGIES) or ("op failed" not in text and "operating point" not in text):
+            if strategy + 1 == len(STRATEGIES) or not numerical(failure):
                 raise
             print(f"front end: operating point failed ({failure}); again with {STRATEGIES[strategy + 1]}")
     raise SpiceError("no strategy left")
@@ -485,6 +507,7 @@ def main() -> int:
         normal_feet = slicers.feet
         slicer_runs = slicers.runs
         strategy = slicers.strategy
+        fine = slicers.fine
     finally:
         slicers.close()
     before = {half: after[half] + shift[half] for half in HALVES}
@@ -518,6 +541,7 @@ def main() -> int:
     print(f"undecided_splits = {sum(len(search.undecided) for search in splits.values())}")
     print(f"slicer_runs = {slicer_runs}")
     print(f"operating_point_strategy = {strategy}")
+    print(f"fine_step = {int(fine)}")
     print(f"cpu_s = {cpu_seconds() - start:.1f}")
     return 0
 
