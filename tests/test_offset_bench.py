@@ -103,3 +103,16 @@ def test_power_up_ramps_every_dc_source_and_holds_the_sender():
     assert levels == [0.0, 0.95, 0.95, 1.45, 1.45]
     assert times[2] == pytest.approx(ends[0]) and times[4] == pytest.approx(ends[1])
     assert times[3] - times[2] == pytest.approx(bench.COMMON_MODE_RAMP)
+
+
+# failures another strategy can clear
+
+@pytest.mark.parametrize("text, expected", [
+    ("ngspice: Error: Transient op failed, timestep too small; see slicers0.log", True),
+    ("ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.75e-10, timestep = 6.25e-24", True),
+    ("no summer output in the operating point; see slicers0.log", True),
+    ("ngspice: Error: no such vector v(outp_even); see slicers0.log", False),
+    ("ngspice ended during: tran 5.0e-12 6.6000e-10; see slicers0.log", False),
+])
+def test_only_numerical_failures_go_to_another_strategy(text, expected):
+    assert bench.numerical(bench.SpiceError(text)) is expected
