@@ -219,6 +219,7 @@ STRATEGIES = ("", ".option rshunt=1e9", ".option noopiter gmin=1e-10 rshunt=1e9"
 
 # At ff_hot_high two samples stopped on a time step too small near the first clock edges, at the
 # main pair or the bias block, with every strategy after a restart; at most 1 ps a step cleared it.
+# The first failure is still printed, so such a run does not count as clean.
 FINE_STEP = 1e-12
 
 
