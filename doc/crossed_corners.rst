@@ -100,7 +100,8 @@ fails.
 
 The frontend bench runs its 6 mismatch samples for cm_to_diff, as at the locked corners. The
 dac bench runs without its 8 mismatch samples (``--samples 0``), so dac_dnl_mismatch is not
-judged here. The channel needs no corner, and the lane, model and offset benches cost too much
+judged here. The offset bench runs three fixed-seed samples at each crossing, as at the locked
+slow and fast corners. The channel needs no corner, and the lane and model benches cost too much
 to run here.
 
 Results
@@ -270,6 +271,55 @@ The same bench at the locked corners, with 8 mismatch samples at each, completed
 the samples the DNL reads 0.028 to 0.060 LSB at tt, where dac_dnl_mismatch is judged, and at most
 0.069, 0.077 and 0.064 LSB at ss, ss_cold and ff. At tt the run without mismatch prints the
 same 16 figures as the single sweep to four digits.
+
+Offset bench
+~~~~~~~~~~~~
+
+The offset bench ran three samples at each crossing (``signoff sim -j 1 signoff/crossed.toml
+offset --corner CORNER --samples 3``, schematic, on the bench of commit 62c2359, whose later
+changes act only on a failed transient, which none of these runs met). The worst offset after
+calibration of the three samples is below, against 12 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Worst after calibration
+     - Wall time, three samples
+   * - ff_hot_low
+     - 5.81 mV
+     - 258 s
+   * - ff_hot_high
+     - 1.69, 1.31 and 5.81 mV printed, samples 1 and 2 voided
+     - 414 s
+   * - ss_high
+     - 9.19 mV
+     - 289 s
+   * - ss_bcs
+     - 17.81 mV (two samples over 12 mV)
+     - 375 s
+   * - ff_wcs
+     - 2.81 mV
+     - 365 s
+   * - tt_wcs
+     - 5.81 mV
+     - 291 s
+   * - tt_bcs
+     - 11.06 mV
+     - 295 s
+   * - sf
+     - 5.81 mV
+     - 203 s
+   * - fs
+     - 4.31 mV
+     - 219 s
+
+ss_bcs misses the row as ss does, and for the same reasons (design notes, "Offset after
+calibration at ss"). At ff_hot_high a transient of samples 1 and 2 stopped on "time step too
+small" near the first clock edges, and its rerun at 1 ps steps finished, but signoff voids a run
+whose output quotes an ngspice error. A given seed leaves about the same residual at every
+crossing (sample 3's even half 5.81 mV at tt_wcs, sf, ff_hot_low and ff_hot_high, 11.06 mV at
+tt_bcs).
 
 Cost
 ----

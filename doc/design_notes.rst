@@ -1043,6 +1043,59 @@ Late resolution counted as a pass
    the master's offset (about 2.7 mV at tt and 7.7 mV at ff, half the gap between the two bits)
    on top of its sensitivity.
 
+Offset bench undecided at ss
+   In the clean-clone sign-off of b14c02b every ss sample of the offset bench stopped on a latch
+   output left undecided in calibration (35 mV at 525 ps in sample 1). The strobe was not late:
+   it sits 37.5 ps into the slave's hold. Two things made it. Each trial's operating point left
+   the slaves latched, and one hold device sat 7.9 K above ambient against 0.13 K for its
+   partner, which pulled weak decisions towards the old state for the whole run. And near the
+   split the master regenerates slowly at ss (about 33 ps around a balance point). A nodeset
+   that balances the slaves left them latched and failed the same way. An .ic that holds both
+   slave outputs together for the operating point put both devices at 5.53 K, but the master
+   still left a strobe undecided. The bench now counts an undecided strobe as undecided, a vote
+   that undecided strobes could tip leaves its trim bit as it is, and the split search steps
+   aside from an undecided level and stops after 20 trials. The figure takes the farthest of
+   the bracket's edges and the undecided levels, so an undecided result can only raise it.
+   Quarter-point steps let ss sample 3 creep towards the resolution for 61 runs, so they were
+   taken out. Each sample now takes 46 to 224 CPU s.
+
+No front-end operating point at ff sample 2
+   Newton's first pass took the npn13G2 temperatures to NaN, and gmin, source and transient
+   stepping failed after it (480 s). The front end's offset now comes from one transient from
+   power-up (supplies ramped over 2 ns, uic, Gear, 1.5 us a common mode, and a run still
+   drifting fails), with the operating points behind it. Holds of 30 ns read -4.89 mV against
+   +1.53 mV at ff sample 1, because the level shift's 2 MHz loop had not settled. With 1.5 us
+   sample 1 reads 1.5287 and -1.3776 mV against 1.5286 and -1.3782 mV from the operating points.
+
+Offset after calibration at ss (open)
+   With the bench above, the offset after calibration reads 6.00, 14.63 and 9.66 mV in the three
+   ss samples, 0.19 to 5.44 mV at ss_cold, 0.56 to 2.81 mV at ff and 0.56 to 5.81 mV in the
+   eight tt samples (``signoff sim ... offset``, schematic). Two things add up at ss. The trims
+   reach only -29.8 and +29.5 mV at their end codes, while the even half of sample 2 needs
+   -44.2 mV and of sample 3 +38.9 mV. And calibration does not find the whole offset that the
+   slicer shows in operation. In the odd half of sample 2 the summer output is the same in both
+   modes (-17.9 and -17.5 mV), but the latch flips near -17.5 mV in calibration and -27.1 mV in
+   operation, so code 16 leaves 9.7 mV. Counting 9 decisions a step, a quiet sender, pulling the
+   summer's common mode down in calibration, and leaving the .ic out all kept 14.6 mV, and with
+   self-heating off the figure was 18.0 mV. A seed leaves about the same residual at every
+   corner, which fits calibration seeing the tails' mismatch with the opposite sign, but the
+   device has not been isolated. A wider trim range and a cal path that carries the main pair's
+   mismatch are the next steps.
+
+Tail foot low in calibration
+   The bench now prints the tail foot in calibration and in operation: 0.13 and 0.28 V at ss,
+   0.10 and 0.22 V at ss_cold, 0.17 and 0.34 V at tt and 0.23 and 0.43 V at ff. In calibration it
+   is below the 0.25 V that dfe_half aims for at every corner but ff. ss_cold has the lowest foot
+   and small residuals, so it has not been shown to cause the miss at ss. The cascoded summer's
+   cal switches on the DAC cascodes' emitters keep it at 0.26 V or more.
+
+Transient step too small at ff_hot_high
+   At the crossing ff_hot_high the offset bench's transient stopped on "time step too small"
+   near the first clock edges in samples 1 and 2, also without the .ic and with Gear or the other
+   strategies. Steps of at most 1 ps clear it, so the bench reruns such a transient once at 1 ps
+   steps. signoff still voids both runs, because the first failure is in their output. A 1 ps
+   step for every run would avoid it at about 1.6 times the CPU time, which was not done.
+
 Master offset at ff (open)
    At ff the negative bit is resolved right in its own slot while the summer stays 3.5 to 5.4 mV
    on the wrong side through the aperture. While tracking, the master sits 5 to 7 mV below the
