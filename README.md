@@ -49,8 +49,8 @@ them are the same. That sign-off printed the same lane and model figures. The la
 | CTLE boost at code 15, worst of ss and ss_cold | 14.44 dB | at least 12 dB | ctle ss |
 | Base common-mode error, worst corner | 86.4 mV | at most 100 mV | frontend ss |
 | Common-mode to differential at 1 GHz, 6 mismatch samples a corner | -56.6 dB | at most -25 dB | frontend ss |
-| Slicer offset after calibration, worst of 8 samples, tt | 5.44 mV (`signoff sim ... offset --corner tt` on this commit's circuits) | at most 12 mV | offset tt |
-| Slicer offset after calibration, 3 samples at ss, ss_cold and ff | 0.94 to 5.81 mV in the five samples that finished at ss_cold and ff, none at ss (see `signoff/pending`) | at most 12 mV | offset |
+| Slicer offset after calibration, worst of 8 samples, tt | 5.81 mV | at most 12 mV | offset tt |
+| Slicer offset after calibration, worst of 3 samples at ss, ss_cold and ff | 14.63, 5.44, 2.81 mV (missed at ss, see `signoff/pending`) | at most 12 mV | offset |
 | Slicer sensitivity, tt, ss, ss_cold and ff (the worse of a 1 and a 0, each after the longest run of the other value and followed by two of it) | 7.93, 20.49, 9.51, 11.85 mV (see `signoff/pending`) | at most 5 mV | dfe |
 | Monitor DAC range, worst corner | 172.4 mV | at least 150 mV | dac ss_cold |
 | Monitor DAC DNL, worst corner | 0.020 LSB | at most 0.5 LSB | dac ss |
