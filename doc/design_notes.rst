@@ -1096,6 +1096,31 @@ Transient step too small at ff_hot_high
    steps. signoff still voids both runs, because the first failure is in their output. A 1 ps
    step for every run would avoid it at about 1.6 times the CPU time, which was not done.
 
+Summer noise at ss (open)
+   Counted over the front end's 3 dB band, the input noise at ss is 1057.1 uV at code 4 against
+   1000 uV. A noise run split by device (the model bench's noise deck at ss, schematic) put 72%
+   of the noise power in the summer and its trim DAC: the loads 27%, the main pair 18%, the
+   degeneration 12%, the tail cascodes 6% and the trim DAC 5%, with 14% in the second CTLE stage
+   and 12% in the first. The summer's own gain is 0.74 at low frequency and 0.38 at 30 GHz, so
+   its noise is referred to the pads through little gain. Three attempts were made on
+   dfe_half, each run on the model bench at ss (``signoff sim ... model``, schematic):
+
+   1. Tails at 0.4 mA a side at tt instead of 0.26 mA, with 570 ohm between them instead of
+      850 ohm, which keeps the 0.2 V input range at 1.5 times the gain. The input noise read
+      898.9 uV at ss, 604.5 at tt, 477 at ss_cold and 321.4 at ff, the vertical spare at ss
+      rose from 16.5 to 39.1 mV and the lane's summer eye at ss from 89.1 to 135.4 mV. But the
+      lane at ff found no operating point for its CML part in any strategy, and the model bench
+      at ss_cold took 1517 s, because its all-zeros transfer decks fell back on the ramp.
+   2. Twice the tail current with 425 ohm: 820.4 uV on the noise deck, but a transfer deck at ss
+      found no operating point, and the summer's common mode fell 105 mV.
+   3. Attempt 1 with an Nx=2 main pair: 773.1 uV and a timing margin of 0.447 UI at ss on the
+      model, but the lane at ss needed the solver that the bench does not accept, and the model
+      bench at ss_cold ran past its 30 minutes.
+
+   None was kept. Attempt 1 is on branch noise3 (cdc3247). More summer gain is the way, and it
+   needs operating points that hold at ff and ss_cold and more headroom for the tap pair, whose
+   lowest VCE at ss fell from 0.53 to 0.46 V.
+
 Master offset at ff (open)
    At ff the negative bit is resolved right in its own slot while the summer stays 3.5 to 5.4 mV
    on the wrong side through the aperture. While tracking, the master sits 5 to 7 mV below the
