@@ -2,34 +2,36 @@
 .subckt dfe_half inp inn tapp tapn clkp clkn cal itap ioffp ioffn fbp fbn outp outn vcc vdd vss vbias
 
 * summer loads
-* 480 ohm carries main, tap at mid code and trim (0.6 + 0.16 + 0.08 mA), 0.2 V at the common mode
+* 480 ohm carries main, tap at mid code and trim (0.81 + 0.16 + 0.08 mA at tt), 0.25 V at the common mode
 xloadp vcc ioffp vss rppd w=1u l=1.577u b=0 m=1
 xloadn vcc ioffn vss rppd w=1u l=1.577u b=0 m=1
 
 * main pair
-* Nx=1 at 0.3 mA a side is near peak fT (npn13g2 table) with little collector capacitance on the summer
+* Nx=1 at 0.4 mA a side has about 260 GHz fT at tt (npn13g2 table) and little collector capacitance
 xqmainp ioffn inp emitp vss npn13G2 Nx=1
 xqmainn ioffp inn emitn vss npn13G2 Nx=1
-* About 850 ohm between the split tails holds the slope within 10% up to 0.2 V at the input, above
-* the 0.17 V that the second CTLE stage gives at low frequency, so the summer stays linear
-xdegen emitp emitn vss rppd w=1u l=3u b=0 m=1
+* About 570 ohm between the split tails at 0.4 mA a side holds the slope within 10% up to 0.2 V
+* at the input (0.18 V at ss), above the 0.17 V that the second CTLE stage gives at low
+* frequency, with a summer gain of 1.24 at tt. The same range at 0.26 mA took 850 ohm and gave a
+* gain of 0.85, and the summer's loads and degeneration then set the input noise at ss.
+xdegen emitp emitn vss rppd w=1u l=1.91u b=0 m=1
 
 * main tails and calibration steering
-* The tail cascodes double as the cal switches, 60 um for 300 uA to keep the foot above 0.25 V
-* at ss_cold. In calibration each half-tail goes to its own
+* The tail cascodes double as the cal switches, 90 um for 0.4 mA to keep the foot where 60 um
+* held it at 0.26 mA (0.34 V at tt, 0.22 V at ss_cold). In calibration each half-tail goes to its own
 * load instead of the pair, so the summer keeps its common mode with no differential drive.
 * The gates stay at vdd levels, which is what a cascode wants, so cal needs no shift to vcc.
-* The cal side is 8 um, small to keep its drain capacitance off the summer. At 4 um and 0.27 mA
+* The cal side is 12 um, small to keep its drain capacitance off the summer. At 4 um and 0.27 mA
 * it pulled the foot low enough in calibration that the half-tails no longer matched their
 * currents in normal operation, and the trims were set up to 25 mV off.
 * Calibration counts the tails' mismatch twice, with opposite signs, so the tails are six
-* times the area of bias units at the same current (0.27 mA at tt, 0.29 mA at ss_cold).
-xtailp footp vbias vss vss sg13_lv_nmos w=4u l=1.5u ng=1 m=3 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xtailn footn vbias vss vss sg13_lv_nmos w=4u l=1.5u ng=1 m=3 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xcascodep emitp calb footp vss sg13_hv_nmos w=10u l=0.45u ng=1 m=6 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xcascoden emitn calb footn vss sg13_hv_nmos w=10u l=0.45u ng=1 m=6 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xcalp ioffp cal footp vss sg13_hv_nmos w=8u l=0.45u ng=1 m=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xcaln ioffn cal footn vss sg13_hv_nmos w=8u l=0.45u ng=1 m=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* times the area of bias units at the same current (0.40 mA at tt, 0.39 mA at ss_cold).
+xtailp footp vbias vss vss sg13_lv_nmos w=6u l=1.5u ng=1 m=3 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xtailn footn vbias vss vss sg13_lv_nmos w=6u l=1.5u ng=1 m=3 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xcascodep emitp calb footp vss sg13_hv_nmos w=10u l=0.45u ng=1 m=9 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xcascoden emitn calb footn vss sg13_hv_nmos w=10u l=0.45u ng=1 m=9 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xcalp ioffp cal footp vss sg13_hv_nmos w=12u l=0.45u ng=1 m=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+xcaln ioffn cal footn vss sg13_hv_nmos w=12u l=0.45u ng=1 m=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 xcalinvp calb cal vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xcalinvn calb cal vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
