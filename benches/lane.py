@@ -142,11 +142,19 @@ LANE_OPTIONS = ".option klu gminsteps=0 itl1=50"
 # the device's own temperature (1.16 V at 105 C), far above its working point, and its
 # self-heating runs away through the first Newton pass into NaN at every corner. At ss the dynamic
 # gmin stepping after that pass failed where it converges alone, so the transfer decks skip it.
-# With gmin cut by 3 a step instead of 10, the all-zeros operating point at ss still falls back
-# on true gmin stepping but gets there sooner, and every deck took 35 to 50% less time at each
-# corner (factors 2 and 5 were slower at ss).
-GMIN_FIRST = (".option noopiter rshunt=1e9 gminfactor=3", "")
+GMIN_FIRST = (".option noopiter rshunt=1e9", "")
 TRANSFER_STRATEGIES = (GMIN_FIRST, RAMP, STEPPING)
+
+# At ss the all-zeros operating point stalls in dynamic gmin stepping and falls back on true gmin
+# stepping. With gmin cut by 3 a step instead of 10 it gets there sooner, and the decks took 35
+# to 50% less time. At ss_cold with the model-row fault's CTLE loads the same factor failed in 9
+# of 16 decks, after about 2 minutes each, so only ss tries it, with the usual strategies behind.
+FINE_GMIN_FIRST = (".option noopiter rshunt=1e9 gminfactor=3", "")
+FINE_GMIN_CORNERS = ("ss",)
+
+
+def transfer_strategies(corner: str) -> tuple:
+    return ((FINE_GMIN_FIRST,) if corner in FINE_GMIN_CORNERS else ()) + TRANSFER_STRATEGIES
 
 
 def simulate_cml(run: Setup, name: str, body: list[str], control: list[str],
@@ -491,7 +499,7 @@ def summer_transfer(run: Setup, code: int) -> Transfer:
                     "let gain = mag(summer / (v(rxp) - v(rxn)))",
                     f"wrdata transfer_{code}_{level}_{index}.txt {' '.join(columns)}"]
     simulate_cml(run, f"transfer_{code}", front_deck(run, "transfer", code, []) + sender_drive(), control,
-                 TRANSFER_STRATEGIES)
+                 transfer_strategies(run.corner))
 
     found = {(level, index): measure.read_wrdata(run.folder / f"transfer_{code}_{level}_{index}.txt", columns,
                                                  scale="frequency")

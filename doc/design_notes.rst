@@ -969,7 +969,11 @@ All-zeros operating point slow at ss
    balanced solution at ff (transfers 14% apart). The model bench at ss then took 7.5 minutes
    instead of 17 with every printed figure unchanged, and at tt vertical_spare moved from 40.22
    to 40.23 mV (``signoff sim ... model``, schematic). The lane bench at ss took 17 minutes
-   instead of 27, with no error in 248 bits and an eye of 88.37 mV against 89.12 mV.
+   instead of 27, with no error in 248 bits and an eye of 88.37 mV against 89.12 mV. But in a
+   clean-clone sign-off of c677772 the model-row fault's CTLE loads made the factor fail at
+   ss_cold in 9 of 16 decks, after about 2 minutes each, before the ramp found the point, and
+   that model run took 20 minutes against 2 to 5 at the other corners. So only ss tries the
+   factor of 3, ahead of the usual strategies.
 
 Node listings with NaN
    At 105 C ngspice once reported "Transient op finished successfully" and then listed NaN at

@@ -276,9 +276,16 @@ def test_transfer_decks_skip_the_first_newton_pass(tmp_path, monkeypatch):
     with pytest.raises(lane.LaneError):
         lane.summer_transfer(run, 3)
     options = [[line for line in deck.splitlines() if line.startswith(".option")] for deck in decks]
-    assert options == [[options_line] for options_line, _ in lane.TRANSFER_STRATEGIES]
-    assert options[0] == [".option noopiter rshunt=1e9 gminfactor=3"]
+    assert options == [[options_line] for options_line, _ in lane.transfer_strategies("ss")]
+    assert options[:2] == [[".option noopiter rshunt=1e9 gminfactor=3"], [".option noopiter rshunt=1e9"]]
     assert all(deck.count("\nac ") == 3 for deck in decks)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_cold", "ff"])
+def test_transfer_decks_elsewhere_keep_the_usual_gmin_steps(corner):
+    first, _ = lane.transfer_strategies(corner)[0]
+    assert first == ".option noopiter rshunt=1e9"
+    assert lane.transfer_strategies(corner) == lane.TRANSFER_STRATEGIES
 
 
 # Pulse set from the AC decks
