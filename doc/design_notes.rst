@@ -1007,6 +1007,39 @@ Lane on the cascoded summer at ss and ff (open)
    at a larger step, is the next thing to try. The cascoded summer's input noise at ss is
    1271 uV over 30.2 GHz, against 1057 uV on the summer in the lane.
 
+Lane start from a power-up (not yet in the sign-off)
+   On branch lanecas the lane no longer solves an operating point. It starts with uic from zero:
+   every DC source ramps up over 2 ns, the clock's sines and the sender hold their first levels
+   until 1 us, and ngspice steps freely through the power-up (``set nostepsizelimit``). The run
+   stops 0.5 ns ahead of 1 us, unsets that and resumes, and on a resume ngspice works out its
+   step cap anew, so the lane itself runs at 5 ps. Data, VCE and settling are taken from 1 us
+   on, and the bench fails if a summer node still moves faster than 10 mV/us at the end of the
+   power-up or a level shifter powered up off its code. Gear with power-up steps of up to
+   0.5 ns, then the trapezoidal rule with 2.4 ns, are tried in turn. On the cascoded summer
+   (``signoff sim ... lane``, schematic, two runs at a time on a loaded machine) Gear carried
+   tt, ss and ss_cold and the trapezoidal rule ff, with no error at any corner, summer eyes of
+   143.8, 99.2, 161.0 and 185.3 mV, widths of 0.828, 0.858, 0.817 and 0.814 UI, and the model's
+   eye within 0.04 to 9.3% in height. The whole bench took 15.6 to 18.6 minutes a corner, and
+   the lane itself 1.97 to 2.65 CPU s a UI against 1.30 from the operating point at tt. On the
+   same codes at tt the power-up start read 143.76 mV and 0.828 UI against 145.95 mV and
+   0.836 UI from the operating point. The model bench on that summer reads vertical_spare 45.8,
+   25.0, 43.8 and 52.5 mV and a timing margin of 0.384, 0.333, 0.371 and 0.407 UI.
+
+   Four things came up on the way. ngspice's optran holds every source at its time-zero value,
+   and neither its ramp argument nor ``.option ramptime`` ramped anything, so with the supplies
+   on at once the lane's optran failed in its first step at ss. With the 8 GHz clock held at its
+   mean the dividers power up balanced, and so do the demultiplexer latches and converters
+   behind them; line 7's converter resolves 14 to 20 ns in, and its follower went to NaN there
+   at ss under both rules with some step caps, and at ff under Gear at 0.5 ns. Which start
+   carries a corner therefore depends on the step path, and a start that gives the dividers a
+   defined state is untried. At ss a step cut to the final breakpoint fell below ngspice's
+   smallest step, so the run now stops 0.5 ns short of its final time. And at ff the lane read
+   hbt_vce_min 0.041 V at the odd master's neutralizing device, whose base is tied to its
+   emitter, so its collector current over 10 uA is displacement current. Counting a transistor
+   as conducting by its emitter current, and the dfe, dac, tap and offset benches wired for the
+   cascoded summer's ports, are what is left before that summer can replace the one in the
+   sign-off.
+
 Power-up code steps on the summer in the lane
    Commit 3fb9dcc takes the code steps first from one uic transient from a supply ramp, with
    the sweep and the operating points apart behind it. On the model bench (schematic, each
