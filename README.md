@@ -22,23 +22,23 @@ built yet. `signoff/pending` lists them with every other open item.
 ## Results
 
 All figures below come from the schematic (no layout is drawn yet) with the kit's corner models,
-or from the model where a row says so. The lane and model figures were printed by
-`signoff sim signoff/stirna.toml lane` at each corner on the circuits and benches of this
-commit, and the others by the clean-clone sign-off of 956e91d, whose circuits and benches for
-them are the same. That sign-off printed the same lane and model figures. The last column names the bench and, where it is one, the corner.
+or from the model where a row says so. They were printed by the clean-clone sign-off of 913c35f
+(`.ci/run` on 8 cores, 2607 s of wall time and 196.6 CPU minutes, with one other 2-core job on
+the machine), whose circuits and benches are those of this commit. The last column names the
+bench and, where it is one, the corner.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
 | Errors on the eight 2 Gb/s lines, tt, ss, ss_cold and ff | 0 in 248 bits at each | 0 | lane |
 | Errors on the tree outputs, tt, ss, ss_cold and ff | 0 in 198, 198, 198, 204 bits | 0 | lane |
-| Summer eye height, tt, ss, ss_cold and ff (smaller of the two halves) | 132.2, 89.1, 147.1, 168.9 mV | at least 60 mV at ss and ss_cold | lane |
-| Summer eye width, tt, ss, ss_cold and ff | 0.848, 0.836, 0.826, 0.821 UI | at least 0.45 UI at ss and ss_cold | lane |
-| Model's eye on the same bits, codes and phase, height and width error | tt 2.3% and 1.7%; ss 3.6% and 6.0%; ss_cold 8.4% and 3.3%; ff 1.0% and 3.1% | at most 20% | lane |
+| Summer eye height, tt, ss, ss_cold and ff (smaller of the two halves) | 132.2, 88.4, 147.1, 168.9 mV | at least 60 mV at ss and ss_cold | lane |
+| Summer eye width, tt, ss, ss_cold and ff | 0.848, 0.834, 0.826, 0.821 UI | at least 0.45 UI at ss and ss_cold | lane |
+| Model's eye on the same bits, codes and phase, height and width error | tt 2.3% and 1.7%; ss 4.5% and 6.3%; ss_cold 8.4% and 3.3%; ff 1.0% and 3.1% | at most 20% | lane |
 | Smallest sampling margin of the 4 GHz and 2 GHz stages and the trees, tt, ss, ss_cold and ff | 50.1, 46.7, 49.4, 53.4 ps | | lane |
 | Energy per bit, tt | 8.84 pJ/bit (129.1 mW from vcc, 12.4 mW from vdd) | at most 15 | lane tt |
 | Highest npn13G2 VCE, tt, ss, ss_cold and ff | 1.27, 1.17, 1.36, 1.36 V | at most 1.6 V | lane |
 | Lowest npn13G2 VCE while over 10 uA after 4 ns | 0.51, 0.44, 0.56, 0.56 V | at least 0.4 V | lane |
-| Lane cost | 1.36, 1.99, 1.94, 2.02 CPU s a UI at tt, ss, ss_cold and ff, with other benches running | 2 at ss | lane |
+| Lane cost | 1.82, 2.11, 2.29, 2.27 CPU s a UI at tt, ss, ss_cold and ff, with every bench and one other 2-core job running (1.79 at ss from `signoff sim` beside six other runs) | 2 at ss | lane |
 | CTLE and tap codes the logic trains on the model, which the lane runs on | CTLE 5 tap 4, CTLE 4 tap 9, CTLE 4 tap 4, CTLE 6 tap 1 | inside their ranges, tap carrying h1 | lane |
 | Timing margin at an estimated 1e-12 (model, 0.5 ps rms jitter and 1 mV rms input noise assumed, slicer band of plus and minus 17 mV, at the lane's sampling phase) | 0.36, 0.27, 0.34, 0.40 UI | at least 0.20 UI | lane |
 | Vertical spare (model, worst peak-distortion eye less 2 x (12 mV + 5 mV + 7 sigma)) | 40.2, 16.5, 34.5, 51.9 mV | at least 0 mV | lane |
