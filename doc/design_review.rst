@@ -218,7 +218,11 @@ per-metre figures.
      - The pulse decks start from their own operating point and the lane deck from Newton with
        source stepping behind it (design notes). The lane cost 1.69, 1.95, 2.10 and 2.20 CPU s a
        UI at tt, ss, ss_cold and ff with every bench running at once, and `.ci/run` printed 2273 s
-       wall and 172.7 CPU minutes for the whole sign-off of 87db3eb.
+       wall and 172.7 CPU minutes for the whole sign-off of 87db3eb. After the second review's
+       additions (offset corners, dfe bench on the summer in the lane, code steps) the clean-clone
+       sign-off of 913c35f took 2607 s and 196.6 CPU minutes, with the lane at 1.82, 2.11, 2.29 and
+       2.27 CPU s a UI beside one other 2-core job, and every bench under half of its limit (lane
+       at ss 1630 s of 3600, dfe at ff 836 s and model at ss 777 s of 1800).
    * - R6
      - The clock's feedthrough at the summer is counted as ISI in the pulse responses.
      - Pulses as the difference of two runs with the same clock, or with the clock held.
