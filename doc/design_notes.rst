@@ -1037,8 +1037,27 @@ Lane start from a power-up (not yet in the sign-off)
    hbt_vce_min 0.041 V at the odd master's neutralizing device, whose base is tied to its
    emitter, so its collector current over 10 uA is displacement current. Counting a transistor
    as conducting by its emitter current, and the dfe, dac, tap and offset benches wired for the
-   cascoded summer's ports, are what is left before that summer can replace the one in the
-   sign-off.
+   cascoded summer's ports, came next.
+
+Short benches on the cascoded summer (not yet in the sign-off)
+   On branch lanecas (9264f5a) a transistor counts as conducting while its emitter carries over
+   10 uA, and the lane at ff then read hbt_vce_min 0.434 V at the odd tap pair with every row
+   met; the four neutralizing devices never reach 10 uA at the emitter. ngspice's emitter
+   current still carries some displacement current (17 uA at the emitter against 30 uA at the
+   collector of a neutralizing device under 10 ps edges), so a faster edge could count one. With
+   the dfe, dac, tap and offset benches wired as the receiver wires that summer
+   (``signoff sim``, schematic), the dfe bench reads a sensitivity of 4.14, 8.94 and 2.99 mV at
+   tt, ss and ff (7.93, 20.49 and 11.85 mV on the summer in the lane) with a loop delay of 66.3,
+   79.3 and 31.7 ps, the dac bench a DNL of 0.013 LSB at tt and 0.064 LSB in the worst of 8
+   mismatch samples, and the offset bench 0.19 to 7.69 mV after calibration in six of eight tt
+   samples. Three failures came up. The gated keepers leave about -4 uV on the monitor's summer
+   with the tap disabled, which the dfe bench's keeper sign check refused, so readings down to
+   -50 uV pass. The offset and tap benches found no operating point until the summer, tails and
+   DAC cascodes had guesses (the summer sits 0.26 V below vcc, not 0.15 V), and two tt samples
+   of the offset bench still find none in any strategy (NaN at the bias block's diode). The tap
+   pair sits at 0.35 V at tap code 63 on the tap bench and at 0.33 to 0.39 V on the dac bench's
+   monitor, under hbt_vce_min's 0.4 V. Those two, and the dfe bench at ss_cold, are what is left
+   before the cascoded summer can replace the one in the sign-off.
 
 Power-up code steps on the summer in the lane
    Commit 3fb9dcc takes the code steps first from one uic transient from a supply ramp, with
