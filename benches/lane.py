@@ -222,8 +222,17 @@ def operating_point(run: Setup, lines: list[str], codes: model.Codes) -> list[st
     guess.update({name: value for name, value in cmos.items() if not name.startswith("shared_")})
     # The cable's nodes are left out. Some sit between two controlled sources with no conductance
     # of their own, where KLU can place no nodeset, and the linear cable needs no guess.
-    pairs = [f"v({name})={value:.9e}" for name, value in guess.items() if not name.startswith("xcable.")]
-    return [".nodeset " + " ".join(pairs[index:index + 8]) for index in range(0, len(pairs), 8)]
+    return nodesets({name: value for name, value in guess.items() if not name.startswith("xcable.")})
+
+
+def idle_thermal_node(name: str, rise: float) -> bool:
+    """The thermal node of an HBT that dissipates nothing, such as dfe_half's neutralizing devices
+    or the tap pair that its pull-up cuts off.
+
+    A nodeset there, even at 0 K, sent the VBIC temperature limit to NaN in the first Newton
+    iteration at tt, and every node followed. Newton starts the node at ambient anyway.
+    """
+    return name.endswith(".t") and abs(rise) < 1e-6
 
 
 def ctle_guess(run: Setup, code: int) -> str:
@@ -440,7 +449,7 @@ def front_guess(run: Setup) -> list[str]:
 def nodesets(values: dict[str, float]) -> list[str]:
     if not values:
         raise LaneError("no node voltage for a guess")
-    pairs = [f"v({name})={value:.9e}" for name, value in values.items()]
+    pairs = [f"v({name})={value:.9e}" for name, value in values.items() if not idle_thermal_node(name, value)]
     return [".nodeset " + " ".join(pairs[index:index + 8]) for index in range(0, len(pairs), 8)]
 
 
@@ -797,7 +806,7 @@ def steps_deck(run: Setup, guess: list[str], held: bool) -> list[str]:
     body += ["Vforce_p xrx.fbo_p 0 {vcc - 0.05}", "Vforce_n xrx.fbo_n 0 {vcc - 0.35}"]
     body += [line for line in receiver_instance(0, 0) if not line.startswith("Xcap_")]
     body += code_sources("thr", TRIM_ZERO, 6)
-    body.append(f"Xthreshold {code_nodes('thr', 6)} xrx.sum_e_p xrx.sum_e_n vdd 0 xrx.vbias steer_dac "
+    body.append(f"Xthreshold {code_nodes('thr', 6)} xrx.dac_e_p xrx.dac_e_n vdd 0 xrx.vbias steer_dac "
                 f"iunit={THRESHOLD_UNIT}")
     return body + (guess + [ctle_guess(run, 0)] if held else [bias_guess(run)])
 

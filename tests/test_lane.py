@@ -240,6 +240,14 @@ def test_nodesets_hold_eight_nodes_a_line():
     assert lines[2] == ".nodeset v(n16)=1.600000000e+00"
 
 
+def test_only_the_thermal_nodes_of_idle_hbts_lose_their_guess():
+    assert lane.idle_thermal_node("xrx.xeven.xqmneutp.t", 8.8e-11)
+    assert lane.idle_thermal_node("xrx.xeven.xqmneutp.t", -3e-7)
+    assert not lane.idle_thermal_node("xrx.xeven.xqmholdn.t", 2.5e-3)
+    assert not lane.idle_thermal_node("xrx.xbias.xr1.dt", 0.0)
+    assert not lane.idle_thermal_node("xrx.xtree0.early", 7e-8)
+
+
 def test_a_guess_without_nodes_fails():
     with pytest.raises(lane.LaneError):
         lane.nodesets({})
