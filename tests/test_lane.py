@@ -612,3 +612,103 @@ def test_a_level_swept_densely_alone_keeps_its_ratio_outside_the_sweep():
     with pytest.raises(lane.LaneError):
         lane.level_transfer(frequency, balanced, dense, balanced[2:5], dense * 1.01, balanced[2:5])
 
+
+
+@pytest.mark.parametrize("crossing", [0.0, 30e-12, 124e-12, 160e-12])
+def test_a_held_clock_first_rises_after_its_hold(crossing):
+    hold = 1e-6
+    waves = sine_source_waves(lane.clock_source(crossing, hold))
+    clock = sine_sources(lane.clock_source(crossing, hold))
+    t = hold + np.arange(-1e-9, 4 * UI, 0.01e-12)
+    rises = lane.rising(t, clock(t))
+    assert rises[0] == pytest.approx(hold + crossing % (2 * UI), abs=0.05e-12)
+    held = t[t < hold + crossing % (2 * UI)]
+    for side in ("ckp", "ckn"):
+        assert waves[side](held) == pytest.approx(np.full(held.size, 0.95), abs=1e-9)
+
+
+def test_a_clock_held_for_a_negative_time_fails():
+    with pytest.raises(lane.LaneError):
+        lane.clock_source(0.0, -1e-9)
+
+
+def sender_waves(path):
+    """Each side's (time, voltage) pairs of a sender include."""
+    found = {}
+    for block in re.findall(r"^b(\w+) \S+ 0 V = pwl\(time,(.*?)\)$", path.read_text(), re.MULTILINE | re.DOTALL):
+        values = np.array([float(word) for word in block[1].replace("+", " ").replace(",", " ").split()])
+        found[block[0]] = (values[0::2], values[1::2])
+    return found
+
+
+def test_a_held_sender_is_the_sender_moved_later(tmp_path):
+    bits = prbs.prbs7(40)
+    plain = tmp_path / "plain.inc"
+    held = tmp_path / "held.inc"
+    lane.sender.write_sources(plain, bits, ui=UI, start=2 * UI, common_mode=lane.SENDER_CM)
+    lane.held_sender(held, bits, 2 * UI, 1e-6)
+    before, after = sender_waves(plain), sender_waves(held)
+    assert set(after) == {"senderp", "sendern"} == set(before)
+    for side in after:
+        t, v = after[side]
+        assert t[0] == 0 and t[1] == pytest.approx(1e-6, abs=1e-15)
+        assert v[0] == v[1] == before[side][1][0]
+        grid = np.linspace(0, 40 * UI, 4001)
+        assert np.interp(grid + 1e-6, t, v) == pytest.approx(np.interp(grid, *before[side]), abs=1e-4)
+    assert "rsenderp senderp txp 50" in held.read_text()
+
+
+@pytest.mark.parametrize("hold", [0.0, -1e-9])
+def test_a_sender_held_for_no_time_fails(tmp_path, hold):
+    with pytest.raises(lane.LaneError):
+        lane.held_sender(tmp_path / "held.inc", prbs.prbs7(20), 2 * UI, hold)
+
+
+def test_the_lane_stops_ahead_of_its_start_and_resumes_with_the_step_capped():
+    control = lane.start_control(5e-12, lane.LANE_START + 20e-9)
+    assert control[0] == "set nostepsizelimit"
+    stop = float(re.match(r"stop when time > (\S+)$", control[1]).group(1))
+    assert lane.LANE_START - 1e-9 < stop < lane.LANE_START
+    words = control[2].split()
+    assert words[0] == "tran" and words[-1] == "uic"
+    assert float(words[1]) == 5e-12 and float(words[2]) == pytest.approx(lane.LANE_START + 20e-9)
+    assert float(words[3]) == pytest.approx(lane.LANE_START - lane.LANE_HELD)
+    assert control[3:] == ["delete all", "unset nostepsizelimit", "resume"]
+
+
+def test_a_lane_that_ends_before_its_start_fails():
+    with pytest.raises(lane.LaneError):
+        lane.start_control(5e-12, lane.LANE_START - 1e-9)
+
+
+def held_run(drift=0.0, start=None, name="v(xrx.sum_o_n)"):
+    """A lane run with LANE_HELD of power-up ahead of LANE_START and 5 ns after; name drifts by drift."""
+    start = lane.LANE_START - lane.LANE_HELD if start is None else start
+    t = np.concatenate([np.linspace(start, lane.LANE_START, 41), lane.LANE_START + np.arange(1, 1001) * 5e-12])
+    data = {"time": t, "v(clk250m)": np.sin(t * 1e9)}
+    for summer in ("v(xrx.sum_e_p)", "v(xrx.sum_e_n)", "v(xrx.sum_o_p)", "v(xrx.sum_o_n)"):
+        data[summer] = np.where(t <= lane.LANE_START, 2.2, 2.2 + 0.1 * np.sin(2e10 * (t - lane.LANE_START)))
+    data[name] = data[name] + np.where(t <= lane.LANE_START, drift * (t - start) / (lane.LANE_START - start), 0.0)
+    return data
+
+
+def test_the_lane_window_starts_at_the_lane_with_the_held_stretch_cut_off():
+    data = held_run(drift=0.4e-3)
+    found = lane.lane_window(data)
+    assert found["time"][0] == pytest.approx(0.0, abs=1e-15)
+    assert found["time"][-1] == pytest.approx(5e-9)
+    assert found["time"].size == 1001
+    assert found["v(clk250m)"] == pytest.approx(data["v(clk250m)"][40:])
+
+
+@pytest.mark.parametrize("data", [
+    held_run(drift=1.5e-3),
+    held_run(drift=-1.5e-3, name="v(xrx.sum_e_p)"),
+    held_run(drift=float("nan")),
+    held_run(start=lane.LANE_START - 1e-9),
+    {name: values[40:] for name, values in held_run().items()},
+    {name: values for name, values in held_run().items() if name != "v(xrx.sum_e_n)"},
+])
+def test_an_unsettled_short_or_incomplete_lane_run_fails(data):
+    with pytest.raises(lane.LaneError):
+        lane.lane_window(data)
