@@ -665,25 +665,26 @@ def test_a_sender_held_for_no_time_fails(tmp_path, hold):
 
 
 def test_the_lane_stops_ahead_of_its_start_and_resumes_with_the_step_capped():
-    control = lane.start_control(5e-12, lane.LANE_START + 20e-9)
+    control = lane.start_control(5e-12, lane.LANE_START + 20e-9, 0.5e-9)
     assert control[0] == "set nostepsizelimit"
     stop = float(re.match(r"stop when time > (\S+)$", control[1]).group(1))
     assert lane.LANE_START - 1e-9 < stop < lane.LANE_START
     words = control[2].split()
     assert words[0] == "tran" and words[-1] == "uic"
     assert float(words[1]) == 5e-12 and float(words[2]) == pytest.approx(lane.LANE_START + 20e-9)
-    assert float(words[3]) == pytest.approx(lane.LANE_START - lane.LANE_HELD)
+    assert (float(words[2]) - float(words[3])) / 50 == pytest.approx(0.5e-9)
     assert control[3:] == ["delete all", "unset nostepsizelimit", "resume"]
 
 
-def test_a_lane_that_ends_before_its_start_fails():
+@pytest.mark.parametrize("stop", [lane.LANE_START - 1e-9, lane.LANE_START + 25e-9])
+def test_a_lane_that_ends_before_its_start_or_leaves_no_held_stretch_fails(stop):
     with pytest.raises(lane.LaneError):
-        lane.start_control(5e-12, lane.LANE_START - 1e-9)
+        lane.start_control(5e-12, stop, 0.5e-9)
 
 
 def held_run(drift=0.0, start=None, name="v(xrx.sum_o_n)"):
-    """A lane run with LANE_HELD of power-up ahead of LANE_START and 5 ns after; name drifts by drift."""
-    start = lane.LANE_START - lane.LANE_HELD if start is None else start
+    """A lane run with 5 ns of power-up ahead of LANE_START and 5 ns after; name drifts by drift."""
+    start = lane.LANE_START - 5e-9 if start is None else start
     t = np.concatenate([np.linspace(start, lane.LANE_START, 41), lane.LANE_START + np.arange(1, 1001) * 5e-12])
     data = {"time": t, "v(clk250m)": np.sin(t * 1e9)}
     for summer in ("v(xrx.sum_e_p)", "v(xrx.sum_e_n)", "v(xrx.sum_o_p)", "v(xrx.sum_o_n)"):
@@ -693,7 +694,7 @@ def held_run(drift=0.0, start=None, name="v(xrx.sum_o_n)"):
 
 
 def test_the_lane_window_starts_at_the_lane_with_the_held_stretch_cut_off():
-    data = held_run(drift=0.4e-3)
+    data = held_run(drift=0.04e-3)
     found = lane.lane_window(data)
     assert found["time"][0] == pytest.approx(0.0, abs=1e-15)
     assert found["time"][-1] == pytest.approx(5e-9)
@@ -702,10 +703,10 @@ def test_the_lane_window_starts_at_the_lane_with_the_held_stretch_cut_off():
 
 
 @pytest.mark.parametrize("data", [
-    held_run(drift=1.5e-3),
-    held_run(drift=-1.5e-3, name="v(xrx.sum_e_p)"),
+    held_run(drift=0.06e-3),
+    held_run(drift=-0.06e-3, name="v(xrx.sum_e_p)"),
     held_run(drift=float("nan")),
-    held_run(start=lane.LANE_START - 1e-9),
+    held_run(start=lane.LANE_START - 0.5e-9),
     {name: values[40:] for name, values in held_run().items()},
     {name: values for name, values in held_run().items() if name != "v(xrx.sum_e_n)"},
 ])
