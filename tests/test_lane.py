@@ -713,3 +713,47 @@ def test_the_lane_window_starts_at_the_lane_with_the_held_stretch_cut_off():
 def test_an_unsettled_short_or_incomplete_lane_run_fails(data):
     with pytest.raises(lane.LaneError):
         lane.lane_window(data)
+
+
+def lane_run(tmp_path, monkeypatch, outcomes):
+    """lane() on a stand-in simulator that fails or passes each start in turn; returns the decks it was given."""
+    run = lane.Setup("ss", tmp_path / "header.spice", tmp_path / "cells.sp", tmp_path, 1.08, 2.375,
+                     tmp_path / "cells_lane.sp")
+    monkeypatch.setattr(lane, "_FOLDER", tmp_path)
+    codes = lane.model.Codes(ctle=4, tap=8, trim_even=32, trim_odd=31, trim_monitor=32, threshold=32)
+    training = lane.Training(codes, 150e-12, "test", codes, 150e-12)
+    hbts = [lane.netlist.Transistor("xrx.xeven.xq1", "xrx.c1", "xrx.b1", "0")]
+    decks = []
+
+    def simulate(run, name, text):
+        decks.append((name, text))
+        if not outcomes[len(decks) - 1]:
+            raise lane.LaneError(f"{name}: ngspice failed")
+        probes = re.search(r"^wrdata lane.txt (.*)$", text, re.MULTILINE).group(1).split()
+        data = held_run()
+        columns = [data["time"]] + [data.get(probe, np.zeros_like(data["time"])) for probe in probes]
+        (tmp_path / "lane.txt").write_text(" time " + " ".join(probes) + "\n" + "".join(
+            " ".join(f"{value:.12e}" for value in row) + "\n" for row in zip(*columns)))
+        return level_shifter_log(4, vcc=2.375).replace("[last]", "[0]"), 1.0
+
+    monkeypatch.setattr(lane, "simulate", simulate)
+    return decks, lambda: lane.lane(run, training, 20e-12, hbts)
+
+
+def test_the_lane_tries_its_starts_in_turn(tmp_path, monkeypatch):
+    decks, start = lane_run(tmp_path, monkeypatch, [False, True])
+    data, log, _ = start()
+    assert [name for name, _ in decks] == ["lane", "lane_2"]
+    for (name, text), (options, cap) in zip(decks, lane.START_STRATEGIES):
+        assert options in text.splitlines()
+        assert "stop when time > " in text and "resume" in text.splitlines()
+        assert re.search(r"^Vvcc vcc 0 pwl\(0 0 ", text, re.MULTILINE)
+        assert ".nodeset" not in text
+    assert data["time"][0] == pytest.approx(0.0, abs=1e-15)
+
+
+def test_a_lane_that_no_start_carries_fails(tmp_path, monkeypatch):
+    decks, start = lane_run(tmp_path, monkeypatch, [False, False])
+    with pytest.raises(lane.LaneError):
+        start()
+    assert len(decks) == len(lane.START_STRATEGIES)
