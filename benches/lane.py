@@ -1000,8 +1000,14 @@ def lane(run: Setup, training: Training, clock_delay: float,
 # turn, and a failed one costs one to two minutes. ngspice keeps the integration method of the
 # run on a resume, so the lane runs under the method its start took. A stop placed at LANE_START
 # itself sent the same follower to NaN at ss.
+#
+# Behind the resume ngspice's smallest step is 5e-23 s, a quarter of a double's resolution at
+# 1 us, so a step cut to reach a breakpoint can land short of it by less than any step it can
+# take. At ss the run reached its final time that way and then reported a time step too small.
+# The run therefore stops LANE_BEYOND short of its final time, where no breakpoint lies.
 LANE_START = 1e-6
 LANE_AHEAD = 0.5e-9
+LANE_BEYOND = 0.5e-9
 START_STRATEGIES = ((".option klu method=gear", 0.5e-9), (".option klu", 2.4e-9))
 # The power-up's last nanoseconds are saved, and no summer node may move faster than
 # LANE_DRIFT across them. At ss the summers moved about 0.5 mV/us over the last 200 ns of a 1 us
@@ -1012,13 +1018,15 @@ LANE_DRIFT = 10e-3 / 1e-6
 
 def start_control(step: float, stop: float, cap: float) -> list[str]:
     """Control lines of a run powered up with uic and steps of up to cap, held to LANE_START,
-    then capped at step."""
-    saved = stop - 50 * cap
+    then capped at step until just past stop."""
+    final = stop + LANE_BEYOND
+    saved = final - 50 * cap
     if not (0 < saved <= LANE_START - LANE_HELD and stop > LANE_START):
         raise LaneError(f"a run to {stop * 1e9:.3f} ns saves from {saved * 1e9:.3f} ns, not at least "
                         f"{LANE_HELD * 1e9:g} ns ahead of its start at {LANE_START * 1e9:g} ns")
     return ["set nostepsizelimit", f"stop when time > {LANE_START - LANE_AHEAD:.6e}",
-            f"tran {step:.1e} {stop:.6e} {saved:.6e} uic", "delete all", "unset nostepsizelimit", "resume"]
+            f"tran {step:.1e} {final:.6e} {saved:.6e} uic", "delete all", "unset nostepsizelimit",
+            f"stop when time > {stop:.6e}", "resume", "delete all"]
 
 
 def lane_window(data: dict) -> dict:

@@ -671,9 +671,12 @@ def test_the_lane_stops_ahead_of_its_start_and_resumes_with_the_step_capped():
     assert lane.LANE_START - 1e-9 < stop < lane.LANE_START
     words = control[2].split()
     assert words[0] == "tran" and words[-1] == "uic"
-    assert float(words[1]) == 5e-12 and float(words[2]) == pytest.approx(lane.LANE_START + 20e-9)
+    assert float(words[1]) == 5e-12 and float(words[2]) > lane.LANE_START + 20e-9
     assert (float(words[2]) - float(words[3])) / 50 == pytest.approx(0.5e-9)
-    assert control[3:] == ["delete all", "unset nostepsizelimit", "resume"]
+    assert control[3:5] == ["delete all", "unset nostepsizelimit"]
+    end = float(re.match(r"stop when time > (\S+)$", control[5]).group(1))
+    assert end == pytest.approx(lane.LANE_START + 20e-9) and end < float(words[2])
+    assert control[6:] == ["resume", "delete all"]
 
 
 @pytest.mark.parametrize("stop", [lane.LANE_START - 1e-9, lane.LANE_START + 25e-9])
@@ -746,7 +749,7 @@ def test_the_lane_tries_its_starts_in_turn(tmp_path, monkeypatch):
     assert [name for name, _ in decks] == ["lane", "lane_2"]
     for (name, text), (options, cap) in zip(decks, lane.START_STRATEGIES):
         assert options in text.splitlines()
-        assert "stop when time > " in text and "resume" in text.splitlines()
+        assert text.count("stop when time > ") == 2 and "resume" in text.splitlines()
         assert re.search(r"^Vvcc vcc 0 pwl\(0 0 ", text, re.MULTILINE)
         assert ".nodeset" not in text
     assert data["time"][0] == pytest.approx(0.0, abs=1e-15)
