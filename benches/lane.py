@@ -996,10 +996,10 @@ def lane(run: Setup, training: Training, clock_delay: float,
 # A CMOS line converter behind a balanced demultiplexer latch resolves about 14 to 20 ns into
 # the power-up, and a follower ahead of it went to NaN there under the trapezoidal rule at ss
 # with steps of up to 2.4 and 0.5 ns, and under Gear integration at ff with 0.5 ns. Gear with
-# 2.4 ns passed the power-up at ff and lost its time step 0.7 ns into the lane. The starts below
-# are tried in turn, and a failed one costs one to two minutes. ngspice keeps the integration
-# method of the run on a resume, so the lane runs under the method its start took. A stop
-# placed at LANE_START itself sent the same follower to NaN at ss.
+# 1 and 2.4 ns passed the power-up at ff and lost its time step 0.7 ns into the lane. The
+# starts below are tried in turn, and a failed one costs one to two minutes. ngspice keeps the
+# integration method of the run on a resume, so the lane runs under the method its start took.
+# A stop placed at LANE_START itself sent the same follower to NaN at ss.
 #
 # Behind the resume ngspice's smallest step is 5e-23 s, a quarter of a double's resolution at
 # 1 us, so a step cut to reach a breakpoint can land short of it by less than any step it can
