@@ -100,7 +100,8 @@ fails.
 
 The frontend bench runs its 6 mismatch samples for cm_to_diff, as at the locked corners. The
 dac bench runs without its 8 mismatch samples (``--samples 0``), so dac_dnl_mismatch is not
-judged here. The channel needs no corner, and the lane, model and offset benches cost too much
+judged here. The offset bench runs three fixed-seed samples at each crossing, as at the locked
+slow and fast corners. The channel needs no corner, and the lane and model benches cost too much
 to run here.
 
 Results
@@ -196,12 +197,13 @@ frontend benches do not hold). Every figure meets its row.
      - not run
      - not run
 
-The dfe bench ran at ff_hot_low and ss_high, where it seemed most likely to break, on the circuits
-of the sign-off at ff27f49 (``signoff sim -j 1 signoff/crossed.toml dfe --corner CORNER``,
-schematic). Before the summer was re-staged it gave no figure at either. Now it reads a
-sensitivity of 4.07 mV at ff_hot_low, which meets slicer_sensitivity, and 13.10 mV at ss_high,
-which misses it as ss does (15.13 mV). The loop delay is 44.5 and 68.3 ps against 45 ps, and the
-window 0 and 0.334 UI. The CTLE boost and base common-mode misses that the first run of
+The dfe bench ran at ff_hot_low and ss_high, where it seemed most likely to break
+(``signoff sim -j 1 signoff/crossed.toml dfe --corner CORNER``, schematic). Before the summer was
+re-staged it gave no figure at either. With two bits of the other value after each bit under
+test, on the circuits of commit fb6795f, it reads a sensitivity of 6.06 mV at ff_hot_low and
+18.31 mV at ss_high, which both miss slicer_sensitivity, as tt and ss do (7.93 and 20.49 mV).
+The loop delay is 42.3 and 67.0 ps against 45 ps, and the window 0 and 0.286 UI. With the
+earlier pattern the same corners read 4.07 and 13.10 mV. The CTLE boost and base common-mode misses that the first run of
 the crossings found at ss_bcs (11.42 dB and 100.2 mV) are mended (design notes). Among the
 frontend's mismatch samples the base common-mode error reaches about 109 mV at the fast hot
 crossings, but the base_cm_error row judges only the run without mismatch.
@@ -270,6 +272,55 @@ the samples the DNL reads 0.028 to 0.060 LSB at tt, where dac_dnl_mismatch is ju
 0.069, 0.077 and 0.064 LSB at ss, ss_cold and ff. At tt the run without mismatch prints the
 same 16 figures as the single sweep to four digits.
 
+Offset bench
+~~~~~~~~~~~~
+
+The offset bench ran three samples at each crossing (``signoff sim -j 1 signoff/crossed.toml
+offset --corner CORNER --samples 3``, schematic, on the bench of commit 62c2359, whose later
+changes act only on a failed transient, which none of these runs met). The worst offset after
+calibration of the three samples is below, against 12 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Worst after calibration
+     - Wall time, three samples
+   * - ff_hot_low
+     - 5.81 mV
+     - 258 s
+   * - ff_hot_high
+     - 1.69, 1.31 and 5.81 mV printed, samples 1 and 2 voided
+     - 414 s
+   * - ss_high
+     - 9.19 mV
+     - 289 s
+   * - ss_bcs
+     - 17.81 mV (two samples over 12 mV)
+     - 375 s
+   * - ff_wcs
+     - 2.81 mV
+     - 365 s
+   * - tt_wcs
+     - 5.81 mV
+     - 291 s
+   * - tt_bcs
+     - 11.06 mV
+     - 295 s
+   * - sf
+     - 5.81 mV
+     - 203 s
+   * - fs
+     - 4.31 mV
+     - 219 s
+
+ss_bcs misses the row as ss does, and for the same reasons (design notes, "Offset after
+calibration at ss"). At ff_hot_high a transient of samples 1 and 2 stopped on "time step too
+small" near the first clock edges, and its rerun at 1 ps steps finished, but signoff voids a run
+whose output quotes an ngspice error. A given seed leaves about the same residual at every
+crossing (sample 3's even half 5.81 mV at tt_wcs, sf, ff_hot_low and ff_hot_high, 11.06 mV at
+tt_bcs).
+
 Cost
 ----
 
@@ -278,5 +329,5 @@ ff_hot_low, where it stopped at its first operating point, and 306 CPU s at ss_h
 stopped after training. The trials in the design notes took about 26 CPU minutes more, 13 of
 them in the dfe bench with the shunt.
 
-The nine dac runs of the eight-sweep bench took 59 to 83 CPU s each, 619 CPU s in all. The two dfe runs on the circuits of ff27f49 took 449 CPU s at ff_hot_low and 621 CPU s at
+The nine dac runs of the eight-sweep bench took 59 to 83 CPU s each, 619 CPU s in all. The two dfe runs on the circuits of fb6795f took 437 CPU s at ff_hot_low and 596 CPU s at
 ss_high.

@@ -958,6 +958,19 @@ Operating points that are not unique
    balance and 2.4e-3 at the all-zeros level, so any change of strategy can move a figure in
    its last digit.
 
+All-zeros operating point slow at ss
+   After the first Newton pass was skipped, the all-zeros operating point still took about 33 of
+   52 s of each transfer deck at ss, where ngspice's dynamic gmin stepping stalls and falls back
+   on true gmin stepping. With gmin cut by a factor of 3 a step instead of 10
+   (``gminfactor=3``), the same fallback comes sooner. On the ss, tt, ss_cold and ff decks of
+   code 3 from the clean-clone sign-off of b14c02b, each deck took 35 to 50% less CPU time (ss
+   43 to 29 s, tt 15 to 8 s), and codes 0, 8 and 15 at ss did the same. Factors of 2 and 5 were
+   slower than 10 at ss, true gmin stepping alone took over 4 minutes, and KLU found another
+   balanced solution at ff (transfers 14% apart). The model bench at ss then took 7.5 minutes
+   instead of 17 with every printed figure unchanged, and at tt vertical_spare moved from 40.22
+   to 40.23 mV (``signoff sim ... model``, schematic). The lane bench at ss took 17 minutes
+   instead of 27, with no error in 248 bits and an eye of 88.37 mV against 89.12 mV.
+
 Node listings with NaN
    At 105 C ngspice once reported "Transient op finished successfully" and then listed NaN at
    every node. The operating-point reader refuses a listing with a value that is not finite.
@@ -990,14 +1003,13 @@ Lane on the cascoded summer at ss and ff (open)
    at a larger step, is the next thing to try. The cascoded summer's input noise at ss is
    1271 uV over 30.2 GHz, against 1057 uV on the summer in the lane.
 
-Power-up code steps on the summer in the lane (not yet in the sign-off)
+Power-up code steps on the summer in the lane
    Commit 3fb9dcc takes the code steps first from one uic transient from a supply ramp, with
    the sweep and the operating points apart behind it. On the model bench (schematic, each
    corner) every printed figure equals the clean-clone sign-off of 956e91d at tt, ss, ss_cold
    and ff, and the power-up run takes 25 to 29 s against 71 to 229 s for the held sweep. With
    the model-row fault it reads vertical_spare -7.05 mV at ss and 10.51 mV at ff, as in that
-   sign-off, in 504 and 256 s, against about 616 and 932 s there. It waits for a clean-clone
-   sign-off of its own. Two failures came first. Under the trapezoidal rule the odd tap dummy's
+   sign-off, in 504 and 256 s, against about 616 and 932 s there. Two failures came first. Under the trapezoidal rule the odd tap dummy's
    cut-off HBT went to NaN just after the ramp at ss and during the threshold code at ff, and
    Gear integration runs through both. With 150 ns a code the summer's common mode, which
    settles over 47 to 93 ns, left the threshold LSB 0.05 to 0.12% off the DC sweep, so each code
@@ -1013,17 +1025,76 @@ Trained codes that hang on a tie (open)
    than half the vertical spare. The logic's choice between neighbouring settings, or the
    model's objective near that tie, needs a look before the figures can be trusted to a few mV.
 
-Late resolution counted as a pass (not yet in the sign-off)
+Late resolution counted as a pass
    In the dfe bench the bits after each bit under test had its own sign, so a master that had
    not resolved by the end of its edge was pulled the right way by the next bits and counted as
-   a pass. Commit e502893 follows each bit under test with two bits of the other value. On the
-   schematic (``signoff sim ... dfe``, each corner, branch of 3d87a25) the sensitivity then
-   reads 7.93, 20.49, 9.51 and 11.85 mV at tt, ss, ss_cold and ff, against 5.29, 15.13 and
-   6.16 mV and no figure with the old pattern. A run of the old pattern at tt reproduced 5.29 mV,
-   so the move comes from the pattern. At ff the bench gives a figure only with commit bab26d1,
-   which takes the larger of the two bits' lowest passing samples and allows the other one a
-   wrong sign. That reverses the rule of "Negative slicer sensitivity", so it waits for a
-   decision and a clean-clone sign-off.
+   a pass. Each bit under test is now followed by two bits of the other value. On the schematic
+   (``signoff sim ... dfe``, each corner) the sensitivity then reads 7.93, 20.49, 9.51 and
+   11.85 mV at tt, ss, ss_cold and ff, against 5.29, 15.13 and 6.16 mV and no figure with the
+   old pattern. A run of the old pattern at tt reproduced 5.29 mV, so the move comes from the
+   pattern.
+
+   At ff the negative bit passes from a summer 3.5 mV on the wrong side, which the rule of
+   "Negative slicer sensitivity" refused. That rule came from reading the summer at the clock's
+   crossing at the pins, which the bench no longer does. A bit that passes from the wrong side
+   now shows the master's own offset at trim code 32, so the figure is the larger of the two
+   bits' lowest passing samples, which must be of the right sign. That is the smallest summer
+   that the master resolves the right way for both bits, as the row defines it, and it counts
+   the master's offset (about 2.7 mV at tt and 7.7 mV at ff, half the gap between the two bits)
+   on top of its sensitivity.
+
+Offset bench undecided at ss
+   In the clean-clone sign-off of b14c02b every ss sample of the offset bench stopped on a latch
+   output left undecided in calibration (35 mV at 525 ps in sample 1). The strobe was not late:
+   it sits 37.5 ps into the slave's hold. Two things made it. Each trial's operating point left
+   the slaves latched, and one hold device sat 7.9 K above ambient against 0.13 K for its
+   partner, which pulled weak decisions towards the old state for the whole run. And near the
+   split the master regenerates slowly at ss (about 33 ps around a balance point). A nodeset
+   that balances the slaves left them latched and failed the same way. An .ic that holds both
+   slave outputs together for the operating point put both devices at 5.53 K, but the master
+   still left a strobe undecided. The bench now counts an undecided strobe as undecided, a vote
+   that undecided strobes could tip leaves its trim bit as it is, and the split search steps
+   aside from an undecided level and stops after 20 trials. The figure takes the farthest of
+   the bracket's edges and the undecided levels, so an undecided result can only raise it.
+   Quarter-point steps let ss sample 3 creep towards the resolution for 61 runs, so they were
+   taken out. Each sample now takes 46 to 224 CPU s.
+
+No front-end operating point at ff sample 2
+   Newton's first pass took the npn13G2 temperatures to NaN, and gmin, source and transient
+   stepping failed after it (480 s). The front end's offset now comes from one transient from
+   power-up (supplies ramped over 2 ns, uic, Gear, 1.5 us a common mode, and a run still
+   drifting fails), with the operating points behind it. Holds of 30 ns read -4.89 mV against
+   +1.53 mV at ff sample 1, because the level shift's 2 MHz loop had not settled. With 1.5 us
+   sample 1 reads 1.5287 and -1.3776 mV against 1.5286 and -1.3782 mV from the operating points.
+
+Offset after calibration at ss (open)
+   With the bench above, the offset after calibration reads 6.00, 14.63 and 9.66 mV in the three
+   ss samples, 0.19 to 5.44 mV at ss_cold, 0.56 to 2.81 mV at ff and 0.56 to 5.81 mV in the
+   eight tt samples (``signoff sim ... offset``, schematic). Two things add up at ss. The trims
+   reach only -29.8 and +29.5 mV at their end codes, while the even half of sample 2 needs
+   -44.2 mV and of sample 3 +38.9 mV. And calibration does not find the whole offset that the
+   slicer shows in operation. In the odd half of sample 2 the summer output is the same in both
+   modes (-17.9 and -17.5 mV), but the latch flips near -17.5 mV in calibration and -27.1 mV in
+   operation, so code 16 leaves 9.7 mV. Counting 9 decisions a step, a quiet sender, pulling the
+   summer's common mode down in calibration, and leaving the .ic out all kept 14.6 mV, and with
+   self-heating off the figure was 18.0 mV. A seed leaves about the same residual at every
+   corner, which fits calibration seeing the tails' mismatch with the opposite sign, but the
+   device has not been isolated. A wider trim range and a cal path that carries the main pair's
+   mismatch are the next steps.
+
+Tail foot low in calibration
+   The bench now prints the tail foot in calibration and in operation: 0.13 and 0.28 V at ss,
+   0.10 and 0.22 V at ss_cold, 0.17 and 0.34 V at tt and 0.23 and 0.43 V at ff. In calibration it
+   is below the 0.25 V that dfe_half aims for at every corner but ff. ss_cold has the lowest foot
+   and small residuals, so it has not been shown to cause the miss at ss. The cascoded summer's
+   cal switches on the DAC cascodes' emitters keep it at 0.26 V or more.
+
+Transient step too small at ff_hot_high
+   At the crossing ff_hot_high the offset bench's transient stopped on "time step too small"
+   near the first clock edges in samples 1 and 2, also without the .ic and with Gear or the other
+   strategies. Steps of at most 1 ps clear it, so the bench reruns such a transient once at 1 ps
+   steps. signoff still voids both runs, because the first failure is in their output. A 1 ps
+   step for every run would avoid it at about 1.6 times the CPU time, which was not done.
 
 Master offset at ff (open)
    At ff the negative bit is resolved right in its own slot while the summer stays 3.5 to 5.4 mV
