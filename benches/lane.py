@@ -1293,7 +1293,7 @@ def report(run: Setup, pulses: model.PulseSet, training: Training, data: dict, l
     print(f"energy_pj_per_bit = {energy:.3f}")
     if found:
         print(f"highest VCE at {highest}, lowest VCE of a conducting transistor at {lowest}")
-        print(f"{len(idle)} transistors never carry over 10 uA after {SETTLE * 1e9:.0f} ns: {' '.join(idle)}")
+        print(f"{len(idle)} transistors never carry over 10 uA at the emitter after {SETTLE * 1e9:.0f} ns: {' '.join(idle)}")
         print(f"vce_max_v = {vce_max:.4f}")
         print(f"vce_min_v = {vce_min:.4f}")
     print(f"sampling_margin_ps = {1e12 * min(min(pair) for pair in sampling.values()):.1f}")
