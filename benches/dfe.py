@@ -257,9 +257,9 @@ def window_run(bench: Bench, level: float, keeper: float) -> tuple[sampling.Wind
     The slots are timed at the source, and a full-swing step ahead of them gives the delay from
     the source to the summer output, which turns them into summer-output time.
     """
-    # The tap DAC's keeper stays on with the tap disabled, and the odd master decides the
-    # negative level ahead of every slot, so the even summer carries keeper on top of the input.
-    # Both levels are moved at the input to take it off.
+    # Whatever h1 the disabled tap leaves (keeper) rides on the even summer, because the odd
+    # master decides the negative level ahead of every slot. Both levels are moved at the input
+    # to take it off. The gated keepers turn off with the tap, so it should be near zero.
     wave = bench.run(circuit.window_stop_ps(), a0=0.0, a1=0.0, ap=0.0, an=0.0, wbig=level + keeper, wsmall=level - keeper,
                      wstep=2 * CURSOR, ten=0.0)
     t = wave["time"]
@@ -301,9 +301,9 @@ def dfe_figures(folder: Path, corner: str, header: Path, cells: Path) -> Figures
     bench = Bench(folder, corner, header, cells, bias_guess(folder, header, cells))
     try:
         # summer gain and tap from operating points with every master tracking
-        # The odd master follows the input there, and the tap DAC's keeper stays on when the tap is
-        # disabled, so the monitor's tap-only summer gives the keeper's h1 and the whole tap's,
-        # and the even summer's swing is corrected by the keeper.
+        # The odd master follows the input there, so the monitor's tap-only summer gives the h1 left
+        # with the tap disabled (keeper) and the whole tap's, and the even summer's swing is
+        # corrected by the keeper.
         negative = bench.summers(astart=-CURSOR, ten=0.0)
         positive = bench.summers(astart=CURSOR, ten=0.0)
         tapped_negative = bench.summers(astart=-CURSOR, ten=1.0)

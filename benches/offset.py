@@ -101,16 +101,17 @@ def half_lines(half: str, other: str, clock: str, inputs: str, trim: str) -> lis
     """A dfe_half as the receiver wires it, with its tap DAC, trim and loads."""
     return [
         f"x{half} {inputs} fbp_{other} fbn_{other} {clock} cal itap_{half} sump_{half} sumn_{half} "
-        f"fbp_{half} fbn_{half} outp_{half} outn_{half} vcc vdd 0 vbias dfe_half",
+        f"dacp_{half} dacn_{half} fbp_{half} fbn_{half} outp_{half} outn_{half} vcc vdd 0 vbias dfe_half",
         f"xdummy_{half} fbp_{half} fbn_{half} vcc 0 vbias tap_dummy",
         f"xtap_{half} {code_nodes('tap')} tapen itap_{half} vdd 0 vbias tap_dac",
         # A higher trim code raises sump - sumn, as the calibration logic assumes, so the DAC's ip
-        # leg takes its current from sumn.
-        f"xtrim_{half} {code_nodes(trim)} sumn_{half} sump_{half} vdd 0 vbias trim_dac",
+        # leg takes its current through the sumn cascode.
+        f"xtrim_{half} {code_nodes(trim)} dacn_{half} dacp_{half} vdd 0 vbias trim_dac",
+        f"xlevel_{half} dacp_{half} dacn_{half} vdd 0 vbias threshold_sink",
         "* demultiplexer input stand-in, one latch data pair",
         f"xdemux_{half} outp_{half} outn_{half} vcc 0 vbias tap_dummy",
-    ] + [line for net, load in (("fbp", 20), ("fbn", 20), ("outp", 16), ("outn", 16), ("sump", 10),
-                                ("sumn", 10), ("itap", 10))
+    ] + [line for net, load in (("fbp", 20), ("fbn", 20), ("outp", 16), ("outn", 16), ("dacp", 10),
+                                ("dacn", 10), ("itap", 10))
          for line in ("* wire", f"cw{net}_{half} {net}_{half} 0 {load}f")]
 
 

@@ -81,11 +81,16 @@ def test_deck_connects_every_summer_dac_as_the_receiver_does():
     deck = generate_dfe.deck()
     assert "@" not in deck
     for half in generate_dfe.HALVES:
+        assert f"ioffp_{half} ioffn_{half} dacp_{half} dacn_{half} fbp_{half}" in deck.replace("\n+ ", " ")
         assert f"low high low low low low tapen itap_{half} vdd 0 vbias tap_dac" in deck
-        assert f"high low low low low low ioffn_{half} ioffp_{half} vdd 0 vbias trim_dac" in deck
-        for node in ("ioffp", "ioffn", "itap"):
+        assert f"high low low low low low dacn_{half} dacp_{half} vdd 0 vbias trim_dac" in deck
+        for node in ("dacp", "dacn", "itap"):
             assert f"\ncw{node}_{half} {node}_{half} 0 10f\n" in deck
-    assert "steer_dac" not in deck and "threshold_sink" not in deck and "dacp_" not in deck
+        assert f"cwioffp_{half}" not in deck
+    for half in ("even", "odd"):
+        assert f"\nxlevel_{half} dacp_{half} dacn_{half} vdd 0 vbias threshold_sink\n" in deck
+    assert "\nxthreshold high low low low low low dacp_monitor dacn_monitor vdd 0 vbias steer_dac" in deck
+    assert deck.count("steer_dac") == 1 and deck.count("threshold_sink") == 2
 
 
 # bench readings on synthetic runs

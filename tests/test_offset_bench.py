@@ -116,3 +116,16 @@ def test_power_up_ramps_every_dc_source_and_holds_the_sender():
 ])
 def test_only_numerical_failures_go_to_another_strategy(text, expected):
     assert bench.numerical(bench.SpiceError(text)) is expected
+
+
+def test_each_half_is_wired_as_in_the_receiver():
+    lines = bench.half_lines("even", "odd", "ckp ckn", "inp inn", "trim_even")
+    ports = lines[0].split()
+    assert ports[-5:] == ["vcc", "vdd", "0", "vbias", "dfe_half"]
+    assert ports[9:15] == ["sump_even", "sumn_even", "dacp_even", "dacn_even", "fbp_even", "fbn_even"]
+    # The trim's ip leg on the sumn cascode, the threshold sink on both
+    trim = next(line for line in lines if line.startswith("xtrim_even")).split()
+    assert trim[7:9] == ["dacn_even", "dacp_even"] and trim[-1] == "trim_dac"
+    assert "xlevel_even dacp_even dacn_even vdd 0 vbias threshold_sink" in lines
+    for node in ("dacp_even", "dacn_even", "itap_even"):
+        assert f"cw{node} {node} 0 10f" in lines
