@@ -45,6 +45,11 @@ WINDOW_GUESS = 5e-3
 # swing in none of the slots at 5 mV.
 WINDOW_DOUBLINGS = 3
 MASTER_READ = 50 * PS
+
+# The tap DAC's keepers turn off with the tap, so with the tap disabled the monitor's summer
+# carries only what its idle main pair lets through from the input, -4.3 uV at tt. A keeper
+# reading below -KEEPER_FLOOR still fails as a wrong sign.
+KEEPER_FLOOR = 50e-6
 RESOLVED = 0.5
 LOOP_BUDGET = 45 * PS
 
@@ -312,11 +317,11 @@ def dfe_figures(folder: Path, corner: str, header: Path, cells: Path) -> Figures
         tap_step = (tapped_negative["monitor"] - tapped["monitor"]) / 2
         code_step = positive["even"] - tapped["even"]
         gain = (positive["even"] - negative["even"] + 2 * keeper) / (2 * CURSOR)
-        if not 0.3 < gain < 10 or not tap_step > keeper >= 0 or not code_step > 0:
+        if not 0.3 < gain < 10 or not tap_step > keeper >= -KEEPER_FLOOR or not code_step > 0:
             raise measure.MeasureError(f"summer DC gain {gain:.3f}, tap {1e3 * tap_step:.1f} mV with a keeper of "
                                        f"{1e3 * keeper:.1f} mV, code step {1e3 * code_step:.1f} mV")
         post_cursor = tap_step / gain
-        print(f"summer gain {gain:.3f}, tap {1e3 * tap_step:.1f} mV of which the keeper {1e3 * keeper:.1f} mV, "
+        print(f"summer gain {gain:.3f}, tap {1e3 * tap_step:.1f} mV of which the keeper {1e3 * keeper:.4f} mV, "
               f"even code step {1e3 * code_step:.1f} mV, post-cursor {1e3 * post_cursor:.1f} mV")
         loop = {"a0": CURSOR, "a1": post_cursor, "astart": 0.0, "ten": 1.0, "wbig": 0.0, "wsmall": 0.0, "wstep": 0.0}
 

@@ -472,6 +472,18 @@ def test_bench_counts_the_keeper_in_the_gain_the_tap_and_the_window(tmp_path, mo
     assert last[0] + last[1] == pytest.approx(2 * figures.window_level)
 
 
+def test_bench_takes_a_gated_keeper_near_zero_and_fails_one_of_the_wrong_sign(tmp_path, monkeypatch):
+    # With the keepers off, the monitor carries a few uV of input of either sign
+    monkeypatch.setattr(LatchBench, "KEEPER", -4e-6)
+    figures, _ = latch_run(tmp_path, monkeypatch, (3e-3, 3e-3))
+    assert figures.tap_step == pytest.approx(LatchBench.CODE_STEP - 4e-6)
+    assert 3e-3 <= figures.sensitivity <= 3.3e-3
+
+    monkeypatch.setattr(LatchBench, "KEEPER", -0.1e-3)
+    with pytest.raises(dfe_bench.measure.MeasureError, match="keeper"):
+        latch_run(tmp_path, monkeypatch, (3e-3, 3e-3))
+
+
 def test_bench_takes_the_worse_bit_in_either_order(tmp_path, monkeypatch):
     for thresholds in ((2e-3, 5e-3), (5e-3, 2e-3)):
         figures, _ = latch_run(tmp_path, monkeypatch, thresholds)
