@@ -115,6 +115,21 @@ def half_lines(half: str, other: str, clock: str, inputs: str, trim: str) -> lis
          for line in ("* wire", f"cw{net}_{half} {net}_{half} 0 {load}f")]
 
 
+def summer_guess() -> str:
+    """Nodesets for each half's summer, tails and DAC cascode emitters.
+
+    With the bias block's guess alone, tt sample 1 took the first Newton pass to NaN and failed
+    gmin and source stepping in every strategy. From these levels true gmin stepping finds it.
+    """
+    guesses = []
+    for half in HALVES:
+        guesses += [f"v(x{half}.emitp)={{vcc-1.25}}", f"v(x{half}.emitn)={{vcc-1.25}}", f"v(x{half}.footp)=0.3",
+                    f"v(x{half}.footn)=0.3", f"v(sump_{half})={{vcc-0.26}}", f"v(sumn_{half})={{vcc-0.26}}",
+                    f"v(dacp_{half})={{0.8*vcc-0.9}}", f"v(dacn_{half})={{0.8*vcc-0.9}}",
+                    f"v(x{half}.dacbase)={{0.8*vcc}}"]
+    return ".nodeset " + " ".join(guesses)
+
+
 def slicer_deck(env: dict, vdd: float, options: str = "", bias: str = "") -> str:
     lines = [
         f"* offset: even and odd dfe_half with their loads, DACs and bias at {env['SIGNOFF_CORNER']}",
@@ -173,7 +188,7 @@ def slicer_deck(env: dict, vdd: float, options: str = "", bias: str = "") -> str
         "* that state. Both legs are held at one level for the operating point, as the thermal state",
         "* of a slave that decides 50/50 would be; the transient then lets them go.",
         ".ic " + " ".join(f"v({leg}_{half})={{vcc-0.1}}" for half in HALVES for leg in ("outp", "outn")),
-        bias, options, ".end",
+        summer_guess(), bias, options, ".end",
     ]
     return "\n".join(lines) + "\n"
 

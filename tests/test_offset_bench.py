@@ -129,3 +129,16 @@ def test_each_half_is_wired_as_in_the_receiver():
     assert "xlevel_even dacp_even dacn_even vdd 0 vbias threshold_sink" in lines
     for node in ("dacp_even", "dacn_even", "itap_even"):
         assert f"cw{node} {node} 0 10f" in lines
+
+
+def test_slicer_deck_guesses_every_summer_node_once():
+    env = {"SIGNOFF_CORNER": "tt", "SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice"}
+    deck = bench.slicer_deck(env, 1.2, bias=".nodeset v(vbias)=0.68")
+    guesses = [word for line in deck.splitlines() if line.startswith(".nodeset") for word in line.split()[1:]]
+    nodes = [guess.split("=")[0] for guess in guesses]
+    assert len(nodes) == len(set(nodes))
+    for half in ("even", "odd"):
+        for node in (f"sump_{half}", f"sumn_{half}", f"dacp_{half}", f"dacn_{half}", f"x{half}.dacbase",
+                     f"x{half}.emitp", f"x{half}.footn"):
+            assert f"v({node})" in nodes
+    assert "v(vbias)" in nodes
