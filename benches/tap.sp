@@ -149,16 +149,19 @@ cwoutp_monitor outp_monitor 0 20f
 cwoutn_monitor outn_monitor 0 20f
 
 * start-up
-* The operating point of the cross-coupled halves fails to converge at tt without these.
-.nodeset v(itap_even)={vcc-0.8} v(xeven.emitp)={vcc-1.2} v(xeven.emitn)={vcc-1.2} v(xeven.footp)=0.3 v(xeven.footn)=0.3 v(ioffp_even)={vcc-0.15}
-+ v(ioffn_even)={vcc-0.15} v(xtap_even.foot0)=0.35 v(xtap_even.foot1)=0.35 v(xtap_even.foot2)=0.35 v(xtap_even.foot3)=0.35 v(xtap_even.foot4)=0.35
-+ v(xtap_even.foot5)=0.35 v(xtap_even.gate)=0.68 v(itap_odd)={vcc-0.8} v(xodd.emitp)={vcc-1.2} v(xodd.emitn)={vcc-1.2} v(xodd.footp)=0.3
-+ v(xodd.footn)=0.3 v(ioffp_odd)={vcc-0.15} v(ioffn_odd)={vcc-0.15} v(xtap_odd.foot0)=0.35 v(xtap_odd.foot1)=0.35 v(xtap_odd.foot2)=0.35
-+ v(xtap_odd.foot3)=0.35 v(xtap_odd.foot4)=0.35 v(xtap_odd.foot5)=0.35 v(xtap_odd.gate)=0.68 v(itap_monitor)={vcc-0.8} v(xmonitor.emitp)={vcc-1.2}
-+ v(xmonitor.emitn)={vcc-1.2} v(xmonitor.footp)=0.3 v(xmonitor.footn)=0.3 v(ioffp_monitor)={vcc-0.15} v(ioffn_monitor)={vcc-0.15} v(xtap_monitor.foot0)=0.35
+* The operating point of the cross-coupled halves fails to converge at tt without these. The
+* summers sit 0.26 V below vcc behind their 480 ohm loads. With guesses of 0.15 V, and no guess
+* at the DAC cascode bases, the bias block went to NaN in every stepping at tt.
+.nodeset v(itap_even)={vcc-0.8} v(xeven.emitp)={vcc-1.25} v(xeven.emitn)={vcc-1.25} v(xeven.footp)=0.3 v(xeven.footn)=0.3 v(ioffp_even)={vcc-0.26}
++ v(ioffn_even)={vcc-0.26} v(xtap_even.foot0)=0.35 v(xtap_even.foot1)=0.35 v(xtap_even.foot2)=0.35 v(xtap_even.foot3)=0.35 v(xtap_even.foot4)=0.35
++ v(xtap_even.foot5)=0.35 v(xtap_even.gate)=0.68 v(itap_odd)={vcc-0.8} v(xodd.emitp)={vcc-1.25} v(xodd.emitn)={vcc-1.25} v(xodd.footp)=0.3
++ v(xodd.footn)=0.3 v(ioffp_odd)={vcc-0.26} v(ioffn_odd)={vcc-0.26} v(xtap_odd.foot0)=0.35 v(xtap_odd.foot1)=0.35 v(xtap_odd.foot2)=0.35
++ v(xtap_odd.foot3)=0.35 v(xtap_odd.foot4)=0.35 v(xtap_odd.foot5)=0.35 v(xtap_odd.gate)=0.68 v(itap_monitor)={vcc-0.8} v(xmonitor.emitp)={vcc-1.25}
++ v(xmonitor.emitn)={vcc-1.25} v(xmonitor.footp)=0.3 v(xmonitor.footn)=0.3 v(ioffp_monitor)={vcc-0.26} v(ioffn_monitor)={vcc-0.26} v(xtap_monitor.foot0)=0.35
 + v(xtap_monitor.foot1)=0.35 v(xtap_monitor.foot2)=0.35 v(xtap_monitor.foot3)=0.35 v(xtap_monitor.foot4)=0.35 v(xtap_monitor.foot5)=0.35 v(xtap_monitor.gate)=0.68
 + v(vbias)=0.68 v(dacp_even)={0.8*vcc-0.9} v(dacn_even)={0.8*vcc-0.9} v(dacp_odd)={0.8*vcc-0.9} v(dacn_odd)={0.8*vcc-0.9}
-+ v(dacp_monitor)={0.8*vcc-0.9} v(dacn_monitor)={0.8*vcc-0.9}
++ v(dacp_monitor)={0.8*vcc-0.9} v(dacn_monitor)={0.8*vcc-0.9} v(xeven.dacbase)={0.8*vcc} v(xodd.dacbase)={0.8*vcc}
++ v(xmonitor.dacbase)={0.8*vcc}
 
 
 .control
