@@ -327,8 +327,11 @@ logic and a clean-clone sign-off. The findings lie in what the figures left out.
      - In cal mode the summer's foot fell to 0.18 V at tt and near 0 V at ss.
      - Cal path sized for ss_cold, and the offset held at the slow and fast corners.
      - On the cascoded summer the cal foot is 0.39, 0.32, 0.258 and 0.47 V at tt, ss, ss_cold
-       and ff. Row offset_after_trim_corners is pending: 0.94 to 5.81 mV in the samples that
-       finished at ss_cold and ff, and no figure at ss.
+       and ff. On the summer in the lane the offset bench prints it as 0.17, 0.13, 0.10 and
+       0.23 V. Row offset_after_trim_corners is pending: 0.19 to 5.44 mV at ss_cold, 0.56 to
+       2.81 mV at ff and 6.00, 14.63 and 9.66 mV at ss in the clean-clone sign-off of 913c35f,
+       where one sample needs more trim than the trims reach and calibration leaves 9.7 mV in
+       another.
 
 The minor findings are mended as follows. The 8 GHz clock sines hold their mean until the first
 crossing, so the input coupling starts settled (duty-cycle error under 0.1 ps at 4 ns, against 4
