@@ -1059,6 +1059,18 @@ Short benches on the cascoded summer (not yet in the sign-off)
    monitor, under hbt_vce_min's 0.4 V. Those two, and the dfe bench at ss_cold, are what is left
    before the cascoded summer can replace the one in the sign-off.
 
+   On the same branch (520cc6d) each slicer trial of the offset bench now starts from a power-up
+   (uic, supplies and clocks ramped over 10 ns, 1 us of hold, since the summer's differential
+   settles over about 90 ns), and tt samples 5 and 6 run. Samples 1 to 4 and 8 print the figures
+   of the operating-point bench, and sample 7 moves from 2.81 to 2.06 mV, probably because each
+   slave stays latched through the hold, which the operating point's .ic had balanced. Under
+   Gear one trim code moved in tt sample 1, so the trapezoidal rule goes first, and its
+   step-to-step ringing of about 10 uV is read through quarter means. The eight tt samples read
+   0.19 to 7.69 mV and the three ss samples 3.56, 8.81 and 5.44 mV after calibration, at 140 to
+   222 CPU s a sample. The odd demultiplexer stand-in's cut-off HBT still loses its time step in
+   some runs (tt sample 2 with the 10 ns ramp, ss sample 3's front-end power-up), and the 1 ps
+   rerun that clears it leaves the failure in the output, which signoff does not accept.
+
 Power-up code steps on the summer in the lane
    Commit 3fb9dcc takes the code steps first from one uic transient from a supply ramp, with
    the sweep and the operating points apart behind it. On the model bench (schematic, each
