@@ -269,11 +269,15 @@ def numerical(failure: SpiceError) -> bool:
 # differential settles over about 90 ns (sample 5, 4.65 mV at 400 ns and 4.67 mV at 600 ns), so
 # the hold is 1 us. Until SLICER_AHEAD before the start nostepsizelimit lets the step grow to a
 # fiftieth of the saved span, and the resume caps it at the trial's own step.
+#
+# The trials run under the trapezoidal rule, as they did from the operating point, and Gear
+# integration comes second. Under Gear tt sample 1 settled its even trim at code 28 instead of 29
+# and its odd split 1.1 mV higher, while the trapezoidal rule gave every figure as before.
 SLICER_START = 1e-6
 SLICER_AHEAD = 0.5e-9
 SLICER_SAVED = 100e-9
 SLICER_DRIFT = 10e-6
-POWERED_STRATEGIES = (".option method=gear", ".option method=gear rshunt=1e9")
+POWERED_STRATEGIES = ("", ".option method=gear")
 
 
 def held(time: np.ndarray, values: np.ndarray, name: str) -> float:
