@@ -120,35 +120,19 @@ def half_lines(half: str, other: str, clock: str, inputs: str, trim: str) -> lis
          for line in ("* wire", f"cw{net}_{half} {net}_{half} 0 {load}f")]
 
 
-def summer_guess() -> str:
-    """Nodesets for each half's summer, tails and DAC cascode emitters.
-
-    With the bias block's guess alone, tt sample 1 took the first Newton pass to NaN and failed
-    gmin and source stepping in every strategy. From these levels true gmin stepping finds it.
-    """
-    guesses = []
-    for half in HALVES:
-        guesses += [f"v(x{half}.emitp)={{vcc-1.25}}", f"v(x{half}.emitn)={{vcc-1.25}}", f"v(x{half}.footp)=0.3",
-                    f"v(x{half}.footn)=0.3", f"v(sump_{half})={{vcc-0.26}}", f"v(sumn_{half})={{vcc-0.26}}",
-                    f"v(dacp_{half})={{0.8*vcc-0.9}}", f"v(dacn_{half})={{0.8*vcc-0.9}}",
-                    f"v(x{half}.dacbase)={{0.8*vcc}}"]
-    return ".nodeset " + " ".join(guesses)
+def supply(name: str, node: str, level: str) -> str:
+    return f"{name} {node} 0 pwl(0 0 {POWER_UP_RISE * 1e9:.1f}n {level})"
 
 
-def supply(name: str, node: str, level: str, delay: float) -> str:
-    """A DC source, or with a delay one ramping up from zero over POWER_UP_RISE."""
-    return f"{name} {node} 0 " + (f"pwl(0 0 {POWER_UP_RISE * 1e9:.1f}n {level})" if delay else level)
-
-
-def slicer_deck(env: dict, vdd: float, options: str = "", bias: str = "", delay: float = 0.0) -> str:
-    """The slicer deck, held at its operating point, or with a delay powered up from zero and held
-    until the delay, when the clocks and the PRBS start."""
+def slicer_deck(env: dict, vdd: float, options: str = "") -> str:
+    """The slicer deck powered up from zero, held until SLICER_START, when the clocks and the PRBS start."""
+    delay = SLICER_START
     lines = [
         f"* offset: even and odd dfe_half with their loads, DACs and bias at {env['SIGNOFF_CORNER']}",
         f".include {env['SIGNOFF_HEADER']}",
         f".include {env['SIGNOFF_NETLIST']}",
-        supply("vvcc", "vcc", "{vcc}", delay),
-        supply("vvdd", "vdd", "{vdd}", delay),
+        supply("vvcc", "vcc", "{vcc}"),
+        supply("vvdd", "vdd", "{vdd}"),
         "xbias vbias vcc vdd 0 bias",
         "",
         "* sender at the summer input, 50 ohm a side, one for each half",
@@ -157,7 +141,7 @@ def slicer_deck(env: dict, vdd: float, options: str = "", bias: str = "", delay:
         "* nodes are control nodes, not circuit.",
         f"vprbs prbs 0 pwl({prbs_points(delay)})",
         "vsend send 0 0",
-        supply("vmid", "mid", "{vcc-0.4}", delay),
+        supply("vmid", "mid", "{vcc-0.4}"),
     ]
     for half in HALVES:
         lines += [
@@ -174,9 +158,9 @@ def slicer_deck(env: dict, vdd: float, options: str = "", bias: str = "", delay:
     lines += [
         "",
         "* 8 GHz clock at level K, 0.6 Vppd from 50 ohm, a source for each half",
-        "* The npn13G2 thermal nodes (about 5 ns) keep a latch's state at the operating point as an",
-        "* offset of a few mV through a run of 1 ns. A held master is latched there, so each half's",
-        "* clock starts with its master tracking, and differs from the receiver's only before its first edge.",
+        "* The npn13G2 thermal nodes (about 5 ns) keep a latch's state during the hold as an offset of",
+        "* a few mV through a run of 1 ns. A held master is latched there, so each half's clock starts",
+        "* with its master tracking, and differs from the receiver's only before its first edge.",
         f"vckp_even sckp_even 0 pwl({clock_points(1, delay=delay)})",
         f"vckn_even sckn_even 0 pwl({clock_points(-1, delay=delay)})",
         f"vckp_odd sckp_odd 0 pwl({clock_points(1, True, delay)})",
@@ -193,17 +177,7 @@ def slicer_deck(env: dict, vdd: float, options: str = "", bias: str = "", delay:
     lines += ["", "* halves as in the receiver, the odd one on the inverted clock"]
     lines += half_lines("even", "odd", "ckp_even ckn_even", "inp_even inn_even", "trim_even")
     lines += half_lines("odd", "even", "ckn_odd ckp_odd", "inp_odd inn_odd", "trim_odd")
-    if delay:
-        return "\n".join(lines + [options, ".end"]) + "\n"
-    lines += [
-        "",
-        "* The slaves hold at the operating point. Latched there, one hold transistor ran 8 K hotter",
-        "* than its partner at ss, an offset that outlasts the run and pulled weak decisions back to",
-        "* that state. Both legs are held at one level for the operating point, as the thermal state",
-        "* of a slave that decides 50/50 would be; the transient then lets them go.",
-        ".ic " + " ".join(f"v({leg}_{half})={{vcc-0.1}}" for half in HALVES for leg in ("outp", "outn")),
-        summer_guess(), bias, options, ".end",
-    ]
+    lines += [options, ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -266,7 +240,7 @@ def numerical(failure: SpiceError) -> bool:
 # block's diode went to NaN there. Each trial is therefore one transient with uic from zero:
 # the supplies and clocks ramp up over POWER_UP_RISE, everything holds until SLICER_START, and
 # then the clocks and the PRBS start as they did from the operating point. One summer's
-# differential settles over about 90 ns (sample 5, 4.65 mV at 400 ns and 4.67 mV at 600 ns), so
+# differential settles over about 90 ns (tt sample 5, 4.65 mV at 400 ns and 4.67 mV at 600 ns), so
 # the hold is 1 us. Until SLICER_AHEAD before the start nostepsizelimit lets the step grow to a
 # fiftieth of the saved span, and the resume caps it at the trial's own step.
 #
@@ -281,16 +255,27 @@ POWERED_STRATEGIES = ("", ".option method=gear")
 
 
 def held(time: np.ndarray, values: np.ndarray, name: str) -> float:
-    """The value at the start of the trial (time zero), once it has held still over the saved
-    stretch of the power-up ahead of it."""
+    """The value at the start of the trial (time zero), once the saved stretch of the power-up
+    ahead of it shows no drift.
+
+    At the power-up's long steps the trapezoidal rule rings by some microvolts from one step to
+    the next (10.7 uV peak to peak in tt sample 2), so the drift is taken between the means of
+    the stretch's first and last quarters.
+    """
     t = measure.finite_vector("time", time)
     values = measure.finite_vector(name, values)
     ahead = t <= 0
-    if np.count_nonzero(ahead) < 2 or t[0] > -SLICER_SAVED / 2 or t[-1] < 0:
+    if np.count_nonzero(ahead) < 8 or t[0] > -SLICER_SAVED / 2 or t[-1] < 0:
         raise measure.MeasureError(f"{name}: the run saves {t[0] * 1e9:.2f} to {t[-1] * 1e9:.2f} ns "
                                    f"around its start, not {SLICER_SAVED * 1e9:g} ns ahead of it")
-    moved = float(np.ptp(values[ahead]))
-    if not moved <= SLICER_DRIFT:
+    quarter = -t[0] / 4
+    first = values[ahead & (t <= t[0] + quarter)]
+    last = values[ahead & (t >= -quarter)]
+    if len(first) < 2 or len(last) < 2:
+        raise measure.MeasureError(f"{name}: {len(first)} and {len(last)} points in the first and last "
+                                   f"quarters of the saved power-up")
+    moved = float(np.mean(last) - np.mean(first))
+    if not abs(moved) <= SLICER_DRIFT:
         raise measure.MeasureError(f"{name} moved {1e6 * moved:.1f} uV over the last {-t[0] * 1e9:.0f} ns "
                                    f"of the power-up")
     return float(np.interp(0.0, t, values))
@@ -318,7 +303,7 @@ class Slicers:
     def start(self) -> Session:
         name = f"slicers{self.strategy}{'_fine' if self.fine else ''}"
         deck = self.folder / f"{name}.sp"
-        deck.write_text(slicer_deck(self.env, self.vdd, POWERED_STRATEGIES[self.strategy], delay=SLICER_START))
+        deck.write_text(slicer_deck(self.env, self.vdd, POWERED_STRATEGIES[self.strategy]))
         return Session(deck, self.folder / f"{name}.log")
 
     def tran(self, stop: float) -> list[str]:
@@ -537,7 +522,7 @@ def level_shifters(levels: dict[str, float], vcc: float) -> None:
                                            f"on {on:.3f} V, off {off:.3f} V")
 
 
-def frontend(folder: Path, env: dict, vdd: float, bias: str = "") -> dict[float, float]:
+def frontend(folder: Path, env: dict, vdd: float) -> dict[float, float]:
     """Differential offset at the second CTLE output for each sender common mode.
 
     The power-up run comes first, and the operating points follow where it fails.
@@ -546,6 +531,7 @@ def frontend(folder: Path, env: dict, vdd: float, bias: str = "") -> dict[float,
         return frontend_powered(folder, env, vdd)
     except (SpiceError, measure.MeasureError) as failure:
         print(f"front end: no result from the power-up run ({failure}); operating points follow")
+    bias = bias_guess(folder, Path(env["SIGNOFF_HEADER"]), Path(env["SIGNOFF_NETLIST"]))
     for strategy, options in enumerate(STRATEGIES):
         deck = folder / f"frontend{strategy}.sp"
         deck.write_text(frontend_deck(env, vdd, bias).replace(".end\n", f"{options}\n.end\n"))
@@ -572,7 +558,6 @@ def main() -> int:
     vdd = float(env["SIGNOFF_VDD"])
     start = cpu_seconds()
 
-    bias = bias_guess(folder, Path(env["SIGNOFF_HEADER"]), Path(env["SIGNOFF_NETLIST"]))
     slicers = Slicers(folder, env, vdd)
     try:
         searches = calibrate(slicers)
@@ -601,7 +586,7 @@ def main() -> int:
     finally:
         slicers.close()
     before = {half: after[half] + shift[half] for half in HALVES}
-    ahead = frontend(folder, env, vdd, bias)
+    ahead = frontend(folder, env, vdd)
 
     for half in HALVES:
         search = searches[half]

@@ -131,19 +131,6 @@ def test_each_half_is_wired_as_in_the_receiver():
         assert f"cw{node} {node} 0 10f" in lines
 
 
-def test_slicer_deck_guesses_every_summer_node_once():
-    env = {"SIGNOFF_CORNER": "tt", "SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice"}
-    deck = bench.slicer_deck(env, 1.2, bias=".nodeset v(vbias)=0.68")
-    guesses = [word for line in deck.splitlines() if line.startswith(".nodeset") for word in line.split()[1:]]
-    nodes = [guess.split("=")[0] for guess in guesses]
-    assert len(nodes) == len(set(nodes))
-    for half in ("even", "odd"):
-        for node in (f"sump_{half}", f"sumn_{half}", f"dacp_{half}", f"dacn_{half}", f"x{half}.dacbase",
-                     f"x{half}.emitp", f"x{half}.footn"):
-            assert f"v({node})" in nodes
-    assert "v(vbias)" in nodes
-
-
 # slicer trials from power-up
 
 def settled_stretch(value=2.7e-3, drift=0.0, first=-bench.SLICER_SAVED, last=0.7e-9):
@@ -165,6 +152,16 @@ def test_held_fails_at_twice_the_drift_allowed_in_either_sign():
         t, values = settled_stretch(drift=drift)
         with pytest.raises(MeasureError, match="moved"):
             bench.held(t, values, "summer")
+
+
+def test_held_takes_the_ringing_of_long_steps_for_no_drift():
+    t, values = settled_stretch()
+    ahead = t < 0
+    values[ahead] += 3 * bench.SLICER_DRIFT * (-1) ** np.arange(np.count_nonzero(ahead))
+    assert bench.held(t, values, "summer") == pytest.approx(2.7e-3, abs=1e-9)
+    values[ahead] += 2 * bench.SLICER_DRIFT * np.linspace(0, 1, np.count_nonzero(ahead))
+    with pytest.raises(MeasureError, match="moved"):
+        bench.held(t, values, "summer")
 
 
 def test_held_fails_without_the_saved_stretch_or_with_nan():
@@ -206,12 +203,14 @@ def test_a_delayed_prbs_keeps_its_edges_after_the_delay():
 
 def test_the_powered_slicer_deck_ramps_its_supplies_and_takes_no_guess():
     env = {"SIGNOFF_CORNER": "tt", "SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice"}
-    lines = bench.slicer_deck(env, 1.2, ".option method=gear", delay=bench.SLICER_START).splitlines()
+    lines = bench.slicer_deck(env, 1.2, ".option method=gear").splitlines()
     ramp = f"pwl(0 0 {bench.POWER_UP_RISE * 1e9:.1f}n"
     for name, level in (("vvcc", "{vcc}"), ("vvdd", "{vdd}"), ("vmid", "{vcc-0.4}")):
         line = next(line for line in lines if line.startswith(name + " "))
         assert line.endswith(f"{ramp} {level})")
     assert not any(line.startswith((".ic", ".nodeset")) for line in lines)
+    clock = next(line for line in lines if line.startswith("vckp_even "))
+    assert clock == f"vckp_even sckp_even 0 pwl({bench.clock_points(1, delay=bench.SLICER_START)})"
     assert lines[-2:] == [".option method=gear", ".end"]
 
 
