@@ -242,14 +242,16 @@ def numerical(failure: SpiceError) -> bool:
 # then the clocks and the PRBS start as they did from the operating point. One summer's
 # differential settles over about 90 ns (tt sample 5, 4.65 mV at 400 ns and 4.67 mV at 600 ns), so
 # the hold is 1 us. Until SLICER_AHEAD before the start nostepsizelimit lets the step grow to a
-# fiftieth of the saved span, and the resume caps it at the trial's own step.
+# fiftieth of the saved span, and the resume caps it at the trial's own step. With steps of up to
+# 2 ns the trapezoidal rule lost its time step in the hold of tt sample 2 (xdemux_odd at 691 ns),
+# and with 0.5 ns it ran through.
 #
 # The trials run under the trapezoidal rule, as they did from the operating point, and Gear
 # integration comes second. Under Gear tt sample 1 settled its even trim at code 28 instead of 29
 # and its odd split 1.1 mV higher, while the trapezoidal rule gave every figure as before.
 SLICER_START = 1e-6
 SLICER_AHEAD = 0.5e-9
-SLICER_SAVED = 100e-9
+SLICER_SAVED = 25e-9
 SLICER_DRIFT = 10e-6
 POWERED_STRATEGIES = ("", ".option method=gear")
 
