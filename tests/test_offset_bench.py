@@ -231,3 +231,46 @@ def test_a_trial_holds_to_the_start_and_resumes_at_its_own_step():
     held_only = slicers.tran(0)
     assert "resume" not in held_only and not any(line.startswith("stop") for line in held_only)
     assert slicers.expand(["alter vsend dc = 1", "trial 0"]) == ["alter vsend dc = 1"] + held_only
+
+
+def trial_slicers(tmp_path, signs, stop_short=0.0, summer_drift=0.0):
+    """Slicers whose session writes a trial run: each half's latch output at signs[half] x 0.2 V
+    after the start, flat summers and feet, and the run ending stop_short ahead of its stop."""
+    slicers = bench.Slicers.__new__(bench.Slicers)
+    slicers.folder, slicers.runs, slicers.fine, slicers.feet = tmp_path, 0, False, {}
+
+    def call(commands):
+        name = next(command.split()[1] for command in commands if command.startswith("wrdata"))
+        stop = bench.strobe_times("odd", 1)[-1] + 10e-12
+        t = np.concatenate([np.linspace(-bench.SLICER_SAVED, 0, 40), np.arange(5e-12, stop - stop_short, 5e-12)])
+        columns = {"time": t + bench.SLICER_START}
+        for half in bench.HALVES:
+            out = 0.2 * signs[half] * (t > 0)
+            columns[f"v(outp_{half})"], columns[f"v(outn_{half})"] = 2.4 + out / 2, 2.4 - out / 2
+            columns[f"v(x{half}.footp)"] = np.full_like(t, 0.34 if half == "even" else 0.36)
+            columns[f"v(x{half}.footn)"] = np.full_like(t, 0.35)
+            columns[f"v(sump_{half})"] = 2.2 + summer_drift * (t + bench.SLICER_SAVED) / bench.SLICER_SAVED
+            columns[f"v(sumn_{half})"] = np.full_like(t, 2.2)
+        rows = [" ".join(columns)] + [" ".join(f"{column[k]:.12e}" for column in columns.values())
+                                     for k in range(t.size)]
+        (tmp_path / name).write_text("\n".join(rows) + "\n")
+        return []
+
+    slicers.call = call
+    return slicers
+
+
+@pytest.mark.parametrize("signs", [{"even": 1, "odd": -1}, {"even": -1, "odd": 1}])
+def test_a_trial_reads_each_half_and_its_foot_at_the_start(tmp_path, signs):
+    slicers = trial_slicers(tmp_path, signs)
+    found = slicers.run([], 1)
+    assert {half: list(bits) for half, bits in found.items()} == \
+        {half: [1 if sign > 0 else 0] for half, sign in signs.items()}
+    assert slicers.feet == {"even": pytest.approx(0.34), "odd": pytest.approx(0.35)}
+
+
+def test_a_trial_that_stops_short_or_drifts_fails(tmp_path):
+    with pytest.raises(MeasureError, match="stopped"):
+        trial_slicers(tmp_path, {"even": 1, "odd": 1}, stop_short=20e-12).run([], 1)
+    with pytest.raises(MeasureError, match="moved"):
+        trial_slicers(tmp_path, {"even": 1, "odd": 1}, summer_drift=4 * bench.SLICER_DRIFT).run([], 1)
