@@ -85,8 +85,8 @@ def clock_points(sign: int, tracking_start: bool = False, delay: float = 0.0) ->
         points += [(edge, low), (edge + EDGE, high), (edge + UI, high), (edge + UI + EDGE, low)]
         edge += PERIOD
     if delay:
-        # no corner at the delay itself, where a breakpoint 1 us into the run left ngspice a step
-        # below a double's resolution there
+        # No corner at the delay itself. With one there, tt sample 5 under Gear integration lost
+        # its time step 0.24 ps after it.
         points = [(0.0, "0"), (POWER_UP_RISE, points[0][1])] + [(time + delay, level) for time, level in points[1:]]
     return " ".join(f"{time * 1e12:.1f}p {level}" for time, level in points)
 
@@ -261,8 +261,8 @@ def held(time: np.ndarray, values: np.ndarray, name: str) -> float:
     ahead of it shows no drift.
 
     At the power-up's long steps the trapezoidal rule rings by some microvolts from one step to
-    the next (10.7 uV peak to peak in tt sample 2), so the drift is taken between the means of
-    the stretch's first and last quarters.
+    the next (10.7 uV peak to peak at 2 ns steps in tt sample 2), so the drift is taken between
+    the means of the stretch's first and last quarters.
     """
     t = measure.finite_vector("time", time)
     values = measure.finite_vector(name, values)
