@@ -87,7 +87,7 @@ def clock_points(sign: int, tracking_start: bool = False, delay: float = 0.0) ->
     if delay:
         # No corner at the delay itself. With one there, tt sample 5 under Gear integration lost
         # its time step 0.24 ps after it.
-        points = [(0.0, "0"), (POWER_UP_RISE, points[0][1])] + [(time + delay, level) for time, level in points[1:]]
+        points = [(0.0, "0"), (SLICER_RISE, points[0][1])] + [(time + delay, level) for time, level in points[1:]]
     return " ".join(f"{time * 1e12:.1f}p {level}" for time, level in points)
 
 
@@ -121,7 +121,7 @@ def half_lines(half: str, other: str, clock: str, inputs: str, trim: str) -> lis
 
 
 def supply(name: str, node: str, level: str) -> str:
-    return f"{name} {node} 0 pwl(0 0 {POWER_UP_RISE * 1e9:.1f}n {level})"
+    return f"{name} {node} 0 pwl(0 0 {SLICER_RISE * 1e9:.1f}n {level})"
 
 
 def slicer_deck(env: dict, vdd: float, options: str = "") -> str:
@@ -238,18 +238,20 @@ def numerical(failure: SpiceError) -> bool:
 # On the cascoded summer tt samples 5 and 6 found no slicer operating point in any strategy,
 # since Newton's first pass sets every npn13G2 junction to its critical voltage and the bias
 # block's diode went to NaN there. Each trial is therefore one transient with uic from zero:
-# the supplies and clocks ramp up over POWER_UP_RISE, everything holds until SLICER_START, and
+# the supplies and clocks ramp up over SLICER_RISE, everything holds until SLICER_START, and
 # then the clocks and the PRBS start as they did from the operating point. One summer's
 # differential settles over about 90 ns (tt sample 5, 4.65 mV at 400 ns and 4.67 mV at 600 ns), so
 # the hold is 1 us. Until SLICER_AHEAD before the start nostepsizelimit lets the step grow to a
 # fiftieth of the saved span, and the resume caps it at the trial's own step. With steps of up to
 # 2 ns the trapezoidal rule lost its time step in the hold of tt sample 2 (xdemux_odd at 691 ns),
-# and with 0.5 ns it ran through.
+# and with 0.5 ns it ran through. With the 2 ns ramp of the front end's power-up it lost it in
+# the same HBT 1.03 ns into the ramp in every ss sample, and a 10 ns ramp ran through.
 #
 # The trials run under the trapezoidal rule, as they did from the operating point, and Gear
 # integration comes second. Under Gear tt sample 1 settled its even trim at code 28 instead of 29
 # and its odd split 1.1 mV higher, while the trapezoidal rule gave every figure as before.
 SLICER_START = 1e-6
+SLICER_RISE = 10e-9
 SLICER_AHEAD = 0.5e-9
 SLICER_SAVED = 25e-9
 SLICER_DRIFT = 10e-6

@@ -186,7 +186,7 @@ def clock_levels(points: str) -> list[tuple[float, str]]:
 def test_a_delayed_clock_ramps_up_and_keeps_its_edges_after_the_delay(sign, tracking):
     held_points = clock_levels(bench.clock_points(sign, tracking))
     delayed = clock_levels(bench.clock_points(sign, tracking, bench.SLICER_START))
-    assert delayed[:2] == [(0.0, "0"), (pytest.approx(bench.POWER_UP_RISE), held_points[0][1])]
+    assert delayed[:2] == [(0.0, "0"), (pytest.approx(bench.SLICER_RISE), held_points[0][1])]
     assert [level for _, level in delayed[2:]] == [level for _, level in held_points[1:]]
     assert [time for time, _ in delayed[2:]] == pytest.approx([time + bench.SLICER_START for time, _ in held_points[1:]])
     assert held_points[1][1] == held_points[0][1]
@@ -204,7 +204,7 @@ def test_a_delayed_prbs_keeps_its_edges_after_the_delay():
 def test_the_powered_slicer_deck_ramps_its_supplies_and_takes_no_guess():
     env = {"SIGNOFF_CORNER": "tt", "SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice"}
     lines = bench.slicer_deck(env, 1.2, ".option method=gear").splitlines()
-    ramp = f"pwl(0 0 {bench.POWER_UP_RISE * 1e9:.1f}n"
+    ramp = f"pwl(0 0 {bench.SLICER_RISE * 1e9:.1f}n"
     for name, level in (("vvcc", "{vcc}"), ("vvdd", "{vdd}"), ("vmid", "{vcc-0.4}")):
         line = next(line for line in lines if line.startswith(name + " "))
         assert line.endswith(f"{ramp} {level})")
