@@ -16,7 +16,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from stirna import decode, measure, model, netlist, prbs, sender, transfer  # noqa: E402
+from stirna import decode, measure, model, netlist, prbs, sender, spice, transfer  # noqa: E402
 
 UI = 62.5e-12
 BIT_RATE = 1 / UI
@@ -634,17 +634,7 @@ STEPS_SETTLED = 0.02
 
 
 def powered_up(lines: list[str], rise: float = POWER_UP_RISE) -> list[str]:
-    """A deck's lines with every DC voltage source ramping up from zero over rise, and no guesses."""
-    found = []
-    for line in lines:
-        words = line.split(None, 3)
-        if line.startswith(".nodeset"):
-            continue
-        if line[:1].lower() == "v" and len(words) == 4 and not re.search(r"\w\s*\(", words[3]):
-            found.append(f"{words[0]} {words[1]} {words[2]} pwl(0 0 {rise:.3e} {words[3].strip()})")
-        else:
-            found.append(line)
-    return found
+    return spice.powered_up(lines, rise)
 
 
 def steps_schedule() -> list[tuple[float, float]]:

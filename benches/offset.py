@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT))
 
 from stirna import measure, offset, prbs  # noqa: E402
 from stirna.spice import Session, SpiceError, bench_environment, bias_guess, cpu_seconds, write_spiceinit  # noqa: E402
+from stirna.spice import powered_up as spice_powered_up  # noqa: E402
 
 UI = 62.5e-12
 PERIOD = 2 * UI
@@ -381,18 +382,9 @@ def powered_up(lines: list[str]) -> list[str]:
     for index, (end, common_mode) in enumerate(zip(hold_ends(), SENDER_COMMON_MODES)):
         start = POWER_UP_RISE if index == 0 else end - HOLD
         points += [(start, common_mode), (end, common_mode)]
-    found = []
-    for line in lines:
-        words = line.split(None, 3)
-        if line.startswith(".nodeset"):
-            continue
-        if words[:1] == ["vcm"]:
-            found.append("vcm sendcm 0 pwl(" + " ".join(f"{time * 1e9:.3f}n {value}" for time, value in points) + ")")
-        elif line[:1] == "v" and len(words) == 4 and "(" not in words[3]:
-            found.append(f"{words[0]} {words[1]} {words[2]} pwl(0 0 {POWER_UP_RISE * 1e9:.1f}n {words[3]})")
-        else:
-            found.append(line)
-    return found
+    sender = "vcm sendcm 0 pwl(" + " ".join(f"{time * 1e9:.3f}n {value}" for time, value in points) + ")"
+    return spice_powered_up([sender if line.split(None, 1)[:1] == ["vcm"] else line for line in lines],
+                            POWER_UP_RISE)
 
 
 def frontend_powered(folder: Path, env: dict, vdd: float) -> dict[float, float]:

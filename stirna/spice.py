@@ -147,3 +147,18 @@ def node_voltages(lines: list[str]) -> dict[str, float]:
             except ValueError:
                 raise SpiceError(f"unreadable node voltage in {line!r}") from None
     return found
+
+
+def powered_up(lines: list[str], rise: float) -> list[str]:
+    """A deck's lines with every DC voltage source ramping up from zero over rise, and no guesses."""
+    found = []
+    for line in lines:
+        words = line.split(None, 3)
+        if line.startswith(".nodeset"):
+            continue
+        if line[:1].lower() == "v" and len(words) == 4 and not re.search(r"\w\s*\(", words[3]):
+            found.append(f"{words[0]} {words[1]} {words[2]} pwl(0 0 {rise:.3e} {words[3].strip()})")
+        else:
+            found.append(line)
+    return found
+

@@ -92,8 +92,8 @@ def test_power_up_ramps_every_dc_source_and_holds_the_sender():
     lines = ["vvcc vcc 0 {vcc}", "vctle3 ctle3 0 1.2", "vcm sendcm 0 0.95", "vprbs prbs 0 pwl(0 0 1n 1)",
              ".nodeset v(a)=1", "xbias vbias vcc vdd 0 bias"]
     found = bench.powered_up(lines)
-    assert found[0] == f"vvcc vcc 0 pwl(0 0 {bench.POWER_UP_RISE * 1e9:.1f}n {{vcc}})"
-    assert found[1].endswith("n 1.2)")
+    assert found[0] == f"vvcc vcc 0 pwl(0 0 {bench.POWER_UP_RISE:.3e} {{vcc}})"
+    assert found[1] == f"vctle3 ctle3 0 pwl(0 0 {bench.POWER_UP_RISE:.3e} 1.2)"
     assert found[3] == lines[3] and found[-1] == lines[-1]
     assert not any(line.startswith(".nodeset") for line in found)
     points = found[2].split("pwl(")[1].rstrip(")").split()
