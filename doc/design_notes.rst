@@ -1195,3 +1195,68 @@ Master offset at ff (open)
    summer on both bits, so the even master carries about 7.7 mV of offset at ff, and about
    2.7 mV the other way at tt. Its cause has not been looked for. The trims at code 32 and the
    master's loading are the first candidates.
+
+Cascoded summer in the whole sign-off (open)
+   Branch cas (00a2e82) puts the cascoded summer of branch lanecas into the receiver and every
+   bench that holds a ``dfe_half``. Its whole ``signoff run``, on a clone with other runs beside
+   it, took 59.4 minutes and 266 CPU minutes and ended with spec 26 of 33 and faults 3 of 3.
+   Lane (schematic): 0 errors at tt, ss, ss_cold and ff, summer eyes 143.8, 99.2, 161.0 and
+   185.3 mV, hbt_vce_min 0.443, 0.427, 0.514 and 0.434 V. Model bench: vertical spare 45.8,
+   25.0, 43.8 and 52.5 mV, timing margin 0.384, 0.333, 0.371 and 0.407 UI, input noise 724.7,
+   1270.9, 630.3 and 425.9 uV. Dfe bench: sensitivity 4.14, 8.94, 7.87 and 2.99 mV, window
+   0.258, 0.367, 0.163 and 0.160 UI, loop delay 66.3, 79.3, 50.8 and 31.7 ps. Dac bench: DNL
+   under mismatch at most 0.064 LSB, trims at most 0.72 LSB over the 8 tt samples, and the
+   monitor's tap pair at 0.33 to 0.39 V VCE. Offset bench: 0.19 to 7.69 mV at tt and 3.56,
+   8.81 and 5.44 mV at ss after calibration, but tt sample 2 and four corner samples were voided
+   by a time step too small. Two things keep it out of the sign-off: those voided samples, and its
+   cost, with the offset bench at 70 CPU minutes over the 16 samples that printed it and the dfe
+   bench at 56, against 27 and 32 on the summer in the lane.
+
+Offset bench power-ups that lose their time step (open)
+   Each slicer trial of the offset bench on the cascoded summer powers up from zero and holds
+   for 1 us. Attempts on branch cas, each run over the 17 samples of the two offset rows
+   (``signoff sim``, schematic):
+
+   1. Both clock legs held at their crossing through the power-up, so that no latch holds: 9
+      samples lost their time step with two still running, against 5 with the legs held apart.
+   2. The demultiplexer stood in for by its input capacitance (two data-pair bases a leg, 9.8 fF
+      of cap_cmim) instead of a tap_dummy pair, with steps of up to 2 ns in the hold (100 ns
+      saved ahead of the start), which takes a tt sample from about 245 to 105 CPU s: all 8 tt
+      samples ran through, and ff sample 3, the one corner sample that ran, did not.
+   3. A 100 ns supply ramp: the failures moved to 49 to 74 ns, into the ramp, in 5 of the first
+      9 samples.
+   4. Device currents converged to 10 nA instead of 1 pA: 7 samples still failed, one of them
+      at 356 ns, in the hold.
+   5. 12 kohm between the bias block's start-up pull-down and its mirror gate: 6 failures before
+      the run was stopped, and the extra rppd redrew every mismatch sample behind it.
+
+   ngspice names the last npn13G2 of the deck as the trouble, whatever it is (the odd
+   demultiplexer stand-in, then the tap_dummy on the odd master once the stand-in was a
+   capacitor), and "where" finds no unconverged node. With ``set ngdebug`` the same runs show
+   the VBIC temperature limit receiving NaN and then the bias core's mirror gate ``xbias.pg1``
+   at NaN, during the ramp and during the settled hold alike, at the same instant under KLU and
+   Sparse and with a larger gmin. At 0.5 ns steps that run goes through. Which device evaluation
+   first gives NaN is not found yet; the bias core's diode-connected npn13G2 (xqd1) is the first
+   candidate. None of the five is kept; the history is on branch cas.
+
+Dfe operating point without its nodesets
+   The dfe bench's operating point at tt on the cascoded summer took 21 CPU s: Newton's first pass
+   with the deck's nodesets sent the VBIC temperature limit to NaN, and gmin stepping took the
+   rest. Without the nodesets dynamic gmin stepping found it in 3.7 s, every node within 3 uV
+   (thermal nodes within 2.2 uK) of the run with them. The bench's first session now leaves the
+   nodesets out, and the sessions after a failed operating point keep them, as before.
+
+Latch figures from the dfe bench in the model (open)
+   A table written from the dfe bench's runs, with a digest of the files they rest on, would let
+   the model take the latch's figures at each corner without running the bench. It was built
+   and left out on branch cas (96273c9): with the cascoded summer's 0.367 UI window at ss the
+   timing margin there falls from 0.333 to about 0.05 UI, under the row's 0.20 UI, and on the
+   summer in the lane the vertical spare at ss falls under zero. The model keeps the budget's
+   5 mV and 0.08 UI until a latch window under about 0.2 UI at ss is reached.
+
+Failed starts printed in full
+   The lane of branch lanecas printed only "failed, see lane.log" for a start that failed, and
+   the code steps did the same for a sweep that lost its way, because the sign-off does not
+   accept a run whose output quotes an ngspice failure. A run that needs its fall-back is now
+   printed with ngspice's words in both, and on branch cas the lane at ff, where the Gear start
+   failed, starts with the trapezoidal rule, so that no start there fails.

@@ -309,9 +309,11 @@ logic and a clean-clone sign-off. The findings lie in what the figures left out.
        threshold's common-mode copy on the data summers.
      - Built with the cascoded summer and measured on the dfe bench (summer 10-90% of 25.3,
        32.9, 25.5 and 21.0 ps at tt, ss, ss_cold and ff with every summer DAC connected). Not in
-       the lane: its operating point failed there at ss and ff (pending item
-       summer_dac_cascodes). On the summer in the lane the same bench reads 23.9, 30.5 and
-       23.7 ps at tt, ss and ss_cold with every DAC on the summer node, and a sensitivity of
+       the sign-off's lane: on branch cas its lane starts from a power-up and makes no error at
+       the four corners, but its offset bench loses the time step in some samples and its
+       offset and dfe benches cost 70 and 56 CPU minutes (pending item summer_dac_cascodes).
+       On the summer in the lane the same bench reads 23.9, 30.5 and 23.7 ps at tt, ss and
+       ss_cold with every DAC on the summer node, and a sensitivity of
        7.93, 20.49, 9.51 and 11.85 mV at tt, ss, ss_cold and ff with two bits of the other
        value after each bit under test (row slicer_sensitivity pending).
    * - R16
