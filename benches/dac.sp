@@ -89,35 +89,35 @@ cwtapp tapp 0 20f
 cwtapn tapn 0 20f
 
 * monitor half
-* The threshold DAC sits beside the monitor's trim on the summer inputs, its ip leg on ioffp,
-* so a higher code lowers ioffp. The trims take their ip leg from ioffn as in the receiver.
+* The threshold DAC sits beside the monitor's trim behind the summer's cascodes, its ip leg on
+* dacp, so a higher code lowers ioffp. The trims take their ip leg from dacn as in the receiver.
 * The tap runs at full code, where the summer loads carry the most.
-xmonitor inp inn tapp tapn ckp ckn low itap_monitor ioffp_monitor ioffn_monitor fbp_monitor fbn_monitor
-+ outp_monitor outn_monitor vccr vddr 0 vbias dfe_half
+xmonitor inp inn tapp tapn ckp ckn low itap_monitor ioffp_monitor ioffn_monitor dacp_monitor dacn_monitor
++ fbp_monitor fbn_monitor outp_monitor outn_monitor vccr vddr 0 vbias dfe_half
 xtap_monitor high high high high high high high itap_monitor vddr 0 vbias tap_dac
-xtrim_monitor high low low low low low ioffn_monitor ioffp_monitor vddr 0 vbias trim_dac iunit=1.25u
-xthreshold code5 code4 code3 code2 code1 code0 ioffp_monitor ioffn_monitor vddr 0 vbias steer_dac iunit=6.25u
+xtrim_monitor high low low low low low dacn_monitor dacp_monitor vddr 0 vbias trim_dac iunit=1.25u
+xthreshold code5 code4 code3 code2 code1 code0 dacp_monitor dacn_monitor vddr 0 vbias steer_dac iunit=6.25u
 xdemux_monitor outp_monitor outn_monitor vccr 0 vbias tap_dummy
 
 * even half
-* The data halves carry a threshold DAC held at code 32, so their summers take the same
-* common-mode current as the monitor's at every threshold code.
-xeven inp inn tapp tapn ckp ckn low itap_even ioffp_even ioffn_even fbp_even fbn_even
+* The data halves carry the threshold sink, so their summers take the same common-mode current
+* as the monitor's at every threshold code.
+xeven inp inn tapp tapn ckp ckn low itap_even ioffp_even ioffn_even dacp_even dacn_even fbp_even fbn_even
 + outp_even outn_even vccr vddr 0 vbias dfe_half
 xtap_even high high high high high high high itap_even vddr 0 vbias tap_dac
-xtrim_even code5 code4 code3 code2 code1 code0 ioffn_even ioffp_even vddr 0 vbias trim_dac iunit=1.25u
-xlevel_even high low low low low low ioffp_even ioffn_even vddr 0 vbias steer_dac iunit=6.25u
+xtrim_even code5 code4 code3 code2 code1 code0 dacn_even dacp_even vddr 0 vbias trim_dac iunit=1.25u
+xlevel_even dacp_even dacn_even vddr 0 vbias threshold_sink
 xdummy_even fbp_even fbn_even vccr 0 vbias tap_dummy
 xdemux_even outp_even outn_even vccr 0 vbias tap_dummy
 
 * wire
-cwioffp_monitor ioffp_monitor 0 10f
+cwdacp_monitor dacp_monitor 0 10f
 * wire
-cwioffn_monitor ioffn_monitor 0 10f
+cwdacn_monitor dacn_monitor 0 10f
 * wire
-cwioffp_even ioffp_even 0 10f
+cwdacp_even dacp_even 0 10f
 * wire
-cwioffn_even ioffn_even 0 10f
+cwdacn_even dacn_even 0 10f
 * wire
 cwitap_monitor itap_monitor 0 10f
 * wire

@@ -45,6 +45,11 @@ WINDOW_GUESS = 5e-3
 # swing in none of the slots at 5 mV.
 WINDOW_DOUBLINGS = 3
 MASTER_READ = 50 * PS
+
+# The tap DAC's keepers turn off with the tap, so with the tap disabled the monitor's summer
+# carries only what its idle main pair lets through from the input, -4.3 uV at tt. A keeper
+# reading below -KEEPER_FLOOR still fails as a wrong sign.
+KEEPER_FLOOR = 50e-6
 RESOLVED = 0.5
 LOOP_BUDGET = 45 * PS
 
@@ -257,9 +262,9 @@ def window_run(bench: Bench, level: float, keeper: float) -> tuple[sampling.Wind
     The slots are timed at the source, and a full-swing step ahead of them gives the delay from
     the source to the summer output, which turns them into summer-output time.
     """
-    # The tap DAC's keeper stays on with the tap disabled, and the odd master decides the
-    # negative level ahead of every slot, so the even summer carries keeper on top of the input.
-    # Both levels are moved at the input to take it off.
+    # Whatever h1 the disabled tap leaves (keeper) rides on the even summer, because the odd
+    # master decides the negative level ahead of every slot. Both levels are moved at the input
+    # to take it off. The gated keepers turn off with the tap, so it should be near zero.
     wave = bench.run(circuit.window_stop_ps(), a0=0.0, a1=0.0, ap=0.0, an=0.0, wbig=level + keeper, wsmall=level - keeper,
                      wstep=2 * CURSOR, ten=0.0)
     t = wave["time"]
@@ -301,9 +306,9 @@ def dfe_figures(folder: Path, corner: str, header: Path, cells: Path) -> Figures
     bench = Bench(folder, corner, header, cells, bias_guess(folder, header, cells))
     try:
         # summer gain and tap from operating points with every master tracking
-        # The odd master follows the input there, and the tap DAC's keeper stays on when the tap is
-        # disabled, so the monitor's tap-only summer gives the keeper's h1 and the whole tap's,
-        # and the even summer's swing is corrected by the keeper.
+        # The odd master follows the input there, so the monitor's tap-only summer gives the h1 left
+        # with the tap disabled (keeper) and the whole tap's, and the even summer's swing is
+        # corrected by the keeper.
         negative = bench.summers(astart=-CURSOR, ten=0.0)
         positive = bench.summers(astart=CURSOR, ten=0.0)
         tapped_negative = bench.summers(astart=-CURSOR, ten=1.0)
@@ -312,11 +317,11 @@ def dfe_figures(folder: Path, corner: str, header: Path, cells: Path) -> Figures
         tap_step = (tapped_negative["monitor"] - tapped["monitor"]) / 2
         code_step = positive["even"] - tapped["even"]
         gain = (positive["even"] - negative["even"] + 2 * keeper) / (2 * CURSOR)
-        if not 0.3 < gain < 10 or not tap_step > keeper >= 0 or not code_step > 0:
+        if not 0.3 < gain < 10 or not tap_step > keeper >= -KEEPER_FLOOR or not code_step > 0:
             raise measure.MeasureError(f"summer DC gain {gain:.3f}, tap {1e3 * tap_step:.1f} mV with a keeper of "
                                        f"{1e3 * keeper:.1f} mV, code step {1e3 * code_step:.1f} mV")
         post_cursor = tap_step / gain
-        print(f"summer gain {gain:.3f}, tap {1e3 * tap_step:.1f} mV of which the keeper {1e3 * keeper:.1f} mV, "
+        print(f"summer gain {gain:.3f}, tap {1e3 * tap_step:.1f} mV of which the keeper {1e3 * keeper:.4f} mV, "
               f"even code step {1e3 * code_step:.1f} mV, post-cursor {1e3 * post_cursor:.1f} mV")
         loop = {"a0": CURSOR, "a1": post_cursor, "astart": 0.0, "ten": 1.0, "wbig": 0.0, "wsmall": 0.0, "wstep": 0.0}
 

@@ -152,7 +152,8 @@ def nodeset_lines():
         guesses += [f"v(itap_{half})={{vcc-0.8}}", f"v(x{half}.emitp)={{vcc-1.25}}",
                     f"v(x{half}.emitn)={{vcc-1.25}}", f"v(x{half}.footp)=0.3",
                     f"v(x{half}.footn)=0.3", f"v(ioffp_{half})={{vcc-0.2}}",
-                    f"v(ioffn_{half})={{vcc-0.2}}"]
+                    f"v(ioffn_{half})={{vcc-0.2}}", f"v(dacp_{half})={{0.8*vcc-0.9}}",
+                    f"v(dacn_{half})={{0.8*vcc-0.9}}"]
         guesses += [f"v(xtap_{half}.foot{bit})=0.35" for bit in range(6)]
         guesses.append(f"v(xtap_{half}.gate)=0.68")
 

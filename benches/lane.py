@@ -114,13 +114,10 @@ def includes(run: Setup, receiver: Path | None = None) -> list[str]:
             f".include {receiver or ROOT / LEVELS_ABOVE[-1]}"]
 
 
-# Operating point in three steps
+# Operating points of the CML decks
 #
-# Newton finds no operating point for the whole receiver from scratch: the AC-coupled 1 GHz clock
-# sits balanced at DC, so cmos_clock and the trees start at their switching points while the
-# HBT latches are balanced too. We solve the CML part alone (gmin and a 1 Gohm shunt on every
-# node), then the CMOS part with its inputs held at those voltages, and give both to the whole
-# deck as .nodeset, from which plain Newton converges in a few iterations.
+# The front-end decks hold the receiver's CML part alone, split from its CMOS side, with gmin and
+# a 1 Gohm shunt on every node where plain Newton fails.
 
 CMOS_BLOCKS = ("xconv", "xclock_cmos", "xtree", "xfirst")
 CML_OPTIONS = ".option noopiter gmin=1e-10 rshunt=1e9"
@@ -136,7 +133,6 @@ STEPPING = (CML_OPTIONS, "")
 # plain Newton first.
 CML_STRATEGIES = (NEWTON, RAMP, STEPPING)
 LANE_STRATEGIES = (STEPPING, NEWTON, RAMP)
-LANE_OPTIONS = ".option klu gminsteps=0 itl1=50"
 
 # ngspice starts each npn13G2 at a base-emitter voltage set by the nominal saturation current and
 # the device's own temperature (1.16 V at 105 C), far above its working point, and its
@@ -197,44 +193,14 @@ def split_receiver(run: Setup, drop: tuple[str, ...] = ()) -> tuple[Path, Path, 
     return cml_file, cmos_file, shared
 
 
-def operating_point(run: Setup, lines: list[str], codes: model.Codes) -> list[str]:
-    """Nodesets for the whole lane deck, from the CML part and then the CMOS part."""
-    cml_file, cmos_file, shared = split_receiver(run)
-    body = [f"* operating point of the CML part at {run.corner}"] + includes(run, cml_file)
-    body += [line for line in lines if not line.startswith("Xcap_")]
+def idle_thermal_node(name: str, rise: float) -> bool:
+    """The thermal node of an HBT that dissipates nothing, such as dfe_half's neutralizing devices
+    or the tap pair that its pull-up cuts off.
 
-    body.append(ctle_guess(run, codes.ctle))
-    body.append(bias_guess(run))
-    simulate_cml(run, "op_cml", body, ["op", "print all > op_cml.txt"], LANE_STRATEGIES)
-    cml = node_voltages(run.folder / "op_cml.txt")
-
-    receiver_ports = netlist.before_parameters(netlist.logical_lines((ROOT / LEVELS_ABOVE[-1]).read_text())[0].split()[2:])
-    top = dict(zip(receiver_ports, receiver_instance_nodes(codes)))
-    body = [f"* operating point of the CMOS part at {run.corner}"] + includes(run, cmos_file) + supplies()
-    nodes = []
-    for net in shared:
-        if net in top and net not in ("vcc", "vdd", "vdd_tree", "vdd_first", "vss"):
-            nodes.append(top[net])
-        elif net in top:
-            nodes.append(top[net] if net != "vss" else "0")
-        else:
-            value = cml.get(f"xrx.{net}")
-            if value is None:
-                raise LaneError(f"operating point: no voltage for xrx.{net}")
-            body.append(f"Vshared_{net} shared_{net} 0 {value:.9e}")
-            nodes.append(f"shared_{net}")
-    body.append(f"Xrx {' '.join(nodes)} receiver_cmos")
-    body += [line for line in lines if line.startswith("Xcap_")]
-    body += [CML_OPTIONS, ".control", "op", "print all > op_cmos.txt", ".endc", ".end"]
-    simulate(run, "op_cmos", "\n".join(body) + "\n")
-    cmos = node_voltages(run.folder / "op_cmos.txt")
-
-    guess = dict(cml)
-    guess.update({name: value for name, value in cmos.items() if not name.startswith("shared_")})
-    # The cable's nodes are left out. Some sit between two controlled sources with no conductance
-    # of their own, where KLU can place no nodeset, and the linear cable needs no guess.
-    pairs = [f"v({name})={value:.9e}" for name, value in guess.items() if not name.startswith("xcable.")]
-    return [".nodeset " + " ".join(pairs[index:index + 8]) for index in range(0, len(pairs), 8)]
+    A nodeset there, even at 0 K, sent the VBIC temperature limit to NaN in the first Newton
+    iteration at tt, and every node followed. Newton starts the node at ambient anyway.
+    """
+    return name.endswith(".t") and abs(rise) < 1e-6
 
 
 def ctle_guess(run: Setup, code: int) -> str:
@@ -343,31 +309,56 @@ def supplies() -> list[str]:
             "Vcapture vdd_cap 0 {vdd}"]
 
 
-def clock_source(crossing: float) -> list[str]:
-    """8 GHz bench clock, 0.6 Vppd behind 50 ohm a side; ckp - ckn rises through zero at crossing.
+def clock_source(crossing: float, hold: float = 0.0) -> list[str]:
+    """8 GHz bench clock, 0.6 Vppd behind 50 ohm a side; ckp - ckn rises through zero at crossing,
+    and first does so after hold.
 
     A sine at 8 GHz has 25.6 ps 20-80 edges. A PULSE source would put four breakpoints in
     every clock period, and ngspice cuts its step to a fraction of a picosecond after each.
 
     The sines start from their mean at the first crossing and hold it before, so the operating
-    point charges the clock buffer's input coupling (3.9 ns) to its settled value. Started at
-    another phase, the coupling carried up to 0.15 V of error into the run, and the duty cycle
-    was still 4 to 5 ps off at 4 ns.
+    point or the power-up charges the clock buffer's input coupling (3.9 ns) to its settled
+    value. Started at another phase, the coupling carried up to 0.15 V of error into the run,
+    and the duty cycle was still 4 to 5 ps off at 4 ns.
     """
+    if hold < 0:
+        raise LaneError(f"clock held for {hold} s")
     period = 2 * UI
-    delay = crossing % period
-    return [f"Vckp ckp_src 0 SIN(0.95 0.15 {1 / period:.6e} {delay:.6e} 0 0)",
-            f"Vckn ckn_src 0 SIN(0.95 -0.15 {1 / period:.6e} {delay:.6e} 0 0)",
+    delay = hold + crossing % period
+    return [f"Vckp ckp_src 0 SIN(0.95 0.15 {1 / period:.6e} {delay:.12e} 0 0)",
+            f"Vckn ckn_src 0 SIN(0.95 -0.15 {1 / period:.6e} {delay:.12e} 0 0)",
             "Rckp ckp_src ckp 50", "Rckn ckn_src ckn 50"]
 
 
-def channel(bits: np.ndarray, start: float, name: str, noise: bool = True) -> list[str]:
-    """Sender with 200 fF of pad and ESD a side, through the cable (bulk delay cut to one UI) into the pads."""
+def channel(bits: np.ndarray, start: float, name: str, noise: bool = True, hold: float = 0.0) -> list[str]:
+    """Sender with 200 fF of pad and ESD a side, through the cable (bulk delay cut to one UI) into the pads.
+
+    With hold, the sender keeps its first level for that long and then runs as it would from zero.
+    """
     pwl = run_folder() / f"{name}_sender.inc"
-    sender.write_sources(pwl, bits, nodes=("txp", "txn"), ui=UI, start=start, common_mode=SENDER_CM,
-                         noise=noise)
+    if hold:
+        held_sender(pwl, bits, start, hold, noise)
+    else:
+        sender.write_sources(pwl, bits, nodes=("txp", "txn"), ui=UI, start=start, common_mode=SENDER_CM,
+                             noise=noise)
     return [f".include {pwl}", "Cpad_txp txp 0 200f", "Cpad_txn txn 0 200f",
             f"Xcable txp txn rxp rxn cable delay={UI:.4e}"]
+
+
+def held_sender(path: Path, bits: np.ndarray, start: float, hold: float, noise: bool = True) -> Path:
+    """The sender's sources as sender.write_sources gives them, each moved later by hold and
+    held at its first level before."""
+    if not hold > 0:
+        raise LaneError(f"sender held for {hold} s")
+    time, positive, negative = sender.source_voltages(bits, UI, start=start, common_mode=SENDER_CM, noise=noise)
+    lines = [f"* Generated by benches/lane.py: the sender of stirna/sender.py, held at its first level for "
+             f"{hold * 1e9:g} ns"]
+    for side, node, voltage in (("p", "txp", positive), ("n", "txn", negative)):
+        lines += sender.pwl_lines(f"bsender{side}", f"sender{side}", "0", np.concatenate([[0.0], time + hold]),
+                                  np.concatenate([voltage[:1], voltage]))
+        lines.append(f"rsender{side} sender{side} {node} {sender.SOURCE_RESISTANCE:g}")
+    path.write_text("\n".join(lines) + "\n")
+    return path
 
 
 _FOLDER: Path | None = None
@@ -451,7 +442,7 @@ def front_guess(run: Setup) -> list[str]:
 def nodesets(values: dict[str, float]) -> list[str]:
     if not values:
         raise LaneError("no node voltage for a guess")
-    pairs = [f"v({name})={value:.9e}" for name, value in values.items()]
+    pairs = [f"v({name})={value:.9e}" for name, value in values.items() if not idle_thermal_node(name, value)]
     return [".nodeset " + " ".join(pairs[index:index + 8]) for index in range(0, len(pairs), 8)]
 
 
@@ -679,9 +670,10 @@ def level_shifters_at(log: str, code: int, vcc: float) -> None:
         for bit in range(4):
             on, off = found.get(f"{stage}.on{bit}"), found.get(f"{stage}.off{bit}")
             if on is None or off is None:
-                raise LaneError(f"code steps: no level of {stage} bit {bit} in the log")
+                raise LaneError(f"level shifters: no level of {stage} bit {bit} in the log")
             if not (np.isfinite(on) and np.isfinite(off)) or ((code >> bit) & 1) != (on > off) or abs(on - off) < vcc / 2:
-                raise LaneError(f"code steps: {stage} bit {bit} powered up at on {on:.3f} V, off {off:.3f} V")
+                raise LaneError(f"level shifters: {stage} bit {bit} of code {code} powered up at on {on:.3f} V, "
+                                f"off {off:.3f} V")
 
 
 def steps_from_run(data: dict) -> measure.Steps:
@@ -798,7 +790,7 @@ def steps_deck(run: Setup, guess: list[str], held: bool) -> list[str]:
     body += ["Vforce_p xrx.fbo_p 0 {vcc - 0.05}", "Vforce_n xrx.fbo_n 0 {vcc - 0.35}"]
     body += [line for line in receiver_instance(0, 0) if not line.startswith("Xcap_")]
     body += code_sources("thr", TRIM_ZERO, 6)
-    body.append(f"Xthreshold {code_nodes('thr', 6)} xrx.sum_e_p xrx.sum_e_n vdd 0 xrx.vbias steer_dac "
+    body.append(f"Xthreshold {code_nodes('thr', 6)} xrx.dac_e_p xrx.dac_e_n vdd 0 xrx.vbias steer_dac "
                 f"iunit={THRESHOLD_UNIT}")
     return body + (guess + [ctle_guess(run, 0)] if held else [bias_guess(run)])
 
@@ -948,9 +940,9 @@ def lane(run: Setup, training: Training, clock_delay: float,
     bits = prbs.prbs7(LANE_UI)
     stop = start + LANE_UI * UI
     crossing = (start + training.phase - clock_delay) % (2 * UI)
-    devices = supplies() + channel(bits, start, "lane") + clock_source(crossing)
+    devices = supplies() + channel(bits, start, "lane", hold=LANE_START) + clock_source(crossing, LANE_START)
     devices += receiver_instance(codes.tap, codes.ctle, trims=(codes.trim_even, codes.trim_odd))
-    body = [f"* lane at {run.corner}"] + includes(run) + devices + operating_point(run, devices, codes)
+    body = [f"* lane at {run.corner}"] + includes(run) + powered_up(devices)
     probes = ["v(xrx.sum_e_p)", "v(xrx.sum_e_n)", "v(xrx.sum_o_p)", "v(xrx.sum_o_n)",
               "v(xrx.clk_e_p)", "v(xrx.clk_e_n)", "v(xrx.clk1g)", "v(clk250m)",
               "i(vvcc)", "i(vvdd)", "i(vtree)", "i(vfirst)"]
@@ -961,30 +953,108 @@ def lane(run: Setup, training: Training, clock_delay: float,
     probes += [f"v(f{line}{half})" for line in range(1, 8) for half in "ab"]
     nodes = sorted({node for q in hbts for node in (q.collector, q.emitter) if node != "0"})
     currents = [measure.current_probe(q.path) for q in hbts]
-    control = [".control", "set wr_singlescale", "set wr_vecnames",
-               "save " + " ".join(probes + [f"v({node})" for node in nodes] + currents),
-               f"tran {STEP:.1e} {stop + 1e-9:.4e}", "wrdata lane.txt " + " ".join(probes)]
+    shifters = [f"v(xrx.{stage}.{leg}{bit})" for stage in ("xctle1", "xctle2") for bit in range(4) for leg in ("on", "off")]
+    head = [".control", "set wr_singlescale", "set wr_vecnames",
+            "save " + " ".join(probes + shifters + [f"v({node})" for node in nodes] + currents)]
+    tail = [f"print {probe}[0]" for probe in shifters]
+    tail.append("wrdata lane.txt " + " ".join(probes))
     for q in hbts:
-        control += measure.vce_control(q.path, q.collector, q.emitter, SETTLE)
-    control += ["rusage all", ".endc", ".end"]
+        tail += measure.vce_control(q.path, q.collector, q.emitter, LANE_START + SETTLE)
+    tail += ["rusage all", ".endc", ".end"]
 
-    # KLU takes about a quarter off the lane's transient. Newton converges from the guess in
-    # 20 to 30 iterations at tt, ss_cold and ff. At ss it fails, at about 1 s an iteration, so it
-    # is given 50 rather than 100. Gmin stepping then spent some 1,300 iterations of 0.3 s before
-    # it failed too, while source stepping from the guess finds the operating point in under
-    # 1,000 of 0.03 s, so the deck skips gmin stepping. Source stepping without Newton first
-    # failed at ss_cold and ff. KLU can miss an HBT operating point, so a failed run is repeated
-    # with ngspice's own solver and its whole sequence of steppings.
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    try:
-        log, _ = simulate(run, "lane", "\n".join(body + [LANE_OPTIONS] + control) + "\n")
-    except LaneError as failure:
-        print(f"lane with KLU failed, run again without: {failure}", file=sys.stderr)
-        log, _ = simulate(run, "lane", "\n".join(body + control) + "\n")
+    failures = []
+    for index, (options, cap) in enumerate(START_STRATEGIES):
+        deck = body + [options] + head + start_control(STEP, LANE_START + stop + 1e-9, cap) + tail
+        name = "lane" if index == 0 else f"lane_{index + 1}"
+        try:
+            log, _ = simulate(run, name, "\n".join(deck) + "\n")
+            break
+        except LaneError as failure:
+            # The sign-off voids a run whose output quotes an ngspice error, so the error stays in the log.
+            print(f"lane start with '{options}' and steps of up to {cap * 1e9:g} ns failed, see {name}.log")
+            failures.append(str(failure))
+    else:
+        raise LaneError(f"lane: no start with any strategy: {failures[-1]}")
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-    data = measure.read_wrdata(run.folder / "lane.txt", probes)
+    level_shifters_at(log, codes.ctle, run.vcc)
+    data = lane_window(measure.read_wrdata(run.folder / "lane.txt", probes))
     return data, log.splitlines(), cpu
+
+
+# Start of the lane
+#
+# Newton's first iteration on the whole lane sets every npn13G2 junction to its critical voltage
+# whatever the guess, and at ss and ff the self-heating then ran to NaN. The lane therefore powers
+# up from zero with uic, every DC source ramping up over POWER_UP_RISE while the clock and the
+# sender hold their first levels until LANE_START, long enough for the cable's 136 ns pole, the
+# common-mode loop's 80 ns and the thermal nodes. Until then nostepsizelimit lets the step grow
+# to a fiftieth of the saved span, which each start below sets to its own cap. The run stops
+# just ahead of LANE_START and resumes with the step capped at STEP, because ngspice works out
+# the cap anew on a resume.
+#
+# A CMOS line converter behind a balanced demultiplexer latch resolves about 14 to 20 ns into
+# the power-up, and a follower ahead of it went to NaN there under the trapezoidal rule at ss
+# with steps of up to 2.4 and 0.5 ns, and under Gear integration at ff with 0.5 ns. Gear with
+# 1 and 2.4 ns passed the power-up at ff and lost its time step 0.7 ns into the lane. The
+# starts below are tried in turn, and a failed one costs one to two minutes. ngspice keeps the
+# integration method of the run on a resume, so the lane runs under the method its start took.
+# A stop placed at LANE_START itself sent the same follower to NaN at ss.
+#
+# Behind the resume ngspice's smallest step is 5e-23 s, a quarter of a double's resolution at
+# 1 us, so a step cut to reach a breakpoint can land short of it by less than any step it can
+# take. At ss the run reached its final time that way and then reported a time step too small.
+# The run therefore stops LANE_BEYOND short of its final time, where no breakpoint lies.
+LANE_START = 1e-6
+LANE_AHEAD = 0.5e-9
+LANE_BEYOND = 0.5e-9
+START_STRATEGIES = ((".option klu method=gear", 0.5e-9), (".option klu", 2.4e-9))
+# The power-up's last nanoseconds are saved, and no summer node may move faster than
+# LANE_DRIFT across them. At ss the summers moved about 0.5 mV/us over the last 200 ns of a 1 us
+# power-up.
+LANE_HELD = 2e-9
+LANE_DRIFT = 10e-3 / 1e-6
+
+
+def start_control(step: float, stop: float, cap: float) -> list[str]:
+    """Control lines of a run powered up with uic and steps of up to cap, held to LANE_START,
+    then capped at step until just past stop."""
+    final = stop + LANE_BEYOND
+    saved = final - 50 * cap
+    if not (0 < saved <= LANE_START - LANE_HELD and stop > LANE_START):
+        raise LaneError(f"a run to {stop * 1e9:.3f} ns saves from {saved * 1e9:.3f} ns, not at least "
+                        f"{LANE_HELD * 1e9:g} ns ahead of its start at {LANE_START * 1e9:g} ns")
+    return ["set nostepsizelimit", f"stop when time > {LANE_START - LANE_AHEAD:.6e}",
+            f"tran {step:.1e} {final:.6e} {saved:.6e} uic", "delete all", "unset nostepsizelimit",
+            f"stop when time > {stop:.6e}", "resume", "delete all"]
+
+
+def lane_window(data: dict) -> dict:
+    """The lane run with LANE_START as time zero and the held stretch ahead of it cut off, once
+    the summers are seen to have settled over that stretch."""
+    t = data["time"] - LANE_START
+    held = t <= 0
+    if np.count_nonzero(held) < 2 or np.count_nonzero(~held) < 2:
+        raise LaneError(f"lane: the run holds {np.count_nonzero(held)} points before its start and "
+                        f"{np.count_nonzero(~held)} after")
+    if t[0] > -LANE_HELD / 2:
+        raise LaneError(f"lane: the saved run begins only {-t[0] * 1e9:.2f} ns before the lane")
+    summers = ("v(xrx.sum_e_p)", "v(xrx.sum_e_n)", "v(xrx.sum_o_p)", "v(xrx.sum_o_n)")
+    missing = [name for name in summers if name not in data]
+    if missing:
+        raise LaneError(f"lane: no {missing[0]} in the run")
+    rate = {name: float(np.ptp(data[name][held])) / -t[0] for name in summers}
+    for name in summers:
+        if not rate[name] <= LANE_DRIFT:
+            raise LaneError(f"lane: {name} moved at {rate[name] * 1e-3:.2f} mV/us over the last "
+                            f"{-t[0] * 1e9:.1f} ns of the power-up, over {LANE_DRIFT * 1e-3:g} mV/us")
+    print(f"lane start: the summers moved at {max(rate.values()) * 1e-3:.3f} mV/us at most over the last "
+          f"{-t[0] * 1e9:.1f} ns of the power-up")
+    keep = t >= 0
+    found = {name: values[keep] for name, values in data.items() if name != "time"}
+    found["time"] = t[keep]
+    return found
 
 
 BENCHES = ("model", "lane")
@@ -1221,7 +1291,7 @@ def report(run: Setup, pulses: model.PulseSet, training: Training, data: dict, l
     print(f"energy_pj_per_bit = {energy:.3f}")
     if found:
         print(f"highest VCE at {highest}, lowest VCE of a conducting transistor at {lowest}")
-        print(f"{len(idle)} transistors never carry over 10 uA after {SETTLE * 1e9:.0f} ns: {' '.join(idle)}")
+        print(f"{len(idle)} transistors never carry over 10 uA at the emitter after {SETTLE * 1e9:.0f} ns: {' '.join(idle)}")
         print(f"vce_max_v = {vce_max:.4f}")
         print(f"vce_min_v = {vce_min:.4f}")
     print(f"sampling_margin_ps = {1e12 * min(min(pair) for pair in sampling.values()):.1f}")

@@ -68,10 +68,11 @@ def code_nodes(name: str) -> str:
     return " ".join(f"{name}{bit}" for bit in reversed(range(6)))
 
 
-def clock_points(sign: int, tracking_start: bool = False) -> str:
-    """PWL of one clock leg (sign 1 for ckp) with 25 ps edges; the first rising crossing is even_edge(0).
+def clock_points(sign: int, tracking_start: bool = False, delay: float = 0.0) -> str:
+    """PWL of one clock leg (sign 1 for ckp) with 25 ps edges; the first rising crossing is even_edge(0) + delay.
 
-    The leg starts low, or with tracking_start high until its first falling edge.
+    The leg starts low, or with tracking_start high until its first falling edge. With a delay it
+    ramps up from zero with the supplies and holds its first level until then.
     """
     stop = even_edge(SETTLING + COUNTED + 2)
     low, high = ("{vcc-1.05}", "{vcc-0.75}")[::sign]
@@ -84,17 +85,21 @@ def clock_points(sign: int, tracking_start: bool = False) -> str:
     while edge < stop:
         points += [(edge, low), (edge + EDGE, high), (edge + UI, high), (edge + UI + EDGE, low)]
         edge += PERIOD
+    if delay:
+        # No corner at the delay itself. With one there, tt sample 5 under Gear integration lost
+        # its time step 0.24 ps after it.
+        points = [(0.0, "0"), (SLICER_RISE, points[0][1])] + [(time + delay, level) for time, level in points[1:]]
     return " ".join(f"{time * 1e12:.1f}p {level}" for time, level in points)
 
 
-def prbs_points() -> str:
+def prbs_points(delay: float = 0.0) -> str:
     bits = prbs.prbs7(PRBS_BITS)
     levels = [SWING if bit else -SWING for bit in bits]
     points = [f"0 {levels[0]}"]
     for k in range(1, len(bits)):
         if levels[k] != levels[k - 1]:
-            points += [f"{(k * UI - EDGE / 2) * 1e12:.2f}p {levels[k - 1]}",
-                       f"{(k * UI + EDGE / 2) * 1e12:.2f}p {levels[k]}"]
+            points += [f"{(delay + k * UI - EDGE / 2) * 1e12:.2f}p {levels[k - 1]}",
+                       f"{(delay + k * UI + EDGE / 2) * 1e12:.2f}p {levels[k]}"]
     return " ".join(points)
 
 
@@ -102,35 +107,42 @@ def half_lines(half: str, other: str, clock: str, inputs: str, trim: str) -> lis
     """A dfe_half as the receiver wires it, with its tap DAC, trim and loads."""
     return [
         f"x{half} {inputs} fbp_{other} fbn_{other} {clock} cal itap_{half} sump_{half} sumn_{half} "
-        f"fbp_{half} fbn_{half} outp_{half} outn_{half} vcc vdd 0 vbias dfe_half",
+        f"dacp_{half} dacn_{half} fbp_{half} fbn_{half} outp_{half} outn_{half} vcc vdd 0 vbias dfe_half",
         f"xdummy_{half} fbp_{half} fbn_{half} vcc 0 vbias tap_dummy",
         f"xtap_{half} {code_nodes('tap')} tapen itap_{half} vdd 0 vbias tap_dac",
         # A higher trim code raises sump - sumn, as the calibration logic assumes, so the DAC's ip
-        # leg takes its current from sumn.
-        f"xtrim_{half} {code_nodes(trim)} sumn_{half} sump_{half} vdd 0 vbias trim_dac",
+        # leg takes its current through the sumn cascode.
+        f"xtrim_{half} {code_nodes(trim)} dacn_{half} dacp_{half} vdd 0 vbias trim_dac",
+        f"xlevel_{half} dacp_{half} dacn_{half} vdd 0 vbias threshold_sink",
         "* demultiplexer input stand-in, one latch data pair",
         f"xdemux_{half} outp_{half} outn_{half} vcc 0 vbias tap_dummy",
-    ] + [line for net, load in (("fbp", 20), ("fbn", 20), ("outp", 16), ("outn", 16), ("sump", 10),
-                                ("sumn", 10), ("itap", 10))
+    ] + [line for net, load in (("fbp", 20), ("fbn", 20), ("outp", 16), ("outn", 16), ("dacp", 10),
+                                ("dacn", 10), ("itap", 10))
          for line in ("* wire", f"cw{net}_{half} {net}_{half} 0 {load}f")]
 
 
-def slicer_deck(env: dict, vdd: float, options: str = "", bias: str = "") -> str:
+def supply(name: str, node: str, level: str) -> str:
+    return f"{name} {node} 0 pwl(0 0 {SLICER_RISE * 1e9:.1f}n {level})"
+
+
+def slicer_deck(env: dict, vdd: float, options: str = "") -> str:
+    """The slicer deck powered up from zero, held until SLICER_START, when the clocks and the PRBS start."""
+    delay = SLICER_START
     lines = [
         f"* offset: even and odd dfe_half with their loads, DACs and bias at {env['SIGNOFF_CORNER']}",
         f".include {env['SIGNOFF_HEADER']}",
         f".include {env['SIGNOFF_NETLIST']}",
-        "vvcc vcc 0 {vcc}",
-        "vvdd vdd 0 {vdd}",
+        supply("vvcc", "vcc", "{vcc}"),
+        supply("vvdd", "vdd", "{vdd}"),
         "xbias vbias vcc vdd 0 bias",
         "",
         "* sender at the summer input, 50 ohm a side, one for each half",
         "* Each half has its own level so that both split searches run at once. The PRBS and the",
         "* levels are separate sources, changed with alter and no reset; prbs, send and the centre",
         "* nodes are control nodes, not circuit.",
-        f"vprbs prbs 0 pwl({prbs_points()})",
+        f"vprbs prbs 0 pwl({prbs_points(delay)})",
         "vsend send 0 0",
-        "vmid mid 0 {vcc-0.4}",
+        supply("vmid", "mid", "{vcc-0.4}"),
     ]
     for half in HALVES:
         lines += [
@@ -147,13 +159,13 @@ def slicer_deck(env: dict, vdd: float, options: str = "", bias: str = "") -> str
     lines += [
         "",
         "* 8 GHz clock at level K, 0.6 Vppd from 50 ohm, a source for each half",
-        "* The npn13G2 thermal nodes (about 5 ns) keep a latch's state at the operating point as an",
-        "* offset of a few mV through a run of 1 ns. A held master is latched there, so each half's",
-        "* clock starts with its master tracking, and differs from the receiver's only before its first edge.",
-        f"vckp_even sckp_even 0 pwl({clock_points(1)})",
-        f"vckn_even sckn_even 0 pwl({clock_points(-1)})",
-        f"vckp_odd sckp_odd 0 pwl({clock_points(1, True)})",
-        f"vckn_odd sckn_odd 0 pwl({clock_points(-1, True)})",
+        "* The npn13G2 thermal nodes (about 5 ns) keep a latch's state during the hold as an offset of",
+        "* a few mV through a run of 1 ns. A held master is latched there, so each half's clock starts",
+        "* with its master tracking, and differs from the receiver's only before its first edge.",
+        f"vckp_even sckp_even 0 pwl({clock_points(1, delay=delay)})",
+        f"vckn_even sckn_even 0 pwl({clock_points(-1, delay=delay)})",
+        f"vckp_odd sckp_odd 0 pwl({clock_points(1, True, delay)})",
+        f"vckn_odd sckn_odd 0 pwl({clock_points(-1, True, delay)})",
     ]
     for half in HALVES:
         for leg in "pn":
@@ -166,15 +178,7 @@ def slicer_deck(env: dict, vdd: float, options: str = "", bias: str = "") -> str
     lines += ["", "* halves as in the receiver, the odd one on the inverted clock"]
     lines += half_lines("even", "odd", "ckp_even ckn_even", "inp_even inn_even", "trim_even")
     lines += half_lines("odd", "even", "ckn_odd ckp_odd", "inp_odd inn_odd", "trim_odd")
-    lines += [
-        "",
-        "* The slaves hold at the operating point. Latched there, one hold transistor ran 8 K hotter",
-        "* than its partner at ss, an offset that outlasts the run and pulled weak decisions back to",
-        "* that state. Both legs are held at one level for the operating point, as the thermal state",
-        "* of a slave that decides 50/50 would be; the transient then lets them go.",
-        ".ic " + " ".join(f"v({leg}_{half})={{vcc-0.1}}" for half in HALVES for leg in ("outp", "outn")),
-        bias, options, ".end",
-    ]
+    lines += [options, ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -230,18 +234,70 @@ def numerical(failure: SpiceError) -> bool:
     return any(words in text for words in ("op failed", "operating point", "timestep too small"))
 
 
+# Slicer trials from power-up
+#
+# On the cascoded summer tt samples 5 and 6 found no slicer operating point in any strategy,
+# since Newton's first pass sets every npn13G2 junction to its critical voltage and the bias
+# block's diode went to NaN there. Each trial is therefore one transient with uic from zero:
+# the supplies and clocks ramp up over SLICER_RISE, everything holds until SLICER_START, and
+# then the clocks and the PRBS start as they did from the operating point. One summer's
+# differential settles over about 90 ns (tt sample 5, 4.65 mV at 400 ns and 4.67 mV at 600 ns), so
+# the hold is 1 us. Until SLICER_AHEAD before the start nostepsizelimit lets the step grow to a
+# fiftieth of the saved span, and the resume caps it at the trial's own step. With steps of up to
+# 2 ns the trapezoidal rule lost its time step in the hold of tt sample 2 (xdemux_odd at 691 ns),
+# and with 0.5 ns it ran through. With the 2 ns ramp of the front end's power-up it lost it in
+# the same HBT 1.03 ns into the ramp in every ss sample, and a 10 ns ramp ran through.
+#
+# The trials run under the trapezoidal rule, as they did from the operating point, and Gear
+# integration comes second. Under Gear tt sample 1 settled its even trim at code 28 instead of 29
+# and its odd split 1.1 mV higher, while the trapezoidal rule gave every figure as before.
+SLICER_START = 1e-6
+SLICER_RISE = 10e-9
+SLICER_AHEAD = 0.5e-9
+SLICER_SAVED = 25e-9
+SLICER_DRIFT = 10e-6
+POWERED_STRATEGIES = ("", ".option method=gear")
+
+
+def held(time: np.ndarray, values: np.ndarray, name: str) -> float:
+    """The value at the start of the trial (time zero), once the saved stretch of the power-up
+    ahead of it shows no drift.
+
+    At the power-up's long steps the trapezoidal rule rings by some microvolts from one step to
+    the next (10.7 uV peak to peak at 2 ns steps in tt sample 2), so the drift is taken between
+    the means of the stretch's first and last quarters.
+    """
+    t = measure.finite_vector("time", time)
+    values = measure.finite_vector(name, values)
+    ahead = t <= 0
+    if np.count_nonzero(ahead) < 8 or t[0] > -SLICER_SAVED / 2 or t[-1] < 0:
+        raise measure.MeasureError(f"{name}: the run saves {t[0] * 1e9:.2f} to {t[-1] * 1e9:.2f} ns "
+                                   f"around its start, not {SLICER_SAVED * 1e9:g} ns ahead of it")
+    quarter = -t[0] / 4
+    first = values[ahead & (t <= t[0] + quarter)]
+    last = values[ahead & (t >= -quarter)]
+    if len(first) < 2 or len(last) < 2:
+        raise measure.MeasureError(f"{name}: {len(first)} and {len(last)} points in the first and last "
+                                   f"quarters of the saved power-up")
+    moved = float(np.mean(last) - np.mean(first))
+    if not abs(moved) <= SLICER_DRIFT:
+        raise measure.MeasureError(f"{name} moved {1e6 * moved:.1f} uV over the last {-t[0] * 1e9:.0f} ns "
+                                   f"of the power-up")
+    return float(np.interp(0.0, t, values))
+
+
 class Slicers:
-    """The slicer deck in an ngspice session, started again with the next strategy if an operating point fails.
+    """The slicer deck in an ngspice session, each trial powered up from zero.
 
     A transient that stops on a time step too small is run again first with steps of at most
-    FINE_STEP, in a fresh session on the same strategy.
+    FINE_STEP after the start, in a fresh session on the same strategy, and then with the next
+    strategy.
     """
 
-    def __init__(self, folder: Path, env: dict, vdd: float, bias: str = ""):
+    def __init__(self, folder: Path, env: dict, vdd: float):
         self.folder = folder
         self.env = env
         self.vdd = vdd
-        self.bias = bias
         self.strategy = 0
         self.fine = False
         self.sources: dict[str, str] = {}
@@ -252,20 +308,38 @@ class Slicers:
     def start(self) -> Session:
         name = f"slicers{self.strategy}{'_fine' if self.fine else ''}"
         deck = self.folder / f"{name}.sp"
-        deck.write_text(slicer_deck(self.env, self.vdd, STRATEGIES[self.strategy], self.bias))
+        deck.write_text(slicer_deck(self.env, self.vdd, POWERED_STRATEGIES[self.strategy]))
         return Session(deck, self.folder / f"{name}.log")
 
-    def tran(self, stop: float) -> str:
-        return f"tran {STEP:.1e} {stop:.4e}" + (f" 0 {FINE_STEP:.1e}" if self.fine else "")
+    def tran(self, stop: float) -> list[str]:
+        """A power-up run to stop after the start; the step cap after the resume is the tran step."""
+        step = FINE_STEP if self.fine else STEP
+        final = SLICER_START + stop
+        control = ["set nostepsizelimit"]
+        if stop > 0:
+            control.append(f"stop when time > {SLICER_START - SLICER_AHEAD:.6e}")
+        control.append(f"tran {step:.1e} {final:.6e} {SLICER_START - SLICER_SAVED:.6e} uic")
+        control += ["delete all", "unset nostepsizelimit"]
+        if stop > 0:
+            control.append("resume")
+        return control
+
+    def expand(self, commands: list[str]) -> list[str]:
+        found = []
+        for command in commands:
+            words = command.split()
+            found += self.tran(float(words[1])) if words[0] == "trial" else [command]
+        return found
 
     def call(self, commands: list[str]) -> list[str]:
+        """Commands in which 'trial T' stands for a power-up run to T after the start."""
         for command in commands:
             words = command.split()
             if words[0] == "alter":
                 self.sources[words[1]] = words[-1]
         while True:
             try:
-                return self.session.call(commands)
+                return self.session.call(self.expand(commands))
             except SpiceError as failure:
                 if not numerical(failure):
                     raise
@@ -275,13 +349,12 @@ class Slicers:
                     print(f"time step failed ({failure}); again with steps of at most {FINE_STEP:.0e} s")
                 else:
                     self.strategy += 1
-                    if self.strategy == len(STRATEGIES):
+                    if self.strategy == len(POWERED_STRATEGIES):
                         raise
-                    print(f"operating point failed ({failure}); again with {STRATEGIES[self.strategy]}")
+                    print(f"power-up failed ({failure}); again with {POWERED_STRATEGIES[self.strategy]}")
                 self.session = self.start()
                 commands = [f"alter {name} dc = {value}" for name, value in self.sources.items()] + \
-                           [self.tran(float(command.split()[2])) if command.startswith("tran ") else command
-                            for command in commands if not command.startswith("alter ")]
+                           [command for command in commands if not command.startswith("alter ")]
 
     def set_codes(self, codes: dict[str, int]) -> list[str]:
         commands = []
@@ -292,31 +365,36 @@ class Slicers:
         return commands
 
     def summers(self, commands: list[str]) -> dict[str, float]:
-        """Summer output differential of each half at the operating point."""
-        names = [f"sum_{half}" for half in HALVES]
+        """Summer output differential of each half at the end of the power-up, clocks still held."""
+        self.runs += 1
+        name = f"run{self.runs}.txt"
         lets = [f"let sum_{half} = v(sump_{half}) - v(sumn_{half})" for half in HALVES]
-        prints = [f"print sum_{half}" for half in HALVES]
-        found = {}
-        for line in self.call(commands + ["op"] + lets + prints):
-            words = line.split()
-            if len(words) == 3 and words[0] in names and words[1] == "=":
-                found[words[0]] = float(words[2])
-        if set(found) != set(names):
-            raise SpiceError(f"no summer output in the operating point; see {self.session.log.name}")
-        return {half: found[f"sum_{half}"] for half in HALVES}
+        self.call(commands + ["set wr_singlescale", "set wr_vecnames", "trial 0"] + lets +
+                  [f"wrdata {name} {' '.join(f'sum_{half}' for half in HALVES)}"])
+        wave = measure.read_wrdata(self.folder / name, [f"sum_{half}" for half in HALVES])
+        return {half: held(wave["time"] - SLICER_START, wave[f"sum_{half}"], f"summer of the {half} half")
+                for half in HALVES}
 
     def run(self, commands: list[str], decisions: int) -> dict[str, np.ndarray]:
-        """A transient over the given number of clock cycles; the bits each half decided."""
+        """A trial over the given number of clock cycles; the bits each half decided."""
         self.runs += 1
         stop = strobe_times("odd", decisions)[-1] + 10e-12
         name = f"run{self.runs}.txt"
         probes = [f"v({leg}_{half})" for half in HALVES for leg in ("outp", "outn")]
         feet = [f"v(x{half}.foot{leg})" for half in HALVES for leg in "pn"]
-        self.call(commands + ["set wr_singlescale", "set wr_vecnames", self.tran(stop),
-                              f"wrdata {name} {' '.join(probes + feet)}"])
-        wave = measure.read_wrdata(self.folder / name, probes + feet)
-        self.feet = {half: min(wave[f"v(x{half}.foot{leg})"][0] for leg in "pn") for half in HALVES}
-        return {half: offset.decisions(wave["time"], wave[f"v(outp_{half})"] - wave[f"v(outn_{half})"],
+        summers = [f"v({leg}_{half})" for half in HALVES for leg in ("sump", "sumn")]
+        self.call(commands + ["set wr_singlescale", "set wr_vecnames", f"trial {stop:.6e}",
+                              f"wrdata {name} {' '.join(probes + feet + summers)}"])
+        wave = measure.read_wrdata(self.folder / name, probes + feet + summers)
+        t = wave["time"] - SLICER_START
+        if t[-1] < stop * (1 - 1e-9):
+            raise measure.MeasureError(f"trial {self.runs} stopped at {t[-1] * 1e9:.3f} ns of {stop * 1e9:.3f} ns")
+        for half in HALVES:
+            held(t, wave[f"v(sump_{half})"] - wave[f"v(sumn_{half})"], f"summer of the {half} half")
+        self.feet = {half: min(float(np.interp(0.0, t, wave[f"v(x{half}.foot{leg})"])) for leg in "pn")
+                     for half in HALVES}
+        after = t >= 0
+        return {half: offset.decisions(t[after], (wave[f"v(outp_{half})"] - wave[f"v(outn_{half})"])[after],
                                        strobe_times(half, decisions), DECIDED)
                 for half in HALVES}
 
@@ -440,7 +518,7 @@ def level_shifters(levels: dict[str, float], vcc: float) -> None:
                                            f"on {on:.3f} V, off {off:.3f} V")
 
 
-def frontend(folder: Path, env: dict, vdd: float, bias: str = "") -> dict[float, float]:
+def frontend(folder: Path, env: dict, vdd: float) -> dict[float, float]:
     """Differential offset at the second CTLE output for each sender common mode.
 
     The power-up run comes first, and the operating points follow where it fails.
@@ -449,6 +527,7 @@ def frontend(folder: Path, env: dict, vdd: float, bias: str = "") -> dict[float,
         return frontend_powered(folder, env, vdd)
     except (SpiceError, measure.MeasureError) as failure:
         print(f"front end: no result from the power-up run ({failure}); operating points follow")
+    bias = bias_guess(folder, Path(env["SIGNOFF_HEADER"]), Path(env["SIGNOFF_NETLIST"]))
     for strategy, options in enumerate(STRATEGIES):
         deck = folder / f"frontend{strategy}.sp"
         deck.write_text(frontend_deck(env, vdd, bias).replace(".end\n", f"{options}\n.end\n"))
@@ -475,15 +554,14 @@ def main() -> int:
     vdd = float(env["SIGNOFF_VDD"])
     start = cpu_seconds()
 
-    bias = bias_guess(folder, Path(env["SIGNOFF_HEADER"]), Path(env["SIGNOFF_NETLIST"]))
-    slicers = Slicers(folder, env, vdd, bias)
+    slicers = Slicers(folder, env, vdd)
     try:
         searches = calibrate(slicers)
         codes = {half: search.code for half, search in searches.items()}
 
         cal_feet = slicers.feet
 
-        # gain and trim shift at the operating point, calibration off, sender quiet
+        # gain and trim shift at the end of the power-up, calibration off, sender quiet
         quiet = ["alter vcal dc = 0", "alter vtapen dc = 0", "alter vsend dc = 0"]
         centre = [f"alter vcentre_{half} dc = 0" for half in HALVES]
         low = slicers.summers(quiet + slicers.set_codes(codes) + centre)
@@ -504,7 +582,7 @@ def main() -> int:
     finally:
         slicers.close()
     before = {half: after[half] + shift[half] for half in HALVES}
-    ahead = frontend(folder, env, vdd, bias)
+    ahead = frontend(folder, env, vdd)
 
     for half in HALVES:
         search = searches[half]
@@ -533,7 +611,7 @@ def main() -> int:
     print(f"undecided_steps = {sum(len(search.undecided) for search in searches.values())}")
     print(f"undecided_splits = {sum(len(search.undecided) for search in splits.values())}")
     print(f"slicer_runs = {slicer_runs}")
-    print(f"operating_point_strategy = {strategy}")
+    print(f"power_up_strategy = {strategy}")
     print(f"fine_step = {int(fine)}")
     print(f"cpu_s = {cpu_seconds() - start:.1f}")
     return 0

@@ -71,18 +71,21 @@ cwinn inn 0 20f
 
 * halves
 * The odd half is the same cell with its clock legs swapped.
-xeven inp inn fbp_odd fbn_odd ckp ckn low itap_even ioffp_even ioffn_even fbp_even fbn_even outp_even outn_even vcc vdd 0 vbias dfe_half
-xodd inp inn fbp_even fbn_even ckn ckp low itap_odd ioffp_odd ioffn_odd fbp_odd fbn_odd outp_odd outn_odd vcc vdd 0 vbias dfe_half
+xeven inp inn fbp_odd fbn_odd ckp ckn low itap_even ioffp_even ioffn_even dacp_even dacn_even fbp_even fbn_even
++ outp_even outn_even vcc vdd 0 vbias dfe_half
+xodd inp inn fbp_even fbn_even ckn ckp low itap_odd ioffp_odd ioffn_odd dacp_odd dacn_odd fbp_odd fbn_odd
++ outp_odd outn_odd vcc vdd 0 vbias dfe_half
 
 * monitor stand-in
 * A third half in calibration mode on the odd master takes the monitor's tap pair. With the
 * main pair's drive removed its summer carries the tap alone, so the tap settling is read there.
-xmonitor inp inn fbp_odd fbn_odd ckp ckn high itap_monitor ioffp_monitor ioffn_monitor fbp_monitor fbn_monitor outp_monitor outn_monitor vcc vdd 0 vbias dfe_half
+xmonitor inp inn fbp_odd fbn_odd ckp ckn high itap_monitor ioffp_monitor ioffn_monitor dacp_monitor dacn_monitor
++ fbp_monitor fbn_monitor outp_monitor outn_monitor vcc vdd 0 vbias dfe_half
 xdummy fbp_even fbn_even vcc 0 vbias tap_dummy
 
-* tap DACs at code 32, trims at 32
-
-* tap DACs on one code, trims at 32
+* summer DACs
+* Tap DACs on one code, trims at 32, the monitor's threshold at 32 and the threshold sinks on the
+* data halves, wired as in the receiver
 vcode5 code5 0 {vdd}
 vcode4 code4 0 0
 vcode3 code3 0 0
@@ -91,11 +94,32 @@ vcode1 code1 0 0
 vcode0 code0 0 0
 venable enable 0 {vdd}
 xtap_even code5 code4 code3 code2 code1 code0 enable itap_even vdd 0 vbias tap_dac
-xtrim_even high low low low low low ioffp_even ioffn_even vdd 0 vbias steer_dac iunit=1.25u
+xtrim_even high low low low low low dacn_even dacp_even vdd 0 vbias trim_dac iunit=1.25u
+xlevel_even dacp_even dacn_even vdd 0 vbias threshold_sink
 xtap_odd code5 code4 code3 code2 code1 code0 enable itap_odd vdd 0 vbias tap_dac
-xtrim_odd high low low low low low ioffp_odd ioffn_odd vdd 0 vbias steer_dac iunit=1.25u
+xtrim_odd high low low low low low dacn_odd dacp_odd vdd 0 vbias trim_dac iunit=1.25u
+xlevel_odd dacp_odd dacn_odd vdd 0 vbias threshold_sink
 xtap_monitor code5 code4 code3 code2 code1 code0 enable itap_monitor vdd 0 vbias tap_dac
-xtrim_monitor high low low low low low ioffp_monitor ioffn_monitor vdd 0 vbias steer_dac iunit=1.25u
+xtrim_monitor high low low low low low dacn_monitor dacp_monitor vdd 0 vbias trim_dac iunit=1.25u
+xthreshold high low low low low low dacp_monitor dacn_monitor vdd 0 vbias steer_dac iunit=6.25u
+* wire
+cwdacp_even dacp_even 0 10f
+* wire
+cwdacn_even dacn_even 0 10f
+* wire
+cwitap_even itap_even 0 10f
+* wire
+cwdacp_odd dacp_odd 0 10f
+* wire
+cwdacn_odd dacn_odd 0 10f
+* wire
+cwitap_odd itap_odd 0 10f
+* wire
+cwdacp_monitor dacp_monitor 0 10f
+* wire
+cwdacn_monitor dacn_monitor 0 10f
+* wire
+cwitap_monitor itap_monitor 0 10f
 
 * master wires, 100 um each
 * wire
@@ -125,15 +149,19 @@ cwoutp_monitor outp_monitor 0 20f
 cwoutn_monitor outn_monitor 0 20f
 
 * start-up
-* The operating point of the cross-coupled halves fails to converge at tt without these.
-.nodeset v(itap_even)={vcc-0.8} v(xeven.emitp)={vcc-1.2} v(xeven.emitn)={vcc-1.2} v(xeven.footp)=0.3 v(xeven.footn)=0.3 v(ioffp_even)={vcc-0.15}
-+ v(ioffn_even)={vcc-0.15} v(xtap_even.foot0)=0.35 v(xtap_even.foot1)=0.35 v(xtap_even.foot2)=0.35 v(xtap_even.foot3)=0.35 v(xtap_even.foot4)=0.35
-+ v(xtap_even.foot5)=0.35 v(xtap_even.gate)=0.68 v(itap_odd)={vcc-0.8} v(xodd.emitp)={vcc-1.2} v(xodd.emitn)={vcc-1.2} v(xodd.footp)=0.3
-+ v(xodd.footn)=0.3 v(ioffp_odd)={vcc-0.15} v(ioffn_odd)={vcc-0.15} v(xtap_odd.foot0)=0.35 v(xtap_odd.foot1)=0.35 v(xtap_odd.foot2)=0.35
-+ v(xtap_odd.foot3)=0.35 v(xtap_odd.foot4)=0.35 v(xtap_odd.foot5)=0.35 v(xtap_odd.gate)=0.68 v(itap_monitor)={vcc-0.8} v(xmonitor.emitp)={vcc-1.2}
-+ v(xmonitor.emitn)={vcc-1.2} v(xmonitor.footp)=0.3 v(xmonitor.footn)=0.3 v(ioffp_monitor)={vcc-0.15} v(ioffn_monitor)={vcc-0.15} v(xtap_monitor.foot0)=0.35
+* The operating point of the cross-coupled halves fails to converge at tt without these. The
+* summers sit 0.26 V below vcc behind their 480 ohm loads. With guesses of 0.15 V, and no guess
+* at the DAC cascode bases, the bias block went to NaN in every stepping at tt.
+.nodeset v(itap_even)={vcc-0.8} v(xeven.emitp)={vcc-1.25} v(xeven.emitn)={vcc-1.25} v(xeven.footp)=0.3 v(xeven.footn)=0.3 v(ioffp_even)={vcc-0.26}
++ v(ioffn_even)={vcc-0.26} v(xtap_even.foot0)=0.35 v(xtap_even.foot1)=0.35 v(xtap_even.foot2)=0.35 v(xtap_even.foot3)=0.35 v(xtap_even.foot4)=0.35
++ v(xtap_even.foot5)=0.35 v(xtap_even.gate)=0.68 v(itap_odd)={vcc-0.8} v(xodd.emitp)={vcc-1.25} v(xodd.emitn)={vcc-1.25} v(xodd.footp)=0.3
++ v(xodd.footn)=0.3 v(ioffp_odd)={vcc-0.26} v(ioffn_odd)={vcc-0.26} v(xtap_odd.foot0)=0.35 v(xtap_odd.foot1)=0.35 v(xtap_odd.foot2)=0.35
++ v(xtap_odd.foot3)=0.35 v(xtap_odd.foot4)=0.35 v(xtap_odd.foot5)=0.35 v(xtap_odd.gate)=0.68 v(itap_monitor)={vcc-0.8} v(xmonitor.emitp)={vcc-1.25}
++ v(xmonitor.emitn)={vcc-1.25} v(xmonitor.footp)=0.3 v(xmonitor.footn)=0.3 v(ioffp_monitor)={vcc-0.26} v(ioffn_monitor)={vcc-0.26} v(xtap_monitor.foot0)=0.35
 + v(xtap_monitor.foot1)=0.35 v(xtap_monitor.foot2)=0.35 v(xtap_monitor.foot3)=0.35 v(xtap_monitor.foot4)=0.35 v(xtap_monitor.foot5)=0.35 v(xtap_monitor.gate)=0.68
-+ v(vbias)=0.68
++ v(vbias)=0.68 v(dacp_even)={0.8*vcc-0.9} v(dacn_even)={0.8*vcc-0.9} v(dacp_odd)={0.8*vcc-0.9} v(dacn_odd)={0.8*vcc-0.9}
++ v(dacp_monitor)={0.8*vcc-0.9} v(dacn_monitor)={0.8*vcc-0.9} v(xeven.dacbase)={0.8*vcc} v(xodd.dacbase)={0.8*vcc}
++ v(xmonitor.dacbase)={0.8*vcc}
 
 
 .control

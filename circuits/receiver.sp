@@ -14,18 +14,21 @@ Xctle1 basep basen c1p c1n ctle3 ctle2 ctle1 ctle0 vcc vdd vss vbias ctle_stage 
 Xctle2 c1p c1n c2p c2n ctle3 ctle2 ctle1 ctle0 vcc vdd vss vbias ctle_stage rcm=33 rload=70
 
 * half-rate DFE, odd half on the inverted clock
-Xeven c2p c2n fbo_p fbo_n clk_e_p clk_e_n cal itap_e sum_e_p sum_e_n fbe_p fbe_n oute_p oute_n
+Xeven c2p c2n fbo_p fbo_n clk_e_p clk_e_n cal itap_e sum_e_p sum_e_n dac_e_p dac_e_n fbe_p fbe_n oute_p oute_n
 + vcc vdd vss vbias dfe_half
-Xodd c2p c2n fbe_p fbe_n clk_e_n clk_e_p cal itap_o sum_o_p sum_o_n fbo_p fbo_n outo_p outo_n
+Xodd c2p c2n fbe_p fbe_n clk_e_n clk_e_p cal itap_o sum_o_p sum_o_n dac_o_p dac_o_n fbo_p fbo_n outo_p outo_n
 + vcc vdd vss vbias dfe_half
 Xdummy_e fbe_p fbe_n vcc vss vbias tap_dummy
 Xdummy_o fbo_p fbo_n vcc vss vbias tap_dummy
 Xtap_e tap5 tap4 tap3 tap2 tap1 tap0 tap_enable itap_e vdd vss vbias tap_dac
 Xtap_o tap5 tap4 tap3 tap2 tap1 tap0 tap_enable itap_o vdd vss vbias tap_dac
 * The calibration logic clears a trim bit when the summer sits above zero, so a higher trim code
-* must raise sum_p - sum_n. The DAC's ip leg therefore takes its current from sum_n.
-Xtrim_e trime5 trime4 trime3 trime2 trime1 trime0 sum_e_n sum_e_p vdd vss vbias trim_dac
-Xtrim_o trimo5 trimo4 trimo3 trimo2 trimo1 trimo0 sum_o_n sum_o_p vdd vss vbias trim_dac
+* must raise sum_p - sum_n. The DAC's ip leg therefore takes its current through the sum_n cascode.
+Xtrim_e trime5 trime4 trime3 trime2 trime1 trime0 dac_e_n dac_e_p vdd vss vbias trim_dac
+Xtrim_o trimo5 trimo4 trimo3 trimo2 trimo1 trimo0 dac_o_n dac_o_p vdd vss vbias trim_dac
+* The data summers carry the monitor threshold's common-mode current as a fixed sink.
+Xlevel_e dac_e_p dac_e_n vdd vss vbias threshold_sink
+Xlevel_o dac_o_p dac_o_n vdd vss vbias threshold_sink
 
 * clocks
 Xclock ckp ckn clk_e_p clk_e_n clk_m_p clk_m_n clk_d_p clk_d_n vcc vss vbias clock_buffer
@@ -76,10 +79,10 @@ Cw_outo_p outo_p vss 16f
 Cw_outo_n outo_n vss 16f
 Cw_itap_e itap_e vss 10f
 Cw_itap_o itap_o vss 10f
-Cw_sum_e_p sum_e_p vss 10f
-Cw_sum_e_n sum_e_n vss 10f
-Cw_sum_o_p sum_o_p vss 10f
-Cw_sum_o_n sum_o_n vss 10f
+Cw_dac_e_p dac_e_p vss 10f
+Cw_dac_e_n dac_e_n vss 10f
+Cw_dac_o_p dac_o_p vss 10f
+Cw_dac_o_n dac_o_n vss 10f
 Cw_clk_e_p clk_e_p vss 30f
 Cw_clk_e_n clk_e_n vss 30f
 Cw_clk_m_p clk_m_p vss 30f

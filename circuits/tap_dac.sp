@@ -30,10 +30,10 @@ xcascode4 itap code4 foot4 vss sg13_hv_nmos w=1u l=0.45u ng=1 m=16 as=0.34p ad=0
 xcascode5 itap code5 foot5 vss sg13_hv_nmos w=1u l=0.45u ng=1 m=32 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * keeper
-* Two units stay on at every code and when disabled, so itap sits a VBE under the higher tap
-* base. With no current the tap pair's emitter floated up to its collectors, under 0.1 V VCE.
-* The keeper subtracts a fixed h1 of about two LSB.
-xkeep footk vbias vss vss sg13_lv_nmos w=0.3u l=2u ng=1 m=2 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* Two units follow the enable with the binary sinks, so at code 0 itap still sits a VBE under the
+* higher tap base and the pair keeps its VCE. They subtract a fixed h1 of about two LSB. When
+* disabled they are off as well, and dfe_half's pull-up holds the idle tap pair cut off.
+xkeep footk gate vss vss sg13_lv_nmos w=0.3u l=2u ng=1 m=2 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xkeepc itap vdd footk vss sg13_hv_nmos w=1u l=0.45u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * wire

@@ -286,21 +286,26 @@ def vce_control(device: str, collector: str, emitter: str, settle: float,
     """ngspice control lines that echo a transistor's VCE over the run.
 
     The line reads 'vce NAME HIGHEST LOWEST SHARE': the highest VCE over the whole run, the
-    lowest at the time points after settle where the collector current is over `current`, and
-    the share of the run's time points that count. LOWEST is 9 V where none counts.
+    lowest at the time points after settle where the emitter current is over `current` either
+    way, and the share of the run's time points that count. LOWEST is 9 V where none counts.
+
+    The emitter current is taken instead of the collector's because a device with its base tied
+    to its emitter (dfe_half's neutralizing pair) carries more than 10 uA of displacement current
+    through its base-collector capacitance at its collector, with no junction current.
     """
     def node(name):
         return f"v({name})" if name != "0" else "0"
 
     return [f"let vce = {node(collector)} - {node(emitter)}",
-            f"let on = ({current_probe(device)} gt {current:.3e}) and (time gt {settle:.4e})",
+            f"let on = (abs({current_probe(device)}) gt {current:.3e}) and (time gt {settle:.4e})",
             "let most = vecmax(vce)", "let least = vecmin(vce * on + 9 * (1 - on))", "let share = mean(on)",
             f'echo "vce {device} $&most $&least $&share"']
 
 
 def current_probe(device: str) -> str:
-    """Collector current of an npn13G2 instance, as ngspice names it."""
-    return f"@q.{device}.qnpn13g2[ic]"
+    """Emitter current of an npn13G2 instance, as ngspice names it (into the emitter, so
+    negative in forward operation)."""
+    return f"@q.{device}.qnpn13g2[ie]"
 
 
 def conducting_vce(found: Mapping[str, tuple[float, float, float]]) -> tuple[str, float, str, float]:

@@ -81,11 +81,16 @@ def test_deck_connects_every_summer_dac_as_the_receiver_does():
     deck = generate_dfe.deck()
     assert "@" not in deck
     for half in generate_dfe.HALVES:
+        assert f"ioffp_{half} ioffn_{half} dacp_{half} dacn_{half} fbp_{half}" in deck.replace("\n+ ", " ")
         assert f"low high low low low low tapen itap_{half} vdd 0 vbias tap_dac" in deck
-        assert f"high low low low low low ioffn_{half} ioffp_{half} vdd 0 vbias trim_dac" in deck
-        for node in ("ioffp", "ioffn", "itap"):
+        assert f"high low low low low low dacn_{half} dacp_{half} vdd 0 vbias trim_dac" in deck
+        for node in ("dacp", "dacn", "itap"):
             assert f"\ncw{node}_{half} {node}_{half} 0 10f\n" in deck
-    assert "steer_dac" not in deck and "threshold_sink" not in deck and "dacp_" not in deck
+        assert f"cwioffp_{half}" not in deck
+    for half in ("even", "odd"):
+        assert f"\nxlevel_{half} dacp_{half} dacn_{half} vdd 0 vbias threshold_sink\n" in deck
+    assert "\nxthreshold high low low low low low dacp_monitor dacn_monitor vdd 0 vbias steer_dac" in deck
+    assert deck.count("steer_dac") == 1 and deck.count("threshold_sink") == 2
 
 
 # bench readings on synthetic runs
@@ -465,6 +470,18 @@ def test_bench_counts_the_keeper_in_the_gain_the_tap_and_the_window(tmp_path, mo
     assert first[0] - first[1] == pytest.approx(2 * LatchBench.KEEPER / LatchBench.GAIN)
     assert first[0] + first[1] == pytest.approx(2 * 5e-3 / LatchBench.GAIN)
     assert last[0] + last[1] == pytest.approx(2 * figures.window_level)
+
+
+def test_bench_takes_a_gated_keeper_near_zero_and_fails_one_of_the_wrong_sign(tmp_path, monkeypatch):
+    # With the keepers off, the monitor carries a few uV of input of either sign
+    monkeypatch.setattr(LatchBench, "KEEPER", -4e-6)
+    figures, _ = latch_run(tmp_path, monkeypatch, (3e-3, 3e-3))
+    assert figures.tap_step == pytest.approx(LatchBench.CODE_STEP - 4e-6)
+    assert 3e-3 <= figures.sensitivity <= 3.3e-3
+
+    monkeypatch.setattr(LatchBench, "KEEPER", -0.1e-3)
+    with pytest.raises(dfe_bench.measure.MeasureError, match="keeper"):
+        latch_run(tmp_path, monkeypatch, (3e-3, 3e-3))
 
 
 def test_bench_takes_the_worse_bit_in_either_order(tmp_path, monkeypatch):

@@ -240,6 +240,14 @@ def test_nodesets_hold_eight_nodes_a_line():
     assert lines[2] == ".nodeset v(n16)=1.600000000e+00"
 
 
+def test_only_the_thermal_nodes_of_idle_hbts_lose_their_guess():
+    assert lane.idle_thermal_node("xrx.xeven.xqmneutp.t", 8.8e-11)
+    assert lane.idle_thermal_node("xrx.xeven.xqmneutp.t", -3e-7)
+    assert not lane.idle_thermal_node("xrx.xeven.xqmholdn.t", 2.5e-3)
+    assert not lane.idle_thermal_node("xrx.xbias.xr1.dt", 0.0)
+    assert not lane.idle_thermal_node("xrx.xtree0.early", 7e-8)
+
+
 def test_a_guess_without_nodes_fails():
     with pytest.raises(lane.LaneError):
         lane.nodesets({})
@@ -611,3 +619,151 @@ def test_a_level_swept_densely_alone_keeps_its_ratio_outside_the_sweep():
     with pytest.raises(lane.LaneError):
         lane.level_transfer(frequency, balanced, dense, balanced[2:5], dense * 1.01, balanced[2:5])
 
+
+
+@pytest.mark.parametrize("crossing", [0.0, 30e-12, 124e-12, 160e-12])
+def test_a_held_clock_first_rises_after_its_hold(crossing):
+    hold = 1e-6
+    waves = sine_source_waves(lane.clock_source(crossing, hold))
+    clock = sine_sources(lane.clock_source(crossing, hold))
+    t = hold + np.arange(-1e-9, 4 * UI, 0.01e-12)
+    rises = lane.rising(t, clock(t))
+    assert rises[0] == pytest.approx(hold + crossing % (2 * UI), abs=0.05e-12)
+    held = t[t < hold + crossing % (2 * UI)]
+    for side in ("ckp", "ckn"):
+        assert waves[side](held) == pytest.approx(np.full(held.size, 0.95), abs=1e-9)
+
+
+def test_a_clock_held_for_a_negative_time_fails():
+    with pytest.raises(lane.LaneError):
+        lane.clock_source(0.0, -1e-9)
+
+
+def sender_waves(path):
+    """Each side's (time, voltage) pairs of a sender include."""
+    found = {}
+    for block in re.findall(r"^b(\w+) \S+ 0 V = pwl\(time,(.*?)\)$", path.read_text(), re.MULTILINE | re.DOTALL):
+        values = np.array([float(word) for word in block[1].replace("+", " ").replace(",", " ").split()])
+        found[block[0]] = (values[0::2], values[1::2])
+    return found
+
+
+def test_a_held_sender_is_the_sender_moved_later(tmp_path):
+    bits = prbs.prbs7(40)
+    plain = tmp_path / "plain.inc"
+    held = tmp_path / "held.inc"
+    lane.sender.write_sources(plain, bits, ui=UI, start=2 * UI, common_mode=lane.SENDER_CM)
+    lane.held_sender(held, bits, 2 * UI, 1e-6)
+    before, after = sender_waves(plain), sender_waves(held)
+    assert set(after) == {"senderp", "sendern"} == set(before)
+    for side in after:
+        t, v = after[side]
+        assert t[0] == 0 and t[1] == pytest.approx(1e-6, abs=1e-15)
+        assert v[0] == v[1] == before[side][1][0]
+        grid = np.linspace(0, 40 * UI, 4001)
+        assert np.interp(grid + 1e-6, t, v) == pytest.approx(np.interp(grid, *before[side]), abs=1e-4)
+    assert "rsenderp senderp txp 50" in held.read_text()
+
+
+@pytest.mark.parametrize("hold", [0.0, -1e-9])
+def test_a_sender_held_for_no_time_fails(tmp_path, hold):
+    with pytest.raises(lane.LaneError):
+        lane.held_sender(tmp_path / "held.inc", prbs.prbs7(20), 2 * UI, hold)
+
+
+def test_the_lane_stops_ahead_of_its_start_and_resumes_with_the_step_capped():
+    control = lane.start_control(5e-12, lane.LANE_START + 20e-9, 0.5e-9)
+    assert control[0] == "set nostepsizelimit"
+    stop = float(re.match(r"stop when time > (\S+)$", control[1]).group(1))
+    assert lane.LANE_START - 1e-9 < stop < lane.LANE_START
+    words = control[2].split()
+    assert words[0] == "tran" and words[-1] == "uic"
+    assert float(words[1]) == 5e-12 and float(words[2]) > lane.LANE_START + 20e-9
+    assert (float(words[2]) - float(words[3])) / 50 == pytest.approx(0.5e-9)
+    assert control[3:5] == ["delete all", "unset nostepsizelimit"]
+    end = float(re.match(r"stop when time > (\S+)$", control[5]).group(1))
+    assert end == pytest.approx(lane.LANE_START + 20e-9) and end < float(words[2])
+    assert control[6:] == ["resume", "delete all"]
+
+
+@pytest.mark.parametrize("stop", [lane.LANE_START - 1e-9, lane.LANE_START + 25e-9])
+def test_a_lane_that_ends_before_its_start_or_leaves_no_held_stretch_fails(stop):
+    with pytest.raises(lane.LaneError):
+        lane.start_control(5e-12, stop, 0.5e-9)
+
+
+def held_run(drift=0.0, start=None, name="v(xrx.sum_o_n)"):
+    """A lane run with 5 ns of power-up ahead of LANE_START and 5 ns after; name drifts by drift."""
+    start = lane.LANE_START - 5e-9 if start is None else start
+    t = np.concatenate([np.linspace(start, lane.LANE_START, 41), lane.LANE_START + np.arange(1, 1001) * 5e-12])
+    data = {"time": t, "v(clk250m)": np.sin(t * 1e9)}
+    for summer in ("v(xrx.sum_e_p)", "v(xrx.sum_e_n)", "v(xrx.sum_o_p)", "v(xrx.sum_o_n)"):
+        data[summer] = np.where(t <= lane.LANE_START, 2.2, 2.2 + 0.1 * np.sin(2e10 * (t - lane.LANE_START)))
+    data[name] = data[name] + np.where(t <= lane.LANE_START, drift * (t - start) / (lane.LANE_START - start), 0.0)
+    return data
+
+
+def test_the_lane_window_starts_at_the_lane_with_the_held_stretch_cut_off():
+    data = held_run(drift=0.04e-3)
+    found = lane.lane_window(data)
+    assert found["time"][0] == pytest.approx(0.0, abs=1e-15)
+    assert found["time"][-1] == pytest.approx(5e-9)
+    assert found["time"].size == 1001
+    assert found["v(clk250m)"] == pytest.approx(data["v(clk250m)"][40:])
+
+
+@pytest.mark.parametrize("data", [
+    held_run(drift=0.06e-3),
+    held_run(drift=-0.06e-3, name="v(xrx.sum_e_p)"),
+    held_run(drift=float("nan")),
+    held_run(start=lane.LANE_START - 0.5e-9),
+    {name: values[40:] for name, values in held_run().items()},
+    {name: values for name, values in held_run().items() if name != "v(xrx.sum_e_n)"},
+])
+def test_an_unsettled_short_or_incomplete_lane_run_fails(data):
+    with pytest.raises(lane.LaneError):
+        lane.lane_window(data)
+
+
+def lane_run(tmp_path, monkeypatch, outcomes):
+    """lane() on a stand-in simulator that fails or passes each start in turn; returns the decks it was given."""
+    run = lane.Setup("ss", tmp_path / "header.spice", tmp_path / "cells.sp", tmp_path, 1.08, 2.375,
+                     tmp_path / "cells_lane.sp")
+    monkeypatch.setattr(lane, "_FOLDER", tmp_path)
+    codes = lane.model.Codes(ctle=4, tap=8, trim_even=32, trim_odd=31, trim_monitor=32, threshold=32)
+    training = lane.Training(codes, 150e-12, "test", codes, 150e-12)
+    hbts = [lane.netlist.Transistor("xrx.xeven.xq1", "xrx.c1", "xrx.b1", "0")]
+    decks = []
+
+    def simulate(run, name, text):
+        decks.append((name, text))
+        if not outcomes[len(decks) - 1]:
+            raise lane.LaneError(f"{name}: ngspice failed")
+        probes = re.search(r"^wrdata lane.txt (.*)$", text, re.MULTILINE).group(1).split()
+        data = held_run()
+        columns = [data["time"]] + [data.get(probe, np.zeros_like(data["time"])) for probe in probes]
+        (tmp_path / "lane.txt").write_text(" time " + " ".join(probes) + "\n" + "".join(
+            " ".join(f"{value:.12e}" for value in row) + "\n" for row in zip(*columns)))
+        return level_shifter_log(4, vcc=2.375).replace("[last]", "[0]"), 1.0
+
+    monkeypatch.setattr(lane, "simulate", simulate)
+    return decks, lambda: lane.lane(run, training, 20e-12, hbts)
+
+
+def test_the_lane_tries_its_starts_in_turn(tmp_path, monkeypatch):
+    decks, start = lane_run(tmp_path, monkeypatch, [False, True])
+    data, log, _ = start()
+    assert [name for name, _ in decks] == ["lane", "lane_2"]
+    for (name, text), (options, cap) in zip(decks, lane.START_STRATEGIES):
+        assert options in text.splitlines()
+        assert text.count("stop when time > ") == 2 and "resume" in text.splitlines()
+        assert re.search(r"^Vvcc vcc 0 pwl\(0 0 ", text, re.MULTILINE)
+        assert ".nodeset" not in text
+    assert data["time"][0] == pytest.approx(0.0, abs=1e-15)
+
+
+def test_a_lane_that_no_start_carries_fails(tmp_path, monkeypatch):
+    decks, start = lane_run(tmp_path, monkeypatch, [False, False])
+    with pytest.raises(lane.LaneError):
+        start()
+    assert len(decks) == len(lane.START_STRATEGIES)

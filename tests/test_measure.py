@@ -321,31 +321,78 @@ def test_vce_rejects_bad_input(found):
         conducting_vce(found)
 
 
-def test_vce_counts_only_conducting_points_after_settling(tmp_path):
-    """One npn13G2: 0.1 V while on before settling, 0.25 V while off, then 0.6 V while on.
-
-    The collector moves slowly while the transistor is off, because the current that counts is
-    the terminal current, charge included.
-    """
+def vce_run(tmp_path, devices: list[str], settle: float, stop: str, extra=()) -> tuple[list[float], str]:
+    """Run one npn13G2 xq (collector c, emitter 0) under vce_control; return HIGHEST, LOWEST,
+    SHARE and ngspice's output. extra holds more control lines, run after the transient."""
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
     ngspice = shutil.which("ngspice")
     if ngspice is None or not kit.is_dir():
         pytest.fail("ngspice or the IHP SG13G2 kit is missing")
-    control = vce_control("xq", "c", "0", settle=1.05e-9)
-    deck = [f"* vce filter", f".lib {kit}/cornerHBT.lib hbt_typ", ".temp 27",
-            "vc c 0 pwl(0 0.1 1.2n 0.1 1.6n 0.25 2n 0.25 2.5n 0.6 3.5n 0.6)",
-            "vb b 0 pwl(0 0.9 1n 0.9 1.01n 0.5 2.6n 0.5 2.61n 0.85 3.5n 0.85)",
-            "xq c b 0 0 npn13G2", ".control", f"save v(c) {current_probe('xq')}", "tran 5p 3.5n"]
-    deck += control + [".endc", ".end"]
+    deck = ["* vce filter", f".lib {kit}/cornerHBT.lib hbt_typ", ".temp 27"] + devices
+    deck += [".control", f"save all {current_probe('xq')} @q.xq.qnpn13g2[ic]", f"tran 1p {stop}"]
+    deck += vce_control("xq", "c", "0", settle=settle) + list(extra) + [".endc", ".end"]
     (tmp_path / "vce.sp").write_text("\n".join(deck) + "\n")
     (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n")
     done = subprocess.run([ngspice, "-b", "vce.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    output = done.stdout + done.stderr
     words = [line.split() for line in done.stdout.splitlines() if line.startswith("vce ")]
-    assert done.returncode == 0 and len(words) == 1, done.stdout[-2000:] + done.stderr[-2000:]
-    highest, lowest, share = (float(word) for word in words[0][2:])
+    assert done.returncode == 0 and len(words) == 1, output[-4000:]
+    return [float(word) for word in words[0][2:]], output
+
+
+def echoed(output: str, name: str) -> float:
+    values = [line.split()[1] for line in output.splitlines() if line.startswith(f"{name} ")]
+    assert len(values) == 1, output[-2000:]
+    return float(values[0])
+
+
+def test_vce_counts_only_conducting_points_after_settling(tmp_path):
+    """0.1 V while on before settling, 0.25 V while off, then 0.6 V while on.
+
+    The collector moves slowly while the transistor is off, because the current that counts is
+    the terminal current, charge included.
+    """
+    (highest, lowest, share), _ = vce_run(
+        tmp_path, ["vc c 0 pwl(0 0.1 1.2n 0.1 1.6n 0.25 2n 0.25 2.5n 0.6 3.5n 0.6)",
+                   "vb b 0 pwl(0 0.9 1n 0.9 1.01n 0.5 2.6n 0.5 2.61n 0.85 3.5n 0.85)",
+                   "xq c b 0 0 npn13G2"], settle=1.05e-9, stop="3.5n")
     assert highest == pytest.approx(0.6, abs=1e-6)
     assert lowest == pytest.approx(0.6, abs=1e-3)
     assert 0 < share < 0.5
+
+
+def test_vce_leaves_out_displacement_current_at_the_collector(tmp_path):
+    """A neutralizing device, base tied to emitter, whose collector swings 0.4 V in 20 ps.
+
+    Its collector reads 15 uA, all of it displacement current (the internal VBE stays within
+    3 mV), and its emitter 9 uA, so it never counts. Note that ngspice's emitter current is not
+    free of the edge either: with 10 ps edges it read 17 uA against 30 uA at the collector.
+    """
+    swing = "pwl(0 0.45 0.5n 0.45 0.52n 0.05 0.7n 0.05 0.72n 0.45 0.9n 0.45 0.92n 0.05 1.1n 0.05 1.12n 0.45)"
+    (highest, lowest, share), output = vce_run(
+        tmp_path, [f"vc c 0 {swing}", "xq c 0 0 0 npn13G2 Nx=2"], settle=0.2e-9, stop="1.2n",
+        extra=["let collector = vecmax(abs(@q.xq.qnpn13g2[ic]))", 'echo "collector $&collector"'])
+    assert echoed(output, "collector") > 13e-6
+    assert highest == pytest.approx(0.45, abs=1e-6)
+    assert lowest == 9.0 and share == 0.0
+
+
+def test_vce_counts_a_saturated_device_by_its_emitter_current(tmp_path):
+    """About 80 uA into the base from 1.05 V through 2 kohm and 1 Mohm to 1 V at the collector:
+    the device saturates near 15 mV with under 1 uA at its collector terminal, and the current
+    leaving its emitter (negative in ngspice's sign) makes it count.
+
+    The supplies ramp up from zero. With fixed sources at the saturated point, the transient
+    stopped on a NaN in the temperature limiting function.
+    """
+    (highest, lowest, share), output = vce_run(
+        tmp_path, ["vbb drive 0 pwl(0 0 0.2n 1.05)", "rb drive b 2k", "vcc top 0 pwl(0 0 0.2n 1)",
+                   "rc top c 1meg", "xq c b 0 0 npn13G2"], settle=0.5e-9, stop="1.5n",
+        extra=["let after = time gt 0.5n", "let terminal = vecmax(abs(i(vcc)) * after)",
+               "let last = v(c)[length(time) - 1]", 'echo "terminal $&terminal"', 'echo "last $&last"'])
+    assert echoed(output, "terminal") < 1e-6
+    assert 0.005 < lowest < 0.03 and lowest == pytest.approx(echoed(output, "last"), abs=2e-3)
+    assert share == pytest.approx(2 / 3, abs=0.03)
 
 
 # Sampling margin

@@ -116,3 +116,161 @@ def test_power_up_ramps_every_dc_source_and_holds_the_sender():
 ])
 def test_only_numerical_failures_go_to_another_strategy(text, expected):
     assert bench.numerical(bench.SpiceError(text)) is expected
+
+
+def test_each_half_is_wired_as_in_the_receiver():
+    lines = bench.half_lines("even", "odd", "ckp ckn", "inp inn", "trim_even")
+    ports = lines[0].split()
+    assert ports[-5:] == ["vcc", "vdd", "0", "vbias", "dfe_half"]
+    assert ports[9:15] == ["sump_even", "sumn_even", "dacp_even", "dacn_even", "fbp_even", "fbn_even"]
+    # The trim's ip leg on the sumn cascode, the threshold sink on both
+    trim = next(line for line in lines if line.startswith("xtrim_even")).split()
+    assert trim[7:9] == ["dacn_even", "dacp_even"] and trim[-1] == "trim_dac"
+    assert "xlevel_even dacp_even dacn_even vdd 0 vbias threshold_sink" in lines
+    for node in ("dacp_even", "dacn_even", "itap_even"):
+        assert f"cw{node} {node} 0 10f" in lines
+
+
+# slicer trials from power-up
+
+def settled_stretch(value=2.7e-3, drift=0.0, first=-bench.SLICER_SAVED, last=0.7e-9):
+    t = np.concatenate([np.linspace(first, 0, 200), np.linspace(5e-12, last, 100)])
+    ahead = np.clip((t - first) / -first, 0, 1)
+    return t, value + drift * (ahead - 1) + 1e-3 * (t > 0.1e-9)
+
+
+@pytest.mark.parametrize("value", [2.7e-3, -4.6e-3])
+def test_held_reads_the_level_at_the_start(value):
+    t, values = settled_stretch(value)
+    assert bench.held(t, values, "summer") == pytest.approx(value, abs=1e-9)
+
+
+def test_held_fails_at_twice_the_drift_allowed_in_either_sign():
+    t, values = settled_stretch(drift=bench.SLICER_DRIFT / 2)
+    bench.held(t, values, "summer")
+    for drift in (2 * bench.SLICER_DRIFT, -2 * bench.SLICER_DRIFT):
+        t, values = settled_stretch(drift=drift)
+        with pytest.raises(MeasureError, match="moved"):
+            bench.held(t, values, "summer")
+
+
+def test_held_takes_the_ringing_of_long_steps_for_no_drift():
+    t, values = settled_stretch()
+    ahead = t < 0
+    values[ahead] += 3 * bench.SLICER_DRIFT * (-1) ** np.arange(np.count_nonzero(ahead))
+    assert bench.held(t, values, "summer") == pytest.approx(2.7e-3, abs=1e-9)
+    values[ahead] += 2 * bench.SLICER_DRIFT * np.linspace(0, 1, np.count_nonzero(ahead))
+    with pytest.raises(MeasureError, match="moved"):
+        bench.held(t, values, "summer")
+
+
+def test_held_fails_without_the_saved_stretch_or_with_nan():
+    t, values = settled_stretch(first=-bench.SLICER_SAVED / 4)
+    with pytest.raises(MeasureError, match="saves"):
+        bench.held(t, values, "summer")
+    t, values = settled_stretch(first=0.1e-9)
+    with pytest.raises(MeasureError):
+        bench.held(t, values, "summer")
+    t, values = settled_stretch()
+    values[50] = np.nan
+    with pytest.raises(MeasureError):
+        bench.held(t, values, "summer")
+
+
+def clock_levels(points: str) -> list[tuple[float, str]]:
+    words = points.split()
+    return [(float(time.rstrip("p")) * 1e-12, level) for time, level in zip(words[::2], words[1::2])]
+
+
+@pytest.mark.parametrize("sign, tracking", [(1, False), (-1, False), (1, True), (-1, True)])
+def test_a_delayed_clock_ramps_up_and_keeps_its_edges_after_the_delay(sign, tracking):
+    held_points = clock_levels(bench.clock_points(sign, tracking))
+    delayed = clock_levels(bench.clock_points(sign, tracking, bench.SLICER_START))
+    assert delayed[:2] == [(0.0, "0"), (pytest.approx(bench.SLICER_RISE), held_points[0][1])]
+    assert [level for _, level in delayed[2:]] == [level for _, level in held_points[1:]]
+    assert [time for time, _ in delayed[2:]] == pytest.approx([time + bench.SLICER_START for time, _ in held_points[1:]])
+    assert held_points[1][1] == held_points[0][1]
+
+
+def test_a_delayed_prbs_keeps_its_edges_after_the_delay():
+    held_points = bench.prbs_points().split()
+    delayed = bench.prbs_points(bench.SLICER_START).split()
+    assert delayed[:2] == held_points[:2]
+    assert delayed[3::2] == held_points[3::2]
+    times = [float(word.rstrip("p")) * 1e-12 for word in delayed[2::2]]
+    assert times == pytest.approx([float(word.rstrip("p")) * 1e-12 + bench.SLICER_START for word in held_points[2::2]])
+
+
+def test_the_powered_slicer_deck_ramps_its_supplies_and_takes_no_guess():
+    env = {"SIGNOFF_CORNER": "tt", "SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice"}
+    lines = bench.slicer_deck(env, 1.2, ".option method=gear").splitlines()
+    ramp = f"pwl(0 0 {bench.SLICER_RISE * 1e9:.1f}n"
+    for name, level in (("vvcc", "{vcc}"), ("vvdd", "{vdd}"), ("vmid", "{vcc-0.4}")):
+        line = next(line for line in lines if line.startswith(name + " "))
+        assert line.endswith(f"{ramp} {level})")
+    assert not any(line.startswith((".ic", ".nodeset")) for line in lines)
+    clock = next(line for line in lines if line.startswith("vckp_even "))
+    assert clock == f"vckp_even sckp_even 0 pwl({bench.clock_points(1, delay=bench.SLICER_START)})"
+    assert lines[-2:] == [".option method=gear", ".end"]
+
+
+def test_a_trial_holds_to_the_start_and_resumes_at_its_own_step():
+    slicers = bench.Slicers.__new__(bench.Slicers)
+    slicers.fine = False
+    control = slicers.tran(0.66e-9)
+    tran = next(line for line in control if line.startswith("tran")).split()
+    assert float(tran[1]) == bench.STEP and tran[-1] == "uic"
+    assert float(tran[2]) == pytest.approx(bench.SLICER_START + 0.66e-9)
+    assert float(tran[3]) == pytest.approx(bench.SLICER_START - bench.SLICER_SAVED)
+    stop = float(control[1].split()[-1])
+    assert control[0] == "set nostepsizelimit" and stop == pytest.approx(bench.SLICER_START - bench.SLICER_AHEAD)
+    assert control.index("unset nostepsizelimit") < control.index("resume") == len(control) - 1
+    assert control.index("delete all") > control.index(next(line for line in control if line.startswith("tran")))
+    slicers.fine = True
+    assert float(next(line for line in slicers.tran(0.66e-9) if line.startswith("tran")).split()[1]) == bench.FINE_STEP
+    held_only = slicers.tran(0)
+    assert "resume" not in held_only and not any(line.startswith("stop") for line in held_only)
+    assert slicers.expand(["alter vsend dc = 1", "trial 0"]) == ["alter vsend dc = 1"] + held_only
+
+
+def trial_slicers(tmp_path, signs, stop_short=0.0, summer_drift=0.0):
+    """Slicers whose session writes a trial run: each half's latch output at signs[half] x 0.2 V
+    after the start, flat summers and feet, and the run ending stop_short ahead of its stop."""
+    slicers = bench.Slicers.__new__(bench.Slicers)
+    slicers.folder, slicers.runs, slicers.fine, slicers.feet = tmp_path, 0, False, {}
+
+    def call(commands):
+        name = next(command.split()[1] for command in commands if command.startswith("wrdata"))
+        stop = bench.strobe_times("odd", 1)[-1] + 10e-12
+        t = np.concatenate([np.linspace(-bench.SLICER_SAVED, 0, 40), np.arange(5e-12, stop - stop_short, 5e-12)])
+        columns = {"time": t + bench.SLICER_START}
+        for half in bench.HALVES:
+            out = 0.2 * signs[half] * (t > 0)
+            columns[f"v(outp_{half})"], columns[f"v(outn_{half})"] = 2.4 + out / 2, 2.4 - out / 2
+            columns[f"v(x{half}.footp)"] = np.full_like(t, 0.34 if half == "even" else 0.36)
+            columns[f"v(x{half}.footn)"] = np.full_like(t, 0.35)
+            columns[f"v(sump_{half})"] = 2.2 + summer_drift * (t + bench.SLICER_SAVED) / bench.SLICER_SAVED
+            columns[f"v(sumn_{half})"] = np.full_like(t, 2.2)
+        rows = [" ".join(columns)] + [" ".join(f"{column[k]:.12e}" for column in columns.values())
+                                     for k in range(t.size)]
+        (tmp_path / name).write_text("\n".join(rows) + "\n")
+        return []
+
+    slicers.call = call
+    return slicers
+
+
+@pytest.mark.parametrize("signs", [{"even": 1, "odd": -1}, {"even": -1, "odd": 1}])
+def test_a_trial_reads_each_half_and_its_foot_at_the_start(tmp_path, signs):
+    slicers = trial_slicers(tmp_path, signs)
+    found = slicers.run([], 1)
+    assert {half: list(bits) for half, bits in found.items()} == \
+        {half: [1 if sign > 0 else 0] for half, sign in signs.items()}
+    assert slicers.feet == {"even": pytest.approx(0.34), "odd": pytest.approx(0.35)}
+
+
+def test_a_trial_that_stops_short_or_drifts_fails(tmp_path):
+    with pytest.raises(MeasureError, match="stopped"):
+        trial_slicers(tmp_path, {"even": 1, "odd": 1}, stop_short=20e-12).run([], 1)
+    with pytest.raises(MeasureError, match="moved"):
+        trial_slicers(tmp_path, {"even": 1, "odd": 1}, summer_drift=4 * bench.SLICER_DRIFT).run([], 1)

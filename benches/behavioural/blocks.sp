@@ -66,7 +66,9 @@ Cn outn vss 10f
 .ends ctle_stage
 
 * Summer as a current-steering stage, master and slave latches; the tap current is taken from the itap port
-.subckt dfe_half inp inn tapp tapn clkp clkn cal itap ioffp ioffn fbp fbn outp outn vcc vdd vss vbias
+.subckt dfe_half inp inn tapp tapn clkp clkn cal itap ioffp ioffn dacp dacn fbp fbn outp outn vcc vdd vss vbias
+Vdacp ioffp dacp 0
+Vdacn ioffn dacn 0
 Rp vcc ioffp 300
 Rn vcc ioffn 300
 Cp ioffp vss 20f

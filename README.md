@@ -127,10 +127,13 @@ code and clock phase that the logic found on the model, and on its trims less th
 cancelled the model's own slicer offsets. It compares the model's eye with
 the transistors' on the same bits, codes and phase.
 
-The whole receiver has no operating point that Newton finds from scratch, so the lane solves the
-CML part and the CMOS part apart and hands both to the whole deck as a guess (see
-`doc/design_notes.rst`). The cable's bulk delay is cut to one UI in its lossless line. Lines
-are read at the centre of their bits from 4 ns on and aligned with the sent PRBS-7 once a half.
+Newton's operating point on the whole receiver runs to NaN at ss and ff, so the lane powers up
+from zero instead. Every supply and code source ramps up over 2 ns while the clock and the sender
+hold their first levels for 1 us, and ngspice takes steps of up to 0.5 ns under Gear integration
+(2.4 ns under the trapezoidal rule where that start fails). The run then stops, caps its step at
+5 ps and resumes as the clock starts (see `doc/design_notes.rst`). The cable's bulk delay is cut
+to one UI in its lossless line. Lines are read at the centre of their bits from 4 ns on and
+aligned with the sent PRBS-7 once a half.
 Every tree output is compared with the bits its line should carry, from the time its own bits
 left start-up: 8 ns later for the complete tree's words and 2 ns later for the first stages.
 The lane also prints how far each 4 GHz first stage, each 2 GHz second stage and the trees sample
