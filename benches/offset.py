@@ -68,11 +68,16 @@ def code_nodes(name: str) -> str:
     return " ".join(f"{name}{bit}" for bit in reversed(range(6)))
 
 
+CLOCK_CROSSING = "{vcc-0.9}"
+CLOCK_PARTS = 20e-12
+
+
 def clock_points(sign: int, tracking_start: bool = False, delay: float = 0.0) -> str:
     """PWL of one clock leg (sign 1 for ckp) with 25 ps edges; the first rising crossing is even_edge(0) + delay.
 
     The leg starts low, or with tracking_start high until its first falling edge. With a delay it
-    ramps up from zero with the supplies and holds its first level until then.
+    ramps up from zero to the crossing with the supplies, holds it until the delay, and goes to its
+    first level CLOCK_PARTS after the delay.
     """
     stop = even_edge(SETTLING + COUNTED + 2)
     low, high = ("{vcc-1.05}", "{vcc-0.75}")[::sign]
@@ -86,9 +91,14 @@ def clock_points(sign: int, tracking_start: bool = False, delay: float = 0.0) ->
         points += [(edge, low), (edge + EDGE, high), (edge + UI, high), (edge + UI + EDGE, low)]
         edge += PERIOD
     if delay:
-        # No corner at the delay itself. With one there, tt sample 5 under Gear integration lost
+        # Both legs hold the crossing through the power-up, so that no latch is held while the bias
+        # block starts: a held slave regenerating from balance under the power-up's long steps lost
+        # its time step 13 to 15 ns into the ramp in tt sample 2 and ss_cold sample 1, under Gear
+        # and at 1 ps trial steps too. The legs part just after the delay, at the trial's own step.
+        # No corner at the delay itself: with one there, tt sample 5 under Gear integration lost
         # its time step 0.24 ps after it.
-        points = [(0.0, "0"), (SLICER_RISE, points[0][1])] + [(time + delay, level) for time, level in points[1:]]
+        points = [(0.0, "0"), (SLICER_RISE, CLOCK_CROSSING), (delay + CLOCK_PARTS, CLOCK_CROSSING),
+                  (delay + CLOCK_PARTS + EDGE, points[0][1])] + [(time + delay, level) for time, level in points[1:]]
     return " ".join(f"{time * 1e12:.1f}p {level}" for time, level in points)
 
 
@@ -161,7 +171,8 @@ def slicer_deck(env: dict, vdd: float, options: str = "") -> str:
         "* 8 GHz clock at level K, 0.6 Vppd from 50 ohm, a source for each half",
         "* The npn13G2 thermal nodes (about 5 ns) keep a latch's state during the hold as an offset of",
         "* a few mV through a run of 1 ns. A held master is latched there, so each half's clock starts",
-        "* with its master tracking, and differs from the receiver's only before its first edge.",
+        "* with its master tracking, and differs from the receiver's only before its first edge. Through",
+        "* the power-up both legs sit at the crossing, so that no latch holds while the bias starts.",
         f"vckp_even sckp_even 0 pwl({clock_points(1, delay=delay)})",
         f"vckn_even sckn_even 0 pwl({clock_points(-1, delay=delay)})",
         f"vckp_odd sckp_odd 0 pwl({clock_points(1, True, delay)})",
