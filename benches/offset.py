@@ -68,16 +68,11 @@ def code_nodes(name: str) -> str:
     return " ".join(f"{name}{bit}" for bit in reversed(range(6)))
 
 
-CLOCK_CROSSING = "{vcc-0.9}"
-CLOCK_PARTS = 20e-12
-
-
 def clock_points(sign: int, tracking_start: bool = False, delay: float = 0.0) -> str:
     """PWL of one clock leg (sign 1 for ckp) with 25 ps edges; the first rising crossing is even_edge(0) + delay.
 
     The leg starts low, or with tracking_start high until its first falling edge. With a delay it
-    ramps up from zero to the crossing with the supplies, holds it until the delay, and goes to its
-    first level CLOCK_PARTS after the delay.
+    ramps up from zero with the supplies and holds its first level until then.
     """
     stop = even_edge(SETTLING + COUNTED + 2)
     low, high = ("{vcc-1.05}", "{vcc-0.75}")[::sign]
@@ -91,14 +86,9 @@ def clock_points(sign: int, tracking_start: bool = False, delay: float = 0.0) ->
         points += [(edge, low), (edge + EDGE, high), (edge + UI, high), (edge + UI + EDGE, low)]
         edge += PERIOD
     if delay:
-        # Both legs hold the crossing through the power-up, so that no latch is held while the bias
-        # block starts: a held slave regenerating from balance under the power-up's long steps lost
-        # its time step 13 to 15 ns into the ramp in tt sample 2 and ss_cold sample 1, under Gear
-        # and at 1 ps trial steps too. The legs part just after the delay, at the trial's own step.
-        # No corner at the delay itself: with one there, tt sample 5 under Gear integration lost
+        # No corner at the delay itself. With one there, tt sample 5 under Gear integration lost
         # its time step 0.24 ps after it.
-        points = [(0.0, "0"), (SLICER_RISE, CLOCK_CROSSING), (delay + CLOCK_PARTS, CLOCK_CROSSING),
-                  (delay + CLOCK_PARTS + EDGE, points[0][1])] + [(time + delay, level) for time, level in points[1:]]
+        points = [(0.0, "0"), (SLICER_RISE, points[0][1])] + [(time + delay, level) for time, level in points[1:]]
     return " ".join(f"{time * 1e12:.1f}p {level}" for time, level in points)
 
 
@@ -124,8 +114,14 @@ def half_lines(half: str, other: str, clock: str, inputs: str, trim: str) -> lis
         # leg takes its current through the sumn cascode.
         f"xtrim_{half} {code_nodes(trim)} dacn_{half} dacp_{half} vdd 0 vbias trim_dac",
         f"xlevel_{half} dacp_{half} dacn_{half} vdd 0 vbias threshold_sink",
-        "* demultiplexer input stand-in, one latch data pair",
-        f"xdemux_{half} outp_{half} outn_{half} vcc 0 vbias tap_dummy",
+        # The slave's load only carries the decision that the master has made, so the demultiplexer
+        # is stood in for by its input capacitance: two latch data-pair bases a leg, about 5 fF each
+        # (the npn13G2's cbe, cbc and their parasitics on the slicer bench). A tap_dummy pair in its
+        # place lost its time step 13 to 18 ns into the power-up, as the bias block started, in
+        # tt sample 2 and ss_cold sample 1 under both integration methods and with either solver.
+        "* demultiplexer input stand-in, two latch data-pair bases a leg",
+        f"xdemuxp_{half} outp_{half} 0 cap_cmim w=2.5u l=2.5u",
+        f"xdemuxn_{half} outn_{half} 0 cap_cmim w=2.5u l=2.5u",
     ] + [line for net, load in (("fbp", 20), ("fbn", 20), ("outp", 16), ("outn", 16), ("dacp", 10),
                                 ("dacn", 10), ("itap", 10))
          for line in ("* wire", f"cw{net}_{half} {net}_{half} 0 {load}f")]
@@ -171,8 +167,7 @@ def slicer_deck(env: dict, vdd: float, options: str = "") -> str:
         "* 8 GHz clock at level K, 0.6 Vppd from 50 ohm, a source for each half",
         "* The npn13G2 thermal nodes (about 5 ns) keep a latch's state during the hold as an offset of",
         "* a few mV through a run of 1 ns. A held master is latched there, so each half's clock starts",
-        "* with its master tracking, and differs from the receiver's only before its first edge. Through",
-        "* the power-up both legs sit at the crossing, so that no latch holds while the bias starts.",
+        "* with its master tracking, and differs from the receiver's only before its first edge.",
         f"vckp_even sckp_even 0 pwl({clock_points(1, delay=delay)})",
         f"vckn_even sckn_even 0 pwl({clock_points(-1, delay=delay)})",
         f"vckp_odd sckp_odd 0 pwl({clock_points(1, True, delay)})",
@@ -255,7 +250,7 @@ def numerical(failure: SpiceError) -> bool:
 # differential settles over about 90 ns (tt sample 5, 4.65 mV at 400 ns and 4.67 mV at 600 ns), so
 # the hold is 1 us. Until SLICER_AHEAD before the start nostepsizelimit lets the step grow to a
 # fiftieth of the saved span, and the resume caps it at the trial's own step. With steps of up to
-# 2 ns the trapezoidal rule lost its time step in the hold of tt sample 2 (xdemux_odd at 691 ns),
+# 2 ns the trapezoidal rule lost its time step in the hold of tt sample 2 (in the tap_dummy that then stood in for the odd demultiplexer, at 691 ns),
 # and with 0.5 ns it ran through. With the 2 ns ramp of the front end's power-up it lost it in
 # the same HBT 1.03 ns into the ramp in every ss sample, and a 10 ns ramp ran through.
 #

@@ -186,16 +186,10 @@ def clock_levels(points: str) -> list[tuple[float, str]]:
 def test_a_delayed_clock_ramps_up_and_keeps_its_edges_after_the_delay(sign, tracking):
     held_points = clock_levels(bench.clock_points(sign, tracking))
     delayed = clock_levels(bench.clock_points(sign, tracking, bench.SLICER_START))
-    crossing = bench.CLOCK_CROSSING
-    parted = bench.SLICER_START + bench.CLOCK_PARTS
-    assert delayed[:4] == [(0.0, "0"), (pytest.approx(bench.SLICER_RISE), crossing), (pytest.approx(parted), crossing),
-                           (pytest.approx(parted + bench.EDGE), held_points[0][1])]
-    assert [level for _, level in delayed[4:]] == [level for _, level in held_points[1:]]
-    assert [time for time, _ in delayed[4:]] == pytest.approx([time + bench.SLICER_START for time, _ in held_points[1:]])
+    assert delayed[:2] == [(0.0, "0"), (pytest.approx(bench.SLICER_RISE), held_points[0][1])]
+    assert [level for _, level in delayed[2:]] == [level for _, level in held_points[1:]]
+    assert [time for time, _ in delayed[2:]] == pytest.approx([time + bench.SLICER_START for time, _ in held_points[1:]])
     assert held_points[1][1] == held_points[0][1]
-    # the legs part ahead of the first edge, after the held run ends, and both hold the same crossing
-    assert bench.SLICER_START < parted and parted + bench.EDGE < delayed[4][0]
-    assert crossing == "{vcc-0.9}"
 
 
 def test_a_delayed_prbs_keeps_its_edges_after_the_delay():
