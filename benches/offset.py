@@ -250,8 +250,8 @@ def numerical(failure: SpiceError) -> bool:
 # differential settles over about 90 ns (tt sample 5, 4.65 mV at 400 ns and 4.67 mV at 600 ns), so
 # the hold is 1 us. Until SLICER_AHEAD before the start nostepsizelimit lets the step grow to a
 # fiftieth of the saved span, and the resume caps it at the trial's own step. With steps of up to
-# 2 ns the trapezoidal rule lost its time step in the hold of tt sample 2 (in the tap_dummy that then stood in for the odd demultiplexer, at 691 ns),
-# and with 0.5 ns it ran through. With the 2 ns ramp of the front end's power-up it lost it in
+# 2 ns the trapezoidal rule lost its time step in the hold of tt sample 2 (at 691 ns, in the
+# tap_dummy that then stood in for the odd demultiplexer), and with 0.5 ns it ran through. With the 2 ns ramp of the front end's power-up it lost it in
 # the same HBT 1.03 ns into the ramp in every ss sample, and a 10 ns ramp ran through.
 #
 # The trials run under the trapezoidal rule, as they did from the operating point, and Gear
