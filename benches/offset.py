@@ -250,9 +250,12 @@ def numerical(failure: SpiceError) -> bool:
 # differential settles over about 90 ns (tt sample 5, 4.65 mV at 400 ns and 4.67 mV at 600 ns), so
 # the hold is 1 us. Until SLICER_AHEAD before the start nostepsizelimit lets the step grow to a
 # fiftieth of the saved span, and the resume caps it at the trial's own step. With steps of up to
-# 2 ns the trapezoidal rule lost its time step in the hold of tt sample 2 (at 691 ns, in the
-# tap_dummy that then stood in for the odd demultiplexer), and with 0.5 ns it ran through. With the 2 ns ramp of the front end's power-up it lost it in
-# the same HBT 1.03 ns into the ramp in every ss sample, and a 10 ns ramp ran through.
+# 2 ns the trapezoidal rule lost its time step in the hold of tt sample 2 (at 691 ns), and with
+# 0.5 ns it ran through; with the 2 ns ramp of the front end's power-up it lost it 1.03 ns into
+# the ramp in every ss sample, and a 10 ns ramp ran through. Both failures were in the HBT of the
+# tap_dummy pair that then stood in for the odd demultiplexer. With its input capacitance in
+# that place, tt sample 2 and ss_cold sample 1 ran through their held runs at 2 ns steps in 5
+# to 7 CPU s, against 12 to 15 s at 0.5 ns, so 100 ns are saved ahead of the start.
 #
 # The trials run under the trapezoidal rule, as they did from the operating point, and Gear
 # integration comes second. Under Gear tt sample 1 settled its even trim at code 28 instead of 29
@@ -260,7 +263,7 @@ def numerical(failure: SpiceError) -> bool:
 SLICER_START = 1e-6
 SLICER_RISE = 10e-9
 SLICER_AHEAD = 0.5e-9
-SLICER_SAVED = 25e-9
+SLICER_SAVED = 100e-9
 SLICER_DRIFT = 10e-6
 POWERED_STRATEGIES = ("", ".option method=gear")
 
