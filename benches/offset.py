@@ -255,17 +255,13 @@ def numerical(failure: SpiceError) -> bool:
 # the ramp in every ss sample, and a 10 ns ramp ran through. Both failures were in the HBT of the
 # tap_dummy pair that then stood in for the odd demultiplexer. With its input capacitance in
 # that place, tt sample 2 and ss_cold sample 1 ran through their held runs at 2 ns steps in 5
-# to 7 CPU s, against 12 to 15 s at 0.5 ns, so 100 ns are saved ahead of the start. ff sample 3
-# then lost its time step 8.5 ns into the 10 ns ramp, in the tap_dummy on the odd master, and so
-# did the same run with 20 points on the ramp, while 10 and 40 points passed. Over a 100 ns
-# ramp, still short of the hold, ff sample 3, tt sample 2 and ss_cold sample 1 all ran through,
-# as they did over 50 and 200 ns.
+# to 7 CPU s, against 12 to 15 s at 0.5 ns, so 100 ns are saved ahead of the start.
 #
 # The trials run under the trapezoidal rule, as they did from the operating point, and Gear
 # integration comes second. Under Gear tt sample 1 settled its even trim at code 28 instead of 29
 # and its odd split 1.1 mV higher, while the trapezoidal rule gave every figure as before.
 SLICER_START = 1e-6
-SLICER_RISE = 100e-9
+SLICER_RISE = 10e-9
 SLICER_AHEAD = 0.5e-9
 SLICER_SAVED = 100e-9
 SLICER_DRIFT = 10e-6
@@ -454,8 +450,7 @@ def split(slicers: Slicers, codes: dict[str, int], gain: dict[str, float]) -> di
 # common-mode loop in cm_shift took to settle at ff. In ff sample 1 the ends of the holds matched
 # the operating points to within 1 uV. Gear integration as in the lane bench, whose power-up run
 # under the trapezoidal rule sent an idle HBT's temperature to NaN.
-# The front end's power-up ramps as the slicers' does.
-POWER_UP_RISE = SLICER_RISE
+POWER_UP_RISE = 2e-9
 POWER_UP_STEP = 2e-9
 HOLD = 1.5e-6
 COMMON_MODE_RAMP = 20e-9
