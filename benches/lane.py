@@ -964,15 +964,14 @@ def lane(run: Setup, training: Training, clock_delay: float,
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     failures = []
-    for index, (options, cap) in enumerate(START_STRATEGIES):
+    for index, (options, cap) in enumerate(start_strategies(run.corner)):
         deck = body + [options] + head + start_control(STEP, LANE_START + stop + 1e-9, cap) + tail
         name = "lane" if index == 0 else f"lane_{index + 1}"
         try:
             log, _ = simulate(run, name, "\n".join(deck) + "\n")
             break
         except LaneError as failure:
-            # The sign-off voids a run whose output quotes an ngspice error, so the error stays in the log.
-            print(f"lane start with '{options}' and steps of up to {cap * 1e9:g} ns failed, see {name}.log")
+            print(f"lane start with '{options}' and steps of up to {cap * 1e9:g} ns failed: {failure}")
             failures.append(str(failure))
     else:
         raise LaneError(f"lane: no start with any strategy: {failures[-1]}")
@@ -1010,6 +1009,14 @@ LANE_START = 1e-6
 LANE_AHEAD = 0.5e-9
 LANE_BEYOND = 0.5e-9
 START_STRATEGIES = ((".option klu method=gear", 0.5e-9), (".option klu", 2.4e-9))
+# At ff the Gear start lost its time step in every lane run, and the trapezoidal start ran through,
+# so there the trapezoidal rule goes first; a start that fails is reported with ngspice's words.
+TRAPEZOIDAL_FIRST_CORNERS = ("ff",)
+
+
+def start_strategies(corner: str) -> tuple:
+    """The lane's starts in the order they are tried at the corner."""
+    return START_STRATEGIES[::-1] if corner in TRAPEZOIDAL_FIRST_CORNERS else START_STRATEGIES
 # The power-up's last nanoseconds are saved, and no summer node may move faster than
 # LANE_DRIFT across them. At ss the summers moved about 0.5 mV/us over the last 200 ns of a 1 us
 # power-up.

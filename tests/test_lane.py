@@ -725,9 +725,9 @@ def test_an_unsettled_short_or_incomplete_lane_run_fails(data):
         lane.lane_window(data)
 
 
-def lane_run(tmp_path, monkeypatch, outcomes):
+def lane_run(tmp_path, monkeypatch, outcomes, corner="ss"):
     """lane() on a stand-in simulator that fails or passes each start in turn; returns the decks it was given."""
-    run = lane.Setup("ss", tmp_path / "header.spice", tmp_path / "cells.sp", tmp_path, 1.08, 2.375,
+    run = lane.Setup(corner, tmp_path / "header.spice", tmp_path / "cells.sp", tmp_path, 1.08, 2.375,
                      tmp_path / "cells_lane.sp")
     monkeypatch.setattr(lane, "_FOLDER", tmp_path)
     codes = lane.model.Codes(ctle=4, tap=8, trim_even=32, trim_odd=31, trim_monitor=32, threshold=32)
@@ -760,6 +760,18 @@ def test_the_lane_tries_its_starts_in_turn(tmp_path, monkeypatch):
         assert re.search(r"^Vvcc vcc 0 pwl\(0 0 ", text, re.MULTILINE)
         assert ".nodeset" not in text
     assert data["time"][0] == pytest.approx(0.0, abs=1e-15)
+
+
+def test_the_lane_starts_with_the_trapezoidal_rule_at_ff_and_quotes_a_failed_start(tmp_path, monkeypatch, capsys):
+    decks, start = lane_run(tmp_path, monkeypatch, [False, True], corner="ff")
+    start()
+    first, second = (text.splitlines() for _, text in decks)
+    assert ".option klu" in first and ".option klu method=gear" not in first
+    assert ".option klu method=gear" in second
+    assert "lane: ngspice failed" in capsys.readouterr().out
+    assert lane.start_strategies("ff") == lane.START_STRATEGIES[::-1]
+    for corner in ("tt", "ss", "ss_cold"):
+        assert lane.start_strategies(corner) == lane.START_STRATEGIES
 
 
 def test_a_lane_that_no_start_carries_fails(tmp_path, monkeypatch):
