@@ -758,10 +758,8 @@ def code_steps(run: Setup, guess: list[str]) -> measure.Steps:
 
             # Once the sweep's first point is found, the deck's operating point holds and only
             # the sweep went astray, so the codes apart come next rather than the other deck.
-            # The sweep's own messages stay in its log, because the sign-off voids a run whose
-            # output quotes an ngspice error.
             if sweep_started(run.folder / f"{name}.txt"):
-                print(f"code steps from four operating points apart, the sweep having lost its way (see {name}.log)")
+                print(f"code steps from four operating points apart, the sweep having lost its way: {failure}")
                 return code_steps_apart(run, guess, held)
             continue
         parts = [measure.read_wrdata(run.folder / f"{name}{part}.txt", ["summer"], scale="v-sweep")
