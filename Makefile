@@ -4,7 +4,7 @@ CORNER ?= tt
 PYTHON ?= python3
 CONFIG := signoff/stirna.toml
 
-.PHONY: setup lane model budget latch scan pulse-cases test pytest signoff crossed channel tables plots logic training-plot
+.PHONY: setup lane model budget scan pulse-cases test pytest signoff crossed channel tables plots logic training-plot
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -36,12 +36,6 @@ scan: setup
 	  --output doc/plots/bathtub_$(CORNER).png
 
 # The logic bench's pulse sets, copied from the model bench's runs at tt and ss
-# The latch's sensitivity and window for the model: the dfe bench at the model's four corners, whose
-# figures benches/latch.py writes to benches/latch.json with a digest of everything they rest on
-latch: setup
-	signoff sim -j 4 --out build/latch $(CONFIG) dfe --corner tt,ss,ss_cold,ff
-	$(PYTHON) benches/latch.py build/latch
-
 pulse-cases: setup
 	for corner in tt ss; do \
 	  signoff sim $(CONFIG) model --corner $$corner && \
