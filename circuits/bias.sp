@@ -37,11 +37,7 @@ xmd vbias vbias vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u
 xrst vcc st vss rhigh w=0.5u l=90u b=0 m=1
 xmsc st vdd sx vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmss sx vbias vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* The pull-down reaches the mirror gate through about 12 kohm, which limits the start-up kick.
-* Pulled down directly, the gate went to NaN in ngspice as the core started in some power-ups
-* (the VBIC temperature limit received NaN), while no node had failed to converge.
-xrsu pg1 pgs vss rppd w=0.5u l=20u b=0 m=1
-xms pgs st vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xms pg1 st vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * wire
 cw1 pg1 vss 2f
@@ -63,6 +59,4 @@ cw8 pg2 vss 2f
 cw9 st vss 2f
 * wire
 cw10 sx vss 2f
-* wire
-cw11 pgs vss 2f
 .ends
