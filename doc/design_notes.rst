@@ -1237,7 +1237,7 @@ Offset bench power-ups that lose their time step (open)
    at NaN, during the ramp and during the settled hold alike, at the same instant under KLU and
    Sparse and with a larger gmin. At 0.5 ns steps that run goes through. ``xbias.pg1`` is the
    deck's first node, so its being named first does not place the device either. In ss sample 2
-   the run had settled for hundreds of nanoseconds before the failure at 574 ns: the thermal
+   of attempt 5 the run had settled for hundreds of nanoseconds before the failure at 574 ns: the thermal
    nodes stood still to 1e-9, while the trapezoidal rule rang by 50 uV from step to step at the
    start-up node. With self-heating off in the bias core's diode-connected npn13G2 (xqd1) that
    run went through; with it off in all five bias transistors it failed at 550 ns. Which device
