@@ -89,29 +89,11 @@ def deck_text(header: Path, cells: Path) -> str:
     return f".include {header}\n.include {cells}\n" + text.split("\n", 1)[1]
 
 
-# Operating-point strategies tried in turn, each in a new session, when an operating point fails:
-# whether the deck keeps its nodesets, and extra options. The deck's own rshunt comes first.
-# Without nodesets the operating point at tt took 3.7 CPU s of dynamic gmin stepping, against 21 s
-# with them, where Newton's first pass sent the VBIC temperature limit to NaN and gmin stepping
-# took the rest; every node came out within 3 uV (thermal nodes 2.2 uK) of the run with them.
-OP_OPTIONS = ((False, ""), (True, ""), (True, ".option noopiter gmin=1e-10"))
+# Operating-point options tried in turn, each in a new session, when an operating point fails.
+# The deck's own rshunt comes first.
+OP_OPTIONS = ("", ".option noopiter gmin=1e-10")
 OP_FAILURE = ("Transient op failed", "DC solution failed", "doesn't converge", "no convergence",
               "operating point could not be simulated")
-
-
-def without_nodesets(text: str) -> str:
-    """A deck's text with its .nodeset lines, and the lines that continue them, left out."""
-    kept = []
-    dropping = False
-    for line in text.split("\n"):
-        if line.lower().startswith(".nodeset"):
-            dropping = True
-            continue
-        if dropping and line.startswith("+"):
-            continue
-        dropping = False
-        kept.append(line)
-    return "\n".join(kept)
 
 
 class Bench:
@@ -128,9 +110,8 @@ class Bench:
 
     def start(self) -> Session:
         deck = self.folder / "dfe.sp"
-        guesses, options = OP_OPTIONS[self.strategy]
-        text = self.text if guesses else without_nodesets(self.text)
-        deck.write_text(text.replace("\n.end", f"\n{options}\n.end") if options else text)
+        options = OP_OPTIONS[self.strategy]
+        deck.write_text(self.text.replace("\n.end", f"\n{options}\n.end") if options else self.text)
         return Session(deck, self.folder / f"dfe{self.strategy or ''}.log")
 
     def call(self, commands: list[str]) -> list[str]:
@@ -141,9 +122,7 @@ class Bench:
             except SpiceError as failure:
                 if not any(text in str(failure) for text in OP_FAILURE) or self.strategy + 1 >= len(OP_OPTIONS):
                     raise
-                guesses, options = OP_OPTIONS[self.strategy + 1]
-                print(f"operating point failed ({failure}); new session {'with' if guesses else 'without'} "
-                      f"the nodesets{', ' + options if options else ''}")
+                print(f"operating point failed ({failure}); new session with {OP_OPTIONS[self.strategy + 1]}")
                 self.session.close()
                 self.strategy += 1
                 self.session = self.start()

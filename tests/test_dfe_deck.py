@@ -325,23 +325,14 @@ def bench(tmp_path, monkeypatch):
 
 
 def test_failed_operating_point_goes_on_in_a_new_session(bench):
-    FakeSession.failures = ["ngspice: Error: Transient op failed, timestep too small; see dfe.log"] * 2
+    FakeSession.failures = ["ngspice: Error: Transient op failed, timestep too small; see dfe.log"]
     assert bench.call(["op"]) == ["done"]
-    assert bench.strategy == 2
-    first, second, third = FakeSession.decks
-    # the first session has no nodesets, the next ones have every one, and the last its options too
-    assert ".nodeset" not in first and "\n+ v(" not in first
-    for deck in (second, third):
-        assert deck.count(".nodeset v(vbias)=0.68") == 1
-        assert deck.count(".nodeset") == bench.text.count(".nodeset")
-    assert dfe_bench.OP_OPTIONS[2][1] in third and dfe_bench.OP_OPTIONS[2][1] not in first + second
+    assert bench.strategy == 1
+    assert dfe_bench.OP_OPTIONS[1] in FakeSession.decks[-1]
+    assert dfe_bench.OP_OPTIONS[1] not in FakeSession.decks[0]
     for deck in FakeSession.decks:
+        assert deck.count(".nodeset v(vbias)=0.68") == 1
         assert deck.rstrip().endswith(".end")
-
-
-def test_nodesets_and_their_continuations_are_left_out():
-    text = "* t\nr1 a b 1k\n.nodeset v(a)=1\n+ v(b)=2\n+ v(c)=3\nc1 a 0 1f\n.NODESET v(d)=1\n.end"
-    assert dfe_bench.without_nodesets(text) == "* t\nr1 a b 1k\nc1 a 0 1f\n.end"
 
 
 def test_other_failures_and_the_last_strategy_raise(bench):
