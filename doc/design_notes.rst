@@ -1248,8 +1248,10 @@ Dfe operating point without its nodesets
    The dfe bench's operating point at tt on the cascoded summer took 21 CPU s: Newton's first pass
    with the deck's nodesets sent the VBIC temperature limit to NaN, and gmin stepping took the
    rest. Without the nodesets dynamic gmin stepping found it in 3.7 s, every node within 3 uV
-   (thermal nodes within 2.2 uK) of the run with them. The bench's first session now leaves the
-   nodesets out, and the sessions after a failed operating point keep them, as before.
+   (thermal nodes within 2.2 uK) of the run with them, so on branch cas the bench's first
+   session leaves the nodesets out and the sessions after a failed operating point keep them.
+   On the summer in the lane it is the other way round: 1.2 s with the nodesets and 2.8 s of
+   gmin stepping without, so the sign-off's dfe bench keeps them.
 
 Latch figures from the dfe bench in the model (open)
    A table written from the dfe bench's runs, with a digest of the files they rest on, would let
