@@ -1267,3 +1267,26 @@ Failed starts printed in full
    accept a run whose output quotes an ngspice failure. A run that needs its fall-back is now
    printed with ngspice's words in both, and on branch cas the lane at ff, where the Gear start
    failed, starts with the trapezoidal rule, so that no start there fails.
+
+Continuous offset bench from one power-up (open)
+   Branch offcont (up to 0a075b1) runs the offset bench on the cascoded summer as one transient
+   from one power-up: the gain is read in the hold with the input level stepped by 2 mV, the
+   codes and levels change between steps that skip 4 decisions and count 16 (2.5 ns a step, 15
+   steps), the trim shift is read once the clocks stop, and the trims, cal, sender and levels
+   reach the deck behind 1 kohm and 25 fF. Steps are capped at 5 ps while the clocks run (with a
+   0.5 ns cap there ngspice's smallest step was 5e-21 s, and tt sample 1 lost its time step 2 ns
+   into the clocks under both methods) and kept under about 0.8 ns in the holds by a supply
+   corner every 2 ns. Over the 17 samples (``signoff sim``, schematic) the tt, ss and ss_cold
+   samples and ff sample 3 ran through without a failed step, at 180 to 215 CPU s a sample, and
+   ff samples 1 and 2 lost their time step 0.2 to 14 ns into the clocks under both methods.
+
+   After calibration the eight tt samples read 0.19 to 12.19 mV, ss 2.81, 10.69 and 12.19 mV,
+   ss_cold 2.81, 12.19 and 12.19 mV and ff sample 3 10.69 mV. Five samples end at 12.19 mV, each
+   after the same split steps in its odd half: it decides the same way at 0 and at 12 mV, the
+   other way at 18 mV, and then keeps that decision at 15, 13.5, 12.75 and 12.375 mV. That points
+   to a master that, having decided one way for a few steps, keeps deciding it several mV past
+   its split, as the trim sweep on this summer showed (switching at code 34 going up and 31
+   coming down at tt, 38 and 31 at ss), so the split of a continuous search rests on its path.
+   The bench that powers each trial up from zero starts every trial without that memory and
+   read 0.19 to 7.69 mV at tt. On this summer as it stands offset_after_trim would be missed by
+   the continuous search; the master's memory is the next thing to mend, not the bench.
