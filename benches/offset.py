@@ -131,14 +131,6 @@ def supply(name: str, node: str, level: str) -> str:
     return f"{name} {node} 0 pwl(0 0 {SLICER_RISE * 1e9:.1f}n {level})"
 
 
-# Device currents converge to 10 nA. At ngspice's 1 pA an npn13G2 failed its current test at
-# every step, down to steps of 1e-21 s, while every node had converged ("where" found none), as
-# the bias block started 8 to 18 ns into the power-up: ss_cold sample 1 under both integration
-# methods and with either solver, ff sample 3 at 1 nA too. 10 nA through the summer's loads is
-# under 10 uV, against the 0.5 mV resolution of the searches.
-CURRENT_TOLERANCE = ".option abstol=1e-8"
-
-
 def slicer_deck(env: dict, vdd: float, options: str = "") -> str:
     """The slicer deck powered up from zero, held until SLICER_START, when the clocks and the PRBS start."""
     delay = SLICER_START
@@ -192,7 +184,7 @@ def slicer_deck(env: dict, vdd: float, options: str = "") -> str:
     lines += ["", "* halves as in the receiver, the odd one on the inverted clock"]
     lines += half_lines("even", "odd", "ckp_even ckn_even", "inp_even inn_even", "trim_even")
     lines += half_lines("odd", "even", "ckn_odd ckp_odd", "inp_odd inn_odd", "trim_odd")
-    lines += [CURRENT_TOLERANCE, options, ".end"]
+    lines += [options, ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -486,7 +478,7 @@ def frontend_powered(folder: Path, env: dict, vdd: float) -> dict[float, float]:
     """Differential offset at the second CTLE output at the end of each common-mode hold."""
     lines = powered_up(frontend_deck(env, vdd).splitlines()[:-1])
     deck = folder / "frontend_powered.sp"
-    deck.write_text("\n".join(lines + [CURRENT_TOLERANCE, ".option rshunt=1e9 method=gear", ".end"]) + "\n")
+    deck.write_text("\n".join(lines + [".option rshunt=1e9 method=gear", ".end"]) + "\n")
     data = folder / "frontend_powered.txt"
     data.unlink(missing_ok=True)
     shifters = [f"{leg}{stage}{bit}" for stage in (1, 2) for bit in range(4) for leg in ("on", "off")]

@@ -211,7 +211,7 @@ def test_the_powered_slicer_deck_ramps_its_supplies_and_takes_no_guess():
     assert not any(line.startswith((".ic", ".nodeset")) for line in lines)
     clock = next(line for line in lines if line.startswith("vckp_even "))
     assert clock == f"vckp_even sckp_even 0 pwl({bench.clock_points(1, delay=bench.SLICER_START)})"
-    assert lines[-3:] == [".option abstol=1e-8", ".option method=gear", ".end"]
+    assert lines[-2:] == [".option method=gear", ".end"]
 
 
 def test_a_trial_holds_to_the_start_and_resumes_at_its_own_step():
