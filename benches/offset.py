@@ -23,21 +23,26 @@ STROBE = 100e-12
 STEP = 5e-12
 HALVES = ("even", "odd")
 
-# Calibration counts three decisions a step in each half, after one that gives each slave a real
-# previous decision to hold. The logic counts far more, but a simulation has no noise to average.
-COUNTED = 3
+# The search runs as one transient from one power-up, and the codes and levels change between
+# steps inside it, as the logic changes them. A step skips STEP_SKIPPED decisions after the change
+# and counts the next STEP_COUNTED (2 ns), long enough for the masters' thermal nodes (about 5 ns)
+# to carry one step's decisions into the next. The clocks run for CLOCKED_STEPS steps and then
+# stop, and the search ends inside them.
 SETTLING = 1
+STEP_SKIPPED = 4
+STEP_COUNTED = 16
+STEP_PERIODS = STEP_SKIPPED + STEP_COUNTED
+CLOCKED_STEPS = 20
 
 # The sender keeps sending PRBS-7 during calibration, 160 mVppd around the second CTLE stage's
 # output common mode, which is the cursor the dfe bench uses at the summer input.
 SWING = 0.08
-PRBS_BITS = 16
 
-# Bisection for the 50/50 split, in summer output volts. Each trial holds its level from the
-# operating point on, so the latches' thermal state matches the level they decide at.
+# Bisection for the 50/50 split, in summer output volts, in normal operation with the sender
+# quiet, after SETTLE_STEPS steps at the final codes
 SPLIT_RANGE = 24e-3
 SPLIT_RESOLUTION = 0.5e-3
-SPLIT_COUNTED = 1
+SETTLE_STEPS = 2
 
 GAIN_STEP = 2e-3
 MID_CODE = 32
@@ -74,7 +79,7 @@ def clock_points(sign: int, tracking_start: bool = False, delay: float = 0.0) ->
     The leg starts low, or with tracking_start high until its first falling edge. With a delay it
     ramps up from zero with the supplies and holds its first level until then.
     """
-    stop = even_edge(SETTLING + COUNTED + 2)
+    stop = even_edge(SETTLING + CLOCKED_STEPS * STEP_PERIODS + 1)
     low, high = ("{vcc-1.05}", "{vcc-0.75}")[::sign]
     if tracking_start:
         points = [(0.0, high), (FIRST_EDGE + UI, high), (FIRST_EDGE + UI + EDGE, low)]
@@ -93,7 +98,7 @@ def clock_points(sign: int, tracking_start: bool = False, delay: float = 0.0) ->
 
 
 def prbs_points(delay: float = 0.0) -> str:
-    bits = prbs.prbs7(PRBS_BITS)
+    bits = prbs.prbs7(int(even_edge(SETTLING + CLOCKED_STEPS * STEP_PERIODS + 1) / UI) + 1)
     levels = [SWING if bit else -SWING for bit in bits]
     points = [f"0 {levels[0]}"]
     for k in range(1, len(bits)):
@@ -127,6 +132,20 @@ def half_lines(half: str, other: str, clock: str, inputs: str, trim: str) -> lis
          for line in ("* wire", f"cw{net}_{half} {net}_{half} 0 {load}f")]
 
 
+def control(name: str, level: str) -> list[str]:
+    """A logic output or control level: a source altered between steps, behind 1 kohm and 25 fF."""
+    return [f"v{name} set_{name} 0 {level}", f"r{name} set_{name} {name} 1k", f"c{name} {name} 0 25f"]
+
+
+def wrapped_pwl(head: str, points: str, per_line: int = 8) -> list[str]:
+    """A PWL source whose points run over continuation lines."""
+    words = points.split()
+    pairs = [" ".join(words[i:i + 2]) for i in range(0, len(words), 2)]
+    lines = [f"{head} pwl("]
+    lines += ["+ " + " ".join(pairs[i:i + per_line]) for i in range(0, len(pairs), per_line)]
+    return lines + ["+ )"]
+
+
 def supply(name: str, node: str, level: str) -> str:
     return f"{name} {node} 0 pwl(0 0 {SLICER_RISE * 1e9:.1f}n {level})"
 
@@ -146,13 +165,11 @@ def slicer_deck(env: dict, vdd: float, options: str = "") -> str:
         "* Each half has its own level so that both split searches run at once. The PRBS and the",
         "* levels are separate sources, changed with alter and no reset; prbs, send and the centre",
         "* nodes are control nodes, not circuit.",
-        f"vprbs prbs 0 pwl({prbs_points(delay)})",
-        "vsend send 0 0",
-        supply("vmid", "mid", "{vcc-0.4}"),
     ]
+    lines += wrapped_pwl("vprbs prbs 0", prbs_points(delay))
+    lines += control("send", "0") + [supply("vmid", "mid", "{vcc-0.4}")]
     for half in HALVES:
-        lines += [
-            f"vcentre_{half} centre_{half} 0 0",
+        lines += control(f"centre_{half}", "0") + [
             f"bsendp_{half} sendp_{half} mid v = 0.5 * (v(send) * v(prbs) + v(centre_{half}))",
             f"bsendn_{half} sendn_{half} mid v = -0.5 * (v(send) * v(prbs) + v(centre_{half}))",
             f"rsendp_{half} sendp_{half} inp_{half} 50",
@@ -168,19 +185,22 @@ def slicer_deck(env: dict, vdd: float, options: str = "") -> str:
         "* The npn13G2 thermal nodes (about 5 ns) keep a latch's state during the hold as an offset of",
         "* a few mV through a run of 1 ns. A held master is latched there, so each half's clock starts",
         "* with its master tracking, and differs from the receiver's only before its first edge.",
-        f"vckp_even sckp_even 0 pwl({clock_points(1, delay=delay)})",
-        f"vckn_even sckn_even 0 pwl({clock_points(-1, delay=delay)})",
-        f"vckp_odd sckp_odd 0 pwl({clock_points(1, True, delay)})",
-        f"vckn_odd sckn_odd 0 pwl({clock_points(-1, True, delay)})",
     ]
+    lines += wrapped_pwl("vckp_even sckp_even 0", clock_points(1, delay=delay))
+    lines += wrapped_pwl("vckn_even sckn_even 0", clock_points(-1, delay=delay))
+    lines += wrapped_pwl("vckp_odd sckp_odd 0", clock_points(1, True, delay))
+    lines += wrapped_pwl("vckn_odd sckn_odd 0", clock_points(-1, True, delay))
     for half in HALVES:
         for leg in "pn":
             lines += [f"rck{leg}_{half} sck{leg}_{half} ck{leg}_{half} 50", "* wire",
                       f"cwck{leg}_{half} ck{leg}_{half} 0 30f"]
-    lines += ["", "* calibration mode, tap enable and codes", f"vcal cal 0 {vdd}", "vtapen tapen 0 0"]
+    lines += ["", "* calibration mode, tap enable and codes; the logic's outputs that change have 25 ps edges",
+              "* A power-up starts in normal operation with the sender quiet, where the gain is read."]
+    lines += control("cal", "0") + ["vtapen tapen 0 0"]
     lines += code_sources("tap", MID_CODE, vdd)
     for half in HALVES:
-        lines += code_sources(f"trim_{half}", MID_CODE, vdd)
+        for bit in range(6):
+            lines += control(f"trim_{half}{bit}", f"{vdd * ((MID_CODE >> bit) & 1)}")
     lines += ["", "* halves as in the receiver, the odd one on the inverted clock"]
     lines += half_lines("even", "odd", "ckp_even ckn_even", "inp_even inn_even", "trim_even")
     lines += half_lines("odd", "even", "ckn_odd ckp_odd", "inp_odd inn_odd", "trim_odd")
@@ -228,142 +248,139 @@ def frontend_deck(env: dict, vdd: float, bias: str = "") -> str:
 # stepping fails in some mismatch samples; 1 Gohm on every node moves a summer by microvolts.
 STRATEGIES = ("", ".option rshunt=1e9", ".option noopiter gmin=1e-10 rshunt=1e9")
 
-# At ff_hot_high two samples stopped on a time step too small near the first clock edges, at the
-# main pair or the bias block, with every strategy after a restart; at most 1 ps a step cleared it.
-# The first failure is still printed, so such a run does not count as clean.
-FINE_STEP = 1e-12
-
-
 def numerical(failure: SpiceError) -> bool:
     """Whether a failure is one that another strategy can clear."""
     text = str(failure).lower()
     return any(words in text for words in ("op failed", "operating point", "timestep too small"))
 
 
-# Slicer trials from power-up
+# Slicers from one power-up
 #
 # On the cascoded summer tt samples 5 and 6 found no slicer operating point in any strategy,
 # since Newton's first pass sets every npn13G2 junction to its critical voltage and the bias
-# block's diode went to NaN there. Each trial is therefore one transient with uic from zero:
-# the supplies and clocks ramp up over SLICER_RISE, everything holds until SLICER_START, and
-# then the clocks and the PRBS start as they did from the operating point. One summer's
-# differential settles over about 90 ns (tt sample 5, 4.65 mV at 400 ns and 4.67 mV at 600 ns), so
-# the hold is 1 us. Until SLICER_AHEAD before the start nostepsizelimit lets the step grow to a
-# fiftieth of the saved span, and the resume caps it at the trial's own step. With steps of up to
-# 2 ns the trapezoidal rule lost its time step in the hold of tt sample 2 (at 691 ns), and with
-# 0.5 ns it ran through; with the 2 ns ramp of the front end's power-up it lost it 1.03 ns into
-# the ramp in every ss sample, and a 10 ns ramp ran through. Both failures were in the HBT of the
-# tap_dummy pair that then stood in for the odd demultiplexer. With its input capacitance in
-# that place, tt sample 2 and ss_cold sample 1 ran through their held runs at 2 ns steps in 5
-# to 7 CPU s, against 12 to 15 s at 0.5 ns, so 100 ns are saved ahead of the start.
+# block's diode went to NaN there. The slicer deck therefore runs one transient with uic from
+# zero: the supplies and clocks ramp up over SLICER_RISE and everything holds until SLICER_START,
+# when the clocks and the PRBS start. One summer's differential settles over about 90 ns (tt
+# sample 5, 4.65 mV at 400 ns and 4.67 mV at 600 ns). Inside the hold the summer gain is read at
+# GAIN_READS, with the input level stepped by GAIN_STEP between them, and after the clocks stop the
+# trim shift is read at the final and the middle codes. A power-up per trial, as the bench took
+# before, lost its time step in some trials in a few percent of its holds (design notes, "Offset
+# bench power-ups that lose their time step"); one power-up a sample takes one hold.
 #
-# The trials run under the trapezoidal rule, as they did from the operating point, and Gear
-# integration comes second. Under Gear tt sample 1 settled its even trim at code 28 instead of 29
-# and its odd split 1.1 mV higher, while the trapezoidal rule gave every figure as before.
+# The steps are capped at 0.5 ns: with steps of up to 2 ns the trapezoidal rule lost its time
+# step in the hold of tt sample 2, and with 0.5 ns it ran through. While the clocks run, their
+# corners hold the steps to a few picoseconds. Under Gear integration tt sample 1 settled its
+# even trim at code 28 instead of 29 and its odd split 1.1 mV higher than under the trapezoidal
+# rule, which goes first.
 SLICER_START = 1e-6
 SLICER_RISE = 10e-9
+SLICER_CAP = 0.5e-9
 SLICER_AHEAD = 0.5e-9
-SLICER_SAVED = 100e-9
+HELD_SPAN = 100e-9
+GAIN_READS = (SLICER_START - 300e-9, SLICER_START - 150e-9)
+SLICER_SAVED = SLICER_START - GAIN_READS[0] + HELD_SPAN + 5e-9
 SLICER_DRIFT = 10e-6
 POWERED_STRATEGIES = ("", ".option method=gear")
 
 
-def held(time: np.ndarray, values: np.ndarray, name: str) -> float:
-    """The value at the start of the trial (time zero), once the saved stretch of the power-up
-    ahead of it shows no drift.
+def step_strobes(half: str, step: int) -> np.ndarray:
+    """The counted strobes of a search step, from the start of the clocks."""
+    return strobe_times(half, STEP_COUNTED, SETTLING + step * STEP_PERIODS + STEP_SKIPPED)
+
+
+def step_change(step: int) -> float:
+    """When a step's codes and levels change, from the start of the clocks: ahead of the first edge
+    for the first step, and just after the last strobe of the one before for the others."""
+    if step == 0:
+        return -SLICER_AHEAD
+    return float(step_strobes("odd", step - 1)[-1]) + 10e-12
+
+
+def clocks_end() -> float:
+    """The end of the clocks' last edge, from their start."""
+    return even_edge(SETTLING + CLOCKED_STEPS * STEP_PERIODS + 1) + PERIOD
+
+
+def shift_reads() -> tuple[float, float]:
+    """Times after the clocks' start at which the summers are read at the final codes, 200 ns after
+    the clocks stop, and at the middle codes, 150 ns after the codes change."""
+    return clocks_end() + 2 * HELD_SPAN, clocks_end() + 3.5 * HELD_SPAN
+
+
+def held(time: np.ndarray, values: np.ndarray, name: str, at: float) -> float:
+    """The value at time at, once the HELD_SPAN ahead of it shows no drift.
 
     At the power-up's long steps the trapezoidal rule rings by some microvolts from one step to
     the next (10.7 uV peak to peak at 2 ns steps in tt sample 2), so the drift is taken between
-    the means of the stretch's first and last quarters.
+    the means of the span's first and last quarters.
     """
     t = measure.finite_vector("time", time)
     values = measure.finite_vector(name, values)
-    ahead = t <= 0
-    if np.count_nonzero(ahead) < 8 or t[0] > -SLICER_SAVED / 2 or t[-1] < 0:
-        raise measure.MeasureError(f"{name}: the run saves {t[0] * 1e9:.2f} to {t[-1] * 1e9:.2f} ns "
-                                   f"around its start, not {SLICER_SAVED * 1e9:g} ns ahead of it")
-    quarter = -t[0] / 4
-    first = values[ahead & (t <= t[0] + quarter)]
-    last = values[ahead & (t >= -quarter)]
+    inside = (t >= at - HELD_SPAN) & (t <= at)
+    if np.count_nonzero(inside) < 8 or t[0] > at - HELD_SPAN or t[-1] < at - 1e-15:
+        raise measure.MeasureError(f"{name}: the run saves {t[0] * 1e9:.2f} to {t[-1] * 1e9:.2f} ns, not the "
+                                   f"{HELD_SPAN * 1e9:g} ns ahead of {at * 1e9:.2f} ns")
+    quarter = HELD_SPAN / 4
+    first = values[inside & (t <= at - HELD_SPAN + quarter)]
+    last = values[inside & (t >= at - quarter)]
     if len(first) < 2 or len(last) < 2:
         raise measure.MeasureError(f"{name}: {len(first)} and {len(last)} points in the first and last "
-                                   f"quarters of the saved power-up")
+                                   f"quarters of the {HELD_SPAN * 1e9:g} ns ahead of {at * 1e9:.2f} ns")
     moved = float(np.mean(last) - np.mean(first))
     if not abs(moved) <= SLICER_DRIFT:
-        raise measure.MeasureError(f"{name} moved {1e6 * moved:.1f} uV over the last {-t[0] * 1e9:.0f} ns "
-                                   f"of the power-up")
-    return float(np.interp(0.0, t, values))
+        raise measure.MeasureError(f"{name} moved {1e6 * moved:.1f} uV over the {HELD_SPAN * 1e9:g} ns ahead "
+                                   f"of {at * 1e9:.2f} ns")
+    return float(np.interp(at, t, values))
 
 
 class Slicers:
-    """The slicer deck in an ngspice session, each trial powered up from zero.
+    """The slicer deck in an ngspice session: one transient from power-up, stopped at each change.
 
-    A transient that stops on a time step too small is run again first with steps of at most
-    FINE_STEP after the start, in a fresh session on the same strategy, and then with the next
-    strategy.
+    Times given to the methods count from the start of the clocks (SLICER_START).
     """
 
-    def __init__(self, folder: Path, env: dict, vdd: float):
+    PROBES = ([f"v({leg}_{half})" for half in HALVES for leg in ("outp", "outn", "sump", "sumn")]
+              + [f"v(x{half}.foot{leg})" for half in HALVES for leg in "pn"])
+
+    def __init__(self, folder: Path, env: dict, vdd: float, strategy: int = 0):
         self.folder = folder
-        self.env = env
         self.vdd = vdd
-        self.strategy = 0
-        self.fine = False
-        self.sources: dict[str, str] = {}
-        self.feet: dict[str, float] = {}
-        self.session = self.start()
-        self.runs = 0
+        self.strategy = strategy
+        name = f"slicers{strategy}"
+        deck = folder / f"{name}.sp"
+        deck.write_text(slicer_deck(env, vdd, POWERED_STRATEGIES[strategy]))
+        self.session = Session(deck, folder / f"{name}.log")
+        self.running = False
+        self.reads = 0
+        self.reached = -np.inf
 
-    def start(self) -> Session:
-        name = f"slicers{self.strategy}{'_fine' if self.fine else ''}"
-        deck = self.folder / f"{name}.sp"
-        deck.write_text(slicer_deck(self.env, self.vdd, POWERED_STRATEGIES[self.strategy]))
-        return Session(deck, self.folder / f"{name}.log")
+    def tran(self) -> list[str]:
+        """The one transient, from zero with uic, its steps capped at SLICER_CAP."""
+        final = SLICER_START + shift_reads()[1] + 1e-9
+        return [f"tran {STEP:.1e} {final:.6e} {SLICER_START - SLICER_SAVED:.6e} {SLICER_CAP:.1e} uic"]
 
-    def tran(self, stop: float) -> list[str]:
-        """A power-up run to stop after the start; the step cap after the resume is the tran step."""
-        step = FINE_STEP if self.fine else STEP
-        final = SLICER_START + stop
-        control = ["set nostepsizelimit"]
-        if stop > 0:
-            control.append(f"stop when time > {SLICER_START - SLICER_AHEAD:.6e}")
-        control.append(f"tran {step:.1e} {final:.6e} {SLICER_START - SLICER_SAVED:.6e} uic")
-        control += ["delete all", "unset nostepsizelimit"]
-        if stop > 0:
-            control.append("resume")
-        return control
+    def advance(self, commands: list[str], until: float) -> dict[str, np.ndarray]:
+        """Apply the commands, run on to until, and read the run from its saved start."""
+        if until <= self.reached:
+            raise measure.MeasureError(f"the run is at {self.reached * 1e9:.3f} ns, past {until * 1e9:.3f} ns")
+        stop = [f"stop when time > {SLICER_START + until:.9e}"]
+        run = ["delete all"] + stop + (["resume"] if self.running else self.tran())
+        self.session.call(commands + run)
+        self.running = True
+        self.reached = until
+        self.reads += 1
+        name = "run.txt"
+        self.session.call(["set wr_singlescale", "set wr_vecnames", f"wrdata {name} {' '.join(self.PROBES)}"])
+        wave = measure.read_wrdata(self.folder / name, self.PROBES)
+        wave["time"] = wave["time"] - SLICER_START
+        if wave["time"][-1] < until * (1 - 1e-9) - 1e-15:
+            raise measure.MeasureError(f"the run stopped at {wave['time'][-1] * 1e9:.3f} ns of {until * 1e9:.3f} ns")
+        return wave
 
-    def expand(self, commands: list[str]) -> list[str]:
-        found = []
-        for command in commands:
-            words = command.split()
-            found += self.tran(float(words[1])) if words[0] == "trial" else [command]
-        return found
-
-    def call(self, commands: list[str]) -> list[str]:
-        """Commands in which 'trial T' stands for a power-up run to T after the start."""
-        for command in commands:
-            words = command.split()
-            if words[0] == "alter":
-                self.sources[words[1]] = words[-1]
-        while True:
-            try:
-                return self.session.call(self.expand(commands))
-            except SpiceError as failure:
-                if not numerical(failure):
-                    raise
-                self.session.close()
-                if "doanalyses: tran" in str(failure).lower() and not self.fine:
-                    self.fine = True
-                    print(f"time step failed ({failure}); again with steps of at most {FINE_STEP:.0e} s")
-                else:
-                    self.strategy += 1
-                    if self.strategy == len(POWERED_STRATEGIES):
-                        raise
-                    print(f"power-up failed ({failure}); again with {POWERED_STRATEGIES[self.strategy]}")
-                self.session = self.start()
-                commands = [f"alter {name} dc = {value}" for name, value in self.sources.items()] + \
-                           [command for command in commands if not command.startswith("alter ")]
+    def summers(self, wave: dict[str, np.ndarray], at: float) -> dict[str, float]:
+        """Each half's summer output differential at a time inside a hold."""
+        return {half: held(wave["time"], wave[f"v(sump_{half})"] - wave[f"v(sumn_{half})"],
+                           f"summer of the {half} half", at) for half in HALVES}
 
     def set_codes(self, codes: dict[str, int]) -> list[str]:
         commands = []
@@ -373,72 +390,111 @@ class Slicers:
             commands += [f"alter vtrim_{half}{bit} dc = {self.vdd * ((code >> bit) & 1)}" for bit in range(6)]
         return commands
 
-    def summers(self, commands: list[str]) -> dict[str, float]:
-        """Summer output differential of each half at the end of the power-up, clocks still held."""
-        self.runs += 1
-        name = f"run{self.runs}.txt"
-        lets = [f"let sum_{half} = v(sump_{half}) - v(sumn_{half})" for half in HALVES]
-        self.call(commands + ["set wr_singlescale", "set wr_vecnames", "trial 0"] + lets +
-                  [f"wrdata {name} {' '.join(f'sum_{half}' for half in HALVES)}"])
-        wave = measure.read_wrdata(self.folder / name, [f"sum_{half}" for half in HALVES])
-        return {half: held(wave["time"] - SLICER_START, wave[f"sum_{half}"], f"summer of the {half} half")
-                for half in HALVES}
+    def mode(self, cal: bool, sending: bool) -> list[str]:
+        return [f"alter vcal dc = {self.vdd if cal else 0}", f"alter vsend dc = {int(sending)}"]
 
-    def run(self, commands: list[str], decisions: int) -> dict[str, np.ndarray]:
-        """A trial over the given number of clock cycles; the bits each half decided."""
-        self.runs += 1
-        stop = strobe_times("odd", decisions)[-1] + 10e-12
-        name = f"run{self.runs}.txt"
-        probes = [f"v({leg}_{half})" for half in HALVES for leg in ("outp", "outn")]
-        feet = [f"v(x{half}.foot{leg})" for half in HALVES for leg in "pn"]
-        summers = [f"v({leg}_{half})" for half in HALVES for leg in ("sump", "sumn")]
-        self.call(commands + ["set wr_singlescale", "set wr_vecnames", f"trial {stop:.6e}",
-                              f"wrdata {name} {' '.join(probes + feet + summers)}"])
-        wave = measure.read_wrdata(self.folder / name, probes + feet + summers)
-        t = wave["time"] - SLICER_START
-        if t[-1] < stop * (1 - 1e-9):
-            raise measure.MeasureError(f"trial {self.runs} stopped at {t[-1] * 1e9:.3f} ns of {stop * 1e9:.3f} ns")
-        for half in HALVES:
-            held(t, wave[f"v(sump_{half})"] - wave[f"v(sumn_{half})"], f"summer of the {half} half")
-        self.feet = {half: min(float(np.interp(0.0, t, wave[f"v(x{half}.foot{leg})"])) for leg in "pn")
-                     for half in HALVES}
-        after = t >= 0
-        return {half: offset.decisions(t[after], (wave[f"v(outp_{half})"] - wave[f"v(outn_{half})"])[after],
-                                       strobe_times(half, decisions), DECIDED)
-                for half in HALVES}
+    def centres(self, levels: dict[str, float]) -> list[str]:
+        return [f"alter vcentre_{half} dc = {level:.6e}" for half, level in levels.items()]
 
     def close(self):
         self.session.close()
 
 
-def calibrate(slicers: Slicers) -> dict[str, offset.TrimSearch]:
-    """The logic's search in both halves at once: cal asserted, taps off, the sender sending."""
+def step_decisions(wave: dict[str, np.ndarray], step: int) -> dict[str, np.ndarray]:
+    """The bits each half decided at the counted strobes of a step."""
+    return {half: offset.decisions(wave["time"], wave[f"v(outp_{half})"] - wave[f"v(outn_{half})"],
+                                   step_strobes(half, step), DECIDED) for half in HALVES}
+
+
+def step_feet(wave: dict[str, np.ndarray], step: int) -> dict[str, float]:
+    """The lower of each half's two tail feet, as its mean over the counted strobes of a step."""
+    strobes = step_strobes("even", step)
+    t = wave["time"]
+    inside = (t >= strobes[0]) & (t <= strobes[-1])
+    if np.count_nonzero(inside) < 8:
+        raise measure.MeasureError(f"step {step}: {np.count_nonzero(inside)} points inside its counted strobes")
+    return {half: min(float(np.mean(wave[f"v(x{half}.foot{leg})"][inside])) for leg in "pn") for half in HALVES}
+
+
+def search(slicers: Slicers) -> dict:
+    """Gain in the hold, then the logic's calibration and the split search side by side in both
+    halves, then the trim shift once the clocks have stopped."""
+    quiet = {half: 0.0 for half in HALVES}
+    middle = {half: MID_CODE for half in HALVES}
+    # gain: normal operation, sender quiet, middle codes, the input level stepped inside the hold
+    wave = slicers.advance([], GAIN_READS[0] - SLICER_START)
+    low = slicers.summers(wave, GAIN_READS[0] - SLICER_START)
+    wave = slicers.advance(slicers.centres({half: GAIN_STEP for half in HALVES}), GAIN_READS[1] - SLICER_START)
+    high = slicers.summers(wave, GAIN_READS[1] - SLICER_START)
+    gain = {half: (high[half] - low[half]) / GAIN_STEP for half in HALVES}
+    for half in HALVES:
+        if not 0.5 < gain[half] < 10:
+            raise measure.MeasureError(f"summer gain of the {half} half is {gain[half]:.3f}")
+
+    # calibration: cal asserted, taps off, the sender sending
     searches = {half: offset.TrimSearch() for half in HALVES}
-    setup = [f"alter vcal dc = {slicers.vdd}", "alter vtapen dc = 0", "alter vsend dc = 1"]
-    setup += [f"alter vcentre_{half} dc = 0" for half in HALVES]
+    commands = slicers.centres(quiet) + slicers.mode(True, True)
+    step, cal_feet = 0, []
     while not all(search.done for search in searches.values()):
         codes = {half: search.code if search.done else search.next_code() for half, search in searches.items()}
-        found = slicers.run(setup + slicers.set_codes(codes), COUNTED)
+        wave = slicers.advance(commands + slicers.set_codes(codes), step_change(step + 1))
+        found = step_decisions(wave, step)
+        cal_feet.append(step_feet(wave, step))
         for half, search in searches.items():
             if not search.done:
                 search.record(offset.majority(found[half]))
-        setup = []
-    return searches
+        commands = []
+        step += 1
+        if step >= CLOCKED_STEPS:
+            raise measure.MeasureError(f"calibration took {step} steps, past the clocks' {CLOCKED_STEPS}")
+    codes = {half: search.code for half, search in searches.items()}
+
+    # split in normal operation, sender quiet, after the feet settle at the final codes
+    commands = slicers.set_codes(codes) + slicers.mode(False, False)
+    step += SETTLE_STEPS
+    splits = {half: offset.SplitSearch(-SPLIT_RANGE, SPLIT_RANGE, SPLIT_RESOLUTION) for half in HALVES}
+    normal_feet = []
+    while not all(split.done for split in splits.values()):
+        if step >= CLOCKED_STEPS:
+            raise measure.MeasureError(f"the split search ran past the clocks' {CLOCKED_STEPS} steps")
+        levels = {half: split.low if split.done else split.next_level() for half, split in splits.items()}
+        commands += slicers.centres({half: level / gain[half] for half, level in levels.items()})
+        wave = slicers.advance(commands, step_change(step + 1))
+        found = step_decisions(wave, step)
+        normal_feet.append(step_feet(wave, step))
+        for half, split in splits.items():
+            if not split.done:
+                split.record(offset.majority(found[half]))
+        commands = []
+        step += 1
+
+    # trim shift with the clocks stopped, sender quiet, input level at zero
+    at_final, at_middle = shift_reads()
+    wave = slicers.advance(slicers.centres(quiet), at_final)
+    final = slicers.summers(wave, at_final)
+    wave = slicers.advance(slicers.set_codes(middle), at_middle)
+    mid = slicers.summers(wave, at_middle)
+    shift = {half: final[half] - mid[half] for half in HALVES}
+    return {"searches": searches, "splits": splits, "gain": gain, "shift": shift, "steps": step,
+            "cal_feet": {half: min(feet[half] for feet in cal_feet) for half in HALVES},
+            "normal_feet": {half: min(feet[half] for feet in normal_feet) for half in HALVES}}
 
 
-def split(slicers: Slicers, codes: dict[str, int], gain: dict[str, float]) -> dict[str, offset.SplitSearch]:
-    """Search for the summer-referred level at which each half's decisions split 50/50, in normal operation."""
-    searches = {half: offset.SplitSearch(-SPLIT_RANGE, SPLIT_RANGE, SPLIT_RESOLUTION) for half in HALVES}
-    setup = slicers.set_codes(codes) + ["alter vcal dc = 0", "alter vtapen dc = 0", "alter vsend dc = 0"]
-    while not all(search.done for search in searches.values()):
-        levels = {half: search.low if search.done else search.next_level() for half, search in searches.items()}
-        commands = setup + [f"alter vcentre_{half} dc = {level / gain[half]:.6e}" for half, level in levels.items()]
-        found = slicers.run(commands, SPLIT_COUNTED)
-        for half, search in searches.items():
-            if not search.done:
-                search.record(offset.majority(found[half]))
-        setup = []
-    return searches
+def slicer_figures(folder: Path, env: dict, vdd: float) -> dict:
+    """The whole search, from a new power-up with the next strategy where ngspice fails."""
+    for strategy in range(len(POWERED_STRATEGIES)):
+        slicers = Slicers(folder, env, vdd, strategy)
+        try:
+            found = search(slicers)
+            found["strategy"] = strategy
+            return found
+        except SpiceError as failure:
+            if strategy + 1 == len(POWERED_STRATEGIES) or not numerical(failure):
+                raise
+            print(f"slicers: {failure}; again with {POWERED_STRATEGIES[strategy + 1]}")
+        finally:
+            slicers.close()
+    raise SpiceError("no strategy left")
 
 
 # Front end from power-up
@@ -563,33 +619,10 @@ def main() -> int:
     vdd = float(env["SIGNOFF_VDD"])
     start = cpu_seconds()
 
-    slicers = Slicers(folder, env, vdd)
-    try:
-        searches = calibrate(slicers)
-        codes = {half: search.code for half, search in searches.items()}
-
-        cal_feet = slicers.feet
-
-        # gain and trim shift at the end of the power-up, calibration off, sender quiet
-        quiet = ["alter vcal dc = 0", "alter vtapen dc = 0", "alter vsend dc = 0"]
-        centre = [f"alter vcentre_{half} dc = 0" for half in HALVES]
-        low = slicers.summers(quiet + slicers.set_codes(codes) + centre)
-        high = slicers.summers([f"alter vcentre_{half} dc = {GAIN_STEP}" for half in HALVES])
-        middle = slicers.summers(centre + slicers.set_codes({half: MID_CODE for half in HALVES}))
-        gain = {half: (high[half] - low[half]) / GAIN_STEP for half in HALVES}
-        shift = {half: low[half] - middle[half] for half in HALVES}
-        for half in HALVES:
-            if not 0.5 < gain[half] < 10:
-                raise measure.MeasureError(f"summer gain of the {half} half is {gain[half]:.3f}")
-
-        splits = split(slicers, codes, gain)
-        after = {half: search.split for half, search in splits.items()}
-        normal_feet = slicers.feet
-        slicer_runs = slicers.runs
-        strategy = slicers.strategy
-        fine = slicers.fine
-    finally:
-        slicers.close()
+    found = slicer_figures(folder, env, vdd)
+    searches, splits, gain, shift = found["searches"], found["splits"], found["gain"], found["shift"]
+    cal_feet, normal_feet = found["cal_feet"], found["normal_feet"]
+    after = {half: split.split for half, split in splits.items()}
     before = {half: after[half] + shift[half] for half in HALVES}
     ahead = frontend(folder, env, vdd)
 
@@ -612,16 +645,15 @@ def main() -> int:
     print(f"gain_even = {gain['even']:.4f}")
     print(f"gain_odd = {gain['odd']:.4f}")
     print(f"before_mv = {1e3 * offset.worst(before)[1]:.3f}")
-    print(f"after_mv = {1e3 * offset.worst({half: search.bound for half, search in splits.items()})[1]:.3f}")
+    print(f"after_mv = {1e3 * offset.worst({half: split.bound for half, split in splits.items()})[1]:.3f}")
     worst_gain = max(gain.values())
     print(f"frontend_mv = {1e3 * worst_gain * offset.worst({str(cm): v for cm, v in ahead.items()})[1]:.3f}")
     print(f"foot_cal_v = {min(cal_feet.values()):.4f}")
     print(f"foot_v = {min(normal_feet.values()):.4f}")
     print(f"undecided_steps = {sum(len(search.undecided) for search in searches.values())}")
-    print(f"undecided_splits = {sum(len(search.undecided) for search in splits.values())}")
-    print(f"slicer_runs = {slicer_runs}")
-    print(f"power_up_strategy = {strategy}")
-    print(f"fine_step = {int(fine)}")
+    print(f"undecided_splits = {sum(len(split.undecided) for split in splits.values())}")
+    print(f"search_steps = {found['steps']}")
+    print(f"power_up_strategy = {found['strategy']}")
     print(f"cpu_s = {cpu_seconds() - start:.1f}")
     return 0
 

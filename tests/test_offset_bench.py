@@ -131,50 +131,51 @@ def test_each_half_is_wired_as_in_the_receiver():
         assert f"cw{node} {node} 0 10f" in lines
 
 
-# slicer trials from power-up
+# slicers from one power-up
 
-def settled_stretch(value=2.7e-3, drift=0.0, first=-bench.SLICER_SAVED, last=0.7e-9):
-    t = np.concatenate([np.linspace(first, 0, 200), np.linspace(5e-12, last, 100)])
-    ahead = np.clip((t - first) / -first, 0, 1)
-    return t, value + drift * (ahead - 1) + 1e-3 * (t > 0.1e-9)
+def settled_stretch(value=2.7e-3, drift=0.0, at=-300e-9, span=None):
+    """Samples at 0.5 ns over the HELD_SPAN ahead of at and 50 ns after it, drifting by drift over the span."""
+    span = bench.HELD_SPAN if span is None else span
+    t = np.linspace(at - span, at + 50e-9, 301)
+    ahead = np.clip((t - (at - span)) / span, 0, 1)
+    return t, value + drift * (ahead - 1) + 1e-3 * (t > at)
 
 
 @pytest.mark.parametrize("value", [2.7e-3, -4.6e-3])
-def test_held_reads_the_level_at_the_start(value):
+def test_held_reads_the_level_at_its_time(value):
     t, values = settled_stretch(value)
-    assert bench.held(t, values, "summer") == pytest.approx(value, abs=1e-9)
+    assert bench.held(t, values, "summer", -300e-9) == pytest.approx(value, abs=1e-9)
 
 
 def test_held_fails_at_twice_the_drift_allowed_in_either_sign():
     t, values = settled_stretch(drift=bench.SLICER_DRIFT / 2)
-    bench.held(t, values, "summer")
+    bench.held(t, values, "summer", -300e-9)
     for drift in (2 * bench.SLICER_DRIFT, -2 * bench.SLICER_DRIFT):
         t, values = settled_stretch(drift=drift)
         with pytest.raises(MeasureError, match="moved"):
-            bench.held(t, values, "summer")
+            bench.held(t, values, "summer", -300e-9)
 
 
 def test_held_takes_the_ringing_of_long_steps_for_no_drift():
     t, values = settled_stretch()
-    ahead = t < 0
+    ahead = t < -300e-9 - 1e-12
     values[ahead] += 3 * bench.SLICER_DRIFT * (-1) ** np.arange(np.count_nonzero(ahead))
-    assert bench.held(t, values, "summer") == pytest.approx(2.7e-3, abs=1e-9)
+    assert bench.held(t, values, "summer", -300e-9) == pytest.approx(2.7e-3, abs=1e-9)
     values[ahead] += 2 * bench.SLICER_DRIFT * np.linspace(0, 1, np.count_nonzero(ahead))
     with pytest.raises(MeasureError, match="moved"):
-        bench.held(t, values, "summer")
+        bench.held(t, values, "summer", -300e-9)
 
 
-def test_held_fails_without_the_saved_stretch_or_with_nan():
-    t, values = settled_stretch(first=-bench.SLICER_SAVED / 4)
+def test_held_fails_without_its_span_or_with_nan():
+    t, values = settled_stretch(span=bench.HELD_SPAN / 4)
     with pytest.raises(MeasureError, match="saves"):
-        bench.held(t, values, "summer")
-    t, values = settled_stretch(first=0.1e-9)
-    with pytest.raises(MeasureError):
-        bench.held(t, values, "summer")
+        bench.held(t, values, "summer", -300e-9)
     t, values = settled_stretch()
+    with pytest.raises(MeasureError, match="saves"):
+        bench.held(t, values, "summer", -200e-9)
     values[50] = np.nan
     with pytest.raises(MeasureError):
-        bench.held(t, values, "summer")
+        bench.held(t, values, "summer", -300e-9)
 
 
 def clock_levels(points: str) -> list[tuple[float, str]]:
@@ -192,6 +193,29 @@ def test_a_delayed_clock_ramps_up_and_keeps_its_edges_after_the_delay(sign, trac
     assert held_points[1][1] == held_points[0][1]
 
 
+def test_the_clocks_run_through_every_step_and_stop_ahead_of_the_shift_reads():
+    last_strobe = bench.step_strobes("odd", bench.CLOCKED_STEPS - 1)[-1]
+    for sign, tracking in ((1, False), (-1, True)):
+        corners = [time for time, _ in clock_levels(bench.clock_points(sign, tracking))]
+        assert last_strobe < corners[-1] < bench.clocks_end()
+    assert bench.clocks_end() + bench.HELD_SPAN <= bench.shift_reads()[0]
+    assert bench.shift_reads()[0] + bench.HELD_SPAN < bench.shift_reads()[1]
+    bits = bench.prbs_points().split()
+    assert float(bits[-2].rstrip("p")) * 1e-12 > last_strobe - 2 * bench.UI
+
+
+def test_each_step_changes_after_the_last_and_skips_four_decisions():
+    assert bench.step_change(0) < bench.FIRST_EDGE
+    for step in range(1, bench.CLOCKED_STEPS):
+        change = bench.step_change(step)
+        assert bench.step_strobes("odd", step - 1)[-1] < change
+        assert bench.step_strobes("even", step)[0] - change > (bench.STEP_SKIPPED - 1) * bench.PERIOD
+        assert change - bench.step_strobes("odd", step - 1)[-1] < bench.PERIOD
+    even, odd = bench.step_strobes("even", 3), bench.step_strobes("odd", 3)
+    assert len(even) == bench.STEP_COUNTED and np.allclose(odd - even, bench.UI)
+    assert np.allclose(np.diff(even), bench.PERIOD)
+
+
 def test_a_delayed_prbs_keeps_its_edges_after_the_delay():
     held_points = bench.prbs_points().split()
     delayed = bench.prbs_points(bench.SLICER_START).split()
@@ -201,76 +225,138 @@ def test_a_delayed_prbs_keeps_its_edges_after_the_delay():
     assert times == pytest.approx([float(word.rstrip("p")) * 1e-12 + bench.SLICER_START for word in held_points[2::2]])
 
 
-def test_the_powered_slicer_deck_ramps_its_supplies_and_takes_no_guess():
+def test_the_powered_slicer_deck_ramps_its_supplies_and_drives_its_controls_through_rc():
     env = {"SIGNOFF_CORNER": "tt", "SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice"}
-    lines = bench.slicer_deck(env, 1.2, ".option method=gear").splitlines()
+    text = bench.slicer_deck(env, 1.2, ".option method=gear")
+    lines = text.splitlines()
     ramp = f"pwl(0 0 {bench.SLICER_RISE * 1e9:.1f}n"
     for name, level in (("vvcc", "{vcc}"), ("vvdd", "{vdd}"), ("vmid", "{vcc-0.4}")):
         line = next(line for line in lines if line.startswith(name + " "))
         assert line.endswith(f"{ramp} {level})")
     assert not any(line.startswith((".ic", ".nodeset")) for line in lines)
-    clock = next(line for line in lines if line.startswith("vckp_even "))
-    assert clock == f"vckp_even sckp_even 0 pwl({bench.clock_points(1, delay=bench.SLICER_START)})"
+    # the clock's points, over continuation lines
+    first = lines.index("vckp_even sckp_even 0 pwl(")
+    body = []
+    for line in lines[first + 1:]:
+        if line == "+ )":
+            break
+        body += line[2:].split()
+    assert " ".join(body) == bench.clock_points(1, delay=bench.SLICER_START)
+    for name, level in (("cal", "0"), ("send", "0"), ("centre_even", "0"), ("trim_odd5", "1.2"), ("trim_odd0", "0.0")):
+        assert f"v{name} set_{name} 0 {level}" in lines
+        assert f"r{name} set_{name} {name} 1k" in lines and f"c{name} {name} 0 25f" in lines
     assert lines[-2:] == [".option method=gear", ".end"]
 
 
-def test_a_trial_holds_to_the_start_and_resumes_at_its_own_step():
-    slicers = bench.Slicers.__new__(bench.Slicers)
-    slicers.fine = False
-    control = slicers.tran(0.66e-9)
-    tran = next(line for line in control if line.startswith("tran")).split()
-    assert float(tran[1]) == bench.STEP and tran[-1] == "uic"
-    assert float(tran[2]) == pytest.approx(bench.SLICER_START + 0.66e-9)
-    assert float(tran[3]) == pytest.approx(bench.SLICER_START - bench.SLICER_SAVED)
-    stop = float(control[1].split()[-1])
-    assert control[0] == "set nostepsizelimit" and stop == pytest.approx(bench.SLICER_START - bench.SLICER_AHEAD)
-    assert control.index("unset nostepsizelimit") < control.index("resume") == len(control) - 1
-    assert control.index("delete all") > control.index(next(line for line in control if line.startswith("tran")))
-    slicers.fine = True
-    assert float(next(line for line in slicers.tran(0.66e-9) if line.startswith("tran")).split()[1]) == bench.FINE_STEP
-    held_only = slicers.tran(0)
-    assert "resume" not in held_only and not any(line.startswith("stop") for line in held_only)
-    assert slicers.expand(["alter vsend dc = 1", "trial 0"]) == ["alter vsend dc = 1"] + held_only
+def test_the_one_transient_saves_the_gain_holds_and_caps_its_steps():
+    tran = bench.Slicers.tran(None)[0].split()
+    assert tran[0] == "tran" and tran[-1] == "uic"
+    assert float(tran[1]) == bench.STEP
+    assert float(tran[2]) == pytest.approx(bench.SLICER_START + bench.shift_reads()[1] + 1e-9)
+    assert float(tran[3]) <= bench.GAIN_READS[0] - bench.HELD_SPAN
+    assert float(tran[4]) == bench.SLICER_CAP
 
 
-def trial_slicers(tmp_path, signs, stop_short=0.0, summer_drift=0.0):
-    """Slicers whose session writes a trial run: each half's latch output at signs[half] x 0.2 V
-    after the start, flat summers and feet, and the run ending stop_short ahead of its stop."""
-    slicers = bench.Slicers.__new__(bench.Slicers)
-    slicers.folder, slicers.runs, slicers.fine, slicers.feet = tmp_path, 0, False, {}
+class ModelSlicers(bench.Slicers):
+    """Slicers on a stand-in session: each half's summer sits at its offset, plus the trim's
+    (code - 32) x lsb, plus the gain times the input level in normal operation, and its latch
+    decides the sign of that. The feet read 0.30 V in calibration and 0.36 V in operation."""
 
-    def call(commands):
-        name = next(command.split()[1] for command in commands if command.startswith("wrdata"))
-        stop = bench.strobe_times("odd", 1)[-1] + 10e-12
-        t = np.concatenate([np.linspace(-bench.SLICER_SAVED, 0, 40), np.arange(5e-12, stop - stop_short, 5e-12)])
-        columns = {"time": t + bench.SLICER_START}
+    def __init__(self, tmp_path, offsets, lsb=1e-3, gain=0.8, stop_short=0.0, drift=0.0):
+        self.folder, self.vdd, self.strategy, self.running, self.reads = tmp_path, 1.2, 0, False, 0
+        self.reached = -np.inf
+        self.offsets, self.lsb, self.gain, self.stop_short, self.drift = offsets, lsb, gain, stop_short, drift
+        self.codes = {half: bench.MID_CODE for half in bench.HALVES}
+        self.levels = {half: 0.0 for half in bench.HALVES}
+        self.cal = False
+        self.columns = {name: [] for name in ["time"] + self.PROBES}
+        self.last = -bench.SLICER_SAVED
+
+    def summer(self, half):
+        level = self.offsets[half] + (self.codes[half] - bench.MID_CODE) * self.lsb
+        return level if self.cal else level + self.gain * self.levels[half]
+
+    def apply(self, command):
+        words = command.split()
+        name, value = words[1], float(words[-1])
+        if name == "vcal":
+            self.cal = value > 0.6
+        elif name.startswith("vtrim_"):
+            half, bit = name[len("vtrim_"):-1], int(name[-1])
+            self.codes[half] = (self.codes[half] & ~(1 << bit)) | (int(value > 0.6) << bit)
+        elif name.startswith("vcentre_"):
+            self.levels[name[len("vcentre_"):]] = value
+
+    def advance(self, commands, until):
+        for command in commands:
+            if command.startswith("alter"):
+                self.apply(command)
+        self.reached = until
+        # 0.5 ns steps in the holds, 5 ps while the clocks run
+        edges = [self.last, min(max(self.last, -1e-9), until), min(max(self.last, bench.clocks_end()), until), until]
+        parts = [np.linspace(a, b, max(2, int(round((b - a) / step)) + 1))[1:]
+                 for (a, b), step in zip(zip(edges, edges[1:]), (0.5e-9, 5e-12, 0.5e-9)) if b > a]
+        t = np.concatenate(parts)
+        t = t[t <= until - self.stop_short]
+        self.last = until
+        self.columns["time"] += list(t)
         for half in bench.HALVES:
-            out = 0.2 * signs[half] * (t > 0)
-            columns[f"v(outp_{half})"], columns[f"v(outn_{half})"] = 2.4 + out / 2, 2.4 - out / 2
-            columns[f"v(x{half}.footp)"] = np.full_like(t, 0.34 if half == "even" else 0.36)
-            columns[f"v(x{half}.footn)"] = np.full_like(t, 0.35)
-            columns[f"v(sump_{half})"] = 2.2 + summer_drift * (t + bench.SLICER_SAVED) / bench.SLICER_SAVED
-            columns[f"v(sumn_{half})"] = np.full_like(t, 2.2)
-        rows = [" ".join(columns)] + [" ".join(f"{column[k]:.12e}" for column in columns.values())
-                                     for k in range(t.size)]
-        (tmp_path / name).write_text("\n".join(rows) + "\n")
-        return []
-
-    slicers.call = call
-    return slicers
-
-
-@pytest.mark.parametrize("signs", [{"even": 1, "odd": -1}, {"even": -1, "odd": 1}])
-def test_a_trial_reads_each_half_and_its_foot_at_the_start(tmp_path, signs):
-    slicers = trial_slicers(tmp_path, signs)
-    found = slicers.run([], 1)
-    assert {half: list(bits) for half, bits in found.items()} == \
-        {half: [1 if sign > 0 else 0] for half, sign in signs.items()}
-    assert slicers.feet == {"even": pytest.approx(0.34), "odd": pytest.approx(0.35)}
+            summer = self.summer(half)
+            out = 0.2 * (1 if summer > 0 else -1)
+            self.columns[f"v(outp_{half})"] += list(2.4 + out / 2 + 0 * t)
+            self.columns[f"v(outn_{half})"] += list(2.4 - out / 2 + 0 * t)
+            self.columns[f"v(sump_{half})"] += list(2.2 + summer + self.drift * t / 1e-6)
+            self.columns[f"v(sumn_{half})"] += list(2.2 + 0 * t)
+            for leg in "pn":
+                self.columns[f"v(x{half}.foot{leg})"] += list((0.30 if self.cal else 0.36) + 0 * t)
+        wave = {name: np.array(values) for name, values in self.columns.items()}
+        if wave["time"][-1] < until * (1 - 1e-9) - 1e-15:
+            raise MeasureError("the run stopped short")
+        return wave
 
 
-def test_a_trial_that_stops_short_or_drifts_fails(tmp_path):
-    with pytest.raises(MeasureError, match="stopped"):
-        trial_slicers(tmp_path, {"even": 1, "odd": 1}, stop_short=20e-12).run([], 1)
+@pytest.mark.parametrize("offsets", [{"even": 5.3e-3, "odd": -7.6e-3}, {"even": -7.6e-3, "odd": 5.3e-3}])
+def test_the_search_trims_each_half_and_splits_its_residual(tmp_path, offsets):
+    found = bench.search(ModelSlicers(tmp_path, offsets))
+    for half, offset_v in offsets.items():
+        code = found["searches"][half].code
+        residual = offset_v + (code - bench.MID_CODE) * 1e-3
+        assert abs(residual) <= 1e-3
+        assert found["splits"][half].split == pytest.approx(-residual, abs=bench.SPLIT_RESOLUTION)
+        assert found["gain"][half] == pytest.approx(0.8, rel=1e-6)
+        assert found["shift"][half] == pytest.approx((code - bench.MID_CODE) * 1e-3, abs=1e-9)
+        assert found["cal_feet"][half] == pytest.approx(0.30) and found["normal_feet"][half] == pytest.approx(0.36)
+    # the largest code that still decides 0: 26 for +5.3 mV (-0.7 mV left), 39 for -7.6 mV (-0.6 mV)
+    expected = {5.3e-3: 26, -7.6e-3: 39}
+    assert {half: found["searches"][half].code for half in offsets} == \
+        {half: expected[offset_v] for half, offset_v in offsets.items()}
+    assert found["steps"] < bench.CLOCKED_STEPS
+
+
+def test_a_gain_twice_as_large_halves_the_input_levels(tmp_path):
+    offsets = {"even": 5.3e-3, "odd": -7.6e-3}
+    single = bench.search(ModelSlicers(tmp_path / "a", offsets))
+    double = bench.search(ModelSlicers(tmp_path / "b", offsets, gain=1.6))
+    for half in bench.HALVES:
+        assert double["gain"][half] == pytest.approx(2 * single["gain"][half])
+        assert double["splits"][half].split == pytest.approx(single["splits"][half].split, abs=bench.SPLIT_RESOLUTION)
+
+
+def test_an_offset_past_the_trims_range_is_out_of_range(tmp_path):
+    found = bench.search(ModelSlicers(tmp_path, {"even": 40e-3, "odd": 0.2e-3}))
+    assert found["searches"]["even"].code == 0 and found["searches"]["even"].out_of_range
+    assert not found["searches"]["odd"].out_of_range
+
+
+def test_a_run_that_stops_short_or_drifts_in_a_hold_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        bench.search(ModelSlicers(tmp_path / "a", {"even": 1e-3, "odd": 1e-3}, stop_short=20e-12))
     with pytest.raises(MeasureError, match="moved"):
-        trial_slicers(tmp_path, {"even": 1, "odd": 1}, summer_drift=4 * bench.SLICER_DRIFT).run([], 1)
+        bench.search(ModelSlicers(tmp_path / "b", {"even": 1e-3, "odd": 1e-3}, drift=4 * bench.SLICER_DRIFT / 100e-9 * 1e-6))
+
+
+def test_a_run_that_goes_back_in_time_fails(tmp_path):
+    slicers = bench.Slicers.__new__(bench.Slicers)
+    slicers.reached, slicers.running = 1e-9, True
+    with pytest.raises(MeasureError, match="past"):
+        slicers.advance([], 0.5e-9)
