@@ -150,6 +150,12 @@ def supply(name: str, node: str, level: str) -> str:
     return f"{name} {node} 0 pwl(0 0 {SLICER_RISE * 1e9:.1f}n {level})"
 
 
+def hold_corners() -> str:
+    """PWL points of vcc, ramping up over SLICER_RISE and then held, with a corner every HOLD_CORNERS."""
+    times = np.arange(SLICER_RISE + HOLD_CORNERS, SLICER_START + slicer_end() + HOLD_CORNERS, HOLD_CORNERS)
+    return " ".join(["0 0", f"{SLICER_RISE * 1e9:.1f}n {{vcc}}"] + [f"{time * 1e9:.1f}n {{vcc}}" for time in times])
+
+
 def slicer_deck(env: dict, vdd: float, options: str = "") -> str:
     """The slicer deck powered up from zero, held until SLICER_START, when the clocks and the PRBS start."""
     delay = SLICER_START
@@ -157,7 +163,10 @@ def slicer_deck(env: dict, vdd: float, options: str = "") -> str:
         f"* offset: even and odd dfe_half with their loads, DACs and bias at {env['SIGNOFF_CORNER']}",
         f".include {env['SIGNOFF_HEADER']}",
         f".include {env['SIGNOFF_NETLIST']}",
-        supply("vvcc", "vcc", "{vcc}"),
+    ]
+    lines += ["* A corner every few ns keeps the steps of the holds short."]
+    lines += wrapped_pwl("vvcc vcc 0", hold_corners())
+    lines += [
         supply("vvdd", "vdd", "{vdd}"),
         "xbias vbias vcc vdd 0 bias",
         "",
@@ -267,14 +276,16 @@ def numerical(failure: SpiceError) -> bool:
 # before, lost its time step in some trials in a few percent of its holds (design notes, "Offset
 # bench power-ups that lose their time step"); one power-up a sample takes one hold.
 #
-# The steps are capped at 0.5 ns: with steps of up to 2 ns the trapezoidal rule lost its time
-# step in the hold of tt sample 2, and with 0.5 ns it ran through. While the clocks run, their
-# corners hold the steps to a few picoseconds. Under Gear integration tt sample 1 settled its
-# even trim at code 28 instead of 29 and its odd split 1.1 mV higher than under the trapezoidal
-# rule, which goes first.
+# While the clocks run the step is capped at STEP. In the holds nostepsizelimit lets it grow,
+# and the supply's corners every HOLD_CORNERS keep it under about 0.8 ns: with steps of up to 2 ns
+# the trapezoidal rule lost its time step in the hold of tt sample 2, and with 0.5 ns it ran
+# through. A cap of 0.5 ns through the clocked steps also put ngspice's smallest step at 5e-21 s,
+# and tt sample 1 lost its time step 2 ns into the clocks there, under both integration methods.
+# Under Gear integration tt sample 1 settled its even trim at code 28 instead of 29 and its odd
+# split 1.1 mV higher than under the trapezoidal rule, which goes first.
 SLICER_START = 1e-6
 SLICER_RISE = 10e-9
-SLICER_CAP = 0.5e-9
+HOLD_CORNERS = 2e-9
 SLICER_AHEAD = 0.5e-9
 HELD_SPAN = 100e-9
 GAIN_READS = (SLICER_START - 300e-9, SLICER_START - 150e-9)
@@ -299,6 +310,11 @@ def step_change(step: int) -> float:
 def clocks_end() -> float:
     """The end of the clocks' last edge, from their start."""
     return even_edge(SETTLING + CLOCKED_STEPS * STEP_PERIODS + 1) + PERIOD
+
+
+def slicer_end() -> float:
+    """The end of the transient, from the clocks' start."""
+    return shift_reads()[1] + 1e-9
 
 
 def shift_reads() -> tuple[float, float]:
@@ -354,17 +370,28 @@ class Slicers:
         self.reads = 0
         self.reached = -np.inf
 
-    def tran(self) -> list[str]:
-        """The one transient, from zero with uic, its steps capped at SLICER_CAP."""
-        final = SLICER_START + shift_reads()[1] + 1e-9
-        return [f"tran {STEP:.1e} {final:.6e} {SLICER_START - SLICER_SAVED:.6e} {SLICER_CAP:.1e} uic"]
+    @staticmethod
+    def tran() -> list[str]:
+        """The one transient, from zero with uic; the step cap follows nostepsizelimit."""
+        return [f"tran {STEP:.1e} {SLICER_START + slicer_end():.6e} {SLICER_START - SLICER_SAVED:.6e} uic"]
 
     def advance(self, commands: list[str], until: float) -> dict[str, np.ndarray]:
-        """Apply the commands, run on to until, and read the run from its saved start."""
+        """Apply the commands, run on to until, and read the run from its saved start.
+
+        A run inside the clocked stretch, from SLICER_AHEAD ahead of the start to the clocks' end,
+        takes steps of at most STEP; a run outside it the long steps of a hold. No run may cross
+        either end of the stretch.
+        """
         if until <= self.reached:
             raise measure.MeasureError(f"the run is at {self.reached * 1e9:.3f} ns, past {until * 1e9:.3f} ns")
+        clocked = -SLICER_AHEAD <= self.reached and until <= clocks_end()
+        held_run = until <= -SLICER_AHEAD or self.reached >= clocks_end()
+        if not clocked and not held_run:
+            raise measure.MeasureError(f"a run from {self.reached * 1e9:.3f} to {until * 1e9:.3f} ns crosses an end "
+                                       f"of the clocked stretch")
+        cap = ["unset nostepsizelimit" if clocked else "set nostepsizelimit"]
         stop = [f"stop when time > {SLICER_START + until:.9e}"]
-        run = ["delete all"] + stop + (["resume"] if self.running else self.tran())
+        run = ["delete all"] + cap + stop + (["resume"] if self.running else self.tran())
         self.session.call(commands + run)
         self.running = True
         self.reached = until
@@ -433,7 +460,8 @@ def search(slicers: Slicers) -> dict:
 
     # calibration: cal asserted, taps off, the sender sending
     searches = {half: offset.TrimSearch() for half in HALVES}
-    commands = slicers.centres(quiet) + slicers.mode(True, True)
+    slicers.advance(slicers.centres(quiet) + slicers.mode(True, True), step_change(0))
+    commands = []
     step, cal_feet = 0, []
     while not all(search.done for search in searches.values()):
         codes = {half: search.code if search.done else search.next_code() for half, search in searches.items()}
@@ -470,7 +498,8 @@ def search(slicers: Slicers) -> dict:
 
     # trim shift with the clocks stopped, sender quiet, input level at zero
     at_final, at_middle = shift_reads()
-    wave = slicers.advance(slicers.centres(quiet), at_final)
+    slicers.advance(slicers.centres(quiet), clocks_end())
+    wave = slicers.advance([], at_final)
     final = slicers.summers(wave, at_final)
     wave = slicers.advance(slicers.set_codes(middle), at_middle)
     mid = slicers.summers(wave, at_middle)

@@ -230,9 +230,10 @@ def test_the_powered_slicer_deck_ramps_its_supplies_and_drives_its_controls_thro
     text = bench.slicer_deck(env, 1.2, ".option method=gear")
     lines = text.splitlines()
     ramp = f"pwl(0 0 {bench.SLICER_RISE * 1e9:.1f}n"
-    for name, level in (("vvcc", "{vcc}"), ("vvdd", "{vdd}"), ("vmid", "{vcc-0.4}")):
+    for name, level in (("vvdd", "{vdd}"), ("vmid", "{vcc-0.4}")):
         line = next(line for line in lines if line.startswith(name + " "))
         assert line.endswith(f"{ramp} {level})")
+    assert "vvcc vcc 0 pwl(" in lines
     assert not any(line.startswith((".ic", ".nodeset")) for line in lines)
     # the clock's points, over continuation lines
     first = lines.index("vckp_even sckp_even 0 pwl(")
@@ -248,13 +249,60 @@ def test_the_powered_slicer_deck_ramps_its_supplies_and_drives_its_controls_thro
     assert lines[-2:] == [".option method=gear", ".end"]
 
 
-def test_the_one_transient_saves_the_gain_holds_and_caps_its_steps():
-    tran = bench.Slicers.tran(None)[0].split()
-    assert tran[0] == "tran" and tran[-1] == "uic"
+def test_the_one_transient_saves_the_gain_holds():
+    tran = bench.Slicers.tran()[0].split()
+    assert tran[0] == "tran" and tran[-1] == "uic" and len(tran) == 5
     assert float(tran[1]) == bench.STEP
     assert float(tran[2]) == pytest.approx(bench.SLICER_START + bench.shift_reads()[1] + 1e-9)
     assert float(tran[3]) <= bench.GAIN_READS[0] - bench.HELD_SPAN
-    assert float(tran[4]) == bench.SLICER_CAP
+
+
+def test_the_supply_has_a_corner_every_few_ns_to_the_end():
+    points = bench.hold_corners().split()
+    assert points[:4] == ["0", "0", f"{bench.SLICER_RISE * 1e9:.1f}n", "{vcc}"]
+    times = [float(word.rstrip("n")) * 1e-9 for word in points[2::2]]
+    assert set(points[3::2]) == {"{vcc}"}
+    assert np.allclose(np.diff(times), bench.HOLD_CORNERS)
+    assert times[-1] >= bench.SLICER_START + bench.slicer_end()
+
+
+class Recorder:
+    def __init__(self):
+        self.calls = []
+
+    def call(self, commands):
+        self.calls.append(commands)
+        return []
+
+
+def recording_slicers(tmp_path, reached):
+    slicers = bench.Slicers.__new__(bench.Slicers)
+    slicers.folder, slicers.session, slicers.running, slicers.reads = tmp_path, Recorder(), True, 0
+    slicers.reached = reached
+    return slicers
+
+
+@pytest.mark.parametrize("reached, until, cap", [
+    (-300e-9, -150e-9, "set nostepsizelimit"),
+    (-150e-9, -bench.SLICER_AHEAD, "set nostepsizelimit"),
+    (-bench.SLICER_AHEAD, 2.8e-9, "unset nostepsizelimit"),
+    (2.8e-9, bench.clocks_end(), "unset nostepsizelimit"),
+    (bench.clocks_end(), bench.shift_reads()[0], "set nostepsizelimit"),
+])
+def test_the_clocked_stretch_runs_at_short_steps_and_the_holds_at_long_ones(tmp_path, reached, until, cap):
+    slicers = recording_slicers(tmp_path, reached)
+    with pytest.raises(Exception):
+        slicers.advance(["alter vsend dc = 1"], until)   # the recorder writes no data
+    commands = slicers.session.calls[0]
+    assert commands[0] == "alter vsend dc = 1" and cap in commands and commands[-1] == "resume"
+    assert commands.index(cap) < commands.index("resume")
+    assert f"stop when time > {bench.SLICER_START + until:.9e}" in commands
+
+
+@pytest.mark.parametrize("reached, until", [(-150e-9, 2.8e-9), (40e-9, bench.clocks_end() + 50e-9)])
+def test_a_run_across_an_end_of_the_clocked_stretch_fails(tmp_path, reached, until):
+    with pytest.raises(MeasureError, match="crosses"):
+        recording_slicers(tmp_path, reached).advance([], until)
 
 
 class ModelSlicers(bench.Slicers):
