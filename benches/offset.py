@@ -468,6 +468,9 @@ def search(slicers: Slicers) -> dict:
         wave = slicers.advance(commands + slicers.set_codes(codes), step_change(step + 1))
         found = step_decisions(wave, step)
         cal_feet.append(step_feet(wave, step))
+        print(f"calibration step {step}: " + ", ".join(
+            f"{half} code {codes[half]} gives {offset.majority(found[half])} of {''.join(map(str, found[half]))}"
+            for half in HALVES))
         for half, search in searches.items():
             if not search.done:
                 search.record(offset.majority(found[half]))
@@ -490,6 +493,9 @@ def search(slicers: Slicers) -> dict:
         wave = slicers.advance(commands, step_change(step + 1))
         found = step_decisions(wave, step)
         normal_feet.append(step_feet(wave, step))
+        print(f"split step {step}: " + ", ".join(
+            f"{half} {1e3 * levels[half]:+.3f} mV gives {offset.majority(found[half])} of {''.join(map(str, found[half]))}"
+            for half in HALVES))
         for half, split in splits.items():
             if not split.done:
                 split.record(offset.majority(found[half]))
