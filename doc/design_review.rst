@@ -322,9 +322,12 @@ logic and a clean-clone sign-off. The findings lie in what the figures left out.
      - Keepers gated by tap_enable with the idle tap pair cut off, a neutralized Nx=2 master
        data pair and an Nx=4 hold pair, and the offset search as one continuous transient.
      - On the cascoded summer a continuous trim sweep follows its trim (switching at 34 up and
-       31 down at tt, 38 and 31 at ss). The continuous offset bench is built but its operating
-       points failed in most mismatch samples (pending items summer_dac_cascodes and
-       offset_continuous). Row offset_after_trim on the bench that restarts each step.
+       31 down at tt, 38 and 31 at ss). The continuous offset bench from an operating point
+       failed in most mismatch samples; from one power-up (branch offcont) it runs at tt, ss
+       and ss_cold, but five samples end their split at 12.19 mV after the same steps, where the
+       master keeps its last decision past its split, and ff samples 1 and 2 lose their time
+       step (pending items summer_dac_cascodes and offset_continuous). Row offset_after_trim on
+       the bench that restarts each step.
    * - R17
      - In cal mode the summer's foot fell to 0.18 V at tt and near 0 V at ss.
      - Cal path sized for ss_cold, and the offset held at the slow and fast corners.
