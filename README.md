@@ -22,13 +22,12 @@ built yet. `signoff/pending` lists them with every other open item.
 ## Results
 
 All figures below come from the schematic (no layout is drawn yet) with the kit's corner models,
-or from the model where a row says so. They were printed by the clean-clone sign-off of 74d02a4
-(`.ci/run` on 8 cores, 2501 s of wall time and 199.2 CPU minutes, with other ngspice runs on the
-machine for part of it: short bursts of up to six during its first half hour and two through its
-last 15 minutes), whose circuits and benches are those of this commit. The same figures came
-from the sign-off of 913c35f, which took 2607 s and 196.6 CPU minutes beside one 2-core job, and
-from that of b0ce451 on an idle machine, 2155 s and 169.0 CPU minutes. The last column names the
-bench and, where it is one, the corner.
+or from the model where a row says so. They were printed by the clean-clone sign-off of ba2fd92
+(`.ci/run` on 8 cores and an otherwise idle machine, 2239 s of wall time and 187.1 CPU minutes),
+whose circuits and benches are those of this commit. The same figures came from the sign-offs of
+74d02a4 (2501 s and 199.2 CPU minutes, with other ngspice runs on the machine for part of it) and
+of b0ce451 (idle machine, 2155 s and 169.0 CPU minutes). The last column names the bench and,
+where it is one, the corner.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
@@ -41,7 +40,7 @@ bench and, where it is one, the corner.
 | Energy per bit, tt | 8.84 pJ/bit (129.1 mW from vcc, 12.4 mW from vdd) | at most 15 | lane tt |
 | Highest npn13G2 VCE, tt, ss, ss_cold and ff | 1.27, 1.17, 1.36, 1.36 V | at most 1.6 V | lane |
 | Lowest npn13G2 VCE while over 10 uA after 4 ns | 0.51, 0.44, 0.56, 0.56 V | at least 0.4 V | lane |
-| Lane cost | 1.83, 2.07, 2.32, 2.31 CPU s a UI at tt, ss, ss_cold and ff, with every bench running (1.79 at ss from `signoff sim` beside six other runs) | 2 at ss | lane |
+| Lane cost | 1.77, 2.01, 2.23, 2.22 CPU s a UI at tt, ss, ss_cold and ff, with every bench running (1.79 at ss from `signoff sim` beside six other runs) | 2 at ss | lane |
 | CTLE and tap codes the logic trains on the model, which the lane runs on | CTLE 5 tap 4, CTLE 4 tap 9, CTLE 4 tap 4, CTLE 6 tap 1 | inside their ranges, tap carrying h1 | lane |
 | Timing margin at an estimated 1e-12 (model, 0.5 ps rms jitter and 1 mV rms input noise assumed, slicer band of plus and minus 17 mV, at the lane's sampling phase) | 0.36, 0.27, 0.34, 0.40 UI | at least 0.20 UI | lane |
 | Vertical spare (model, worst peak-distortion eye less 2 x (12 mV + 5 mV + 7 sigma)) | 40.2, 16.5, 34.5, 51.9 mV | at least 0 mV | lane |
