@@ -738,8 +738,8 @@ def code_steps(run: Setup, guess: list[str]) -> measure.Steps:
     """
     try:
         return code_steps_powered(run)
-    except (LaneError, measure.MeasureError):
-        print("code steps: no steps from the power-up run (see steps_powered.log), so the sweeps follow")
+    except (LaneError, measure.MeasureError) as failure:
+        print(f"code steps: no steps from the power-up run ({failure}), so the sweeps follow")
     failures = []
     for held in (True, False):
         body = steps_deck(run, guess, held)

@@ -1239,10 +1239,10 @@ Offset bench power-ups that lose their time step (open)
    deck's first node, so its being named first does not place the device either. In ss sample
    2 of attempt 5 the run had settled for hundreds of nanoseconds before the failure at 574 ns:
    the thermal nodes stood still to 1e-9, while the trapezoidal rule rang by 50 uV from step to
-   step at the start-up node. With self-heating off in the bias core's diode-connected npn13G2 (xqd1) that
-   run went through; with it off in all five bias transistors it failed at 550 ns. Which device
-   evaluation first gives NaN is not found yet. None of the five attempts is kept; the history
-   is on branch cas.
+   step at the start-up node. With self-heating off in the bias core's diode-connected npn13G2
+   (xqd1) that run went through; with it off in all five bias transistors it failed at 550 ns.
+   Which device evaluation first gives NaN is not found yet. None of the five attempts is kept;
+   the history is on branch cas.
 
 Dfe operating point without its nodesets
    The dfe bench's operating point at tt on the cascoded summer took 21 CPU s: Newton's first pass
@@ -1258,14 +1258,15 @@ Latch figures from the dfe bench in the model (open)
    the model take the latch's figures at each corner without running the bench. It was built
    on branch cas (c38d379) and left out again (96273c9): with the cascoded summer's 0.367 UI
    window at ss the timing margin there falls from 0.333 to about 0.05 UI, under the row's
-   0.20 UI, and on the summer in the lane the vertical spare at ss falls under zero. The model keeps the budget's
-   5 mV and 0.08 UI until the window at ss is under about 0.21 UI.
+   0.20 UI, and on the summer in the lane the vertical spare at ss falls under zero. The model
+   keeps the budget's 5 mV and 0.08 UI until the window at ss is under about 0.21 UI.
 
 Failed starts printed in full
    The lane of branch lanecas printed only "failed, see lane.log" for a start that failed, and
-   the sign-off's code steps did the same for a sweep that lost its way, because the sign-off does not
-   accept a run whose output quotes an ngspice failure. A run that needs its fall-back is now
-   printed with ngspice's words in both, and on branch cas the lane at ff, where the Gear start
+   the sign-off's code steps did the same for a sweep that lost its way, because the sign-off
+   does not accept a run whose output quotes an ngspice failure. The code steps also left the
+   failure of their power-up run in its log. A run that needs its fall-back is now printed with
+   ngspice's words in all three places, and on branch cas the lane at ff, where the Gear start
    failed, starts with the trapezoidal rule, so that no start there fails.
 
 Continuous offset bench from one power-up (open)
