@@ -42,8 +42,8 @@ where it is one, the corner.
 | Lowest npn13G2 VCE while over 10 uA after 4 ns | 0.51, 0.44, 0.56, 0.56 V | at least 0.4 V | lane |
 | Lane cost | 1.77, 2.01, 2.23, 2.22 CPU s a UI at tt, ss, ss_cold and ff, with every bench running (1.79 at ss from `signoff sim` beside six other runs) | 2 at ss | lane |
 | CTLE and tap codes the logic trains on the model, which the lane runs on | CTLE 5 tap 4, CTLE 4 tap 9, CTLE 4 tap 4, CTLE 6 tap 1 | inside their ranges, tap carrying h1 | lane |
-| Timing margin at an estimated 1e-12 (model, 0.5 ps rms jitter and 1 mV rms input noise assumed, slicer band of plus and minus 17 mV, at the lane's sampling phase) | 0.36, 0.27, 0.34, 0.40 UI | at least 0.20 UI | lane |
-| Vertical spare (model, worst peak-distortion eye less 2 x (12 mV + 5 mV + 7 sigma)) | 40.2, 16.5, 34.5, 51.9 mV | at least 0 mV | lane |
+| Timing margin at an estimated 1e-12 (model, 0.5 ps rms jitter and 1 mV rms input noise assumed, slicer band of plus and minus 17 mV, at the lane's sampling phase) | 0.36, 0.27, 0.34, 0.40 UI with the budget's latch (5 mV, 0.08 UI); at ss about 0.05 UI with the dfe bench's latch, missed (see `signoff/pending`) | at least 0.20 UI | lane |
+| Vertical spare (model, worst peak-distortion eye less 2 x (12 mV + 5 mV + 7 sigma)) | 40.2, 16.5, 34.5, 51.9 mV with the budget's latch; at ss about -14 mV with the dfe bench's latch (see `signoff/pending`) | at least 0 mV | lane |
 | Front end's input-referred noise over the trained code's 3 dB band, tt, ss, ss_cold and ff | 616, 1057, 534, 377 uV rms over 34.0, 30.4, 32.7, 39.8 GHz | at most 1000 uV (missed at ss, see `signoff/pending`) | lane |
 | Cable loss at 8 GHz | 16.26 dB | 16.0 to 16.5 dB | channel tt |
 | Cable return loss, 100 MHz to 16 GHz | 39.7 dB | at least 15 dB | channel tt |
