@@ -58,17 +58,18 @@ signoff:
 	@cat signoff/pending
 
 # The crossed corners, apart from the sign-off: the short benches at every crossing, the offset bench
-# with three samples at each, and the dfe bench at two. One run at a time, so that two can go side
-# by side with CROSSINGS split between them.
+# with three samples at each, the dfe bench at two and the whole lane at every one. One run at a
+# time, so that several can go side by side with CROSSINGS split between them.
 CROSSINGS ?= ff_hot_low ff_hot_high ss_high ss_bcs ff_wcs tt_wcs tt_bcs sf fs
 CROSSED_DFE ?= ff_hot_low ss_high
+CROSSED_BENCHES ?= ctle frontend dac offset dfe lane
 CROSSED_TIME ?= /usr/bin/time -a -o build/crossed/cpu.txt -f "%U %S %C"
 
 crossed:
 	@mkdir -p build/crossed
 	@missed=0; \
 	for corner in $(CROSSINGS); do \
-	  for bench in ctle frontend dac offset dfe; do \
+	  for bench in $(CROSSED_BENCHES); do \
 	    [ $$bench = dfe ] && case " $(CROSSED_DFE) " in *" $$corner "*) ;; *) continue;; esac; \
 	    samples=; [ $$bench = dac ] && samples="--samples 0"; [ $$bench = offset ] && samples="--samples 3"; \
 	    $(CROSSED_TIME) signoff sim -j 1 --out build/crossed/$$bench/$$corner signoff/crossed.toml $$bench \

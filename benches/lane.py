@@ -939,6 +939,10 @@ def rising(t: np.ndarray, v: np.ndarray) -> np.ndarray:
 
 # The whole lane
 
+# Clock pins of the trees' first-stage flops that sample on the falling edge of clk1g, behind
+# each first stage's own inverter
+FLOP_CLOCKS = ["xrx.xtree0.xs1.clkn"] + [f"xrx.xfirst{line}.clkn" for line in range(1, 8)]
+
 def lane(run: Setup, training: Training, clock_delay: float,
          hbts: list[netlist.Transistor]) -> tuple[dict, list[str], float]:
     codes = training.codes
@@ -953,6 +957,7 @@ def lane(run: Setup, training: Training, clock_delay: float,
               "v(xrx.clk_e_p)", "v(xrx.clk_e_n)", "v(xrx.clk1g)", "v(clk250m)",
               "i(vvcc)", "i(vvdd)", "i(vtree)", "i(vfirst)"]
     probes += [f"v(xrx.line{line})" for line in range(8)]
+    probes += [f"v({pin})" for pin in FLOP_CLOCKS]
     probes += [f"v(xrx.{clock}_{leg})" for clock in ("c4i", "c4q", "c2i", "c2q", "oute", "outo") for leg in "pn"]
     probes += [f"v(xrx.xdemux_{half}.{branch}{leg})" for half in "eo" for branch in "ab" for leg in "pn"]
     probes += [f"v(d{bit})" for bit in range(8)]
@@ -1103,36 +1108,30 @@ def best_alignment(received: list[np.ndarray], expected) -> tuple[int, int, int]
 
 
 def compare(data: dict, vdd: float) -> tuple[int, int, list[str]]:
-    """Errors on the eight 2 Gb/s lines and every simulated tree output."""
+    """Errors on the eight 2 Gb/s lines and every simulated tree output, against the bits sent in
+    the capture stage's word order with one alignment for all eight lines."""
     level = vdd / 2
-    lines: list[str] = []
-    errors = bits = 0
-    shifts = {}
-    for half, parity, first in (("even", 0, 0), ("odd", 1, 4)):
-        names = [f"v(xrx.line{first + q})" for q in range(4)]
-        received = read_lines(data, names, LINE_PERIOD, level)
-        shift, wrong, count = best_alignment(
-            received, lambda q, s, n, parity=parity: decode.line_expected(PATTERN, n, 2 * q, 8, s))
-        shifts[half] = shift
-        errors += wrong
-        bits += count
-        lines.append(f"{half} lines: {wrong} errors in {count} bits, bit 8m + 2q + {shift} of the PRBS-7")
+    names = [f"v(xrx.line{line})" for line in range(8)]
+    received = read_lines(data, names, LINE_PERIOD, level)
+    shift, errors, bits = best_alignment(
+        received, lambda line, s, n: decode.line_expected(PATTERN, n, model.lane_offset(line), 8, s))
+    lines = [f"lines: {errors} errors in {bits} bits, line L carrying bit 8m + position(L) + {shift} of the PRBS-7"]
 
-    def line_bits(line: int, count: int, offset: int, step: int, shift: int) -> np.ndarray:
-        half, q = ("even", line) if line < 4 else ("odd", line - 4)
-        index = (step * np.arange(count) + offset + shift) % 127
-        return decode.line_expected(PATTERN, 127, 2 * q, 8, shifts[half])[index]
+    def line_bits(line: int, count: int, offset: int, step: int, tree_shift: int) -> np.ndarray:
+        index = (step * np.arange(count) + offset + tree_shift) % 127
+        return decode.line_expected(PATTERN, 127, model.lane_offset(line), 8, shift)[index]
 
+    # The seven first stages share clk1g, so their pairs take one alignment too. The complete
+    # tree's words start wherever the 250 MHz divider started, so its own alignment is searched.
     tree = read_lines(data, [f"v(d{bit})" for bit in range(8)], 8 * LINE_PERIOD, level, SETTLE + TREE_LAG)
-    shift, wrong, count = best_alignment(tree, lambda i, s, n: line_bits(0, n, i, 8, s))
-    lines.append(f"tree of line 0: {wrong} errors in {count} bits over q0..q7")
-    tree_errors = wrong
-    tree_bits = count
-    for line in range(1, 8):
-        first = read_lines(data, [f"v(f{line}a)", f"v(f{line}b)"], 2 * LINE_PERIOD, level, SETTLE + FIRST_LAG)
-        shift, wrong, count = best_alignment(first, lambda i, s, n, line=line: line_bits(line, n, i, 2, s))
-        tree_errors += wrong
-        tree_bits += count
+    _, tree_errors, tree_bits = best_alignment(tree, lambda i, s, n: line_bits(0, n, i, 8, s))
+    lines.append(f"tree of line 0: {tree_errors} errors in {tree_bits} bits over q0..q7")
+    outputs = [f"v(f{line}{half})" for line in range(1, 8) for half in "ab"]
+    first = read_lines(data, outputs, 2 * LINE_PERIOD, level, SETTLE + FIRST_LAG)
+    _, wrong, count = best_alignment(first, lambda i, s, n: line_bits(1 + i // 2, n, i % 2, 2, s))
+    lines.append(f"first stages of lines 1 to 7: {wrong} errors in {count} bits")
+    tree_errors += wrong
+    tree_bits += count
     lines.append(f"tree outputs: {tree_errors} errors in {tree_bits} bits (complete tree and seven first stages)")
     return errors + tree_errors, bits, lines + [f"tree_bits = {tree_bits}"]
 
@@ -1153,7 +1152,7 @@ def margins(data: dict, vdd: float) -> dict[str, tuple[float, float]]:
     for half, clock in (("even", "c4q_"), ("odd", "c4i_")):
         found[f"{half} first stage"] = measure.sampling_margin(edges(differential(clock)),
                                                                edges(differential(f"out{half[0]}_")))
-    for half, clock in (("even", "c2i_"), ("odd", "c2q_")):
+    for half, clock in (("even", "c2i_"), ("odd", "c2i_")):
         inputs = np.concatenate([edges(differential(f"xdemux_{half[0]}.{branch}")) for branch in "ab"])
         found[f"{half} second stage"] = measure.sampling_margin(edges(differential(clock)), inputs)
     lines = np.concatenate([edges(data[f"v(xrx.line{line})"], vdd / 2) for line in range(8)])

@@ -5,18 +5,8 @@
 XCONV ckp ckn ck vcc vdd vss vbias cml_to_cmos ratio=0.57
 Cck ck vss 2f
 
-* sampling delay
-* The CML clock edge arrives with the even lines' transitions and the odd lines change 125 ps
-* later, so we delay clk1g to the middle of the 375 ps in which both groups hold their bits.
-XD1 ck1 ck vdd vss sg13g2_buf_1
-XD2 ck2 ck1 vdd vss sg13g2_buf_1
-XD3 ck3 ck2 vdd vss sg13g2_buf_1
-Cck1 ck1 vss 2f
-Cck2 ck2 vss 2f
-Cck3 ck3 vss 2f
-
 * 1 GHz driver
-XB1G clk1g ck3 vdd vss sg13g2_buf_8
+XB1G clk1g ck vdd vss sg13g2_buf_8
 
 * 500 MHz, toggling on the falling edge of clk1g
 XI1G clk1g_n clk1g vdd vss sg13g2_inv_1

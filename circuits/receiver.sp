@@ -34,11 +34,12 @@ Xdiv2 c4q_p c4q_n c2i_p c2i_n c2q_p c2q_n vcc vss vbias div2
 Xdiv1 c2i_p c2i_n c1i_p c1i_n c1q_p c1q_n vcc vss vbias div2
 
 * CML demultiplexers, lines 0 to 3 even and 4 to 7 odd, earliest bit first
-* Both second stages run on the one 2 GHz divider, the odd one on its slave output, so the odd
-* lines change 125 ps after the even ones whatever state the dividers start in. A divider of the
+* The odd half's bits arrive one UI after the even half's, so its first stage runs on the
+* inverted master output, 62.5 ps before c4q, and both second stages share c2i. The odd lines
+* then carry the bit after each even line's and change on the same c2i edge. A divider of the
 * odd half's own could start in either of two states against c2i.
 Xdemux_e oute_p oute_n c4q_p c4q_n c2i_p c2i_n l0p l0n l1p l1n l2p l2n l3p l3n vcc vss vbias cml_demux4
-Xdemux_o outo_p outo_n c4i_p c4i_n c2q_p c2q_n l4p l4n l5p l5n l6p l6n l7p l7n vcc vss vbias cml_demux4
+Xdemux_o outo_p outo_n c4i_n c4i_p c2i_p c2i_n l4p l4n l5p l5n l6p l6n l7p l7n vcc vss vbias cml_demux4
 
 * CMOS side
 Xconv0 l0p l0n line0 vcc vdd vss vbias cml_to_cmos
@@ -49,7 +50,7 @@ Xconv4 l4p l4n line4 vcc vdd vss vbias cml_to_cmos
 Xconv5 l5p l5n line5 vcc vdd vss vbias cml_to_cmos
 Xconv6 l6p l6n line6 vcc vdd vss vbias cml_to_cmos
 Xconv7 l7p l7n line7 vcc vdd vss vbias cml_to_cmos
-Xclock_cmos c1q_p c1q_n clk1g clk500m clk250m vcc vdd vss vbias cmos_clock
+Xclock_cmos c1i_p c1i_n clk1g clk500m clk250m vcc vdd vss vbias cmos_clock
 Xtree0 line0 clk1g clk500m clk250m d7 d6 d5 d4 d3 d2 d1 d0 vdd_tree vss cmos_tree
 Xfirst1 line1 clk1g f1a f1b vdd_first vss cmos_tree_first
 Xfirst2 line2 clk1g f2a f2b vdd_first vss cmos_tree_first
@@ -90,12 +91,10 @@ Cw_c4i_p c4i_p vss 40f
 Cw_c4i_n c4i_n vss 40f
 Cw_c4q_p c4q_p vss 40f
 Cw_c4q_n c4q_n vss 40f
-Cw_c2i_p c2i_p vss 40f
-Cw_c2i_n c2i_n vss 40f
-Cw_c2q_p c2q_p vss 40f
-Cw_c2q_n c2q_n vss 40f
-Cw_c1q_p c1q_p vss 30f
-Cw_c1q_n c1q_n vss 30f
+Cw_c2i_p c2i_p vss 80f
+Cw_c2i_n c2i_n vss 80f
+Cw_c1i_p c1i_p vss 30f
+Cw_c1i_n c1i_n vss 30f
 Cw_l0p l0p vss 12f
 Cw_l0n l0n vss 12f
 Cw_l1p l1p vss 12f

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from stirna import decode, measure, prbs
+from stirna import decode, measure, model, prbs
 
 spec = importlib.util.spec_from_file_location("lane", Path(__file__).parents[1] / "benches/lane.py")
 lane = importlib.util.module_from_spec(spec)
@@ -25,28 +25,35 @@ def square(t, bits, period, delay):
     return 1.2 * np.asarray(bits, dtype=float)[index]
 
 
-def synthetic_lane(even_shift=40, odd_shift=43, tree_shift=5, first_shift=3, flip=None):
-    """Lines, tree outputs and first stages that carry the PRBS-7 exactly as the demultiplexer orders it."""
+def word_order_bits(count, line, shift, late=0):
+    """Bits of line 0..7 in the capture's word order, pattern[8m + position + shift], `late` bits later."""
+    index = (8 * np.arange(count) + model.lane_offset(line) + shift + late) % 127
+    return PATTERN[index]
+
+
+def synthetic_lane(shift=40, odd_late=0, tree_shift=5, first_shift=3, flip=None, odd_delay=40e-12):
+    """Lines, tree outputs and first stages that carry the PRBS-7 in the capture's word order.
+
+    odd_late moves every odd line that many bits of the PRBS later, and odd_delay is when the odd
+    lines change within their bit.
+    """
     t = np.arange(0, STOP, STEP)
     data = {"time": t}
     period = lane.LINE_PERIOD
     count = int(STOP / period) + 2
-    line_bits = {}
-    for half, shift, first, delay in (("even", even_shift, 0, 40e-12), ("odd", odd_shift, 4, 170e-12)):
-        for q in range(4):
-            bits = decode.line_expected(PATTERN, count, 2 * q, 8, shift).copy()
-            line_bits[first + q] = bits
-            if flip == first + q:
-                bits = bits.copy()
-                bits[20] ^= 1
-            data[f"v(xrx.line{first + q})"] = square(t, bits, period, delay)
+    for line in range(8):
+        late, delay = (0, 40e-12) if line < 4 else (odd_late, odd_delay)
+        bits = word_order_bits(count, line, shift, late)
+        if flip == line:
+            bits = bits.copy()
+            bits[20] ^= 1
+        data[f"v(xrx.line{line})"] = square(t, bits, period, delay)
     words = int(STOP / (8 * period)) + 2
     for bit in range(8):
         index = (8 * np.arange(words) + bit + tree_shift) % 127
-        data[f"v(d{bit})"] = square(t, decode.line_expected(PATTERN, 127, 0, 8, even_shift)[index], 8 * period, 300e-12)
+        data[f"v(d{bit})"] = square(t, word_order_bits(127, 0, shift)[index], 8 * period, 300e-12)
     for line in range(1, 8):
-        half_shift, q = (even_shift, line) if line < 4 else (odd_shift, line - 4)
-        sequence = decode.line_expected(PATTERN, 127, 2 * q, 8, half_shift)
+        sequence = word_order_bits(127, line, shift, odd_late if line >= 4 else 0)
         pairs = int(STOP / (2 * period)) + 2
         for offset, name in ((0, "a"), (1, "b")):
             index = (2 * np.arange(pairs) + offset + first_shift) % 127
@@ -54,7 +61,7 @@ def synthetic_lane(even_shift=40, odd_shift=43, tree_shift=5, first_shift=3, fli
     return data
 
 
-def found_shift(shift, delay):
+def found_shift(shift, delay=40e-12):
     """The shift the lane reports: its first sample is the first bit centre after SETTLE."""
     period = lane.LINE_PERIOD
     first = int(np.ceil((lane.SETTLE - delay - period / 2) / period))
@@ -66,16 +73,27 @@ def test_a_clean_lane_has_no_errors_and_counts_every_line_bit():
     samples = len(np.arange(lane.SETTLE + 0.5 * lane.LINE_PERIOD, STOP - STEP - lane.LINE_PERIOD / 4, lane.LINE_PERIOD))
     assert errors == 0
     assert abs(bits - 8 * samples) <= 8
-    assert any(f"bit 8m + 2q + {found_shift(40, 40e-12)} of" in line for line in lines)
-    assert any(f"bit 8m + 2q + {found_shift(43, 170e-12)} of" in line for line in lines)
+    assert any(f"bit 8m + position(L) + {found_shift(40)} of" in line for line in lines)
 
 
-@pytest.mark.parametrize("even_shift, odd_shift", [(2, 120), (120, 2)])
-def test_alignment_found_early_and_late(even_shift, odd_shift):
-    errors, _, lines = lane.compare(synthetic_lane(even_shift, odd_shift), 1.2)
+@pytest.mark.parametrize("shift", [2, 120])
+def test_alignment_found_early_and_late(shift):
+    errors, _, lines = lane.compare(synthetic_lane(shift), 1.2)
     assert errors == 0
-    assert any(f"bit 8m + 2q + {found_shift(even_shift, 40e-12)} of" in line for line in lines)
-    assert any(f"bit 8m + 2q + {found_shift(odd_shift, 170e-12)} of" in line for line in lines)
+    assert any(f"bit 8m + position(L) + {found_shift(shift)} of" in line for line in lines)
+
+
+@pytest.mark.parametrize("odd_late", [2, -2, 8])
+def test_odd_lines_out_of_word_order_are_errors(odd_late):
+    """Odd lines that each carry the right stream, but bits from the wrong place in the word."""
+    errors, bits, lines = lane.compare(synthetic_lane(odd_late=odd_late), 1.2)
+    assert errors > bits / 8
+    assert not any(line.startswith("lines: 0 errors") for line in lines)
+    assert not any(line.startswith("tree outputs: 0 errors") for line in lines)
+
+
+def test_odd_lines_that_change_later_in_their_bit_are_no_errors():
+    assert lane.compare(synthetic_lane(odd_delay=165e-12), 1.2)[0] == 0
 
 
 def test_one_wrong_bit_is_one_error():
@@ -98,10 +116,18 @@ def test_inverted_tree_output_is_errors():
     assert errors >= 2
 
 
-def test_a_stuck_group_of_lines_fails():
+def test_a_stuck_group_of_lines_is_errors():
     data = synthetic_lane()
     for q in range(4):
         data[f"v(xrx.line{q})"] = np.zeros_like(data["time"])
+    errors, bits, _ = lane.compare(data, 1.2)
+    assert errors > bits / 8
+
+
+def test_lines_that_never_change_fail():
+    data = synthetic_lane()
+    for line in range(8):
+        data[f"v(xrx.line{line})"] = np.zeros_like(data["time"])
     with pytest.raises(decode.DecodeError):
         lane.compare(data, 1.2)
 
@@ -198,11 +224,11 @@ def clocked_demux(even_setup=120e-12, odd_setup=90e-12, tree_setup=230e-12, firs
         data[f"v(xrx.{clock}_p)"], data[f"v(xrx.{clock}_n)"] = wave / 2, -wave / 2
         wave = toggling(t, 125e-12, edge - setup)
         data[f"v(xrx.out{half}_p)"], data[f"v(xrx.out{half}_n)"] = wave / 2, -wave / 2
-    clocks = {"c2i": 37e-12, "c2q": 37e-12 + 125e-12}
+    clocks = {"c2i": 37e-12}
     for clock, edge in clocks.items():
         wave = toggling(t, 250e-12, edge)
         data[f"v(xrx.{clock}_p)"], data[f"v(xrx.{clock}_n)"] = wave / 2, -wave / 2
-    for half, clock, setup in (("e", "c2i", even_setup), ("o", "c2q", odd_setup)):
+    for half, clock, setup in (("e", "c2i", even_setup), ("o", "c2i", odd_setup)):
         for branch in "ab":
             wave = toggling(t, 250e-12, clocks[clock] - setup)
             data[f"v(xrx.xdemux_{half}.{branch}p)"], data[f"v(xrx.xdemux_{half}.{branch}n)"] = wave / 2, -wave / 2
