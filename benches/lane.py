@@ -15,8 +15,11 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
-from stirna import decode, measure, model, netlist, prbs, sender, spice, transfer  # noqa: E402
+from stirna import decode, flop_timing, measure, model, netlist, prbs, sender, spice, transfer  # noqa: E402
+
+import flop  # noqa: E402
 
 UI = 62.5e-12
 BIT_RATE = 1 / UI
@@ -1160,6 +1163,40 @@ def margins(data: dict, vdd: float) -> dict[str, tuple[float, float]]:
     return found
 
 
+def edge_rates(data: dict, vdd: float) -> dict[str, float]:
+    """Median 20-80% times (s) of the lines' rising and falling edges and of each flop clock's
+    rising edges, after SETTLE."""
+    t = data["time"]
+
+    def median(names: list[str], rising: bool) -> float:
+        return float(np.median([flop_timing.transition_time(t, data[name], 0.0, vdd, rising, SETTLE)
+                                for name in names]))
+
+    lines = [f"v(xrx.line{line})" for line in range(8)]
+    return {"rise": median(lines, True), "fall": median(lines, False),
+            "clk1g": median(["v(xrx.clk1g)"], True), "clkn": median([f"v({pin})" for pin in FLOP_CLOCKS], True)}
+
+
+def tree_slack(run: Setup, data: dict) -> flop_timing.Slack:
+    """Smallest setup or hold slack of the trees' first-stage flops, each against the flop's own
+    setup and hold at this corner and the lane's edge rates."""
+    t = data["time"]
+    rates = edge_rates(data, run.vdd)
+    print(f"lines' edges {1e12 * rates['rise']:.1f} ps rising and {1e12 * rates['fall']:.1f} ps falling, "
+          f"clk1g {1e12 * rates['clk1g']:.1f} ps and the inverted flop clocks {1e12 * rates['clkn']:.1f} ps (20-80%)")
+    found = []
+    for clock, pins in (("clk1g", ["xrx.clk1g"] * 8), ("clkn", FLOP_CLOCKS)):
+        timing = flop.flop_timing(run.header, run.folder / f"flop_{clock}", run.vdd, rates[clock],
+                                  rates["rise"], rates["fall"])
+        pairs = {f"line {line} flop on {pin}": (data[f"v({pin})"], data[f"v(xrx.line{line})"])
+                 for line, pin in enumerate(pins)}
+        found.append(flop_timing.worst_slack(t, pairs, run.vdd / 2, timing, SETTLE))
+        sides = [flop_timing.flop_slack(t, *pair, run.vdd / 2, timing, SETTLE) for pair in pairs.values()]
+        print(f"flops on {clock}: smallest setup slack {1e12 * min(side[0] for side in sides):.1f} ps, "
+              f"smallest hold slack {1e12 * min(side[1] for side in sides):.1f} ps")
+    return min(found, key=lambda slack: slack.value)
+
+
 def report(run: Setup, pulses: model.PulseSet, training: Training, data: dict, log: list[str], cpu: float,
            hbts: list[netlist.Transistor]) -> None:
     start = 2 * UI
@@ -1180,6 +1217,8 @@ def report(run: Setup, pulses: model.PulseSet, training: Training, data: dict, l
     sampling = margins(data, run.vdd)
     for name, (setup, hold) in sampling.items():
         print(f"{name}: sampling edge {1e12 * setup:.1f} ps after its data's transitions, {1e12 * hold:.1f} ps before")
+    slack = tree_slack(run, data)
+    print(f"smallest tree slack {1e12 * slack.value:.1f} ps, {slack.side} side of the {slack.name}")
 
     window = (SETTLE, float(t[-1]))
     power = {
@@ -1222,6 +1261,7 @@ def report(run: Setup, pulses: model.PulseSet, training: Training, data: dict, l
         print(f"vce_max_v = {vce_max:.4f}")
         print(f"vce_min_v = {vce_min:.4f}")
     print(f"sampling_margin_ps = {1e12 * min(min(pair) for pair in sampling.values()):.1f}")
+    print(f"tree_slack_ps = {1e12 * slack.value:.1f}")
     print(f"hbt_count = {len(hbts)}")
     print(f"simulated_ui = {LANE_UI}")
     print(f"cpu_s_per_ui = {cpu / LANE_UI:.3f}")
@@ -1231,6 +1271,6 @@ if __name__ == "__main__":
     try:
         sys.exit(main(sys.argv[1:]))
     except (LaneError, measure.MeasureError, model.ModelError, decode.DecodeError, netlist.NetlistError,
-            sender.SenderError) as failure:
+            sender.SenderError, flop.FlopError) as failure:
         print(f"lane failed: {failure}", file=sys.stderr)
         sys.exit(1)

@@ -31,7 +31,9 @@ Xtrim_o trimo5 trimo4 trimo3 trimo2 trimo1 trimo0 sum_o_n sum_o_p vdd vss vbias 
 Xclock ckp ckn clk_e_p clk_e_n clk_m_p clk_m_n clk_d_p clk_d_n vcc vss vbias clock_buffer
 Xdiv4 clk_d_p clk_d_n c4i_p c4i_n c4q_p c4q_n vcc vss vbias div2
 Xdiv2 c4q_p c4q_n c2i_p c2i_n c2q_p c2q_n vcc vss vbias div2
-Xdiv1 c2i_p c2i_n c1i_p c1i_n c1q_p c1q_n vcc vss vbias div2
+* The 1 GHz divider runs on c2q inverted, so its master output c1i changes 125 ps after the lines
+* do, and the CMOS delay of clk1g puts the trees' edge near the middle of their flops' window.
+Xdiv1 c2q_n c2q_p c1i_p c1i_n c1q_p c1q_n vcc vss vbias div2
 
 * CML demultiplexers, lines 0 to 3 even and 4 to 7 odd, earliest bit first
 * The odd half's bits arrive one UI after the even half's, so its first stage runs on the
@@ -93,6 +95,8 @@ Cw_c4q_p c4q_p vss 40f
 Cw_c4q_n c4q_n vss 40f
 Cw_c2i_p c2i_p vss 80f
 Cw_c2i_n c2i_n vss 80f
+Cw_c2q_p c2q_p vss 40f
+Cw_c2q_n c2q_n vss 40f
 Cw_c1i_p c1i_p vss 30f
 Cw_c1i_n c1i_n vss 30f
 Cw_l0p l0p vss 12f

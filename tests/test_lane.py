@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from stirna import decode, measure, model, prbs
+from stirna import decode, flop_timing, measure, model, prbs
 
 spec = importlib.util.spec_from_file_location("lane", Path(__file__).parents[1] / "benches/lane.py")
 lane = importlib.util.module_from_spec(spec)
@@ -637,3 +637,91 @@ def test_a_level_swept_densely_alone_keeps_its_ratio_outside_the_sweep():
     with pytest.raises(lane.LaneError):
         lane.level_transfer(frequency, balanced, dense, balanced[2:5], dense * 1.01, balanced[2:5])
 
+
+
+def ramped(t, changes, vdd=1.2):
+    """Rail-to-rail wave from 0 with a linear ramp at each (50% time, rising, 0-100% time) change."""
+    v = np.zeros_like(t)
+    for time, rising, full in changes:
+        after = t >= time - full / 2
+        fraction = np.clip((t[after] - time) / full + 0.5, 0.0, 1.0)
+        v[after] = vdd * (fraction if rising else 1.0 - fraction)
+    return v
+
+
+def toggle_times(first, period, stop, rise, fall):
+    """Changes every period from first, rising first, with 20-80% times rise and fall."""
+    return [(first + k * period, k % 2 == 0, (rise if k % 2 == 0 else fall) / 0.6)
+            for k in range(int((stop - first) / period) + 1)]
+
+
+def flop_lane(clock_rise=350e-12, clkn_rise=850e-12):
+    """Lines that change at 100 ps in every 500 ps with 30 ps rising and 50 ps falling 20-80% edges,
+    clk1g with 90 ps edges and the flop clocks behind the inverters with 40 ps edges."""
+    t = np.arange(0, 10e-9, 1e-12)
+    data = {"time": t}
+    for index in range(8):
+        data[f"v(xrx.line{index})"] = ramped(t, toggle_times(100e-12, 500e-12, 9.9e-9, 30e-12, 50e-12))
+    data["v(xrx.clk1g)"] = ramped(t, toggle_times(clock_rise, 500e-12, 9.9e-9, 90e-12, 90e-12))
+    for pin in lane.FLOP_CLOCKS:
+        data[f"v({pin})"] = ramped(t, toggle_times(clkn_rise, 500e-12, 9.9e-9, 40e-12, 40e-12))
+    return data
+
+
+def test_edge_rates_of_lines_and_flop_clocks():
+    rates = lane.edge_rates(flop_lane(), 1.2)
+    assert rates["rise"] == pytest.approx(30e-12, abs=1e-12)
+    assert rates["fall"] == pytest.approx(50e-12, abs=1e-12)
+    assert rates["clk1g"] == pytest.approx(90e-12, abs=1e-12)
+    assert rates["clkn"] == pytest.approx(40e-12, abs=1e-12)
+
+
+def timing_by_clock(monkeypatch, timings):
+    """Stand-in characterisation: a FlopTiming chosen by the clock transition it is asked for."""
+    asked = []
+
+    def stand_in(header, folder, vdd, clock_transition, data_rise, data_fall):
+        asked.append((round(clock_transition * 1e12), round(data_rise * 1e12), round(data_fall * 1e12)))
+        return timings[round(clock_transition * 1e12)]
+
+    monkeypatch.setattr(lane.flop, "flop_timing", stand_in)
+    return asked
+
+
+def slack_run(tmp_path):
+    return lane.Setup("tt", tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 1.2, 2.5)
+
+
+@pytest.mark.parametrize("clk1g_setup, worst_ps, side, clock", [
+    (80e-12, 150, "setup", ".clkn"),
+    (200e-12, 50, "setup", "clk1g"),
+])
+def test_tree_slack_takes_each_flop_against_its_own_clock(tmp_path, monkeypatch, clk1g_setup, worst_ps, side, clock):
+    # clk1g rises 250 ps after a line transition and the inverted clocks 250 ps after the next
+    timings = {90: flop_timing.FlopTiming(clk1g_setup, clk1g_setup, -20e-12, -20e-12),
+               40: flop_timing.FlopTiming(100e-12, 100e-12, 10e-12, 10e-12)}
+    asked = timing_by_clock(monkeypatch, timings)
+    slack = lane.tree_slack(slack_run(tmp_path), flop_lane(clock_rise=350e-12, clkn_rise=850e-12))
+    assert sorted(asked) == [(40, 30, 50), (90, 30, 50)]
+    assert slack.value == pytest.approx(worst_ps * 1e-12, abs=2e-12)
+    assert slack.side == side
+    assert clock in slack.name
+
+
+def test_tree_slack_on_the_hold_side(tmp_path, monkeypatch):
+    # clk1g 60 ps before the next line transition: hold slack 60 - 30 ps
+    timings = {90: flop_timing.FlopTiming(80e-12, 80e-12, 30e-12, 30e-12),
+               40: flop_timing.FlopTiming(100e-12, 100e-12, 10e-12, 10e-12)}
+    timing_by_clock(monkeypatch, timings)
+    slack = lane.tree_slack(slack_run(tmp_path), flop_lane(clock_rise=540e-12, clkn_rise=850e-12))
+    assert slack.value == pytest.approx(30e-12, abs=2e-12)
+    assert slack.side == "hold"
+
+
+def test_tree_slack_without_a_flop_clock_fails(tmp_path, monkeypatch):
+    timing_by_clock(monkeypatch, {90: flop_timing.FlopTiming(80e-12, 80e-12, 0.0, 0.0),
+                                  40: flop_timing.FlopTiming(80e-12, 80e-12, 0.0, 0.0)})
+    data = flop_lane()
+    del data[f"v({lane.FLOP_CLOCKS[3]})"]
+    with pytest.raises(KeyError):
+        lane.tree_slack(slack_run(tmp_path), data)
