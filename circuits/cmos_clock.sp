@@ -5,8 +5,14 @@
 XCONV ckp ckn ck vcc vdd vss vbias cml_to_cmos ratio=0.57
 Cck ck vss 2f
 
+* sampling delay
+* Straight into the buf_8, the trees' setup slack was about 90 ps at every corner against 200 to
+* 330 ps of hold slack, so a buf_2 moves the edge 40 to 70 ps toward the middle of the window.
+XD1 ck1 ck vdd vss sg13g2_buf_2
+Cck1 ck1 vss 2f
+
 * 1 GHz driver
-XB1G clk1g ck vdd vss sg13g2_buf_8
+XB1G clk1g ck1 vdd vss sg13g2_buf_8
 
 * 500 MHz, toggling on the falling edge of clk1g
 XI1G clk1g_n clk1g vdd vss sg13g2_inv_1
