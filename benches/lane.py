@@ -445,7 +445,9 @@ def front_guess(run: Setup) -> list[str]:
     """
     body = front_deck(run, "front operating point", LONG_CODE, [bias_guess(run)])
     body += ["Vpad_p rxp 0 {:.3f}".format(SENDER_CM), "Vpad_n rxn 0 {:.3f}".format(SENDER_CM)]
-    simulate_cml(run, "front_op", body, ["op", "print all > front_op.txt"], LANE_STRATEGIES)
+    # At ff_hot_high every lane strategy and plain gmin stepping ended in a thermal node's NaN, and
+    # gmin cut by 3 a step found it in 3 s.
+    simulate_cml(run, "front_op", body, ["op", "print all > front_op.txt"], LANE_STRATEGIES + (FINE_GMIN_FIRST,))
     found = node_voltages(run.folder / "front_op.txt")
     return nodesets({name: value for name, value in found.items()
                      if name.startswith("xrx.") and not re.match(r"xrx\.xctle[12]\.(on|off)\d$", name)})
@@ -945,6 +947,7 @@ def rising(t: np.ndarray, v: np.ndarray) -> np.ndarray:
 # Clock pins of the trees' first-stage flops that sample on the falling edge of clk1g, behind
 # each first stage's own inverter
 FLOP_CLOCKS = ["xrx.xtree0.xs1.clkn"] + [f"xrx.xfirst{line}.clkn" for line in range(1, 8)]
+
 
 def lane(run: Setup, training: Training, clock_delay: float,
          hbts: list[netlist.Transistor]) -> tuple[dict, list[str], float]:

@@ -101,8 +101,9 @@ fails.
 The frontend bench runs its 6 mismatch samples for cm_to_diff, as at the locked corners. The
 dac bench runs without its 8 mismatch samples (``--samples 0``), so dac_dnl_mismatch is not
 judged here. The offset bench runs three fixed-seed samples at each crossing, as at the locked
-slow and fast corners. The channel needs no corner, and the lane and model benches cost too much
-to run here.
+slow and fast corners. The channel needs no corner. The lane bench runs the model bench first,
+so the model is not run on its own here. ``CROSSED_BENCHES`` narrows the benches, and
+``make crossed CROSSINGS=ss_bcs CROSSED_BENCHES=lane`` runs the lane alone at one crossing.
 
 Results
 -------
@@ -320,6 +321,76 @@ small" near the first clock edges, and its rerun at 1 ps steps finished, but sig
 whose output quotes an ngspice error. A given seed leaves about the same residual at every
 crossing (sample 3's even half 5.81 mV at tt_wcs, sf, ff_hot_low and ff_hot_high, 11.06 mV at
 tt_bcs).
+
+Lane at the crossings
+---------------------
+
+The lane runs at every crossing mainly for the trees' sampling slack, since the crossings part the
+CML dividers' delay from the CMOS clock buffering most. The figures below are from the
+schematic, printed by ``make crossed CROSSINGS=X CROSSED_BENCHES=lane`` on the circuits of
+62f97d3, nine runs side by side, 296 UI each.
+
+.. list-table::
+   :header-rows: 1
+   :stub-columns: 1
+
+   * - Crossing
+     - Errors (line and tree bits)
+     - tree_sampling_slack (at least 0 ps)
+     - Summer eye
+     - VCE range
+   * - ff_hot_low
+     - 0 (248, 212)
+     - 153.7 ps, setup side
+     - 107.9 mV, 0.861 UI
+     - 0.407 to 1.165 V
+   * - ss_high
+     - 0 (248, 198)
+     - 162.5 ps, hold side
+     - 93.6 mV, 0.838 UI
+     - 0.431 to 1.213 V
+   * - ss_bcs
+     - 0 (248, 212), voided
+     - 94.3 ps, hold side, voided
+     - 77.4 mV, 0.846 UI
+     - 0.442 to 1.169 V
+   * - tt_wcs
+     - 0 (248, 212)
+     - 149.0 ps, setup side
+     - 133.4 mV, 0.846 UI
+     - 0.515 to 1.268 V
+   * - tt_bcs
+     - 0 (248, 212)
+     - 165.1 ps, setup side
+     - 118.7 mV, 0.850 UI
+     - 0.509 to 1.261 V
+   * - sf
+     - 0 (248, 212)
+     - 154.9 ps, setup side
+     - 101.6 mV, 0.820 UI
+     - 0.515 to 1.268 V
+   * - fs
+     - 0 (248, 212)
+     - 161.8 ps, setup side
+     - 130.0 mV, 0.848 UI
+     - 0.512 to 1.262 V
+   * - ff_hot_high
+     - no operating point
+     -
+     -
+     -
+   * - ff_wcs
+     - no operating point
+     -
+     -
+     -
+
+At ss_bcs the lane's whole-deck operating point failed under KLU and the run without KLU
+finished, but signoff voids a run whose output quotes an ngspice error, so its rows read "not
+measured" although the bench printed the figures above. At ff_wcs the CML part's operating point
+failed with every strategy, and at ff_hot_high the deck that measures the clock delay did, both
+in the bias block's npn13G2 (design notes, "Lane operating point at ff_hot_high and ff_wcs"),
+so the slack is not known there. The lanes took 584 to 1296 CPU s each.
 
 Cost
 ----

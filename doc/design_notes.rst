@@ -415,6 +415,24 @@ Charged coupling capacitors
    An ``.ic`` on the divider masters charged the AC-coupling capacitors, and the decaying offset
    moved the sampling edges by 11 ps. The dividers start by themselves, so no ``.ic`` is set.
 
+Odd lines out of word order
+   The capture stage puts line L at word position 8k + 2L for the even lines and
+   8k + 2(L - 4) + 1 for the odd ones, but where line 0 carried bit n, lines 4 to 7 carried
+   bits n + 3 to n + 9 in place of n + 1 to n + 7, at every corner. The odd cml_demux4 ran its
+   first stage on c4i and its second on c2q, which grouped its bits one odd bit (2 UI) later
+   than the even half grouped its own. Every line was right on its own, so the lane, which
+   aligned each half with its own best shift, counted no error, and neither did the PRBS
+   checker, whose reference relates bits 16 apart. The tap's LMS vote against the previous bit
+   took the bit after the monitor's sample instead. The odd first stage now takes c4i with its
+   legs swapped and its second stage c2i, which is the old odd timing moved 125 ps earlier.
+   The odd lines then carry the bit after their even line's and change on the same c2i edge
+   (all eight within 30 ps of each other at tt). An earlier trial with only the second stage
+   on c2i sampled 21 ps before its data's next transition (see above). With the first stage
+   inverted too, the odd second stage samples 79 to 93 ps after its data's transitions and
+   156 to 171 ps before the next ones at the four corners. The lane now reads all eight lines
+   at one instant and aligns them once in the capture's word order, and the seven first stages
+   share one alignment as well.
+
 CMOS side
 ---------
 
@@ -431,6 +449,25 @@ Emitter followers ruled out
 Tree sampling edge off centre
    Four delay buffers put the tree's sampling edge 341 ps into the 500 ps bit. Two centre it,
    and the margin is 124 to 202 ps over corners.
+
+Trees sampling inside their flops' setup time
+   At ff the trees' clk1g edge came 60 to 76 ps after the odd lines fell, while sg13g2_dfrbp_1
+   at ff with those edge rates takes a falling D only from 61.8 ps of setup and a rising one
+   from 73.8 ps, and line 7's first stage took one wrong bit in 140. The edge came from the
+   1 GHz slave output behind four CMOS buffers, so it moved about 170 ps against the CML-timed
+   lines over corners, and the lane held its sampling margin to no limit. With every line
+   changing on one c2i edge, the trees now take the 1 GHz divider's master output through the
+   same converter as the lines, so only the clock's CMOS buffering moves against them. From a
+   divider on c2i, c1i's edges lie halfway between the lines' transitions, and the trees then
+   had 223 to 244 ps of setup slack but only 50 ps of hold slack at ss (117, 63 and 151 ps at
+   tt, ss_cold and ff), because clk1g's converter and buf_8 add 30 to 120 ps. The 1 GHz
+   divider now runs on c2q inverted, which moves c1i 125 ps earlier. That gave 88.8 to 92.0 ps
+   of setup slack and 199 to 335 ps of hold slack at the four corners. A buf_1 ahead of the
+   buf_8 then moved the edge 60 to 118 ps, too far at ss (91.0 ps on the hold side), and a
+   buf_2 there leaves 157.1, 106.7, 112.9 and 135.9 ps at tt, ss, ss_cold and ff. The lane
+   now holds every first-stage flop against its own setup and hold, which ``benches/flop.py``
+   finds in ngspice at the lane's corner and edge rates (at ff 72.7 and 60.0 ps of setup for
+   a rising and a falling D under clk1g's 68 ps edges).
 
 Lane
 ----
@@ -721,6 +758,19 @@ Slicer bench at ss_high as at ss
    decides the same way in every slot, the 10 mV window passes, training moves a1 to -32.0 and
    then -25.6 mV, and the halves miss a bit at the full cursor. The higher supplies do not help,
    so this stays with the open slicer_sensitivity item.
+
+Lane operating point at ff_hot_high and ff_wcs
+   With the lane added to ``make crossed`` for the trees' slack, it ran at seven crossings and
+   stopped at two, each on an operating point that ended in the bias block's npn13G2 (xqd1) with
+   a thermal node at NaN. At ff_hot_high the front end's operating point failed first with every
+   lane strategy. Plain gmin stepping failed there too (by hand, 69 CPU s), while gmin cut by 3 a
+   step found it in 3 s, so the front end now tries that last. The model bench then ran, and the
+   deck that measures the clock delay failed in the same device. At ff_wcs the model bench ran
+   and the CML part's operating point failed with every strategy. Gmin cut by 3 a step (by hand,
+   209 CPU s) and source stepping alone from 50 Newton iterations failed as well. The cause is
+   not found, and the case is listed in signoff/pending (crossed_lane). At ss_bcs the whole
+   lane's operating point failed under KLU and its run without KLU finished with no error and
+   94.3 ps of slack, which signoff voids because the bench quotes the KLU failure.
 
 Slicers, model and logic after the second review
 ------------------------------------------------

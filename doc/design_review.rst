@@ -192,7 +192,8 @@ per-metre figures.
      - The trees sample every line on one 1 GHz edge centred on the even lines, and the odd
        lines changed 190 ps later: 11 tree errors in 192 bits at tt.
      - Both second stages run on the one 2 GHz divider, the odd one on its slave output, so
-       the odd lines change 125 ps before the even ones in every start-up state.
+       the odd lines change 125 ps before the even ones in every start-up state (replaced by
+       R23).
      - Rows prbs_typical and prbs_every_corner: 0 errors in 248 line bits and 198 to 212 tree bits at each of tt, ss, ss_cold and ff. The lane prints its sampling
        margins: at least 85, 48, 61 and 64 ps at tt, ss, ss_cold and ff.
    * - R3
@@ -337,6 +338,16 @@ logic and a clean-clone sign-off. The findings lie in what the figures left out.
        2.81 mV at ff and 6.00, 14.63 and 9.66 mV at ss in the clean-clone sign-off of 913c35f,
        where one sample needs more trim than the trims reach and calibration leaves 9.7 mV in
        another.
+   * - R23
+     - Odd lines carried their bits 2 UI late in the capture's word order, at every corner.
+     - Odd first stage on inverted c4i, both second stages on c2i, one lane alignment.
+     - Rows prbs_typical and prbs_every_corner: 0 errors in 248 line bits at tt, ss, ss_cold
+       and ff (met).
+   * - R24
+     - At ff the trees sampled odd lines within their flops' setup time.
+     - clk1g from the 1 GHz master on inverted c2q, through one buffer.
+     - Row tree_sampling_slack: 157.1, 106.7, 112.9 and 135.9 ps (met), 94.3 to 165.1 ps at
+       seven crossings.
 
 The minor findings are mended as follows. The 8 GHz clock sines hold their mean until the first
 crossing, so the input coupling starts settled (duty-cycle error under 0.1 ps at 4 ns, against 4

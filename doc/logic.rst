@@ -12,9 +12,11 @@ Data path
 The capture stage registers ``data`` and ``monitor`` on the falling edge of ``clk_250``, half a
 cycle from the edge that the trees launch them on, and puts the data into time order: line L
 carries word positions 8k + 2L for L < 4 and 8k + 2(L - 4) + 1 for L >= 4, and ``data[8L + k]``
-is its bit k. The gearbox holds the earlier word from the ``clk_250`` edge where
-``clk_125`` falls, and a 128-bit register on ``clk_125`` takes both words, so everything behind
-it has a whole ``clk_125`` period. Reset is asserted asynchronously and released through two
+is its bit k. The demultiplexers deliver them that way: each odd line carries the bit one UI
+after its even line's, and all eight lines change on the same 2 GHz clock edge. The gearbox
+holds the earlier word from the ``clk_250`` edge where ``clk_125`` falls, and a 128-bit
+register on ``clk_125`` takes both words, so everything behind it has a whole ``clk_125``
+period. Reset is asserted asynchronously and released through two
 flip-flops on the edge of the registers it frees: the falling edge of ``clk_250`` for the capture
 registers, the rising edge for the divider and the gearbox, and then ``clk_125``. The capture
 registers need their own synchroniser because the pin's release arrives late after the rising

@@ -22,22 +22,25 @@ built yet. `signoff/pending` lists them with every other open item.
 ## Results
 
 All figures below come from the schematic (no layout is drawn yet) with the kit's corner models,
-or from the model where a row says so. They were printed by the clean-clone sign-off of ba2fd92
-(`.ci/run` on 8 cores and an otherwise idle machine, 2239 s of wall time and 187.1 CPU minutes),
-whose circuits and benches are those of this commit. The same figures came from the sign-offs of
-74d02a4 (2501 s and 199.2 CPU minutes, with other ngspice runs on the machine for part of it) and
-of b0ce451 (idle machine, 2155 s and 169.0 CPU minutes). The last column names the bench and,
+or from the model where a row says so. The rows of the lane bench (errors, eye, model agreement,
+sampling margin and slack, energy, VCE, codes, timing margin, vertical spare and input noise)
+were printed by `signoff sim` lane runs of 62f97d3 at each corner, 296 UI each, four side by
+side. The other rows were printed by the clean-clone sign-off of ba2fd92 (`.ci/run` on 8 cores
+and an otherwise idle machine, 2239 s of wall time and 187.1 CPU minutes), whose circuits and
+benches differ from this commit's only in the demultiplexers' and the trees' clocking and the
+lane's comparison, and the lane cost is that run's too. The last column names the bench and,
 where it is one, the corner.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| Errors on the eight 2 Gb/s lines, tt, ss, ss_cold and ff | 0 in 248 bits at each | 0 | lane |
-| Errors on the tree outputs, tt, ss, ss_cold and ff | 0 in 198, 198, 198, 204 bits | 0 | lane |
-| Summer eye height, tt, ss, ss_cold and ff (smaller of the two halves) | 132.2, 88.4, 147.1, 168.9 mV | at least 60 mV at ss and ss_cold | lane |
+| Errors on the eight 2 Gb/s lines in the capture's word order, one alignment for all eight, tt, ss, ss_cold and ff | 0 in 248 bits at each | 0 | lane |
+| Errors on the tree outputs, tt, ss, ss_cold and ff | 0 in 212, 212, 198, 198 bits | 0 | lane |
+| Summer eye height, tt, ss, ss_cold and ff (smaller of the two halves) | 132.1, 88.3, 147.1, 168.8 mV | at least 60 mV at ss and ss_cold | lane |
 | Summer eye width, tt, ss, ss_cold and ff | 0.848, 0.834, 0.826, 0.821 UI | at least 0.45 UI at ss and ss_cold | lane |
-| Model's eye on the same bits, codes and phase, height and width error | tt 2.3% and 1.7%; ss 4.5% and 6.3%; ss_cold 8.4% and 3.3%; ff 1.0% and 3.1% | at most 20% | lane |
+| Model's eye on the same bits, codes and phase, height and width error | tt 2.3% and 1.7%; ss 4.6% and 6.3%; ss_cold 8.4% and 3.3%; ff 1.0% and 3.1% | at most 20% | lane |
 | Smallest sampling margin of the 4 GHz and 2 GHz stages and the trees, tt, ss, ss_cold and ff | 50.1, 46.7, 49.4, 53.4 ps | | lane |
-| Energy per bit, tt | 8.84 pJ/bit (129.1 mW from vcc, 12.4 mW from vdd) | at most 15 | lane tt |
+| Trees' smallest setup or hold slack, each first-stage flop against sg13g2_dfrbp_1's own setup and hold at the corner and edge rates, tt, ss, ss_cold and ff | 157.1, 106.7, 112.9, 135.9 ps | at least 0 ps | lane |
+| Energy per bit, tt | 8.84 pJ/bit (129.1 mW from vcc, 12.3 mW from vdd) | at most 15 | lane tt |
 | Highest npn13G2 VCE, tt, ss, ss_cold and ff | 1.27, 1.17, 1.36, 1.36 V | at most 1.6 V | lane |
 | Lowest npn13G2 VCE while over 10 uA after 4 ns | 0.51, 0.44, 0.56, 0.56 V | at least 0.4 V | lane |
 | Lane cost | 1.77, 2.01, 2.23, 2.22 CPU s a UI at tt, ss, ss_cold and ff, with every bench running (1.79 at ss from `signoff sim` beside six other runs) | 2 at ss | lane |
@@ -87,7 +90,7 @@ Two commands set everything up on a fresh machine of this kind and run it:
 its generator, `make tables` sweeps the device tables in `doc/tables/`, `make pulse-cases`
 writes the logic bench's pulse sets (`tests/cases/pulses_tt.json`, `pulses_ss.json`) from the
 model bench, `make training-plot` draws the logic bench's training trace, and `make crossed`
-runs the short benches at the crossed corners of `signoff/crossed.toml`.
+runs the short benches and the lane at the crossed corners of `signoff/crossed.toml`.
 
 The project needs the following, which the machine image provides:
 
@@ -131,13 +134,18 @@ the transistors' on the same bits, codes and phase.
 
 The whole receiver has no operating point that Newton finds from scratch, so the lane solves the
 CML part and the CMOS part apart and hands both to the whole deck as a guess (see
-`doc/design_notes.rst`). The cable's bulk delay is cut to one UI in its lossless line. Lines
-are read at the centre of their bits from 4 ns on and aligned with the sent PRBS-7 once a half.
-Every tree output is compared with the bits its line should carry, from the time its own bits
-left start-up: 8 ns later for the complete tree's words and 2 ns later for the first stages.
-The lane also prints how far each 4 GHz first stage, each 2 GHz second stage and the trees sample
-from their data's transitions, and the highest and lowest VCE, the lowest counted only while a transistor carries
-over 10 uA after 4 ns.
+`doc/design_notes.rst`). The cable's bulk delay is cut to one UI in its lossless line. The
+eight lines are read together at the centre of their common bit from 4 ns on and aligned once
+with the sent PRBS-7 in the capture stage's word order (line L at position 2L, or 2(L - 4) + 1
+for the odd lines), so a line that carries the right stream from the wrong place in the word
+counts as errors. Every tree output is compared with the bits its line should carry, from the
+time its own bits left start-up: 8 ns later for the complete tree's words and 2 ns later for
+the first stages, which share one alignment. The lane also prints how far each 4 GHz first
+stage, each 2 GHz second stage and the trees sample from their data's transitions, and the
+highest and lowest VCE, the lowest counted only while a transistor carries over 10 uA after
+4 ns. Each first-stage flop of the trees is held against the setup and hold time of
+sg13g2_dfrbp_1, which `benches/flop.py` finds in ngspice at the lane's corner and at the edge
+rates that the lane measured on the lines and on the flop's own clock pin.
 
 The sender's two sides are B sources that follow the PRBS-7 waveform piecewise linearly, and the
 8 GHz clock is a sine through 50 ohm a side (25.6 ps 20-80 edges). Neither sets breakpoints, so
