@@ -5,9 +5,6 @@ from __future__ import annotations
 
 import argparse
 import os
-import re
-import resource
-import subprocess
 import sys
 from collections.abc import Mapping
 from pathlib import Path
@@ -19,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 
 from stirna import measure  # noqa: E402
 from stirna.flop_timing import FlopTiming, captured, clock_to_q, level_crossings, search  # noqa: E402
-from stirna.spice import write_spiceinit  # noqa: E402
+from stirna.spice import SpiceError, run_batch, write_spiceinit  # noqa: E402
 
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 PS = 1e-12
@@ -122,20 +119,10 @@ def deck(header: Path, cells: Path, slots: list[Mapping[str, float]], clock_tran
 
 def simulate(folder: Path, name: str, text: str) -> float:
     """Run one deck in ngspice; returns the CPU seconds it took."""
-    deck_file = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    deck_file.write_text(text)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = subprocess.run(["ngspice", "-b", deck_file.name], cwd=folder, capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    output = result.stdout + result.stderr
-    log.write_text(output)
-    failed = [line for line in output.splitlines()
-              if re.search(r"\berror\b|singular|timestep too small|aborted", line, re.IGNORECASE)
-              and "warning" not in line.lower()]
-    if result.returncode != 0 or failed:
-        raise FlopError(f"{name}: ngspice failed ({result.returncode}): {'; '.join(failed[:3])}; see {log}")
-    return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    try:
+        return run_batch(folder, name, text)[1]
+    except SpiceError as failure:
+        raise FlopError(str(failure)) from None
 
 
 def crossing_near(t, wave, level: float, time: float, rising: bool, reach: float) -> float:

@@ -6,7 +6,6 @@ from __future__ import annotations
 import os
 import re
 import resource
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -292,21 +291,10 @@ def node_voltages(path: Path) -> dict[str, float]:
 
 def simulate(run: Setup, name: str, text: str) -> tuple[str, float]:
     """Run one deck; returns ngspice's log and the CPU seconds it took."""
-    deck = run.folder / f"{name}.sp"
-    log = run.folder / f"{name}.log"
-    deck.write_text(text)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=run.folder, capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    output = result.stdout + result.stderr
-    log.write_text(output)
-    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-    failed = [line for line in output.splitlines()
-              if re.search(r"\berror\b|singular|timestep too small|aborted", line, re.IGNORECASE)
-              and "warning" not in line.lower()]
-    if result.returncode != 0 or failed:
-        raise LaneError(f"{name}: ngspice failed ({result.returncode}): {'; '.join(failed[:3])}; see {log}")
-    return output, cpu
+    try:
+        return spice.run_batch(run.folder, name, text)
+    except spice.SpiceError as failure:
+        raise LaneError(str(failure)) from None
 
 
 def code_sources(prefix: str, code: int, bits: int, supply: str = "vdd") -> list[str]:
@@ -1193,10 +1181,11 @@ def tree_slack(run: Setup, data: dict) -> flop_timing.Slack:
                                   rates["rise"], rates["fall"])
         pairs = {f"line {line} flop on {pin}": (data[f"v({pin})"], data[f"v(xrx.line{line})"])
                  for line, pin in enumerate(pins)}
-        found.append(flop_timing.worst_slack(t, pairs, run.vdd / 2, timing, SETTLE))
-        sides = [flop_timing.flop_slack(t, *pair, run.vdd / 2, timing, SETTLE) for pair in pairs.values()]
-        print(f"flops on {clock}: smallest setup slack {1e12 * min(side[0] for side in sides):.1f} ps, "
-              f"smallest hold slack {1e12 * min(side[1] for side in sides):.1f} ps")
+        slacks = flop_timing.flop_slacks(t, pairs, run.vdd / 2, timing, SETTLE)
+        print(f"flops on {clock}: smallest setup slack "
+              f"{1e12 * min(slack.value for slack in slacks if slack.side == 'setup'):.1f} ps, smallest hold slack "
+              f"{1e12 * min(slack.value for slack in slacks if slack.side == 'hold'):.1f} ps")
+        found += slacks
     return min(found, key=lambda slack: slack.value)
 
 

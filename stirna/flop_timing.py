@@ -129,11 +129,9 @@ class Slack:
     side: str
 
 
-def worst_slack(t, pairs: Mapping[str, tuple], level: float, timing: FlopTiming, start: float) -> Slack:
-    """Smallest setup or hold slack over several flops, given as name: (clock, data).
-
-    Among equal values the first flop named, and its setup side, win.
-    """
+def flop_slacks(t, pairs: Mapping[str, tuple], level: float, timing: FlopTiming, start: float) -> list[Slack]:
+    """Smallest setup and hold slack of each of several flops, given as name: (clock, data), in
+    that order."""
     if not pairs:
         raise MeasureError("no flops to take the slack of")
     found = []
@@ -143,7 +141,7 @@ def worst_slack(t, pairs: Mapping[str, tuple], level: float, timing: FlopTiming,
         except MeasureError as failure:
             raise MeasureError(f"{name}: {failure}") from None
         found += [Slack(setup, name, "setup"), Slack(hold, name, "hold")]
-    return min(found, key=lambda slack: slack.value)
+    return found
 
 
 # Trials of the characterisation

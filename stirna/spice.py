@@ -37,6 +37,26 @@ def write_spiceinit(folder: Path) -> None:
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
+BATCH_FAILURE = re.compile(r"\berror\b|singular|timestep too small|aborted", re.IGNORECASE)
+
+
+def run_batch(folder: Path, name: str, text: str) -> tuple[str, float]:
+    """Write folder/name.sp, run it with ngspice -b and keep its log; returns the log and the CPU
+    seconds it took. A non-zero exit or an error line raises SpiceError."""
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(text)
+    before = cpu_seconds()
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    cpu = cpu_seconds() - before
+    output = result.stdout + result.stderr
+    log.write_text(output)
+    failed = [line for line in output.splitlines() if BATCH_FAILURE.search(line) and "warning" not in line.lower()]
+    if result.returncode != 0 or failed:
+        raise SpiceError(f"{name}: ngspice failed ({result.returncode}): {'; '.join(failed[:3])}; see {log}")
+    return output, cpu
+
+
 def cpu_seconds() -> float:
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime

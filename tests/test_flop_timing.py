@@ -11,10 +11,10 @@ from stirna.flop_timing import (
     captured,
     clock_to_q,
     flop_slack,
+    flop_slacks,
     level_crossings,
     search,
     transition_time,
-    worst_slack,
 )
 from stirna.measure import MeasureError
 
@@ -153,30 +153,34 @@ def test_flop_slack_refuses_bad_input(case):
         flop_slack(t, clock, data, LEVEL, TIMING, 0.0)
 
 
-def test_worst_slack_names_the_flop_and_side_in_either_order():
+def test_flop_slacks_give_each_flop_both_sides_in_either_order():
     t, clock, data = slack_waves()
     late = clock_wave(t, [520 * PS, 1520 * PS, 2520 * PS])
+    reference = flop_slack(t, clock, data, LEVEL, TIMING, 0.0)
     # Moved 20 ps later, the edges leave setup 20 ps more and hold 20 ps less
     pairs = [("xfl", (clock, data)), ("xfe", (late, data))]
     for order in (pairs, pairs[::-1]):
-        worst = worst_slack(t, dict(order), LEVEL, TIMING, 0.0)
-        assert (worst.name, worst.side) == ("xfe", "hold")
-        assert worst.value == pytest.approx(20 * PS - TIMING.hold_rise, abs=0.01 * PS)
+        found = {(slack.name, slack.side): slack.value for slack in flop_slacks(t, dict(order), LEVEL, TIMING, 0.0)}
+        assert found[("xfl", "setup")] == pytest.approx(reference[0], abs=0.01 * PS)
+        assert found[("xfl", "hold")] == pytest.approx(reference[1], abs=0.01 * PS)
+        assert found[("xfe", "setup")] == pytest.approx(reference[0] + 20 * PS, abs=0.01 * PS)
+        assert found[("xfe", "hold")] == pytest.approx(20 * PS - TIMING.hold_rise, abs=0.01 * PS)
+        assert [slack.name for slack in flop_slacks(t, dict(order), LEVEL, TIMING, 0.0)][::2] == [name for name, _ in order]
 
     early = clock_wave(t, [480 * PS, 1480 * PS, 2480 * PS])
     pairs = [("xfl", (clock, data)), ("xfe", (early, data))]
     for order in (pairs, pairs[::-1]):
-        worst = worst_slack(t, dict(order), LEVEL, TIMING, 0.0)
+        worst = min(flop_slacks(t, dict(order), LEVEL, TIMING, 0.0), key=lambda slack: slack.value)
         assert (worst.name, worst.side) == ("xfe", "setup")
         assert worst.value == pytest.approx(30 * PS - TIMING.setup_fall, abs=0.01 * PS)
 
 
-def test_worst_slack_refuses_no_flops_and_names_a_broken_one():
+def test_flop_slacks_refuse_no_flops_and_name_a_broken_one():
     t, clock, data = slack_waves()
     with pytest.raises(MeasureError):
-        worst_slack(t, {}, LEVEL, TIMING, 0.0)
+        flop_slacks(t, {}, LEVEL, TIMING, 0.0)
     with pytest.raises(MeasureError, match="xfe"):
-        worst_slack(t, {"xfl": (clock, data), "xfe": (np.zeros_like(t), data)}, LEVEL, TIMING, 0.0)
+        flop_slacks(t, {"xfl": (clock, data), "xfe": (np.zeros_like(t), data)}, LEVEL, TIMING, 0.0)
 
 
 # Trial verdicts
